@@ -1,0 +1,29 @@
+* clock_buffer: one 8 GHz phase, 100 ohm differential input, CML output (pins want vcc to vcc-0.3 V, common mode vcc-0.15 V)
+.subckt clock_buffer inp inn outp outn vcc vss vbn
+
+* input termination
+* The centre tap floats on a capacitor, so the source sets the common mode and no 6 mA per pin
+* flows from vcc into the source, as it would with 50 ohm to vcc.
+xrtp inp ct vss rppd w=6u l=0.89u             $ 50 ohm a side
+xrtn inn ct vss rppd w=6u l=0.89u
+xct ct vcc cap_cmim w=20u l=20u               $ 0.6 pF, common-mode return
+
+* switching pair
+xq1 outn inp com vss npn13G2 Nx=2             $ 3.8 mA peak sits at the Nx=2 fT peak (430 GHz)
+xq2 outp inn com vss npn13G2 Nx=2
+
+* The emitters sit one V_BE under vcc (1.64 V when fast), so the tail hangs 0.45 V lower
+* to keep its drain under the 1.32 V rating.
+xrs com tail vss rppd w=3u l=1.15u            $ 122 ohm, 0.46 V at 3.8 mA
+xmt tail vbn vss vss sg13_lv_nmos w=10u l=0.5u m=14   $ 14 units, 3.8 mA at 1.05 V of drain
+
+* loads
+xrlp outp vcc vss rppd w=4u l=1.0u            $ 82 ohm, 0.31 V at 3.8 mA
+xrln outn vcc vss rppd w=4u l=1.0u
+
+* wire loads
+cwip inp vss 20f                              $ pad to buffer
+cwin inn vss 20f
+cwop outp vss 30f                             $ clock fan-out to the final mux, divider and reset latches
+cwon outn vss 30f
+.ends clock_buffer

@@ -1,0 +1,22 @@
+* cml_buffer: CML clock fan-out buffer, out follows in
+.subckt cml_buffer inp inn outp outn vcc vss vbn
+
+* switching pair
+xq1 outn inp com vss npn13G2 Nx=1            $ 2 mA, near the Nx=1 fT peak
+xq2 outp inn com vss npn13G2 Nx=1
+
+* The emitters sit one V_BE under vcc (1.7 V when fast and cold), so the tail hangs below a
+* 0.7 V drop to keep its drain under the 1.32 V rating.
+xrs com tail vss rppd w=2u l=2.6u            $ 350 ohm, 0.7 V at 2 mA
+xmt tail vbn vss vss sg13_lv_nmos w=10u l=0.5u m=8   $ 8 units, 2 mA
+
+* loads
+xrlp outp vcc vss rppd w=3u l=1.35u          $ 150 ohm, 0.3 V at 2 mA
+xrln outn vcc vss rppd w=3u l=1.35u
+
+* wire loads
+cwip inp vss 5f
+cwin inn vss 5f
+cwop outp vss 60f                            $ clock net to eight cml_dff and four cml_mux2
+cwon outn vss 60f
+.ends cml_buffer

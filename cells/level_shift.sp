@@ -1,0 +1,32 @@
+* level_shift: 2 Gb/s CMOS data to CML at vcc, outp high when in is high
+.subckt level_shift in outp outn vcc vdd vss vbn
+
+* complementary base drive; the pass gate matches the delay of the first inverter
+xa1p a1 in vdd vdd sg13_lv_pmos w=0.6u l=0.13u     $ small, so the slow edge into the base drivers keeps their overshoot under 50 mV
+xa1n a1 in vss vss sg13_lv_nmos w=0.3u l=0.13u
+xtgn t1 vdd in vss sg13_lv_nmos w=0.3u l=0.13u
+xtgp t1 vss in vdd sg13_lv_pmos w=0.6u l=0.13u
+xgpp gp a1 vdd vdd sg13_lv_pmos w=4u l=0.13u       $ one HBT base, about 15 fF
+xgpn gp a1 vss vss sg13_lv_nmos w=2u l=0.13u
+xgnp gn t1 vdd vdd sg13_lv_pmos w=4u l=0.13u
+xgnn gn t1 vss vss sg13_lv_nmos w=2u l=0.13u
+
+* switching pair and cascodes
+xqp cn gp e vss npn13G2 Nx=1                        $ 500 uA in one finger, fT well above what 2 Gb/s needs
+xqn cp gn e vss npn13G2 Nx=1
+xt e vbn vss vss sg13_lv_nmos w=10u l=0.5u m=2     $ two units, 0.3 V across 600 ohm
+xcn outn vcas cn vss npn13G2 Nx=1                   $ cascode holds V_CE of the pair under 1.6 V
+xcp outp vcas cp vss npn13G2 Nx=1
+xbn cn vss vss rppd w=0.5u l=76u                    $ 40 kohm bleed keeps the off cascode on, else its emitter drifts up
+xbp cp vss vss rppd w=0.5u l=76u
+xln vcc outn vss rppd w=1u l=2u                     $ 600 ohm
+xlp vcc outp vss rppd w=1u l=2u
+
+* cascode bias at 0.8 vcc
+xb1 vcc vcas vss rppd w=0.5u l=38u                  $ 20 kohm, 25 uA
+xb2 vcas vss vss rppd w=0.5u l=153u                 $ 80 kohm
+xcd vcas vss cap_cmim w=10u l=10u                   $ 150 fF holds the bias while the pair switches
+
+cwp outp vss 10f
+cwn outn vss 10f
+.ends level_shift

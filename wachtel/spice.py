@@ -1,0 +1,165 @@
+"""Running ngspice decks for the benches: corner header, cell netlist, one thread, strict errors."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+MODELS = PDK / "libs.tech/ngspice/models"
+
+# Section names of the kit's corner libraries, by corner part.
+SECTIONS = {
+    "process": {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff"},
+    "res": {"typ": "res_typ", "bcs": "res_bcs", "wcs": "res_wcs"},
+    "cap": {"typ": "cap_typ", "bcs": "cap_bcs", "wcs": "cap_wcs"},
+    "hbt": {"typ": "hbt_typ", "bcs": "hbt_bcs", "wcs": "hbt_wcs"},
+}
+
+# The locked corners, as the limits file states them.
+CORNERS = {
+    "tt": dict(process="tt", res="typ", cap="typ", hbt="typ", vdd=1.2, vcc=2.5, temp=27),
+    "slow": dict(process="ss", res="wcs", cap="wcs", hbt="wcs", vdd=1.14, vcc=2.375, temp=105),
+    "fast": dict(process="ff", res="bcs", cap="bcs", hbt="bcs", vdd=1.26, vcc=2.625, temp=-40),
+}
+
+_ERROR = re.compile(
+    r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
+    r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
+    r"Unable to open input file|^Too (few|many) parameters for subcircuit|could not find a valid modelname",
+    re.M,
+)
+_VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+_FAILED = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)", re.I | re.M)
+
+
+class SimulationError(RuntimeError):
+    """ngspice failed, or a result that the bench needs is missing."""
+
+
+def corner():
+    """The corner this run is at: signoff's environment, else the named corner (default tt)."""
+    name = os.environ.get("SIGNOFF_CORNER", os.environ.get("CORNER", "tt"))
+    if "SIGNOFF_CORNER" in os.environ:
+        env = os.environ
+        return dict(
+            name=name, process=env["SIGNOFF_PROCESS"], res=env["SIGNOFF_RES"], cap=env["SIGNOFF_CAP"],
+            hbt=env["SIGNOFF_HBT"], vdd=float(env["SIGNOFF_VDD"]), vcc=float(env["SIGNOFF_VCC"]),
+            temp=float(env["SIGNOFF_TEMP"]),
+        )
+    if name not in CORNERS:
+        raise SimulationError(f"unknown corner {name}; the corners are {', '.join(CORNERS)}")
+    return dict(name=name, **CORNERS[name])
+
+
+def header_lines():
+    """Model and corner lines. Under signoff this is $SIGNOFF_HEADER; standalone, the same kit sections."""
+    if "SIGNOFF_HEADER" in os.environ:
+        return [f".include {os.environ['SIGNOFF_HEADER']}"]
+    c = corner()
+    lines = [f".lib {MODELS}/cornerMOSlv.lib {SECTIONS['process'][c['process']]}",
+             f".lib {MODELS}/cornerMOShv.lib {SECTIONS['process'][c['process']]}",
+             f".lib {MODELS}/cornerRES.lib {SECTIONS['res'][c['res']]}",
+             f".lib {MODELS}/cornerCAP.lib {SECTIONS['cap'][c['cap']]}",
+             f".lib {MODELS}/cornerHBT.lib {SECTIONS['hbt'][c['hbt']]}",
+             f".lib {MODELS}/cornerDIO.lib dio_{c['process']}",
+             f".temp {c['temp']}", f".param vdd={c['vdd']}", f".param vcc={c['vcc']}"]
+    return lines
+
+
+def cell_lines(cells):
+    """The cells' netlist. Under signoff this is $SIGNOFF_NETLIST, which must be read for the figures to count."""
+    if "SIGNOFF_NETLIST" in os.environ:
+        return [f".include {os.environ['SIGNOFF_NETLIST']}"]
+    return [f".include {ROOT / 'cells' / (name + '.sp')}" for name in cells]
+
+
+def deck(title, cells, body, extra=()):
+    """A whole deck: title, corner header (the diode section brings the ESD models), cells, the bench's own lines."""
+    lines = [f"* {title}", *header_lines(), *extra, *cell_lines(cells), body, ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_folder(name):
+    """Where a run writes: signoff's folder for this run, else build/runs/NAME."""
+    folder = Path(os.environ["SIGNOFF_DIR"]) if "SIGNOFF_DIR" in os.environ else ROOT / "build/runs" / name
+    folder = folder / name if "SIGNOFF_DIR" in os.environ else folder
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def _init(folder):
+    """One thread and the kit's compact models, for runs outside signoff."""
+    if "SPICE_USERINIT_DIR" in os.environ:
+        return {}
+    osdi = sorted((PDK / "libs.tech/ngspice/osdi").glob("*.osdi"))
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10", *[f"osdi {path}" for path in osdi]]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    return {"SPICE_USERINIT_DIR": str(folder), "PDK": "ihp-sg13g2"}
+
+
+def run(text, folder, name, timeout=3600):
+    """Run a deck. Returns (log text, {measure: value}). Raises SimulationError on any ngspice error."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    env = dict(os.environ, OPENBLAS_NUM_THREADS="1", **_init(folder))
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env, capture_output=True, text=True,
+                              timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"ngspice ran past {timeout} s on {path}") from None
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    found = [match.group(0).strip() for match in _ERROR.finditer(log)]
+    if done.returncode != 0 or found:
+        reason = found[0] if found else f"exit code {done.returncode}"
+        raise SimulationError(f"ngspice failed on {path}: {reason}")
+    failed = {a or b for a, b in _FAILED.findall(log)}
+    values = {key.lower(): float(value) for key, value in _VALUE.findall(log) if key.lower() not in failed}
+    return log, values
+
+
+def need(values, *names):
+    """The named measures, or SimulationError naming the first that did not run."""
+    missing = [name for name in names if name.lower() not in values]
+    if missing:
+        raise SimulationError(f"measure {missing[0]} gave no value")
+    return [values[name.lower()] for name in names]
+
+
+def read_raw(path):
+    """Waveforms of an ngspice binary raw file: {vector name: numpy array}."""
+    import numpy as np
+
+    data = Path(path).read_bytes()
+    head, names, count, points = 0, [], 0, 0
+    lines = []
+    while True:
+        end = data.index(b"\n", head)
+        line = data[head:end].decode("latin-1")
+        head = end + 1
+        if line.startswith("Binary:"):
+            break
+        lines.append(line)
+    flags = ""
+    for number, line in enumerate(lines):
+        key = line.split(":", 1)[0].strip().lower()
+        if key == "no. variables":
+            count = int(line.split(":", 1)[1])
+        elif key == "no. points":
+            points = int(line.split(":", 1)[1])
+        elif key == "flags":
+            flags = line.split(":", 1)[1].strip().lower()
+        elif key == "variables":
+            names = [lines[number + 1 + k].split()[1].lower() for k in range(count)]
+    if not names or count == 0:
+        raise SimulationError(f"{path} holds no waveform")
+    kind = np.complex128 if "complex" in flags else np.float64
+    values = np.frombuffer(data, dtype=kind, count=count * points, offset=head)
+    if values.size < count * points:
+        raise SimulationError(f"{path} is cut short")
+    values = values.reshape(points, count)
+    return {name: values[:, k] for k, name in enumerate(names)}

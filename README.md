@@ -1,0 +1,60 @@
+# wachtel-drive
+
+wachtel-drive is a 16 GBd NRZ transmitter slice for the retimer chip of an optical module, on
+IHP SG13G2. It takes a 128-bit word at 125 MHz and drives the module's host-side board trace
+and edge connector. HBT current-mode logic runs from vcc (2.5 V) and CMOS from vdd (1.2 V).
+The output stage is a CML current modulator with a second, capacitively degenerated pair beside
+it, which adds a decaying current pulse at every transition. The edges are emphasised while the
+settled level stays where the main pair puts it.
+
+```
+ data[127:0]   gearbox    16 x cmos_mux4   8 x cmos_mux2   8 x level_shift   8 x cml_dff
+ 125 MHz  ---> (logic) --> 1 Gb/s -------> 2 Gb/s -------> CML 2 Gb/s ------> retimed on 2 GHz
+                                                                                   |
+   txp/txn <-- pad <-- driver <-- predriver <-- final_mux <-- 2 x cml_mux2 <-- 4 x cml_mux2
+   (channel)   termination         16 Gb/s      8 GHz I, Q    8 Gb/s, 4 GHz    4 Gb/s, 2 GHz
+
+ ck8i/ck8q --> clock_buffer --> cml_div2 (4 GHz) --> cml_div2 (2 GHz) --> cml_div2 (1 GHz)
+              --> cml_to_cmos --> cmos_div2 (500 MHz) --> cmos_div2 (250 MHz) --> cmos_div2 (word_clk)
+ rst_n --> level_shift --> cml_dff on I --> reset retimed again at every divider
+```
+
+## Results
+
+Every figure below comes from the schematic (no block is drawn yet), at the corner named, in
+the run named in the last column. The table is written by `python3 tools/results.py` from that
+run's `build/signoff/tx/spec/values.csv`.
+
+<!-- results start -->
+No sign-off run has been recorded yet.
+<!-- results end -->
+
+Rows that are not met, and parts of the specification that are not built yet, stand in
+`signoff/pending` with their reasons, and CI prints that list.
+
+## Set-up and test
+
+```
+python3 -m venv build/venv && build/venv/bin/pip install -r requirements.txt
+PATH=$PWD/build/venv/bin:$PATH make test
+```
+
+The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under
+`$PDK_ROOT`, and `signoff`, the sign-off tool that judges every row of the specification
+(`signoff run signoff/tx.toml`). Only a run that ends in SIGNOFF PASS is signed off. CI
+(`.ci/run`) installs the Python packages, runs `make test` and then `signoff run` on every
+configuration in `signoff/`.
+
+`make lane` runs the transistor lane at the typical corner and writes the far-end eye to
+`doc/img/`. `make mux4` and `make channel` run their benches alone.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | one SPICE subcircuit a block, sizes with their reasons |
+| benches/ | ngspice benches, as Python scripts that build and run their decks |
+| wachtel/ | measurement code and the channel model |
+| tests/ | pytest tests of the measurement code; tests/cases holds their inputs |
+| doc/ | design notes, the bit-order table, the design review, the failures met |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
