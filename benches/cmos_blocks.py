@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""cml_to_cmos and level_shift on their own: clock duty and delay, data eye into a cml_dff, MOS stress."""
+"""cml_to_cmos, cmos_mux2 and level_shift: clock duty and delays, 2 Gb/s eye into CML, MOS stress."""
 
 import resource
 import sys
@@ -12,44 +12,63 @@ import numpy as np  # noqa: E402
 
 import edges  # noqa: E402
 from wachtel import bits as bitcheck  # noqa: E402
-from wachtel import eye, prbs, spice, stress  # noqa: E402
+from wachtel import bit_order, eye, prbs, spice, stress  # noqa: E402
 
 NAME = "cmos_blocks"
-CELLS = ["bias", "cml_to_cmos", "cmos_div2", "cmos_mux2", "level_shift", "cml_latch", "cml_dff"]
-PERIOD = 1e-9                  # CML clock into cml_to_cmos
+CELLS = ["bias", "cml_to_cmos", "cmos_div2", "cmos_mux2", "level_shift"]
+PERIOD = 1e-9                  # CML clock into cml_to_cmos, and the 1 Gb/s inputs of cmos_mux2
 UI = 0.5e-9                    # 2 Gb/s into level_shift
-BITS = 150
-FIRST_BIT = 2e-9
+PERIODS = 75
+DATA_PHASE = 0.9e-9            # the 1 Gb/s inputs change about 400 ps after the CMOS clock rises
 SETTLE = 10e-9                 # measurements start here
 EDGE = 40e-12
 SOURCE_OHMS = 300
-STOP = FIRST_BIT + BITS * UI
-EXTRA_PIN_LOAD = 7 * 6.0e-15   # seven more cmos_mux2 clock pins on the 1 GHz clock
+STOP = PERIODS * PERIOD + 2e-9
+EXTRA_PIN_LOAD = 6 * 6.0e-15   # six more cmos_mux2 clock pins, eight on the 1 GHz clock in all
 
-TOP = f"""
+TOP = """
 xc2c inp inn ck vcc_c2c vdd_c2c 0 vbn cml_to_cmos
 xdiv ck vdd q qb rsto_n vdd 0 cmos_div2
 xmux2 0 vdd ck y vdd 0 cmos_mux2
+xpath y pathp pathn vcc vdd 0 vbn level_shift
+xmuxd da db ck in vdd 0 cmos_mux2
 xshift in outp outn vcc_ls vdd 0 vbn level_shift
-xdff outp outn ck2p ck2n qp qn vcc 0 vbn cml_dff
 """
+
+# cml_dff input: one HBT base with its unit and 20 fF of wire on each side
+LOAD = """
+xloadp{n} vcc {p} loadp{n} 0 npn13G2 Nx=1
+xloadn{n} vcc {m} loadn{n} 0 npn13G2 Nx=1
+xtailp{n} loadp{n} vbn 0 0 sg13_lv_nmos w=10u l=0.5u
+xtailn{n} loadn{n} vbn 0 0 sg13_lv_nmos w=10u l=0.5u
+cloadp{n} {p} 0 20f
+cloadn{n} {m} 0 20f
+"""
+
+
+def streams():
+    """The 2 Gb/s PRBS7 line and the 1 Gb/s bits of cmos_mux2 inputs a and b that make it."""
+    first = bit_order.stage_first()["cmos_mux2"]
+    line = prbs.prbs7(2 * PERIODS)
+    return line, line[first::2], line[1 - first::2]
 
 
 def _pwl(values, vdd):
     points = ["0 0"]
     level = 0
     for index, bit in enumerate(values):
-        start = FIRST_BIT + UI * index
+        start = DATA_PHASE + PERIOD * index
         points += [f"{start:.5e} {level * vdd:g}", f"{start + EDGE:.5e} {bit * vdd:g}"]
         level = bit
     return "pwl(" + " ".join(points) + ")"
 
 
 def build(corner, found, raw_name):
-    saved = ["v(inp)", "v(inn)", "v(ck)", "v(outp)", "v(outn)", "v(in)", "v(vbn)",
+    saved = ["v(inp)", "v(inn)", "v(ck)", "v(outp)", "v(outn)", "v(in)", "v(vbn)", "v(pathp)", "v(pathn)",
              "i(vcc_c2c)", "i(vdd_c2c)", "i(vcc_ls)", "i(vunit)"]
     saved += [f"v({node})" for node in stress.nodes(found)]
     saved = list(dict.fromkeys(saved))
+    _, bits_a, bits_b = streams()
     body = f"""
 * supplies, split where power is reported
 vcc_c2c vcc_c2c 0 {{vcc}}
@@ -61,6 +80,7 @@ vdd vdd 0 {{vdd}}
 * tail bias from the reference current, and one unit at 0.3 V of drain to check it
 iref vcc iref 100u
 xbias iref vbn vcc 0 bias
+.nodeset v(vbn)=0.54
 vunit unit 0 0.3
 xunit unit vbn 0 0 sg13_lv_nmos w=10u l=0.5u
 
@@ -70,13 +90,15 @@ vckn ckn0 0 pulse({{vcc}} {{vcc-0.3}} 0.25n {EDGE} {EDGE} {0.5 * PERIOD - EDGE} 
 rckp ckp0 inp 50
 rckn ckn0 inn 50
 
-* cml_dff clock held low, so that its master is transparent and its data pair loads the shifter
-vk2p ck2p 0 {{vcc-0.3}}
-vk2n ck2n 0 {{vcc}}
+* cml_dff inputs behind both shifters
+{LOAD.format(n=1, p="outp", m="outn")}
+{LOAD.format(n=2, p="pathp", m="pathn")}
 
-* 2 Gb/s PRBS7 from a CMOS gate
-vdata data0 0 {_pwl(prbs.prbs7(BITS), corner["vdd"])}
-rdata data0 in {SOURCE_OHMS}
+* 1 Gb/s halves of a PRBS7 line from CMOS gates, into the cmos_mux2 that drives the shifter
+vda sa 0 {_pwl(bits_a, corner["vdd"])}
+rda sa da {SOURCE_OHMS}
+vdb sb 0 {_pwl(bits_b, corner["vdd"])}
+rdb sb db {SOURCE_OHMS}
 
 {TOP}
 cpins ck 0 {EXTRA_PIN_LOAD:.4g}
@@ -114,11 +136,22 @@ def clock_figures(waves, vdd):
         raise spice.SimulationError(f"the CMOS clock has {rising.size} rising edges after settling")
     source = edges.crossings(time, waves["v(inp)"][keep] - waves["v(inn)"][keep], 0.0, "rise")
     delay = edges.delay_after(rising, source)
-    return dict(c2c_duty_pct=100 * edges.duty_cycle(rising, falling), c2c_delay_ps=delay * 1e12)
+
+    # CML clock to CML data through cml_to_cmos, cmos_mux2 and level_shift: b (high) leaves on the
+    # rising clock and a (low) on the falling one, and each path is shorter than a clock period
+    paths = {}
+    for edge in ("rise", "fall"):
+        clock = edges.crossings(time, waves["v(inp)"][keep] - waves["v(inn)"][keep], 0.0, edge)
+        data = edges.crossings(time, waves["v(pathp)"][keep] - waves["v(pathn)"][keep], 0.0, edge)
+        if data.size < 20:
+            raise spice.SimulationError(f"the path through cmos_mux2 and level_shift has {data.size} {edge} edges")
+        paths[edge] = edges.delay_after(data, clock)
+    return dict(c2c_duty_pct=100 * edges.duty_cycle(rising, falling), c2c_delay_ps=delay * 1e12,
+                cml_to_cml_rise_ps=paths["rise"] * 1e12, cml_to_cml_fall_ps=paths["fall"] * 1e12)
 
 
 def data_figures(waves, vcc):
-    """Eye of the level shifter's output and its levels, against the bits sent."""
+    """Eye of the level shifter's output and its levels, against the PRBS7 line sent."""
     time = waves["time"]
     differential = waves["v(outp)"] - waves["v(outn)"]
     source = edges.crossings(time, waves["v(in)"], spice.corner()["vdd"] / 2)
@@ -127,23 +160,24 @@ def data_figures(waves, vcc):
     if output.size < 20:
         raise spice.SimulationError(f"the level shifter output has {output.size} crossings after settling")
     delay = edges.delay_after(output, source)
-    count = int((STOP - SETTLE) / UI) - 3
-    first = int(np.ceil((SETTLE - FIRST_BIT) / UI))
-    centre = FIRST_BIT + first * UI + EDGE / 2 + delay + UI / 2
+
+    # bit centres half a UI from the mean crossing phase
+    turn = np.exp(2j * np.pi * output / UI).mean()
+    phase = np.angle(turn) / (2 * np.pi) * UI
+    centre = SETTLE + np.mod(phase + UI / 2 - SETTLE, UI)
+    count = int((STOP - centre) / UI) - 2
+    line, _, _ = streams()
     received = bitcheck.sample(time, differential, centre, UI, count)
-    sent = prbs.prbs7(BITS)
-    errors, _, lag = bitcheck.compare(received, sent[first - 2:], 4)
-    if errors or lag != 2:
-        raise bitcheck.AlignmentError(f"level shifter output has {errors} errors at lag {lag - 2:+d}")
-    bits = sent[first:first + count]
+    errors, _, lag = bitcheck.compare(received, line, line.size - count)
+    bits = line[lag:lag + count]
     found = eye.measure(time, differential, UI, centre, bits)
 
     # settled single-ended levels at the bit centres
     instants = centre + UI * np.arange(count)
     side = np.interp(instants, time, waves["v(outp)"])
     high, low = np.median(side[bits == 1]), np.median(side[bits == 0])
-    return dict(ls_eye_height_mv=found.height * 1e3, ls_eye_width_ui=found.width, ls_delay_ps=delay * 1e12,
-                ls_swing_mv=(high - low) * 1e3, ls_high_below_vcc_mv=(vcc - high) * 1e3)
+    return dict(ls_errors=errors, ls_bits=count, ls_eye_height_mv=found.height * 1e3, ls_eye_width_ui=found.width,
+                ls_delay_ps=delay * 1e12, ls_swing_mv=(high - low) * 1e3, ls_high_below_vcc_mv=(vcc - high) * 1e3)
 
 
 def measure():
@@ -163,10 +197,12 @@ def measure():
     figures.update(data_figures(waves, corner["vcc"]))
     figures["ls_vcc_ma"] = -i_ls_vcc * 1e3
     figures["vbn_v"] = v_bn
-    figures["unit_tail_ua"] = i_unit * 1e6
+    figures["unit_tail_ua"] = -i_unit * 1e6
     # the cells on the 2.5 V rail are held to the rating; the vdd logic's overshoot is reported beside them
-    railed = stress.worst([device for device in found if device.name.startswith(("xc2c.", "xshift."))], waves, SETTLE)
-    logic = stress.worst([device for device in found if device.name.startswith(("xdiv.", "xmux2."))], waves, SETTLE)
+    railed = stress.worst([device for device in found if device.name.startswith(("xc2c.", "xshift.", "xpath."))],
+                          waves, SETTLE)
+    logic = stress.worst([device for device in found if device.name.startswith(("xdiv.", "xmux2.", "xmuxd."))],
+                         waves, SETTLE)
     figures["mos_stress_ratio"] = railed.ratio
     figures["logic_mos_peak_v"] = logic.volts
     figures["soa_warnings"] = log.count("has exceeded")

@@ -17,6 +17,7 @@ import mux4  # noqa: E402
 from wachtel import bit_order, bits, eye, farend, power, prbs, spice, stress  # noqa: E402
 
 UI = 62.5e-12
+CHANNEL = ROOT / "benches/channel/channel.sp"
 FRAME = 16 * UI
 CELLS = ["bias", "clock_buffer", "cml_latch", "cml_div2", "cml_to_cmos", "cmos_div2", "cmos_mux2", "level_shift",
          "cml_dff", "cml_mux2", "cml_buffer", "final_mux", "predriver", "driver", "termination", "code_shift", "pad"]
@@ -29,7 +30,10 @@ MOD = [f"m{bit}" for bit in range(6)]
 EMPH = [f"e{slice_}" for slice_ in range(1, 8)]
 
 # Bench timing
-RESET_RELEASE = 1.0e-9
+POWER_RAMP = 0.5e-9
+VBN_START = 0.76
+BIAS_TOLERANCE = 2e-3
+RESET_RELEASE = 1.5e-9
 SOURCE_FRAME = 1           # 1 GHz clock periods after the first one before the sources start
 COMPARED = 272             # far-end bits, after LATENCY_FRAMES of fill
 LATENCY_FRAMES = 5
@@ -89,13 +93,12 @@ def code_lines(names, bits_before, bits_after, switch_time):
 
 def clock_section(release=RESET_RELEASE):
     """Supplies, bias, both 8 GHz phases, the reset retiming and the divider chain."""
-    # Newton finds no operating point for this many latches and dividers from zero, so the bias
-    # and the CMOS dividers, all held in reset, start near their values. ngspice stops printing
-    # SOA warnings after five unless maxwarns is raised.
-    lines = [".option warn=1 maxwarns=100000", "Vvcc vcc 0 {vcc}", "Vvdd vdd 0 {vdd}",
-             "Iref vcc iref 100u", "Xbias iref vbn vcc 0 bias",
-             ".nodeset v(vbn)=0.54 v(rst_n)=0 v(rst1_n)=0 v(ck1)=0 v(ck500)=0 v(ck250)=0 v(word_clk)=0 "
-             "v(rs500)=0 v(rs250)=0 v(rs125)=0"]
+    # Newton finds no operating point for this many latches and dividers, so the slice powers up
+    # from zero with the reset asserted. vbn starts high, because the tail gates share its charge
+    # at the first step and 100 uA would take 60 ns to make up the difference.
+    lines = [".option warn=1 maxwarns=100000",
+             f"Vvcc vcc 0 PWL(0 0 {POWER_RAMP:.3e} {{vcc}})", f"Vvdd vdd 0 PWL(0 0 {POWER_RAMP:.3e} {{vdd}})",
+             "Iref vcc iref 100u", "Xbias iref vbn vcc 0 bias", f".ic v(vbn)={VBN_START} v(xbias.xdec.1)={VBN_START}"]
 
     # quadrature clocks from 50 ohm sources
     period = 2 * UI
@@ -160,7 +163,7 @@ def data_section(sent, start, frames, switch_time):
               "Xpnp txp vcc 0 pad", "Xpnn txn vcc 0 pad"]
 
     # channel and far end
-    lines += [f".include {ROOT / 'benches/channel/channel.sp'}",
+    lines += [f".include {CHANNEL}",
               "Vfar vcc_far 0 {vcc}",
               "Xch txp txn rxp rxn channel",
               "Xpfp rxp vcc_far 0 pad", "Xpfn rxn vcc_far 0 pad",
@@ -169,7 +172,7 @@ def data_section(sent, start, frames, switch_time):
 
 
 def transient(stop, saves, raw):
-    return [f".tran {STEP:.2e} {stop:.5e} 0 {STEP:.2e}", *saves, ".control", "set filetype=binary", "run",
+    return [f".tran {STEP:.2e} {stop:.5e} 0 {STEP:.2e} uic", *saves, ".control", "set filetype=binary", "run",
             f"write {raw}", ".endc"]
 
 
@@ -187,6 +190,22 @@ def first_clock_edge(folder):
     return rising
 
 
+def bias_settled(folder, body):
+    """Power the whole lane up to the reset release, and fail unless vbn is at its operating point."""
+    _, values = spice.run(spice.deck("bias operating point", ["bias"], "\n".join([
+        "Vvcc vcc 0 {vcc}", "Iref vcc iref 100u", "Xbias iref vbn vcc 0 bias",
+        ".control", "op", 'echo "vbn_op = $&v(vbn)"', ".endc"])), folder, "bias_op")
+    target, = spice.need(values, "vbn_op")
+    raw = folder / "powerup.raw"
+    spice.run(spice.deck("lane power-up", CELLS, "\n".join(body + transient(RESET_RELEASE, [".save v(vbn)"], raw.name))),
+              folder, "powerup")
+    waves = spice.read_raw(raw)
+    found = float(np.interp(RESET_RELEASE, waves["time"], waves["v(vbn)"]))
+    if abs(found - target) > BIAS_TOLERANCE:
+        raise LaneError(f"the tail bias has not settled at the reset release: vbn = {found:.3f} V against "
+                        f"{target:.3f} V at its operating point, so no figure of the lane would be the circuit's own")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--eye", help="write the far-end eye to this PNG")
@@ -196,6 +215,9 @@ def main():
     folder = spice.run_folder("lane")
     for old in folder.glob("*.raw"):
         old.unlink()
+
+    # the bias must have settled before anything is measured
+    bias_settled(folder, clock_section() + data_section(prbs.prbs7(16 * 8), RESET_RELEASE + 1e-9, 8, 1.0))
 
     # the 4:1 stages and CMOS dividers at this corner, for the energy and the source timing
     stage = mux4.measure()
@@ -213,10 +235,12 @@ def main():
     stop = max(compare_end, energy_end) + 0.2e-9
 
     # the whole lane
-    cells_text = stress.netlist_text(CELLS)
+    cells_text = stress.netlist_text(CELLS) + "\n" + CHANNEL.read_text()
     body = clock_section() + data_section(sent, start, frames, switch_time)
     devices = stress.devices(cells_text, "\n".join(body))
-    saves = [".save v(rxp) v(rxn) v(txp) v(txn) i(vvcc) i(vvdd) v(ck1) v(word_clk) v(dp) v(dn)",
+    saves = [".save v(rxp) v(rxn) v(txp) v(txn) i(vvcc) i(vvdd) v(ck1) v(word_clk) v(dp) v(dn) v(vbn)"
+             " v(c2bp) v(c2bn) v(c4p) v(c4n) v(c8ip) v(c8in) v(q8g0p) v(q8g0n) v(q8g1p) v(q8g1n)"
+             " v(l0p) v(l0n) v(q2g0p) v(q2g0n) v(q4g0p) v(q4g0n) v(d2g0) v(s0) v(s1)",
              *stress.save_lines(devices)]
     raw = folder / "lane.raw"
     log, _ = spice.run(spice.deck("lane", CELLS, "\n".join(body + transient(stop, saves, raw.name))), folder, "lane")

@@ -12,7 +12,7 @@ import numpy as np  # noqa: E402
 
 import edges  # noqa: E402
 from wachtel import bits as bitcheck  # noqa: E402
-from wachtel import prbs, spice  # noqa: E402
+from wachtel import bit_order, prbs, spice  # noqa: E402
 
 CELLS = ["bias", "cml_to_cmos", "cmos_div2", "cmos_mux4", "cmos_mux2"]
 WAVES = ["time", "v(ck)", "v(xmux2.ckt)", "v(ya)", "v(yb)", "v(y)"]
@@ -32,19 +32,20 @@ SOURCE_OHMS = 300
 
 # Clock pins of the cells that the product has and this deck leaves out, as their charge per edge
 # over vdd: seven more cmos_mux2 on the 1 GHz clock, fourteen more cmos_mux4 on each divider.
-EXTRA_PIN_LOAD = {"ck": 7 * 6.0e-15, "ck500": 14 * 6.0e-15, "ck250": 14 * 13.7e-15}
+EXTRA_PIN_LOAD = {"ck": 7 * 6.0e-15, "ck500": 14 * 6.0e-15, "ck250": 14 * 14.3e-15}
 
 
 def streams():
-    """Word bits for both 4:1 stages, so that the 2:1 output is one PRBS7 sequence.
+    """Word bits for the 4:1 stages on inputs a and b, so that the 2:1 output is one PRBS7 sequence.
 
-    The 2:1 stage sends its a input, then its b input, in each clock period, and each 4:1 stage
-    sends d0, d1, d2, d3. Stage a therefore gets the even bits of each group of eight and stage b
-    the odd ones.
+    Each 4:1 stage sends d0, d1, d2, d3, and the 2:1 stage sends one bit of each of its inputs
+    in every clock period, the one that the bit-order table names first. With a first, stage a
+    gets the even bits of each group of eight and stage b the odd ones.
     """
+    first = bit_order.stage_first()["cmos_mux2"]
     line = prbs.prbs7(8 * WORDS)
     words = line.reshape(WORDS, 8)
-    return line, words[:, 0::2], words[:, 1::2]
+    return line, words[:, first::2], words[:, 1 - first::2]
 
 
 def _pwl(values, vdd):
@@ -74,9 +75,10 @@ vm4 vdd_m4 0 {{vdd}}
 vdd vdd 0 {{vdd}}
 vcc vcc 0 {{vcc}}
 
-* tail bias from the reference current
+* tail bias from the reference current; Newton needs a hint for vbn at the hot corner
 iref vcc iref 100u
 xbias iref vbn vcc 0 bias
+.nodeset v(vbn)=0.54
 
 * 1 GHz CML clock, 50 ohm each side
 vckp ckp0 0 pulse({{vcc-0.3}} {{vcc}} 0.25n {EDGE} {EDGE} {0.5 * PERIOD - EDGE} {PERIOD})
@@ -106,7 +108,9 @@ xmux2 ya yb ck y vdd 0 cmos_mux2
 * level shifter input, as its gate and pass-gate capacitance
 cshift y 0 3f
 
-.option warn=1
+* Gear integration, because with the trapezoidal rule the input follower of cml_to_cmos stopped
+* converging at a clock edge 190 ns into the run at the slow corner.
+.option warn=1 method=gear
 .save v(ck) v(xmux2.ckt) v(ya) v(yb) v(y) i(vm4) i(vdiv) i(vcc2)
 .tran 2p {STOP:.5e} 0 25p
 .control
@@ -155,8 +159,8 @@ def analyse(waves, vdd):
     base = after[0] + SKIP
     start, end = rising[base], rising[base + COMPARED]
 
-    line, _, _ = streams()
-    expected = {"v(ya)": line[0::2], "v(yb)": line[1::2]}
+    line, words_a, words_b = streams()
+    expected = {"v(ya)": words_a.reshape(-1), "v(yb)": words_b.reshape(-1)}
     errors = count = 0
     found_all = []
     for name, sent in expected.items():

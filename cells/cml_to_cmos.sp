@@ -9,18 +9,18 @@ xrfn fn tfn vss rppd w=0.5u l=3.4u
 xtfp tfp vbn vss vss sg13_lv_nmos w=10u l=0.5u $ unit tail
 xtfn tfn vbn vss vss sg13_lv_nmos w=10u l=0.5u
 
-* gain stage, 0.65 V swing at vcc
+* gain stage, about 0.8 V of swing at vcc
 xgp cn fp ge vss npn13G2v Nx=1                 $ high-voltage HBT, the off side sees 1.9 V of V_CE
 xgn cp fn ge vss npn13G2v Nx=1
 xtg ge vbn vss vss sg13_lv_nmos w=10u l=0.5u   $ unit tail, drain near 0.7 V
-xlp vcc cp vss rppd w=0.5u l=5u                $ 2.6 kohm, 0.65 V at 250 uA, enough to drive the inverters
+xlp vcc cp vss rppd w=0.5u l=5u                $ 2.7 kohm, 0.78 V at the 290 uA of a unit at 0.7 V of drain
 xln vcc cn vss rppd w=0.5u l=5u
 
 * two V_BE down into the CMOS range
-xsp vcc cp sp1 vss npn13G2 Nx=1
+xsp vcc cp sp1 vss npn13G2v Nx=1               $ high-voltage HBT, its V_CE reaches swing plus V_BE, 1.6 V when cold
 xdp sp1 sp1 sp vss npn13G2 Nx=1
 xtsp sp vbn vss vss sg13_lv_nmos w=10u l=0.5u
-xsn vcc cn sn1 vss npn13G2 Nx=1
+xsn vcc cn sn1 vss npn13G2v Nx=1
 xdn sn1 sn1 sn vss npn13G2 Nx=1
 xtsn sn vbn vss vss sg13_lv_nmos w=10u l=0.5u
 

@@ -4,7 +4,7 @@
 * clock phases; the pass gate delays ckd as much as the inverter delays ckb, so both edges of q see the same delay
 xckbp ckb ck vdd vdd sg13_lv_pmos w=3u l=0.13u    $ about 15 fF of clocked gates
 xckbn ckb ck vss vss sg13_lv_nmos w=1.5u l=0.13u
-xckdn ckd vdd ck vss sg13_lv_nmos w=0.7u l=0.13u   $ sized to match ckb to 5 ps at tt
+xckdn ckd vdd ck vss sg13_lv_nmos w=0.7u l=0.13u   $ sized so that the two edges of q differ by less than 10 ps
 xckdp ckd vss ck vdd sg13_lv_pmos w=1.4u l=0.13u
 
 * release flop, master: pulled high while ck is high

@@ -1,15 +1,11 @@
 * level_shift: 2 Gb/s CMOS data to CML at vcc, outp high when in is high
 .subckt level_shift in outp outn vcc vdd vss vbn
 
-* complementary base drive; the pass gate matches the delay of the first inverter
-xa1p a1 in vdd vdd sg13_lv_pmos w=0.6u l=0.13u     $ small, so the slow edge into the base drivers keeps their overshoot under 50 mV
-xa1n a1 in vss vss sg13_lv_nmos w=0.3u l=0.13u
-xtgn t1 vdd in vss sg13_lv_nmos w=0.3u l=0.13u
-xtgp t1 vss in vdd sg13_lv_pmos w=0.6u l=0.13u
-xgpp gp a1 vdd vdd sg13_lv_pmos w=4u l=0.13u       $ one HBT base, about 15 fF
-xgpn gp a1 vss vss sg13_lv_nmos w=2u l=0.13u
-xgnp gn t1 vdd vdd sg13_lv_pmos w=4u l=0.13u
-xgnn gn t1 vss vss sg13_lv_nmos w=2u l=0.13u
+* complementary base drive, one stage from in; the pass gate matches the inverter's delay
+xgpn gp vdd in vss sg13_lv_nmos w=1u l=0.13u
+xgpp gp vss in vdd sg13_lv_pmos w=2u l=0.13u
+xgnp gn in vdd vdd sg13_lv_pmos w=2u l=0.13u       $ one HBT base, about 15 fF
+xgnn gn in vss vss sg13_lv_nmos w=1u l=0.13u
 
 * switching pair and cascodes
 xqp cn gp e vss npn13G2 Nx=1                        $ 500 uA in one finger, fT well above what 2 Gb/s needs

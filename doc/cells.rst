@@ -34,8 +34,10 @@ bias           iref vbn vcc vss                                                 
 clock_buffer   inp inn outp outn vcc vss vbn                                        one for each 8 GHz phase, 50 ohm inputs
 cml_div2       ckp ckn rstp rstn qp qn rop ron vcc vss vbn                          reset when rstp is high; ro is the reset
                                                                                     retimed on ck, for the next divider
+cml_latch      dp dn ckp ckn qp qn vcc vss vbn                                      transparent while ckp is high; a sub-cell
 cml_dff        dp dn ckp ckn qp qn vcc vss vbn                                      captures on the rising edge of ckp
-cml_mux2       ap an bp bn ckp ckn yp yn vcc vss vbn
+cml_buffer     inp inn outp outn vcc vss vbn                                        2 GHz clock fan-out, 2 mA
+cml_mux2       ap an bp bn ckp ckn yp yn vcc vss vbn                                y is A while ckp is high, B while low
 final_mux      ap an bp bn ckip ckin ckqp ckqn yp yn vcc vss vbn
 cml_to_cmos    inp inn out vcc vdd vss vbn                                          1 GHz CML clock to CMOS
 level_shift    in outp outn vcc vdd vss vbn                                         2 Gb/s CMOS data to CML
@@ -48,6 +50,6 @@ predriver      inp inn mainp mainn empp empn e1 e2 e3 e4 e5 e6 e7               
 driver         mainp mainn empp empn txp txn m0 m1 m2 m3 m4 m5                      main pair, 6-bit DAC, seven emphasis slices;
                m0b m1b m2b m3b m4b m5b e1 e2 e3 e4 e5 e6 e7                         no vcc port
                e1b e2b e3b e4b e5b e6b e7b vss vbn
-termination    see the cell file                                                    6-bit code, HV PMOS switches at vcc
+termination    tp tn c0b c1b c2b c3b c4b c5b vcc vss                                6-bit code, active-low HV PMOS gates at vcc
 pad            pad vcc vss                                                          ESD diodes and cap_cmim, one signal pad
 =============  ===================================================================  ==========================================

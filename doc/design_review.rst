@@ -27,7 +27,7 @@ it and whether that test exists yet. The pending list names every test that does
      - high
      - npn13G2l output cells, and a follower level shift that mirrors the emphasis code and has a PTAT part.
      - driver bench at slow 105 C (V_BC) and fast -40 C (V_CE); lane device_stress
-     - lane only
+     - driver bench, run once at each corner; the lane does not measure yet
    * - 3
      - At the fast corner near code 0, wide switches and npn13G2v cells give 7.0 to 7.5 dB of return loss.
      - high
@@ -38,8 +38,8 @@ it and whether that test exists yet. The pending list names every test that does
      - Both 8 Gb/s inputs change together, so one Q latch each leaves a 9 to 17 ps arrival window against 30 ps of spread.
      - high
      - A through a latch on Q-bar, B through latches on Q-bar and Q, so both are captured on one edge and leave 62.5 ps apart.
-     - final mux window bench, 4 GHz launch swept by 20 ps either way; prbs_every_corner
-     - see the pending list
+     - final mux window bench, 4 GHz launch swept by 20 ps either way, every corner; prbs_every_corner
+     - window bench yes, lane no
    * - 5
      - One tail per emitter leaves the low emitter 0.15 V above ground when cold and lets the lifted one pass 1.32 V when hot; at code 0 it floats; the level moves 5 to 12 %.
      - high
@@ -63,7 +63,7 @@ it and whether that test exists yet. The pending list names every test that does
      - medium
      - A cml_dff on the 2 GHz clock retimes every level-shifted stream.
      - boundary bench from cml_div2 through cml_to_cmos, cmos_mux2 and level_shift into cml_dff, margin to both window edges; lane at every corner
-     - see the pending list
+     - no
    * - 9
      - tau set near 1 UI at typical falls to 0.81 UI at the fast corner, and the boost to 6.9 dB.
      - medium
@@ -81,25 +81,25 @@ it and whether that test exists yet. The pending list names every test that does
      - medium
      - code_shift static level shifters of HV devices for every control crossing.
      - code_shift bench at every corner, every code bit from vdd-level sources
-     - see the pending list
+     - yes
    * - 12
      - ngspice flags HBT overstress but not an LV NMOS with 2.5 V across it.
      - medium
      - The benches measure every MOS terminal pair against 1.32 V (LV) and 3.6 V (HV).
      - lane prints the worst MOS terminal voltage against its rating
-     - yes
+     - written, the lane does not measure yet
    * - 13
      - The lane has no 4:1 stages, so its power is not the energy figure.
      - medium
      - The lane adds sixteen 4:1 stages and the CMOS dividers from the mux4 deck at the same corner, at emphasis code 7.
      - energy row at tt
-     - yes
+     - written, the lane does not measure yet
    * - 14
      - An identity gearbox sends word bit 32 second, and a lane checked against its own sources cannot see it.
      - medium
      - One bit-order table from the stages' select polarities, used by the gearbox, the mux4 bench and the lane.
      - lane's PRBS7 recurrence check; logic bench
-     - lane only
+     - written, the lane does not measure yet
    * - 15
      - The logic's clocks and the gearbox crossing have no stated phase.
      - low
@@ -147,7 +147,7 @@ it and whether that test exists yet. The pending list names every test that does
      - medium
      - The boundary is in the timing table, the mux4 bench drives a real cmos_mux2 on the same 1 GHz clock, and the lane's sources use the measured arrival.
      - mux4 bench at every corner (mux2 errors and margins)
-     - see the pending list
+     - yes, it stops at the slow corner
    * - R3
      - A sum of step responses lets an emphasis pulse longer than a UI cancel the next one, 23 % low at 8 GHz at the slow corner.
      - medium

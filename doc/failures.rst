@@ -50,6 +50,103 @@ Selector tail headroom
    At 2.375 V and -40 C the final mux selector tail had only 0.33 V. An Nx=2 selector clock
    pair saves 40 mV of V_BE and leaves 0.36 V.
 
+CML logic
+---------
+
+Divider set driven from the CML reset
+   The divider's set device was first driven by a follower of the 0.3 V CML reset. Released,
+   it sat about 0.03 V below the clock crossing, glitches on the reset line at clock edges
+   reached it, and the later dividers never toggled. The set levels now hang from a follower of
+   the higher clock input and are switched by a pair through 960 ohm, so a set stands 0.11 V
+   above the clock when asserted and 0.17 V below it when released.
+
+Set device over its V_CE limit
+   With its collector tied straight to qn, the off set device saw 1.9 V of V_CE. A cascode with
+   its base at vcc keeps it under 1.6 V.
+
+Rounded 8 GHz clock in the divider
+   250 uA followers with a 600 ohm level shift left 0.26 V of clock at the four clock pairs.
+   500 uA followers and 220 ohm restore it.
+
+Rounded 4 GHz output
+   One-unit core latches gave 60 ps edges on the first divider's output. Two units with half
+   the load resistance fix it.
+
+Stale retimer state
+   A retimer without an asynchronous set holds a stale state, because the later dividers'
+   clocks stop during reset. rstp now sets both retimer latches directly.
+
+Time step at hot corners
+   With 2 ps steps the latch and flip-flop benches stopped with "Timestep too small" at 90 C
+   and above, on a conducting hold transistor with V_BC near +0.3 V. The benches hold the step
+   to 1 ps.
+
+2 GHz clock fan-out
+   One cml_div2 output driving eight cml_dff, four cml_mux2, a divider and 50 fF a side gave
+   132 ps edges. A cml_buffer (2 mA, 150 ohm loads) now drives the 2 GHz clock net.
+
+Output stage
+------------
+
+Emphasis base doublet
+   A level shift after the followers with a 1 pF bypass left a 360 ps doublet on the emphasis
+   bases under the load of seven slices. The 200 ohm shift now sits ahead of each follower's
+   base, a 40 fF node, with a 200 fF bypass.
+
+Emphasis swing of 0.1 V a side
+   Only about 65 % of the slice current switched at 8 GHz, and code 7 boosted 3.8 to 4.0 dB.
+   The tap moved to two thirds of the load, 0.2 V a side.
+
+Switched C_pre
+   C_pre switched out by a 120 um HV NMOS, with the off slices' bases still on the emphasis
+   bases, let about 60 fF per emitter follow the bases and lifted the code-0 amplitude at 8 GHz
+   by 30 %. C_pre is now wired straight across, off slices tie their emitters, and each on slice
+   adds 0.5 mA of compensation units to the main tail so the DC level does not move.
+
+npn13G2v slices
+   Chosen for their 2.2 V V_CE limit, their 300 ohm of collector resistance saturated them on
+   emphasised edges and compressed the boost to 6.7 dB. The slices use npn13G2 Nx=3 with higher
+   emphasis bases.
+
+PTAT offset device
+   A 1.55 um device doubled the PTAT shift through the narrow-width effect. The shift now comes
+   from six times the PTAT current less one unit-width device.
+
+V_CE at code 0
+   The first cut had 1.70 V of V_CE at code 0 at the typical corner. Nx=8 main followers and a
+   code-0 common-mode bleed bring it to 1.54 V.
+
+Slices over V_CE when cold (open)
+   At the slow process corner, 2.375 V and -40 C (outside the locked corners) the slices reach
+   1.64 V of V_CE and give 15 SOA warnings, and the main tail has 0.34 V against the 0.4 V
+   target. The emphasis bases need more lift when cold.
+
+Lane
+----
+
+No operating point for the whole lane (open)
+   ngspice finds the operating point of the clock path alone once vbn and the CMOS dividers
+   have node sets, but not that of the whole lane (908 MOS and about 400 HBTs). gmin
+   stepping, source stepping and KLU fail, with singular-matrix warnings on off devices in the
+   termination and the CML muxes, and optran had not finished after 13 CPU minutes.
+
+Tail bias too slow to power up in a run (open)
+   The lane therefore powers up from zero. The bias cell charges vbn with its own 100 uA into
+   3.8 pF of decoupling and about 7 pF of tail gates, which takes about 60 ns, and an initial
+   condition on vbn does not hold because the tail gates share its charge at the first step.
+   With vbn started at 0.76 V it stood at 0.415 V at the reset release against 0.543 V, and a
+   27 ns lane run (45 CPU minutes) carried no data. The lane now checks vbn against the bias
+   cell's own operating point at the reset release and stops with that message. The fix is a
+   bias cell with a fast start-up, for example a follower that drives vbn from a
+   low-impedance node, which has not been designed yet.
+
+8 GHz clock at 4 GHz
+   The first lane deck gave its clock sources a 250 ps period. The period is now two UIs.
+
+Clock sources starting balanced
+   With both sides of each clock source at the same level at the operating point, every latch
+   on the clock sits at its metastable point and Newton fails. The n side now starts high.
+
 Channel
 -------
 

@@ -1,0 +1,125 @@
+Clocking and start-up
+=====================
+
+Every clock of the slice comes from the two 8 GHz phases, I and Q, which arrive on 50 ohm pins
+and pass a ``clock_buffer`` each. Three ``cml_div2`` divide I down to 4, 2 and 1 GHz. A
+``cml_to_cmos`` turns the 1 GHz pair into the vdd-level clock ck1, and three ``cmos_div2`` divide
+that to 500 MHz, 250 MHz and word_clk at 125 MHz. Nothing else makes a clock, and no clock is
+ever gated, because the logic itself runs on the 250 MHz clock of this chain.
+
+.. code-block:: text
+
+   ck8i_p/n --> clock_buffer --> c8i --+--> final_mux, reset retimer
+                                       |
+                                       +--> cml_div2 --> c4 --+--> 8 Gb/s cml_mux2
+                                                              |
+                                                              +--> cml_div2 --> c2 --+--> cml_buffer --> c2b
+                                                                                     |
+                                                                                     +--> cml_div2 --> c1
+   c1 --> cml_to_cmos --> ck1 --> cmos_div2 --> ck500 --> cmos_div2 --> ck250 --> cmos_div2 --> word_clk
+
+   ck8q_p/n --> clock_buffer --> c8q --> final_mux
+
+=============  ==========  =====  ===============================================
+Clock          Frequency   Kind   Used by
+=============  ==========  =====  ===============================================
+c8ip/c8in      8 GHz       CML    final mux, reset retimer, first divider
+c8qp/c8qn      8 GHz       CML    final mux
+c4p/c4n        4 GHz       CML    8 Gb/s cml_mux2, second divider
+c2p/c2n        2 GHz       CML    third divider, cml_buffer
+c2bp/c2bn      2 GHz       CML    retiming cml_dff, 4 Gb/s cml_mux2
+c1p/c1n        1 GHz       CML    cml_to_cmos
+ck1            1 GHz       CMOS   cmos_mux2, first cmos_div2
+ck500, ck250   500, 250    CMOS   cmos_mux4 stages, the logic (ck250)
+               MHz
+word_clk       125 MHz     CMOS   core word interface
+=============  ==========  =====  ===============================================
+
+Reset retiming
+--------------
+
+rst_n resets every divider directly. The logic cannot do it, because it runs on the divided
+clocks and would never see an edge while it held them. Only one place in the chain sees the
+release at an arbitrary time, and that is a ``cml_dff`` on the free-running I clock. From there on
+every stage takes the release on a known edge of its own input clock, so the whole chain starts
+in a phase fixed to the edge on which that flip-flop captured the release.
+
+======  ===================================  ===============================  ======================
+Stage   Input reset                          Retimed on                       Output reset
+======  ===================================  ===============================  ======================
+Xlsr    rst_n (vdd level)                    none, a level_shift to CML       rstlp/rstln
+Xrr     rstln/rstlp                          rising c8i (cml_dff)             rs8p/rs8n
+Xd4     rs8p/rs8n                            c8i                              rs4p/rs4n
+Xd2     rs4p/rs4n                            c4                               rs2p/rs2n
+Xd1     rs2p/rs2n                            c2                               rs1p/rs1n
+Xr2c    rs1n/rs1p                            none, a cml_to_cmos              rst1_n
+Xcd500  rst1_n                               falling ck1                      rs500
+Xcd250  rs500                                falling ck500                    rs250
+Xcd125  rs250                                falling ck250                    rs125
+======  ===================================  ===============================  ======================
+
+A ``cml_div2`` asserts its reset output as soon as its reset input is high, without a clock,
+because every divider after the first has no clock while the one before it is held. The release,
+however, goes through the two retimer latches and reaches the core on the first rise of the
+divider's clock after its reset input falls, and the output rises on the second. A
+``cmos_div2`` retimes its rst_n on a falling edge of its clock and rises on the next rising edge.
+*CML logic cells* gives the divider's timing in detail.
+
+Start-up check
+--------------
+
+``benches/startup.py`` runs the clock path of the lane (``lane.clock_section``) three times. The
+slice powers up from zero with rst_n low, as in the lane, and rst_n is released at three phases of
+the I clock after the lane's own release time. A release is taken at the middle of the rst_n
+source's 50 ps edge, against a rising crossing of the I sources at the pins.
+
+=====  ======================================  =========  ==================
+Run    rst_n release                           Time       Captured at (tt)
+=====  ======================================  =========  ==================
+1      a quarter period before a rising edge   1.5413 ns  1.7029 ns
+2      a quarter period after a rising edge    1.8538 ns  1.9529 ns
+3      on a rising edge                        1.6975 ns  1.8279 ns
+=====  ======================================  =========  ==================
+
+The three releases lie at least 1.25 periods apart, so no two of them can be captured on the same
+I edge. At tt a release 99 ps before a rising edge of c8i is still taken up on that edge, and one
+37 ps before it is not, so run 2 comes closest to the retimer's decision. Each run then finds the
+capture edge, which is the last rising crossing of c8ip - c8in before rs8p - rs8n changes, and the first crossing after the release of every divided clock
+(c4, c2 and c1 differentially at zero, ck1, ck500, ck250 and word_clk at vdd/2). If the chain
+starts in the capture edge's phase, each first edge moves from one run to another by exactly as
+much as the capture edge. The bench prints the largest deviation from that over all clocks and
+all pairs of runs as ``phase_error_ps``, and the move of the capture edge between runs 1 and 2 in
+8 GHz periods as ``capture_shift_periods``. ``word_clk_first_rise_ns`` is the time from the
+release to the first word_clk rise in run 1. The bench fails, printing no figure, when a run
+fails, a clock does not start or moves in the 0.5 ns before the release, two runs are captured on
+one edge, or the cells change between the runs.
+
+A run costs about 20 s of CPU for each simulated ns, so it is halted by an ngspice breakpoint on
+the first falling edge of word_clk, which comes about 13 ns after the release. The three runs
+together take 921 s of CPU at tt.
+
+The figures below are from the schematic, with the estimated wire loads in the cells.
+
+===========================  =========  =========  =========
+Figure                       tt         slow       fast
+===========================  =========  =========  =========
+phase_error_ps               TT_PE      SL_PE      FA_PE
+capture_shift_periods        TT_CS      SL_CS      FA_CS
+word_clk_first_rise_ns       TT_WR      SL_WR      FA_WR
+cpu_s                        TT_CPU     SL_CPU     FA_CPU
+===========================  =========  =========  =========
+
+At tt the first edges follow the capture edge by the delays below, the same in every run to the
+figure above.
+
+==========  ===============================
+Clock       First edge after capture (ps)
+==========  ===============================
+c4          FIRST_C4
+c2          FIRST_C2
+c1          FIRST_C1
+ck1         FIRST_CK1
+ck500       FIRST_CK500
+ck250       FIRST_CK250
+word_clk    FIRST_WORD
+==========  ===============================
