@@ -147,7 +147,7 @@ it and whether that test exists yet. The pending list names every test that does
      - medium
      - The boundary is in the timing table, the mux4 bench drives a real cmos_mux2 on the same 1 GHz clock, and the lane's sources use the measured arrival.
      - mux4 bench at every corner (mux2 errors and margins)
-     - yes, it stops at the slow corner
+     - yes
    * - R3
      - A sum of step responses lets an emphasis pulse longer than a UI cancel the next one, 23 % low at 8 GHz at the slow corner.
      - medium

@@ -23,3 +23,14 @@ mux clocked by the 1 GHz clock. Its delay moves by up to 350 ps from the fast to
 corner, so the mux4 bench drives a real cmos_mux2 from the same 1 GHz clock and prints the
 margin to both select edges. The lane's sixteen sources stand in for the 4:1 stages, and they
 are timed from the arrival that the mux4 deck measures at the same corner.
+
+The mux4 deck of the sign-off run (schematic) gives these margins of the 1 Gb/s data at the
+cmos_mux2 inputs to the 1 GHz select edges, with no bit error at 1 or 2 Gb/s in 512 bits each:
+
+======  ==========  =========  =======
+Corner  Setup side  Hold side  Arrival
+======  ==========  =========  =======
+tt      275 ps      202 ps     381 ps
+slow    166 ps      281 ps     532 ps
+fast    334 ps      145 ps     274 ps
+======  ==========  =========  =======

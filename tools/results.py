@@ -11,6 +11,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 START, END = "<!-- results start -->", "<!-- results end -->"
+CORNERS = ["tt", "slow", "fast"]
 
 
 def rows(config):
@@ -55,11 +56,17 @@ def table(config, values_csv, run):
         found = worst(row, measured.get(row["name"], []))
         listed = re.search(rf"^\S+:spec:{re.escape(row['name'])}\s", pending, re.M)
         if found is None:
-            lines.append(f"| {row['name']} | {limit(row)} | not measured | {row.get('unit', '')} | | | pending |")
+            status = "stretch, not measured" if row.get("stretch") else "pending" if listed else "missed"
+            lines.append(f"| {row['name']} | {limit(row)} | not measured | {row.get('unit', '')} | | | {status} |")
             continue
         value, where, netlist = found
-        met = ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
-        status = "met" if met else "pending" if listed else "stretch, unmet" if row.get("stretch") else "missed"
+        met = all(("min" not in row or number >= row["min"]) and ("max" not in row or number <= row["max"])
+                  for number, _, _ in measured[row["name"]])
+        missing = [corner for corner in row.get("corners", CORNERS)
+                   if corner not in {place.split()[0] for _, place, _ in measured[row["name"]]}]
+        status = "met" if met else "stretch, unmet" if row.get("stretch") else "pending" if listed else "missed"
+        if missing and status == "met":
+            status = f"met where measured; not measured at {', '.join(missing)}"
         source = "schematic" if netlist in ("schematic", "configured") else netlist
         lines.append(f"| {row['name']} | {limit(row)} | {value:.4g} | {row.get('unit', '')} | {where} | {source} | {status} |")
     return "\n".join([f"From `{run}`.", "", *lines])

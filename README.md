@@ -26,7 +26,53 @@ the run named in the last column. The table is written by `python3 tools/results
 run's `build/signoff/tx/spec/values.csv`.
 
 <!-- results start -->
-No sign-off run has been recorded yet.
+<!-- written by tools/results.py; do not edit by hand -->
+From `signoff run signoff/tx.toml, commit 18e35c6, 2026-12-20 00:44 UTC`.
+
+| Row | Limit | Figure | Unit | Corner | From | Status |
+|---|---|---|---|---|---|---|
+| prbs_typical | <= 0 | not measured | errors | | | pending |
+| prbs_every_corner | <= 0 | not measured | errors | | | pending |
+| prbs_bits | >= 254 | not measured | bits | | | pending |
+| eye_height | >= 60 | not measured | mV | | | pending |
+| eye_width | >= 0.45 | not measured | UI | | | pending |
+| eye_height_stretch | >= 100 (stretch) | not measured | mV | | | stretch, not measured |
+| eye_width_stretch | >= 0.55 (stretch) | not measured | UI | | | stretch, not measured |
+| model_height_agreement | <= 20 | not measured | % | | | pending |
+| model_width_agreement | <= 20 | not measured | % | | | pending |
+| energy | <= 30 | not measured | pJ/bit | | | pending |
+| device_stress | <= 0 | not measured | warnings | | | pending |
+| launch_swing | >= 500 | not measured | mVppd | | | pending |
+| swing_accuracy | <= 5 | not measured | % | | | pending |
+| swing_mismatch | <= 5 | not measured | % | | | pending |
+| boost_range | >= 7 | not measured | dB | | | pending |
+| boost_monotonic | >= 0.1 | not measured | dB | | | pending |
+| dc_level | <= 5 | not measured | % | | | pending |
+| return_loss | >= 8 | not measured | dB | | | pending |
+| termination | >= 46 and <= 54 | not measured | ohm | | | pending |
+| termination_mismatch | >= 46 and <= 54 | not measured | ohm | | | pending |
+| pad_capacitance | >= 150 | not measured | fF | | | pending |
+| training_swing | <= 5 | not measured | % | | | pending |
+| training_errors | <= 0 | not measured | errors | | | pending |
+| training_bits | >= 1e+06 | not measured | bits | | | pending |
+| mux4_errors | <= 0 | 0 | errors | tt | schematic | met |
+| mux4_bits | >= 254 | 512 | bits | fast | schematic | met |
+| channel_loss | >= 14 and <= 14.5 | 14.25 | dB | tt | schematic | met |
+| logic_failures | <= 0 | not measured | cases | | | pending |
+| logic_cases | >= 6 | not measured | cases | | | pending |
+| reset_unknowns | <= 0 | not measured | bits | | | pending |
+| route_violations | <= 0 | not measured | violations | | | pending |
+| setup_slack | >= 0 | not measured | ns | | | pending |
+| hold_slack | >= 0 | not measured | ns | | | pending |
+| flow_derate | >= 5 | not measured | % | | | pending |
+| final_mux_errors | <= 0 | 0 | errors | tt | schematic | met |
+| final_mux_ui_min | >= 56.25 | 62.38 | ps | slow | schematic | met |
+| final_mux_ui_max | <= 68.75 | 62.6 | ps | slow | schematic | met |
+| code_shift_off | <= 1 | 0.003596 | uA | slow | schematic | met |
+| code_shift_on | <= 1 | 8.315e-05 | % | slow | schematic | met |
+| code_shift_stress | <= 100 | 97.05 | % | fast | schematic | met |
+| mux2_boundary_errors | <= 0 | 0 | errors | tt | schematic | met |
+| mos_stress | <= 100 | not measured | % | | | pending |
 <!-- results end -->
 
 Rows that are not met, and parts of the specification that are not built yet, stand in
