@@ -70,56 +70,73 @@ Start-up check
 
 ``benches/startup.py`` runs the clock path of the lane (``lane.clock_section``) three times. The
 slice powers up from zero with rst_n low, as in the lane, and rst_n is released at three phases of
-the I clock after the lane's own release time. A release is taken at the middle of the rst_n
-source's 50 ps edge, against a rising crossing of the I sources at the pins.
+the I clock. A release is taken at the middle of the rst_n source's 50 ps edge, against a rising
+crossing of the I sources at the pins.
 
 =====  ======================================  =========  ==================
 Run    rst_n release                           Time       Captured at (tt)
 =====  ======================================  =========  ==================
-1      a quarter period before a rising edge   1.5413 ns  1.7029 ns
-2      a quarter period after a rising edge    1.8538 ns  1.9529 ns
-3      on a rising edge                        1.6975 ns  1.8279 ns
+1      a quarter period before a rising edge   4.5413 ns  4.7029 ns
+2      a quarter period after a rising edge    4.8538 ns  4.9529 ns
+3      on a rising edge                        4.6975 ns  4.8279 ns
 =====  ======================================  =========  ==================
+
+The releases come late because the level shifter in front of the retimer settles slowly after
+power-up. At the slow corner the reset at the retimer's input is 6 mV at 1.5 ns and reaches 0.27 V
+only 4 ns after power-up. A release before that is taken up on a later edge the earlier it
+comes, so the bench checks that the reset stands at the retimer's input and output with at least
+0.2 V at every release.
 
 The three releases lie at least 1.25 periods apart, so no two of them can be captured on the same
 I edge. At tt a release 99 ps before a rising edge of c8i is still taken up on that edge, and one
 37 ps before it is not, so run 2 comes closest to the retimer's decision. Each run then finds the
-capture edge, which is the last rising crossing of c8ip - c8in before rs8p - rs8n changes, and the first crossing after the release of every divided clock
-(c4, c2 and c1 differentially at zero, ck1, ck500, ck250 and word_clk at vdd/2). If the chain
-starts in the capture edge's phase, each first edge moves from one run to another by exactly as
-much as the capture edge. The bench prints the largest deviation from that over all clocks and
-all pairs of runs as ``phase_error_ps``, and the move of the capture edge between runs 1 and 2 in
-8 GHz periods as ``capture_shift_periods``. ``word_clk_first_rise_ns`` is the time from the
-release to the first word_clk rise in run 1. The bench fails, printing no figure, when a run
-fails, a clock does not start or moves in the 0.5 ns before the release, two runs are captured on
-one edge, or the cells change between the runs.
+capture edge, which is the last rising crossing of c8ip - c8in before rs8p - rs8n changes, and
+the first crossing after the release of every divided clock (c4, c2 and c1 differentially at
+zero, ck1, ck500, ck250 and word_clk at vdd/2). If the chain starts in the capture edge's phase,
+each first edge moves from one run to another by exactly as much as the capture edge.
 
-A run costs about 20 s of CPU for each simulated ns, so it is halted by an ngspice breakpoint on
-the first falling edge of word_clk, which comes about 13 ns after the release. The three runs
-together take 921 s of CPU at tt.
+=========================  ===================================================================
+Figure                     Meaning
+=========================  ===================================================================
+phase_error_ps             largest deviation from that over all clocks and all pairs of runs
+capture_shift_periods      move of the capture edge from run 1 to run 2, in 8 GHz periods
+word_clk_first_rise_ns     release to the first word_clk rise in run 1
+cpu_s                      CPU time of the bench, ngspice included
+=========================  ===================================================================
 
-The figures below are from the schematic, with the estimated wire loads in the cells.
+The bench fails, printing no figure, when a run fails, a clock does not start or moves in the
+0.5 ns before the release, the reset is not settled at a release, two runs are captured on one
+edge, or the cells change between the runs. A run costs about 20 s of CPU for each simulated ns,
+so it is halted by an ngspice breakpoint on the first falling edge of word_clk, about 13 ns after
+the release.
+
+Results
+-------
+
+The figures are from the schematic, with the estimated wire loads in the cells, at the three
+corners of the specification.
 
 ===========================  =========  =========  =========
 Figure                       tt         slow       fast
 ===========================  =========  =========  =========
-phase_error_ps               TT_PE      SL_PE      FA_PE
-capture_shift_periods        TT_CS      SL_CS      FA_CS
-word_clk_first_rise_ns       TT_WR      SL_WR      FA_WR
-cpu_s                        TT_CPU     SL_CPU     FA_CPU
+phase_error_ps               0.028      SL_PE      FA_PE
+capture_shift_periods        2          SL_CS      FA_CS
+word_clk_first_rise_ns       8.928      SL_WR      FA_WR
+cpu_s                        887        SL_CPU     FA_CPU
 ===========================  =========  =========  =========
 
-At tt the first edges follow the capture edge by the delays below, the same in every run to the
-figure above.
+Every clock starts on the same 8 GHz edge count after the capture edge in all three runs. The
+phase error is numerical, well under a picosecond against the 125 ps that one edge more or less
+would give. The first edges follow the capture edge by these delays:
 
-==========  ===============================
-Clock       First edge after capture (ps)
-==========  ===============================
-c4          FIRST_C4
-c2          FIRST_C2
-c1          FIRST_C1
-ck1         FIRST_CK1
-ck500       FIRST_CK500
-ck250       FIRST_CK250
-word_clk    FIRST_WORD
-==========  ===============================
+==========  =========  =========  =========
+Clock       tt (ps)    slow (ps)  fast (ps)
+==========  =========  =========  =========
+c4          269.7      SL_C4      FA_C4
+c2          545.8      SL_C2      FA_C2
+c1          1069.3     SL_C1      FA_C1
+ck1         1267.9     SL_CK1     FA_CK1
+ck500       2429.3     SL_500     FA_500
+ck250       4600.8     SL_250     FA_250
+word_clk    8766.5     SL_WORD    FA_WORD
+==========  =========  =========  =========

@@ -17,8 +17,8 @@ an npn13G2 has a gm of 9.6 mS and about 100 ohm of follower output resistance.
 Two rules run through all the cells. Clock phases come in pairs from an inverter and a pass gate
 sized to the same delay, so that rising and falling outputs see the same clock delay. And no
 stacked node may float while the data beside it changes, because the gate coupling then pumps
-it above vdd. Keepers are therefore weak static inverters, and the stages that select between
-inputs are pass gates fed by static inverters.
+it above vdd. Keepers are therefore weak static inverters, and in the muxes, whose inputs change
+while they are deselected, every latch and select is a pass gate fed by a static inverter.
 
 Clock conversion
 ----------------
@@ -81,9 +81,9 @@ clock, or the first divider may start a period late. The chain's CML reset retim
 from there.
 
 q comes from a static inverter (12 um P, 8 um N) fed by the slave, and it carries sixteen 4:1
-clock pins and 60 fF of wire. Both of its edges come 193 and 200 ps after ck at tt. An earlier
-version drove q straight from the clocked slave stage, which saved a gate but let the clock push
-q 90 mV above vdd while the stage was off.
+clock pins and 60 fF of wire. Its edges come 193 and 200 ps after ck at tt. Driving q straight
+from the clocked slave would save a gate, but the clock would then push q 90 mV above vdd each
+time the slave closes.
 
 4:1 stage
 ---------
@@ -192,19 +192,19 @@ run.
 ========================================  ========  ========  ========
 mux4 bench (``benches/mux4.py``)          tt        slow      fast
 ========================================  ========  ========  ========
-bit errors at 1 Gb/s, of 512              0         SLOWERR   FASTERR
-bit errors at 2 Gb/s, of 512              0         SLOWM2    FASTM2
-setup margin (ps)                         TTSU      SLOWSU    FASTSU
-hold margin (ps)                          TTHO      SLOWHO    FASTHO
-arrival after the 1 GHz edge (ps)         TTAR      SLOWAR    FASTAR
-one 4:1 stage at vdd (mW)                 TTP4      SLOWP4    FASTP4
-dividers and cml_to_cmos (mW)             TTPD      SLOWPD    FASTPD
-CPU (s)                                   TTCPU     SLOWCPU   FASTCPU
+bit errors at 1 Gb/s, of 512              0         0         0
+bit errors at 2 Gb/s, of 512              0         0         0
+setup margin (ps)                         275       166       334
+hold margin (ps)                          202       281       145
+arrival after the 1 GHz edge (ps)         381       532       274
+one 4:1 stage at vdd (mW)                 0.065     0.057     0.075
+dividers and cml_to_cmos (mW)             4.39      3.88      4.98
+CPU (s)                                   286       266       339
 ========================================  ========  ========  ========
 
 The rows mux4_errors and mux4_bits hold the 1 Gb/s errors at 0 and the bits at 254 or more. At
-tt the sixteen 4:1 stages draw 16 x TTP4 mW, and with the eight 2:1 muxes and the dividers the
-vdd side stays well inside its 5 mA plan.
+tt the sixteen 4:1 stages draw 1.04 mW in all. The 2:1 window is tightest on the setup side at the
+slow corner and on the hold side at the fast corner, with about 150 ps either way.
 
 ===========================================  ===========  ===========  ===========
 blocks bench (``benches/cmos_blocks.py``)    tt           slow         fast

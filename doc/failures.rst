@@ -121,6 +121,50 @@ Slices over V_CE when cold (open)
    1.64 V of V_CE and give 15 SOA warnings, and the main tail has 0.34 V against the 0.4 V
    target. The emphasis bases need more lift when cold.
 
+CMOS serializer
+---------------
+
+cml_to_cmos receiver
+   A self-biased CMOS receiver after two V_BE of level shift took 320 ps and gave 45 to 55 %
+   duty cycle. It was replaced by an HBT gain pair, a two-V_BE shift and cross-coupled squaring
+   inverters.
+
+cml_to_cmos overstress
+   A follower tail drain sat at 1.53 V and the gain pair saw 1.8 V of V_CE. An rppd drop in the
+   follower leg and npn13G2v devices for the gain pair and shift followers fix both.
+
+level_shift topology
+   HV NMOS switches needed more than 1.2 V of gate drive for 500 uA, so the cell is an HBT pair
+   with CMOS base drive. Its V_CE of 1.85 V needed cascodes, the off cascode drifted up during
+   long runs until 40 kohm bleeds held it, and the base drivers' overshoot went away when the
+   cmos_mux2 drove them in one stage.
+
+4:1 into 2:1 window
+   The first cut left 26 ps of setup margin at the cmos_mux2 (arrival 430 ps against a 500 ps
+   edge). Pass-gate select stages, matched clock phases, a buffered ck500 pin and a
+   three-inverter clock delay in cmos_mux2 give 166 to 334 ps over the corners.
+
+Divider output edges
+   ck to q differed by 84 ps between edges until the clock phases were matched, and q driven
+   from the clocked slave sat 90 mV over vdd until a static driver took over.
+
+Pumped stacked nodes
+   Clocked keepers and clocked select stages pumped inner nodes to 1.43 to 1.5 V. Static weak
+   keepers and pass-gate latches and selects fix it.
+
+mux4 deck at the slow corner
+   The trapezoidal rule stopped converging at the slow corner after 190 ns. The deck uses Gear
+   integration.
+
+vdd overshoot at the fast corner (open)
+   At vdd = 1.26 V the CMOS edges ring about 60 mV past the rails, and one pair in cmos_mux2
+   reaches 1.38 V for a few ps against the 1.32 V rating.
+
+CML boundary spread (open)
+   The CML clock to level_shift output path takes 347 to 690 ps over the corners, 343 ps of
+   spread against the 250 ps the plan assumed, which leaves the cml_dff about 157 ps of common
+   window.
+
 Lane
 ----
 
