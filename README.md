@@ -21,13 +21,16 @@ settled level stays where the main pair puts it.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), at the corner named, in
-the run named in the last column. The table is written by `python3 tools/results.py` from that
-run's `build/signoff/tx/spec/values.csv`.
+Every figure below comes from the schematic (no block is drawn yet, and the channel is its own
+ladder netlist), at the worst corner named, in the clean-clone sign-off run named above the
+table. The table is written by `python3 tools/results.py` from that run's
+`build/signoff/tx/spec/values.csv`. The transistor lane does not give figures yet: it stops at
+its power-up check because the tail bias has not settled at the reset release (see
+`doc/failures.rst`).
 
 <!-- results start -->
 <!-- written by tools/results.py; do not edit by hand -->
-From `signoff run signoff/tx.toml, commit 18e35c6, 2026-12-20 00:44 UTC`.
+From `signoff run signoff/tx.toml, commit 2642a7a, 2026-12-20 01:11 UTC`.
 
 | Row | Limit | Figure | Unit | Corner | From | Status |
 |---|---|---|---|---|---|---|
