@@ -49,9 +49,9 @@ Stage   Input reset                          Retimed on                       Ou
 ======  ===================================  ===============================  ======================
 Xlsr    rst_n (vdd level)                    none, a level_shift to CML       rstlp/rstln
 Xrr     rstln/rstlp                          rising c8i (cml_dff)             rs8p/rs8n
-Xd4     rs8p/rs8n                            c8i                              rs4p/rs4n
-Xd2     rs4p/rs4n                            c4                               rs2p/rs2n
-Xd1     rs2p/rs2n                            c2                               rs1p/rs1n
+Xd4     rs8p/rs8n                            rising c8i                       rs4p/rs4n
+Xd2     rs4p/rs4n                            rising c4                        rs2p/rs2n
+Xd1     rs2p/rs2n                            rising c2                        rs1p/rs1n
 Xr2c    rs1n/rs1p                            none, a cml_to_cmos              rst1_n
 Xcd500  rst1_n                               falling ck1                      rs500
 Xcd250  rs500                                falling ck500                    rs250
@@ -119,24 +119,27 @@ corners of the specification.
 ===========================  =========  =========  =========
 Figure                       tt         slow       fast
 ===========================  =========  =========  =========
-phase_error_ps               0.028      SL_PE      FA_PE
-capture_shift_periods        2          SL_CS      FA_CS
-word_clk_first_rise_ns       8.928      SL_WR      FA_WR
-cpu_s                        887        SL_CPU     FA_CPU
+phase_error_ps               0.028      0.567      0.197
+capture_shift_periods        2          2          2
+word_clk_first_rise_ns       8.928      9.237      8.725
+cpu_s                        887        711        962
 ===========================  =========  =========  =========
 
-Every clock starts on the same 8 GHz edge count after the capture edge in all three runs. The
-phase error is numerical, well under a picosecond against the 125 ps that one edge more or less
-would give. The first edges follow the capture edge by these delays:
+At every corner each clock starts the same number of 8 GHz periods after the capture edge in all
+three runs, and all three runs are captured on different edges. One edge more or less would move
+a clock by 125 ps. The phase error that remains grows steadily with the time of the capture (run
+1, then 3, then 2), because the bias is still settling after power-up and every delay of the
+chain moves with it, by 2.3 ps/ns at the slow corner. It is a slow change of delay, not of the
+start phase. The first edges of run 1 follow its capture edge by these delays:
 
 ==========  =========  =========  =========
 Clock       tt (ps)    slow (ps)  fast (ps)
 ==========  =========  =========  =========
-c4          269.7      SL_C4      FA_C4
-c2          545.8      SL_C2      FA_C2
-c1          1069.3     SL_C1      FA_C1
-ck1         1267.9     SL_CK1     FA_CK1
-ck500       2429.3     SL_500     FA_500
-ck250       4600.8     SL_250     FA_250
-word_clk    8766.5     SL_WORD    FA_WORD
+c4          269.7      277.2      264.5
+c2          545.8      563.7      533.6
+c1          1069.3     1095.7     1051.0
+ck1         1267.9     1387.6     1194.5
+ck500       2429.3     2616.0     2313.8
+ck250       4600.8     4847.9     4440.6
+word_clk    8766.5     9074.5     8563.9
 ==========  =========  =========  =========

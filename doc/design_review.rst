@@ -21,7 +21,7 @@ it and whether that test exists yet. The pending list names every test that does
      - high
      - rst_n resets every divider directly. Its release is retimed by two CML latches on the I clock and again at each divider.
      - start-up bench, rst_n released at two phases of ck8i, word_clk phase compared; a logic case whose divider model stops its clocks in reset
-     - no
+     - bench yes (run standalone at every corner, not yet under sign-off); logic case no
    * - 2
      - At slow, 105 C, 2.375 V and the top code, a base one V_BE under vcc puts V_BC at +0.3 V, and npn13G2v's collector resistance adds 0.5 V more.
      - high

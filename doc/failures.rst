@@ -184,6 +184,13 @@ Tail bias too slow to power up in a run (open)
    bias cell with a fast start-up, for example a follower that drives vbn from a
    low-impedance node, which has not been designed yet.
 
+level_shift bias after power-up (open)
+   The level shifter's cascode bias charges slowly after the 0.5 ns power ramp. Until it has,
+   the cascodes see up to 2.47 V of V_CE, and at the slow corner the reset at the retimer input
+   reaches 0.27 V only about 4 ns after power-up, later than the lane's release at 1.5 ns. The
+   start-up bench therefore releases rst_n from 4.5 ns on and checks that the reset is asserted
+   at each release.
+
 8 GHz clock at 4 GHz
    The first lane deck gave its clock sources a 250 ps period. The period is now two UIs.
 
