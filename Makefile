@@ -1,23 +1,31 @@
 # wachtel-drive
-PYTHON ?= python3
 CORNER ?= tt
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
+STAMP := $(VENV)/installed
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: test lane mux4 channel signoff clean
+.PHONY: test lane mux4 channel boundary startup signoff clean
 
-test:
+$(STAMP): requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --disable-pip-version-check -q -r requirements.txt
+	touch $(STAMP)
+
+test: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
-lane:
+lane: $(STAMP)
 	CORNER=$(CORNER) $(PYTHON) benches/lane.py --eye doc/img/eye_far_$(CORNER).png
 
-mux4:
+mux4: $(STAMP)
 	CORNER=$(CORNER) $(PYTHON) benches/mux4.py
 
-channel:
+channel: $(STAMP)
 	$(PYTHON) -m wachtel.channel
 	$(PYTHON) benches/channel.py
 
-signoff:
+signoff: $(STAMP)
 	signoff run signoff/tx.toml
 
 clean:

@@ -69,10 +69,17 @@ def select_window(data, rising, falling, period):
     return dict(setup=float(setup.min()), hold=float(hold.min()), arrival=float(np.median(hold)))
 
 
+def _times(*lists):
+    """Sorted copies of edge-time lists, all finite."""
+    arrays = [np.sort(np.asarray(times, dtype=float).ravel()) for times in lists]
+    if not all(np.all(np.isfinite(times)) for times in arrays):
+        raise EdgeError("an edge time is not a number")
+    return arrays
+
+
 def delay_after(events, edges):
     """Median delay from each event back to the latest edge before it."""
-    events = np.asarray(events, dtype=float)
-    edges = np.sort(np.asarray(edges, dtype=float))
+    events, edges = _times(events, edges)
     if events.size == 0 or edges.size == 0:
         raise EdgeError("delay_after needs events and edges")
     index = np.searchsorted(edges, events, side="right") - 1
@@ -84,8 +91,7 @@ def delay_after(events, edges):
 
 def duty_cycle(rising, falling):
     """Mean fraction of each period (rising edge to rising edge) spent high."""
-    rising = np.sort(np.asarray(rising, dtype=float))
-    falling = np.sort(np.asarray(falling, dtype=float))
+    rising, falling = _times(rising, falling)
     if rising.size < 2 or falling.size < 1:
         raise EdgeError("duty cycle needs two rising edges and a falling one")
     fractions = []

@@ -3,8 +3,13 @@ Design review
 
 The plan was reviewed before any circuit existed, by working concrete cases through it and
 recomputing its budgets. A second reading of the plan and the specification added three cases
-(R1 to R3). Each row gives the failing case, its severity, the fix, the test or run that covers
-it and whether that test exists yet. The pending list names every test that does not.
+(R1 to R3). The plan was reviewed again on the first netlists, then independently once their
+fixes were in, and a last time when the pad inductor was added. Each row gives the failing case,
+its severity, the fix, the test or run that covers it and whether that test exists yet. The
+pending list names every test that does not.
+
+Review of the plan
+------------------
 
 .. list-table::
    :header-rows: 1
@@ -63,13 +68,13 @@ it and whether that test exists yet. The pending list names every test that does
      - medium
      - A cml_dff on the 2 GHz clock retimes every level-shifted stream.
      - boundary bench from cml_div2 through cml_to_cmos, cmos_mux2 and level_shift into cml_dff, margin to both window edges; lane at every corner
-     - no
+     - boundary bench written, no run recorded yet; the lane does not measure yet
    * - 9
      - tau set near 1 UI at typical falls to 0.81 UI at the fast corner, and the boost to 6.9 dB.
      - medium
      - tau at least 1 UI at the fast corner, about 1.25 UI at typical.
      - boost_range row at every corner; driver bench printing the pulse width
-     - driver bench at tt
+     - driver bench, run once at each corner; boost_range row no
    * - 10
      - One C_pre with a tail DAC makes tau seven times longer at code 1 than at code 7.
      - medium
@@ -99,7 +104,7 @@ it and whether that test exists yet. The pending list names every test that does
      - medium
      - One bit-order table from the stages' select polarities, used by the gearbox, the mux4 bench and the lane.
      - lane's PRBS7 recurrence check; logic bench
-     - written, the lane does not measure yet
+     - lane check written, the lane does not measure yet; logic bench no
    * - 15
      - The logic's clocks and the gearbox crossing have no stated phase.
      - low
@@ -154,3 +159,169 @@ it and whether that test exists yet. The pending list names every test that does
      - The model carries the emphasis capacitor's voltage as a state limited by the tail current.
      - model check against the driver on 1010 and isolated bits; model agreement rows
      - no
+
+Review of the first netlists
+----------------------------
+
+The first netlists were read again, their benches rerun at tt and at the crossings, and the
+plan revised where a fault lay between blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 20 9
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - 21
+     - Driver, termination at its 50 ohm code and pad in a static data state show 448 fF a side at tt and code 0 (6.5 dB of return loss) and 492 to 569 fF at code 7 (5.3 to 4.3 dB). The driver bench's 50 ohm stand-in for the termination hid it.
+     - high
+     - A capacitance budget for each part of a side, at every code. The fixed leg loses its always-on 222 um switch, the switched legs shrink to what the corners need, the output cells are sized for current density, and the follower is stiff enough at 8 GHz that an on slice adds no Miller capacitance. The budget itself was later replaced (32 and 35).
+     - return_loss row on the blocks bench at every corner and emphasis code, each part's capacitance printed
+     - not built yet
+   * - 22
+     - Modulation code 31 to 32 in traffic charges bit 5's gates from the shared vbn node (3.8 pF against about 7 pF of tail gates). vbn dips 24 mV, and every tail of the slice loses 13 to 15 % of its current for 65 to 85 ns.
+     - high
+     - A current for each block, turned into its own bias with its own decoupling. DAC bits steer at the drain or switch gates from a bias of their own. A code step moves no tail outside its block by more than 0.5 %.
+     - code-step bench (modulation 31 to 32 and back, emphasis 3 to 4, termination across its top bit) printing the worst disturbance outside the stepped block and the settling time; a code step inside the lane's window
+     - not built yet
+   * - 23
+     - Newton finds no operating point for the whole lane, so it powers up with uic, and the bias (100 uA into about 10 pF) needs about 60 ns to settle. The lane stopped at its own bias check at every corner.
+     - high
+     - Start from the DC operating point with rst_n asserted, KLU and ten node sets (40 CPU s at tt), and the per-block bias of 22.
+     - lane prints vbn at t = 0 against the bias cell's own operating point; start-up bench under sign-off
+     - lane check written, the lane does not measure yet; start-up bench under sign-off not built yet
+   * - 24
+     - At tt, from the operating point, the level-shifted stream into the first cml_dff changes 0 to 18 ps before the rising c2b edge. One retimer never follows its input, the far end is mostly wrong, and reltol changes which bits come out.
+     - high
+     - Each retimer captures on the 2 GHz phase whose edge lies in the middle of the window common to every corner and crossing, with at least 60 ps to each edge.
+     - boundary bench (8) at every corner and crossing, margin to both edges; lane at every corner
+     - boundary bench written, no run recorded yet; the lane does not measure yet
+   * - 25
+     - At ss, 1.14 V and -40 C the cmos_div2 release node creeps to 0.70 V in each low half and falls back against the keeper, so the 500, 250 and 125 MHz clocks never start. The cell toggles at 1.17 V and at every locked corner.
+     - high
+     - Set and reset PMOS sized against the keeper at slow and cold (3 um released at 1.10 V in a trial), or a pass-gate latch as in cmos_mux2.
+     - mux4 bench and start-up bench at the crossings
+     - not built yet
+   * - 26
+     - The two-V_BE shift in cml_to_cmos puts the squaring inverters' input at 0 to 0.65 V on a 1.14 V rail at -40 C. The duty cycle is 72.6 %, so the 2 Gb/s stream carries 288 and 712 ps bits.
+     - medium
+     - A shift referenced to the inverters' trip point at vdd, or AC coupling into self-biased inverters, and a duty-cycle row.
+     - clock bench printing the duty cycle at every corner and crossing; duty-cycle row
+     - the CMOS blocks bench prints it at the three locked corners (48.5 to 49.7 %); crossings and row not built yet
+   * - 27
+     - At ss, 2.375 V and -40 C an on emphasis slice has 1.64 V of V_CE in DC at codes 1 to 3 (15 SOA warnings), and the main tail 0.34 V.
+     - medium
+     - Emphasis base lift that follows temperature down to -40 C, with V_BC at slow 105 C checked again (0.26 V now).
+     - driver bench at the crossings, SOA warnings counted
+     - the driver bench counts the warnings and found this case; runs at every crossing not built yet
+   * - 28
+     - At slow and 105 C the predriver's rsil tail drop leaves 0.22 V on its tail and +0.46 V of V_BC on its input pair, and its loads grow 41 %.
+     - medium
+     - rppd for the tail drop and the loads, so swing and tail hold over temperature.
+     - driver bench printing the predriver's tail voltage and V_BC at every corner
+     - not built yet
+   * - 29
+     - Of 27 slips planted in copies of the measurement code, five passed every test: an ignored eye threshold, delay_after by mean and from the wrong side of an edge, duty_cycle from the first period only, and ui_width.lag by mean.
+     - low
+     - Known answers at a nonzero eye threshold, unequal lags where mean and median differ, an event exactly on an edge, and unequal periods. The five slips are kept as patches, and a test applies each to a copy of the code and expects the measurement tests to fail.
+     - the measurement tests and the slip test
+     - yes
+
+Review of the revised plan
+--------------------------
+
+The plan with rows 21 to 29 folded in was reviewed independently, from the requirements and the
+plan alone. Each fault was checked by arithmetic before the plan was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 20 9
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - 30
+     - A fixed leg that gives 50.4 ohm alone at fast -40 C needs code 0.46 there. One tracker pins at code 0, and bring-up holds mid-scale, 32 ohm against the 46 ohm limit. Sizing code 63 to just reach slow 105 C does the same at the top.
+     - high
+     - Fixed leg of about 80 ohm typical (about 54 ohm alone at fast -40 C, near code 4), slow 105 C at code 59 or less, steps of 2 to 2.2 % at the fast corner.
+     - termination rows at both temperature ends at every corner, trip codes printed; logic case with a 3-sigma comparator offset in both signs
+     - not built yet
+   * - 31
+     - At the fast corner, 2.625 V, 12 mA of modulation and 17 mA of emphasis, the code-tracking shift lowers the main emitter by 0.425 V while the off pad rises to about 2.26 V on an emphasised edge. V_CE reaches about 1.76 V against 1.6 V. The slices' bases, tapped ahead of the shift, sit 0.4 V further below the pad at low codes.
+     - high
+     - The V_CE target of 1.55 V holds on a code-7 emphasised edge at the fast corner (about 1.34 V at code 0 in DC), and the emphasis bases carry the same tracking shift as the main bases.
+     - driver bench and the lane's device_stress row at every corner at codes 0 and 7, with 1010 and isolated bits
+     - not built yet
+   * - 32
+     - The 335 fF budget gives 8.2 dB at 50 ohm and 7.9 dB at 54 ohm, and a driver conductance of -1.1 mS at 8 GHz takes the rest. The fixed leg's wide rsil adds 40 to 80 fF of plate capacitance that a switch-only share leaves out.
+     - medium
+     - Each share taken at its own worst corner, the legs' rsil counted in the termination's share, and a floor on the driver's real part at 8 GHz. The figures were later replaced by the budget of 35.
+     - return_loss row at every corner and code, each share and the driver's real part printed
+     - not built yet
+   * - 33
+     - A top DAC bit switched from a node twenty times its gate capacitance still dips by 1/21 of V_GS (about 38 mV), moving the tail by over 20 % for 40 to 55 ns. 12 mA sits at code 31.5, so the background loop dithers across that bit.
+     - medium
+     - The modulation DAC steers at the drain with its gates fixed, the steering switch fits in the tail's headroom, and the top two bits are split into thermometer units.
+     - code-step bench of 22 across codes 31 and 32
+     - not built yet
+   * - 34
+     - Moving the retimers to the falling c2b edge, chosen from the CMOS window alone, moves every retimer output 250 ps later into the half in which the first cml_mux2 selects it, so every transition of that stream glitches.
+     - medium
+     - The capture phase is chosen from the overlap of both windows, and the mux's select polarity and the bit-order table move with it.
+     - boundary bench checking both windows at every corner and crossing; lane's recurrence check
+     - boundary bench written, no run recorded yet; the lane does not measure yet
+
+The pad inductor
+----------------
+
+Return loss measured on copies of the cells ruled out every sizing without an inductor, so the
+plan added a series inductor between pad and output stage. That change was again reviewed
+independently, from the requirements and the plan alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 20 9
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - 35
+     - Slices at Nx=2, slice-base followers at twice the current or Nx=8, the fixed leg without its switch and switches at two thirds of their legs, alone and combined, at tt and slow, codes 0 and 7, reach 7.1 to 7.3 dB at best. With the slice and main bases at AC ground a side still carries 381 to 404 fF (driver 115 to 130 fF, termination 95 to 135 fF, pad 150 to 165 fF).
+     - high
+     - A series pad inductor of 0.7 to 1 nH a side, forming a pi-section with the pad and the output stage (about 13 dB or better at 8 GHz by hand). Budget: pad 150 fF (165 fF at cap_wcs), at most 330 fF behind the inductor at every code and corner, and the driver's real part at 8 GHz above -2 mS.
+     - return_loss row on the blocks bench at every corner and code, over the inductor's spread
+     - not built yet
+   * - 36
+     - At code 7 with 20 ps edges and 1 nH the off collector overshoots its settled level by 80 to 160 mV, 30 to 50 ps after the edge, and more with the driver's negative conductance. A V_CE planned at 1.55 V reaches 1.63 to 1.71 V at the fast corner, and V_BC on the on side at slow 105 C rises by as much.
+     - high
+     - The smallest inductor that holds return loss with margin (about 0.7 nH, 50 to 110 mV of overshoot), 0.15 V of edge excursion in the headroom budget, and the level shift centred against it.
+     - driver bench and lane with the inductor in place, V_CE and V_BC at the collectors at every corner and code, SOA warnings counted
+     - not built yet
+   * - 37
+     - Per-code steps taken into a resistive load and passed through the pads alone read the far-end eye 9 to 14 % low against the same network with the spiral. That is more than half of the 20 % agreement, and it skews the emphasis code that the logic picks.
+     - medium
+     - Steps taken as the driver's output current or at the pad with the inductor, and a model network that carries the inductor's L, R(f) and end capacitances, checked against an AC sweep.
+     - model agreement rows; the model's pulse against the deck's AC sweep
+     - not built yet
+   * - 38
+     - The overshoot grows from 50 to 110 mV at 0.7 nH to 97 to 162 mV at 1.1 nH, the resistance moves from about 1.0 ohm at -40 C to 1.7 ohm at 105 C, and a spiral drawn without the kit's marker extracts as a wire (4.3 to 5.3 dB again).
+     - medium
+     - A temperature coefficient and spread parameters (L 15 % and C 30 % either way, Q from 5 to 20) with the rows held at the worst, figures labelled as an extracted driver with an estimated inductor, a field-solver check kept in the pending list until a solver can be installed, and the kit's marker once the spiral is drawn.
+     - return-loss and stress figures of the blocks bench over the spread
+     - not built yet
+   * - 39
+     - Sized for the full output current or for ESD, a 5 um spiral has 3.5 ohm at 105 C (term_ohm at the pad 54.1 ohm), and a 20 to 30 um one carries 130 to 240 fF and resonates at 12 to 17 GHz.
+     - medium
+     - Sized for about 6 mA of signal current and at most 1 ohm at 105 C, its end capacitances counted in the pad's and the output stage's shares, and term_ohm measured at the termination cell with the inductor's resistance printed beside it.
+     - the inductor's figures printed by the blocks bench; termination rows
+     - not built yet

@@ -89,6 +89,32 @@ def test_delay_after_is_the_median_lag():
         edges.delay_after([0.5], [1.0])
 
 
+@pytest.mark.parametrize("events, clock", [
+    ([0.125, 1.25, 2.875], [0.0, 1.0, 2.0, 3.0]),
+    ([2.875, 1.25, 0.125], [3.0, 2.0, 1.0, 0.0]),
+])
+def test_delay_after_takes_the_median_of_unequal_lags(events, clock):
+    # lags of 0.125, 0.25 and 0.875 have a mean of 0.417
+    assert edges.delay_after(events, clock) == pytest.approx(0.25)
+
+
+def test_delay_after_counts_an_event_on_an_edge_as_no_delay():
+    assert edges.delay_after([2.0], [1.0, 2.0, 3.0]) == 0.0
+    assert edges.delay_after([1.0, 2.25, 3.75], [0.0, 1.0, 2.0, 3.0]) == pytest.approx(0.25)
+
+
+@pytest.mark.parametrize("events, clock", [([1.2, np.nan], [1.0, 2.0]), ([1.2, 2.3], [1.0, np.nan])])
+def test_delay_after_rejects_a_missing_time(events, clock):
+    with pytest.raises(edges.EdgeError):
+        edges.delay_after(events, clock)
+
+
+def test_delay_after_looks_back_not_ahead():
+    # the next edges lie 0.9 and 0.6 ahead
+    assert edges.delay_after([1.1, 2.4], [0.0, 1.0, 2.0, 3.0]) == pytest.approx(0.25)
+    assert edges.delay_after([0.5, 1.5], [1.0]) == pytest.approx(0.5)
+
+
 # duty cycle
 
 @pytest.mark.parametrize("high", [0.3, 0.7])
@@ -103,3 +129,22 @@ def test_duty_cycle_of_a_known_clock(high):
 def test_duty_cycle_rejects_a_glitch():
     with pytest.raises(edges.EdgeError):
         edges.duty_cycle([0.0, 1.0, 2.0], [0.4, 0.5, 1.5])
+
+
+@pytest.mark.parametrize("rising, falling, fraction", [
+    ([0.0, 1.0, 3.0], [0.25, 2.5], 0.5),        # 0.25 of a short period, 0.75 of a long one
+    ([0.0, 2.0, 3.0], [1.5, 2.25], 0.5),
+    ([0.0, 1.0, 2.0, 4.0], [0.5, 1.1, 3.0], (0.5 + 0.1 + 0.5) / 3),
+])
+def test_duty_cycle_averages_every_period(rising, falling, fraction):
+    assert edges.duty_cycle(rising, falling) == pytest.approx(fraction)
+
+
+def test_duty_cycle_ignores_edges_outside_the_periods():
+    assert edges.duty_cycle([1.0, 2.0, 3.0], [0.5, 1.25, 2.75, 3.5]) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("rising, falling", [([0.0, 1.0, 2.0], [0.5, np.nan, 1.5]), ([0.0, np.nan, 2.0], [0.5, 1.5])])
+def test_duty_cycle_rejects_a_missing_time(rising, falling):
+    with pytest.raises(edges.EdgeError):
+        edges.duty_cycle(rising, falling)

@@ -50,6 +50,39 @@ def test_duty_distortion_narrows_width():
     assert result.height == pytest.approx(0.4, abs=1e-9)
 
 
+@pytest.mark.parametrize("threshold, width", [(0.1, 0.9), (-0.1, 0.9), (0.05, 0.95)])
+def test_width_at_a_threshold(threshold, width):
+    # a 2 V/UI edge crosses a threshold t at t/2 UI from the bit boundary
+    time, voltage = nrz(BITS)
+    result = eye.measure(time, voltage, UI, START, BITS, threshold=threshold)
+    assert result.width == pytest.approx(width, abs=0.01)
+    assert result.height == pytest.approx(0.4, abs=1e-9)
+
+
+@pytest.mark.parametrize("threshold, width", [(0.1, 1.0), (0.0, 0.9), (0.2, 0.9), (0.25, 0.85)])
+def test_offset_eye_is_widest_at_its_own_centre(threshold, width):
+    levels = 0.1 + 0.2 * (2.0 * BITS - 1.0)
+    time, voltage = nrz(BITS, levels=levels)
+    result = eye.measure(time, voltage, UI, START, BITS, threshold=threshold)
+    assert result.width == pytest.approx(width, abs=0.01)
+    assert result.height == pytest.approx(0.4, abs=1e-9)
+
+
+@pytest.mark.parametrize("threshold", [0.25, -0.25])
+def test_threshold_outside_the_levels_shuts_the_eye(threshold):
+    time, voltage = nrz(BITS)
+    result = eye.measure(time, voltage, UI, START, BITS, threshold=threshold)
+    assert result.width == 0.0
+    assert result.height == pytest.approx(0.4, abs=1e-9)
+
+
+@pytest.mark.parametrize("threshold", [np.nan, np.inf])
+def test_garbled_threshold_fails(threshold):
+    time, voltage = nrz(BITS)
+    with pytest.raises(ValueError, match="threshold"):
+        eye.measure(time, voltage, UI, START, BITS, threshold=threshold)
+
+
 @pytest.mark.parametrize("delay", [10 / 64, -10 / 64])
 def test_best_phase_follows_the_delay(delay):
     # edges of almost a UI make isolated bits peak only at their centre

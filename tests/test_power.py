@@ -57,12 +57,21 @@ def test_bad_windows_and_data_fail():
 
 
 def test_energy_per_bit():
-    # 300 mW lane, 5 mW a 4:1 stage, 2 mW of dividers: 382 mW at 16 Gb/s
-    assert power.energy_per_bit(0.3, 5e-3, 2e-3) == pytest.approx(23.875, rel=1e-12)
-    assert power.energy_per_bit(0.3, 2e-3, 5e-3) == pytest.approx(21.0625, rel=1e-12)
+    # 300 mW lane of which 1 mW is its clock chain, 5 mW a 4:1 stage, 2 mW of loaded clock chain:
+    # 381 mW at 16 Gb/s
+    assert power.energy_per_bit(0.3, 1e-3, 5e-3, 2e-3) == pytest.approx(23.8125, rel=1e-12)
+    assert power.energy_per_bit(0.3, 1e-3, 2e-3, 5e-3) == pytest.approx(21.0, rel=1e-12)
+    assert power.energy_per_bit(0.3, 2e-3, 5e-3, 1e-3) == pytest.approx(23.6875, rel=1e-12)
 
 
-@pytest.mark.parametrize("parts", [(-0.3, 5e-3, 2e-3), (0.3, -5e-3, 2e-3), (0.3, 5e-3, 0.0), (0.3, float("nan"), 2e-3)])
+def test_clock_chain_is_counted_once():
+    # a lane whose clock chain is its whole power adds nothing beyond the stages and the chain
+    with pytest.raises(ValueError):
+        power.energy_per_bit(2e-3, 2e-3, 5e-3, 2e-3)
+
+
+@pytest.mark.parametrize("parts", [(-0.3, 1e-3, 5e-3, 2e-3), (0.3, 1e-3, -5e-3, 2e-3), (0.3, 1e-3, 5e-3, 0.0),
+                                   (0.3, 1e-3, float("nan"), 2e-3), (0.3, 0.0, 5e-3, 2e-3)])
 def test_energy_of_a_source_or_missing_part_fails(parts):
     with pytest.raises(ValueError):
         power.energy_per_bit(*parts)

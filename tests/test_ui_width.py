@@ -119,6 +119,21 @@ def test_lag_of_a_quarter_period():
     assert ui_width.lag(reference + 31.25 * PS, reference + 125 * PS, 125 * PS) == pytest.approx(93.75 * PS)
 
 
+@pytest.mark.parametrize("lags", [[10, 20, 60], [60, 20, 10]])
+def test_lag_takes_the_median_of_unequal_lags(lags):
+    # a mean would give 30 ps
+    reference = 100 * PS + 125 * PS * np.arange(8)
+    times = reference[[1, 3, 5]] + np.array(lags) * PS
+    assert ui_width.lag(reference, times, 125 * PS) == pytest.approx(20 * PS)
+
+
+def test_lag_folds_and_drops_early_times():
+    reference = 100 * PS + 125 * PS * np.arange(8)
+    times = np.concatenate([[50 * PS], reference[[2, 4]] + 115 * PS, reference[[-1]] + 130 * PS])
+    assert ui_width.lag(reference, times, 125 * PS) == pytest.approx(115 * PS)
+    assert ui_width.lag(reference, reference[[-1]] + 130 * PS, 125 * PS) == pytest.approx(5 * PS)
+
+
 def interleaved(first_bits, second_bits, latency, delay=8 * PS, rows=20):
     """Output wave of a 2:1 mux: row k's high half carries first_bits[k - latency], its low half second_bits."""
     rising = 200 * PS + 2 * UI * np.arange(rows)

@@ -63,6 +63,9 @@ def measure(time, voltage, ui, start, bits, steps=64, threshold=0.0):
     ones, zeros = bits == 1, bits == 0
     if not ones.any() or not zeros.any():
         raise ValueError("an eye needs both ones and zeros")
+    threshold = float(threshold)
+    if not np.isfinite(threshold):
+        raise ValueError(f"the threshold must be a finite voltage, not {threshold}")
 
     phases, samples = fold(time, voltage, ui, start, bits.size, steps)
     lowest_one = samples[ones].min(axis=0)

@@ -39,16 +39,21 @@ def supply_power(time, current, volts, begin, end):
     return -average(time, volts * current, begin, end)
 
 
-def energy_per_bit(lane, stage, dividers, stages=STAGES, rate=RATE):
-    """pJ/bit of the slice from the lane's power at emphasis code 7, one 4:1 stage's and the CMOS dividers'.
+def energy_per_bit(lane, lane_clocks, stage, clocks, stages=STAGES, rate=RATE):
+    """pJ/bit of the slice at emphasis code 7.
 
-    The lane deck carries no 4:1 stage and no CMOS divider, so the mux4 deck's figures are added
-    here, its stage once for each of the slice's sixteen.
+    lane is the lane deck's whole power and lane_clocks the part of it that its CMOS clock chain
+    (cml_to_cmos and the three cmos_div2) draws. The lane's sources stand in for the 4:1 stages,
+    so its clock chain drives none of their clock pins. The mux4 deck's chain does, with the
+    loads of all sixteen stages, so its power (clocks) replaces the lane's, and one 4:1 stage's
+    power (stage) is added for each of the slice's sixteen.
     """
-    parts = {"lane": lane, "stage": stage, "dividers": dividers}
+    parts = {"lane": lane, "lane clock chain": lane_clocks, "stage": stage, "clock chain": clocks}
     for name, value in parts.items():
         if not (np.isfinite(value) and value > 0):
             raise ValueError(f"the {name} power must be a positive load power in W, not {value}")
+    if not lane_clocks < lane:
+        raise ValueError("the lane's clock chain cannot draw more than the whole lane")
     if not rate > 0 or stages < 1:
         raise ValueError("rate and stages must be positive")
-    return (lane + stages * stage + dividers) / rate * 1e12
+    return (lane - lane_clocks + stages * stage + clocks) / rate * 1e12
