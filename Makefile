@@ -21,6 +21,12 @@ lane: $(STAMP)
 mux4: $(STAMP)
 	CORNER=$(CORNER) $(PYTHON) benches/mux4.py
 
+boundary: $(STAMP)
+	CORNER=$(CORNER) $(PYTHON) benches/boundary.py
+
+startup: $(STAMP)
+	CORNER=$(CORNER) $(PYTHON) benches/startup.py
+
 channel: $(STAMP)
 	$(PYTHON) -m wachtel.channel
 	$(PYTHON) benches/channel.py

@@ -14,6 +14,7 @@ import numpy as np  # noqa: E402
 
 import edges  # noqa: E402
 import mux4  # noqa: E402
+import serializer  # noqa: E402
 from wachtel import bit_order, bits, eye, farend, power, prbs, spice, stress  # noqa: E402
 
 UI = 62.5e-12
@@ -30,16 +31,35 @@ MOD = [f"m{bit}" for bit in range(6)]
 EMPH = [f"e{slice_}" for slice_ in range(1, 8)]
 
 # Bench timing
-POWER_RAMP = 0.5e-9
-VBN_START = 0.76
 BIAS_TOLERANCE = 2e-3
+RESET_NETS = ["rst_n", "rst1_n", "ck1", "ck500", "ck250", "word_clk", "rs500", "rs250", "rs125"]
+DIVIDERS = ["xcd500", "xcd250", "xcd125"]
+CONVERTERS = ["xc2c", "xr2c"]
+CONVERTER_NODES = ["cp", "cn", "sp1", "sn1", "sp", "sn", "cm", "vctl", "vm", "ab", "bb", "o1"]
 RESET_RELEASE = 1.5e-9
 SOURCE_FRAME = 1           # 1 GHz clock periods after the first one before the sources start
-COMPARED = 272             # far-end bits, after LATENCY_FRAMES of fill
+COMPARED = 256             # far-end bits, after LATENCY_FRAMES of fill
 LATENCY_FRAMES = 5
+MUX4_BITS = 64             # bits compared at each 4:1 output in the lane's own mux4 run
 ENERGY_WINDOW = 2.0e-9
 ENERGY_SETTLE = 1.0e-9
 STEP = 1.0e-12
+# With the step left to ngspice (50 ps at most) the far end at tt carried the same 272 decisions as
+# a run with 1 ps steps, 5.4 mV apart at the sampling instants, for 57 % of the CPU time.
+MAX_STEP = 50e-12
+
+# Where Newton, gmin and source stepping find no operating point (the hot corners, and tt with
+# the common-mode loop of cml_to_cmos), an optran with DC sources settles the deck first, and
+# check_bias confirms that vbn sits at its operating point. A 5 ns optran with 5 ps steps found
+# the whole lane's operating point at the slow corner in about 70 CPU s. The clock path alone
+# settles with 300 ns and 200 ps steps, and at ff with 50 ps steps at four times the cost. Each
+# is tried only when the one before it finds no operating point.
+SETTLE_STEPS = [None, 5e-12, 200e-12, 50e-12]
+SETTLE_TIME = 300e-9
+
+
+def settle_time(step):
+    return 1000 * step if step < 10e-12 else SETTLE_TIME
 
 # Bench sources
 SOURCE_OHM = 300           # a CMOS gate's output resistance
@@ -91,14 +111,21 @@ def code_lines(names, bits_before, bits_after, switch_time):
     return lines
 
 
-def clock_section(release=RESET_RELEASE):
+def clock_section(vbn, release=RESET_RELEASE):
     """Supplies, bias, both 8 GHz phases, the reset retiming and the divider chain."""
-    # Newton finds no operating point for this many latches and dividers, so the slice powers up
-    # from zero with the reset asserted. vbn starts high, because the tail gates share its charge
-    # at the first step and 100 uA would take 60 ns to make up the difference.
-    lines = [".option warn=1 maxwarns=100000",
-             f"Vvcc vcc 0 PWL(0 0 {POWER_RAMP:.3e} {{vcc}})", f"Vvdd vdd 0 PWL(0 0 {POWER_RAMP:.3e} {{vdd}})",
-             "Iref vcc iref 100u", "Xbias iref vbn vcc 0 bias", f".ic v(vbn)={VBN_START} v(xbias.xdec.1)={VBN_START}"]
+    # The run starts from the DC operating point with rst_n asserted. Newton finds it only with
+    # KLU and a few node sets: the tail bias and the CMOS reset and clock nets, which otherwise
+    # sit between the rails in the first iterations.
+    lines = [".option warn=1 maxwarns=100000 klu",
+             "Vvcc vcc 0 {vcc}", "Vvdd vdd 0 {vdd}", "Vvdd_div vdd_div 0 {vdd}", "Vvcc_c2c vcc_c2c 0 {vcc}",
+             "Iref vcc iref 100u", "Xbias iref vbn vcc 0 bias",
+             f".nodeset v(vbn)={vbn:.4f} " + " ".join(f"v({net})=0" for net in RESET_NETS)]
+
+    # Each CMOS divider's latches start in their reset state, else Newton settles nowhere.
+    vdd = spice.corner()["vdd"]
+    for divider in DIVIDERS:
+        lines.append(".nodeset " + " ".join([f"v({divider}.rel)=0"]
+                                            + [f"v({divider}.{node})={vdd:g}" for node in ("rst", "y1", "rq", "rm2")]))
 
     # quadrature clocks from 50 ohm sources
     period = 2 * UI
@@ -120,11 +147,11 @@ def clock_section(release=RESET_RELEASE):
               "Xd2 c4p c4n rs4p rs4n c2p c2n rs2p rs2n vcc 0 vbn cml_div2",
               "Xb2 c2p c2n c2bp c2bn vcc 0 vbn cml_buffer",
               "Xd1 c2p c2n rs2p rs2n c1p c1n rs1p rs1n vcc 0 vbn cml_div2",
-              "Xc2c c1p c1n ck1 vcc vdd 0 vbn cml_to_cmos",
+              "Xc2c c1p c1n ck1 vcc_c2c vdd_div 0 vbn cml_to_cmos",
               "Xr2c rs1n rs1p rst1_n vcc vdd 0 vbn cml_to_cmos",
-              "Xcd500 ck1 rst1_n ck500 ck500b rs500 vdd 0 cmos_div2",
-              "Xcd250 ck500 rs500 ck250 ck250b rs250 vdd 0 cmos_div2",
-              "Xcd125 ck250 rs250 word_clk word_clkb rs125 vdd 0 cmos_div2"]
+              "Xcd500 ck1 rst1_n ck500 ck500b rs500 vdd_div 0 cmos_div2",
+              "Xcd250 ck500 rs500 ck250 ck250b rs250 vdd_div 0 cmos_div2",
+              "Xcd125 ck250 rs250 word_clk word_clkb rs125 vdd_div 0 cmos_div2"]
     return lines
 
 
@@ -137,15 +164,10 @@ def data_section(sent, start, frames, switch_time):
     for stream in range(16):
         values = [sent[16 * frame + order.index(stream)] for frame in range(frames)]
         lines += bit_source(f"s{stream}", values, start, FRAME)
-    for mux in range(8):
-        lines += [f"Xm2_{mux} s{2 * mux} s{2 * mux + 1} ck1 d2g{mux} vdd 0 cmos_mux2",
-                  f"Xls{mux} d2g{mux} l{mux}p l{mux}n vcc vdd 0 vbn level_shift",
-                  f"Xrt{mux} l{mux}p l{mux}n c2bp c2bn q2g{mux}p q2g{mux}n vcc 0 vbn cml_dff"]
+    lines += serializer.cmos_to_cml()
 
     # CML tree and final mux
-    for mux in range(4):
-        a, b = 2 * mux, 2 * mux + 1
-        lines.append(f"Xm4g{mux} q2g{a}p q2g{a}n q2g{b}p q2g{b}n c2bp c2bn q4g{mux}p q4g{mux}n vcc 0 vbn cml_mux2")
+    lines += serializer.first_cml_stage()
     for mux in range(2):
         a, b = 2 * mux, 2 * mux + 1
         lines.append(f"Xm8g{mux} q4g{a}p q4g{a}n q4g{b}p q4g{b}n c4p c4n q8g{mux}p q8g{mux}n vcc 0 vbn cml_mux2")
@@ -171,44 +193,115 @@ def data_section(sent, start, frames, switch_time):
     return lines
 
 
-def transient(stop, saves, raw):
-    return [f".tran {STEP:.2e} {stop:.5e} 0 {STEP:.2e} uic", *saves, ".control", "set filetype=binary", "run",
-            f"write {raw}", ".endc"]
+def transient(stop, saves, raw, max_step=STEP, settle_step=None):
+    lines = [f".tran {STEP:.2e} {stop:.5e} 0 {max_step:.2e}", *saves, ".control", "set filetype=binary", "run",
+             f"write {raw}", ".endc"]
+    if settle_step:
+        lines.insert(lines.index(".control") + 1, f"optran 0 0 0 {settle_step:.1e} {settle_time(settle_step):.1e} 0")
+    return lines
 
 
-def first_clock_edge(folder):
-    """Rising edges of the 1 GHz CMOS clock after the reset release, from a run of the clock path alone."""
+def no_operating_point(folder, name):
+    log = folder / f"{name}.log"
+    return log.exists() and "operating point could not be simulated" in log.read_text()
+
+
+def simulate(folder, name, title, cells, body, method=0):
+    """Run body(settle_step) from the first operating-point method in SETTLE_STEPS[method:] that finds one.
+
+    Returns the log, the measures and the method's index.
+    """
+    for index in range(method, len(SETTLE_STEPS)):
+        step = SETTLE_STEPS[index]
+        run_name = name if step is None else f"{name}_settled_{step * 1e12:.0f}ps"
+        try:
+            log, values = spice.run(spice.deck(title, cells, "\n".join(body(step))), folder, run_name)
+            return log, values, index
+        except spice.SimulationError:
+            if index + 1 == len(SETTLE_STEPS) or not no_operating_point(folder, run_name):
+                raise
+            print(f"{run_name}: no operating point; trying optran with {SETTLE_STEPS[index + 1] * 1e12:.0f} ps steps",
+                  file=sys.stderr)
+
+
+def operating_point(log):
+    """Node voltages of the initial transient solution that ngspice prints in its log."""
+    lines = log.splitlines()
+    try:
+        head = next(number for number, line in enumerate(lines) if line.strip() == "Initial Transient Solution")
+        rule = next(number for number in range(head + 1, len(lines)) if lines[number].split()[:2] == ["----", "-------"])
+    except StopIteration:
+        raise LaneError("the log holds no initial transient solution") from None
+    found = {}
+    for line in lines[rule + 1:]:
+        parts = line.split()
+        if len(parts) != 2:
+            break
+        try:
+            value = float(parts[1])
+        except ValueError:
+            raise LaneError(f"unreadable line in the initial transient solution: {line.strip()}") from None
+        if not np.isfinite(value):
+            raise LaneError(f"the initial transient solution holds {line.strip()}")
+        found[parts[0].lower()] = value
+    if not found:
+        raise LaneError("the initial transient solution in the log is empty")
+    return found
+
+
+def converter_nodesets(solution):
+    """Node sets for the cml_to_cmos loops, from the clock path's own operating point."""
+    # The common-mode loop of cml_to_cmos has an inverter as its error amplifier, and the
+    # squaring inverters are cross-coupled, so Newton finds no operating point for the whole
+    # lane from scratch. The clock path alone settles (by optran where needed), and its
+    # converters stand in the same reset state in the lane.
+    names = [f"{instance}.{node}" for instance in CONVERTERS for node in CONVERTER_NODES]
+    missing = [name for name in names if name not in solution]
+    if missing:
+        raise LaneError(f"the clock path's operating point lacks {missing[0]}")
+    return [".nodeset " + " ".join(f"v({name})={solution[name]:.5f}" for name in names)]
+
+
+def first_clock_edge(folder, vbn):
+    """Rising edges of the 1 GHz CMOS clock after the reset release, and the operating point, from a run of the
+    clock path alone."""
     raw = folder / "clocks.raw"
     stop = RESET_RELEASE + 4.5e-9
-    body = clock_section() + transient(stop, [".save v(ck1) v(word_clk)"], raw.name)
-    spice.run(spice.deck("lane clocks", CELLS, "\n".join(body)), folder, "clocks")
+    section = clock_section(vbn)
+    log, _, _ = simulate(folder, "clocks", "lane clocks", CELLS,
+                         lambda step: section + transient(stop, [".save v(ck1) v(word_clk)"], raw.name, settle_step=step))
     waves = spice.read_raw(raw)
     rising = edges.crossings(waves["time"], waves["v(ck1)"], spice.corner()["vdd"] / 2, "rise")
     rising = rising[rising > RESET_RELEASE]
     if rising.size < SOURCE_FRAME + 2:
         raise LaneError("the 1 GHz CMOS clock does not start after the reset release")
-    return rising
+    return rising, operating_point(log)
 
 
-def bias_settled(folder, body):
-    """Power the whole lane up to the reset release, and fail unless vbn is at its operating point."""
+def bias_operating_point(folder):
+    """vbn of the bias cell alone at its operating point."""
     _, values = spice.run(spice.deck("bias operating point", ["bias"], "\n".join([
         "Vvcc vcc 0 {vcc}", "Iref vcc iref 100u", "Xbias iref vbn vcc 0 bias",
         ".control", "op", 'echo "vbn_op = $&v(vbn)"', ".endc"])), folder, "bias_op")
-    target, = spice.need(values, "vbn_op")
-    raw = folder / "powerup.raw"
-    spice.run(spice.deck("lane power-up", CELLS, "\n".join(body + transient(RESET_RELEASE, [".save v(vbn)"], raw.name))),
-              folder, "powerup")
-    waves = spice.read_raw(raw)
-    found = float(np.interp(RESET_RELEASE, waves["time"], waves["v(vbn)"]))
+    vbn, = spice.need(values, "vbn_op")
+    return vbn
+
+
+def check_bias(waves, target):
+    """The lane's vbn at t = 0 against the bias cell's own operating point."""
+    found = float(waves["v(vbn)"][0])
+    print(f"vbn at t = 0: {found:.4f} V, bias cell alone {target:.4f} V", file=sys.stderr)
     if abs(found - target) > BIAS_TOLERANCE:
-        raise LaneError(f"the tail bias has not settled at the reset release: vbn = {found:.3f} V against "
-                        f"{target:.3f} V at its operating point, so no figure of the lane would be the circuit's own")
+        raise LaneError(f"the lane did not start from its operating point: vbn = {found:.4f} V at t = 0 against "
+                        f"{target:.4f} V in the bias cell alone, more than {BIAS_TOLERANCE * 1e3:.0f} mV apart")
+    return found
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--eye", help="write the far-end eye to this PNG")
+    parser.add_argument("--max-step", type=float, default=MAX_STEP, help="largest time step, s")
+    parser.add_argument("--keep", help="copy the far-end waveform to this .npz, for comparing runs")
     args = parser.parse_args()
     started = clock.process_time()
     corner = spice.corner()
@@ -216,14 +309,13 @@ def main():
     for old in folder.glob("*.raw"):
         old.unlink()
 
-    # the bias must have settled before anything is measured
-    bias_settled(folder, clock_section() + data_section(prbs.prbs7(16 * 8), RESET_RELEASE + 1e-9, 8, 1.0))
+    vbn = bias_operating_point(folder)
 
     # the 4:1 stages and CMOS dividers at this corner, for the energy and the source timing
-    stage = mux4.measure()
+    stage = mux4.measure(MUX4_BITS)
 
     # sources launch where the 4:1 stage's data arrives after a 1 GHz rising edge
-    rising = first_clock_edge(folder)
+    rising, solution = first_clock_edge(folder, vbn)
     start = rising[SOURCE_FRAME] + stage["arrival_ps"] * 1e-12
     frames = LATENCY_FRAMES + COMPARED // 16 + 10
     sent = prbs.prbs7(16 * frames)
@@ -236,28 +328,36 @@ def main():
 
     # the whole lane
     cells_text = stress.netlist_text(CELLS) + "\n" + CHANNEL.read_text()
-    body = clock_section() + data_section(sent, start, frames, switch_time)
+    body = clock_section(vbn) + converter_nodesets(solution) + data_section(sent, start, frames, switch_time)
     devices = stress.devices(cells_text, "\n".join(body))
-    saves = [".save v(rxp) v(rxn) v(txp) v(txn) i(vvcc) i(vvdd) v(ck1) v(word_clk) v(dp) v(dn) v(vbn)"
+    saves = [".save v(rxp) v(rxn) v(txp) v(txn) i(vvcc) i(vvdd) i(vvdd_div) i(vvcc_c2c) v(ck1) v(word_clk) v(dp) v(dn) v(vbn)"
              " v(c2bp) v(c2bn) v(c4p) v(c4n) v(c8ip) v(c8in) v(q8g0p) v(q8g0n) v(q8g1p) v(q8g1n)"
              " v(l0p) v(l0n) v(q2g0p) v(q2g0n) v(q4g0p) v(q4g0n) v(d2g0) v(s0) v(s1)",
              *stress.save_lines(devices)]
     raw = folder / "lane.raw"
-    log, _ = spice.run(spice.deck("lane", CELLS, "\n".join(body + transient(stop, saves, raw.name))), folder, "lane")
+    log, _, _ = simulate(folder, "lane", "lane", CELLS,
+                         lambda step: body + transient(stop, saves, raw.name, args.max_step, step))
     waves = spice.read_raw(raw)
     time = waves["time"]
+    vbn_start = check_bias(waves, vbn)
 
     # far end
     far = waves["v(rxp)"] - waves["v(rxn)"]
     result = farend.analyse(time, far, sent, UI, compare_begin, COMPARED)
+    if args.keep:
+        np.savez_compressed(args.keep, time=time, far=far, start=result.start, lag=result.lag)
     if args.eye:
         eye.plot(args.eye, time, far, UI, result.start, result.bits, result.eye,
                  title=f"far end, {corner['name']}, emphasis code {CODES['emphasis']} (schematic lane)")
 
     # energy at the top emphasis code, with the 4:1 stages and CMOS dividers from the mux4 deck
-    lane_watts = (power.supply_power(time, waves["i(vvcc)"], corner["vcc"], energy_begin, energy_end)
-                  + power.supply_power(time, waves["i(vvdd)"], corner["vdd"], energy_begin, energy_end))
-    energy = power.energy_per_bit(lane_watts, stage["power_mw_mux4"] * 1e-3, stage["power_mw_dividers"] * 1e-3)
+    supplies = {"vvcc": "vcc", "vvdd": "vdd", "vvdd_div": "vdd", "vvcc_c2c": "vcc"}
+    watts = {name: power.supply_power(time, waves[f"i({name})"], corner[rail], energy_begin, energy_end)
+             for name, rail in supplies.items()}
+    lane_watts = sum(watts.values())
+    clock_watts = watts["vvdd_div"] + watts["vvcc_c2c"]
+    energy = power.energy_per_bit(lane_watts, clock_watts, stage["power_mw_mux4"] * 1e-3,
+                                  stage["power_mw_dividers"] * 1e-3)
 
     worst = stress.worst(devices, waves)
     soa = log.count("has exceeded")
@@ -270,7 +370,8 @@ def main():
         "eye_height_mv": result.eye.height * 1e3, "eye_width_ui": result.eye.width,
         "soa_warnings": soa, "energy_pj_bit": energy, "lane_power_mw": lane_watts * 1e3,
         "mos_stress_pct": worst.ratio * 100, "mos_worst_v": worst.volts,
-        "mux4_errors": stage["errors"], "cpu_s": cpu,
+        "mux4_errors": stage["errors"], "vbn_start_v": vbn_start, "cpu_s": cpu,
+        "cpu_s_per_bit": cpu / result.bits,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

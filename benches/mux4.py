@@ -35,7 +35,7 @@ SOURCE_OHMS = 300
 EXTRA_PIN_LOAD = {"ck": 7 * 6.0e-15, "ck500": 14 * 6.0e-15, "ck250": 14 * 14.3e-15}
 
 
-def streams():
+def streams(words_sent=WORDS):
     """Word bits for the 4:1 stages on inputs a and b, so that the 2:1 output is one PRBS7 sequence.
 
     Each 4:1 stage sends d0, d1, d2, d3, and the 2:1 stage sends one bit of each of its inputs
@@ -43,9 +43,17 @@ def streams():
     gets the even bits of each group of eight and stage b the odd ones.
     """
     first = bit_order.stage_first()["cmos_mux2"]
-    line = prbs.prbs7(8 * WORDS)
-    words = line.reshape(WORDS, 8)
+    line = prbs.prbs7(8 * words_sent)
+    words = line.reshape(words_sent, 8)
     return line, words[:, first::2], words[:, 1 - first::2]
+
+
+def length(compared):
+    """Words sent and the stop time for a run that compares this many bits at each 4:1 output."""
+    if compared == COMPARED:
+        return WORDS, STOP
+    words_sent = WORDS - (COMPARED - compared) // 4
+    return words_sent, STOP - (COMPARED - compared) * PERIOD
 
 
 def _pwl(values, vdd):
@@ -59,8 +67,9 @@ def _pwl(values, vdd):
     return "pwl(" + " ".join(points) + ")"
 
 
-def build(vdd, vcc, raw_name):
-    _, words_a, words_b = streams()
+def build(vdd, vcc, raw_name, compared=COMPARED):
+    words_sent, stop = length(compared)
+    _, words_a, words_b = streams(words_sent)
     data = []
     for stage, words in (("a", words_a), ("b", words_b)):
         for position in range(4):
@@ -112,12 +121,12 @@ cshift y 0 3f
 * converging at a clock edge 190 ns into the run at the slow corner.
 .option warn=1 method=gear
 .save v(ck) v(xmux2.ckt) v(ya) v(yb) v(y) i(vm4) i(vdiv) i(vcc2)
-.tran 2p {STOP:.5e} 0 25p
+.tran 2p {stop:.5e} 0 25p
 .control
 run
-meas tran i_mux4 avg i(vm4) from={POWER_FROM:.5e} to={STOP:.5e}
-meas tran i_div avg i(vdiv) from={POWER_FROM:.5e} to={STOP:.5e}
-meas tran i_c2c avg i(vcc2) from={POWER_FROM:.5e} to={STOP:.5e}
+meas tran i_mux4 avg i(vm4) from={POWER_FROM:.5e} to={stop:.5e}
+meas tran i_div avg i(vdiv) from={POWER_FROM:.5e} to={stop:.5e}
+meas tran i_c2c avg i(vcc2) from={POWER_FROM:.5e} to={stop:.5e}
 echo "i_mux4 = $&i_mux4"
 echo "i_div = $&i_div"
 echo "i_c2c = $&i_c2c"
@@ -140,7 +149,7 @@ def _compare(received, sent, first, label):
     return errors, count
 
 
-def analyse(waves, vdd):
+def analyse(waves, vdd, span=COMPARED):
     """Figures from the waveforms: bit errors at both rates and the window at the 2:1 inputs.
 
     Arrival is taken from the 1 GHz clock at the cmos_mux2 pin; the margins are taken to the
@@ -154,26 +163,29 @@ def analyse(waves, vdd):
     rising = edges.crossings(time, waves["v(ck)"], level, "rise")
     falling = edges.crossings(time, waves["v(ck)"], level, "fall")
     after = np.nonzero(rising > RELEASE - 0.45 * PERIOD)[0]
-    if after.size < SKIP + COMPARED + 2:
+    if after.size < SKIP + span + 2:
         raise spice.SimulationError("the 1 GHz clock stops before the compared span ends")
     base = after[0] + SKIP
-    start, end = rising[base], rising[base + COMPARED]
+    start, end = rising[base], rising[base + span]
 
-    line, words_a, words_b = streams()
+    line, words_a, words_b = streams(length(span)[0])
     expected = {"v(ya)": words_a.reshape(-1), "v(yb)": words_b.reshape(-1)}
     errors = count = 0
     found_all = []
     for name, sent in expected.items():
         found = edges.crossings(time, waves[name], level)
         found = found[(found > start) & (found < end)]
-        if found.size < COMPARED // 4:
-            raise spice.SimulationError(f"{name} barely toggles: {found.size} edges in {COMPARED} bits")
+        if found.size < span // 4:
+            raise spice.SimulationError(f"{name} barely toggles: {found.size} edges in {span} bits")
         found_all.append(found)
         arrival = edges.delay_after(found, rising)
-        received = bitcheck.sample(time, waves[name], start + arrival + PERIOD / 2, PERIOD, COMPARED, level)
-        wrong, compared = _compare(received, sent, SKIP - LAUNCH, name)
+        received = bitcheck.sample(time, waves[name], start + arrival + PERIOD / 2, PERIOD, span, level)
+        wrong, checked = _compare(received, sent, SKIP - LAUNCH, name)
         errors += wrong
-        count += compared
+        count += checked
+
+    inside = (rising >= start) & (rising <= end)
+    duty = edges.duty_cycle(rising[inside], falling[(falling > start) & (falling < end)])
 
     data = np.concatenate(found_all)
     select_rising = edges.crossings(time, waves["v(xmux2.ckt)"], level, "rise")
@@ -183,30 +195,41 @@ def analyse(waves, vdd):
 
     out = edges.crossings(time, waves["v(y)"], level)
     out = out[(out > start) & (out < end)]
-    if out.size < COMPARED // 2:
+    if out.size < span // 2:
         raise spice.SimulationError(f"the 2:1 output barely toggles: {out.size} edges")
     delay = edges.delay_after(out, np.concatenate([rising, falling]))
     received = bitcheck.sample(time, waves["v(y)"], start + PERIOD / 2 + delay + PERIOD / 4, PERIOD / 2,
-                               2 * COMPARED, level)
-    mux2_errors, mux2_bits = _compare(received, line, 2 * (SKIP - LAUNCH), "v(y)")
+                               2 * span, level)
+    # A clock far from 50 % duty gives the 2:1 output unequal UIs, and the sampling at half
+    # periods then reads it a bit off. The message names the duty so that this is not taken
+    # for a divider phase fault, which the 1 Gb/s check above would have caught.
+    try:
+        mux2_errors, mux2_bits = _compare(received, line, 2 * (SKIP - LAUNCH), "v(y)")
+    except bitcheck.AlignmentError as problem:
+        raise bitcheck.AlignmentError(
+            f"{problem} (the 1 GHz clock is high for {100 * duty:.1f} % of its period, and the 1 Gb/s "
+            f"streams had {errors} errors in {count} bits)") from None
 
     return dict(errors=errors, bits=count, mux2_errors=mux2_errors, mux2_bits=mux2_bits,
                 setup_margin_ps=window["setup"] * 1e12, hold_margin_ps=window["hold"] * 1e12,
-                arrival_ps=arrival * 1e12)
+                arrival_ps=arrival * 1e12, clock_duty_pct=100 * duty)
 
 
-def measure():
-    """Run the deck at the current corner and return the mux4 figures as a dict."""
+def measure(compared=COMPARED):
+    """Run the deck at the current corner and return the mux4 figures as a dict.
+
+    The lane needs only the arrival and the power, and takes a shorter run (fewer bits compared).
+    """
     corner = spice.corner()
     folder = spice.run_folder("mux4")
     raw = folder / "mux4.raw"
     if raw.exists():
         raw.unlink()
-    log, values = spice.run(build(corner["vdd"], corner["vcc"], raw.name), folder, "mux4")
+    log, values = spice.run(build(corner["vdd"], corner["vcc"], raw.name, compared), folder, "mux4")
     i_mux4, i_div, i_c2c = spice.need(values, "i_mux4", "i_div", "i_c2c")
     if not raw.exists():
         raise spice.SimulationError(f"ngspice wrote no waveforms to {raw}")
-    figures = analyse(spice.read_raw(raw), corner["vdd"])
+    figures = analyse(spice.read_raw(raw), corner["vdd"], compared)
     figures["power_mw_mux4"] = -i_mux4 * corner["vdd"] * 1e3
     figures["power_mw_dividers"] = -(i_div * corner["vdd"] + i_c2c * corner["vcc"]) * 1e3
     warnings = log.count("has exceeded")

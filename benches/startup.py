@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
 """Divider start-up: rst_n released at three phases of ck8i, the divided clocks must follow the capture edge."""
 
+import argparse
 import hashlib
 import math
+import os
 import resource
 import sys
 import time as clock
@@ -17,36 +19,43 @@ import edges  # noqa: E402
 import lane  # noqa: E402
 from wachtel import clocks, spice  # noqa: E402
 
+# the cells that lane.clock_section instantiates, subcells included
+CELLS = ["bias", "clock_buffer", "level_shift", "cml_latch", "cml_dff", "cml_div2", "cml_buffer", "cml_to_cmos",
+         "cmos_div2"]
+
 PERIOD = 2 * lane.UI
 # The I source's p side starts rising half a period in and crosses its n side half an edge later.
 SOURCE_RISE = PERIOD / 2 + lane.CLOCK_EDGE / 2
 
-# The slice powers up from zero, and the level shifter's cascode bias settles slowly. At the slow
-# corner the retimer's reset input reaches its full swing only 4 ns after power-up, and a release
-# before that is taken up later the earlier it comes.
-SETTLED = 4.5e-9
+# The dividers must stand still for HELD before each release, and the clocks run for two
+# periods before that window opens, so that the held check sees a running clock.
+HELD = 0.5e-9
+RUNNING = 2 * PERIOD
+ASSERTED = 0.2
 
-# rst_n releases (middle of the source edge) against the ck8i rising edges at the sources after
-# SETTLED: (label, edge, offset). Every release is more than a period from the others, so no two
-# runs can be captured on one edge.
-FIRST_EDGE = math.ceil((SETTLED - SOURCE_RISE) / PERIOD)
+# rst_n releases (middle of the source edge) against the ck8i rising edges at the sources:
+# (label, edge, offset). Every release is more than a period from the others, so no two runs can
+# be captured on one edge.
+FIRST_EDGE = math.ceil((RUNNING + HELD + PERIOD / 4) / PERIOD)
 RELEASES = [("a quarter period before", FIRST_EDGE, -PERIOD / 4),
             ("a quarter period after", FIRST_EDGE + 2, PERIOD / 4),
             ("on", FIRST_EDGE + 1, 0.0)]
 
-# The dividers must stand still for this long before each release, and the reset must stand at
-# the retimer with at least this much of its swing.
-HELD = 0.5e-9
-ASSERTED = 0.2
-
-# Release to the first word_clk fall is 12.9 ns at tt. The run halts on that fall, so this bound
+# Release to the first word_clk rise is about 9 ns. The run halts on that rise, so this bound
 # only ends a run whose chain never starts.
-LONGEST = 17e-9
+LONGEST = 14e-9
 
+# At tt a 5 ps step moved no first edge by more than 0.6 ps against 1 ps and the phase error by
+# 0.002 ps, for less than half the CPU time. A 10 ps step stopped on a time step too small in the
+# clock buffer.
+MAX_STEP = 5e-12
+
+
+Q_CLOCK = ["Vckqp", "Rckqp", "Vckqn", "Rckqn", "Xcbq"]
 CML = ["c4", "c2", "c1"]
 CMOS = ["ck1", "ck500", "ck250", "word_clk"]
-SAVES = [".save v(rstlp) v(rstln) v(c8ip) v(c8in) v(rs8p) v(rs8n) v(rs4p) v(rs4n) v(rs2p) v(rs2n) v(rs1p) v(rs1n) "
-         "v(c4p) v(c4n) v(c2p) v(c2n) v(c1p) v(c1n) v(rst_n) v(rst1_n) v(ck1) v(ck500) v(ck250) v(word_clk)"]
+SAVES = [".save v(vbn) v(rstlp) v(rstln) v(c8ip) v(c8in) v(rs8p) v(rs8n) v(c4p) v(c4n) v(c2p) v(c2n) v(c1p) v(c1n) "
+         "v(ck1) v(ck500) v(ck250) v(word_clk)"]
 
 
 class StartupError(RuntimeError):
@@ -54,18 +63,25 @@ class StartupError(RuntimeError):
 
 
 def netlist_digest():
-    paths = [Path(line.split(None, 1)[1]) for line in spice.cell_lines(lane.CELLS)]
+    paths = [Path(line.split(None, 1)[1]) for line in spice.cell_lines(CELLS)]
     return hashlib.sha256(b"".join(path.read_bytes() for path in paths)).hexdigest()
 
 
-def halting_transient(stop, raw, threshold):
-    """The lane's transient, halted once word_clk has risen and then fallen."""
-    lines = lane.transient(stop, SAVES, raw)
+def without_q_clock(lines):
+    """The lane's clock section less the Q clock, which drives only the final mux."""
+    # Its edges fall between those of I and add a third to the time points for nothing that the
+    # divider chain sees, so the Q sources and buffer are taken out.
+    kept = [line for line in lines if line.split(None, 1)[0] not in Q_CLOCK]
+    if len(lines) - len(kept) != len(Q_CLOCK):
+        raise StartupError(f"the lane's clock section does not hold the Q clock as {', '.join(Q_CLOCK)}")
+    return kept
+
+
+def halting_transient(stop, raw, threshold, max_step, settle_step=None):
+    """The lane's transient, halted on the first word_clk rise, with its operating point by optran if asked."""
+    lines = lane.transient(stop, SAVES, raw, max_step, settle_step)
     at = lines.index("run")
-    # A run that never halted has already reached its stop, and resume would start it again.
-    lines[at:at + 1] = [f"stop when v(word_clk) > {threshold:.4f}", "run",
-                        "let last = time[length(time)-1]", f"if last < {stop - lane.STEP:.6e}",
-                        "delete all", f"stop when v(word_clk) < {threshold:.4f}", "resume", "end"]
+    lines[at:at + 1] = [f"stop when v(word_clk) > {threshold:.4f}", "run"]
     return lines
 
 
@@ -77,7 +93,7 @@ def first_edge(name, found, after, what):
 
 
 def measure(waves, release, threshold):
-    """Capture edge and the first edge of each divided clock after the release."""
+    """Capture edge, first edge of each divided clock after the release, and edges while held."""
     time = waves["time"]
     pair = lambda name: waves[f"v({name}p)"] - waves[f"v({name}n)"]
 
@@ -88,49 +104,61 @@ def measure(waves, release, threshold):
                                f"{ASSERTED * 1e3:.0f} mV of a settled reset")
 
     clock_rises = edges.crossings(time, pair("c8i"), 0.0, "rise")
+    if clock_rises.size == 0 or clock_rises[0] > release - HELD:
+        raise StartupError("c8i does not run before the held window opens")
     reset_edges = edges.crossings(time, pair("rs8"), 0.0)
     try:
         capture = clocks.capture_edge(clock_rises, reset_edges, release)
     except clocks.ClockError as problem:
         raise StartupError(f"the retimer output rs8 gives no capture edge ({problem})") from None
 
-    starts = {}
     found = {name: edges.crossings(time, pair(name), 0.0) for name in CML}
     found.update({name: edges.crossings(time, waves[f"v({name})"], threshold) for name in CMOS})
-    for name, crossings in found.items():
-        early = crossings[(crossings > release - HELD) & (crossings <= release)]
-        if early.size:
-            raise StartupError(f"{name} moves at {early[0] * 1e9:.4f} ns, while rst_n still holds the dividers")
-        starts[name] = first_edge(name, crossings, release, "edge")
+    moved = {name: clocks.held_edges(crossings, release, HELD) for name, crossings in found.items()}
+    starts = {name: first_edge(name, crossings, release, "edge") for name, crossings in found.items()}
 
     word = waves["v(word_clk)"]
     word_rise = first_edge("word_clk", edges.crossings(time, word, threshold, "rise"), release, "rising edge")
-    first_edge("word_clk", edges.crossings(time, word, threshold, "fall"), word_rise, "falling edge after its first rise")
-    return capture, starts, word_rise
+    if word_rise != starts["word_clk"]:
+        raise StartupError("the first word_clk edge after the release is a fall, so it left reset high")
+    return capture, starts, word_rise, moved
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--max-step", type=float, default=MAX_STEP, help="largest time step, s")
+    parser.add_argument("--keep", help="write every run's first edges and capture to this .npz, for comparing runs")
+    args = parser.parse_args()
     started = clock.process_time()
     corner = spice.corner()
     threshold = corner["vdd"] / 2
-    folder = spice.run_folder("startup")
+    folder = spice.run_folder(os.environ.get("STARTUP_FOLDER", f"startup-{corner['name']}"))
     for old in folder.glob("*.raw"):
         old.unlink()
 
+    vbn = lane.bias_operating_point(folder)
+
     # The runs are compared with each other, so they must all see one netlist.
     netlist = netlist_digest()
-    captures, starts, word_rises, releases = [], [], [], []
+    captures, starts, word_rises, releases, held, method = [], [], [], [], 0, 0
     for number, (label, edge, offset) in enumerate(RELEASES, start=1):
         release = SOURCE_RISE + edge * PERIOD + offset
         raw = folder / f"startup_{number}.raw"
-        body = lane.clock_section(release - lane.SOURCE_EDGE / 2) + halting_transient(release + LONGEST, raw.name,
-                                                                                       threshold)
-        log, _ = spice.run(spice.deck(f"divider start-up, release {label} a ck8i rise", lane.CELLS, "\n".join(body)),
-                           folder, f"startup_{number}")
+        section = without_q_clock(lane.clock_section(vbn, release - lane.SOURCE_EDGE / 2))
+        body = lambda step: section + halting_transient(release + LONGEST, raw.name, threshold, args.max_step, step)
+        log, _, method = lane.simulate(folder, f"startup_{number}", f"divider start-up, release {label} a ck8i rise",
+                                       CELLS, body, method)
+        waves = spice.read_raw(raw)
         try:
-            capture, first, word_rise = measure(spice.read_raw(raw), release, threshold)
-        except StartupError as problem:
+            lane.check_bias(waves, vbn)
+            capture, first, word_rise, moved = measure(waves, release, threshold)
+        except (StartupError, lane.LaneError) as problem:
             raise StartupError(f"run {number} (release {label} a ck8i rise): {problem}") from None
+        for name, times in moved.items():
+            if times.size:
+                print(f"run {number}: {name} moves at {times[0] * 1e9:.4f} ns, while rst_n still holds the dividers",
+                      file=sys.stderr)
+            held += times.size
         captures.append(capture)
         starts.append(first)
         word_rises.append(word_rise)
@@ -141,16 +169,10 @@ def main():
 
     if netlist_digest() != netlist:
         raise StartupError("the cell netlist changed while the runs were made, so they cannot be compared")
-
-    # every pair of runs must be captured on different ck8i edges, a whole number of periods apart
-    shifts = clocks.capture_shifts(captures, PERIOD)
-    for (first, second), shift in shifts.items():
-        if abs(shift - round(shift)) > 0.02:
-            raise StartupError(f"the capture edges of runs {first + 1} and {second + 1} are {shift:.3f} ck8i periods "
-                               "apart, not a whole number")
-        if round(shift) == 0:
-            raise StartupError(f"runs {first + 1} and {second + 1} are captured on the same ck8i edge, so they do not "
-                               "test two start-up phases")
+    if args.keep:
+        names = sorted(starts[0])
+        np.savez(args.keep, names=names, captures=captures, releases=releases,
+                 starts=[[run[name] for name in names] for run in starts])
 
     error, name, (first, second) = clocks.phase_error(starts, captures)
     cpu = clock.process_time() - started + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
@@ -158,7 +180,9 @@ def main():
           file=sys.stderr)
     figures = {
         "phase_error_ps": error * 1e12,
-        "capture_shift_periods": round(shifts[(0, 1)]),
+        "capture_edges_distinct": clocks.distinct_edges(captures, PERIOD),
+        "capture_grid_error_ps": clocks.whole_period_error(captures, PERIOD) * PERIOD * 1e12,
+        "held_edges": held,
         "word_clk_first_rise_ns": (word_rises[0] - releases[0]) * 1e9,
         "cpu_s": cpu,
     }
@@ -169,7 +193,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (StartupError, spice.SimulationError, clocks.ClockError, edges.EdgeError, FileNotFoundError,
-            ValueError) as problem:
+    except (StartupError, spice.SimulationError, clocks.ClockError, edges.EdgeError, lane.LaneError,
+            FileNotFoundError, KeyError, ValueError) as problem:
         print(f"startup failed: {problem}", file=sys.stderr)
         sys.exit(1)

@@ -16,11 +16,14 @@ xrn2n rn rst_n vss vss sg13_lv_nmos w=1u l=0.13u
 xrfp rm1 rm2 vdd vdd sg13_lv_pmos w=0.3u l=0.5u  $ static weak keepers: no stacked node floats for the clock to pump above vdd
 xrfn rm1 rm2 vss vss sg13_lv_nmos w=0.3u l=0.5u
 
-* release flop, slave: transparent while ck is low, rel is low in reset
-xrs1p rs1 rm2 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xrs2p rel ckd rs1 vdd sg13_lv_pmos w=1u l=0.13u
-xrs2n rel ckb rs2 vss sg13_lv_nmos w=0.5u l=0.13u
-xrs1n rs2 rm2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+* release flop, slave: a pass-gate latch, transparent while ck is low, rel is low in reset
+* A clocked inverter with two 1 um PMOS in series lifted rel to only 0.70 V against the keeper
+* at ss, 1.14 V and -40 C, so the divider never left reset there. The pass gate sets rel within
+* a 270 ps low half of ck at that corner.
+xrbp rmb rm2 vdd vdd sg13_lv_pmos w=2u l=0.13u     $ about 7 fF of gates on rel through the pass gate
+xrbn rmb rm2 vss vss sg13_lv_nmos w=1u l=0.13u
+xrtn rel ckb rmb vss sg13_lv_nmos w=1u l=0.13u
+xrtp rel ckd rmb vdd sg13_lv_pmos w=2u l=0.13u     $ carries the rising edge against the 0.3 um keeper when slow and cold
 xrq1p rq rel vdd vdd sg13_lv_pmos w=1u l=0.13u
 xrq2p rq rst_n vdd vdd sg13_lv_pmos w=1u l=0.13u
 xrq1n rq rel rqn vss sg13_lv_nmos w=1u l=0.13u
@@ -37,7 +40,7 @@ xm2n x1 ckb m2 vss sg13_lv_nmos w=1u l=0.13u
 xm1n m2 y1 vss vss sg13_lv_nmos w=1u l=0.13u
 xn1p xp x1 vdd vdd sg13_lv_pmos w=4u l=0.13u      $ NOR into the 9 um slave input; it has half a period to settle
 xn2p x2 rst xp vdd sg13_lv_pmos w=4u l=0.13u
-xn1n x2 x1 vss vss sg13_lv_nmos w=1u l=0.13u
+xn1n x2 x1 vss vss sg13_lv_nmos w=2u l=0.13u     $ x2 must fall within a short low half of ck when slow and cold, or x1 falls back
 xn2n x2 rst vss vss sg13_lv_nmos w=1u l=0.13u
 xkp x1 x2 vdd vdd sg13_lv_pmos w=0.3u l=0.5u
 xkn x1 x2 vss vss sg13_lv_nmos w=0.3u l=0.5u

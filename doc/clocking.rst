@@ -68,78 +68,69 @@ divider's clock after its reset input falls, and the output rises on the second.
 Start-up check
 --------------
 
-``benches/startup.py`` runs the clock path of the lane (``lane.clock_section``) three times. The
-slice powers up from zero with rst_n low, as in the lane, and rst_n is released at three phases of
-the I clock. A release is taken at the middle of the rst_n source's 50 ps edge, against a rising
-crossing of the I sources at the pins.
+``benches/startup.py`` runs the clock path of the lane (``lane.clock_section``) three times. Each
+run starts from the DC operating point with rst_n asserted, as the lane does, and rst_n is
+released at a different phase of the I clock. A release is taken at the middle of the rst_n
+source's 50 ps edge, against a rising crossing of the I sources at the pins. The Q clock drives
+only the final mux, which is not in this deck, so its sources and buffer are left out.
 
-=====  ======================================  =========  ==================
-Run    rst_n release                           Time       Captured at (tt)
-=====  ======================================  =========  ==================
-1      a quarter period before a rising edge   4.5413 ns  4.7029 ns
-2      a quarter period after a rising edge    4.8538 ns  4.9529 ns
-3      on a rising edge                        4.6975 ns  4.8279 ns
-=====  ======================================  =========  ==================
-
-The releases come late because the level shifter in front of the retimer settles slowly after
-power-up. At the slow corner the reset at the retimer's input is 6 mV at 1.5 ns and reaches 0.27 V
-only 4 ns after power-up. A release before that is taken up on a later edge the earlier it
-comes, so the bench checks that the reset stands at the retimer's input and output with at least
-0.2 V at every release.
+=====  ======================================  =========
+Run    rst_n release                           Time
+=====  ======================================  =========
+1      a quarter period before a rising edge   0.92 ns
+2      a quarter period after a rising edge    1.23 ns
+3      on a rising edge                        1.07 ns
+=====  ======================================  =========
 
 The three releases lie at least 1.25 periods apart, so no two of them can be captured on the same
-I edge. At tt a release 99 ps before a rising edge of c8i is still taken up on that edge, and one
-37 ps before it is not, so run 2 comes closest to the retimer's decision. Each run then finds the
-capture edge, which is the last rising crossing of c8ip - c8in before rs8p - rs8n changes, and
-the first crossing after the release of every divided clock (c4, c2 and c1 differentially at
-zero, ck1, ck500, ck250 and word_clk at vdd/2). If the chain starts in the capture edge's phase,
-each first edge moves from one run to another by exactly as much as the capture edge.
+I edge. Each run finds the capture edge, which is the last rising crossing of c8ip - c8in before
+rs8p - rs8n changes, and the first crossing after the release of every divided clock (c4, c2 and
+c1 differentially at zero, ck1, ck500, ck250 and word_clk at vdd/2). If the chain starts in the
+capture edge's phase, each first edge moves from one run to another by exactly as much as the
+capture edge. A run halts on the first rise of word_clk, about 9 ns after the release.
 
-=========================  ===================================================================
-Figure                     Meaning
-=========================  ===================================================================
-phase_error_ps             largest deviation from that over all clocks and all pairs of runs
-capture_shift_periods      move of the capture edge from run 1 to run 2, in 8 GHz periods
-word_clk_first_rise_ns     release to the first word_clk rise in run 1
-cpu_s                      CPU time of the bench, ngspice included
-=========================  ===================================================================
+=============================  ==========================================================  =========
+Figure                         Meaning                                                     Limit
+=============================  ==========================================================  =========
+phase_error_ps                 largest deviation from that over all clocks and run pairs   3.125 ps
+capture_edges_distinct         different ck8i edges on which the releases were captured    3
+capture_grid_error_ps          largest distance of a capture move from whole periods       2.5 ps
+held_edges                     divided-clock edges in the 0.5 ns before each release       0
+=============================  ==========================================================  =========
 
-The bench fails, printing no figure, when a run fails, a clock does not start or moves in the
-0.5 ns before the release, the reset is not settled at a release, two runs are captured on one
-edge, or the cells change between the runs. A run costs about 20 s of CPU for each simulated ns,
-so it is halted by an ngspice breakpoint on the first falling edge of word_clk, about 13 ns after
-the release.
+A start on a wrong edge moves a clock by at least one 8 GHz period (125 ps). The phase limit of
+0.05 UI sits 40 times below that and well above the run-to-run spread, which comes from the
+interpolation of the crossings. The captures are crossings of one free-running clock, so a
+capture move more than 0.02 period from a whole number of periods means a capture was
+misidentified.
+
+The bench fails, printing no figure, when a run fails, vbn at t = 0 is more than 2 mV from the
+bias cell's own operating point, the reset is not asserted at the retimer at a release, a clock
+does not start, or the cells change between the runs. It uses a 5 ps maximum step. At tt that
+moved no first edge by more than 0.6 ps against 1 ps steps, and the phase error by 0.002 ps, for
+less than half the CPU time. A 10 ps step stopped on a time step too small in the clock buffer.
+
+Where Newton finds no operating point for this deck (at tt and slow with the present cells), the
+run is repeated with an optran of 300 ns and 200 ps steps from DC sources, then with 50 ps steps.
+The lane uses the same fallback, and the bias check confirms that the run starts settled.
 
 Results
 -------
 
-The figures are from the schematic, with the estimated wire loads in the cells, at the three
-corners of the specification.
+The figures are from the schematic, with the estimated wire loads in the cells, from
+``CORNER=NAME python3 benches/startup.py`` on the present cmos_div2 (pass-gate release latch)
+and cml_to_cmos. The crossings are in *Corner crossings*.
 
 ===========================  =========  =========  =========
 Figure                       tt         slow       fast
 ===========================  =========  =========  =========
-phase_error_ps               0.028      0.567      0.197
-capture_shift_periods        2          2          2
-word_clk_first_rise_ns       8.928      9.237      8.725
-cpu_s                        887        711        962
+phase_error_ps               0.021      0.012      0.015
+capture_edges_distinct       3          3          3
+capture_grid_error_ps        0.013      0.014      0.014
+held_edges                   0          0          0
+word_clk first rise, ns      8.940      9.236      8.734
+CPU s                        268        257        279
 ===========================  =========  =========  =========
 
 At every corner each clock starts the same number of 8 GHz periods after the capture edge in all
-three runs, and all three runs are captured on different edges. One edge more or less would move
-a clock by 125 ps. The phase error that remains grows steadily with the time of the capture (run
-1, then 3, then 2), because the bias is still settling after power-up and every delay of the
-chain moves with it, by 2.3 ps/ns at the slow corner. It is a slow change of delay, not of the
-start phase. The first edges of run 1 follow its capture edge by these delays:
-
-==========  =========  =========  =========
-Clock       tt (ps)    slow (ps)  fast (ps)
-==========  =========  =========  =========
-c4          269.7      277.2      264.5
-c2          545.8      563.7      533.6
-c1          1069.3     1095.7     1051.0
-ck1         1267.9     1387.6     1194.5
-ck500       2429.3     2616.0     2313.8
-ck250       4600.8     4847.9     4440.6
-word_clk    8766.5     9074.5     8563.9
-==========  =========  =========  =========
+three runs.

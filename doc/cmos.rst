@@ -59,6 +59,10 @@ and its low output clears the toggle flop, so a low rst_n holds the divider with
 release flop captures a rising rst_n on the next falling edge of ck. The toggle flop starts on
 the rising edge after that, which leaves half a period of recovery time.
 
+The release flop's slave is a pass-gate latch, as in the muxes. With a clocked inverter of two
+1 um PMOS in series there, the release node rose to only 0.70 V in each low half of ck at the
+slow process, 1.14 V and -40 C, and the keeper pulled it back, so no divider ever left reset.
+
 q is low in reset and rises on the first rising edge of ck after the release. rsto_n carries the
 release flop's output to the next divider, whose clock is this divider's q. That divider is
 released on the first falling edge of q and starts on the next rising edge. With R(k) the k-th

@@ -34,3 +34,80 @@ tt      275 ps      202 ps     381 ps
 slow    166 ps      281 ps     532 ps
 fast    334 ps      145 ps     274 ps
 ======  ==========  =========  =======
+
+CMOS to CML
+-----------
+
+Each ``cmos_mux2`` launches its 2 Gb/s stream on both edges of ck1, and ``level_shift`` carries
+it to a retiming ``cml_dff``. The stream's phase against the 2 GHz clock therefore follows the
+CMOS delay of ``cml_to_cmos``, ``cmos_mux2`` and ``level_shift``, which grows by about 330 ps
+from the fast corner to the slow ones. The retimers capture on c2r, the falling edge of c2b
+delayed by one ``cml_buffer`` (11 ps at tt). That edge lies in the window that the data leaves
+free at every corner and crossing. On c2b's rising edge, as first drawn, the retimers captured
+within 5 ps of the data edge at tt.
+
+The retimer outputs change about 22 ps after c2r, in the half period where c2b is low. The
+first ``cml_mux2`` therefore runs on the inverted clock (ckp on c2bn), so that each of its
+inputs changes while the other is selected. Moving the capture and the select by the same half
+period moves every stream by the same four line UIs, so the line order stays as the bit-order
+table gives it. The boundary bench checks this at the first ``cml_mux2`` outputs.
+
+``benches/boundary.py`` runs the lane's clock path (``lane.clock_section``) from its operating
+point with the reset released at 0.5 ns. A first run, with the eight ``cmos_mux2`` on ck1 and
+one ``cmos_mux4`` on the dividers, gives the ck1 edges and the 4:1 stage's arrival after them.
+The sixteen 1 Gb/s sources are then placed as the lane places them: one 1 GHz period after the
+first ck1 edge plus the arrival, from 300 ohm with 50 ps edges, each carrying its slots of a
+PRBS7 line by the bit-order table. Every retimer so sees a stretch of PRBS7 at 2 Gb/s, and every
+``cml_mux2`` of the first stage is loaded by the 4 GHz stage. The data run lasts 14 frames, and
+edges count from the third frame on, so each retimer is checked on 19 bits with both
+transitions, 152 bits in all.
+
+The margins are taken at the pins. For a retimer, the setup side runs from a zero crossing of
+l<g>p - l<g>n to the next rising crossing of c2rp - c2rn, and the hold side from that capture
+edge to the next data crossing. For the first ``cml_mux2``, both inputs must change while its
+ckp is high, the hold side from its rising crossing and the setup side to its falling one. The
+bench also compares each retimer's output with its input and each ``cml_mux2`` output with the
+line bits that the bit-order table puts there, and gives the duty cycle of ck1 at the
+``cmos_mux2`` clock pins.
+
+==================  =======  ==================================================================
+Row                 Limit    Reason
+==================  =======  ==================================================================
+retimer setup side  60 ps    at least 60 ps to each edge of the window, for the flip-flop's own
+retimer hold side   60 ps    setup and hold and what the schematic leaves out
+cml_mux2 setup and  20 ps    half of the select clock's 10 to 90 % time (41 ps at tt), so an
+hold sides                   input changes only once its select has crossed
+bit errors          0        retimers and first cml_mux2 outputs
+ck1 duty cycle      47 to    3 % moves the edges launched by ck1's falling edge by 30 ps, which
+                    53 %     the 400 ps budget holds beside the 330 ps spread of the locked corners
+==================  =======  ==================================================================
+
+The figures below are from the schematic with the estimated wire loads, each from
+``CORNER=<corner> python3 benches/boundary.py`` run outside sign-off. The crossings are those of
+``wachtel/spice.py``. Every run had no bit error, 152 bits through the retimers and 144 to 148 at
+the first ``cml_mux2`` outputs.
+
+==================  ========  ========  =========  =========  ========  =======
+Corner              Retimer   Retimer   cml_mux2   cml_mux2   ck1 duty  CPU
+                    setup     hold      setup      hold       cycle
+==================  ========  ========  =========  =========  ========  =======
+tt                  276 ps    198 ps    215 ps     33 ps      48.8 %    536 s
+slow                92 ps     370 ps    205 ps     43 ps      48.3 %    509 s
+fast                403 ps    76 ps     222 ps     26 ps      49.2 %    748 s
+slow_cold           50 ps     367 ps    211 ps     36 ps      47.7 %    834 s
+fast_hot_low        327 ps    150 ps    219 ps     32 ps      49.3 %    523 s
+slow_fast_passives  98 ps     375 ps    212 ps     38 ps      49.2 %    484 s
+fast_slow_passives  389 ps    75 ps     218 ps     30 ps      48.0 %    711 s
+==================  ========  ========  =========  =========  ========  =======
+
+Over the locked corners the data leaves a common window of 168 ps, from 92 ps before the capture
+edge (slow) to 76 ps after it (fast), and the capture lies 8 ps after its middle. The crossings
+narrow it to 125 ps, from 50 ps before the capture (slow_cold) to 75 ps after it
+(fast_slow_passives), and its middle then lies 12 ps after the capture. At slow_cold the falling
+edges that ``cmos_mux2`` launches on a rising ck1 edge spread over 68 ps by themselves (144 to
+212 ps after the rising c2b edge), against 7 to 13 ps for the other three kinds of edge, and the
+latest of them leaves the setup side 50 ps, short of the 60 ps the row asks for. A second
+``cml_buffer`` in the retimers' clock would move the capture about 11 ps later, to the middle of
+the common window, with about 61 ps on the setup side at slow_cold and 64 ps on the hold side at
+fast_slow_passives. That change has not been run. The CPU column includes the runs repeated for
+an operating point.

@@ -78,6 +78,51 @@ def test_capture_shifts_in_periods_for_every_pair():
     assert shifts == pytest.approx({(0, 1): 2.0, (0, 2): 1.0, (1, 2): -1.0})
 
 
+# whole periods and distinct edges
+
+@pytest.mark.parametrize("offsets", [(0.1, 0.04), (0.04, 0.1)])
+def test_whole_period_error_takes_the_worst_pair_in_either_order(offsets):
+    captures = [1.0, 1.0 + 2.5 * (1 + offsets[0]), 1.0 + 2.5 * (3 + offsets[1])]
+    assert clocks.whole_period_error(captures, period=2.5) == pytest.approx(0.1)
+
+
+def test_whole_period_error_is_zero_on_the_grid_and_signed_moves_count_alike():
+    assert clocks.whole_period_error([3.0, 8.0, 0.5], period=2.5) == pytest.approx(0.0, abs=1e-12)
+    assert clocks.whole_period_error([3.0, 3.0 - 2.5 * 1.2], period=2.5) == pytest.approx(0.2)
+    assert clocks.whole_period_error([3.0, 3.0 + 2.5 * 1.2], period=2.5) == pytest.approx(0.2)
+
+
+def test_whole_period_error_in_periods_not_time():
+    # 0.25 of time is a tenth of a 2.5 period, and a quarter of a 1.0 period
+    assert clocks.whole_period_error([0.0, 5.25], period=2.5) == pytest.approx(0.1)
+    assert clocks.whole_period_error([0.0, 5.25], period=1.0) == pytest.approx(0.25)
+
+
+@pytest.mark.parametrize("captures, count", [
+    ([1.0, 3.5, 2.25], 3),
+    ([1.0, 1.0, 2.25], 2),
+    ([2.25, 1.0, 1.01], 2),
+    ([1.0, 1.0, 1.0], 1),
+    ([1.0, 0.99, 1.01], 1),
+])
+def test_distinct_edges_counts_edges_not_runs(captures, count):
+    assert clocks.distinct_edges(captures, period=1.25) == count
+
+
+def test_distinct_edges_takes_the_period_into_account():
+    assert clocks.distinct_edges([0.0, 1.0, 2.0], period=1.0) == 3
+    assert clocks.distinct_edges([0.0, 1.0, 2.0], period=1.6) == 2
+
+
+# edges while held
+
+def test_held_edges_is_the_window_up_to_the_release():
+    found = clocks.held_edges([0.5, 1.2, 1.9, 2.0, 2.1], release=2.0, held=0.5)
+    assert list(found) == [1.9, 2.0]
+    assert clocks.held_edges([0.5, 1.2, 2.1], release=2.0, held=0.5).size == 0
+    assert list(clocks.held_edges([0.5, 1.2, 2.1], release=2.0, held=1.0)) == [1.2]
+
+
 # phase error
 
 @pytest.mark.parametrize("late", ["c4", "word_clk"])
@@ -131,6 +176,14 @@ def test_phase_error_counts_a_move_against_the_capture():
     lambda: clocks.phase_error([{"c4": 1.0}, {"c2": 2.0}], [1.0, 2.0]),
     lambda: clocks.phase_error([{}, {}], [1.0, 2.0]),
     lambda: clocks.phase_error([{"c4": 1.0}, {"c4": np.nan}], [1.0, 2.0]),
+    lambda: clocks.whole_period_error([1.0], 1.0),
+    lambda: clocks.whole_period_error([1.0, 2.0], -1.0),
+    lambda: clocks.whole_period_error([1.0, np.nan], 1.0),
+    lambda: clocks.distinct_edges([], 1.0),
+    lambda: clocks.distinct_edges([1.0, 2.0], 0.0),
+    lambda: clocks.held_edges([2.0, 1.0], 2.0, 0.5),
+    lambda: clocks.held_edges([1.0, np.inf], 2.0, 0.5),
+    lambda: clocks.held_edges([1.0, 2.0], 2.0, 0.0),
 ])
 def test_missing_or_garbled_input_raises(call):
     with pytest.raises(clocks.ClockError):

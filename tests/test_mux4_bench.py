@@ -24,12 +24,12 @@ def nrz(time, starts, values):
     return wave * VDD
 
 
-def waveforms(arrival_a=380e-12, arrival_b=400e-12, slip_a=0, flip_a=None):
+def waveforms(arrival_a=380e-12, arrival_b=400e-12, slip_a=0, flip_a=None, duty=0.5, slip_y=0):
     """Ideal waveforms of the deck, built from the designed bit order."""
     time = np.arange(0, mux4.STOP, STEP)
     edges_k = np.arange(-10, 280)
     rising = FIRST_EDGE + edges_k * mux4.PERIOD
-    clock = np.mod(time - FIRST_EDGE, mux4.PERIOD) < mux4.PERIOD / 2
+    clock = np.mod(time - FIRST_EDGE, mux4.PERIOD) < duty * mux4.PERIOD
     select = np.mod(time - FIRST_EDGE - SELECT_DELAY, mux4.PERIOD) < mux4.PERIOD / 2
 
     line, _, _ = mux4.streams()
@@ -47,7 +47,7 @@ def waveforms(arrival_a=380e-12, arrival_b=400e-12, slip_a=0, flip_a=None):
         half += [FIRST_EDGE + k * mux4.PERIOD + 0.5 * mux4.PERIOD + 250e-12,
                  FIRST_EDGE + (k + 1) * mux4.PERIOD + 250e-12]
         values += [stream_a[index], stream_b[index]]
-    y = nrz(time, np.array(half), values)
+    y = nrz(time, np.array(half), values[slip_y:] + values[:slip_y])
     return {"time": time, "v(ck)": clock * VDD, "v(xmux2.ckt)": select * VDD, "v(ya)": ya, "v(yb)": yb, "v(y)": y}
 
 
@@ -69,6 +69,7 @@ def test_ideal_waveforms_give_no_errors_and_the_known_window():
     assert figures["setup_margin_ps"] == pytest.approx(500 + 170 - 400, abs=6)
     assert figures["hold_margin_ps"] == pytest.approx(380 - 170, abs=6)
     assert 380 - 6 <= figures["arrival_ps"] <= 400 + 6
+    assert figures["clock_duty_pct"] == pytest.approx(50, abs=0.5)
 
 
 def test_window_takes_the_later_input_for_setup_in_either_order():
@@ -87,6 +88,18 @@ def test_one_wrong_bit_is_counted():
 def test_a_slipped_bit_order_fails():
     with pytest.raises(bitcheck.AlignmentError, match="designed bit order"):
         mux4.analyse(waveforms(slip_a=1), VDD)
+
+
+@pytest.mark.parametrize("duty", [0.6, 0.35])
+def test_clock_duty_is_the_high_share_of_the_period(duty):
+    figures = mux4.analyse(waveforms(duty=duty), VDD)
+    assert figures["clock_duty_pct"] == pytest.approx(100 * duty, abs=0.5)
+    assert figures["mux2_errors"] == 0
+
+
+def test_a_slipped_2to1_output_names_the_clock_duty():
+    with pytest.raises(bitcheck.AlignmentError, match=r"v\(y\).*high for 50\.0 %.*0 errors in 512 bits"):
+        mux4.analyse(waveforms(slip_y=2), VDD)
 
 
 def test_a_dead_output_fails():

@@ -78,3 +78,24 @@ def phase_error(starts, captures):
             if error > worst[0]:
                 worst = (error, name, (first, second))
     return worst
+
+
+def whole_period_error(captures, period):
+    """Largest distance of a capture move from a whole number of clock periods, over every pair of runs."""
+    shifts = np.array(list(capture_shifts(captures, period).values()))
+    return float(np.max(np.abs(shifts - np.round(shifts))))
+
+
+def distinct_edges(captures, period):
+    """How many different clock edges the runs were captured on, counting edges within half a period as one."""
+    shifts = capture_shifts(captures, period)
+    first = np.array([0.0] + [shifts[(0, run)] for run in range(1, len(captures))])
+    return int(np.unique(np.round(first)).size)
+
+
+def held_edges(edges, release, held):
+    """The edges in the held time up to and including the release."""
+    edges = _times(edges, "edges")
+    if not held > 0:
+        raise ClockError("the held time must be positive")
+    return edges[(edges > release - held) & (edges <= release)]

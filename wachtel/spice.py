@@ -24,6 +24,14 @@ CORNERS = {
     "fast": dict(process="ff", res="bcs", cap="bcs", hbt="bcs", vdd=1.26, vcc=2.625, temp=-40),
 }
 
+# Crossings that the ranges allow beside the locked corners. They are run outside sign-off.
+CROSSINGS = {
+    "slow_cold": dict(process="ss", res="wcs", cap="wcs", hbt="wcs", vdd=1.14, vcc=2.375, temp=-40),
+    "fast_hot_low": dict(process="ff", res="bcs", cap="bcs", hbt="bcs", vdd=1.14, vcc=2.375, temp=105),
+    "slow_fast_passives": dict(process="ss", res="bcs", cap="bcs", hbt="wcs", vdd=1.14, vcc=2.375, temp=105),
+    "fast_slow_passives": dict(process="ff", res="wcs", cap="wcs", hbt="bcs", vdd=1.26, vcc=2.625, temp=-40),
+}
+
 _ERROR = re.compile(
     r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
     r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
@@ -48,9 +56,10 @@ def corner():
             hbt=env["SIGNOFF_HBT"], vdd=float(env["SIGNOFF_VDD"]), vcc=float(env["SIGNOFF_VCC"]),
             temp=float(env["SIGNOFF_TEMP"]),
         )
-    if name not in CORNERS:
-        raise SimulationError(f"unknown corner {name}; the corners are {', '.join(CORNERS)}")
-    return dict(name=name, **CORNERS[name])
+    known = {**CORNERS, **CROSSINGS}
+    if name not in known:
+        raise SimulationError(f"unknown corner {name}; the corners are {', '.join(known)}")
+    return dict(name=name, **known[name])
 
 
 def header_lines():
@@ -113,7 +122,7 @@ def run(text, folder, name, timeout=3600):
         raise SimulationError(f"ngspice ran past {timeout} s on {path}") from None
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    found = [match.group(0).strip() for match in _ERROR.finditer(log)]
+    found = [log[log.rfind("\n", 0, match.start()) + 1:].split("\n", 1)[0].strip() for match in _ERROR.finditer(log)]
     if done.returncode != 0 or found:
         reason = found[0] if found else f"exit code {done.returncode}"
         raise SimulationError(f"ngspice failed on {path}: {reason}")

@@ -1,0 +1,213 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+
+import lane  # noqa: E402
+import startup  # noqa: E402
+
+VDD = 1.2
+EDGE = 20e-12
+TIME = np.arange(0.0, 16e-9, 1e-12)
+PERIOD = startup.PERIOD
+RELEASE = 1.1663e-9
+CLOCK_START = 72.5e-12                 # first c8i rise
+CAPTURE = CLOCK_START + 10 * PERIOD    # the c8i rise after the release
+# first edge of each clock after the capture, and its period
+CLOCKS = {"c4": (270e-12, 2 * PERIOD), "c2": (546e-12, 4 * PERIOD), "c1": (1070e-12, 8 * PERIOD),
+          "ck1": (1269e-12, 8 * PERIOD), "ck500": (2431e-12, 16 * PERIOD), "ck250": (4602e-12, 32 * PERIOD),
+          "word_clk": (8767e-12, 64 * PERIOD)}
+
+
+def levels(changes, first):
+    """A 0/1 wave that starts at first and toggles at each of changes, with linear edges centred on them."""
+    points, level = [(TIME[0], first)], first
+    for change in changes:
+        points += [(change - EDGE / 2, level), (change + EDGE / 2, 1 - level)]
+        level = 1 - level
+    times, values = zip(*points)
+    return np.interp(TIME, times, values)
+
+
+def running(start, period, first=0):
+    """Toggles every half period from start to the end of the record."""
+    return levels(np.arange(start, TIME[-1] - EDGE, period / 2), first)
+
+
+def pair(wave, name, waves):
+    waves[f"v({name}p)"] = 2.0 + 0.3 * wave
+    waves[f"v({name}n)"] = 2.3 - 0.3 * wave
+
+
+def record(capture=CAPTURE, word_first=0, glitch=None, reset_sign=1, late_clock=0.0, stuck=None):
+    waves = {"time": TIME}
+    pair(running(CLOCK_START, PERIOD), "c8i", waves)
+    if late_clock:
+        pair(running(CLOCK_START + late_clock, PERIOD), "c8i", waves)
+
+    # reset: rstl held negative until the level shifter passes the release, rs8 falls after the capture
+    pair(levels([RELEASE + 60e-12], 0 if reset_sign > 0 else 1), "rstl", waves)
+    pair(levels([capture + 30e-12], 1), "rs8", waves)
+
+    for name, (delay, period) in CLOCKS.items():
+        start = capture + delay
+        wave = running(start, period) if name != stuck else levels([], 0)
+        if glitch == name:
+            wave = np.maximum(wave, levels([RELEASE - 200e-12, RELEASE - 150e-12], 0))
+        if name == "word_clk" and word_first:
+            wave = 1 - running(start, period)
+        if name.startswith("ck") or name == "word_clk":
+            waves[f"v({name})"] = VDD * wave
+        else:
+            pair(wave, name, waves)
+    return waves
+
+
+# known answer
+
+def test_capture_and_first_edges_of_a_clean_start():
+    capture, starts, word_rise, moved = startup.measure(record(), RELEASE, VDD / 2)
+    assert capture == pytest.approx(CAPTURE, abs=1e-15)
+    for name, (delay, _) in CLOCKS.items():
+        assert starts[name] == pytest.approx(CAPTURE + delay, abs=1e-15), name
+    assert word_rise == pytest.approx(CAPTURE + CLOCKS["word_clk"][0], abs=1e-15)
+    assert all(times.size == 0 for times in moved.values())
+
+
+def test_a_later_capture_moves_every_first_edge_with_it():
+    later = CAPTURE + 2 * PERIOD
+    capture, starts, _, _ = startup.measure(record(capture=later), RELEASE, VDD / 2)
+    assert capture == pytest.approx(later, abs=1e-15)
+    assert starts["word_clk"] - capture == pytest.approx(CLOCKS["word_clk"][0], abs=1e-15)
+
+
+def test_a_clock_that_moves_while_held_is_reported():
+    _, _, _, moved = startup.measure(record(glitch="c2"), RELEASE, VDD / 2)
+    assert list(moved["c2"]) == pytest.approx([RELEASE - 200e-12, RELEASE - 150e-12], abs=1e-15)
+    assert all(times.size == 0 for name, times in moved.items() if name != "c2")
+
+
+# faults that must stop the bench
+
+def test_word_clk_that_leaves_reset_high_fails():
+    with pytest.raises(startup.StartupError, match="fall"):
+        startup.measure(record(word_first=1), RELEASE, VDD / 2)
+
+
+def test_reset_of_the_wrong_sense_at_the_retimer_fails():
+    with pytest.raises(startup.StartupError, match="retimer input"):
+        startup.measure(record(reset_sign=-1), RELEASE, VDD / 2)
+
+
+@pytest.mark.parametrize("name", ["c4", "ck500", "word_clk"])
+def test_a_clock_that_never_starts_fails(name):
+    with pytest.raises(startup.StartupError, match=name):
+        startup.measure(record(stuck=name), RELEASE, VDD / 2)
+
+
+def test_a_clock_that_starts_inside_the_held_window_fails():
+    with pytest.raises(startup.StartupError, match="c8i"):
+        startup.measure(record(late_clock=RELEASE - 0.3e-9), RELEASE, VDD / 2)
+
+
+def test_a_missing_vector_fails():
+    waves = record()
+    del waves["v(ck250)"]
+    with pytest.raises(KeyError):
+        startup.measure(waves, RELEASE, VDD / 2)
+
+
+# deck
+
+def test_the_q_clock_comes_out_of_the_lane_clock_section_and_nothing_else():
+    lines = lane.clock_section(0.55)
+    kept = startup.without_q_clock(lines)
+    assert len(lines) - len(kept) == 5
+    assert not any("ck8q" in line or "c8q" in line for line in kept)
+    assert any(line.startswith("Xcbi ") for line in kept)
+
+
+def test_a_clock_section_without_the_q_clock_fails():
+    kept = startup.without_q_clock(lane.clock_section(0.55))
+    with pytest.raises(startup.StartupError):
+        startup.without_q_clock(kept)
+
+
+def test_the_run_halts_on_the_first_word_clk_rise():
+    lines = startup.halting_transient(10e-9, "x.raw", 0.6, 5e-12)
+    assert lines.index("stop when v(word_clk) > 0.6000") + 1 == lines.index("run")
+    assert lines.index("run") < lines.index("write x.raw")
+    assert lines[0].split()[4] == "5.00e-12"
+
+
+def test_settling_puts_optran_ahead_of_the_run_only_when_asked():
+    plain = startup.halting_transient(10e-9, "x.raw", 0.6, 5e-12)
+    settled = startup.halting_transient(10e-9, "x.raw", 0.6, 5e-12, settle_step=50e-12)
+    assert not any(line.startswith("optran") for line in plain)
+    command = next(line for line in settled if line.startswith("optran"))
+    assert command.split()[1:4] == ["0", "0", "0"]
+    assert float(command.split()[4]) == pytest.approx(50e-12)
+    assert float(command.split()[5]) == lane.SETTLE_TIME
+    short = next(line for line in startup.halting_transient(10e-9, "x.raw", 0.6, 5e-12, settle_step=5e-12)
+                 if line.startswith("optran"))
+    assert float(short.split()[5]) == pytest.approx(5e-9)
+    assert settled.index(".control") < settled.index(command) < settled.index("run")
+
+
+def fake_run(outcomes, calls):
+    """A stand-in for spice.run that writes each run's log and fails where outcomes says so."""
+    def run(text, folder, name):
+        calls.append(name)
+        outcome = outcomes[len(calls) - 1]
+        (folder / f"{name}.log").write_text(outcome)
+        if outcome != "ok":
+            raise lane.spice.SimulationError(f"ngspice failed on {name}")
+        return "log of " + name, {}
+    return run
+
+
+@pytest.mark.parametrize("outcomes, used", [
+    (["ok"], 0),
+    (["The operating point could not be simulated", "ok"], 1),
+    (["The operating point could not be simulated", "The operating point could not be simulated", "ok"], 2),
+    (["The operating point could not be simulated"] * 3 + ["ok"], 3),
+])
+def test_each_settling_step_is_tried_only_after_the_one_before_finds_no_operating_point(
+        tmp_path, monkeypatch, outcomes, used):
+    calls = []
+    monkeypatch.setattr(lane.spice, "run", fake_run(outcomes, calls))
+    steps = []
+    log, _, method = lane.simulate(tmp_path, "r", "title", [], lambda step: steps.append(step) or ["* body"], 0)
+    assert method == used
+    assert steps == lane.SETTLE_STEPS[:used + 1]
+    assert log == "log of " + calls[-1]
+
+
+def test_a_later_run_starts_at_the_method_that_worked(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(lane.spice, "run", fake_run(["ok"], calls))
+    steps = []
+    _, _, method = lane.simulate(tmp_path, "r", "title", [], lambda step: steps.append(step) or ["* body"], 2)
+    assert (method, steps) == (2, [lane.SETTLE_STEPS[2]])
+
+
+@pytest.mark.parametrize("outcomes", [
+    ["Error: Timestep too small"],
+    ["The operating point could not be simulated"] * 4,
+])
+def test_other_failures_and_the_last_method_failing_stop_the_bench(tmp_path, monkeypatch, outcomes):
+    monkeypatch.setattr(lane.spice, "run", fake_run(outcomes, []))
+    with pytest.raises(lane.spice.SimulationError):
+        lane.simulate(tmp_path, "r", "title", [], lambda step: ["* body"], 0)
+
+
+def test_only_a_missing_operating_point_counts_as_one(tmp_path):
+    (tmp_path / "a.log").write_text("Error: The operating point could not be simulated successfully.\n")
+    (tmp_path / "b.log").write_text("Error: Timestep too small\n")
+    assert lane.no_operating_point(tmp_path, "a")
+    assert not lane.no_operating_point(tmp_path, "b")
+    assert not lane.no_operating_point(tmp_path, "c")

@@ -24,9 +24,8 @@ settled level stays where the main pair puts it.
 Every figure below comes from the schematic (no block is drawn yet, and the channel is its own
 ladder netlist), at the worst corner named, in the clean-clone sign-off run named above the
 table. The table is written by `python3 tools/results.py` from that run's
-`build/signoff/tx/spec/values.csv`. The transistor lane does not give figures yet: it stops at
-its power-up check because the tail bias has not settled at the reset release (see
-`doc/failures.rst`).
+`build/signoff/tx/spec/values.csv`. The lane runs at hand-set codes (termination 26, modulation
+32, emphasis 7) until the logic finds them on the model.
 
 <!-- results start -->
 <!-- written by tools/results.py; do not edit by hand -->
@@ -84,26 +83,28 @@ Rows that are not met, and parts of the specification that are not built yet, st
 ## Set-up and test
 
 ```
-python3 -m venv build/venv && build/venv/bin/pip install -r requirements.txt
-PATH=$PWD/build/venv/bin:$PATH make test
+make lane     # creates build/venv from requirements.txt, runs the lane at tt, writes doc/img/eye_far_tt.png
+make test     # the measurement tests, in the same environment
 ```
 
-The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under
-`$PDK_ROOT`, and `signoff`, the sign-off tool that judges every row of the specification
+`make lane CORNER=slow` runs another corner; a lane run takes 20 to 40 CPU minutes. The project
+needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under `$PDK_ROOT`, `patch`, and
+`signoff`, the sign-off tool that judges every row of the specification
 (`signoff run signoff/tx.toml`). Only a run that ends in SIGNOFF PASS is signed off. CI
-(`.ci/run`) installs the Python packages, runs `make test` and then `signoff run` on every
-configuration in `signoff/`.
+(`.ci/run`) installs what it uses, runs `make test` and then `signoff run` on every configuration
+in `signoff/`.
 
-`make lane` runs the transistor lane at the typical corner and writes the far-end eye to
-`doc/img/`. `make mux4` and `make channel` run their benches alone.
+`make mux4`, `make channel`, `make boundary` and `make startup` run those benches alone at
+`CORNER`. The crossings of the corners (`CORNER=slow_cold`, `fast_hot_low`, `slow_fast_passives`,
+`fast_slow_passives`) run outside sign-off; `doc/crossings.rst` has their results.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, sizes with their reasons |
-| benches/ | ngspice benches, as Python scripts that build and run their decks |
+| benches/ | ngspice benches, as Python scripts that build and run their decks; serializer.py holds the CMOS-to-CML netlist that the lane and the boundary bench share |
 | wachtel/ | measurement code and the channel model |
-| tests/ | pytest tests of the measurement code; tests/cases holds their inputs |
+| tests/ | pytest tests of the measurement code; tests/cases holds their inputs, tests/slips and tests/faults the planted bugs |
 | doc/ | design notes, the bit-order table, the design review, the failures met |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
