@@ -50,11 +50,14 @@ MAX_STEP = 50e-12
 
 # Where Newton, gmin and source stepping find no operating point (the hot corners, and tt with
 # the common-mode loop of cml_to_cmos), an optran with DC sources settles the deck first, and
-# check_bias confirms that vbn sits at its operating point. A 5 ns optran with 5 ps steps found
-# the whole lane's operating point at the slow corner in about 70 CPU s. The clock path alone
-# settles with 300 ns and 200 ps steps, and at ff with 50 ps steps at four times the cost. Each
+# check_bias confirms that vbn sits at its operating point. The clock path alone settles with
+# 300 ns and 200 ps steps, and at ff with 50 ps steps at four times the cost. A 5 ns optran with
+# 5 ps steps gave the clock path a state in which ck1 never started at the slow corner, because
+# the converters' common-mode loop had not settled, but it found the whole lane's operating
+# point there in about 70 CPU s, with the converters' node sets taken from the clock path. Each
 # is tried only when the one before it finds no operating point.
-SETTLE_STEPS = [None, 5e-12, 200e-12, 50e-12]
+SETTLE_STEPS = [None, 200e-12, 50e-12]
+LANE_SETTLE_STEPS = [None, 5e-12, 200e-12, 50e-12]
 SETTLE_TIME = 300e-9
 
 
@@ -206,21 +209,21 @@ def no_operating_point(folder, name):
     return log.exists() and "operating point could not be simulated" in log.read_text()
 
 
-def simulate(folder, name, title, cells, body, method=0):
-    """Run body(settle_step) from the first operating-point method in SETTLE_STEPS[method:] that finds one.
+def simulate(folder, name, title, cells, body, method=0, steps=SETTLE_STEPS):
+    """Run body(settle_step) from the first operating-point method in steps[method:] that finds one.
 
     Returns the log, the measures and the method's index.
     """
-    for index in range(method, len(SETTLE_STEPS)):
-        step = SETTLE_STEPS[index]
+    for index in range(method, len(steps)):
+        step = steps[index]
         run_name = name if step is None else f"{name}_settled_{step * 1e12:.0f}ps"
         try:
             log, values = spice.run(spice.deck(title, cells, "\n".join(body(step))), folder, run_name)
             return log, values, index
         except spice.SimulationError:
-            if index + 1 == len(SETTLE_STEPS) or not no_operating_point(folder, run_name):
+            if index + 1 == len(steps) or not no_operating_point(folder, run_name):
                 raise
-            print(f"{run_name}: no operating point; trying optran with {SETTLE_STEPS[index + 1] * 1e12:.0f} ps steps",
+            print(f"{run_name}: no operating point; trying optran with {steps[index + 1] * 1e12:.0f} ps steps",
                   file=sys.stderr)
 
 
@@ -336,7 +339,7 @@ def main():
              *stress.save_lines(devices)]
     raw = folder / "lane.raw"
     log, _, _ = simulate(folder, "lane", "lane", CELLS,
-                         lambda step: body + transient(stop, saves, raw.name, args.max_step, step))
+                         lambda step: body + transient(stop, saves, raw.name, args.max_step, step), steps=LANE_SETTLE_STEPS)
     waves = spice.read_raw(raw)
     time = waves["time"]
     vbn_start = check_bias(waves, vbn)

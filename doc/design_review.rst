@@ -26,13 +26,13 @@ Review of the plan
      - high
      - rst_n resets every divider directly. Its release is retimed by two CML latches on the I clock and again at each divider.
      - start-up bench, rst_n released at two phases of ck8i, word_clk phase compared; a logic case whose divider model stops its clocks in reset
-     - bench yes (run standalone at every corner, not yet under sign-off); logic case no
+     - bench yes, under sign-off at every corner with four rows, and run at the crossings; logic case no
    * - 2
      - At slow, 105 C, 2.375 V and the top code, a base one V_BE under vcc puts V_BC at +0.3 V, and npn13G2v's collector resistance adds 0.5 V more.
      - high
      - npn13G2l output cells, and a follower level shift that mirrors the emphasis code and has a PTAT part.
      - driver bench at slow 105 C (V_BC) and fast -40 C (V_CE); lane device_stress
-     - driver bench, run once at each corner; the lane does not measure yet
+     - driver bench, run once at each corner; lane device_stress at every corner (0 warnings at tt)
    * - 3
      - At the fast corner near code 0, wide switches and npn13G2v cells give 7.0 to 7.5 dB of return loss.
      - high
@@ -44,7 +44,7 @@ Review of the plan
      - high
      - A through a latch on Q-bar, B through latches on Q-bar and Q, so both are captured on one edge and leave 62.5 ps apart.
      - final mux window bench, 4 GHz launch swept by 20 ps either way, every corner; prbs_every_corner
-     - window bench yes, lane no
+     - window bench yes; prbs_every_corner on the lane (met at every corner)
    * - 5
      - One tail per emitter leaves the low emitter 0.15 V above ground when cold and lets the lifted one pass 1.32 V when hot; at code 0 it floats; the level moves 5 to 12 %.
      - high
@@ -68,7 +68,7 @@ Review of the plan
      - medium
      - A cml_dff on the 2 GHz clock retimes every level-shifted stream.
      - boundary bench from cml_div2 through cml_to_cmos, cmos_mux2 and level_shift into cml_dff, margin to both window edges; lane at every corner
-     - boundary bench written, no run recorded yet; the lane does not measure yet
+     - yes, boundary bench under sign-off at every corner, run at the crossings (slow_cold short of 60 ps, pending)
    * - 9
      - tau set near 1 UI at typical falls to 0.81 UI at the fast corner, and the boost to 6.9 dB.
      - medium
@@ -92,19 +92,19 @@ Review of the plan
      - medium
      - The benches measure every MOS terminal pair against 1.32 V (LV) and 3.6 V (HV).
      - lane prints the worst MOS terminal voltage against its rating
-     - written, the lane does not measure yet
+     - yes; the mos_stress row is pending (cmos_div2 at 1.328 V at tt)
    * - 13
      - The lane has no 4:1 stages, so its power is not the energy figure.
      - medium
      - The lane adds sixteen 4:1 stages and the CMOS dividers from the mux4 deck at the same corner, at emphasis code 7.
      - energy row at tt
-     - written, the lane does not measure yet
+     - yes, counting the CMOS clock chain once
    * - 14
      - An identity gearbox sends word bit 32 second, and a lane checked against its own sources cannot see it.
      - medium
      - One bit-order table from the stages' select polarities, used by the gearbox, the mux4 bench and the lane.
      - lane's PRBS7 recurrence check; logic bench
-     - lane check written, the lane does not measure yet; logic bench no
+     - lane check yes (met at every corner); logic bench no
    * - 15
      - The logic's clocks and the gearbox crossing have no stated phase.
      - low
@@ -193,31 +193,31 @@ plan revised where a fault lay between blocks.
      - high
      - Start from the DC operating point with rst_n asserted, KLU and ten node sets (40 CPU s at tt), and the per-block bias of 22.
      - lane prints vbn at t = 0 against the bias cell's own operating point; start-up bench under sign-off
-     - lane check written, the lane does not measure yet; start-up bench under sign-off not built yet
+     - yes, the lane starts from its operating point at every corner; start-up bench under sign-off
    * - 24
      - At tt, from the operating point, the level-shifted stream into the first cml_dff changes 0 to 18 ps before the rising c2b edge. One retimer never follows its input, the far end is mostly wrong, and reltol changes which bits come out.
      - high
      - Each retimer captures on the 2 GHz phase whose edge lies in the middle of the window common to every corner and crossing, with at least 60 ps to each edge.
      - boundary bench (8) at every corner and crossing, margin to both edges; lane at every corner
-     - boundary bench written, no run recorded yet; the lane does not measure yet
+     - yes: retimers on c2r, the falling c2b edge delayed by one cml_buffer; 76 ps or more at every locked corner
    * - 25
      - At ss, 1.14 V and -40 C the cmos_div2 release node creeps to 0.70 V in each low half and falls back against the keeper, so the 500, 250 and 125 MHz clocks never start. The cell toggles at 1.17 V and at every locked corner.
      - high
      - Set and reset PMOS sized against the keeper at slow and cold (3 um released at 1.10 V in a trial), or a pass-gate latch as in cmos_mux2.
      - mux4 bench and start-up bench at the crossings
-     - not built yet
+     - yes: pass-gate release latch; mux4 rows at the slow corner at -40 C under sign-off, start-up bench run at the crossings
    * - 26
      - The two-V_BE shift in cml_to_cmos puts the squaring inverters' input at 0 to 0.65 V on a 1.14 V rail at -40 C. The duty cycle is 72.6 %, so the 2 Gb/s stream carries 288 and 712 ps bits.
      - medium
      - A shift referenced to the inverters' trip point at vdd, or AC coupling into self-biased inverters, and a duty-cycle row.
      - clock bench printing the duty cycle at every corner and crossing; duty-cycle row
-     - the CMOS blocks bench prints it at the three locked corners (48.5 to 49.7 %); crossings and row not built yet
+     - yes: common-mode loop to the inverters' trip point, ck1_duty row (47 to 53 %) on the boundary bench, 47.5 to 50.5 % at every corner and crossing
    * - 27
      - At ss, 2.375 V and -40 C an on emphasis slice has 1.64 V of V_CE in DC at codes 1 to 3 (15 SOA warnings), and the main tail 0.34 V.
      - medium
      - Emphasis base lift that follows temperature down to -40 C, with V_BC at slow 105 C checked again (0.26 V now).
      - driver bench at the crossings, SOA warnings counted
-     - the driver bench counts the warnings and found this case; runs at every crossing not built yet
+     - driver bench run at every crossing, the case reproduced (1.643 V, 15 warnings); not mended, pending with the output stage
    * - 28
      - At slow and 105 C the predriver's rsil tail drop leaves 0.22 V on its tail and +0.46 V of V_BC on its input pair, and its loads grow 41 %.
      - medium
@@ -276,7 +276,7 @@ plan alone. Each fault was checked by arithmetic before the plan was changed.
      - medium
      - The capture phase is chosen from the overlap of both windows, and the mux's select polarity and the bit-order table move with it.
      - boundary bench checking both windows at every corner and crossing; lane's recurrence check
-     - boundary bench written, no run recorded yet; the lane does not measure yet
+     - yes: the first cml_mux2 selects on the inverted clock; its window margins are rows; the bit-order table did not move
 
 The pad inductor
 ----------------

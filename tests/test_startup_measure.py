@@ -174,7 +174,6 @@ def fake_run(outcomes, calls):
     (["ok"], 0),
     (["The operating point could not be simulated", "ok"], 1),
     (["The operating point could not be simulated", "The operating point could not be simulated", "ok"], 2),
-    (["The operating point could not be simulated"] * 3 + ["ok"], 3),
 ])
 def test_each_settling_step_is_tried_only_after_the_one_before_finds_no_operating_point(
         tmp_path, monkeypatch, outcomes, used):
@@ -187,6 +186,15 @@ def test_each_settling_step_is_tried_only_after_the_one_before_finds_no_operatin
     assert log == "log of " + calls[-1]
 
 
+def test_the_lane_tries_its_own_list_of_methods(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(lane.spice, "run", fake_run(["The operating point could not be simulated"] * 3 + ["ok"], calls))
+    steps = []
+    _, _, method = lane.simulate(tmp_path, "r", "title", [], lambda step: steps.append(step) or ["* body"],
+                                 steps=lane.LANE_SETTLE_STEPS)
+    assert (method, steps) == (3, lane.LANE_SETTLE_STEPS)
+
+
 def test_a_later_run_starts_at_the_method_that_worked(tmp_path, monkeypatch):
     calls = []
     monkeypatch.setattr(lane.spice, "run", fake_run(["ok"], calls))
@@ -197,7 +205,7 @@ def test_a_later_run_starts_at_the_method_that_worked(tmp_path, monkeypatch):
 
 @pytest.mark.parametrize("outcomes", [
     ["Error: Timestep too small"],
-    ["The operating point could not be simulated"] * 4,
+    ["The operating point could not be simulated"] * 3,
 ])
 def test_other_failures_and_the_last_method_failing_stop_the_bench(tmp_path, monkeypatch, outcomes):
     monkeypatch.setattr(lane.spice, "run", fake_run(outcomes, []))
