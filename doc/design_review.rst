@@ -32,7 +32,7 @@ Review of the plan
      - high
      - npn13G2l output cells, and a follower level shift that mirrors the emphasis code and has a PTAT part.
      - driver bench at slow 105 C (V_BC) and fast -40 C (V_CE); lane device_stress
-     - driver bench, run once at each corner; lane device_stress at every corner (0 warnings at tt)
+     - driver bench, run once at each corner; lane device_stress, 0 warnings at tt, no lane figure at slow and fast yet
    * - 3
      - At the fast corner near code 0, wide switches and npn13G2v cells give 7.0 to 7.5 dB of return loss.
      - high
@@ -44,7 +44,7 @@ Review of the plan
      - high
      - A through a latch on Q-bar, B through latches on Q-bar and Q, so both are captured on one edge and leave 62.5 ps apart.
      - final mux window bench, 4 GHz launch swept by 20 ps either way, every corner; prbs_every_corner
-     - window bench yes; prbs_every_corner on the lane (met at every corner)
+     - window bench yes; prbs_typical met on the lane, prbs_every_corner pending (no lane figure at slow and fast)
    * - 5
      - One tail per emitter leaves the low emitter 0.15 V above ground when cold and lets the lifted one pass 1.32 V when hot; at code 0 it floats; the level moves 5 to 12 %.
      - high
@@ -104,7 +104,7 @@ Review of the plan
      - medium
      - One bit-order table from the stages' select polarities, used by the gearbox, the mux4 bench and the lane.
      - lane's PRBS7 recurrence check; logic bench
-     - lane check yes (met at every corner); logic bench no
+     - lane check yes, 0 errors at tt; logic bench no
    * - 15
      - The logic's clocks and the gearbox crossing have no stated phase.
      - low
@@ -193,7 +193,7 @@ plan revised where a fault lay between blocks.
      - high
      - Start from the DC operating point with rst_n asserted, KLU and ten node sets (40 CPU s at tt), and the per-block bias of 22.
      - lane prints vbn at t = 0 against the bias cell's own operating point; start-up bench under sign-off
-     - yes, the lane starts from its operating point at every corner; start-up bench under sign-off
+     - lane starts from its operating point at tt; at slow and fast ngspice finds none (pending); start-up bench under sign-off
    * - 24
      - At tt, from the operating point, the level-shifted stream into the first cml_dff changes 0 to 18 ps before the rising c2b edge. One retimer never follows its input, the far end is mostly wrong, and reltol changes which bits come out.
      - high

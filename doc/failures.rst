@@ -168,14 +168,19 @@ CML boundary spread (open)
 Lane
 ----
 
-No operating point for the whole lane
+No operating point for the whole lane (open at slow and fast)
    ngspice did not find the operating point of the whole lane (908 MOS and about 400 HBTs)
-   with gmin or source stepping. With KLU and node sets on vbn, on the CMOS clock and reset nets
-   and on the internal state of the three cmos_div2, Newton now finds it in about 40 CPU s at
-   tt, and the lane starts there with rst_n asserted. Without the divider node sets, the
-   pass-gate release latch of the mended cmos_div2 left Newton with no operating point at tt.
-   Where Newton still fails, the lane repeats the run with a 300 ns optran from DC sources and
-   checks vbn at t = 0.
+   with gmin or source stepping. With KLU and node sets on vbn, on the CMOS clock and reset
+   nets, on the internal state of the three cmos_div2 and on the loop nodes of both cml_to_cmos
+   (taken from the clock path's own operating point), Newton finds it at tt, and the lane starts
+   there with rst_n asserted. At slow and fast it still fails. Node sets on all 211 nodes of the
+   clock path, a 1 Tohm rshunt, a gmin of 1e-10 and more gmin and source steps did not help at
+   slow. A 5 ns optran with 5 ps steps ends without error there but leaves vbn at 0.137 V
+   against 0.596 V, so the bias check stops the run. At fast, Newton and the short optran fail,
+   and after a 300 ns optran with 200 ps steps the transient stops at 18.7 ns on a time step too
+   small in the driver's common-mode bleeder (xdrv.xbleedn, npn13G2v). A 300 ns optran at slow,
+   in an earlier run, stopped on the same device at 0.12 ns. The output stage is redesigned
+   next, and its bleeder with it.
 
 Tail bias too slow to power up in a run
    The first lane powered up from zero, and the bias cell needs about 60 ns to charge vbn with

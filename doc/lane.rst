@@ -18,9 +18,15 @@ starting levels (p low, n high). There is no power ramp, no ``uic`` and no ``.ic
 this point only with KLU and a few node sets: the tail bias, the CMOS clock and reset nets, the
 internal state of the three cmos_div2 (set to their reset state) and the shift and loop nodes of
 both cml_to_cmos. The converters' values come from the operating point of the clock path alone,
-which the lane runs first anyway to time its sources. Where Newton still fails (the slow corner),
-a 5 ns optran with DC sources and 5 ps steps settles the deck first, and longer ones follow if
-that fails too.
+which the lane runs first anyway to time its sources. Where Newton still fails, a 5 ns optran
+with DC sources and 5 ps steps settles the deck first, and longer ones follow if that fails too.
+At tt Newton succeeds. At slow and fast the lane gives no figure yet: at slow the short optran
+leaves vbn far from its operating point and the bias check stops the run, and at fast the
+transient stops on a time step too small in the driver's bleeder (*Design failures*, Lane).
+
+The far-end eye at tt is in ``doc/img/eye_far_tt.png``, from ``CORNER=tt python3 benches/lane.py
+--eye`` on the present cells (schematic): 0 errors in 256 bits, 302.7 mV and 0.929 UI at
+emphasis code 7, 19.1 pJ/bit, 1204 CPU s on a machine shared with other runs.
 
 The lane prints vbn at t = 0 next to the operating point of the bias cell alone and stops if
 they differ by more than 2 mV, because a figure taken while a tail bias is still charging is not
