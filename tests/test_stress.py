@@ -128,6 +128,12 @@ XM1 out in vss vss sg13_hv_pmos w={2 * 1u} l = 0.45u
     assert found == [stress.Device("x1.xm1", "sg13_hv_pmos", ("b", "a", "0", "0"), 3.6)]
 
 
+def test_repeated_identical_subcircuit_counts_once():
+    cell = ".subckt cell a b\nXM1 a b a b sg13_lv_nmos w=1u l=0.13u\n.ends\n"
+    found = stress.devices(cell + cell, "X1 n1 n2 cell\n")
+    assert found == [stress.Device("x1.xm1", "sg13_lv_nmos", ("n1", "n2", "n1", "n2"), 1.32)]
+
+
 @pytest.mark.parametrize("netlist, top", [
     (".subckt cell a b\nXM1 a b a b sg13_lv_nmos\n", "X1 n1 n2 cell\n"),
     (".subckt cell a b\nXM1 a b a b sg13_lv_nmos\n.ends\n", "X1 n1 cell\n"),
@@ -138,6 +144,8 @@ XM1 out in vss vss sg13_hv_pmos w={2 * 1u} l = 0.45u
     (".subckt cell a b\nX1 a b cell\n.ends\n", "X1 n1 n2 cell\n"),
     (".subckt cell a b\nXM1 a b a b sg13_lv_nmos w={1u\n.ends\n", "X1 n1 n2 cell\n"),
     ("", "X1\n"),
+    (".subckt cell a b\nXM1 a b a b sg13_lv_nmos\n.ends\n.subckt cell a b\nXM1 b a b a sg13_lv_nmos\n.ends\n",
+     "X1 n1 n2 cell\n"),
 ])
 def test_garbled_netlist_fails(netlist, top):
     with pytest.raises(stress.NetlistError):

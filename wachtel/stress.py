@@ -122,8 +122,10 @@ def _parse(text):
             name, ports, body = stack.pop()
             if len(words) > 1 and words[1] != name:
                 raise NetlistError(f".ends {words[1]} closes .subckt {name}")
-            if name in subcircuits:
-                raise NetlistError(f"subcircuit {name} is defined twice")
+            # signoff's netlist repeats a subcell ahead of every cell that uses it; only a
+            # second definition that differs is an error.
+            if name in subcircuits and subcircuits[name] != (ports, body):
+                raise NetlistError(f"subcircuit {name} is defined twice, differently")
             subcircuits[name] = (ports, body)
         elif keyword == ".global":
             globals_.update(words[1:])
