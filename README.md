@@ -29,11 +29,11 @@ table. The table is written by `python3 tools/results.py` from that run's
 
 <!-- results start -->
 <!-- written by tools/results.py; do not edit by hand -->
-From `signoff run signoff/tx.toml, commit 2642a7a, 2026-12-20 01:11 UTC`.
+From `signoff run signoff/tx.toml, commit 694c792 (clean clone, .ci/run), 2026-12-20 07:51 UTC`.
 
 | Row | Limit | Figure | Unit | Corner | From | Status |
 |---|---|---|---|---|---|---|
-| prbs_typical | <= 0 | not measured | errors | | | pending |
+| prbs_typical | <= 0 | not measured | errors | | | missed |
 | prbs_every_corner | <= 0 | not measured | errors | | | pending |
 | prbs_bits | >= 254 | not measured | bits | | | pending |
 | eye_height | >= 60 | not measured | mV | | | pending |
@@ -42,7 +42,7 @@ From `signoff run signoff/tx.toml, commit 2642a7a, 2026-12-20 01:11 UTC`.
 | eye_width_stretch | >= 0.55 (stretch) | not measured | UI | | | stretch, not measured |
 | model_height_agreement | <= 20 | not measured | % | | | pending |
 | model_width_agreement | <= 20 | not measured | % | | | pending |
-| energy | <= 30 | not measured | pJ/bit | | | pending |
+| energy | <= 30 | not measured | pJ/bit | | | missed |
 | device_stress | <= 0 | not measured | warnings | | | pending |
 | launch_swing | >= 500 | not measured | mVppd | | | pending |
 | swing_accuracy | <= 5 | not measured | % | | | pending |
@@ -74,6 +74,21 @@ From `signoff run signoff/tx.toml, commit 2642a7a, 2026-12-20 01:11 UTC`.
 | code_shift_on | <= 1 | 8.315e-05 | % | slow | schematic | met |
 | code_shift_stress | <= 100 | 97.05 | % | fast | schematic | met |
 | mux2_boundary_errors | <= 0 | 0 | errors | tt | schematic | met |
+| boundary_setup | >= 60 | 91.81 | ps | slow | schematic | met |
+| boundary_hold | >= 60 | 76.47 | ps | fast | schematic | met |
+| boundary_mux_setup | >= 20 | 204.8 | ps | slow | schematic | met |
+| boundary_mux_hold | >= 20 | 26.16 | ps | fast | schematic | met |
+| boundary_errors | <= 0 | 0 | errors | tt | schematic | met |
+| boundary_mux_errors | <= 0 | 0 | errors | tt | schematic | met |
+| ck1_duty | >= 47 and <= 53 | 48.31 | % | slow | schematic | met |
+| lane_recurrence | <= 0 | not measured | errors | | | pending |
+| startup_phase | <= 3.125 | 0.01297 | ps | tt | schematic | met |
+| startup_phases_tested | >= 3 | 3 | edges | fast | schematic | met |
+| startup_capture_grid | <= 2.5 | 0.01399 | ps | fast | schematic | met |
+| startup_held | <= 0 | 0 | edges | tt | schematic | met |
+| mux4_errors_cold | <= 0 | 0 | errors | slow temp=-40 | schematic | met |
+| mux4_bits_cold | >= 254 | 512 | bits | slow temp=-40 | schematic | met |
+| mux2_boundary_errors_cold | <= 0 | 0 | errors | slow temp=-40 | schematic | met |
 | mos_stress | <= 100 | not measured | % | | | pending |
 <!-- results end -->
 
