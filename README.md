@@ -27,6 +27,14 @@ table. The table is written by `python3 tools/results.py` from that run's
 `build/signoff/tx/spec/values.csv`. The lane runs at hand-set codes (termination 26, modulation
 32, emphasis 7) until the logic finds them on the model.
 
+In that run the lane stopped at every corner before simulating, because the stress netlist
+reader refused the subcells that signoff's netlist repeats ahead of each cell (fixed since, so
+prbs_typical and energy read "missed" there). `signoff sim signoff/tx.toml lane --corner tt` on
+the fixed tree (commit 37bf20a, schematic) gave 0 errors and 0 recurrence errors in
+256 bits, a far-end eye of 302.7 mV and 0.929 UI at emphasis code 7, 19.1 pJ/bit, no SOA warning
+and 100.6 % MOS stress (pending), in 1304 CPU s. At slow and fast the lane gives no figure yet, which the pending
+list explains.
+
 <!-- results start -->
 <!-- written by tools/results.py; do not edit by hand -->
 From `signoff run signoff/tx.toml, commit 694c792 (clean clone, .ci/run), 2026-12-20 07:51 UTC`.
