@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """CMOS-to-CML boundary: cmos_mux2, level_shift, the retiming cml_dff and the first cml_mux2 on the divider chain's clocks."""
 
-import re
 import resource
 import sys
 import time as clock
@@ -45,7 +44,6 @@ CONVERTER_GUESSES = [{"sp": 0.3, "sn": 0.85, "cm": 0.6, "vm": 0.5},
                      {},
                      {"sp": 0.25, "sn": 0.9, "cm": 0.62, "vm": 0.48, "sp1": 1.2, "sn1": 1.8}]
 HIGH_SIDE = {"c4": "n", "c2": "n", "c1": "n", "c2b": "n", "rs8": "n", "rs4": "p", "rs2": "p", "rs1": "p"}
-NO_OPERATING_POINT = ("Transient op failed", "operating point could not be simulated")
 
 
 class BoundaryError(RuntimeError):
@@ -65,27 +63,6 @@ def guesses(vcc):
                                                                  for guess in CONVERTER_GUESSES]
 
 
-def typical_guess(title, text, folder, name):
-    """Node sets from the same deck's operating point at tt, where Newton has always found it."""
-    typical = spice.CORNERS["tt"]
-    header = [f".lib {spice.MODELS}/cornerMOSlv.lib mos_tt", f".lib {spice.MODELS}/cornerMOShv.lib mos_tt",
-              f".lib {spice.MODELS}/cornerRES.lib res_typ", f".lib {spice.MODELS}/cornerCAP.lib cap_typ",
-              f".lib {spice.MODELS}/cornerHBT.lib hbt_typ", f".lib {spice.MODELS}/cornerDIO.lib dio_tt",
-              f".temp {typical['temp']}", f".param vdd={typical['vdd']}", f".param vcc={typical['vcc']}"]
-    body = text[text.index("\n", text.index(spice.cell_lines(CELLS)[-1])) + 1:text.index(".tran")]
-    seed = folder / f"{name}_tt.ic"
-    seed.unlink(missing_ok=True)
-    deck = "\n".join([f"* {title}, operating point at tt", *header, *spice.cell_lines(CELLS), body,
-                      ".control", "op", f"wrnodev {seed.name}", ".endc", ".end"]) + "\n"
-    spice.run(deck, folder, f"{name}_tt")
-    found = re.findall(r"^\.ic v\(([^)]+)\) = (\S+)$", seed.read_text(), re.M)
-    kept = [f"v({node})={float(value):.4g}" for node, value in found
-            if node not in ("vcc", "vdd", "vdd_div", "vcc_c2c") and not node.endswith("_src")]
-    if not kept:
-        raise BoundaryError(f"the operating point at tt wrote no node voltages to {seed}")
-    return [".nodeset " + " ".join(kept)]
-
-
 def run_from_operating_point(title, lines, folder, name):
     """Run a deck that starts from the clock path's operating point, trying other first guesses when Newton fails."""
     tried = guesses(spice.corner()["vcc"])
@@ -93,8 +70,8 @@ def run_from_operating_point(title, lines, folder, name):
     for attempt, guess in enumerate(tried):
         if guess is None:
             try:
-                guess = typical_guess(title, spice.deck(title, CELLS, "\n".join(lines(tried[0]))), folder, name)
-            except (spice.SimulationError, BoundaryError) as problem:
+                guess = lane.typical_nodesets(title, CELLS, lines(tried[0]), folder, f"{name}_tt")
+            except (spice.SimulationError, lane.LaneError) as problem:
                 print(f"boundary: no guess from tt for {name}: {problem}", file=sys.stderr)
                 continue
         text = spice.deck(title, CELLS, "\n".join(lines(guess)))
@@ -102,7 +79,7 @@ def run_from_operating_point(title, lines, folder, name):
             return spice.run(text, folder, name)
         except spice.SimulationError:
             log = (folder / f"{name}.log").read_text()
-            if not any(sign in log for sign in NO_OPERATING_POINT) or attempt == len(tried) - 1:
+            if not any(sign in log for sign in lane.NO_OPERATING_POINT) or attempt == len(tried) - 1:
                 raise
             print(f"boundary: no operating point for {name} with guess {attempt}, trying the next", file=sys.stderr)
 

@@ -2,6 +2,7 @@
 """Transistor lane: PRBS7 at 16 GBd through every block, the pads and the channel."""
 
 import argparse
+import re
 import resource
 import sys
 import time as clock
@@ -15,7 +16,7 @@ import numpy as np  # noqa: E402
 import edges  # noqa: E402
 import mux4  # noqa: E402
 import serializer  # noqa: E402
-from wachtel import bit_order, bits, eye, farend, power, prbs, spice, stress  # noqa: E402
+from wachtel import bit_order, bits, eye, farend, margin, power, prbs, spice, stress  # noqa: E402
 
 UI = 62.5e-12
 CHANNEL = ROOT / "benches/channel/channel.sp"
@@ -47,30 +48,52 @@ STEP = 1.0e-12
 # With the step left to ngspice (50 ps at most) the far end at tt carried the same 272 decisions as
 # a run with 1 ps steps, 5.4 mV apart at the sampling instants, for 57 % of the CPU time.
 MAX_STEP = 50e-12
+# The first step and those after each source corner follow the .tran step. With 1 ps the slow
+# lane stopped 86 ps in, at the end of the first I source edge, on a time step too small in the
+# I clock buffer; with 0.1 ps it runs through, at no measurable cost.
+LANE_STEP = 0.1e-12
 
-# Where Newton, gmin and source stepping find no operating point (the hot corners, and tt with
-# the common-mode loop of cml_to_cmos), an optran with DC sources settles the deck first, and
-# check_bias confirms that vbn sits at its operating point. The clock path alone settles with
-# 300 ns and 200 ps steps, and at ff with 50 ps steps at four times the cost. A 5 ns optran with
-# 5 ps steps gave the clock path a state in which ck1 never started at the slow corner, because
-# the converters' common-mode loop had not settled, but it found the whole lane's operating
-# point there in about 70 CPU s, with the converters' node sets taken from the clock path. Each
-# is tried only when the one before it finds no operating point.
+# Where Newton, gmin and source stepping find no operating point for the clock path (the hot
+# corners, and tt with the common-mode loop of cml_to_cmos), an optran with DC sources settles
+# it first: 300 ns with 200 ps steps, and at ff with 50 ps steps at four times the cost. Each is
+# tried only when the one before it finds no operating point.
 SETTLE_STEPS = [None, 200e-12, 50e-12]
-LANE_SETTLE_STEPS = [None, 5e-12, 200e-12, 50e-12]
 SETTLE_TIME = 300e-9
+# The whole lane starts by Newton from its own few node sets, and where that fails (at the fast
+# corner), from node sets on every node, taken from the same deck's operating point at tt, where
+# Newton has always found it. No optran is tried for the whole lane: a 5 ns one left vbn far
+# from its operating point at slow, and a 300 ns one left the output stage in a state from
+# which the transient stopped.
+TYPICAL = "tt"
+LANE_STARTS = [None, TYPICAL]
 
-
-def settle_time(step):
-    return 1000 * step if step < 10e-12 else SETTLE_TIME
 
 # Bench sources
 SOURCE_OHM = 300           # a CMOS gate's output resistance
 SOURCE_EDGE = 50e-12
 CLOCK_OHM = 50
 CLOCK_EDGE = 20e-12
+CLOCK_PERIOD = 2 * UI
+CLOCK_DELAYS = {"i": CLOCK_PERIOD / 2, "q": CLOCK_PERIOD / 2 + CLOCK_PERIOD / 4}   # p side starts rising
 CLOCK_HIGH = "{vcc+0.15}"  # open-circuit levels; the buffer's 100 ohm halves the swing
 CLOCK_LOW = "{vcc-0.45}"
+
+
+# The final mux selects on Q inverted and retimes on I. The 4 GHz stage runs on the divider
+# chain from I, and its outputs crossed 34, 43 and 54 ps after the rising I edge at the fast,
+# typical and slow corners, where the final mux's launch window opens at about 40 ps (a launch
+# sweep on the final mux alone), so the fast lane lost bits. Q inverted rises 31.25 ps before
+# I, which puts the launches at 65 to 86 ps after the select edge, inside the 60 to 100 ps that
+# the final mux window bench sweeps without error. Each of A and B still changes a quarter
+# period away from the select edges.
+FINAL_MUX_CLOCKS = ("c8qn", "c8qp", "c8ip", "c8in")    # select p, n; retime p, n
+LAUNCH_NETS = [("q8g0p", "q8g0n"), ("q8g1p", "q8g1n")]
+
+
+def select_rise():
+    """First rising crossing of the final mux's select clock (c8qn - c8qp) at the sources: the Q
+    source's p side falls half a period after it rises."""
+    return CLOCK_DELAYS["q"] + CLOCK_PERIOD / 2 + CLOCK_EDGE / 2
 
 
 class LaneError(RuntimeError):
@@ -111,11 +134,29 @@ def code_lines(names, bits_before, bits_after, switch_time):
             lines.append(f"V{node} {node}_in 0 PWL(0 {levels[0]} {switch_time:.4e} {levels[0]} "
                          f"{switch_time + 100e-12:.4e} {levels[1]})")
         lines.append(f"Xs{node} {node}_in {node} {node}b vcc vdd 0 code_shift")
-    return lines
+    return lines + code_nodesets(names, bits_before)
 
 
-def clock_section(vbn, release=RESET_RELEASE):
-    """Supplies, bias, both 8 GHz phases, the reset retiming and the divider chain."""
+def code_nodesets(names, values):
+    """Node sets for each code_shift latch in the state of its starting bit."""
+    # With KLU, Newton finds no operating point for the output stage at the slow corner unless
+    # the code shifters' latches start on the right side; their states follow from the code.
+    vdd, vcc = spice.corner()["vdd"], spice.corner()["vcc"]
+    found = []
+    for node, bit in zip(names, values):
+        levels = dict(inb=0, lb=0, lt=vcc) if bit else dict(inb=vdd, lb=vcc, lt=0)
+        found += [f"v(xs{node}.{inner})={level:g}" for inner, level in levels.items()]
+        found += [f"v({node})={vcc if bit else 0:g}", f"v({node}b)={0 if bit else vcc:g}"]
+    return [".nodeset " + " ".join(found)]
+
+
+def clock_section(vbn, release=RESET_RELEASE, phases=tuple(CLOCK_DELAYS)):
+    """Supplies, bias, the 8 GHz phases (both unless named), the reset retiming and the divider chain.
+
+    The divider chain and the reset retiming run on I alone; Q drives only the final mux.
+    """
+    if "i" not in phases or not set(phases) <= set(CLOCK_DELAYS):
+        raise LaneError(f"the clock section takes I and optionally Q, not {phases}")
     # The run starts from the DC operating point with rst_n asserted. Newton finds it only with
     # KLU and a few node sets: the tail bias and the CMOS reset and clock nets, which otherwise
     # sit between the rails in the first iterations.
@@ -131,10 +172,10 @@ def clock_section(vbn, release=RESET_RELEASE):
                                             + [f"v({divider}.{node})={vdd:g}" for node in ("rst", "y1", "rq", "rm2")]))
 
     # quadrature clocks from 50 ohm sources
-    period = 2 * UI
+    period = CLOCK_PERIOD
     high = period / 2 - CLOCK_EDGE
     # The n side starts high, so that every latch has a definite state at the operating point.
-    for phase, delay in (("i", period / 2), ("q", period / 2 + period / 4)):
+    for phase, delay in ((phase, CLOCK_DELAYS[phase]) for phase in CLOCK_DELAYS if phase in phases):
         for side, levels in (("p", (CLOCK_LOW, CLOCK_HIGH)), ("n", (CLOCK_HIGH, CLOCK_LOW))):
             lines.append(f"Vck{phase}{side} ck8{phase}{side}_src 0 PULSE({levels[0]} {levels[1]} "
                          f"{delay:.4e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} {high:.4e} {period:.4e})")
@@ -160,6 +201,11 @@ def clock_section(vbn, release=RESET_RELEASE):
 
 def data_section(sent, start, frames, switch_time):
     """Sixteen 1 Gb/s sources, the serializer, the output stage, channel and far end."""
+    return data_path(sent, start, frames) + output_stage(switch_time)
+
+
+def data_path(sent, start, frames):
+    """Sixteen 1 Gb/s sources and the serializer up to the final mux output dp, dn."""
     lines = []
     order = bit_order.line_slots()
 
@@ -174,10 +220,14 @@ def data_section(sent, start, frames, switch_time):
     for mux in range(2):
         a, b = 2 * mux, 2 * mux + 1
         lines.append(f"Xm8g{mux} q4g{a}p q4g{a}n q4g{b}p q4g{b}n c4p c4n q8g{mux}p q8g{mux}n vcc 0 vbn cml_mux2")
-    lines.append("Xfm q8g0p q8g0n q8g1p q8g1n c8ip c8in c8qp c8qn dp dn vcc 0 vbn final_mux")
+    lines.append(f"Xfm q8g0p q8g0n q8g1p q8g1n {' '.join(FINAL_MUX_CLOCKS)} dp dn vcc 0 vbn final_mux")
+    return lines
 
-    # output stage with hand-set codes; emphasis moves to the top code for the energy window
-    lines += code_lines(TERM, code_bits(CODES["termination"], 6), code_bits(CODES["termination"], 6), switch_time)
+
+def output_stage(switch_time):
+    """Code shifters, predriver, driver, termination and pads from dp, dn, then the channel and far end."""
+    # hand-set codes; emphasis moves to the top code for the energy window
+    lines = code_lines(TERM, code_bits(CODES["termination"], 6), code_bits(CODES["termination"], 6), switch_time)
     lines += code_lines(MOD, code_bits(CODES["modulation"], 6), code_bits(CODES["modulation"], 6), switch_time)
     lines += code_lines(EMPH, thermometer(CODES["emphasis"]), thermometer(ENERGY_EMPHASIS), switch_time)
     true, false = " ".join(EMPH), " ".join(name + "b" for name in EMPH)
@@ -196,35 +246,106 @@ def data_section(sent, start, frames, switch_time):
     return lines
 
 
-def transient(stop, saves, raw, max_step=STEP, settle_step=None):
-    lines = [f".tran {STEP:.2e} {stop:.5e} 0 {max_step:.2e}", *saves, ".control", "set filetype=binary", "run",
+def transient(stop, saves, raw, max_step=STEP, settle_step=None, bias=None, step=STEP):
+    """The transient and its control lines. With bias, the run stops at t = 0 unless v(vbn) lies within
+    BIAS_TOLERANCE of it, and prints vbn_start either way."""
+    lines = [f".tran {step:.2e} {stop:.5e} 0 {max_step:.2e}", *saves, ".control", "set filetype=binary", "run",
              f"write {raw}", ".endc"]
+    if bias is not None:
+        at = lines.index("run")
+        lines[at:at + 1] = ["stop when time > 0", "run", "let vbn_start = v(vbn)[0]", 'echo "vbn_start = $&vbn_start"',
+                            f"if abs(vbn_start - {bias:.6f}) > {BIAS_TOLERANCE:g}",
+                            f'echo "{BIAS_OFF}"', "quit", "end",
+                            "delete all", "resume"]
     if settle_step:
-        lines.insert(lines.index(".control") + 1, f"optran 0 0 0 {settle_step:.1e} {settle_time(settle_step):.1e} 0")
+        lines.insert(lines.index(".control") + 1, f"optran 0 0 0 {settle_step:.1e} {SETTLE_TIME:.1e} 0")
     return lines
+
+
+# ngspice's own last resort after gmin and source stepping is a short optran, which can end
+# without error in a state where the tail bias has not settled; the bias check at t = 0 then
+# stops the run with BIAS_OFF, and that counts as no operating point too.
+BIAS_OFF = "vbn is off its operating point at t = 0; the run stops here"
+NO_OPERATING_POINT = ("operating point could not be simulated", "Transient op failed", BIAS_OFF)
 
 
 def no_operating_point(folder, name):
     log = folder / f"{name}.log"
-    return log.exists() and "operating point could not be simulated" in log.read_text()
+    return log.exists() and any(sign in log.read_text() for sign in NO_OPERATING_POINT)
+
+
+def source_nodes(lines):
+    """Nodes that a voltage source sets against ground, which a node set must leave alone."""
+    return {line.split()[1].lower() for line in lines if line[:1] in "Vv" and len(line.split()) > 3
+            and line.split()[2] == "0"}
+
+
+def circuit_lines(lines):
+    """The deck lines ahead of the analysis."""
+    ends = [number for number, line in enumerate(lines) if line.startswith((".tran", ".control"))]
+    return lines[:ends[0]] if ends else list(lines)
+
+
+def typical_nodesets(title, cells, lines, folder, name):
+    """Node sets on every node from the same circuit's operating point at tt, where ngspice has always found one."""
+    circuit = circuit_lines(lines)
+    seed = Path(folder) / f"{name}.ic"
+    seed.unlink(missing_ok=True)
+    deck = "\n".join([f"* {title}, operating point at tt", *spice.corner_header(spice.CORNERS["tt"]),
+                      *spice.cell_lines(cells), *circuit, ".control", "op", f"wrnodev {seed.name}", ".endc", ".end"])
+    spice.run(deck + "\n", folder, name)
+    if not seed.exists():
+        raise LaneError(f"the operating point at tt wrote no {seed.name}")
+    held = source_nodes(circuit)
+    found = re.findall(r"^\.ic v\(([^)]+)\) = (\S+)$", seed.read_text(), re.M)
+    kept = [f"v({node})={float(value):.5g}" for node, value in found if node.lower() not in held]
+    if not kept:
+        raise LaneError(f"the operating point at tt wrote no node voltage to {seed.name}")
+    return [".nodeset " + " ".join(kept)]
+
+
+def describe(start):
+    if start is None:
+        return "Newton from the deck's own node sets"
+    if start == TYPICAL:
+        return "node sets from the operating point at tt"
+    return f"optran with {start * 1e12:.0f} ps steps"
 
 
 def simulate(folder, name, title, cells, body, method=0, steps=SETTLE_STEPS):
-    """Run body(settle_step) from the first operating-point method in steps[method:] that finds one.
+    """Run body(settle_step) from the first start in steps[method:] that finds an operating point.
 
-    Returns the log, the measures and the method's index.
+    A start is None (Newton from the deck's own node sets), TYPICAL (Newton from node sets on
+    every node, taken from the deck's operating point at tt) or an optran step. A start whose
+    node sets cannot be found counts as one that finds no operating point. Returns the log, the
+    measures and the start's index.
     """
     for index in range(method, len(steps)):
         step = steps[index]
-        run_name = name if step is None else f"{name}_settled_{step * 1e12:.0f}ps"
+        if step == TYPICAL:
+            run_name = f"{name}_from_tt"
+            lines = body(None)
+            try:
+                seed = typical_nodesets(title, cells, lines, folder, f"{name}_tt")
+            except (spice.SimulationError, LaneError) as problem:
+                if index + 1 == len(steps):
+                    raise
+                print(f"{run_name}: no node sets ({problem}); trying the next start", file=sys.stderr)
+                continue
+            at = len(circuit_lines(lines))
+            lines = lines[:at] + seed + lines[at:]
+        else:
+            run_name = name if step is None else f"{name}_settled_{step * 1e12:.0f}ps"
+            lines = body(step)
         try:
-            log, values = spice.run(spice.deck(title, cells, "\n".join(body(step))), folder, run_name)
-            return log, values, index
+            log, values = spice.run(spice.deck(title, cells, "\n".join(lines)), folder, run_name)
+            if index + 1 == len(steps) or BIAS_OFF not in log:
+                return log, values, index
+            print(f"{run_name}: {BIAS_OFF}; trying {describe(steps[index + 1])}", file=sys.stderr)
         except spice.SimulationError:
             if index + 1 == len(steps) or not no_operating_point(folder, run_name):
                 raise
-            print(f"{run_name}: no operating point; trying optran with {steps[index + 1] * 1e12:.0f} ps steps",
-                  file=sys.stderr)
+            print(f"{run_name}: no operating point; trying {describe(steps[index + 1])}", file=sys.stderr)
 
 
 def operating_point(log):
@@ -292,9 +413,12 @@ def bias_operating_point(folder):
 
 def check_bias(waves, target):
     """The lane's vbn at t = 0 against the bias cell's own operating point."""
-    found = float(waves["v(vbn)"][0])
+    return check_bias_value(float(waves["v(vbn)"][0]), target)
+
+
+def check_bias_value(found, target):
     print(f"vbn at t = 0: {found:.4f} V, bias cell alone {target:.4f} V", file=sys.stderr)
-    if abs(found - target) > BIAS_TOLERANCE:
+    if not abs(found - target) <= BIAS_TOLERANCE:
         raise LaneError(f"the lane did not start from its operating point: vbn = {found:.4f} V at t = 0 against "
                         f"{target:.4f} V in the bias cell alone, more than {BIAS_TOLERANCE * 1e3:.0f} mV apart")
     return found
@@ -338,11 +462,18 @@ def main():
              " v(l0p) v(l0n) v(q2g0p) v(q2g0n) v(q4g0p) v(q4g0n) v(d2g0) v(s0) v(s1)",
              *stress.save_lines(devices)]
     raw = folder / "lane.raw"
-    log, _, _ = simulate(folder, "lane", "lane", CELLS,
-                         lambda step: body + transient(stop, saves, raw.name, args.max_step, step), steps=LANE_SETTLE_STEPS)
+    log, values, _ = simulate(folder, "lane", "lane", CELLS,
+                              lambda settle: body + transient(stop, saves, raw.name, args.max_step, settle, bias=vbn,
+                                                              step=LANE_STEP),
+                              steps=LANE_STARTS)
+    vbn_start = check_bias_value(*spice.need(values, "vbn_start"), vbn)
     waves = spice.read_raw(raw)
     time = waves["time"]
-    vbn_start = check_bias(waves, vbn)
+
+    # the 4 GHz stage's launches against the final mux's select clock at the sources
+    launches = np.concatenate([edges.crossings(time, waves[f"v({p})"] - waves[f"v({n})"], 0.0) for p, n in LAUNCH_NETS])
+    early, late = margin.phase_range(launches[(launches > start) & (launches < compare_end)], select_rise(),
+                                     CLOCK_PERIOD)
 
     # far end
     far = waves["v(rxp)"] - waves["v(rxn)"]
@@ -373,7 +504,8 @@ def main():
         "eye_height_mv": result.eye.height * 1e3, "eye_width_ui": result.eye.width,
         "soa_warnings": soa, "energy_pj_bit": energy, "lane_power_mw": lane_watts * 1e3,
         "mos_stress_pct": worst.ratio * 100, "mos_worst_v": worst.volts,
-        "mux4_errors": stage["errors"], "vbn_start_v": vbn_start, "cpu_s": cpu,
+        "mux4_errors": stage["errors"], "final_launch_early_ps": early * 1e12, "final_launch_late_ps": late * 1e12,
+        "vbn_start_v": vbn_start, "cpu_s": cpu,
         "cpu_s_per_bit": cpu / result.bits,
     }
     for name, value in figures.items():
@@ -384,6 +516,6 @@ if __name__ == "__main__":
     try:
         main()
     except (LaneError, spice.SimulationError, bits.AlignmentError, edges.EdgeError, stress.NetlistError,
-            ValueError, FileNotFoundError) as problem:
+            margin.MarginError, ValueError, FileNotFoundError) as problem:
         print(f"lane failed: {problem}", file=sys.stderr)
         sys.exit(1)

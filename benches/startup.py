@@ -49,9 +49,9 @@ LONGEST = 14e-9
 # 0.002 ps, for less than half the CPU time. A 10 ps step stopped on a time step too small in the
 # clock buffer.
 MAX_STEP = 5e-12
-
-
-Q_CLOCK = ["Vckqp", "Rckqp", "Vckqn", "Rckqn", "Xcbq"]
+# Q drives only the final mux, and its edges between those of I would add a third to the time
+# points for nothing that the divider chain sees, so the clock section here has I alone.
+CLOCK_PHASES = ("i",)
 CML = ["c4", "c2", "c1"]
 CMOS = ["ck1", "ck500", "ck250", "word_clk"]
 SAVES = [".save v(vbn) v(rstlp) v(rstln) v(c8ip) v(c8in) v(rs8p) v(rs8n) v(c4p) v(c4n) v(c2p) v(c2n) v(c1p) v(c1n) "
@@ -65,16 +65,6 @@ class StartupError(RuntimeError):
 def netlist_digest():
     paths = [Path(line.split(None, 1)[1]) for line in spice.cell_lines(CELLS)]
     return hashlib.sha256(b"".join(path.read_bytes() for path in paths)).hexdigest()
-
-
-def without_q_clock(lines):
-    """The lane's clock section less the Q clock, which drives only the final mux."""
-    # Its edges fall between those of I and add a third to the time points for nothing that the
-    # divider chain sees, so the Q sources and buffer are taken out.
-    kept = [line for line in lines if line.split(None, 1)[0] not in Q_CLOCK]
-    if len(lines) - len(kept) != len(Q_CLOCK):
-        raise StartupError(f"the lane's clock section does not hold the Q clock as {', '.join(Q_CLOCK)}")
-    return kept
 
 
 def halting_transient(stop, raw, threshold, max_step, settle_step=None):
@@ -144,7 +134,7 @@ def main():
     for number, (label, edge, offset) in enumerate(RELEASES, start=1):
         release = SOURCE_RISE + edge * PERIOD + offset
         raw = folder / f"startup_{number}.raw"
-        section = without_q_clock(lane.clock_section(vbn, release - lane.SOURCE_EDGE / 2))
+        section = lane.clock_section(vbn, release - lane.SOURCE_EDGE / 2, phases=CLOCK_PHASES)
         body = lambda step: section + halting_transient(release + LONGEST, raw.name, threshold, args.max_step, step)
         log, _, method = lane.simulate(folder, f"startup_{number}", f"divider start-up, release {label} a ck8i rise",
                                        CELLS, body, method)

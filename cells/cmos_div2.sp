@@ -38,8 +38,11 @@ xm1p m1 y1 vdd vdd sg13_lv_pmos w=2u l=0.13u
 xm2p x1 ckd m1 vdd sg13_lv_pmos w=2u l=0.13u
 xm2n x1 ckb m2 vss sg13_lv_nmos w=1u l=0.13u
 xm1n m2 y1 vss vss sg13_lv_nmos w=1u l=0.13u
-xn1p xp x1 vdd vdd sg13_lv_pmos w=4u l=0.13u      $ NOR into the 9 um slave input; it has half a period to settle
-xn2p x2 rst xp vdd sg13_lv_pmos w=4u l=0.13u
+* The reset PMOS sits at the rail and the x1 PMOS at x2. With the x1 PMOS at the rail, x1 rose
+* in reset while both PMOS were off and its edge pumped xp to 0.14 V above vdd: 1.40 V across
+* the reset PMOS at the fast corner. Here xp is held at vdd whenever the divider runs.
+xn2p xp rst vdd vdd sg13_lv_pmos w=4u l=0.13u      $ NOR into the 9 um slave input; it has half a period to settle
+xn1p x2 x1 xp vdd sg13_lv_pmos w=4u l=0.13u
 xn1n x2 x1 vss vss sg13_lv_nmos w=2u l=0.13u     $ x2 must fall within a short low half of ck when slow and cold, or x1 falls back
 xn2n x2 rst vss vss sg13_lv_nmos w=1u l=0.13u
 xkp x1 x2 vdd vdd sg13_lv_pmos w=0.3u l=0.5u

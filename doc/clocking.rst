@@ -9,25 +9,26 @@ ever gated, because the logic itself runs on the 250 MHz clock of this chain.
 
 .. code-block:: text
 
-   ck8i_p/n --> clock_buffer --> c8i --+--> final_mux, reset retimer
+   ck8i_p/n --> clock_buffer --> c8i --+--> final_mux (retiming latches), reset retimer
                                        |
                                        +--> cml_div2 --> c4 --+--> 8 Gb/s cml_mux2
                                                               |
-                                                              +--> cml_div2 --> c2 --+--> cml_buffer --> c2b
+                                                              +--> cml_div2 --> c2 --+--> cml_buffer --> c2b --> 2 x cml_buffer --> c2r
                                                                                      |
                                                                                      +--> cml_div2 --> c1
    c1 --> cml_to_cmos --> ck1 --> cmos_div2 --> ck500 --> cmos_div2 --> ck250 --> cmos_div2 --> word_clk
 
-   ck8q_p/n --> clock_buffer --> c8q --> final_mux
+   ck8q_p/n --> clock_buffer --> c8q --> final_mux (select, inverted)
 
 =============  ==========  =====  ===============================================
 Clock          Frequency   Kind   Used by
 =============  ==========  =====  ===============================================
-c8ip/c8in      8 GHz       CML    final mux, reset retimer, first divider
-c8qp/c8qn      8 GHz       CML    final mux
+c8ip/c8in      8 GHz       CML    final mux retiming latches, reset retimer, first divider
+c8qp/c8qn      8 GHz       CML    final mux select, inverted (31.25 ps ahead of I)
 c4p/c4n        4 GHz       CML    8 Gb/s cml_mux2, second divider
 c2p/c2n        2 GHz       CML    third divider, cml_buffer
-c2bp/c2bn      2 GHz       CML    retiming cml_dff, 4 Gb/s cml_mux2
+c2bp/c2bn      2 GHz       CML    4 Gb/s cml_mux2 (inverted), the retimers' buffers
+c2rp/c2rn      2 GHz       CML    retiming cml_dff (c2b inverted, two buffers later)
 c1p/c1n        1 GHz       CML    cml_to_cmos
 ck1            1 GHz       CMOS   cmos_mux2, first cmos_div2
 ck500, ck250   500, 250    CMOS   cmos_mux4 stages, the logic (ck250)

@@ -135,12 +135,18 @@ bias                    slow_cold           unit 257 uA at 0.3 V                
 bias                    fast_hot_low        unit 246 uA at 0.3 V                     yes          ``CORNER=fast_hot_low python3 benches/term_bias.py``
 bias                    slow_fast_passives  unit 246 uA at 0.3 V                     yes          ``CORNER=slow_fast_passives python3 benches/term_bias.py``
 bias                    fast_slow_passives  unit 254 uA at 0.3 V                     yes          ``CORNER=fast_slow_passives python3 benches/term_bias.py``
-boundary bench          all four            not run yet                              not run yet
+boundary bench          slow_cold           retimer setup 59.9 ps, hold 357 ps       no (60 ps)   ``CORNER=slow_cold python3 benches/boundary.py``
+boundary bench          fast_hot_low        retimer setup 336 ps, hold 141 ps        yes          ``CORNER=fast_hot_low python3 benches/boundary.py``
+boundary bench          slow_fast_passives  retimer setup 107 ps, hold 365 ps        yes          ``CORNER=slow_fast_passives python3 benches/boundary.py``
+boundary bench          fast_slow_passives  retimer setup 398 ps, hold 66 ps         yes          ``CORNER=fast_slow_passives python3 benches/boundary.py``
 start-up                slow_cold           phase error 0.009 ps, 3 edges            yes          ``CORNER=slow_cold python3 benches/startup.py``
 start-up                fast_hot_low        phase error 0.017 ps, 3 edges            yes          ``CORNER=fast_hot_low python3 benches/startup.py``
 start-up                slow_fast_passives  phase error 0.011 ps, 3 edges            yes          ``CORNER=slow_fast_passives python3 benches/startup.py``
 start-up                fast_slow_passives  phase error 0.009 ps, 3 edges            yes          ``CORNER=fast_slow_passives python3 benches/startup.py``
-cml_to_cmos duty cycle  all four            not run yet                              not run yet
+cml_to_cmos duty cycle  slow_cold           ck1 47.7 % (boundary bench)              yes          ``CORNER=slow_cold python3 benches/boundary.py``
+cml_to_cmos duty cycle  fast_hot_low        ck1 49.3 % (boundary bench)              yes          ``CORNER=fast_hot_low python3 benches/boundary.py``
+cml_to_cmos duty cycle  slow_fast_passives  ck1 49.2 % (boundary bench)              yes          ``CORNER=slow_fast_passives python3 benches/boundary.py``
+cml_to_cmos duty cycle  fast_slow_passives  ck1 48.0 % (boundary bench)              yes          ``CORNER=fast_slow_passives python3 benches/boundary.py``
 ======================  ==================  =======================================  ===========  =================================================================
 
 Open points

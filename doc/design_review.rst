@@ -32,7 +32,7 @@ Review of the plan
      - high
      - npn13G2l output cells, and a follower level shift that mirrors the emphasis code and has a PTAT part.
      - driver bench at slow 105 C (V_BC) and fast -40 C (V_CE); lane device_stress
-     - driver bench, run once at each corner; lane device_stress, 0 warnings at tt, no lane figure at slow and fast yet
+     - driver bench, run once at each corner; lane device_stress, 0 warnings at tt and slow, about 25 000 at fast from the driver's V_CE (pending until the output stage is redesigned)
    * - 3
      - At the fast corner near code 0, wide switches and npn13G2v cells give 7.0 to 7.5 dB of return loss.
      - high
@@ -44,7 +44,7 @@ Review of the plan
      - high
      - A through a latch on Q-bar, B through latches on Q-bar and Q, so both are captured on one edge and leave 62.5 ps apart.
      - final mux window bench, 4 GHz launch swept by 20 ps either way, every corner; prbs_every_corner
-     - window bench yes; prbs_typical met on the lane, prbs_every_corner pending (no lane figure at slow and fast)
+     - window bench yes; the lane at tt, slow and fast with no error, and the 4 GHz launch against the final mux's select edge as two rows of the lane (the launch sat at the window's early edge at fast until the final mux selected on Q inverted)
    * - 5
      - One tail per emitter leaves the low emitter 0.15 V above ground when cold and lets the lifted one pass 1.32 V when hot; at code 0 it floats; the level moves 5 to 12 %.
      - high
@@ -193,13 +193,13 @@ plan revised where a fault lay between blocks.
      - high
      - Start from the DC operating point with rst_n asserted, KLU and ten node sets (40 CPU s at tt), and the per-block bias of 22.
      - lane prints vbn at t = 0 against the bias cell's own operating point; start-up bench under sign-off
-     - lane starts from its operating point at tt; at slow and fast ngspice finds none (pending); start-up bench under sign-off
+     - lane starts from its operating point at every corner (Newton with the code shifters' node sets, else node sets on every node from the same circuit at tt), and checks vbn at the first time point; start-up bench under sign-off
    * - 24
      - At tt, from the operating point, the level-shifted stream into the first cml_dff changes 0 to 18 ps before the rising c2b edge. One retimer never follows its input, the far end is mostly wrong, and reltol changes which bits come out.
      - high
      - Each retimer captures on the 2 GHz phase whose edge lies in the middle of the window common to every corner and crossing, with at least 60 ps to each edge.
      - boundary bench (8) at every corner and crossing, margin to both edges; lane at every corner
-     - yes: retimers on c2r, the falling c2b edge delayed by one cml_buffer; 76 ps or more at every locked corner
+     - yes: retimers on c2r, the falling c2b edge delayed by two cml_buffers; 69 ps or more at every locked corner, 66 ps or more at the crossings but 59.9 ps at slow_cold (pending)
    * - 25
      - At ss, 1.14 V and -40 C the cmos_div2 release node creeps to 0.70 V in each low half and falls back against the keeper, so the 500, 250 and 125 MHz clocks never start. The cell toggles at 1.17 V and at every locked corner.
      - high

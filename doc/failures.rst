@@ -160,6 +160,13 @@ vdd overshoot at the fast corner (open)
    At vdd = 1.26 V the CMOS edges ring about 60 mV past the rails, and one pair in cmos_mux2
    reaches 1.38 V for a few ps against the 1.32 V rating.
 
+cmos_div2 stacked node held above vdd
+   In the lane the word-clock divider's NOR stack reached 1.328 V across its reset PMOS at tt
+   and 1.398 V at fast, against 1.32 V. The x1 PMOS sat at the rail and the reset PMOS at x2,
+   so x1 rising in reset, with both PMOS off, pumped the node between them 0.14 V above vdd, and
+   nothing drew it back while the divider stayed in reset. The reset PMOS now sits at the rail,
+   so that node is tied to vdd whenever the divider runs and is never lifted above it.
+
 CML boundary spread (open)
    The CML clock to level_shift output path takes 347 to 690 ps over the corners, 343 ps of
    spread against the 250 ps the plan assumed, which leaves the cml_dff about 157 ps of common
@@ -168,19 +175,52 @@ CML boundary spread (open)
 Lane
 ----
 
-No operating point for the whole lane (open at slow and fast)
+No operating point for the whole lane at slow and fast
    ngspice did not find the operating point of the whole lane (908 MOS and about 400 HBTs)
    with gmin or source stepping. With KLU and node sets on vbn, on the CMOS clock and reset
    nets, on the internal state of the three cmos_div2 and on the loop nodes of both cml_to_cmos
-   (taken from the clock path's own operating point), Newton finds it at tt, and the lane starts
-   there with rst_n asserted. At slow and fast it still fails. Node sets on all 211 nodes of the
-   clock path, a 1 Tohm rshunt, a gmin of 1e-10 and more gmin and source steps did not help at
-   slow. A 5 ns optran with 5 ps steps ends without error there but leaves vbn at 0.137 V
-   against 0.596 V, so the bias check stops the run. At fast, Newton and the short optran fail,
-   and after a 300 ns optran with 200 ps steps the transient stops at 18.7 ns on a time step too
-   small in the driver's common-mode bleeder (xdrv.xbleedn, npn13G2v). A 300 ns optran at slow,
-   in an earlier run, stopped on the same device at 0.12 ns. The output stage is redesigned
-   next, and its bleeder with it.
+   (taken from the clock path's own operating point), Newton found it at tt but not at slow or
+   fast. Node sets on all 211 nodes of the clock path, a 1 Tohm rshunt, a gmin of 1e-10 and more
+   gmin and source steps did not help at slow. A 5 ns optran with 5 ps steps ended without error
+   there but left vbn at 0.137 V against 0.596 V, since the bias cell needs about 60 ns to charge
+   its decoupling; after a 300 ns optran the transient stopped on a time step too small in the
+   driver's bleeder HBT (at 0.12 ns at slow, 18.7 ns at fast).
+   Operating points of the parts, each with Newton at slow, found the cause there: the clock
+   path, and the clock path with the serializer, settled in 6 and 16 s, and the output stage
+   alone failed with KLU in 7 s but settled without KLU or with ideal code levels in place of
+   the nineteen code shifters. Node sets on each code_shift latch and its outputs, in the state
+   of its code bit, let Newton find the whole lane's point at slow in 45 s. At fast that was not
+   enough (the parts settle alone, the whole does not); node sets on every node, taken from the
+   same circuit's operating point at tt, found it there in 14 s, and the bench now falls back on
+   them where Newton fails. The same node sets from tt failed at slow (655 s), so they stay the
+   second start and not the first. After the final mux, the retimers' clock and cmos_div2 were
+   changed (below), the slow lane's transient stopped 86 ps in, at the end of the first I source
+   edge, on a time step too small in the I clock buffer's input pair, from an operating point
+   that gmin stepping had found. Gear integration stopped 2 ps later, and a 20 ps step cap or
+   sine clock sources did not help. Node sets on every node from the lane's two parts alone
+   (the clock path with the serializer, the output stage with the channel) made Newton fail
+   with NaN at tt and slow. A 0.1 ps ``.tran`` step, which sets the first step and the step
+   after each source corner, carries the slow lane through, and the lane now runs with it. vbn
+   agrees with the bias cell alone within 0.1 mV at all three corners, and the bias check runs
+   at the first time point, before the transient.
+
+Final mux launched outside its window at the fast corner
+   With the lane starting at fast, it made 46 errors in 256 bits while both 8 Gb/s inputs of the
+   final mux were correct: only the B slots were wrong. The 4 GHz stage runs on the divider chain
+   from I, and its outputs crossed 34 ps after the rising I edge at fast (43 ps at tt, 54 ps at
+   slow), measured on the clock path with the two cml_mux2 at 4 GHz and the final mux as their
+   load. The final mux alone at fast, with its launch moved past the window rows' 60 to 100 ps,
+   lost bits at 20 and 30 ps after the I edge, none at 40, 50, 120 and 130 ps, and lost bits
+   again at 140 ps (110 ps not run), so the fast lane sat at the window's early edge. The final mux now selects on Q inverted, which rises 31.25 ps before I,
+   and retimes on I: the same shift at every corner, with no cell added. The launches then lie
+   64 to 66, 73 to 75 and 85 to 87 ps after the select edge at fast, tt and slow, inside the 60 to
+   100 ps that the final mux window rows sweep, and the lane prints them as two rows of its own.
+
+Output stage overstressed at the fast corner (open)
+   From its operating point the fast lane carries its bits, but the driver's main and slice
+   HBTs pass the 1.6 V V_CE limit on every edge (about 25 000 SOA lines, up to 1.68 V) at
+   2.625 V and -40 C. The output stage is redesigned with the pad inductor next, and the
+   device_stress row stays pending until then.
 
 Tail bias too slow to power up in a run
    The first lane powered up from zero, and the bias cell needs about 60 ns to charge vbn with
@@ -352,10 +392,11 @@ Operating point of the clock path
    corner. Node sets on every node of the clock path, a 1 Tohm rshunt, a larger gmin and more
    gmin and source steps all left the slow corner without an operating point.
 
-Boundary margin at slow and cold (open)
+Boundary margin at slow and cold (open, 0.1 ps short)
    At slow_cold the falling edges that cmos_mux2 launches on a rising ck1 edge spread over 68 ps
-   with the pattern, against 7 to 13 ps for the other edges, and the latest leaves the retimers
-   50 ps on the setup side (CORNER=slow_cold python3 benches/boundary.py, schematic). Every
-   locked corner has 76 ps or more. The spread comes from cmos_mux2, and a second cml_buffer in
-   the retimers' clock would centre the capture in the common window for about 61 ps, which has
-   not been run.
+   with the pattern, against 7 to 13 ps for the other edges, and with one cml_buffer in c2r the
+   latest left the retimers 50 ps on the setup side (CORNER=slow_cold python3
+   benches/boundary.py, schematic). A second cml_buffer moved the capture 10 ps later there and
+   7 to 8 ps at the fast corners: 59.9 ps at slow_cold, 66 ps or more at every other corner and
+   crossing. A third gave 69.8 ps at slow_cold but 60.7 ps of hold at fast and about 58 ps at
+   fast_slow_passives, so two it is. The spread in cmos_mux2 is what is left to mend.

@@ -28,6 +28,10 @@ edges                        20 ps, 0 to 100 %
 phase                        ck8q lags ck8i by a quarter period (31.25 ps)
 ===========================  ==========================================================
 
+In the lane the final mux's select pins (ckip, ckin) take Q inverted and its retiming pins take
+I, because the 4 GHz stage runs on the divider chain from I and its outputs change too early
+for a select on I at the fast corner (*The transistor lane*, section Final mux clocks).
+
 The pair's bases sit at CML level, so its emitters are one V_BE under vcc, 1.64 V when fast.
 A 122 ohm rppd between the emitters and the tail drops 0.46 V, which keeps the tail drain under
 the 1.32 V rating. An emitter follower in front of the pair would have avoided this, but the off

@@ -14,28 +14,63 @@ Start
 -----
 
 The lane starts from its DC operating point with rst_n asserted and the clock sources at their
-starting levels (p low, n high). There is no power ramp, no ``uic`` and no ``.ic``. Newton finds
-this point only with KLU and a few node sets: the tail bias, the CMOS clock and reset nets, the
-internal state of the three cmos_div2 (set to their reset state) and the shift and loop nodes of
-both cml_to_cmos. The converters' values come from the operating point of the clock path alone,
-which the lane runs first anyway to time its sources. Where Newton still fails, a 5 ns optran
-with DC sources and 5 ps steps settles the deck first, and longer ones follow if that fails too.
-At tt Newton succeeds. At slow and fast the lane gives no figure yet: at slow the short optran
-leaves vbn far from its operating point and the bias check stops the run, and at fast the
-transient stops on a time step too small in the driver's bleeder (*Design failures*, Lane).
+starting levels (p low, n high). There is no power ramp, no ``uic`` and no ``.ic``. The deck
+always carries a few node sets: the tail bias, the CMOS clock and reset nets, the internal state
+of the three cmos_div2 (set to their reset state), the shift and loop nodes of both cml_to_cmos
+(from the clock path's own operating point, which the lane runs first anyway to time its
+sources), and the latch and outputs of each code_shift in the state of its code bit. Without
+the code shifters' node sets Newton failed at the slow corner: the output stage with its
+nineteen code shifters found no operating point under KLU, while each other part did.
 
-The far-end eye at tt is in ``doc/img/eye_far_tt.png``, from ``CORNER=tt python3 benches/lane.py
---eye`` on the present cells (schematic): 0 errors in 256 bits, 302.7 mV and 0.929 UI at
-emphasis code 7, 19.1 pJ/bit, 1204 CPU s on a machine shared with other runs.
+Where ngspice finds no operating point from those, the lane starts again from node sets on every
+node, taken from the same deck's operating point at tt, where ngspice has always found one. Note
+that ngspice falls back on gmin stepping at every corner for this deck, and that the point it
+finds there is a true DC point. No optran is
+tried on the whole lane: a 5 ns one left vbn at 0.137 V against 0.596 V at slow, and a 300 ns
+one left the output stage in a state from which the transient stopped.
+
+The lane at the three corners, each from ``CORNER=<corner> python3 benches/lane.py --eye`` on
+the present cells (schematic, hand-set codes 26, 32 and 7), with 256 bits compared:
+
+========  ======  ==========  =========  ========  =====  ==========  ============  =======
+Corner    Errors  Eye height  Eye width  Energy    SOA    MOS stress  Final launch  CPU
+========  ======  ==========  =========  ========  =====  ==========  ============  =======
+tt        0       296 mV      0.900 UI   19.3 pJ   0      99.4 %      73 to 75 ps   872 s
+slow      0       279 mV      0.825 UI   16.8 pJ   0      95.2 %      85 to 87 ps   1007 s
+fast      0       227 mV      0.865 UI   22.3 pJ   25104  104.5 %     64 to 66 ps   1073 s
+========  ======  ==========  =========  ========  =====  ==========  ============  =======
+
+The slow row comes from a run in which the clock path's own run also had the 0.1 ps ``.tran``
+step. The far-end eyes at tt and slow are in ``doc/img/eye_far_tt.png`` and
+``doc/img/eye_far_slow.png``. The energy row is specified at tt alone. At fast the driver's HBTs pass their V_CE limit on
+every edge (the SOA column), which the output stage's redesign has to remove, and a cmos_mux2
+latch pass gate sees 1.38 V against 1.32 V.
 
 The lane prints vbn at t = 0 next to the operating point of the bias cell alone and stops if
 they differ by more than 2 mV, because a figure taken while a tail bias is still charging is not
-the circuit's own. At tt both are 0.5429 V.
+the circuit's own. The check runs in ngspice at the first time point, before the transient goes
+on (``stop when time > 0``, then ``resume``), so a wrong start costs seconds, not the whole run;
+a start stopped there counts as no operating point, and the next start is tried. vbn and the
+bias cell alone agree within 0.1 mV at tt, slow and fast (0.5429, 0.5964 and 0.4967 V).
 
 rst_n is released at 1.5 ns. The CMOS clock ck1 starts about 1.5 ns later, and the sources start
 one ck1 period after its first rising edge. The far end is compared from five 1 GHz frames after
 the sources start, which leaves about 1.8 ns of settled line ahead of the first compared bit at
 tt.
+
+Final mux clocks
+----------------
+
+The final mux selects on Q inverted and retimes on I, not on I and Q. The 4 GHz stage runs on
+the divider chain from I, and with the final mux on I its outputs crossed 34, 43 and 54 ps after
+the select edge at the fast, typical and slow corners (clock path with the two cml_mux2 at
+4 GHz and the final mux as their load). The final mux alone loses bits with the launch 30 ps
+after its select edge, and the fast lane lost 46 of 256 bits, all in the B slots. Q inverted
+rises a quarter period (31.25 ps) before I, so the same launches now fall 64 to 87 ps after
+the select edge, inside the 60 to 100 ps that the final mux window rows sweep at every corner.
+The lane measures the launch itself: every zero crossing of q8g0 and q8g1 over the compared
+span, as a phase after the select clock's rising crossing at the sources, printed as
+``final_launch_early_ps`` and ``final_launch_late_ps`` with rows of their own (60 and 100 ps).
 
 Figures
 -------
@@ -51,6 +86,7 @@ eye_width_ui        eye width at 0 V
 soa_warnings        ngspice safe-operating-area lines (``.option warn=1``)
 mos_stress_pct      worst MOS terminal pair against its rating (1.32 V LV, 3.6 V HV)
 energy_pj_bit       at tt, see below
+final_launch_*_ps   earliest and latest 4 GHz stage crossing after the final mux's select edge
 vbn_start_v         the tail bias at t = 0
 cpu_s               CPU time of the whole bench, ngspice runs included
 cpu_s_per_bit       cpu_s over the bits compared
@@ -77,10 +113,17 @@ the sampling instants and 12 mV at most over the compared span, and the eye read
 307 mV and 0.915 against 0.912 UI. The free step took 1560 CPU s and the 1 ps step 2739 CPU s,
 both on a machine shared with other runs.
 
+The ``.tran`` step, which sets the first step and the step after each source corner, is 0.1 ps
+for the lane. With 1 ps, once the final mux, the retimers' clock and cmos_div2 had changed, the
+slow lane stopped 86 ps in, at the end of the first I source edge, on a time step too small in
+the I clock buffer's input pair. Gear integration stopped 2 ps later there, and a 20 ps step
+cap or sine clock sources did not help. A tighter trtol (1) or reltol (1e-4) also carried a
+short run through, at more time points, but trtol broke the clock path's own optran.
+
 Cost
 ----
 
-A lane run costs 20 to 40 CPU minutes, so the three corners run in parallel. The lane's own
+A lane run costs 15 to 20 CPU minutes, so the three corners run in parallel. The lane's own
 mux4 run compares 64 bits at each 4:1 output, enough for the arrival and the power, and takes
 about 110 CPU s at tt. Short runs of parts of the deck (8 ns, the step left to ngspice) put about
 a tenth of the transient's time in the clock path, a tenth in the nineteen code shifters, a tenth

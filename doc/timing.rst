@@ -42,8 +42,8 @@ Each ``cmos_mux2`` launches its 2 Gb/s stream on both edges of ck1, and ``level_
 it to a retiming ``cml_dff``. The stream's phase against the 2 GHz clock therefore follows the
 CMOS delay of ``cml_to_cmos``, ``cmos_mux2`` and ``level_shift``, which grows by about 330 ps
 from the fast corner to the slow ones. The retimers capture on c2r, the falling edge of c2b
-delayed by one ``cml_buffer`` (11 ps at tt). That edge lies in the window that the data leaves
-free at every corner and crossing. On c2b's rising edge, as first drawn, the retimers captured
+delayed by two ``cml_buffer`` (about 9 ps each at slow_cold and 7 ps at fast). That edge lies
+within 2 ps of the middle of the window that the data leaves free at every corner and crossing. On c2b's rising edge, as first drawn, the retimers captured
 within 5 ps of the data edge at tt.
 
 The retimer outputs change about 22 ps after c2r, in the half period where c2b is low. The
@@ -83,31 +83,34 @@ ck1 duty cycle      47 to    3 % moves the edges launched by ck1's falling edge 
 ==================  =======  ==================================================================
 
 The figures below are from the schematic with the estimated wire loads, each from
-``CORNER=<corner> python3 benches/boundary.py`` run outside sign-off. The crossings are those of
-``wachtel/spice.py``. Every run had no bit error, 152 bits through the retimers and 144 to 148 at
-the first ``cml_mux2`` outputs.
+``CORNER=<corner> python3 benches/boundary.py`` run outside sign-off with two buffers in c2r.
+The crossings are those of ``wachtel/spice.py``. The fast, slow_cold and passives-crossing runs
+were made before the cmos_div2 NOR stack was reordered (*Design failures*), which changes no
+device on the path from ck1 to the retimers; tt, slow and fast_hot_low after it. Every run had
+no bit error, 152 bits through the retimers and 144 to 148 at the first ``cml_mux2`` outputs.
 
 ==================  ========  ========  =========  =========  ========  =======
 Corner              Retimer   Retimer   cml_mux2   cml_mux2   ck1 duty  CPU
                     setup     hold      setup      hold       cycle
 ==================  ========  ========  =========  =========  ========  =======
-tt                  276 ps    198 ps    215 ps     33 ps      48.8 %    536 s
-slow                92 ps     370 ps    205 ps     43 ps      48.3 %    509 s
-fast                403 ps    76 ps     222 ps     26 ps      49.2 %    748 s
-slow_cold           50 ps     367 ps    211 ps     36 ps      47.7 %    834 s
-fast_hot_low        327 ps    150 ps    219 ps     32 ps      49.3 %    523 s
-slow_fast_passives  98 ps     375 ps    212 ps     38 ps      49.2 %    484 s
-fast_slow_passives  389 ps    75 ps     218 ps     30 ps      48.0 %    711 s
+tt                  285 ps    189 ps    206 ps     43 ps      48.8 %    327 s
+slow                102 ps    359 ps    195 ps     53 ps      48.3 %    378 s
+fast                411 ps    69 ps     215 ps     34 ps      49.2 %    500 s
+slow_cold           59.9 ps   357 ps    202 ps     46 ps      47.7 %    542 s
+fast_hot_low        336 ps    141 ps    211 ps     39 ps      49.3 %    368 s
+slow_fast_passives  107 ps    365 ps    203 ps     47 ps      49.2 %    298 s
+fast_slow_passives  398 ps    66 ps     209 ps     39 ps      48.0 %    447 s
 ==================  ========  ========  =========  =========  ========  =======
 
-Over the locked corners the data leaves a common window of 168 ps, from 92 ps before the capture
-edge (slow) to 76 ps after it (fast), and the capture lies 8 ps after its middle. The crossings
-narrow it to 125 ps, from 50 ps before the capture (slow_cold) to 75 ps after it
-(fast_slow_passives), and its middle then lies 12 ps after the capture. At slow_cold the falling
-edges that ``cmos_mux2`` launches on a rising ck1 edge spread over 68 ps by themselves (144 to
-212 ps after the rising c2b edge), against 7 to 13 ps for the other three kinds of edge, and the
-latest of them leaves the setup side 50 ps, short of the 60 ps the row asks for. A second
-``cml_buffer`` in the retimers' clock would move the capture about 11 ps later, to the middle of
-the common window, with about 61 ps on the setup side at slow_cold and 64 ps on the hold side at
-fast_slow_passives. That change has not been run. The CPU column includes the runs repeated for
-an operating point.
+With one buffer the runs gave 50 ps on the setup side at slow_cold and 75 to 76 ps on the hold
+side at fast and fast_slow_passives: a window common to every corner and crossing of about
+125 ps, whose middle lay 12 ps after the capture. At slow_cold the falling edges that
+``cmos_mux2`` launches on a rising ck1 edge spread over 68 ps by themselves (144 to 212 ps
+after the rising c2b edge), against 7 to 13 ps for the other three kinds of edge, and the
+latest of them sets the start of that window. The second buffer moved the capture 10 ps later
+at slow_cold and 7 to 8 ps at the fast corners, which leaves 59.9 ps at slow_cold, 0.1 ps
+short of the 60 ps asked for there (listed in ``signoff/pending``), and 66 ps or more
+everywhere else. A third buffer (fast and slow_cold run) gave 69.8 ps at slow_cold but 60.7 ps
+on the hold side at fast and, by the same 8 ps, about 58 ps at fast_slow_passives. Over the
+locked corners every margin is 69 ps or more. The CPU column includes the runs repeated for an
+operating point.

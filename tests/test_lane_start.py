@@ -67,3 +67,42 @@ def test_bias_check_takes_the_first_point_and_the_2_mv_limit():
         lane.check_bias({"v(vbn)": np.array([0.5451, 0.5429])}, 0.5429)
     with pytest.raises(lane.LaneError):
         lane.check_bias({"v(vbn)": np.array([0.5407, 0.5429])}, 0.5429)
+
+
+def test_the_bias_check_stops_the_run_at_t_0_before_the_transient_goes_on():
+    lines = lane.transient(1e-9, [".save v(vbn)"], "x.raw", bias=0.5429)
+    control = lines[lines.index(".control"):]
+    assert control.index("stop when time > 0") < control.index("run") < control.index("resume") < control.index("write x.raw")
+    test = next(line for line in control if line.startswith("if abs(vbn_start"))
+    assert "0.542900" in test and test.endswith("> 0.002")
+    assert control.index(test) < control.index("quit") < control.index("delete all") < control.index("resume")
+    assert not any(line.startswith("stop") for line in lane.transient(1e-9, [], "x.raw"))
+
+
+@pytest.mark.parametrize("found", [0.5451, 0.5407, float("nan")])
+def test_the_bias_value_check_fails_off_its_limit(found):
+    with pytest.raises(lane.LaneError):
+        lane.check_bias_value(found, 0.5429)
+    assert lane.check_bias_value(0.5440, 0.5429) == 0.5440
+
+
+def test_code_nodesets_follow_each_bit():
+    line, = lane.code_nodesets(["c0", "c1"], [1, 0])
+    sets = dict(item.split("=") for item in line.split()[1:])
+    vcc, vdd = lane.spice.corner()["vcc"], lane.spice.corner()["vdd"]
+    assert float(sets["v(c0)"]) == vcc and float(sets["v(c0b)"]) == 0 and float(sets["v(xsc0.lt)"]) == vcc
+    assert float(sets["v(c1)"]) == 0 and float(sets["v(c1b)"]) == vcc and float(sets["v(xsc1.inb)"]) == vdd
+
+
+def test_the_final_mux_selects_on_q_inverted_one_quarter_period_ahead_of_i():
+    # I's p side crosses 72.5 ps into the run; Q inverted rises 31.25 ps before each I rise.
+    i_rise = lane.CLOCK_DELAYS["i"] + lane.CLOCK_EDGE / 2
+    assert i_rise == pytest.approx(72.5e-12)
+    assert (i_rise - lane.select_rise()) % lane.CLOCK_PERIOD == pytest.approx(31.25e-12)
+    assert lane.FINAL_MUX_CLOCKS[:2] == ("c8qn", "c8qp")
+
+
+def test_the_lane_transient_takes_its_own_first_step():
+    assert lane.transient(1e-9, [], "x.raw", step=1e-13)[0].split()[1] == "1.00e-13"
+    assert lane.transient(1e-9, [], "x.raw")[0].split()[1] == "1.00e-12"
+    assert lane.LANE_STEP < lane.STEP

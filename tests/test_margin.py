@@ -88,3 +88,43 @@ def test_select_follows_the_clock_polarity():
 def test_select_fails_without_windows_or_on_garbled_input(data, opens, closes):
     with pytest.raises(margin.MarginError):
         margin.select(data, opens, closes)
+
+
+# phase of events after a periodic reference edge
+
+PERIOD = 125e-12
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_phase_range_takes_the_earliest_and_latest_of_unequal_phases_in_either_order(order):
+    events = np.array([3 * PERIOD + 70e-12, 5 * PERIOD + 82e-12, 9 * PERIOD + 75e-12])[::order]
+    earliest, latest = margin.phase_range(events, 0.0, PERIOD)
+    assert earliest == pytest.approx(70e-12, abs=1e-15)
+    assert latest == pytest.approx(82e-12, abs=1e-15)
+
+
+def test_phase_range_counts_from_the_reference_edge_not_before_it():
+    # 74 ps after the edge at 41.25 ps is 115.25 ps after zero; a sign slip gives 32.75 ps.
+    events = 41.25e-12 + np.arange(4) * PERIOD + 74e-12
+    assert margin.phase_range(events, 41.25e-12, PERIOD) == pytest.approx((74e-12, 74e-12), abs=1e-15)
+    assert margin.phase_range(events, 41.25e-12 + 7 * PERIOD, PERIOD) == pytest.approx((74e-12, 74e-12), abs=1e-15)
+
+
+def test_phase_range_keeps_a_spread_across_the_reference_edge_whole():
+    events = np.array([PERIOD - 5e-12, 2 * PERIOD + 3e-12, 4 * PERIOD - 1e-12])
+    earliest, latest = margin.phase_range(events, 0.0, PERIOD)
+    assert latest - earliest == pytest.approx(8e-12, abs=1e-15)
+    assert np.mod(earliest, PERIOD) == pytest.approx(PERIOD - 5e-12, abs=1e-15)
+
+
+@pytest.mark.parametrize("events, reference, period", [
+    ([], 0.0, PERIOD),
+    ([1e-12, np.nan], 0.0, PERIOD),
+    ([1e-12, 2e-12], np.nan, PERIOD),
+    ([1e-12, 2e-12], 0.0, 0.0),
+    ([0.0, PERIOD / 2], 0.0, PERIOD),
+    ([[1e-12, 2e-12]], 0.0, PERIOD),
+])
+def test_phase_range_refuses_what_gives_no_phase(events, reference, period):
+    with pytest.raises(margin.MarginError):
+        margin.phase_range(events, reference, period)

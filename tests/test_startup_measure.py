@@ -123,18 +123,19 @@ def test_a_missing_vector_fails():
 
 # deck
 
-def test_the_q_clock_comes_out_of_the_lane_clock_section_and_nothing_else():
-    lines = lane.clock_section(0.55)
-    kept = startup.without_q_clock(lines)
-    assert len(lines) - len(kept) == 5
-    assert not any("ck8q" in line or "c8q" in line for line in kept)
-    assert any(line.startswith("Xcbi ") for line in kept)
+def test_the_clock_section_leaves_out_the_q_clock_when_asked_and_nothing_else():
+    both = lane.clock_section(0.55)
+    lines = lane.clock_section(0.55, phases=("i",))
+    assert len(both) - len(lines) == 5
+    assert not any("ck8q" in line or "c8q" in line for line in lines)
+    assert any(line.startswith("Xcbi ") for line in lines)
+    assert any(line.startswith("Xcbq ") for line in both)
 
 
-def test_a_clock_section_without_the_q_clock_fails():
-    kept = startup.without_q_clock(lane.clock_section(0.55))
-    with pytest.raises(startup.StartupError):
-        startup.without_q_clock(kept)
+@pytest.mark.parametrize("phases", [("q",), ("i", "x"), ()])
+def test_a_clock_section_without_i_or_with_an_unknown_phase_fails(phases):
+    with pytest.raises(lane.LaneError):
+        lane.clock_section(0.55, phases=phases)
 
 
 def test_the_run_halts_on_the_first_word_clk_rise():
@@ -152,9 +153,6 @@ def test_settling_puts_optran_ahead_of_the_run_only_when_asked():
     assert command.split()[1:4] == ["0", "0", "0"]
     assert float(command.split()[4]) == pytest.approx(50e-12)
     assert float(command.split()[5]) == lane.SETTLE_TIME
-    short = next(line for line in startup.halting_transient(10e-9, "x.raw", 0.6, 5e-12, settle_step=5e-12)
-                 if line.startswith("optran"))
-    assert float(short.split()[5]) == pytest.approx(5e-9)
     assert settled.index(".control") < settled.index(command) < settled.index("run")
 
 
@@ -186,13 +184,47 @@ def test_each_settling_step_is_tried_only_after_the_one_before_finds_no_operatin
     assert log == "log of " + calls[-1]
 
 
-def test_the_lane_tries_its_own_list_of_methods(tmp_path, monkeypatch):
-    calls = []
-    monkeypatch.setattr(lane.spice, "run", fake_run(["The operating point could not be simulated"] * 3 + ["ok"], calls))
-    steps = []
-    _, _, method = lane.simulate(tmp_path, "r", "title", [], lambda step: steps.append(step) or ["* body"],
-                                 steps=lane.LANE_SETTLE_STEPS)
-    assert (method, steps) == (3, lane.LANE_SETTLE_STEPS)
+def test_the_lane_tries_newton_then_node_sets_from_its_own_operating_point_at_tt(tmp_path, monkeypatch):
+    calls, decks = [], {}
+
+    def run(text, folder, name):
+        calls.append(name)
+        decks[name] = text
+        if name == "r":
+            (folder / "r.log").write_text("The operating point could not be simulated")
+            raise lane.spice.SimulationError("no operating point")
+        if name == "r_tt":
+            (folder / "r_tt.ic").write_text(".ic v(a) = 1.25\n.ic v(vcc) = 2.5\n.ic v(xb.c) = 0.5\n")
+        return "log of " + name, {}
+    monkeypatch.setattr(lane.spice, "run", run)
+    body = ["Vvcc vcc 0 {vcc}", "R1 vcc a 1k", ".tran 1p 1n", ".control", "run", ".endc"]
+    log, _, method = lane.simulate(tmp_path, "r", "title", [], lambda step: list(body), steps=[None, lane.TYPICAL])
+    assert (method, calls) == (1, ["r", "r_tt", "r_from_tt"])
+    assert log == "log of r_from_tt"
+    # the seed runs the circuit at tt with an op in place of the transient
+    assert "mos_tt" in decks["r_tt"] and ".tran" not in decks["r_tt"] and "wrnodev r_tt.ic" in decks["r_tt"]
+    # every node but the supply's, ahead of the analysis
+    lines = decks["r_from_tt"].splitlines()
+    nodeset = next(line for line in lines if line.startswith(".nodeset"))
+    assert nodeset.split()[1:] == ["v(a)=1.25", "v(xb.c)=0.5"]
+    assert lines.index(nodeset) < lines.index(".tran 1p 1n")
+
+
+def test_a_seed_run_that_writes_no_node_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(lane.spice, "run", lambda text, folder, name: ("", {}))
+    with pytest.raises(lane.LaneError):
+        lane.typical_nodesets("t", [], ["R1 a 0 1k"], tmp_path, "seed")
+    def empty(text, folder, name):
+        (folder / "seed.ic").write_text("* nothing\n")
+        return "", {}
+    monkeypatch.setattr(lane.spice, "run", empty)
+    with pytest.raises(lane.LaneError):
+        lane.typical_nodesets("t", [], ["R1 a 0 1k"], tmp_path, "seed")
+
+
+def test_source_nodes_are_the_grounded_voltage_sources_only():
+    lines = ["Vvcc vcc 0 {vcc}", "vbit b_src 0 PWL(0 0 1n 1)", "Vdiff a b 1", "Iref vcc iref 100u", "Rs b_src b 300"]
+    assert lane.source_nodes(lines) == {"vcc", "b_src"}
 
 
 def test_a_later_run_starts_at_the_method_that_worked(tmp_path, monkeypatch):
@@ -219,3 +251,25 @@ def test_only_a_missing_operating_point_counts_as_one(tmp_path):
     assert lane.no_operating_point(tmp_path, "a")
     assert not lane.no_operating_point(tmp_path, "b")
     assert not lane.no_operating_point(tmp_path, "c")
+
+
+def test_a_run_stopped_by_the_bias_check_at_t_0_moves_on_to_the_next_start(tmp_path, monkeypatch):
+    calls = []
+
+    def run(text, folder, name):
+        calls.append(name)
+        log = lane.BIAS_OFF if name == "r" else "ok"
+        (folder / f"{name}.log").write_text(log)
+        return log, {"vbn_start": 0.137 if name == "r" else 0.5963}
+    monkeypatch.setattr(lane.spice, "run", run)
+    monkeypatch.setattr(lane, "typical_nodesets", lambda *args: [".nodeset v(a)=1"])
+    _, values, method = lane.simulate(tmp_path, "r", "title", [], lambda step: ["* body"], steps=[None, lane.TYPICAL])
+    assert (method, calls, values["vbn_start"]) == (1, ["r", "r_from_tt"], 0.5963)
+
+
+def test_the_last_start_stopped_by_the_bias_check_returns_for_the_bench_to_fail(tmp_path, monkeypatch):
+    monkeypatch.setattr(lane.spice, "run", lambda text, folder, name: (lane.BIAS_OFF, {"vbn_start": 0.137}))
+    _, values, method = lane.simulate(tmp_path, "r", "title", [], lambda step: ["* body"], steps=[None])
+    assert method == 0
+    with pytest.raises(lane.LaneError):
+        lane.check_bias_value(values["vbn_start"], 0.5963)

@@ -65,3 +65,23 @@ def select(data, opens, closes):
     hold = data - opens[nearest]
     setup = ends[nearest] - data
     return dict(setup=float(setup.min()), hold=float(hold.min()), edges=int(data.size))
+
+
+def phase_range(events, reference, period):
+    """Earliest and latest phase of events after a periodic reference edge, in s.
+
+    reference is any one reference edge, and the others follow every period. Phases are taken
+    round their circular mean, so a spread that straddles a reference edge stays whole; the
+    mean lies in [0, period). Returns (earliest, latest).
+    """
+    events = _times(events, "events")
+    if events.size == 0:
+        raise MarginError("no event to take a phase of")
+    if not (np.isfinite(reference) and np.isfinite(period) and period > 0):
+        raise MarginError("the reference edge and the period must be finite, the period positive")
+    turns = np.exp(2j * np.pi * (events - reference) / period).mean()
+    if abs(turns) < 0.5:
+        raise MarginError("the events hold no common phase")
+    mean = np.mod(np.angle(turns) / (2 * np.pi) * period, period)
+    offsets = np.mod(events - reference - mean + period / 2, period) - period / 2
+    return float(mean + offsets.min()), float(mean + offsets.max())

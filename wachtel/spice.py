@@ -66,7 +66,11 @@ def header_lines():
     """Model and corner lines. Under signoff this is $SIGNOFF_HEADER; standalone, the same kit sections."""
     if "SIGNOFF_HEADER" in os.environ:
         return [f".include {os.environ['SIGNOFF_HEADER']}"]
-    c = corner()
+    return corner_header(corner())
+
+
+def corner_header(c):
+    """Model and corner lines of the kit's sections for the corner c (a dict as in CORNERS)."""
     lines = [f".lib {MODELS}/cornerMOSlv.lib {SECTIONS['process'][c['process']]}",
              f".lib {MODELS}/cornerMOShv.lib {SECTIONS['process'][c['process']]}",
              f".lib {MODELS}/cornerRES.lib {SECTIONS['res'][c['res']]}",
@@ -91,8 +95,8 @@ def deck(title, cells, body, extra=()):
 
 
 def run_folder(name):
-    """Where a run writes: signoff's folder for this run, else build/runs/NAME."""
-    folder = Path(os.environ["SIGNOFF_DIR"]) if "SIGNOFF_DIR" in os.environ else ROOT / "build/runs" / name
+    """Where a run writes: signoff's folder for this run, else build/runs/CORNER/NAME, so that corners can run side by side."""
+    folder = Path(os.environ["SIGNOFF_DIR"]) if "SIGNOFF_DIR" in os.environ else ROOT / "build/runs" / corner()["name"] / name
     folder = folder / name if "SIGNOFF_DIR" in os.environ else folder
     folder.mkdir(parents=True, exist_ok=True)
     return folder
