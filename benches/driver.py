@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from wachtel import boost, spice, stress  # noqa: E402
 
 NAME = "driver"
-CELLS = ["bias", "code_shift", "pad", "predriver", "driver"]
+CELLS = ["bias", "code_shift", "pad", "pad_inductor", "predriver", "driver"]
 UI = 62.5e-12
 EDGE = 18.75e-12          # 0 to 100 %, 15 ps from 10 to 90 %
 SOURCE_OHM = 50           # final mux load resistance
@@ -89,20 +89,21 @@ def bench_lines(corner, code):
     slices = " ".join(f"e{k}" for k in range(1, 8)) + " " + " ".join(f"e{k}b" for k in range(1, 8))
     mod = " ".join(f"m{k}" for k in range(6)) + " " + " ".join(f"m{k}b" for k in range(6))
     lines += [f"xpre inp inn mainp mainn empp empn {slices} vccpre vss vbn predriver",
-              f"xdrv mainp mainn empp empn txp txn {mod} {slices} vssdrv vbn driver"]
+              f"xdrv mainp mainn empp empn stp stn {mod} {slices} vssdrv vbn driver"]
 
-    # termination stand-in, pads and the far-end receiver
+    # termination stand-in, pad inductors, pads and the far-end receiver
     length = termination_length(corner)
-    lines += [f"xtermp vcc txp vss rsil w=10u l={length:.4e}", f"xtermn vcc txn vss rsil w=10u l={length:.4e}",
+    lines += [f"xtermp vcc stp vss rsil w=10u l={length:.4e}", f"xtermn vcc stn vss rsil w=10u l={length:.4e}",
+              "xindp txp stp vss pad_inductor", "xindn txn stn vss pad_inductor",
               "xpadp txp vcc vss pad", "xpadn txn vcc vss pad", "rfar txp txn 100"]
     return lines
 
 
 def output_cells():
     """(collector, base, emitter) of every output cell."""
-    cells = [("txn", "mainp", "xdrv.tail"), ("txp", "mainn", "xdrv.tail")]
+    cells = [("stn", "mainp", "xdrv.tail"), ("stp", "mainn", "xdrv.tail")]
     for k in range(1, 8):
-        cells += [("txn", "empp", f"xdrv.xslice{k}.ep"), ("txp", "empn", f"xdrv.xslice{k}.en")]
+        cells += [("stn", "empp", f"xdrv.xslice{k}.ep"), ("stp", "empn", f"xdrv.xslice{k}.en")]
     return cells
 
 

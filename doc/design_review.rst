@@ -181,7 +181,7 @@ plan revised where a fault lay between blocks.
      - high
      - A capacitance budget for each part of a side, at every code. The fixed leg loses its always-on 222 um switch, the switched legs shrink to what the corners need, the output cells are sized for current density, and the follower is stiff enough at 8 GHz that an on slice adds no Miller capacitance. The budget itself was later replaced (32 and 35).
      - return_loss row on the blocks bench at every corner and emphasis code, each part's capacitance printed
-     - not built yet
+     - return_loss row on the blocks bench at every corner (9.5, 8.8 and 10.2 dB at tt, slow and fast at the calibrated code); each share printed as capacitance behind the inductor (398 to 453 fF, over budget) but not yet split by part
    * - 22
      - Modulation code 31 to 32 in traffic charges bit 5's gates from the shared vbn node (3.8 pF against about 7 pF of tail gates). vbn dips 24 mV, and every tail of the slice loses 13 to 15 % of its current for 65 to 85 ns.
      - high
@@ -264,7 +264,7 @@ plan alone. Each fault was checked by arithmetic before the plan was changed.
      - medium
      - Each share taken at its own worst corner, the legs' rsil counted in the termination's share, and a floor on the driver's real part at 8 GHz. The figures were later replaced by the budget of 35.
      - return_loss row at every corner and code, each share and the driver's real part printed
-     - not built yet
+     - driver's real part printed by the return-loss bench (-3.3 to -4.1 mS at the calibrated code, below the -2 mS floor); the shares not yet split
    * - 33
      - A top DAC bit switched from a node twenty times its gate capacitance still dips by 1/21 of V_GS (about 38 mV), moving the tail by over 20 % for 40 to 55 ns. 12 mA sits at code 31.5, so the background loop dithers across that bit.
      - medium
@@ -300,13 +300,13 @@ independently, from the requirements and the plan alone.
      - high
      - A series pad inductor of 0.7 to 1 nH a side, forming a pi-section with the pad and the output stage (about 13 dB or better at 8 GHz by hand). Budget: pad 150 fF (165 fF at cap_wcs), at most 330 fF behind the inductor at every code and corner, and the driver's real part at 8 GHz above -2 mS.
      - return_loss row on the blocks bench at every corner and code, over the inductor's spread
-     - not built yet
+     - yes: return_loss row on the blocks bench at every corner, at the calibrated termination code, both emphasis codes and the inductor's low end (its worst point)
    * - 36
      - At code 7 with 20 ps edges and 1 nH the off collector overshoots its settled level by 80 to 160 mV, 30 to 50 ps after the edge, and more with the driver's negative conductance. A V_CE planned at 1.55 V reaches 1.63 to 1.71 V at the fast corner, and V_BC on the on side at slow 105 C rises by as much.
      - high
      - The smallest inductor that holds return loss with margin (about 0.7 nH, 50 to 110 mV of overshoot), 0.15 V of edge excursion in the headroom budget, and the level shift centred against it.
      - driver bench and lane with the inductor in place, V_CE and V_BC at the collectors at every corner and code, SOA warnings counted
-     - not built yet
+     - driver bench with the inductor at tt only (1.65 V V_CE, 20 SOA lines); the lane does not carry the inductor yet
    * - 37
      - Per-code steps taken into a resistive load and passed through the pads alone read the far-end eye 9 to 14 % low against the same network with the spiral. That is more than half of the 20 % agreement, and it skews the emphasis code that the logic picks.
      - medium
@@ -318,10 +318,10 @@ independently, from the requirements and the plan alone.
      - medium
      - A temperature coefficient and spread parameters (L 15 % and C 30 % either way, Q from 5 to 20) with the rows held at the worst, figures labelled as an extracted driver with an estimated inductor, a field-solver check kept in the pending list until a solver can be installed, and the kit's marker once the spiral is drawn.
      - return-loss and stress figures of the blocks bench over the spread
-     - not built yet
+     - the model, its temperature coefficient and spread parameters, the return-loss figures over the spread (make return_loss); the stress figures over the spread and the field-solver check are not done
    * - 39
      - Sized for the full output current or for ESD, a 5 um spiral has 3.5 ohm at 105 C (term_ohm at the pad 54.1 ohm), and a 20 to 30 um one carries 130 to 240 fF and resonates at 12 to 17 GHz.
      - medium
      - Sized for about 6 mA of signal current and at most 1 ohm at 105 C, its end capacitances counted in the pad's and the output stage's shares, and term_ohm measured at the termination cell with the inductor's resistance printed beside it.
      - the inductor's figures printed by the blocks bench; termination rows
-     - not built yet
+     - the inductor's DC and 8 GHz figures printed by the return-loss bench (0.69, 0.89 and 0.51 ohm DC at tt, slow and fast); the termination rows are not built yet

@@ -110,6 +110,17 @@ CPU time of the bench                             197 s
 The pulse width is the area of the code 7 step response less the code 0 one, over its peak, so
 it includes the pads' filtering.
 
+With the pad inductor
+~~~~~~~~~~~~~~~~~~~~~
+
+The bench now places the 0.7 nH pad inductor between each collector node (stp, stn, where the
+termination stand-in sits) and its pad, and reads the boost at the pads. At tt the boost at
+code 7 is 7.54 dB, the smallest step 0.74 dB, the DC shift 0.88 % and the settled swing 601 and
+606 mVppd at codes 0 and 7. The collectors overshoot behind the inductor on every edge: the
+main cells reach 1.65 V of V_CE and 0.34 V of V_BC, the slices 1.58 V and 0.48 V, and ngspice
+prints 20 SOA lines (``CORNER=tt python3 benches/driver.py``, schematic). The output stage's
+headroom has to be redesigned for the inductor.
+
 Corners
 -------
 

@@ -216,6 +216,16 @@ Final mux launched outside its window at the fast corner
    64 to 66, 73 to 75 and 85 to 87 ps after the select edge at fast, tt and slow, inside the 60 to
    100 ps that the final mux window rows sweep, and the lane prints them as two rows of its own.
 
+Collectors overshoot behind the pad inductor (open)
+   With the 0.7 nH pad inductor between the collectors and the pads, the driver bench at tt
+   reaches 1.65 V of V_CE on the main cells (1.54 V without it) and 0.48 V of forward V_BC on
+   the slices, with 20 SOA lines. The inductor's current cannot step at an edge, so the
+   collector first sees the termination and the capacitance behind the inductor alone. The
+   return loss holds (9.5 dB at tt over the inductor's spread); the headroom does not yet.
+   The lane with the inductor stopped at slow 24.3 ns in, on a time step too small in the I
+   clock buffer's input pair (the device of the stop at 86 ps above), so the lane does not
+   carry the inductor yet.
+
 Output stage overstressed at the fast corner (open)
    From its operating point the fast lane carries its bits, but the driver's main and slice
    HBTs pass the 1.6 V V_CE limit on every edge (about 25 000 SOA lines, up to 1.68 V) at

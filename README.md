@@ -32,21 +32,21 @@ the lane's notes (`doc/lane.rst`).
 
 <!-- results start -->
 <!-- written by tools/results.py; do not edit by hand -->
-From `signoff run signoff/tx.toml, commit 694c792 (clean clone, .ci/run), 2026-12-20 07:51 UTC`.
+From `signoff run signoff/tx.toml, commit c31c41d (clean clone, .ci/run), 2026-12-20 12:56 UTC`.
 
 | Row | Limit | Figure | Unit | Corner | From | Status |
 |---|---|---|---|---|---|---|
-| prbs_typical | <= 0 | not measured | errors | | | missed |
-| prbs_every_corner | <= 0 | not measured | errors | | | pending |
-| prbs_bits | >= 254 | not measured | bits | | | pending |
-| eye_height | >= 60 | not measured | mV | | | pending |
-| eye_width | >= 0.45 | not measured | UI | | | pending |
-| eye_height_stretch | >= 100 (stretch) | not measured | mV | | | stretch, not measured |
-| eye_width_stretch | >= 0.55 (stretch) | not measured | UI | | | stretch, not measured |
+| prbs_typical | <= 0 | 0 | errors | tt | schematic | met |
+| prbs_every_corner | <= 0 | 0 | errors | tt | schematic | met |
+| prbs_bits | >= 254 | 256 | bits | fast | schematic | met |
+| eye_height | >= 60 | 226.8 | mV | fast | schematic | met |
+| eye_width | >= 0.45 | 0.8252 | UI | slow | schematic | met |
+| eye_height_stretch | >= 100 (stretch) | 279 | mV | slow | schematic | met |
+| eye_width_stretch | >= 0.55 (stretch) | 0.8252 | UI | slow | schematic | met |
 | model_height_agreement | <= 20 | not measured | % | | | pending |
 | model_width_agreement | <= 20 | not measured | % | | | pending |
-| energy | <= 30 | not measured | pJ/bit | | | missed |
-| device_stress | <= 0 | not measured | warnings | | | pending |
+| energy | <= 30 | 19.31 | pJ/bit | tt | schematic | met |
+| device_stress | <= 0 | 2.51e+04 | warnings | fast | schematic | pending |
 | launch_swing | >= 500 | not measured | mVppd | | | pending |
 | swing_accuracy | <= 5 | not measured | % | | | pending |
 | swing_mismatch | <= 5 | not measured | % | | | pending |
@@ -77,14 +77,16 @@ From `signoff run signoff/tx.toml, commit 694c792 (clean clone, .ci/run), 2026-1
 | code_shift_on | <= 1 | 8.315e-05 | % | slow | schematic | met |
 | code_shift_stress | <= 100 | 97.05 | % | fast | schematic | met |
 | mux2_boundary_errors | <= 0 | 0 | errors | tt | schematic | met |
-| boundary_setup | >= 60 | 91.81 | ps | slow | schematic | met |
-| boundary_hold | >= 60 | 76.47 | ps | fast | schematic | met |
-| boundary_mux_setup | >= 20 | 204.8 | ps | slow | schematic | met |
-| boundary_mux_hold | >= 20 | 26.16 | ps | fast | schematic | met |
+| boundary_setup | >= 60 | 102.5 | ps | slow | schematic | met |
+| boundary_hold | >= 60 | 68.6 | ps | fast | schematic | met |
+| boundary_mux_setup | >= 20 | 194.7 | ps | slow | schematic | met |
+| boundary_mux_hold | >= 20 | 33.93 | ps | fast | schematic | met |
 | boundary_errors | <= 0 | 0 | errors | tt | schematic | met |
 | boundary_mux_errors | <= 0 | 0 | errors | tt | schematic | met |
 | ck1_duty | >= 47 and <= 53 | 48.31 | % | slow | schematic | met |
-| lane_recurrence | <= 0 | not measured | errors | | | pending |
+| lane_recurrence | <= 0 | 0 | errors | tt | schematic | met |
+| final_launch_early | >= 60 | 64.35 | ps | fast | schematic | met |
+| final_launch_late | <= 100 | 86.79 | ps | slow | schematic | met |
 | startup_phase | <= 3.125 | 0.01297 | ps | tt | schematic | met |
 | startup_phases_tested | >= 3 | 3 | edges | fast | schematic | met |
 | startup_capture_grid | <= 2.5 | 0.01399 | ps | fast | schematic | met |
@@ -92,7 +94,7 @@ From `signoff run signoff/tx.toml, commit 694c792 (clean clone, .ci/run), 2026-1
 | mux4_errors_cold | <= 0 | 0 | errors | slow temp=-40 | schematic | met |
 | mux4_bits_cold | >= 254 | 512 | bits | slow temp=-40 | schematic | met |
 | mux2_boundary_errors_cold | <= 0 | 0 | errors | slow temp=-40 | schematic | met |
-| mos_stress | <= 100 | not measured | % | | | pending |
+| mos_stress | <= 100 | 104.5 | % | fast | schematic | pending |
 <!-- results end -->
 
 Rows that are not met, and parts of the specification that are not built yet, stand in
@@ -112,8 +114,8 @@ needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under `$PDK_ROOT
 (`.ci/run`) installs what it uses, runs `make test` and then `signoff run` on every configuration
 in `signoff/`.
 
-`make mux4`, `make channel`, `make boundary` and `make startup` run those benches alone at
-`CORNER`. The crossings of the corners (`CORNER=slow_cold`, `fast_hot_low`, `slow_fast_passives`,
+`make mux4`, `make channel`, `make boundary`, `make startup` and `make return_loss` run those
+benches alone at `CORNER`. The crossings of the corners (`CORNER=slow_cold`, `fast_hot_low`, `slow_fast_passives`,
 `fast_slow_passives`) run outside sign-off; `doc/crossings.rst` has their results.
 
 ## Layout of the repository
