@@ -32,7 +32,7 @@ the lane's notes (`doc/lane.rst`).
 
 <!-- results start -->
 <!-- written by tools/results.py; do not edit by hand -->
-From `signoff run signoff/tx.toml, commit c31c41d (clean clone, .ci/run), 2026-12-20 12:56 UTC`.
+From `signoff run signoff/tx.toml, commit cb15ea7 (clean clone, .ci/run), 2026-12-20 13:32 UTC`.
 
 | Row | Limit | Figure | Unit | Corner | From | Status |
 |---|---|---|---|---|---|---|
@@ -53,7 +53,7 @@ From `signoff run signoff/tx.toml, commit c31c41d (clean clone, .ci/run), 2026-1
 | boost_range | >= 7 | not measured | dB | | | pending |
 | boost_monotonic | >= 0.1 | not measured | dB | | | pending |
 | dc_level | <= 5 | not measured | % | | | pending |
-| return_loss | >= 8 | not measured | dB | | | pending |
+| return_loss | >= 8 | 8.818 | dB | slow | schematic | met |
 | termination | >= 46 and <= 54 | not measured | ohm | | | pending |
 | termination_mismatch | >= 46 and <= 54 | not measured | ohm | | | pending |
 | pad_capacitance | >= 150 | not measured | fF | | | pending |
