@@ -157,9 +157,9 @@ def clock_section(vbn, release=RESET_RELEASE, phases=tuple(CLOCK_DELAYS)):
     """
     if "i" not in phases or not set(phases) <= set(CLOCK_DELAYS):
         raise LaneError(f"the clock section takes I and optionally Q, not {phases}")
-    # The run starts from the DC operating point with rst_n asserted. Newton finds it only with
-    # KLU and a few node sets: the tail bias and the CMOS reset and clock nets, which otherwise
-    # sit between the rails in the first iterations.
+    # The run starts from the DC operating point with rst_n asserted, under KLU, with node sets on
+    # the tail bias and the CMOS reset and clock nets, which otherwise sit between the rails in
+    # the first iterations.
     lines = [".option warn=1 maxwarns=100000 klu",
              "Vvcc vcc 0 {vcc}", "Vvdd vdd 0 {vdd}", "Vvdd_div vdd_div 0 {vdd}", "Vvcc_c2c vcc_c2c 0 {vcc}",
              "Iref vcc iref 100u", "Xbias iref vbn vcc 0 bias",

@@ -173,10 +173,6 @@ def nominal_figures(with_inductor, without, calibrated):
         figures[f"return_loss_db_term{termination}"] = worst(at_code(with_inductor, termination))
     figures["termination_code_calibrated"] = calibrated
     figures["return_loss_db_calibrated"] = worst(at_code(with_inductor, calibrated))
-    # The row takes the code that calibration would pick at this corner, both emphasis codes and,
-    # with the spread run, the worst point of the inductor's spread. The other codes leave the pads
-    # far from 100 ohm at this corner, and their figures are printed beside it.
-    figures["return_loss_db"] = figures["return_loss_db_calibrated"]
 
     everywhere, there = with_inductor.values(), at_code(with_inductor, calibrated).values()
     figures["behind_ff"] = max(found["behind_ff"] for found in everywhere)
@@ -225,7 +221,12 @@ def main():
     if arguments.spread is not None:
         points = arguments.spread or list(SPREAD)
         figures.update(spread_figures(folder, nominal, calibrated, points))
-        figures["return_loss_db"] = min(figures["return_loss_db"], figures["return_loss_db_spread_calibrated"])
+
+    # The row takes the code that calibration would pick at this corner, both emphasis codes and,
+    # with the spread run, the worst point of the inductor's spread. The other codes leave the pads
+    # far from 100 ohm at this corner, and their figures are printed beside it.
+    figures["return_loss_db"] = min(figures["return_loss_db_calibrated"],
+                                    figures.get("return_loss_db_spread_calibrated", math.inf))
 
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     figures["cpu_s"] = sum(item.ru_utime + item.ru_stime for item in usage)
