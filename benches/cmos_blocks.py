@@ -10,7 +10,7 @@ sys.path[:0] = [str(HERE.parent), str(HERE)]
 
 import numpy as np  # noqa: E402
 
-import edges  # noqa: E402
+from wachtel import edge_timing as edges  # noqa: E402
 from wachtel import bits as bitcheck  # noqa: E402
 from wachtel import bit_order, eye, prbs, spice, stress  # noqa: E402
 

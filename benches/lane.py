@@ -13,7 +13,7 @@ sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 import numpy as np  # noqa: E402
 
-import edges  # noqa: E402
+from wachtel import edge_timing as edges  # noqa: E402
 import mux4  # noqa: E402
 import serializer  # noqa: E402
 from wachtel import bit_order, bits, eye, farend, margin, power, prbs, spice, stress  # noqa: E402

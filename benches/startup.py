@@ -15,7 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
-import edges  # noqa: E402
+from wachtel import edge_timing as edges  # noqa: E402
 import lane  # noqa: E402
 from wachtel import clocks, spice  # noqa: E402
 

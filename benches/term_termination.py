@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from wachtel import spice  # noqa: E402
-import term_measure as measure  # noqa: E402
+from wachtel import termination_codes as measure  # noqa: E402
 
 NAME = "term_termination"
 HIGH = 8e9

@@ -10,14 +10,14 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 SLIPS = ROOT / "tests" / "slips"
-MODULES = ["test_eye.py", "test_edges.py", "test_ui_width.py"]
+MODULES = ["test_eye.py", "test_edge_timing.py", "test_ui_width.py"]
 
 # slip, the test module that must catch it
 CAUGHT_BY = {
     "eye_threshold_ignored": "test_eye.py",
-    "delay_after_mean": "test_edges.py",
-    "delay_after_side": "test_edges.py",
-    "duty_cycle_first_period": "test_edges.py",
+    "delay_after_mean": "test_edge_timing.py",
+    "delay_after_side": "test_edge_timing.py",
+    "duty_cycle_first_period": "test_edge_timing.py",
     "lag_mean": "test_ui_width.py",
 }
 
@@ -25,8 +25,6 @@ CAUGHT_BY = {
 def copy_tree(target):
     """The measurement code and its tests, laid out as in the project."""
     shutil.copytree(ROOT / "wachtel", target / "wachtel", ignore=shutil.ignore_patterns("__pycache__"))
-    (target / "benches").mkdir()
-    shutil.copy2(ROOT / "benches" / "edges.py", target / "benches" / "edges.py")
     (target / "tests").mkdir()
     for module in MODULES:
         shutil.copy2(ROOT / "tests" / module, target / "tests" / module)

@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import cml_common as cml  # noqa: E402
-import cml_measure as measure  # noqa: E402
+from wachtel import cml_capture as measure  # noqa: E402
 from wachtel import eye, power, prbs, ui_width  # noqa: E402
 
 BENCH = "mux2"

@@ -4,10 +4,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches" / "cml"))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path[:0] = [str(ROOT), str(ROOT / "benches" / "cml")]
 
 import cml_common as common  # noqa: E402
-import cml_measure as measure  # noqa: E402
+from wachtel import cml_capture as measure  # noqa: E402
 
 PS = 1e-12
 

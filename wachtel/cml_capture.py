@@ -1,12 +1,8 @@
 """Capture time, capture-window search, clock-half UI widths and start phase for the CML cell testbenches."""
 
-import sys
-from pathlib import Path
-
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from wachtel.ui_width import MeasurementError, crossings  # noqa: E402,F401
+from wachtel.ui_width import MeasurementError, crossings  # noqa: F401
 
 
 def _window(t, v, begin, end):

@@ -4,9 +4,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-import edges  # noqa: E402
+from wachtel import edge_timing as edges  # noqa: E402
 
 
 def square(time, period, high, delay=0.0):

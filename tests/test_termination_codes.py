@@ -5,9 +5,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-import term_measure as measure  # noqa: E402
+from wachtel import termination_codes as measure  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 
