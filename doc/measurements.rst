@@ -1,7 +1,7 @@
 Measurements
 ============
 
-The lane bench turns its waveforms into figures with a few small Python modules in ``wachtel``.
+The benches turn their waveforms into figures with a few small Python modules in ``wachtel``.
 This page says what each one computes, so that a figure can be traced back to the samples it
 came from.
 
@@ -111,11 +111,61 @@ least from the sent ones and reports the errors there. When even that lag has mo
 of its bits wrong, it raises ``AlignmentError`` and says whether the inverted stream would have
 aligned, which points at a polarity swap.
 
+Launch swing and DC level (``wachtel.launch``)
+----------------------------------------------
+
+The launch swing is the mean of the differential pad waveform over a window inside a run of ones,
+less its mean over a window inside a run of zeros, in mVppd. Both means come from
+``boost.level``, which resamples the window onto 512 even points, so the simulator's uneven steps
+carry no weight. The windows must lie inside the waveform. A swing that comes out zero or negative
+is refused, because it means that the pattern or the pads are swapped.
+
+The DC shift is the change of that swing from one code to another, in % of the first, either way.
+A swing that is not a positive number fails it. For example, 600 and 630 mVppd give 5 %, and so do
+600 and 570 mVppd.
+
+Safe operating area (``wachtel.soa``)
+-------------------------------------
+
+With ``.option warn=1`` ngspice prints a line for every HBT limit exceeded at every time point,
+such as ``Instance: q.xq.qnpn13g2 ... Time: 0 |Vce|=2 has exceeded Vce_max=1.6``. The count is the
+number of such readings in the log. A log without a finished analysis (no ``No. of Data Rows``
+line) fails, and so does a line that speaks of an exceeded limit in another form, so that a
+change of ngspice's wording cannot turn warnings into a silent zero.
+
+``cell_stress`` takes the output cells as collector, base and emitter nodes, grouped by kind (main
+pair or emphasis slice), and returns for each kind the largest V_CE, the largest V_BC and the
+lowest emitter over the saved waveforms, from a start time on. A node that was not saved, or a
+waveform that is cut short, fails it.
+
+Series and shunt parts (``wachtel.passives``)
+---------------------------------------------
+
+``series_ohm`` is the real part of a part's voltage over the current that flows into it, at DC or
+from an AC run, and ``series_nh`` the imaginary part over 2 pi f. ``shunt_ff`` is the imaginary
+part of the current over the voltage, over 2 pi f. ngspice counts a source's current as flowing in
+at its positive node, so the benches turn its sign before they pass it on. A resistance or a
+capacitance that comes out zero or negative is refused, since it means that the sign was not
+turned.
+
+Timing, termination and capture (``wachtel.edge_timing``, ``wachtel.termination_codes``, ``wachtel.cml_capture``)
+-----------------------------------------------------------------------------------------------------------------
+
+==============================  ===========================================================================
+Module                          Figures
+==============================  ===========================================================================
+``wachtel.edge_timing``         threshold crossings, the latch-mux select window, delays, duty cycle
+``wachtel.termination_codes``   resistance and step per termination code, spare codes, code_shift leg error,
+                                settling time, small-signal R and C
+``wachtel.cml_capture``         capture time and window of a CML latch or flip-flop, clock-half UI widths,
+                                start phase
+==============================  ===========================================================================
+
 Tests
 -----
 
-Each module has its pytest file under ``tests``. The eye, power, PRBS and compare tests use
-synthetic waveforms with known answers. The stress tests also run two small ngspice decks at the
-typical corner (``tests/cases/stress_cells.sp``: an LV NMOS taken to 1.5 V, one at 1.0 V and an
+Each module has its pytest file under ``tests``. The eye, power, PRBS, compare, launch, SOA and
+passive-part tests use synthetic waveforms, logs and readings with known answers. The stress tests
+also run two small ngspice decks at the typical corner (``tests/cases/stress_cells.sp``: an LV NMOS taken to 1.5 V, one at 1.0 V and an
 HV NMOS at 2.5 V, two levels deep), once with each order of the two LV legs, and check the
 flattened names against the vectors that ngspice writes. The whole set runs in a few seconds.
