@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python3
 STAMP := $(VENV)/installed
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: test lane mux4 channel boundary startup return_loss signoff clean
+.PHONY: test lane mux4 channel boundary startup blocks return_loss signoff clean
 
 $(STAMP): requirements.txt
 	python3 -m venv $(VENV)
@@ -26,6 +26,9 @@ boundary: $(STAMP)
 
 startup: $(STAMP)
 	CORNER=$(CORNER) $(PYTHON) benches/startup.py
+
+blocks: $(STAMP)
+	CORNER=$(CORNER) $(PYTHON) benches/blocks.py
 
 return_loss: $(STAMP)
 	CORNER=$(CORNER) $(PYTHON) benches/return_loss.py --spread

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Differential return loss at the pads, with the pad inductor and without it."""
+"""Differential return loss at the pads over the pad inductor's spread, and with it shorted."""
 
 import argparse
 import math
@@ -10,20 +10,14 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
-from lane import CODES, EMPH, MOD, TERM, code_bits, code_lines, thermometer  # noqa: E402
+import blocks  # noqa: E402
 from wachtel import return_loss, spice  # noqa: E402
 
 NAME = "return_loss"
-CELLS = ["bias", "code_shift", "pad", "pad_inductor", "predriver", "driver", "termination"]
-EMPHASIS_CODES = (0, 7)
-# the lane's code, and the 50 ohm codes of the fast corner at -40 C and the slow corner at 105 C
-TERMINATION_CODES = (CODES["termination"], 6, 53)
-START, STOP, POINTS = 100e6, 8e9, 159
-TONE = 8e9
-SIDE_OHM = 50
-SOURCE_OHM = 50           # the final mux's load
-INPUT_SWING = 0.3
-DECK_TOLERANCE_DB = 1e-3
+EMPHASIS_CODES = blocks.RETURN_LOSS_EMPHASIS
+TERMINATION_CODES = blocks.RETURN_LOSS_TERMINATION
+TONE = blocks.TONE
+SIDE_OHM = blocks.SIDE_OHM
 
 # Spiral for each inductance, 2 turns at 2.1 um. Each is as wide as it must be for 0.89 ohm at
 # 105 C, so a larger one also brings more capacitance.
@@ -33,101 +27,16 @@ SPREAD = {"l_low": dict(lscale=0.85), "l_high": dict(lscale=1.15), "c_low": dict
           "c_high": dict(cscale=1.3), "q_low": dict(q=5), "q_high": dict(q=20)}
 
 
-def parameters(inductor):
-    return " ".join(f"{key}={value}" for key, value in inductor.items())
-
-
-def stage_lines(emphasis, termination, inductor):
-    """Bias, code shifters, predriver with static data, driver, termination, inductors or shorts, pads."""
-    lines = ["Vvcc vcc 0 {vcc}", "Vvdd vdd 0 {vdd}", "Iref vcc iref 100u", "Xbias iref vbn vcc 0 bias"]
-
-    # codes through code_shift, as in the lane
-    for names, bits in ((TERM, code_bits(termination, 6)), (MOD, code_bits(CODES["modulation"], 6)),
-                        (EMPH, thermometer(emphasis))):
-        lines += code_lines(names, bits, bits, 0)
-    true, false = " ".join(EMPH), " ".join(name + "b" for name in EMPH)
-    mod_true, mod_false = " ".join(MOD), " ".join(name + "b" for name in MOD)
-
-    # data held with dp high, behind the final mux's load
-    lines += ["Vdp dpsource 0 {vcc}", f"Vdn dnsource 0 {{vcc-{INPUT_SWING}}}",
-              f"Rdp dpsource dp {SOURCE_OHM}", f"Rdn dnsource dn {SOURCE_OHM}"]
-
-    # output stage; the sense sources give the driver's own current
-    lines += [f"Xpd dp dn mainp mainn empp empn {true} {false} vcc 0 vbn predriver",
-              f"Xdrv mainp mainn empp empn drvp drvn {mod_true} {mod_false} {true} {false} 0 vbn driver",
-              "Vdrvp stp drvp 0", "Vdrvn stn drvn 0",
-              f"Xterm stp stn {' '.join(name + 'b' for name in TERM)} vcc 0 termination"]
-
-    # inductors, pads and the port
-    # The port's centre is grounded only for AC, so at DC the pads see 100 ohm across them and
-    # no common-mode load, as from the far end through the channel.
-    for side in "pn":
-        if inductor is None:
-            lines.append(f"Vind{side} pad{side} st{side} 0")
-        else:
-            lines.append(f"Xind{side} pad{side} st{side} 0 pad_inductor {parameters(inductor)}")
-        lines += [f"Xpad{side} pad{side} vcc 0 pad", f"Rport{side} pad{side} port{side} {SIDE_OHM}"]
-    lines += ["Vportp portp centre dc 0 ac 1", "Vportn portn centre dc 0 ac 1 180", "Ccentre centre 0 1u"]
-    return lines
-
-
-def case_deck(name, emphasis, termination, inductor):
-    vectors = "v(padp) v(padn) v(portp) v(portn) v(stp) v(stn) i(vdrvp) i(vdrvn)"
-    if inductor is not None:
-        vectors += " i(l.xindp.lmain) i(l.xindn.lmain)"
-    control = [f".ac lin {POINTS} {START:g} {STOP:g}", ".control", "run", f"write {name}.raw {vectors}",
-               "let vd = v(padp) - v(padn)",
-               f"let id = (v(portp) - v(padp) - v(portn) + v(padn)) / {2 * SIDE_OHM}",
-               f"let rl = -db((vd - {2 * SIDE_OHM} * id) / (vd + {2 * SIDE_OHM} * id))",
-               "let deck_rl_min = vecmin(rl)", "print deck_rl_min", ".endc"]
-    title = (f"return loss, emphasis code {emphasis}, termination code {termination}, "
-             + ("pad inductor " + (parameters(inductor) or "nominal") if inductor is not None else "no inductor"))
-    return spice.deck(title, CELLS, "\n".join(stage_lines(emphasis, termination, inductor) + control))
-
-
 def run_case(folder, emphasis, termination, inductor, label):
-    """Figures of one code pair: worst return loss and where, and with the inductor the node behind it."""
-    name = f"{label}_e{emphasis}_t{termination}"
-    (folder / f"{name}.raw").unlink(missing_ok=True)
-    _, values = spice.run(case_deck(name, emphasis, termination, inductor), folder, name)
-    (deck_worst,) = spice.need(values, "deck_rl_min")
-    waves = spice.read_raw(folder / f"{name}.raw")
-
-    frequency, pad_p, pad_n, port_p, port_n = return_loss.take(
-        waves, "frequency", "v(padp)", "v(padn)", "v(portp)", "v(portn)")
-    frequency = frequency.real
-    loss = return_loss.port_return_loss_db(pad_p, pad_n, port_p, port_n, SIDE_OHM)
-    worst, where = return_loss.worst_return_loss(frequency, loss, START, STOP)
-    if abs(worst - deck_worst) > DECK_TOLERANCE_DB:
-        raise spice.SimulationError(f"{name}: the deck reads {deck_worst:.4f} dB and the measurement {worst:.4f} dB")
-    low = return_loss.port_impedance(pad_p[0], pad_n[0], port_p[0], port_n[0], SIDE_OHM)
-    found = dict(loss_db=worst, at_hz=where, low_ohm=low.real)
-
-    if inductor is not None:
-        stage_p, stage_n, driver_p, driver_n, series_p, series_n = return_loss.take(
-            waves, "v(stp)", "v(stn)", "i(vdrvp)", "i(vdrvn)", "i(l.xindp.lmain)", "i(l.xindn.lmain)")
-        # impedances a side: half the differential ones
-        behind = return_loss.differential_impedance(stage_p, stage_n, series_p, series_n) / 2
-        driver = return_loss.differential_impedance(stage_p, stage_n, driver_p, driver_n) / 2
-        found["behind_ff"] = return_loss.shunt_capacitance(
-            return_loss.at_frequency(frequency, behind, TONE), TONE) * 1e15
-        found["driver_real_ms"] = return_loss.shunt_conductance(
-            return_loss.at_frequency(frequency, driver, TONE)) * 1e3
-    return found
+    """Figures of one code pair from the blocks bench's return-loss deck; inductor None shorts it."""
+    return blocks.return_loss_case(folder, emphasis, termination, inductor, f"{label}_e{emphasis}_t{termination}")
 
 
 def inductor_figures(folder, inductor, label):
     """DC resistance, and series R, L and Q and the end capacitance at 8 GHz, at this corner's temperature."""
-    name = f"{label}_inductor"
-    (folder / f"{name}.raw").unlink(missing_ok=True)
-    body = ["Vdrive ia 0 dc 1m ac 1", f"Xind ia ib 0 pad_inductor {parameters(inductor)}", "Vshort ib 0 0",
-            ".control", "op", "let inductor_ohm_dc = v(ia) / i(vshort)", "print inductor_ohm_dc",
-            f"ac lin 1 {TONE:g} {TONE:g}", f"write {name}.raw v(ia) i(vdrive) i(vshort)", ".endc"]
-    _, values = spice.run(spice.deck(f"pad inductor alone, {parameters(inductor) or 'nominal'}", ["pad_inductor"],
-                                     "\n".join(body)), folder, name)
-    (ohm_dc,) = spice.need(values, "inductor_ohm_dc")
-    waves = spice.read_raw(folder / f"{name}.raw")
-    voltage, source, series = return_loss.take(waves, "v(ia)", "i(vdrive)", "i(vshort)")
+    _, printed, waves = blocks.run(folder, "inductor.sp", blocks.deck("inductor.sp", inductor), f"{label}_inductor")
+    (ohm_dc,) = spice.need(printed, "inductor_ohm_dc")
+    voltage, source, series = return_loss.take(waves["inductor_ac.raw"], "v(ia)", "i(vdrive)", "i(vshort)")
     impedance = voltage[0] / series[0]
 
     # ngspice counts a source's current flowing in at its positive node, so -i(vdrive) enters ia
@@ -207,7 +116,7 @@ def main():
     parser.add_argument("--no-short", action="store_true", help="leave out the run with the inductor shorted")
     arguments = parser.parse_args()
     folder = spice.run_folder(NAME)
-    nominal = dict(GEOMETRY[arguments.inductance])
+    nominal = {**blocks.NOMINAL_INDUCTOR, **GEOMETRY[arguments.inductance]}
 
     with_inductor = sweep(folder, nominal, "nominal")
     report("with inductor", with_inductor)
@@ -240,6 +149,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, return_loss.ReturnLossError, OSError) as failure:
+    except (spice.SimulationError, blocks.BlocksError, return_loss.ReturnLossError, OSError) as failure:
         print(f"{NAME} failed: {failure}", file=sys.stderr)
         sys.exit(1)

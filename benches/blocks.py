@@ -1,0 +1,379 @@
+#!/usr/bin/env python3
+"""Output stage at one corner: launch swing, boost, DC level, return loss, pad, inductor and stress."""
+
+import argparse
+import math
+import os
+import re
+import resource
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "benches" / "blocks"
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+
+from lane import CODES  # noqa: E402
+from wachtel import boost, launch, passives, return_loss, soa, spice, termination_codes  # noqa: E402
+
+NAME = "blocks"
+CELLS = ["bias", "code_shift", "pad", "pad_inductor", "predriver", "driver", "termination"]
+UI = 62.5e-12
+TONE = 8e9
+TONE_PERIODS = 4
+SIDE_OHM = 50
+EMPHASIS_CODES = range(8)
+
+# Windows of the launch and tone decks, in UI: settled levels inside the runs of ones and
+# zeros, and the last four periods of the 1010 section.
+HIGH_WINDOW = (16, 19.5)
+LOW_WINDOW = (32, 35.5)
+LAUNCH_TONE = 44
+TONE_TONE = 10
+DECK_TOLERANCE_MV = 1.0
+
+# Return loss: both ends of the emphasis range, the lane's termination code and the 50 ohm codes
+# of the fast corner at -40 C and the slow corner at 105 C, and the code that calibration finds
+# here. The inductor's low end has been the worst point of its spread at every corner.
+RETURN_LOSS_EMPHASIS = (0, 7)
+RETURN_LOSS_TERMINATION = (CODES["termination"], 6, 53)
+RETURN_LOSS_SPREAD = dict(lscale=0.85)
+START, STOP = 100e6, 8e9
+RETURN_LOSS_TOLERANCE_DB = 1e-3
+
+# The inductor's high end gives the largest collector overshoot on an emphasised edge.
+STRESS_SPREAD = dict(lscale=1.15)
+NOMINAL_INDUCTOR = dict(lscale=1, cscale=1, q=0, dout="153u", width="15u")
+TERMINATION_DROP = 0.5
+
+# Output cells as (kind, collector, base, emitter)
+OUTPUT_CELLS = [("main", "stn", "mainp", "xdrv.tail"), ("main", "stp", "mainn", "xdrv.tail")]
+OUTPUT_CELLS += [("slice", "stn", "empp", f"xdrv.xslice{k}.ep") for k in range(1, 8)]
+OUTPUT_CELLS += [("slice", "stp", "empn", f"xdrv.xslice{k}.en") for k in range(1, 8)]
+
+
+# temperature outside sign-off when it is not the corner's own
+TEMPERATURE = None
+
+
+class BlocksError(RuntimeError):
+    """A deck cannot be built, or its results give no figure."""
+
+
+def corner_header():
+    if TEMPERATURE is None:
+        return spice.header_lines()
+    return spice.corner_header({**spice.corner(), "temp": TEMPERATURE})
+
+
+# decks
+
+def _expand(path):
+    """Lines of a deck with its own .inc files written in place and other includes made absolute."""
+    lines = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and not Path(words[1]).is_absolute():
+            target = (path.parent / words[1]).resolve()
+            if not target.exists():
+                raise BlocksError(f"{path.name} includes {words[1]}, which does not exist")
+            if target.suffix == ".inc":
+                lines += _expand(target)
+                continue
+            line = f".include {target}"
+        lines.append(line)
+    return lines
+
+
+def _set_parameters(line, values, used):
+    def replace(match):
+        name = match.group(1)
+        if name not in values:
+            return match.group(0)
+        used.add(name)
+        return f"{name}={values[name]}"
+
+    return re.sub(r"(?<=\s)(\w+)=(\S+)", replace, line)
+
+
+def deck(name, values=None, header=None, short_inductor=False):
+    """The text of benches/blocks/NAME with this corner's header and cells and the .param values given.
+
+    The deck's own corner and cell sections, each running from its label to the next blank line,
+    give way to the corner header and the cell netlist. With short_inductor the pad inductors
+    become 0 V sources and their currents are left out of the saved vectors.
+    """
+    values = {key: value for key, value in (values or {}).items()}
+    header = corner_header() if header is None else header
+    lines, section, used = [], None, set()
+    for line in _expand(DECKS / name):
+        label = line.strip().lower()
+        if section and not label:
+            section = None
+        if label.startswith("* corner"):
+            section = "corner"
+            lines += ["* corner", *header]
+            continue
+        if label == "* cells":
+            section = "cells"
+            lines += [line, *spice.cell_lines(CELLS)]
+            continue
+        if section:
+            continue
+        if label.startswith(".param"):
+            line = _set_parameters(line, values, used)
+        lines.append(line)
+    missing = set(values) - used
+    if missing:
+        raise BlocksError(f"{name} has no parameter {', '.join(sorted(missing))}")
+    if not lines or not lines[0].startswith("*"):
+        raise BlocksError(f"{name} has no title line")
+
+    if short_inductor:
+        shorted = 0
+        for index, line in enumerate(lines):
+            words = line.split()
+            if words and words[0].lower() in ("xindp", "xindn"):
+                lines[index] = f"V{words[0][1:]} {words[1]} {words[2]} 0"
+                shorted += 1
+            elif words and words[0].lower() == "write":
+                lines[index] = " ".join(word for word in words if "xind" not in word.lower())
+        if shorted != 2:
+            raise BlocksError(f"{name} has {shorted} pad inductors, not 2")
+    return "\n".join(lines) + "\n"
+
+
+def run(folder, name, text, label):
+    """Run a deck as LABEL in folder: (log, printed values, waveforms of every raw file it writes)."""
+    raws = re.findall(r"^write\s+(\S+)\.raw\b", text, re.M)
+    if not raws:
+        raise BlocksError(f"{name} writes no raw file")
+    text = re.sub(r"^(write\s+\S+)\.raw\b", rf"\1_{label}.raw", text, flags=re.M)
+    for raw in raws:
+        (folder / f"{raw}_{label}.raw").unlink(missing_ok=True)
+    log, values = spice.run(text, folder, label)
+    waves = {f"{raw}.raw": spice.read_raw(folder / f"{raw}_{label}.raw") for raw in raws}
+    return log, values, waves
+
+
+# return loss
+
+def return_loss_case(folder, emphasis, termination, inductor, label, header=None):
+    """Worst return loss and where, the port's resistance at 100 MHz, and with the inductor the
+    capacitance behind it and the driver's real part at 8 GHz."""
+    short = inductor is None
+    values = dict(emph_code=emphasis, term_code=termination, mod_code=CODES["modulation"],
+                  **({} if short else inductor))
+    text = deck("return_loss.sp", values, header, short_inductor=short)
+    _, printed, waves = run(folder, "return_loss.sp", text, label)
+    (deck_worst,) = spice.need(printed, "rl_min_db")
+    waves = waves["return_loss.raw"]
+
+    frequency, pad_p, pad_n, port_p, port_n = return_loss.take(
+        waves, "frequency", "v(padp)", "v(padn)", "v(portp)", "v(portn)")
+    frequency = frequency.real
+    loss = return_loss.port_return_loss_db(pad_p, pad_n, port_p, port_n, SIDE_OHM)
+    worst, where = return_loss.worst_return_loss(frequency, loss, START, STOP)
+    if abs(worst - deck_worst) > RETURN_LOSS_TOLERANCE_DB:
+        raise BlocksError(f"{label}: the deck reads {deck_worst:.4f} dB and the measurement {worst:.4f} dB")
+    low = return_loss.port_impedance(pad_p[0], pad_n[0], port_p[0], port_n[0], SIDE_OHM)
+    found = dict(loss_db=worst, at_hz=where, low_ohm=low.real)
+
+    if not short:
+        stage_p, stage_n, driver_p, driver_n, series_p, series_n = return_loss.take(
+            waves, "v(stp)", "v(stn)", "i(vdrvp)", "i(vdrvn)", "i(l.xindp.lmain)", "i(l.xindn.lmain)")
+        # impedances a side: half the differential ones
+        behind = return_loss.differential_impedance(stage_p, stage_n, series_p, series_n) / 2
+        driver = return_loss.differential_impedance(stage_p, stage_n, driver_p, driver_n) / 2
+        found["behind_ff"] = return_loss.shunt_capacitance(
+            return_loss.at_frequency(frequency, behind, TONE), TONE) * 1e15
+        found["driver_real_ms"] = return_loss.shunt_conductance(
+            return_loss.at_frequency(frequency, driver, TONE)) * 1e3
+    return found
+
+
+def calibrated_termination(folder):
+    """The termination code nearest 50 ohm a side at this corner, as calibration would find it."""
+    _, _, waves = run(folder, "termination_codes.sp",
+                      deck("termination_codes.sp", dict(drop=TERMINATION_DROP)), "termination_codes")
+    waves = waves["termination_codes.raw"]
+    ohms = []
+    for code in range(termination_codes.CODES):
+        sides = []
+        for side in "pn":
+            key = f"i(v{side}{code})"
+            if key not in waves:
+                raise BlocksError(f"the termination run holds no current {key}")
+            sides.append(passives.series_ohm(TERMINATION_DROP, waves[key][0].real))
+        ohms.append(sum(sides) / 2)
+    return termination_codes.nearest_code(ohms, SIDE_OHM), ohms
+
+
+def return_loss_figures(folder, calibrated):
+    terminations = list(dict.fromkeys((*RETURN_LOSS_TERMINATION, calibrated)))
+    inductor = {**NOMINAL_INDUCTOR, **RETURN_LOSS_SPREAD}
+    cases = {(emphasis, termination): return_loss_case(folder, emphasis, termination, inductor,
+                                                       f"return_loss_e{emphasis}_t{termination}")
+             for emphasis in RETURN_LOSS_EMPHASIS for termination in terminations}
+    for (emphasis, termination), found in cases.items():
+        print(f"return loss, emphasis {emphasis}, termination {termination}: {found['loss_db']:.2f} dB at "
+              f"{found['at_hz'] / 1e9:.2f} GHz, {found['low_ohm']:.1f} ohm at 100 MHz, "
+              f"{found['behind_ff']:.1f} fF behind the inductor, {found['driver_real_ms']:.2f} mS", file=sys.stderr)
+
+    there = [found for (_, termination), found in cases.items() if termination == calibrated]
+    figures = {"termination_code_calibrated": calibrated,
+               "return_loss_db": min(found["loss_db"] for found in there),
+               "return_loss_db_all_codes": min(found["loss_db"] for found in cases.values())}
+    for termination in RETURN_LOSS_TERMINATION:
+        figures[f"return_loss_db_term{termination}"] = min(
+            found["loss_db"] for (_, code), found in cases.items() if code == termination)
+    figures["behind_ff"] = max(found["behind_ff"] for found in cases.values())
+    figures["behind_ff_calibrated"] = max(found["behind_ff"] for found in there)
+    figures["driver_real_ms"] = min(found["driver_real_ms"] for found in cases.values())
+    figures["driver_real_ms_calibrated"] = min(found["driver_real_ms"] for found in there)
+    return figures
+
+
+# pad and inductor
+
+def pad_figures(folder):
+    _, printed, waves = run(folder, "pad.sp", deck("pad.sp"), "pad")
+    waves = waves["pad.raw"]
+    found = {}
+    for name, level in (("pad_ff", "mid"), ("pad_ff_low", "low"), ("pad_ff_high", "high")):
+        voltage, current = return_loss.take(waves, f"v({level})", f"i(v{level})")
+        # ngspice counts a source's current flowing in at its positive node, so -i enters the pad
+        found[name] = passives.shunt_ff(voltage[0], -current[0], TONE)
+    (deck_ff,) = spice.need(printed, "pad_ff")
+    if abs(deck_ff - found["pad_ff"]) > 0.01:
+        raise BlocksError(f"the pad deck reads {deck_ff:.3f} fF and the measurement {found['pad_ff']:.3f} fF")
+    return found
+
+
+def inductor_figures(folder):
+    _, printed, waves = run(folder, "inductor.sp", deck("inductor.sp", NOMINAL_INDUCTOR), "inductor")
+    (voltage,), (current,) = return_loss.take(waves["inductor_dc.raw"], "v(ia)", "i(vshort)")
+    found = {"inductor_ohm_dc": passives.series_ohm(voltage.real, current.real)}
+    voltage, current = return_loss.take(waves["inductor_ac.raw"], "v(ia)", "i(vshort)")
+    found["inductor_ohm_8g"] = passives.series_ohm(voltage[0], current[0])
+    found["inductor_nh_8g"] = passives.series_nh(voltage[0], current[0], TONE)
+    for name in ("inductor_ohm_dc", "inductor_ohm_8g"):
+        (printed_value,) = spice.need(printed, name)
+        if abs(printed_value - found[name]) > 1e-6:
+            raise BlocksError(f"the inductor deck reads {printed_value:.6f} ohm for {name}, the measurement "
+                              f"{found[name]:.6f}")
+    return found
+
+
+# transients
+
+def transient(folder, name, emphasis, inductor, label):
+    """(printed values, waveforms, SOA warnings) of the launch or tone deck at one emphasis code."""
+    values = dict(emph_code=emphasis, term_code=CODES["termination"], mod_code=CODES["modulation"], **inductor)
+    log, printed, waves = run(folder, name, deck(name, values), label)
+    return printed, waves[name.replace(".sp", ".raw")], soa.warnings(log)
+
+
+def pad_wave(waves):
+    time, pad_p, pad_n = (waves[key] for key in ("time", "v(padp)", "v(padn)"))
+    return time, pad_p - pad_n
+
+
+def tone(waves, start):
+    time, differential = pad_wave(waves)
+    return boost.tone_amplitude(time, differential, TONE, start * UI, TONE_PERIODS)
+
+
+def launch_figures(folder):
+    figures, amplitude, stress, warnings = {}, {}, [], {}
+    swing = {}
+    for code in (0, 7):
+        printed, waves, warnings[f"launch_e{code}"] = transient(folder, "launch.sp", code, NOMINAL_INDUCTOR,
+                                                                f"launch_e{code}")
+        time, differential = pad_wave(waves)
+        swing[code] = launch.swing_mvppd(time, differential, [edge * UI for edge in HIGH_WINDOW],
+                                         [edge * UI for edge in LOW_WINDOW])
+        high, low = spice.need(printed, "high_v", "low_v")
+        if abs((high - low) * 1e3 - swing[code]) > DECK_TOLERANCE_MV:
+            raise BlocksError(f"code {code}: the deck reads {(high - low) * 1e3:.2f} mVppd and the measurement "
+                              f"{swing[code]:.2f}")
+        amplitude[code] = tone(waves, LAUNCH_TONE)
+        stress.append(("nominal", code, waves))
+
+    for code in EMPHASIS_CODES:
+        if code in amplitude:
+            continue
+        _, waves, warnings[f"tone_e{code}"] = transient(folder, "tone.sp", code, NOMINAL_INDUCTOR, f"tone_e{code}")
+        amplitude[code] = tone(waves, TONE_TONE)
+        stress.append(("nominal", code, waves))
+
+    _, waves, warnings["stress_e7"] = transient(folder, "launch.sp", 7, {**NOMINAL_INDUCTOR, **STRESS_SPREAD},
+                                                "stress_e7")
+    stress.append(("high inductance", 7, waves))
+
+    figures["swing_mvppd"] = swing[0]
+    figures["swing_code7_mvppd"] = swing[7]
+    figures["dc_shift_pct"] = launch.dc_shift_pct(swing[0], swing[7])
+    boosts = [boost.boost_db(amplitude[code], amplitude[0]) for code in EMPHASIS_CODES]
+    for code in EMPHASIS_CODES[1:]:
+        figures[f"boost_code{code}_db"] = boosts[code]
+    figures["boost_max_db"] = max(boosts)
+    figures["boost_step_min_db"] = boost.smallest_step(boosts)
+
+    worst = {}
+    for point, code, waves in stress:
+        for kind, found in soa.cell_stress(waves, OUTPUT_CELLS, begin=UI).items():
+            print(f"stress, {point}, emphasis {code}, {kind}: V_CE {found['vce_max']:.3f} V, "
+                  f"V_BC {found['vbc_max']:.3f} V, emitter {found['emitter_min']:.3f} V", file=sys.stderr)
+            best = worst.setdefault(kind, dict(found))
+            best["vce_max"] = max(best["vce_max"], found["vce_max"])
+            best["vbc_max"] = max(best["vbc_max"], found["vbc_max"])
+            best["emitter_min"] = min(best["emitter_min"], found["emitter_min"])
+    for label, count in warnings.items():
+        if count:
+            print(f"SOA warnings, {label}: {count}", file=sys.stderr)
+    figures["soa_warnings"] = sum(warnings.values())
+    for kind in ("main", "slice"):
+        figures[f"{kind}_vce_max_v"] = worst[kind]["vce_max"]
+        figures[f"{kind}_vbc_max_v"] = worst[kind]["vbc_max"]
+    figures["main_tail_min_v"] = worst["main"]["emitter_min"]
+    figures["slice_emitter_min_v"] = worst["slice"]["emitter_min"]
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--temp", type=float, help="temperature in C, outside sign-off (default: the corner's)")
+    arguments = parser.parse_args()
+    folder_name = NAME
+    if arguments.temp is not None:
+        if "SIGNOFF_HEADER" in os.environ:
+            raise BlocksError("--temp is for runs outside sign-off, where signoff sets the temperature")
+        global TEMPERATURE
+        TEMPERATURE = arguments.temp
+        folder_name = f"{NAME}_t{arguments.temp:g}"
+    folder = spice.run_folder(folder_name)
+
+    calibrated, ohms = calibrated_termination(folder)
+    figures = {"termination_ohm_calibrated": ohms[calibrated]}
+    figures.update(return_loss_figures(folder, calibrated))
+    figures.update(pad_figures(folder))
+    figures.update(inductor_figures(folder))
+    figures.update(launch_figures(folder))
+
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    figures["cpu_s"] = sum(item.ru_utime + item.ru_stime for item in usage)
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise BlocksError(f"figure {name} is not finite")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, BlocksError, boost.MeasurementError, launch.LaunchError, passives.PassiveError,
+            return_loss.ReturnLossError, soa.SoaError, termination_codes.MeasurementError, OSError) as failure:
+        print(f"{NAME} failed: {failure}", file=sys.stderr)
+        sys.exit(1)
