@@ -20,16 +20,17 @@ NAME = "blocks"
 CELLS = ["bias", "code_shift", "pad", "pad_inductor", "predriver", "driver", "termination"]
 UI = 62.5e-12
 TONE = 8e9
-TONE_PERIODS = 4
+TONE_PERIODS = 3
 SIDE_OHM = 50
 EMPHASIS_CODES = range(8)
 
 # Windows of the launch and tone decks, in UI: settled levels inside the runs of ones and
-# zeros, and the last four periods of the 1010 section.
+# zeros, and the last three periods of the 1010 section. Four UI of 1010 ahead of them moved the
+# 8 GHz amplitude by under 1 mV against eight.
 HIGH_WINDOW = (16, 19.5)
 LOW_WINDOW = (32, 35.5)
-LAUNCH_TONE = 44
-TONE_TONE = 10
+LAUNCH_TONE = 40
+TONE_TONE = 6
 DECK_TOLERANCE_MV = 1.0
 
 # Return loss: both ends of the emphasis range, the lane's termination code and the 50 ohm codes
@@ -41,6 +42,7 @@ RETURN_LOSS_SPREAD = dict(lscale=0.85)
 START, STOP = 100e6, 8e9
 RETURN_LOSS_TOLERANCE_DB = 1e-3
 
+# The transient runs take the calibrated termination code and the lane's modulation code.
 # The inductor's high end gives the largest collector overshoot on an emphasised edge.
 STRESS_SPREAD = dict(lscale=1.15)
 NOMINAL_INDUCTOR = dict(lscale=1, cscale=1, q=0, dout="153u", width="15u")
@@ -267,9 +269,9 @@ def inductor_figures(folder):
 
 # transients
 
-def transient(folder, name, emphasis, inductor, label):
+def transient(folder, name, emphasis, termination, inductor, label):
     """(printed values, waveforms, SOA warnings) of the launch or tone deck at one emphasis code."""
-    values = dict(emph_code=emphasis, term_code=CODES["termination"], mod_code=CODES["modulation"], **inductor)
+    values = dict(emph_code=emphasis, term_code=termination, mod_code=CODES["modulation"], **inductor)
     log, printed, waves = run(folder, name, deck(name, values), label)
     return printed, waves[name.replace(".sp", ".raw")], soa.warnings(log)
 
@@ -284,12 +286,11 @@ def tone(waves, start):
     return boost.tone_amplitude(time, differential, TONE, start * UI, TONE_PERIODS)
 
 
-def launch_figures(folder):
-    figures, amplitude, stress, warnings = {}, {}, [], {}
-    swing = {}
+def launch_figures(folder, termination):
+    figures, swing, amplitude, stress, warnings = {}, {}, {}, [], {}
     for code in (0, 7):
-        printed, waves, warnings[f"launch_e{code}"] = transient(folder, "launch.sp", code, NOMINAL_INDUCTOR,
-                                                                f"launch_e{code}")
+        printed, waves, warnings[f"launch_e{code}"] = transient(folder, "launch.sp", code, termination,
+                                                                NOMINAL_INDUCTOR, f"launch_e{code}")
         time, differential = pad_wave(waves)
         swing[code] = launch.swing_mvppd(time, differential, [edge * UI for edge in HIGH_WINDOW],
                                          [edge * UI for edge in LOW_WINDOW])
@@ -303,12 +304,13 @@ def launch_figures(folder):
     for code in EMPHASIS_CODES:
         if code in amplitude:
             continue
-        _, waves, warnings[f"tone_e{code}"] = transient(folder, "tone.sp", code, NOMINAL_INDUCTOR, f"tone_e{code}")
+        _, waves, warnings[f"tone_e{code}"] = transient(folder, "tone.sp", code, termination, NOMINAL_INDUCTOR,
+                                                   f"tone_e{code}")
         amplitude[code] = tone(waves, TONE_TONE)
         stress.append(("nominal", code, waves))
 
-    _, waves, warnings["stress_e7"] = transient(folder, "launch.sp", 7, {**NOMINAL_INDUCTOR, **STRESS_SPREAD},
-                                                "stress_e7")
+    _, waves, warnings["stress_e7"] = transient(folder, "launch.sp", 7, termination,
+                                                {**NOMINAL_INDUCTOR, **STRESS_SPREAD}, "stress_e7")
     stress.append(("high inductance", 7, waves))
 
     figures["swing_mvppd"] = swing[0]
@@ -317,7 +319,7 @@ def launch_figures(folder):
     boosts = [boost.boost_db(amplitude[code], amplitude[0]) for code in EMPHASIS_CODES]
     for code in EMPHASIS_CODES[1:]:
         figures[f"boost_code{code}_db"] = boosts[code]
-    figures["boost_max_db"] = max(boosts)
+    figures["boost_max_db"] = boosts[-1]
     figures["boost_step_min_db"] = boost.smallest_step(boosts)
 
     worst = {}
@@ -325,10 +327,10 @@ def launch_figures(folder):
         for kind, found in soa.cell_stress(waves, OUTPUT_CELLS, begin=UI).items():
             print(f"stress, {point}, emphasis {code}, {kind}: V_CE {found['vce_max']:.3f} V, "
                   f"V_BC {found['vbc_max']:.3f} V, emitter {found['emitter_min']:.3f} V", file=sys.stderr)
-            best = worst.setdefault(kind, dict(found))
-            best["vce_max"] = max(best["vce_max"], found["vce_max"])
-            best["vbc_max"] = max(best["vbc_max"], found["vbc_max"])
-            best["emitter_min"] = min(best["emitter_min"], found["emitter_min"])
+            held = worst.setdefault(kind, dict(found))
+            held["vce_max"] = max(held["vce_max"], found["vce_max"])
+            held["vbc_max"] = max(held["vbc_max"], found["vbc_max"])
+            held["emitter_min"] = min(held["emitter_min"], found["emitter_min"])
     for label, count in warnings.items():
         if count:
             print(f"SOA warnings, {label}: {count}", file=sys.stderr)
@@ -359,7 +361,7 @@ def main():
     figures.update(return_loss_figures(folder, calibrated))
     figures.update(pad_figures(folder))
     figures.update(inductor_figures(folder))
-    figures.update(launch_figures(folder))
+    figures.update(launch_figures(folder, calibrated))
 
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     figures["cpu_s"] = sum(item.ru_utime + item.ru_stime for item in usage)

@@ -27,23 +27,19 @@
 .include far_end.inc
 
 * data from the final mux behind its 50 ohm loads, 15 ps from 10 to 90 %
-* 4 UI of zeros, 16 of ones, 16 of zeros, then 1010 for 16 UI
+* 4 UI of zeros, 16 of ones, 16 of zeros, then 1010 for 10 UI
 Vdp dpsource 0 PWL(
 + 0 {vcc-0.3} 250p {vcc-0.3} 268.75p {vcc} 1250p {vcc} 1268.75p {vcc-0.3} 2250p {vcc-0.3}
 + 2268.75p {vcc} 2312.5p {vcc} 2331.25p {vcc-0.3} 2375p {vcc-0.3} 2393.75p {vcc} 2437.5p {vcc}
 + 2456.25p {vcc-0.3} 2500p {vcc-0.3} 2518.75p {vcc} 2562.5p {vcc} 2581.25p {vcc-0.3} 2625p {vcc-0.3}
 + 2643.75p {vcc} 2687.5p {vcc} 2706.25p {vcc-0.3} 2750p {vcc-0.3} 2768.75p {vcc} 2812.5p {vcc}
-+ 2831.25p {vcc-0.3} 2875p {vcc-0.3} 2893.75p {vcc} 2937.5p {vcc} 2956.25p {vcc-0.3} 3000p {vcc-0.3}
-+ 3018.75p {vcc} 3062.5p {vcc} 3081.25p {vcc-0.3} 3125p {vcc-0.3} 3143.75p {vcc} 3187.5p {vcc}
-+ 3206.25p {vcc-0.3})
++ 2831.25p {vcc-0.3})
 Vdn dnsource 0 PWL(
 + 0 {vcc} 250p {vcc} 268.75p {vcc-0.3} 1250p {vcc-0.3} 1268.75p {vcc} 2250p {vcc}
 + 2268.75p {vcc-0.3} 2312.5p {vcc-0.3} 2331.25p {vcc} 2375p {vcc} 2393.75p {vcc-0.3} 2437.5p {vcc-0.3}
 + 2456.25p {vcc} 2500p {vcc} 2518.75p {vcc-0.3} 2562.5p {vcc-0.3} 2581.25p {vcc} 2625p {vcc}
 + 2643.75p {vcc-0.3} 2687.5p {vcc-0.3} 2706.25p {vcc} 2750p {vcc} 2768.75p {vcc-0.3} 2812.5p {vcc-0.3}
-+ 2831.25p {vcc} 2875p {vcc} 2893.75p {vcc-0.3} 2937.5p {vcc-0.3} 2956.25p {vcc} 3000p {vcc}
-+ 3018.75p {vcc-0.3} 3062.5p {vcc-0.3} 3081.25p {vcc} 3125p {vcc} 3143.75p {vcc-0.3} 3187.5p {vcc-0.3}
-+ 3206.25p {vcc})
++ 2831.25p {vcc})
 Rdp dpsource dp 50
 Rdn dnsource dn 50
 
@@ -55,7 +51,7 @@ Rdn dnsource dn 50
 .save v(xdrv.xslice3.ep) v(xdrv.xslice3.en) v(xdrv.xslice4.ep) v(xdrv.xslice4.en)
 .save v(xdrv.xslice5.ep) v(xdrv.xslice5.en) v(xdrv.xslice6.ep) v(xdrv.xslice6.en)
 .save v(xdrv.xslice7.ep) v(xdrv.xslice7.en)
-.tran 0.5p 3260p 0 4p
+.tran 0.5p 2885p 0 4p
 .control
 run
 write launch.raw
@@ -68,9 +64,9 @@ meas tran low_v avg pad_v from=2000p to=2218.75p
 * main cells, after the first UI
 let vce_p = v(stp) - v(xdrv.tail)
 let vce_n = v(stn) - v(xdrv.tail)
-meas tran main_vce_p_v max vce_p from=62.5p to=3250p
-meas tran main_vce_n_v max vce_n from=62.5p to=3250p
-meas tran main_tail_min_v min v(xdrv.tail) from=62.5p to=3250p
+meas tran main_vce_p_v max vce_p from=62.5p to=2875p
+meas tran main_vce_n_v max vce_n from=62.5p to=2875p
+meas tran main_tail_min_v min v(xdrv.tail) from=62.5p to=2875p
 print high_v
 print low_v
 print main_vce_p_v

@@ -27,21 +27,17 @@
 .include far_end.inc
 
 * data from the final mux behind its 50 ohm loads, 15 ps from 10 to 90 %
-* 2 UI of zeros, then 1010 for 16 UI, as at the end of the launch deck
+* 2 UI of zeros, then 1010 for 10 UI, as at the end of the launch deck
 Vdp dpsource 0 PWL(
 + 0 {vcc-0.3} 125p {vcc-0.3} 143.75p {vcc} 187.5p {vcc} 206.25p {vcc-0.3} 250p {vcc-0.3}
 + 268.75p {vcc} 312.5p {vcc} 331.25p {vcc-0.3} 375p {vcc-0.3} 393.75p {vcc} 437.5p {vcc}
 + 456.25p {vcc-0.3} 500p {vcc-0.3} 518.75p {vcc} 562.5p {vcc} 581.25p {vcc-0.3} 625p {vcc-0.3}
-+ 643.75p {vcc} 687.5p {vcc} 706.25p {vcc-0.3} 750p {vcc-0.3} 768.75p {vcc} 812.5p {vcc}
-+ 831.25p {vcc-0.3} 875p {vcc-0.3} 893.75p {vcc} 937.5p {vcc} 956.25p {vcc-0.3} 1000p {vcc-0.3}
-+ 1018.75p {vcc} 1062.5p {vcc} 1081.25p {vcc-0.3})
++ 643.75p {vcc} 687.5p {vcc} 706.25p {vcc-0.3})
 Vdn dnsource 0 PWL(
 + 0 {vcc} 125p {vcc} 143.75p {vcc-0.3} 187.5p {vcc-0.3} 206.25p {vcc} 250p {vcc}
 + 268.75p {vcc-0.3} 312.5p {vcc-0.3} 331.25p {vcc} 375p {vcc} 393.75p {vcc-0.3} 437.5p {vcc-0.3}
 + 456.25p {vcc} 500p {vcc} 518.75p {vcc-0.3} 562.5p {vcc-0.3} 581.25p {vcc} 625p {vcc}
-+ 643.75p {vcc-0.3} 687.5p {vcc-0.3} 706.25p {vcc} 750p {vcc} 768.75p {vcc-0.3} 812.5p {vcc-0.3}
-+ 831.25p {vcc} 875p {vcc} 893.75p {vcc-0.3} 937.5p {vcc-0.3} 956.25p {vcc} 1000p {vcc}
-+ 1018.75p {vcc-0.3} 1062.5p {vcc-0.3} 1081.25p {vcc})
++ 643.75p {vcc-0.3} 687.5p {vcc-0.3} 706.25p {vcc})
 Rdp dpsource dp 50
 Rdn dnsource dn 50
 
@@ -51,14 +47,14 @@ Rdn dnsource dn 50
 .save v(xdrv.xslice3.ep) v(xdrv.xslice3.en) v(xdrv.xslice4.ep) v(xdrv.xslice4.en)
 .save v(xdrv.xslice5.ep) v(xdrv.xslice5.en) v(xdrv.xslice6.ep) v(xdrv.xslice6.en)
 .save v(xdrv.xslice7.ep) v(xdrv.xslice7.en)
-.tran 0.5p 1135p 0 4p
+.tran 0.5p 760p 0 4p
 .control
 run
 write tone.raw
 
-* peak-to-peak over the last four periods
+* peak-to-peak over the last three periods
 let pad_v = v(padp) - v(padn)
-meas tran tone_pp_v pp pad_v from=625p to=1125p
+meas tran tone_pp_v pp pad_v from=375p to=750p
 print tone_pp_v
 .endc
 
