@@ -232,6 +232,36 @@ Output stage overstressed at the fast corner (open)
    2.625 V and -40 C. The output stage is redesigned with the pad inductor next, and the
    device_stress row stays pending until then.
 
+Output stage over V_CE at the lane's termination code when cold
+   With the lane's hand-set termination code (26) the blocks bench at tt and -40 C counted 4932
+   SOA lines over its nine transient runs: 1.679 V of V_CE on the main cells at emphasis code 7
+   with the inductor at lscale 1.15, and 1.682 V on the slices at code 1, against 1.6 V. At
+   -40 C code 26 leaves 83 ohm across the pads at 100 MHz (about 41 ohm a side), which lifts
+   the collectors towards vcc. At the code that calibration finds there (13) the same runs give
+   no SOA line and at most 1.584 V, and at the fast corner (code 5) none either (the lane, at
+   code 26 and without the inductor, prints about 25 000 there). The blocks bench now runs its
+   transients at the calibrated code (schematic, ``signoff sim -j 2 --samples 0 signoff/tx.toml
+   blocks --corner tt``). The lane keeps code 26 until the logic finds its codes.
+
+Boost at the slow corner at the lane's termination code
+   At the slow corner with termination code 26 (147 ohm across the pads at 100 MHz) the boost at
+   code 7 came to 6.96 dB against the 7 dB of the boost_range row. At the calibrated code (51)
+   it is 7.10 dB. The margin is small at either code (open for the lane, which runs code 26).
+
+Slice V_BC when hot (open)
+   At the slow corner and 105 C the slices reach 0.395 V of forward V_BC and the main cells
+   0.213 V on an emphasised edge with the inductor at lscale 1.15 (blocks bench, calibrated code
+   51), against the 0.1 V target. At tt and 105 C the figures are 0.440 and 0.231 V. No SOA
+   line is printed, because the models carry no V_BC limit.
+
+Return loss at the slow process and -40 C (open)
+   The blocks bench at the slow corner and -40 C gives 7.62 dB of return loss at the calibrated
+   code (23), emphasis code 7 and the inductor at lscale 0.85, with 472 fF behind the inductor
+   and -4.68 mS of driver conductance. The return_loss row holds each corner at its own
+   temperature (8.56 dB at slow and 105 C), so this point is not judged, but it is below 8 dB.
+   It follows from the capacitance behind the inductor, which is over its 330 fF budget at
+   every corner.
+
 Tail bias too slow to power up in a run
    The first lane powered up from zero, and the bias cell needs about 60 ns to charge vbn with
    its own 100 uA into 3.8 pF of decoupling and about 7 pF of tail gates. A 27 ns run (45 CPU
@@ -288,6 +318,18 @@ Impedance drift of the compressed ladder
 
 Measurements
 ------------
+
+Blocks bench cost
+   The first launch deck (1 ps step limit, Sparse, node sets on every code_shift latch) took
+   140 CPU s for 4 ns at tt, against a budget of about 3 CPU minutes for the whole bench. Its
+   operating point needed about 2500 Newton iterations under KLU (10 to 15 s), and the node sets
+   on the 19 shifters doubled the Sparse one. Sparse without node sets (about 690 iterations,
+   4 s) and a 4 ps step limit brought the bench to 160 to 246 CPU s a point under ``signoff
+   sim``, the most at 105 C and most of it in the six tone runs. The 4 ps limit moved the
+   levels, the 8 GHz amplitude and V_CE by under 1 mV against 2 ps, and 8 ps moved the tone's
+   peak-to-peak by 29 mV (1.6 %), so 4 ps stays. The tone runs now measure three periods after
+   4 UI of 1010 instead of four after 8 UI (under 1 mV apart at tt), which brings every point
+   to 126 to 172 CPU s.
 
 Eye width walk
    The width search could wrap to the wrong end of the phase grid when the fold's start was

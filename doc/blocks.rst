@@ -1,0 +1,145 @@
+Blocks bench
+============
+
+The blocks bench measures the output stage on its own at one corner and temperature, as the lane
+wires it: the bias cell from 100 uA, every code bit through its own code_shift, the predriver fed
+through the final mux's 50 ohm loads with 15 ps edges (10 to 90 %), the driver at modulation code
+32, the termination, the pad inductor and a pad cell on each side. Where a figure is taken through
+the channel, the channel model and the far end follow the pads as in the lane (a pad cell on each
+far-end line and 50 ohm a side to a 10 pF centre tap).
+
+Every simulation is a plain ngspice deck under ``benches/blocks``. ``benches/blocks.py`` only
+puts the corner's model sections (or ``$SIGNOFF_HEADER``) and the cell netlists (or
+``$SIGNOFF_NETLIST``) in place of the deck's own, sets the codes on the deck's ``.param`` lines,
+runs it and reads what it printed and wrote. The output stage itself sits in
+``output_stage.inc`` and the channel with the far end in ``far_end.inc``, so that no two decks
+can differ there. ``benches/return_loss.py``, the spread sweep behind ``make return_loss``, builds
+its cases from the same return-loss and inductor decks.
+
+Decks
+-----
+
+==========================  ===================================================================  ========================
+Deck                        What it does                                                         Runs a point
+==========================  ===================================================================  ========================
+``termination_codes.sp``    all 64 termination codes at 0.5 V below vcc, by DC operating point   1
+``return_loss.sp``          data held static (dp high), a 50 ohm a side port at the pads, AC     6 to 8
+                            sweep from 100 MHz to 8 GHz, prints its own worst return loss
+``pad.sp``                  the pad cell at 8 GHz at 0.5, 1.1 and 0.1 V below vcc                1
+``inductor.sp``             the pad inductor alone, DC and 8 GHz                                 1
+``launch.sp``               4 UI of zeros, 16 of ones, 16 of zeros, 10 UI of 1010, through the   3
+                            channel, 4 ps time step
+``tone.sp``                 2 UI of zeros and 10 UI of 1010, the last part of ``launch.sp``      6
+==========================  ===================================================================  ========================
+
+The decks run by hand at the typical corner. The kit's ``.spiceinit`` puts its model folder on
+ngspice's source path, so copy it into a scratch folder (``build/hand``, say), add
+``set num_threads=1`` and run the deck from there with ``PDK_ROOT`` set and ``PDK=ihp-sg13g2``,
+for example ``ngspice -b ../../benches/blocks/launch.sp``. Change a code on the deck's ``.param`` line
+(``emph_code``, ``term_code``, ``mod_code``) or the inductor's spread point (``lscale``,
+``cscale``, ``q``). The launch deck prints its settled levels and the main cells' worst V_CE,
+the tone deck its peak-to-peak swing, the return-loss deck its worst return loss, and the pad and
+inductor decks their figures.
+
+Figures
+-------
+
+The bench picks the termination code that calibration would find, the one whose resistance is
+nearest 50 ohm a side in the termination deck. The replica and comparator are not built yet, so
+this stands in for them. The return-loss row takes that code, and the lane's code (26) and the
+50 ohm codes of the fast corner at -40 C (6) and the slow corner at 105 C (53) are run beside it.
+The transient runs take the calibrated code too, with the lane's hand-set modulation code (32).
+
+============================  ======================================================================  ===============
+Figure                        Definition                                                              Row
+============================  ======================================================================  ===============
+``swing_mvppd``               settled pad swing at emphasis code 0, last 3.5 UI of each 16 UI run     launch_swing
+``boost_max_db``              8 GHz amplitude at the pads over the last three 1010 periods, code 7    boost_range
+                              against code 0
+``boost_step_min_db``         smallest rise of that boost from one code to the next                   boost_monotonic
+``dc_shift_pct``              change of the settled swing from code 0 to code 7                       dc_level
+``return_loss_db``            worst Sdd11 from 100 MHz to 8 GHz at emphasis codes 0 and 7, the        return_loss
+                              calibrated termination code and the inductor at lscale 0.85
+``pad_ff``                    pad cell at 8 GHz, 0.5 V below vcc                                      pad_capacitance
+``return_loss_db_all_codes``  the same over termination codes 6, 26, 53 and the calibrated one
+``behind_ff``                 capacitance a side behind the inductor at 8 GHz, worst case (also
+                              given at the calibrated code)
+``driver_real_ms``            the driver's conductance a side at 8 GHz, lowest (also given at the
+                              calibrated code)
+``inductor_ohm_dc``           the nominal inductor's series resistance at DC at this temperature
+``inductor_ohm_8g``           the same at 8 GHz
+``soa_warnings``              ngspice SOA readings over all nine transient runs
+``main_vce_max_v``            worst V_CE of the main cells after the first UI, over every emphasis
+                              code and over code 7 with the inductor at lscale 1.15
+``slice_vce_max_v``           the same for the emphasis slices
+``main_vbc_max_v``            worst V_BC of the main cells over the same runs
+``slice_vbc_max_v``           the same for the emphasis slices
+``main_tail_min_v``           lowest main tail node over the same runs
+``cpu_s``                     CPU seconds of the bench and its ngspice runs
+============================  ======================================================================  ===============
+
+The stress runs take the inductor's high end because the collector overshoot on an emphasised
+edge grows with the inductance. At tt the main cells' V_CE at code 7 is 1.549 V with the nominal
+inductor and 1.570 V at lscale 1.15.
+
+The boost of codes 1 to 6 comes from ``tone.sp`` and that of codes 0 and 7 from ``launch.sp``.
+Both measure the same three periods after 4 UI of 1010 that follow a run of zeros. The emphasis
+pulse is about 1.3 UI wide, and at tt the amplitude moved by under 1 mV when the window started
+after 8 UI of 1010 instead of 4.
+
+Results
+-------
+
+Schematic, from ``signoff sim -j 2 --samples 0 --out build/signoff/NAME signoff/tx.toml blocks
+--corner NAME`` with NAME tt, slow and fast, one corner at a time. Each corner runs at its own
+temperature and at -40 and 105 C (the slow corner's own point is 105 C and the fast corner's
+-40 C, so those are the same figures).
+
+================================  ==========  ==========  ==========  ==========  ==========  ==========  ==========
+Figure                            tt 27 C     tt -40 C    tt 105 C    slow 105 C  slow -40 C  fast -40 C  fast 105 C
+================================  ==========  ==========  ==========  ==========  ==========  ==========  ==========
+``swing_mvppd``                   732.6       752.4       710.6       688.1       720.9       773.4       736.6
+``boost_max_db``                  7.313       7.448       7.218       7.104       7.428       7.192       7.215
+``boost_step_min_db``             0.754       0.769       0.743       0.724       0.756       0.769       0.755
+``dc_shift_pct``                  2.852       3.548       2.259       2.838       4.280       2.903       1.727
+``return_loss_db``                9.156       8.662       9.642       8.565       7.623       9.946       10.80
+``termination_code_calibrated``   24          13          38          51          23          5           26
+``return_loss_db_term26``         9.524       11.07       7.701       5.234       8.146       12.90       10.80
+``return_loss_db_all_codes``      5.551       7.154       5.752       5.234       4.551       9.213       6.266
+``behind_ff_calibrated``          425.0       431.4       416.3       456.1       472.0       398.8       382.9
+``driver_real_ms_calibrated``     -4.110      -4.136      -3.993      -4.100      -4.684      -3.271      -3.460
+``pad_ff``                        151.8       149.8       153.3       163.5       159.9       139.7       143.1
+``inductor_ohm_dc``               0.687       0.513       0.890       0.890       0.513       0.513       0.890
+``inductor_ohm_8g``               1.815       1.556       2.085       2.085       1.556       1.556       2.085
+``soa_warnings``                  0           0           0           0           56          0           0
+``main_vce_max_v``                1.547       1.547       1.585       1.578       1.580       1.540       1.590
+``slice_vce_max_v``               1.560       1.584       1.537       1.545       1.627       1.555       1.513
+``main_vbc_max_v``                0.312       0.357       0.231       0.213       0.289       0.365       0.237
+``slice_vbc_max_v``               0.454       0.455       0.440       0.395       0.389       0.470       0.471
+``main_tail_min_v``               0.483       0.482       0.465       0.366       0.337       0.616       0.569
+``cpu_s``                         106.7       125.6       166.8       131.4       171.5       148.7       125.8
+================================  ==========  ==========  ==========  ==========  ==========  ==========  ==========
+
+At every corner's own temperature the rows launch_swing, boost_range, boost_monotonic, dc_level,
+return_loss and pad_capacitance hold, and launch_swing holds at both temperature ends. The
+thinnest margins are the boost at the slow corner (7.10 dB against 7 dB) and the return loss
+there (8.56 dB against 8 dB). Points that no row judges fall short in two places: the return
+loss at the slow process and -40 C is 7.62 dB, and the same point prints 56 SOA lines with
+1.627 V on the slices and 0.337 V at the main tail. The capacitance behind the inductor (383 to
+472 fF at the calibrated code) and the driver's conductance (-3.3 to -4.7 mS) are over their
+budgets of 330 fF and -2 mS at every point. ``doc/failures.rst`` has these cases.
+
+The pad_capacitance row holds the typical corner alone, because the kit's capacitor corners move
+the pad by about 10 % (139.7 fF at the fast corner).
+
+
+What is not done
+----------------
+
+The rows swing_accuracy, swing_mismatch, termination and termination_mismatch need the swing and
+termination replicas, the comparators and the logic, so the bench prints no ``swing_err_pct`` and
+no ``term_ohm``. The modulation code is the lane's hand-set one and the termination code comes
+from the termination deck, not from the logic on the model. The runs above left the mismatch
+samples out (``--samples 0``), and no whole ``signoff run`` has been made with this bench. The
+stress figures take the inductor's high end at emphasis code 7 only; its capacitance and Q
+spread are not run for stress.
