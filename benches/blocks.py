@@ -42,9 +42,13 @@ RETURN_LOSS_SPREAD = dict(lscale=0.85)
 START, STOP = 100e6, 8e9
 RETURN_LOSS_TOLERANCE_DB = 1e-3
 
-# The transient runs take the calibrated termination code and the lane's modulation code.
-# The inductor's high end gives the largest collector overshoot on an emphasised edge.
-STRESS_SPREAD = dict(lscale=1.15)
+# The transient runs take the calibrated termination code and the lane's modulation code. At
+# emphasis code 7 the inductor's lowest Q gave the highest V_CE and its highest inductance the
+# highest V_BC, each by 7 mV or more over the rest of the spread at tt and fast
+# (--stress-spread), so the stress runs take both.
+SPREAD = {"l_low": dict(lscale=0.85), "l_high": dict(lscale=1.15), "c_low": dict(cscale=0.7),
+          "c_high": dict(cscale=1.3), "q_low": dict(q=5), "q_high": dict(q=20)}
+STRESS_SPREAD = {"high inductance": SPREAD["l_high"], "low Q": SPREAD["q_low"]}
 NOMINAL_INDUCTOR = dict(lscale=1, cscale=1, q=0, dout="153u", width="15u")
 TERMINATION_DROP = 0.5
 
@@ -105,7 +109,7 @@ def deck(name, values=None, header=None, short_inductor=False):
     give way to the corner header and the cell netlist. With short_inductor the pad inductors
     become 0 V sources and their currents are left out of the saved vectors.
     """
-    values = {key: value for key, value in (values or {}).items()}
+    values = dict(values or {})
     header = corner_header() if header is None else header
     lines, section, used = [], None, set()
     for line in _expand(DECKS / name):
@@ -309,9 +313,11 @@ def launch_figures(folder, termination):
         amplitude[code] = tone(waves, TONE_TONE)
         stress.append(("nominal", code, waves))
 
-    _, waves, warnings["stress_e7"] = transient(folder, "launch.sp", 7, termination,
-                                                {**NOMINAL_INDUCTOR, **STRESS_SPREAD}, "stress_e7")
-    stress.append(("high inductance", 7, waves))
+    for point, change in STRESS_SPREAD.items():
+        label = f"stress_e7_{point.replace(' ', '_').lower()}"
+        _, waves, warnings[label] = transient(folder, "launch.sp", 7, termination, {**NOMINAL_INDUCTOR, **change},
+                                              label)
+        stress.append((point, 7, waves))
 
     figures["swing_mvppd"] = swing[0]
     figures["swing_code7_mvppd"] = swing[7]
@@ -343,9 +349,22 @@ def launch_figures(folder, termination):
     return figures
 
 
+def stress_spread(folder, termination):
+    """Output-cell stress at emphasis code 7 at every point of the inductor's spread."""
+    for point, change in {"nominal": {}, **SPREAD}.items():
+        _, waves, warnings = transient(folder, "launch.sp", 7, termination, {**NOMINAL_INDUCTOR, **change},
+                                       f"spread_e7_{point}")
+        found = soa.cell_stress(waves, OUTPUT_CELLS, begin=UI)
+        print(f"{point}: main V_CE {found['main']['vce_max']:.3f} V, V_BC {found['main']['vbc_max']:.3f} V; "
+              f"slice V_CE {found['slice']['vce_max']:.3f} V, V_BC {found['slice']['vbc_max']:.3f} V; "
+              f"{warnings} SOA warnings")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--temp", type=float, help="temperature in C, outside sign-off (default: the corner's)")
+    parser.add_argument("--stress-spread", action="store_true",
+                        help="only the output cells' stress at code 7 over the inductor's spread, outside sign-off")
     arguments = parser.parse_args()
     folder_name = NAME
     if arguments.temp is not None:
@@ -357,6 +376,9 @@ def main():
     folder = spice.run_folder(folder_name)
 
     calibrated, ohms = calibrated_termination(folder)
+    if arguments.stress_spread:
+        stress_spread(folder, calibrated)
+        return
     figures = {"termination_ohm_calibrated": ohms[calibrated]}
     figures.update(return_loss_figures(folder, calibrated))
     figures.update(pad_figures(folder))

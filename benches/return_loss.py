@@ -23,8 +23,7 @@ SIDE_OHM = blocks.SIDE_OHM
 # 105 C, so a larger one also brings more capacitance.
 GEOMETRY = {0.7: dict(dout="153u", width="15u"), 0.85: dict(dout="183u", width="18u"),
             1.0: dict(dout="210u", width="20u")}
-SPREAD = {"l_low": dict(lscale=0.85), "l_high": dict(lscale=1.15), "c_low": dict(cscale=0.7),
-          "c_high": dict(cscale=1.3), "q_low": dict(q=5), "q_high": dict(q=20)}
+SPREAD = blocks.SPREAD
 
 
 def run_case(folder, emphasis, termination, inductor, label):
