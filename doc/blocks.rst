@@ -27,7 +27,7 @@ Deck                        What it does                                        
                             sweep from 100 MHz to 8 GHz, prints its own worst return loss
 ``pad.sp``                  the pad cell at 8 GHz at 0.5, 1.1 and 0.1 V below vcc                1
 ``inductor.sp``             the pad inductor alone, DC and 8 GHz                                 1
-``launch.sp``               4 UI of zeros, 16 of ones, 16 of zeros, 10 UI of 1010, through the   3
+``launch.sp``               4 UI of zeros, 16 of ones, 16 of zeros, 10 UI of 1010, through the   4
                             channel, 4 ps time step
 ``tone.sp``                 2 UI of zeros and 10 UI of 1010, the last part of ``launch.sp``      6
 ==========================  ===================================================================  ========================
@@ -68,9 +68,9 @@ Figure                        Definition                                        
                               calibrated code)
 ``inductor_ohm_dc``           the nominal inductor's series resistance at DC at this temperature
 ``inductor_ohm_8g``           the same at 8 GHz
-``soa_warnings``              ngspice SOA readings over all nine transient runs
+``soa_warnings``              ngspice SOA readings over all ten transient runs
 ``main_vce_max_v``            worst V_CE of the main cells after the first UI, over every emphasis
-                              code and over code 7 with the inductor at lscale 1.15
+                              code and over code 7 with the inductor at lscale 1.15 and at Q 5
 ``slice_vce_max_v``           the same for the emphasis slices
 ``main_vbc_max_v``            worst V_BC of the main cells over the same runs
 ``slice_vbc_max_v``           the same for the emphasis slices
@@ -78,9 +78,25 @@ Figure                        Definition                                        
 ``cpu_s``                     CPU seconds of the bench and its ngspice runs
 ============================  ======================================================================  ===============
 
-The stress runs take the inductor's high end because the collector overshoot on an emphasised
-edge grows with the inductance. At tt the main cells' V_CE at code 7 is 1.549 V with the nominal
-inductor and 1.570 V at lscale 1.15.
+The stress runs take two points of the inductor's spread. At emphasis code 7 its lowest Q (5)
+gave the highest V_CE and its highest inductance (lscale 1.15) the highest V_BC, each by 7 mV or
+more, at tt and at the fast corner (schematic, each at its own temperature, from
+``CORNER=NAME python3 benches/blocks.py --stress-spread``, which runs every point at code 7 and
+prints the output cells' figures). Q 20 is the spiral's own Q, so it matches the nominal point.
+
+Each entry gives V_CE and V_BC in volts, worst over the cells of its kind.
+
+===========  =============  =============  =============  =============
+Point        tt main        tt slices      fast main      fast slices
+===========  =============  =============  =============  =============
+nominal      1.526, 0.287   1.461, 0.430   1.519, 0.337   1.460, 0.442
+lscale 0.85  1.502, 0.259   1.466, 0.405   1.494, 0.307   1.446, 0.412
+lscale 1.15  1.547, 0.312   1.457, 0.454   1.540, 0.365   1.480, 0.470
+cscale 0.7   1.531, 0.301   1.463, 0.444   1.525, 0.350   1.466, 0.455
+cscale 1.3   1.521, 0.274   1.459, 0.417   1.514, 0.324   1.453, 0.429
+Q 5          1.555, 0.304   1.483, 0.447   1.547, 0.354   1.503, 0.459
+Q 20         1.526, 0.287   1.461, 0.430   1.519, 0.337   1.460, 0.442
+===========  =============  =============  =============  =============
 
 The boost of codes 1 to 6 comes from ``tone.sp`` and that of codes 0 and 7 from ``launch.sp``.
 Both measure the same three periods after 4 UI of 1010 that follow a run of zeros. The emphasis
@@ -111,23 +127,25 @@ Figure                            tt 27 C     tt -40 C    tt 105 C    slow 105 C
 ``pad_ff``                        151.8       149.8       153.3       163.5       159.9       139.7       143.1
 ``inductor_ohm_dc``               0.687       0.513       0.890       0.890       0.513       0.513       0.890
 ``inductor_ohm_8g``               1.815       1.556       2.085       2.085       1.556       1.556       2.085
-``soa_warnings``                  0           0           0           0           56          0           0
-``main_vce_max_v``                1.547       1.547       1.585       1.578       1.580       1.540       1.590
+``soa_warnings``                  0           0           0           0           56          0           1
+``main_vce_max_v``                1.555       1.553       1.592       1.584       1.585       1.547       1.600
 ``slice_vce_max_v``               1.560       1.584       1.537       1.545       1.627       1.555       1.513
-``main_vbc_max_v``                0.312       0.357       0.231       0.213       0.289       0.365       0.237
-``slice_vbc_max_v``               0.454       0.455       0.440       0.395       0.389       0.470       0.471
+``main_vbc_max_v``                0.312       0.357       0.231       0.215       0.289       0.365       0.237
+``slice_vbc_max_v``               0.454       0.455       0.440       0.403       0.389       0.470       0.471
 ``main_tail_min_v``               0.483       0.482       0.465       0.366       0.337       0.616       0.569
-``cpu_s``                         106.7       125.6       166.8       131.4       171.5       148.7       125.8
+``cpu_s``                         114.7       154.3       216.5       186.3       166.4       160.4       152.7
 ================================  ==========  ==========  ==========  ==========  ==========  ==========  ==========
 
 At every corner's own temperature the rows launch_swing, boost_range, boost_monotonic, dc_level,
 return_loss and pad_capacitance hold, and launch_swing holds at both temperature ends. The
 thinnest margins are the boost at the slow corner (7.10 dB against 7 dB) and the return loss
-there (8.56 dB against 8 dB). Points that no row judges fall short in two places: the return
-loss at the slow process and -40 C is 7.62 dB, and the same point prints 56 SOA lines with
-1.627 V on the slices and 0.337 V at the main tail. The capacitance behind the inductor (383 to
+there (8.56 dB against 8 dB). Points that no row judges fall short in three places: the return
+loss at the slow process and -40 C is 7.62 dB, the same point prints 56 SOA lines (1.627 V on
+the slices at code 1, 0.337 V at the main tail), and the fast process at 105 C prints one, at
+1.600 V on a main cell with the inductor's Q at 5. The capacitance behind the inductor (383 to
 472 fF at the calibrated code) and the driver's conductance (-3.3 to -4.7 mS) are over their
-budgets of 330 fF and -2 mS at every point. ``doc/failures.rst`` has these cases.
+budgets of 330 fF and -2 mS at every point. ``doc/failures.rst`` has these cases. The bench took
+115 to 217 CPU s a point, the most at tt and 105 C.
 
 The pad_capacitance row holds the typical corner alone, because the kit's capacitor corners move
 the pad by about 10 % (139.7 fF at the fast corner).
@@ -141,5 +159,5 @@ termination replicas, the comparators and the logic, so the bench prints no ``sw
 no ``term_ohm``. The modulation code is the lane's hand-set one and the termination code comes
 from the termination deck, not from the logic on the model. The runs above left the mismatch
 samples out (``--samples 0``), and no whole ``signoff run`` has been made with this bench. The
-stress figures take the inductor's high end at emphasis code 7 only; its capacitance and Q
-spread are not run for stress.
+inductor's spread is run for stress at emphasis code 7 only, and the other codes at the nominal
+inductor.

@@ -249,10 +249,17 @@ Boost at the slow corner at the lane's termination code
    it is 7.10 dB. The margin is small at either code (open for the lane, which runs code 26).
 
 Slice V_BC when hot (open)
-   At the slow corner and 105 C the slices reach 0.395 V of forward V_BC and the main cells
-   0.213 V on an emphasised edge with the inductor at lscale 1.15 (blocks bench, calibrated code
-   51), against the 0.1 V target. At tt and 105 C the figures are 0.440 and 0.231 V. No SOA
-   line is printed, because the models carry no V_BC limit.
+   At the slow corner and 105 C the slices reach 0.403 V of forward V_BC and the main cells
+   0.215 V on an emphasised edge (blocks bench, calibrated code 51, worst over the inductor's
+   nominal, high-inductance and low-Q points), against the 0.1 V target. At tt and 105 C the
+   figures are 0.440 and 0.231 V. No SOA line is printed, because the models carry no V_BC
+   limit.
+
+Main cell at its V_CE limit at the fast process and 105 C (open)
+   The blocks bench at the fast process and 105 C prints one SOA line: 1.600 V of V_CE on a
+   main cell at emphasis code 7 with the inductor's Q at 5 (1.590 V at its high inductance).
+   This is a point outside the locked corners (the fast corner runs at -40 C, where the worst is
+   1.555 V).
 
 Return loss at the slow process and -40 C (open)
    The blocks bench at the slow corner and -40 C gives 7.62 dB of return loss at the calibrated
@@ -319,7 +326,7 @@ Impedance drift of the compressed ladder
 Measurements
 ------------
 
-Blocks bench cost
+Blocks bench cost (open at tt and 105 C)
    The first launch deck (1 ps step limit, Sparse, node sets on every code_shift latch) took
    140 CPU s for 4 ns at tt, against a budget of about 3 CPU minutes for the whole bench. Its
    operating point needed about 2500 Newton iterations under KLU (10 to 15 s), and the node sets
@@ -328,8 +335,10 @@ Blocks bench cost
    sim``, the most at 105 C and most of it in the six tone runs. The 4 ps limit moved the
    levels, the 8 GHz amplitude and V_CE by under 1 mV against 2 ps, and 8 ps moved the tone's
    peak-to-peak by 29 mV (1.6 %), so 4 ps stays. The tone runs now measure three periods after
-   4 UI of 1010 instead of four after 8 UI (under 1 mV apart at tt), which brings every point
-   to 126 to 172 CPU s.
+   4 UI of 1010 instead of four after 8 UI (under 1 mV apart at tt), which brought every point
+   to 126 to 172 CPU s. A second stress run (the inductor's Q at 5) adds about 20 s, and the
+   last runs took 115 to 217 CPU s a point, so the hot typical point is still over 3 minutes
+   (open).
 
 Eye width walk
    The width search could wrap to the wrong end of the phase grid when the fold's start was
