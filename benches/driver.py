@@ -29,6 +29,7 @@ TONE_LEAD = 8
 TONE_PERIODS = 8
 HIGH_WINDOW = (20, 23.5)
 LOW_WINDOW = (36, 39.5)
+LEAD_WINDOW = (1, 7.5)     # every pattern starts with eight UI of zeros
 PULSE_WINDOW = (7, 22)
 
 
@@ -44,6 +45,18 @@ def tone_start(code):
 # rsil stand-in for the calibrated termination: 50 ohm at every corner
 TERM_SHEET = {"typ": 7.0, "bcs": 6.02, "wcs": 7.98}
 TERM_TC1, TERM_TC2 = 3100e-6, 0.3e-6
+
+
+def bias_lines():
+    """The 100 uA reference and the bias cell, each output on the net of its own name, in the cell's port order."""
+    text = (Path(__file__).resolve().parent.parent / "cells/bias.sp").read_text()
+    found = re.search(r"^\.subckt bias ((?:.*\n\+.*)*.*)$", text, re.M)
+    if found is None:
+        raise ValueError("cells/bias.sp has no .subckt bias line")
+    ports = found.group(1).replace("\n+", " ").split()
+    if ports[0] != "iref" or ports[-2:] != ["vcc", "vss"] or not {"ipd", "imod", "iemp"} <= set(ports):
+        raise ValueError(f"cells/bias.sp: unexpected ports {' '.join(ports)}")
+    return ["iiref vcc iref 100u", f"xbias {' '.join(ports[:-2])} vcc 0 bias"]
 
 
 def fail(message):
@@ -71,7 +84,7 @@ def bench_lines(corner, code):
     vcc, vdd = corner["vcc"], corner["vdd"]
     lines = [f"vvcc vcc 0 {vcc}", f"vvdd vdd 0 {vdd}", "vvss vss 0 0",
              "vpre vcc vccpre 0", "vdrv vssdrv 0 0",
-             "iiref vcc iref 100u", "xbias iref vbn vcc vss bias"]
+             *bias_lines()]
 
     # code bits through code_shift
     bits = {f"m{k}": (MODULATION_CODE >> k) & 1 for k in range(6)}
@@ -88,8 +101,8 @@ def bench_lines(corner, code):
 
     slices = " ".join(f"e{k}" for k in range(1, 8)) + " " + " ".join(f"e{k}b" for k in range(1, 8))
     mod = " ".join(f"m{k}" for k in range(6)) + " " + " ".join(f"m{k}b" for k in range(6))
-    lines += [f"xpre inp inn mainp mainn empp empn {slices} vccpre vss vbn predriver",
-              f"xdrv mainp mainn empp empn stp stn {mod} {slices} vssdrv vbn driver"]
+    lines += [f"xpre inp inn mainp mainn empp empn {slices} vccpre vss ipd predriver",
+              f"xdrv mainp mainn empp empn stp stn {mod} {slices} vcc vssdrv imod iemp driver"]
 
     # termination stand-in, pad inductors, pads and the far-end receiver
     length = termination_length(corner)
@@ -109,7 +122,8 @@ def output_cells():
 
 def deck(corner, code, devices):
     lines = bench_lines(corner, code)
-    saved = {"v(txp)", "v(txn)", "i(vpre)", "i(vdrv)"}
+    saved = {"v(txp)", "v(txn)", "i(vpre)", "i(vdrv)", "v(inp)", "v(inn)", "v(xpre.colp)", "v(xpre.coln)",
+             "v(xpre.ptail)", "v(xpre.plow)"}
     for collector, base, emitter in output_cells():
         saved.update({f"v({collector})", f"v({base})", f"v({emitter})"})
     saved.update(f"v({node})" for node in stress.nodes(devices))
@@ -191,11 +205,35 @@ def measure(waves, devices):
             vce.append(np.max(c - e))
             vbc.append(np.max(b - c))
             emitter.append(np.min(e))
+    # settled V_CE: the leading zeros of every code, and the runs of codes 0 and 7
+    settled = {"main": [], "emphasis": []}
+    for code in CODES:
+        wave = waves[code]
+        windows = [LEAD_WINDOW] + ([HIGH_WINDOW, LOW_WINDOW] if code in (0, 7) else [])
+        for begin, end in windows:
+            inside = (wave["time"] >= begin * UI) & (wave["time"] <= end * UI)
+            for collector, _, node in output_cells():
+                vce = wave[f"v({collector})"][inside] - wave[f"v({node})"][inside]
+                settled["main" if node == "xdrv.tail" else "emphasis"].append(np.max(vce))
     for kind, (vce, vbc, emitter) in stress_by_kind.items():
         figures[f"{kind}_vce_max_v"] = max(vce)
         figures[f"{kind}_vbc_max_v"] = max(vbc)
+        figures[f"{kind}_vce_settled_max_v"] = max(settled[kind])
     figures["main_tail_min_v"] = min(stress_by_kind["main"][2])
     figures["slice_emitter_min_v"] = min(stress_by_kind["emphasis"][2])
+
+    # predriver input pair and tail
+    vbc_input, tail_input, drain_input = [], [], []
+    for code in CODES:
+        wave = waves[code]
+        keep = wave["time"] > UI
+        for base, collector in (("inp", "xpre.coln"), ("inn", "xpre.colp")):
+            vbc_input.append(np.max(wave[f"v({base})"][keep] - wave[f"v({collector})"][keep]))
+        tail_input.append(np.min(wave["v(xpre.ptail)"][keep]))
+        drain_input.append(np.min(wave["v(xpre.plow)"][keep]))
+    figures["predriver_vbc_max_v"] = max(vbc_input)
+    figures["predriver_tail_min_v"] = min(tail_input)
+    figures["predriver_unit_drain_min_v"] = min(drain_input)
 
     worst = max((stress.worst(devices, waves[code], begin=UI) for code in CODES), key=lambda item: item.ratio)
     figures["mos_stress_ratio"] = worst.ratio

@@ -10,6 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
+from driver import bias_lines  # noqa: E402
 from lane import CODES, EMPH, MOD, TERM, code_bits, code_lines, thermometer  # noqa: E402
 from wachtel import return_loss, spice  # noqa: E402
 
@@ -39,7 +40,7 @@ def parameters(inductor):
 
 def stage_lines(emphasis, termination, inductor):
     """Bias, code shifters, predriver with static data, driver, termination, inductors or shorts, pads."""
-    lines = ["Vvcc vcc 0 {vcc}", "Vvdd vdd 0 {vdd}", "Iref vcc iref 100u", "Xbias iref vbn vcc 0 bias"]
+    lines = ["Vvcc vcc 0 {vcc}", "Vvdd vdd 0 {vdd}", *bias_lines()]
 
     # codes through code_shift, as in the lane
     for names, bits in ((TERM, code_bits(termination, 6)), (MOD, code_bits(CODES["modulation"], 6)),
@@ -53,8 +54,8 @@ def stage_lines(emphasis, termination, inductor):
               f"Rdp dpsource dp {SOURCE_OHM}", f"Rdn dnsource dn {SOURCE_OHM}"]
 
     # output stage; the sense sources give the driver's own current
-    lines += [f"Xpd dp dn mainp mainn empp empn {true} {false} vcc 0 vbn predriver",
-              f"Xdrv mainp mainn empp empn drvp drvn {mod_true} {mod_false} {true} {false} 0 vbn driver",
+    lines += [f"Xpd dp dn mainp mainn empp empn {true} {false} vcc 0 ipd predriver",
+              f"Xdrv mainp mainn empp empn drvp drvn {mod_true} {mod_false} {true} {false} vcc 0 imod iemp driver",
               "Vdrvp stp drvp 0", "Vdrvn stn drvn 0",
               f"Xterm stp stn {' '.join(name + 'b' for name in TERM)} vcc 0 termination"]
 

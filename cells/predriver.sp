@@ -1,23 +1,27 @@
-* predriver: inp inn mainp mainn empp empn e1 e2 e3 e4 e5 e6 e7 e1b e2b e3b e4b e5b e6b e7b vcc vss vbn
+* predriver: inp inn mainp mainn empp empn e1 e2 e3 e4 e5 e6 e7 e1b e2b e3b e4b e5b e6b e7b vcc vss ibias
+* The emphasis code bits only carry their wire loads here, since the level shift no longer tracks the code.
 
 .subckt predriver inp inn mainp mainn empp empn
-+ e1 e2 e3 e4 e5 e6 e7 e1b e2b e3b e4b e5b e6b e7b vcc vss vbn
++ e1 e2 e3 e4 e5 e6 e7 e1b e2b e3b e4b e5b e6b e7b vcc vss ibias
 
 * input pair
 * The bases take the final mux output directly. A follower in front would put the emitters two
 * V_BE under vcc and the off side's V_CE over 1.6 V.
 xinp coln inp ptail vss npn13G2 Nx=4
 xinn colp inn ptail vss npn13G2 Nx=4
-* 6 mA; the 170 ohm rsil drops 1 V so the unit drains stay near 0.65 V
-xrtail ptail plow vss rsil w=2u l=48u
-xtail plow vbn vss vss sg13_lv_nmos w=10u l=0.5u m=24
+* 6 mA. The 170 ohm drop keeps the unit drains near 0.65 V and is rppd, whose 170 ppm/K holds it
+* over temperature (rsil left the tail 0.22 V at 105 C).
+xrtail ptail plow vss rppd w=4u l=2.35u
+xtail plow nbias vss vss sg13_lv_nmos w=10u l=0.5u m=24
 
 * loads, tapped at two thirds for the emphasis bases
-* 50 ohm at 6 mA gives 0.3 V a side for the main bases and 0.2 V at the tap.
-xtopp vcc tapp vss rsil w=4u l=17.8u
-xtopn vcc tapn vss rsil w=4u l=17.8u
-xbotp tapp colp vss rsil w=4u l=8.2u
-xbotn tapn coln vss rsil w=4u l=8.2u
+* 50 ohm at 6 mA gives 0.3 V a side for the main bases and 0.2 V at the tap. rppd keeps the
+* swing, and with it the input pair's V_BC, flat over temperature. 20 um wide because rppd's
+* head resistance dominates short narrow resistors.
+xtopp vcc tapp vss rppd w=20u l=2.29u
+xtopn vcc tapn vss rppd w=20u l=2.29u
+xbotp tapp colp vss rppd w=20u l=1.02u
+xbotn tapn coln vss rppd w=20u l=1.02u
 
 * level shift
 * The shift current is drawn through 200 ohm in front of each follower's base, where the node
@@ -31,12 +35,13 @@ xbypassp colp bmp cap_cmim w=11.5u l=11.5u
 xbypassn coln bmn cap_cmim w=11.5u l=11.5u
 xbypassep tapp bep cap_cmim w=11.5u l=11.5u
 xbypassen tapn ben cap_cmim w=11.5u l=11.5u
-xsinkmp bmp cascode g1 g2 g3 g4 g5 g6 g7 ptat vss predriver_sink
-xsinkmn bmn cascode g1 g2 g3 g4 g5 g6 g7 ptat vss predriver_sink
-* The emphasis bases get the PTAT part alone. Their low-base emitters sit 0.2 V under the main
-* pair's, so they keep the code part's 0.1 V as V_CE margin, at the cost of 0.1 V more V_BC.
-xsinkep bep cascode ptat vss predriver_ptat_sink
-xsinken ben cascode ptat vss predriver_ptat_sink
+* The emphasis bases take the same shift as the main bases. The shift does not track the
+* emphasis code: the driver's bleed holds the pad common mode at every code instead, and a
+* code part lowered the emitters into V_CE on the emphasised edges (1.66 V at fast, code 7).
+xsinkmp bmp cascode ptat vss predriver_sink
+xsinkmn bmn cascode ptat vss predriver_sink
+xsinkep bep cascode ptat vss predriver_sink
+xsinken ben cascode ptat vss predriver_sink
 
 * main followers
 * Nx=8 keeps V_BE low, which holds the off output cell's V_CE at code 0. 5 mA slews the 0.25 pF
@@ -47,20 +52,13 @@ xpullp mainp vss vss rppd w=2u l=2u
 xpulln mainn vss vss rppd w=2u l=2u
 
 * emphasis followers
-xfolep vcc bep empp vss npn13G2 Nx=4
-xfolen vcc ben empn vss npn13G2 Nx=4
-* 3.4 mA slews the seven slices' bases by 0.2 V in 15 ps
-xpullep empp vss vss rppd w=2u l=3u
-xpullen empn vss vss rppd w=2u l=3u
-
-* code part of the level shift
-xcode1 g1 e1 e1b vss vbn predriver_switch
-xcode2 g2 e2 e2b vss vbn predriver_switch
-xcode3 g3 e3 e3b vss vbn predriver_switch
-xcode4 g4 e4 e4b vss vbn predriver_switch
-xcode5 g5 e5 e5b vss vbn predriver_switch
-xcode6 g6 e6 e6b vss vbn predriver_switch
-xcode7 g7 e7 e7b vss vbn predriver_switch
+* Nx=8 at 6 mA keeps the slices' bases stiff at 8 GHz. An on slice's collector sees its base
+* through C_bc, and at Nx=4 and 3.4 mA the follower's rising output impedance gave the driver
+* -4.1 mS and 215 fF at code 7 behind the pad inductor.
+xfolep vcc bep empp vss npn13G2 Nx=8
+xfolen vcc ben empn vss npn13G2 Nx=8
+xpullep empp vss vss rppd w=4u l=3u
+xpullen empn vss vss rppd w=4u l=3u
 
 * PTAT core
 * npn13G2v for V_CE margin, since the core needs no speed.
@@ -74,16 +72,24 @@ xm2 pg pg vcc vcc sg13_hv_pmos w=10u l=1u
 xstart vcc pa vss rhigh w=0.5u l=150u
 
 * PTAT less a constant
-* One unit from vbn cancels six times the PTAT current near -40 C, so the shift starts from zero
+* One unit from nbias cancels six times the PTAT current near -40 C, so the shift starts from zero
 * when cold and adds 0.18 V by 105 C, which is what the followers' V_BE loses.
 xm3 ptat pg vcc vcc sg13_hv_pmos w=10u l=1u m=6
-xoffset ptat vbn vss vss sg13_lv_nmos w=10u l=0.5u
+xoffset ptat nbias vss vss sg13_lv_nmos w=10u l=0.5u
 xdiode ptat ptat vss vss sg13_lv_nmos w=10u l=0.5u
 
 * cascode bias, 0.7 vcc
 xcastop vcc cascode vss rppd w=0.5u l=28.3u
 xcasbot cascode vss vss rppd w=0.5u l=67u
 xcasdec cascode vss cap_cmim w=20u l=20u
+
+
+* tail bias from ibias
+xbd bd nbias vss vss sg13_lv_nmos w=1.34u l=0.5u m=4     $ 25 uA a finger at the reference's current density
+xbc nbias ibias bd vss sg13_lv_nmos w=1.7u l=0.5u m=4    $ holds bd at the 0.29 V of ref in bias
+xbs ibias nbias vss rppd w=1u l=11u                      $ 2.9 kohm, 0.29 V at 100 uA
+xbdec nbias vss cap_cmim w=20u l=20u                     $ 600 fF beside 1 pF of tail gates
+cwib ibias vss 30f                                       $ current line from the bias cell
 
 * wire loads
 cwinp inp vss 5f
@@ -92,7 +98,6 @@ cwmainp mainp vss 10f
 cwmainn mainn vss 10f
 cwempp empp vss 10f
 cwempn empn vss 10f
-cwvbn vbn vss 10f
 cwe1 e1 vss 5f
 cwe2 e2 vss 5f
 cwe3 e3 vss 5f
@@ -113,29 +118,8 @@ cwe7b e7b vss 5f
 * The HV cascode keeps the LV devices' drains between 0.4 and 1.3 V while the follower base sits
 * near 2.2 V. It is sized for 1.5 mA at the slow corner and no wider, because its drain loads
 * the follower base.
-.subckt predriver_sink out cascode g1 g2 g3 g4 g5 g6 g7 ptat vss
+.subckt predriver_sink out cascode ptat vss
 xcas out cascode sink vss sg13_hv_nmos w=40u l=0.45u ng=4
 * six times the PTAT difference: 0.4 mA at 27 C, 0.9 mA at 105 C
 xptat sink ptat vss vss sg13_lv_nmos w=10u l=0.5u m=6
-* 75 uA a slice, 0.5 mA or 0.1 V at code 7
-xcode1 sink g1 vss vss sg13_lv_nmos w=3u l=0.5u
-xcode2 sink g2 vss vss sg13_lv_nmos w=3u l=0.5u
-xcode3 sink g3 vss vss sg13_lv_nmos w=3u l=0.5u
-xcode4 sink g4 vss vss sg13_lv_nmos w=3u l=0.5u
-xcode5 sink g5 vss vss sg13_lv_nmos w=3u l=0.5u
-xcode6 sink g6 vss vss sg13_lv_nmos w=3u l=0.5u
-xcode7 sink g7 vss vss sg13_lv_nmos w=3u l=0.5u
 .ends predriver_sink
-
-* PTAT-only sink under one emphasis follower
-* A third of the main sinks' PTAT current lifts these bases 55 mV at 27 C, for V_CE at code 1.
-.subckt predriver_ptat_sink out cascode ptat vss
-xcas out cascode sink vss sg13_hv_nmos w=40u l=0.45u ng=4
-xptat sink ptat vss vss sg13_lv_nmos w=10u l=0.5u m=2
-.ends predriver_ptat_sink
-
-* gate switch for one slice's code current
-.subckt predriver_switch gate on off vss vbn
-xpass vbn on gate vss sg13_hv_nmos w=1u l=0.45u
-xground gate off vss vss sg13_hv_nmos w=1u l=0.45u
-.ends predriver_switch
