@@ -80,9 +80,10 @@ xmidp mainp mid vss rppd w=1u l=3.6u
 xmidn mainn mid vss rppd w=1u l=3.6u
 xbleedp txp mid bleedp vss npn13G2v Nx=3 le=2.5u
 xbleedn txn mid bleedn vss npn13G2v Nx=3 le=2.5u
-* 25 uA keeps the bleed emitters from floating at code 7
-xbleedkp bleedp nmod vss vss sg13_lv_nmos w=1u l=0.5u
-xbleedkn bleedn nmod vss vss sg13_lv_nmos w=1u l=0.5u
+* 1 mA a pad at every code lowers the pads by 50 mV. With 25 uA the off cells reached 1.61 V of
+* V_CE on code-7 edges at 2.375 V (slow -40 C, fast 105 C) and 1.57 V at the fast corner.
+xbleedkp bleedp nmod vss vss sg13_lv_nmos w=10u l=0.5u m=4
+xbleedkn bleedn nmod vss vss sg13_lv_nmos w=10u l=0.5u m=4
 
 * bias from imod and iemp
 * The DAC, its floor and the bleed keepers stand on nmod, whose gates never switch. The slices
@@ -145,9 +146,9 @@ cwe7b e7b vss 5f
 * collector resistance saturates it on emphasised edges.
 xqp txn empp ep vss npn13G2 Nx=2
 xqn txp empn en vss npn13G2 Nx=2
-* 252 fF: the step's emphasis pulse is 1.35 UI wide (area over peak) with 0.2 V a side, and
-* still 1 UI at the fast corner, where cap_cmim and the swing shrink
-xcpre ep en cap_cmim w=12.9u l=12.9u
+* 300 fF: the emphasis pulse (area over peak, through the pads) is about 1.1 UI at the fast
+* corner. 252 fF left 6.86 dB at code 7 with slow devices and bcs capacitors.
+xcpre ep en cap_cmim w=14.1u l=14.1u
 * about 200 ohm, 50 mV at 0.25 mA
 xtie ep off en vss sg13_hv_nmos w=20u l=0.45u ng=2
 

@@ -9,9 +9,9 @@
 * V_BE under vcc and the off side's V_CE over 1.6 V.
 xinp coln inp ptail vss npn13G2 Nx=4
 xinn colp inn ptail vss npn13G2 Nx=4
-* 6 mA. The 170 ohm drop keeps the unit drains near 0.65 V and is rppd, whose 170 ppm/K holds it
-* over temperature (rsil left the tail 0.22 V at 105 C).
-xrtail ptail plow vss rppd w=4u l=2.35u
+* 6 mA. The 140 ohm drop keeps the unit drains near 0.65 V at tt and 0.4 V at slow and -40 C,
+* and is rppd, whose 170 ppm/K holds it over temperature (rsil left the tail 0.22 V at 105 C).
+xrtail ptail plow vss rppd w=4u l=1.88u
 xtail plow nbias vss vss sg13_lv_nmos w=10u l=0.5u m=24
 
 * loads, tapped at two thirds for the emphasis bases

@@ -116,10 +116,90 @@ V_CE at code 0
    The first cut had 1.70 V of V_CE at code 0 at the typical corner. Nx=8 main followers and a
    code-0 common-mode bleed bring it to 1.54 V.
 
-Slices over V_CE when cold (open)
-   At the slow process corner, 2.375 V and -40 C (outside the locked corners) the slices reach
-   1.64 V of V_CE and give 15 SOA warnings, and the main tail has 0.34 V against the 0.4 V
-   target. The emphasis bases need more lift when cold.
+Slices over V_CE when cold
+   At the slow process corner, 2.375 V and -40 C (outside the locked corners) the slices reached
+   1.64 V of V_CE and gave 15 SOA warnings, and the main tail had 0.34 V against the 0.4 V
+   target. The redesign behind the pad inductor (entries below) removed the code part of the
+   level shift and raised the bleed, and the crossing's figures are in the driver page.
+
+Code-tracking level shift behind the pad inductor
+   The main bases fell by 75 uA a slice through 200 ohm, 0.1 V at code 7. With the inductor the
+   off collector rises to about vcc - 0.27 V on every emphasised edge whatever the code, so the
+   lowered emitter only added V_CE: 1.655 V on the main cells at fast and code 7 (15 SOA lines)
+   and 1.648 V at slow (20 lines). Without the code part, fast reached 1.551 V and slow 1.557 V
+   with no SOA line. The pad common mode is held at every code by the bleed instead.
+
+Stronger PTAT shift
+   Eight PTAT units instead of six under each shift (0.24 V instead of 0.18 V from -40 to
+   105 C) lowered the slow emitters by 47 mV, and V_CE at slow rose to 1.607 V with 5 SOA lines
+   at codes 0 and 7. Six units stay.
+
+Slower predriver edges
+   200 fF on each predriver collector and 100 fF on each tap cut the collector excursion at
+   slow and code 7 from 1.02 to 2.07 V down to 1.19 to 2.00 V and V_BC from 0.36 to 0.13 V, but
+   the boost at code 7 fell to 6.64 dB at slow and 6.87 dB at fast, because the slices no longer
+   switch fully before C_pre slews. 120 and 60 fF with a 350 fF C_pre gave 7.03 dB and 0.24 V,
+   and with the rppd loads 200 and 100 fF gave 6.82 dB (C_pre 350 fF) and 6.87 dB (450 fF).
+   Every point traded about 0.25 V of V_BC for 1 dB of boost, and none held 7 dB with V_BC
+   under 0.2 V. The capacitors were left out.
+
+Slower main bases alone
+   A 30 fF bypass across the main shift resistors (instead of 200 fF) slowed only the main
+   bases: 7.15 dB and 0.28 V of V_BC at slow, but at fast the main tail was still dipping at the
+   crossover when the off collector peaked, and V_CE rose to 1.592 V. The bypass stays at
+   200 fF.
+
+Larger C_pre with rppd loads
+   With rppd loads the predriver swing no longer shrinks at the fast corner, and a 350 fF
+   C_pre gave 8.10 dB at fast, a collector excursion of 1.07 to 2.36 V, V_CE of 1.595 V (main)
+   and 1.614 V (slices) and 5 SOA lines. C_pre is back at 252 fF: 7.80 dB at fast and 7.23 dB
+   at slow in the same trial.
+
+Stronger main followers
+   1.5 times the main followers' pull-down current raised their V_BE, lowered the main bases by
+   15 mV and gave 1.612 V of V_CE at fast. The pull-down stays.
+
+Bleed of 0.5 mA a slice
+   With each off slice sinking 0.5 mA a pad the pads stood about 0.2 V higher at code 1 than at
+   code 7, and the on slice's transistor with the low base (its emitter 0.2 V under the main
+   tail) reached 1.633 V of V_CE at fast and 1.632 V at slow, 5 SOA lines each. At 1 mA a slice
+   code 1 reaches 1.47 V at fast and 1.49 V at slow. An npn13G2v Nx=1 bleed pair was starved at
+   code 0 (the pads rose by 60 mV and the main cells reached 1.609 V); Nx=3 carries the 7 mA.
+
+Compensation units
+   After the code part went, the settled swing at code 7 stood 4.1 % (fast) and 5.8 % (slow)
+   above code 0 with 10 um compensation units, against 5 %. 8 um units gave -3.5 % and cut the
+   boost at slow to 7.00 dB. They are now 9 um.
+
+Bleed keepers at 25 uA
+   With only 25 uA a pad in the bleed at code 7, the off cells reached 1.600 V (main) and
+   1.607 V (slices) of V_CE on code-7 edges at fast 105 C and 2.375 V, and the slices 1.608 V
+   at slow -40 C, 5 SOA lines each, and the fast corner stayed at 1.573 V. Keepers of 1 mA a pad
+   at every code lower the pads by 50 mV: 1.558 and 1.575 V, 1.581 V and 1.545 V in trials of
+   codes 0, 1 and 7.
+
+C_pre of 252 fF
+   With slow devices and bcs capacitors (ss, rsil and cap_cmim at bcs, 105 C) the boost at code 7
+   was 6.86 dB. C_pre is now 300 fF: 7.17 dB there in a trial, 7.78 dB at the fast corner.
+
+Predriver tail drop of 170 ohm
+   At slow and -40 C the predriver's tail units were left with 0.21 V of drain on the edges. The
+   rppd drop is now 140 ohm.
+
+Capacitance behind the pad inductor (open)
+   Against 330 fF a side the output stage presents 354 to 362 fF at code 7 at the calibrated
+   codes (tt, slow and fast), down from 420 to 453 fF, and the driver's real part is -1.4 to
+   -1.8 mS. Slices at Nx=2 and Nx=8 emphasis followers at 6 mA gave most of the gain. A larger
+   emphasis bypass (400 fF) saved 1.4 fF, an AC ground on the bleed bases saved nothing, and an
+   npn13G2v Nx=6 bleed cost 10 fF at code 7. An npn13G2l bleed or a single main cell a side
+   would save 13 to 20 fF, but the first passes 1.6 V of V_CE at code 6 on emphasised edges and
+   the second adds 18 mV of V_BE, which the fast corner's V_CE cannot spare.
+
+V_BC at slow on emphasised edges (open)
+   With V_CE held under 1.6 V at slow, the main and slice cells reach 0.25 to 0.3 V of forward
+   V_BC on code-7 edges at slow, against 0.1 V. The sum V_CE + V_BC is the collector excursion
+   plus V_BE, about 1.8 V at code 7, and only slower edges (above) shrink the excursion, at a
+   cost in boost.
 
 CMOS serializer
 ---------------
@@ -224,13 +304,17 @@ Collectors overshoot behind the pad inductor (open)
    return loss holds (9.5 dB at tt over the inductor's spread); the headroom does not yet.
    The lane with the inductor stopped at slow 24.3 ns in, on a time step too small in the I
    clock buffer's input pair (the device of the stop at 86 ps above), so the lane does not
-   carry the inductor yet.
+   carry the inductor yet. The output stage has since been redesigned behind the inductor (see
+   the output-stage entries). The driver bench with the inductor prints no SOA line at tt, slow,
+   fast and the four crossings, but the lane has not been run with it.
 
 Output stage overstressed at the fast corner (open)
    From its operating point the fast lane carries its bits, but the driver's main and slice
    HBTs pass the 1.6 V V_CE limit on every edge (about 25 000 SOA lines, up to 1.68 V) at
    2.625 V and -40 C. The output stage is redesigned with the pad inductor next, and the
-   device_stress row stays pending until then.
+   device_stress row stays pending until then. In the redesigned stage the driver bench at the
+   fast corner reaches 1.527 V (main) and 1.545 V (slices) of V_CE with no SOA line; the lane
+   has not been rerun with it.
 
 Tail bias too slow to power up in a run
    The first lane powered up from zero, and the bias cell needs about 60 ns to charge vbn with
