@@ -187,17 +187,18 @@ Predriver tail drop of 170 ohm
    rppd drop is now 140 ohm.
 
 Capacitance behind the pad inductor (open)
-   Against 330 fF a side the output stage presents 354 to 362 fF at code 7 at the calibrated
-   codes (tt, slow and fast), down from 420 to 453 fF, and the driver's real part is -1.4 to
-   -1.8 mS. Slices at Nx=2 and Nx=8 emphasis followers at 6 mA gave most of the gain. A larger
+   Against 330 fF a side the output stage presents 357 to 367 fF at code 7 at the calibrated
+   codes (tt, slow and fast), down from 420 to 453 fF, and the driver's real part is -1.44 to
+   -1.69 mS. The 1 mA bleed and the 300 fF C_pre cost about 6 fF of that at code 7, and the bleed
+   about 20 fF at code 0 (322 to 344 fF). Slices at Nx=2 and Nx=8 emphasis followers at 6 mA gave most of the gain. A larger
    emphasis bypass (400 fF) saved 1.4 fF, an AC ground on the bleed bases saved nothing, and an
    npn13G2v Nx=6 bleed cost 10 fF at code 7. An npn13G2l bleed or a single main cell a side
    would save 13 to 20 fF, but the first passes 1.6 V of V_CE at code 6 on emphasised edges and
    the second adds 18 mV of V_BE, which the fast corner's V_CE cannot spare.
 
 V_BC at slow on emphasised edges (open)
-   With V_CE held under 1.6 V at slow, the main and slice cells reach 0.25 to 0.3 V of forward
-   V_BC on code-7 edges at slow, against 0.1 V. The sum V_CE + V_BC is the collector excursion
+   With V_CE held under 1.6 V at slow, the main and slice cells reach 0.31 and 0.32 V of
+   forward V_BC on code-7 edges at slow, against 0.1 V. The sum V_CE + V_BC is the collector excursion
    plus V_BE, about 1.8 V at code 7, and only slower edges (above) shrink the excursion, at a
    cost in boost.
 
