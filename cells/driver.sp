@@ -75,7 +75,7 @@ xslice7 txp txn empp empn tail bleedp bleedn e7 e7b vss nemp driver_slice
 * draws, so the pad common mode hardly moves with the code. Its bases sit at the main bases'
 * midpoint, so it carries no differential current. With 0.5 mA the pads stood 0.2 V higher at
 * code 1, and the on slice's low-base transistor reached 1.63 V of V_CE. npn13G2v, because its
-* emitter sits a V_BE under the midpoint while the pad is high; Nx=3 for 7 mA at code 0.
+* emitter sits a V_BE under the midpoint while the pad is high; Nx=3 for 8 mA at code 0.
 xmidp mainp mid vss rppd w=1u l=3.6u
 xmidn mainn mid vss rppd w=1u l=3.6u
 xbleedp txp mid bleedp vss npn13G2v Nx=3 le=2.5u
@@ -146,8 +146,8 @@ cwe7b e7b vss 5f
 * collector resistance saturates it on emphasised edges.
 xqp txn empp ep vss npn13G2 Nx=2
 xqn txp empn en vss npn13G2 Nx=2
-* 300 fF: the emphasis pulse (area over peak, through the pads) is about 1.1 UI at the fast
-* corner. 252 fF left 6.86 dB at code 7 with slow devices and bcs capacitors.
+* 300 fF: the emphasis pulse (area over peak, through the pads) is 78 ps at the fast corner.
+* 252 fF left 6.86 dB at code 7 with slow devices and bcs capacitors.
 xcpre ep en cap_cmim w=14.1u l=14.1u
 * about 200 ohm, 50 mV at 0.25 mA
 xtie ep off en vss sg13_hv_nmos w=20u l=0.45u ng=2

@@ -196,6 +196,16 @@ Capacitance behind the pad inductor (open)
    would save 13 to 20 fF, but the first passes 1.6 V of V_CE at code 6 on emphasised edges and
    the second adds 18 mV of V_BE, which the fast corner's V_CE cannot spare.
 
+DAC code step (open)
+   A transient of the driver bench's deck with the data held and the modulation bits stepped
+   from 31 to 32 and back through code_shift (a one-off run, not kept as a bench) gave the
+   expected 5.0 mV step at tt (3.9 mV at slow), settled within a tenth of it 7.7 ns (8.9 ns)
+   after the bit edge. nmod moved by 3.8 mV (5.3 mV), the emphasis slices' nemp by 0.12 mV and
+   the predriver's bias not at all. The differential level glitched by 59 mV (61 mV) while the
+   bits changed, because code_shift turns the thermometer segment on and bits 0 to 3 off at
+   different times through the wide switch gates. The skew of the bit edges is still to be
+   matched, and the design review's code-step bench still to be written.
+
 V_BC at slow on emphasised edges (open)
    With V_CE held under 1.6 V at slow, the main and slice cells reach 0.31 and 0.32 V of
    forward V_BC on code-7 edges at slow, against 0.1 V. The sum V_CE + V_BC is the collector excursion
