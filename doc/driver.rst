@@ -239,8 +239,9 @@ The output stage's targets, all with the pad inductor in place, stand as follows
   passives; every step 0.73 dB or more; DC shift 3.46 % at most; settled swing with emphasis
   off 537 mVppd or more at DAC code 26.
 
-The code-step bench (modulation 31 to 32 and back, emphasis 3 to 4) has not been run on this
-DAC, and neither has the lane. Against the power plan the predriver draws 26.7 to 36.0 mA
+The code-step bench (modulation 31 to 32 and back, emphasis 3 to 4) has not been written for
+this DAC, and the lane has not been run with it. A one-off step of the modulation bits, with
+its glitch, is recorded on the failures page. Against the power plan the predriver draws 26.7 to 36.0 mA
 (26 mA planned), because the emphasis followers now run at 6 mA a side, and the driver 37.5 to
 43.9 mA at code 7 (28 mA planned), because a steered-off DAC bit still draws its current and the
 keepers take 2 mA. At tt that is 18.3 mA, about 46 mW, over the two rows.
