@@ -194,7 +194,10 @@ Capacitance behind the pad inductor (open)
    emphasis bypass (400 fF) saved 1.4 fF, an AC ground on the bleed bases saved nothing, and an
    npn13G2v Nx=6 bleed cost 10 fF at code 7. An npn13G2l bleed or a single main cell a side
    would save 13 to 20 fF, but the first passes 1.6 V of V_CE at code 6 on emphasised edges and
-   the second adds 18 mV of V_BE, which the fast corner's V_CE cannot spare.
+   the second adds 18 mV of V_BE, which the fast corner's V_CE cannot spare. Main cells at Nx=3
+   (two a side) saved 10 fF (352 fF at tt and code 7, 329 fF at code 0) in a trial, but the
+   cells then reached 1.551 and 1.555 V of V_CE at fast and 1.582 and 1.585 V at fast 105 C, so
+   they stay at Nx=4.
 
 DAC code step (open)
    A transient of the driver bench's deck with the data held and the modulation bits stepped
