@@ -113,7 +113,7 @@ slice pair            npn13G2 Nx=2                            2.5 mA pulse at 60
 slice tails           1 + 4 units                             1.25 mA on, 0.25 mA off
 C_pre                 cap_cmim 14.1u x 14.1u (300 fF)         7 dB at slow devices with bcs capacitors
 emitter tie           HV NMOS 20u                             200 ohm, 50 mV at 0.25 mA
-compensation          2 x 9u units a slice                    settled swing within 2.2 % over the codes
+compensation          2 x 9u units a slice                    DC shift 3.5 % or less from code 0 to 7
 bleed pair            npn13G2v Nx=3, 4 units a slice          1 mA a pad per off slice, V_CE up to 1.7 V
 bleed keepers         4 units on nmod a side                  1 mA a pad at every code
 predriver pair        npn13G2 Nx=4, 6 mA, 140 ohm rppd drop   0.3 V on 50 ohm, holds over temperature
@@ -240,11 +240,13 @@ The output stage's targets, all with the pad inductor in place, stand as follows
   off 537 mVppd or more at DAC code 26.
 
 The code-step bench (modulation 31 to 32 and back, emphasis 3 to 4) has not been written for
-this DAC, and the lane has not been run with it. A one-off step of the modulation bits, with
-its glitch, is recorded on the failures page. Against the power plan the predriver draws 26.7 to 36.0 mA
-(26 mA planned), because the emphasis followers now run at 6 mA a side, and the driver 37.5 to
-43.9 mA at code 7 (28 mA planned), because a steered-off DAC bit still draws its current and the
-keepers take 2 mA. At tt that is 18.3 mA, about 46 mW, over the two rows.
+this DAC, and the lane has not been run with it. A one-off step of the modulation bits, with its
+glitch, is recorded on the failures page.
+
+Against the power plan the predriver draws 26.7 to 36.0 mA (26 mA planned), because the emphasis
+followers now run at 6 mA a side, and the driver 37.5 to 43.9 mA at code 7 (28 mA planned),
+because a steered-off DAC bit still draws its current and the keepers take 2 mA. At tt that is
+18.3 mA, about 46 mW, over the two rows.
 
 Design notes
 ------------
