@@ -3,8 +3,11 @@
 * supplies and bias
 Vvcc vcc 0 {vcc}
 Vvdd vdd 0 {vdd}
+* Only the output stage's three outputs are loaded; the others rest at vcc.
 Iref vcc iref 100u
-Xbias iref vbn vcc 0 bias
+Xbias iref icki ickq id4 id2 id1 ib2 ibr ibr2 irst ils0 ils1 ils2 ils3 ils4 ils5 ils6 ils7
++ irr irt0 irt1 irt2 irt3 irt4 irt5 irt6 irt7 im4g0 im4g1 im4g2 im4g3 im8g0 im8g1 ic2c ir2c
++ ifm ipd imod iemp vcc 0 bias
 
 * code bits at vdd level, each through its own code_shift
 * Bit k of a binary code is floor(code/2^k) mod 2. The emphasis code is a thermometer over
@@ -68,8 +71,8 @@ Ve7 e7_in 0 {vdd*bit_e7}
 Xse7 e7_in e7 e7b vcc vdd 0 code_shift
 
 * predriver, driver and termination
-Xpd dp dn mainp mainn empp empn e1 e2 e3 e4 e5 e6 e7 e1b e2b e3b e4b e5b e6b e7b vcc 0 vbn predriver
-Xdrv mainp mainn empp empn drvp drvn m0 m1 m2 m3 m4 m5 m0b m1b m2b m3b m4b m5b e1 e2 e3 e4 e5 e6 e7 e1b e2b e3b e4b e5b e6b e7b 0 vbn driver
+Xpd dp dn mainp mainn empp empn e1 e2 e3 e4 e5 e6 e7 e1b e2b e3b e4b e5b e6b e7b vcc 0 ipd predriver
+Xdrv mainp mainn empp empn drvp drvn m0 m1 m2 m3 m4 m5 m0b m1b m2b m3b m4b m5b e1 e2 e3 e4 e5 e6 e7 e1b e2b e3b e4b e5b e6b e7b vcc 0 imod iemp driver
 * the 0 V sources read the driver's own current
 Vdrvp stp drvp 0
 Vdrvn stn drvn 0
