@@ -1,5 +1,5 @@
 * clock_buffer: one 8 GHz phase, 100 ohm differential input, CML output (pins want vcc to vcc-0.3 V, common mode vcc-0.15 V)
-.subckt clock_buffer inp inn outp outn vcc vss vbn
+.subckt clock_buffer inp inn outp outn vcc vss ibias
 
 * input termination
 * The centre tap floats on a capacitor, so the source sets the common mode and no 6 mA per pin
@@ -15,11 +15,18 @@ xq2 outp inn com vss npn13G2 Nx=2
 * The emitters sit one V_BE under vcc (1.64 V when fast), so the tail hangs 0.45 V lower
 * to keep its drain under the 1.32 V rating.
 xrs com tail vss rppd w=3u l=1.15u            $ 122 ohm, 0.46 V at 3.8 mA
-xmt tail vbn vss vss sg13_lv_nmos w=10u l=0.5u m=14   $ 14 units, 3.8 mA at 1.05 V of drain
+xmt tail nbias vss vss sg13_lv_nmos w=10u l=0.5u m=14   $ 14 units, 3.8 mA at 1.05 V of drain
 
 * loads
 xrlp outp vcc vss rppd w=4u l=1.0u            $ 82 ohm, 0.31 V at 3.8 mA
 xrln outn vcc vss rppd w=4u l=1.0u
+
+* tail bias from ibias
+xbd bd nbias vss vss sg13_lv_nmos w=1.34u l=0.5u m=4    $ 25 uA a finger at the reference's current density
+xbc nbias ibias bd vss sg13_lv_nmos w=1.7u l=0.5u m=4   $ holds bd at the 0.29 V of ref in bias
+xbs ibias nbias vss rppd w=1u l=11u                     $ 2.9 kohm, 0.29 V at 100 uA
+xbdec nbias vss cap_cmim w=10u l=10u                    $ 150 fF
+cwib ibias vss 30f                                      $ current line from the bias cell
 
 * wire loads
 cwip inp vss 20f                              $ pad to buffer

@@ -1,5 +1,5 @@
 * cml_buffer: CML clock fan-out buffer, out follows in
-.subckt cml_buffer inp inn outp outn vcc vss vbn
+.subckt cml_buffer inp inn outp outn vcc vss ibias
 
 * switching pair
 xq1 outn inp com vss npn13G2 Nx=1            $ 2 mA, near the Nx=1 fT peak
@@ -8,11 +8,18 @@ xq2 outp inn com vss npn13G2 Nx=1
 * The emitters sit one V_BE under vcc (1.7 V when fast and cold), so the tail hangs below a
 * 0.7 V drop to keep its drain under the 1.32 V rating.
 xrs com tail vss rppd w=2u l=2.6u            $ 350 ohm, 0.7 V at 2 mA
-xmt tail vbn vss vss sg13_lv_nmos w=10u l=0.5u m=8   $ 8 units, 2 mA
+xmt tail nbias vss vss sg13_lv_nmos w=10u l=0.5u m=8   $ 8 units, 2 mA
 
 * loads
 xrlp outp vcc vss rppd w=3u l=1.35u          $ 150 ohm, 0.3 V at 2 mA
 xrln outn vcc vss rppd w=3u l=1.35u
+
+* tail bias from ibias
+xbd bd nbias vss vss sg13_lv_nmos w=1.34u l=0.5u m=2    $ 25 uA a finger at the reference's current density
+xbc nbias ibias bd vss sg13_lv_nmos w=1.7u l=0.5u m=2   $ holds bd at the 0.29 V of ref in bias
+xbs ibias nbias vss rppd w=1u l=22.6u                   $ 5.8 kohm, 0.29 V at 50 uA
+xbdec nbias vss cap_cmim w=7u l=7u                      $ 75 fF
+cwib ibias vss 30f                                      $ current line from the bias cell
 
 * wire loads
 cwip inp vss 5f

@@ -1,5 +1,5 @@
 * cml_div2: CML divide-by-2; q = 0 while rstp is high, and q first rises on the second ckp rise after rstp falls
-.subckt cml_div2 ckp ckn rstp rstn qp qn rop ron vcc vss vbn
+.subckt cml_div2 ckp ckn rstp rstn qp qn rop ron vcc vss ibias
 
 * clock level shift
 XF1 vcc ckp cfp vss npn13G2 Nx=1           $ 500 uA drives four clock pairs at 8 GHz
@@ -26,7 +26,7 @@ XRF6 rfn vss vss rppd w=0.5u l=24u
 XQ1 top rfp rtail vss npn13G2 Nx=1
 XQ2 rset rfn rtail vss npn13G2 Nx=1
 XRD1 top rset vss rppd w=1u l=3.45u        $ 960 ohm, 0.28 V drop when released
-XM1 rtail vbn vss vss sg13_lv_nmos w=10u l=0.5u  $ one unit
+XM1 rtail nbias vss vss sg13_lv_nmos w=10u l=0.5u  $ one unit
 
 * core set, high while rop is
 XF7 vcc rop ofp vss npn13G2 Nx=1
@@ -36,17 +36,24 @@ XRF8 ofn vss vss rppd w=0.5u l=24u
 XQ3 top ofp otail vss npn13G2 Nx=1
 XQ4 cset ofn otail vss npn13G2 Nx=1
 XRD2 top cset vss rppd w=1u l=3.45u
-XM2 otail vbn vss vss sg13_lv_nmos w=10u l=0.5u
+XM2 otail nbias vss vss sg13_lv_nmos w=10u l=0.5u
 
 * reset retimer
 * Both latches are set at once by rstp, so ro asserts without a clock. Their clocks stop while the
 * divider before them is held.
-Xrm rstp rstn cn cp rmp rmn rset vcc vss vbn cml_div2_latch
-Xrs rmp rmn cp cn rop ron rset vcc vss vbn cml_div2_latch
+Xrm rstp rstn cn cp rmp rmn rset vcc vss nbias cml_div2_latch
+Xrs rmp rmn cp cn rop ron rset vcc vss nbias cml_div2_latch
 
 * divider core, m = 0 and q = 0 while ro is high
-Xmaster qp qn cn cp mn mp cset vcc vss vbn cml_div2_latch units=2
-Xslave mn mp cp cn qn qp cset vcc vss vbn cml_div2_latch units=2
+Xmaster qp qn cn cp mn mp cset vcc vss nbias cml_div2_latch units=2
+Xslave mn mp cp cn qn qp cset vcc vss nbias cml_div2_latch units=2
+
+* tail bias from ibias
+xbd bd nbias vss vss sg13_lv_nmos w=1.34u l=0.5u m=2    $ 25 uA a finger at the reference's current density
+xbc nbias ibias bd vss sg13_lv_nmos w=1.7u l=0.5u m=2   $ holds bd at the 0.29 V of ref in bias
+xbs ibias nbias vss rppd w=1u l=22.6u                   $ 5.8 kohm, 0.29 V at 50 uA
+xbdec nbias vss cap_cmim w=7u l=7u                      $ 75 fF
+cwib ibias vss 30f                                      $ current line from the bias cell
 
 * wire loads
 Cqp qp vss 8f                              $ 50 um to the next divider and its fan-out
@@ -56,7 +63,7 @@ Cron ron vss 5f
 .ends cml_div2
 
 * cml_div2_latch: latch on shifted clocks, qp high and qn low while set is above the clock pair
-.subckt cml_div2_latch dp dn ckp ckn qp qn set vcc vss vbn units=1
+.subckt cml_div2_latch dp dn ckp ckn qp qn set vcc vss nbias units=1
 
 * clock pair and set device
 XQ5 track ckp tail vss npn13G2 Nx=1        $ up to 580 uA, near the fT peak of the smallest cell
@@ -78,7 +85,7 @@ XR1 vcc qp vss rppd w={units*1u} l=3.8u    $ 0.31 V at 290 uA a unit
 XR2 vcc qn vss rppd w={units*1u} l=3.8u
 
 * tail
-XM1 tail vbn vss vss sg13_lv_nmos w=10u l=0.5u m={units}   $ two units in the core for 8 GHz
+XM1 tail nbias vss vss sg13_lv_nmos w=10u l=0.5u m={units}   $ two units in the core for 8 GHz
 
 * wire loads
 C1 qp vss 2f

@@ -1,5 +1,17 @@
 * cml_latch: series-gated HBT CML latch, transparent while ckp is high
-.subckt cml_latch dp dn ckp ckn qp qn vcc vss vbn
+.subckt cml_latch dp dn ckp ckn qp qn vcc vss ibias
+xcore dp dn ckp ckn qp qn vcc vss nbias cml_latch_core
+
+* tail bias from ibias
+xbd bd nbias vss vss sg13_lv_nmos w=1.34u l=0.5u        $ 25 uA a finger at the reference's current density
+xbc nbias ibias bd vss sg13_lv_nmos w=1.7u l=0.5u       $ holds bd at the 0.29 V of ref in bias
+xbs ibias nbias vss rppd w=0.5u l=22.6u                 $ 11.6 kohm, 0.29 V at 25 uA
+xbdec nbias vss cap_cmim w=5u l=5u                      $ 40 fF
+cwib ibias vss 30f                                      $ current line from the bias cell
+.ends cml_latch
+
+* The latch alone, on the bias node of the block around it (cml_dff, cml_mux2)
+.subckt cml_latch_core dp dn ckp ckn qp qn vcc vss nbias
 
 * clock level shift
 * The followers sink into resistors, because their emitters sit near 1.5 V, above what an LV
@@ -24,9 +36,9 @@ XR1 vcc qp vss rppd w=1u l=3.8u            $ 1.05 kohm, 0.31 V at 290 uA
 XR2 vcc qn vss rppd w=1u l=3.8u
 
 * tail
-XM1 tail vbn vss vss sg13_lv_nmos w=10u l=0.5u   $ one unit, 290 uA at its 0.9 V of drain
+XM1 tail nbias vss vss sg13_lv_nmos w=10u l=0.5u   $ one unit, 290 uA at its 0.9 V of drain
 
 * wire loads
 C1 qp vss 2f                               $ to the next latch of the cell
 C2 qn vss 2f
-.ends cml_latch
+.ends cml_latch_core

@@ -1,18 +1,18 @@
 * cml_to_cmos: 1 GHz CML clock to a vdd CMOS clock, out in phase with inp; DC coupled, so it passes a static level too
-.subckt cml_to_cmos inp inn out vcc vdd vss vbn
+.subckt cml_to_cmos inp inn out vcc vdd vss ibias
 
 * input followers
 xfp vcc inp fp vss npn13G2 Nx=1                $ 250 uA, fT far above 1 GHz
 xfn vcc inn fn vss npn13G2 Nx=1
 xrfp fp tfp vss rppd w=0.5u l=3.4u             $ 1.8 kohm drops 0.45 V, keeps the tail drain under 1.32 V
 xrfn fn tfn vss rppd w=0.5u l=3.4u
-xtfp tfp vbn vss vss sg13_lv_nmos w=10u l=0.5u $ unit tail
-xtfn tfn vbn vss vss sg13_lv_nmos w=10u l=0.5u
+xtfp tfp nbias vss vss sg13_lv_nmos w=10u l=0.5u $ unit tail
+xtfn tfn nbias vss vss sg13_lv_nmos w=10u l=0.5u
 
 * gain stage, about 0.8 V of swing at vcc
 xgp cn fp ge vss npn13G2v Nx=1                 $ high-voltage HBT, the off side sees up to 1.9 V of V_CE when fast
 xgn cp fn ge vss npn13G2v Nx=1
-xtg ge vbn vss vss sg13_lv_nmos w=10u l=0.5u   $ unit tail, drain at 0.6 to 0.9 V
+xtg ge nbias vss vss sg13_lv_nmos w=10u l=0.5u   $ unit tail, drain at 0.6 to 0.9 V
 xlp vcc cp vss rppd w=0.5u l=5u                $ 2.6 kohm; a larger swing switches the squaring inverters sooner when slow
 xln vcc cn vss rppd w=0.5u l=5u
 
@@ -65,4 +65,11 @@ xdbp dum ab vdd vdd sg13_lv_pmos w=6u l=0.13u  $ same load on the other side
 xdbn dum ab vss vss sg13_lv_nmos w=3u l=0.13u
 cdum dum vss 30f                               $ stands for the output stage's gate, else dum overshoots vdd
 cwo out vss 40f
+
+* tail bias from ibias
+xbd bd nbias vss vss sg13_lv_nmos w=1.34u l=0.5u        $ 25 uA a finger at the reference's current density
+xbc nbias ibias bd vss sg13_lv_nmos w=1.7u l=0.5u       $ holds bd at the 0.29 V of ref in bias
+xbs ibias nbias vss rppd w=0.5u l=22.6u                 $ 11.6 kohm, 0.29 V at 25 uA
+xbdec nbias vss cap_cmim w=5u l=5u                      $ 40 fF
+cwib ibias vss 30f                                      $ current line from the bias cell
 .ends cml_to_cmos
