@@ -11,6 +11,7 @@ sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 import numpy as np  # noqa: E402
 
+import bias_cell  # noqa: E402
 import edges  # noqa: E402
 import lane  # noqa: E402
 import mux4  # noqa: E402
@@ -127,11 +128,12 @@ def sources(sent, start):
 def next_stage():
     """The 4 GHz cml_mux2 stage, as the load of the first one."""
     return [f"Xm8g{mux} q4g{2 * mux}p q4g{2 * mux}n q4g{2 * mux + 1}p q4g{2 * mux + 1}n c4p c4n q8g{mux}p q8g{mux}n "
-            "vcc 0 vbn cml_mux2" for mux in range(2)]
+            f"vcc 0 im8g{mux} cml_mux2" for mux in range(2)]
 
 
-def saves():
-    nets = ["ck1", "vbn", *serializer.RETIMER_CLOCK, *serializer.MUX2_CLOCK]
+def saves(circuit):
+    """The nets the figures need, with vbn and every block's bias node for the check at t = 0."""
+    nets = ["ck1", "vbn", *bias_cell.block_nodes(circuit), *serializer.RETIMER_CLOCK, *serializer.MUX2_CLOCK]
     nets += [f"{name}{group}{side}" for name in ("l", "q2g") for group in GROUPS for side in "pn"]
     nets += [f"q4g{mux}{side}" for mux in MUXES for side in "pn"]
     return [".save " + " ".join(f"v({net})" for net in dict.fromkeys(nets))]
@@ -249,14 +251,14 @@ def main():
     end = stop - lane.FRAME / 2
 
     raw = folder / "boundary.raw"
-    lines = lambda guess: (lane.clock_section(vbn, RELEASE) + guess + sources(sent, start)
-                           + serializer.cmos_to_cml(GROUPS) + serializer.first_cml_stage(MUXES) + next_stage()
-                           + lane.transient(stop, saves(), raw.name, MAX_STEP))
+    circuit = (lane.clock_section(vbn, RELEASE) + sources(sent, start) + serializer.cmos_to_cml(GROUPS)
+               + serializer.first_cml_stage(MUXES) + next_stage())
+    lines = lambda guess: circuit + guess + lane.transient(stop, saves(circuit), raw.name, MAX_STEP)
     log, _ = run_from_operating_point("boundary", lines, folder, "boundary")
     waves = spice.read_raw(raw)
     figures = analyse(waves, corner["vdd"], sent, start, end)
     figures["arrival_ps"] = arrival * 1e12
-    figures["vbn_start_v"] = lane.check_bias(waves, vbn)
+    figures["bias_start_offset_mv"] = lane.check_bias(waves, vbn) * 1e3
     figures["soa_warnings"] = log.count("has exceeded")
     figures["cpu_s"] = clock.process_time() - started + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     for name, value in figures.items():

@@ -10,6 +10,7 @@ sys.path[:0] = [str(HERE.parent), str(HERE)]
 
 import numpy as np  # noqa: E402
 
+import bias_cell  # noqa: E402
 import edges  # noqa: E402
 from wachtel import bits as bitcheck  # noqa: E402
 from wachtel import bit_order, eye, prbs, spice, stress  # noqa: E402
@@ -27,15 +28,16 @@ STOP = PERIODS * PERIOD + 2e-9
 EXTRA_PIN_LOAD = 6 * 6.0e-15   # six more cmos_mux2 clock pins, eight on the 1 GHz clock in all
 
 TOP = """
-xc2c inp inn ck vcc_c2c vdd_c2c 0 vbn cml_to_cmos
+xc2c inp inn ck vcc_c2c vdd_c2c 0 ic2c cml_to_cmos
 xdiv ck vdd q qb rsto_n vdd 0 cmos_div2
 xmux2 0 vdd ck y vdd 0 cmos_mux2
-xpath y pathp pathn vcc vdd 0 vbn level_shift
+xpath y pathp pathn vcc vdd 0 ils0 level_shift
 xmuxd da db ck in vdd 0 cmos_mux2
-xshift in outp outn vcc_ls vdd 0 vbn level_shift
+xshift in outp outn vcc_ls vdd 0 ils1 level_shift
 """
 
-# cml_dff input: one HBT base with its unit and 20 fF of wire on each side
+# cml_dff input: one HBT base with its unit and 20 fF of wire on each side, the units on vbn from a
+# copy of the reference
 LOAD = """
 xloadp{n} vcc {p} loadp{n} 0 npn13G2 Nx=1
 xloadn{n} vcc {m} loadn{n} 0 npn13G2 Nx=1
@@ -64,7 +66,7 @@ def _pwl(values, vdd):
 
 
 def build(corner, found, raw_name):
-    saved = ["v(inp)", "v(inn)", "v(ck)", "v(outp)", "v(outn)", "v(in)", "v(vbn)", "v(pathp)", "v(pathn)",
+    saved = ["v(inp)", "v(inn)", "v(ck)", "v(outp)", "v(outn)", "v(in)", "v(xshift.nbias)", "v(pathp)", "v(pathn)",
              "i(vcc_c2c)", "i(vdd_c2c)", "i(vcc_ls)", "i(vunit)"]
     saved += [f"v({node})" for node in stress.nodes(found)]
     saved = list(dict.fromkeys(saved))
@@ -77,10 +79,10 @@ vcc_ls vcc_ls 0 {{vcc}}
 vcc vcc 0 {{vcc}}
 vdd vdd 0 {{vdd}}
 
-* tail bias from the reference current, and one unit at 0.3 V of drain to check it
-iref vcc iref 100u
-xbias iref vbn vcc 0 bias
-.nodeset v(vbn)=0.54
+* bias cell, a copy of the reference for the loads, and one unit at 0.3 V of drain on vbn
+{chr(10).join(bias_cell.lines())}
+{chr(10).join(bias_cell.stand_in("imod", "vbn"))}
+.nodeset v(xbias.nref)=0.54 v(vbn)=0.54
 vunit unit 0 0.3
 xunit unit vbn 0 0 sg13_lv_nmos w=10u l=0.5u
 
@@ -114,7 +116,7 @@ meas tran i_ls_vcc avg i(vcc_ls) from={SETTLE:.5e} to={SETTLE + 120 * UI:.5e}
 echo "i_c2c_vcc = $&i_c2c_vcc"
 echo "i_c2c_vdd = $&i_c2c_vdd"
 meas tran i_unit avg i(vunit) from={SETTLE:.5e} to={STOP:.5e}
-meas tran v_bn avg v(vbn) from={SETTLE:.5e} to={STOP:.5e}
+meas tran v_bn avg v(xshift.nbias) from={SETTLE:.5e} to={STOP:.5e}
 echo "i_ls_vcc = $&i_ls_vcc"
 echo "i_unit = $&i_unit"
 echo "v_bn = $&v_bn"
@@ -196,7 +198,7 @@ def measure():
     figures["c2c_power_mw"] = -(i_c2c_vcc * corner["vcc"] + i_c2c_vdd * corner["vdd"]) * 1e3
     figures.update(data_figures(waves, corner["vcc"]))
     figures["ls_vcc_ma"] = -i_ls_vcc * 1e3
-    figures["vbn_v"] = v_bn
+    figures["shifter_nbias_v"] = v_bn
     figures["unit_tail_ua"] = -i_unit * 1e6
     # the cells on the 2.5 V rail are held to the rating; the vdd logic's overshoot is reported beside them
     railed = stress.worst([device for device in found if device.name.startswith(("xc2c.", "xshift.", "xpath."))],

@@ -10,6 +10,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import bias_cell  # noqa: E402
 from wachtel import boost, spice, stress  # noqa: E402
 
 NAME = "driver"
@@ -71,7 +73,7 @@ def bench_lines(corner, code):
     vcc, vdd = corner["vcc"], corner["vdd"]
     lines = [f"vvcc vcc 0 {vcc}", f"vvdd vdd 0 {vdd}", "vvss vss 0 0",
              "vpre vcc vccpre 0", "vdrv vssdrv 0 0",
-             "iiref vcc iref 100u", "xbias iref vbn vcc vss bias"]
+             *bias_cell.lines(), *bias_cell.stand_in("ipd", "vbn")]
 
     # code bits through code_shift
     bits = {f"m{k}": (MODULATION_CODE >> k) & 1 for k in range(6)}

@@ -7,6 +7,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import bias_cell  # noqa: E402
 from wachtel import spice  # noqa: E402
 
 PERIOD = 125e-12              # 8 GHz clock, and one bit of each 8 Gb/s input
@@ -15,7 +17,7 @@ FIRST_EDGE = 200e-12          # first rising crossing of the I source
 CLOCK_EDGE = 20e-12           # source edges, 0 to 100 %
 DATA_EDGE = 20e-12
 SETTLE = 600e-12              # data starts after the clocks have settled
-CELLS = ["clock_buffer", "final_mux"]
+CELLS = ["bias", "clock_buffer", "final_mux"]
 
 # Tail drains, held against the 1.32 V rating of the LV NMOS and the 0.3 V that a unit tail needs
 TAIL_NODES = ["xcki.tail", "xckq.tail", "xmux.es", "xmux.xla.et", "xmux.xlb1.et", "xmux.xlb2.et",
@@ -150,17 +152,16 @@ vccm vccm 0 {vcc}
 vcck vcck 0 {vcc}
 vccl vccl 0 {vcc}
 
-* Tail bias from an ideal source, set below so that one unit carries 250 uA at 0.6 V of drain.
-vvbn vbn 0 0.53
-vgcal gcal 0 0.5
-vdcal dcal 0 0.6
-xmcal dcal gcal 0 0 sg13_lv_nmos w=10u l=0.5u
+* bias cell on a supply of its own; the clock loads take vbn from a copy of the reference
+vccb vccb 0 {vcc}
+{chr(10).join(bias_cell.lines("vccb"))}
+{chr(10).join(bias_cell.stand_in("imod", "vbn"))}
 
 * clocks: Q lags I by a quarter period
 {clock_source("ci", "ckis_p", "ckis_n", FIRST_EDGE, stop, vcc)}
 {clock_source("cq", "ckqs_p", "ckqs_n", FIRST_EDGE + PERIOD / 4, stop, vcc)}
-xcki ckis_p ckis_n ckip ckin vcck 0 vbn clock_buffer
-xckq ckqs_p ckqs_n ckqp ckqn vcck 0 vbn clock_buffer
+xcki ckis_p ckis_n ckip ckin vcck 0 icki clock_buffer
+xckq ckqs_p ckqs_n ckqp ckqn vcck 0 ickq clock_buffer
 xdivclock ckip ckin vccl 0 vbn clock_load
 xdivset ckip ckin vccl 0 vbn clock_load
 xresetfirst ckip ckin vccl 0 vbn clock_load
@@ -170,19 +171,18 @@ xresetsecond ckip ckin vccl 0 vbn clock_load
 {source_pair("a", "ap", "an", a_bits, launch, vcc)}
 {source_pair("b", "bp", "bn", b_bits, launch, vcc)}
 
-xmux ap an bp bn ckip ckin ckqp ckqn yp yn vccm 0 vbn final_mux
+xmux ap an bp bn ckip ckin ckqp ckqn yp yn vccm 0 ifm final_mux
 xload yp yn vccl 0 predriver_load
 
 .control
-dc vgcal 0.3 0.9 0.5m
-meas dc vbn_v find v(gcal) when i(vdcal)=-250u
-alter vvbn dc = vbn_v
-save {save} {nodes} i(vccm) i(vcck)
+save {save} {nodes} i(vccm) i(vcck) v(xmux.nbias)
 tran 0.5p {stop * 1e12:.0f}p 0 1p
 meas tran i_mux avg i(vccm) {window}
 echo "i_mux = $&i_mux"
 meas tran i_clock avg i(vcck) {window}
 echo "i_clock = $&i_clock"
+meas tran nbias_v avg v(xmux.nbias) {window}
+echo "nbias_v = $&nbias_v"
 {measures}
 write {raw} {save}
 .endc

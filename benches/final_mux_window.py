@@ -61,9 +61,9 @@ def run_point(phase, folder, name):
     errors, compared, latency = ui_width.compare_slots(slots, a_bits, b_bits, LATENCIES)
     opening = np.abs(slots).min()
 
-    i_mux, i_clock, vbn = spice.need(values, "i_mux", "i_clock", "vbn_v")
+    i_mux, i_clock, nbias = spice.need(values, "i_mux", "i_clock", "nbias_v")
     return dict(ui_min=widths.min(), ui_max=widths.max(), errors=errors, bits=compared, latency=latency,
-                opening=opening, delay=delay, i_mux=-i_mux, i_clock=-i_clock, vbn=vbn, soa=fm.soa_warnings(log),
+                opening=opening, delay=delay, i_mux=-i_mux, i_clock=-i_clock, nbias=nbias, soa=fm.soa_warnings(log),
                 tails=fm.tail_range(values), vbc=fm.forward_vbc(values))
 
 
@@ -97,7 +97,7 @@ def main():
     if any(r["latency"] != results[0]["latency"] for r in every):
         print("the latency moved with the launch time", file=sys.stderr)
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    print(f"ngspice CPU time {seconds:.1f} s, vbn {results[0]['vbn']:.4f} V", file=sys.stderr)
+    print(f"ngspice CPU time {seconds:.1f} s, final mux bias node {results[0]['nbias']:.4f} V", file=sys.stderr)
 
 
 if __name__ == "__main__":

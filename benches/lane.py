@@ -13,6 +13,7 @@ sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 import numpy as np  # noqa: E402
 
+import bias_cell  # noqa: E402
 import edges  # noqa: E402
 import mux4  # noqa: E402
 import serializer  # noqa: E402
@@ -33,6 +34,7 @@ EMPH = [f"e{slice_}" for slice_ in range(1, 8)]
 
 # Bench timing
 BIAS_TOLERANCE = 2e-3
+BLOCK_TOLERANCE = 5e-3    # a block's own copy of the reference, about 5 % of its tail current
 RESET_NETS = ["rst_n", "rst1_n", "ck1", "ck500", "ck250", "word_clk", "rs500", "rs250", "rs125"]
 DIVIDERS = ["xcd500", "xcd250", "xcd125"]
 CONVERTERS = ["xc2c", "xr2c"]
@@ -158,12 +160,16 @@ def clock_section(vbn, release=RESET_RELEASE, phases=tuple(CLOCK_DELAYS)):
     if "i" not in phases or not set(phases) <= set(CLOCK_DELAYS):
         raise LaneError(f"the clock section takes I and optionally Q, not {phases}")
     # The run starts from the DC operating point with rst_n asserted, under KLU, with node sets on
-    # the tail bias and the CMOS reset and clock nets, which otherwise sit between the rails in
-    # the first iterations.
+    # the reference gate and the CMOS reset and clock nets, which otherwise sit between the rails
+    # in the first iterations.
     lines = [".option warn=1 maxwarns=100000 klu",
              "Vvcc vcc 0 {vcc}", "Vvdd vdd 0 {vdd}", "Vvdd_div vdd_div 0 {vdd}", "Vvcc_c2c vcc_c2c 0 {vcc}",
-             "Iref vcc iref 100u", "Xbias iref vbn vcc 0 bias",
-             f".nodeset v(vbn)={vbn:.4f} " + " ".join(f"v({net})=0" for net in RESET_NETS)]
+             *bias_cell.lines(),
+             f".nodeset v(xbias.nref)={vbn:.4f} v(vbn)={vbn:.4f} " + " ".join(f"v({net})=0" for net in RESET_NETS)]
+
+    # The predriver and driver still share one gate voltage, vbn, which a copy of the reference
+    # makes from the predriver's current; imod and iemp wait for them.
+    lines += bias_cell.stand_in("ipd", "vbn")
 
     # Each CMOS divider's latches start in their reset state, else Newton settles nowhere.
     vdd = spice.corner()["vdd"]
@@ -180,19 +186,19 @@ def clock_section(vbn, release=RESET_RELEASE, phases=tuple(CLOCK_DELAYS)):
             lines.append(f"Vck{phase}{side} ck8{phase}{side}_src 0 PULSE({levels[0]} {levels[1]} "
                          f"{delay:.4e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} {high:.4e} {period:.4e})")
             lines.append(f"Rck{phase}{side} ck8{phase}{side}_src ck8{phase}_{side} {CLOCK_OHM}")
-        lines.append(f"Xcb{phase} ck8{phase}_p ck8{phase}_n c8{phase}p c8{phase}n vcc 0 vbn clock_buffer")
+        lines.append(f"Xcb{phase} ck8{phase}_p ck8{phase}_n c8{phase}p c8{phase}n vcc 0 ick{phase} clock_buffer")
 
     # reset, retimed on I, then at every divider
     lines += [f"Vrst rst_src 0 PWL(0 0 {release:.4e} 0 {release + SOURCE_EDGE:.4e} {{vdd}})",
               f"Rrst rst_src rst_n {SOURCE_OHM}",
-              "Xlsr rst_n rstlp rstln vcc vdd 0 vbn level_shift",
-              "Xrr rstln rstlp c8ip c8in rs8p rs8n vcc 0 vbn cml_dff",
-              "Xd4 c8ip c8in rs8p rs8n c4p c4n rs4p rs4n vcc 0 vbn cml_div2",
-              "Xd2 c4p c4n rs4p rs4n c2p c2n rs2p rs2n vcc 0 vbn cml_div2",
-              "Xb2 c2p c2n c2bp c2bn vcc 0 vbn cml_buffer",
-              "Xd1 c2p c2n rs2p rs2n c1p c1n rs1p rs1n vcc 0 vbn cml_div2",
-              "Xc2c c1p c1n ck1 vcc_c2c vdd_div 0 vbn cml_to_cmos",
-              "Xr2c rs1n rs1p rst1_n vcc vdd 0 vbn cml_to_cmos",
+              "Xlsr rst_n rstlp rstln vcc vdd 0 irst level_shift",
+              "Xrr rstln rstlp c8ip c8in rs8p rs8n vcc 0 irr cml_dff",
+              "Xd4 c8ip c8in rs8p rs8n c4p c4n rs4p rs4n vcc 0 id4 cml_div2",
+              "Xd2 c4p c4n rs4p rs4n c2p c2n rs2p rs2n vcc 0 id2 cml_div2",
+              "Xb2 c2p c2n c2bp c2bn vcc 0 ib2 cml_buffer",
+              "Xd1 c2p c2n rs2p rs2n c1p c1n rs1p rs1n vcc 0 id1 cml_div2",
+              "Xc2c c1p c1n ck1 vcc_c2c vdd_div 0 ic2c cml_to_cmos",
+              "Xr2c rs1n rs1p rst1_n vcc vdd 0 ir2c cml_to_cmos",
               "Xcd500 ck1 rst1_n ck500 ck500b rs500 vdd_div 0 cmos_div2",
               "Xcd250 ck500 rs500 ck250 ck250b rs250 vdd_div 0 cmos_div2",
               "Xcd125 ck250 rs250 word_clk word_clkb rs125 vdd_div 0 cmos_div2"]
@@ -219,8 +225,9 @@ def data_path(sent, start, frames):
     lines += serializer.first_cml_stage()
     for mux in range(2):
         a, b = 2 * mux, 2 * mux + 1
-        lines.append(f"Xm8g{mux} q4g{a}p q4g{a}n q4g{b}p q4g{b}n c4p c4n q8g{mux}p q8g{mux}n vcc 0 vbn cml_mux2")
-    lines.append(f"Xfm q8g0p q8g0n q8g1p q8g1n {' '.join(FINAL_MUX_CLOCKS)} dp dn vcc 0 vbn final_mux")
+        lines.append(f"Xm8g{mux} q4g{a}p q4g{a}n q4g{b}p q4g{b}n c4p c4n q8g{mux}p q8g{mux}n vcc 0 im8g{mux} cml_mux2")
+    lines.append(f"Xfm q8g0p q8g0n q8g1p q8g1n {' '.join(FINAL_MUX_CLOCKS)} dp dn vcc 0 ifm final_mux")
+
     return lines
 
 
@@ -403,17 +410,42 @@ def first_clock_edge(folder, vbn):
 
 
 def bias_operating_point(folder):
-    """vbn of the bias cell alone at its operating point."""
+    """vbn of the bias cell and the output stage's stand-in alone, at their operating point.
+
+    Every block's bias node is a copy of the same reference at the same current density, so it is
+    checked against this value too.
+    """
     _, values = spice.run(spice.deck("bias operating point", ["bias"], "\n".join([
-        "Vvcc vcc 0 {vcc}", "Iref vcc iref 100u", "Xbias iref vbn vcc 0 bias",
-        ".control", "op", 'echo "vbn_op = $&v(vbn)"', ".endc"])), folder, "bias_op")
-    vbn, = spice.need(values, "vbn_op")
+        "Vvcc vcc 0 {vcc}", *bias_cell.lines(), *bias_cell.stand_in("ipd", "vbn"),
+        ".control", "op", 'echo "vbn_op = $&v(vbn)"', 'echo "nref_op = $&v(xbias.nref)"', ".endc"])),
+        folder, "bias_op")
+    vbn, nref = spice.need(values, "vbn_op", "nref_op")
+    print(f"bias cell alone: reference gate {nref:.4f} V, stand-in vbn {vbn:.4f} V", file=sys.stderr)
     return vbn
 
 
 def check_bias(waves, target):
-    """The lane's vbn at t = 0 against the bias cell's own operating point."""
-    return check_bias_value(float(waves["v(vbn)"][0]), target)
+    """Every saved block bias node, and vbn where it is saved, at t = 0 against the bias cell alone.
+
+    Returns the largest distance of a block node from target, in volts.
+    """
+    nodes = sorted(name for name in waves if re.fullmatch(r"v\(x[^.()]+\.nbias\)", name))
+    if not nodes:
+        raise LaneError("the run saved no block bias node to check")
+    if "v(vbn)" in waves:
+        check_bias_value(float(waves["v(vbn)"][0]), target)
+    offsets = {name[2:-1]: float(waves[name][0]) - target for name in nodes}
+    garbled = [node for node, offset in offsets.items() if not np.isfinite(offset)]
+    if garbled:
+        raise LaneError(f"{garbled[0]} has no finite value at t = 0")
+    worst = max(offsets, key=lambda node: abs(offsets[node]))
+    print(f"block bias nodes at t = 0: {len(nodes)}, farthest {worst} {offsets[worst] * 1e3:+.1f} mV from "
+          f"{target:.4f} V", file=sys.stderr)
+    if abs(offsets[worst]) > BLOCK_TOLERANCE:
+        raise LaneError(f"the run did not start from its operating point: {worst} = {target + offsets[worst]:.4f} V "
+                        f"at t = 0 against {target:.4f} V from the bias cell alone, more than "
+                        f"{BLOCK_TOLERANCE * 1e3:.0f} mV apart")
+    return abs(offsets[worst])
 
 
 def check_bias_value(found, target):

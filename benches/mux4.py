@@ -10,6 +10,7 @@ sys.path[:0] = [str(HERE.parent), str(HERE)]
 
 import numpy as np  # noqa: E402
 
+import bias_cell  # noqa: E402
 import edges  # noqa: E402
 from wachtel import bits as bitcheck  # noqa: E402
 from wachtel import bit_order, prbs, spice  # noqa: E402
@@ -84,10 +85,9 @@ vm4 vdd_m4 0 {{vdd}}
 vdd vdd 0 {{vdd}}
 vcc vcc 0 {{vcc}}
 
-* tail bias from the reference current; Newton needs a hint for vbn at the hot corner
-iref vcc iref 100u
-xbias iref vbn vcc 0 bias
-.nodeset v(vbn)=0.54
+* bias cell; Newton needs a hint for its reference gate at the hot corner
+{chr(10).join(bias_cell.lines())}
+.nodeset v(xbias.nref)=0.54
 
 * 1 GHz CML clock, 50 ohm each side
 vckp ckp0 0 pulse({{vcc-0.3}} {{vcc}} 0.25n {EDGE} {EDGE} {0.5 * PERIOD - EDGE} {PERIOD})
@@ -103,7 +103,7 @@ rrst rst0 rst_n {SOURCE_OHMS}
 {chr(10).join(data)}
 
 * clock chain
-xc2c inp inn ck vcc_c2c vdd_div 0 vbn cml_to_cmos
+xc2c inp inn ck vcc_c2c vdd_div 0 ic2c cml_to_cmos
 xdiv1 ck rst_n ck500 ck500b rst1 vdd_div 0 cmos_div2
 xdiv2 ck500 rst1 ck250 ck250b rst2 vdd_div 0 cmos_div2
 xdiv3 ck250 rst2 word_clk word_clkb rst3 vdd_div 0 cmos_div2

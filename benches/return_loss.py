@@ -10,6 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
+import bias_cell  # noqa: E402
 from lane import CODES, EMPH, MOD, TERM, code_bits, code_lines, thermometer  # noqa: E402
 from wachtel import return_loss, spice  # noqa: E402
 
@@ -39,7 +40,7 @@ def parameters(inductor):
 
 def stage_lines(emphasis, termination, inductor):
     """Bias, code shifters, predriver with static data, driver, termination, inductors or shorts, pads."""
-    lines = ["Vvcc vcc 0 {vcc}", "Vvdd vdd 0 {vdd}", "Iref vcc iref 100u", "Xbias iref vbn vcc 0 bias"]
+    lines = ["Vvcc vcc 0 {vcc}", "Vvdd vdd 0 {vdd}", *bias_cell.lines(), *bias_cell.stand_in("ipd", "vbn")]
 
     # codes through code_shift, as in the lane
     for names, bits in ((TERM, code_bits(termination, 6)), (MOD, code_bits(CODES["modulation"], 6)),

@@ -16,12 +16,12 @@ def cmos_to_cml(groups=range(8)):
 
     Group g takes streams s(2g) and s(2g+1) and gives the retimed pair q2g<g>p/n.
     """
-    lines = ["Xbr c2bn c2bp c2r1p c2r1n vcc 0 vbn cml_buffer",
-             f"Xbr2 c2r1p c2r1n {RETIMER_CLOCK[0]} {RETIMER_CLOCK[1]} vcc 0 vbn cml_buffer"]
+    lines = ["Xbr c2bn c2bp c2r1p c2r1n vcc 0 ibr cml_buffer",
+             f"Xbr2 c2r1p c2r1n {RETIMER_CLOCK[0]} {RETIMER_CLOCK[1]} vcc 0 ibr2 cml_buffer"]
     for mux in groups:
         lines += [f"Xm2_{mux} s{2 * mux} s{2 * mux + 1} ck1 d2g{mux} vdd 0 cmos_mux2",
-                  f"Xls{mux} d2g{mux} l{mux}p l{mux}n vcc vdd 0 vbn level_shift",
-                  f"Xrt{mux} l{mux}p l{mux}n {RETIMER_CLOCK[0]} {RETIMER_CLOCK[1]} q2g{mux}p q2g{mux}n vcc 0 vbn cml_dff"]
+                  f"Xls{mux} d2g{mux} l{mux}p l{mux}n vcc vdd 0 ils{mux} level_shift",
+                  f"Xrt{mux} l{mux}p l{mux}n {RETIMER_CLOCK[0]} {RETIMER_CLOCK[1]} q2g{mux}p q2g{mux}n vcc 0 irt{mux} cml_dff"]
     return lines
 
 
@@ -31,5 +31,5 @@ def first_cml_stage(muxes=range(4)):
     for mux in muxes:
         a, b = 2 * mux, 2 * mux + 1
         lines.append(f"Xm4g{mux} q2g{a}p q2g{a}n q2g{b}p q2g{b}n {MUX2_CLOCK[0]} {MUX2_CLOCK[1]} "
-                     f"q4g{mux}p q4g{mux}n vcc 0 vbn cml_mux2")
+                     f"q4g{mux}p q4g{mux}n vcc 0 im4g{mux} cml_mux2")
     return lines

@@ -15,6 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
+import bias_cell  # noqa: E402
 import edges  # noqa: E402
 import lane  # noqa: E402
 from wachtel import clocks, spice  # noqa: E402
@@ -54,8 +55,8 @@ MAX_STEP = 5e-12
 CLOCK_PHASES = ("i",)
 CML = ["c4", "c2", "c1"]
 CMOS = ["ck1", "ck500", "ck250", "word_clk"]
-SAVES = [".save v(vbn) v(rstlp) v(rstln) v(c8ip) v(c8in) v(rs8p) v(rs8n) v(c4p) v(c4n) v(c2p) v(c2n) v(c1p) v(c1n) "
-         "v(ck1) v(ck500) v(ck250) v(word_clk)"]
+SAVES = ("v(vbn) v(rstlp) v(rstln) v(c8ip) v(c8in) v(rs8p) v(rs8n) v(c4p) v(c4n) v(c2p) v(c2n) v(c1p) v(c1n) "
+         "v(ck1) v(ck500) v(ck250) v(word_clk)")
 
 
 class StartupError(RuntimeError):
@@ -67,9 +68,10 @@ def netlist_digest():
     return hashlib.sha256(b"".join(path.read_bytes() for path in paths)).hexdigest()
 
 
-def halting_transient(stop, raw, threshold, max_step, settle_step=None):
+def halting_transient(stop, raw, threshold, max_step, bias_nodes, settle_step=None):
     """The lane's transient, halted on the first word_clk rise, with its operating point by optran if asked."""
-    lines = lane.transient(stop, SAVES, raw, max_step, settle_step)
+    saves = [".save " + SAVES + "".join(f" v({node})" for node in bias_nodes)]
+    lines = lane.transient(stop, saves, raw, max_step, settle_step)
     at = lines.index("run")
     lines[at:at + 1] = [f"stop when v(word_clk) > {threshold:.4f}", "run"]
     return lines
@@ -135,7 +137,9 @@ def main():
         release = SOURCE_RISE + edge * PERIOD + offset
         raw = folder / f"startup_{number}.raw"
         section = lane.clock_section(vbn, release - lane.SOURCE_EDGE / 2, phases=CLOCK_PHASES)
-        body = lambda step: section + halting_transient(release + LONGEST, raw.name, threshold, args.max_step, step)
+        nodes = bias_cell.block_nodes(section)
+        body = lambda step: section + halting_transient(release + LONGEST, raw.name, threshold, args.max_step, nodes,
+                                                        step)
         log, _, method = lane.simulate(folder, f"startup_{number}", f"divider start-up, release {label} a ck8i rise",
                                        CELLS, body, method)
         waves = spice.read_raw(raw)

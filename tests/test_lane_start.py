@@ -59,14 +59,41 @@ def test_converter_nodesets_fail_on_a_missing_node():
         lane.converter_nodesets(solution)
 
 
-def test_bias_check_takes_the_first_point_and_the_2_mv_limit():
+def test_bias_check_takes_the_first_point_of_every_block_and_the_5_mv_limit():
     import numpy as np
-    waves = {"v(vbn)": np.array([0.5440, 0.60])}
-    assert lane.check_bias(waves, 0.5429) == pytest.approx(0.5440)
+    waves = {"v(xcbi.nbias)": np.array([0.5440, 0.60]), "v(xrt0.nbias)": np.array([0.5409, 0.50]),
+             "v(ck1)": np.array([0.0, 1.2])}
+    assert lane.check_bias(waves, 0.5429) == pytest.approx(0.0020)
+    for first, second in ((0.5480, 0.5429), (0.5429, 0.5480), (0.5378, 0.5429), (0.5429, 0.5378)):
+        with pytest.raises(lane.LaneError):
+            lane.check_bias({"v(xcbi.nbias)": np.array([first, 0.5429]), "v(xrt0.nbias)": np.array([second, 0.5429])},
+                            0.5429)
+
+
+def test_bias_check_holds_vbn_to_2_mv_beside_the_blocks():
+    import numpy as np
+    blocks = {"v(xfm.nbias)": np.array([0.5431])}
+    assert lane.check_bias({**blocks, "v(vbn)": np.array([0.5440])}, 0.5429) == pytest.approx(0.0002)
     with pytest.raises(lane.LaneError):
-        lane.check_bias({"v(vbn)": np.array([0.5451, 0.5429])}, 0.5429)
+        lane.check_bias({**blocks, "v(vbn)": np.array([0.5451])}, 0.5429)
+
+
+@pytest.mark.parametrize("waves", [{}, {"v(vbn)": [0.5429]}, {"v(xfm.nbias)": [float("nan")]}])
+def test_bias_check_without_a_block_node_or_with_a_garbled_one_fails(waves):
+    import numpy as np
     with pytest.raises(lane.LaneError):
-        lane.check_bias({"v(vbn)": np.array([0.5407, 0.5429])}, 0.5429)
+        lane.check_bias({name: np.array(values) for name, values in waves.items()}, 0.5429)
+
+
+def test_the_clock_section_feeds_each_block_from_its_own_output():
+    import bias_cell
+    lines = lane.clock_section(0.55)
+    nodes = bias_cell.block_nodes(lines)
+    assert {"xcbi.nbias", "xcbq.nbias", "xd4.nbias", "xc2c.nbias", "xr2c.nbias"} <= set(nodes)
+    currents = [line.split()[-2] for line in lines if line.split()[-1:] and line.split()[-1] in bias_cell.BIASED]
+    assert len(currents) == len(set(currents)) == len(nodes)
+    assert all(current in bias_cell.OUTPUTS for current in currents)
+    assert not any(" vbn " in line for line in lines if line.split()[-1:] and line.split()[-1] in bias_cell.BIASED)
 
 
 def test_the_bias_check_stops_the_run_at_t_0_before_the_transient_goes_on():

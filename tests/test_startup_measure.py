@@ -139,15 +139,16 @@ def test_a_clock_section_without_i_or_with_an_unknown_phase_fails(phases):
 
 
 def test_the_run_halts_on_the_first_word_clk_rise():
-    lines = startup.halting_transient(10e-9, "x.raw", 0.6, 5e-12)
+    lines = startup.halting_transient(10e-9, "x.raw", 0.6, 5e-12, ["xcbi.nbias"])
     assert lines.index("stop when v(word_clk) > 0.6000") + 1 == lines.index("run")
     assert lines.index("run") < lines.index("write x.raw")
     assert lines[0].split()[4] == "5.00e-12"
+    assert "v(xcbi.nbias)" in next(line for line in lines if line.startswith(".save")).split()
 
 
 def test_settling_puts_optran_ahead_of_the_run_only_when_asked():
-    plain = startup.halting_transient(10e-9, "x.raw", 0.6, 5e-12)
-    settled = startup.halting_transient(10e-9, "x.raw", 0.6, 5e-12, settle_step=50e-12)
+    plain = startup.halting_transient(10e-9, "x.raw", 0.6, 5e-12, ["xcbi.nbias"])
+    settled = startup.halting_transient(10e-9, "x.raw", 0.6, 5e-12, ["xcbi.nbias"], settle_step=50e-12)
     assert not any(line.startswith("optran") for line in plain)
     command = next(line for line in settled if line.startswith("optran"))
     assert command.split()[1:4] == ["0", "0", "0"]

@@ -1,4 +1,4 @@
-"""Shared parts of the CML cell testbenches: unit bias, CML sources, runs and figures."""
+"""Shared parts of the CML cell testbenches: the bias cell, CML sources, runs and figures."""
 
 import os
 import resource
@@ -7,6 +7,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+import numpy as np  # noqa: E402
+
+import bias_cell  # noqa: E402
 from wachtel import spice, stress  # noqa: E402
 
 SWING = 0.3                 # V, single ended
@@ -35,28 +39,43 @@ def folder(bench):
     return spice.run_folder("cml") / bench
 
 
-def unit_bias(bench):
-    """vbn at which one unit tail carries 250 uA at 0.3 V of drain, from a DC sweep of its gate."""
+def unit_curve(bench):
+    """A unit tail's current at 0.3 V of drain against its gate voltage, from a DC sweep."""
     body = f"""
 vg g 0 0.5
 vd d 0 {UNIT_DRAIN}
 xunit d g 0 0 sg13_lv_nmos w=10u l=0.5u
 .control
-dc vg 0.40 0.70 0.5m
-let id = -i(vd)
-meas dc vbn_found find v(g) when id={UNIT_CURRENT}
-echo "vbn_v = $&vbn_found"
+dc vg 0.35 0.75 1m
+wrdata unit_curve.txt -i(vd)
 .endc
 """
-    log, values = spice.run(spice.deck("unit tail bias", [], body), folder(bench), "unit_bias")
-    (vbn,) = spice.need(values, "vbn_v")
-    return vbn
+    spice.run(spice.deck("unit tail against its gate", [], body), folder(bench), "unit_curve")
+    data = np.loadtxt(folder(bench) / "unit_curve.txt")
+    if data.ndim != 2 or data.shape[0] < 100:
+        raise spice.SimulationError("the unit sweep wrote no curve")
+    return data[:, 0], data[:, 1]
 
 
-def bias_lines(vbn):
-    """The ideal vbn source and a unit tail at 0.3 V of drain that shows what it carries."""
-    return [f"vvbn vbn 0 {vbn:.6f}", f"vdunit dunit 0 {UNIT_DRAIN}",
-            "xunit dunit vbn 0 0 sg13_lv_nmos w=10u l=0.5u"]
+def unit_current(curve, gate):
+    """What a unit tail at 0.3 V of drain carries with its gate on a block's bias node."""
+    gates, currents = curve
+    if not gates[0] < gate < gates[-1]:
+        raise ValueError(f"a bias node at {gate:.3f} V lies outside the unit sweep")
+    return float(np.interp(gate, gates, currents))
+
+
+def bias_lines():
+    """The reference and the bias cell on a supply of their own, every output on the net of its name."""
+    return [f"vccb vccb 0 {vcc()}", *bias_cell.lines("vccb")]
+
+
+def bias_node(waves, instance="xdut"):
+    """The median of a block's bias node over the run."""
+    name = f"v({instance}.nbias)"
+    if name not in waves:
+        raise spice.SimulationError(f"the run saved no {name}")
+    return float(np.median(waves[name]))
 
 
 def _levels(high):

@@ -15,7 +15,7 @@ BENCH = "dff"
 PERIOD = 500e-12
 FIRST_RISE = 200e-12
 BITS = 48
-CELLS = ["cml_latch", "cml_dff", "cml_mux2"]
+CELLS = ["bias", "cml_latch", "cml_dff", "cml_mux2"]
 
 # Window search: the edge under test is the second rising edge. A capture passes when the output
 # reaches half its swing on the new side no more than 10 % later than with the data far away.
@@ -25,31 +25,31 @@ FAR = 150e-12
 RESOLUTION = 0.5e-12
 
 
-def deck_top(vbn, data_lines):
+def deck_top(data_lines):
     vcc = cml.vcc()
     return "\n".join([
         cml.OPTIONS,
         f"vccd vccd 0 {vcc}",
         f"vccl vccl 0 {vcc}",
-        *cml.bias_lines(vbn),
+        *cml.bias_lines(),
         *cml.clock_source("ck", "ckp", "ckn", PERIOD, FIRST_RISE),
         *cml.data_source("s", "sp", "sn", [0, 1] * 4, FIRST_RISE, PERIOD),
         *data_lines,
-        "xdut dp dn ckp ckn qp qn vccd 0 vbn cml_dff",
-        "xload sp sn qp qn ckp ckn lp ln vccl 0 vbn cml_mux2",
+        "xdut dp dn ckp ckn qp qn vccd 0 irt0 cml_dff",
+        "xload sp sn qp qn ckp ckn lp ln vccl 0 im4g0 cml_mux2",
     ])
 
 
 def saves(devices):
-    return [".save v(qp) v(qn) v(dp) v(dn) v(ckp) v(ckn) i(vccd) i(vdunit)", *cml.stress.save_lines(devices)]
+    return [".save v(qp) v(qn) v(dp) v(dn) v(ckp) v(ckn) i(vccd) v(xdut.nbias)", *cml.stress.save_lines(devices)]
 
 
-def prbs_capture(vbn):
+def prbs_capture(curve):
     """PRBS7 changing at the falling edges, so every rising edge sees the middle of a bit."""
     bits = prbs.prbs7(BITS)
     start = FIRST_RISE + PERIOD / 2
     stop = FIRST_RISE + (BITS + 1) * PERIOD
-    top = deck_top(vbn, cml.data_source("d", "dp", "dn", bits, start, PERIOD))
+    top = deck_top(cml.data_source("d", "dp", "dn", bits, start, PERIOD))
     devices = cml.mos_devices(CELLS, top)
     control = "\n".join(saves(devices) + [
         ".control", cml.tran(stop), "write prbs.raw", ".endc"])
@@ -76,17 +76,17 @@ def prbs_capture(vbn):
 
     begin, end = rises[2], rises[-1]
     supply = -power.average(time, waves["i(vccd)"], begin, end)
-    unit = -float(np.median(waves["i(vdunit)"]))
+    node = cml.bias_node(waves)
+    unit = cml.unit_current(curve, node)
     mos_volts = cml.mos_worst(devices, waves, begin=rises[0])
-    return dict(errors=errors, bits=compared, delay=delay, supply=supply, unit=unit, mos=mos_volts,
+    return dict(errors=errors, bits=compared, delay=delay, supply=supply, node=node, unit=unit, mos=mos_volts,
                 soa=cml.soa_warnings(log))
 
 
 class Window:
     """Single-edge runs for the setup side (0 -> 1 around the edge) and the hold side (1 -> 0 after it)."""
 
-    def __init__(self, vbn):
-        self.vbn = vbn
+    def __init__(self):
         self.runs = 0
         self.soa = 0
         self.offsets = {}
@@ -97,7 +97,7 @@ class Window:
         edge = FIRST_RISE + PERIOD
         moments = [edge + offset] if side == "setup" else [edge - FAR, edge + offset]
         lines = cml.toggle_source("d", "dp", "dn", 0, moments)
-        top = deck_top(self.vbn, lines)
+        top = deck_top(lines)
         stop = edge + 1.2 * PERIOD
         name = f"window_{self.runs:02d}"
         self.runs += 1
@@ -133,9 +133,8 @@ class Window:
 
 
 def main():
-    vbn = cml.unit_bias(BENCH)
-    capture = prbs_capture(vbn)
-    window = Window(vbn)
+    capture = prbs_capture(cml.unit_curve(BENCH))
+    window = Window()
     setup, hold = window.edges()
     return [("dff_errors", capture["errors"]), ("dff_bits", capture["bits"]),
             ("dff_clock_to_q_ps", capture["delay"] * 1e12),
@@ -143,7 +142,7 @@ def main():
             ("dff_setup_edge_ps", setup * 1e12), ("dff_hold_edge_ps", hold * 1e12),
             ("dff_window_ps", (hold - setup) * 1e12),
             ("dff_icc_ma", capture["supply"] * 1e3),
-            ("vbn_v", vbn), ("unit_tail_ua", capture["unit"] * 1e6),
+            ("nbias_v", capture["node"]), ("unit_tail_ua", capture["unit"] * 1e6),
             ("mos_max_v", capture["mos"]), ("soa_warnings", capture["soa"] + window.soa),
             ("window_runs", window.runs), ("cpu_s", cml.cpu_seconds())]
 

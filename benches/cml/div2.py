@@ -14,7 +14,7 @@ from wachtel import power  # noqa: E402
 BENCH = "div2"
 PERIOD = 125e-12
 FIRST_RISE = 100e-12
-CELLS = ["cml_latch", "cml_div2", "cml_to_cmos"]
+CELLS = ["bias", "cml_latch", "cml_div2", "cml_to_cmos"]
 RATES = [("4g", 2), ("2g", 4), ("1g", 8)]     # output, divide ratio from the 8 GHz clock
 
 # Reset ramps start this long after a clock ramp starts: a quarter and 0.65 of a period.
@@ -25,7 +25,7 @@ HELD_AFTER = 3 * PERIOD    # outputs must be still from this long after the rese
 
 
 def main():
-    vbn = cml.unit_bias(BENCH)
+    curve = cml.unit_curve(BENCH)
     vcc = cml.vcc()
     vdd = cml.spice.corner()["vdd"]
     top = "\n".join([
@@ -33,21 +33,21 @@ def main():
         f"vccd vccd 0 {vcc}",
         f"vccl vccl 0 {vcc}",
         f"vdd vdd 0 {vdd}",
-        *cml.bias_lines(vbn),
+        *cml.bias_lines(),
         *cml.clock_source("ck", "ckp", "ckn", PERIOD, FIRST_RISE),
         *cml.toggle_source("r", "rp", "rn", 1, [RELEASES[0], ASSERT, RELEASES[1]]),
-        "x1 ckp ckn rp rn q1p q1n r1p r1n vccd 0 vbn cml_div2",
-        "x2 q1p q1n r1p r1n q2p q2n r2p r2n vccd 0 vbn cml_div2",
-        "x3 q2p q2n r2p r2n q3p q3n r3p r3n vccd 0 vbn cml_div2",
+        "x1 ckp ckn rp rn q1p q1n r1p r1n vccd 0 id4 cml_div2",
+        "x2 q1p q1n r1p r1n q2p q2n r2p r2n vccd 0 id2 cml_div2",
+        "x3 q2p q2n r2p r2n q3p q3n r3p r3n vccd 0 id1 cml_div2",
         # clock fan-out buffer inputs on 4 and 2 GHz, and the CMOS converter on 1 GHz
-        "xfan1 q1p q1n q1p q1n f1p f1n vccl 0 vbn cml_latch",
-        "xfan2 q2p q2n q2p q2n f2p f2n vccl 0 vbn cml_latch",
-        "xcmos q3p q3n ck1 vccl vdd 0 vbn cml_to_cmos",
+        "xfan1 q1p q1n q1p q1n f1p f1n vccl 0 irt0 cml_latch",
+        "xfan2 q2p q2n q2p q2n f2p f2n vccl 0 irt1 cml_latch",
+        "xcmos q3p q3n ck1 vccl vdd 0 ic2c cml_to_cmos",
     ])
     dut = "\n".join(line for line in top.splitlines() if not line.startswith(("xfan", "xcmos")))
     devices = cml.mos_devices(["cml_div2"], dut)
     control = "\n".join([
-        ".save v(ckp) v(ckn) v(rp) v(rn) v(q1p) v(q1n) v(q2p) v(q2n) v(q3p) v(q3n) i(vccd) i(vdunit)",
+        ".save v(ckp) v(ckn) v(rp) v(rn) v(q1p) v(q1n) v(q2p) v(q2n) v(q3p) v(q3n) i(vccd) v(x1.nbias)",
         *cml.stress.save_lines(devices),
         ".control", cml.tran(STOP), "write chain.raw", ".endc"])
     log, _, waves = cml.run("cml_div2 chain from 8 GHz", CELLS, top, control, BENCH, "chain")
@@ -92,7 +92,8 @@ def main():
         ("div_release_after_rise_ps_1", offsets[0]), ("div_release_after_rise_ps_2", offsets[1]),
         ("div_edges_in_reset", glitches),
         ("div_icc_ma", supply / 3 * 1e3),
-        ("vbn_v", vbn), ("unit_tail_ua", -float(np.median(waves["i(vdunit)"])) * 1e6),
+        ("nbias_v", cml.bias_node(waves, "x1")),
+        ("unit_tail_ua", cml.unit_current(curve, cml.bias_node(waves, "x1")) * 1e6),
         ("mos_max_v", mos_volts), ("soa_warnings", cml.soa_warnings(log, ("x1", "x2", "x3"))),
         ("cpu_s", cml.cpu_seconds())]
 

@@ -16,11 +16,11 @@ PERIOD = 500e-12
 FIRST_RISE = 200e-12
 DATA_DELAY = PERIOD / 2 + 100e-12   # data changes 100 ps into the hold phase
 BITS = 48
-CELLS = ["cml_latch"]
+CELLS = ["bias", "cml_latch"]
 
 
 def main():
-    vbn = cml.unit_bias(BENCH)
+    curve = cml.unit_curve(BENCH)
     vcc = cml.vcc()
     bits = prbs.prbs7(BITS)
     data_start = FIRST_RISE + DATA_DELAY
@@ -30,15 +30,15 @@ def main():
         cml.OPTIONS,
         f"vccd vccd 0 {vcc}",
         f"vccl vccl 0 {vcc}",
-        *cml.bias_lines(vbn),
+        *cml.bias_lines(),
         *cml.clock_source("ck", "ckp", "ckn", PERIOD, FIRST_RISE),
         *cml.data_source("d", "dp", "dn", bits, data_start, PERIOD),
-        "xdut dp dn ckp ckn qp qn vccd 0 vbn cml_latch",
-        "xload qp qn ckn ckp lp ln vccl 0 vbn cml_latch",
+        "xdut dp dn ckp ckn qp qn vccd 0 irt0 cml_latch",
+        "xload qp qn ckn ckp lp ln vccl 0 irt1 cml_latch",
     ])
     devices = cml.mos_devices(CELLS, top)
     control = "\n".join([
-        ".save v(qp) v(qn) v(dp) v(dn) v(ckp) v(ckn) i(vccd) i(vdunit)",
+        ".save v(qp) v(qn) v(dp) v(dn) v(ckp) v(ckn) i(vccd) v(xdut.nbias)",
         *cml.stress.save_lines(devices),
         ".control",
         cml.tran(stop),
@@ -79,13 +79,14 @@ def main():
 
     begin, end = rises[2], rises[-1]
     supply = -power.average(time, waves["i(vccd)"], begin, end)
-    unit = -float(np.median(waves["i(vdunit)"]))
+    node = cml.bias_node(waves)
+    unit = cml.unit_current(curve, node)
     mos_volts = cml.mos_worst(devices, waves, begin=rises[0])
     return [("latch_errors", errors), ("latch_bits", compared),
             ("latch_swing_mv", np.median(swings) * 1e3),
             ("latch_clock_to_q_ps", np.median(delays) * 1e12),
             ("latch_icc_ma", supply * 1e3),
-            ("vbn_v", vbn), ("unit_tail_ua", unit * 1e6),
+            ("nbias_v", node), ("unit_tail_ua", unit * 1e6),
             ("mos_max_v", mos_volts), ("soa_warnings", cml.soa_warnings(log)),
             ("cpu_s", cml.cpu_seconds())]
 

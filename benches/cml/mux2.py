@@ -27,36 +27,36 @@ def load_lines(kind, period):
     if kind == "mux2":
         return [*cml.clock_source("cl", "clp", "cln", fast, FIRST_RISE),
                 *cml.toggle_source("o", "op", "on", 0, []),
-                "xload op on yp yn clp cln lp ln vccl 0 vbn cml_mux2"]
+                "xload op on yp yn clp cln lp ln vccl 0 im8g0 cml_mux2"]
     quarter = fast / 4
     return [*cml.clock_source("ci", "cip", "cin", fast, FIRST_RISE),
             *cml.clock_source("cq", "cqp", "cqn", fast, FIRST_RISE + quarter),
             *cml.toggle_source("o", "op", "on", 0, []),
-            "xload yp yn op on cip cin cqp cqn lp ln vccl 0 vbn final_mux"]
+            "xload yp yn op on cip cin cqp cqn lp ln vccl 0 ifm final_mux"]
 
 
-def run_case(vbn, name, period, count, load):
+def run_case(curve, name, period, count, load):
     ui = period / 2
     a_bits = prbs.prbs7(count)
     b_bits = prbs.prbs7(count + 64)[64:]
     start = FIRST_RISE + LAUNCH
     stop = FIRST_RISE + (count + 2) * period
     vcc = cml.vcc()
-    cells = ["cml_latch", "cml_mux2"] + (["final_mux"] if load == "final_mux" else [])
+    cells = ["bias", "cml_latch", "cml_mux2"] + (["final_mux"] if load == "final_mux" else [])
     top = "\n".join([
         cml.OPTIONS,
         f"vccd vccd 0 {vcc}",
         f"vccl vccl 0 {vcc}",
-        *cml.bias_lines(vbn),
+        *cml.bias_lines(),
         *cml.clock_source("ck", "ckp", "ckn", period, FIRST_RISE),
         *cml.data_source("a", "ap", "an", a_bits, start, period),
         *cml.data_source("b", "bp", "bn", b_bits, start, period),
-        "xdut ap an bp bn ckp ckn yp yn vccd 0 vbn cml_mux2",
+        "xdut ap an bp bn ckp ckn yp yn vccd 0 im4g0 cml_mux2",
         *load_lines(load, period),
     ])
     devices = cml.mos_devices(["cml_latch", "cml_mux2"], "\n".join(line for line in top.splitlines()
                                                                      if not line.startswith("xload")))
-    control = "\n".join([".save v(yp) v(yn) v(ckp) v(ckn) i(vccd) i(vdunit)", *cml.stress.save_lines(devices),
+    control = "\n".join([".save v(yp) v(yn) v(ckp) v(ckn) i(vccd) v(xdut.nbias)", *cml.stress.save_lines(devices),
                          ".control", cml.tran(stop), f"write {name}.raw", ".endc"])
     log, _, waves = cml.run(f"cml_mux2 {name}", cells, top, control, BENCH, name)
 
@@ -90,14 +90,15 @@ def run_case(vbn, name, period, count, load):
             (f"mux2_{name}_ui_min_ps", widths.min() * 1e12), (f"mux2_{name}_ui_max_ps", widths.max() * 1e12),
             (f"mux2_{name}_delay_ps", delay * 1e12), (f"mux2_{name}_icc_ma", supply * 1e3),
             (f"mux2_{name}_mos_max_v", mos_volts), (f"mux2_{name}_soa_warnings", cml.soa_warnings(log)),
-            (f"mux2_{name}_unit_tail_ua", -float(np.median(waves["i(vdunit)"])) * 1e6)]
+            (f"mux2_{name}_nbias_v", cml.bias_node(waves)),
+            (f"mux2_{name}_unit_tail_ua", cml.unit_current(curve, cml.bias_node(waves)) * 1e6)]
 
 
 def main():
-    vbn = cml.unit_bias(BENCH)
-    figures = [("vbn_v", vbn)]
+    curve = cml.unit_curve(BENCH)
+    figures = []
     for case in CASES:
-        figures += run_case(vbn, *case)
+        figures += run_case(curve, *case)
     return figures + [("cpu_s", cml.cpu_seconds())]
 
 
