@@ -26,7 +26,9 @@ xdec nref vss cap_cmim w=10u l=10u                   $ 150 fF, no tail hangs her
 * copy into the PMOS mirror
 xmref mref nref vss vss sg13_lv_nmos w=4.6u l=0.5u   $ 100 uA, as xref
 xmcas mtop iref mref vss sg13_lv_nmos w=6u l=0.5u    $ as xcas
-xmdrop pgate mtop vss rppd w=1u l=11u                $ 0.29 V keeps mtop under 1.32 V when fast
+xmguard pgate guard mtop vss sg13_hv_nmos w=20u l=0.45u   $ holds mtop under 1.32 V, also while iref is absent
+xgtop vcc guard vss rhigh w=0.5u l=32u               $ 87 kohm
+xgbot guard vss vss rhigh w=0.5u l=62u               $ 169 kohm, guard at 0.66 vcc for 10 uA
 xpd pgate pgate vcc vcc sg13_hv_pmos w=5u l=1u m=4   $ 25 uA a finger, HV for 1.7 V across each output
 
 * outputs, 25 uA a finger
