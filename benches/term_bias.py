@@ -105,7 +105,7 @@ def operating_point():
     lines = [line for cell in cells for line in bias_unit(cell)]
     lines += circuit([], static)
     lines += [f"xu{output} {output} 0 {BLOCKS[output].split()[0]}_unit" for output in BLOCKS]
-    lines += [".control", "op"]
+    lines += [".control", "op", "let supply = -i(vcc)", 'echo "bias_vcc_a = $&supply"']
     lines += [f'echo "bias_{output}_v = $&v({op_node(output)})"' for output in bias_cell.OUTPUTS]
     return "\n".join(lines + [".endc"])
 
@@ -138,7 +138,8 @@ def unit_curve(folder):
 
 def main():
     corner = spice.corner()
-    found = stress.devices(stress.netlist_text(["bias"]), "xbias iref " + " ".join(bias_cell.OUTPUTS) + " vcc 0 bias")
+    found = stress.devices(stress.netlist_text(CELLS), "\n".join(circuit(SETTLING, static)))
+    bias_devices = [device for device in found if not device.name.startswith(tuple(f"x{output}." for output in SETTLING))]
     folder = spice.run_folder(NAME)
     (folder / f"{NAME}.raw").unlink(missing_ok=True)
     _, values = spice.run(spice.deck(f"{NAME} operating point", CELLS, operating_point()), folder, f"{NAME}_op")
@@ -169,14 +170,20 @@ def main():
     for name in SHARED:
         figures[f"bias_{name}_settle_ns"] = measure.settle_time(time, waveforms[f"v(xbias.{name})"], STEP[0],
                                                                SETTLED) * 1e9
+    figures["bias_vcc_ma"] = spice.need(values, "bias_vcc_a")[0] * 1e3
     units = [figures[f"bias_{output}_unit_ua"] for output in BLOCKS]
     figures["bias_unit_ua_min"] = min(units)
     figures["bias_unit_ua_max"] = max(units)
-    worst = stress.worst(found, waveforms)
+    # The blocks' own devices are rated too, but a follower tail with no current yet stands one
+    # V_BE under vcc, so that figure is for the record and does not fail the bench.
+    worst = stress.worst(bias_devices, waveforms)
+    blocks = stress.worst(found, waveforms)
     figures["bias_stress_pct"] = worst.ratio * 100
+    figures["blocks_power_up_stress_pct"] = blocks.ratio * 100
     measure.emit(figures)
-    print(f"{NAME}: worst terminal pair {worst.device} {worst.pair}, {worst.volts:.3f} V against {worst.rating} V",
-          file=sys.stderr)
+    for label, found_worst in (("bias cell and stand-ins", worst), ("with the blocks", blocks)):
+        print(f"{NAME}: worst terminal pair {label}: {found_worst.device} {found_worst.pair}, {found_worst.volts:.3f} V "
+              f"against {found_worst.rating} V", file=sys.stderr)
     return 1 if worst.ratio > 1 else 0
 
 

@@ -20,9 +20,47 @@ rated for 1.32 V.
 Bias
 ----
 
-``bias`` takes the bench's 100 uA at ``iref`` and sets ``vbn``. A unit tail is one
-``sg13_lv_nmos w=10u l=0.5u`` with its gate on ``vbn``, and it carries 250 uA at 0.3 V or more of
-drain voltage. A tail of N units has ``m=N``. Its drain must stay under 1.32 V.
+``bias`` takes the bench's 100 uA at ``iref`` and sources one current for each block from vcc,
+mirrored by HV PMOS fingers of 25 uA each. Currents, not voltages, travel across the slice. Each
+block turns its own current into its own tail bias ``nbias`` with a diode-connected unit inside
+the cell: a copy of the reference (``xref``, its cascode and the 0.29 V shift resistor) at the
+reference's current density, with its own cap_cmim decoupling. No block's tails share a node
+with another block's.
+
+A unit tail is one ``sg13_lv_nmos w=10u l=0.5u`` with its gate on ``nbias``, and it carries
+250 uA at 0.3 V or more of drain voltage. A tail of N units has ``m=N``. Its drain must stay
+under 1.32 V. The ``ibias`` port of a block rests near 0.83 V (0.29 V above ``nbias``), and an
+output with nothing on it rests at vcc.
+
+A block is one instance of a cell. The eight retimers, for example, are eight blocks, so a kick
+from one retimer's tails cannot reach another's. A composite cell is one block: ``cml_dff``,
+``cml_mux2`` and ``cml_div2`` hang all their latches on the one node of their own unit, using
+``cml_latch_core`` (the latch without its unit) where ``cml_latch`` would bring a second one.
+A block gets one 25 uA finger for every four or five units of tail, and at least one, which
+keeps its node's time constant near 1 ns:
+
+==============  ===========================================  =============  ============  ==============
+Output          Block                                        Current        Tail units    Decoupling
+==============  ===========================================  =============  ============  ==============
+icki, ickq      clock_buffer, I and Q                        100 uA each    14            150 fF
+id4, id2, id1   cml_div2, 4, 2 and 1 GHz                     50 uA each     8             75 fF
+ib2, ibr, ibr2  cml_buffer, c2b and the two retimer buffers  50 uA each     8             75 fF
+irst, ils0-7    level_shift, reset and data                  25 uA each     2             40 fF
+irr, irt0-7     cml_dff, reset retimer and retimers          25 uA each     2             40 fF
+im4g0-3         cml_mux2 at 2 GHz                            25 uA each     3             40 fF
+im8g0-1         cml_mux2 at 4 GHz                            25 uA each     3             40 fF
+ic2c, ir2c      cml_to_cmos, clock and reset                 25 uA each     3             40 fF
+ifm             final_mux                                    200 uA         39            300 fF
+ipd             predriver                                    100 uA
+imod            driver: modulation DAC, floor and keepers    100 uA
+iemp            driver: emphasis slices                      100 uA
+==============  ===========================================  =============  ============  ==============
+
+The bias cell draws 1.86 mA of vcc with the reference: 1.65 mA of outputs, 100 uA in the PMOS
+mirror's master, 10 uA in the divider of its HV guard and the reference itself. The predriver
+and driver still take ``vbn``; until they take ``ipd``, ``imod`` and ``iemp``, the lane, the
+driver bench and the blocks bench make ``vbn`` from ``ipd`` with a copy of the reference and
+its old 3.8 pF of decoupling (``benches/bias_cell.py``), and ``imod`` and ``iemp`` stay open.
 
 Ports
 -----
@@ -30,17 +68,18 @@ Ports
 =============  ===================================================================  ==========================================
 Cell           Ports, in order                                                      Notes
 =============  ===================================================================  ==========================================
-bias           iref vbn vcc vss                                                     iref sinks the bench current
-clock_buffer   inp inn outp outn vcc vss vbn                                        one for each 8 GHz phase, 50 ohm inputs
-cml_div2       ckp ckn rstp rstn qp qn rop ron vcc vss vbn                          reset when rstp is high; ro is the reset
+bias           iref, the outputs in the order of the table above, vcc vss          iref sinks the bench current
+clock_buffer   inp inn outp outn vcc vss ibias                                      one for each 8 GHz phase, 50 ohm inputs
+cml_div2       ckp ckn rstp rstn qp qn rop ron vcc vss ibias                        reset when rstp is high; ro is the reset
                                                                                     retimed on ck, for the next divider
-cml_latch      dp dn ckp ckn qp qn vcc vss vbn                                      transparent while ckp is high; a sub-cell
-cml_dff        dp dn ckp ckn qp qn vcc vss vbn                                      captures on the rising edge of ckp
-cml_buffer     inp inn outp outn vcc vss vbn                                        2 GHz clock fan-out, 2 mA
-cml_mux2       ap an bp bn ckp ckn yp yn vcc vss vbn                                y is A while ckp is high, B while low
-final_mux      ap an bp bn ckip ckin ckqp ckqn yp yn vcc vss vbn
-cml_to_cmos    inp inn out vcc vdd vss vbn                                          1 GHz CML clock to CMOS
-level_shift    in outp outn vcc vdd vss vbn                                         2 Gb/s CMOS data to CML
+cml_latch      dp dn ckp ckn qp qn vcc vss ibias                                    transparent while ckp is high; as a sub-cell,
+                                                                                    cml_latch_core takes nbias in place of ibias
+cml_dff        dp dn ckp ckn qp qn vcc vss ibias                                    captures on the rising edge of ckp
+cml_buffer     inp inn outp outn vcc vss ibias                                      2 GHz clock fan-out, 2 mA
+cml_mux2       ap an bp bn ckp ckn yp yn vcc vss ibias                              y is A while ckp is high, B while low
+final_mux      ap an bp bn ckip ckin ckqp ckqn yp yn vcc vss ibias
+cml_to_cmos    inp inn out vcc vdd vss ibias                                        1 GHz CML clock to CMOS
+level_shift    in outp outn vcc vdd vss ibias                                       2 Gb/s CMOS data to CML
 cmos_div2      ck rst_n q qb rsto_n vdd vss                                         rsto_n is rst_n retimed on ck
 cmos_mux2      a b ck y vdd vss                                                     2:1 latch mux on the 1 GHz clock
 cmos_mux4      d0 d1 d2 d3 ck250 ck500 y vdd vss                                    4:1 stage

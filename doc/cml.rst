@@ -5,16 +5,19 @@ The CML section of the serializer is built around one series-gated HBT latch. Th
 two of them, the 2:1 stage is one latch and a clocked selector, and the divider is four latches
 of a variant that can be forced into a known state. Every cell runs from vcc, takes and gives CML
 levels (high at vcc, about 0.3 V single ended), and sits its current sources on unit tails from
-vbn, as *Cells and their ports* states.
+its own bias node, as *Cells and their ports* states. Each cell takes its current from the bias
+cell at ``ibias`` and turns it into ``nbias`` with its own copy of the reference, so a latch's
+tails see nothing of another cell's switching.
 
 Latch
 -----
 
-``cml_latch`` (ports ``dp dn ckp ckn qp qn vcc vss vbn``) is transparent while ckp is high. The
+``cml_latch`` (ports ``dp dn ckp ckn qp qn vcc vss ibias``) is transparent while ckp is high. The
 data pair sits on top, its bases at CML level. The clock pair sits one V_BE lower and gets its
 clock from two emitter followers inside the cell. While ckp is low the tail current moves to the
-cross-coupled hold pair, which keeps the last value. The latch is a sub-cell of ``cml_dff`` and
-``cml_mux2``.
+cross-coupled hold pair, which keeps the last value. Inside ``cml_dff`` and ``cml_mux2`` the
+latch is ``cml_latch_core``, the same latch without its bias unit, on the bias node of the cell
+around it.
 
 =======================  =====================================  ===========================================
 Device                   Size                                   Reason

@@ -45,7 +45,7 @@ def main():
         "xcmos q3p q3n ck1 vccl vdd 0 ic2c cml_to_cmos",
     ])
     dut = "\n".join(line for line in top.splitlines() if not line.startswith(("xfan", "xcmos")))
-    devices = cml.mos_devices(["cml_div2"], dut)
+    devices = cml.mos_devices(["bias", "cml_div2"], dut)
     control = "\n".join([
         ".save v(ckp) v(ckn) v(rp) v(rn) v(q1p) v(q1n) v(q2p) v(q2n) v(q3p) v(q3n) i(vccd) v(x1.nbias)",
         *cml.stress.save_lines(devices),
