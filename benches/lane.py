@@ -35,6 +35,8 @@ EMPH = [f"e{slice_}" for slice_ in range(1, 8)]
 # Bench timing
 BIAS_TOLERANCE = 2e-3
 BLOCK_TOLERANCE = 5e-3    # a block's own copy of the reference, about 5 % of its tail current
+SHIFT = 0.29               # a block's ibias above its nbias
+PMOS_GATE_DROP = 1.22      # vcc to the bias cell's PMOS gate at tt
 RESET_NETS = ["rst_n", "rst1_n", "ck1", "ck500", "ck250", "word_clk", "rs500", "rs250", "rs125"]
 DIVIDERS = ["xcd500", "xcd250", "xcd125"]
 CONVERTERS = ["xc2c", "xr2c"]
@@ -170,6 +172,7 @@ def clock_section(vbn, release=RESET_RELEASE, phases=tuple(CLOCK_DELAYS)):
     # The predriver and driver still share one gate voltage, vbn, which a copy of the reference
     # makes from the predriver's current; imod and iemp wait for them.
     lines += bias_cell.stand_in("ipd", "vbn")
+    lines.append(bias_nodesets(vbn))
 
     # Each CMOS divider's latches start in their reset state, else Newton settles nowhere.
     vdd = spice.corner()["vdd"]
@@ -203,6 +206,15 @@ def clock_section(vbn, release=RESET_RELEASE, phases=tuple(CLOCK_DELAYS)):
               "Xcd250 ck500 rs500 ck250 ck250b rs250 vdd_div 0 cmos_div2",
               "Xcd125 ck250 rs250 word_clk word_clkb rs125 vdd_div 0 cmos_div2"]
     return lines
+
+
+def bias_nodesets(vbn):
+    """Node sets on the bias cell's PMOS gate and every output at the level a block's unit holds it."""
+    # Newton starts the PMOS gate at 0 V, every output then carries milliamps, and the clock path
+    # found no operating point at tt until these were set.
+    vcc = spice.corner()["vcc"]
+    outputs = " ".join(f"v({output})={vbn + SHIFT:.3f}" for output in bias_cell.OUTPUTS)
+    return f".nodeset v(xbias.pgate)={vcc - PMOS_GATE_DROP:.3f} {outputs}"
 
 
 def data_section(sent, start, frames, switch_time):

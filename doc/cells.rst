@@ -62,6 +62,31 @@ and driver still take ``vbn``; until they take ``ipd``, ``imod`` and ``iemp``, t
 driver bench and the blocks bench make ``vbn`` from ``ipd`` with a copy of the reference and
 its old 3.8 pF of decoupling (``benches/bias_cell.py``), and ``imod`` and ``iemp`` stay open.
 
+``benches/term_bias.py`` checks the scheme on the schematic. At the operating point each output
+feeds its block's own unit, taken from the cell's netlist, and the bench reads what a unit tail
+at 0.3 V carries on every block's node. It then ramps vcc, switches the reference current on
+and times the final mux's and a retimer's nodes to 1 mV, fed once from the bias cell and once
+straight from a current step of their own, with a 5 % step of that current later on. At tt,
+slow and fast (``CORNER=tt python3 benches/term_bias.py``, schematic):
+
+========================================  =============  =============  =============
+Figure                                    tt             slow           fast
+========================================  =============  =============  =============
+unit tail at 0.3 V, every block           251 uA         237 uA         261 uA
+same unit on the single vbn before        250 uA         240 uA         259 uA
+bias cell's vcc current                   1.87 mA        1.86 mA        1.88 mA
+final mux node from the reference step    34 ns          40 ns          30 ns
+retimer node from the reference step      34 ns          39 ns          30 ns
+final mux from its own current, 0 to on   10.5 ns        13.2 ns        8.7 ns
+retimer from its own current, 0 to on     7.1 ns         8.8 ns         5.9 ns
+final mux, 5 % step, to 1 % of the step   7.6 ns         9.2 ns         6.4 ns
+retimer, 5 % step, to 1 % of the step     4.8 ns         5.9 ns         4.1 ns
+========================================  =============  =============  =============
+
+The units of all blocks agree within 0.5 uA at each corner. The time from the reference step is
+that of the bias cell's shared PMOS gate (37 ns at tt), which the blocks follow, and is open in
+*Design failures*.
+
 Ports
 -----
 

@@ -172,6 +172,50 @@ CML boundary spread (open)
    spread against the 250 ps the plan assumed, which leaves the cml_dff about 157 ps of common
    window.
 
+Bias
+----
+
+Block units on narrow fingers
+   The first block units scaled the reference's 4.6 um diode and 6 um cascode to 1.32 um and
+   1.5 um for 25 uA. A block's bias node then stood 4.0 mV above the reference and a unit tail
+   at 0.3 V carried 257.9 uA at tt (cml_latch bench). The narrow cascode needs more V_GS, which
+   left the diode at 0.277 V of drain instead of 0.293 V. A sweep of both widths on the bias
+   cell's outputs chose 1.34 um and 1.7 um: the node sits within 1.5 mV of the reference at tt,
+   slow and fast, and the units carry 251 uA at tt (``CORNER=tt python3 benches/term_bias.py``,
+   schematic).
+
+Master cascode over its rating without the reference
+   The PMOS mirror's master copy had an LV cascode whose drain hung from the PMOS diode through
+   2.9 kohm. With vcc up and no reference current the diode pulls that drain to vcc, and the
+   power-up run put 2.27 V between its drain and bulk at tt. An HV NMOS guard, its gate at
+   0.66 vcc from an rhigh divider (10 uA), now holds the drain at 0.70 V in operation and under
+   1.23 V without the reference at every corner and at fast_slow_passives.
+
+Every block at one operating point (bench)
+   A deck with all 35 blocks of the slice held at static inputs found no DC operating point in
+   7 CPU minutes (gmin and source stepping failed), and a power-up ramp of the same deck stopped
+   on a time step too small in a static follower. Each block's bias node carries no DC current
+   into its tails, so the per-block bench now takes every cell's own unit lines from its
+   netlist for the operating point, and ramps only the final mux and one retimer.
+
+Follower tails at power-up (open)
+   While vcc is up and the reference current is not, the final mux's clock followers have no
+   tail current, so their 670 ohm drop is gone and the tail drains stand one V_BE under vcc:
+   1.73 V of V_DS at tt and 1.79 V at fast against 1.32 V, for as long as the reference is
+   absent. Cells that hang an LV tail under a follower for headroom all share this. It is not
+   new with the per-block bias, and a power-up order (reference with vcc) or HV tails is to be
+   decided.
+
+Shared PMOS gate slow to settle (open)
+   From a 100 uA reference step with vcc already up, the PMOS gate of the output mirrors settles
+   to 1 mV in 37 ns at tt (43 ns slow, 33 ns fast), and every block's node follows it: 34 ns for
+   the final mux, against about 60 ns for the shared vbn before. A block alone settles in
+   7.1 ns (retimer) and 10.5 ns (final mux) from zero current, and a 5 % step of its own current
+   settles to 1 % of the step in 4.8 and 7.6 ns, a time constant of 1.0 and 1.6 ns. The gate
+   carries 70 HV PMOS fingers of 5 um by 1 um from a 100 uA master. A larger master current or
+   shorter fingers would speed it up, and neither is tried yet. The lane starts from its
+   operating point, so none of this enters a run.
+
 Lane
 ----
 
