@@ -83,9 +83,11 @@ final mux, 5 % step, to 1 % of the step   7.6 ns         9.2 ns         6.4 ns
 retimer, 5 % step, to 1 % of the step     4.8 ns         5.9 ns         4.1 ns
 ========================================  =============  =============  =============
 
-The units of all blocks agree within 0.5 uA at each corner. The time from the reference step is
-that of the bias cell's shared PMOS gate (37 ns at tt), which the blocks follow, and is open in
-*Design failures*.
+The units of all blocks agree within 0.5 uA at each corner. The row for the single vbn comes
+from the earlier version of the same bench (150 unit tails on vbn, at commit 8f18116), which
+also gave vbn 58.5, 89.5 and 38.5 ns to settle to 1 mV after a 100 ns ramp of vcc and the
+reference together. The time from the reference step is that of the bias cell's shared PMOS gate
+(37 ns at tt), which the blocks follow, and is open in *Design failures*.
 
 Ports
 -----
