@@ -198,6 +198,14 @@ Every block at one operating point (bench)
    into its tails, so the per-block bench now takes every cell's own unit lines from its
    netlist for the operating point, and ramps only the final mux and one retimer.
 
+Clock path without an operating point
+   With the per-block bias the boundary bench's clock deck found no DC operating point at tt
+   from its first four guesses or from node sets taken at tt, each ending in "Transient op
+   failed". Newton starts the bias cell's PMOS gate at 0 V, where every output sources
+   milliamps into its block's unit. Node sets on the PMOS gate (vcc - 1.22 V) and on every
+   output (0.29 V above the reference gate) let Newton find the clock path's operating point at
+   tt in 18 CPU s, and the boundary bench then ran from its first guess.
+
 Follower tails at power-up (open)
    While vcc is up and the reference current is not, the final mux's clock followers have no
    tail current, so their 670 ohm drop is gone and the tail drains stand one V_BE under vcc:
