@@ -1,11 +1,8 @@
-* Tail bias: 100 uA reference in, one current a block out, each sourced from vcc into the block's ibias port
-* Outputs in uA: icki ickq 100 (clock_buffer I, Q), id4 id2 id1 50 (cml_div2), ib2 ibr ibr2 50 (cml_buffer),
-* irst ils0-7 25 (level_shift), irr irt0-7 25 (cml_dff), im4g0-3 im8g0-1 25 (cml_mux2), ic2c ir2c 25 (cml_to_cmos),
-* ifm 200 (final_mux), ipd 100 (predriver), imod 100 (driver DAC, floor and keepers), iemp 100 (emphasis slices)
+* bias: 100 uA in at iref; one current a block sourced from vcc into its ibias, in uA: icki ickq 100, id4 id2 id1 ib2 ibr ibr2 50,
+* irst ils0-7 irr irt0-7 im4g0-3 im8g0-1 ic2c ir2c 25, ifm 200, ipd 100, imod 100 (DAC, floor, keepers), iemp 100 (emphasis slices)
 
-* Every block turns its current into its own tail bias with a copy of xref and xcas at 25 uA a
-* finger, so that a unit tail at 0.3 V carries 250 uA there too. An output with nothing on it
-* rests at vcc and carries no current.
+* Each block turns its current into its own tail bias with a copy of xref and xcas at 25 uA a
+* finger. An output with nothing on it rests at vcc and carries no current.
 
 .subckt bias iref
 + icki ickq id4 id2 id1 ib2 ibr ibr2

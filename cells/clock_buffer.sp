@@ -22,7 +22,7 @@ xrlp outp vcc vss rppd w=4u l=1.0u            $ 82 ohm, 0.31 V at 3.8 mA
 xrln outn vcc vss rppd w=4u l=1.0u
 
 * tail bias from ibias
-xbd bd nbias vss vss sg13_lv_nmos w=1.34u l=0.5u m=4    $ 25 uA a finger at the reference's current density
+xbd bd nbias vss vss sg13_lv_nmos w=1.34u l=0.5u m=4    $ 25 uA a finger, width trimmed to xref's current density
 xbc nbias ibias bd vss sg13_lv_nmos w=1.7u l=0.5u m=4   $ holds bd at the 0.29 V of ref in bias
 xbs ibias nbias vss rppd w=1u l=11u                     $ 2.9 kohm, 0.29 V at 100 uA
 xbdec nbias vss cap_cmim w=10u l=10u                    $ 150 fF beside 0.64 pF of tail gates

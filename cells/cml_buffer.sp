@@ -15,7 +15,7 @@ xrlp outp vcc vss rppd w=3u l=1.35u          $ 150 ohm, 0.3 V at 2 mA
 xrln outn vcc vss rppd w=3u l=1.35u
 
 * tail bias from ibias
-xbd bd nbias vss vss sg13_lv_nmos w=1.34u l=0.5u m=2    $ 25 uA a finger at the reference's current density
+xbd bd nbias vss vss sg13_lv_nmos w=1.34u l=0.5u m=2    $ 25 uA a finger, width trimmed to xref's current density
 xbc nbias ibias bd vss sg13_lv_nmos w=1.7u l=0.5u m=2   $ holds bd at the 0.29 V of ref in bias
 xbs ibias nbias vss rppd w=1u l=22.6u                   $ 5.8 kohm, 0.29 V at 50 uA
 xbdec nbias vss cap_cmim w=7u l=7u                      $ 75 fF beside 0.37 pF of tail gates

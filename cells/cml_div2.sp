@@ -49,7 +49,7 @@ Xmaster qp qn cn cp mn mp cset vcc vss nbias cml_div2_latch units=2
 Xslave mn mp cp cn qn qp cset vcc vss nbias cml_div2_latch units=2
 
 * tail bias from ibias
-xbd bd nbias vss vss sg13_lv_nmos w=1.34u l=0.5u m=2    $ 25 uA a finger at the reference's current density
+xbd bd nbias vss vss sg13_lv_nmos w=1.34u l=0.5u m=2    $ 25 uA a finger, width trimmed to xref's current density
 xbc nbias ibias bd vss sg13_lv_nmos w=1.7u l=0.5u m=2   $ holds bd at the 0.29 V of ref in bias
 xbs ibias nbias vss rppd w=1u l=22.6u                   $ 5.8 kohm, 0.29 V at 50 uA
 xbdec nbias vss cap_cmim w=7u l=7u                      $ 75 fF beside 0.37 pF of tail gates

@@ -23,7 +23,7 @@ xryp yp vcc vss rppd w=3u l=0.89u            $ 100 ohm, 0.3 V at 3 mA
 xryn yn vcc vss rppd w=3u l=0.89u
 
 * tail bias from ibias
-xbd bd nbias vss vss sg13_lv_nmos w=1.34u l=0.5u m=8    $ 25 uA a finger at the reference's current density
+xbd bd nbias vss vss sg13_lv_nmos w=1.34u l=0.5u m=8    $ 25 uA a finger, width trimmed to xref's current density
 xbc nbias ibias bd vss sg13_lv_nmos w=1.7u l=0.5u m=8   $ holds bd at the 0.29 V of ref in bias
 xbs ibias nbias vss rppd w=2u l=11u                     $ 1.45 kohm, 0.29 V at 200 uA
 xbdec nbias vss cap_cmim w=14u l=14u                    $ 300 fF beside 1.8 pF of tail gates
