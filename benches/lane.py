@@ -170,8 +170,10 @@ def clock_section(vbn, release=RESET_RELEASE, phases=tuple(CLOCK_DELAYS)):
              f".nodeset v(xbias.nref)={vbn:.4f} v(vbn)={vbn:.4f} " + " ".join(f"v({net})=0" for net in RESET_NETS)]
 
     # The predriver and driver still share one gate voltage, vbn, which a copy of the reference
-    # makes from the predriver's current; imod and iemp wait for them.
-    lines += bias_cell.stand_in("ipd", "vbn")
+    # makes from the predriver's current. imod and iemp feed copies of their own until the driver
+    # takes them, because with both outputs open the lane's first time step found no solution at tt.
+    for output, node in (("ipd", "vbn"), ("imod", "vbn_mod"), ("iemp", "vbn_emp")):
+        lines += bias_cell.stand_in(output, node)
     lines.append(bias_nodesets(vbn))
 
     # Each CMOS divider's latches start in their reset state, else Newton settles nowhere.
@@ -214,7 +216,7 @@ def bias_nodesets(vbn):
     # found no operating point at tt until these were set.
     vcc = spice.corner()["vcc"]
     outputs = " ".join(f"v({output})={vbn + SHIFT:.3f}" for output in bias_cell.OUTPUTS)
-    return f".nodeset v(xbias.pgate)={vcc - PMOS_GATE_DROP:.3f} {outputs}"
+    return f".nodeset v(xbias.pgate)={vcc - PMOS_GATE_DROP:.3f} v(vbn_mod)={vbn:.4f} v(vbn_emp)={vbn:.4f} {outputs}"
 
 
 def data_section(sent, start, frames, switch_time):
