@@ -206,6 +206,13 @@ Clock path without an operating point
    output (0.29 V above the reference gate) let Newton find the clock path's operating point at
    tt in 18 CPU s, and the boundary bench then ran from its first guess.
 
+Open bias outputs in the lane
+   With imod and iemp open (the driver does not take them yet), the lane at tt found its
+   operating point by true gmin stepping as before, passed the vbn check at t = 0 (0.5439 V) and
+   then stopped on a time step too small at 1 fs in the I clock buffer. The same deck with imod
+   and iemp each feeding a copy of the reference ran through. The lane now gives them those
+   copies, as the driver will. The block benches leave unused outputs open and start normally.
+
 Follower tails at power-up (open)
    While vcc is up and the reference current is not, the final mux's clock followers have no
    tail current, so their 670 ohm drop is gone and the tail drains stand one V_BE under vcc:
