@@ -58,9 +58,10 @@ iemp            driver: emphasis slices                      100 uA
 
 The bias cell draws 1.86 mA of vcc with the reference: 1.65 mA of outputs, 100 uA in the PMOS
 mirror's master, 10 uA in the divider of its HV guard and the reference itself. The predriver
-and driver still take ``vbn``; until they take ``ipd``, ``imod`` and ``iemp``, the lane, the
+and driver still take ``vbn``. Until they take ``ipd``, ``imod`` and ``iemp``, the lane, the
 driver bench and the blocks bench make ``vbn`` from ``ipd`` with a copy of the reference and
-its old 3.8 pF of decoupling (``benches/bias_cell.py``), and ``imod`` and ``iemp`` stay open.
+its old 3.8 pF of decoupling (``benches/bias_cell.py``). The lane gives ``imod`` and ``iemp``
+copies of their own, and the other benches leave them open.
 
 ``benches/term_bias.py`` checks the scheme on the schematic. At the operating point each output
 feeds its block's own unit, taken from the cell's netlist, and the bench reads what a unit tail
