@@ -226,7 +226,10 @@ def data_section(sent, start, frames, switch_time):
 
 def data_path(sent, start, frames):
     """Sixteen 1 Gb/s sources and the serializer up to the final mux output dp, dn."""
-    lines = []
+    # Gear integration, because with the trapezoidal rule the lane at tt stopped on a time step too
+    # small in the I clock buffer 5 ps after a source edge (1.588 ns) once every block had its own
+    # bias node; the same deck with gear ran through. The clock-path decks keep the trapezoidal rule.
+    lines = [".option method=gear"]
     order = bit_order.line_slots()
 
     # sixteen 1 Gb/s streams into the 2:1 latch muxes
