@@ -213,6 +213,14 @@ Open bias outputs in the lane
    and iemp each feeding a copy of the reference ran through. The lane now gives them those
    copies, as the driver will. The block benches leave unused outputs open and start normally.
 
+Lane time step in the I clock buffer
+   With every output fed, the lane at tt then stopped on a time step too small at 1.588 ns, 5 ps
+   after the end of an I source edge, in the I clock buffer's switching pair. Four times the
+   clock buffer's decoupling (600 fF) stopped at the same instant, and the same deck with gear
+   integration ran through, so the lane now integrates with gear, as the mux4 deck already
+   does. The clock-path decks (boundary, startup) ran through with the trapezoidal rule and
+   keep it.
+
 Follower tails at power-up (open)
    While vcc is up and the reference current is not, the final mux's clock followers have no
    tail current, so their 670 ohm drop is gone and the tail drains stand one V_BE under vcc:
