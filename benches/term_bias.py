@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Per-block bias from power-up: every block of the slice on its own current, each bias node's settling and tail current."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -84,7 +85,10 @@ def circuit(outputs, supplies):
 def bias_unit(cell):
     """The diode-connected unit, decoupling and current line of a cell, as its own netlist has them."""
     text = (ROOT / "cells" / f"{cell}.sp").read_text()
-    body = text[text.index(f".subckt {cell} "):text.index(f".ends {cell}\n")]
+    found = re.search(rf"^\.subckt {cell} .*?^\.ends {cell}$", text, re.M | re.S)
+    if not found:
+        raise measure.MeasurementError(f"cells/{cell}.sp holds no subcircuit {cell}")
+    body = found.group(0)
     found = [line.split("$")[0].strip() for line in body.splitlines() if line.split()[:1] in UNIT_DEVICES]
     if len(found) != len(UNIT_DEVICES):
         raise measure.MeasurementError(f"{cell} holds {len(found)} of the {len(UNIT_DEVICES)} bias unit lines")
