@@ -90,10 +90,11 @@ also gave vbn 58.5, 89.5 and 38.5 ns to settle to 1 mV after a 100 ns ramp of vc
 reference together. The time from the reference step is that of the bias cell's shared PMOS gate
 (37 ns at tt), which the blocks follow, and is open in *Design failures*.
 
-The lane, the boundary and the startup benches check every block's node at t = 0 against the
-bias cell alone, within 5 mV (vbn within 2 mV). At tt the farthest node was 0.9 mV off in the
-boundary and startup runs, and the lane carried 256 bits without error with a 302 mV, 0.94 UI
-eye (``CORNER=tt python3 benches/lane.py``, schematic).
+The boundary and startup benches check every block's node at t = 0 against the bias cell
+alone, within 5 mV, and vbn within 2 mV (``lane.check_bias``). The lane checks vbn alone, as
+before. At tt the farthest block node was 0.9 mV off in the boundary and startup runs, and the
+lane carried 256 bits without error with a 302 mV, 0.94 UI eye (``CORNER=tt python3
+benches/lane.py``, schematic).
 
 Ports
 -----
