@@ -105,8 +105,8 @@ interpolation of the crossings. The captures are crossings of one free-running c
 capture move more than 0.02 period from a whole number of periods means a capture was
 misidentified.
 
-The bench fails, printing no figure, when a run fails, a block's bias node at t = 0 is more than 5
-mV from the bias cell's own operating point (vbn, which feeds the output stage, more than 2 mV),
+The bench fails, printing no figure, when a run fails, a block's bias node at t = 0 is more than
+5 mV from the bias cell's own operating point (vbn, which feeds the output stage, more than 2 mV),
 the reset is not asserted at the retimer at a release, a clock does not start, or the cells change
 between the runs. It uses a 5 ps maximum step. At tt that moved no first edge by more than 0.6 ps
 against 1 ps steps, and the phase error by 0.002 ps, for less than half the CPU time. A 10 ps step
