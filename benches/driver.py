@@ -10,6 +10,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import bias_cell  # noqa: E402
 from wachtel import boost, spice, stress  # noqa: E402
 
 NAME = "driver"
@@ -47,18 +49,6 @@ TERM_SHEET = {"typ": 7.0, "bcs": 6.02, "wcs": 7.98}
 TERM_TC1, TERM_TC2 = 3100e-6, 0.3e-6
 
 
-def bias_lines():
-    """The 100 uA reference and the bias cell, each output on the net of its own name, in the cell's port order."""
-    text = (Path(__file__).resolve().parent.parent / "cells/bias.sp").read_text()
-    found = re.search(r"^\.subckt bias ((?:.*\n\+.*)*.*)$", text, re.M)
-    if found is None:
-        raise ValueError("cells/bias.sp has no .subckt bias line")
-    ports = found.group(1).replace("\n+", " ").split()
-    if ports[0] != "iref" or ports[-2:] != ["vcc", "vss"] or not {"ipd", "imod", "iemp"} <= set(ports):
-        raise ValueError(f"cells/bias.sp: unexpected ports {' '.join(ports)}")
-    return ["iiref vcc iref 100u", f"xbias {' '.join(ports[:-2])} vcc 0 bias"]
-
-
 def fail(message):
     print(f"driver bench failed: {message}", file=sys.stderr)
     sys.exit(1)
@@ -84,7 +74,7 @@ def bench_lines(corner, code):
     vcc, vdd = corner["vcc"], corner["vdd"]
     lines = [f"vvcc vcc 0 {vcc}", f"vvdd vdd 0 {vdd}", "vvss vss 0 0",
              "vpre vcc vccpre 0", "vdrv vssdrv 0 0",
-             *bias_lines()]
+             *bias_cell.lines()]
 
     # code bits through code_shift
     bits = {f"m{k}": (MODULATION_CODE >> k) & 1 for k in range(6)}
