@@ -10,9 +10,10 @@ OUTPUTS = {"icki": 4, "ickq": 4, "id4": 2, "id2": 2, "id1": 2, "ib2": 2, "ibr": 
            **{f"im4g{mux}": 1 for mux in range(4)}, "im8g0": 1, "im8g1": 1, "ic2c": 1, "ir2c": 1,
            "ifm": 8, "ipd": 4, "imod": 4, "iemp": 4}
 
-# Cells that turn their own current into the bias node nbias
-BIASED = {"clock_buffer", "cml_buffer", "cml_dff", "cml_div2", "cml_latch", "cml_mux2", "cml_to_cmos", "final_mux",
-          "level_shift"}
+# Cells that turn their own current into a bias node, and its name inside the cell
+BIAS_NODES = {**{cell: ("nbias",) for cell in ("clock_buffer", "cml_buffer", "cml_dff", "cml_div2", "cml_latch",
+                                              "cml_mux2", "cml_to_cmos", "final_mux", "level_shift", "predriver")},
+              "driver": ("nmod", "nemp")}
 
 
 def lines(supply="vcc"):
@@ -29,8 +30,8 @@ def block_nodes(deck_lines):
     found = []
     for line in deck_lines:
         parts = line.split()
-        if parts and parts[0][:1] in "Xx" and parts[-1] in BIASED:
-            found.append(f"{parts[0].lower()}.nbias")
+        if parts and parts[0][:1] in "Xx" and parts[-1] in BIAS_NODES:
+            found += [f"{parts[0].lower()}.{node}" for node in BIAS_NODES[parts[-1]]]
     return found
 
 

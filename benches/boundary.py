@@ -132,8 +132,8 @@ def next_stage():
 
 
 def saves(circuit):
-    """The nets the figures need, with vbn and every block's bias node for the check at t = 0."""
-    nets = ["ck1", "vbn", *bias_cell.block_nodes(circuit), *serializer.RETIMER_CLOCK, *serializer.MUX2_CLOCK]
+    """The nets the figures need, with every block's bias node for the check at t = 0."""
+    nets = ["ck1", *bias_cell.block_nodes(circuit), *serializer.RETIMER_CLOCK, *serializer.MUX2_CLOCK]
     nets += [f"{name}{group}{side}" for name in ("l", "q2g") for group in GROUPS for side in "pn"]
     nets += [f"q4g{mux}{side}" for mux in MUXES for side in "pn"]
     return [".save " + " ".join(f"v({net})" for net in dict.fromkeys(nets))]

@@ -33,8 +33,9 @@ MOD = [f"m{bit}" for bit in range(6)]
 EMPH = [f"e{slice_}" for slice_ in range(1, 8)]
 
 # Bench timing
-BIAS_TOLERANCE = 2e-3
 BLOCK_TOLERANCE = 5e-3    # a block's own copy of the reference, about 5 % of its tail current
+# the block node that the run checks at t = 0 before it goes on
+BIAS_NODE = "xpd.nbias"
 SHIFT = 0.29               # a block's ibias above its nbias
 PMOS_GATE_DROP = 1.22      # vcc to the bias cell's PMOS gate at tt
 RESET_NETS = ["rst_n", "rst1_n", "ck1", "ck500", "ck250", "word_clk", "rs500", "rs250", "rs125"]
@@ -167,14 +168,8 @@ def clock_section(vbn, release=RESET_RELEASE, phases=tuple(CLOCK_DELAYS)):
     lines = [".option warn=1 maxwarns=100000 klu",
              "Vvcc vcc 0 {vcc}", "Vvdd vdd 0 {vdd}", "Vvdd_div vdd_div 0 {vdd}", "Vvcc_c2c vcc_c2c 0 {vcc}",
              *bias_cell.lines(),
-             f".nodeset v(xbias.nref)={vbn:.4f} v(vbn)={vbn:.4f} " + " ".join(f"v({net})=0" for net in RESET_NETS)]
-
-    # The predriver and driver still share one gate voltage, vbn, which a copy of the reference
-    # makes from the predriver's current. imod and iemp feed copies of their own until the driver
-    # takes them, because with both outputs open the lane's first time step found no solution at tt.
-    for output, node in (("ipd", "vbn"), ("imod", "vbn_mod"), ("iemp", "vbn_emp")):
-        lines += bias_cell.stand_in(output, node)
-    lines.append(bias_nodesets(vbn))
+             f".nodeset v(xbias.nref)={vbn:.4f} " + " ".join(f"v({net})=0" for net in RESET_NETS),
+             bias_nodesets(vbn)]
 
     # Each CMOS divider's latches start in their reset state, else Newton settles nowhere.
     vdd = spice.corner()["vdd"]
@@ -216,7 +211,7 @@ def bias_nodesets(vbn):
     # found no operating point at tt until these were set.
     vcc = spice.corner()["vcc"]
     outputs = " ".join(f"v({output})={vbn + SHIFT:.3f}" for output in bias_cell.OUTPUTS)
-    return f".nodeset v(xbias.pgate)={vcc - PMOS_GATE_DROP:.3f} v(vbn_mod)={vbn:.4f} v(vbn_emp)={vbn:.4f} {outputs}"
+    return f".nodeset v(xbias.pgate)={vcc - PMOS_GATE_DROP:.3f} {outputs}"
 
 
 def data_section(sent, start, frames, switch_time):
@@ -256,8 +251,8 @@ def output_stage(switch_time):
     lines += code_lines(EMPH, thermometer(CODES["emphasis"]), thermometer(ENERGY_EMPHASIS), switch_time)
     true, false = " ".join(EMPH), " ".join(name + "b" for name in EMPH)
     mod_true, mod_false = " ".join(MOD), " ".join(name + "b" for name in MOD)
-    lines += [f"Xpd dp dn mainp mainn empp empn {true} {false} vcc 0 vbn predriver",
-              f"Xdrv mainp mainn empp empn txp txn {mod_true} {mod_false} {true} {false} 0 vbn driver",
+    lines += [f"Xpd dp dn mainp mainn empp empn {true} {false} vcc 0 ipd predriver",
+              f"Xdrv mainp mainn empp empn txp txn {mod_true} {mod_false} {true} {false} vcc 0 imod iemp driver",
               f"Xterm txp txn {' '.join(name + 'b' for name in TERM)} vcc 0 termination",
               "Xpnp txp vcc 0 pad", "Xpnn txn vcc 0 pad"]
 
@@ -271,14 +266,14 @@ def output_stage(switch_time):
 
 
 def transient(stop, saves, raw, max_step=STEP, settle_step=None, bias=None, step=STEP):
-    """The transient and its control lines. With bias, the run stops at t = 0 unless v(vbn) lies within
-    BIAS_TOLERANCE of it, and prints vbn_start either way."""
+    """The transient and its control lines. With bias, the run stops at t = 0 unless the predriver's bias
+    node lies within BLOCK_TOLERANCE of it, and prints vbn_start either way."""
     lines = [f".tran {step:.2e} {stop:.5e} 0 {max_step:.2e}", *saves, ".control", "set filetype=binary", "run",
              f"write {raw}", ".endc"]
     if bias is not None:
         at = lines.index("run")
-        lines[at:at + 1] = ["stop when time > 0", "run", "let vbn_start = v(vbn)[0]", 'echo "vbn_start = $&vbn_start"',
-                            f"if abs(vbn_start - {bias:.6f}) > {BIAS_TOLERANCE:g}",
+        lines[at:at + 1] = ["stop when time > 0", "run", f"let vbn_start = v({BIAS_NODE})[0]", 'echo "vbn_start = $&vbn_start"',
+                            f"if abs(vbn_start - {bias:.6f}) > {BLOCK_TOLERANCE:g}",
                             f'echo "{BIAS_OFF}"', "quit", "end",
                             "delete all", "resume"]
     if settle_step:
@@ -289,7 +284,7 @@ def transient(stop, saves, raw, max_step=STEP, settle_step=None, bias=None, step
 # ngspice's own last resort after gmin and source stepping is a short optran, which can end
 # without error in a state where the tail bias has not settled; the bias check at t = 0 then
 # stops the run with BIAS_OFF, and that counts as no operating point too.
-BIAS_OFF = "vbn is off its operating point at t = 0; the run stops here"
+BIAS_OFF = "the predriver's bias node is off its operating point at t = 0; the run stops here"
 NO_OPERATING_POINT = ("operating point could not be simulated", "Transient op failed", BIAS_OFF)
 
 
@@ -427,10 +422,10 @@ def first_clock_edge(folder, vbn):
 
 
 def bias_operating_point(folder):
-    """vbn of the bias cell and the output stage's stand-in alone, at their operating point.
+    """A block's bias node at the operating point of the bias cell alone, from one copy of its reference.
 
-    Every block's bias node is a copy of the same reference at the same current density, so it is
-    checked against this value too.
+    Every block's bias node is a copy of the same reference at the same current density, so each is
+    checked against this value.
     """
     _, values = spice.run(spice.deck("bias operating point", ["bias"], "\n".join([
         "Vvcc vcc 0 {vcc}", *bias_cell.lines(), *bias_cell.stand_in("ipd", "vbn"),
@@ -442,15 +437,13 @@ def bias_operating_point(folder):
 
 
 def check_bias(waves, target):
-    """Every saved block bias node, and vbn where it is saved, at t = 0 against the bias cell alone.
+    """Every saved block bias node at t = 0 against the bias cell alone.
 
     Returns the largest distance of a block node from target, in volts.
     """
-    nodes = sorted(name for name in waves if re.fullmatch(r"v\(x[^.()]+\.nbias\)", name))
+    nodes = sorted(name for name in waves if re.fullmatch(r"v\(x[^.()]+\.(nbias|nmod|nemp)\)", name))
     if not nodes:
         raise LaneError("the run saved no block bias node to check")
-    if "v(vbn)" in waves:
-        check_bias_value(float(waves["v(vbn)"][0]), target)
     offsets = {name[2:-1]: float(waves[name][0]) - target for name in nodes}
     garbled = [node for node, offset in offsets.items() if not np.isfinite(offset)]
     if garbled:
@@ -466,10 +459,10 @@ def check_bias(waves, target):
 
 
 def check_bias_value(found, target):
-    print(f"vbn at t = 0: {found:.4f} V, bias cell alone {target:.4f} V", file=sys.stderr)
-    if not abs(found - target) <= BIAS_TOLERANCE:
-        raise LaneError(f"the lane did not start from its operating point: vbn = {found:.4f} V at t = 0 against "
-                        f"{target:.4f} V in the bias cell alone, more than {BIAS_TOLERANCE * 1e3:.0f} mV apart")
+    print(f"{BIAS_NODE} at t = 0: {found:.4f} V, bias cell alone {target:.4f} V", file=sys.stderr)
+    if not abs(found - target) <= BLOCK_TOLERANCE:
+        raise LaneError(f"the lane did not start from its operating point: {BIAS_NODE} = {found:.4f} V at t = 0 "
+                        f"against {target:.4f} V in the bias cell alone, more than {BLOCK_TOLERANCE * 1e3:.0f} mV apart")
     return found
 
 
@@ -506,9 +499,10 @@ def main():
     cells_text = stress.netlist_text(CELLS) + "\n" + CHANNEL.read_text()
     body = clock_section(vbn) + converter_nodesets(solution) + data_section(sent, start, frames, switch_time)
     devices = stress.devices(cells_text, "\n".join(body))
-    saves = [".save v(rxp) v(rxn) v(txp) v(txn) i(vvcc) i(vvdd) i(vvdd_div) i(vvcc_c2c) v(ck1) v(word_clk) v(dp) v(dn) v(vbn)"
+    saves = [".save v(rxp) v(rxn) v(txp) v(txn) i(vvcc) i(vvdd) i(vvdd_div) i(vvcc_c2c) v(ck1) v(word_clk) v(dp) v(dn)"
              " v(c2bp) v(c2bn) v(c4p) v(c4n) v(c8ip) v(c8in) v(q8g0p) v(q8g0n) v(q8g1p) v(q8g1n)"
              " v(l0p) v(l0n) v(q2g0p) v(q2g0n) v(q4g0p) v(q4g0n) v(d2g0) v(s0) v(s1)",
+             ".save " + " ".join(f"v({node})" for node in bias_cell.block_nodes(body)),
              *stress.save_lines(devices)]
     raw = folder / "lane.raw"
     log, values, _ = simulate(folder, "lane", "lane", CELLS,
@@ -517,6 +511,7 @@ def main():
                               steps=LANE_STARTS)
     vbn_start = check_bias_value(*spice.need(values, "vbn_start"), vbn)
     waves = spice.read_raw(raw)
+    bias_offset = check_bias(waves, vbn)
     time = waves["time"]
 
     # the 4 GHz stage's launches against the final mux's select clock at the sources
@@ -554,7 +549,7 @@ def main():
         "soa_warnings": soa, "energy_pj_bit": energy, "lane_power_mw": lane_watts * 1e3,
         "mos_stress_pct": worst.ratio * 100, "mos_worst_v": worst.volts,
         "mux4_errors": stage["errors"], "final_launch_early_ps": early * 1e12, "final_launch_late_ps": late * 1e12,
-        "vbn_start_v": vbn_start, "cpu_s": cpu,
+        "vbn_start_v": vbn_start, "bias_start_offset_mv": bias_offset * 1e3, "cpu_s": cpu,
         "cpu_s_per_bit": cpu / result.bits,
     }
     for name, value in figures.items():

@@ -55,7 +55,7 @@ MAX_STEP = 5e-12
 CLOCK_PHASES = ("i",)
 CML = ["c4", "c2", "c1"]
 CMOS = ["ck1", "ck500", "ck250", "word_clk"]
-SAVES = ("v(vbn) v(rstlp) v(rstln) v(c8ip) v(c8in) v(rs8p) v(rs8n) v(c4p) v(c4n) v(c2p) v(c2n) v(c1p) v(c1n) "
+SAVES = ("v(rstlp) v(rstln) v(c8ip) v(c8in) v(rs8p) v(rs8n) v(c4p) v(c4n) v(c2p) v(c2n) v(c1p) v(c1n) "
          "v(ck1) v(ck500) v(ck250) v(word_clk)")
 
 

@@ -70,14 +70,6 @@ def test_bias_check_takes_the_first_point_of_every_block_and_the_5_mv_limit():
                             0.5429)
 
 
-def test_bias_check_holds_vbn_to_2_mv_beside_the_blocks():
-    import numpy as np
-    blocks = {"v(xfm.nbias)": np.array([0.5431])}
-    assert lane.check_bias({**blocks, "v(vbn)": np.array([0.5440])}, 0.5429) == pytest.approx(0.0002)
-    with pytest.raises(lane.LaneError):
-        lane.check_bias({**blocks, "v(vbn)": np.array([0.5451])}, 0.5429)
-
-
 @pytest.mark.parametrize("waves", [{}, {"v(vbn)": [0.5429]}, {"v(xfm.nbias)": [float("nan")]}])
 def test_bias_check_without_a_block_node_or_with_a_garbled_one_fails(waves):
     import numpy as np
@@ -90,27 +82,27 @@ def test_the_clock_section_feeds_each_block_from_its_own_output():
     lines = lane.clock_section(0.55)
     nodes = bias_cell.block_nodes(lines)
     assert {"xcbi.nbias", "xcbq.nbias", "xd4.nbias", "xc2c.nbias", "xr2c.nbias"} <= set(nodes)
-    currents = [line.split()[-2] for line in lines if line.split()[-1:] and line.split()[-1] in bias_cell.BIASED]
+    currents = [line.split()[-2] for line in lines if line.split()[-1:] and line.split()[-1] in bias_cell.BIAS_NODES]
     assert len(currents) == len(set(currents)) == len(nodes)
     assert all(current in bias_cell.OUTPUTS for current in currents)
-    assert not any(" vbn " in line for line in lines if line.split()[-1:] and line.split()[-1] in bias_cell.BIASED)
+    assert not any(" vbn " in line for line in lines if line.split()[-1:] and line.split()[-1] in bias_cell.BIAS_NODES)
 
 
 def test_the_bias_check_stops_the_run_at_t_0_before_the_transient_goes_on():
-    lines = lane.transient(1e-9, [".save v(vbn)"], "x.raw", bias=0.5429)
+    lines = lane.transient(1e-9, [".save v(xpd.nbias)"], "x.raw", bias=0.5429)
     control = lines[lines.index(".control"):]
     assert control.index("stop when time > 0") < control.index("run") < control.index("resume") < control.index("write x.raw")
     test = next(line for line in control if line.startswith("if abs(vbn_start"))
-    assert "0.542900" in test and test.endswith("> 0.002")
+    assert "0.542900" in test and test.endswith("> 0.005")
     assert control.index(test) < control.index("quit") < control.index("delete all") < control.index("resume")
     assert not any(line.startswith("stop") for line in lane.transient(1e-9, [], "x.raw"))
 
 
-@pytest.mark.parametrize("found", [0.5451, 0.5407, float("nan")])
+@pytest.mark.parametrize("found", [0.5480, 0.5378, float("nan")])
 def test_the_bias_value_check_fails_off_its_limit(found):
     with pytest.raises(lane.LaneError):
         lane.check_bias_value(found, 0.5429)
-    assert lane.check_bias_value(0.5440, 0.5429) == 0.5440
+    assert lane.check_bias_value(0.5470, 0.5429) == 0.5470
 
 
 def test_code_nodesets_follow_each_bit():
@@ -133,3 +125,10 @@ def test_the_lane_transient_takes_its_own_first_step():
     assert lane.transient(1e-9, [], "x.raw", step=1e-13)[0].split()[1] == "1.00e-13"
     assert lane.transient(1e-9, [], "x.raw")[0].split()[1] == "1.00e-12"
     assert lane.LANE_STEP < lane.STEP
+
+
+def test_the_output_stage_bias_nodes_are_checked_with_the_blocks():
+    import bias_cell
+    nodes = bias_cell.block_nodes(lane.output_stage(1e-9))
+    assert nodes == ["xpd.nbias", "xdrv.nmod", "xdrv.nemp"]
+    assert lane.BIAS_NODE in nodes
