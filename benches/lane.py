@@ -22,7 +22,8 @@ UI = 62.5e-12
 CHANNEL = ROOT / "benches/channel/channel.sp"
 FRAME = 16 * UI
 CELLS = ["bias", "clock_buffer", "cml_latch", "cml_div2", "cml_to_cmos", "cmos_div2", "cmos_mux2", "level_shift",
-         "cml_dff", "cml_mux2", "cml_buffer", "final_mux", "predriver", "driver", "termination", "code_shift", "pad"]
+         "cml_dff", "cml_mux2", "cml_buffer", "final_mux", "predriver", "driver", "termination", "code_shift", "pad",
+         "pad_inductor"]
 
 # Hand-set codes until the logic finds them on the model
 CODES = {"termination": 26, "modulation": 32, "emphasis": 7}
@@ -66,6 +67,17 @@ SETTLE_TIME = 300e-9
 # which the transient stopped.
 TYPICAL = "tt"
 LANE_STARTS = [None, TYPICAL]
+
+# Matrix solver
+# KLU refactors each Newton step on the pivot order of the last full factorization and takes a
+# new order only when a pivot is exactly zero. Right after a source corner at slow, that gave
+# Newton steps that moved HBT junction temperatures by hundreds to thousands of kelvin, until
+# one went below 0 K and the VBIC self-heating node turned NaN. ngspice clears such a NaN only
+# once a run, and the gmin stepping of the operating point had used that up, so the step then
+# shrank to nothing. Sparse 1.3 checks each pivot against its column and pivots again where
+# needed, so the lane's clock path and the lane run with it.
+SOLVERS = ("klu", "sparse")
+LANE_SOLVER = "sparse"
 
 
 # Bench sources
@@ -150,17 +162,20 @@ def code_nodesets(names, values):
     return [".nodeset " + " ".join(found)]
 
 
-def clock_section(vbn, release=RESET_RELEASE, phases=tuple(CLOCK_DELAYS)):
+def clock_section(vbn, release=RESET_RELEASE, phases=tuple(CLOCK_DELAYS), solver="klu"):
     """Supplies, bias, the 8 GHz phases (both unless named), the reset retiming and the divider chain.
 
-    The divider chain and the reset retiming run on I alone; Q drives only the final mux.
+    The divider chain and the reset retiming run on I alone; Q drives only the final mux. solver
+    is ngspice's matrix solver option, klu or sparse.
     """
     if "i" not in phases or not set(phases) <= set(CLOCK_DELAYS):
         raise LaneError(f"the clock section takes I and optionally Q, not {phases}")
-    # The run starts from the DC operating point with rst_n asserted, under KLU, with node sets on
-    # the tail bias and the CMOS reset and clock nets, which otherwise sit between the rails in
-    # the first iterations.
-    lines = [".option warn=1 maxwarns=100000 klu",
+    if solver not in SOLVERS:
+        raise LaneError(f"the matrix solver is one of {', '.join(SOLVERS)}, not {solver}")
+    # The run starts from the DC operating point with rst_n asserted, with node sets on the tail
+    # bias and the CMOS reset and clock nets, which otherwise sit between the rails in the first
+    # iterations.
+    lines = [f".option warn=1 maxwarns=100000 {solver}",
              "Vvcc vcc 0 {vcc}", "Vvdd vdd 0 {vdd}", "Vvdd_div vdd_div 0 {vdd}", "Vvcc_c2c vcc_c2c 0 {vcc}",
              "Iref vcc iref 100u", "Xbias iref vbn vcc 0 bias",
              f".nodeset v(vbn)={vbn:.4f} " + " ".join(f"v({net})=0" for net in RESET_NETS)]
@@ -225,7 +240,8 @@ def data_path(sent, start, frames):
 
 
 def output_stage(switch_time):
-    """Code shifters, predriver, driver, termination and pads from dp, dn, then the channel and far end."""
+    """Code shifters, predriver, driver and termination from dp, dn to stp, stn, the pad inductors and pads on
+    txp, txn, then the channel and far end."""
     # hand-set codes; emphasis moves to the top code for the energy window
     lines = code_lines(TERM, code_bits(CODES["termination"], 6), code_bits(CODES["termination"], 6), switch_time)
     lines += code_lines(MOD, code_bits(CODES["modulation"], 6), code_bits(CODES["modulation"], 6), switch_time)
@@ -233,8 +249,11 @@ def output_stage(switch_time):
     true, false = " ".join(EMPH), " ".join(name + "b" for name in EMPH)
     mod_true, mod_false = " ".join(MOD), " ".join(name + "b" for name in MOD)
     lines += [f"Xpd dp dn mainp mainn empp empn {true} {false} vcc 0 vbn predriver",
-              f"Xdrv mainp mainn empp empn txp txn {mod_true} {mod_false} {true} {false} 0 vbn driver",
-              f"Xterm txp txn {' '.join(name + 'b' for name in TERM)} vcc 0 termination",
+              f"Xdrv mainp mainn empp empn stp stn {mod_true} {mod_false} {true} {false} 0 vbn driver",
+              f"Xterm stp stn {' '.join(name + 'b' for name in TERM)} vcc 0 termination"]
+
+    # pad inductors, then the pads on the line side
+    lines += ["Xindp txp stp 0 pad_inductor", "Xindn txn stn 0 pad_inductor",
               "Xpnp txp vcc 0 pad", "Xpnn txn vcc 0 pad"]
 
     # channel and far end
@@ -391,7 +410,7 @@ def first_clock_edge(folder, vbn):
     clock path alone."""
     raw = folder / "clocks.raw"
     stop = RESET_RELEASE + 4.5e-9
-    section = clock_section(vbn)
+    section = clock_section(vbn, solver=LANE_SOLVER)
     log, _, _ = simulate(folder, "clocks", "lane clocks", CELLS,
                          lambda step: section + transient(stop, [".save v(ck1) v(word_clk)"], raw.name, settle_step=step))
     waves = spice.read_raw(raw)
@@ -455,9 +474,9 @@ def main():
 
     # the whole lane
     cells_text = stress.netlist_text(CELLS) + "\n" + CHANNEL.read_text()
-    body = clock_section(vbn) + converter_nodesets(solution) + data_section(sent, start, frames, switch_time)
+    body = clock_section(vbn, solver=LANE_SOLVER) + converter_nodesets(solution) + data_section(sent, start, frames, switch_time)
     devices = stress.devices(cells_text, "\n".join(body))
-    saves = [".save v(rxp) v(rxn) v(txp) v(txn) i(vvcc) i(vvdd) i(vvdd_div) i(vvcc_c2c) v(ck1) v(word_clk) v(dp) v(dn) v(vbn)"
+    saves = [".save v(rxp) v(rxn) v(txp) v(txn) v(stp) v(stn) i(vvcc) i(vvdd) i(vvdd_div) i(vvcc_c2c) v(ck1) v(word_clk) v(dp) v(dn) v(vbn)"
              " v(c2bp) v(c2bn) v(c4p) v(c4n) v(c8ip) v(c8in) v(q8g0p) v(q8g0n) v(q8g1p) v(q8g1n)"
              " v(l0p) v(l0n) v(q2g0p) v(q2g0n) v(q4g0p) v(q4g0n) v(d2g0) v(s0) v(s1)",
              *stress.save_lines(devices)]

@@ -106,3 +106,26 @@ def test_the_lane_transient_takes_its_own_first_step():
     assert lane.transient(1e-9, [], "x.raw", step=1e-13)[0].split()[1] == "1.00e-13"
     assert lane.transient(1e-9, [], "x.raw")[0].split()[1] == "1.00e-12"
     assert lane.LANE_STEP < lane.STEP
+
+
+def test_the_lane_runs_on_sparse_and_other_benches_keep_klu():
+    assert lane.LANE_SOLVER == "sparse"
+    assert lane.clock_section(0.55)[0].split()[-1] == "klu"
+    options = lane.clock_section(0.55, solver=lane.LANE_SOLVER)[0].split()
+    assert options[0] == ".option" and options[-1] == "sparse" and "klu" not in options
+
+
+def test_an_unknown_solver_fails():
+    with pytest.raises(lane.LaneError):
+        lane.clock_section(0.55, solver="nokit")
+
+
+def test_the_pad_inductors_sit_between_the_stage_nodes_and_the_pads():
+    lines = lane.output_stage(1e-9)
+    instance = lambda name: next(line.split() for line in lines if line.split()[0].lower() == name)
+    assert instance("xindp")[1:4] + instance("xindp")[-1:] == ["txp", "stp", "0", "pad_inductor"]
+    assert instance("xindn")[1:4] + instance("xindn")[-1:] == ["txn", "stn", "0", "pad_inductor"]
+    assert instance("xdrv")[5:7] == ["stp", "stn"] and instance("xterm")[1:3] == ["stp", "stn"]
+    assert instance("xpnp")[1] == "txp" and instance("xpnn")[1] == "txn"
+    assert instance("xch")[1:3] == ["txp", "txn"]
+    assert "pad_inductor" in lane.CELLS
