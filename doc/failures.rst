@@ -200,9 +200,31 @@ No operating point for the whole lane at slow and fast
    sine clock sources did not help. Node sets on every node from the lane's two parts alone
    (the clock path with the serializer, the output stage with the channel) made Newton fail
    with NaN at tt and slow. A 0.1 ps ``.tran`` step, which sets the first step and the step
-   after each source corner, carries the slow lane through, and the lane now runs with it. vbn
+   after each source corner, carried the slow lane through, and the lane still runs with it.
+   The cause of that stop lay in KLU (*Time step too small at slow under KLU*, below). vbn
    agrees with the bias cell alone within 0.1 mV at all three corners, and the bias check runs
    at the first time point, before the transient.
+
+Time step too small at slow under KLU
+   With the pad inductors in, the slow lane stopped 24.3 ns in on a time step too small in the I
+   clock buffer's input HBT (xcbi.xq1), at the same instant in three runs. It was the stop met
+   86 ps in with a 1 ps ``.tran`` step, which the 0.1 ps step had only moved. The log carries
+   ngspice's note that the temperature limiting function received NaN, printed during the gmin
+   stepping of the operating point. ngspice replaces a NaN junction temperature by zero once in
+   a run only, so in the transient any NaN stops the run. The clock path with the final mux as
+   its load and a 1 ps step stopped in the same way at slow, 85.9 ps in, which made a 36 s
+   repro. A debugger breakpoint on ngspice's temperature limiter found 71 Newton steps from 82.5
+   ps on that asked for a change of an HBT junction temperature of more than 100 K, then NaN in
+   every HBT in the same iteration, which points at the linear solve and not at one device. KLU
+   reuses its pivot order until a pivot is exactly zero, while Sparse 1.3 checks each pivot
+   against its column. Under Sparse the repro showed no such step in 3 ns and ran through. The
+   whole slow lane under KLU, counted the same way, ran 24.29 ns without a limited step, then
+   took 150 (asking for up to 58 000 K) and stopped at 24.30 ns. The lane now runs on Sparse 1.3
+   (``LANE_SOLVER`` in ``benches/lane.py``) and carries 256 bits without error at tt, slow and
+   fast with the inductors. Its runs cost 1328 to 1994 CPU s against 872 to 1073 s under KLU
+   without them. Self-heating turned off in any one cell, even level_shift, also carried the
+   repro through, so the stop moves with any change to the deck and such trials cannot locate
+   it.
 
 Final mux launched outside its window at the fast corner
    With the lane starting at fast, it made 46 errors in 256 bits while both 8 Gb/s inputs of the
@@ -222,15 +244,15 @@ Collectors overshoot behind the pad inductor (open)
    the slices, with 20 SOA lines. The inductor's current cannot step at an edge, so the
    collector first sees the termination and the capacitance behind the inductor alone. The
    return loss holds (9.5 dB at tt over the inductor's spread); the headroom does not yet.
-   The lane with the inductor stopped at slow 24.3 ns in, on a time step too small in the I
-   clock buffer's input pair (the device of the stop at 86 ps above), so the lane does not
-   carry the inductor yet.
+   The lane carries the inductor now (see *Time step too small at slow under KLU*). It prints
+   no SOA line at tt and slow, and 21 653 at fast, up to 1.74 V of V_CE on the slices and main
+   cells behind the inductor.
 
 Output stage overstressed at the fast corner (open)
-   From its operating point the fast lane carries its bits, but the driver's main and slice
-   HBTs pass the 1.6 V V_CE limit on every edge (about 25 000 SOA lines, up to 1.68 V) at
-   2.625 V and -40 C. The output stage is redesigned with the pad inductor next, and the
-   device_stress row stays pending until then.
+   From its operating point the fast lane carries its bits, but the driver's main and slice HBTs
+   pass the 1.6 V V_CE limit on every edge (about 25 000 SOA lines, up to 1.68 V, and 21 653
+   lines, up to 1.74 V, with the pad inductors) at 2.625 V and -40 C. The output stage is
+   redesigned with the pad inductor next, and the device_stress row stays pending until then.
 
 Tail bias too slow to power up in a run
    The first lane powered up from zero, and the bias cell needs about 60 ns to charge vbn with

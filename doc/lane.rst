@@ -3,12 +3,23 @@ The transistor lane
 
 ``benches/lane.py`` runs the whole data path of the slice as transistors at one corner: both
 clock buffers, the divider chain with its reset retiming, eight cmos_mux2, eight level_shift and
-their retimers, the six cml_mux2, the final mux, the predriver, the driver with its code shifters,
-the termination and the pads, then the channel ladder, the far-end pads and a 100 ohm receiver.
-Sixteen bench sources stand in for the 4:1 stages. Each is a PWL source behind 300 ohm with
-50 ps edges, launched where the mux4 deck at the same corner sees the 4:1 data arrive after a
-rising edge of ck1. The sources carry PRBS7 in the order of the bit-order table, so the far end
-must see the PRBS7 line sequence itself.
+their retimers, the six cml_mux2, the final mux, the predriver, the driver with its code
+shifters, the termination, the pad inductors and the pads, then the channel ladder, the far-end
+pads and a 100 ohm receiver. Sixteen bench sources stand in for the 4:1 stages. Each is a PWL
+source behind 300 ohm with 50 ps edges, launched where the mux4 deck at the same corner sees the
+4:1 data arrive after a rising edge of ck1. The sources carry PRBS7 in the order of the
+bit-order table, so the far end must see the PRBS7 line sequence itself.
+
+Output stage and pads
+---------------------
+
+The driver's collectors and the termination share the stage nodes stp and stn. A 0.7 nH
+pad_inductor (nominal, with its end capacitances) joins each of them to its pad, txp or txn,
+where the pad cell, the channel and the far end sit. The lane saves both pairs. The far-end eye
+is read at rxp, rxn as before. The SOA lines are ngspice's own, taken at each device's
+terminals, and the MOS stress reads each device's own nodes from the flattened netlist, so both
+see the collectors and termination switches at stp and stn, behind the inductor, where the
+edges overshoot. The pad's ESD diodes sit at txp and txn.
 
 Start
 -----
@@ -23,28 +34,34 @@ the code shifters' node sets Newton failed at the slow corner: the output stage 
 nineteen code shifters found no operating point under KLU, while each other part did.
 
 Where ngspice finds no operating point from those, the lane starts again from node sets on every
-node, taken from the same deck's operating point at tt, where ngspice has always found one. Note
-that ngspice falls back on gmin stepping at every corner for this deck, and that the point it
-finds there is a true DC point. No optran is
-tried on the whole lane: a 5 ns one left vbn at 0.137 V against 0.596 V at slow, and a 300 ns
-one left the output stage in a state from which the transient stopped.
+node, taken from the same deck's operating point at tt, where ngspice has always found one.
+Under KLU the fast lane needed that second start. Under Sparse 1.3 all three corners start from
+the deck's own node sets. Note that ngspice falls back on gmin stepping at every corner for this
+deck, and that the point it finds there is a true DC point. No optran is tried on the whole
+lane: a 5 ns one left vbn at 0.137 V against 0.596 V at slow, and a 300 ns one left the output
+stage in a state from which the transient stopped.
 
-The lane at the three corners, each from ``CORNER=<corner> python3 benches/lane.py --eye`` on
-the present cells (schematic, hand-set codes 26, 32 and 7), with 256 bits compared:
+The lane at the three corners, each from ``CORNER=<corner> python3 benches/lane.py --eye
+build/eye_far_<corner>.png`` on the present cells (schematic, hand-set codes 26, 32 and 7, the
+pad inductors at their nominal 0.7 nH), with 256 bits compared:
 
 ========  ======  ==========  =========  ========  =====  ==========  ============  =======
 Corner    Errors  Eye height  Eye width  Energy    SOA    MOS stress  Final launch  CPU
 ========  ======  ==========  =========  ========  =====  ==========  ============  =======
-tt        0       296 mV      0.900 UI   19.3 pJ   0      99.4 %      73 to 75 ps   872 s
-slow      0       279 mV      0.825 UI   16.8 pJ   0      95.2 %      85 to 87 ps   1007 s
-fast      0       227 mV      0.865 UI   22.3 pJ   25104  104.5 %     64 to 66 ps   1073 s
+tt        0       322 mV      0.917 UI   19.3 pJ   0      99.4 %      73 to 75 ps   1610 s
+slow      0       322 mV      0.865 UI   16.8 pJ   0      95.2 %      85 to 87 ps   1328 s
+fast      0       242 mV      0.875 UI   22.3 pJ   21653  104.5 %     64 to 66 ps   1994 s
 ========  ======  ==========  =========  ========  =====  ==========  ============  =======
 
-The slow row comes from a run in which the clock path's own run also had the 0.1 ps ``.tran``
-step. The far-end eyes at tt and slow are in ``doc/img/eye_far_tt.png`` and
-``doc/img/eye_far_slow.png``. The energy row is specified at tt alone. At fast the driver's HBTs pass their V_CE limit on
-every edge (the SOA column), which the output stage's redesign has to remove, and a cmos_mux2
-latch pass gate sees 1.38 V against 1.32 V.
+Without the inductors the far-end eye read 296 mV and 0.900 UI at tt, 279 mV and 0.825 UI at
+slow, and 227 mV and 0.865 UI at fast. An earlier run under KLU with the inductors gave the same
+322 mV and 0.917 UI at tt, and 241 mV and 0.878 UI at fast. The CPU column comes from runs on a
+machine shared with other runs. The far-end eyes at tt and slow are in
+``doc/img/eye_far_tt.png`` and ``doc/img/eye_far_slow.png`` (schematic lane). The energy row is
+specified at tt alone. At fast the driver's HBTs pass their V_CE limit on every edge (the SOA
+column: the slices' and main cells' collectors at stp and stn, up to 1.74 V against 1.6 V, where
+the lane without the inductors reached 1.68 V), which the output stage's redesign has to remove,
+and a cmos_mux2 latch pass gate sees 1.38 V against 1.32 V.
 
 The lane prints vbn at t = 0 next to the operating point of the bias cell alone and stops if
 they differ by more than 2 mV, because a figure taken while a tail bias is still charging is not
@@ -114,17 +131,62 @@ the sampling instants and 12 mV at most over the compared span, and the eye read
 both on a machine shared with other runs.
 
 The ``.tran`` step, which sets the first step and the step after each source corner, is 0.1 ps
-for the lane. With 1 ps, once the final mux, the retimers' clock and cmos_div2 had changed, the
-slow lane stopped 86 ps in, at the end of the first I source edge, on a time step too small in
-the I clock buffer's input pair. Gear integration stopped 2 ps later there, and a 20 ps step
-cap or sine clock sources did not help. A tighter trtol (1) or reltol (1e-4) also carried a
-short run through, at more time points, but trtol broke the clock path's own optran.
+for the lane. It was brought down from 1 ps when the slow lane stopped 86 ps in under KLU (see
+below); under Sparse 1.3 the 1 ps step has not been tried again.
+
+Matrix solver
+-------------
+
+The lane and its own clock path run on ngspice's Sparse 1.3 solver, not on KLU. Under KLU the
+slow lane stopped on a time step too small in the I clock buffer's input HBT (xcbi.xq1), 86 ps
+in with a 1 ps ``.tran`` step and 24.3 ns in with 0.1 ps once the pad inductors were in. The
+device that ngspice names there is only the first HBT in the deck. The cause is in the linear
+solve:
+
+* KLU factors the matrix in full, with pivoting, only at the start of a run and when a pivot is
+  exactly zero. Every other Newton step reuses the old pivot order. Sparse 1.3 checks each pivot
+  against the largest entry of its column and pivots again when it is too small.
+* At a few instants the reused order gave Newton steps that moved the junction temperature of
+  HBTs by hundreds to thousands of kelvin, until the solution turned NaN, in the VBIC
+  self-heating node of every HBT at once.
+* ngspice replaces a NaN temperature by zero only once in a run. Gmin stepping at the operating
+  point had used that already, so each retry failed again and the step shrank to 6e-23 s.
+
+The evidence comes from a 36 s repro, the clock path at slow with the final mux as its load and
+a 1 ps step, which stopped in the same way 85.9 ps in, from the whole slow lane, and from a
+debugger breakpoint on ngspice's temperature limiter, which counts the Newton steps that it has
+to limit (a change of more than 100 K in one step):
+
+==========================================  ========================  ======================
+Run at slow                                 KLU                       Sparse 1.3
+==========================================  ========================  ======================
+repro, limited steps in the transient       71, from 82.5 ps on       none in 3 ns
+repro, end                                  NaN, stop at 85.9 ps      3 ns run through
+whole lane, limited steps in the transient  150, from 24.29 ns on     none in the first 3 ns
+whole lane, end                             NaN, stop at 24.30 ns     26.0 ns run through
+whole lane, operating point                 43 CPU s                  118 CPU s
+==========================================  ========================  ======================
+
+Under KLU the whole lane ran 24.29 ns without a single limited step, so the reused pivot order
+is harmless almost everywhere and fails at a few instants. The stop came at the same instant in
+three runs of the unchanged deck. It moves with any change to the deck, though: self-heating
+turned off in one cell alone, even one far from the final mux such as level_shift, carried the
+repro through. A trial of that kind therefore says nothing about the cause.
+
+Sparse 1.3 solves the same equations. At tt the lane under it read the same eye as an earlier
+run under KLU (322 mV, 0.917 UI), and at fast 242 against 241 mV and 0.875 against 0.878 UI.
+It costs more (below).
 
 Cost
 ----
 
-A lane run costs 15 to 20 CPU minutes, so the three corners run in parallel. The lane's own
-mux4 run compares 64 bits at each 4:1 output, enough for the arrival and the power, and takes
-about 110 CPU s at tt. Short runs of parts of the deck (8 ns, the step left to ngspice) put about
-a tenth of the transient's time in the clock path, a tenth in the nineteen code shifters, a tenth
-in the channel ladder, and the rest in the data path from cmos_mux2 to the pads.
+A lane run costs 22 to 33 CPU minutes on Sparse 1.3 (1328 s at slow, 1610 s at tt and 1994 s at
+fast, on a machine shared with other runs, 5.2 to 7.8 CPU s a bit), against 15 to 18 CPU minutes
+under KLU without the inductors, so the three corners run in parallel. Sparse 1.3 needs 118 CPU s
+for the operating point at slow, where KLU needs 43 s, and about 1.4 times KLU's time in the
+transient (85 against 60 CPU s for the first 3 ns at slow). At fast the SOA lines add their own
+cost. The lane's own mux4 run compares 64 bits at each 4:1 output, enough for the arrival and
+the power, and takes about 110 CPU s at tt. Short runs of parts of the deck (8 ns, the step left
+to ngspice, under KLU) put about a tenth of the transient's time in the clock path, a tenth in
+the nineteen code shifters, a tenth in the channel ladder, and the rest in the data path from
+cmos_mux2 to the pads.
