@@ -69,13 +69,13 @@ TYPICAL = "tt"
 LANE_STARTS = [None, TYPICAL]
 
 # Matrix solver
-# KLU refactors each Newton step on the pivot order of the last full factorization and takes a
-# new order only when a pivot is exactly zero. At a few instants of the slow lane that gave
-# Newton steps that moved HBT junction temperatures by thousands of kelvin, until the VBIC
-# self-heating nodes turned NaN. ngspice clears such a NaN only once a run, and the gmin
-# stepping of the operating point had used that up, so the step then shrank to nothing.
-# Sparse 1.3 checks each pivot against its column and pivots again where needed, so the lane's
-# clock path and the lane run with it.
+# Between full factorizations, which ngspice makes only at the start of a run and at a zero
+# pivot, either solver reuses its pivot order. With KLU's order the slow lane took, at a few
+# instants, Newton steps that moved HBT junction temperatures by thousands of kelvin, until the
+# VBIC self-heating nodes turned NaN. ngspice clears such a NaN only once a run, and the gmin
+# stepping of the operating point had used that up, so the step then shrank to nothing. The
+# same decks under Sparse 1.3 took no such step, so the lane's clock path and the lane run
+# with it.
 SOLVERS = ("klu", "sparse")
 LANE_SOLVER = "sparse"
 

@@ -215,11 +215,12 @@ Time step too small at slow under KLU
    its load and a 1 ps step stopped in the same way at slow, 85.9 ps in, which made a 36 s
    repro. A debugger breakpoint on ngspice's temperature limiter found 71 Newton steps from 82.5
    ps on that asked for a change of an HBT junction temperature of more than 100 K, then NaN in
-   every HBT in the same iteration, which points at the linear solve and not at one device. KLU
-   reuses its pivot order until a pivot is exactly zero, while Sparse 1.3 checks each pivot
-   against its column. Under Sparse the repro showed no such step in 3 ns and ran through. The
-   whole slow lane under KLU, counted the same way, ran 24.29 ns without a limited step, then
-   took 150 (asking for up to 58 000 K) and stopped at 24.30 ns. The lane now runs on Sparse 1.3
+   every HBT in the same iteration, which points at the linear solve and not at one device. Both
+   solvers reuse the pivot order of their last full factorization, and in exact arithmetic they
+   take the same Newton steps, so steps that appear under KLU alone come from the accuracy of
+   its solves. Under Sparse the repro showed no such step in 3 ns and ran through. The whole
+   slow lane under KLU, counted the same way, ran 24.29 ns without a limited step, then took 150
+   (asking for up to 58 000 K) and stopped at 24.30 ns. The lane now runs on Sparse 1.3
    (``LANE_SOLVER`` in ``benches/lane.py``) and carries 256 bits without error at tt, slow and
    fast with the inductors. Its runs cost 1328 to 1994 CPU s against 872 to 1073 s under KLU
    without them. Self-heating turned off in any one cell, even level_shift, also carried the

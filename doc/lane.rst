@@ -140,13 +140,14 @@ Matrix solver
 The lane and its own clock path run on ngspice's Sparse 1.3 solver, not on KLU. Under KLU the
 slow lane stopped on a time step too small in the I clock buffer's input HBT (xcbi.xq1), 86 ps
 in with a 1 ps ``.tran`` step and 24.3 ns in with 0.1 ps once the pad inductors were in. The
-device that ngspice names there is only the first HBT in the deck. The cause is in the linear
-solve:
+device that ngspice names is not the cause (the repro below stops in the same way on a final
+mux HBT). The cause is in the linear solve:
 
-* KLU factors the matrix in full, with pivoting, only at the start of a run and when a pivot is
-  exactly zero. Every other Newton step reuses the old pivot order. Sparse 1.3 checks each pivot
-  against the largest entry of its column and pivots again when it is too small.
-* At a few instants the reused order gave Newton steps that moved the junction temperature of
+* ngspice factors the matrix in full, choosing a pivot order, only at the start of a run and at
+  a zero pivot. Every other Newton step reuses that order, under either solver, and the accuracy
+  of its solve depends on it. In exact arithmetic both solvers take the same Newton steps, so
+  steps that appear under KLU alone come from its solves.
+* At a few instants KLU's solves gave Newton steps that moved the junction temperature of
   HBTs by hundreds to thousands of kelvin, until the solution turned NaN, in the VBIC
   self-heating node of every HBT at once.
 * ngspice replaces a NaN temperature by zero only once in a run. Gmin stepping at the operating
@@ -164,7 +165,6 @@ repro, limited steps in the transient       71, from 82.5 ps on       none in 3 
 repro, end                                  NaN, stop at 85.9 ps      3 ns run through
 whole lane, limited steps in the transient  150, from 24.29 ns on     none in the first 3 ns
 whole lane, end                             NaN, stop at 24.30 ns     26.0 ns run through
-whole lane, operating point                 43 CPU s                  118 CPU s
 ==========================================  ========================  ======================
 
 Under KLU the whole lane ran 24.29 ns without a single limited step, so the reused pivot order
@@ -182,11 +182,27 @@ Cost
 
 A lane run costs 22 to 33 CPU minutes on Sparse 1.3 (1328 s at slow, 1610 s at tt and 1994 s at
 fast, on a machine shared with other runs, 5.2 to 7.8 CPU s a bit), against 15 to 18 CPU minutes
-under KLU without the inductors, so the three corners run in parallel. Sparse 1.3 needs 118 CPU s
-for the operating point at slow, where KLU needs 43 s, and about 1.4 times KLU's time in the
-transient (85 against 60 CPU s for the first 3 ns at slow). At fast the SOA lines add their own
-cost. The lane's own mux4 run compares 64 bits at each 4:1 output, enough for the arrival and
-the power, and takes about 110 CPU s at tt. Short runs of parts of the deck (8 ns, the step left
-to ngspice, under KLU) put about a tenth of the transient's time in the clock path, a tenth in
-the nineteen code shifters, a tenth in the channel ladder, and the rest in the data path from
-cmos_mux2 to the pads.
+under KLU without the inductors, so the three corners run in parallel. The lane's own mux4 run
+compares 64 bits at each 4:1 output, enough for the arrival and the power, and takes about
+110 CPU s at tt. At fast the SOA lines add their own cost.
+
+ngspice's own accounting (``.option acct`` and ``rusage all``) of the first 3 ns of the slow lane
+shows where Sparse 1.3 costs more. Both solvers took the same 1037 time points, 64 rejected
+ones and 4634 iterations, so they followed the same path:
+
+===========================  ==========  ==========
+Slow lane, first 3 ns        KLU         Sparse 1.3
+===========================  ==========  ==========
+operating point              45 s        110 s
+transient                    64 s        111 s
+of which device load         51 s        62 s
+of which factor and solve    7.5 s       44 s
+fill-in entries              24 215      45 655
+===========================  ==========  ==========
+
+The device load is most of the time under both, and Sparse 1.3 adds the cost of an ordering
+with twice KLU's fill-in on 14 625 equations. Short runs of parts of the deck (8 ns, the step
+left to ngspice, under KLU) put about a tenth of the transient's time in the clock path, a tenth
+in the nineteen code shifters, a tenth in the channel ladder, and the rest in the data path from
+cmos_mux2 to the pads. Starting Sparse 1.3 from node sets on every node, taken from a KLU
+operating point at the same corner, would save about a minute a corner and has not been tried.
