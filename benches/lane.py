@@ -49,9 +49,9 @@ STEP = 1.0e-12
 # With the step left to ngspice (50 ps at most) the far end at tt carried the same 272 decisions as
 # a run with 1 ps steps, 5.4 mV apart at the sampling instants, for 57 % of the CPU time.
 MAX_STEP = 50e-12
-# The first step and those after each source corner follow the .tran step. With 1 ps the slow
-# lane stopped 86 ps in, at the end of the first I source edge, on a time step too small in the
-# I clock buffer; with 0.1 ps it runs through, at no measurable cost.
+# The first step and those after each source corner follow the .tran step. It went from 1 ps to
+# 0.1 ps, at no measurable cost, when the slow lane stopped 86 ps in under KLU (see the matrix
+# solver below); under Sparse 1.3 the 1 ps step has not been tried again.
 LANE_STEP = 0.1e-12
 
 # Where Newton, gmin and source stepping find no operating point for the clock path (the hot

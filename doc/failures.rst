@@ -279,6 +279,16 @@ Lane cost
    time in the clock path, a tenth in the code shifters, a tenth in the channel ladder and the
    rest in the data path from cmos_mux2 to the pads.
 
+Lane cost under Sparse 1.3 (open)
+   Under Sparse 1.3 a lane run costs 1328 to 1994 CPU s, against 872 to 1073 s under KLU without
+   the inductors. ngspice's accounting of the first 3 ns at slow gives 110 against 45 CPU s for
+   the operating point and 111 against 64 s for the transient. Both solvers took the same time
+   points and iterations. Sparse 1.3 orders the 14 625 equations with twice KLU's fill-in, and
+   its factor and solve took 44 against 7.5 CPU s. Sparse 1.3 started from node sets on all 4872
+   free nodes of a KLU operating point of the same deck had not converged after 196 CPU s and
+   was stopped, as node sets on many nodes slow every Newton iteration. Open: the lane costs 5.2
+   to 7.8 CPU s a bit.
+
 8 GHz clock at 4 GHz
    The first lane deck gave its clock sources a 250 ps period. The period is now two UIs.
 

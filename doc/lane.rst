@@ -204,5 +204,7 @@ The device load is most of the time under both, and Sparse 1.3 adds the cost of 
 with twice KLU's fill-in on 14 625 equations. Short runs of parts of the deck (8 ns, the step
 left to ngspice, under KLU) put about a tenth of the transient's time in the clock path, a tenth
 in the nineteen code shifters, a tenth in the channel ladder, and the rest in the data path from
-cmos_mux2 to the pads. Starting Sparse 1.3 from node sets on every node, taken from a KLU
-operating point at the same corner, would save about a minute a corner and has not been tried.
+cmos_mux2 to the pads. Sparse 1.3 started from node sets on all 4872 free nodes, taken from a
+KLU operating point of the same deck (42 CPU s), did not save time: its operating point had not
+converged after 196 CPU s at slow, where it takes 110 s from the deck's own node sets, and the
+run was stopped there.
