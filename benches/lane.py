@@ -474,10 +474,11 @@ def main():
 
     # the whole lane
     cells_text = stress.netlist_text(CELLS) + "\n" + CHANNEL.read_text()
-    body = clock_section(vbn, solver=LANE_SOLVER) + converter_nodesets(solution) + data_section(sent, start, frames, switch_time)
+    body = (clock_section(vbn, solver=LANE_SOLVER) + converter_nodesets(solution)
+            + data_section(sent, start, frames, switch_time))
     devices = stress.devices(cells_text, "\n".join(body))
-    saves = [".save v(rxp) v(rxn) v(txp) v(txn) v(stp) v(stn) i(vvcc) i(vvdd) i(vvdd_div) i(vvcc_c2c) v(ck1) v(word_clk) v(dp) v(dn) v(vbn)"
-             " v(c2bp) v(c2bn) v(c4p) v(c4n) v(c8ip) v(c8in) v(q8g0p) v(q8g0n) v(q8g1p) v(q8g1n)"
+    saves = [".save v(rxp) v(rxn) v(txp) v(txn) v(stp) v(stn) i(vvcc) i(vvdd) i(vvdd_div) i(vvcc_c2c) v(ck1) v(word_clk)"
+             " v(dp) v(dn) v(vbn) v(c2bp) v(c2bn) v(c4p) v(c4n) v(c8ip) v(c8in) v(q8g0p) v(q8g0n) v(q8g1p) v(q8g1n)"
              " v(l0p) v(l0n) v(q2g0p) v(q2g0n) v(q4g0p) v(q4g0n) v(d2g0) v(s0) v(s1)",
              *stress.save_lines(devices)]
     raw = folder / "lane.raw"
