@@ -15,11 +15,12 @@ Output stage and pads
 
 The driver's collectors and the termination share the stage nodes stp and stn. A 0.7 nH
 pad_inductor (nominal, with its end capacitances) joins each of them to its pad, txp or txn,
-where the pad cell, the channel and the far end sit. The lane saves both pairs. The far-end eye
-is read at rxp, rxn as before. The SOA lines are ngspice's own, taken at each device's
-terminals, and the MOS stress reads each device's own nodes from the flattened netlist, so both
-see the collectors and termination switches at stp and stn, behind the inductor, where the
-edges overshoot. The pad's ESD diodes sit at txp and txn.
+where the pad cell and the channel sit. The lane saves both pairs, txp and txn for the launch
+into the channel and stp and stn for the collectors' excursion, and reads its eye at the far end
+(rxp, rxn). The SOA lines are ngspice's own, taken at each device's terminals, and the MOS
+stress reads each device's own nodes from the flattened netlist. Both therefore see the
+collectors and the termination switches at stp and stn, behind the inductor, where the edges
+overshoot.
 
 Start
 -----
