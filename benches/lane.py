@@ -23,7 +23,8 @@ UI = 62.5e-12
 CHANNEL = ROOT / "benches/channel/channel.sp"
 FRAME = 16 * UI
 CELLS = ["bias", "clock_buffer", "cml_latch", "cml_div2", "cml_to_cmos", "cmos_div2", "cmos_mux2", "level_shift",
-         "cml_dff", "cml_mux2", "cml_buffer", "final_mux", "predriver", "driver", "termination", "code_shift", "pad"]
+         "cml_dff", "cml_mux2", "cml_buffer", "final_mux", "predriver", "driver", "termination", "code_shift", "pad",
+         "pad_inductor"]
 
 # Hand-set codes until the logic finds them on the model
 CODES = {"termination": 26, "modulation": 32, "emphasis": 7}
@@ -53,9 +54,9 @@ STEP = 1.0e-12
 # With the step left to ngspice (50 ps at most) the far end at tt carried the same 272 decisions as
 # a run with 1 ps steps, 5.4 mV apart at the sampling instants, for 57 % of the CPU time.
 MAX_STEP = 50e-12
-# The first step and those after each source corner follow the .tran step. With 1 ps the slow
-# lane stopped 86 ps in, at the end of the first I source edge, on a time step too small in the
-# I clock buffer; with 0.1 ps it runs through, at no measurable cost.
+# The first step and those after each source corner follow the .tran step. It went from 1 ps to
+# 0.1 ps, at no measurable cost, when the slow lane stopped 86 ps in under KLU (see the matrix
+# solver below); under Sparse 1.3 the 1 ps step has not been tried again.
 LANE_STEP = 0.1e-12
 
 # Where Newton, gmin and source stepping find no operating point for the clock path (the hot
@@ -71,6 +72,17 @@ SETTLE_TIME = 300e-9
 # which the transient stopped.
 TYPICAL = "tt"
 LANE_STARTS = [None, TYPICAL]
+
+# Matrix solver
+# Between full factorizations, which ngspice makes only at the start of a run and at a zero
+# pivot, either solver reuses its pivot order. With KLU's order the slow lane took, at a few
+# instants, Newton steps that moved HBT junction temperatures by thousands of kelvin, until the
+# VBIC self-heating nodes turned NaN. ngspice clears such a NaN only once a run, and the gmin
+# stepping of the operating point had used that up, so the step then shrank to nothing. The
+# same decks under Sparse 1.3 took no such step, so the lane's clock path and the lane run
+# with it.
+SOLVERS = ("klu", "sparse")
+LANE_SOLVER = "sparse"
 
 
 # Bench sources
@@ -155,17 +167,20 @@ def code_nodesets(names, values):
     return [".nodeset " + " ".join(found)]
 
 
-def clock_section(vbn, release=RESET_RELEASE, phases=tuple(CLOCK_DELAYS)):
+def clock_section(vbn, release=RESET_RELEASE, phases=tuple(CLOCK_DELAYS), solver="klu"):
     """Supplies, bias, the 8 GHz phases (both unless named), the reset retiming and the divider chain.
 
-    The divider chain and the reset retiming run on I alone; Q drives only the final mux.
+    The divider chain and the reset retiming run on I alone; Q drives only the final mux. solver
+    is ngspice's matrix solver option, klu or sparse.
     """
     if "i" not in phases or not set(phases) <= set(CLOCK_DELAYS):
         raise LaneError(f"the clock section takes I and optionally Q, not {phases}")
-    # The run starts from the DC operating point with rst_n asserted, under KLU, with node sets on
-    # the reference gate and the CMOS reset and clock nets, which otherwise sit between the rails
-    # in the first iterations.
-    lines = [".option warn=1 maxwarns=100000 klu",
+    if solver not in SOLVERS:
+        raise LaneError(f"the matrix solver is one of {', '.join(SOLVERS)}, not {solver}")
+    # The run starts from the DC operating point with rst_n asserted, with node sets on the
+    # reference gate and the CMOS reset and clock nets, which otherwise sit between the rails in
+    # the first iterations.
+    lines = [f".option warn=1 maxwarns=100000 {solver}",
              "Vvcc vcc 0 {vcc}", "Vvdd vdd 0 {vdd}", "Vvdd_div vdd_div 0 {vdd}", "Vvcc_c2c vcc_c2c 0 {vcc}",
              *bias_cell.lines(),
              f".nodeset v(xbias.nref)={vbn:.4f} " + " ".join(f"v({net})=0" for net in RESET_NETS),
@@ -244,7 +259,8 @@ def data_path(sent, start, frames):
 
 
 def output_stage(switch_time):
-    """Code shifters, predriver, driver, termination and pads from dp, dn, then the channel and far end."""
+    """Code shifters, predriver, driver and termination from dp, dn to stp, stn, the pad inductors and pads on
+    txp, txn, then the channel and far end."""
     # hand-set codes; emphasis moves to the top code for the energy window
     lines = code_lines(TERM, code_bits(CODES["termination"], 6), code_bits(CODES["termination"], 6), switch_time)
     lines += code_lines(MOD, code_bits(CODES["modulation"], 6), code_bits(CODES["modulation"], 6), switch_time)
@@ -252,8 +268,11 @@ def output_stage(switch_time):
     true, false = " ".join(EMPH), " ".join(name + "b" for name in EMPH)
     mod_true, mod_false = " ".join(MOD), " ".join(name + "b" for name in MOD)
     lines += [f"Xpd dp dn mainp mainn empp empn {true} {false} vcc 0 ipd predriver",
-              f"Xdrv mainp mainn empp empn txp txn {mod_true} {mod_false} {true} {false} vcc 0 imod iemp driver",
-              f"Xterm txp txn {' '.join(name + 'b' for name in TERM)} vcc 0 termination",
+              f"Xdrv mainp mainn empp empn stp stn {mod_true} {mod_false} {true} {false} vcc 0 imod iemp driver",
+              f"Xterm stp stn {' '.join(name + 'b' for name in TERM)} vcc 0 termination"]
+
+    # pad inductors, then the pads on the line side
+    lines += ["Xindp txp stp 0 pad_inductor", "Xindn txn stn 0 pad_inductor",
               "Xpnp txp vcc 0 pad", "Xpnn txn vcc 0 pad"]
 
     # channel and far end
@@ -410,7 +429,7 @@ def first_clock_edge(folder, vbn):
     clock path alone."""
     raw = folder / "clocks.raw"
     stop = RESET_RELEASE + 4.5e-9
-    section = clock_section(vbn)
+    section = clock_section(vbn, solver=LANE_SOLVER)
     log, _, _ = simulate(folder, "clocks", "lane clocks", CELLS,
                          lambda step: section + transient(stop, [".save v(ck1) v(word_clk)"], raw.name, settle_step=step))
     waves = spice.read_raw(raw)
@@ -497,10 +516,11 @@ def main():
 
     # the whole lane
     cells_text = stress.netlist_text(CELLS) + "\n" + CHANNEL.read_text()
-    body = clock_section(vbn) + converter_nodesets(solution) + data_section(sent, start, frames, switch_time)
+    body = (clock_section(vbn, solver=LANE_SOLVER) + converter_nodesets(solution)
+            + data_section(sent, start, frames, switch_time))
     devices = stress.devices(cells_text, "\n".join(body))
-    saves = [".save v(rxp) v(rxn) v(txp) v(txn) i(vvcc) i(vvdd) i(vvdd_div) i(vvcc_c2c) v(ck1) v(word_clk) v(dp) v(dn)"
-             " v(c2bp) v(c2bn) v(c4p) v(c4n) v(c8ip) v(c8in) v(q8g0p) v(q8g0n) v(q8g1p) v(q8g1n)"
+    saves = [".save v(rxp) v(rxn) v(txp) v(txn) v(stp) v(stn) i(vvcc) i(vvdd) i(vvdd_div) i(vvcc_c2c) v(ck1) v(word_clk)"
+             " v(dp) v(dn) v(c2bp) v(c2bn) v(c4p) v(c4n) v(c8ip) v(c8in) v(q8g0p) v(q8g0n) v(q8g1p) v(q8g1n)"
              " v(l0p) v(l0n) v(q2g0p) v(q2g0n) v(q4g0p) v(q4g0n) v(d2g0) v(s0) v(s1)",
              ".save " + " ".join(f"v({node})" for node in bias_cell.block_nodes(body)),
              *stress.save_lines(devices)]

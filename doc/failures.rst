@@ -361,9 +361,32 @@ No operating point for the whole lane at slow and fast
    sine clock sources did not help. Node sets on every node from the lane's two parts alone
    (the clock path with the serializer, the output stage with the channel) made Newton fail
    with NaN at tt and slow. A 0.1 ps ``.tran`` step, which sets the first step and the step
-   after each source corner, carries the slow lane through, and the lane now runs with it. vbn
+   after each source corner, carried the slow lane through, and the lane still runs with it.
+   The cause of that stop lay in KLU (*Time step too small at slow under KLU*, below). vbn
    agrees with the bias cell alone within 0.1 mV at all three corners, and the bias check runs
    at the first time point, before the transient.
+
+Time step too small at slow under KLU
+   With the pad inductors in, the slow lane stopped 24.3 ns in on a time step too small in the I
+   clock buffer's input HBT (xcbi.xq1), at the same instant in three runs. It was the stop met
+   86 ps in with a 1 ps ``.tran`` step, which the 0.1 ps step had only moved. The log carries
+   ngspice's note that the temperature limiting function received NaN, printed during the gmin
+   stepping of the operating point. ngspice replaces a NaN junction temperature by zero once in
+   a run only, so in the transient any NaN stops the run. The clock path with the final mux as
+   its load and a 1 ps step stopped in the same way at slow, 85.9 ps in, which made a 36 s
+   repro. A debugger breakpoint on ngspice's temperature limiter found 71 Newton steps from 82.5
+   ps on that asked for a change of an HBT junction temperature of more than 100 K, then NaN in
+   every HBT in the same iteration, which points at the linear solve and not at one device. Both
+   solvers reuse the pivot order of their last full factorization, and in exact arithmetic they
+   take the same Newton steps, so steps that appear under KLU alone come from the accuracy of
+   its solves. Under Sparse the repro showed no such step in 3 ns and ran through. The whole
+   slow lane under KLU, counted the same way, ran 24.29 ns without a limited step, then took 150
+   (asking for up to 58 000 K) and stopped at 24.30 ns. The lane now runs on Sparse 1.3
+   (``LANE_SOLVER`` in ``benches/lane.py``) and carries 256 bits without error at tt, slow and
+   fast with the inductors. Its runs cost 1328 to 1994 CPU s against 872 to 1073 s under KLU
+   without them. Self-heating turned off in any one cell, even level_shift, also carried the
+   repro through, so the stop moves with any change to the deck and such trials cannot locate
+   it.
 
 Final mux launched outside its window at the fast corner
    With the lane starting at fast, it made 46 errors in 256 bits while both 8 Gb/s inputs of the
@@ -383,11 +406,10 @@ Collectors overshoot behind the pad inductor (open)
    the slices, with 20 SOA lines. The inductor's current cannot step at an edge, so the
    collector first sees the termination and the capacitance behind the inductor alone. The
    return loss holds (9.5 dB at tt over the inductor's spread); the headroom does not yet.
-   The lane with the inductor stopped at slow 24.3 ns in, on a time step too small in the I
-   clock buffer's input pair (the device of the stop at 86 ps above), so the lane does not
-   carry the inductor yet. The output stage has since been redesigned behind the inductor (see
-   the output-stage entries). The driver bench with the inductor prints no SOA line at tt, slow,
-   fast and the four crossings, but the lane has not been run with it.
+   The lane carries the inductor now (see *Time step too small at slow under KLU*). With the
+   first output stage it printed no SOA line at tt and slow, and 21 653 at fast, up to 1.74 V
+   of V_CE on the slices and main cells behind the inductor. The output stage has since been
+   redesigned behind the inductor (see the output-stage entries).
 
 Output stage overstressed at the fast corner (open)
    From its operating point the fast lane carries its bits, but the driver's main and slice
@@ -457,6 +479,16 @@ Lane cost
    CPU time, and the lane now runs so. Short runs of parts of the deck put about a tenth of the
    time in the clock path, a tenth in the code shifters, a tenth in the channel ladder and the
    rest in the data path from cmos_mux2 to the pads.
+
+Lane cost under Sparse 1.3 (open)
+   Under Sparse 1.3 a lane run costs 1328 to 1994 CPU s, against 872 to 1073 s under KLU without
+   the inductors. ngspice's accounting of the first 3 ns at slow gives 110 against 45 CPU s for
+   the operating point and 111 against 64 s for the transient. Both solvers took the same time
+   points and iterations. Sparse 1.3 orders the 14 625 equations with twice KLU's fill-in, and
+   its factor and solve took 44 against 7.5 CPU s. Sparse 1.3 started from node sets on all 4872
+   free nodes of a KLU operating point of the same deck had not converged after 196 CPU s and
+   was stopped, as node sets on many nodes slow every Newton iteration. Open: the lane costs 5.2
+   to 7.8 CPU s a bit.
 
 8 GHz clock at 4 GHz
    The first lane deck gave its clock sources a 250 ps period. The period is now two UIs.
