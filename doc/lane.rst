@@ -57,12 +57,14 @@ fast      0       242 mV      0.875 UI   22.3 pJ   21653  104.5 %     64 to 66 p
 Without the inductors the far-end eye read 296 mV and 0.900 UI at tt, 279 mV and 0.825 UI at
 slow, and 227 mV and 0.865 UI at fast. An earlier run under KLU with the inductors gave the same
 322 mV and 0.917 UI at tt, and 241 mV and 0.878 UI at fast. The CPU column comes from runs on a
-machine shared with other runs. The far-end eyes at tt and slow are in
-``doc/img/eye_far_tt.png`` and ``doc/img/eye_far_slow.png`` (schematic lane). The energy row is
-specified at tt alone. At fast the driver's HBTs pass their V_CE limit on every edge (the SOA
-column: the slices' and main cells' collectors at stp and stn, up to 1.74 V against 1.6 V, where
-the lane without the inductors reached 1.68 V), which the output stage's redesign has to remove,
-and a cmos_mux2 latch pass gate sees 1.38 V against 1.32 V.
+machine shared with other runs. ``signoff sim signoff/tx.toml lane --corner tt``, which feeds
+the lane its cell list through ``$SIGNOFF_NETLIST``, printed the same tt figures (1709 CPU s).
+The far-end eyes at tt and slow are in ``doc/img/eye_far_tt.png`` and
+``doc/img/eye_far_slow.png`` (schematic lane). The energy row is specified at tt alone. At fast
+the driver's HBTs pass their V_CE limit on every edge (the SOA column: the slices' and main
+cells' collectors at stp and stn, up to 1.74 V against 1.6 V, where the lane without the
+inductors reached 1.68 V), which the output stage's redesign has to remove, and a cmos_mux2
+latch pass gate sees 1.38 V against 1.32 V.
 
 The lane prints vbn at t = 0 next to the operating point of the bias cell alone and stops if
 they differ by more than 2 mV, because a figure taken while a tail bias is still charging is not
