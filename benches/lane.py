@@ -37,6 +37,8 @@ EMPH = [f"e{slice_}" for slice_ in range(1, 8)]
 BLOCK_TOLERANCE = 5e-3    # a block's own copy of the reference, about 5 % of its tail current
 # the block node that the run checks at t = 0 before it goes on
 BIAS_NODE = "xpd.nbias"
+# the bias cell's outputs for the predriver and driver
+OUTPUT_STAGE_BIAS = ("ipd", "imod", "iemp")
 SHIFT = 0.29               # a block's ibias above its nbias
 PMOS_GATE_DROP = 1.22      # vcc to the bias cell's PMOS gate at tt
 RESET_NETS = ["rst_n", "rst1_n", "ck1", "ck500", "ck250", "word_clk", "rs500", "rs250", "rs125"]
@@ -167,11 +169,12 @@ def code_nodesets(names, values):
     return [".nodeset " + " ".join(found)]
 
 
-def clock_section(vbn, release=RESET_RELEASE, phases=tuple(CLOCK_DELAYS), solver="klu"):
+def clock_section(vbn, release=RESET_RELEASE, phases=tuple(CLOCK_DELAYS), solver="klu", output_stage=False):
     """Supplies, bias, the 8 GHz phases (both unless named), the reset retiming and the divider chain.
 
     The divider chain and the reset retiming run on I alone; Q drives only the final mux. solver
-    is ngspice's matrix solver option, klu or sparse.
+    is ngspice's matrix solver option, klu or sparse. output_stage says that the deck places the
+    predriver and driver, which load the bias cell's outputs for them.
     """
     if "i" not in phases or not set(phases) <= set(CLOCK_DELAYS):
         raise LaneError(f"the clock section takes I and optionally Q, not {phases}")
@@ -185,6 +188,13 @@ def clock_section(vbn, release=RESET_RELEASE, phases=tuple(CLOCK_DELAYS), solver
              *bias_cell.lines(),
              f".nodeset v(xbias.nref)={vbn:.4f} " + " ".join(f"v({net})=0" for net in RESET_NETS),
              bias_nodesets(vbn)]
+
+    # Where the output stage is not placed, its three bias currents feed copies of its units: left
+    # open, they made Newton find the bias cell singular and the clock path lost its operating point.
+    if not output_stage:
+        for output in OUTPUT_STAGE_BIAS:
+            lines += bias_cell.stand_in(output, f"{output}_unit")
+        lines.append(".nodeset " + " ".join(f"v({output}_unit)={vbn:.4f}" for output in OUTPUT_STAGE_BIAS))
 
     # Each CMOS divider's latches start in their reset state, else Newton settles nowhere.
     vdd = spice.corner()["vdd"]
@@ -424,12 +434,12 @@ def converter_nodesets(solution):
     return [".nodeset " + " ".join(f"v({name})={solution[name]:.5f}" for name in names)]
 
 
-def first_clock_edge(folder, vbn):
+def first_clock_edge(folder, vbn, solver=LANE_SOLVER):
     """Rising edges of the 1 GHz CMOS clock after the reset release, and the operating point, from a run of the
     clock path alone."""
     raw = folder / "clocks.raw"
     stop = RESET_RELEASE + 4.5e-9
-    section = clock_section(vbn, solver=LANE_SOLVER)
+    section = clock_section(vbn, solver=solver)
     log, _, _ = simulate(folder, "clocks", "lane clocks", CELLS,
                          lambda step: section + transient(stop, [".save v(ck1) v(word_clk)"], raw.name, settle_step=step))
     waves = spice.read_raw(raw)
@@ -516,7 +526,7 @@ def main():
 
     # the whole lane
     cells_text = stress.netlist_text(CELLS) + "\n" + CHANNEL.read_text()
-    body = (clock_section(vbn, solver=LANE_SOLVER) + converter_nodesets(solution)
+    body = (clock_section(vbn, solver=LANE_SOLVER, output_stage=True) + converter_nodesets(solution)
             + data_section(sent, start, frames, switch_time))
     devices = stress.devices(cells_text, "\n".join(body))
     saves = [".save v(rxp) v(rxn) v(txp) v(txn) v(stp) v(stn) i(vvcc) i(vvdd) i(vvdd_div) i(vvcc_c2c) v(ck1) v(word_clk)"
