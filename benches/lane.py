@@ -52,6 +52,9 @@ LATENCY_FRAMES = 5
 MUX4_BITS = 64             # bits compared at each 4:1 output in the lane's own mux4 run
 ENERGY_WINDOW = 2.0e-9
 ENERGY_SETTLE = 1.0e-9
+# one modulation code step, as the background loop makes them, half way through the compared bits
+MODULATION_STEP = -1
+MODULATION_STEP_AT = 0.5
 STEP = 1.0e-12
 # With the step left to ngspice (50 ps at most) the far end at tt carried the same 272 decisions as
 # a run with 1 ps steps, 5.4 mV apart at the sampling instants, for 57 % of the CPU time.
@@ -239,9 +242,9 @@ def bias_nodesets(vbn):
     return f".nodeset v(xbias.pgate)={vcc - PMOS_GATE_DROP:.3f} {outputs}"
 
 
-def data_section(sent, start, frames, switch_time):
+def data_section(sent, start, frames, switch_time, step_time=None):
     """Sixteen 1 Gb/s sources, the serializer, the output stage, channel and far end."""
-    return data_path(sent, start, frames) + output_stage(switch_time)
+    return data_path(sent, start, frames) + output_stage(switch_time, step_time)
 
 
 def data_path(sent, start, frames):
@@ -268,12 +271,13 @@ def data_path(sent, start, frames):
     return lines
 
 
-def output_stage(switch_time):
+def output_stage(switch_time, step_time=None):
     """Code shifters, predriver, driver and termination from dp, dn to stp, stn, the pad inductors and pads on
-    txp, txn, then the channel and far end."""
+    txp, txn, then the channel and far end. With step_time the modulation code steps by MODULATION_STEP there."""
     # hand-set codes; emphasis moves to the top code for the energy window
     lines = code_lines(TERM, code_bits(CODES["termination"], 6), code_bits(CODES["termination"], 6), switch_time)
-    lines += code_lines(MOD, code_bits(CODES["modulation"], 6), code_bits(CODES["modulation"], 6), switch_time)
+    stepped = CODES["modulation"] + (MODULATION_STEP if step_time is not None else 0)
+    lines += code_lines(MOD, code_bits(CODES["modulation"], 6), code_bits(stepped, 6), step_time or 0)
     lines += code_lines(EMPH, thermometer(CODES["emphasis"]), thermometer(ENERGY_EMPHASIS), switch_time)
     true, false = " ".join(EMPH), " ".join(name + "b" for name in EMPH)
     mod_true, mod_false = " ".join(MOD), " ".join(name + "b" for name in MOD)
@@ -523,11 +527,14 @@ def main():
     energy_begin = max(switch_time + ENERGY_SETTLE, compare_begin)
     energy_end = energy_begin + ENERGY_WINDOW
     stop = max(compare_end, energy_end) + 0.2e-9
+    step_time = compare_begin + MODULATION_STEP_AT * COMPARED * UI
+    if energy_begin - ENERGY_SETTLE < step_time < energy_end:
+        raise LaneError("the modulation step falls inside the energy window")
 
     # the whole lane
     cells_text = stress.netlist_text(CELLS) + "\n" + CHANNEL.read_text()
     body = (clock_section(vbn, solver=LANE_SOLVER, output_stage=True) + converter_nodesets(solution)
-            + data_section(sent, start, frames, switch_time))
+            + data_section(sent, start, frames, switch_time, step_time))
     devices = stress.devices(cells_text, "\n".join(body))
     saves = [".save v(rxp) v(rxn) v(txp) v(txn) v(stp) v(stn) i(vvcc) i(vvdd) i(vvdd_div) i(vvcc_c2c) v(ck1) v(word_clk)"
              " v(dp) v(dn) v(c2bp) v(c2bn) v(c4p) v(c4n) v(c8ip) v(c8in) v(q8g0p) v(q8g0n) v(q8g1p) v(q8g1n)"
@@ -580,7 +587,7 @@ def main():
         "mos_stress_pct": worst.ratio * 100, "mos_worst_v": worst.volts,
         "mux4_errors": stage["errors"], "final_launch_early_ps": early * 1e12, "final_launch_late_ps": late * 1e12,
         "vbn_start_v": vbn_start, "bias_start_offset_mv": bias_offset * 1e3, "cpu_s": cpu,
-        "cpu_s_per_bit": cpu / result.bits,
+        "cpu_s_per_bit": cpu / result.bits, "modulation_step_bit": MODULATION_STEP_AT * COMPARED,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -155,3 +155,14 @@ def test_the_pad_inductors_sit_between_the_stage_nodes_and_the_pads():
     assert instance("xpnp")[1] == "txp" and instance("xpnn")[1] == "txn"
     assert instance("xch")[1:3] == ["txp", "txn"]
     assert "pad_inductor" in lane.CELLS
+
+
+def test_the_modulation_code_steps_once_at_its_time_and_nothing_else_moves():
+    before = lane.output_stage(1e-9)
+    after = lane.output_stage(1e-9, step_time=5e-9)
+    stepped = lane.code_bits(lane.CODES["modulation"] + lane.MODULATION_STEP, 6)
+    changed = [line for line in after if line not in before]
+    moving = [name for name, old, new in zip(lane.MOD, lane.code_bits(lane.CODES["modulation"], 6), stepped)
+              if old != new]
+    assert moving and sorted(line.split()[0] for line in changed) == sorted(f"V{name}" for name in moving)
+    assert all("PWL(0" in line and "5.0000e-09" in line for line in changed)
