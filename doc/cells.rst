@@ -24,8 +24,9 @@ Bias
 mirrored by HV PMOS fingers of 25 uA each. Currents, not voltages, travel across the slice. Each
 block turns its own current into its own tail bias ``nbias`` with a diode-connected unit inside
 the cell: a copy of the reference (``xref``, its cascode and the 0.29 V shift resistor) at the
-reference's current density, with its own cap_cmim decoupling. No block's tails share a node
-with another block's.
+reference's current density, with its own cap_cmim decoupling. The driver makes two such nodes,
+``nmod`` from ``imod`` and ``nemp`` from ``iemp``. No block's tails share a node with another
+block's, and no shared tail bias is left in the slice.
 
 A unit tail is one ``sg13_lv_nmos w=10u l=0.5u`` with its gate on ``nbias``, and it carries
 250 uA at 0.3 V or more of drain voltage. A tail of N units has ``m=N``. Its drain must stay
@@ -51,21 +52,33 @@ im4g0-3         cml_mux2 at 2 GHz                            25 uA each     3   
 im8g0-1         cml_mux2 at 4 GHz                            25 uA each     3             40 fF
 ic2c, ir2c      cml_to_cmos, clock and reset                 25 uA each     3             40 fF
 ifm             final_mux                                    200 uA         39            300 fF
-ipd             predriver                                    100 uA
-imod            driver: modulation DAC, floor and keepers    100 uA
-iemp            driver: emphasis slices                      100 uA
+ipd             predriver, node nbias                        100 uA         25            600 fF
+imod            driver: modulation DAC, floor and keepers    100 uA                       1.4 pF
+iemp            driver: emphasis slices                      100 uA                       1.4 pF
 ==============  ===========================================  =============  ============  ==============
 
 The bias cell draws 1.86 mA of vcc with the reference: 1.65 mA of outputs, 100 uA in the PMOS
-mirror's master, 10 uA in the divider of its HV guard and the reference itself. The predriver
-and driver still take ``vbn``. Until they take ``ipd``, ``imod`` and ``iemp``, the lane, the
-driver bench and the blocks bench make ``vbn`` from ``ipd`` with a copy of the reference and
-its old 3.8 pF of decoupling (``benches/bias_cell.py``). The lane gives ``imod`` and ``iemp``
-copies of their own, and the other benches leave them open.
+mirror's master, 10 uA in the divider of its HV guard and the reference itself.
+
+The output stage's three currents carry more gate than the rule above provides for. The
+predriver's 24 tail units and the unit of its level-shift sink sit on its ``nbias`` beside
+600 fF. The driver's ``nmod`` holds the 63 DAC units of 7.5 um (about 2.6 pF of gate), the
+2.5 mA floor and the bleed keepers, and ``nemp`` holds the slices' keepers, tails, compensation
+and bleed units (up to 3.5 pF of gate). Each has 1.4 pF of cap_cmim of its own. The DAC gates
+never move, and the slices switch their gates from ``nemp`` only at bring-up (see the driver
+page).
+
+A deck that leaves the output stage out still loads ``ipd``, ``imod`` and ``iemp``, each with a
+copy of the reference and its decoupling (``bias_cell.stand_in``). Left open, those outputs made
+Newton find the bias cell singular, and the clock path lost its operating point. The lane's
+clock-path decks, the boundary and start-up benches do this (``lane.clock_section`` with
+``output_stage=False``). The lane itself, the driver bench and the blocks bench place the
+predriver and driver on their own outputs.
 
 ``benches/term_bias.py`` checks the scheme on the schematic. At the operating point each output
-feeds its block's own unit, taken from the cell's netlist, and the bench reads what a unit tail
-at 0.3 V carries on every block's node. It then ramps vcc, switches the reference current on
+of the CML blocks feeds its block's own unit, taken from the cell's netlist, the output stage's
+three outputs feed copies of the reference, and the bench reads what a unit tail at 0.3 V
+carries on every block's node. It then ramps vcc, switches the reference current on
 and times the final mux's and a retimer's nodes to 1 mV, fed once from the bias cell and once
 straight from a current step of their own, with a 5 % step of that current later on. At tt,
 slow and fast (``CORNER=tt python3 benches/term_bias.py``, schematic):
@@ -90,11 +103,13 @@ also gave vbn 58.5, 89.5 and 38.5 ns to settle to 1 mV after a 100 ns ramp of vc
 reference together. The time from the reference step is that of the bias cell's shared PMOS gate
 (37 ns at tt), which the blocks follow, and is open in *Design failures*.
 
-The boundary and startup benches check every block's node at t = 0 against the bias cell
-alone, within 5 mV, and vbn within 2 mV (``lane.check_bias``). The lane checks vbn alone, as
-before. At tt the farthest block node was 0.9 mV off in the boundary and startup runs, and the
-lane carried 256 bits without error with a 302 mV, 0.94 UI eye (``CORNER=tt python3
-benches/lane.py``, schematic).
+The lane, boundary and start-up benches check every block's bias node at t = 0 (``nbias``,
+and ``nmod`` and ``nemp`` in the driver) against a copy of the reference at the bias cell's own
+operating point, within 5 mV (``lane.check_bias``, ``BLOCK_TOLERANCE``). The lane also checks the
+predriver's ``xpd.nbias`` inside ngspice at the first time point, so a wrong start stops before
+the transient runs (see the lane page). At tt the farthest block node was 0.9 mV off in the
+boundary and start-up runs, made while the predriver and driver still took a shared ``vbn``. The
+lane's figures with every block on its own current are in the results table in README.
 
 Ports
 -----
@@ -118,11 +133,11 @@ cmos_div2      ck rst_n q qb rsto_n vdd vss                                     
 cmos_mux2      a b ck y vdd vss                                                     2:1 latch mux on the 1 GHz clock
 cmos_mux4      d0 d1 d2 d3 ck250 ck500 y vdd vss                                    4:1 stage
 code_shift     in out outb vcc vdd vss                                              vdd-level bit to vcc level, both senses
-predriver      inp inn mainp mainn empp empn e1 e2 e3 e4 e5 e6 e7                   emphasis tap and tracking level shift
-               e1b e2b e3b e4b e5b e6b e7b vcc vss vbn
+predriver      inp inn mainp mainn empp empn e1 e2 e3 e4 e5 e6 e7                   emphasis tap and PTAT level shift; e1 to e7b
+               e1b e2b e3b e4b e5b e6b e7b vcc vss ibias                            carry only their wire loads
 driver         mainp mainn empp empn txp txn m0 m1 m2 m3 m4 m5                      main pair, 6-bit DAC, seven emphasis slices;
-               m0b m1b m2b m3b m4b m5b e1 e2 e3 e4 e5 e6 e7                         no vcc port
-               e1b e2b e3b e4b e5b e6b e7b vss vbn
+               m0b m1b m2b m3b m4b m5b e1 e2 e3 e4 e5 e6 e7                         vcc feeds the DAC's dump alone
+               e1b e2b e3b e4b e5b e6b e7b vcc vss imod iemp
 termination    tp tn c0b c1b c2b c3b c4b c5b vcc vss                                6-bit code, active-low HV PMOS gates at vcc
 pad            pad vcc vss                                                          ESD diodes and cap_cmim, one signal pad
 =============  ===================================================================  ==========================================
