@@ -7,7 +7,8 @@ make 2 Gb/s, and eight ``level_shift`` cells carry the result up to CML levels a
 come from the 1 GHz CML clock of the last ``cml_div2``. ``cml_to_cmos`` turns it into a vdd
 clock for the 2:1 muxes and the first ``cmos_div2``, and three ``cmos_div2`` make 500, 250 and
 125 MHz (word_clk). The logic is sg13_lv_nmos and sg13_lv_pmos at L = 0.13 um on vdd. The two
-cells that touch vcc use HBTs and unit tails from vbn.
+cells that touch vcc use HBTs and unit tails, each on a bias node of its own that it makes from
+its 25 uA of the bias cell (``ibias``).
 
 We sized the logic from delay. A fan-out-of-4 inverter takes 66 ps at tt, 92 ps at the slow
 corner and 48 ps at the fast corner in this kit, so a 1 GHz half period holds about seven gate
@@ -23,7 +24,7 @@ while they are deselected, every latch and select is a pass gate fed by a static
 Clock conversion
 ----------------
 
-``cml_to_cmos`` (``inp inn out vcc vdd vss vbn``) first takes each input one V_BE down with an
+``cml_to_cmos`` (``inp inn out vcc vdd vss ibias``) first takes each input one V_BE down with an
 emitter follower. A gain pair of npn13G2v turns the 0.3 V swing into about 0.8 V across 2.7 kohm
 loads at vcc. Each load then goes two V_BE down (a follower and a diode-connected npn13G2), which
 puts it between 0.15 and 0.88 V, and a pair of cross-coupled inverters squares both sides. A
@@ -146,7 +147,7 @@ designed latency.
 Level shifter
 -------------
 
-``level_shift`` (``in outp outn vcc vdd vss vbn``) steers two units (500 uA) between two 600 ohm
+``level_shift`` (``in outp outn vcc vdd vss ibias``) steers two units (500 uA) between two 600 ohm
 rppd loads at vcc, so outp is high at vcc less 19 mV and low about 0.3 V under it. outp is high
 when in is high. The switching pair is npn13G2 with its bases driven from vdd, one inverter for
 one side and a matched pass gate for the other. The emitters then sit one V_BE under 1.2 V
@@ -162,9 +163,10 @@ Testbenches
 -----------
 
 Both benches build their decks with ``wachtel.spice``, run at the corner that ``CORNER`` names
-(or signoff's), take vbn from the ``bias`` cell at 100 uA, and print ``name = value`` lines.
-Edge timing comes from ``benches/edges.py`` (crossings, the latch-mux window and the duty cycle)
-and the eye from ``wachtel.eye``.
+(or signoff's), place the ``bias`` cell on 100 uA and feed each cell at vcc from its own output
+(``ic2c``, ``ils0``, ``ils1``), and print ``name = value`` lines. Edge timing comes from
+``wachtel/edge_timing.py`` (crossings, the latch-mux window and the duty cycle) and the eye from
+``wachtel.eye``.
 
 ``benches/mux4.py`` is the sign-off bench. The 1 GHz CML clock comes from 50 ohm sources with
 40 ps edges into ``cml_to_cmos``, three ``cmos_div2`` make the slower clocks, and rst_n rises at
@@ -183,7 +185,9 @@ figures as a dict for the lane script.
 output. One mux gets a 2 Gb/s PRBS7 line as two 1 Gb/s halves and drives a ``level_shift``, whose
 eye is measured. The other sends a fixed 1010 pattern through a second ``level_shift``, which
 gives the delay from the CML clock to CML data. Each shifter drives one HBT base with its unit
-tail and 20 fF per side, the input of a ``cml_dff``. The real ``cml_dff`` left the slow corner
+tail and 20 fF per side, the input of a ``cml_dff``. Those units and one more unit held at 0.3 V
+take their gate from a copy of the reference on the bias cell's ``imod`` output, which no other
+block of this deck uses. The real ``cml_dff`` left the slow corner
 without an operating point in this deck. The bench also checks every MOS terminal pair against
 its rating and counts the HBT safe-operating-area warnings.
 
@@ -191,7 +195,8 @@ Results
 -------
 
 All figures are from the schematic with the estimated wire loads. CPU is the ngspice time of one
-run.
+run. Both tables were taken while the two cells at vcc still shared one tail bias node (vbn),
+and neither bench has been run again since each cell makes its own.
 
 ========================================  ========  ========  ========
 mux4 bench (``benches/mux4.py``)          tt        slow      fast
@@ -224,7 +229,7 @@ level shifter delay (ps)                     63           89           42
 level shifter swing, single ended (mV)       298          312          283
 level shifter high level under vcc (mV)      18.8         18.3         19.7
 level shifter current at vcc (mA)            0.58         0.53         0.62
-vbn (V) and a unit at 0.3 V of drain (uA)    0.543, 250   0.596, 240   0.497, 259
+bias node (V), unit at 0.3 V of drain (uA)   0.543, 250   0.596, 240   0.497, 259
 worst MOS pair, 2.5 V rail cells / rating    0.95         0.91         0.99
 worst MOS pair, vdd logic (V)                1.31         1.26         1.38
 HBT safe-operating-area warnings             0            0            0
@@ -232,7 +237,9 @@ CPU (s)                                      62           51           62
 ===========================================  ===========  ===========  ===========
 
 The eye is that of the 2 Gb/s line after a ``cmos_mux2`` and the level shifter, so its width
-includes the mux's half-period mismatch from the clock duty cycle.
+includes the mux's half-period mismatch from the clock duty cycle. The bias node row read the
+shared vbn. The bench now prints the ``nbias`` node inside the shifter whose eye it reads
+(``shifter_nbias_v``) and the unit's current beside it (``unit_tail_ua``).
 
 Open points
 -----------
