@@ -82,8 +82,10 @@ selector clock pair    npn13G2 Nx=2                              40 mV less V_BE
 selector load          rppd 100 ohm                              0.3 V swing, 6 ps with the predriver's 30 fF
 =====================  =============================  ==========  ===============================================
 
-Every tail is the unit NMOS on vbn. The power plan gives the mux with its latches about 10 mA
-and the two clock buffers about 8 mA at 2.5 V.
+Every tail is the unit NMOS on the block's own ``nbias``. The final mux makes its node from
+200 uA of the bias cell (``ifm``) with 300 fF of decoupling, and each clock buffer from 100 uA
+(``icki``, ``ickq``) with 150 fF. The power plan gives the mux with its latches about 10 mA and
+the two clock buffers about 8 mA at 2.5 V.
 
 Results
 -------
@@ -94,7 +96,14 @@ retiming latch, and loads Q with the mux. ``benches/final_mux_window.py`` adds 8
 ideal sources behind 200 ohm, with 20 ps edges. A is 64 bits of PRBS7 and B the same sequence
 64 bits further on, so that a swap of A and B shows as errors. The bench loads the output with
 30 fF a side and a follower pair at 4 mA a side, and moves the launch by -20 to +20 ps around
-its nominal. Both benches set vbn so that one unit tail carries 250 uA at 0.6 V of drain.
+its nominal. Both benches place the bias cell on 100 uA and a supply of its own, and feed the
+buffers and the mux from their outputs. The clock loads' tails take their gate from a copy of
+the reference on the bias cell's ``imod`` output, which no other block of these decks uses. The
+window bench prints the mux's ``nbias`` beside its figures.
+
+The table below was taken while every tail still sat on one shared node (vbn), set so that a
+unit carried 250 uA at 0.6 V of drain. Neither bench has been run again since each block makes
+its own bias.
 
 UI widths are read at the zero crossings of the differential output, as the time between
 crossings less any whole UIs beyond the first. Bits are sampled in the middle of each half
