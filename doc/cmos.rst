@@ -195,8 +195,8 @@ Results
 -------
 
 All figures are from the schematic with the estimated wire loads. CPU is the ngspice time of one
-run. Both tables were taken while the two cells at vcc still shared one tail bias node (vbn),
-and neither bench has been run again since each cell makes its own.
+run. Both tables come from runs made while the two cells at vcc still shared one tail bias node
+(vbn), before each cell made its own.
 
 ========================================  ========  ========  ========
 mux4 bench (``benches/mux4.py``)          tt        slow      fast

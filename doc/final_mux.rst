@@ -101,9 +101,8 @@ buffers and the mux from their outputs. The clock loads' tails take their gate f
 the reference on the bias cell's ``imod`` output, which no other block of these decks uses. The
 window bench prints the mux's ``nbias`` beside its figures.
 
-The table below was taken while every tail still sat on one shared node (vbn), set so that a
-unit carried 250 uA at 0.6 V of drain. Neither bench has been run again since each block makes
-its own bias.
+The table below comes from runs made while every tail still sat on one shared node (vbn), set
+so that a unit carried 250 uA at 0.6 V of drain, before each block made its own bias.
 
 UI widths are read at the zero crossings of the differential output, as the time between
 crossings less any whole UIs beyond the first. Bits are sampled in the middle of each half
