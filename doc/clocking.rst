@@ -106,9 +106,10 @@ capture move more than 0.02 period from a whole number of periods means a captur
 misidentified.
 
 The bench fails, printing no figure, when a run fails, a block's bias node at t = 0 is more than
-5 mV from the bias cell's own operating point (vbn, which feeds the output stage, more than 2 mV),
-the reset is not asserted at the retimer at a release, a clock does not start, or the cells change
-between the runs. It uses a 5 ps maximum step. At tt that moved no first edge by more than 0.6 ps
+5 mV from a copy of the reference at the bias cell's own operating point, the reset is not
+asserted at the retimer at a release, a clock does not start, or the cells change between the
+runs. The predriver and driver are not in this deck, so their three bias outputs feed copies of
+the reference (see the cells page). It uses a 5 ps maximum step. At tt that moved no first edge by more than 0.6 ps
 against 1 ps steps, and the phase error by 0.002 ps, for less than half the CPU time. A 10 ps step
 stopped on a time step too small in the clock buffer.
 
