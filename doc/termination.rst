@@ -4,8 +4,9 @@ Termination, code shifter, pad and bias
 Each output pad is terminated to vcc by a network of rsil legs. Every leg has an HV PMOS switch
 at its vcc end, so the switch's source sits on the rail and its gate swings the full 2.5 V. The
 logic sets a 6-bit code at vdd level, and ``code_shift`` cells carry each bit up to vcc. The
-pad cell holds the ESD diodes and the pad capacitance, and ``bias`` turns the bench's 100 uA
-into the gate voltage of the unit tails. Every figure on this page is from the schematic, with
+pad cell holds the ESD diodes and the pad capacitance, and ``bias`` copies the bench's 100 uA
+into one current for each block, which the block turns into the gate voltage of its own unit
+tails. Every figure on this page is from the schematic, with
 the PDK's default junction areas and the wire loads written into the cells.
 
 Termination
@@ -157,21 +158,24 @@ The specification states 150 fF at typical, which holds over the whole swing of 
 Bias
 ----
 
-``bias`` mirrors 100 uA into a reference NMOS of 4.6/0.5 um whose drain a cascode (6/0.5 um)
-holds at 0.29 V. The cascode's gate is the ``iref`` pin, one rppd drop (2.9 kohm, 0.29 V) above
-``vbn``, so a unit tail (10/0.5 um) carries 250 uA with 0.3 V on its drain. The reference is 4.6
-um and not 4 um because a 10 um device in this model carries 2.9 times the current of a 4 um one
-at the same bias, not 2.5 times. A plain diode-connected reference would sit at its own V_GS
-(0.55 V) and leave a unit at 0.3 V with about 225 uA. ``vbn`` has 3.8 pF of cap_cmim beside the
-6.9 pF of the 150 tail gates it drives, and a 0.2 pF wire load. ``vcc`` is not used inside the
-cell.
+The reference in ``bias`` is an NMOS of 4.6/0.5 um whose drain a cascode (6/0.5 um) holds at
+0.29 V. The cascode's gate is the ``iref`` pin, one rppd drop (2.9 kohm, 0.29 V) above the
+reference's gate, so a unit tail (10/0.5 um) on that gate carries 250 uA with 0.3 V on its drain.
+The reference is 4.6 um and not 4 um because a 10 um device in this model carries 2.9 times the
+current of a 4 um one at the same bias, not 2.5 times. A plain diode-connected reference would
+sit at its own V_GS (0.55 V) and leave a unit at 0.3 V with about 225 uA.
+
+The cell mirrors the reference current through HV PMOS into one output for each block. Every
+block holds a copy of the same reference, cascode and drop resistor, with 1.34/0.5 um and
+1.7/0.5 um fingers of 25 uA at the reference's current density, and makes its own tail bias
+``nbias`` from its current (``nmod`` and ``nemp`` in the driver). The outputs, each block's
+decoupling and the per-block bench ``benches/term_bias.py`` with its figures are on the cells
+page.
 
 The unit's output resistance sets how its current grows with drain voltage, and the bias
-cannot change that. Cells whose tails sit higher than 0.3 V get more than 250 uA, as the table
-shows.
-
-``benches/term_bias.py`` ramps vcc and the reference current from zero in 100 ns with 150 unit
-tails on ``vbn``, and reads three more units with their drains at 0.3, 0.6 and 1.2 V.
+cannot change that. Cells whose tails sit higher than 0.3 V get more than 250 uA. The earlier
+version of ``benches/term_bias.py`` (at commit 8f18116), with 150 unit tails on one shared node
+(vbn) and 3.8 pF of decoupling, read units at three drain voltages:
 
 =======================  =====  =====  =====
 Figure                   tt     slow   fast
@@ -180,12 +184,10 @@ vbn, V                   0.543  0.596  0.497
 unit at 0.3 V, uA        250.5  239.9  259.2
 unit at 0.6 V, uA        277.9  268.3  288.4
 unit at 1.2 V, uA        312.2  297.8  327.9
-settled within 1 mV, ns  58.5   89.5   38.5
-worst against rating, %  63     70     57
-CPU time, s              1.4    1.4    1.4
 =======================  =====  =====  =====
 
-The settling time counts from the end of the supply ramp, and vbn rises without overshoot.
+A block's own node is a copy of the same reference at the same current density, so a unit at
+0.3 V on it carries what the second row shows within 3 uA (the figures are on the cells page).
 
 Not covered yet
 ---------------
