@@ -91,8 +91,9 @@ Switch share  load at 0/26/63, fF  code 26 from 1.6 V to 2.3 V, ohm
 The load at the calibrated codes hardly moves, while the resistance starts to follow the pad
 voltage. The cell keeps a third. At the fast corner the pad (140 fF at cap_bcs), the
 termination at code 6 (190 fF), 50 fF of output cells and 20 fF of wiring add up to about
-400 fF, over the 345 fF that 8 dB of return loss allows at 50 ohm. The return-loss row must be
-checked on the driver bench with this cell before the budget is shared out again.
+400 fF, over the 345 fF that 8 dB of return loss allows at 50 ohm. That is why a pad inductor
+now sits between the pad and the output stage, and the return-loss row is taken on the blocks
+bench with this cell behind it (see the pad inductor page).
 
 Code shifter
 ------------
