@@ -104,25 +104,41 @@ DC resistance at 105 C would be 1.2 ohm.
 Return loss
 -----------
 
-``benches/return_loss.py`` builds the output stage as the lane does: the bias cell from 100 uA,
-codes through code_shift cells, the predriver with its data inputs held through 50 ohm at vcc
-(``dp``) and vcc - 0.3 V (``dn``), the driver at modulation code 32, and the termination. The
-inductor and the pad cell follow on each side, and a differential port drives the pads through
-50 ohm a side. The port's centre tap is grounded through 1 uF, so at DC the pads see 100 ohm
-across them and no common-mode load, as they do from the far end. The AC sweep runs from 100 MHz
-to 8 GHz in 50 MHz steps at emphasis codes 0 and 7 and termination codes 26 (the lane's), 6 (the
-50 ohm code of the fast corner at -40 C) and 53 (that of the slow corner at 105 C). Every case
-runs again with the inductor shorted.
+The return-loss deck, ``benches/blocks/return_loss.sp``, builds the output stage as the lane does
+(``output_stage.inc``, see the blocks bench page): the bias cell from 100 uA, codes through
+code_shift cells, the predriver with its data inputs held through 50 ohm at vcc (``dp``) and
+vcc - 0.3 V (``dn``), the driver at modulation code 32, and the termination. The inductor and the
+pad cell follow on each side, and a differential port drives the pads through 50 ohm a side. The
+port's centre tap is grounded through 1 uF, so at DC the pads see 100 ohm across them and no
+common-mode load, as they do from the far end. The AC sweep runs from 100 MHz to 8 GHz in 50 MHz
+steps.
 
 Sdd11 comes from the port voltages through ``wachtel/return_loss.py``, and the deck prints its
-own worst return loss as a check on the measurement. The capacitance behind the inductor and the
-driver's real part are read at 8 GHz, a side. The first includes the inductor's own end
-capacitance at ``b``. The bench also names the code that calibration would pick at the corner,
-the one nearest 100 ohm across the pads at 100 MHz, and gives the figures at that code beside
-those over every code.
+own worst return loss, which must agree with the measurement within 0.001 dB. The capacitance
+behind the inductor and the driver's real part are read at 8 GHz, a side. The first includes the
+inductor's own end capacitance at ``b``.
 
-The figures below are from ``CORNER=NAME python3 benches/return_loss.py --spread``, with the
-0.7 nH spiral.
+Two scripts run the deck at emphasis codes 0 and 7 and termination codes 26 (the lane's), 6 (the
+50 ohm code of the fast corner at -40 C) and 53 (that of the slow corner at 105 C):
+
+* ``benches/blocks.py`` is the sign-off's blocks bench. It adds the code that calibration would
+  find at the corner, the one nearest 50 ohm a side in the termination deck, and runs every case
+  with the inductor at its low end (lscale 0.85). Its ``return_loss_db``, the worst over
+  frequency and both emphasis codes at that code, is the return_loss row.
+* ``benches/return_loss.py`` (``make return_loss``) is the spread sweep. It runs the nominal
+  inductor, the inductor shorted (unless ``--no-short``) and the points of the spread that
+  ``--spread`` names (all of them when it names none). It takes as calibrated the one of its
+  three codes nearest 100 ohm across the pads at 100 MHz, and its ``return_loss_db`` is the worst
+  at that code, nominal and over the spread.
+
+With the redesigned output stage the return loss at the calibrated codes is 11.79 to 12.19 dB
+with the inductor at its low end, above the 8 dB row and the 10 dB goal at every corner. The
+driver page gives these figures with the capacitance behind the inductor and the driver's real
+part (``benches/return_loss.py --spread l_low --no-short``).
+
+We chose the inductor with the output stage as it stood before its redesign. The figures below
+are from ``CORNER=NAME python3 benches/return_loss.py --spread`` on that stage, with the 0.7 nH
+spiral.
 
 =========================================  =======  =======  =======
 Figure                                     tt       slow     fast
@@ -143,26 +159,23 @@ inductor_ohm_dc                            0.687    0.890    0.513
 cpu_s                                      149      203      154
 =========================================  =======  =======  =======
 
-The return_loss row takes ``return_loss_db``, the worst over frequency and both emphasis codes
-at the calibrated code, nominal and over the inductor's spread. Under sign-off the blocks bench
-runs ``--spread l_low --no-short``: the low end of the inductance, which was the worst point of
-the spread at every corner, and no run with the inductor shorted. At the calibrated code every
-corner holds 8 dB over the inductor's whole spread, and the
-nominal inductor reaches 10 dB. The worst case is emphasis code 7 at 8 GHz, and the low end of
-the inductance (lscale 0.85) is the worst point of the spread. A low Q helps, because the loss
-damps the pi-section.
+At the calibrated code every corner held 8 dB over the inductor's whole spread, and the nominal
+inductor reached 10 dB. The worst case was emphasis code 7 at 8 GHz, and the low end of the
+inductance (lscale 0.85) was the worst point of the spread at every corner, which is why the
+blocks bench runs that point alone. A low Q helps, because the loss damps the pi-section.
 
-The figures over every code are lower because codes 6 and 26 at the slow corner and codes 26 and
-53 at the fast corner leave the pads far from 50 ohm (48 to 222 ohm across them at 100 MHz).
-At the slow corner with code 6 and emphasis code 7 the pads sit low enough to saturate the
-output cells, which shows as a positive real part (+37.6 mS) and 869 fF behind the inductor.
+The figures over every code were lower because codes 6 and 26 at the slow corner and codes 26
+and 53 at the fast corner leave the pads far from 50 ohm (48 to 222 ohm across them at 100 MHz).
+At the slow corner with code 6 and emphasis code 7 the pads sat low enough to saturate the
+output cells, which showed as a positive real part (+37.6 mS) and 869 fF behind the inductor.
 
 Choice of inductance
 ~~~~~~~~~~~~~~~~~~~~
 
-``--inductance 0.85`` and ``--inductance 1.0`` (with ``--spread``) run spirals of the same two turns, each widened to
-keep 0.89 ohm at 105 C (183 um across and 18 um wide, 210 um across and 20 um wide), so the larger
-ones also bring more capacitance.
+``--inductance 0.85`` and ``--inductance 1.0`` (with ``--spread``) run spirals of the same two
+turns, each widened to keep 0.89 ohm at 105 C (183 um across and 18 um wide, 210 um across and
+20 um wide), so the larger ones also bring more capacitance. These runs, too, were made on the
+output stage before its redesign.
 
 ===========================================  ======  ======  ======
 Figure, worst of tt, slow and fast           0.7 nH  0.85    1.0
@@ -175,21 +188,22 @@ same over the spread, dB                     5.23    5.18    4.32
 behind the inductor at the code, fF          453.1   466.6   479.4
 ===========================================  ======  ======  ======
 
-At the calibrated codes 1.0 nH gives the best worst case, 0.2 dB ahead of 0.85 nH, and 0.85 nH
-is 1.2 dB ahead of 0.7 nH. The collectors overshoot more with each step up in inductance, and
-the capacitance behind the inductor grows by 13 fF a step. We keep 0.7 nH in the cell, because
+At the calibrated codes 1.0 nH gave the best worst case, 0.2 dB ahead of 0.85 nH, and 0.85 nH
+was 1.2 dB ahead of 0.7 nH. The collectors overshoot more with each step up in inductance, and
+the capacitance behind the inductor grew by 13 fF a step. We keep 0.7 nH in the cell, because
 it holds 8 dB over its spread at the calibrated code at every corner, and the larger spirals buy
 margin only at the cost of overshoot and of the budget behind the inductor.
 
 Open points
 -----------
 
-* The capacitance behind the inductor is 398 to 453 fF at the calibrated codes, against a budget
-  of 330 fF, and the driver's real part at 8 GHz is -3.3 to -4.1 mS, against a floor of -2 mS.
-  Both come from the present driver and termination, which this page does not change.
-* The return loss over every code falls to 5.9 to 9.2 dB (5.2 over the spread), at codes that
-  calibration would not pick at those corners.
+* The capacitance behind the inductor is 357 to 367 fF at the calibrated codes, over the 330 fF
+  budget. The driver's real part at 8 GHz is -1.4 to -1.9 mS over the codes run (the saturated
+  slow code 6 aside), above its -2 mS floor (see the driver page).
+* The return loss over codes 6, 26 and 53 falls to 6.7 dB with the inductor at its low end, at
+  codes that calibration would not pick at those corners. The termination's end codes 0 and 63
+  have not been run.
 * L, R and C of the spiral are estimates from closed-form expressions. No field solver has been
   run on it.
-* The collector overshoot with the inductor in place has not been simulated here. The bench
-  runs only the AC sweep.
+* The return-loss deck runs only the AC sweep. The collectors' excursion with the inductor in
+  place comes from the driver bench and the blocks bench's stress runs (see their pages).
