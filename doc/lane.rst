@@ -27,8 +27,9 @@ Start
 
 The lane starts from its DC operating point with rst_n asserted and the clock sources at their
 starting levels (p low, n high). There is no power ramp, no ``uic`` and no ``.ic``. The deck
-always carries a few node sets: the tail bias, the CMOS clock and reset nets, the internal state
-of the three cmos_div2 (set to their reset state), the shift and loop nodes of both cml_to_cmos
+always carries a few node sets: the bias cell's reference gate, its PMOS gate and every output
+at the level a block's unit holds it, the CMOS clock and reset nets, the internal state of the
+three cmos_div2 (set to their reset state), the shift and loop nodes of both cml_to_cmos
 (from the clock path's own operating point, which the lane runs first anyway to time its
 sources), and the latch and outputs of each code_shift in the state of its code bit. Without
 the code shifters' node sets Newton failed at the slow corner: the output stage with its
@@ -39,12 +40,22 @@ node, taken from the same deck's operating point at tt, where ngspice has always
 Under KLU the fast lane needed that second start. Under Sparse 1.3 all three corners start from
 the deck's own node sets. Note that ngspice falls back on gmin stepping at every corner for this
 deck, and that the point it finds there is a true DC point. No optran is tried on the whole
-lane: a 5 ns one left vbn at 0.137 V against 0.596 V at slow, and a 300 ns one left the output
-stage in a state from which the transient stopped.
+lane: a 5 ns one left the tail bias (then one shared node, vbn) at 0.137 V against 0.596 V at
+slow, and a 300 ns one left the output stage in a state from which the transient stopped.
 
-The lane at the three corners, each from ``CORNER=<corner> python3 benches/lane.py --eye
-build/eye_far_<corner>.png`` on the present cells (schematic, hand-set codes 26, 32 and 7, the
-pad inductors at their nominal 0.7 nH), with 256 bits compared:
+rst_n is released at 1.5 ns. The CMOS clock ck1 starts about 1.5 ns later, and the sources start
+one ck1 period after its first rising edge. The far end is compared from five 1 GHz frames after
+the sources start, which leaves about 1.8 ns of settled line ahead of the first compared bit at
+tt.
+
+Runs before the per-block bias
+------------------------------
+
+The lane's figures on the present cells are in the results table in README. The table below
+comes from the lane before every block made its own bias and before the output stage's
+redesign, each from ``CORNER=<corner> python3 benches/lane.py --eye build/eye_far_<corner>.png``
+(schematic, hand-set codes 26, 32 and 7, no code step, the pad inductors at their nominal
+0.7 nH), with 256 bits compared:
 
 ========  ======  ==========  =========  ========  =====  ==========  ============  =======
 Corner    Errors  Eye height  Eye width  Energy    SOA    MOS stress  Final launch  CPU
@@ -60,23 +71,43 @@ slow, and 227 mV and 0.865 UI at fast. An earlier run under KLU with the inducto
 machine shared with other runs. ``signoff sim signoff/tx.toml lane --corner tt``, which feeds
 the lane its cell list through ``$SIGNOFF_NETLIST``, printed the same tt figures (1709 CPU s).
 The far-end eyes at tt and slow are in ``doc/img/eye_far_tt.png`` and
-``doc/img/eye_far_slow.png`` (schematic lane). The energy row is specified at tt alone. At fast
-the driver's HBTs pass their V_CE limit on every edge (the SOA column: the slices' and main
-cells' collectors at stp and stn, up to 1.74 V against 1.6 V, where the lane without the
-inductors reached 1.68 V), which the output stage's redesign has to remove, and a cmos_mux2
-latch pass gate sees 1.38 V against 1.32 V.
+``doc/img/eye_far_slow.png`` (schematic lane, from the same runs). The energy row is specified
+at tt alone. At fast the driver's HBTs passed their V_CE limit on every edge (the SOA column: the
+slices' and main cells' collectors at stp and stn, up to 1.74 V against 1.6 V, where the lane
+without the inductors reached 1.68 V), which the output stage's redesign set out to remove, and
+a cmos_mux2 latch pass gate saw 1.38 V against 1.32 V.
 
-The lane prints vbn at t = 0 next to the operating point of the bias cell alone and stops if
-they differ by more than 2 mV, because a figure taken while a tail bias is still charging is not
-the circuit's own. The check runs in ngspice at the first time point, before the transient goes
-on (``stop when time > 0``, then ``resume``), so a wrong start costs seconds, not the whole run;
-a start stopped there counts as no operating point, and the next start is tried. vbn and the
-bias cell alone agree within 0.1 mV at tt, slow and fast (0.5429, 0.5964 and 0.4967 V).
+Bias check
+----------
 
-rst_n is released at 1.5 ns. The CMOS clock ck1 starts about 1.5 ns later, and the sources start
-one ck1 period after its first rising edge. The far end is compared from five 1 GHz frames after
-the sources start, which leaves about 1.8 ns of settled line ahead of the first compared bit at
-tt.
+A figure taken while a tail bias is still charging is not the circuit's own, so the lane checks
+the bias before it goes on. It first finds the operating point of the bias cell alone with one
+copy of the reference on ``ipd``, the value every block's node should take, because each block
+holds a copy of the same reference at the same current density. In the lane's transient,
+ngspice then reads the predriver's ``xpd.nbias`` at the first time point (``stop when time >
+0``), stops the run if it lies more than 5 mV from that value (``BLOCK_TOLERANCE``), and
+otherwise resumes. A wrong start therefore costs seconds, not the whole run, and a start stopped
+there counts as no operating point, so the next start is tried. After the run ``check_bias``
+reads every block's node at t = 0 (``nbias``, and ``nmod`` and ``nemp`` in the driver) against
+the same value and the same 5 mV, and the lane fails on any of them.
+
+When every tail still sat on the shared vbn, the check was 2 mV on vbn alone, and vbn and the
+bias cell alone agreed within 0.1 mV at tt, slow and fast (0.5429, 0.5964 and 0.4967 V).
+
+Modulation code step
+--------------------
+
+The background loop will move the modulation code by one step at a time in traffic, and 12 mA
+sits at code 31.5, so it dithers across the carry into the top thermometer segments. The lane
+makes one such step: the code falls from 32 to 31 half way through the compared bits, after bit
+128 of 256 (``MODULATION_STEP`` and ``MODULATION_STEP_AT``, printed as ``modulation_step_bit``).
+Each changed bit is a vdd-level source with a 100 ps edge into its own code_shift, as for the
+other codes. The step takes the second 16-unit segment out of the tail and puts bits 0 to 3 in.
+The far-end bit compare and eye therefore include whatever the step does to the swing and the
+bias nodes, and the bench fails if the step would fall inside the energy window or the settling
+time ahead of it. No separate figure of the disturbance is printed. The code-step bench of the
+design review, with the disturbance outside the stepped block and its settling time, is not
+built.
 
 Final mux clocks
 ----------------
@@ -95,22 +126,24 @@ span, as a phase after the select clock's rising crossing at the sources, printe
 Figures
 -------
 
-==================  ========================================================================
-Figure              Meaning
-==================  ========================================================================
-errors              far-end decisions against the bits sent, at the best sampling phase
-recurrence_errors   far-end decisions against b[n] = b[n-6] xor b[n-7]
-bits                bits compared (256, two PRBS7 periods and two bits)
-eye_height_mv       inner eye height at the sampling phase
-eye_width_ui        eye width at 0 V
-soa_warnings        ngspice safe-operating-area lines (``.option warn=1``)
-mos_stress_pct      worst MOS terminal pair against its rating (1.32 V LV, 3.6 V HV)
-energy_pj_bit       at tt, see below
-final_launch_*_ps   earliest and latest 4 GHz stage crossing after the final mux's select edge
-vbn_start_v         the tail bias at t = 0
-cpu_s               CPU time of the whole bench, ngspice runs included
-cpu_s_per_bit       cpu_s over the bits compared
-==================  ========================================================================
+====================  ========================================================================
+Figure                Meaning
+====================  ========================================================================
+errors                far-end decisions against the bits sent, at the best sampling phase
+recurrence_errors     far-end decisions against b[n] = b[n-6] xor b[n-7]
+bits                  bits compared (256, two PRBS7 periods and two bits)
+eye_height_mv         inner eye height at the sampling phase
+eye_width_ui          eye width at 0 V
+soa_warnings          ngspice safe-operating-area lines (``.option warn=1``)
+mos_stress_pct        worst MOS terminal pair against its rating (1.32 V LV, 3.6 V HV)
+energy_pj_bit         at tt, see below
+final_launch_*_ps     earliest and latest 4 GHz stage crossing after the final mux's select edge
+vbn_start_v           the predriver's bias node (``xpd.nbias``) at t = 0
+bias_start_offset_mv  largest distance of a block's bias node at t = 0 from the bias cell alone
+modulation_step_bit   compared bit at which the modulation code steps from 32 to 31
+cpu_s                 CPU time of the whole bench, ngspice runs included
+cpu_s_per_bit         cpu_s over the bits compared
+====================  ========================================================================
 
 Energy per bit
 --------------
@@ -122,8 +155,14 @@ at the same corner has the chain with the clock loads of all sixteen 4:1 stages.
 therefore the lane's whole power less its own clock chain, plus the mux4 deck's clock chain, plus
 sixteen times one 4:1 stage, divided by 16 Gb/s. The clock chain is counted once.
 
-Time step
----------
+Time step and integration
+-------------------------
+
+The lane integrates with gear (``.option method=gear``, placed with the data path, so it holds
+for the whole lane deck). With the trapezoidal rule, once every block had its own bias node, the
+lane at tt stopped on a time step too small in the I clock buffer 5 ps after a source edge, at
+1.588 ns. The same deck with gear ran through. The clock-path decks (the lane's own clock run,
+the boundary and start-up benches) keep the trapezoidal rule.
 
 The transient's step is left to ngspice, with 50 ps at most. Once, at tt, the same lane was run
 with a 1 ps maximum step as a reference (``python3 benches/lane.py --max-step 1e-12``, with the
@@ -183,9 +222,10 @@ It costs more (below).
 Cost
 ----
 
-A lane run costs 22 to 33 CPU minutes on Sparse 1.3 (1328 s at slow, 1610 s at tt and 1994 s at
-fast, on a machine shared with other runs, 5.2 to 7.8 CPU s a bit), against 15 to 18 CPU minutes
-under KLU without the inductors, so the three corners run in parallel. The lane's own mux4 run
+In the runs of the table above, before the per-block bias and gear integration, a lane run cost
+22 to 33 CPU minutes on Sparse 1.3 (1328 s at slow, 1610 s at tt and 1994 s at fast, on a machine
+shared with other runs, 5.2 to 7.8 CPU s a bit), against 15 to 18 CPU minutes under KLU without
+the inductors, so the three corners run in parallel. The lane's own mux4 run
 compares 64 bits at each 4:1 output, enough for the arrival and the power, and takes about
 110 CPU s at tt. At fast the SOA lines add their own cost.
 
