@@ -181,19 +181,19 @@ plan revised where a fault lay between blocks.
      - high
      - A capacitance budget for each part of a side, at every code. The fixed leg loses its always-on 222 um switch, the switched legs shrink to what the corners need, the output cells are sized for current density, and the follower is stiff enough at 8 GHz that an on slice adds no Miller capacitance. The budget itself was later replaced (32 and 35).
      - return_loss row on the blocks bench at every corner and emphasis code, each part's capacitance printed
-     - return_loss row on the blocks bench at every corner (9.5, 8.8 and 10.2 dB at tt, slow and fast at the calibrated code); each share printed as capacitance behind the inductor (398 to 453 fF, over budget) but not yet split by part
+     - return_loss row on the blocks bench at every corner; with the redesigned output stage 11.79 to 12.19 dB at the calibrated code with the inductor at its low end, and 357 to 367 fF behind the inductor, over budget (driver page); the shares are not yet split by part
    * - 22
      - Modulation code 31 to 32 in traffic charges bit 5's gates from the shared vbn node (3.8 pF against about 7 pF of tail gates). vbn dips 24 mV, and every tail of the slice loses 13 to 15 % of its current for 65 to 85 ns.
      - high
      - A current for each block, turned into its own bias with its own decoupling. DAC bits steer at the drain or switch gates from a bias of their own. A code step moves no tail outside its block by more than 0.5 %.
      - code-step bench (modulation 31 to 32 and back, emphasis 3 to 4, termination across its top bit) printing the worst disturbance outside the stepped block and the settling time; a code step inside the lane's window
-     - not built yet
+     - per-block bias built: 38 outputs of the bias cell, each block with its own node and decoupling, the DAC steered at the drain on its own node (nmod), the slices switched from theirs (nemp); the lane steps the modulation code from 32 to 31 half way through its compared bits; the code-step bench with the disturbance and settling figures is not built
    * - 23
      - Newton finds no operating point for the whole lane, so it powers up with uic, and the bias (100 uA into about 10 pF) needs about 60 ns to settle. The lane stopped at its own bias check at every corner.
      - high
      - Start from the DC operating point with rst_n asserted, KLU and ten node sets (40 CPU s at tt), and the per-block bias of 22.
      - lane prints vbn at t = 0 against the bias cell's own operating point; start-up bench under sign-off
-     - lane starts from its operating point at every corner (Newton with the code shifters' node sets, else node sets on every node from the same circuit at tt), and checks vbn at the first time point; start-up bench under sign-off
+     - lane starts from its operating point (Newton with the code shifters' node sets, else node sets on every node from the same circuit at tt, on Sparse 1.3 with gear integration), and checks every block's bias node at t = 0 within 5 mV of the bias cell's own operating point, the predriver's first; start-up bench under sign-off with the same check
    * - 24
      - At tt, from the operating point, the level-shifted stream into the first cml_dff changes 0 to 18 ps before the rising c2b edge. One retimer never follows its input, the far end is mostly wrong, and reltol changes which bits come out.
      - high
@@ -217,13 +217,13 @@ plan revised where a fault lay between blocks.
      - medium
      - Emphasis base lift that follows temperature down to -40 C, with V_BC at slow 105 C checked again (0.26 V now).
      - driver bench at the crossings, SOA warnings counted
-     - driver bench run at every crossing, the case reproduced (1.643 V, 15 warnings); not mended, pending with the output stage
+     - mended by the redesigned output stage (PTAT level shift, common-mode bleed): the driver bench at slow_cold gives 1.513 V of settled V_CE on the slices and 0.433 V on the main tail, with no SOA warnings at any corner or crossing
    * - 28
      - At slow and 105 C the predriver's rsil tail drop leaves 0.22 V on its tail and +0.46 V of V_BC on its input pair, and its loads grow 41 %.
      - medium
      - rppd for the tail drop and the loads, so swing and tail hold over temperature.
      - driver bench printing the predriver's tail voltage and V_BC at every corner
-     - not built yet
+     - yes: rppd tail drop and loads; the driver bench prints the input pair's V_BC (0.404 V at slow) and the tail and unit drains (0.52 V on the units at slow, 0.34 V at slow_cold) at every corner and crossing
    * - 29
      - Of 27 slips planted in copies of the measurement code, five passed every test: an ignored eye threshold, delay_after by mean and from the wrong side of an edge, duty_cycle from the first period only, and ui_width.lag by mean.
      - low
@@ -258,19 +258,19 @@ plan alone. Each fault was checked by arithmetic before the plan was changed.
      - high
      - The V_CE target of 1.55 V holds on a code-7 emphasised edge at the fast corner (about 1.34 V at code 0 in DC), and the emphasis bases carry the same tracking shift as the main bases.
      - driver bench and the lane's device_stress row at every corner at codes 0 and 7, with 1010 and isolated bits
-     - not built yet
+     - driver bench at every code, corner and crossing: 1.527 V (main) and 1.545 V (slices) on code-7 edges at the fast corner, no SOA warnings; the level shift no longer tracks the code, and the bleed holds the pad common mode instead (driver page); the lane's device_stress row: see the results table in README
    * - 32
      - The 335 fF budget gives 8.2 dB at 50 ohm and 7.9 dB at 54 ohm, and a driver conductance of -1.1 mS at 8 GHz takes the rest. The fixed leg's wide rsil adds 40 to 80 fF of plate capacitance that a switch-only share leaves out.
      - medium
      - Each share taken at its own worst corner, the legs' rsil counted in the termination's share, and a floor on the driver's real part at 8 GHz. The figures were later replaced by the budget of 35.
      - return_loss row at every corner and code, each share and the driver's real part printed
-     - driver's real part printed by the return-loss bench (-3.3 to -4.1 mS at the calibrated code, below the -2 mS floor); the shares not yet split
+     - driver's real part printed by the blocks bench and the return-loss sweep: -1.44 to -1.69 mS at the calibrated code with the redesigned output stage, above the -2 mS floor (driver page); the shares not yet split
    * - 33
      - A top DAC bit switched from a node twenty times its gate capacitance still dips by 1/21 of V_GS (about 38 mV), moving the tail by over 20 % for 40 to 55 ns. 12 mA sits at code 31.5, so the background loop dithers across that bit.
      - medium
      - The modulation DAC steers at the drain with its gates fixed, the steering switch fits in the tail's headroom, and the top two bits are split into thermometer units.
      - code-step bench of 22 across codes 31 and 32
-     - not built yet
+     - DAC built as the fix describes (HV steering switches, bits 4 and 5 as three 16-unit segments); the lane steps the code from 32 to 31 in traffic; the code-step bench is not built
    * - 34
      - Moving the retimers to the falling c2b edge, chosen from the CMOS window alone, moves every retimer output 250 ps later into the half in which the first cml_mux2 selects it, so every transition of that stream glitches.
      - medium
@@ -306,7 +306,7 @@ independently, from the requirements and the plan alone.
      - high
      - The smallest inductor that holds return loss with margin (about 0.7 nH, 50 to 110 mV of overshoot), 0.15 V of edge excursion in the headroom budget, and the level shift centred against it.
      - driver bench and lane with the inductor in place, V_CE and V_BC at the collectors at every corner and code, SOA warnings counted
-     - driver bench with the inductor at tt only (1.65 V V_CE, 20 SOA lines); the lane does not carry the inductor yet
+     - driver bench with the inductor at every corner and crossing: V_CE 1.581 V at most (slices, slow_cold), no SOA warnings, but V_BC at slow 105 C 0.31 to 0.32 V against 0.1 V (driver page); the lane carries the inductor, its figures in the results table in README
    * - 37
      - Per-code steps taken into a resistive load and passed through the pads alone read the far-end eye 9 to 14 % low against the same network with the spiral. That is more than half of the 20 % agreement, and it skews the emphasis code that the logic picks.
      - medium
@@ -318,7 +318,7 @@ independently, from the requirements and the plan alone.
      - medium
      - A temperature coefficient and spread parameters (L 15 % and C 30 % either way, Q from 5 to 20) with the rows held at the worst, figures labelled as an extracted driver with an estimated inductor, a field-solver check kept in the pending list until a solver can be installed, and the kit's marker once the spiral is drawn.
      - return-loss and stress figures of the blocks bench over the spread
-     - the model, its temperature coefficient and spread parameters, the return-loss figures over the spread (make return_loss); the stress figures over the spread and the field-solver check are not done
+     - the model, its temperature coefficient and spread parameters, the return-loss figures over the spread (make return_loss), the stress figures at the spread's two worst points at emphasis code 7 (blocks bench, every run); the field-solver check is not done
    * - 39
      - Sized for the full output current or for ESD, a 5 um spiral has 3.5 ohm at 105 C (term_ohm at the pad 54.1 ohm), and a 20 to 30 um one carries 130 to 240 fF and resonates at 12 to 17 GHz.
      - medium
