@@ -58,7 +58,7 @@ by file.
 * The substrate's own loss is not modelled. The Q parameter below covers it.
 
 The series inductor ``lmain`` is the last element before ``b`` and carries the whole series
-current, and the return-loss bench reads that current to find the admittance behind the inductor.
+current, and the return-loss deck saves that current to find the admittance behind the inductor.
 
 ======  =========  ======================================================================
 Port    Side       Connects to
@@ -84,7 +84,8 @@ space       2.1u                 drawn geometry
 The q setting holds its Q exactly at 27 C. At 105 C the metal's resistance rises and the same
 setting gives 4.8 instead of 5 and 17.5 instead of 20.
 
-The model at the three corners, from the bench's run of the inductor alone (b grounded):
+The model at the three corners, from the inductor deck (``benches/blocks/inductor.sp``, b
+shorted to ground) as the spread sweep runs it:
 
 =====================  ======  =======  =======
 Figure                 fast    tt       slow
