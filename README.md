@@ -25,10 +25,9 @@ Every figure below comes from the schematic (no block is drawn yet, and the chan
 ladder netlist), at the worst corner named, in the clean-clone sign-off run named above the
 table. The table is written by `python3 tools/results.py` from that run's
 `build/signoff/tx/spec/values.csv`. The lane runs at hand-set codes (termination 26, modulation
-32, emphasis 7) until the logic finds them on the model.
-
-The lane's figures at all three corners, from runs of the present tree outside sign-off, are in
-the lane's notes (`doc/lane.rst`).
+32 with one step to 31 half way through its compared bits, emphasis 7) until the logic finds
+them on the model; the blocks bench takes the termination code nearest 50 ohm a side at its
+corner and temperature. Both include the pad inductor between the output stage and each pad.
 
 <!-- results start -->
 <!-- written by tools/results.py; do not edit by hand -->
@@ -107,15 +106,15 @@ make lane     # creates build/venv from requirements.txt, runs the lane at tt, w
 make test     # the measurement tests, in the same environment
 ```
 
-`make lane CORNER=slow` runs another corner; a lane run takes 15 to 20 CPU minutes. The project
+`make lane CORNER=slow` runs another corner; a lane run takes 20 to 35 CPU minutes. The project
 needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under `$PDK_ROOT`, `patch`, and
 `signoff`, the sign-off tool that judges every row of the specification
 (`signoff run signoff/tx.toml`). Only a run that ends in SIGNOFF PASS is signed off. CI
 (`.ci/run`) installs what it uses, runs `make test` and then `signoff run` on every configuration
 in `signoff/`.
 
-`make mux4`, `make channel`, `make boundary`, `make startup` and `make return_loss` run those
-benches alone at `CORNER`. The crossings of the corners (`CORNER=slow_cold`, `fast_hot_low`, `slow_fast_passives`,
+`make mux4`, `make channel`, `make boundary`, `make startup`, `make blocks` and `make return_loss`
+run those benches alone at `CORNER` (`return_loss` sweeps the pad inductor's spread). The crossings of the corners (`CORNER=slow_cold`, `fast_hot_low`, `slow_fast_passives`,
 `fast_slow_passives`) run outside sign-off; `doc/crossings.rst` has their results.
 
 ## Layout of the repository
@@ -123,8 +122,8 @@ benches alone at `CORNER`. The crossings of the corners (`CORNER=slow_cold`, `fa
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, sizes with their reasons |
-| benches/ | ngspice benches, as Python scripts that build and run their decks; serializer.py holds the CMOS-to-CML netlist that the lane and the boundary bench share |
-| wachtel/ | measurement code and the channel model |
+| benches/ | ngspice benches: plain decks (benches/blocks/) and the Python scripts that fill in their codes, or build and run their decks; serializer.py holds the CMOS-to-CML netlist that the lane and the boundary bench share, bias_cell.py the bias cell's outputs |
+| wachtel/ | measurement code (eye, bit compare, edges, boost, return loss, launch swing, stress) and the channel model |
 | tests/ | pytest tests of the measurement code; tests/cases holds their inputs, tests/slips and tests/faults the planted bugs |
 | doc/ | design notes, the bit-order table, the design review, the failures met |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
