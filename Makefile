@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python3
 STAMP := $(VENV)/installed
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: test lane mux4 channel boundary startup blocks return_loss signoff clean
+.PHONY: test lane mux4 channel boundary startup blocks return_loss code_step signoff clean
 
 $(STAMP): requirements.txt
 	python3 -m venv $(VENV)
@@ -32,6 +32,9 @@ blocks: $(STAMP)
 
 return_loss: $(STAMP)
 	CORNER=$(CORNER) $(PYTHON) benches/return_loss.py --spread
+
+code_step: $(STAMP)
+	CORNER=$(CORNER) $(PYTHON) benches/code_step.py
 
 channel: $(STAMP)
 	$(PYTHON) -m wachtel.channel
