@@ -209,6 +209,31 @@ DAC code step (open)
    different times through the wide switch gates. The skew of the bit edges is still to be
    matched, and the design review's code-step bench still to be written.
 
+Code steps against the 0.5 % and 20 ns rule (open)
+   The code-step bench (``CORNER=NAME python3 benches/code_step.py``, schematic) misses the rule
+   in three places. The bias cell's shared gate moves by 0.12 mV at most, so every miss is
+   coupling inside the driver.
+
+   The modulation step settles in 17.3 to 23.1 ns from 31 to 32 and in 21.0 to 30.1 ns from 32
+   back to 31 (fast to slow), against 20 ns, and moves no other block by more than 0.41 %. The
+   steered segments' drains jump, and the units' drain-gate capacitance kicks ``nmod`` by 2.3 to
+   5.2 mV. The node recovers with a time constant near 6 ns at tt, and 1 % of a 187.5 uA step is
+   0.02 % of the DAC's current, which takes about five time constants.
+
+   The emphasis step dips ``nemp`` by 63 mV at every corner, because the new slice's pass
+   switch shares the node's charge with ten unit gates that sat at 0 V. The emphasis tails drop
+   by a third at tt and settle in 47 to 73 ns. The modulation block moves by 0.42, 0.59 and 0.90 %
+   (tt, slow, fast), because the two blocks share the main tail (the slices' compensation units)
+   and the bleed emitters (the slices' bleed units and the ``nmod`` keepers). Without the
+   keepers the DAC units and floor still move 0.28 to 0.64 %, and ``nmod`` moves 0.4 to 0.8 mV.
+
+   The termination step moves the emphasis block by 0.46, 0.71 and 0.52 % and the modulation
+   block by 0.16 to 0.25 %, both about 2 ns after the edge. The two move in about the ratio of
+   their bleed currents (39 % of the emphasis block's current, 11 % of the modulation block's),
+   which points to the pad common mode reaching the bleed emitters. The termination's own
+   current, which is the driver's collector current, settles in 22 to 35 ns within 0.01 % of
+   its level as the driver's tails recover.
+
 V_BC at slow on emphasised edges (open)
    With V_CE held under 1.6 V at slow, the main and slice cells reach 0.31 and 0.32 V of
    forward V_BC on code-7 edges at slow, against 0.1 V. The sum V_CE + V_BC is the collector excursion
