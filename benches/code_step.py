@@ -7,8 +7,6 @@ import resource
 import sys
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
@@ -20,18 +18,22 @@ DECK = ROOT / "benches" / "code_step.sp"
 CELLS = ["bias", "code_shift", "cml_latch", "cml_mux2", "clock_buffer", "final_mux", "predriver", "driver",
          "termination", "pad_inductor", "pad"]
 
-# Step times as the deck sets them. The level before a step is the mean of the 2 ns ahead of it
-# and the final level the mean of the last 5 ns of its hold.
-STEPS = {"mod": (5e-9, 45e-9), "mod_back": (45e-9, 85e-9), "emp": (85e-9, 205e-9), "term": (205e-9, 245e-9)}
+# Each step runs from its own time to the next, as the deck's parameters name them. The level
+# before a step is the mean of the 2 ns ahead of it and the final level the mean of the last
+# 5 ns of its hold.
+STEP_TIMES = {"mod": ("t_mod_up", "t_mod_down"), "mod_back": ("t_mod_down", "t_emph"), "emp": ("t_emph", "t_term"),
+              "term": ("t_term", "t_stop")}
 BEFORE = 2e-9
 FINAL = 5e-9
 DECK_TOLERANCE_UA = 0.5
 
-# Tail currents of each block, as vectors of the raw file. The driver's two blocks are sums of
-# their devices' drain currents; the others are their supply currents (a source's current
-# reads negative as it leaves vcc).
-BLOCKS = {"predriver": ("i(vspd)", -1), "final_mux": ("i(vsfm)", -1), "clock_buffer": ("i(vsckb)", -1),
-          "cml_mux2": ("i(vsmux)", -1), "modulation": ("mod_units", 1), "emphasis": ("emp_tails", 1)}
+# Tail currents of each block, as vectors of the raw file and their signs. The driver's two
+# blocks are sums of their devices' drain currents, the others their supply currents. ngspice
+# counts a source's current from its first node through it, which is positive for the supplies
+# and negative for the termination's 0 V sources, which carry current from the termination to
+# the pads' nodes.
+BLOCKS = {"predriver": ("i(vspd)", 1), "final_mux": ("i(vsfm)", 1), "clock_buffer": ("i(vsckb)", 1),
+          "cml_mux2": ("i(vsmux)", 1), "modulation": ("mod_units", 1), "emphasis": ("emp_tails", 1)}
 
 # The stepped block's own current, and the blocks that must not move: the termination takes no
 # bias, so its step is judged on every biased block.
@@ -76,6 +78,20 @@ def deck_text():
     return "\n".join(lines) + "\n"
 
 
+def step_times(text):
+    """{step: (start, stop)} in seconds from the deck's step-time parameters."""
+    found = {}
+    for name, value in re.findall(r"\b(t_\w+)=([0-9.]+)n\b", text):
+        found[name] = float(value) * 1e-9
+    missing = {name for pair in STEP_TIMES.values() for name in pair} - set(found)
+    if missing:
+        raise BlocksError(f"{DECK.name} sets no {', '.join(sorted(missing))} in ns")
+    steps = {step: (found[start], found[stop]) for step, (start, stop) in STEP_TIMES.items()}
+    if any(start - BEFORE < 0 or stop - FINAL <= start for start, stop in steps.values()):
+        raise BlocksError(f"{DECK.name} leaves a step no room for its windows")
+    return steps
+
+
 def vector(waves, name, sign):
     # ngspice files a vector that a let makes from currents as i(name)
     for key in (name, f"i({name})"):
@@ -84,9 +100,9 @@ def vector(waves, name, sign):
     raise BlocksError(f"the run holds no vector {name}")
 
 
-def step_figures(time, waves):
+def step_figures(steps, time, waves):
     figures, levels = {}, {}
-    for step, (start, stop) in STEPS.items():
+    for step, (start, stop) in steps.items():
         before = (start - BEFORE, start)
         final = (stop - FINAL, stop)
         name, sign = STEPPED[step]
@@ -121,11 +137,13 @@ def main():
     folder = spice.run_folder(NAME)
     raw = folder / "code_step.raw"
     raw.unlink(missing_ok=True)
-    _, printed = spice.run(deck_text(), folder, NAME)
+    text = deck_text()
+    steps = step_times(text)
+    _, printed = spice.run(text, folder, NAME)
     waves = spice.read_raw(raw)
     time = waves["time"]
 
-    figures, levels = step_figures(time, waves)
+    figures, levels = step_figures(steps, time, waves)
     for name, (step, which) in DECK_LEVELS.items():
         (value,) = spice.need(printed, name)
         sign = STEPPED[step][1]
@@ -137,7 +155,7 @@ def main():
     pad = vector(waves, "pad_v", 1)
     glitches = []
     for step in ("mod", "mod_back"):
-        start, stop = STEPS[step]
+        start, stop = steps[step]
         glitches.append(settling.excursion(time, pad, start, stop, (start - BEFORE, start), (stop - FINAL, stop)))
         figures[f"{step}_pad_step_mv"] = (settling.mean(time, pad, stop - FINAL, stop)
                                           - settling.mean(time, pad, start - BEFORE, start)) * 1e3

@@ -199,6 +199,7 @@ Xpadn padn vcc_pad 0 pad
 run
 
 * tail currents inside the driver, from the devices' drain currents
+* DAC current into the main tail: floor and on switches
 let mod_tail = @n.xdrv.xfloor.nsg13_lv_nmos[ids]
 let mod_tail = mod_tail + @n.xdrv.xon0.nsg13_hv_nmos[ids]
 let mod_tail = mod_tail + @n.xdrv.xon1.nsg13_hv_nmos[ids]
@@ -208,6 +209,7 @@ let mod_tail = mod_tail + @n.xdrv.xont1a.nsg13_hv_nmos[ids]
 let mod_tail = mod_tail + @n.xdrv.xont1b.nsg13_hv_nmos[ids]
 let mod_tail = mod_tail + @n.xdrv.xont2.nsg13_hv_nmos[ids]
 let mod_tail = mod_tail + @n.xdrv.xont3b.nsg13_hv_nmos[ids]
+* modulation block: every device on nmod
 let mod_units = @n.xdrv.xfloor.nsg13_lv_nmos[ids]
 let mod_units = mod_units + @n.xdrv.xunit0.nsg13_lv_nmos[ids]
 let mod_units = mod_units + @n.xdrv.xunit1.nsg13_lv_nmos[ids]
@@ -219,6 +221,7 @@ let mod_units = mod_units + @n.xdrv.xunitt3.nsg13_lv_nmos[ids]
 let mod_units = mod_units + @n.xdrv.xbleedkp.nsg13_lv_nmos[ids]
 let mod_units = mod_units + @n.xdrv.xbleedkn.nsg13_lv_nmos[ids]
 let mod_keepers = @n.xdrv.xbleedkp.nsg13_lv_nmos[ids] + @n.xdrv.xbleedkn.nsg13_lv_nmos[ids]
+* emphasis block: every unit of the seven slices
 let emp_tails = 0 * mod_units
 let emp_tails = emp_tails + @n.xdrv.xslice1.xkeepp.nsg13_lv_nmos[ids] + @n.xdrv.xslice1.xkeepn.nsg13_lv_nmos[ids] + @n.xdrv.xslice1.xtailp.nsg13_lv_nmos[ids] + @n.xdrv.xslice1.xtailn.nsg13_lv_nmos[ids] + @n.xdrv.xslice1.xcomp.nsg13_lv_nmos[ids] + @n.xdrv.xslice1.xbleedp.nsg13_lv_nmos[ids] + @n.xdrv.xslice1.xbleedn.nsg13_lv_nmos[ids]
 let emp_tails = emp_tails + @n.xdrv.xslice2.xkeepp.nsg13_lv_nmos[ids] + @n.xdrv.xslice2.xkeepn.nsg13_lv_nmos[ids] + @n.xdrv.xslice2.xtailp.nsg13_lv_nmos[ids] + @n.xdrv.xslice2.xtailn.nsg13_lv_nmos[ids] + @n.xdrv.xslice2.xcomp.nsg13_lv_nmos[ids] + @n.xdrv.xslice2.xbleedp.nsg13_lv_nmos[ids] + @n.xdrv.xslice2.xbleedn.nsg13_lv_nmos[ids]

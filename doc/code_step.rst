@@ -94,6 +94,8 @@ modulation settling, 32 to 31, ns               25.0      30.1      21.0
 mod_settle_ns                                   25.0      30.1      21.0
 modulation step, uA                             198.3     183.6     213.0
 differential step at the pads, mV               5.04      5.70      4.29
+glitch, 31 to 32, mV                            53.0      70.1      34.4
+glitch, 32 to 31, mV                            72.2      74.4      76.0
 glitch_mv                                       72.2      74.4      76.0
 emp_disturbance_pct (modulation block)          0.420     0.588     0.899
   same, DAC units and floor without keepers     0.277     0.317     0.639
@@ -116,10 +118,14 @@ driver moving the other.
 
 Against the rule, the modulation step keeps every other block within 0.5 % at every corner, and
 its current settles in 17 to 30 ns. The step back to 31 takes 21.0 to 30.1 ns, over 20 ns at
-every corner. The emphasis step moves the
-modulation block by up to 0.90 % and settles in 47 to 73 ns. The termination step moves the
-emphasis block by up to 0.71 % and settles in 22 to 35 ns. The causes are given under
-*Output stage* in the failures page.
+every corner. The emphasis step moves the modulation block by up to 0.90 % and settles in 47 to
+73 ns. The termination step moves the emphasis block by up to 0.71 % and settles in 22 to
+35 ns. The causes are given under *Output stage* in the failures page.
+
+The glitch at the pads is 34 to 76 mV against a step of 4.3 to 5.7 mV, and it is largest on the
+step back to 31 at every corner. Every code_shift has the same output inverters, while the
+switch gates behind m4 and m5 are up to 64 times wider than those behind m0, so the segments
+and the low bits change at different times. The bench does not read the bit edges themselves.
 
 The supplies are ideal sources, so no coupling through the supply or ground network is in
 these figures. The lane has not been run with a code step inside its window.

@@ -2,6 +2,8 @@ import re
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
@@ -29,3 +31,16 @@ def test_every_block_reads_its_own_supply():
         if name.startswith("i(vs"):
             source = name[2:-1]
             assert re.search(rf"^{source} vcc vcc_\w+ 0$", text, re.M | re.I), block
+
+
+def test_step_times_come_from_the_deck():
+    steps = code_step.step_times(code_step.deck_text())
+    assert steps["mod"] == pytest.approx((5e-9, 45e-9))
+    assert steps["emp"] == pytest.approx((85e-9, 205e-9))
+    assert steps["term"] == pytest.approx((205e-9, 245e-9))
+
+
+def test_missing_step_time_fails():
+    text = code_step.deck_text().replace("t_term=205n", "t_term=205")
+    with pytest.raises(code_step.BlocksError):
+        code_step.step_times(text)
