@@ -107,7 +107,7 @@ term_disturbance_pct (emphasis block)           0.456     0.707     0.523
 term_settle_ns (band 1.28, 1.24, 1.31 uA)       28.3      34.7      21.6
 disturbance_pct                                 0.456     0.707     0.899
 settle_ns                                       57.9      73.4      47.1
-CPU, s                                          103       98        98
+CPU, s                                          91        88        88
 ==============================================  ========  ========  ========
 
 The final mux, the clock buffer and the cml_mux2 moved by 0.024 % at most at any step and
