@@ -234,6 +234,16 @@ Code steps against the 0.5 % and 20 ns rule (open)
    current, which is the driver's collector current, settles in 22 to 35 ns within 0.01 % of
    its level as the driver's tails recover.
 
+   A first attempt tripled the currents of both driver blocks (``imod`` and ``iemp`` at 300 uA,
+   their units at 12 fingers, the shift resistors a third), which cuts each node's time
+   constant by three. At tt and slow the modulation step then settled in 12.1 and 16.1 ns, the
+   emphasis step in 24.1 and 32.2 ns and the termination step in 23.3 and 34.0 ns, with
+   disturbances of 0.44 and 0.68 %. The fast run stopped at 3.9 ns on a time step too small in the
+   clock buffer's input HBT under KLU, the solver fault met in the lane. The emphasis and
+   termination steps stay over the rule, so the change was not kept. Steering the slices at the
+   drain, as the DAC does, would remove the 63 mV charge-sharing dip, and cascoded or longer
+   slice tails would keep the pad common mode off the emphasis current.
+
 V_BC at slow on emphasised edges (open)
    With V_CE held under 1.6 V at slow, the main and slice cells reach 0.31 and 0.32 V of
    forward V_BC on code-7 edges at slow, against 0.1 V. The sum V_CE + V_BC is the collector excursion
