@@ -239,9 +239,11 @@ The output stage's targets, all with the pad inductor in place, stand as follows
   passives; every step 0.73 dB or more; DC shift 3.46 % at most; settled swing with emphasis
   off 537 mVppd or more at DAC code 26.
 
-The code-step bench (modulation 31 to 32 and back, emphasis 3 to 4) has not been written for
-this DAC, and the lane has not been run with it. A one-off step of the modulation bits, with its
-glitch, is recorded on the failures page.
+The code-step bench (``doc/code_step.rst``) steps this DAC from 31 to 32 and back, the emphasis
+from 3 to 4 and the termination across its top bit. The modulation step moves no other block by
+more than 0.41 % but settles in 21 to 30 ns against 20 ns, and the emphasis and termination
+steps miss the rule too; the failures page gives the causes. The lane steps the DAC from 32 to
+31 half way through its compared bits.
 
 Against the power plan the predriver draws 26.7 to 36.0 mA (26 mA planned), because the emphasis
 followers now run at 6 mA a side, and the driver 37.5 to 43.9 mA at code 7 (28 mA planned),

@@ -207,7 +207,7 @@ DAC code step (open)
    the predriver's bias not at all. The differential level glitched by 59 mV (61 mV) while the
    bits changed, because code_shift turns the thermometer segment on and bits 0 to 3 off at
    different times through the wide switch gates. The skew of the bit edges is still to be
-   matched, and the design review's code-step bench still to be written.
+   matched. The code-step bench (next entry) measures the glitch at 72 to 76 mV.
 
 Code steps against the 0.5 % and 20 ns rule (open)
    The code-step bench (``CORNER=NAME python3 benches/code_step.py``, schematic) misses the rule
