@@ -2,10 +2,8 @@
 """Output stage at one corner: launch swing, boost, DC level, return loss, pad, inductor and stress."""
 
 import argparse
-import math
 import os
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -102,17 +100,15 @@ def _set_parameters(line, values, used):
     return re.sub(r"(?<=\s)(\w+)=(\S+)", replace, line)
 
 
-def deck(name, values=None, header=None, short_inductor=False):
-    """The text of benches/blocks/NAME with this corner's header and cells and the .param values given.
+def filled(path, cells, header, values=None):
+    """The lines of the deck at path with header and the cells' netlist in place of its own sections.
 
     The deck's own corner and cell sections, each running from its label to the next blank line,
-    give way to the corner header and the cell netlist. With short_inductor the pad inductors
-    become 0 V sources and their currents are left out of the saved vectors.
+    give way to header and the cell netlist, and each .param named in values takes its value.
     """
     values = dict(values or {})
-    header = corner_header() if header is None else header
     lines, section, used = [], None, set()
-    for line in _expand(DECKS / name):
+    for line in _expand(path):
         label = line.strip().lower()
         if section and not label:
             section = None
@@ -122,7 +118,7 @@ def deck(name, values=None, header=None, short_inductor=False):
             continue
         if label == "* cells":
             section = "cells"
-            lines += [line, *spice.cell_lines(CELLS)]
+            lines += [line, *spice.cell_lines(cells)]
             continue
         if section:
             continue
@@ -131,10 +127,20 @@ def deck(name, values=None, header=None, short_inductor=False):
         lines.append(line)
     missing = set(values) - used
     if missing:
-        raise BlocksError(f"{name} has no parameter {', '.join(sorted(missing))}")
+        raise BlocksError(f"{path.name} has no parameter {', '.join(sorted(missing))}")
     if not lines or not lines[0].startswith("*"):
-        raise BlocksError(f"{name} has no title line")
+        raise BlocksError(f"{path.name} has no title line")
+    return lines
 
+
+def deck(name, values=None, header=None, short_inductor=False):
+    """The text of benches/blocks/NAME with this corner's header and cells and the .param values given.
+
+    With short_inductor the pad inductors become 0 V sources and their currents are left out of the
+    saved vectors.
+    """
+    header = corner_header() if header is None else header
+    lines = filled(DECKS / name, CELLS, header, values)
     if short_inductor:
         shorted = 0
         for index, line in enumerate(lines):
@@ -385,13 +391,7 @@ def main():
     figures.update(inductor_figures(folder))
     figures.update(launch_figures(folder, calibrated))
 
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    figures["cpu_s"] = sum(item.ru_utime + item.ru_stime for item in usage)
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise BlocksError(f"figure {name} is not finite")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    spice.print_figures(figures)
 
 
 if __name__ == "__main__":

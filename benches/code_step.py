@@ -1,16 +1,14 @@
 #!/usr/bin/env python3
 """Code steps of the modulation DAC, the emphasis slices and the termination on one bias cell."""
 
-import math
 import re
-import resource
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
-from blocks import BlocksError, _expand  # noqa: E402
+from blocks import BlocksError, filled  # noqa: E402
 from wachtel import settling, spice  # noqa: E402
 
 NAME = "code_step"
@@ -55,24 +53,7 @@ DECK_LEVELS = {"mod_low_a": ("mod", "before"), "mod_high_a": ("mod", "final"), "
 
 def deck_text():
     """The deck with this corner's header and cell netlist in place of its own sections."""
-    lines, section = [], None
-    for line in _expand(DECK):
-        label = line.strip().lower()
-        if section and not label:
-            section = None
-        if label.startswith("* corner"):
-            section = "corner"
-            lines += ["* corner", *spice.header_lines()]
-            continue
-        if label == "* cells":
-            section = "cells"
-            lines += [line, *spice.cell_lines(CELLS)]
-            continue
-        if section:
-            continue
-        lines.append(line)
-    if not lines or not lines[0].startswith("*"):
-        raise BlocksError(f"{DECK.name} has no title line")
+    lines = filled(DECK, CELLS, spice.header_lines())
     if not re.search(r"^write\s+code_step\.raw\b", "\n".join(lines), re.M):
         raise BlocksError(f"{DECK.name} writes no code_step.raw")
     return "\n".join(lines) + "\n"
@@ -171,13 +152,7 @@ def main():
 
     for name, value in figures.items():
         print(f"{name}: {value:.4g}", file=sys.stderr)
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    summary["cpu_s"] = sum(item.ru_utime + item.ru_stime for item in usage)
-    for name, value in summary.items():
-        if not math.isfinite(value):
-            raise BlocksError(f"figure {name} is not finite")
-    for name, value in summary.items():
-        print(f"{name} = {value:.6g}")
+    spice.print_figures(summary)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,9 @@
 """Running ngspice decks for the benches: corner header, cell netlist, one thread, strict errors."""
 
+import math
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -141,6 +143,20 @@ def need(values, *names):
     if missing:
         raise SimulationError(f"measure {missing[0]} gave no value")
     return [values[name.lower()] for name in names]
+
+
+def print_figures(figures):
+    """Add the CPU seconds of this process and its ngspice runs, then print every figure as NAME = VALUE.
+
+    A figure that is not finite raises SimulationError before anything is printed.
+    """
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    figures = {**figures, "cpu_s": sum(item.ru_utime + item.ru_stime for item in usage)}
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise SimulationError(f"figure {name} is not finite")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
 
 
 def read_raw(path):
