@@ -31,11 +31,11 @@ LAUNCH_TONE = 40
 TONE_TONE = 6
 DECK_TOLERANCE_MV = 1.0
 
-# Return loss: both ends of the emphasis range, the lane's termination code and the 50 ohm codes
-# of the fast corner at -40 C and the slow corner at 105 C, and the code that calibration finds
-# here. The inductor's low end has been the worst point of its spread at every corner.
+# Return loss: both ends of the emphasis range, the lane's former fixed termination code and the
+# 50 ohm codes of the fast corner at -40 C and the slow corner at 105 C, and the code that
+# calibration finds here. The inductor's low end has been the worst point of its spread at every corner.
 RETURN_LOSS_EMPHASIS = (0, 7)
-RETURN_LOSS_TERMINATION = (CODES["termination"], 6, 53)
+RETURN_LOSS_TERMINATION = (26, 6, 53)
 RETURN_LOSS_SPREAD = dict(lscale=0.85)
 START, STOP = 100e6, 8e9
 RETURN_LOSS_TOLERANCE_DB = 1e-3

@@ -26,8 +26,10 @@ CELLS = ["bias", "clock_buffer", "cml_latch", "cml_div2", "cml_to_cmos", "cmos_d
          "cml_dff", "cml_mux2", "cml_buffer", "final_mux", "predriver", "driver", "termination", "code_shift", "pad",
          "pad_inductor"]
 
-# Hand-set codes until the logic finds them on the model
-CODES = {"termination": 26, "modulation": 32, "emphasis": 7}
+# Hand-set codes until the logic finds them on the model. The termination takes the code nearest
+# 50 ohm a side at the corner, from the blocks bench's termination deck, as calibration would: a
+# fixed code 26 left the slices at up to 1.7 V of V_CE at the fast corner.
+CODES = {"modulation": 32, "emphasis": 7}
 ENERGY_EMPHASIS = 7
 TERM = [f"c{bit}" for bit in range(6)]
 MOD = [f"m{bit}" for bit in range(6)]
@@ -242,9 +244,9 @@ def bias_nodesets(vbn):
     return f".nodeset v(xbias.pgate)={vcc - PMOS_GATE_DROP:.3f} {outputs}"
 
 
-def data_section(sent, start, frames, switch_time, step_time=None):
+def data_section(sent, start, frames, termination, switch_time, step_time=None):
     """Sixteen 1 Gb/s sources, the serializer, the output stage, channel and far end."""
-    return data_path(sent, start, frames) + output_stage(switch_time, step_time)
+    return data_path(sent, start, frames) + output_stage(termination, switch_time, step_time)
 
 
 def data_path(sent, start, frames):
@@ -271,11 +273,11 @@ def data_path(sent, start, frames):
     return lines
 
 
-def output_stage(switch_time, step_time=None):
+def output_stage(termination, switch_time, step_time=None):
     """Code shifters, predriver, driver and termination from dp, dn to stp, stn, the pad inductors and pads on
     txp, txn, then the channel and far end. With step_time the modulation code steps by MODULATION_STEP there."""
-    # hand-set codes; emphasis moves to the top code for the energy window
-    lines = code_lines(TERM, code_bits(CODES["termination"], 6), code_bits(CODES["termination"], 6), switch_time)
+    # hand-set codes but the termination's; emphasis moves to the top code for the energy window
+    lines = code_lines(TERM, code_bits(termination, 6), code_bits(termination, 6), switch_time)
     stepped = CODES["modulation"] + (MODULATION_STEP if step_time is not None else 0)
     lines += code_lines(MOD, code_bits(CODES["modulation"], 6), code_bits(stepped, 6), step_time or 0)
     lines += code_lines(EMPH, thermometer(CODES["emphasis"]), thermometer(ENERGY_EMPHASIS), switch_time)
@@ -500,6 +502,9 @@ def check_bias_value(found, target):
 
 
 def main():
+    # blocks takes the lane's codes from this module, so it is imported once this one is loaded
+    import blocks
+
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--eye", help="write the far-end eye to this PNG")
     parser.add_argument("--max-step", type=float, default=MAX_STEP, help="largest time step, s")
@@ -512,6 +517,7 @@ def main():
         old.unlink()
 
     vbn = bias_operating_point(folder)
+    termination, _ = blocks.calibrated_termination(folder)
 
     # the 4:1 stages and CMOS dividers at this corner, for the energy and the source timing
     stage = mux4.measure(MUX4_BITS)
@@ -534,7 +540,7 @@ def main():
     # the whole lane
     cells_text = stress.netlist_text(CELLS) + "\n" + CHANNEL.read_text()
     body = (clock_section(vbn, solver=LANE_SOLVER, output_stage=True) + converter_nodesets(solution)
-            + data_section(sent, start, frames, switch_time, step_time))
+            + data_section(sent, start, frames, termination, switch_time, step_time))
     devices = stress.devices(cells_text, "\n".join(body))
     saves = [".save v(rxp) v(rxn) v(txp) v(txn) v(stp) v(stn) i(vvcc) i(vvdd) i(vvdd_div) i(vvcc_c2c) v(ck1) v(word_clk)"
              " v(dp) v(dn) v(c2bp) v(c2bn) v(c4p) v(c4n) v(c8ip) v(c8in) v(q8g0p) v(q8g0n) v(q8g1p) v(q8g1n)"
@@ -588,6 +594,7 @@ def main():
         "mux4_errors": stage["errors"], "final_launch_early_ps": early * 1e12, "final_launch_late_ps": late * 1e12,
         "vbn_start_v": vbn_start, "bias_start_offset_mv": bias_offset * 1e3, "cpu_s": cpu,
         "cpu_s_per_bit": cpu / result.bits, "modulation_step_bit": MODULATION_STEP_AT * COMPARED,
+        "termination_code": termination,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
