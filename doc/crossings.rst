@@ -84,6 +84,13 @@ that of the level shifter's output. Spare codes are the termination's codes left
 105 C. The CML benches took 15 to 150 CPU seconds a run, the final mux window bench 120 to 160,
 the driver bench 230 to 500, and the termination, pad and bias benches under 20.
 
+The driver rows are from the redesigned output stage behind the pad inductor, with no SOA line at
+any crossing. The other rows were run before every block took its own bias current and have not
+been run again since. The blocks bench at the slow process and -40 C, which is slow_cold with the
+output stage alone, adds two points outside the rows: the DC level moves 6.63 % from emphasis
+code 0 to 7, and the driver's real part is -2.07 mS at termination code 6 (``CORNER=slow python3
+benches/blocks.py --temp -40``).
+
 ======================  ==================  =======================================  ===========  =================================================================
 Block                   Crossing            Figure                                   Met          Command
 ======================  ==================  =======================================  ===========  =================================================================
@@ -119,10 +126,10 @@ cmos_blocks             slow_cold           duty 50.3 %, 0 of 131 wrong, 0.68 UI
 cmos_blocks             fast_hot_low        duty 50.3 %, 0 of 131 wrong, 0.97 UI     yes          ``CORNER=fast_hot_low python3 benches/cmos_blocks.py``
 cmos_blocks             slow_fast_passives  duty 49.1 %, 0 of 131 wrong, 0.94 UI     yes          ``CORNER=slow_fast_passives python3 benches/cmos_blocks.py``
 cmos_blocks             fast_slow_passives  vdd logic pair at 1.38 V                 no           ``CORNER=fast_slow_passives python3 benches/cmos_blocks.py``
-predriver and driver    slow_cold           slices 1.64 V V_CE, 15 SOA, tail 0.34 V  no           ``CORNER=slow_cold python3 benches/driver.py``
-predriver and driver    fast_hot_low        tail 0.37 V, boost 7.49 dB               no           ``CORNER=fast_hot_low python3 benches/driver.py``
-predriver and driver    slow_fast_passives  tail 0.35 V, boost 7.28 dB               no           ``CORNER=slow_fast_passives python3 benches/driver.py``
-predriver and driver    fast_slow_passives  V_CE 1.59 V, boost 8.03 dB               yes          ``CORNER=fast_slow_passives python3 benches/driver.py``
+predriver and driver    slow_cold           V_CE 1.58 V, tail 0.43 V, boost 7.84 dB  yes          ``CORNER=slow_cold python3 benches/driver.py``
+predriver and driver    fast_hot_low        V_CE 1.58 V, tail 0.47 V, boost 7.51 dB  yes          ``CORNER=fast_hot_low python3 benches/driver.py``
+predriver and driver    slow_fast_passives  V_CE 1.56 V, tail 0.44 V, boost 7.17 dB  yes          ``CORNER=slow_fast_passives python3 benches/driver.py``
+predriver and driver    fast_slow_passives  V_CE 1.56 V, tail 0.72 V, boost 8.03 dB  yes          ``CORNER=fast_slow_passives python3 benches/driver.py``
 termination             slow_cold           code 25, spare 25 and 10                 yes          ``CORNER=slow_cold python3 benches/term_termination.py``
 termination             fast_hot_low        code 29, spare 8 and 29                  yes          ``CORNER=fast_hot_low python3 benches/term_termination.py``
 termination             slow_fast_passives  code 40, spare 17 and 23                 yes          ``CORNER=slow_fast_passives python3 benches/term_termination.py``
