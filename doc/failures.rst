@@ -446,13 +446,14 @@ Collectors overshoot behind the pad inductor (open)
    of V_CE on the slices and main cells behind the inductor. The output stage has since been
    redesigned behind the inductor (see the output-stage entries).
 
-Output stage overstressed at the fast corner (open)
-   From its operating point the fast lane carries its bits, but the driver's main and slice
-   HBTs pass the 1.6 V V_CE limit on every edge (about 25 000 SOA lines, up to 1.68 V) at
-   2.625 V and -40 C. The output stage is redesigned with the pad inductor next, and the
-   device_stress row stays pending until then. In the redesigned stage the driver bench at the
-   fast corner reaches 1.527 V (main) and 1.545 V (slices) of V_CE with no SOA line; the lane
-   has not been rerun with it.
+Output stage overstressed at the fast corner
+   From its operating point the fast lane carried its bits, but the driver's main and slice
+   HBTs passed the 1.6 V V_CE limit on every edge (about 25 000 SOA lines, up to 1.68 V) at
+   2.625 V and -40 C. The redesigned stage behind the pad inductor still gave 28 661 lines on
+   the slices in the lane, because the lane held termination code 26 at every corner, far from
+   50 ohm at the fast corner. The lane now takes the code nearest 50 ohm a side from the blocks
+   bench's termination deck (5 at fast), and the fast lane prints no SOA line, with 0 errors in
+   256 bits (``CORNER=fast python3 benches/lane.py``, schematic).
 
 Output stage over V_CE at the lane's termination code when cold
    With the lane's hand-set termination code (26) the blocks bench at tt and -40 C counted 4932

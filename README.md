@@ -106,7 +106,7 @@ make lane     # creates build/venv from requirements.txt, runs the lane at tt, w
 make test     # the measurement tests, in the same environment
 ```
 
-`make lane CORNER=slow` runs another corner; a lane run takes 20 to 35 CPU minutes. The project
+`make lane CORNER=slow` runs another corner; a lane run takes 25 to 47 CPU minutes. The project
 needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under `$PDK_ROOT`, `patch`, and
 `signoff`, the sign-off tool that judges every row of the specification
 (`signoff run signoff/tx.toml`). Only a run that ends in SIGNOFF PASS is signed off. CI
