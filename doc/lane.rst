@@ -48,10 +48,31 @@ one ck1 period after its first rising edge. The far end is compared from five 1 
 the sources start, which leaves about 1.8 ns of settled line ahead of the first compared bit at
 tt.
 
+Runs on the present cells
+-------------------------
+
+Each from ``CORNER=<corner> python3 benches/lane.py --eye build/int/eye_<corner>.png``
+(schematic, the redesigned output stage, per-block bias, the pad inductors at 0.7 nH,
+modulation 32 with one step to 31 at bit 128, emphasis 7, the termination code nearest 50 ohm a
+side), with 256 bits compared, on a machine shared with other runs. The results table in README
+holds the same lane under sign-off.
+
+========  ====  ======  ==========  =========  ========  =====  ==========  ============  =======
+Corner    Code  Errors  Eye height  Eye width  Energy    SOA    MOS stress  Final launch  CPU
+========  ====  ======  ==========  =========  ========  =====  ==========  ============  =======
+tt        24    0       309 mV      0.883 UI   22.1 pJ   0      99.4 %      75 to 76 ps   1971 s
+slow      51    0       253 mV      0.823 UI   19.1 pJ   0      95.0 %      86 to 88 ps   1502 s
+fast      5     0       346 mV      0.899 UI   25.4 pJ   0      104.5 %     66 to 67 ps   2841 s
+========  ====  ======  ==========  =========  ========  =====  ==========  ============  =======
+
+The far-end eyes at tt and slow are in ``doc/img/eye_far_tt.png`` and
+``doc/img/eye_far_slow.png`` (schematic lane, from these runs). The worst MOS pair at fast is
+still a cmos_mux2 latch pass gate at 1.38 V against 1.32 V.
+
 Runs before the per-block bias
 ------------------------------
 
-The lane's figures on the present cells are in the results table in README. The table below
+The table below
 comes from the lane before every block made its own bias and before the output stage's
 redesign, each from ``CORNER=<corner> python3 benches/lane.py --eye build/eye_far_<corner>.png``
 (schematic, hand-set codes 26, 32 and 7, no code step, the pad inductors at their nominal
@@ -70,9 +91,7 @@ slow, and 227 mV and 0.865 UI at fast. An earlier run under KLU with the inducto
 322 mV and 0.917 UI at tt, and 241 mV and 0.878 UI at fast. The CPU column comes from runs on a
 machine shared with other runs. ``signoff sim signoff/tx.toml lane --corner tt``, which feeds
 the lane its cell list through ``$SIGNOFF_NETLIST``, printed the same tt figures (1709 CPU s).
-The far-end eyes at tt and slow are in ``doc/img/eye_far_tt.png`` and
-``doc/img/eye_far_slow.png`` (schematic lane, from the same runs). The energy row is specified
-at tt alone. At fast the driver's HBTs passed their V_CE limit on every edge (the SOA column: the
+The energy row is specified at tt alone. At fast the driver's HBTs passed their V_CE limit on every edge (the SOA column: the
 slices' and main cells' collectors at stp and stn, up to 1.74 V against 1.6 V, where the lane
 without the inductors reached 1.68 V), which the output stage's redesign set out to remove, and
 a cmos_mux2 latch pass gate saw 1.38 V against 1.32 V.
