@@ -18,7 +18,7 @@ import mux4  # noqa: E402
 import serializer  # noqa: E402
 from wachtel import bit_order, bits, margin, prbs, spice  # noqa: E402
 
-CELLS = ["bias", "clock_buffer", "cml_latch", "cml_div2", "cml_buffer", "cml_to_cmos", "cmos_div2", "cmos_mux4",
+CELLS = ["bias", "clock_buffer", "cml_latch", "cml_latch_core", "cml_div2", "cml_buffer", "cml_to_cmos", "cmos_div2", "cmos_mux4",
          "cmos_mux2", "level_shift", "cml_dff", "cml_mux2"]
 GROUPS = range(8)
 MUXES = range(4)

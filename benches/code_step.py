@@ -13,7 +13,7 @@ from wachtel import settling, spice  # noqa: E402
 
 NAME = "code_step"
 DECK = ROOT / "benches" / "code_step.sp"
-CELLS = ["bias", "code_shift", "cml_latch", "cml_mux2", "clock_buffer", "final_mux", "predriver", "driver",
+CELLS = ["bias", "code_shift", "cml_latch", "cml_latch_core", "cml_mux2", "clock_buffer", "final_mux", "predriver", "driver",
          "termination", "pad_inductor", "pad"]
 
 # Each step runs from its own time to the next, as the deck's parameters name them. The level

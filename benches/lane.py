@@ -22,7 +22,7 @@ from wachtel import bit_order, bits, eye, farend, margin, power, prbs, spice, st
 UI = 62.5e-12
 CHANNEL = ROOT / "benches/channel/channel.sp"
 FRAME = 16 * UI
-CELLS = ["bias", "clock_buffer", "cml_latch", "cml_div2", "cml_to_cmos", "cmos_div2", "cmos_mux2", "level_shift",
+CELLS = ["bias", "clock_buffer", "cml_latch", "cml_latch_core", "cml_div2", "cml_to_cmos", "cmos_div2", "cmos_mux2", "level_shift",
          "cml_dff", "cml_mux2", "cml_buffer", "final_mux", "predriver", "driver", "termination", "code_shift", "pad",
          "pad_inductor"]
 

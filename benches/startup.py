@@ -21,7 +21,7 @@ import lane  # noqa: E402
 from wachtel import clocks, spice  # noqa: E402
 
 # the cells that lane.clock_section instantiates, subcells included
-CELLS = ["bias", "clock_buffer", "level_shift", "cml_latch", "cml_dff", "cml_div2", "cml_buffer", "cml_to_cmos",
+CELLS = ["bias", "clock_buffer", "level_shift", "cml_latch", "cml_latch_core", "cml_dff", "cml_div2", "cml_buffer", "cml_to_cmos",
          "cmos_div2"]
 
 PERIOD = 2 * lane.UI

@@ -24,7 +24,7 @@ STOP = 150e-9
 SETTLED = 1e-3
 UNIT_DRAIN = 0.3
 UNIT_CURRENT = 250e-6
-CELLS = ["bias", "clock_buffer", "cml_buffer", "cml_latch", "cml_dff", "cml_div2", "cml_mux2", "cml_to_cmos",
+CELLS = ["bias", "clock_buffer", "cml_buffer", "cml_latch", "cml_latch_core", "cml_dff", "cml_div2", "cml_mux2", "cml_to_cmos",
          "final_mux", "level_shift"]
 
 # One block on each output, its inputs held at static CML levels (hi above lo) or CMOS levels,

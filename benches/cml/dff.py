@@ -15,7 +15,7 @@ BENCH = "dff"
 PERIOD = 500e-12
 FIRST_RISE = 200e-12
 BITS = 48
-CELLS = ["bias", "cml_latch", "cml_dff", "cml_mux2"]
+CELLS = ["bias", "cml_latch", "cml_latch_core", "cml_dff", "cml_mux2"]
 
 # Window search: the edge under test is the second rising edge. A capture passes when the output
 # reaches half its swing on the new side no more than 10 % later than with the data far away.

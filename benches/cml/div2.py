@@ -14,7 +14,7 @@ from wachtel import power  # noqa: E402
 BENCH = "div2"
 PERIOD = 125e-12
 FIRST_RISE = 100e-12
-CELLS = ["bias", "cml_latch", "cml_div2", "cml_to_cmos"]
+CELLS = ["bias", "cml_latch", "cml_latch_core", "cml_div2", "cml_to_cmos"]
 RATES = [("4g", 2), ("2g", 4), ("1g", 8)]     # output, divide ratio from the 8 GHz clock
 
 # Reset ramps start this long after a clock ramp starts: a quarter and 0.65 of a period.

@@ -16,7 +16,7 @@ PERIOD = 500e-12
 FIRST_RISE = 200e-12
 DATA_DELAY = PERIOD / 2 + 100e-12   # data changes 100 ps into the hold phase
 BITS = 48
-CELLS = ["bias", "cml_latch"]
+CELLS = ["bias", "cml_latch", "cml_latch_core"]
 
 
 def main():

@@ -42,7 +42,7 @@ def run_case(curve, name, period, count, load):
     start = FIRST_RISE + LAUNCH
     stop = FIRST_RISE + (count + 2) * period
     vcc = cml.vcc()
-    cells = ["bias", "cml_latch", "cml_mux2"] + (["final_mux"] if load == "final_mux" else [])
+    cells = ["bias", "cml_latch", "cml_latch_core", "cml_mux2"] + (["final_mux"] if load == "final_mux" else [])
     top = "\n".join([
         cml.OPTIONS,
         f"vccd vccd 0 {vcc}",
@@ -54,7 +54,7 @@ def run_case(curve, name, period, count, load):
         "xdut ap an bp bn ckp ckn yp yn vccd 0 im4g0 cml_mux2",
         *load_lines(load, period),
     ])
-    devices = cml.mos_devices(["bias", "cml_latch", "cml_mux2"], "\n".join(line for line in top.splitlines()
+    devices = cml.mos_devices(["bias", "cml_latch", "cml_latch_core", "cml_mux2"], "\n".join(line for line in top.splitlines()
                                                                      if not line.startswith("xload")))
     control = "\n".join([".save v(yp) v(yn) v(ckp) v(ckn) i(vccd) v(xdut.nbias)", *cml.stress.save_lines(devices),
                          ".control", cml.tran(stop), f"write {name}.raw", ".endc"])
