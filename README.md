@@ -31,31 +31,31 @@ corner and temperature. Both include the pad inductor between the output stage a
 
 <!-- results start -->
 <!-- written by tools/results.py; do not edit by hand -->
-From `signoff run signoff/tx.toml, commit cb15ea7 (clean clone, .ci/run), 2026-12-20 13:32 UTC`.
+From `signoff run signoff/tx.toml, commit fa9bf82, 2026-12-20 19:36 UTC`.
 
 | Row | Limit | Figure | Unit | Corner | From | Status |
 |---|---|---|---|---|---|---|
 | prbs_typical | <= 0 | 0 | errors | tt | schematic | met |
 | prbs_every_corner | <= 0 | 0 | errors | tt | schematic | met |
 | prbs_bits | >= 254 | 256 | bits | fast | schematic | met |
-| eye_height | >= 60 | 226.8 | mV | fast | schematic | met |
-| eye_width | >= 0.45 | 0.8252 | UI | slow | schematic | met |
-| eye_height_stretch | >= 100 (stretch) | 279 | mV | slow | schematic | met |
-| eye_width_stretch | >= 0.55 (stretch) | 0.8252 | UI | slow | schematic | met |
+| eye_height | >= 60 | 253.4 | mV | slow | schematic | met |
+| eye_width | >= 0.45 | 0.8227 | UI | slow | schematic | met |
+| eye_height_stretch | >= 100 (stretch) | 253.4 | mV | slow | schematic | met |
+| eye_width_stretch | >= 0.55 (stretch) | 0.8227 | UI | slow | schematic | met |
 | model_height_agreement | <= 20 | not measured | % | | | pending |
 | model_width_agreement | <= 20 | not measured | % | | | pending |
-| energy | <= 30 | 19.31 | pJ/bit | tt | schematic | met |
-| device_stress | <= 0 | 2.51e+04 | warnings | fast | schematic | pending |
-| launch_swing | >= 500 | not measured | mVppd | | | pending |
+| energy | <= 30 | 22.06 | pJ/bit | tt | schematic | met |
+| device_stress | <= 0 | 0 | warnings | tt | schematic | met |
+| launch_swing | >= 500 | 668.4 | mVppd | slow temp=105 | schematic | met |
 | swing_accuracy | <= 5 | not measured | % | | | pending |
 | swing_mismatch | <= 5 | not measured | % | | | pending |
-| boost_range | >= 7 | not measured | dB | | | pending |
-| boost_monotonic | >= 0.1 | not measured | dB | | | pending |
-| dc_level | <= 5 | not measured | % | | | pending |
-| return_loss | >= 8 | 8.818 | dB | slow | schematic | met |
+| boost_range | >= 7 | 7.127 | dB | slow | schematic | met |
+| boost_monotonic | >= 0.1 | 0.7179 | dB | slow | schematic | met |
+| dc_level | <= 5 | 3.675 | % | slow | schematic | met |
+| return_loss | >= 8 | 11.53 | dB | fast | schematic | met |
 | termination | >= 46 and <= 54 | not measured | ohm | | | pending |
 | termination_mismatch | >= 46 and <= 54 | not measured | ohm | | | pending |
-| pad_capacitance | >= 150 | not measured | fF | | | pending |
+| pad_capacitance | >= 150 | 151.8 | fF | tt | schematic | met |
 | training_swing | <= 5 | not measured | % | | | pending |
 | training_errors | <= 0 | not measured | errors | | | pending |
 | training_bits | >= 1e+06 | not measured | bits | | | pending |
@@ -71,24 +71,31 @@ From `signoff run signoff/tx.toml, commit cb15ea7 (clean clone, .ci/run), 2026-1
 | flow_derate | >= 5 | not measured | % | | | pending |
 | final_mux_errors | <= 0 | 0 | errors | tt | schematic | met |
 | final_mux_ui_min | >= 56.25 | 62.38 | ps | slow | schematic | met |
-| final_mux_ui_max | <= 68.75 | 62.6 | ps | slow | schematic | met |
+| final_mux_ui_max | <= 68.75 | 62.59 | ps | slow | schematic | met |
 | code_shift_off | <= 1 | 0.003596 | uA | slow | schematic | met |
 | code_shift_on | <= 1 | 8.315e-05 | % | slow | schematic | met |
 | code_shift_stress | <= 100 | 97.05 | % | fast | schematic | met |
+| output_stage_soa | <= 0 | 0 | warnings | tt | schematic | met |
+| output_vce_main | <= 1.55 | 1.436 | V | slow | schematic | met |
+| output_vce_slice | <= 1.55 | 1.488 | V | slow | schematic | met |
+| main_tail_cold | >= 0.4 | 0.4285 | V | slow temp=-40 | schematic | met |
+| driver_real_part | >= -2 | -1.895 | mS | tt | schematic | met |
+| code_step_disturbance | <= 0.5 | 0.8993 | % | fast | schematic | pending |
+| code_step_settle | <= 20 | 73.41 | ns | slow | schematic | pending |
 | mux2_boundary_errors | <= 0 | 0 | errors | tt | schematic | met |
-| boundary_setup | >= 60 | 102.5 | ps | slow | schematic | met |
-| boundary_hold | >= 60 | 68.6 | ps | fast | schematic | met |
-| boundary_mux_setup | >= 20 | 194.7 | ps | slow | schematic | met |
-| boundary_mux_hold | >= 20 | 33.93 | ps | fast | schematic | met |
+| boundary_setup | >= 60 | 103 | ps | slow | schematic | met |
+| boundary_hold | >= 60 | 68.23 | ps | fast | schematic | met |
+| boundary_mux_setup | >= 20 | 193.9 | ps | slow | schematic | met |
+| boundary_mux_hold | >= 20 | 34.8 | ps | fast | schematic | met |
 | boundary_errors | <= 0 | 0 | errors | tt | schematic | met |
 | boundary_mux_errors | <= 0 | 0 | errors | tt | schematic | met |
-| ck1_duty | >= 47 and <= 53 | 48.31 | % | slow | schematic | met |
+| ck1_duty | >= 47 and <= 53 | 48.39 | % | slow | schematic | met |
 | lane_recurrence | <= 0 | 0 | errors | tt | schematic | met |
-| final_launch_early | >= 60 | 64.35 | ps | fast | schematic | met |
-| final_launch_late | <= 100 | 86.79 | ps | slow | schematic | met |
-| startup_phase | <= 3.125 | 0.01297 | ps | tt | schematic | met |
+| final_launch_early | >= 60 | 65.57 | ps | fast | schematic | met |
+| final_launch_late | <= 100 | 88.03 | ps | slow | schematic | met |
+| startup_phase | <= 3.125 | 0.01021 | ps | fast | schematic | met |
 | startup_phases_tested | >= 3 | 3 | edges | fast | schematic | met |
-| startup_capture_grid | <= 2.5 | 0.01399 | ps | fast | schematic | met |
+| startup_capture_grid | <= 2.5 | 0.01366 | ps | fast | schematic | met |
 | startup_held | <= 0 | 0 | edges | tt | schematic | met |
 | mux4_errors_cold | <= 0 | 0 | errors | slow temp=-40 | schematic | met |
 | mux4_bits_cold | >= 254 | 512 | bits | slow temp=-40 | schematic | met |
