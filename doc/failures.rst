@@ -694,3 +694,23 @@ Boundary margin at slow and cold (open, 0.1 ps short)
    7 to 8 ps at the fast corners: 59.9 ps at slow_cold, 66 ps or more at every other corner and
    crossing. A third gave 69.8 ps at slow_cold but 60.7 ps of hold at fast and about 58 ps at
    fast_slow_passives, so two it is. The spread in cmos_mux2 is what is left to mend.
+
+Logic
+-----
+
+Register writes lost after reset
+   The testbench wrote TIMEOUT on the first cycle after ``rst_n`` rose, and the time-out case
+   calibrated normally. The reset synchronizer holds the register block for two more clock
+   edges, so the write fell inside reset. The testbench now waits four cycles before its first
+   write, and the register page states the two lost cycles.
+
+PRBS7 checker counting a held word
+   The checker counted 4 errors on a clean PRBS7 stream, because the testbench drove words only
+   in bursts and left the last word on ``data`` between register accesses. A repeated word breaks
+   the recurrence. The testbench now streams PRBS7 words on every word_clk period for the whole
+   check.
+
+Part-select of a function call
+   Icarus rejects ``next_group(state)[63:57]`` as a syntax error, although Verilator and Yosys
+   accept it. The generator now assigns the function's result to a signal and takes the slice
+   from that.
