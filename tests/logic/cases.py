@@ -93,6 +93,17 @@ async def offset_case(dut, offset):
         assert trip[0] != trip[1], f"{loop}: an offset of {offset * 1e3:g} mV must split the trackers"
         assert abs(live - mean_code(*reference)) <= 1, (loop, live, reference)
         assert abs((trip[0] + trip[1]) / 2 - reference[0]) <= 0.5, (loop, trip, reference)
+
+    # the trackers keep moving on their own trial codes while the live codes stay put
+    trials = {"term_trial": set(), "mod_trial": set()}
+    for _ in range(80):
+        await RisingEdge(dut.cmp_clk)
+        await ReadOnly()
+        assert int(dut.term_code.value) == found["term_code"] and int(dut.mod_code.value) == found["mod_code"]
+        for name, seen in trials.items():
+            seen.add(int(getattr(dut, name).value))
+    await FallingEdge(dut.clk)
+    assert all(len(seen) >= 3 for seen in trials.values()), trials
     check_timing(analog)
 
 
