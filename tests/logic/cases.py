@@ -19,7 +19,7 @@ THREE_SIGMA_V = 12e-3
 
 
 def expected(point, term_code, emphasis, threshold=30):
-    """Trip codes and live codes that the model asks for, at the live termination and emphasis."""
+    """Both loops' trip codes on a point, the swing at the live termination code and emphasis."""
     term = trips(point, "term")
     swing = trips(point, "swing", term_code, emphasis, threshold)
     return term, swing
