@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python3
 STAMP := $(VENV)/installed
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: test lane mux4 channel boundary startup blocks return_loss code_step signoff clean
+.PHONY: test logic lane mux4 channel boundary startup blocks return_loss code_step signoff clean
 
 $(STAMP): requirements.txt
 	python3 -m venv $(VENV)
@@ -14,6 +14,9 @@ $(STAMP): requirements.txt
 
 test: $(STAMP)
 	$(PYTHON) -m pytest -q tests
+
+logic: $(STAMP)
+	$(PYTHON) benches/logic.py
 
 lane: $(STAMP)
 	CORNER=$(CORNER) $(PYTHON) benches/lane.py --eye doc/img/eye_far_$(CORNER).png
