@@ -47,6 +47,8 @@ RESET_NETS = ["rst_n", "rst1_n", "ck1", "ck500", "ck250", "word_clk", "rs500", "
 DIVIDERS = ["xcd500", "xcd250", "xcd125"]
 CONVERTERS = ["xc2c", "xr2c"]
 CONVERTER_NODES = ["cp", "cn", "sp1", "sn1", "sp", "sn", "cm", "vctl", "vm", "ab", "bb", "o1"]
+CML_SWING = 0.31           # a divider output's low level under vcc
+CML_OHM = 1000             # about the load of a divider latch
 RESET_RELEASE = 1.5e-9
 SOURCE_FRAME = 1           # 1 GHz clock periods after the first one before the sources start
 COMPARED = 256             # far-end bits, after LATENCY_FRAMES of fill
@@ -66,10 +68,12 @@ MAX_STEP = 50e-12
 # solver below); under Sparse 1.3 the 1 ps step has not been tried again.
 LANE_STEP = 0.1e-12
 
-# Where Newton, gmin and source stepping find no operating point for the clock path (the hot
-# corners, and tt with the common-mode loop of cml_to_cmos), an optran with DC sources settles
-# it first: 300 ns with 200 ps steps, and at ff with 50 ps steps at four times the cost. Each is
-# tried only when the one before it finds no operating point.
+# The clock path starts by Newton from node sets on both cml_to_cmos, taken from a deck of the
+# bias cell and the two converters alone (converter_seed, about a CPU second). Without them Newton,
+# gmin and source stepping found no operating point at tt and the hot corners. Where the seeded
+# start fails, an optran with DC sources settles it first: 300 ns with 200 ps steps, and at ff with
+# 50 ps steps at four times the cost. Each is tried only when the one before it finds no
+# operating point.
 SETTLE_STEPS = [None, 200e-12, 50e-12]
 SETTLE_TIME = 300e-9
 # The whole lane starts by Newton from its own few node sets, and where that fails (at the fast
@@ -81,15 +85,19 @@ TYPICAL = "tt"
 LANE_STARTS = [None, TYPICAL]
 
 # Matrix solver
-# Between full factorizations, which ngspice makes only at the start of a run and at a zero
-# pivot, either solver reuses its pivot order. With KLU's order the slow lane took, at a few
-# instants, Newton steps that moved HBT junction temperatures by thousands of kelvin, until the
-# VBIC self-heating nodes turned NaN. ngspice clears such a NaN only once a run, and the gmin
-# stepping of the operating point had used that up, so the step then shrank to nothing. The
-# same decks under Sparse 1.3 took no such step, so the lane's clock path and the lane run
-# with it.
+# The lane and its clock run go on KLU, which costs 2.5 times less than Sparse 1.3 on the same
+# time points. Between full factorizations, which ngspice makes only at the start of a run and
+# at a zero pivot, either solver reuses its pivot order. With KLU's order the slow lane once took,
+# at a few instants 24.3 ns in, Newton steps that moved HBT junction temperatures by thousands of
+# kelvin, until the VBIC self-heating nodes turned NaN. ngspice clears such a NaN only once a run,
+# and the gmin stepping of the operating point had used that up, so the step shrank to nothing.
+# Sparse 1.3 took no such step. A run that fails under KLU with no operating point or a NaN in its
+# log, or that writes a value that is not finite, is therefore made again under Sparse 1.3.
 SOLVERS = ("klu", "sparse")
-LANE_SOLVER = "sparse"
+LANE_SOLVER = "klu"
+FALLBACK_SOLVER = "sparse"
+# ngspice's own notes of a NaN: the HBT temperature limiter, a device quantity and a node
+NAN_SIGNS = ("limiting function received NaN", "is NaN for instance", " is nan", "<<NAN")
 
 
 # Bench sources
@@ -174,12 +182,14 @@ def code_nodesets(names, values):
     return [".nodeset " + " ".join(found)]
 
 
-def clock_section(vbn, release=RESET_RELEASE, phases=tuple(CLOCK_DELAYS), solver="klu", output_stage=False):
+def clock_section(vbn, release=RESET_RELEASE, phases=tuple(CLOCK_DELAYS), solver="klu", output_stage=False,
+                  converters=None):
     """Supplies, bias, the 8 GHz phases (both unless named), the reset retiming and the divider chain.
 
     The divider chain and the reset retiming run on I alone; Q drives only the final mux. solver
     is ngspice's matrix solver option, klu or sparse. output_stage says that the deck places the
-    predriver and driver, which load the bias cell's outputs for them.
+    predriver and driver, which load the bias cell's outputs for them. converters is an operating
+    point that holds both cml_to_cmos (from converter_seed or a clock run), for their node sets.
     """
     if "i" not in phases or not set(phases) <= set(CLOCK_DELAYS):
         raise LaneError(f"the clock section takes I and optionally Q, not {phases}")
@@ -232,6 +242,8 @@ def clock_section(vbn, release=RESET_RELEASE, phases=tuple(CLOCK_DELAYS), solver
               "Xcd500 ck1 rst1_n ck500 ck500b rs500 vdd_div 0 cmos_div2",
               "Xcd250 ck500 rs500 ck250 ck250b rs250 vdd_div 0 cmos_div2",
               "Xcd125 ck250 rs250 word_clk word_clkb rs125 vdd_div 0 cmos_div2"]
+    if converters is not None:
+        lines += converter_nodesets(converters)
     return lines
 
 
@@ -428,16 +440,53 @@ def operating_point(log):
 
 
 def converter_nodesets(solution):
-    """Node sets for the cml_to_cmos loops, from the clock path's own operating point."""
+    """Node sets for the cml_to_cmos loops, from an operating point that holds both converters."""
     # The common-mode loop of cml_to_cmos has an inverter as its error amplifier, and the
-    # squaring inverters are cross-coupled, so Newton finds no operating point for the whole
-    # lane from scratch. The clock path alone settles (by optran where needed), and its
-    # converters stand in the same reset state in the lane.
+    # squaring inverters are cross-coupled, so Newton finds no operating point for the clock path
+    # or the whole lane from scratch. The clock path starts from the converters' seed, and the
+    # lane from the clock path's own operating point, where the converters stand in the same
+    # reset state.
     names = [f"{instance}.{node}" for instance in CONVERTERS for node in CONVERTER_NODES]
     missing = [name for name in names if name not in solution]
     if missing:
-        raise LaneError(f"the clock path's operating point lacks {missing[0]}")
+        raise LaneError(f"the operating point lacks {missing[0]}")
     return [".nodeset " + " ".join(f"v({name})={solution[name]:.5f}" for name in names)]
+
+
+def converter_seed(folder, vbn, solver=LANE_SOLVER):
+    """Operating point of both cml_to_cmos with the bias cell, their inputs held at the reset state of the
+    divider chain. Returns {instance.node: volts} for converter_nodesets."""
+    # c1 is low and rs1 high while rst_n is asserted, so both converters see inp low. Each input
+    # comes from a source behind about a latch load, at the two levels of a CML output.
+    vcc = spice.corner()["vcc"]
+    inputs = {"c1p": vcc - CML_SWING, "c1n": vcc, "rs1n": vcc - CML_SWING, "rs1p": vcc}
+    lines = [f".option {solver}",
+             "Vvcc vcc 0 {vcc}", "Vvdd vdd 0 {vdd}", "Vvdd_div vdd_div 0 {vdd}", "Vvcc_c2c vcc_c2c 0 {vcc}",
+             *bias_cell.lines(), bias_nodesets(vbn)]
+    for output in OUTPUT_STAGE_BIAS:
+        lines += bias_cell.stand_in(output, f"{output}_unit")
+    for node, level in inputs.items():
+        lines += [f"V{node} {node}_src 0 {level:.4f}", f"R{node} {node}_src {node} {CML_OHM}"]
+    lines += ["Xc2c c1p c1n ck1 vcc_c2c vdd_div 0 ic2c cml_to_cmos",
+              "Xr2c rs1n rs1p rst1_n vcc vdd 0 ir2c cml_to_cmos",
+              ".nodeset v(ck1)=0 v(rst1_n)=0",
+              ".control", "op", "wrnodev converters.ic", ".endc"]
+    seed = Path(folder) / "converters.ic"
+    seed.unlink(missing_ok=True)
+    spice.run(spice.deck("cml_to_cmos seed", ["bias", "cml_to_cmos"], "\n".join(lines)), folder, "converters")
+    if not seed.exists():
+        raise LaneError("the converters' operating point wrote no converters.ic")
+    found = re.findall(r"^\.ic v\(([^)]+)\) = (\S+)$", seed.read_text(), re.M)
+    return {node.lower(): float(value) for node, value in found}
+
+
+def seed_or_none(folder, vbn, solver=LANE_SOLVER):
+    """converter_seed, or None where it finds no operating point, so that the clock path falls back on optran."""
+    try:
+        return converter_seed(folder, vbn, solver)
+    except (spice.SimulationError, LaneError) as problem:
+        print(f"no converter seed ({problem}); the clock path starts without it", file=sys.stderr)
+        return None
 
 
 def first_clock_edge(folder, vbn, solver=LANE_SOLVER):
@@ -445,15 +494,57 @@ def first_clock_edge(folder, vbn, solver=LANE_SOLVER):
     clock path alone."""
     raw = folder / "clocks.raw"
     stop = RESET_RELEASE + 4.5e-9
-    section = clock_section(vbn, solver=solver)
+    section = clock_section(vbn, solver=solver, converters=seed_or_none(folder, vbn, solver))
     log, _, _ = simulate(folder, "clocks", "lane clocks", CELLS,
                          lambda step: section + transient(stop, [".save v(ck1) v(word_clk)"], raw.name, settle_step=step))
-    waves = spice.read_raw(raw)
+    waves = check_finite(spice.read_raw(raw))
     rising = edges.crossings(waves["time"], waves["v(ck1)"], spice.corner()["vdd"] / 2, "rise")
     rising = rising[rising > RESET_RELEASE]
     if rising.size < SOURCE_FRAME + 2:
         raise LaneError("the 1 GHz CMOS clock does not start after the reset release")
     return rising, operating_point(log)
+
+
+class NotFinite(LaneError):
+    """A run wrote a value that is not a number."""
+
+
+def check_finite(waves):
+    """The waveforms, or NotFinite naming the first vector that holds a NaN or an infinity."""
+    for name, values in waves.items():
+        if not np.all(np.isfinite(values)):
+            raise NotFinite(f"{name} holds a value that is not finite")
+    return waves
+
+
+def solver_trouble(folder, name, problem):
+    """Whether a failed attempt ended with no operating point or a NaN, from the problem or the logs of its runs."""
+    if isinstance(problem, NotFinite):
+        return True
+    for log in Path(folder).glob(f"{name}*.log"):
+        text = log.read_text(errors="replace")
+        if any(sign in text for sign in NO_OPERATING_POINT + NAN_SIGNS):
+            return True
+    return False
+
+
+def with_fallback(folder, name, attempt):
+    """attempt(folder, solver) under LANE_SOLVER, and where that ends with no operating point or a NaN, again under
+    FALLBACK_SOLVER in a folder of its own. Returns attempt's result and the solver that gave it."""
+    folder = Path(folder)
+    for old in folder.glob(f"{name}*.log"):
+        old.unlink()
+    try:
+        return attempt(folder, LANE_SOLVER), LANE_SOLVER
+    except (spice.SimulationError, LaneError) as problem:
+        if not solver_trouble(folder, name, problem):
+            raise
+        print(f"{name} under {LANE_SOLVER}: {problem}; running it again under {FALLBACK_SOLVER}", file=sys.stderr)
+    fallback = folder / FALLBACK_SOLVER
+    fallback.mkdir(exist_ok=True)
+    for old in fallback.glob("*.raw"):
+        old.unlink()
+    return attempt(fallback, FALLBACK_SOLVER), FALLBACK_SOLVER
 
 
 def bias_operating_point(folder):
@@ -513,7 +604,7 @@ def main():
     started = clock.process_time()
     corner = spice.corner()
     folder = spice.run_folder("lane")
-    for old in folder.glob("*.raw"):
+    for old in folder.rglob("*.raw"):
         old.unlink()
 
     vbn = bias_operating_point(folder)
@@ -523,7 +614,8 @@ def main():
     stage = mux4.measure(MUX4_BITS)
 
     # sources launch where the 4:1 stage's data arrives after a 1 GHz rising edge
-    rising, solution = first_clock_edge(folder, vbn)
+    (rising, solution), clock_solver = with_fallback(folder, "clocks",
+                                                     lambda where, solver: first_clock_edge(where, vbn, solver))
     start = rising[SOURCE_FRAME] + stage["arrival_ps"] * 1e-12
     frames = LATENCY_FRAMES + COMPARED // 16 + 10
     sent = prbs.prbs7(16 * frames)
@@ -539,21 +631,26 @@ def main():
 
     # the whole lane
     cells_text = stress.netlist_text(CELLS) + "\n" + CHANNEL.read_text()
-    body = (clock_section(vbn, solver=LANE_SOLVER, output_stage=True) + converter_nodesets(solution)
-            + data_section(sent, start, frames, termination, switch_time, step_time))
-    devices = stress.devices(cells_text, "\n".join(body))
+    body = lambda solver: (clock_section(vbn, solver=solver, output_stage=True, converters=solution)
+                           + data_section(sent, start, frames, termination, switch_time, step_time))
+    devices = stress.devices(cells_text, "\n".join(body(LANE_SOLVER)))
     saves = [".save v(rxp) v(rxn) v(txp) v(txn) v(stp) v(stn) i(vvcc) i(vvdd) i(vvdd_div) i(vvcc_c2c) v(ck1) v(word_clk)"
              " v(dp) v(dn) v(c2bp) v(c2bn) v(c4p) v(c4n) v(c8ip) v(c8in) v(q8g0p) v(q8g0n) v(q8g1p) v(q8g1n)"
              " v(l0p) v(l0n) v(q2g0p) v(q2g0n) v(q4g0p) v(q4g0n) v(d2g0) v(s0) v(s1)",
-             ".save " + " ".join(f"v({node})" for node in bias_cell.block_nodes(body)),
+             ".save " + " ".join(f"v({node})" for node in bias_cell.block_nodes(body(LANE_SOLVER))),
              *stress.save_lines(devices)]
-    raw = folder / "lane.raw"
-    log, values, _ = simulate(folder, "lane", "lane", CELLS,
-                              lambda settle: body + transient(stop, saves, raw.name, args.max_step, settle, bias=vbn,
-                                                              step=LANE_STEP),
-                              steps=LANE_STARTS)
-    vbn_start = check_bias_value(*spice.need(values, "vbn_start"), vbn)
-    waves = spice.read_raw(raw)
+
+    def run_lane(where, solver):
+        lines = body(solver)
+        log, values, _ = simulate(where, "lane", "lane", CELLS,
+                                  lambda settle: lines + transient(stop, saves, "lane.raw", args.max_step, settle,
+                                                                   bias=vbn, step=LANE_STEP),
+                                  steps=LANE_STARTS)
+        vbn_start = check_bias_value(*spice.need(values, "vbn_start"), vbn)
+        return log, vbn_start, check_finite(spice.read_raw(where / "lane.raw"))
+
+    (log, vbn_start, waves), lane_solver = with_fallback(folder, "lane", run_lane)
+    print(f"solvers: clock run {clock_solver}, lane {lane_solver}", file=sys.stderr)
     bias_offset = check_bias(waves, vbn)
     time = waves["time"]
 
@@ -595,6 +692,7 @@ def main():
         "vbn_start_v": vbn_start, "bias_start_offset_mv": bias_offset * 1e3, "cpu_s": cpu,
         "cpu_s_per_bit": cpu / result.bits, "modulation_step_bit": MODULATION_STEP_AT * COMPARED,
         "termination_code": termination,
+        "sparse_fallbacks": [clock_solver, lane_solver].count(FALLBACK_SOLVER),
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

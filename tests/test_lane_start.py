@@ -134,11 +134,112 @@ def test_the_output_stage_bias_nodes_are_checked_with_the_blocks():
     assert lane.BIAS_NODE in nodes
 
 
-def test_the_lane_runs_on_sparse_and_other_benches_keep_klu():
-    assert lane.LANE_SOLVER == "sparse"
+def test_the_lane_runs_on_klu_and_falls_back_on_sparse():
+    assert (lane.LANE_SOLVER, lane.FALLBACK_SOLVER) == ("klu", "sparse")
     assert lane.clock_section(0.55)[0].split()[-1] == "klu"
-    options = lane.clock_section(0.55, solver=lane.LANE_SOLVER)[0].split()
+    options = lane.clock_section(0.55, solver=lane.FALLBACK_SOLVER)[0].split()
     assert options[0] == ".option" and options[-1] == "sparse" and "klu" not in options
+
+
+def failing(log_text, problem=None):
+    """An attempt that writes log_text as its run's log and fails under KLU, and passes under Sparse."""
+    calls = []
+
+    def attempt(where, solver):
+        calls.append((where, solver))
+        if solver == "klu":
+            (where / "lane.log").write_text(log_text)
+            raise problem or lane.spice.SimulationError("ngspice failed on lane.sp")
+        return "figures"
+    return attempt, calls
+
+
+@pytest.mark.parametrize("log_text", [
+    "The temperature limiting function received NaN.\nError: Timestep too small\n",
+    "Warning: non-convergence, node xcbi.xq1.t is nan\n",
+    "Error: The operating point could not be simulated successfully.\n",
+])
+def test_no_operating_point_or_a_nan_under_klu_runs_again_under_sparse(tmp_path, log_text):
+    attempt, calls = failing(log_text)
+    assert lane.with_fallback(tmp_path, "lane", attempt) == ("figures", "sparse")
+    assert calls == [(tmp_path, "klu"), (tmp_path / "sparse", "sparse")]
+
+
+def test_a_value_that_is_not_finite_runs_again_under_sparse(tmp_path):
+    attempt, calls = failing("no sign in the log", lane.NotFinite("v(rxp) holds a value that is not finite"))
+    assert lane.with_fallback(tmp_path, "lane", attempt) == ("figures", "sparse")
+
+
+def test_any_other_failure_under_klu_stops_the_bench(tmp_path):
+    # a NaN note left by an earlier run in the same folder must not count
+    (tmp_path / "lane_from_tt.log").write_text("The temperature limiting function received NaN.\n")
+    attempt, calls = failing("Error: unknown subckt: xfoo\n")
+    with pytest.raises(lane.spice.SimulationError):
+        lane.with_fallback(tmp_path, "lane", attempt)
+    attempt, calls = failing("", lane.LaneError("the 1 GHz CMOS clock does not start after the reset release"))
+    with pytest.raises(lane.LaneError):
+        lane.with_fallback(tmp_path, "lane", attempt)
+    assert [solver for _, solver in calls] == ["klu"]
+
+
+def test_a_run_that_passes_under_klu_is_not_made_again(tmp_path):
+    calls = []
+    found = lane.with_fallback(tmp_path, "lane", lambda where, solver: calls.append(solver) or "figures")
+    assert found == ("figures", "klu") and calls == ["klu"]
+
+
+def test_a_failure_under_sparse_too_stops_the_bench(tmp_path):
+    def attempt(where, solver):
+        (where / "lane.log").write_text("Error: The operating point could not be simulated successfully.\n")
+        raise lane.spice.SimulationError("no operating point")
+    with pytest.raises(lane.spice.SimulationError):
+        lane.with_fallback(tmp_path, "lane", attempt)
+
+
+def test_finite_waves_pass_and_a_nan_or_an_infinity_fails():
+    import numpy as np
+    waves = {"time": np.array([0.0, 1e-12]), "v(rxp)": np.array([0.1, -0.1])}
+    assert lane.check_finite(waves) is waves
+    for bad in (float("nan"), float("inf")):
+        with pytest.raises(lane.NotFinite, match="v\\(rxp\\)"):
+            lane.check_finite({**waves, "v(rxp)": np.array([0.1, bad])})
+
+
+def test_the_converter_seed_holds_both_inputs_at_the_reset_levels(tmp_path, monkeypatch):
+    decks = {}
+
+    def run(text, folder, name):
+        decks[name] = text
+        (folder / "converters.ic").write_text(".ic v(xc2c.vctl) = 0.605\n.ic v(XR2C.sp) = 0.288\n")
+        return "", {}
+    monkeypatch.setattr(lane.spice, "run", run)
+    found = lane.converter_seed(tmp_path, 0.5439)
+    assert found == {"xc2c.vctl": 0.605, "xr2c.sp": 0.288}
+    lines = decks["converters"].splitlines()
+    vcc = lane.spice.corner()["vcc"]
+    level = lambda node: float(next(line for line in lines if line.startswith(f"V{node} ")).split()[-1])
+    assert level("c1n") == level("rs1p") == pytest.approx(vcc)
+    assert level("c1p") == level("rs1n") == pytest.approx(vcc - lane.CML_SWING)
+    assert any(line.startswith("Xc2c c1p c1n ck1 ") for line in lines)
+    assert any(line.startswith("Xr2c rs1n rs1p rst1_n ") for line in lines)
+    assert lines.index("op") < lines.index("wrnodev converters.ic")
+
+
+def test_a_converter_seed_that_writes_nothing_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(lane.spice, "run", lambda text, folder, name: ("", {}))
+    with pytest.raises(lane.LaneError):
+        lane.converter_seed(tmp_path, 0.5439)
+
+
+def test_the_clock_section_carries_the_converter_node_sets_only_when_given():
+    solution = {f"{instance}.{node}": 0.5 for instance in lane.CONVERTERS for node in lane.CONVERTER_NODES}
+    plain = lane.clock_section(0.55)
+    seeded = lane.clock_section(0.55, converters=solution)
+    assert seeded[:len(plain)] == plain
+    assert seeded[len(plain):] == lane.converter_nodesets(solution)
+    del solution["xc2c.cm"]
+    with pytest.raises(lane.LaneError):
+        lane.clock_section(0.55, converters=solution)
 
 
 def test_an_unknown_solver_fails():

@@ -114,18 +114,16 @@ def _init(folder):
     return {"SPICE_USERINIT_DIR": str(folder), "PDK": "ihp-sg13g2"}
 
 
-def run(text, folder, name, timeout=3600):
+def run(text, folder, name):
     """Run a deck. Returns (log text, {measure: value}). Raises SimulationError on any ngspice error."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(text)
     env = dict(os.environ, OPENBLAS_NUM_THREADS="1", **_init(folder))
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env, capture_output=True, text=True,
-                              timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"ngspice ran past {timeout} s on {path}") from None
+    # No wall-clock limit here: on a machine busy with other runs the lane passed an hour of
+    # wall time and gave no figure. Sign-off holds each bench to its own minutes.
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     found = [log[log.rfind("\n", 0, match.start()) + 1:].split("\n", 1)[0].strip() for match in _ERROR.finditer(log)]
