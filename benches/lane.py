@@ -528,12 +528,15 @@ def solver_trouble(folder, name, problem):
     return False
 
 
-def with_fallback(folder, name, attempt):
+def with_fallback(folder, name, attempt, first=LANE_SOLVER):
     """attempt(folder, solver) under LANE_SOLVER, and where that ends with no operating point or a NaN, again under
-    FALLBACK_SOLVER in a folder of its own. Returns attempt's result and the solver that gave it."""
+    FALLBACK_SOLVER in a folder of its own. Returns attempt's result and the solver that gave it. With first set
+    to FALLBACK_SOLVER, the attempt runs under it alone."""
     folder = Path(folder)
     for old in folder.glob(f"{name}*.log"):
         old.unlink()
+    if first == FALLBACK_SOLVER:
+        return attempt(folder, first), first
     try:
         return attempt(folder, LANE_SOLVER), LANE_SOLVER
     except (spice.SimulationError, LaneError) as problem:
@@ -600,6 +603,8 @@ def main():
     parser.add_argument("--eye", help="write the far-end eye to this PNG")
     parser.add_argument("--max-step", type=float, default=MAX_STEP, help="largest time step, s")
     parser.add_argument("--keep", help="copy the far-end waveform to this .npz, for comparing runs")
+    parser.add_argument("--solver", choices=SOLVERS, default=LANE_SOLVER,
+                        help=f"matrix solver to start with; {FALLBACK_SOLVER} runs without a fallback")
     args = parser.parse_args()
     started = clock.process_time()
     corner = spice.corner()
@@ -615,7 +620,8 @@ def main():
 
     # sources launch where the 4:1 stage's data arrives after a 1 GHz rising edge
     (rising, solution), clock_solver = with_fallback(folder, "clocks",
-                                                     lambda where, solver: first_clock_edge(where, vbn, solver))
+                                                     lambda where, solver: first_clock_edge(where, vbn, solver),
+                                                     args.solver)
     start = rising[SOURCE_FRAME] + stage["arrival_ps"] * 1e-12
     frames = LATENCY_FRAMES + COMPARED // 16 + 10
     sent = prbs.prbs7(16 * frames)
@@ -649,7 +655,7 @@ def main():
         vbn_start = check_bias_value(*spice.need(values, "vbn_start"), vbn)
         return log, vbn_start, check_finite(spice.read_raw(where / "lane.raw"))
 
-    (log, vbn_start, waves), lane_solver = with_fallback(folder, "lane", run_lane)
+    (log, vbn_start, waves), lane_solver = with_fallback(folder, "lane", run_lane, args.solver)
     print(f"solvers: clock run {clock_solver}, lane {lane_solver}", file=sys.stderr)
     bias_offset = check_bias(waves, vbn)
     time = waves["time"]

@@ -267,3 +267,10 @@ def test_the_modulation_code_steps_once_at_its_time_and_nothing_else_moves():
               if old != new]
     assert moving and sorted(line.split()[0] for line in changed) == sorted(f"V{name}" for name in moving)
     assert all("PWL(0" in line and "5.0000e-09" in line for line in changed)
+
+
+def test_a_run_asked_for_under_sparse_runs_there_alone(tmp_path):
+    calls = []
+    found = lane.with_fallback(tmp_path, "lane", lambda where, solver: calls.append((where, solver)) or "figures",
+                               first="sparse")
+    assert found == ("figures", "sparse") and calls == [(tmp_path, "sparse")]
