@@ -18,7 +18,7 @@ sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 import bias_cell  # noqa: E402
 from wachtel import edge_timing as edges  # noqa: E402
 import lane  # noqa: E402
-from wachtel import clocks, spice  # noqa: E402
+from wachtel import clocks, spice, stress  # noqa: E402
 
 # the cells that lane.clock_section instantiates, subcells included
 CELLS = ["bias", "clock_buffer", "level_shift", "cml_latch", "cml_latch_core", "cml_dff", "cml_div2", "cml_buffer", "cml_to_cmos",
@@ -57,6 +57,20 @@ CML = ["c4", "c2", "c1"]
 CMOS = ["ck1", "ck500", "ck250", "word_clk"]
 SAVES = ("v(rstlp) v(rstln) v(c8ip) v(c8in) v(rs8p) v(rs8n) v(c4p) v(c4n) v(c2p) v(c2n) v(c1p) v(c1n) "
          "v(ck1) v(ck500) v(ck250) v(word_clk)")
+
+
+# Missing reference
+# The iref case places the output stage, the channel and the far end as the lane does, behind a
+# final mux whose inputs rest where a CML output rests with no tail current: at vcc behind its
+# load. An edge counts once a clock moves from one band to the other, a third of a CML pair's
+# swing either side of zero, or the outer thirds of vdd for a CMOS clock.
+IREF_CELLS = CELLS + ["final_mux", "predriver", "driver", "termination", "code_shift", "pad", "pad_inductor"]
+IREF_TERMINATION = 32      # mid-scale, the code the logic holds where calibration found none
+REST_OHM = 1050            # a CML latch load
+CML_BAND = 0.1
+CMOS_BAND = 1 / 3
+IREF_CML = ["c8i", "c8q", "c4", "c2", "c2b", "c1"]
+PADS = ["txp", "txn", "rxp", "rxn"]
 
 
 class StartupError(RuntimeError):
@@ -116,6 +130,80 @@ def measure(waves, release, threshold):
     return capture, starts, word_rise, moved
 
 
+def count_edges(values, low, high):
+    """Moves of values from at or under low to at or over high, or back; a wave that stays between counts none."""
+    values = np.asarray(values, dtype=float)
+    if not low < high:
+        raise StartupError(f"the lower band edge {low:g} must lie under the upper one {high:g}")
+    if values.ndim != 1 or values.size < 2 or not np.all(np.isfinite(values)):
+        raise StartupError("a clock wave must be a finite 1-D record of at least two points")
+    state = np.where(values <= low, -1, np.where(values >= high, 1, 0))
+    settled = state[state != 0]
+    return int(np.count_nonzero(settled[1:] != settled[:-1]))
+
+
+def without_reference(lines):
+    """The deck lines with the bench's iref source at 0 A; the bias cell, its guard and every block stay."""
+    found = [number for number, line in enumerate(lines) if line.split()[:3] == ["Iref", "vcc", "iref"]]
+    if len(found) != 1:
+        raise StartupError(f"the deck holds {len(found)} iref sources, not one")
+    changed = list(lines)
+    changed[found[0]] = "Iref vcc iref 0"
+    return changed
+
+
+def iref_zero_circuit(vbn, release):
+    """Clock section with both phases and no reference current, the final mux on resting inputs, the output stage,
+    the channel and the far end."""
+    lines = without_reference(lane.clock_section(vbn, release))
+    for net in ("q8g0p", "q8g0n", "q8g1p", "q8g1n"):
+        lines += [f"V{net} {net}_src 0 {{vcc}}", f"R{net} {net}_src {net} {REST_OHM}"]
+    lines.append(f"Xfm q8g0p q8g0n q8g1p q8g1n {' '.join(lane.FINAL_MUX_CLOCKS)} dp dn vcc 0 ifm final_mux")
+    return lines + lane.output_stage(IREF_TERMINATION, 0.0)
+
+
+def iref_zero_figures(waves, vdd):
+    """Clock edges, the pads' levels and the block bias nodes of the iref run."""
+    pair = lambda name: waves[f"v({name}p)"] - waves[f"v({name}n)"]
+    edges_found = {name: count_edges(pair(name), -CML_BAND, CML_BAND) for name in IREF_CML}
+    edges_found.update({name: count_edges(waves[f"v({name})"], CMOS_BAND * vdd, (1 - CMOS_BAND) * vdd)
+                        for name in CMOS})
+    for name, count in edges_found.items():
+        if count:
+            print(f"iref at zero: {name} makes {count} edges", file=sys.stderr)
+    nodes = [name for name in waves if name.endswith((".nbias)", ".nmod)", ".nemp)"))]
+    if not nodes:
+        raise StartupError("the iref run saved no block bias node")
+    figures = {"iref_zero_clock_edges": sum(edges_found.values()),
+               "iref_zero_c8i_mvpp": float(np.ptp(pair("c8i"))) * 1e3,
+               "iref_zero_bias_max_mv": max(float(np.max(waves[name])) for name in nodes) * 1e3,
+               "iref_zero_pad_offset_mv": float(np.max(np.abs(waves["v(txp)"] - waves["v(txn)"]))) * 1e3}
+    for pad in PADS:
+        figures[f"iref_zero_{pad}_v"] = float(waves[f"v({pad})"][-1])
+    return figures
+
+
+def iref_zero(folder, vbn, release, max_step, vdd):
+    """The slice with iref at 0 A: no clock may start, the pads must rest and no device may pass its rating."""
+    raw = folder / "iref_zero.raw"
+    circuit = iref_zero_circuit(vbn, release)
+    devices = stress.devices(stress.netlist_text(IREF_CELLS) + "\n" + lane.CHANNEL.read_text(), "\n".join(circuit))
+    nets = [f"{name}{side}" for name in IREF_CML for side in "pn"] + CMOS + PADS + ["vbn"]
+    saves = [".save i(vvcc) " + " ".join(f"v({net})" for net in nets if net != "vbn"),
+             ".save " + " ".join(f"v({node})" for node in bias_cell.block_nodes(circuit)),
+             *stress.save_lines(devices)]
+    log, _, _ = lane.simulate(folder, "iref_zero", "slice with iref at zero", IREF_CELLS,
+                              lambda step: circuit + lane.transient(release + LONGEST, saves, raw.name, max_step, step))
+    waves = lane.check_finite(spice.read_raw(raw))
+    figures = iref_zero_figures(waves, vdd)
+    worst = stress.worst(devices, waves)
+    print(f"iref at zero: worst MOS {worst.device} {worst.pair} {worst.volts:.3f} V against {worst.rating} V",
+          file=sys.stderr)
+    figures.update(iref_zero_soa_warnings=log.count("has exceeded"), iref_zero_mos_stress_pct=worst.ratio * 100,
+                   iref_zero_vcc_ma=-float(waves["i(vvcc)"][-1]) * 1e3)
+    return figures
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--max-step", type=float, default=MAX_STEP, help="largest time step, s")
@@ -129,6 +217,7 @@ def main():
         old.unlink()
 
     vbn = lane.bias_operating_point(folder)
+    seed = lane.seed_or_none(folder, vbn)
 
     # The runs are compared with each other, so they must all see one netlist.
     netlist = netlist_digest()
@@ -136,7 +225,7 @@ def main():
     for number, (label, edge, offset) in enumerate(RELEASES, start=1):
         release = SOURCE_RISE + edge * PERIOD + offset
         raw = folder / f"startup_{number}.raw"
-        section = lane.clock_section(vbn, release - lane.SOURCE_EDGE / 2, phases=CLOCK_PHASES)
+        section = lane.clock_section(vbn, release - lane.SOURCE_EDGE / 2, phases=CLOCK_PHASES, converters=seed)
         nodes = bias_cell.block_nodes(section)
         body = lambda step: section + halting_transient(release + LONGEST, raw.name, threshold, args.max_step, nodes,
                                                         step)
@@ -168,6 +257,8 @@ def main():
         np.savez(args.keep, names=names, captures=captures, releases=releases,
                  starts=[[run[name] for name in names] for run in starts])
 
+    missing = iref_zero(folder, vbn, releases[0] - lane.SOURCE_EDGE / 2, args.max_step, corner["vdd"])
+
     error, name, (first, second) = clocks.phase_error(starts, captures)
     cpu = clock.process_time() - started + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     print(f"startup at {corner['name']}: worst phase error on {name} between runs {first + 1} and {second + 1}",
@@ -178,6 +269,7 @@ def main():
         "capture_grid_error_ps": clocks.whole_period_error(captures, PERIOD) * PERIOD * 1e12,
         "held_edges": held,
         "word_clk_first_rise_ns": (word_rises[0] - releases[0]) * 1e9,
+        **missing,
         "cpu_s": cpu,
     }
     for key, value in figures.items():

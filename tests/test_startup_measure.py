@@ -274,3 +274,84 @@ def test_the_last_start_stopped_by_the_bias_check_returns_for_the_bench_to_fail(
     assert method == 0
     with pytest.raises(lane.LaneError):
         lane.check_bias_value(values["vbn_start"], 0.5963)
+
+
+def test_edges_count_only_moves_across_both_bands():
+    square = np.tile([-0.3, -0.3, 0.3, 0.3], 5)
+    assert startup.count_edges(square, -0.1, 0.1) == 9
+    assert startup.count_edges(-square, -0.1, 0.1) == 9
+    # ripple inside the band and a wave parked in the middle make no edge
+    assert startup.count_edges(0.05 * square / 0.3, -0.1, 0.1) == 0
+    assert startup.count_edges(np.full(20, 0.6), 0.4, 0.8) == 0
+    # a single step, and one that goes half way and comes back
+    assert startup.count_edges(np.array([0.0, 0.0, 1.2, 1.2]), 0.4, 0.8) == 1
+    assert startup.count_edges(np.array([0.0, 0.7, 0.0, 0.7, 0.0]), 0.4, 0.8) == 0
+
+
+@pytest.mark.parametrize("values, low, high", [
+    (np.array([0.0, 1.0]), 0.8, 0.4),
+    (np.array([0.0, np.nan, 1.0]), 0.4, 0.8),
+    (np.array([0.5]), 0.4, 0.8),
+])
+def test_swapped_bands_or_a_garbled_wave_fail(values, low, high):
+    with pytest.raises(startup.StartupError):
+        startup.count_edges(values, low, high)
+
+
+def test_the_iref_case_sets_the_bench_current_to_zero_and_keeps_every_block():
+    lines = startup.iref_zero_circuit(0.5439, 1e-9)
+    sources = [line for line in lines if line.startswith("Iref")]
+    assert sources == ["Iref vcc iref 0"]
+    names = {line.split()[0].lower() for line in lines if line[:1] in "Xx"}
+    assert {"xbias", "xcbi", "xcbq", "xd4", "xd2", "xd1", "xc2c", "xfm", "xpd", "xdrv", "xterm", "xpnp", "xpnn",
+            "xch"} <= names
+    rest = [line for line in lines if line.startswith("Rq8g")]
+    assert len(rest) == 4 and all(line.split()[-1] == str(startup.REST_OHM) for line in rest)
+
+
+@pytest.mark.parametrize("lines", [["R1 a 0 1k"], ["Iref vcc iref 100u", "Iref vcc iref 100u"]])
+def test_a_deck_without_exactly_one_reference_fails(lines):
+    with pytest.raises(startup.StartupError):
+        startup.without_reference(lines)
+
+
+def quiet_slice(**changes):
+    count = 200
+    waves = {"time": np.linspace(0.0, 10e-9, count)}
+    for name in startup.IREF_CML:
+        waves[f"v({name}p)"] = np.full(count, 2.5)
+        waves[f"v({name}n)"] = np.full(count, 2.49)
+    for name in startup.CMOS:
+        waves[f"v({name})"] = np.full(count, 0.02)
+    for pad in startup.PADS:
+        waves[f"v({pad})"] = np.full(count, 2.5)
+    waves["v(xcbi.nbias)"] = np.full(count, 0.003)
+    waves.update(changes)
+    return waves
+
+
+def test_a_quiet_slice_shows_no_edge_and_its_pads_at_rest():
+    figures = startup.iref_zero_figures(quiet_slice(), VDD)
+    assert figures["iref_zero_clock_edges"] == 0
+    assert figures["iref_zero_txp_v"] == 2.5 and figures["iref_zero_pad_offset_mv"] == 0.0
+    assert figures["iref_zero_bias_max_mv"] == pytest.approx(3.0)
+    assert figures["iref_zero_c8i_mvpp"] == pytest.approx(0.0)
+
+
+def test_a_clock_that_starts_without_iref_is_counted():
+    started = quiet_slice(**{"v(ck1)": np.where(np.arange(200) % 20 < 10, 0.0, VDD)})
+    assert startup.iref_zero_figures(started, VDD)["iref_zero_clock_edges"] == 19
+    swapped = quiet_slice(**{"v(c4p)": np.where(np.arange(200) % 40 < 20, 2.2, 2.5),
+                             "v(c4n)": np.where(np.arange(200) % 40 < 20, 2.5, 2.2)})
+    assert startup.iref_zero_figures(swapped, VDD)["iref_zero_clock_edges"] == 9
+
+
+def test_an_iref_run_without_a_bias_node_or_a_pad_fails():
+    waves = quiet_slice()
+    del waves["v(xcbi.nbias)"]
+    with pytest.raises(startup.StartupError):
+        startup.iref_zero_figures(waves, VDD)
+    waves = quiet_slice()
+    del waves["v(txn)"]
+    with pytest.raises(KeyError):
+        startup.iref_zero_figures(waves, VDD)
