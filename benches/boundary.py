@@ -34,6 +34,9 @@ FRAMES = 14
 SKIP = 2
 MAX_STEP = 5e-12
 ARRIVAL_RUN = 9.5e-9                 # release to the end of the clock run; the 4:1 stage toggles from 5.5 ns
+# Q clocks only the final mux, which is not in these decks; its buffer and 8 GHz edges would add a
+# third to the time points.
+PHASES = ("i",)
 
 # Both cml_to_cmos start with inp low, and every CML divider in its reset state. Newton finds the
 # operating point of the clock path or not depending on small changes of the deck, such as the
@@ -64,10 +67,15 @@ def guesses(vcc):
                                                                  for guess in CONVERTER_GUESSES]
 
 
-def run_from_operating_point(title, lines, folder, name):
-    """Run a deck that starts from the clock path's operating point, trying other first guesses when Newton fails."""
+def run_from_operating_point(title, lines, folder, name, seed=None):
+    """Run a deck that starts from the clock path's operating point, trying other first guesses when Newton fails.
+
+    seed is the converters' own operating point (lane.converter_seed), whose node sets are tried first.
+    """
     tried = guesses(spice.corner()["vcc"])
     tried.insert(1, None)
+    if seed is not None:
+        tried.insert(0, lane.converter_nodesets(seed))
     for attempt, guess in enumerate(tried):
         if guess is None:
             try:
@@ -85,7 +93,7 @@ def run_from_operating_point(title, lines, folder, name):
             print(f"boundary: no operating point for {name} with guess {attempt}, trying the next", file=sys.stderr)
 
 
-def clock_run(folder, vbn, vdd):
+def clock_run(folder, vbn, vdd, seed=None):
     """ck1 edges and the 4:1 stage's arrival after them, on the lane's own divider chain.
 
     The eight cmos_mux2 load ck1 as in the data run, with their inputs held. One cmos_mux4 on
@@ -99,9 +107,9 @@ def clock_run(folder, vbn, vdd):
     stage += [f"Rd{bit} d{bit}_src d{bit} {lane.SOURCE_OHM}" for bit in range(4)]
     stage += ["Xmux4 d0 d1 d2 d3 ck250 ck500 y4 vdd 0 cmos_mux4", "Cy4 y4 0 3f"]
     stage += [f"Cpin_{net} {net} 0 {15 / 14 * mux4.EXTRA_PIN_LOAD[net]:.4g}" for net in ("ck500", "ck250")]
-    lines = lambda guess: (lane.clock_section(vbn, RELEASE) + guess + held + stage
+    lines = lambda guess: (lane.clock_section(vbn, RELEASE, phases=PHASES) + guess + held + stage
                            + lane.transient(RELEASE + ARRIVAL_RUN, [".save v(ck1) v(y4)"], raw.name, MAX_STEP))
-    run_from_operating_point("boundary clocks", lines, folder, "clocks")
+    run_from_operating_point("boundary clocks", lines, folder, "clocks", seed)
     waves = spice.read_raw(raw)
     time = waves["time"]
     rising = edges.crossings(time, waves["v(ck1)"], vdd / 2, "rise")
@@ -244,17 +252,18 @@ def main():
 
     # sources launch where the 4:1 stage's data arrives after a 1 GHz rising edge, as in the lane
     vbn = lane.bias_operating_point(folder)
-    rising, arrival = clock_run(folder, vbn, corner["vdd"])
+    seed = lane.seed_or_none(folder, vbn)
+    rising, arrival = clock_run(folder, vbn, corner["vdd"], seed)
     start = rising[lane.SOURCE_FRAME] + arrival
     sent = prbs.prbs7(16 * FRAMES)
     stop = start + FRAMES * lane.FRAME
     end = stop - lane.FRAME / 2
 
     raw = folder / "boundary.raw"
-    circuit = (lane.clock_section(vbn, RELEASE) + sources(sent, start) + serializer.cmos_to_cml(GROUPS)
+    circuit = (lane.clock_section(vbn, RELEASE, phases=PHASES) + sources(sent, start) + serializer.cmos_to_cml(GROUPS)
                + serializer.first_cml_stage(MUXES) + next_stage())
     lines = lambda guess: circuit + guess + lane.transient(stop, saves(circuit), raw.name, MAX_STEP)
-    log, _ = run_from_operating_point("boundary", lines, folder, "boundary")
+    log, _ = run_from_operating_point("boundary", lines, folder, "boundary", seed)
     waves = spice.read_raw(raw)
     figures = analyse(waves, corner["vdd"], sent, start, end)
     figures["arrival_ps"] = arrival * 1e12

@@ -113,9 +113,40 @@ the reference (see the cells page). It uses a 5 ps maximum step. At tt that move
 against 1 ps steps, and the phase error by 0.002 ps, for less than half the CPU time. A 10 ps step
 stopped on a time step too small in the clock buffer.
 
-Where Newton finds no operating point for this deck (at tt and slow with the present cells), the
-run is repeated with an optran of 300 ns and 200 ps steps from DC sources, then with 50 ps steps.
-The lane uses the same fallback, and the bias check confirms that the run starts settled.
+Operating point
+---------------
+
+Newton alone finds no operating point for the clock path at tt or the hot corners. The two
+cml_to_cmos are the trouble: each has an inverter as the error amplifier of its common-mode
+loop and a cross-coupled pair of squaring inverters, and from a flat first guess gmin and source
+stepping end in NaN from an HBT's temperature limiter. Node sets on every block's bias node and
+on the CML reset pairs did not help. Node sets on the converters' shift and loop nodes do.
+
+We take those from a small deck, the bias cell and the two converters alone, with each input
+held behind a 1 kohm source at the level of a resting divider output (c1p and rs1n at vcc -
+0.31 V, c1n and rs1p at vcc), which is the state of the chain while rst_n is asserted
+(``lane.converter_seed``). That deck costs about a CPU second, and at tt its converter nodes
+agreed with the settled clock path within 1 mV. The lane's clock run, the start-up runs and
+the boundary bench all start from it.
+
+=============================  ======================  ======================  ===================
+Clock run at tt (6 ns)         Sparse 1.3, optran      KLU, optran             KLU, seeded
+=============================  ======================  ======================  ===================
+start                          Newton fails, 300 ns    Newton fails, 300 ns    Newton from the
+                               optran, 200 ps steps    optran, 200 ps steps    seed
+CPU s, whole run               159                     127                     87
+first ck1 rise after release   2.95722 ns              2.95722 ns              2.95719 ns
+=============================  ======================  ======================  ===================
+
+The seeded start found the operating point without an optran at tt, slow and fast. Where it
+does not, the run is repeated with an optran of 300 ns and 200 ps steps from DC sources, then
+with 50 ps steps, and the bias check confirms that the run starts settled.
+
+Note that a DC point with the clocks stopped leaves every holding CML latch free to sit on either
+side. From the seed, the slave latch of the reset retimer (Xrr) started with rs8 released, where
+the optran had left it asserted. Both are true DC points, and the retimer takes the asserted
+rst_n on the first rising c8i edge, 72.5 ps into the run, long before any release, so the
+first ck1 edge after the release moved by only 0.03 ps.
 
 Results
 -------

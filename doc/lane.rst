@@ -29,19 +29,24 @@ The lane starts from its DC operating point with rst_n asserted and the clock so
 starting levels (p low, n high). There is no power ramp, no ``uic`` and no ``.ic``. The deck
 always carries a few node sets: the bias cell's reference gate, its PMOS gate and every output
 at the level a block's unit holds it, the CMOS clock and reset nets, the internal state of the
-three cmos_div2 (set to their reset state), the shift and loop nodes of both cml_to_cmos
-(from the clock path's own operating point, which the lane runs first anyway to time its
-sources), and the latch and outputs of each code_shift in the state of its code bit. Without
-the code shifters' node sets Newton failed at the slow corner: the output stage with its
-nineteen code shifters found no operating point under KLU, while each other part did.
+three cmos_div2 (set to their reset state), the shift and loop nodes of both cml_to_cmos, and
+the latch and outputs of each code_shift in the state of its code bit. Without the code
+shifters' node sets Newton failed at the slow corner: the output stage with its nineteen code
+shifters found no operating point under KLU, while each other part did.
+
+The converters' node sets come from the clock path's own operating point. The lane runs its
+clock path alone first anyway, to time its sources, and that run starts from node sets on the
+same converter nodes, taken from a deck of the bias cell and the two converters alone with
+their inputs at the reset levels (*Clocking and start-up*). No optran is needed at any locked
+corner, where the clock path used to take a 300 ns one at tt and the hot corners.
 
 Where ngspice finds no operating point from those, the lane starts again from node sets on every
-node, taken from the same deck's operating point at tt, where ngspice has always found one.
-Under KLU the fast lane needed that second start. Under Sparse 1.3 all three corners start from
-the deck's own node sets. Note that ngspice falls back on gmin stepping at every corner for this
-deck, and that the point it finds there is a true DC point. No optran is tried on the whole
-lane: a 5 ns one left the tail bias (then one shared node, vbn) at 0.137 V against 0.596 V at
-slow, and a 300 ns one left the output stage in a state from which the transient stopped.
+node, taken from the same deck's operating point at tt, where ngspice has always found one. In
+the runs below all three corners started from the deck's own node sets. Note that ngspice falls
+back on gmin stepping at every corner for this deck, and that the point it finds there is a true
+DC point. No optran is tried on the whole lane: a 5 ns one left the tail bias (then one shared
+node, vbn) at 0.137 V against 0.596 V at slow, and a 300 ns one left the output stage in a state
+from which the transient stopped.
 
 rst_n is released at 1.5 ns. The CMOS clock ck1 starts about 1.5 ns later, and the sources start
 one ck1 period after its first rising edge. The far end is compared from five 1 GHz frames after
@@ -51,23 +56,26 @@ tt.
 Runs on the present cells
 -------------------------
 
-Each from ``CORNER=<corner> python3 benches/lane.py --eye build/int/eye_<corner>.png``
+Each from ``CORNER=<corner> python3 benches/lane.py --eye build/lane_runs/eye_<corner>.png``
 (schematic, the redesigned output stage, per-block bias, the pad inductors at 0.7 nH,
 modulation 32 with one step to 31 at bit 128, emphasis 7, the termination code nearest 50 ohm a
-side), with 256 bits compared, on a machine shared with other runs. The results table in README
-holds the same lane under sign-off.
+side), with 256 bits compared, under KLU from the seeded clock-path start. The three corners ran
+side by side, one core each, on a machine shared with other runs. None fell back on Sparse 1.3.
+The results table in README holds the same lane under sign-off.
 
 ========  ====  ======  ==========  =========  ========  =====  ==========  ============  =======
 Corner    Code  Errors  Eye height  Eye width  Energy    SOA    MOS stress  Final launch  CPU
 ========  ====  ======  ==========  =========  ========  =====  ==========  ============  =======
-tt        24    0       309 mV      0.883 UI   22.1 pJ   0      99.4 %      75 to 76 ps   1971 s
-slow      51    0       253 mV      0.823 UI   19.1 pJ   0      95.0 %      86 to 88 ps   1502 s
-fast      5     0       346 mV      0.899 UI   25.4 pJ   0      104.5 %     66 to 67 ps   2841 s
+tt        24    0       309 mV      0.883 UI   22.1 pJ   0      99.4 %      75 to 76 ps   1089 s
+slow      51    0       253 mV      0.823 UI   19.1 pJ   0      95.0 %      86 to 88 ps   944 s
+fast      5     0       346 mV      0.899 UI   25.4 pJ   0      104.5 %     66 to 67 ps   1393 s
 ========  ====  ======  ==========  =========  ========  =====  ==========  ============  =======
 
-The far-end eyes at tt and slow are in ``doc/img/eye_far_tt.png`` and
-``doc/img/eye_far_slow.png`` (schematic lane, from these runs). The worst MOS pair at fast is
-still a cmos_mux2 latch pass gate at 1.38 V against 1.32 V.
+The same deck under Sparse 1.3, with the clock path settled by its 300 ns optran, had given the
+same figures to the last digit shown here at every corner, for 1971, 1502 and 2841 CPU s. The
+far-end eyes at tt and slow are in ``doc/img/eye_far_tt.png`` and ``doc/img/eye_far_slow.png``
+(schematic lane, from those Sparse 1.3 runs). The worst MOS pair at fast is still a cmos_mux2
+latch pass gate at 1.38 V against 1.32 V.
 
 Runs before the per-block bias
 ------------------------------
@@ -162,6 +170,7 @@ bias_start_offset_mv  largest distance of a block's bias node at t = 0 from the 
 modulation_step_bit   compared bit at which the modulation code steps from 32 to 31
 cpu_s                 CPU time of the whole bench, ngspice runs included
 cpu_s_per_bit         cpu_s over the bits compared
+sparse_fallbacks      runs (clock run, lane) that were made again under Sparse 1.3
 ====================  ========================================================================
 
 Energy per bit
@@ -193,16 +202,32 @@ both on a machine shared with other runs.
 
 The ``.tran`` step, which sets the first step and the step after each source corner, is 0.1 ps
 for the lane. It was brought down from 1 ps when the slow lane stopped 86 ps in under KLU (see
-below); under Sparse 1.3 the 1 ps step has not been tried again.
+below), and the 1 ps step has not been tried again since.
 
 Matrix solver
 -------------
 
-The lane and its own clock path run on ngspice's Sparse 1.3 solver, not on KLU. Under KLU the
-slow lane stopped on a time step too small in the I clock buffer's input HBT (xcbi.xq1), 86 ps
-in with a 1 ps ``.tran`` step and 24.3 ns in with 0.1 ps once the pad inductors were in. The
-device that ngspice names is not the cause (the repro below stops in the same way on a final
-mux HBT). The cause is in the linear solve:
+The lane and its own clock run go on KLU, and fall back on Sparse 1.3 where KLU gives no
+operating point or a NaN. On the present deck at tt the two solvers took the same time points
+(within 5 fs), made the same 78 far-end decisions and stayed within 0.25 mV of each other on
+every saved node over a 10 ns cut, while KLU took 131 against 501 CPU s for the operating point
+and 44 against 93 CPU s a simulated ns. The whole slow lane ran through under KLU with the same
+256 decisions as under Sparse 1.3.
+
+A run counts as failed under KLU when ngspice stops and its log holds no operating point or
+one of ngspice's notes of a NaN (the HBT temperature limiter's, a device's or a node's), or when
+the run ends but writes a value that is not finite. The bench then prints the reason, makes the
+same run again under Sparse 1.3 in a folder of its own (``build/runs/CORNER/lane/sparse``) and
+counts it in ``sparse_fallbacks``. Any other failure stops the bench. Note that the temperature
+limiter's note alone is no reason to fall back: ngspice prints it during the gmin stepping of
+the lane's operating point at slow and fast and recovers, and those runs end with the figures
+above. ``--solver sparse`` runs a lane under Sparse 1.3 alone, to compare the two.
+
+The fallback is kept because KLU once stopped the slow lane. Under KLU the slow lane stopped on
+a time step too small in the I clock buffer's input HBT (xcbi.xq1), 86 ps in with a 1 ps
+``.tran`` step and 24.3 ns in with 0.1 ps once the pad inductors were in. The device that
+ngspice names is not the cause (the repro below stops in the same way on a final mux HBT). The
+cause is in the linear solve:
 
 * ngspice factors the matrix in full, choosing a pivot order, only at the start of a run and at
   a zero pivot. Every other Newton step reuses that order, under either solver, and the accuracy
@@ -220,7 +245,7 @@ debugger breakpoint on ngspice's temperature limiter, which counts the Newton st
 to limit (a change of more than 100 K in one step):
 
 ==========================================  ========================  ======================
-Run at slow                                 KLU                       Sparse 1.3
+Run at slow (earlier deck)                  KLU                       Sparse 1.3
 ==========================================  ========================  ======================
 repro, limited steps in the transient       71, from 82.5 ps on       none in 3 ns
 repro, end                                  NaN, stop at 85.9 ps      3 ns run through
@@ -228,29 +253,36 @@ whole lane, limited steps in the transient  150, from 24.29 ns on     none in th
 whole lane, end                             NaN, stop at 24.30 ns     26.0 ns run through
 ==========================================  ========================  ======================
 
-Under KLU the whole lane ran 24.29 ns without a single limited step, so the reused pivot order
-is harmless almost everywhere and fails at a few instants. The stop came at the same instant in
+Under KLU that lane ran 24.29 ns without a single limited step, so the reused pivot order is
+harmless almost everywhere and fails at a few instants. The stop came at the same instant in
 three runs of the unchanged deck. It moves with any change to the deck, though: self-heating
 turned off in one cell alone, even one far from the final mux such as level_shift, carried the
-repro through. A trial of that kind therefore says nothing about the cause.
-
-Sparse 1.3 solves the same equations. At tt the lane under it read the same eye as an earlier
-run under KLU (322 mV, 0.917 UI), and at fast 242 against 241 mV and 0.875 against 0.878 UI.
-It costs more (below).
+repro through. This is why the stop can come back with any change of the cells, and why a
+fallback that catches it stays in the bench.
 
 Cost
 ----
 
-In the runs of the table above, before the per-block bias and gear integration, a lane run cost
-22 to 33 CPU minutes on Sparse 1.3 (1328 s at slow, 1610 s at tt and 1994 s at fast, on a machine
-shared with other runs, 5.2 to 7.8 CPU s a bit), against 15 to 18 CPU minutes under KLU without
-the inductors, so the three corners run in parallel. The lane's own mux4 run
-compares 64 bits at each 4:1 output, enough for the arrival and the power, and takes about
-110 CPU s at tt. At fast the SOA lines add their own cost.
+A lane run costs 16 to 23 CPU minutes under KLU with the seeded clock-path start, against 25 to
+47 under Sparse 1.3 with the 300 ns optran. The figures are the bench's own ``cpu_s`` (this
+process and every ngspice run), on a machine shared with other runs:
+
+========  ========================  ========================  ===========
+Corner    Sparse 1.3, optran start  KLU, seeded start         CPU s a bit
+========  ========================  ========================  ===========
+tt        1971 s                    1089 s                    4.3
+slow      1502 s                    944 s                     3.7
+fast      2841 s                    1393 s                    5.4
+========  ========================  ========================  ===========
+
+The clock run alone (clock path, 6 ns) costs 87 CPU s at tt from the seeded start, against 127 s
+under KLU and 159 s under Sparse 1.3 with the failed Newton and the 300 ns optran ahead of it.
+The lane's own mux4 run compares 64 bits at each 4:1 output, enough for the arrival and the
+power, and takes about 110 CPU s at tt. At fast the SOA lines add their own cost.
 
 ngspice's own accounting (``.option acct`` and ``rusage all``) of the first 3 ns of the slow lane
-shows where Sparse 1.3 costs more. Both solvers took the same 1037 time points, 64 rejected
-ones and 4634 iterations, so they followed the same path:
+on the earlier deck shows where Sparse 1.3 costs more. Both solvers took the same 1037 time
+points, 64 rejected ones and 4634 iterations, so they followed the same path:
 
 ===========================  ==========  ==========
 Slow lane, first 3 ns        KLU         Sparse 1.3
@@ -266,7 +298,9 @@ The device load is most of the time under both, and Sparse 1.3 adds the cost of 
 with twice KLU's fill-in on 14 625 equations. Short runs of parts of the deck (8 ns, the step
 left to ngspice, under KLU) put about a tenth of the transient's time in the clock path, a tenth
 in the nineteen code shifters, a tenth in the channel ladder, and the rest in the data path from
-cmos_mux2 to the pads. Sparse 1.3 started from node sets on all 4872 free nodes, taken from a
-KLU operating point of the same deck (42 CPU s), did not save time: its operating point had not
-converged after 196 CPU s at slow, where it takes 110 s from the deck's own node sets, and the
-run was stopped there.
+cmos_mux2 to the pads. The four PULSE clock sources set the step count, about 64 source corners
+a simulated ns. SIN clock sources were tried and stopped before the reset release on a time
+step too small in the I clock buffer's input pair.
+
+A lane run holds no wall-clock limit, and ngspice runs as long as it needs. On a busy machine
+a limit of an hour had turned the lane at tt and fast into failed runs with no figure.
