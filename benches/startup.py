@@ -142,24 +142,35 @@ def count_edges(values, low, high):
     return int(np.count_nonzero(settled[1:] != settled[:-1]))
 
 
-def without_reference(lines):
-    """The deck lines with the bench's iref source at 0 A; the bias cell, its guard and every block stay."""
-    found = [number for number, line in enumerate(lines) if line.split()[:3] == ["Iref", "vcc", "iref"]]
+def reference_source(lines):
+    """The bench's iref source line, which must be in the deck exactly once."""
+    found = [line for line in lines if line.split()[:3] == ["Iref", "vcc", "iref"]]
     if len(found) != 1:
         raise StartupError(f"the deck holds {len(found)} iref sources, not one")
-    changed = list(lines)
-    changed[found[0]] = "Iref vcc iref 0"
-    return changed
+    return found[0]
 
 
-def iref_zero_circuit(vbn, release):
-    """Clock section with both phases and no reference current, the final mux on resting inputs, the output stage,
-    the channel and the far end."""
-    lines = without_reference(lane.clock_section(vbn, release))
+def iref_zero_circuit(vbn, release, converters=None):
+    """Clock section with both phases, the final mux on resting inputs, the output stage, the channel and the far
+    end. The reference is the usual one here, and iref_zero_control takes it away."""
+    lines = lane.clock_section(vbn, release, converters=converters)
+    reference_source(lines)
     for net in ("q8g0p", "q8g0n", "q8g1p", "q8g1n"):
         lines += [f"V{net} {net}_src 0 {{vcc}}", f"R{net} {net}_src {net} {REST_OHM}"]
     lines.append(f"Xfm q8g0p q8g0n q8g1p q8g1n {' '.join(lane.FINAL_MUX_CLOCKS)} dp dn vcc 0 ifm final_mux")
     return lines + lane.output_stage(IREF_TERMINATION, 0.0)
+
+
+def iref_zero_control(transient):
+    """lane.transient's lines with the reference set to 0 A ahead of the run, and its value printed."""
+    # Newton finds no operating point with iref at 0 A from any first guess we tried, and an optran
+    # left the pads and the channel 1 V from their DC levels at t = 0. So the deck first finds its
+    # operating point with the 100 uA reference, then takes the reference to zero and solves again
+    # from there, and the transient starts from that second point.
+    lines = list(transient)
+    at = lines.index("run")
+    lines[at:at] = ["op", "alter @iref[dc] = 0", "op", 'echo "iref_source = $&@iref[dc]"']
+    return lines
 
 
 def iref_zero_figures(waves, vdd):
@@ -183,17 +194,22 @@ def iref_zero_figures(waves, vdd):
     return figures
 
 
-def iref_zero(folder, vbn, release, max_step, vdd):
+def iref_zero(folder, vbn, release, max_step, vdd, seed=None):
     """The slice with iref at 0 A: no clock may start, the pads must rest and no device may pass its rating."""
     raw = folder / "iref_zero.raw"
-    circuit = iref_zero_circuit(vbn, release)
+    circuit = iref_zero_circuit(vbn, release, seed)
     devices = stress.devices(stress.netlist_text(IREF_CELLS) + "\n" + lane.CHANNEL.read_text(), "\n".join(circuit))
-    nets = [f"{name}{side}" for name in IREF_CML for side in "pn"] + CMOS + PADS + ["vbn"]
-    saves = [".save i(vvcc) " + " ".join(f"v({net})" for net in nets if net != "vbn"),
+    nets = [f"{name}{side}" for name in IREF_CML for side in "pn"] + CMOS + PADS
+    saves = [".save i(vvcc) " + " ".join(f"v({net})" for net in nets),
              ".save " + " ".join(f"v({node})" for node in bias_cell.block_nodes(circuit)),
              *stress.save_lines(devices)]
-    log, _, _ = lane.simulate(folder, "iref_zero", "slice with iref at zero", IREF_CELLS,
-                              lambda step: circuit + lane.transient(release + LONGEST, saves, raw.name, max_step, step))
+    control = iref_zero_control(lane.transient(release + LONGEST, saves, raw.name, max_step))
+    raw.unlink(missing_ok=True)
+    log, values = spice.run(spice.deck("slice with iref at zero", IREF_CELLS, "\n".join(circuit + control)),
+                            folder, "iref_zero")
+    source, = spice.need(values, "iref_source")
+    if source != 0:
+        raise StartupError(f"the iref source carries {source:g} A in the run, not 0")
     waves = lane.check_finite(spice.read_raw(raw))
     figures = iref_zero_figures(waves, vdd)
     worst = stress.worst(devices, waves)
@@ -257,7 +273,7 @@ def main():
         np.savez(args.keep, names=names, captures=captures, releases=releases,
                  starts=[[run[name] for name in names] for run in starts])
 
-    missing = iref_zero(folder, vbn, releases[0] - lane.SOURCE_EDGE / 2, args.max_step, corner["vdd"])
+    missing = iref_zero(folder, vbn, releases[0] - lane.SOURCE_EDGE / 2, args.max_step, corner["vdd"], seed)
 
     error, name, (first, second) = clocks.phase_error(starts, captures)
     cpu = clock.process_time() - started + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime

@@ -694,3 +694,30 @@ Boundary margin at slow and cold (open, 0.1 ps short)
    7 to 8 ps at the fast corners: 59.9 ps at slow_cold, 66 ps or more at every other corner and
    crossing. A third gave 69.8 ps at slow_cold but 60.7 ps of hold at fast and about 58 ps at
    fast_slow_passives, so two it is. The spread in cmos_mux2 is what is left to mend.
+
+Lane cost and start
+-------------------
+
+Lane killed by its own time limit
+   On a clean clone, run while the machine carried other simulations, the lane at tt and fast
+   passed the 3600 s wall-clock limit that ``wachtel/spice.py`` put on every ngspice run, and
+   every lane row gave no value. A wall-clock limit turns a busy or smaller machine into a failed
+   run, so ngspice runs now carry none. The lane's cost was brought down as well (next two
+   entries).
+
+Lane cost under Sparse 1.3 (closed)
+   The lane went back to KLU, with Sparse 1.3 kept as a fallback for a run that ends with no
+   operating point or a NaN under KLU (*Matrix solver* on the lane page). On the present deck
+   KLU took the same time points and decisions at tt and ran the whole slow lane through. The
+   three corners now cost 1089, 944 and 1393 CPU s at tt, slow and fast, against 1971, 1502 and
+   2841 s, with the same figures.
+
+Clock path without an operating point at tt
+   Newton, gmin stepping and source stepping found no operating point for the lane's clock path
+   at tt under either solver, and each ended in NaN from the HBT temperature limiter. The 300 ns
+   optran that then settled it made up most of the clock run (127 CPU s under KLU, 159 s under
+   Sparse 1.3). Node sets on every block's bias node, or on the CML reset pairs, still gave no
+   operating point. Node sets on the shift and loop nodes of both cml_to_cmos did. They now come
+   from a deck of the bias cell and the two converters alone, with the inputs at the reset
+   levels (about a CPU second). The clock run at tt costs 87 CPU s with them, and the clock path
+   starts without an optran at tt, slow and fast.

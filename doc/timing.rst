@@ -52,15 +52,21 @@ inputs changes while the other is selected. Moving the capture and the select by
 period moves every stream by the same four line UIs, so the line order stays as the bit-order
 table gives it. The boundary bench checks this at the first ``cml_mux2`` outputs.
 
-``benches/boundary.py`` runs the lane's clock path (``lane.clock_section``) from its operating
-point with the reset released at 0.5 ns. A first run, with the eight ``cmos_mux2`` on ck1 and
+``benches/boundary.py`` runs the lane's clock path (``lane.clock_section``, with the I clock
+alone, since Q clocks only the final mux) from its operating point with the reset released at
+0.5 ns. A first run, with the eight ``cmos_mux2`` on ck1 and
 one ``cmos_mux4`` on the dividers, gives the ck1 edges and the 4:1 stage's arrival after them.
 The sixteen 1 Gb/s sources are then placed as the lane places them: one 1 GHz period after the
 first ck1 edge plus the arrival, from 300 ohm with 50 ps edges, each carrying its slots of a
 PRBS7 line by the bit-order table. Every retimer so sees a stretch of PRBS7 at 2 Gb/s, and every
 ``cml_mux2`` of the first stage is loaded by the 4 GHz stage. The data run lasts 14 frames, and
 edges count from the third frame on, so each retimer is checked on 19 bits with both
-transitions, 152 bits in all.
+transitions, 152 bits in all. That is about 1.2 periods of PRBS7 over the eight retimers, and
+the window is kept at that length on purpose. At tt the worst margins of a 14-frame run were
+all reached within its first 11 frames (within 0.1 ps), but below 12 frames the retimers see
+less than one PRBS7 period, and at slow_cold the setup side is set by the latest of the
+pattern-dependent cmos_mux2 edges, 0.1 ps from its limit (see below). A shorter window would
+therefore judge fewer patterns, not the same ones faster.
 
 The margins are taken at the pins. For a retimer, the setup side runs from a zero crossing of
 l<g>p - l<g>n to the next rising crossing of c2rp - c2rn, and the hold side from that capture

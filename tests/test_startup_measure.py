@@ -298,21 +298,25 @@ def test_swapped_bands_or_a_garbled_wave_fail(values, low, high):
         startup.count_edges(values, low, high)
 
 
-def test_the_iref_case_sets_the_bench_current_to_zero_and_keeps_every_block():
+def test_the_iref_case_keeps_every_block_and_takes_the_reference_away_before_the_run():
     lines = startup.iref_zero_circuit(0.5439, 1e-9)
-    sources = [line for line in lines if line.startswith("Iref")]
-    assert sources == ["Iref vcc iref 0"]
+    assert startup.reference_source(lines) == "Iref vcc iref 100u"
     names = {line.split()[0].lower() for line in lines if line[:1] in "Xx"}
     assert {"xbias", "xcbi", "xcbq", "xd4", "xd2", "xd1", "xc2c", "xfm", "xpd", "xdrv", "xterm", "xpnp", "xpnn",
             "xch"} <= names
     rest = [line for line in lines if line.startswith("Rq8g")]
     assert len(rest) == 4 and all(line.split()[-1] == str(startup.REST_OHM) for line in rest)
+    control = startup.iref_zero_control(lane.transient(10e-9, [], "x.raw"))
+    order = [control.index(line) for line in ("op", "alter @iref[dc] = 0", 'echo "iref_source = $&@iref[dc]"',
+                                               "run", "write x.raw")]
+    assert order == sorted(order) and control.count("op") == 2
+    assert control.index("op") < control.index("alter @iref[dc] = 0") < len(control) - control[::-1].index("op") - 1
 
 
 @pytest.mark.parametrize("lines", [["R1 a 0 1k"], ["Iref vcc iref 100u", "Iref vcc iref 100u"]])
 def test_a_deck_without_exactly_one_reference_fails(lines):
     with pytest.raises(startup.StartupError):
-        startup.without_reference(lines)
+        startup.reference_source(lines)
 
 
 def quiet_slice(**changes):
@@ -355,3 +359,11 @@ def test_an_iref_run_without_a_bias_node_or_a_pad_fails():
     del waves["v(txn)"]
     with pytest.raises(KeyError):
         startup.iref_zero_figures(waves, VDD)
+
+
+@pytest.mark.parametrize("values, problem", [({"iref_source": 1e-4}, startup.StartupError),
+                                             ({}, lane.spice.SimulationError)])
+def test_an_iref_run_whose_source_is_not_zero_or_unread_fails(tmp_path, monkeypatch, values, problem):
+    monkeypatch.setattr(startup.spice, "run", lambda text, folder, name: ("", dict(values)))
+    with pytest.raises(problem):
+        startup.iref_zero(tmp_path, 0.5439, 1e-9, 5e-12, VDD)
