@@ -698,7 +698,7 @@ def main():
         "vbn_start_v": vbn_start, "bias_start_offset_mv": bias_offset * 1e3, "cpu_s": cpu,
         "cpu_s_per_bit": cpu / result.bits, "modulation_step_bit": MODULATION_STEP_AT * COMPARED,
         "termination_code": termination,
-        "sparse_fallbacks": [clock_solver, lane_solver].count(FALLBACK_SOLVER),
+        "sparse_fallbacks": [clock_solver, lane_solver].count(FALLBACK_SOLVER) if args.solver == LANE_SOLVER else 0,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
