@@ -163,10 +163,10 @@ def iref_zero_circuit(vbn, release, converters=None):
 
 def iref_zero_control(transient):
     """lane.transient's lines with the reference set to 0 A ahead of the run, and its value printed."""
-    # Newton finds no operating point with iref at 0 A from any first guess we tried, and an optran
-    # left the pads and the channel 1 V from their DC levels at t = 0. So the deck first finds its
-    # operating point with the 100 uA reference, then takes the reference to zero and solves again
-    # from there, and the transient starts from that second point.
+    # Newton, gmin and source stepping find no operating point with iref at 0 A from the deck's
+    # node sets, and the optran after them left the pads 1 V off their DC level at t = 0. So the
+    # deck first finds its operating point with the 100 uA reference, then takes the reference to
+    # zero and solves again from there, and the transient starts from that second point.
     lines = list(transient)
     at = lines.index("run")
     lines[at:at] = ["op", "alter @iref[dc] = 0", "op", 'echo "iref_source = $&@iref[dc]"']

@@ -168,3 +168,62 @@ CPU s                        268        257        279
 
 At every corner each clock starts the same number of 8 GHz periods after the capture edge in all
 three runs.
+
+From the seeded start at tt the three runs gave a phase error of 0.009 ps, a capture grid error
+of 0.012 ps, no held edge and the first word_clk rise 8.928 ns after the first release, for
+135 CPU s against 268 s with the optran start (``CORNER=tt python3 benches/startup.py``,
+schematic). Slow and fast have not been run again with the seeded start.
+
+Missing reference
+-----------------
+
+Every tail of the slice copies iref, the clock buffers and the CML dividers included, so without
+iref there is no clock, the logic never leaves reset and no register can be read. iref is
+therefore a required input. What we must show on transistors is that the slice then sits in a
+safe state: no clock starts, the pads rest at vcc, and no device is over its rating.
+
+The start-up bench checks this in a fourth run with iref at 0 A. The deck holds the clock path
+with both phases, the final mux with its inputs resting at vcc behind a latch load (where an
+unbiased CML output rests), the code shifters at the lane's codes and termination code 32, the
+predriver, the driver, the termination, the pad inductors and pads, the channel and the far end.
+The bench clocks keep running at the pins, and rst_n is released as in run 1. Newton, gmin and
+source stepping found no operating point with iref at 0 A from the deck's node sets, and the
+300 ns optran that followed left the pads 1 V and the far end 2.5 V off their DC level at t = 0. The deck therefore finds its operating point with the usual 100 uA, sets the
+source to 0 A (``alter``), solves again from there and starts the transient from that point,
+which runs to 14 ns after the release. The bench checks that the source really is 0 A in the run.
+
+An edge counts when a clock crosses from one band to the other: -0.1 V to +0.1 V differentially
+for the CML clocks (c8i, c8q, c4, c2, c2b, c1), and the outer thirds of vdd for ck1, ck500,
+ck250 and word_clk. Ripple that stays inside the band counts as nothing.
+
+==========================  =============  ==============================================
+Figure (tt, schematic)      Value          Meaning
+==========================  =============  ==============================================
+iref_zero_clock_edges       0              edges on any on-chip clock
+iref_zero_c8i_mvpp          17.7 mV        ripple at the I clock buffer's output
+iref_zero_bias_max_mv       60 mV          highest block bias node
+iref_zero_txp_v, _txn_v     2.49997 V      pads at the end of the run
+iref_zero_rxp_v, _rxn_v     2.49997 V      far-end pads
+iref_zero_pad_offset_mv     0.000 mV       largest txp - txn
+iref_zero_vcc_ma            32.7 mA        vcc current (followers and their resistors)
+iref_zero_soa_warnings      91 616         ngspice SOA lines
+iref_zero_mos_stress_pct    145 %          worst MOS pair against its rating
+==========================  =============  ==============================================
+
+No clock starts and the pads sit at vcc with no differential level, as intended. The slice is
+not in a safe state, though. Without tail current every node that a tail used to pull down rises
+towards one V_BE under its driving base:
+
+* the driver's two main cells and fourteen slice transistors sit at 1.90 V of V_CE against
+  1.6 V, which gives the SOA lines (all of them from these sixteen devices, at every time point);
+* the LV NMOS tails under an HBT emitter or follower rise to 1.86 to 1.92 V of V_DS against
+  1.32 V: both cml_to_cmos input follower tails (xtfp, xtfn), the final mux's tails (xmp, xmn),
+  the predriver's tail, and the tails of both clock buffers and the c2b buffer;
+* the cml_to_cmos gain stage tails, the CML divider tails and the driver's DAC units reach 1.34
+  to 1.38 V.
+
+In all, 31 of the deck's 643 MOS are over their rating. The figures come from one run at tt
+(``CORNER=tt python3 benches/startup.py``, 222 CPU s for this case). The design-review fix of a
+required iref therefore holds only with a datasheet that forbids powering the slice without it,
+until the cells are changed so that no device passes its rating with the reference missing.
+

@@ -721,3 +721,13 @@ Clock path without an operating point at tt
    from a deck of the bias cell and the two converters alone, with the inputs at the reset
    levels (about a CPU second). The clock run at tt costs 87 CPU s with them, and the clock path
    starts without an optran at tt, slow and fast.
+
+Missing iref overstresses the output stage and the tails (open)
+   With iref at 0 A (``CORNER=tt python3 benches/startup.py``, schematic) no clock starts and
+   the pads rest at vcc, but no tail pulls its node down any more. The driver's main cells and
+   slices sit at 1.90 V of V_CE against 1.6 V (91 616 SOA lines from those sixteen devices), and
+   31 MOS pass their rating, the worst the LV tails under the cml_to_cmos input followers at
+   1.92 V of V_DS against 1.32 V (145 %). The final mux, predriver and clock buffer tails reach
+   1.86 to 1.89 V. The start-up bench prints these figures at every corner. Open: the cells must
+   hold every device within its rating without the reference, or the datasheet must forbid
+   powering the slice without iref.
