@@ -65,7 +65,7 @@ STEP = 1.0e-12
 MAX_STEP = 50e-12
 # The first step and those after each source corner follow the .tran step. It went from 1 ps to
 # 0.1 ps, at no measurable cost, when the slow lane stopped 86 ps in under KLU (see the matrix
-# solver below); under Sparse 1.3 the 1 ps step has not been tried again.
+# solver below), and the 1 ps step has not been tried again since.
 LANE_STEP = 0.1e-12
 
 # The clock path starts by Newton from node sets on both cml_to_cmos, taken from a deck of the
@@ -85,14 +85,15 @@ TYPICAL = "tt"
 LANE_STARTS = [None, TYPICAL]
 
 # Matrix solver
-# The lane and its clock run go on KLU, which costs 2.5 times less than Sparse 1.3 on the same
-# time points. Between full factorizations, which ngspice makes only at the start of a run and
-# at a zero pivot, either solver reuses its pivot order. With KLU's order the slow lane once took,
-# at a few instants 24.3 ns in, Newton steps that moved HBT junction temperatures by thousands of
-# kelvin, until the VBIC self-heating nodes turned NaN. ngspice clears such a NaN only once a run,
-# and the gmin stepping of the operating point had used that up, so the step shrank to nothing.
-# Sparse 1.3 took no such step. A run that fails under KLU with no operating point or a NaN in its
-# log, or that writes a value that is not finite, is therefore made again under Sparse 1.3.
+# The lane and its clock run go on KLU, which takes the same time points and decisions as Sparse
+# 1.3 for about two thirds of its CPU time over a whole run. Between full factorizations, which
+# ngspice makes only at the start of a run and at a zero pivot, either solver reuses its pivot
+# order. With KLU's order the slow lane once took, at a few instants 24.3 ns in, Newton steps that
+# moved HBT junction temperatures by thousands of kelvin, until the VBIC self-heating nodes turned
+# NaN. ngspice clears such a NaN only once a run, and the gmin stepping of the operating point had
+# used that up, so the step shrank to nothing. Sparse 1.3 took no such step. A run that fails under
+# KLU with no operating point or a NaN in its log, or that writes a value that is not finite, is
+# therefore made again under Sparse 1.3.
 SOLVERS = ("klu", "sparse")
 LANE_SOLVER = "klu"
 FALLBACK_SOLVER = "sparse"
