@@ -61,12 +61,33 @@ first ck1 edge plus the arrival, from 300 ohm with 50 ps edges, each carrying it
 PRBS7 line by the bit-order table. Every retimer so sees a stretch of PRBS7 at 2 Gb/s, and every
 ``cml_mux2`` of the first stage is loaded by the 4 GHz stage. The data run lasts 14 frames, and
 edges count from the third frame on, so each retimer is checked on 19 bits with both
-transitions, 152 bits in all. That is about 1.2 periods of PRBS7 over the eight retimers, and
-the window is kept at that length on purpose. At tt the worst margins of a 14-frame run were
-all reached within its first 11 frames (within 0.1 ps), but below 12 frames the retimers see
-less than one PRBS7 period, and at slow_cold the setup side is set by the latest of the
-pattern-dependent cmos_mux2 edges, 0.1 ps from its limit (see below). A shorter window would
-therefore judge fewer patterns, not the same ones faster.
+transitions, 152 bits in all. That is about 1.2 periods of PRBS7 over the eight retimers.
+
+The window is kept at 14 frames, because the worst margins depend on the pattern. We cut the
+runs below at tt, slow and fast after the fact, to see where each worst margin is first met.
+At fast the worst retimer hold side (68.23 ps) first comes in frame 12, and a 10-frame window
+would have read 68.93 ps. The worst cml_mux2 setup side still moved by about 0.2 ps between 12
+and 14 frames at every corner. Below 12 frames the retimers also see less than one PRBS7 period,
+and at slow_cold the setup side is set by the latest of the pattern-dependent cmos_mux2 edges,
+0.1 ps from its limit (see below). A shorter window would judge fewer patterns, not the same
+ones faster.
+
+The bench was made cheaper without touching its window. The Q clock, whose sources, buffer
+and 8 GHz edges added time points to every run, is left out, and both runs start from the
+converters' seed (*Clocking and start-up*). Each figure moved by less than 1 ps, and the
+deliberate retimer fault (the retimers on c2b) still fails the setup row at tt with 17.1 ps.
+
+======  ========================  =======================  =================
+Corner  Before (I and Q clocks)   After (I clock, seeded)  Retimer setup and
+                                                           hold after
+======  ========================  =======================  =================
+tt      320 CPU s                 291 CPU s                285.3, 189.1 ps
+slow    367 CPU s                 249 CPU s                103.2, 360.7 ps
+fast    515 CPU s                 353 CPU s                411.1, 68.2 ps
+======  ========================  =======================  =================
+
+Both columns are from ``CORNER=<corner> python3 benches/boundary.py`` (schematic), run side by
+side with other simulations, with no repeated operating point in either.
 
 The margins are taken at the pins. For a retimer, the setup side runs from a zero crossing of
 l<g>p - l<g>n to the next rising crossing of c2rp - c2rn, and the hold side from that capture
