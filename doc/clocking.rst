@@ -153,26 +153,25 @@ Results
 
 The figures are from the schematic, with the estimated wire loads in the cells, from
 ``CORNER=NAME python3 benches/startup.py`` on the present cmos_div2 (pass-gate release latch)
-and cml_to_cmos. The crossings are in *Corner crossings*.
+and cml_to_cmos, from the seeded start. The crossings are in *Corner crossings*.
 
 ===========================  =========  =========  =========
 Figure                       tt         slow       fast
 ===========================  =========  =========  =========
-phase_error_ps               0.021      0.012      0.015
+phase_error_ps               0.009      0.008      0.010
 capture_edges_distinct       3          3          3
-capture_grid_error_ps        0.013      0.014      0.014
+capture_grid_error_ps        0.012      0.011      0.014
 held_edges                   0          0          0
-word_clk first rise, ns      8.940      9.236      8.734
-CPU s                        268        257        279
+word_clk first rise, ns      8.928      9.214      8.730
+CPU s, three runs            135        159        163
+CPU s, iref case             222        283        231
 ===========================  =========  =========  =========
 
 At every corner each clock starts the same number of 8 GHz periods after the capture edge in all
-three runs.
-
-From the seeded start at tt the three runs gave a phase error of 0.009 ps, a capture grid error
-of 0.012 ps, no held edge and the first word_clk rise 8.928 ns after the first release, for
-135 CPU s against 268 s with the optran start (``CORNER=tt python3 benches/startup.py``,
-schematic). Slow and fast have not been run again with the seeded start.
+three runs. With the optran start the three runs had cost 268, 257 and 279 CPU s, and gave
+phase errors of 0.021, 0.012 and 0.015 ps and first word_clk rises of 8.940, 9.236 and
+8.734 ns. The first rises differ from those runs by 4 to 22 ps. The cause was not looked into,
+and the lane's own clock run moved its first ck1 edge by only 0.03 ps between the two starts.
 
 Missing reference
 -----------------
@@ -196,19 +195,19 @@ An edge counts when a clock crosses from one band to the other: -0.1 V to +0.1 V
 for the CML clocks (c8i, c8q, c4, c2, c2b, c1), and the outer thirds of vdd for ck1, ck500,
 ck250 and word_clk. Ripple that stays inside the band counts as nothing.
 
-==========================  =============  ==============================================
-Figure (tt, schematic)      Value          Meaning
-==========================  =============  ==============================================
-iref_zero_clock_edges       0              edges on any on-chip clock
-iref_zero_c8i_mvpp          17.7 mV        ripple at the I clock buffer's output
-iref_zero_bias_max_mv       60 mV          highest block bias node
-iref_zero_txp_v, _txn_v     2.49997 V      pads at the end of the run
-iref_zero_rxp_v, _rxn_v     2.49997 V      far-end pads
-iref_zero_pad_offset_mv     0.000 mV       largest txp - txn
-iref_zero_vcc_ma            32.7 mA        vcc current (followers and their resistors)
-iref_zero_soa_warnings      91 616         ngspice SOA lines
-iref_zero_mos_stress_pct    145 %          worst MOS pair against its rating
-==========================  =============  ==============================================
+==========================  =========  =========  =========  ===========================================
+Figure (schematic)          tt         slow       fast       Meaning
+==========================  =========  =========  =========  ===========================================
+iref_zero_clock_edges       0          0          0          edges on any on-chip clock
+iref_zero_c8i_mvpp          17.7 mV    21.6 mV    14.3 mV    ripple at the I clock buffer's output
+iref_zero_bias_max_mv       60 mV      49 mV      102 mV     highest block bias node
+iref_zero_txp_v, _txn_v     2.49997 V  2.37477 V  2.62499 V  pads at the end of the run
+iref_zero_rxp_v, _rxn_v     2.49997 V  2.37477 V  2.62499 V  far-end pads
+iref_zero_pad_offset_mv     0.000 mV   0.000 mV   0.000 mV   largest txp - txn
+iref_zero_vcc_ma            32.7 mA    28.5 mA    37.7 mA    vcc current (followers and their resistors)
+iref_zero_soa_warnings      91 616     91 616     91 632     ngspice SOA lines
+iref_zero_mos_stress_pct    145 %      142 %      147 %      worst MOS pair against its rating
+==========================  =========  =========  =========  ===========================================
 
 No clock starts and the pads sit at vcc with no differential level, as intended. The slice is
 not in a safe state, though. Without tail current every node that a tail used to pull down rises
@@ -222,8 +221,9 @@ towards one V_BE under its driving base:
 * the cml_to_cmos gain stage tails, the CML divider tails and the driver's DAC units reach 1.34
   to 1.38 V.
 
-In all, 31 of the deck's 643 MOS are over their rating. The figures come from one run at tt
-(``CORNER=tt python3 benches/startup.py``, 222 CPU s for this case). The design-review fix of a
+In all, 31 of the deck's 643 MOS are over their rating at tt. The other corners are alike: the
+same sixteen HBTs give every SOA line, and the worst MOS is a cml_to_cmos follower tail at 1.88 V
+(slow) and 1.94 V (fast). The design-review fix of a
 required iref therefore holds only with a datasheet that forbids powering the slice without it,
 until the cells are changed so that no device passes its rating with the reference missing.
 
