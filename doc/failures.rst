@@ -728,6 +728,6 @@ Missing iref overstresses the output stage and the tails (open)
    slices sit at 1.90 V of V_CE against 1.6 V (91 616 SOA lines from those sixteen devices), and
    31 MOS pass their rating, the worst the LV tails under the cml_to_cmos input followers at
    1.92 V of V_DS against 1.32 V (145 %). The final mux, predriver and clock buffer tails reach
-   1.86 to 1.89 V. The start-up bench prints these figures. Only tt has been run. Open: the cells must
-   hold every device within its rating without the reference, or the datasheet must forbid
-   powering the slice without iref.
+   1.86 to 1.89 V. Slow and fast are alike (142 and 147 %, the same sixteen HBTs). Open: the
+   cells must hold every device within its rating without the reference, or the datasheet must
+   forbid powering the slice without iref.
