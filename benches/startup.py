@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Divider start-up: rst_n released at three phases of ck8i, the divided clocks must follow the capture edge."""
+"""Divider start-up from three rst_n phases of ck8i, and the slice with iref at zero."""
 
 import argparse
 import hashlib
