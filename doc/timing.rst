@@ -76,6 +76,8 @@ The bench was made cheaper without touching its window. The Q clock, whose sourc
 and 8 GHz edges added time points to every run, is left out, and both runs start from the
 converters' seed (*Clocking and start-up*). Each figure moved by less than 1 ps, and the
 deliberate retimer fault (the retimers on c2b) still fails the setup row at tt with 17.1 ps.
+At fast the same fault leaves 146.1 ps, as it did with the bench before these changes
+(146.0 ps), because the data arrives about 160 ps earlier there. Slow was not run with the fault.
 
 ======  ========================  =======================  =================
 Corner  Before (I and Q clocks)   After (I clock, seeded)  Retimer setup and
