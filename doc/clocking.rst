@@ -113,27 +113,117 @@ the reference (see the cells page). It uses a 5 ps maximum step. At tt that move
 against 1 ps steps, and the phase error by 0.002 ps, for less than half the CPU time. A 10 ps step
 stopped on a time step too small in the clock buffer.
 
-Where Newton finds no operating point for this deck (at tt and slow with the present cells), the
-run is repeated with an optran of 300 ns and 200 ps steps from DC sources, then with 50 ps steps.
-The lane uses the same fallback, and the bias check confirms that the run starts settled.
+Operating point
+---------------
+
+Newton alone finds no operating point for the clock path at tt or the hot corners. The two
+cml_to_cmos are the trouble: each has an inverter as the error amplifier of its common-mode
+loop and a cross-coupled pair of squaring inverters, and from a flat first guess gmin and source
+stepping end in NaN from an HBT's temperature limiter. Node sets on every block's bias node and
+on the CML reset pairs did not help. Node sets on the converters' shift and loop nodes do.
+
+We take those from a small deck, the bias cell and the two converters alone, with each input
+held behind a 1 kohm source at the level of a resting divider output (c1p and rs1n at vcc -
+0.31 V, c1n and rs1p at vcc), which is the state of the chain while rst_n is asserted
+(``lane.converter_seed``). That deck costs about a CPU second, and at tt its converter nodes
+agreed with the settled clock path within 1 mV. The lane's clock run, the start-up runs and
+the boundary bench all start from it.
+
+=============================  ======================  ======================  ===================
+Clock run at tt (6 ns)         Sparse 1.3, optran      KLU, optran             KLU, seeded
+=============================  ======================  ======================  ===================
+start                          Newton fails, 300 ns    Newton fails, 300 ns    Newton from the
+                               optran, 200 ps steps    optran, 200 ps steps    seed
+CPU s, whole run               159                     127                     87
+first ck1 rise after release   2.95722 ns              2.95722 ns              2.95719 ns
+=============================  ======================  ======================  ===================
+
+The seeded start found the operating point without an optran at tt, slow and fast. Where it
+does not, the run is repeated with an optran of 300 ns and 200 ps steps from DC sources, then
+with 50 ps steps, and the bias check confirms that the run starts settled.
+
+Note that a DC point with the clocks stopped leaves every holding CML latch free to sit on either
+side. From the seed, the slave latch of the reset retimer (Xrr) started with rs8 released, where
+the optran had left it asserted. Both are true DC points, and the retimer takes the asserted
+rst_n on the first rising c8i edge, 72.5 ps into the run, long before any release, so the
+first ck1 edge after the release moved by only 0.03 ps.
 
 Results
 -------
 
 The figures are from the schematic, with the estimated wire loads in the cells, from
 ``CORNER=NAME python3 benches/startup.py`` on the present cmos_div2 (pass-gate release latch)
-and cml_to_cmos. The crossings are in *Corner crossings*.
+and cml_to_cmos, from the seeded start. The crossings are in *Corner crossings*.
 
 ===========================  =========  =========  =========
 Figure                       tt         slow       fast
 ===========================  =========  =========  =========
-phase_error_ps               0.021      0.012      0.015
+phase_error_ps               0.009      0.008      0.010
 capture_edges_distinct       3          3          3
-capture_grid_error_ps        0.013      0.014      0.014
+capture_grid_error_ps        0.012      0.011      0.014
 held_edges                   0          0          0
-word_clk first rise, ns      8.940      9.236      8.734
-CPU s                        268        257        279
+word_clk first rise, ns      8.928      9.214      8.730
+CPU s, three runs            135        159        163
+CPU s, iref case             222        283        231
 ===========================  =========  =========  =========
 
 At every corner each clock starts the same number of 8 GHz periods after the capture edge in all
-three runs.
+three runs. With the optran start the three runs had cost 268, 257 and 279 CPU s, and gave
+phase errors of 0.021, 0.012 and 0.015 ps and first word_clk rises of 8.940, 9.236 and
+8.734 ns. The first rises differ from those runs by 4 to 22 ps. The cause was not looked into,
+and the lane's own clock run moved its first ck1 edge by only 0.03 ps between the two starts.
+
+Missing reference
+-----------------
+
+Every tail of the slice copies iref, the clock buffers and the CML dividers included, so without
+iref there is no clock, the logic never leaves reset and no register can be read. iref is
+therefore a required input. What we must show on transistors is that the slice then sits in a
+safe state: no clock starts, the pads rest at vcc, and no device is over its rating.
+
+The start-up bench checks this in a fourth run with iref at 0 A. The deck holds the clock path
+with both phases, the final mux with its inputs resting at vcc behind a latch load (where an
+unbiased CML output rests), the code shifters at the lane's codes and termination code 32, the
+predriver, the driver, the termination, the pad inductors and pads, the channel and the far end.
+The bench clocks keep running at the pins, and rst_n is released as in run 1. Newton, gmin and
+source stepping found no operating point with iref at 0 A from the deck's node sets, and the
+300 ns optran that followed left the pads 1 V and the far end 2.5 V off their DC level at t = 0. The deck therefore finds its operating point with the usual 100 uA, sets the
+source to 0 A (``alter``), solves again from there and starts the transient from that point,
+which runs to 14 ns after the release. The bench checks that the source really is 0 A in the run.
+
+An edge counts when a clock crosses from one band to the other: -0.1 V to +0.1 V differentially
+for the CML clocks (c8i, c8q, c4, c2, c2b, c1), and the outer thirds of vdd for ck1, ck500,
+ck250 and word_clk. Ripple that stays inside the band counts as nothing.
+
+==========================  =========  =========  =========  ===========================================
+Figure (schematic)          tt         slow       fast       Meaning
+==========================  =========  =========  =========  ===========================================
+iref_zero_clock_edges       0          0          0          edges on any on-chip clock
+iref_zero_c8i_mvpp          17.7 mV    21.6 mV    14.3 mV    ripple at the I clock buffer's output
+iref_zero_bias_max_mv       60 mV      49 mV      102 mV     highest block bias node
+iref_zero_txp_v, _txn_v     2.49997 V  2.37477 V  2.62499 V  pads at the end of the run
+iref_zero_rxp_v, _rxn_v     2.49997 V  2.37477 V  2.62499 V  far-end pads
+iref_zero_pad_offset_mv     0.000 mV   0.000 mV   0.000 mV   largest txp - txn
+iref_zero_vcc_ma            32.7 mA    28.5 mA    37.7 mA    vcc current (followers and their resistors)
+iref_zero_soa_warnings      91 616     91 616     91 632     ngspice SOA lines
+iref_zero_mos_stress_pct    145 %      142 %      147 %      worst MOS pair against its rating
+==========================  =========  =========  =========  ===========================================
+
+No clock starts and the pads sit at vcc with no differential level, as intended. The slice is
+not in a safe state, though. Without tail current every node that a tail used to pull down rises
+towards one V_BE under its driving base:
+
+* the driver's two main cells and fourteen slice transistors sit at 1.90 V of V_CE against
+  1.6 V, which gives the SOA lines (all of them from these sixteen devices, at every time point);
+* the LV NMOS tails under an HBT emitter or follower rise to 1.86 to 1.92 V of V_DS against
+  1.32 V: both cml_to_cmos input follower tails (xtfp, xtfn), the final mux's tails (xmp, xmn),
+  the predriver's tail, and the tails of both clock buffers and the c2b buffer;
+* the cml_to_cmos gain stage tails, the CML divider tails and the driver's DAC units reach 1.34
+  to 1.38 V.
+
+In all, 31 of the deck's 643 MOS are over their rating at tt. The other corners are alike: the
+same sixteen HBTs give every SOA line, and the worst MOS is a cml_to_cmos follower tail at 1.88 V
+(slow) and 1.94 V (fast). The design-review fix of a
+required iref therefore holds only with a datasheet that forbids powering the slice without it,
+until the cells are changed so that no device passes its rating with the reference missing.
+
