@@ -8,7 +8,8 @@ OUTPUTS = {"icki": 4, "ickq": 4, "id4": 2, "id2": 2, "id1": 2, "ib2": 2, "ibr": 
            "irst": 1, **{f"ils{group}": 1 for group in range(8)},
            "irr": 1, **{f"irt{group}": 1 for group in range(8)},
            **{f"im4g{mux}": 1 for mux in range(4)}, "im8g0": 1, "im8g1": 1, "ic2c": 1, "ir2c": 1,
-           "ifm": 8, "ipd": 4, "imod": 4, "iemp": 4}
+           "ifm": 8, "ipd": 4, "imod": 4, "iemp": 4,
+           "irep": 4, "iswm": 4, "iswe": 4, "ithr": 4, "icmt": 4, "icms": 4, "ic2t": 1, "ic2s": 1}
 
 # Cells that turn their own current into a bias node, and its name inside the cell
 BIAS_NODES = {**{cell: ("nbias",) for cell in ("clock_buffer", "cml_buffer", "cml_dff", "cml_div2", "cml_latch",

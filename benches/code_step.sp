@@ -44,7 +44,7 @@ Vspad vcc vcc_pad 0
 Iref vcc_bias iref 100u
 Xbias iref icki ickq id4 id2 id1 ib2 ibr ibr2 irst ils0 ils1 ils2 ils3 ils4 ils5 ils6 ils7
 + irr irt0 irt1 irt2 irt3 irt4 irt5 irt6 irt7 im4g0 im4g1 im4g2 im4g3 im8g0 im8g1 ic2c ir2c
-+ ifm ipd imod iemp vcc_bias 0 bias
++ ifm ipd imod iemp irep iswm iswe ithr icmt icms ic2t ic2s vcc_bias 0 bias
 
 * neighbours held static
 * The final mux carries the largest tail outside the output stage (39 units) and its output

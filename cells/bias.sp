@@ -1,5 +1,6 @@
 * bias: 100 uA in at iref; one current a block sourced from vcc into its ibias, in uA: icki ickq 100, id4 id2 id1 ib2 ibr ibr2 50,
-* irst ils0-7 irr irt0-7 im4g0-3 im8g0-1 ic2c ir2c 25, ifm 200, ipd 100, imod 100 (DAC, floor, keepers), iemp 100 (emphasis slices)
+* irst ils0-7 irr irt0-7 im4g0-3 im8g0-1 ic2c ir2c 25, ifm 200, ipd 100, imod 100 (DAC, floor, keepers), iemp 100 (emphasis slices),
+* irep iswm iswe ithr icmt icms 100 (replicas, threshold DAC, comparators), ic2t ic2s 25 (comparator outputs)
 
 * Each block turns its current into its own tail bias with a copy of xref and xcas at 25 uA a
 * finger. An output with nothing on it rests at vcc and carries no current.
@@ -9,7 +10,8 @@
 + irst ils0 ils1 ils2 ils3 ils4 ils5 ils6 ils7
 + irr irt0 irt1 irt2 irt3 irt4 irt5 irt6 irt7
 + im4g0 im4g1 im4g2 im4g3 im8g0 im8g1 ic2c ir2c
-+ ifm ipd imod iemp vcc vss
++ ifm ipd imod iemp
++ irep iswm iswe ithr icmt icms ic2t ic2s vcc vss
 
 * reference and cascode
 * xref is a 0.4 unit copy held at 0.3 V of drain by xcas. The reference is 4.6 um and not 4 um
@@ -67,6 +69,16 @@ xoifm ifm pgate vcc vcc sg13_hv_pmos w=5u l=1u m=8
 xoipd ipd pgate vcc vcc sg13_hv_pmos w=5u l=1u m=4
 xoimod imod pgate vcc vcc sg13_hv_pmos w=5u l=1u m=4
 xoiemp iemp pgate vcc vcc sg13_hv_pmos w=5u l=1u m=4
+
+* calibration outputs
+xoirep irep pgate vcc vcc sg13_hv_pmos w=5u l=1u m=4
+xoiswm iswm pgate vcc vcc sg13_hv_pmos w=5u l=1u m=4
+xoiswe iswe pgate vcc vcc sg13_hv_pmos w=5u l=1u m=4
+xoithr ithr pgate vcc vcc sg13_hv_pmos w=5u l=1u m=4
+xoicmt icmt pgate vcc vcc sg13_hv_pmos w=5u l=1u m=4
+xoicms icms pgate vcc vcc sg13_hv_pmos w=5u l=1u m=4
+xoic2t ic2t pgate vcc vcc sg13_hv_pmos w=5u l=1u
+xoic2s ic2s pgate vcc vcc sg13_hv_pmos w=5u l=1u
 
 * wire loads
 cwr iref vss 20f

@@ -38,7 +38,7 @@ def test_a_cell_without_its_whole_unit_fails(tmp_path, monkeypatch):
 
 def test_every_output_has_a_block_or_a_stand_in_and_sums_to_the_budget():
     assert set(term_bias.BLOCKS) | set(term_bias.STAND_INS) == set(bias_cell.OUTPUTS)
-    assert sum(bias_cell.current(output) for output in bias_cell.OUTPUTS) == pytest.approx(1.65e-3)
+    assert sum(bias_cell.current(output) for output in bias_cell.OUTPUTS) == pytest.approx(2.3e-3)
 
 
 def test_a_stand_in_needs_a_100_ua_output():

@@ -7,7 +7,7 @@ Vvdd vdd 0 {vdd}
 Iref vcc iref 100u
 Xbias iref icki ickq id4 id2 id1 ib2 ibr ibr2 irst ils0 ils1 ils2 ils3 ils4 ils5 ils6 ils7
 + irr irt0 irt1 irt2 irt3 irt4 irt5 irt6 irt7 im4g0 im4g1 im4g2 im4g3 im8g0 im8g1 ic2c ir2c
-+ ifm ipd imod iemp vcc 0 bias
++ ifm ipd imod iemp irep iswm iswe ithr icmt icms ic2t ic2s vcc 0 bias
 
 * code bits at vdd level, each through its own code_shift
 * Bit k of a binary code is floor(code/2^k) mod 2. The emphasis code is a thermometer over
