@@ -40,10 +40,9 @@ BLOCKS = {
     **{f"im4g{m}": "cml_mux2 hi lo lo hi hi lo {o}p {o}n vcc 0" for m in range(4)},
     "im8g0": "cml_mux2 hi lo lo hi hi lo {o}p {o}n vcc 0", "im8g1": "cml_mux2 hi lo lo hi hi lo {o}p {o}n vcc 0",
     "ic2c": "cml_to_cmos hi lo {o} vcc vdd 0", "ir2c": "cml_to_cmos lo hi {o} vcc vdd 0",
-    "ic2t": "cml_to_cmos hi lo {o} vcc vdd 0", "ic2s": "cml_to_cmos lo hi {o} vcc vdd 0",
     "ifm": "final_mux hi lo lo hi hi lo lo hi {o}p {o}n vcc 0",
 }
-STAND_INS = ["ipd", "imod", "iemp", "irep", "iswm", "iswe", "ithr", "icmt", "icms"]
+STAND_INS = ["ipd", "imod", "iemp", "irep", "iswm", "iswe", "ithr", "icmt", "icms", "ic2t", "ic2s"]
 
 # The largest block and a retimer, ramped up alone; a ramp with every block on stopped on a time
 # step too small in a static follower.

@@ -1,0 +1,90 @@
+* comparator: inp inm swap clk dec ibias iout vcc vdd vss
+
+* Clocked HBT comparator for the calibration loops. It is a CML latch whose data pair takes the
+* inputs: transparent while clk is low, it regenerates on the rising edge and holds until clk
+* falls. dec is 1 when inp is above inm, and swap exchanges the two ahead of the data pair.
+
+.subckt comparator inp inm swap clk dec ibias iout vcc vdd vss
+
+* clock and swap up to vcc
+xsclk clk ck ckb vcc vdd vss code_shift             $ ckb is left open
+xsswap swap sw swb vcc vdd vss code_shift
+
+* input swap
+* HV PMOS with the gate at 0 V and the inputs near vcc - 0.7 V. The base current is under
+* 1 uA, and both sides carry the same near the trip, so the switches add no offset there.
+xpa a sw inp vcc sg13_hv_pmos w=4u l=0.4u          $ straight while swap is low, about 1 kohm
+xpb b sw inm vcc sg13_hv_pmos w=4u l=0.4u
+xxa a swb inm vcc sg13_hv_pmos w=4u l=0.4u         $ crossed while swap is high
+xxb b swb inp vcc sg13_hv_pmos w=4u l=0.4u
+* The shifted swap lines change about 1 ns apart, so both switches are off for that time.
+* These hold the bases there; bare, the gates kicked them by 170 mV.
+xha a vss cap_cmim w=8u l=8u                       $ 100 fF
+xhb b vss cap_cmim w=8u l=8u
+
+* clock levels
+* The hold side's clock transistor is switched against a fixed reference on the track side, so
+* the tail changes sides without a gap. With both sides clocked, the shifted clock lines crossed
+* about 1 ns apart, the tail fell to 0 V and the latch lost its decision. The reference sits
+* 0.05 to 0.15 V above the data pair's emitters, and the clock's high 0.3 V above the reference.
+xdrt vcc cref vss rppd w=0.5u l=112.7u             $ 58 kohm over 42 kohm, 0.42 vcc
+xdrb cref vss vss rppd w=0.5u l=81.6u
+xdct ck cn vss rppd w=0.5u l=44.6u                 $ 23 kohm over 27 kohm, 0.54 vcc
+xdcb cn vss vss rppd w=0.5u l=52.4u
+xcn cn vss cap_cmim w=8u l=8u                      $ 100 fF, 1 ns edges
+
+* HBTs
+* Self-heating is off in every HBT of this cell. Each dissipates under 0.3 mW, a rise of a few
+* K, and with it on the transient stopped at clock edges on a NaN from the junction temperature.
+xck1 track cref tail vss npn13G2 Nx=1 selft=0      $ clock pair
+xck2 hold cn tail vss npn13G2 Nx=1 selft=0
+xqa om a track vss npn13G2 Nx=2 selft=0            $ data pair, Nx=2 for matching
+xqb op b track vss npn13G2 Nx=2 selft=0
+xla op om hold vss npn13G2 Nx=1 selft=0            $ hold pair
+xlb om op hold vss npn13G2 Nx=1 selft=0
+
+* loads
+* They hang 0.1 V under vcc, because at the fast corner the data pair's emitters sit 1.6 V
+* under vcc and the off side would reach npn13G2's 1.6 V of V_CE.
+xrtop vcc top vss rppd w=1u l=1.8u                 $ 500 ohm, 0.1 V at 200 uA
+xrlp top op vss rppd w=1u l=5.7u                   $ 1.5 kohm, 0.3 V of swing
+xrlm top om vss rppd w=1u l=5.7u
+
+* tail from ibias
+* HV devices, because ibias rests near vcc while the bias cell's line charges.
+xbd ibias ibias vss vss sg13_hv_nmos w=5u l=1u m=4  $ 25 uA a finger
+xtail tail ibias vss vss sg13_hv_nmos w=5u l=1u m=8 $ 200 uA
+xbdec ibias vss cap_cmim w=10u l=10u               $ 150 fF
+cwib ibias vss 30f                                 $ current line from the bias cell
+
+* decision to vdd
+* Dividers bring the latch outputs under 1.1 V, where an LV pair at vdd can take them, and two
+* inverters square the pair's output. An HBT converter here put a NaN into the operating point.
+xdpt op opd vss rppd w=0.5u l=120u                 $ 62 kohm over 38 kohm, 0.38 vcc
+xdpb opd vss vss rppd w=0.5u l=74u
+xdmt om omd vss rppd w=0.5u l=120u
+xdmb omd vss vss rppd w=0.5u l=74u
+xna dm opd st vss sg13_lv_nmos w=2u l=0.5u
+xnb dp omd st vss sg13_lv_nmos w=2u l=0.5u
+xpm dm dm vdd vdd sg13_lv_pmos w=2u l=0.5u
+xpp dp dm vdd vdd sg13_lv_pmos w=2u l=0.5u
+xst st iout vss vss sg13_hv_nmos w=5u l=1u         $ 25 uA
+xod iout iout vss vss sg13_hv_nmos w=5u l=1u       $ on the bias cell's PMOS line, so HV
+xi1p dpb dp vdd vdd sg13_lv_pmos w=1u l=0.13u
+xi1n dpb dp vss vss sg13_lv_nmos w=0.5u l=0.13u
+xi2p dec dpb vdd vdd sg13_lv_pmos w=2u l=0.13u     $ the logic's flip-flop and 20 fF of wire
+xi2n dec dpb vss vss sg13_lv_nmos w=1u l=0.13u
+
+* wire loads
+cwinp inp vss 10f
+cwinm inm vss 10f
+cwa a vss 5f
+cwb b vss 5f
+cwop op vss 10f
+cwom om vss 10f
+cwck ck vss 5f
+cwckb ckb vss 5f
+cwout iout vss 30f
+cwdec dec vss 20f
+
+.ends comparator
