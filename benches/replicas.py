@@ -1,0 +1,346 @@
+#!/usr/bin/env python3
+"""Calibration replicas and comparator at one corner: the tables of the calibration model and the comparator's figures."""
+
+import argparse
+import math
+import os
+import resource
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+
+import blocks  # noqa: E402
+from wachtel import spice  # noqa: E402
+
+NAME = "replicas"
+CODES = 64
+TERM_CELLS = ["bias", "term_replica"]
+SWING_CELLS = ["bias", "code_shift", "predriver", "driver", "termination", "pad_inductor", "pad", "swing_load",
+               "swing_replica", "threshold_dac"]
+COMPARATOR_CELLS = ["bias", "code_shift", "comparator"]
+EMPHASIS_CODES = (0, 7)
+
+# Comparator deck: cmp_clk rises in the middle of each period and the logic samples the decision
+# in the last 4 ns before it falls.
+PERIOD = 64e-9
+SAMPLE_BEFORE_FALL = 2e-9
+MISMATCH_SEEDS = 8
+
+# Trip codes need room for two steps of comparator offset at both ends of the range.
+ROOM = 2
+
+
+class ReplicaError(RuntimeError):
+    """A replica deck gave no table, or a table or waveform cannot be read."""
+
+
+def cpu_seconds():
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(item.ru_utime + item.ru_stime for item in usage)
+
+
+def _table(values, name, count=CODES, offset=0):
+    """values[name_k] for k in range(count), as a list; a missing code raises ReplicaError."""
+    found = []
+    for code in range(count):
+        key = f"{name}_{code + offset}"
+        if key not in values or not math.isfinite(values[key]):
+            raise ReplicaError(f"the deck printed no {key}")
+        found.append(values[key])
+    return found
+
+
+# termination replica
+
+def term_tables(values):
+    """Replica and rref tables from the term_replica deck's printed values.
+
+    Resistances are referred to the rref sink's current, so the model's I * (R_replica - R_ref)
+    is exactly the drop difference that the comparator sees at every trial code.
+    """
+    replica_drop = _table(values, "replica_drop_v")
+    rref_drop = _table(values, "rref_drop_v")
+    replica_current = _table(values, "replica_current_a")
+    rref_current = _table(values, "rref_current_a")
+    current = sum(rref_current) / CODES
+    if current <= 0 or any(value <= 0 for value in replica_current + rref_current):
+        raise ReplicaError("a replica or rref current is not positive")
+    rref_ohm = sum(rref_drop) / CODES / current
+    return dict(replica_ohm=[drop / current for drop in replica_drop], rref_ohm=rref_ohm,
+                replica_current_a=current,
+                replica_side_ohm=[drop / flow / 4 for drop, flow in zip(replica_drop, replica_current)])
+
+
+def trip_code(v_in):
+    """The first code at which the comparator input (plus minus minus) turns from up to down.
+
+    Up (v_in > 0) asks for a higher code. The input must fall with the code and change sign
+    exactly once, otherwise ReplicaError.
+    """
+    if len(v_in) < 2:
+        raise ReplicaError("no codes to search")
+    signs = [value > 0 for value in v_in]
+    changes = [code for code in range(1, len(v_in)) if signs[code] != signs[code - 1]]
+    if len(changes) != 1:
+        raise ReplicaError(f"the input changes sign {len(changes)} times over the codes")
+    code = changes[0]
+    if signs[code]:
+        raise ReplicaError("the input rises with the code, so the loop would run away")
+    return code
+
+
+def step_volts(v_in, code):
+    """The comparator input step at the trip: v_in[code - 1] - v_in[code]."""
+    return v_in[code - 1] - v_in[code]
+
+
+def room(v_in, offset_v):
+    """Codes to spare at each end once the trackers are moved by +-offset_v: (low, high).
+
+    The straight tracker trips where v_in + offset_v changes sign and the swapped one where
+    v_in - offset_v does; a tracker that cannot trip inside 0..63 raises ReplicaError.
+    """
+    straight = trip_code([value + offset_v for value in v_in])
+    swapped = trip_code([value - offset_v for value in v_in])
+    low, high = min(straight, swapped), max(straight, swapped)
+    return low, len(v_in) - 1 - high
+
+
+# swing replica and threshold
+
+def swing_tables(values, emphasis_codes):
+    """Swing, load and threshold tables from the swing_replica deck's printed values."""
+    loads = {}
+    for load in ("swing_load", "threshold_load"):
+        drops = _table(values, f"{load}_drop_v")
+        currents = _table(values, f"{load}_current_a")
+        if any(current <= 0 for current in currents):
+            raise ReplicaError(f"a {load} current is not positive")
+        loads[load] = [drop / current for drop, current in zip(drops, currents)]
+    threshold = _table(values, "threshold_current_a")
+    swing = {code: _table(values, "swing_current_a", offset=100 * code) for code in emphasis_codes}
+    return dict(swing_current_a=swing, swing_load_ohm=loads["swing_load"],
+                threshold_load_ohm=loads["threshold_load"], threshold_current_a=threshold)
+
+
+def _emphasis_loop(text, emphasis_codes):
+    line = "foreach emphasis 0 7"
+    if line not in text:
+        raise ReplicaError("the swing deck has no emphasis loop")
+    codes = list(emphasis_codes)
+    if not codes or any(code not in range(8) for code in codes):
+        raise ReplicaError(f"emphasis codes {codes} are not inside 0..7")
+    return text.replace(line, "foreach emphasis " + " ".join(str(code) for code in codes))
+
+
+def replica_tables(folder, header, label, term_codes, emphasis_codes=EMPHASIS_CODES):
+    """The tables of model/calibration.py's CalibrationPoint at the corner of header.
+
+    term_codes[0] is the live termination code at which the swing replica and the threshold
+    run; the loads are read at all 64 codes, each at its own drop near the trip.
+    """
+    start = cpu_seconds()
+    folder = Path(folder)
+    codes = list(term_codes)
+    if not codes or codes[0] not in range(CODES):
+        raise ReplicaError(f"termination codes {codes} hold no live code inside 0..63")
+
+    text = "\n".join(blocks.filled(blocks.DECKS / "term_replica.sp", TERM_CELLS, header)) + "\n"
+    _, values = spice.run(text, folder, f"term_replica_{label}")
+    tables = term_tables(values)
+
+    text = "\n".join(blocks.filled(blocks.DECKS / "swing_replica.sp", SWING_CELLS, header,
+                                   dict(term_code=codes[0]))) + "\n"
+    _, values = spice.run(_emphasis_loop(text, emphasis_codes), folder, f"swing_replica_{label}")
+    tables.update(swing_tables(values, emphasis_codes))
+    tables.update(main_tail_v=values.get("main_tail_v", math.nan), replica_tail_v=values.get("replica_tail_v", math.nan))
+    print(f"replica tables {label}: {cpu_seconds() - start:.1f} CPU s", file=sys.stderr)
+    return tables
+
+
+# comparator
+
+def crossings(time_s, wave, level, rising):
+    """Times at which wave crosses level upward (rising) or downward, linearly interpolated."""
+    found = []
+    for index in range(1, len(wave)):
+        before, after = wave[index - 1] - level, wave[index] - level
+        if (rising and before < 0 <= after) or (not rising and before > 0 >= after):
+            fraction = before / (before - after)
+            found.append(time_s[index - 1] + fraction * (time_s[index] - time_s[index - 1]))
+    return found
+
+
+def value_at(time_s, wave, when):
+    """wave at time when, linearly interpolated."""
+    if when < time_s[0] or when > time_s[-1]:
+        raise ReplicaError(f"no waveform at {when * 1e9:.2f} ns")
+    for index in range(1, len(time_s)):
+        if time_s[index] >= when:
+            span = time_s[index] - time_s[index - 1]
+            fraction = 0.0 if span == 0 else (when - time_s[index - 1]) / span
+            return wave[index - 1] + fraction * (wave[index] - wave[index - 1])
+    return wave[-1]
+
+
+def decisions(time_s, v_in, clock, swap, decision, vdd):
+    """One record a clock period: (v_in at the rising edge, swap, raw decision, decision delay).
+
+    The decision is read SAMPLE_BEFORE_FALL before the falling edge and must sit within 20 %
+    of a rail. The delay runs from the clock's rising crossing of vdd/2 to the decision's last
+    crossing of vdd/2 before the sample, and is 0 where the decision was already there.
+    """
+    half = vdd / 2
+    rises = crossings(time_s, clock, half, True)
+    falls = crossings(time_s, clock, half, False)
+    records = []
+    for rise in rises:
+        fall = next((edge for edge in falls if edge > rise), None)
+        if fall is None:
+            break
+        sample = fall - SAMPLE_BEFORE_FALL
+        level = value_at(time_s, decision, sample)
+        if level > 0.8 * vdd:
+            bit = 1
+        elif level < 0.2 * vdd:
+            bit = 0
+        else:
+            raise ReplicaError(f"the decision sits at {level:.3f} V at {sample * 1e9:.1f} ns")
+        window = [(t, d) for t, d in zip(time_s, decision) if rise <= t <= sample]
+        times = [t for t, _ in window]
+        changes = crossings(times, [d for _, d in window], half, bool(bit)) if len(window) > 1 else []
+        delay = changes[-1] - rise if changes else 0.0
+        records.append((value_at(time_s, v_in, rise), value_at(time_s, swap, rise) > half, bit, delay))
+    if not records:
+        raise ReplicaError("the clock made no whole period")
+    return records
+
+
+def _trip(pairs, rising):
+    """Input at which the decisions turn (midpoint of the last pair before and the first after)."""
+    pairs = sorted(pairs)
+    changes = [index for index in range(1, len(pairs)) if pairs[index][1] != pairs[index - 1][1]]
+    if len(changes) != 1:
+        raise ReplicaError(f"the decisions turn {len(changes)} times over the ramp")
+    index = changes[0]
+    if bool(pairs[index][1]) != rising:
+        raise ReplicaError("the decisions turn the wrong way along the ramp")
+    return (pairs[index - 1][0] + pairs[index][0]) / 2
+
+
+def offset(records):
+    """The offset v_os referred to the plus input, from straight and swapped decisions.
+
+    Straight decisions are (v_in + v_os > 0) and turn to 1 at v_in = -v_os. Swapped ones are
+    (-v_in + v_os > 0) before unswapping and turn to 0 at v_in = +v_os.
+    """
+    straight = [(v_in, bit) for v_in, swapped, bit, _ in records if not swapped]
+    swapped = [(v_in, bit) for v_in, swapped, bit, _ in records if swapped]
+    if not straight or not swapped:
+        raise ReplicaError("the run holds no straight or no swapped decisions")
+    return (_trip(swapped, False) - _trip(straight, True)) / 2
+
+
+def comparator_figures(folder, header, label):
+    """offset_v and decision_time_s of the comparator at the corner of header."""
+    start = cpu_seconds()
+    folder = Path(folder)
+    text = "\n".join(blocks.filled(blocks.DECKS / "comparator.sp", COMPARATOR_CELLS, header)) + "\n"
+    raw = folder / f"comparator_{label}.raw"
+    raw.unlink(missing_ok=True)
+    text = text.replace("write comparator.raw", f"write comparator_{label}.raw")
+    _, values = spice.run(text, folder, f"comparator_{label}")
+    waves = spice.read_raw(raw)
+    try:
+        time_s, plus, minus, clock, swap, decision = (
+            list(waves[key].real) for key in ("time", "v(inp)", "v(inm)", "v(clk)", "v(swap)", "v(dec)"))
+    except KeyError as missing:
+        raise ReplicaError(f"the comparator run holds no {missing}") from None
+    vdd = values.get("vdd_v") or max(clock)
+    records = decisions(time_s, [p - m for p, m in zip(plus, minus)], clock, swap, decision, vdd)
+    figures = dict(offset_v=offset(records), decision_time_s=max(record[3] for record in records))
+    print(f"comparator {label}: {cpu_seconds() - start:.1f} CPU s", file=sys.stderr)
+    return figures
+
+
+def mismatch_header(corner, seed):
+    """Corner header with the kit's mismatch sections and the seed, for runs outside sign-off."""
+    lines = []
+    for line in spice.corner_header(corner):
+        words = line.split()
+        if words[0] == ".lib" and not words[2].startswith("dio_"):
+            line = f"{line}_mismatch"
+        lines.append(line)
+    return lines + [f".option seed={seed}"]
+
+
+def three_sigma(values):
+    mean = sum(values) / len(values)
+    sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+    return abs(mean) + 3 * sigma
+
+
+# sign-off bench and standalone runs
+
+def points():
+    """(label, header) of the corner and its temperature ends outside sign-off, or signoff's own point."""
+    if "SIGNOFF_HEADER" in os.environ:
+        return [("signoff", spice.header_lines())]
+    corner = spice.corner()
+    found = [(f"{corner['name']}_t{corner['temp']:g}", spice.corner_header(corner))]
+    for temp in (-40, 105):
+        if temp != corner["temp"]:
+            found.append((f"{corner['name']}_t{temp:g}", spice.corner_header({**corner, "temp": temp})))
+    return found
+
+
+def report(label, tables, offset_v):
+    """Trip codes and room of both loops at a point, printed, and returned as figures."""
+    term_in = [tables["replica_current_a"] * (ohm - tables["rref_ohm"]) for ohm in tables["replica_ohm"]]
+    term_trip = trip_code(term_in)
+    low, high = room(term_in, offset_v)
+    step = step_volts(term_in, term_trip)
+    print(f"{label}: term trip code {term_trip}, replica {tables['replica_side_ohm'][term_trip]:.2f} ohm a side there, "
+          f"step {step * 1e3:.2f} mV, room {low}/{high} codes with {offset_v * 1e3:.2f} mV of offset", file=sys.stderr)
+    figures = {f"{label}_term_trip_code": term_trip, f"{label}_term_room_codes": min(low, high),
+               f"{label}_term_step_mv": step * 1e3}
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--term-code", type=int, default=26, help="live termination code of the swing replica's loads")
+    parser.add_argument("--mismatch", action="store_true", help=f"comparator offset over {MISMATCH_SEEDS} seeds at tt")
+    arguments = parser.parse_args()
+    folder = spice.run_folder(NAME)
+    started = time.time()
+
+    if arguments.mismatch:
+        corner = spice.CORNERS["tt"]
+        offsets = [comparator_figures(folder, mismatch_header(corner, seed), f"seed{seed}")["offset_v"]
+                   for seed in range(1, MISMATCH_SEEDS + 1)]
+        for seed, value in enumerate(offsets, 1):
+            print(f"seed {seed}: {value * 1e3:.3f} mV", file=sys.stderr)
+        spice.print_figures({"comparator_offset_3sigma_mv": three_sigma(offsets) * 1e3})
+        return
+
+    figures = {}
+    for label, header in points():
+        tables = replica_tables(folder, header, label, [arguments.term_code])
+        found = comparator_figures(folder, header, label)
+        figures.update(report(label, tables, found["offset_v"]))
+        figures[f"{label}_comparator_offset_mv"] = found["offset_v"] * 1e3
+        figures[f"{label}_comparator_decision_ns"] = found["decision_time_s"] * 1e9
+    print(f"wall {time.time() - started:.0f} s", file=sys.stderr)
+    spice.print_figures(figures)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, blocks.BlocksError, ReplicaError, OSError) as failure:
+        print(f"{NAME} failed: {failure}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,187 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+
+import replicas  # noqa: E402
+from model.calibration import CalibrationPoint  # noqa: E402
+
+VDD = 1.2
+
+
+def term_values(ohm, rref=200.0, current=3.5e-3):
+    values = {}
+    for code, side in enumerate(ohm):
+        values[f"replica_drop_v_{code}"] = current * side
+        values[f"rref_drop_v_{code}"] = current * rref
+        values[f"replica_current_a_{code}"] = current
+        values[f"rref_current_a_{code}"] = current
+    return values
+
+
+def falling_ohm():
+    return [261.0 - 2.0 * code for code in range(replicas.CODES)]
+
+
+# termination tables
+
+def test_term_tables_give_the_model_the_drop_difference():
+    tables = replicas.term_tables(term_values(falling_ohm()))
+    assert tables["rref_ohm"] == pytest.approx(200.0)
+    assert tables["replica_current_a"] == pytest.approx(3.5e-3)
+    assert tables["replica_ohm"][30] == pytest.approx(201.0)
+    assert tables["replica_side_ohm"][30] == pytest.approx(50.25)
+
+
+def test_term_tables_fail_on_a_missing_code():
+    values = term_values(falling_ohm())
+    del values["replica_drop_v_17"]
+    with pytest.raises(replicas.ReplicaError):
+        replicas.term_tables(values)
+
+
+def test_term_tables_fail_on_a_reversed_current():
+    values = term_values(falling_ohm())
+    values["rref_current_a_3"] = -3.5e-3
+    with pytest.raises(replicas.ReplicaError):
+        replicas.term_tables(values)
+
+
+def test_trip_code_is_the_first_code_that_says_down():
+    v_in = [3.5e-3 * (ohm - 200.0) for ohm in falling_ohm()]
+    assert replicas.trip_code(v_in) == 31
+    assert replicas.step_volts(v_in, 31) == pytest.approx(7e-3)
+
+
+def test_trip_code_fails_without_a_trip_or_with_a_rising_input():
+    with pytest.raises(replicas.ReplicaError):
+        replicas.trip_code([1.0] * 64)
+    with pytest.raises(replicas.ReplicaError):
+        replicas.trip_code([code - 31.5 for code in range(64)])
+
+
+def test_room_shrinks_with_offset_in_both_signs():
+    v_in = [3.5e-3 * (ohm - 200.0) for ohm in falling_ohm()]
+    assert replicas.room(v_in, 0.0) == (31, 32)
+    assert replicas.room(v_in, 15e-3) == replicas.room(v_in, -15e-3) == (29, 30)
+    # a trip near code 1 leaves no room for 10 mV
+    near_end = [3.5e-3 * (ohm - 259.0) for ohm in falling_ohm()]
+    with pytest.raises(replicas.ReplicaError):
+        replicas.room(near_end, 10e-3)
+
+
+# swing tables
+
+def swing_values(emphasis_codes=(0, 7)):
+    values = {}
+    for code in range(replicas.CODES):
+        values[f"swing_load_drop_v_{code}"] = 0.6 * 400 / (400 + code)
+        values[f"swing_load_current_a_{code}"] = 1.5e-3
+        values[f"threshold_load_drop_v_{code}"] = 0.75 * 400 / (400 + code)
+        values[f"threshold_load_current_a_{code}"] = 1.5e-3
+        values[f"threshold_current_a_{code}"] = 50e-6 * code
+        for emphasis in emphasis_codes:
+            values[f"swing_current_a_{100 * emphasis + code}"] = 0.75e-3 + 25e-6 * code + 1e-6 * emphasis
+    return values
+
+
+def test_swing_tables_build_a_calibration_point():
+    tables = replicas.swing_tables(swing_values(), (0, 7))
+    assert tables["swing_load_ohm"][0] == pytest.approx(400.0)
+    assert tables["threshold_load_ohm"][0] == pytest.approx(500.0)
+    assert tables["threshold_current_a"][30] == pytest.approx(1.5e-3)
+    assert tables["swing_current_a"][7][32] == pytest.approx(1.557e-3)
+    terms = replicas.term_tables(term_values(falling_ohm()))
+    point = CalibrationPoint(corner="tt", temp=27, vcc=2.5, replica_ohm=terms["replica_ohm"], rref_ohm=terms["rref_ohm"],
+                             replica_current_a=terms["replica_current_a"], **tables)
+    point.check()
+    # swing too small at trial code 0 asks for more, and too large at 63 asks for less
+    assert point.decision("swing", 0, 0, 26, 0, 30) == 1
+    assert point.decision("swing", 0, 63, 26, 0, 30) == 0
+
+
+def test_swing_tables_fail_on_a_missing_emphasis_code():
+    with pytest.raises(replicas.ReplicaError):
+        replicas.swing_tables(swing_values((0,)), (0, 7))
+
+
+def test_emphasis_loop_is_rewritten_and_checked():
+    text = "foreach emphasis 0 7\n"
+    assert replicas._emphasis_loop(text, range(8)) == "foreach emphasis 0 1 2 3 4 5 6 7\n"
+    with pytest.raises(replicas.ReplicaError):
+        replicas._emphasis_loop(text, [8])
+    with pytest.raises(replicas.ReplicaError):
+        replicas._emphasis_loop("no loop here\n", [0])
+
+
+# comparator
+
+def comparator_run(offset_v, delay=1e-9, periods=40, span=10e-3, step=1e-11):
+    """Waveforms of an ideal comparator with offset_v on a ramp, cmp_swap alternating."""
+    total = periods * replicas.PERIOD
+    count = int(total / step)
+    time_s = [index * step for index in range(count)]
+    v_in = [-span + 2 * span * t / total for t in time_s]
+    clock, swap, decision = [], [], []
+    held, edge = 0.0, None
+    for t, value in zip(time_s, v_in):
+        period, phase = divmod(t, replicas.PERIOD)
+        high = phase >= replicas.PERIOD / 2
+        swapped = int(period) % 2 == 1
+        clock.append(VDD if high else 0.0)
+        swap.append(VDD if swapped else 0.0)
+        if high and edge != period:
+            edge = period
+            seen = -value if swapped else value
+            target = VDD if seen + offset_v > 0 else 0.0
+        if high and phase - replicas.PERIOD / 2 >= delay:
+            held = target
+        decision.append(held)
+    return time_s, v_in, clock, swap, decision
+
+
+@pytest.mark.parametrize("offset_v", [2.5e-3, -2.5e-3])
+def test_offset_has_its_sign(offset_v):
+    records = replicas.decisions(*comparator_run(offset_v), VDD)
+    assert replicas.offset(records) == pytest.approx(offset_v, abs=0.6e-3)
+
+
+def test_decision_delay_is_read_from_the_rising_edge():
+    records = replicas.decisions(*comparator_run(1e-3, delay=2e-9), VDD)
+    assert max(record[3] for record in records) == pytest.approx(2e-9, abs=0.05e-9)
+
+
+def test_an_undecided_output_fails():
+    time_s, v_in, clock, swap, decision = comparator_run(1e-3)
+    decision = [VDD / 2] * len(decision)
+    with pytest.raises(replicas.ReplicaError):
+        replicas.decisions(time_s, v_in, clock, swap, decision, VDD)
+
+
+def test_a_ramp_that_never_crosses_the_offset_fails():
+    records = replicas.decisions(*comparator_run(20e-3), VDD)
+    with pytest.raises(replicas.ReplicaError):
+        replicas.offset(records)
+
+
+def test_a_clock_that_never_runs_fails():
+    time_s, v_in, _, swap, decision = comparator_run(1e-3, periods=4)
+    with pytest.raises(replicas.ReplicaError):
+        replicas.decisions(time_s, v_in, [0.0] * len(time_s), swap, decision, VDD)
+
+
+def test_three_sigma_takes_mean_and_spread():
+    assert replicas.three_sigma([1.0, -1.0, 1.0, -1.0]) == pytest.approx(3 * math.sqrt(4 / 3))
+    assert replicas.three_sigma([2.0, 2.0, 2.0]) == pytest.approx(2.0)
+
+
+def test_mismatch_header_takes_the_mismatch_sections_and_the_seed():
+    lines = replicas.mismatch_header(replicas.spice.CORNERS["tt"], 5)
+    assert any(line.endswith("mos_tt_mismatch") for line in lines)
+    assert any(line.endswith("hbt_typ_mismatch") for line in lines)
+    assert not any("dio_tt_mismatch" in line for line in lines)
+    assert lines[-1] == ".option seed=5"
