@@ -31,6 +31,7 @@ MISMATCH_SEEDS = 8
 
 # Trip codes need room for two steps of comparator offset at both ends of the range.
 ROOM = 2
+THRESHOLD_RESET = 30
 
 
 class ReplicaError(RuntimeError):
@@ -156,7 +157,9 @@ def replica_tables(folder, header, label, term_codes, emphasis_codes=EMPHASIS_CO
                                    dict(term_code=codes[0]))) + "\n"
     _, values = spice.run(_emphasis_loop(text, emphasis_codes), folder, f"swing_replica_{label}")
     tables.update(swing_tables(values, emphasis_codes))
-    tables.update(main_tail_v=values.get("main_tail_v", math.nan), replica_tail_v=values.get("replica_tail_v", math.nan))
+    main_tail, replica_tail, driver, replica = spice.need(values, "main_tail_v", "replica_tail_v", "driver_current_a",
+                                                          "replica_at_trial_current_a")
+    tables.update(main_tail_v=main_tail, replica_tail_v=replica_tail, replica_to_driver=8 * replica / driver)
     print(f"replica tables {label}: {cpu_seconds() - start:.1f} CPU s", file=sys.stderr)
     return tables
 
@@ -244,6 +247,34 @@ def offset(records):
     return (_trip(swapped, False) - _trip(straight, True)) / 2
 
 
+# The comparator's transient can stop on a time step too small at a clock edge, at one corner
+# under one integration method and elsewhere under the other. Each attempt is a whole run of
+# the same circuit, and a run that fails under all of them fails the bench.
+INTEGRATION_ATTEMPTS = [("option method=gear", "tran 0.2n 5.12u 0 2n"), ("option method=trap", "tran 0.2n 5.12u 0 2n"),
+                        ("option method=gear", "tran 0.2n 5.12u 0 0.5n")]
+
+
+def _run_comparator(text, folder, label):
+    method, step = INTEGRATION_ATTEMPTS[0]
+    if method not in text or step not in text:
+        raise ReplicaError("the comparator deck has no integration method or transient line to vary")
+    failures = []
+    for attempt, (other_method, other_step) in enumerate(INTEGRATION_ATTEMPTS):
+        deck = text.replace(method, other_method).replace(step, other_step)
+        try:
+            _, values = spice.run(deck, folder, f"comparator_{label}")
+        except spice.SimulationError as failure:
+            if "Timestep too small" not in str(failure):
+                raise
+            failures.append(str(failure))
+            continue
+        if attempt:
+            print(f"comparator {label}: ran with {other_method}, {other_step} after {attempt} stopped runs",
+                  file=sys.stderr)
+        return values
+    raise ReplicaError(f"the comparator run stopped under every integration setting: {failures[-1]}")
+
+
 def comparator_figures(folder, header, label):
     """offset_v and decision_time_s of the comparator at the corner of header."""
     start = cpu_seconds()
@@ -252,14 +283,14 @@ def comparator_figures(folder, header, label):
     raw = folder / f"comparator_{label}.raw"
     raw.unlink(missing_ok=True)
     text = text.replace("write comparator.raw", f"write comparator_{label}.raw")
-    _, values = spice.run(text, folder, f"comparator_{label}")
+    values = _run_comparator(text, folder, label)
     waves = spice.read_raw(raw)
     try:
         time_s, plus, minus, clock, swap, decision = (
             list(waves[key].real) for key in ("time", "v(inp)", "v(inm)", "v(clk)", "v(swap)", "v(dec)"))
     except KeyError as missing:
         raise ReplicaError(f"the comparator run holds no {missing}") from None
-    vdd = values.get("vdd_v") or max(clock)
+    (vdd,) = spice.need(values, "vdd_v")
     records = decisions(time_s, [p - m for p, m in zip(plus, minus)], clock, swap, decision, vdd)
     figures = dict(offset_v=offset(records), decision_time_s=max(record[3] for record in records))
     print(f"comparator {label}: {cpu_seconds() - start:.1f} CPU s", file=sys.stderr)
@@ -297,16 +328,32 @@ def points():
     return found
 
 
-def report(label, tables, offset_v):
+def report(label, tables, offset_v, term_code):
     """Trip codes and room of both loops at a point, printed, and returned as figures."""
     term_in = [tables["replica_current_a"] * (ohm - tables["rref_ohm"]) for ohm in tables["replica_ohm"]]
     term_trip = trip_code(term_in)
-    low, high = room(term_in, offset_v)
     step = step_volts(term_in, term_trip)
+    low, high = room(term_in, ROOM * step)
     print(f"{label}: term trip code {term_trip}, replica {tables['replica_side_ohm'][term_trip]:.2f} ohm a side there, "
-          f"step {step * 1e3:.2f} mV, room {low}/{high} codes with {offset_v * 1e3:.2f} mV of offset", file=sys.stderr)
+          f"step {step * 1e3:.2f} mV, room {low}/{high} codes beside an offset of {ROOM} steps "
+          f"(comparator {offset_v * 1e3:.2f} mV)", file=sys.stderr)
     figures = {f"{label}_term_trip_code": term_trip, f"{label}_term_room_codes": min(low, high),
                f"{label}_term_step_mv": step * 1e3}
+
+    for emphasis, currents in tables["swing_current_a"].items():
+        swing_in = [tables["threshold_current_a"][THRESHOLD_RESET] * tables["threshold_load_ohm"][term_code]
+                    - current * tables["swing_load_ohm"][term_code] for current in currents]
+        swing_trip = trip_code(swing_in)
+        step = step_volts(swing_in, swing_trip)
+        low, high = room(swing_in, ROOM * step)
+        print(f"{label}: swing trip code {swing_trip} at emphasis {emphasis}, step {step * 1e3:.2f} mV, "
+              f"room {low}/{high} codes", file=sys.stderr)
+        figures[f"{label}_swing_trip_code_e{emphasis}"] = swing_trip
+        figures[f"{label}_swing_room_codes_e{emphasis}"] = min(low, high)
+        figures[f"{label}_swing_step_mv_e{emphasis}"] = step * 1e3
+    print(f"{label}: replica tail {tables['replica_tail_v']:.3f} V against the main tail's {tables['main_tail_v']:.3f} V, "
+          f"8 x replica / driver current {tables['replica_to_driver']:.4f} at DAC code 32", file=sys.stderr)
+    figures[f"{label}_replica_to_driver"] = tables["replica_to_driver"]
     return figures
 
 
@@ -331,7 +378,7 @@ def main():
     for label, header in points():
         tables = replica_tables(folder, header, label, [arguments.term_code])
         found = comparator_figures(folder, header, label)
-        figures.update(report(label, tables, found["offset_v"]))
+        figures.update(report(label, tables, found["offset_v"], arguments.term_code))
         figures[f"{label}_comparator_offset_mv"] = found["offset_v"] * 1e3
         figures[f"{label}_comparator_decision_ns"] = found["decision_time_s"] * 1e9
     print(f"wall {time.time() - started:.0f} s", file=sys.stderr)

@@ -42,20 +42,28 @@ xqa om a track vss npn13G2 Nx=2 selft=0            $ data pair, Nx=2 for matchin
 xqb op b track vss npn13G2 Nx=2 selft=0
 xla op om hold vss npn13G2 Nx=1 selft=0            $ hold pair
 xlb om op hold vss npn13G2 Nx=1 selft=0
+* Small keep currents so that the pair which the clock turns off never floats. With floating
+* emitters the transient stopped on a time step too small at clock edges. The hold side's is
+* the smaller, so the latch does not regenerate while it tracks.
+xktr track vss vss rhigh w=0.5u l=33.8u            $ 100 kohm, 10 uA
+xkho hold vss vss rhigh w=0.5u l=67.6u             $ 200 kohm, 7 uA
 
 * loads
 * They hang 0.1 V under vcc, because at the fast corner the data pair's emitters sit 1.6 V
 * under vcc and the off side would reach npn13G2's 1.6 V of V_CE.
-xrtop vcc top vss rppd w=1u l=1.8u                 $ 500 ohm, 0.1 V at 200 uA
-xrlp top op vss rppd w=1u l=5.7u                   $ 1.5 kohm, 0.3 V of swing
-xrlm top om vss rppd w=1u l=5.7u
+xrtop vcc top vss rppd w=1u l=1.8u                 $ 500 ohm, 0.12 V at 250 uA
+xrlp top op vss rppd w=1u l=4.5u                   $ 1.2 kohm, 0.3 V of swing at 250 uA
+xrlm top om vss rppd w=1u l=4.5u
 
 * tail from ibias
-* HV devices, because ibias rests near vcc while the bias cell's line charges.
-xbd ibias ibias vss vss sg13_hv_nmos w=5u l=1u m=4  $ 25 uA a finger
-xtail tail ibias vss vss sg13_hv_nmos w=5u l=1u m=8 $ 200 uA
-xbdec ibias vss cap_cmim w=10u l=10u               $ 150 fF
-cwib ibias vss 30f                                 $ current line from the bias cell
+* An LV unit, because the clock pair holds the tail at 0.25 to 0.7 V whatever the inputs do. An
+* HV tail sat in triode at 0.24 V at the slow corner and the transient stopped there.
+xbd bd nbias vss vss sg13_lv_nmos w=1.34u l=0.5u m=4    $ 25 uA a finger, as the bias cell's reference
+xbc nbias ibias bd vss sg13_lv_nmos w=1.7u l=0.5u m=4   $ holds bd at 0.29 V
+xbs ibias nbias vss rppd w=1u l=11u                     $ 2.9 kohm, 0.29 V at 100 uA
+xbdec nbias vss cap_cmim w=10u l=10u                    $ 150 fF
+xtail tail nbias vss vss sg13_lv_nmos w=10u l=0.5u      $ one unit, 250 uA at 0.3 V of drain
+cwib ibias vss 30f                                      $ current line from the bias cell
 
 * decision to vdd
 * Dividers bring the latch outputs under 1.1 V, where an LV pair at vdd can take them, and two

@@ -694,3 +694,52 @@ Boundary margin at slow and cold (open, 0.1 ps short)
    7 to 8 ps at the fast corners: 59.9 ps at slow_cold, 66 ps or more at every other corner and
    crossing. A third gave 69.8 ps at slow_cold but 60.7 ps of hold at fast and about 58 ps at
    fast_slow_passives, so two it is. The spread in cmos_mux2 is what is left to mend.
+
+Calibration replicas and comparators
+------------------------------------
+
+Comparator tail switched by MOS at the clock edges
+   The first comparator steered its tail between the input pair and the latch pair with two
+   HV NMOS switches driven from ``code_shift``. Both switches were briefly off at each edge and
+   the pair that turned off left its emitters floating, and the transient stopped on a time
+   step too small in the input HBT at clock and swap edges. A tail capacitor, hold capacitors
+   on the bases, Gear integration, a 0.1 ns step cap, rshunt and a separate preamplifier in
+   front of the latch each moved the stop but did not remove it. The comparator is now a CML
+   latch with an HBT clock pair, as in ``cml_latch_core``.
+
+HBT output converter in the comparator
+   With ``cml_to_cmos`` as the comparator's output stage, every operating point printed the
+   note that the temperature limiting function received NaN, even with node sets on all of its
+   nodes. ngspice forgives that once a run, and the transient then stopped at the next clock
+   edge. The output stage is now a divider, an LV pair at vdd and two inverters, with no HBT.
+
+Latch lost its decision between two clock lines
+   With both clock transistors driven from the two outputs of one ``code_shift``, the lines
+   crossed about 1 ns apart, the tail fell to 0 V for that time and the latch came back with
+   equal outputs (op = om = 2.198 V at tt). The track side now takes a fixed reference at
+   0.42 vcc and only the hold side is clocked.
+
+Floating emitters and self-heating at clock edges (worked around)
+   At the slow corner the transient still stopped at clock edges on a time step too small in
+   the track-side clock transistor. Keep currents of 10 and 7 uA on the two emitter nodes, an
+   LV tail in place of an HV one (which sat in triode at 0.24 V) and self-heating turned off in
+   the comparator's HBTs, each under 0.3 mW, carried tt through. The slow corner also needed
+   Gear integration in the comparator deck.
+
+Swing replica at an eighth of the current density
+   With bias diodes eight times the driver's, the replica carried 1.41 times an eighth of the
+   driver's current at tt, because its units sit nearer weak inversion than the 1.34 um diode
+   fingers. A bench of one unit showed the same ratio from 1.31 (fast_hot_low) to 1.49
+   (slow_cold). Units with an eighth of the finger width at the driver's density read 0.70 to
+   0.86, and eight times the length 1.35 to 1.99. The diode counts were trimmed at tt to 41
+   (DAC) and 70 (slices), and the spread over the corners stays (results on the replicas page).
+
+Swing replica deck in minutes
+   Stepping the codes with alter and op took over 10 CPU minutes for 256 operating points of
+   the output stage and did not finish. The deck now steps each code as a swept source with
+   behavioural bit sources ahead of the code_shift cells, and four DC sweeps cost about 75 CPU
+   s at tt.
+
+Threshold DAC step
+   With the units at the reference's 5 um the step was 53.2 uA at tt, because the units' drains
+   sit 1 V above the reference's. The units are now 4.7 um (50.3 uA at code 30).

@@ -185,3 +185,33 @@ def test_mismatch_header_takes_the_mismatch_sections_and_the_seed():
     assert any(line.endswith("hbt_typ_mismatch") for line in lines)
     assert not any("dio_tt_mismatch" in line for line in lines)
     assert lines[-1] == ".option seed=5"
+
+
+def test_comparator_run_retries_only_a_stopped_transient(monkeypatch, tmp_path):
+    method, step = replicas.INTEGRATION_ATTEMPTS[0]
+    text = f"* deck\n{method}\n{step}\n"
+    decks = []
+
+    def stops_twice(deck, folder, name):
+        decks.append(deck)
+        if len(decks) < 3:
+            raise replicas.spice.SimulationError("ngspice failed: Timestep too small; time = 1e-7")
+        return "", {"vdd_v": 1.2}
+
+    monkeypatch.setattr(replicas.spice, "run", stops_twice)
+    assert replicas._run_comparator(text, tmp_path, "t") == {"vdd_v": 1.2}
+    assert len(set(decks)) == 3
+
+    def always_stops(deck, folder, name):
+        raise replicas.spice.SimulationError("ngspice failed: Timestep too small; time = 1e-7")
+
+    monkeypatch.setattr(replicas.spice, "run", always_stops)
+    with pytest.raises(replicas.ReplicaError):
+        replicas._run_comparator(text, tmp_path, "t")
+
+    def other_error(deck, folder, name):
+        raise replicas.spice.SimulationError("ngspice failed: Error: unknown subckt")
+
+    monkeypatch.setattr(replicas.spice, "run", other_error)
+    with pytest.raises(replicas.spice.SimulationError):
+        replicas._run_comparator(text, tmp_path, "t")

@@ -56,8 +56,13 @@ Xcmp inp inm swap clk dec icmt ic2t vcc vdd 0 comparator
 + v(xcmp.dpb)={vdd} v(dec)=0
 
 .control
+* Gear, because trapezoidal integration stopped on a time step too small at a clock edge at the
+* slow corner.
+option method=gear
 tran 0.2n 5.12u 0 2n
 write comparator.raw v(inp) v(inm) v(clk) v(swap) v(dec)
+let vdd_level = v(vdd)[0]
+echo "vdd_v = $&vdd_level"
 .endc
 
 .end

@@ -16,17 +16,92 @@
 .include ../../cells/predriver.sp
 .include ../../cells/driver.sp
 .include ../../cells/termination.sp
-.include ../../cells/pad_inductor.sp
-.include ../../cells/pad.sp
 .include ../../cells/swing_load.sp
 .include ../../cells/swing_replica.sp
 .include ../../cells/threshold_dac.sp
 
-* live codes, the trial code for the load table, the threshold code, the inductor
+* live codes, and the trial and threshold codes of the load table
 .param emph_code=0 term_code=26 mod_code=32 trial_code=32 threshold_code=30
-.param lscale=1 cscale=1 q=0 dout=153u width=15u
 
-.include output_stage.inc
+* supplies and bias
+Vvcc vcc 0 {vcc}
+Vvdd vdd 0 {vdd}
+Iref vcc iref 100u
+Xbias iref icki ickq id4 id2 id1 ib2 ibr ibr2 irst ils0 ils1 ils2 ils3 ils4 ils5 ils6 ils7
++ irr irt0 irt1 irt2 irt3 irt4 irt5 irt6 irt7 im4g0 im4g1 im4g2 im4g3 im8g0 im8g1 ic2c ir2c
++ ifm ipd imod iemp irep iswm iswe ithr icmt icms ic2t ic2s vcc 0 bias
+
+* codes
+* Each code is a source that the DC sweeps step, and its bits at vdd level go through their own
+* code_shift. Bit k of code c is floor(c/2^k) mod 2, and the emphasis code is a thermometer over
+* the seven slices.
+Vterm term 0 {term_code}
+Vmod mod 0 {mod_code}
+Vemph emph 0 {emph_code}
+Vtrial trial 0 {trial_code}
+Vthreshold threshold 0 {threshold_code}
+Bc0 c0_in 0 V={vdd*(floor(v(term)+0.5)-2*floor((v(term)+0.5)/2))}
+Bc1 c1_in 0 V={vdd*(floor((v(term)+0.5)/2)-2*floor((v(term)+0.5)/4))}
+Bc2 c2_in 0 V={vdd*(floor((v(term)+0.5)/4)-2*floor((v(term)+0.5)/8))}
+Bc3 c3_in 0 V={vdd*(floor((v(term)+0.5)/8)-2*floor((v(term)+0.5)/16))}
+Bc4 c4_in 0 V={vdd*(floor((v(term)+0.5)/16)-2*floor((v(term)+0.5)/32))}
+Bc5 c5_in 0 V={vdd*(floor((v(term)+0.5)/32)-2*floor((v(term)+0.5)/64))}
+Bm0 m0_in 0 V={vdd*(floor(v(mod)+0.5)-2*floor((v(mod)+0.5)/2))}
+Bm1 m1_in 0 V={vdd*(floor((v(mod)+0.5)/2)-2*floor((v(mod)+0.5)/4))}
+Bm2 m2_in 0 V={vdd*(floor((v(mod)+0.5)/4)-2*floor((v(mod)+0.5)/8))}
+Bm3 m3_in 0 V={vdd*(floor((v(mod)+0.5)/8)-2*floor((v(mod)+0.5)/16))}
+Bm4 m4_in 0 V={vdd*(floor((v(mod)+0.5)/16)-2*floor((v(mod)+0.5)/32))}
+Bm5 m5_in 0 V={vdd*(floor((v(mod)+0.5)/32)-2*floor((v(mod)+0.5)/64))}
+Bt0 t0_in 0 V={vdd*(floor(v(trial)+0.5)-2*floor((v(trial)+0.5)/2))}
+Bt1 t1_in 0 V={vdd*(floor((v(trial)+0.5)/2)-2*floor((v(trial)+0.5)/4))}
+Bt2 t2_in 0 V={vdd*(floor((v(trial)+0.5)/4)-2*floor((v(trial)+0.5)/8))}
+Bt3 t3_in 0 V={vdd*(floor((v(trial)+0.5)/8)-2*floor((v(trial)+0.5)/16))}
+Bt4 t4_in 0 V={vdd*(floor((v(trial)+0.5)/16)-2*floor((v(trial)+0.5)/32))}
+Bt5 t5_in 0 V={vdd*(floor((v(trial)+0.5)/32)-2*floor((v(trial)+0.5)/64))}
+Bh0 h0_in 0 V={vdd*(floor(v(threshold)+0.5)-2*floor((v(threshold)+0.5)/2))}
+Bh1 h1_in 0 V={vdd*(floor((v(threshold)+0.5)/2)-2*floor((v(threshold)+0.5)/4))}
+Bh2 h2_in 0 V={vdd*(floor((v(threshold)+0.5)/4)-2*floor((v(threshold)+0.5)/8))}
+Bh3 h3_in 0 V={vdd*(floor((v(threshold)+0.5)/8)-2*floor((v(threshold)+0.5)/16))}
+Bh4 h4_in 0 V={vdd*(floor((v(threshold)+0.5)/16)-2*floor((v(threshold)+0.5)/32))}
+Bh5 h5_in 0 V={vdd*(floor((v(threshold)+0.5)/32)-2*floor((v(threshold)+0.5)/64))}
+Be1 e1_in 0 V={vdd*u(v(emph)-0.5)}
+Be2 e2_in 0 V={vdd*u(v(emph)-1.5)}
+Be3 e3_in 0 V={vdd*u(v(emph)-2.5)}
+Be4 e4_in 0 V={vdd*u(v(emph)-3.5)}
+Be5 e5_in 0 V={vdd*u(v(emph)-4.5)}
+Be6 e6_in 0 V={vdd*u(v(emph)-5.5)}
+Be7 e7_in 0 V={vdd*u(v(emph)-6.5)}
+Xsc0 c0_in c0 c0b vcc vdd 0 code_shift
+Xsc1 c1_in c1 c1b vcc vdd 0 code_shift
+Xsc2 c2_in c2 c2b vcc vdd 0 code_shift
+Xsc3 c3_in c3 c3b vcc vdd 0 code_shift
+Xsc4 c4_in c4 c4b vcc vdd 0 code_shift
+Xsc5 c5_in c5 c5b vcc vdd 0 code_shift
+Xsm0 m0_in m0 m0b vcc vdd 0 code_shift
+Xsm1 m1_in m1 m1b vcc vdd 0 code_shift
+Xsm2 m2_in m2 m2b vcc vdd 0 code_shift
+Xsm3 m3_in m3 m3b vcc vdd 0 code_shift
+Xsm4 m4_in m4 m4b vcc vdd 0 code_shift
+Xsm5 m5_in m5 m5b vcc vdd 0 code_shift
+Xst0 t0_in t0 t0b vcc vdd 0 code_shift
+Xst1 t1_in t1 t1b vcc vdd 0 code_shift
+Xst2 t2_in t2 t2b vcc vdd 0 code_shift
+Xst3 t3_in t3 t3b vcc vdd 0 code_shift
+Xst4 t4_in t4 t4b vcc vdd 0 code_shift
+Xst5 t5_in t5 t5b vcc vdd 0 code_shift
+Xsh0 h0_in h0 h0b vcc vdd 0 code_shift
+Xsh1 h1_in h1 h1b vcc vdd 0 code_shift
+Xsh2 h2_in h2 h2b vcc vdd 0 code_shift
+Xsh3 h3_in h3 h3b vcc vdd 0 code_shift
+Xsh4 h4_in h4 h4b vcc vdd 0 code_shift
+Xsh5 h5_in h5 h5b vcc vdd 0 code_shift
+Xse1 e1_in e1 e1b vcc vdd 0 code_shift
+Xse2 e2_in e2 e2b vcc vdd 0 code_shift
+Xse3 e3_in e3 e3b vcc vdd 0 code_shift
+Xse4 e4_in e4 e4b vcc vdd 0 code_shift
+Xse5 e5_in e5 e5b vcc vdd 0 code_shift
+Xse6 e6_in e6 e6b vcc vdd 0 code_shift
+Xse7 e7_in e7 e7b vcc vdd 0 code_shift
 
 * static data from the final mux behind its 50 ohm loads
 Vdp dpsource 0 {vcc}
@@ -34,43 +109,15 @@ Vdn dnsource 0 {vcc-0.3}
 Rdp dpsource dp 50
 Rdn dnsource dn 50
 
-* trial and threshold codes at vdd level, each through its own code_shift
-.param bit_t0={(floor(trial_code/1)-2*floor(trial_code/2))}
-.param bit_t1={(floor(trial_code/2)-2*floor(trial_code/4))}
-.param bit_t2={(floor(trial_code/4)-2*floor(trial_code/8))}
-.param bit_t3={(floor(trial_code/8)-2*floor(trial_code/16))}
-.param bit_t4={(floor(trial_code/16)-2*floor(trial_code/32))}
-.param bit_t5={(floor(trial_code/32)-2*floor(trial_code/64))}
-.param bit_h0={(floor(threshold_code/1)-2*floor(threshold_code/2))}
-.param bit_h1={(floor(threshold_code/2)-2*floor(threshold_code/4))}
-.param bit_h2={(floor(threshold_code/4)-2*floor(threshold_code/8))}
-.param bit_h3={(floor(threshold_code/8)-2*floor(threshold_code/16))}
-.param bit_h4={(floor(threshold_code/16)-2*floor(threshold_code/32))}
-.param bit_h5={(floor(threshold_code/32)-2*floor(threshold_code/64))}
-Vt0 t0_in 0 {vdd*bit_t0}
-Xst0 t0_in t0 t0b vcc vdd 0 code_shift
-Vt1 t1_in 0 {vdd*bit_t1}
-Xst1 t1_in t1 t1b vcc vdd 0 code_shift
-Vt2 t2_in 0 {vdd*bit_t2}
-Xst2 t2_in t2 t2b vcc vdd 0 code_shift
-Vt3 t3_in 0 {vdd*bit_t3}
-Xst3 t3_in t3 t3b vcc vdd 0 code_shift
-Vt4 t4_in 0 {vdd*bit_t4}
-Xst4 t4_in t4 t4b vcc vdd 0 code_shift
-Vt5 t5_in 0 {vdd*bit_t5}
-Xst5 t5_in t5 t5b vcc vdd 0 code_shift
-Vh0 h0_in 0 {vdd*bit_h0}
-Xsh0 h0_in h0 h0b vcc vdd 0 code_shift
-Vh1 h1_in 0 {vdd*bit_h1}
-Xsh1 h1_in h1 h1b vcc vdd 0 code_shift
-Vh2 h2_in 0 {vdd*bit_h2}
-Xsh2 h2_in h2 h2b vcc vdd 0 code_shift
-Vh3 h3_in 0 {vdd*bit_h3}
-Xsh3 h3_in h3 h3b vcc vdd 0 code_shift
-Vh4 h4_in 0 {vdd*bit_h4}
-Xsh4 h4_in h4 h4b vcc vdd 0 code_shift
-Vh5 h5_in 0 {vdd*bit_h5}
-Xsh5 h5_in h5 h5b vcc vdd 0 code_shift
+* output stage
+* The pads and inductors are left out, because they carry no DC that reaches the bases. The
+* 0 V sources read the driver's differential current.
+Xpd dp dn mainp mainn empp empn e1 e2 e3 e4 e5 e6 e7 e1b e2b e3b e4b e5b e6b e7b vcc 0 ipd predriver
+Xdrv mainp mainn empp empn drvp drvn m0 m1 m2 m3 m4 m5 m0b m1b m2b m3b m4b m5b e1 e2 e3 e4 e5 e6 e7
++ e1b e2b e3b e4b e5b e6b e7b vcc 0 imod iemp driver
+Vdrvp stp drvp 0
+Vdrvn stn drvn 0
+Xterm stp stn c0b c1b c2b c3b c4b c5b vcc 0 termination
 
 * replica and threshold, each load's top through a 0 V source that reads its current
 Vswtop vcc swtop 0
@@ -81,95 +128,57 @@ Xthr thr thtop h0 h1 h2 h3 h4 h5 h0b h1b h2b h3b h4b h5b c0b c1b c2b c3b c4b c5b
 
 .control
 op
-let vdd_level = v(vdd)
-set level = "$&vdd_level"
-let live = (v(c0_in) + 2 * v(c1_in) + 4 * v(c2_in) + 8 * v(c3_in) + 16 * v(c4_in) + 32 * v(c5_in)) / v(vdd)
-set term_live = "$&live"
+let driver_current = i(vdrvn) - i(vdrvp)
 let main_tail = v(xdrv.tail)
 let replica_tail = v(xswr.tail)
+let replica_current = i(vswtop)
+echo "driver_current_a = $&driver_current"
+echo "replica_at_trial_current_a = $&replica_current"
 echo "main_tail_v = $&main_tail"
 echo "replica_tail_v = $&replica_tail"
 
 * both loads over the termination codes, at the trial and threshold codes above
-setplot const
+dc vterm 0 63 1
+let drop = v(vcc) - v(swload)
+let flow = i(vswtop)
+let drop_threshold = v(vcc) - v(thr)
+let flow_threshold = i(vthtop)
 let code = 0
 while code < 64
-  let bit = 0
-  let weight = 1
-  while bit < 6
-    let level_bit = $level * (floor(code / weight) - 2 * floor(code / (2 * weight)))
-    alter vc$&bit dc = $&level_bit
-    let bit = bit + 1
-    let weight = 2 * weight
-  end
-  op
-  let swing_drop = v(vcc) - v(swload)
-  let threshold_drop = v(vcc) - v(thr)
-  let swing_current = i(vswtop)
-  let threshold_current = i(vthtop)
-  echo "swing_load_drop_v_$&code = $&swing_drop"
-  echo "swing_load_current_a_$&code = $&swing_current"
-  echo "threshold_load_drop_v_$&code = $&threshold_drop"
-  echo "threshold_load_current_a_$&code = $&threshold_current"
-  setplot const
+  let value = drop[code]
+  echo "swing_load_drop_v_$&code = $&value"
+  let value = flow[code]
+  echo "swing_load_current_a_$&code = $&value"
+  let value = drop_threshold[code]
+  echo "threshold_load_drop_v_$&code = $&value"
+  let value = flow_threshold[code]
+  echo "threshold_load_current_a_$&code = $&value"
   let code = code + 1
 end
 
-* back to the live termination code
-let bit = 0
-let weight = 1
-while bit < 6
-  let level_bit = $level * (floor($term_live / weight) - 2 * floor($term_live / (2 * weight)))
-  alter vc$&bit dc = $&level_bit
-  let bit = bit + 1
-  let weight = 2 * weight
-end
-
-* threshold current over its codes
+* threshold current over its codes at the live termination code
+dc vthreshold 0 63 1
+let flow = i(vthtop)
 let code = 0
 while code < 64
-  let bit = 0
-  let weight = 1
-  while bit < 6
-    let level_bit = $level * (floor(code / weight) - 2 * floor(code / (2 * weight)))
-    alter vh$&bit dc = $&level_bit
-    let bit = bit + 1
-    let weight = 2 * weight
-  end
-  op
-  let threshold_current = i(vthtop)
-  echo "threshold_current_a_$&code = $&threshold_current"
-  setplot const
+  let value = flow[code]
+  echo "threshold_current_a_$&code = $&value"
   let code = code + 1
 end
 
 * replica current over the trial codes at each emphasis code, printed under 100 e + m
 foreach emphasis 0 7
-  let slice = 1
-  while slice < 8
-    let level_bit = $level * floor(($emphasis - slice + 8) / 8)
-    alter ve$&slice dc = $&level_bit
-    let slice = slice + 1
-  end
+  alter vemph dc = $emphasis
+  dc vtrial 0 63 1
+  let flow = i(vswtop)
   let code = 0
   while code < 64
-    let bit = 0
-    let weight = 1
-    while bit < 6
-      let level_bit = $level * (floor(code / weight) - 2 * floor(code / (2 * weight)))
-      alter vt$&bit dc = $&level_bit
-      let bit = bit + 1
-      let weight = 2 * weight
-    end
-    op
-    let swing_current = i(vswtop)
     let index = 100 * $emphasis + code
-    echo "swing_current_a_$&index = $&swing_current"
-    setplot const
+    let value = flow[code]
+    echo "swing_current_a_$&index = $&value"
     let code = code + 1
   end
 end
-write swing_replica.raw v(swload) v(thr)
 .endc
 
 .end
