@@ -72,13 +72,13 @@ xdpt op opd vss rppd w=0.5u l=120u                 $ 62 kohm over 38 kohm, 0.38 
 xdpb opd vss vss rppd w=0.5u l=74u
 xdmt om omd vss rppd w=0.5u l=120u
 xdmb omd vss vss rppd w=0.5u l=74u
-xna dm opd st vss sg13_lv_nmos w=2u l=0.5u
+xna dm opd st vss sg13_lv_nmos w=2u l=0.5u           $ the divided 0.11 V switches 25 uA fully
 xnb dp omd st vss sg13_lv_nmos w=2u l=0.5u
-xpm dm dm vdd vdd sg13_lv_pmos w=2u l=0.5u
+xpm dm dm vdd vdd sg13_lv_pmos w=2u l=0.5u           $ mirror load, 0.6 V under vdd at 12 uA
 xpp dp dm vdd vdd sg13_lv_pmos w=2u l=0.5u
 xst st iout vss vss sg13_hv_nmos w=5u l=1u         $ 25 uA
 xod iout iout vss vss sg13_hv_nmos w=5u l=1u       $ on the bias cell's PMOS line, so HV
-xi1p dpb dp vdd vdd sg13_lv_pmos w=1u l=0.13u
+xi1p dpb dp vdd vdd sg13_lv_pmos w=1u l=0.13u        $ small, the mirror node drives it
 xi1n dpb dp vss vss sg13_lv_nmos w=0.5u l=0.13u
 xi2p dec dpb vdd vdd sg13_lv_pmos w=2u l=0.13u     $ the logic's flip-flop and 20 fF of wire
 xi2n dec dpb vss vss sg13_lv_nmos w=1u l=0.13u

@@ -736,9 +736,10 @@ Swing replica at an eighth of the current density
 
 Swing replica deck in minutes
    Stepping the codes with alter and op took over 10 CPU minutes for 256 operating points of
-   the output stage and did not finish. The deck now steps each code as a swept source with
-   behavioural bit sources ahead of the code_shift cells, and four DC sweeps cost about 75 CPU
-   s at tt.
+   the output stage and did not finish. DC sweeps of each code through code_shift cells took 76
+   CPU s at tt and over 6 minutes at fast -40 C, because a code_shift latch flips at most steps.
+   The swept gates now come from the rails as the swept code sets them, and the deck costs 31
+   CPU s at tt and 49 s at fast -40 C.
 
 Threshold DAC step
    With the units at the reference's 5 um the step was 53.2 uA at tt, because the units' drains

@@ -32,38 +32,22 @@ Xbias iref icki ickq id4 id2 id1 ib2 ibr ibr2 irst ils0 ils1 ils2 ils3 ils4 ils5
 + ifm ipd imod iemp irep iswm iswe ithr icmt icms ic2t ic2s vcc 0 bias
 
 * codes
-* Each code is a source that the DC sweeps step, and its bits at vdd level go through their own
-* code_shift. Bit k of code c is floor(c/2^k) mod 2, and the emphasis code is a thermometer over
-* the seven slices.
+* Each code is a source that the DC sweeps step. Bit k of code c is floor(c/2^k) mod 2, and the
+* emphasis code is a thermometer over the seven slices. The driver's own codes go through
+* code_shift cells at vdd level. The swept gates (termination, trial and threshold) come straight
+* from the rails, because a flip of a code_shift latch at each step slowed the sweeps to minutes
+* at -40 C, and the code_shift bench holds the shifted drive to within 1 % of the rails.
 Vterm term 0 {term_code}
 Vmod mod 0 {mod_code}
 Vemph emph 0 {emph_code}
 Vtrial trial 0 {trial_code}
 Vthreshold threshold 0 {threshold_code}
-Bc0 c0_in 0 V={vdd*(floor(v(term)+0.5)-2*floor((v(term)+0.5)/2))}
-Bc1 c1_in 0 V={vdd*(floor((v(term)+0.5)/2)-2*floor((v(term)+0.5)/4))}
-Bc2 c2_in 0 V={vdd*(floor((v(term)+0.5)/4)-2*floor((v(term)+0.5)/8))}
-Bc3 c3_in 0 V={vdd*(floor((v(term)+0.5)/8)-2*floor((v(term)+0.5)/16))}
-Bc4 c4_in 0 V={vdd*(floor((v(term)+0.5)/16)-2*floor((v(term)+0.5)/32))}
-Bc5 c5_in 0 V={vdd*(floor((v(term)+0.5)/32)-2*floor((v(term)+0.5)/64))}
-Bm0 m0_in 0 V={vdd*(floor(v(mod)+0.5)-2*floor((v(mod)+0.5)/2))}
+Bm0 m0_in 0 V={vdd*(floor((v(mod)+0.5)/1)-2*floor((v(mod)+0.5)/2))}
 Bm1 m1_in 0 V={vdd*(floor((v(mod)+0.5)/2)-2*floor((v(mod)+0.5)/4))}
 Bm2 m2_in 0 V={vdd*(floor((v(mod)+0.5)/4)-2*floor((v(mod)+0.5)/8))}
 Bm3 m3_in 0 V={vdd*(floor((v(mod)+0.5)/8)-2*floor((v(mod)+0.5)/16))}
 Bm4 m4_in 0 V={vdd*(floor((v(mod)+0.5)/16)-2*floor((v(mod)+0.5)/32))}
 Bm5 m5_in 0 V={vdd*(floor((v(mod)+0.5)/32)-2*floor((v(mod)+0.5)/64))}
-Bt0 t0_in 0 V={vdd*(floor(v(trial)+0.5)-2*floor((v(trial)+0.5)/2))}
-Bt1 t1_in 0 V={vdd*(floor((v(trial)+0.5)/2)-2*floor((v(trial)+0.5)/4))}
-Bt2 t2_in 0 V={vdd*(floor((v(trial)+0.5)/4)-2*floor((v(trial)+0.5)/8))}
-Bt3 t3_in 0 V={vdd*(floor((v(trial)+0.5)/8)-2*floor((v(trial)+0.5)/16))}
-Bt4 t4_in 0 V={vdd*(floor((v(trial)+0.5)/16)-2*floor((v(trial)+0.5)/32))}
-Bt5 t5_in 0 V={vdd*(floor((v(trial)+0.5)/32)-2*floor((v(trial)+0.5)/64))}
-Bh0 h0_in 0 V={vdd*(floor(v(threshold)+0.5)-2*floor((v(threshold)+0.5)/2))}
-Bh1 h1_in 0 V={vdd*(floor((v(threshold)+0.5)/2)-2*floor((v(threshold)+0.5)/4))}
-Bh2 h2_in 0 V={vdd*(floor((v(threshold)+0.5)/4)-2*floor((v(threshold)+0.5)/8))}
-Bh3 h3_in 0 V={vdd*(floor((v(threshold)+0.5)/8)-2*floor((v(threshold)+0.5)/16))}
-Bh4 h4_in 0 V={vdd*(floor((v(threshold)+0.5)/16)-2*floor((v(threshold)+0.5)/32))}
-Bh5 h5_in 0 V={vdd*(floor((v(threshold)+0.5)/32)-2*floor((v(threshold)+0.5)/64))}
 Be1 e1_in 0 V={vdd*u(v(emph)-0.5)}
 Be2 e2_in 0 V={vdd*u(v(emph)-1.5)}
 Be3 e3_in 0 V={vdd*u(v(emph)-2.5)}
@@ -71,30 +55,12 @@ Be4 e4_in 0 V={vdd*u(v(emph)-3.5)}
 Be5 e5_in 0 V={vdd*u(v(emph)-4.5)}
 Be6 e6_in 0 V={vdd*u(v(emph)-5.5)}
 Be7 e7_in 0 V={vdd*u(v(emph)-6.5)}
-Xsc0 c0_in c0 c0b vcc vdd 0 code_shift
-Xsc1 c1_in c1 c1b vcc vdd 0 code_shift
-Xsc2 c2_in c2 c2b vcc vdd 0 code_shift
-Xsc3 c3_in c3 c3b vcc vdd 0 code_shift
-Xsc4 c4_in c4 c4b vcc vdd 0 code_shift
-Xsc5 c5_in c5 c5b vcc vdd 0 code_shift
 Xsm0 m0_in m0 m0b vcc vdd 0 code_shift
 Xsm1 m1_in m1 m1b vcc vdd 0 code_shift
 Xsm2 m2_in m2 m2b vcc vdd 0 code_shift
 Xsm3 m3_in m3 m3b vcc vdd 0 code_shift
 Xsm4 m4_in m4 m4b vcc vdd 0 code_shift
 Xsm5 m5_in m5 m5b vcc vdd 0 code_shift
-Xst0 t0_in t0 t0b vcc vdd 0 code_shift
-Xst1 t1_in t1 t1b vcc vdd 0 code_shift
-Xst2 t2_in t2 t2b vcc vdd 0 code_shift
-Xst3 t3_in t3 t3b vcc vdd 0 code_shift
-Xst4 t4_in t4 t4b vcc vdd 0 code_shift
-Xst5 t5_in t5 t5b vcc vdd 0 code_shift
-Xsh0 h0_in h0 h0b vcc vdd 0 code_shift
-Xsh1 h1_in h1 h1b vcc vdd 0 code_shift
-Xsh2 h2_in h2 h2b vcc vdd 0 code_shift
-Xsh3 h3_in h3 h3b vcc vdd 0 code_shift
-Xsh4 h4_in h4 h4b vcc vdd 0 code_shift
-Xsh5 h5_in h5 h5b vcc vdd 0 code_shift
 Xse1 e1_in e1 e1b vcc vdd 0 code_shift
 Xse2 e2_in e2 e2b vcc vdd 0 code_shift
 Xse3 e3_in e3 e3b vcc vdd 0 code_shift
@@ -102,6 +68,36 @@ Xse4 e4_in e4 e4b vcc vdd 0 code_shift
 Xse5 e5_in e5 e5b vcc vdd 0 code_shift
 Xse6 e6_in e6 e6b vcc vdd 0 code_shift
 Xse7 e7_in e7 e7b vcc vdd 0 code_shift
+Bc0b c0b 0 V={vcc*(1-(floor((v(term)+0.5)/1)-2*floor((v(term)+0.5)/2)))}
+Bc1b c1b 0 V={vcc*(1-(floor((v(term)+0.5)/2)-2*floor((v(term)+0.5)/4)))}
+Bc2b c2b 0 V={vcc*(1-(floor((v(term)+0.5)/4)-2*floor((v(term)+0.5)/8)))}
+Bc3b c3b 0 V={vcc*(1-(floor((v(term)+0.5)/8)-2*floor((v(term)+0.5)/16)))}
+Bc4b c4b 0 V={vcc*(1-(floor((v(term)+0.5)/16)-2*floor((v(term)+0.5)/32)))}
+Bc5b c5b 0 V={vcc*(1-(floor((v(term)+0.5)/32)-2*floor((v(term)+0.5)/64)))}
+Bt0 t0 0 V={vcc*(floor((v(trial)+0.5)/1)-2*floor((v(trial)+0.5)/2))}
+Bt0b t0b 0 V={vcc*(1-(floor((v(trial)+0.5)/1)-2*floor((v(trial)+0.5)/2)))}
+Bt1 t1 0 V={vcc*(floor((v(trial)+0.5)/2)-2*floor((v(trial)+0.5)/4))}
+Bt1b t1b 0 V={vcc*(1-(floor((v(trial)+0.5)/2)-2*floor((v(trial)+0.5)/4)))}
+Bt2 t2 0 V={vcc*(floor((v(trial)+0.5)/4)-2*floor((v(trial)+0.5)/8))}
+Bt2b t2b 0 V={vcc*(1-(floor((v(trial)+0.5)/4)-2*floor((v(trial)+0.5)/8)))}
+Bt3 t3 0 V={vcc*(floor((v(trial)+0.5)/8)-2*floor((v(trial)+0.5)/16))}
+Bt3b t3b 0 V={vcc*(1-(floor((v(trial)+0.5)/8)-2*floor((v(trial)+0.5)/16)))}
+Bt4 t4 0 V={vcc*(floor((v(trial)+0.5)/16)-2*floor((v(trial)+0.5)/32))}
+Bt4b t4b 0 V={vcc*(1-(floor((v(trial)+0.5)/16)-2*floor((v(trial)+0.5)/32)))}
+Bt5 t5 0 V={vcc*(floor((v(trial)+0.5)/32)-2*floor((v(trial)+0.5)/64))}
+Bt5b t5b 0 V={vcc*(1-(floor((v(trial)+0.5)/32)-2*floor((v(trial)+0.5)/64)))}
+Bh0 h0 0 V={vcc*(floor((v(threshold)+0.5)/1)-2*floor((v(threshold)+0.5)/2))}
+Bh0b h0b 0 V={vcc*(1-(floor((v(threshold)+0.5)/1)-2*floor((v(threshold)+0.5)/2)))}
+Bh1 h1 0 V={vcc*(floor((v(threshold)+0.5)/2)-2*floor((v(threshold)+0.5)/4))}
+Bh1b h1b 0 V={vcc*(1-(floor((v(threshold)+0.5)/2)-2*floor((v(threshold)+0.5)/4)))}
+Bh2 h2 0 V={vcc*(floor((v(threshold)+0.5)/4)-2*floor((v(threshold)+0.5)/8))}
+Bh2b h2b 0 V={vcc*(1-(floor((v(threshold)+0.5)/4)-2*floor((v(threshold)+0.5)/8)))}
+Bh3 h3 0 V={vcc*(floor((v(threshold)+0.5)/8)-2*floor((v(threshold)+0.5)/16))}
+Bh3b h3b 0 V={vcc*(1-(floor((v(threshold)+0.5)/8)-2*floor((v(threshold)+0.5)/16)))}
+Bh4 h4 0 V={vcc*(floor((v(threshold)+0.5)/16)-2*floor((v(threshold)+0.5)/32))}
+Bh4b h4b 0 V={vcc*(1-(floor((v(threshold)+0.5)/16)-2*floor((v(threshold)+0.5)/32)))}
+Bh5 h5 0 V={vcc*(floor((v(threshold)+0.5)/32)-2*floor((v(threshold)+0.5)/64))}
+Bh5b h5b 0 V={vcc*(1-(floor((v(threshold)+0.5)/32)-2*floor((v(threshold)+0.5)/64)))}
 
 * static data from the final mux behind its 50 ohm loads
 Vdp dpsource 0 {vcc}
