@@ -248,10 +248,12 @@ def offset(records):
 
 
 # The comparator's transient can stop on a time step too small at a clock edge, at one corner
-# under one integration method and elsewhere under the other. Each attempt is a whole run of
-# the same circuit, and a run that fails under all of them fails the bench.
-INTEGRATION_ATTEMPTS = [("option method=gear", "tran 0.2n 5.12u 0 2n"), ("option method=trap", "tran 0.2n 5.12u 0 2n"),
-                        ("option method=gear", "tran 0.2n 5.12u 0 0.5n")]
+# under one integration method and elsewhere under the other. Gear with long steps also damps
+# the latch's regeneration, which then stays balanced through a hold phase near the trip, so it
+# comes last and with a short step. Each attempt is a whole run of the same circuit, and a run
+# that fails under all of them fails the bench.
+INTEGRATION_ATTEMPTS = [("option method=trap", "tran 0.2n 5.12u 0 2n"), ("option method=trap", "tran 0.2n 5.12u 0 0.5n"),
+                        ("option method=gear", "tran 0.2n 5.12u 0 0.1n")]
 
 
 def _run_comparator(text, folder, label):

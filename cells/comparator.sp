@@ -23,21 +23,22 @@ xha a vss cap_cmim w=8u l=8u                       $ 100 fF
 xhb b vss cap_cmim w=8u l=8u
 
 * clock levels
-* The hold side's clock transistor is switched against a fixed reference on the track side, so
-* the tail changes sides without a gap. With both sides clocked, the shifted clock lines crossed
-* about 1 ns apart, the tail fell to 0 V and the latch lost its decision. The reference sits
-* 0.05 to 0.15 V above the data pair's emitters, and the clock's high 0.3 V above the reference.
-xdrt vcc cref vss rppd w=0.5u l=112.7u             $ 58 kohm over 42 kohm, 0.42 vcc
-xdrb cref vss vss rppd w=0.5u l=81.6u
-xdct ck cn vss rppd w=0.5u l=44.6u                 $ 23 kohm over 27 kohm, 0.54 vcc
-xdcb cn vss vss rppd w=0.5u l=52.4u
+* The clock pair is HV NMOS, because the inputs sit only 0.7 V under vcc and an HBT clock pair
+* under the data pair left the tail 0.1 to 0.15 V at -40 C, where the latch hardly tracked and
+* its decisions followed the last one. The hold side is switched against a fixed reference on the
+* track side, so the tail changes sides without a gap (two clocked sides crossed 1 ns apart and
+* the latch lost its decision).
+xdrt vcc cref vss rppd w=0.5u l=97.2u              $ 50 kohm over 50 kohm, 0.5 vcc
+xdrb cref vss vss rppd w=0.5u l=97.2u
+xdct ck cn vss rppd w=0.5u l=37u                   $ 19 kohm over 31 kohm, 0.62 vcc
+xdcb cn vss vss rppd w=0.5u l=60.2u
 xcn cn vss cap_cmim w=8u l=8u                      $ 100 fF, 1 ns edges
+xck1 track cref tail vss sg13_hv_nmos w=10u l=0.45u $ 0.15 V of overdrive at 250 uA, switched by 0.3 V
+xck2 hold cn tail vss sg13_hv_nmos w=10u l=0.45u
 
 * HBTs
 * Self-heating is off in every HBT of this cell. Each dissipates under 0.3 mW, a rise of a few
 * K, and with it on the transient stopped at clock edges on a NaN from the junction temperature.
-xck1 track cref tail vss npn13G2 Nx=1 selft=0      $ clock pair
-xck2 hold cn tail vss npn13G2 Nx=1 selft=0
 xqa om a track vss npn13G2 Nx=2 selft=0            $ data pair, Nx=2 for matching
 xqb op b track vss npn13G2 Nx=2 selft=0
 xla op om hold vss npn13G2 Nx=1 selft=0            $ hold pair
@@ -56,8 +57,6 @@ xrlp top op vss rppd w=1u l=4.5u                   $ 1.2 kohm, 0.3 V of swing at
 xrlm top om vss rppd w=1u l=4.5u
 
 * tail from ibias
-* An LV unit, because the clock pair holds the tail at 0.25 to 0.7 V whatever the inputs do. An
-* HV tail sat in triode at 0.24 V at the slow corner and the transient stopped there.
 xbd bd nbias vss vss sg13_lv_nmos w=1.34u l=0.5u m=4    $ 25 uA a finger, as the bias cell's reference
 xbc nbias ibias bd vss sg13_lv_nmos w=1.7u l=0.5u m=4   $ holds bd at 0.29 V
 xbs ibias nbias vss rppd w=1u l=11u                     $ 2.9 kohm, 0.29 V at 100 uA

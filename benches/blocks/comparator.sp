@@ -49,16 +49,15 @@ Xcmp inp inm swap clk dec icmt ic2t vcc vdd 0 comparator
 * the HBT self-heating. ngspice forgives that once a run, and the transient then stopped on
 * the next NaN at a clock edge.
 .nodeset v(xbias.pgate)={vcc-1.22} v(icmt)=0.93 v(ic2t)=0.9 v(xcmp.a)={vcc-0.71} v(xcmp.b)={vcc-0.7}
-+ v(xcmp.ck)=0 v(xcmp.ckb)={vcc-0.07} v(xcmp.sw)=0 v(xcmp.swb)={vcc} v(xcmp.cref)={0.42*vcc}
++ v(xcmp.ck)=0 v(xcmp.ckb)={vcc-0.07} v(xcmp.sw)=0 v(xcmp.swb)={vcc} v(xcmp.cref)={0.5*vcc}
 + v(xcmp.cn)=0 v(xcmp.track)={vcc-1.5} v(xcmp.hold)={vcc-1.1}
-+ v(xcmp.tail)=0.25 v(xcmp.top)={vcc-0.1} v(xcmp.op)={vcc-0.28} v(xcmp.om)={vcc-0.22}
++ v(xcmp.tail)=0.45 v(xcmp.top)={vcc-0.1} v(xcmp.op)={vcc-0.28} v(xcmp.om)={vcc-0.22}
 + v(xcmp.opd)={0.38*vcc-0.1} v(xcmp.omd)={0.38*vcc-0.08} v(xcmp.st)=0.41 v(xcmp.dm)=0.57 v(xcmp.dp)=0.51
 + v(xcmp.dpb)={vdd} v(dec)=0
 
 .control
-* Gear, because trapezoidal integration stopped on a time step too small at a clock edge at the
-* slow corner.
-option method=gear
+* Trapezoidal, because Gear with long steps damps the latch's regeneration near the trip.
+option method=trap
 tran 0.2n 5.12u 0 2n
 write comparator.raw v(inp) v(inm) v(clk) v(swap) v(dec)
 let vdd_level = v(vdd)[0]
