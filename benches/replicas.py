@@ -248,44 +248,27 @@ def offset(records):
 
 
 # The comparator's transient can stop on a time step too small at a clock edge, at one corner
-# under one integration method and elsewhere under the other. Gear with long steps also damps
-# the latch's regeneration, which then stays balanced through a hold phase near the trip, so it
-# comes last and with a short step. Each attempt is a whole run of the same circuit, and a run
-# that fails under all of them fails the bench.
+# under one integration method and elsewhere under the other, and a run now and then holds a
+# decision far from the trip that the next setting does not repeat. Gear with long steps also
+# damps the latch's regeneration, which then stays balanced through a hold phase near the trip,
+# so it comes last and with a short step. Each attempt is a whole run of the same circuit, every
+# failed attempt is printed, and a run that fails under all of them fails the bench.
 INTEGRATION_ATTEMPTS = [("option method=trap", "tran 0.2n 5.12u 0 2n"), ("option method=trap", "tran 0.2n 5.12u 0 0.5n"),
                         ("option method=gear", "tran 0.2n 5.12u 0 0.1n")]
 
 
-def _run_comparator(text, folder, label):
+def _attempts(text):
+    """The comparator deck under each integration setting in turn."""
     method, step = INTEGRATION_ATTEMPTS[0]
     if method not in text or step not in text:
         raise ReplicaError("the comparator deck has no integration method or transient line to vary")
-    failures = []
-    for attempt, (other_method, other_step) in enumerate(INTEGRATION_ATTEMPTS):
-        deck = text.replace(method, other_method).replace(step, other_step)
-        try:
-            _, values = spice.run(deck, folder, f"comparator_{label}")
-        except spice.SimulationError as failure:
-            if "Timestep too small" not in str(failure):
-                raise
-            failures.append(str(failure))
-            continue
-        if attempt:
-            print(f"comparator {label}: ran with {other_method}, {other_step} after {attempt} stopped runs",
-                  file=sys.stderr)
-        return values
-    raise ReplicaError(f"the comparator run stopped under every integration setting: {failures[-1]}")
+    for other_method, other_step in INTEGRATION_ATTEMPTS:
+        yield f"{other_method}, {other_step}", text.replace(method, other_method).replace(step, other_step)
 
 
-def comparator_figures(folder, header, label):
-    """offset_v and decision_time_s of the comparator at the corner of header."""
-    start = cpu_seconds()
-    folder = Path(folder)
-    text = "\n".join(blocks.filled(blocks.DECKS / "comparator.sp", COMPARATOR_CELLS, header)) + "\n"
-    raw = folder / f"comparator_{label}.raw"
+def _figures(folder, text, label, raw):
     raw.unlink(missing_ok=True)
-    text = text.replace("write comparator.raw", f"write comparator_{label}.raw")
-    values = _run_comparator(text, folder, label)
+    _, values = spice.run(text, folder, f"comparator_{label}")
     waves = spice.read_raw(raw)
     try:
         time_s, plus, minus, clock, swap, decision = (
@@ -294,9 +277,33 @@ def comparator_figures(folder, header, label):
         raise ReplicaError(f"the comparator run holds no {missing}") from None
     (vdd,) = spice.need(values, "vdd_v")
     records = decisions(time_s, [p - m for p, m in zip(plus, minus)], clock, swap, decision, vdd)
-    figures = dict(offset_v=offset(records), decision_time_s=max(record[3] for record in records))
-    print(f"comparator {label}: {cpu_seconds() - start:.1f} CPU s", file=sys.stderr)
-    return figures
+    return dict(offset_v=offset(records), decision_time_s=max(record[3] for record in records))
+
+
+def comparator_figures(folder, header, label, span=None):
+    """offset_v and decision_time_s of the comparator at the corner of header.
+
+    span (in V) widens the input ramp for a mismatch sample whose offset lies outside it.
+    """
+    start = cpu_seconds()
+    folder = Path(folder)
+    values = {} if span is None else dict(span=span)
+    text = "\n".join(blocks.filled(blocks.DECKS / "comparator.sp", COMPARATOR_CELLS, header, values)) + "\n"
+    raw = folder / f"comparator_{label}.raw"
+    text = text.replace("write comparator.raw", f"write comparator_{label}.raw")
+    failures = []
+    for setting, deck in _attempts(text):
+        try:
+            figures = _figures(folder, deck, label, raw)
+        except (spice.SimulationError, ReplicaError) as failure:
+            if isinstance(failure, spice.SimulationError) and "Timestep too small" not in str(failure):
+                raise
+            print(f"comparator {label}: {setting} failed: {failure}", file=sys.stderr)
+            failures.append(str(failure))
+            continue
+        print(f"comparator {label}: {setting}, {cpu_seconds() - start:.1f} CPU s", file=sys.stderr)
+        return figures
+    raise ReplicaError(f"the comparator failed under every integration setting: {failures[-1]}")
 
 
 def mismatch_header(corner, seed):
@@ -363,15 +370,18 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--term-code", type=int, default=26, help="live termination code of the swing replica's loads")
     parser.add_argument("--mismatch", action="store_true", help=f"comparator offset over {MISMATCH_SEEDS} seeds at tt")
+    parser.add_argument("--seeds", type=int, nargs="+", default=list(range(1, MISMATCH_SEEDS + 1)),
+                        help="the mismatch seeds to run")
+    parser.add_argument("--span", type=float, help="half span of the comparator's input ramp in V (deck: 10 mV)")
     arguments = parser.parse_args()
     folder = spice.run_folder(NAME)
     started = time.time()
 
     if arguments.mismatch:
         corner = spice.CORNERS["tt"]
-        offsets = [comparator_figures(folder, mismatch_header(corner, seed), f"seed{seed}")["offset_v"]
-                   for seed in range(1, MISMATCH_SEEDS + 1)]
-        for seed, value in enumerate(offsets, 1):
+        offsets = [comparator_figures(folder, mismatch_header(corner, seed), f"seed{seed}", arguments.span)["offset_v"]
+                   for seed in arguments.seeds]
+        for seed, value in zip(arguments.seeds, offsets):
             print(f"seed {seed}: {value * 1e3:.3f} mV", file=sys.stderr)
         spice.print_figures({"comparator_offset_3sigma_mv": three_sigma(offsets) * 1e3})
         return

@@ -723,8 +723,23 @@ Floating emitters and self-heating at clock edges (worked around)
    At the slow corner the transient still stopped at clock edges on a time step too small in
    the track-side clock transistor. Keep currents of 10 and 7 uA on the two emitter nodes, an
    LV tail in place of an HV one (which sat in triode at 0.24 V) and self-heating turned off in
-   the comparator's HBTs, each under 0.3 mW, carried tt through. The slow corner also needed
-   Gear integration in the comparator deck.
+   the comparator's HBTs, each under 0.3 mW, carried tt through. The comparator bench still
+   tries a second and a third integration setting when a run stops this way, and says so.
+
+Comparator decisions at -40 C
+   With an HBT clock pair under the data pair, the tail sat at 0.1 to 0.15 V at -40 C, because
+   the inputs are only 0.7 V under vcc. The latch hardly tracked, and near the trip its
+   decisions followed the previous one: 13 turns over the ramp at fast -40 C and 3 at tt -40 C,
+   where a working comparator turns once. The clock pair is now HV NMOS against a 0.5 vcc
+   reference, which leaves the tail at 0.19 V while it tracks and 0.38 V while it holds at tt
+   -40 C.
+
+Gear integration held the latch balanced
+   With Gear and the 2 ns step cap, two decisions next to the trip at tt -40 C stayed at
+   op - om = 0.0 mV through the whole hold phase, and the output stage read them as 0. Gear's
+   long steps damp a growing mode such as the latch's regeneration, so a latch that starts from
+   1 mV of imbalance never resolves. The deck now runs trapezoidal first, and Gear comes last,
+   with a 0.1 ns step cap.
 
 Swing replica at an eighth of the current density
    With bias diodes eight times the driver's, the replica carried 1.41 times an eighth of the

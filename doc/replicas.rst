@@ -84,18 +84,21 @@ only when the target is written, so its bits switch their gates. Both loads hang
 Comparator
 ----------
 
-The comparator is an HBT CML latch whose data pair takes the inputs (Nx=2 for matching). While
-``cmp_clk`` is low the latch tracks, with a gain of about 6. On the rising edge the clock pair
-hands the 250 uA tail to the cross-coupled pair, which regenerates and holds until the clock
-falls. The clock is shifted to vcc by ``code_shift`` and divided to 0.54 vcc for the hold side,
-against a fixed 0.42 vcc reference on the track side, so the tail changes sides without a gap.
-``cmp_swap`` is shifted the same way and drives four HV PMOS switches ahead of the data pair.
-The latch outputs are divided to 0.38 vcc, read by an LV pair with a mirror load at vdd, and
-squared by two inverters, so ``dec`` is a vdd-level signal that the logic can sample directly.
+The comparator is a CML latch whose HBT data pair takes the inputs (Nx=2 for matching). While
+``cmp_clk`` is low the latch tracks with a gain of about 6. On the rising edge the 250 uA tail
+moves to the cross-coupled pair, which regenerates and holds until the clock falls. The clock
+pair is HV NMOS, because the inputs sit only 0.7 V under vcc and an HBT clock pair under the
+data pair would leave the tail 0.1 to 0.15 V at -40 C. Its track side takes a fixed reference
+at 0.5 vcc and its hold side the shifted clock divided to 0.62 vcc, so the tail changes sides
+without a gap. ``cmp_swap`` is shifted to vcc by ``code_shift`` and drives four HV PMOS
+switches ahead of the data pair. The latch outputs are divided to 0.38 vcc, read by an LV pair
+with a mirror load at vdd, and squared by two inverters, so ``dec`` is a vdd-level signal that
+the logic can sample directly.
 
 Every HBT in the cell has its self-heating turned off (``selft=0``). Each dissipates under
 0.3 mW, a few K of rise, and with self-heating on, the transient stopped at clock edges on a
-NaN from the junction temperature (see the failures page).
+NaN from the junction temperature. The two emitter nodes carry keep currents of 10 and 7 uA so
+that the pair which is switched off never floats (see the failures page).
 
 Ports
 -----

@@ -187,31 +187,32 @@ def test_mismatch_header_takes_the_mismatch_sections_and_the_seed():
     assert lines[-1] == ".option seed=5"
 
 
-def test_comparator_run_retries_only_a_stopped_transient(monkeypatch, tmp_path):
-    method, step = replicas.INTEGRATION_ATTEMPTS[0]
-    text = f"* deck\n{method}\n{step}\n"
-    decks = []
+def test_comparator_tries_each_setting_and_then_fails(monkeypatch, tmp_path):
+    calls = []
 
-    def stops_twice(deck, folder, name):
-        decks.append(deck)
-        if len(decks) < 3:
+    def figures(folder, deck, label, raw):
+        calls.append(deck)
+        if len(calls) == 1:
             raise replicas.spice.SimulationError("ngspice failed: Timestep too small; time = 1e-7")
-        return "", {"vdd_v": 1.2}
+        if len(calls) == 2:
+            raise replicas.ReplicaError("the decisions turn 3 times over the ramp")
+        return dict(offset_v=1e-3, decision_time_s=2e-9)
 
-    monkeypatch.setattr(replicas.spice, "run", stops_twice)
-    assert replicas._run_comparator(text, tmp_path, "t") == {"vdd_v": 1.2}
-    assert len(set(decks)) == 3
+    monkeypatch.setattr(replicas, "_figures", figures)
+    header = ["* test header", ".param vdd=1.2 vcc=2.5"]
+    assert replicas.comparator_figures(tmp_path, header, "t") == dict(offset_v=1e-3, decision_time_s=2e-9)
+    assert len(set(calls)) == 3
 
-    def always_stops(deck, folder, name):
-        raise replicas.spice.SimulationError("ngspice failed: Timestep too small; time = 1e-7")
+    def always_turns(folder, deck, label, raw):
+        raise replicas.ReplicaError("the decisions turn 0 times over the ramp")
 
-    monkeypatch.setattr(replicas.spice, "run", always_stops)
+    monkeypatch.setattr(replicas, "_figures", always_turns)
     with pytest.raises(replicas.ReplicaError):
-        replicas._run_comparator(text, tmp_path, "t")
+        replicas.comparator_figures(tmp_path, header, "t")
 
-    def other_error(deck, folder, name):
+    def other_error(folder, deck, label, raw):
         raise replicas.spice.SimulationError("ngspice failed: Error: unknown subckt")
 
-    monkeypatch.setattr(replicas.spice, "run", other_error)
+    monkeypatch.setattr(replicas, "_figures", other_error)
     with pytest.raises(replicas.spice.SimulationError):
-        replicas._run_comparator(text, tmp_path, "t")
+        replicas.comparator_figures(tmp_path, header, "t")
