@@ -164,11 +164,59 @@ The trip code is the first trial code whose decision says down. The room is the 
 left at the nearer end of the range once the two trackers are pushed apart by an offset of two
 steps, as a comparator at the limit of its 3-sigma budget would push them.
 
-RESULTS_TABLE
+The figures come from ``CORNER=tt``, ``CORNER=slow`` and ``CORNER=fast python3
+benches/replicas.py`` (schematic, live termination code 26 for the swing replica's loads,
+threshold code 30). The 50 ohm code of the termination page is the termination's own at 0.5 V
+across it.
 
-The mismatch run gave MISMATCH_LINE
+==========  ==========  =========  ===========  ========  ==========  ==========  ========  ==========
+Corner      Term trip   50 ohm     Replica a    Term      Term room   Swing trip  Swing     8 x I_rep
+            code        code       side, ohm    step, mV  (low/high)  code (e0)   step, mV  / I_mod
+==========  ==========  =========  ===========  ========  ==========  ==========  ========  ==========
+tt 27 C     25          26         49.82        11.80     23/36       27          10.56     1.015
+tt -40 C    14          15         49.75        14.38     12/47       22          9.66      1.065
+tt 105 C    39          39         49.39        9.54      37/22       33          11.57     0.978
+slow 105 C  52          53         49.99        8.02      51/8        33          13.27     0.994
+slow -40 C  25          25         49.26        11.71     23/36       22          11.25     1.083
+fast -40 C  6           6          48.87        16.87     4/55        23          8.11      1.050
+fast 105 C  26          27         49.94        11.85     24/34       33          9.99      0.970
+==========  ==========  =========  ===========  ========  ==========  ==========  ========  ==========
 
-CPU_LINE
+Every trip code lies inside the range with room for an offset of two steps at both ends, the
+fewest being 4 codes towards code 0 at fast -40 C and 8 towards code 63 at slow 105 C. The
+replica's 50 ohm code lands on the termination's or one code below it, because the replica
+carries 0.74 V where the termination page reads 0.5 V, and its two small legs have other
+finger widths. The swing trip codes at emphasis 7 equal those at emphasis 0 at every point.
 
-Not run yet: the crossings, the comparator with rref open or shorted in a transient, the
-replicas at vcc 5 % low, and the blocks bench with these tables in its calibration model.
+The swing replica follows an eighth of the driver within 1.5 % at tt 27 C and the locked slow
+corner, but reads 5 to 8 % high at -40 C and 2 to 3 % low at 105 C. Its units run at an eighth of the driver's current
+density, nearer weak inversion, so their ratio to the driver moves with temperature. At -40 C
+this would calibrate the swing 5 to 8 % low, outside the specification's 5 %, so the replica
+must change: the likeliest fix is units at the driver's own density, which needs a DAC built
+for an eighth of the units. This is open.
+
+The comparator's nominal offset was under the ramp's resolution (0.125 mV reported at every
+point), and its decision came 2.8 to 4.5 ns after the clock's rising edge at the pin, against
+the 28 ns that the logic leaves before it samples. At five of the seven points the first
+integration setting gave the figures. Fast -40 C needed the 0.5 ns step cap, after one run held a
+single decision far from the trip, and tt 105 C, slow 105 C and fast 105 C needed Gear with a
+0.1 ns cap after trapezoidal runs stopped on a time step too small.
+
+Eight mismatch samples at tt (``python3 benches/replicas.py --mismatch``, the kit's mismatch
+sections, ``.option seed`` 1 to 8) gave offsets of 2.63, -0.38, 1.13, 3.12, -2.12, 0.63, -9.50
+and 4.50 mV. Seed 7 lay outside the deck's 10 mV ramp, so seeds 7 and 8 were rerun with
+``--span 0.04``, where the resolution is 0.5 mV. The mean is 0.0 mV and the standard deviation
+4.37 mV, so the 3-sigma offset is 13.1 mV. That is under the 14 mV that two termination steps
+allow at the smallest step of the budget, and under the two steps that the table shows at
+every point (16 mV at slow 105 C is the smallest), but with little margin. An HBT pair alone
+would give a fraction of a mV, so most of it must come from elsewhere in the latch (the
+Nx=1 hold pair and the 1.2 kohm loads are the first suspects). That breakdown was not run.
+
+A point costs 40 to 85 CPU s for the replica tables (about 8 s of it the termination replica,
+the rest the swing replica behind the output stage) and 25 to 140 CPU s for the comparator,
+depending on how many integration settings it needs. The three corners with their temperature
+ends took 380, 329 and 321 CPU s, and a mismatch sample 18 to 37 CPU s.
+
+Not run yet: the crossings other than slow -40 C, the comparator with rref open or shorted in
+a transient, the replicas at vcc 5 % low, the swing comparator's offset on the swing replica's
+own source impedance, and the blocks bench with these tables in its calibration model.
