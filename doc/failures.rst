@@ -704,8 +704,9 @@ Comparator tail switched by MOS at the clock edges
    the pair that turned off left its emitters floating, and the transient stopped on a time
    step too small in the input HBT at clock and swap edges. A tail capacitor, hold capacitors
    on the bases, Gear integration, a 0.1 ns step cap, rshunt and a separate preamplifier in
-   front of the latch each moved the stop but did not remove it. The comparator is now a CML
-   latch with an HBT clock pair, as in ``cml_latch_core``.
+   front of the latch each moved the stop but did not remove it. The comparator became a CML
+   latch with an HBT clock pair, as in ``cml_latch_core``, and then one with an HV NMOS clock
+   pair against a fixed reference (below).
 
 HBT output converter in the comparator
    With ``cml_to_cmos`` as the comparator's output stage, every operating point printed the

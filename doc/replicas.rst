@@ -197,7 +197,7 @@ for an eighth of the units. This is open.
 
 The comparator's nominal offset was under the ramp's resolution (0.125 mV reported at every
 point), and its decision came 2.8 to 4.5 ns after the clock's rising edge at the pin, against
-the 28 ns that the logic leaves before it samples. At five of the seven points the first
+the 28 ns that the logic leaves before it samples. At three of the seven points the first
 integration setting gave the figures. Fast -40 C needed the 0.5 ns step cap, after one run held a
 single decision far from the trip, and tt 105 C, slow 105 C and fast 105 C needed Gear with a
 0.1 ns cap after trapezoidal runs stopped on a time step too small.
