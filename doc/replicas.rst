@@ -208,9 +208,11 @@ and 4.50 mV. Seed 7 lay outside the deck's 10 mV ramp, so seeds 7 and 8 were rer
 ``--span 0.04``, where the resolution is 0.5 mV. The mean is 0.0 mV and the standard deviation
 4.37 mV, so the 3-sigma offset is 13.1 mV. That is under the 14 mV that two termination steps
 allow at the smallest step of the budget, and under the two steps that the table shows at
-every point (16 mV at slow 105 C is the smallest), but with little margin. An HBT pair alone
-would give a fraction of a mV, so most of it must come from elsewhere in the latch (the
-Nx=1 hold pair and the 1.2 kohm loads are the first suspects). That breakdown was not run.
+every point (16 mV at slow 105 C is the smallest), but with little margin. The kit's HBT
+mismatch sections vary each instance's saturation current by 10 % (one sigma) whatever its
+size, about 2.5 mV of V_BE a device, and seeds 4 and 7 gave the same offsets with the data
+pair at Nx=8 or the hold pair at Nx=4. Larger devices therefore do not help in this model.
+The swap and the two trackers are what cancel the offset, and they need it under two steps.
 
 A point costs 40 to 85 CPU s for the replica tables (about 8 s of it the termination replica,
 the rest the swing replica behind the output stage) and 25 to 140 CPU s for the comparator,
