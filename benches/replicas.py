@@ -22,6 +22,7 @@ SWING_CELLS = ["bias", "code_shift", "predriver", "driver", "termination", "pad_
                "swing_replica", "threshold_dac"]
 COMPARATOR_CELLS = ["bias", "code_shift", "comparator"]
 EMPHASIS_CODES = (0, 7)
+TRACKING_CODES = (32,)
 
 # Comparator deck: cmp_clk rises in the middle of each period and the logic samples the decision
 # in the last 4 ns before it falls.
@@ -137,11 +138,34 @@ def _emphasis_loop(text, emphasis_codes):
     return text.replace(line, "foreach emphasis " + " ".join(str(code) for code in codes))
 
 
-def replica_tables(folder, header, label, term_codes, emphasis_codes=EMPHASIS_CODES):
+def _tracking_loop(text, tracking_codes):
+    line = "foreach tracked 32"
+    if line not in text:
+        raise ReplicaError("the swing deck has no tracking loop")
+    codes = list(tracking_codes)
+    if not codes or any(code not in range(CODES) for code in codes):
+        raise ReplicaError(f"tracking codes {codes} are not inside 0..63")
+    return text.replace(line, "foreach tracked " + " ".join(str(code) for code in codes))
+
+
+def tracking(values, emphasis_codes, tracking_codes):
+    """8 x replica / driver current at each emphasis and DAC code: {(e, m): ratio}."""
+    found = {}
+    for emphasis in emphasis_codes:
+        for code in tracking_codes:
+            key = f"tracking_ratio_{100 * emphasis + code}"
+            if key not in values or not math.isfinite(values[key]) or values[key] <= 0:
+                raise ReplicaError(f"the deck printed no usable {key}")
+            found[emphasis, code] = values[key]
+    return found
+
+
+def replica_tables(folder, header, label, term_codes, emphasis_codes=EMPHASIS_CODES, tracking_codes=TRACKING_CODES):
     """The tables of model/calibration.py's CalibrationPoint at the corner of header.
 
     term_codes[0] is the live termination code at which the swing replica and the threshold
-    run; the loads are read at all 64 codes, each at its own drop near the trip.
+    run; the loads are read at all 64 codes, each at its own drop near the trip. The replica is
+    compared with the driver at each of tracking_codes (DAC and trial code alike).
     """
     start = cpu_seconds()
     folder = Path(folder)
@@ -155,11 +179,13 @@ def replica_tables(folder, header, label, term_codes, emphasis_codes=EMPHASIS_CO
 
     text = "\n".join(blocks.filled(blocks.DECKS / "swing_replica.sp", SWING_CELLS, header,
                                    dict(term_code=codes[0]))) + "\n"
-    _, values = spice.run(_emphasis_loop(text, emphasis_codes), folder, f"swing_replica_{label}")
+    text = _tracking_loop(_emphasis_loop(text, emphasis_codes), tracking_codes)
+    _, values = spice.run(text, folder, f"swing_replica_{label}")
     tables.update(swing_tables(values, emphasis_codes))
     main_tail, replica_tail, driver, replica = spice.need(values, "main_tail_v", "replica_tail_v", "driver_current_a",
                                                           "replica_at_trial_current_a")
-    tables.update(main_tail_v=main_tail, replica_tail_v=replica_tail, replica_to_driver=8 * replica / driver)
+    tables.update(main_tail_v=main_tail, replica_tail_v=replica_tail, replica_to_driver=8 * replica / driver,
+                  tracking=tracking(values, emphasis_codes, tracking_codes))
     print(f"replica tables {label}: {cpu_seconds() - start:.1f} CPU s", file=sys.stderr)
     return tables
 
@@ -363,12 +389,18 @@ def report(label, tables, offset_v, term_code):
     print(f"{label}: replica tail {tables['replica_tail_v']:.3f} V against the main tail's {tables['main_tail_v']:.3f} V, "
           f"8 x replica / driver current {tables['replica_to_driver']:.4f} at DAC code 32", file=sys.stderr)
     figures[f"{label}_replica_to_driver"] = tables["replica_to_driver"]
+    for (emphasis, code), ratio in sorted(tables["tracking"].items()):
+        print(f"{label}: 8 x replica / driver current {ratio:.4f} at emphasis {emphasis}, DAC code {code}", file=sys.stderr)
+        figures[f"{label}_tracking_e{emphasis}_m{code}"] = ratio
     return figures
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--term-code", type=int, default=26, help="live termination code of the swing replica's loads")
+    parser.add_argument("--tracking-codes", type=int, nargs="+", default=list(TRACKING_CODES),
+                        help="DAC codes at which the replica is compared with the driver")
+    parser.add_argument("--no-comparator", action="store_true", help="replica tables only")
     parser.add_argument("--mismatch", action="store_true", help=f"comparator offset over {MISMATCH_SEEDS} seeds at tt")
     parser.add_argument("--seeds", type=int, nargs="+", default=list(range(1, MISMATCH_SEEDS + 1)),
                         help="the mismatch seeds to run")
@@ -388,7 +420,10 @@ def main():
 
     figures = {}
     for label, header in points():
-        tables = replica_tables(folder, header, label, [arguments.term_code])
+        tables = replica_tables(folder, header, label, [arguments.term_code], tracking_codes=arguments.tracking_codes)
+        if arguments.no_comparator:
+            figures.update(report(label, tables, 0.0, arguments.term_code))
+            continue
         found = comparator_figures(folder, header, label)
         figures.update(report(label, tables, found["offset_v"], arguments.term_code))
         figures[f"{label}_comparator_offset_mv"] = found["offset_v"] * 1e3

@@ -2,8 +2,8 @@
 
 * One-eighth copy of the main pair's tail on its own trial DAC code, with the slices' share at
 * the live emphasis code, into a one-eighth termination side at the live termination code.
-* Every current unit is the driver's own device. The eighth comes from bias diodes larger than
-* the driver's, so each unit runs at about an eighth of its current density in the driver.
+* Bias diodes as the driver's and an eighth of its width in every segment, so the units run
+* at the driver's current density and follow it over temperature.
 
 .subckt swing_replica mainp mainn load vtop t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b
 + e1 e2 e3 e4 e5 e6 e7 e1b e2b e3b e4b e5b e6b e7b c0b c1b c2b c3b c4b c5b iswm iswe vcc vss
@@ -18,15 +18,21 @@ xqp load mainp tail vss npn13G2l Nx=1 le=2.5u
 xqn load mainn tail vss npn13G2l Nx=1 le=2.5u
 xload vtop load c0b c1b c2b c3b c4b c5b vss swing_load
 
-* DAC and floor, the driver's units
-xfloor tail nmod vss vss sg13_lv_nmos w=10u l=0.5u m=10
-xunit0 d0 nmod vss vss sg13_lv_nmos w=7.5u l=0.5u m=1
-xunit1 d1 nmod vss vss sg13_lv_nmos w=7.5u l=0.5u m=2
-xunit2 d2 nmod vss vss sg13_lv_nmos w=7.5u l=0.5u m=4
-xunit3 d3 nmod vss vss sg13_lv_nmos w=7.5u l=0.5u m=8
-xunitt1 dt1 nmod vss vss sg13_lv_nmos w=7.5u l=0.5u m=16
-xunitt2 dt2 nmod vss vss sg13_lv_nmos w=7.5u l=0.5u m=16
-xunitt3 dt3 nmod vss vss sg13_lv_nmos w=7.5u l=0.5u m=16
+* DAC and floor at the driver's current density
+* An eighth of the driver's width in every segment, on a bias diode like the driver's, so each
+* unit runs at the driver's gate voltage and current density. Fingers are the driver's 7.5 um
+* (10 um in the floor) wherever the eighth allows. Narrower fingers carry less per micron in
+* this model (0.78 of a 7.5 um finger's at 0.94 um, tt), so those are widened to carry their
+* eighth at tt, and they drift by up to 5 % over temperature, in 7 of the 63 steps.
+xfloor tail nmod vss vss sg13_lv_nmos w=10u l=0.5u           $ eighth of 100 um: 10 um and a quarter finger
+xfloorr tail nmod vss vss sg13_lv_nmos w=3.03u l=0.5u        $ 2.5 um at the 10 um finger's density, tt
+xunit0 d0 nmod vss vss sg13_lv_nmos w=1.18u l=0.5u           $ 0.94 um at the unit's density, tt
+xunit1 d1 nmod vss vss sg13_lv_nmos w=2.24u l=0.5u           $ 1.88 um at the unit's density, tt
+xunit2 d2 nmod vss vss sg13_lv_nmos w=4.14u l=0.5u           $ 3.75 um at the unit's density, tt
+xunit3 d3 nmod vss vss sg13_lv_nmos w=7.5u l=0.5u            $ eighth of 8 units
+xunitt1 dt1 nmod vss vss sg13_lv_nmos w=7.5u l=0.5u m=2      $ eighth of 16 units
+xunitt2 dt2 nmod vss vss sg13_lv_nmos w=7.5u l=0.5u m=2
+xunitt3 dt3 nmod vss vss sg13_lv_nmos w=7.5u l=0.5u m=2
 
 * steering switches, an eighth of the driver's
 * They carry an eighth of the current, so an eighth of the width keeps the units' drains where
@@ -55,66 +61,43 @@ xdump1 vcc vcc dumpmid vss npn13G2l Nx=1 le=2.5u        $ a quarter of the drive
 xdump2 dumpmid dumpmid dump vss npn13G2l Nx=1 le=2.5u
 
 * slices' share
-* An off slice switches its two keep units with the data, and an on slice adds its two
-* compensation units to the main tail, so each slice adds one pair or the other. The off copy
-* is 9 um like the compensation units, because an off slice's tied emitters pass only part of
-* its keep current to the pads. Emphasis codes
-* change only at bring-up, so the gates are switched.
-xkeep1 tail off1 vss vss sg13_lv_nmos w=9u l=0.5u m=2
-xcomp1 tail on1 vss vss sg13_lv_nmos w=9u l=0.5u m=2
-xkeep2 tail off2 vss vss sg13_lv_nmos w=9u l=0.5u m=2
-xcomp2 tail on2 vss vss sg13_lv_nmos w=9u l=0.5u m=2
-xkeep3 tail off3 vss vss sg13_lv_nmos w=9u l=0.5u m=2
-xcomp3 tail on3 vss vss sg13_lv_nmos w=9u l=0.5u m=2
-xkeep4 tail off4 vss vss sg13_lv_nmos w=9u l=0.5u m=2
-xcomp4 tail on4 vss vss sg13_lv_nmos w=9u l=0.5u m=2
-xkeep5 tail off5 vss vss sg13_lv_nmos w=9u l=0.5u m=2
-xcomp5 tail on5 vss vss sg13_lv_nmos w=9u l=0.5u m=2
-xkeep6 tail off6 vss vss sg13_lv_nmos w=9u l=0.5u m=2
-xcomp6 tail on6 vss vss sg13_lv_nmos w=9u l=0.5u m=2
-xkeep7 tail off7 vss vss sg13_lv_nmos w=9u l=0.5u m=2
-xcomp7 tail on7 vss vss sg13_lv_nmos w=9u l=0.5u m=2
+* An off slice passes 94 % of its keep units' current to the pads through its tied emitters,
+* and an on slice adds its compensation units and 36 uA more at tt, so the driver's current
+* at emphasis code 7 is 2 % above that at code 0. An eighth of one slice's units would be a
+* 2.25 um finger, whose current per micron drifts by 8 % over temperature against 9 um. We
+* therefore copy the off share of all seven slices in one always-on block of wide fingers,
+* and each emphasis line adds an eighth of the on slice's extra current.
+xslices tail nemp vss vss sg13_lv_nmos w=8.47u l=0.5u m=2   $ 468 uA, an eighth of 7 off slices at tt
+xextra1 tail on1 vss vss sg13_lv_nmos w=0.2u l=0.5u        $ 4.5 uA, an eighth of 36 uA
+xextra2 tail on2 vss vss sg13_lv_nmos w=0.2u l=0.5u
+xextra3 tail on3 vss vss sg13_lv_nmos w=0.2u l=0.5u
+xextra4 tail on4 vss vss sg13_lv_nmos w=0.2u l=0.5u
+xextra5 tail on5 vss vss sg13_lv_nmos w=0.2u l=0.5u
+xextra6 tail on6 vss vss sg13_lv_nmos w=0.2u l=0.5u
+xextra7 tail on7 vss vss sg13_lv_nmos w=0.2u l=0.5u
 xpon1 nemp e1 on1 vss sg13_hv_nmos w=1u l=0.45u
 xgon1 on1 e1b vss vss sg13_hv_nmos w=1u l=0.45u
-xpoff1 nemp e1b off1 vss sg13_hv_nmos w=1u l=0.45u
-xgoff1 off1 e1 vss vss sg13_hv_nmos w=1u l=0.45u
 xpon2 nemp e2 on2 vss sg13_hv_nmos w=1u l=0.45u
 xgon2 on2 e2b vss vss sg13_hv_nmos w=1u l=0.45u
-xpoff2 nemp e2b off2 vss sg13_hv_nmos w=1u l=0.45u
-xgoff2 off2 e2 vss vss sg13_hv_nmos w=1u l=0.45u
 xpon3 nemp e3 on3 vss sg13_hv_nmos w=1u l=0.45u
 xgon3 on3 e3b vss vss sg13_hv_nmos w=1u l=0.45u
-xpoff3 nemp e3b off3 vss sg13_hv_nmos w=1u l=0.45u
-xgoff3 off3 e3 vss vss sg13_hv_nmos w=1u l=0.45u
 xpon4 nemp e4 on4 vss sg13_hv_nmos w=1u l=0.45u
 xgon4 on4 e4b vss vss sg13_hv_nmos w=1u l=0.45u
-xpoff4 nemp e4b off4 vss sg13_hv_nmos w=1u l=0.45u
-xgoff4 off4 e4 vss vss sg13_hv_nmos w=1u l=0.45u
 xpon5 nemp e5 on5 vss sg13_hv_nmos w=1u l=0.45u
 xgon5 on5 e5b vss vss sg13_hv_nmos w=1u l=0.45u
-xpoff5 nemp e5b off5 vss sg13_hv_nmos w=1u l=0.45u
-xgoff5 off5 e5 vss vss sg13_hv_nmos w=1u l=0.45u
 xpon6 nemp e6 on6 vss sg13_hv_nmos w=1u l=0.45u
 xgon6 on6 e6b vss vss sg13_hv_nmos w=1u l=0.45u
-xpoff6 nemp e6b off6 vss sg13_hv_nmos w=1u l=0.45u
-xgoff6 off6 e6 vss vss sg13_hv_nmos w=1u l=0.45u
 xpon7 nemp e7 on7 vss sg13_hv_nmos w=1u l=0.45u
 xgon7 on7 e7b vss vss sg13_hv_nmos w=1u l=0.45u
-xpoff7 nemp e7b off7 vss sg13_hv_nmos w=1u l=0.45u
-xgoff7 off7 e7 vss vss sg13_hv_nmos w=1u l=0.45u
 
-* bias diodes larger than the driver's
-* Eight times the driver's diodes gave 1.41 times an eighth of the driver's current at tt, because
-* the units then sit nearer weak inversion than the 1.34 um diode fingers, and the slices' units
-* differ from the DAC's. Both counts were trimmed in simulation at tt to within 1.5 % of an
-* eighth at emphasis codes 0 and 7 (DAC code 32).
-xmbd mbd nmod vss vss sg13_lv_nmos w=1.34u l=0.5u m=41   $ 2.4 uA a finger
-xmbc nmod iswm mbd vss sg13_lv_nmos w=1.7u l=0.5u m=41   $ as the driver's cascode
+* bias, as the driver's
+xmbd mbd nmod vss vss sg13_lv_nmos w=1.34u l=0.5u m=4    $ 25 uA a finger, the driver's density
+xmbc nmod iswm mbd vss sg13_lv_nmos w=1.7u l=0.5u m=4    $ as the driver's cascode
 xmbs iswm nmod vss rppd w=1u l=11u                       $ 2.9 kohm, 0.29 V at 100 uA, as the driver's
-xmbdec nmod vss cap_cmim w=20u l=20u                     $ 600 fF
+xmbdec nmod vss cap_cmim w=20u l=20u                     $ 600 fF beside 0.3 pF of unit gates
 cwim iswm vss 30f                                        $ current line from the bias cell
-xebd ebd nemp vss vss sg13_lv_nmos w=1.34u l=0.5u m=70   $ 1.4 uA a finger
-xebc nemp iswe ebd vss sg13_lv_nmos w=1.7u l=0.5u m=70   $ as the driver's cascode
+xebd ebd nemp vss vss sg13_lv_nmos w=1.34u l=0.5u m=4
+xebc nemp iswe ebd vss sg13_lv_nmos w=1.7u l=0.5u m=4
 xebs iswe nemp vss rppd w=1u l=11u
 xebdec nemp vss cap_cmim w=20u l=20u
 cwie iswe vss 30f

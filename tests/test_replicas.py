@@ -118,6 +118,30 @@ def test_emphasis_loop_is_rewritten_and_checked():
         replicas._emphasis_loop("no loop here\n", [0])
 
 
+def test_tracking_loop_is_rewritten_and_checked():
+    text = "foreach tracked 32\n"
+    assert replicas._tracking_loop(text, [22, 33]) == "foreach tracked 22 33\n"
+    with pytest.raises(replicas.ReplicaError):
+        replicas._tracking_loop(text, [64])
+    with pytest.raises(replicas.ReplicaError):
+        replicas._tracking_loop(text, [])
+    with pytest.raises(replicas.ReplicaError):
+        replicas._tracking_loop("no loop here\n", [32])
+
+
+def test_tracking_reads_each_emphasis_and_code():
+    values = {"tracking_ratio_32": 0.98, "tracking_ratio_732": 1.02, "tracking_ratio_22": 0.5, "tracking_ratio_722": 2.0}
+    found = replicas.tracking(values, (0, 7), (22, 32))
+    assert found == {(0, 22): 0.5, (0, 32): 0.98, (7, 22): 2.0, (7, 32): 1.02}
+
+
+def test_tracking_fails_on_a_missing_or_negative_ratio():
+    with pytest.raises(replicas.ReplicaError):
+        replicas.tracking({"tracking_ratio_32": 0.98}, (0, 7), (32,))
+    with pytest.raises(replicas.ReplicaError):
+        replicas.tracking({"tracking_ratio_32": -0.98, "tracking_ratio_732": 1.0}, (0, 7), (32,))
+
+
 # comparator
 
 def comparator_run(offset_v, delay=1e-9, periods=40, span=10e-3, step=1e-11):

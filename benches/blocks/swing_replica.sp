@@ -175,6 +175,19 @@ foreach emphasis 0 7
     let code = code + 1
   end
 end
+
+* tracking: replica against driver at the same DAC code, printed under 100 e + m
+foreach tracked 32
+  alter vmod dc = $tracked
+  alter vtrial dc = $tracked
+  foreach emphasis 0 7
+    alter vemph dc = $emphasis
+    op
+    let index = 100 * $emphasis + $tracked
+    let ratio = 8 * i(vswtop) / (i(vdrvn) - i(vdrvp))
+    echo "tracking_ratio_$&index = $&ratio"
+  end
+end
 .endc
 
 .end
