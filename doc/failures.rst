@@ -750,6 +750,40 @@ Swing replica at an eighth of the current density
    0.86, and eight times the length 1.35 to 1.99. The diode counts were trimmed at tt to 41
    (DAC) and 70 (slices), and the spread over the corners stays (results on the replicas page).
 
+Swing replica over temperature
+   With its units at an eighth of the driver's current density, 8 x I_rep / I_mod at DAC code
+   32 and emphasis code 0 was 1.065 at tt -40 C, 1.083 at slow -40 C and 1.050 at fast -40 C,
+   against 1.015 at tt 27 C and 0.97 to 0.98 at 105 C, so calibration would have set the swing
+   5 to 8 % low when cold. The replica now has bias diodes and cascodes like the driver's on its
+   own 100 uA copies, so its units run at the driver's density.
+
+   A first attempt with exactly an eighth of the driver's width in every segment stayed within
+   1.1 % over temperature at tt (0.964, 0.965 and 0.975 at -40, 27 and 105 C), but sat 3.5 % low
+   at emphasis code 0, 5 % low at code 7 and 6 % low at code 22. The floor's 2.5 um finger, bits
+   0 to 2 (0.94 to 3.75 um) and the slices' block carried less per micron than the driver's
+   fingers, the off slices pass 94 % of their keep current to the pads, and the driver carries
+   2 % more at emphasis code 7 than at code 0.
+
+   The second attempt widened the narrow fingers until they carry their eighth at tt, sized the
+   slices' off share from the driver's own device currents, and added a 0.2 um unit on each
+   emphasis line for the rest of an on slice. At tt the ratio is now 0.987 to 1.007 at every
+   temperature, both emphasis codes and every code from 23 to 33 (figures on the replicas page).
+   Three points remain outside 1.5 %, which the next entry explains.
+
+Driver current with the emphasis code (open)
+   The driver's differential current at DAC code 32 rises from emphasis code 0 to code 7 by
+   about 2 % at tt 27 C, but by 6 % at slow -40 C, 4 % at slow 105 C and under 1 % at fast 105 C.
+   The replica copies the tt step, so at slow -40 C it reads 0.971 at code 7, at slow 105 C 1.024
+   at code 0 and at fast 105 C 1.016 to 1.023 at code 7. An operating point at slow -40 C shows
+   why: the sinks under the emitters sit at 0.2 to 0.3 V, in triode, so their currents follow the
+   base levels. At code 0 each off slice's bleed sinks differ by 52 uA between the two pads
+   (0.42 mA over eight bleed pairs, 3 % of I_mod), and at code 7 each on slice's emphasis tails
+   differ by 92 uA (1.18 and 1.09 mA, its low emitter at 0.30 V). These are static currents that
+   flow with the data, so they are part of the pads' swing, but the replica has no copy of the
+   bleeds or the emphasis pairs. The fix belongs in the driver: headroom for those sinks, so that
+   the slices' current does not depend on the base levels. Until then, calibration at the slow
+   corner's ends or fast 105 C can miss the swing by 2 to 3 % at the emphasis codes named.
+
 Swing replica deck in minutes
    Stepping the codes with alter and op took over 10 CPU minutes for 256 operating points of
    the output stage and did not finish. DC sweeps of each code through code_shift cells took 76

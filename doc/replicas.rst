@@ -51,21 +51,45 @@ Swing replica and threshold DAC
 -------------------------------
 
 ``swing_replica`` copies the main pair's tail: the DAC with its floor, drain steering and
-thermometer top bits, and the slices' share (the two keep units of an off slice, the two
-compensation units of an on slice), switched by the live emphasis lines. Its trial code has its
-own ``code_shift`` cells. A pair of npn13G2l (Nx=1 a side, an eighth of the main pair's emitters)
-takes its bases from ``mainp`` and ``mainn`` and sends both collectors to the load, so the
-replica tail sits at the main tail's voltage whichever base is high. At tt the replica tail was
-0.691 V against the main tail's 0.702 V.
+thermometer top bits, and the slices' share, switched by the live emphasis lines. Its trial code
+has its own ``code_shift`` cells. A pair of npn13G2l (Nx=1 a side, an eighth of the main pair's
+emitters) takes its bases from ``mainp`` and ``mainn`` and sends both collectors to the load, so
+the replica tail sits at the main tail's voltage whichever base is high. At tt the replica tail
+was 0.692 V against the main tail's 0.702 V.
 
-Every current unit is the driver's own device, so the eighth comes from the bias. Both bias
-diodes are larger than the driver's, which runs each unit at about an eighth of its current
-density in the driver. With exactly eight times the driver's diodes the replica carried 1.41
-times an eighth, because the units then sit nearer weak inversion than the 1.34 um diode
-fingers, and the keep and compensation units do not scale like the DAC units. The diode counts
-(41 and 70 fingers) were trimmed in simulation at tt, where eight times the replica current
-is within 1.5 % of the driver's differential current at DAC code 32, emphasis codes 0 and 7.
-The results table gives the ratio at the other corners.
+The current units run at the driver's own current density. ``iswm`` and ``iswe`` (100 uA each,
+like ``imod`` and ``iemp``) feed bias diodes and cascodes like the driver's, so ``nmod``
+and ``nemp`` sit at the driver's gate voltages, and every segment has an eighth of the driver's
+width. Where the eighth allows we kept the driver's fingers (7.5 um in the DAC, 10 um in the
+floor). This model's current per micron falls with the finger width (a 0.94 um finger carries
+0.78 of a 7.5 um finger's per micron at tt, 0.74 at -40 C and 0.82 at 105 C), so the narrower
+fingers were widened until they carry their eighth at tt. They still drift by up to 5 % over
+temperature, but only in bits 0 to 2, which are 7 of the 63 steps.
+
+The slices do not scale as single units. An off slice passes 94 % of its keep units' current to
+the pads through its tied emitters (tt 27 C), and the driver carries 2 % more at emphasis code 7
+than at code 0. An eighth of one slice's compensation units would be a 2.25 um finger, whose
+current per micron drifts by 8 % over temperature against the driver's 9 um, so the seven
+slices' off share is one always-on block of two wide fingers, and each emphasis line switches
+in a small unit for the rest of an on slice's current.
+
+=================  ========================  ===================  ==============================
+Segment            Driver                    Replica              Replica width from
+=================  ========================  ===================  ==============================
+floor              10 x 10 um                10 um + 3.03 um      2.5 um at the 10 um density
+bit 0              7.5 um                    1.18 um              0.94 um at the 7.5 um density
+bit 1              2 x 7.5 um                2.24 um              1.88 um at the 7.5 um density
+bit 2              4 x 7.5 um                4.14 um              3.75 um at the 7.5 um density
+bit 3              8 x 7.5 um                7.5 um               an eighth
+each top segment   16 x 7.5 um               2 x 7.5 um           an eighth
+slices, off share  7 x 2 x 10 um (keep)      2 x 8.47 um          468 uA, an eighth of 3.75 mA
+each on slice      2 x 9 um (compensation)   0.2 um on e1 .. e7   4.5 uA, an eighth of 36 uA
+=================  ========================  ===================  ==============================
+
+The widened fingers and the slices' block were trimmed in simulation at tt 27 C, the fingers
+alone on the driver's bias diode and the slices' share from the driver's own device currents at
+DAC code 32. The steering switches are an eighth of the driver's, which keeps the units' drains
+where the driver's are.
 
 The load is ``swing_load``, a one-eighth termination side at the live termination code. We
 chose an eighth because the replica carries an eighth of the modulation current, so at the
@@ -142,7 +166,8 @@ Three plain decks under ``benches/blocks/`` run the cells from the bias cell at 
 code's replica and rref drops and currents, then opens rref at code 32. ``swing_replica.sp``
 places the replica behind the live predriver, driver and termination with static data, and
 DC-sweeps the termination code (both loads), the threshold code and the trial code at emphasis
-codes 0 and 7. ``comparator.sp`` ramps the plus input from -10 to +10 mV against the minus
+codes 0 and 7. It then sets the driver's DAC code and the trial code alike at each tracking
+code and prints 8 x I_rep / I_mod at both emphasis codes from an operating point. ``comparator.sp`` ramps the plus input from -10 to +10 mV against the minus
 input over 80 clock periods, with both inputs behind 200 ohm and ``cmp_swap`` changing after
 every falling edge.
 
@@ -154,8 +179,9 @@ the threshold at code 30). ``comparator_figures`` reads each decision 2 ns befor
 falls and finds the straight and swapped trip points on the ramp, whose half difference is the
 offset referred to the plus input. The decision time runs from the clock's rising crossing of
 vdd/2 to the last crossing of ``dec`` before the sample. Standalone, ``python3
-benches/replicas.py`` runs the corner and its temperature ends, and ``--mismatch`` runs the
-comparator over eight seeds at tt with the kit's mismatch sections.
+benches/replicas.py`` runs the corner and its temperature ends, ``--tracking-codes`` names
+the tracking codes (32 by default), ``--no-comparator`` leaves the comparator out, and
+``--mismatch`` runs the comparator over eight seeds at tt with the kit's mismatch sections.
 
 Results
 -------
@@ -164,36 +190,62 @@ The trip code is the first trial code whose decision says down. The room is the 
 left at the nearer end of the range once the two trackers are pushed apart by an offset of two
 steps, as a comparator at the limit of its 3-sigma budget would push them.
 
-The figures come from ``CORNER=tt``, ``CORNER=slow`` and ``CORNER=fast python3
-benches/replicas.py`` (schematic, live termination code 26 for the swing replica's loads,
-threshold code 30). The 50 ohm code of the termination page is the termination's own at 0.5 V
-across it.
+The termination and comparator figures come from ``CORNER=tt``, ``CORNER=slow`` and
+``CORNER=fast python3 benches/replicas.py`` as written at commit bc585ce (schematic). Neither
+cell has changed since. The 50 ohm code of the termination page is the termination's own at 0.5 V across
+it.
 
-==========  ==========  =========  ===========  ========  ==========  ==========  ========  ==========
-Corner      Term trip   50 ohm     Replica a    Term      Term room   Swing trip  Swing     8 x I_rep
-            code        code       side, ohm    step, mV  (low/high)  code (e0)   step, mV  / I_mod
-==========  ==========  =========  ===========  ========  ==========  ==========  ========  ==========
-tt 27 C     25          26         49.82        11.80     23/36       27          10.56     1.015
-tt -40 C    14          15         49.75        14.38     12/47       22          9.66      1.065
-tt 105 C    39          39         49.39        9.54      37/22       33          11.57     0.978
-slow 105 C  52          53         49.99        8.02      51/8        33          13.27     0.994
-slow -40 C  25          25         49.26        11.71     23/36       22          11.25     1.083
-fast -40 C  6           6          48.87        16.87     4/55        23          8.11      1.050
-fast 105 C  26          27         49.94        11.85     24/34       33          9.99      0.970
-==========  ==========  =========  ===========  ========  ==========  ==========  ========  ==========
+==========  ==========  =========  ===========  ========  ==========
+Corner      Term trip   50 ohm     Replica a    Term      Term room
+            code        code       side, ohm    step, mV  (low/high)
+==========  ==========  =========  ===========  ========  ==========
+tt 27 C     25          26         49.82        11.80     23/36
+tt -40 C    14          15         49.75        14.38     12/47
+tt 105 C    39          39         49.39        9.54      37/22
+slow 105 C  52          53         49.99        8.02      51/8
+slow -40 C  25          25         49.26        11.71     23/36
+fast -40 C  6           6          48.87        16.87     4/55
+fast 105 C  26          27         49.94        11.85     24/34
+==========  ==========  =========  ===========  ========  ==========
 
 Every trip code lies inside the range with room for an offset of two steps at both ends, the
 fewest being 4 codes towards code 0 at fast -40 C and 8 towards code 63 at slow 105 C. The
 replica's 50 ohm code lands on the termination's or one code below it, because the replica
 carries 0.74 V where the termination page reads 0.5 V, and its two small legs have other
-finger widths. The swing trip codes at emphasis 7 equal those at emphasis 0 at every point.
+finger widths.
 
-The swing replica follows an eighth of the driver within 1.5 % at tt 27 C and the locked slow
-corner, but reads 5 to 8 % high at -40 C and 2 to 3 % low at 105 C. Its units run at an eighth of the driver's current
-density, nearer weak inversion, so their ratio to the driver moves with temperature. At -40 C
-this would calibrate the swing 5 to 8 % low, outside the specification's 5 %, so the replica
-must change: the likeliest fix is units at the driver's own density, which needs a DAC built
-for an eighth of the units. This is open.
+The swing figures come from ``CORNER=<corner> python3 benches/replicas.py --no-comparator
+--tracking-codes 23 24 25 26 27 28 29 30 31 32 33`` at commit eb0f496 (schematic, live
+termination code 26, threshold code 30). The ratio columns give 8 x I_rep / I_mod, the replica's
+current against the driver's differential current at the same DAC code, at emphasis codes 0 and
+7. The "before" columns are the same bench on the cells of commit 64ea39f, whose units ran at
+an eighth of the driver's density.
+
+==========  =========  ========  =====  ===========  ===========  =========  ===========  ===========
+Corner      Trip code  Step e0,  Room   Code 32      Trip codes   Trip code  Code 32      Trip code
+            e0/e7      mV        codes  e0/e7        e0/e7        before     before       before
+==========  =========  ========  =====  ===========  ===========  =========  ===========  ===========
+tt 27 C     28/27      9.62      25     0.997/0.997  0.996/0.996  27/27      1.015/0.995  1.006/0.987
+tt -40 C    25/24      7.92      22     0.997/0.987  0.993/0.985  22/22      1.065/1.036  1.046/1.016
+tt 105 C    30/29      11.27     27     1.007/1.005  1.008/1.007  33/33      0.978/0.956  0.979/0.958
+slow 105 C  30/29      13.04     27     1.024/1.001  1.024/0.995  33/33      0.994/0.956  0.996/0.961
+slow -40 C  25/24      8.85      22     1.013/0.971  1.008/0.966  22/22      1.083/1.024  1.065/1.004
+fast -40 C  26/24      6.95      22     0.993/1.000  0.990/1.000  23/23      1.049/1.035  1.032/1.017
+fast 105 C  31/29      10.28     27     1.001/1.016  1.005/1.020  33/33      0.970/0.960  0.971/0.961
+==========  =========  ========  =====  ===========  ===========  =========  ===========  ===========
+
+At tt the replica now follows an eighth of the driver within 1.5 % at every temperature, both
+emphasis codes and every DAC code from 23 to 33, and the -40 C error of 5 to 8 % is gone. Three
+points remain outside 1.5 %: slow 105 C at emphasis 0 (1.024), slow -40 C at emphasis 7 (0.966
+to 0.971) and fast 105 C at emphasis 7 (1.016 to 1.020). There the driver's own current moves
+with the emphasis code by 0 to 6 % (2 % at tt), because the slices' bleed and emphasis sinks sit
+in triode and their currents follow the base levels. The replica copies the tt step only, and
+the failures page gives the details and the fix, which belongs in the driver.
+
+The swing trip codes now differ by 1 or 2 codes between emphasis 0 and 7, as the replica copies
+the driver's 2 % step. Every swing trip code has at least 22 codes of room. The smallest swing
+step is 6.95 mV (fast -40 C, emphasis 0, a step of bit 0 alone), so two steps are 13.9 mV, just
+above the comparator's 3-sigma offset of 13.1 mV.
 
 The comparator's nominal offset was under the ramp's resolution (0.125 mV reported at every
 point), and its decision came 2.8 to 4.5 ns after the clock's rising edge at the pin, against
@@ -214,11 +266,15 @@ size, about 2.5 mV of V_BE a device, and seeds 4 and 7 gave the same offsets wit
 pair at Nx=8 or the hold pair at Nx=4. Larger devices therefore do not help in this model.
 The swap and the two trackers are what cancel the offset, and they need it under two steps.
 
-A point costs 40 to 85 CPU s for the replica tables (about 8 s of it the termination replica,
-the rest the swing replica behind the output stage) and 25 to 140 CPU s for the comparator,
-depending on how many integration settings it needs. The three corners with their temperature
-ends took 380, 329 and 321 CPU s, and a mismatch sample 18 to 37 CPU s.
+In the run of bc585ce a point cost 40 to 85 CPU s for the replica tables (about 8 s of it the
+termination replica, the rest the swing replica behind the output stage) and 25 to 140 CPU s
+for the comparator, depending on how many integration settings it needs. The three corners with
+their temperature ends took 380, 329 and 321 CPU s, and a mismatch sample 18 to 37 CPU s. Every
+tracking code adds two operating points of the whole output stage, so the swing run above, with
+eleven codes, took 52 to 206 CPU s a point and 365, 344 and 197 CPU s for tt, slow and fast.
+The default is code 32 alone.
 
-Not run yet: the crossings other than slow -40 C, the comparator with rref open or shorted in
+Not run yet: the swing replica's new cells together with the comparator in one run, the
+crossings other than slow -40 C, the comparator with rref open or shorted in
 a transient, the replicas at vcc 5 % low, the swing comparator's offset on the swing replica's
 own source impedance, and the blocks bench with these tables in its calibration model.
