@@ -351,16 +351,22 @@ def three_sigma(values):
 
 # sign-off bench and standalone runs
 
-def points():
-    """(label, header) of the corner and its temperature ends outside sign-off, or signoff's own point."""
+def points(supply_scale=1.0):
+    """(label, header) of the corner and its temperature ends outside sign-off, or signoff's own point.
+
+    supply_scale multiplies the corner's vcc and vdd, and names the points after it.
+    """
     if "SIGNOFF_HEADER" in os.environ:
+        if supply_scale != 1.0:
+            raise ReplicaError("the supplies are signoff's own under signoff")
         return [("signoff", spice.header_lines())]
+    if not 0.8 <= supply_scale <= 1.2:
+        raise ReplicaError(f"supply scale {supply_scale} is outside 0.8..1.2")
     corner = spice.corner()
-    found = [(f"{corner['name']}_t{corner['temp']:g}", spice.corner_header(corner))]
-    for temp in (-40, 105):
-        if temp != corner["temp"]:
-            found.append((f"{corner['name']}_t{temp:g}", spice.corner_header({**corner, "temp": temp})))
-    return found
+    corner = {**corner, "vcc": corner["vcc"] * supply_scale, "vdd": corner["vdd"] * supply_scale}
+    name = corner["name"] if supply_scale == 1.0 else f"{corner['name']}_s{supply_scale:g}"
+    temps = [corner["temp"]] + [temp for temp in (-40, 105) if temp != corner["temp"]]
+    return [(f"{name}_t{temp:g}", spice.corner_header({**corner, "temp": temp})) for temp in temps]
 
 
 def report(label, tables, offset_v, term_code):
@@ -400,6 +406,7 @@ def main():
     parser.add_argument("--term-code", type=int, default=26, help="live termination code of the swing replica's loads")
     parser.add_argument("--tracking-codes", type=int, nargs="+", default=list(TRACKING_CODES),
                         help="DAC codes at which the replica is compared with the driver")
+    parser.add_argument("--supply-scale", type=float, default=1.0, help="vcc and vdd as a fraction of the corner's")
     parser.add_argument("--no-comparator", action="store_true", help="replica tables only")
     parser.add_argument("--mismatch", action="store_true", help=f"comparator offset over {MISMATCH_SEEDS} seeds at tt")
     parser.add_argument("--seeds", type=int, nargs="+", default=list(range(1, MISMATCH_SEEDS + 1)),
@@ -419,7 +426,7 @@ def main():
         return
 
     figures = {}
-    for label, header in points():
+    for label, header in points(arguments.supply_scale):
         tables = replica_tables(folder, header, label, [arguments.term_code], tracking_codes=arguments.tracking_codes)
         if arguments.no_comparator:
             figures.update(report(label, tables, 0.0, arguments.term_code))

@@ -240,3 +240,20 @@ def test_comparator_tries_each_setting_and_then_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(replicas, "_figures", other_error)
     with pytest.raises(replicas.spice.SimulationError):
         replicas.comparator_figures(tmp_path, header, "t")
+
+
+# standalone points
+
+def test_points_scale_the_supplies(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(name, raising=False)
+    monkeypatch.setenv("CORNER", "tt")
+    plain = dict(replicas.points())
+    assert list(plain) == ["tt_t27", "tt_t-40", "tt_t105"]
+    assert ".param vcc=2.5" in plain["tt_t27"]
+    low = dict(replicas.points(0.95))
+    assert list(low) == ["tt_s0.95_t27", "tt_s0.95_t-40", "tt_s0.95_t105"]
+    assert any(line.startswith(".param vcc=2.37") for line in low["tt_s0.95_t105"])
+    assert ".temp 105" in low["tt_s0.95_t105"]
+    with pytest.raises(replicas.ReplicaError):
+        replicas.points(0.5)
