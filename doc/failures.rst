@@ -774,7 +774,8 @@ Driver current with the emphasis code (open)
    The driver's differential current at DAC code 32 rises from emphasis code 0 to code 7 by
    about 2 % at tt 27 C, but by 6 % at slow -40 C, 4 % at slow 105 C and under 1 % at fast 105 C.
    The replica copies the tt step, so at slow -40 C it reads 0.971 at code 7, at slow 105 C 1.024
-   at code 0 and at fast 105 C 1.016 to 1.023 at code 7. An operating point at slow -40 C shows
+   at code 0 and at fast 105 C 1.016 to 1.023 at code 7. At tt -40 C with the supplies 5 % low
+   it reads 0.980 at code 7. An operating point at slow -40 C shows
    why: the sinks under the emitters sit at 0.2 to 0.3 V, in triode, so their currents follow the
    base levels. At code 0 each off slice's bleed sinks differ by 52 uA between the two pads
    (0.42 mA over eight bleed pairs, 3 % of I_mod), and at code 7 each on slice's emphasis tails

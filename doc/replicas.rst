@@ -242,6 +242,18 @@ with the emphasis code by 0 to 6 % (2 % at tt), because the slices' bleed and em
 in triode and their currents follow the base levels. The replica copies the tt step only, and
 the failures page gives the details and the fix, which belongs in the driver.
 
+At tt with vcc and vdd both 5 % off (``CORNER=tt python3 benches/replicas.py --no-comparator
+--supply-scale 0.95``, and 1.05, at commit 157ec6d, DAC code 32) the ratio was:
+
+==========  =================  =================
+Supplies    e0 (-40/27/105 C)  e7 (-40/27/105 C)
+==========  =================  =================
+0.95        1.001/1.001/1.014  0.980/0.990/0.996
+1.05        0.996/0.996/1.004  0.992/1.001/1.009
+==========  =================  =================
+
+Low supplies at -40 C put emphasis 7 at 0.980, outside 1.5 % for the same reason as slow -40 C.
+
 The swing trip codes now differ by 1 or 2 codes between emphasis 0 and 7, as the replica copies
 the driver's 2 % step. Every swing trip code has at least 22 codes of room. The smallest swing
 step is 6.95 mV (fast -40 C, emphasis 0, a step of bit 0 alone), so two steps are 13.9 mV, just
@@ -276,5 +288,5 @@ The default is code 32 alone.
 
 Not run yet: the swing replica's new cells together with the comparator in one run, the
 crossings other than slow -40 C, the comparator with rref open or shorted in
-a transient, the replicas at vcc 5 % low, the swing comparator's offset on the swing replica's
+a transient, the termination replica at vcc 5 % low, the swing comparator's offset on the swing replica's
 own source impedance, and the blocks bench with these tables in its calibration model.
