@@ -771,19 +771,21 @@ Swing replica over temperature
    Three points remain outside 1.5 %, which the next entry explains.
 
 Driver current with the emphasis code (open)
-   The driver's differential current at DAC code 32 rises from emphasis code 0 to code 7 by
-   about 2 % at tt 27 C, but by 6 % at slow -40 C, 4 % at slow 105 C and under 1 % at fast 105 C.
-   The replica copies the tt step, so at slow -40 C it reads 0.971 at code 7, at slow 105 C 1.024
-   at code 0 and at fast 105 C 1.016 to 1.023 at code 7. At tt -40 C with the supplies 5 % low
-   it reads 0.980 at code 7. An operating point at slow -40 C shows
-   why: the sinks under the emitters sit at 0.2 to 0.3 V, in triode, so their currents follow the
-   base levels. At code 0 each off slice's bleed sinks differ by 52 uA between the two pads
-   (0.42 mA over eight bleed pairs, 3 % of I_mod), and at code 7 each on slice's emphasis tails
-   differ by 92 uA (1.18 and 1.09 mA, its low emitter at 0.30 V). These are static currents that
-   flow with the data, so they are part of the pads' swing, but the replica has no copy of the
-   bleeds or the emphasis pairs. The fix belongs in the driver: headroom for those sinks, so that
-   the slices' current does not depend on the base levels. Until then, calibration at the slow
-   corner's ends or fast 105 C can miss the swing by 2 to 3 % at the emphasis codes named.
+   The driver's differential current at DAC code 32 rises from emphasis code 0 to code 7 by about
+   2 % at tt 27 C, but by 6 % at slow -40 C, 4 % at slow 105 C and under 1 % at fast 105 C. The
+   replica copies the tt step, so at slow -40 C it reads 0.966 to 0.971 at code 7, at slow 105 C
+   1.024 at code 0 and at fast 105 C 1.016 to 1.023 at code 7. At tt -40 C with the supplies 5 %
+   low it reads 0.980 at code 7. An operating point at slow -40 C (the swing deck's netlist with
+   the device currents printed, outside the bench) shows why: the sinks under the slices' emitters
+   sit at 0.2 to 0.3 V, in triode (the bleed emitters a V_BE under the 1.12 V midpoint, an on
+   slice's low emphasis emitter at 0.30 V), so their currents follow the base levels. At code 0
+   each off slice's bleed sinks differ by 52 uA between the two pads (0.42 mA over eight bleed
+   pairs, 3 % of I_mod), and at code 7 each on slice's emphasis tails differ by 92 uA (1.18 and
+   1.09 mA). These are static currents that flow with the data, so they are part of the pads'
+   swing, but the replica has no copy of the bleeds or the emphasis pairs. The fix belongs in the
+   driver: headroom for those sinks, so that the slices' current does not depend on the base
+   levels. Until then, calibration at the slow corner's ends or fast 105 C can miss the swing by 2
+   to 3 % at the emphasis codes named.
 
 Swing replica deck in minutes
    Stepping the codes with alter and op took over 10 CPU minutes for 256 operating points of
