@@ -42,7 +42,7 @@ BLOCKS = {
     "ic2c": "cml_to_cmos hi lo {o} vcc vdd 0", "ir2c": "cml_to_cmos lo hi {o} vcc vdd 0",
     "ifm": "final_mux hi lo lo hi hi lo lo hi {o}p {o}n vcc 0",
 }
-STAND_INS = ["ipd", "imod", "iemp"]
+STAND_INS = ["ipd", "imod", "iemp", "irep", "iswm", "iswe", "ithr", "icmt", "icms", "ic2t", "ic2s"]
 
 # The largest block and a retimer, ramped up alone; a ramp with every block on stopped on a time
 # step too small in a static follower.

@@ -751,3 +751,106 @@ Missing iref overstresses the output stage and the tails (open)
    1.86 to 1.89 V. Slow and fast are alike (142 and 147 %, the same sixteen HBTs). Open: the
    cells must hold every device within its rating without the reference, or the datasheet must
    forbid powering the slice without iref.
+
+Calibration replicas and comparators
+------------------------------------
+
+Comparator tail switched by MOS at the clock edges
+   The first comparator steered its tail between the input pair and the latch pair with two
+   HV NMOS switches driven from ``code_shift``. Both switches were briefly off at each edge and
+   the pair that turned off left its emitters floating, and the transient stopped on a time
+   step too small in the input HBT at clock and swap edges. A tail capacitor, hold capacitors
+   on the bases, Gear integration, a 0.1 ns step cap, rshunt and a separate preamplifier in
+   front of the latch each moved the stop but did not remove it. The comparator became a CML
+   latch with an HBT clock pair, as in ``cml_latch_core``, and then one with an HV NMOS clock
+   pair against a fixed reference (below).
+
+HBT output converter in the comparator
+   With ``cml_to_cmos`` as the comparator's output stage, every operating point printed the
+   note that the temperature limiting function received NaN, even with node sets on all of its
+   nodes. ngspice forgives that once a run, and the transient then stopped at the next clock
+   edge. The output stage is now a divider, an LV pair at vdd and two inverters, with no HBT.
+
+Latch lost its decision between two clock lines
+   With both clock transistors driven from the two outputs of one ``code_shift``, the lines
+   crossed about 1 ns apart, the tail fell to 0 V for that time and the latch came back with
+   equal outputs (op = om = 2.198 V at tt). The track side now takes a fixed reference at
+   0.42 vcc and only the hold side is clocked.
+
+Floating emitters and self-heating at clock edges (worked around)
+   At the slow corner the transient still stopped at clock edges on a time step too small in
+   the track-side clock transistor. Keep currents of 10 and 7 uA on the two emitter nodes, an
+   LV tail in place of an HV one (which sat in triode at 0.24 V) and self-heating turned off in
+   the comparator's HBTs, each under 0.3 mW, carried tt through. The comparator bench still
+   tries a second and a third integration setting when a run stops this way, and says so.
+
+Comparator decisions at -40 C
+   With an HBT clock pair under the data pair, the tail sat at 0.1 to 0.15 V at -40 C, because
+   the inputs are only 0.7 V under vcc. The latch hardly tracked, and near the trip its
+   decisions followed the previous one: 13 turns over the ramp at fast -40 C and 3 at tt -40 C,
+   where a working comparator turns once. The clock pair is now HV NMOS against a 0.5 vcc
+   reference, which leaves the tail at 0.19 V while it tracks and 0.38 V while it holds at tt
+   -40 C.
+
+Gear integration held the latch balanced
+   With Gear and the 2 ns step cap, two decisions next to the trip at tt -40 C stayed at
+   op - om = 0.0 mV through the whole hold phase, and the output stage read them as 0. Gear's
+   long steps damp a growing mode such as the latch's regeneration, so a latch that starts from
+   1 mV of imbalance never resolves. The deck now runs trapezoidal first, and Gear comes last,
+   with a 0.1 ns step cap.
+
+Swing replica at an eighth of the current density
+   With bias diodes eight times the driver's, the replica carried 1.41 times an eighth of the
+   driver's current at tt, because its units sit nearer weak inversion than the 1.34 um diode
+   fingers. A bench of one unit showed the same ratio from 1.31 (fast_hot_low) to 1.49
+   (slow_cold). Units with an eighth of the finger width at the driver's density read 0.70 to
+   0.86, and eight times the length 1.35 to 1.99. The diode counts were trimmed at tt to 41
+   (DAC) and 70 (slices), and the spread over the corners stays (results on the replicas page).
+
+Swing replica over temperature
+   With its units at an eighth of the driver's current density, 8 x I_rep / I_mod at DAC code
+   32 and emphasis code 0 was 1.065 at tt -40 C, 1.083 at slow -40 C and 1.050 at fast -40 C,
+   against 1.015 at tt 27 C and 0.97 to 0.98 at 105 C, so calibration would have set the swing
+   5 to 8 % low when cold. The replica now has bias diodes and cascodes like the driver's on its
+   own 100 uA copies, so its units run at the driver's density.
+
+   A first attempt with exactly an eighth of the driver's width in every segment stayed within
+   1.1 % over temperature at tt (0.964, 0.965 and 0.975 at -40, 27 and 105 C), but sat 3.5 % low
+   at emphasis code 0, 5 % low at code 7 and 6 % low at code 22. The floor's 2.5 um finger, bits
+   0 to 2 (0.94 to 3.75 um) and the slices' block carried less per micron than the driver's
+   fingers, the off slices pass 94 % of their keep current to the pads, and the driver carries
+   2 % more at emphasis code 7 than at code 0.
+
+   The second attempt widened the narrow fingers until they carry their eighth at tt, sized the
+   slices' off share from the driver's own device currents, and added a 0.2 um unit on each
+   emphasis line for the rest of an on slice. At tt the ratio is now 0.987 to 1.007 at every
+   temperature, both emphasis codes and every code from 23 to 33 (figures on the replicas page).
+   Three points remain outside 1.5 %, which the next entry explains.
+
+Driver current with the emphasis code (open)
+   The driver's differential current at DAC code 32 rises from emphasis code 0 to code 7 by about
+   2 % at tt 27 C, but by 6 % at slow -40 C, 4 % at slow 105 C and under 1 % at fast 105 C. The
+   replica copies the tt step, so at slow -40 C it reads 0.966 to 0.971 at code 7, at slow 105 C
+   1.024 at code 0 and at fast 105 C 1.016 to 1.023 at code 7. At tt -40 C with the supplies 5 %
+   low it reads 0.980 at code 7. An operating point at slow -40 C (the swing deck's netlist with
+   the device currents printed, outside the bench) shows why: the sinks under the slices' emitters
+   sit at 0.2 to 0.3 V, in triode (the bleed emitters a V_BE under the 1.12 V midpoint, an on
+   slice's low emphasis emitter at 0.30 V), so their currents follow the base levels. At code 0
+   each off slice's bleed sinks differ by 52 uA between the two pads (0.42 mA over eight bleed
+   pairs, 3 % of I_mod), and at code 7 each on slice's emphasis tails differ by 92 uA (1.18 and
+   1.09 mA). These are static currents that flow with the data, so they are part of the pads'
+   swing, but the replica has no copy of the bleeds or the emphasis pairs. The fix belongs in the
+   driver: headroom for those sinks, so that the slices' current does not depend on the base
+   levels. Until then, calibration at the slow corner's ends or fast 105 C can miss the swing by 2
+   to 3 % at the emphasis codes named.
+
+Swing replica deck in minutes
+   Stepping the codes with alter and op took over 10 CPU minutes for 256 operating points of
+   the output stage and did not finish. DC sweeps of each code through code_shift cells took 76
+   CPU s at tt and over 6 minutes at fast -40 C, because a code_shift latch flips at most steps.
+   The swept gates now come from the rails as the swept code sets them, and the deck costs 31
+   CPU s at tt and 49 s at fast -40 C.
+
+Threshold DAC step
+   With the units at the reference's 5 um the step was 53.2 uA at tt, because the units' drains
+   sit 1 V above the reference's. The units are now 4.7 um (50.3 uA at code 30).
