@@ -1,0 +1,47 @@
+* blocks: output stage with data held high and then low, DC operating points
+
+* corner: typical; the kit's .spiceinit puts its model folder on the source path
+.lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.lib cornerHBT.lib hbt_typ
+.lib cornerDIO.lib dio_tt
+.temp 27
+.param vdd=1.2 vcc=2.5
+
+* cells
+.include ../../cells/bias.sp
+.include ../../cells/code_shift.sp
+.include ../../cells/predriver.sp
+.include ../../cells/driver.sp
+.include ../../cells/termination.sp
+.include ../../cells/pad_inductor.sp
+.include ../../cells/pad.sp
+
+* codes and the nominal inductor
+.param emph_code=0 term_code=26 mod_code=32
+.param lscale=1 cscale=1 q=0 dout=153u width=15u
+
+.include output_stage.inc
+.include far_end.inc
+
+* data from the final mux behind its 50 ohm loads, held high
+Vdp dpsource 0 {vcc}
+Vdn dnsource 0 {vcc-0.3}
+Rdp dpsource dp 50
+Rdn dnsource dn 50
+
+* The second point swaps the data sources in place, so ngspice starts it from the first.
+.control
+op
+print v(padp) v(padn) v(stp) v(stn) i(vdrvp) i(vdrvn) > stage_dc_high.txt
+alter vdp dc = $&vcc_level - 0.3
+alter vdn dc = $&vcc_level
+op
+print v(padp) v(padn) v(stp) v(stn) i(vdrvp) i(vdrvn) > stage_dc_low.txt
+.endc
+
+.csparam vcc_level={vcc}
+
+.end
