@@ -1,12 +1,82 @@
 """Calibration part of the link model: what the comparators see at a trial code, and what the pads get."""
 
 import json
+import math
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
+import numpy as np
+
 CODES = 64
+BITS = 6
 THRESHOLD_STEP_A = 50e-6
 TARGET_STEP_MVPPD = 20.0
+SIDE_OHM = 50.0
+FAR_END_OHM = 100.0
+
+# term_replica is a quarter of a side and swing_replica an eighth of the main tail
+REPLICA_SCALE = 4
+SWING_SCALE = 8
+
+# the fitted box: both temperature ends, the corner's vcc and 5 % below
+TEMPERATURES = (-40.0, 105.0)
+DROOP = 0.05
+# A point may sit this far outside the box, to absorb rounding in a caller's temperature or vcc.
+BOX_SLACK = 1e-6
+
+
+class CalibrationError(ValueError):
+    """A table or a fit input is missing, garbled or out of range."""
+
+
+def code_bits(code):
+    return [(code >> bit) & 1 for bit in range(BITS)]
+
+
+# The fixed leg is always on; column k + 1 is binary leg k.
+LEG_MATRIX = np.array([[1, *code_bits(code)] for code in range(CODES)], dtype=float)
+
+
+def target_mvppd(threshold):
+    """The pads' swing that threshold code t asks for, with 50 ohm a side and the 100 ohm far end."""
+    return TARGET_STEP_MVPPD * threshold
+
+
+def live_code(straight, swapped):
+    """The logic's mean of two trip codes, rounded up at a half."""
+    return (straight + swapped + 1) >> 1
+
+
+def trip_code(up):
+    """Where a tracker settles on decisions up[c]: the first code that says down, or None when it pins."""
+    for code in range(1, CODES):
+        if up[code - 1] and not up[code]:
+            return code
+    return None
+
+
+def differential_load_ohm(side_ohm):
+    """Both terminations against the far end, as the pads' switched current sees them at DC."""
+    return 2 * side_ohm * FAR_END_OHM / (2 * side_ohm + FAR_END_OHM)
+
+
+def _finite(values, name, positive=False):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise CalibrationError(f"{name} is not a table of numbers") from None
+    if array.size == 0 or not np.all(np.isfinite(array)):
+        raise CalibrationError(f"{name} holds a value that is not finite, or nothing")
+    if positive and np.any(array <= 0):
+        raise CalibrationError(f"{name} holds a value that is not positive")
+    return array
+
+
+def _table(values, name, positive=False):
+    array = _finite(values, name, positive)
+    if array.shape != (CODES,):
+        raise CalibrationError(f"{name} has {array.size} codes, not {CODES}")
+    return array
 
 
 @dataclass
@@ -20,7 +90,9 @@ class CalibrationPoint:
     swing_load_ohm[c]       the swing replica's load at termination code c, at its own drop
     threshold_load_ohm[c]   the threshold's load at termination code c, at its own drop
     threshold_current_a[t]  threshold DAC current at threshold code t
-    pad_ohm[e][c]           each pad side's small-signal resistance at live code c, emphasis e
+    pad_ohm[e][c]           a pad side's small-signal resistance at live code c, emphasis e, mean of both pads
+    pad_ohm_high[e][c]      the same at the pad that sits high (smaller drop), and pad_ohm_low at the other
+    pad_current_a[e][m]     the current that the pads' data switches at DAC code m
     pad_swing_mvppd[e][m]   the pads' settled swing at DAC code m at the point's termination code
     term_offset_v, swing_offset_v   comparator offsets referred to the plus input
     """
@@ -36,6 +108,9 @@ class CalibrationPoint:
     threshold_load_ohm: list
     threshold_current_a: list
     pad_ohm: dict = field(default_factory=dict)
+    pad_ohm_high: dict = field(default_factory=dict)
+    pad_ohm_low: dict = field(default_factory=dict)
+    pad_current_a: dict = field(default_factory=dict)
     pad_swing_mvppd: dict = field(default_factory=dict)
     pad_swing_term_code: int = -1
     term_offset_v: float = 0.0
@@ -62,27 +137,331 @@ class CalibrationPoint:
         seen = -v_in if swap else v_in
         return int(seen + offset > 0)
 
+    # what ideal trackers would settle on
+
+    def trip_codes(self, loop, *arguments):
+        """(straight, swapped) trip codes over every trial code, with the logic's unswapping."""
+        found = []
+        for swap in (0, 1):
+            up = [bool(self.decision(loop, swap, *self._trial(loop, code, arguments)) ^ swap) for code in range(CODES)]
+            found.append(trip_code(up))
+        return tuple(found)
+
+    @staticmethod
+    def _trial(loop, code, arguments):
+        return (code,) if loop == "term" else (code, *arguments)
+
+    def expected_codes(self, emphasis, threshold):
+        """Live termination and modulation codes that bring-up should find, or None where a tracker pins."""
+        straight, swapped = self.trip_codes("term")
+        if straight is None or swapped is None:
+            return None, None
+        term = live_code(straight, swapped)
+        straight, swapped = self.trip_codes("swing", term, emphasis, threshold)
+        if straight is None or swapped is None:
+            return term, None
+        return term, live_code(straight, swapped)
+
+    # replica against pads
+
+    def term_gap_pct(self, code, emphasis):
+        """(high pad, low pad): the pads' small-signal ohms against the replica's chord scaled to a side."""
+        replica = self.replica_ohm[code] / REPLICA_SCALE
+        return tuple(100 * (table[emphasis][code] / replica - 1) for table in (self.pad_ohm_high, self.pad_ohm_low))
+
+    def swing_gap_pct(self, code, emphasis):
+        """The pads' switched current against eight times the swing replica's at DAC code m."""
+        replica = SWING_SCALE * self.swing_current_a[emphasis][code]
+        return 100 * (self.pad_current_a[emphasis][code] / replica - 1)
+
+    # file
+
     def save(self, path):
+        self.check()
         Path(path).write_text(json.dumps(asdict(self), indent=1) + "\n")
 
     @classmethod
     def load(cls, path):
-        data = json.loads(Path(path).read_text())
-        for key in ("swing_current_a", "pad_ohm", "pad_swing_mvppd"):
-            data[key] = {int(code): values for code, values in data.get(key, {}).items()}
-        point = cls(**data)
+        try:
+            data = json.loads(Path(path).read_text())
+            for key in ("swing_current_a", "pad_ohm", "pad_ohm_high", "pad_ohm_low", "pad_current_a",
+                        "pad_swing_mvppd"):
+                data[key] = {int(code): values for code, values in data.get(key, {}).items()}
+            point = cls(**data)
+        except (json.JSONDecodeError, TypeError, ValueError, AttributeError) as error:
+            raise CalibrationError(f"{path}: {error}") from None
         point.check()
         return point
 
     def check(self):
         tables = {"replica_ohm": self.replica_ohm, "swing_load_ohm": self.swing_load_ohm,
-                  "threshold_load_ohm": self.threshold_load_ohm, "threshold_current_a": self.threshold_current_a,
-                  **{f"swing_current_a[{e}]": values for e, values in self.swing_current_a.items()}}
+                  "threshold_load_ohm": self.threshold_load_ohm, "threshold_current_a": self.threshold_current_a}
+        for key in ("swing_current_a", "pad_ohm", "pad_ohm_high", "pad_ohm_low", "pad_current_a", "pad_swing_mvppd"):
+            tables.update({f"{key}[{e}]": values for e, values in getattr(self, key).items()})
+        if not self.swing_current_a:
+            raise CalibrationError("swing_current_a has no emphasis code")
         for name, values in tables.items():
-            if len(values) != CODES:
-                raise ValueError(f"{name} has {len(values)} codes, not {CODES}")
+            _table(values, name, positive=not name.startswith("threshold_current"))
+        _finite([self.temp, self.vcc, self.term_offset_v, self.swing_offset_v], "temperature, vcc and offsets")
+        _finite([self.rref_ohm, self.replica_current_a], "rref_ohm and replica_current_a", positive=True)
 
 
-def target_mvppd(threshold):
-    """The pads' swing that threshold code t asks for, with 50 ohm a side and the 100 ohm far end."""
-    return TARGET_STEP_MVPPD * threshold
+# fits at one point
+
+def fit_code_table(values, conductance=False):
+    """A 64-code table as a base, six bit weights and what is left at each code.
+
+    With conductance the table holds resistances of parallel legs, so the legs add as conductances
+    and the remainder is a ratio. Otherwise the bits add as currents and the remainder is a difference.
+    """
+    values = _table(values, "code table", positive=conductance)
+    target = 1 / values if conductance else values
+    weights, *_ = np.linalg.lstsq(LEG_MATRIX, target, rcond=None)
+    fitted = LEG_MATRIX @ weights
+    rest = fitted * values if conductance else values - fitted
+    return weights, rest
+
+
+def code_table(weights, rest, conductance=False):
+    fitted = LEG_MATRIX @ weights
+    return rest / fitted if conductance else fitted + rest
+
+
+@dataclass
+class Legs:
+    """One termination side's legs as built: the fixed leg and six binary legs, rsil in series with its switch.
+
+    Each part is a small-signal resistance at each of the drops below vcc, so a side adds its legs'
+    conductances at the drop where its pad sits.
+    """
+
+    drops_v: np.ndarray
+    rsil_ohm: np.ndarray     # [drop, leg]
+    switch_ohm: np.ndarray   # [drop, leg]
+
+    def conductance(self, drop):
+        if not self.drops_v[0] <= drop <= self.drops_v[-1]:
+            raise CalibrationError(f"a drop of {drop:.3f} V lies outside the measured {self.drops_v[0]:g} to "
+                                   f"{self.drops_v[-1]:g} V")
+        leg_ohm = [np.interp(drop, self.drops_v, self.rsil_ohm[:, leg] + self.switch_ohm[:, leg])
+                   for leg in range(BITS + 1)]
+        return 1 / np.array(leg_ohm)
+
+    def side_ohm(self, drop):
+        return 1 / (LEG_MATRIX @ self.conductance(drop))
+
+
+@dataclass
+class PadRun:
+    """The output stage at DC at one emphasis, termination and DAC code, data held high and then low.
+
+    Levels are the termination cell's nodes (stp, stn), currents are the driver's into each side.
+    """
+
+    emphasis: int
+    term_code: int
+    mod_code: int
+    high_v: tuple   # (stp, stn) with the data high
+    low_v: tuple    # (stp, stn) with the data low
+    high_a: tuple
+    low_a: tuple
+    pad_high_v: tuple = (0.0, 0.0)   # (padp, padn), for the swing at the pads
+    pad_low_v: tuple = (0.0, 0.0)
+
+    def swing_mvppd(self):
+        """Differential level with the data high less that with the data low; a swapped pair is refused."""
+        swing = ((self.pad_high_v[0] - self.pad_high_v[1]) - (self.pad_low_v[0] - self.pad_low_v[1])) * 1e3
+        if not swing > 0:
+            raise CalibrationError(f"the pads read {swing:.1f} mVppd with the data high against low")
+        return swing
+
+    def switched_a(self):
+        """The current that the data moves from one side to the other, mean of both sides."""
+        moved = (abs(self.high_a[0] - self.low_a[0]) + abs(self.high_a[1] - self.low_a[1])) / 2
+        if not moved > 0:
+            raise CalibrationError("the data moves no current between the pads")
+        return moved
+
+    def drops_v(self, vcc):
+        """(high pad, low pad) drops below vcc, each the mean over both sides and both data levels."""
+        levels = sorted([*self.high_v, *self.low_v])
+        return vcc - (levels[2] + levels[3]) / 2, vcc - (levels[0] + levels[1]) / 2
+
+
+@dataclass
+class Parameters:
+    """Everything the model fits at one point, as flat arrays that blend between points."""
+
+    values: dict
+
+    @classmethod
+    def fit(cls, replica, offsets, legs, pad_runs, vcc):
+        """From the replica decks' tables, the comparator offsets, the termination legs and the pad runs."""
+        found = {}
+        for name in ("replica_ohm", "swing_load_ohm", "threshold_load_ohm"):
+            found[name + "_legs"], found[name + "_rest"] = fit_code_table(replica[name], conductance=True)
+        found["rref_ohm"] = _finite([replica["rref_ohm"]], "rref_ohm", positive=True)
+        found["replica_current_a"] = _finite([replica["replica_current_a"]], "replica_current_a", positive=True)
+        found["threshold_current_a_bits"], found["threshold_current_a_rest"] = fit_code_table(
+            replica["threshold_current_a"])
+
+        # The DAC's bits are the same at every emphasis code, so the slices' share is each code's base.
+        swing = replica["swing_current_a"]
+        emphasis_codes = sorted(int(code) for code in swing)
+        if not emphasis_codes:
+            raise CalibrationError("swing_current_a has no emphasis code")
+        bases, rests = [], []
+        weights = np.mean([fit_code_table(swing[code])[0] for code in emphasis_codes], axis=0)
+        for code in emphasis_codes:
+            table = _table(swing[code], f"swing_current_a[{code}]", positive=True)
+            base = np.mean(table - LEG_MATRIX[:, 1:] @ weights[1:])
+            bases.append(base)
+            rests.append(table - base - LEG_MATRIX[:, 1:] @ weights[1:])
+        found["swing_emphasis"] = np.array(emphasis_codes, dtype=float)
+        found["swing_base_a"] = np.array(bases)
+        found["swing_bit_a"] = weights[1:]
+        found["swing_rest_a"] = np.array(rests)
+
+        found["term_offset_v"] = _finite([offsets["term"]], "term offset")
+        found["swing_offset_v"] = _finite([offsets["swing"]], "swing offset")
+
+        found["pad_drops_v"] = _finite(legs.drops_v, "leg drops")
+        found["pad_rsil_ohm"] = _finite(legs.rsil_ohm, "leg rsil", positive=True)
+        found["pad_switch_ohm"] = _finite(legs.switch_ohm, "leg switches", positive=True)
+        found.update(_fit_pads(pad_runs, legs, vcc))
+        return cls(found)
+
+
+def _fit_pads(pad_runs, legs, vcc):
+    """The pads' switched current as a base per emphasis code and one step a DAC code, and mV per mA.
+
+    The swing scales with the termination through the differential load, so a run at one
+    termination code gives the mV per mA at any other.
+    """
+    if not pad_runs:
+        raise CalibrationError("no pad runs")
+    emphasis_codes = sorted({run.emphasis for run in pad_runs})
+    zero = [run for run in pad_runs if run.emphasis == emphasis_codes[0]]
+    if len({run.mod_code for run in zero}) < 2:
+        raise CalibrationError(f"the pad runs hold fewer than two DAC codes at emphasis code {emphasis_codes[0]}")
+    slope, _ = np.polyfit([run.mod_code for run in zero], [run.switched_a() for run in zero], 1)
+    found = {"pad_emphasis": np.array(emphasis_codes, dtype=float), "pad_step_a": np.array([slope])}
+    bases, per_amp, drops = [], [], []
+    for code in emphasis_codes:
+        runs = [run for run in pad_runs if run.emphasis == code]
+        bases.append(np.mean([run.switched_a() - slope * run.mod_code for run in runs]))
+        ratios = []
+        for run in runs:
+            high, low = run.drops_v(vcc)
+            side = np.mean([legs.side_ohm(drop)[run.term_code] for drop in (high, low)])
+            ratios.append(run.swing_mvppd() / run.switched_a() / differential_load_ohm(side))
+        per_amp.append(np.mean(ratios))
+        drops.append(np.mean([run.drops_v(vcc) for run in runs], axis=0))
+    found["pad_base_a"] = _finite(bases, "pads' current")
+    found["pad_swing_ratio"] = _finite(per_amp, "pads' swing per amp", positive=True)
+    found["pad_level_drops_v"] = _finite(drops, "pads' drops", positive=True)
+    return found
+
+
+# the model over the box
+
+class Model:
+    """Fitted parameters at the box's four points, blended bilinearly in temperature and vcc.
+
+    Resistances blend as resistances, because rsil and the switches move linearly with
+    temperature and a blend of conductances would sit 3 to 4 % low mid-way.
+    """
+
+    def __init__(self, corner, points):
+        """points: {(temp, vcc): Parameters} at the two temperatures and the two supplies."""
+        temps = sorted({temp for temp, _ in points})
+        supplies = sorted({vcc for _, vcc in points})
+        if len(temps) != 2 or len(supplies) != 2 or len(points) != 4:
+            raise CalibrationError(f"the fit needs two temperatures by two supplies, got {sorted(points)}")
+        self.corner = corner
+        self.temps, self.supplies = temps, supplies
+        self.points = points
+        keys = [set(parameters.values) for parameters in points.values()]
+        if any(key != keys[0] for key in keys):
+            raise CalibrationError("the fitted points hold different parameters")
+
+    def weights(self, temp, vcc):
+        (t0, t1), (v0, v1) = self.temps, self.supplies
+        x, y = (temp - t0) / (t1 - t0), (vcc - v0) / (v1 - v0)
+        if not (-BOX_SLACK <= x <= 1 + BOX_SLACK and -BOX_SLACK <= y <= 1 + BOX_SLACK):
+            raise CalibrationError(f"{temp} C and {vcc} V lie outside the fitted box {t0} to {t1} C, "
+                                   f"{v0} to {v1} V")
+        return {(t0, v0): (1 - x) * (1 - y), (t0, v1): (1 - x) * y, (t1, v0): x * (1 - y), (t1, v1): x * y}
+
+    def parameters(self, temp, vcc):
+        weights = self.weights(temp, vcc)
+        first = next(iter(self.points.values())).values
+        blended = {}
+        for name in first:
+            if name.endswith("_legs"):
+                # leg conductances blend as leg resistances
+                blended[name] = 1 / sum(weight * (1 / self.points[key].values[name]) for key, weight in weights.items())
+            else:
+                blended[name] = sum(weight * self.points[key].values[name] for key, weight in weights.items())
+        return blended
+
+    def at(self, temp, vcc, term_code=None):
+        """The CalibrationPoint at (temp, vcc). The pad swing is given at term_code, by default the code
+        that the trackers would settle on."""
+        return point_from(self.corner, temp, vcc, self.parameters(temp, vcc), term_code)
+
+    def gaps(self, emphasis_codes=(0, 7)):
+        """At every fitted point: the expected live codes and the replica-to-pad gap there."""
+        rows = []
+        for temp, vcc in sorted(self.points):
+            point = self.at(temp, vcc)
+            term = point.pad_swing_term_code
+            for emphasis in emphasis_codes:
+                if emphasis not in point.swing_current_a:
+                    continue
+                _, modulation = point.expected_codes(emphasis, threshold=30)
+                high, low = point.term_gap_pct(term, emphasis)
+                swing = point.swing_gap_pct(modulation, emphasis) if modulation is not None else math.nan
+                rows.append(dict(temp=temp, vcc=vcc, emphasis=emphasis, term_code=term, mod_code=modulation,
+                                 term_gap_high_pct=high, term_gap_low_pct=low, swing_gap_pct=swing))
+        return rows
+
+
+def point_from(corner, temp, vcc, values, term_code=None, threshold=30):
+    """A CalibrationPoint from one set of fitted parameters."""
+    legs = Legs(values["pad_drops_v"], values["pad_rsil_ohm"], values["pad_switch_ohm"])
+    swing = {int(round(code)): (base + LEG_MATRIX[:, 1:] @ values["swing_bit_a"] + rest).tolist()
+             for code, base, rest in zip(values["swing_emphasis"], values["swing_base_a"], values["swing_rest_a"])}
+    point = CalibrationPoint(
+        corner=corner, temp=float(temp), vcc=float(vcc),
+        replica_ohm=code_table(values["replica_ohm_legs"], values["replica_ohm_rest"], True).tolist(),
+        rref_ohm=float(values["rref_ohm"][0]),
+        replica_current_a=float(values["replica_current_a"][0]),
+        swing_current_a=swing,
+        swing_load_ohm=code_table(values["swing_load_ohm_legs"], values["swing_load_ohm_rest"], True).tolist(),
+        threshold_load_ohm=code_table(values["threshold_load_ohm_legs"], values["threshold_load_ohm_rest"],
+                                      True).tolist(),
+        threshold_current_a=code_table(values["threshold_current_a_bits"], values["threshold_current_a_rest"]).tolist(),
+        term_offset_v=float(values["term_offset_v"][0]), swing_offset_v=float(values["swing_offset_v"][0]))
+
+    for index, code in enumerate(int(round(code)) for code in values["pad_emphasis"]):
+        high, low = (legs.side_ohm(drop) for drop in values["pad_level_drops_v"][index])
+        point.pad_ohm_high[code], point.pad_ohm_low[code] = high.tolist(), low.tolist()
+        point.pad_ohm[code] = ((high + low) / 2).tolist()
+
+    if term_code is None:
+        straight, swapped = point.trip_codes("term")
+        term_code = live_code(straight, swapped) if None not in (straight, swapped) else CODES // 2
+    point.pad_swing_term_code = int(term_code)
+    for index, code in enumerate(int(round(code)) for code in values["pad_emphasis"]):
+        current = values["pad_base_a"][index] + values["pad_step_a"][0] * np.arange(CODES)
+        load = differential_load_ohm(point.pad_ohm[code][term_code])
+        point.pad_current_a[code] = current.tolist()
+        point.pad_swing_mvppd[code] = (current * load * values["pad_swing_ratio"][index]).tolist()
+    point.check()
+    return point
+
+
+def box(vcc):
+    """The four (temp, vcc) points of the fit at a corner whose vcc is given."""
+    return [(temp, supply) for temp in TEMPERATURES for supply in (round(vcc * (1 - DROOP), 6), vcc)]

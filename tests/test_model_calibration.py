@@ -1,0 +1,236 @@
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model import calibration as cal  # noqa: E402
+
+# A side as built: fixed leg 81 ohm, leg k 3180 / 2^k ohm, rsil two thirds of each leg
+LEG_OHM = np.array([81.0] + [3180.0 / 2 ** k for k in range(6)])
+RSIL_SHARE = 2 / 3
+
+
+def side_ohm(leg_ohm):
+    return 1 / (cal.LEG_MATRIX @ (1 / leg_ohm))
+
+
+def legs(scale=1.0):
+    drops = np.array([0.4, 0.7, 1.0])
+    leg = LEG_OHM * scale
+    # the switch part rises by 10 % a volt of drop
+    switch = np.array([leg * (1 - RSIL_SHARE) * (1 + 0.1 * (drop - 0.7)) for drop in drops])
+    return cal.Legs(drops, np.array([leg * RSIL_SHARE] * 3), switch)
+
+
+def replica(scale=1.0, threshold_step=cal.THRESHOLD_STEP_A):
+    side = side_ohm(LEG_OHM * scale)
+    dac = 0.75e-3 + 0.1875e-3 * np.arange(64) / 4
+    return {"replica_ohm": 4 * side, "rref_ohm": 200.0, "replica_current_a": 3.5e-3,
+            "swing_current_a": {0: dac, 7: dac + 0.05e-3},
+            "swing_load_ohm": 8 * side, "threshold_load_ohm": 8 * side,
+            "threshold_current_a": threshold_step * np.arange(64)}
+
+
+def pad_runs(vcc, swing_scale=1.0):
+    runs = []
+    for emphasis, mod in ((0, 16), (0, 48), (7, 32)):
+        current = (6e-3 + 0.1875e-3 * mod) * swing_scale
+        high, low = vcc - 0.55, vcc - 0.85
+        runs.append(cal.PadRun(emphasis, 26, mod, (high, low), (low, high), (2e-3, 2e-3 + current),
+                               (2e-3 + current, 2e-3), (high, low), (low, high)))
+    return runs
+
+
+def parameters(vcc, scale=1.0, **offsets):
+    return cal.Parameters.fit(replica(scale), {"term": offsets.get("term", 0.0), "swing": offsets.get("swing", 0.0)},
+                              legs(scale), pad_runs(vcc), vcc)
+
+
+def model(scale_cold=1.0, scale_hot=1.45):
+    points = {}
+    for temp, vcc in cal.box(2.5):
+        scale = scale_cold if temp < 0 else scale_hot
+        points[(temp, vcc)] = parameters(vcc, scale)
+    return cal.Model("test", points)
+
+
+# trackers
+
+def test_trip_code_is_the_first_code_that_says_down():
+    assert cal.trip_code([True] * 20 + [False] * 44) == 20
+    assert cal.trip_code([True] * 64) is None
+    assert cal.trip_code([False] * 64) is None
+
+
+def test_live_code_rounds_up_at_a_half():
+    assert cal.live_code(20, 23) == 22
+    assert cal.live_code(23, 20) == 22
+    assert cal.live_code(20, 22) == 21
+
+
+def test_term_decision_says_up_when_the_replica_is_high():
+    point = model().at(-40, 2.5)
+    high = max(range(64), key=lambda code: point.replica_ohm[code])
+    assert point.term_input_v(high) > 0
+    assert point.decision("term", 0, high) == 1
+    assert point.decision("term", 1, high) == 0
+
+
+def test_offset_moves_the_trip_codes_apart_but_not_their_mean():
+    clean = model().at(-40, 2.5)
+    straight, swapped = clean.trip_codes("term")
+    assert straight == swapped
+    for offset in (0.02, -0.02):
+        clean.term_offset_v = offset
+        moved = clean.trip_codes("term")
+        assert moved[0] != moved[1]
+        assert abs(cal.live_code(*moved) - straight) <= 1
+    clean.term_offset_v = 0.02
+    up_first = clean.trip_codes("term")
+    clean.term_offset_v = -0.02
+    assert clean.trip_codes("term") == up_first[::-1]
+
+
+def test_expected_termination_code_gives_50_ohm():
+    point = model().at(-40, 2.5)
+    term, modulation = point.expected_codes(0, 30)
+    assert point.replica_ohm[term] / 4 == pytest.approx(50, rel=0.03)
+    # at the live modulation code the replica's drop meets the threshold's
+    assert point.swing_current_a[0][modulation] == pytest.approx(30 * cal.THRESHOLD_STEP_A, rel=0.05)
+
+
+def test_a_replica_that_cannot_reach_50_ohm_pins():
+    point = model().at(-40, 2.5)
+    point.rref_ohm = 20.0
+    assert point.expected_codes(0, 30) == (None, None)
+
+
+# fits
+
+def test_code_table_recovers_leg_conductances():
+    weights, rest = cal.fit_code_table(side_ohm(LEG_OHM), conductance=True)
+    assert 1 / weights == pytest.approx(LEG_OHM, rel=1e-9)
+    assert rest == pytest.approx(np.ones(64), rel=1e-9)
+
+
+def test_code_table_keeps_what_the_bits_do_not_explain():
+    table = 1e-3 * np.arange(64) + 0.5e-3
+    table[40] += 0.2e-3
+    weights, rest = cal.fit_code_table(table)
+    assert cal.code_table(weights, rest) == pytest.approx(table, rel=1e-12)
+
+
+def test_legs_give_the_side_at_the_drop():
+    built = legs()
+    assert built.side_ohm(0.7)[0] == pytest.approx(81.0, rel=1e-9)
+    assert built.side_ohm(1.0)[0] == pytest.approx(81.0 * (1 + 0.1 * 0.3 / 3), rel=1e-9)
+    with pytest.raises(cal.CalibrationError):
+        built.side_ohm(1.2)
+
+
+def test_pad_run_reads_swing_and_switched_current():
+    run = cal.PadRun(0, 26, 32, (1.95, 1.60), (1.60, 1.95), (8e-3, 21e-3), (21e-3, 8e-3), (1.94, 1.61),
+                     (1.61, 1.94))
+    assert run.swing_mvppd() == pytest.approx(660.0)
+    assert run.switched_a() == pytest.approx(13e-3)
+    assert run.drops_v(2.5) == pytest.approx((0.55, 0.90))
+
+
+def test_pad_run_with_the_data_swapped_fails():
+    run = cal.PadRun(0, 26, 32, (1.6, 1.95), (1.95, 1.6), (8e-3, 21e-3), (21e-3, 8e-3), (1.61, 1.94),
+                     (1.94, 1.61))
+    with pytest.raises(cal.CalibrationError):
+        run.swing_mvppd()
+
+
+def test_fitted_corner_reproduces_its_inputs():
+    fitted = model().at(-40, 2.5)
+    assert fitted.replica_ohm == pytest.approx(4 * side_ohm(LEG_OHM), rel=1e-9)
+    assert fitted.swing_current_a[7][10] - fitted.swing_current_a[0][10] == pytest.approx(0.05e-3, rel=1e-6)
+    assert fitted.threshold_current_a[30] == pytest.approx(1.5e-3, rel=1e-9)
+
+
+def test_resistances_blend_as_resistances():
+    # 81 ohm cold and 1.45 times that hot: mid-way is 1.225 times, not the 1.183 of blended conductances
+    fitted = model().at(32.5, 2.5)
+    assert fitted.replica_ohm[0] == pytest.approx(4 * 81.0 * 1.225, rel=1e-9)
+
+
+def test_outside_the_box_fails():
+    fitted = model()
+    for temp, vcc in ((106, 2.5), (27, 2.6), (27, 2.3)):
+        with pytest.raises(cal.CalibrationError):
+            fitted.at(temp, vcc)
+
+
+def test_the_fit_needs_four_points():
+    points = {key: parameters(key[1]) for key in cal.box(2.5)[:3]}
+    with pytest.raises(cal.CalibrationError):
+        cal.Model("test", points)
+
+
+# replica against pads
+
+def test_gaps_read_the_pads_against_the_replicas():
+    point = model().at(-40, 2.5)
+    code = 26
+    point.pad_ohm_high[0][code] = point.replica_ohm[code] / 4 * 1.04
+    point.pad_ohm_low[0][code] = point.replica_ohm[code] / 4 * 0.98
+    high, low = point.term_gap_pct(code, 0)
+    assert high == pytest.approx(4.0)
+    assert low == pytest.approx(-2.0)
+    point.pad_current_a[0][code] = 8 * point.swing_current_a[0][code] * 0.97
+    assert point.swing_gap_pct(code, 0) == pytest.approx(-3.0)
+
+
+def test_pad_swing_follows_the_termination_code():
+    fitted = model()
+    low_ohm = fitted.at(-40, 2.5, term_code=60)
+    high_ohm = fitted.at(-40, 2.5, term_code=10)
+    assert high_ohm.pad_swing_mvppd[0][32] > low_ohm.pad_swing_mvppd[0][32]
+
+
+def test_gaps_are_printed_at_every_fitted_point():
+    rows = model().gaps()
+    assert len(rows) == 8
+    assert {(row["temp"], row["vcc"]) for row in rows} == set(cal.box(2.5))
+
+
+# files
+
+def test_point_survives_its_file(tmp_path):
+    point = model().at(27, 2.45)
+    point.save(tmp_path / "point.json")
+    again = cal.CalibrationPoint.load(tmp_path / "point.json")
+    assert again.replica_ohm == point.replica_ohm
+    assert again.swing_current_a[7] == point.swing_current_a[7]
+    assert again.pad_swing_mvppd[0] == point.pad_swing_mvppd[0]
+
+
+@pytest.mark.parametrize("change", [
+    lambda data: data["replica_ohm"].pop(),
+    lambda data: data.pop("rref_ohm"),
+    lambda data: data["swing_current_a"]["0"].__setitem__(3, float("nan")),
+    lambda data: data["threshold_load_ohm"].__setitem__(5, -1.0),
+    lambda data: data.__setitem__("replica_ohm", "many"),
+])
+def test_garbled_point_fails(tmp_path, change):
+    path = tmp_path / "point.json"
+    model().at(27, 2.45).save(path)
+    data = json.loads(path.read_text())
+    change(data)
+    path.write_text(json.dumps(data))
+    with pytest.raises(cal.CalibrationError):
+        cal.CalibrationPoint.load(path)
+
+
+def test_cut_file_fails(tmp_path):
+    path = tmp_path / "point.json"
+    model().at(27, 2.45).save(path)
+    path.write_text(path.read_text()[:500])
+    with pytest.raises(cal.CalibrationError):
+        cal.CalibrationPoint.load(path)
