@@ -32,14 +32,27 @@ Vdn dnsource 0 {vcc-0.3}
 Rdp dpsource dp 50
 Rdn dnsource dn 50
 
-* The second point swaps the data sources in place, so ngspice starts it from the first.
+* The second point swaps the data sources in place. Each point's levels are printed before the
+* next analysis replaces them.
 .control
 op
-print v(padp) v(padn) v(stp) v(stn) i(vdrvp) i(vdrvn) > stage_dc_high.txt
+let high_padp = v(padp)
+let high_padn = v(padn)
+let high_stp = v(stp)
+let high_stn = v(stn)
+let high_drvp = i(vdrvp)
+let high_drvn = i(vdrvn)
+print high_padp high_padn high_stp high_stn high_drvp high_drvn
 alter vdp dc = $&vcc_level - 0.3
 alter vdn dc = $&vcc_level
 op
-print v(padp) v(padn) v(stp) v(stn) i(vdrvp) i(vdrvn) > stage_dc_low.txt
+let low_padp = v(padp)
+let low_padn = v(padn)
+let low_stp = v(stp)
+let low_stn = v(stn)
+let low_drvp = i(vdrvp)
+let low_drvn = i(vdrvn)
+print low_padp low_padn low_stp low_stn low_drvp low_drvn
 .endc
 
 .csparam vcc_level={vcc}

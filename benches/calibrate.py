@@ -1,0 +1,273 @@
+#!/usr/bin/env python3
+"""Calibration at one corner: replica, comparator and pad decks, the model, and the codes that the logic finds on it."""
+
+import argparse
+import os
+import re
+import resource
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "benches" / "blocks"
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+
+import numpy as np  # noqa: E402
+
+from model import calibration as cal  # noqa: E402
+from wachtel import spice  # noqa: E402
+
+NAME = "calibrate"
+EMPHASIS_CODES = (0, 7)
+THRESHOLD = 30
+
+# The pads' DAC is fitted from two codes at emphasis code 0, one each side of the 12 mA point,
+# and the slices' share from one code at emphasis code 7.
+PAD_RUNS = ((0, 24), (0, 40), (7, 32))
+STAGE_CELLS = ["bias", "code_shift", "pad", "pad_inductor", "predriver", "driver", "termination"]
+TERMINATION_CELLS = ["code_shift", "termination"]
+NOMINAL_INDUCTOR = dict(lscale=1, cscale=1, q=0, dout="153u", width="15u")
+
+
+class CalibrateError(RuntimeError):
+    """A deck, the fit or the logic gave no usable result."""
+
+
+# headers
+
+def corner_lines(seed=None):
+    """The run's model lines: signoff's header, else the corner's sections (their mismatch twins with a seed)."""
+    if "SIGNOFF_HEADER" in os.environ:
+        return Path(os.environ["SIGNOFF_HEADER"]).read_text().splitlines()
+    lines = spice.corner_header(spice.corner())
+    if seed is None:
+        return lines
+    # the diode section has no mismatch twin
+    lines = [re.sub(r"^(\.lib \S+ (?!dio_)\w+)$", r"\1_mismatch", line) for line in lines]
+    return [*lines, f".option seed={int(seed)}"]
+
+
+def header_for(temp, vcc, seed=None):
+    """The run's model lines at another temperature and vcc. vdd moves with vcc, by the same fraction."""
+    corner = spice.corner()
+    lines, found = [], set()
+    for line in corner_lines(seed):
+        words = line.lower().split()
+        if words[:1] == [".temp"]:
+            found.add("temp")
+            continue
+        if words[:1] == [".param"] and re.match(r"\.param\s+(vdd|vcc)\s*=", line.lower()):
+            found.add(words[1].split("=")[0])
+            continue
+        lines.append(line)
+    if found != {"temp", "vdd", "vcc"}:
+        raise CalibrateError(f"the corner's header sets {sorted(found)}, not temp, vdd and vcc on lines of their own")
+    vdd = corner["vdd"] * vcc / corner["vcc"]
+    return [*lines, f".temp {temp:g}", f".param vdd={vdd:.6g}", f".param vcc={vcc:.6g}"]
+
+
+# decks
+
+def deck(name, cells, header, values=None):
+    import blocks
+
+    return "\n".join(blocks.filled(DECKS / name, cells, header, values)) + "\n"
+
+
+def pad_legs(folder, header, label):
+    """The termination's legs, rsil and switch apart, small-signal at six drops below vcc."""
+    import blocks
+
+    text = deck("term_legs.sp", ["termination"], header)
+    drops = [float(value) for value in re.findall(r"drop\d=([-+0-9.eE]+)", text)]
+    if len(drops) != 6:
+        raise CalibrateError(f"term_legs.sp sets {len(drops)} drops, not 6")
+    _, _, waves = blocks.run(folder, "term_legs.sp", text, label)
+    waves = waves["term_legs.raw"]
+
+    def reading(key):
+        if key not in waves:
+            raise CalibrateError(f"the leg run holds no {key}")
+        return complex(waves[key][0])
+
+    rows = []
+    for set_index in range(3):
+        for side, node in (("p", "sp"), ("n", "sn")):
+            drop = drops[2 * set_index + (side == "n")]
+            prefix = f"s{set_index + 1}"
+            # a source's current flows in at its positive node, so -i enters the termination
+            current_all = -reading(f"i(v{prefix}a{side})")
+            rsil, switch = [], []
+            for leg in ["f", *range(6)]:
+                if leg == "f":
+                    current = -reading(f"i(v{prefix}f{side})")
+                else:
+                    current = current_all + reading(f"i(v{prefix}m{leg}{side})")
+                middle = reading(f"v(x{prefix}a.{node}{leg})")
+                rsil.append(((1 - middle) / current).real)
+                switch.append((middle / current).real)
+            rows.append((drop, rsil, switch))
+    rows.sort()
+    return cal.Legs(np.array([row[0] for row in rows]), np.array([row[1] for row in rows]),
+                    np.array([row[2] for row in rows]))
+
+
+def pad_run(folder, header, label, emphasis, term_code, mod_code):
+    """The output stage at DC with the data high and then low."""
+    values = dict(emph_code=emphasis, term_code=term_code, mod_code=mod_code, **NOMINAL_INDUCTOR)
+    _, printed = spice.run(deck("stage_dc.sp", STAGE_CELLS, header, values), folder, label)
+    levels = {}
+    for data in ("high", "low"):
+        levels[data] = spice.need(printed, *(f"{data}_{node}" for node in ("stp", "stn", "drvp", "drvn",
+                                                                          "padp", "padn")))
+    high, low = levels["high"], levels["low"]
+    return cal.PadRun(emphasis, term_code, mod_code, tuple(high[:2]), tuple(low[:2]), tuple(high[2:4]),
+                      tuple(low[2:4]), tuple(high[4:]), tuple(low[4:]))
+
+
+def term_ohm(folder, header, label, term_code, drops):
+    """Each side's small-signal resistance at one code, at the eight drops given (p and n side in turn)."""
+    if len(drops) != 8:
+        raise CalibrateError(f"term_ohm.sp takes 8 drops, got {len(drops)}")
+    values = dict(term_code=term_code, **{f"drop{index + 1}": f"{drop:.6g}" for index, drop in enumerate(drops)})
+    _, printed = spice.run(deck("term_ohm.sp", TERMINATION_CELLS, header, values), folder, label)
+    ohms = spice.need(printed, *(f"term_ohm_{index + 1}" for index in range(8)))
+    for ohm in ohms:
+        if not 0 < ohm < 1e4:
+            raise CalibrateError(f"{label}: a side reads {ohm:g} ohm")
+    return ohms
+
+
+# the replica path, from the calibration cells' own decks
+
+def replica_point(folder, header, label, emphasis_codes=EMPHASIS_CODES):
+    try:
+        from replicas import comparator_figures, replica_tables
+    except ImportError as error:
+        raise CalibrateError(f"the replica and comparator benches are missing: {error}") from None
+    tables = replica_tables(folder, header, label, list(range(cal.CODES)), list(emphasis_codes))
+    offset, decision_time = comparator_figures(folder, header, label)
+    # one comparator cell serves both loops, so both take its offset
+    return tables, {"term": offset, "swing": offset, "decision_time_s": decision_time}
+
+
+def fitted_point(folder, header, label, vcc):
+    """Everything the model fits at one point of the box."""
+    tables, offsets = replica_point(folder, header, f"{label}_replica")
+    legs = pad_legs(folder, header, f"{label}_legs")
+    side = legs.side_ohm(0.7)
+    term_code = int(np.argmin(np.abs(side - cal.SIDE_OHM)))
+    runs = [pad_run(folder, header, f"{label}_stage_e{emphasis}_m{mod}", emphasis, term_code, mod)
+            for emphasis, mod in PAD_RUNS]
+    return cal.Parameters.fit(tables, offsets, legs, runs, vcc), offsets
+
+
+def fit(folder, header_at, vcc):
+    """The model over the box at this corner, and the comparator figures at each point."""
+    points, comparators = {}, {}
+    for temp, supply in cal.box(vcc):
+        label = f"fit_t{temp:g}_v{supply:g}"
+        points[(temp, supply)], comparators[(temp, supply)] = fitted_point(folder, header_at(temp, supply), label,
+                                                                           supply)
+    return cal.Model(spice.corner()["name"], points), comparators
+
+
+def direct(folder, header, temp, vcc, label="direct"):
+    """A CalibrationPoint from decks at (temp, vcc) alone, with no fit: for mismatch samples."""
+    parameters, comparators = fitted_point(folder, header, label, vcc)
+    return cal.point_from(spice.corner()["name"], temp, vcc, parameters.values), {(temp, vcc): comparators}
+
+
+# the logic
+
+def bring_up(point_path, folder, emphasis):
+    try:
+        from logic import run_bringup
+    except ImportError as error:
+        raise CalibrateError(f"the logic bench is missing: {error}") from None
+    found = run_bringup(str(point_path), folder / f"logic_e{emphasis}", registers={"emphasis": emphasis})
+    for key in ("term_code", "mod_code", "data_en", "term_fault", "swing_fault"):
+        if key not in found:
+            raise CalibrateError(f"bring-up at emphasis code {emphasis} returned no {key}")
+    return found
+
+
+def codes(folder, header_at, temp, vcc, sample=False):
+    """The live codes that the logic finds on the model at (temp, vcc), at emphasis codes 0 and 7.
+
+    header_at(temp, vcc) gives the model lines. A mismatch sample takes its point from decks at
+    (temp, vcc) alone; a nominal run fits the box and reads the point from the fit.
+    """
+    folder = Path(folder) / NAME
+    folder.mkdir(parents=True, exist_ok=True)
+    if sample:
+        point, comparators = direct(folder, header_at(temp, vcc), temp, vcc)
+        model = None
+    else:
+        model, comparators = fit(folder, header_at, spice.corner()["vcc"])
+        point = model.at(temp, vcc)
+    path = folder / "calibration_point.json"
+    point.save(path)
+
+    found = {"point": point, "model": model, "comparators": comparators, "path": path}
+    for emphasis in EMPHASIS_CODES:
+        result = bring_up(path, folder, emphasis)
+        found[emphasis] = result
+        expected = point.expected_codes(emphasis, THRESHOLD)
+        result["expected"] = expected
+    return found
+
+
+def report(found, stream=sys.stderr):
+    """The trip and live codes, the gap at every fitted point and the CPU so far, on stderr."""
+    point = found["point"]
+    print(f"calibration point at {point.temp:g} C, {point.vcc:g} V ({point.corner})", file=stream)
+    for emphasis in EMPHASIS_CODES:
+        result = found[emphasis]
+        print(f"emphasis {emphasis}: term trips {result.get('term_trips')}, swing trips {result.get('swing_trips')}, "
+              f"live term {result['term_code']} mod {result['mod_code']}, data_en {result['data_en']}, "
+              f"faults term {result['term_fault']} swing {result['swing_fault']}; "
+              f"the model's trackers give {result['expected']}", file=stream)
+        term, mod = result["term_code"], result["mod_code"]
+        if emphasis in point.pad_ohm_high:
+            high, low = point.term_gap_pct(term, emphasis)
+            print(f"  gap at the live codes: pads against replica {high:+.2f} % (high pad), {low:+.2f} % (low pad); "
+                  f"pads' current against 8 x replica {point.swing_gap_pct(mod, emphasis):+.2f} %", file=stream)
+    if found["model"] is not None:
+        for row in found["model"].gaps():
+            print(f"fitted point {row['temp']:g} C {row['vcc']:g} V, emphasis {row['emphasis']}: term code "
+                  f"{row['term_code']}, mod code {row['mod_code']}, termination gap {row['term_gap_high_pct']:+.2f} % "
+                  f"(high pad) {row['term_gap_low_pct']:+.2f} % (low pad), swing gap {row['swing_gap_pct']:+.2f} %",
+                  file=stream)
+    for (temp, vcc), comparator in sorted(found["comparators"].items()):
+        print(f"comparator at {temp:g} C {vcc:g} V: offset {comparator['term'] * 1e3:+.3f} mV, decision in "
+              f"{comparator['decision_time_s'] * 1e9:.2f} ns", file=stream)
+    print(f"calibration CPU {cpu_s():.1f} s", file=stream)
+
+
+def cpu_s():
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(item.ru_utime + item.ru_stime for item in usage)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--temp", type=float, help="temperature in C (default: the corner's)")
+    parser.add_argument("--vcc", type=float, help="vcc in V (default: the corner's)")
+    parser.add_argument("--seed", type=int, help="mismatch sample with this seed, outside sign-off")
+    arguments = parser.parse_args()
+    corner = spice.corner()
+    temp = corner["temp"] if arguments.temp is None else arguments.temp
+    vcc = corner["vcc"] if arguments.vcc is None else arguments.vcc
+    seed = arguments.seed if arguments.seed is not None else os.environ.get("SIGNOFF_SEED")
+    folder = spice.run_folder(NAME if seed is None else f"{NAME}_seed{seed}")
+    found = codes(folder, lambda t, v: header_for(t, v, arguments.seed), temp, vcc, sample=seed is not None)
+    report(found)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (CalibrateError, cal.CalibrationError, spice.SimulationError, OSError) as failure:
+        print(f"{NAME} failed: {failure}", file=sys.stderr)
+        sys.exit(1)
