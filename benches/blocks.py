@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
-"""Output stage at one corner: launch swing, boost, DC level, return loss, pad, inductor and stress."""
+"""Output stage at one corner at the codes that the logic finds: termination, calibrated swing, launch, boost,
+return loss, pad, inductor and stress."""
 
 import argparse
+import math
 import os
 import re
 import sys
@@ -11,7 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "blocks"
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
-from lane import CODES  # noqa: E402
+import calibrate  # noqa: E402
+from model import calibration as cal  # noqa: E402
 from wachtel import boost, launch, passives, return_loss, soa, spice, termination_codes  # noqa: E402
 
 NAME = "blocks"
@@ -49,6 +52,8 @@ SPREAD = {"l_low": dict(lscale=0.85), "l_high": dict(lscale=1.15), "c_low": dict
 STRESS_SPREAD = {"high inductance": SPREAD["l_high"], "low Q": SPREAD["q_low"]}
 NOMINAL_INDUCTOR = dict(lscale=1, cscale=1, q=0, dout="153u", width="15u")
 TERMINATION_DROP = 0.5
+# the return-loss sweep's modulation code, where no calibration has run
+NOMINAL_MODULATION = 32
 
 # Output cells as (kind, collector, base, emitter)
 OUTPUT_CELLS = [("main", "stn", "mainp", "xdrv.tail"), ("main", "stp", "mainn", "xdrv.tail")]
@@ -170,11 +175,11 @@ def run(folder, name, text, label):
 
 # return loss
 
-def return_loss_case(folder, emphasis, termination, inductor, label, header=None):
+def return_loss_case(folder, emphasis, termination, inductor, label, header=None, modulation=NOMINAL_MODULATION):
     """Worst return loss and where, the port's resistance at 100 MHz, and with the inductor the
     capacitance behind it and the driver's real part at 8 GHz."""
     short = inductor is None
-    values = dict(emph_code=emphasis, term_code=termination, mod_code=CODES["modulation"],
+    values = dict(emph_code=emphasis, term_code=termination, mod_code=modulation,
                   **({} if short else inductor))
     text = deck("return_loss.sp", values, header, short_inductor=short)
     _, printed, waves = run(folder, "return_loss.sp", text, label)
@@ -221,11 +226,12 @@ def calibrated_termination(folder):
     return termination_codes.nearest_code(ohms, SIDE_OHM), ohms
 
 
-def return_loss_figures(folder, calibrated):
+def return_loss_figures(folder, calibrated, modulation):
     terminations = list(dict.fromkeys((*RETURN_LOSS_TERMINATION, calibrated)))
     inductor = {**NOMINAL_INDUCTOR, **RETURN_LOSS_SPREAD}
     cases = {(emphasis, termination): return_loss_case(folder, emphasis, termination, inductor,
-                                                       f"return_loss_e{emphasis}_t{termination}")
+                                                       f"return_loss_e{emphasis}_t{termination}",
+                                                       modulation=modulation)
              for emphasis in RETURN_LOSS_EMPHASIS for termination in terminations}
     for (emphasis, termination), found in cases.items():
         print(f"return loss, emphasis {emphasis}, termination {termination}: {found['loss_db']:.2f} dB at "
@@ -279,9 +285,9 @@ def inductor_figures(folder):
 
 # transients
 
-def transient(folder, name, emphasis, termination, inductor, label):
+def transient(folder, name, emphasis, termination, modulation, inductor, label):
     """(printed values, waveforms, SOA warnings) of the launch or tone deck at one emphasis code."""
-    values = dict(emph_code=emphasis, term_code=termination, mod_code=CODES["modulation"], **inductor)
+    values = dict(emph_code=emphasis, term_code=termination, mod_code=modulation, **inductor)
     log, printed, waves = run(folder, name, deck(name, values), label)
     return printed, waves[name.replace(".sp", ".raw")], soa.warnings(log)
 
@@ -296,11 +302,11 @@ def tone(waves, start):
     return boost.tone_amplitude(time, differential, TONE, start * UI, TONE_PERIODS)
 
 
-def launch_figures(folder, termination):
+def launch_figures(folder, termination, modulation):
     figures, swing, amplitude, stress, warnings = {}, {}, {}, [], {}
     for code in (0, 7):
         printed, waves, warnings[f"launch_e{code}"] = transient(folder, "launch.sp", code, termination,
-                                                                NOMINAL_INDUCTOR, f"launch_e{code}")
+                                                                modulation, NOMINAL_INDUCTOR, f"launch_e{code}")
         time, differential = pad_wave(waves)
         swing[code] = launch.swing_mvppd(time, differential, [edge * UI for edge in HIGH_WINDOW],
                                          [edge * UI for edge in LOW_WINDOW])
@@ -314,15 +320,15 @@ def launch_figures(folder, termination):
     for code in EMPHASIS_CODES:
         if code in amplitude:
             continue
-        _, waves, warnings[f"tone_e{code}"] = transient(folder, "tone.sp", code, termination, NOMINAL_INDUCTOR,
-                                                   f"tone_e{code}")
+        _, waves, warnings[f"tone_e{code}"] = transient(folder, "tone.sp", code, termination, modulation,
+                                                   NOMINAL_INDUCTOR, f"tone_e{code}")
         amplitude[code] = tone(waves, TONE_TONE)
         stress.append(("nominal", code, waves))
 
     for point, change in STRESS_SPREAD.items():
         label = f"stress_e7_{point.replace(' ', '_').lower()}"
-        _, waves, warnings[label] = transient(folder, "launch.sp", 7, termination, {**NOMINAL_INDUCTOR, **change},
-                                              label)
+        _, waves, warnings[label] = transient(folder, "launch.sp", 7, termination, modulation,
+                                              {**NOMINAL_INDUCTOR, **change}, label)
         stress.append((point, 7, waves))
 
     figures["swing_mvppd"] = swing[0]
@@ -355,10 +361,11 @@ def launch_figures(folder, termination):
     return figures
 
 
-def stress_spread(folder, termination):
+def stress_spread(folder, termination, modulation):
     """Output-cell stress at emphasis code 7 at every point of the inductor's spread."""
     for point, change in {"nominal": {}, **SPREAD}.items():
-        _, waves, warnings = transient(folder, "launch.sp", 7, termination, {**NOMINAL_INDUCTOR, **change},
+        _, waves, warnings = transient(folder, "launch.sp", 7, termination, modulation,
+                                       {**NOMINAL_INDUCTOR, **change},
                                        f"spread_e7_{point}")
         found = soa.cell_stress(waves, OUTPUT_CELLS, begin=UI)
         print(f"{point}: main V_CE {found['main']['vce_max']:.3f} V, V_BC {found['main']['vbc_max']:.3f} V; "
@@ -366,38 +373,105 @@ def stress_spread(folder, termination):
               f"{warnings} SOA warnings")
 
 
+# calibrated termination and swing
+
+def calibrated_dc(folder, header, vcc, found):
+    """term_ohm at both pads' DC levels and the pads' swing against its target, at each emphasis code's
+    own live codes."""
+    runs, ohms = {}, {}
+    for emphasis in calibrate.EMPHASIS_CODES:
+        codes = found[emphasis]
+        runs[emphasis] = calibrate.pad_run(folder, header, f"dc_e{emphasis}", emphasis, codes["term_code"],
+                                           codes["mod_code"])
+    terms = {found[emphasis]["term_code"] for emphasis in calibrate.EMPHASIS_CODES}
+    for term in sorted(terms):
+        drops = [drop for emphasis in calibrate.EMPHASIS_CODES for drop in calibrate.side_drops(runs[emphasis], vcc)]
+        readings = calibrate.term_ohm(folder, header, f"term_ohm_t{term}", term, drops)
+        for index, emphasis in enumerate(calibrate.EMPHASIS_CODES):
+            if found[emphasis]["term_code"] == term:
+                ohms[emphasis] = readings[4 * index:4 * index + 4]
+
+    cases = []
+    for emphasis in calibrate.EMPHASIS_CODES:
+        drops = calibrate.side_drops(runs[emphasis], vcc)
+        for (side, data), ohm, drop in zip(calibrate.SIDE_CASES, ohms[emphasis], drops):
+            cases.append(ohm)
+            print(f"term_ohm, emphasis {emphasis}, code {found[emphasis]['term_code']}, {side} side with the data "
+                  f"{data}: {ohm:.2f} ohm at {drop:.3f} V below vcc", file=sys.stderr)
+    swing = {emphasis: runs[emphasis].swing_mvppd() for emphasis in calibrate.EMPHASIS_CODES}
+    errors = [cal.swing_error_pct(swing[emphasis], calibrate.THRESHOLD) for emphasis in calibrate.EMPHASIS_CODES]
+    for emphasis, error in zip(calibrate.EMPHASIS_CODES, errors):
+        print(f"swing at emphasis {emphasis}, mod code {found[emphasis]['mod_code']}: {swing[emphasis]:.1f} mVppd at "
+              f"the pads (DC), {error:.2f} % from {cal.target_mvppd(calibrate.THRESHOLD):.0f} mVppd", file=sys.stderr)
+    figures = {f"swing_dc_e{emphasis}_mvppd": swing[emphasis] for emphasis in calibrate.EMPHASIS_CODES}
+    figures["term_ohm_min"], figures["term_ohm_max"] = min(cases), max(cases)
+    return cases, errors, figures
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--temp", type=float, help="temperature in C, outside sign-off (default: the corner's)")
+    parser.add_argument("--seed", type=int, help="mismatch sample with this seed, outside sign-off")
     parser.add_argument("--stress-spread", action="store_true",
                         help="only the output cells' stress at code 7 over the inductor's spread, outside sign-off")
     arguments = parser.parse_args()
     folder_name = NAME
+    if "SIGNOFF_HEADER" in os.environ and (arguments.temp is not None or arguments.seed is not None):
+        raise BlocksError("--temp and --seed are for runs outside sign-off, where signoff sets both")
     if arguments.temp is not None:
-        if "SIGNOFF_HEADER" in os.environ:
-            raise BlocksError("--temp is for runs outside sign-off, where signoff sets the temperature")
         global TEMPERATURE
         TEMPERATURE = arguments.temp
         folder_name = f"{NAME}_t{arguments.temp:g}"
+    if arguments.seed is not None:
+        folder_name += f"_seed{arguments.seed}"
     folder = spice.run_folder(folder_name)
+    corner = spice.corner()
+    temp = corner["temp"] if TEMPERATURE is None else TEMPERATURE
+    vcc = corner["vcc"]
+    sample = arguments.seed is not None or "SIGNOFF_SEED" in os.environ
 
-    calibrated, ohms = calibrated_termination(folder)
+    # A mismatch sample runs only what its rows need: the replicas, the comparator, the logic
+    # and the DC decks at the found codes.
+    def header_at(at_temp, at_vcc):
+        return calibrate.header_for(at_temp, at_vcc, arguments.seed)
+
+    found = calibrate.codes(folder, header_at, temp, vcc, sample=sample)
+    calibrate.report(found)
+    for emphasis in calibrate.EMPHASIS_CODES:
+        codes = found[emphasis]
+        if codes["term_fault"] or codes["swing_fault"] or not codes["data_en"]:
+            raise BlocksError(f"bring-up at emphasis code {emphasis} ended with faults term {codes['term_fault']}, "
+                              f"swing {codes['swing_fault']} and data_en {codes['data_en']}")
+    termination, modulation = found[0]["term_code"], found[0]["mod_code"]
     if arguments.stress_spread:
-        stress_spread(folder, calibrated)
+        stress_spread(folder, termination, found[7]["mod_code"])
         return
-    figures = {"termination_ohm_calibrated": ohms[calibrated]}
-    figures.update(return_loss_figures(folder, calibrated))
-    figures.update(pad_figures(folder))
-    figures.update(inductor_figures(folder))
-    figures.update(launch_figures(folder, calibrated))
 
+    cases, errors, figures = calibrated_dc(folder, header_at(temp, vcc), vcc, found)
+    figures.update({"termination_code_calibrated": termination, "modulation_code_e0": modulation,
+                    "modulation_code_e7": found[7]["mod_code"]})
+    if not sample:
+        figures.update(return_loss_figures(folder, termination, modulation))
+        figures.update(pad_figures(folder))
+        figures.update(inductor_figures(folder))
+        figures.update(launch_figures(folder, termination, modulation))
+        figures["swing_dc_launch_gap_pct"] = 100 * (figures["swing_dc_e0_mvppd"] / figures["swing_mvppd"] - 1)
+
+    # Every case goes on a line of its own, because each value printed under a name is judged.
+    if not all(math.isfinite(value) for value in (*cases, *errors)):
+        raise BlocksError("a termination or swing case is not finite")
     spice.print_figures(figures)
+    for value in cases:
+        print(f"term_ohm = {value:.6g}")
+    for value in errors:
+        print(f"swing_err_pct = {value:.6g}")
 
 
 if __name__ == "__main__":
     try:
         main()
     except (spice.SimulationError, BlocksError, boost.MeasurementError, launch.LaunchError, passives.PassiveError,
-            return_loss.ReturnLossError, soa.SoaError, termination_codes.MeasurementError, OSError) as failure:
+            return_loss.ReturnLossError, soa.SoaError, termination_codes.MeasurementError, calibrate.CalibrateError,
+            cal.CalibrationError, OSError) as failure:
         print(f"{NAME} failed: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -80,10 +80,15 @@ def pad_legs(folder, header, label):
 
     text = deck("term_legs.sp", ["termination"], header)
     drops = [float(value) for value in re.findall(r"drop\d=([-+0-9.eE]+)", text)]
-    if len(drops) != 6:
-        raise CalibrateError(f"term_legs.sp sets {len(drops)} drops, not 6")
     _, _, waves = blocks.run(folder, "term_legs.sp", text, label)
-    waves = waves["term_legs.raw"]
+    return legs_from(waves["term_legs.raw"], drops)
+
+
+def legs_from(waves, drops):
+    """Legs from the leg deck's AC run: a leg's current is the all-on instance's less the one without
+    that leg, and the node between its rsil and its switch splits the two."""
+    if len(drops) != 6:
+        raise CalibrateError(f"the leg deck sets {len(drops)} drops, not 6")
 
     def reading(key):
         if key not in waves:
@@ -106,6 +111,8 @@ def pad_legs(folder, header, label):
                 middle = reading(f"v(x{prefix}a.{node}{leg})")
                 rsil.append(((1 - middle) / current).real)
                 switch.append((middle / current).real)
+            if min(rsil + switch) <= 0:
+                raise CalibrateError(f"a leg at {drop:g} V reads no positive resistance; check the current's sign")
             rows.append((drop, rsil, switch))
     rows.sort()
     return cal.Legs(np.array([row[0] for row in rows]), np.array([row[1] for row in rows]),
@@ -123,6 +130,18 @@ def pad_run(folder, header, label, emphasis, term_code, mod_code):
     high, low = levels["high"], levels["low"]
     return cal.PadRun(emphasis, term_code, mod_code, tuple(high[:2]), tuple(low[:2]), tuple(high[2:4]),
                       tuple(low[2:4]), tuple(high[4:]), tuple(low[4:]))
+
+
+# the order of term_ohm.sp's drops for one emphasis code
+SIDE_CASES = (("p", "high"), ("n", "high"), ("p", "low"), ("n", "low"))
+
+
+def side_drops(run, vcc):
+    """Each side's drop below vcc, in the order of SIDE_CASES: the p and n sides with the data high, then low."""
+    drops = [vcc - level for level in (*run.high_v, *run.low_v)]
+    if not all(0 < drop < vcc for drop in drops):
+        raise CalibrateError(f"a termination side sits {max(drops):.3f} V or {min(drops):.3f} V below vcc")
+    return drops
 
 
 def term_ohm(folder, header, label, term_code, drops):

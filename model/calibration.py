@@ -42,6 +42,16 @@ def target_mvppd(threshold):
     return TARGET_STEP_MVPPD * threshold
 
 
+def swing_error_pct(swing_mvppd, threshold):
+    """How far the pads' swing sits from the target of threshold code t, in % of the target."""
+    if not (isinstance(threshold, int) and 0 < threshold < CODES):
+        raise CalibrationError(f"threshold code {threshold!r} gives no target")
+    if not (isinstance(swing_mvppd, (int, float)) and math.isfinite(swing_mvppd) and swing_mvppd > 0):
+        raise CalibrationError(f"a swing of {swing_mvppd!r} mVppd is no swing")
+    target = target_mvppd(threshold)
+    return abs(swing_mvppd - target) / target * 100
+
+
 def live_code(straight, swapped):
     """The logic's mean of two trip codes, rounded up at a half."""
     return (straight + swapped + 1) >> 1

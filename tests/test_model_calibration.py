@@ -234,3 +234,18 @@ def test_cut_file_fails(tmp_path):
     path.write_text(path.read_text()[:500])
     with pytest.raises(cal.CalibrationError):
         cal.CalibrationPoint.load(path)
+
+
+# swing against its target
+
+def test_swing_error_in_both_directions():
+    assert cal.swing_error_pct(630.0, 30) == pytest.approx(5.0)
+    assert cal.swing_error_pct(570.0, 30) == pytest.approx(5.0)
+    assert cal.swing_error_pct(315.0, 15) == pytest.approx(5.0)
+    assert cal.swing_error_pct(600.0, 30) == 0
+
+
+@pytest.mark.parametrize("swing, threshold", [(-600.0, 30), (float("nan"), 30), (600.0, 0), (600.0, 64), (600.0, 30.0)])
+def test_swing_error_refuses_garbled_input(swing, threshold):
+    with pytest.raises(cal.CalibrationError):
+        cal.swing_error_pct(swing, threshold)

@@ -1,0 +1,103 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+
+import calibrate  # noqa: E402
+from model import calibration as cal  # noqa: E402
+
+DROPS = [0.4, 0.55, 0.7, 0.85, 1.0, 1.15]
+LEG_OHM = [81.0] + [3180.0 / 2 ** k for k in range(6)]
+
+
+def leg_waves(rsil_share=2 / 3):
+    """The leg deck's readings for legs that split rsil_share : 1 - rsil_share at every drop, 1 V of AC."""
+    waves = {}
+    for index in range(3):
+        prefix = f"s{index + 1}"
+        for side, node in (("p", "sp"), ("n", "sn")):
+            conductance = [1 / ohm for ohm in LEG_OHM]
+            waves[f"i(v{prefix}f{side})"] = np.array([-conductance[0]])
+            waves[f"i(v{prefix}a{side})"] = np.array([-sum(conductance)])
+            for leg in range(6):
+                waves[f"i(v{prefix}m{leg}{side})"] = np.array([-(sum(conductance) - conductance[leg + 1])])
+            for leg in ["f", *range(6)]:
+                waves[f"v(x{prefix}a.{node}{leg})"] = np.array([1 - rsil_share])
+    return waves
+
+
+def test_legs_split_rsil_from_switch():
+    legs = calibrate.legs_from(leg_waves(), DROPS)
+    assert legs.drops_v.tolist() == DROPS
+    assert legs.rsil_ohm[0] == pytest.approx([ohm * 2 / 3 for ohm in LEG_OHM], rel=1e-9)
+    assert legs.switch_ohm[3] == pytest.approx([ohm / 3 for ohm in LEG_OHM], rel=1e-9)
+    assert legs.side_ohm(0.7)[0] == pytest.approx(81.0, rel=1e-9)
+
+
+def test_legs_with_the_current_sign_swapped_fail():
+    waves = {key: -value if key.startswith("i(") else value for key, value in leg_waves().items()}
+    with pytest.raises(calibrate.CalibrateError):
+        calibrate.legs_from(waves, DROPS)
+
+
+def test_legs_with_a_missing_reading_fail():
+    waves = leg_waves()
+    del waves["v(xs2a.sn3)"]
+    with pytest.raises(calibrate.CalibrateError):
+        calibrate.legs_from(waves, DROPS)
+    with pytest.raises(calibrate.CalibrateError):
+        calibrate.legs_from(leg_waves(), DROPS[:5])
+
+
+def test_side_drops_keep_the_sides_apart():
+    run = cal.PadRun(0, 26, 32, (1.95, 1.60), (1.61, 1.94), (8e-3, 21e-3), (21e-3, 8e-3))
+    assert calibrate.side_drops(run, 2.5) == pytest.approx([0.55, 0.90, 0.89, 0.56])
+    assert calibrate.SIDE_CASES[1] == ("n", "high")
+
+
+def test_side_above_vcc_fails():
+    run = cal.PadRun(0, 26, 32, (2.6, 1.60), (1.61, 1.94), (8e-3, 21e-3), (21e-3, 8e-3))
+    with pytest.raises(calibrate.CalibrateError):
+        calibrate.side_drops(run, 2.5)
+
+
+def test_header_moves_temperature_and_supplies(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("CORNER", "slow")
+    lines = calibrate.header_for(-40, 2.25625)
+    assert lines[-3:] == [".temp -40", ".param vdd=1.083", ".param vcc=2.25625"]
+    assert sum(line.startswith(".temp") for line in lines) == 1
+    assert any(line.endswith("mos_ss") for line in lines)
+
+
+def test_header_with_a_seed_takes_the_mismatch_sections(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("CORNER", "tt")
+    lines = calibrate.header_for(27, 2.5, seed=3)
+    assert any(line.endswith("mos_tt_mismatch") for line in lines)
+    assert any(line.endswith("hbt_typ_mismatch") for line in lines)
+    assert any(line.endswith(" dio_tt") for line in lines)
+    assert ".option seed=3" in lines
+
+
+def test_signoff_header_is_edited(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt sample 1\n.lib models/cornerMOSlv.lib mos_tt_mismatch\n.option seed=1\n.temp 27\n"
+                      ".param vdd=1.2\n.param vcc=2.5\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("CORNER", "tt")
+    lines = calibrate.header_for(105, 2.375)
+    assert lines == ["* tt sample 1", ".lib models/cornerMOSlv.lib mos_tt_mismatch", ".option seed=1", ".temp 105",
+                     ".param vdd=1.14", ".param vcc=2.375"]
+
+
+def test_header_without_a_temperature_fails(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".lib models/cornerMOSlv.lib mos_tt\n.param vdd=1.2 vcc=2.5\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    with pytest.raises(calibrate.CalibrateError):
+        calibrate.header_for(105, 2.375)
