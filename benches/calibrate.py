@@ -228,7 +228,11 @@ def codes(folder, header_at, temp, vcc, sample=False):
     path = folder / "calibration_point.json"
     point.save(path)
 
-    found = {"point": point, "model": model, "comparators": comparators, "path": path}
+    found = {"point": point, "model": model, "comparators": comparators, "path": path, "check": None}
+    # Inside the box the point is a blend, so the same decks run once more at (temp, vcc) to show
+    # what the blend misses there.
+    if model is not None and (temp, vcc) not in model.points:
+        found["check"], _ = direct(folder, header_at(temp, vcc), temp, vcc, label="check")
     for emphasis in EMPHASIS_CODES:
         result = bring_up(path, folder, emphasis)
         found[emphasis] = result
@@ -261,7 +265,24 @@ def report(found, stream=sys.stderr):
     for (temp, vcc), comparator in sorted(found["comparators"].items()):
         print(f"comparator at {temp:g} C {vcc:g} V: offset {comparator['term'] * 1e3:+.3f} mV, decision in "
               f"{comparator['decision_time_s'] * 1e9:.2f} ns", file=stream)
+    if found["check"] is not None:
+        print(fit_check(point, found["check"], found[0]["term_code"], found[0]["mod_code"]), file=stream)
     print(f"calibration CPU {cpu_s():.1f} s", file=stream)
+
+
+def fit_check(blended, measured, term_code, mod_code):
+    """How far the blended point sits from one measured at the same temperature and vcc, at the live codes."""
+    def pct(name, blend, direct_value):
+        return f"{name} {100 * (blend / direct_value - 1):+.2f} %"
+
+    parts = [pct("replica ohm", blended.replica_ohm[term_code], measured.replica_ohm[term_code]),
+             pct("swing current", blended.swing_current_a[0][mod_code], measured.swing_current_a[0][mod_code]),
+             pct("threshold load", blended.threshold_load_ohm[term_code], measured.threshold_load_ohm[term_code]),
+             pct("pad ohm", blended.pad_ohm[0][term_code], measured.pad_ohm[0][term_code]),
+             pct("pad swing", blended.pad_swing_mvppd[0][mod_code], measured.pad_swing_mvppd[0][mod_code])]
+    codes = [measured.expected_codes(emphasis, THRESHOLD) for emphasis in EMPHASIS_CODES]
+    return (f"fit check at {measured.temp:g} C {measured.vcc:g} V, blend against decks there: {', '.join(parts)}; "
+            f"the measured point's trackers give {codes[0]} and {codes[1]} at emphasis codes 0 and 7")
 
 
 def cpu_s():

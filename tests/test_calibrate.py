@@ -101,3 +101,51 @@ def test_header_without_a_temperature_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     with pytest.raises(calibrate.CalibrateError):
         calibrate.header_for(105, 2.375)
+
+
+# the flow, with the decks and the logic stood in by the model's own test points
+
+def stand_in(monkeypatch):
+    sys.path.insert(0, str(ROOT / "tests"))
+    import test_model_calibration as synthetic
+
+    ran = []
+
+    def fitted_point(folder, header, label, vcc):
+        ran.append(label)
+        scale = 1.0 if "-40" in " ".join(header) else 1.45
+        return synthetic.parameters(vcc, scale), {"term": 0.0, "swing": 0.0, "decision_time_s": 2e-9}
+
+    def bring_up(path, folder, emphasis):
+        point = cal.CalibrationPoint.load(path)
+        term, modulation = point.expected_codes(emphasis, calibrate.THRESHOLD)
+        return dict(term_code=term, mod_code=modulation, data_en=1, term_fault=0, swing_fault=0)
+
+    monkeypatch.setattr(calibrate, "fitted_point", fitted_point)
+    monkeypatch.setattr(calibrate, "bring_up", bring_up)
+    monkeypatch.setenv("CORNER", "tt")
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    return ran
+
+
+def test_nominal_run_fits_the_box_and_checks_inside_it(monkeypatch, tmp_path):
+    ran = stand_in(monkeypatch)
+    found = calibrate.codes(tmp_path, calibrate.header_for, 27, 2.5)
+    assert len([label for label in ran if label.startswith("fit_")]) == 4
+    assert ran[-1] == "check"
+    assert found["point"].temp == 27
+    assert cal.CalibrationPoint.load(found["path"]).replica_ohm == found["point"].replica_ohm
+    assert found[0]["term_code"] == found[7]["term_code"]
+
+
+def test_sample_runs_one_point(monkeypatch, tmp_path):
+    ran = stand_in(monkeypatch)
+    found = calibrate.codes(tmp_path, calibrate.header_for, 27, 2.5, sample=True)
+    assert ran == ["direct"]
+    assert found["model"] is None
+
+
+def test_run_at_a_box_point_needs_no_check(monkeypatch, tmp_path):
+    ran = stand_in(monkeypatch)
+    found = calibrate.codes(tmp_path, calibrate.header_for, 105, 2.5)
+    assert "check" not in ran and found["check"] is None
