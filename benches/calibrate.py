@@ -192,19 +192,23 @@ def fit(folder, header_at, vcc):
 
 
 def direct(folder, header, temp, vcc, label="direct"):
-    """A CalibrationPoint from decks at (temp, vcc) alone, with no fit: for mismatch samples."""
+    """A CalibrationPoint and its pads from decks at (temp, vcc) alone, with no fit: for mismatch samples."""
     parameters, comparators = fitted_point(folder, header, label, vcc)
-    return cal.point_from(spice.corner()["name"], temp, vcc, parameters.values), {(temp, vcc): comparators}
+    point = cal.point_from(spice.corner()["name"], temp, vcc, parameters.values)
+    return point, cal.pads_from(parameters.values), {(temp, vcc): comparators}
 
 
 # the logic
 
 def bring_up(point_path, folder, emphasis):
     try:
-        from logic import run_bringup
+        from logic import LogicError, run_bringup
     except ImportError as error:
         raise CalibrateError(f"the logic bench is missing: {error}") from None
-    found = run_bringup(str(point_path), folder / f"logic_e{emphasis}", registers={"emphasis": emphasis})
+    try:
+        found = run_bringup(str(point_path), folder / f"logic_e{emphasis}", registers={"emphasis": emphasis})
+    except LogicError as error:
+        raise CalibrateError(f"bring-up at emphasis code {emphasis}: {error}") from None
     for key in ("term_code", "mod_code", "data_en", "term_fault", "swing_fault"):
         if key not in found:
             raise CalibrateError(f"bring-up at emphasis code {emphasis} returned no {key}")
@@ -220,19 +224,19 @@ def codes(folder, header_at, temp, vcc, sample=False):
     folder = Path(folder) / NAME
     folder.mkdir(parents=True, exist_ok=True)
     if sample:
-        point, comparators = direct(folder, header_at(temp, vcc), temp, vcc)
+        point, pads, comparators = direct(folder, header_at(temp, vcc), temp, vcc)
         model = None
     else:
         model, comparators = fit(folder, header_at, spice.corner()["vcc"])
-        point = model.at(temp, vcc)
+        point, pads = model.at(temp, vcc), model.pads(temp, vcc)
     path = folder / "calibration_point.json"
     point.save(path)
 
-    found = {"point": point, "model": model, "comparators": comparators, "path": path, "check": None}
+    found = {"point": point, "pads": pads, "model": model, "comparators": comparators, "path": path, "check": None}
     # Inside the box the point is a blend, so the same decks run once more at (temp, vcc) to show
     # what the blend misses there.
     if model is not None and (temp, vcc) not in model.points:
-        found["check"], _ = direct(folder, header_at(temp, vcc), temp, vcc, label="check")
+        found["check"], _, _ = direct(folder, header_at(temp, vcc), temp, vcc, label="check")
     for emphasis in EMPHASIS_CODES:
         result = bring_up(path, folder, emphasis)
         found[emphasis] = result
@@ -252,10 +256,12 @@ def report(found, stream=sys.stderr):
               f"faults term {result['term_fault']} swing {result['swing_fault']}; "
               f"the model's trackers give {result['expected']}", file=stream)
         term, mod = result["term_code"], result["mod_code"]
-        if emphasis in point.pad_ohm_high:
-            high, low = point.term_gap_pct(term, emphasis)
+        pads = found["pads"]
+        if emphasis in pads.ohm_high and term is not None and mod is not None:
+            high, low = pads.term_gap_pct(point, term, emphasis)
             print(f"  gap at the live codes: pads against replica {high:+.2f} % (high pad), {low:+.2f} % (low pad); "
-                  f"pads' current against 8 x replica {point.swing_gap_pct(mod, emphasis):+.2f} %", file=stream)
+                  f"pads' current against 8 x replica {pads.swing_gap_pct(point, mod, emphasis):+.2f} %",
+                  file=stream)
     if found["model"] is not None:
         for row in found["model"].gaps():
             print(f"fitted point {row['temp']:g} C {row['vcc']:g} V, emphasis {row['emphasis']}: term code "

@@ -101,8 +101,6 @@ class CalibrationPoint:
     threshold_load_ohm[c]   the threshold's load at termination code c, at its own drop
     threshold_current_a[t]  threshold DAC current at threshold code t
     pad_ohm[e][c]           a pad side's small-signal resistance at live code c, emphasis e, mean of both pads
-    pad_ohm_high[e][c]      the same at the pad that sits high (smaller drop), and pad_ohm_low at the other
-    pad_current_a[e][m]     the current that the pads' data switches at DAC code m
     pad_swing_mvppd[e][m]   the pads' settled swing at DAC code m at the point's termination code
     term_offset_v, swing_offset_v   comparator offsets referred to the plus input
     """
@@ -118,9 +116,6 @@ class CalibrationPoint:
     threshold_load_ohm: list
     threshold_current_a: list
     pad_ohm: dict = field(default_factory=dict)
-    pad_ohm_high: dict = field(default_factory=dict)
-    pad_ohm_low: dict = field(default_factory=dict)
-    pad_current_a: dict = field(default_factory=dict)
     pad_swing_mvppd: dict = field(default_factory=dict)
     pad_swing_term_code: int = -1
     term_offset_v: float = 0.0
@@ -172,18 +167,6 @@ class CalibrationPoint:
             return term, None
         return term, live_code(straight, swapped)
 
-    # replica against pads
-
-    def term_gap_pct(self, code, emphasis):
-        """(high pad, low pad): the pads' small-signal ohms against the replica's chord scaled to a side."""
-        replica = self.replica_ohm[code] / REPLICA_SCALE
-        return tuple(100 * (table[emphasis][code] / replica - 1) for table in (self.pad_ohm_high, self.pad_ohm_low))
-
-    def swing_gap_pct(self, code, emphasis):
-        """The pads' switched current against eight times the swing replica's at DAC code m."""
-        replica = SWING_SCALE * self.swing_current_a[emphasis][code]
-        return 100 * (self.pad_current_a[emphasis][code] / replica - 1)
-
     # file
 
     def save(self, path):
@@ -194,8 +177,7 @@ class CalibrationPoint:
     def load(cls, path):
         try:
             data = json.loads(Path(path).read_text())
-            for key in ("swing_current_a", "pad_ohm", "pad_ohm_high", "pad_ohm_low", "pad_current_a",
-                        "pad_swing_mvppd"):
+            for key in ("swing_current_a", "pad_ohm", "pad_swing_mvppd"):
                 data[key] = {int(code): values for code, values in data.get(key, {}).items()}
             point = cls(**data)
         except (json.JSONDecodeError, TypeError, ValueError, AttributeError) as error:
@@ -206,14 +188,37 @@ class CalibrationPoint:
     def check(self):
         tables = {"replica_ohm": self.replica_ohm, "swing_load_ohm": self.swing_load_ohm,
                   "threshold_load_ohm": self.threshold_load_ohm, "threshold_current_a": self.threshold_current_a}
-        for key in ("swing_current_a", "pad_ohm", "pad_ohm_high", "pad_ohm_low", "pad_current_a", "pad_swing_mvppd"):
+        for key in ("swing_current_a", "pad_ohm", "pad_swing_mvppd"):
             tables.update({f"{key}[{e}]": values for e, values in getattr(self, key).items()})
         if not self.swing_current_a:
             raise CalibrationError("swing_current_a has no emphasis code")
+        # A shorted rref or replica is a case the logic must meet, so zero passes here.
         for name, values in tables.items():
-            _table(values, name, positive=not name.startswith("threshold_current"))
+            if np.any(_table(values, name) < 0):
+                raise CalibrationError(f"{name} holds a negative value")
         _finite([self.temp, self.vcc, self.term_offset_v, self.swing_offset_v], "temperature, vcc and offsets")
-        _finite([self.rref_ohm, self.replica_current_a], "rref_ohm and replica_current_a", positive=True)
+        if np.any(_finite([self.rref_ohm, self.replica_current_a], "rref_ohm and replica_current_a") < 0):
+            raise CalibrationError("rref_ohm or replica_current_a is negative")
+
+
+@dataclass
+class Pads:
+    """What the pads get at one point beside the CalibrationPoint: each pad's own termination and the
+    current that the data switches between them."""
+
+    ohm_high: dict      # [e][c] at the pad that sits high (smaller drop)
+    ohm_low: dict       # [e][c] at the other pad
+    current_a: dict     # [e][m]
+
+    def term_gap_pct(self, point, code, emphasis):
+        """(high pad, low pad): the pads' small-signal ohms against the replica's chord scaled to a side."""
+        replica = point.replica_ohm[code] / REPLICA_SCALE
+        return tuple(100 * (table[emphasis][code] / replica - 1) for table in (self.ohm_high, self.ohm_low))
+
+    def swing_gap_pct(self, point, code, emphasis):
+        """The pads' switched current against eight times the swing replica's at DAC code m."""
+        replica = SWING_SCALE * point.swing_current_a[emphasis][code]
+        return 100 * (self.current_a[emphasis][code] / replica - 1)
 
 
 # fits at one point
@@ -420,26 +425,28 @@ class Model:
         that the trackers would settle on."""
         return point_from(self.corner, temp, vcc, self.parameters(temp, vcc), term_code)
 
+    def pads(self, temp, vcc):
+        return pads_from(self.parameters(temp, vcc))
+
     def gaps(self, emphasis_codes=(0, 7)):
         """At every fitted point: the expected live codes and the replica-to-pad gap there."""
         rows = []
         for temp, vcc in sorted(self.points):
-            point = self.at(temp, vcc)
+            point, pads = self.at(temp, vcc), self.pads(temp, vcc)
             term = point.pad_swing_term_code
             for emphasis in emphasis_codes:
                 if emphasis not in point.swing_current_a:
                     continue
                 _, modulation = point.expected_codes(emphasis, threshold=30)
-                high, low = point.term_gap_pct(term, emphasis)
-                swing = point.swing_gap_pct(modulation, emphasis) if modulation is not None else math.nan
+                high, low = pads.term_gap_pct(point, term, emphasis)
+                swing = pads.swing_gap_pct(point, modulation, emphasis) if modulation is not None else math.nan
                 rows.append(dict(temp=temp, vcc=vcc, emphasis=emphasis, term_code=term, mod_code=modulation,
                                  term_gap_high_pct=high, term_gap_low_pct=low, swing_gap_pct=swing))
         return rows
 
 
-def point_from(corner, temp, vcc, values, term_code=None, threshold=30):
+def point_from(corner, temp, vcc, values, term_code=None):
     """A CalibrationPoint from one set of fitted parameters."""
-    legs = Legs(values["pad_drops_v"], values["pad_rsil_ohm"], values["pad_switch_ohm"])
     swing = {int(round(code)): (base + LEG_MATRIX[:, 1:] @ values["swing_bit_a"] + rest).tolist()
              for code, base, rest in zip(values["swing_emphasis"], values["swing_base_a"], values["swing_rest_a"])}
     point = CalibrationPoint(
@@ -454,22 +461,30 @@ def point_from(corner, temp, vcc, values, term_code=None, threshold=30):
         threshold_current_a=code_table(values["threshold_current_a_bits"], values["threshold_current_a_rest"]).tolist(),
         term_offset_v=float(values["term_offset_v"][0]), swing_offset_v=float(values["swing_offset_v"][0]))
 
-    for index, code in enumerate(int(round(code)) for code in values["pad_emphasis"]):
-        high, low = (legs.side_ohm(drop) for drop in values["pad_level_drops_v"][index])
-        point.pad_ohm_high[code], point.pad_ohm_low[code] = high.tolist(), low.tolist()
-        point.pad_ohm[code] = ((high + low) / 2).tolist()
+    pads = pads_from(values)
+    for code in pads.ohm_high:
+        point.pad_ohm[code] = ((np.array(pads.ohm_high[code]) + pads.ohm_low[code]) / 2).tolist()
 
     if term_code is None:
         straight, swapped = point.trip_codes("term")
         term_code = live_code(straight, swapped) if None not in (straight, swapped) else CODES // 2
     point.pad_swing_term_code = int(term_code)
     for index, code in enumerate(int(round(code)) for code in values["pad_emphasis"]):
-        current = values["pad_base_a"][index] + values["pad_step_a"][0] * np.arange(CODES)
         load = differential_load_ohm(point.pad_ohm[code][term_code])
-        point.pad_current_a[code] = current.tolist()
-        point.pad_swing_mvppd[code] = (current * load * values["pad_swing_ratio"][index]).tolist()
+        point.pad_swing_mvppd[code] = (np.array(pads.current_a[code]) * load * values["pad_swing_ratio"][index]).tolist()
     point.check()
     return point
+
+
+def pads_from(values):
+    legs = Legs(values["pad_drops_v"], values["pad_rsil_ohm"], values["pad_switch_ohm"])
+    pads = Pads({}, {}, {})
+    for index, code in enumerate(int(round(code)) for code in values["pad_emphasis"]):
+        high, low = (legs.side_ohm(drop) for drop in values["pad_level_drops_v"][index])
+        pads.ohm_high[code], pads.ohm_low[code] = high.tolist(), low.tolist()
+        current = values["pad_base_a"][index] + values["pad_step_a"][0] * np.arange(CODES)
+        pads.current_a[code] = current.tolist()
+    return pads
 
 
 def box(vcc):

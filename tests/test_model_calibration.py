@@ -176,15 +176,16 @@ def test_the_fit_needs_four_points():
 # replica against pads
 
 def test_gaps_read_the_pads_against_the_replicas():
-    point = model().at(-40, 2.5)
+    fitted = model()
+    point, pads = fitted.at(-40, 2.5), fitted.pads(-40, 2.5)
     code = 26
-    point.pad_ohm_high[0][code] = point.replica_ohm[code] / 4 * 1.04
-    point.pad_ohm_low[0][code] = point.replica_ohm[code] / 4 * 0.98
-    high, low = point.term_gap_pct(code, 0)
+    pads.ohm_high[0][code] = point.replica_ohm[code] / 4 * 1.04
+    pads.ohm_low[0][code] = point.replica_ohm[code] / 4 * 0.98
+    high, low = pads.term_gap_pct(point, code, 0)
     assert high == pytest.approx(4.0)
     assert low == pytest.approx(-2.0)
-    point.pad_current_a[0][code] = 8 * point.swing_current_a[0][code] * 0.97
-    assert point.swing_gap_pct(code, 0) == pytest.approx(-3.0)
+    pads.current_a[0][code] = 8 * point.swing_current_a[0][code] * 0.97
+    assert pads.swing_gap_pct(point, code, 0) == pytest.approx(-3.0)
 
 
 def test_pad_swing_follows_the_termination_code():
@@ -216,6 +217,7 @@ def test_point_survives_its_file(tmp_path):
     lambda data: data.pop("rref_ohm"),
     lambda data: data["swing_current_a"]["0"].__setitem__(3, float("nan")),
     lambda data: data["threshold_load_ohm"].__setitem__(5, -1.0),
+    lambda data: data.__setitem__("rref_ohm", -200.0),
     lambda data: data.__setitem__("replica_ohm", "many"),
 ])
 def test_garbled_point_fails(tmp_path, change):
@@ -226,6 +228,14 @@ def test_garbled_point_fails(tmp_path, change):
     path.write_text(json.dumps(data))
     with pytest.raises(cal.CalibrationError):
         cal.CalibrationPoint.load(path)
+
+
+def test_shorted_rref_is_a_point_the_logic_meets(tmp_path):
+    path = tmp_path / "point.json"
+    point = model().at(27, 2.45)
+    point.rref_ohm = 0.0
+    point.save(path)
+    assert cal.CalibrationPoint.load(path).expected_codes(0, 30) == (None, None)
 
 
 def test_cut_file_fails(tmp_path):
