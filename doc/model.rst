@@ -1,8 +1,10 @@
 Link model
 ==========
 
-The model is not built yet, and it stands on the pending list. This page holds the rules it
-must follow, so that the transistor lane and the model agree within 20 % on the far-end eye.
+The link model is a Python package (``model/``). Its calibration part is built and is described
+below. The channel and transmitter parts are not built yet and stand on the pending list, and
+this page holds the rules they must follow, so that the transistor lane and the model agree
+within 20 % on the far-end eye.
 
 Channel
 -------
@@ -27,3 +29,100 @@ edge, while a sum of step responses lets the old pulse cancel part of the new on
 pair as a state, limited by the tail current, and add the resulting current to the main pair's
 superposition. The check against the driver uses a 1010 pattern and isolated bits at every
 corner.
+
+Calibration
+-----------
+
+``model/calibration.py`` stands for the analog side of the calibration loops at one corner. It
+has two paths that are fitted apart from each other, because the replicas never see exactly
+what the pads get:
+
+* the replica path, which is what the comparators see: ``term_replica`` against rref, the swing
+  replica's tail current into its load, and the threshold DAC's current into its own load;
+* the pad path, which is what the line sees: each termination side's small-signal resistance at
+  the pads' DC levels, the current that the data switches between the pads, and the pads'
+  settled swing.
+
+Both come from DC decks at the corner, each at the four points of a box: both temperature ends
+(-40 and 105 C) and the corner's vcc and 5 % below (vdd falls by the same fraction). ``Model.at(temp,
+vcc)`` blends the four fits bilinearly, so a point anywhere in the box costs a few milliseconds and
+moves smoothly with temperature and supply. This is what the training bench sweeps.
+
+A termination side is the fixed leg plus six binary legs, each an rsil in series with its
+HV PMOS switch. For the pad path we measure every leg's two parts apart, as small-signal
+resistances at six drops below vcc (0.4 to 1.15 V), from ``term_legs.sp``. A side at code c and
+drop d is then
+
+.. code-block:: text
+
+   R(c, d) = 1 / (G_f(d) + sum_k bit_k(c) G_k(d)),    G_k(d) = 1 / (r_rsil,k + r_switch,k(d))
+
+which is exact for a small-signal reading, because each leg only sees its own drop. The drop is
+where each pad sits with the data high and low, taken from the output stage at DC
+(``stage_dc.sp``). The replica tables come from the calibration cells' own decks at every trial
+code. They are fitted the same way (fixed leg plus binary legs, in conductance) and what the legs
+do not explain is kept code by code as a ratio, so the fit returns the measured table exactly at
+each point of the box. The replica legs are not split into rsil and switch, because their decks
+give only the whole replica.
+
+Between the box's points the model blends resistances, not conductances. rsil moves by 3100
+ppm/K, so a leg is about 1.45 times as high at 105 C as at -40 C, and a blend of conductances would
+sit 3 to 4 % low in the middle of the range.
+
+The swing replica's current is a base for each emphasis code plus six bit weights that are the
+same at every emphasis code. The base at code 7 less the base at code 0 is the slices' share (the
+keep and compensation units that the live emphasis code switches). The pads' switched current is
+fitted from three DC runs of the output stage at each point (DAC codes 24 and 40 at emphasis 0,
+and 32 at emphasis 7), as a base for each emphasis code and one step per DAC code. The pads'
+swing follows from that current through both terminations against the 100 ohm far end, scaled
+by what the run itself measured.
+
+The CalibrationPoint that the logic reads is the replica path (for its decisions) with the pad
+path's termination and swing beside it. The pads' own tables at the high and the low pad, and their
+switched current, are carried beside the point (``Pads``), because they feed the gap below and not
+the logic.
+
+Replica-to-pad gap
+~~~~~~~~~~~~~~~~~~
+
+The calibration loops trim the replicas, and the line gets the pads. The model carries the
+difference as two figures, printed at every fitted point by ``benches/calibrate.py``:
+
+==================  ==========================================================================
+Figure              Definition
+==================  ==========================================================================
+termination gap     a pad side's small-signal ohms at its DC level, against the replica's chord
+                    resistance at its own drop divided by 4, at the live termination code; for the
+                    high pad and the low pad, at emphasis codes 0 and 7
+swing gap           the current that the data switches between the pads, against 8 times the swing
+                    replica's tail current, at the live DAC code
+==================  ==========================================================================
+
+A positive termination gap means the pad reads higher than the replica says. A positive swing
+gap means the pads get more current than the replica carries, so the pads swing above the target.
+
+Inside the box
+~~~~~~~~~~~~~~
+
+A nominal run whose own temperature lies inside the box (tt at 27 C) runs the same decks once
+more at its own point and prints how far the blend sits from them at the live codes (``fit
+check``). At the slow and fast corners the run's own point is a corner of the box, so the blend
+is the measurement there.
+
+Mismatch samples
+~~~~~~~~~~~~~~~~
+
+A mismatch sample takes its point from the decks at its own temperature and vcc alone, with no
+fit, so a sample costs one point of decks and the logic. Note that every deck draws its own
+mismatch. The live termination in the output stage, the termination in ``term_ohm.sp`` and the
+legs in ``term_legs.sp`` are different instances, so the samples show the spread of each, not one
+chip with one set of devices. One comparator cell serves both loops, so both take its offset.
+
+Tests
+~~~~~
+
+``tests/test_model_calibration.py`` checks the trackers' trip codes and the logic's rounding,
+the sign of each comparator input, an offset in both signs, the leg fit against known legs, the
+resistance blend mid-way, the gap in both directions and a point file that is cut, garbled or
+out of range. ``tests/test_calibrate.py`` checks the leg readings, the headers at other
+temperatures and supplies, and the flow with stand-in points.
