@@ -2,9 +2,10 @@ Blocks bench
 ============
 
 The blocks bench measures the output stage on its own at one corner and temperature, as the lane
-wires it: the bias cell from 100 uA, every code bit through its own code_shift, the predriver fed
-through the final mux's 50 ohm loads with 15 ps edges (10 to 90 %), the driver at modulation code
-32, the termination, the pad inductor and a pad cell on each side. Where a figure is taken through
+wires it, at the codes that the logic finds on the calibration model: the bias cell from 100 uA,
+every code bit through its own code_shift, the predriver fed through the final mux's 50 ohm loads
+with 15 ps edges (10 to 90 %), the driver, the termination, the pad inductor and a pad cell on
+each side. Where a figure is taken through
 the channel, the channel model and the far end follow the pads as in the lane (a pad cell on each
 far-end line and 50 ohm a side to a 10 pF centre tap).
 
@@ -15,6 +16,23 @@ runs it and reads what it printed and wrote. The output stage itself sits in
 ``output_stage.inc`` and the channel with the far end in ``far_end.inc``, so that no two decks
 can differ there. ``benches/return_loss.py``, the spread sweep behind ``make return_loss``, builds
 its cases from the same return-loss and inductor decks.
+
+Codes
+-----
+
+The bench starts with ``benches/calibrate.py``, which the lane calls too. It runs the replica and
+comparator decks and the pad decks below at the four points of the box (-40 and 105 C, the
+corner's vcc and 5 % below), fits the calibration model (``doc/model.rst``), writes the
+CalibrationPoint for the run's own temperature and vcc into the run folder and runs the logic's
+bring-up in Icarus against it, once with the emphasis register at 0 and once at 7. The swing is
+calibrated at the emphasis code it runs at, so the two bring-ups can end on different DAC codes.
+The bench prints the trip codes, the live codes, the codes that ideal trackers would find on the
+same point, the replica-to-pad gap and the CPU on stderr. A bring-up that ends with a fault or
+with data disabled fails the bench.
+
+Every figure that a row judges is taken at the live codes: the termination code and the DAC code
+found at emphasis code 0 for the transients and the return loss, and each emphasis code's own DAC
+code for the calibrated swing.
 
 Decks
 -----
@@ -30,6 +48,11 @@ Deck                        What it does                                        
 ``launch.sp``               4 UI of zeros, 16 of ones, 16 of zeros, 10 UI of 1010, through the   4
                             channel, 4 ps time step
 ``tone.sp``                 2 UI of zeros and 10 UI of 1010, the last part of ``launch.sp``      6
+``stage_dc.sp``             the output stage and far end at DC, data held high and then low      2, and 3 a box point
+``term_ohm.sp``             four terminations at one code, small-signal at 1 MHz, each side at   1
+                            its own DC level below vcc
+``term_legs.sp``            the termination's legs one at a time at six drops below vcc, rsil    1 a box point
+                            and switch read apart at the node between them
 ==========================  ===================================================================  ========================
 
 The decks run by hand at the typical corner. The kit's ``.spiceinit`` puts its model folder on
