@@ -67,15 +67,27 @@ inductor decks their figures.
 Figures
 -------
 
-The bench picks the termination code that calibration would find, the one whose resistance is
-nearest 50 ohm a side in the termination deck. The replica and comparator are not built yet, so
-this stands in for them. The return-loss row takes that code, and the lane's code (26) and the
+The return-loss row takes the live termination code, and the lane's former code (26) and the
 50 ohm codes of the fast corner at -40 C (6) and the slow corner at 105 C (53) are run beside it.
-The transient runs take the calibrated code too, with the lane's hand-set modulation code (32).
+
+The termination and swing rows come from DC decks. ``stage_dc.sp`` gives each side's DC level at
+the termination cell (stp, stn, behind the pad inductor) with the data held high and then low,
+at emphasis codes 0 and 7, and ``term_ohm.sp`` reads each side's small-signal resistance at the
+live code at each of those levels. That makes eight values of ``term_ohm``, each printed on its
+own line, because each value printed under a name is judged. The swing is the pads' differential
+level with the data high less that with the data low. Its target is 20 mVppd times the threshold
+code, 600 mVppd at the reset value 30, with 50 ohm a side and the 100 ohm far end, which is a DC
+definition. The launch deck's settled swing is not: its runs of ones and zeros last 1 ns, and the
+channel's round trip is about 4 ns, so its levels are set by the line and the pattern before,
+not by the far end. The bench prints the difference (``swing_dc_launch_gap_pct``).
 
 ============================  ======================================================================  ===============
 Figure                        Definition                                                              Row
 ============================  ======================================================================  ===============
+``term_ohm``                  each side's small-signal resistance at the live code, at both pads'     termination,
+                              DC levels and emphasis codes 0 and 7, eight values                      termination_mismatch
+``swing_err_pct``             the pads' DC swing against 20 mVppd x threshold code, at emphasis       swing_accuracy,
+                              codes 0 and 7, each at its own live DAC code, two values                swing_mismatch
 ``swing_mvppd``               settled pad swing at emphasis code 0, last 3.5 UI of each 16 UI run     launch_swing
 ``boost_max_db``              8 GHz amplitude at the pads over the last three 1010 periods, code 7    boost_range
                               against code 0
@@ -98,6 +110,11 @@ Figure                        Definition                                        
 ``main_vbc_max_v``            worst V_BC of the main cells over the same runs
 ``slice_vbc_max_v``           the same for the emphasis slices
 ``main_tail_min_v``           lowest main tail node over the same runs
+``term_ohm_min``, ``_max``     lowest and highest of the eight ``term_ohm`` values
+``swing_dc_e0_mvppd``         the pads' DC swing at emphasis code 0 (``_e7`` at code 7)
+``modulation_code_e0``        the live DAC code found at emphasis code 0 (``_e7`` at code 7), beside
+                              ``termination_code_calibrated``, the live termination code
+``swing_dc_launch_gap_pct``   DC swing at emphasis code 0 against ``swing_mvppd``
 ``cpu_s``                     CPU seconds of the bench and its ngspice runs
 ============================  ======================================================================  ===============
 
