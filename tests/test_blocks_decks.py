@@ -14,7 +14,7 @@ HEADER = ["* test header", ".param vdd=1.2 vcc=2.5"]
 
 def test_every_deck_is_there():
     assert DECKS == ["inductor.sp", "launch.sp", "pad.sp", "return_loss.sp", "stage_dc.sp", "term_legs.sp", "term_ohm.sp",
-                     "termination_codes.sp", "tone.sp"]
+                     "term_replica.sp", "termination_codes.sp", "tone.sp"]
 
 
 @pytest.mark.parametrize("name", DECKS)
