@@ -444,7 +444,7 @@ def main():
                               f"swing {codes['swing_fault']} and data_en {codes['data_en']}")
     termination, modulation = found[0]["term_code"], found[0]["mod_code"]
     if arguments.stress_spread:
-        stress_spread(folder, termination, found[7]["mod_code"])
+        stress_spread(folder, termination, modulation)
         return
 
     cases, errors, figures = calibrated_dc(folder, header_at(temp, vcc), vcc, found)
