@@ -170,9 +170,11 @@ def replica_point(folder, header, label, emphasis_codes=EMPHASIS_CODES):
     return tables, {"term": offset, "swing": offset, "decision_time_s": decision_time}
 
 
-def fitted_point(folder, header, label, vcc):
-    """Everything the model fits at one point of the box."""
+def fitted_point(folder, header, label, vcc, pads=True):
+    """Everything the model fits at one point of the box; without pads, the replica path alone."""
     tables, offsets = replica_point(folder, header, f"{label}_replica")
+    if not pads:
+        return cal.Parameters.fit(tables, offsets), offsets
     legs = pad_legs(folder, header, f"{label}_legs")
     side = legs.side_ohm(0.7)
     term_code = int(np.argmin(np.abs(side - cal.SIDE_OHM)))
@@ -191,9 +193,9 @@ def fit(folder, header_at, vcc):
     return cal.Model(spice.corner()["name"], points), comparators
 
 
-def direct(folder, header, temp, vcc, label="direct"):
-    """A CalibrationPoint and its pads from decks at (temp, vcc) alone, with no fit: for mismatch samples."""
-    parameters, comparators = fitted_point(folder, header, label, vcc)
+def direct(folder, header, temp, vcc, label="direct", pads=True):
+    """A CalibrationPoint and its pads from decks at (temp, vcc) alone, with no fit."""
+    parameters, comparators = fitted_point(folder, header, label, vcc, pads)
     point = cal.point_from(spice.corner()["name"], temp, vcc, parameters.values)
     return point, cal.pads_from(parameters.values), {(temp, vcc): comparators}
 
@@ -224,7 +226,7 @@ def codes(folder, header_at, temp, vcc, sample=False):
     folder = Path(folder) / NAME
     folder.mkdir(parents=True, exist_ok=True)
     if sample:
-        point, pads, comparators = direct(folder, header_at(temp, vcc), temp, vcc)
+        point, pads, comparators = direct(folder, header_at(temp, vcc), temp, vcc, pads=False)
         model = None
     else:
         model, comparators = fit(folder, header_at, spice.corner()["vcc"])

@@ -112,8 +112,9 @@ is the measurement there.
 Mismatch samples
 ~~~~~~~~~~~~~~~~
 
-A mismatch sample takes its point from the decks at its own temperature and vcc alone, with no
-fit, so a sample costs one point of decks and the logic. Note that every deck draws its own
+A mismatch sample takes its point from the replica and comparator decks at its own temperature
+and vcc alone, with no fit and no pad path, so a sample costs one point of those decks, the logic
+and the blocks bench's own DC decks at the live codes. Note that every deck draws its own
 mismatch. The live termination in the output stage, the termination in ``term_ohm.sp`` and the
 legs in ``term_legs.sp`` are different instances, so the samples show the spread of each, not one
 chip with one set of devices. One comparator cell serves both loops, so both take its offset.

@@ -310,8 +310,11 @@ class Parameters:
     values: dict
 
     @classmethod
-    def fit(cls, replica, offsets, legs, pad_runs, vcc):
-        """From the replica decks' tables, the comparator offsets, the termination legs and the pad runs."""
+    def fit(cls, replica, offsets, legs=None, pad_runs=None, vcc=None):
+        """From the replica decks' tables, the comparator offsets, the termination legs and the pad runs.
+
+        Without legs and pad runs the point holds the replica path alone.
+        """
         found = {}
         for name in ("replica_ohm", "swing_load_ohm", "threshold_load_ohm"):
             found[name + "_legs"], found[name + "_rest"] = fit_code_table(replica[name], conductance=True)
@@ -340,6 +343,10 @@ class Parameters:
         found["term_offset_v"] = _finite([offsets["term"]], "term offset")
         found["swing_offset_v"] = _finite([offsets["swing"]], "swing offset")
 
+        if legs is None and pad_runs is None:
+            return cls(found)
+        if legs is None or not pad_runs or vcc is None:
+            raise CalibrationError("the pad path needs the legs, the pad runs and vcc together")
         found["pad_drops_v"] = _finite(legs.drops_v, "leg drops")
         found["pad_rsil_ohm"] = _finite(legs.rsil_ohm, "leg rsil", positive=True)
         found["pad_switch_ohm"] = _finite(legs.switch_ohm, "leg switches", positive=True)
@@ -461,6 +468,9 @@ def point_from(corner, temp, vcc, values, term_code=None):
         threshold_current_a=code_table(values["threshold_current_a_bits"], values["threshold_current_a_rest"]).tolist(),
         term_offset_v=float(values["term_offset_v"][0]), swing_offset_v=float(values["swing_offset_v"][0]))
 
+    if "pad_emphasis" not in values:
+        point.check()
+        return point
     pads = pads_from(values)
     for code in pads.ohm_high:
         point.pad_ohm[code] = ((np.array(pads.ohm_high[code]) + pads.ohm_low[code]) / 2).tolist()
@@ -477,6 +487,8 @@ def point_from(corner, temp, vcc, values, term_code=None):
 
 
 def pads_from(values):
+    if "pad_emphasis" not in values:
+        return Pads({}, {}, {})
     legs = Legs(values["pad_drops_v"], values["pad_rsil_ohm"], values["pad_switch_ohm"])
     pads = Pads({}, {}, {})
     for index, code in enumerate(int(round(code)) for code in values["pad_emphasis"]):

@@ -111,10 +111,13 @@ def stand_in(monkeypatch):
 
     ran = []
 
-    def fitted_point(folder, header, label, vcc):
-        ran.append(label)
+    def fitted_point(folder, header, label, vcc, pads=True):
+        ran.append(label if pads else f"{label} replicas")
         scale = 1.0 if "-40" in " ".join(header) else 1.45
-        return synthetic.parameters(vcc, scale), {"term": 0.0, "swing": 0.0, "decision_time_s": 2e-9}
+        offsets = {"term": 0.0, "swing": 0.0, "decision_time_s": 2e-9}
+        if not pads:
+            return cal.Parameters.fit(synthetic.replica(scale), offsets), offsets
+        return synthetic.parameters(vcc, scale), offsets
 
     def bring_up(path, folder, emphasis):
         point = cal.CalibrationPoint.load(path)
@@ -141,8 +144,9 @@ def test_nominal_run_fits_the_box_and_checks_inside_it(monkeypatch, tmp_path):
 def test_sample_runs_one_point(monkeypatch, tmp_path):
     ran = stand_in(monkeypatch)
     found = calibrate.codes(tmp_path, calibrate.header_for, 27, 2.5, sample=True)
-    assert ran == ["direct"]
+    assert ran == ["direct replicas"]
     assert found["model"] is None
+    assert found["point"].pad_ohm == {} and found[0]["term_code"] is not None
 
 
 def test_run_at_a_box_point_needs_no_check(monkeypatch, tmp_path):

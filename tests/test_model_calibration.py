@@ -259,3 +259,12 @@ def test_swing_error_in_both_directions():
 def test_swing_error_refuses_garbled_input(swing, threshold):
     with pytest.raises(cal.CalibrationError):
         cal.swing_error_pct(swing, threshold)
+
+
+def test_replica_path_alone_gives_a_point_without_pads():
+    values = cal.Parameters.fit(replica(), {"term": 0.0, "swing": 0.0}).values
+    point = cal.point_from("test", 27, 2.5, values)
+    assert point.pad_ohm == {} and point.pad_swing_mvppd == {}
+    assert point.expected_codes(0, 30)[0] is not None
+    with pytest.raises(cal.CalibrationError):
+        cal.Parameters.fit(replica(), {"term": 0.0, "swing": 0.0}, legs(), None, 2.5)
