@@ -714,3 +714,25 @@ Part-select of a function call
    Icarus rejects ``next_group(state)[63:57]`` as a syntax error, although Verilator and Yosys
    accept it. The generator now assigns the function's result to a signal and takes the slice
    from that.
+
+Calibration model and blocks bench
+----------------------------------
+
+DC swing against the launch deck (open)
+   The pads' swing from two DC operating points (data held high, then low) came out 5.4 to 5.9 %
+   below the launch deck's settled swing at tt (678 against 717 mVppd at termination code 28 and
+   DAC code 33, 691 against 732 at codes 24 and 32, schematic), against the 1 % we wanted
+   between them. The launch deck's runs of ones and zeros last 1 ns, and after a step the pads
+   keep falling towards the DC level for much longer than the channel's 4 ns round trip: a
+   held step at tt read 378.7, 366.8, 360.8 and 354.6 mV at 1, 3, 6 and 13 ns, against 345.6 mV
+   at DC. The line's low-frequency loss sets the early level, not the far end. The swing target
+   is a DC definition (50 ohm a side and the 100 ohm far end), so swing_err_pct takes the DC
+   swing, and the bench prints the difference as swing_dc_launch_gap_pct. The launch row keeps
+   the transient swing.
+
+Point file grew past the logic's cases
+   Extra tables in the CalibrationPoint (each pad's own resistance and the pads' switched
+   current) broke the logic bench's check that its synthetic points are what their generator
+   writes, and a shorted rref (0 ohm), which the logic must meet, failed the point's own check.
+   The point keeps the fields that the logic reads, the pads' own tables sit beside it in a
+   ``Pads`` object, and a resistance of 0 ohm now loads while a negative one fails.
