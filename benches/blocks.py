@@ -412,6 +412,9 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--temp", type=float, help="temperature in C, outside sign-off (default: the corner's)")
     parser.add_argument("--seed", type=int, help="mismatch sample with this seed, outside sign-off")
+    parser.add_argument("--workers", type=int, default=1, help="calibration's box points run side by side (default 1)")
+    parser.add_argument("--dc-only", action="store_true",
+                        help="only the calibration and the DC decks at the found codes, outside sign-off")
     parser.add_argument("--stress-spread", action="store_true",
                         help="only the output cells' stress at code 7 over the inductor's spread, outside sign-off")
     arguments = parser.parse_args()
@@ -435,7 +438,7 @@ def main():
     def header_at(at_temp, at_vcc):
         return calibrate.header_for(at_temp, at_vcc, arguments.seed)
 
-    found = calibrate.codes(folder, header_at, temp, vcc, sample=sample)
+    found = calibrate.codes(folder, header_at, temp, vcc, sample=sample, workers=arguments.workers)
     calibrate.report(found)
     for emphasis in calibrate.EMPHASIS_CODES:
         codes = found[emphasis]
@@ -450,7 +453,7 @@ def main():
     cases, errors, figures = calibrated_dc(folder, header_at(temp, vcc), vcc, found)
     figures.update({"termination_code_calibrated": termination, "modulation_code_e0": modulation,
                     "modulation_code_e7": found[7]["mod_code"]})
-    if not sample:
+    if not (sample or arguments.dc_only):
         figures.update(return_loss_figures(folder, termination, modulation))
         figures.update(pad_figures(folder))
         figures.update(inductor_figures(folder))

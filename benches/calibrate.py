@@ -6,6 +6,7 @@ import os
 import re
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -27,6 +28,8 @@ PAD_RUNS = ((0, 24), (0, 40), (7, 32))
 STAGE_CELLS = ["bias", "code_shift", "pad", "pad_inductor", "predriver", "driver", "termination"]
 TERMINATION_CELLS = ["code_shift", "termination"]
 NOMINAL_INDUCTOR = dict(lscale=1, cscale=1, q=0, dout="153u", width="15u")
+# the pads' mean drop below vcc, where the replicas are fed
+MEAN_DROP = 0.7
 
 
 class CalibrateError(RuntimeError):
@@ -159,38 +162,57 @@ def term_ohm(folder, header, label, term_code, drops):
 
 # the replica path, from the calibration cells' own decks
 
-def replica_point(folder, header, label, emphasis_codes=EMPHASIS_CODES):
+def replica_point(folder, header, label, term_code, emphasis_codes=EMPHASIS_CODES):
+    """The replica tables, with the swing replica and threshold at term_code, and the comparator's figures."""
     try:
-        from replicas import comparator_figures, replica_tables
+        from replicas import ReplicaError, comparator_figures, replica_tables
     except ImportError as error:
         raise CalibrateError(f"the replica and comparator benches are missing: {error}") from None
-    tables = replica_tables(folder, header, label, list(range(cal.CODES)), list(emphasis_codes))
-    offset, decision_time = comparator_figures(folder, header, label)
+    try:
+        tables = replica_tables(folder, header, label, [term_code], list(emphasis_codes))
+        comparator = comparator_figures(folder, header, label)
+    except ReplicaError as error:
+        raise CalibrateError(f"{label}: {error}") from None
     # one comparator cell serves both loops, so both take its offset
-    return tables, {"term": offset, "swing": offset, "decision_time_s": decision_time}
+    return tables, {"term": comparator["offset_v"], "swing": comparator["offset_v"],
+                    "decision_time_s": comparator["decision_time_s"]}
 
 
 def fitted_point(folder, header, label, vcc, pads=True):
-    """Everything the model fits at one point of the box; without pads, the replica path alone."""
-    tables, offsets = replica_point(folder, header, f"{label}_replica")
+    """Everything the model fits at one point of the box; without pads, the replica path alone.
+
+    Each point runs in a folder of its own, so that points can run side by side. The swing replica
+    runs at the termination code that the termination's legs put nearest 50 ohm at the pads' mean
+    drop. Its loads are read at every code, so only its tail's headroom sees that code.
+    """
+    folder = Path(folder) / label
+    folder.mkdir(parents=True, exist_ok=True)
+    legs = pad_legs(folder, header, f"{label}_legs")
+    term_code = int(np.argmin(np.abs(legs.side_ohm(MEAN_DROP) - cal.SIDE_OHM)))
+    tables, offsets = replica_point(folder, header, f"{label}_replica", term_code)
+    offsets["swing_term_code"] = term_code
     if not pads:
         return cal.Parameters.fit(tables, offsets), offsets
-    legs = pad_legs(folder, header, f"{label}_legs")
-    side = legs.side_ohm(0.7)
-    term_code = int(np.argmin(np.abs(side - cal.SIDE_OHM)))
     runs = [pad_run(folder, header, f"{label}_stage_e{emphasis}_m{mod}", emphasis, term_code, mod)
             for emphasis, mod in PAD_RUNS]
     return cal.Parameters.fit(tables, offsets, legs, runs, vcc), offsets
 
 
-def fit(folder, header_at, vcc):
-    """The model over the box at this corner, and the comparator figures at each point."""
-    points, comparators = {}, {}
-    for temp, supply in cal.box(vcc):
-        label = f"fit_t{temp:g}_v{supply:g}"
-        points[(temp, supply)], comparators[(temp, supply)] = fitted_point(folder, header_at(temp, supply), label,
-                                                                           supply)
-    return cal.Model(spice.corner()["name"], points), comparators
+def fit(folder, header_at, vcc, extra=None, workers=1):
+    """The model over the box at this corner and the comparator figures at each point.
+
+    extra is an optional (temp, vcc) whose own point runs beside the box's, for the fit check.
+    """
+    jobs = {(temp, supply): (f"fit_t{temp:g}_v{supply:g}", True) for temp, supply in cal.box(vcc)}
+    if extra is not None:
+        jobs[("check", *extra)] = ("check", True)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {key: pool.submit(fitted_point, folder, header_at(*key[-2:]), label, key[-1], pads)
+                   for key, (label, pads) in jobs.items()}
+        done = {key: future.result() for key, future in futures.items()}
+    checked = done.pop(("check", *extra), None) if extra is not None else None
+    model = cal.Model(spice.corner()["name"], {key: parameters for key, (parameters, _) in done.items()})
+    return model, {key: comparator for key, (_, comparator) in done.items()}, checked
 
 
 def direct(folder, header, temp, vcc, label="direct", pads=True):
@@ -217,33 +239,36 @@ def bring_up(point_path, folder, emphasis):
     return found
 
 
-def codes(folder, header_at, temp, vcc, sample=False):
+def codes(folder, header_at, temp, vcc, sample=False, workers=1):
     """The live codes that the logic finds on the model at (temp, vcc), at emphasis codes 0 and 7.
 
-    header_at(temp, vcc) gives the model lines. A mismatch sample takes its point from decks at
-    (temp, vcc) alone; a nominal run fits the box and reads the point from the fit.
+    header_at(temp, vcc) gives the model lines. A mismatch sample takes its point from the replica
+    and comparator decks at (temp, vcc) alone; a nominal run fits the box and reads the point from
+    the fit. Up to workers points of the box run side by side.
     """
     folder = Path(folder) / NAME
     folder.mkdir(parents=True, exist_ok=True)
+    check = None
     if sample:
         point, pads, comparators = direct(folder, header_at(temp, vcc), temp, vcc, pads=False)
         model = None
     else:
-        model, comparators = fit(folder, header_at, spice.corner()["vcc"])
+        # Inside the box the point is a blend, so the same decks run once more at (temp, vcc) to
+        # show what the blend misses there.
+        inside = (temp, vcc) not in cal.box(spice.corner()["vcc"])
+        model, comparators, checked = fit(folder, header_at, spice.corner()["vcc"], (temp, vcc) if inside else None,
+                                          workers)
         point, pads = model.at(temp, vcc), model.pads(temp, vcc)
+        if checked is not None:
+            check = cal.point_from(spice.corner()["name"], temp, vcc, checked[0].values)
     path = folder / "calibration_point.json"
     point.save(path)
 
-    found = {"point": point, "pads": pads, "model": model, "comparators": comparators, "path": path, "check": None}
-    # Inside the box the point is a blend, so the same decks run once more at (temp, vcc) to show
-    # what the blend misses there.
-    if model is not None and (temp, vcc) not in model.points:
-        found["check"], _, _ = direct(folder, header_at(temp, vcc), temp, vcc, label="check")
+    found = {"point": point, "pads": pads, "model": model, "comparators": comparators, "path": path, "check": check}
     for emphasis in EMPHASIS_CODES:
         result = bring_up(path, folder, emphasis)
+        result["expected"] = point.expected_codes(emphasis, THRESHOLD)
         found[emphasis] = result
-        expected = point.expected_codes(emphasis, THRESHOLD)
-        result["expected"] = expected
     return found
 
 
@@ -272,7 +297,8 @@ def report(found, stream=sys.stderr):
                   file=stream)
     for (temp, vcc), comparator in sorted(found["comparators"].items()):
         print(f"comparator at {temp:g} C {vcc:g} V: offset {comparator['term'] * 1e3:+.3f} mV, decision in "
-              f"{comparator['decision_time_s'] * 1e9:.2f} ns", file=stream)
+              f"{comparator['decision_time_s'] * 1e9:.2f} ns; swing replica at termination code "
+              f"{comparator['swing_term_code']}", file=stream)
     if found["check"] is not None:
         print(fit_check(point, found["check"], found[0]["term_code"], found[0]["mod_code"]), file=stream)
     print(f"calibration CPU {cpu_s():.1f} s", file=stream)
@@ -303,13 +329,15 @@ def main():
     parser.add_argument("--temp", type=float, help="temperature in C (default: the corner's)")
     parser.add_argument("--vcc", type=float, help="vcc in V (default: the corner's)")
     parser.add_argument("--seed", type=int, help="mismatch sample with this seed, outside sign-off")
+    parser.add_argument("--workers", type=int, default=1, help="box points run side by side (default 1)")
     arguments = parser.parse_args()
     corner = spice.corner()
     temp = corner["temp"] if arguments.temp is None else arguments.temp
     vcc = corner["vcc"] if arguments.vcc is None else arguments.vcc
     seed = arguments.seed if arguments.seed is not None else os.environ.get("SIGNOFF_SEED")
     folder = spice.run_folder(NAME if seed is None else f"{NAME}_seed{seed}")
-    found = codes(folder, lambda t, v: header_for(t, v, arguments.seed), temp, vcc, sample=seed is not None)
+    found = codes(folder, lambda t, v: header_for(t, v, arguments.seed), temp, vcc, sample=seed is not None,
+                  workers=arguments.workers)
     report(found)
 
 

@@ -114,7 +114,7 @@ def stand_in(monkeypatch):
     def fitted_point(folder, header, label, vcc, pads=True):
         ran.append(label if pads else f"{label} replicas")
         scale = 1.0 if "-40" in " ".join(header) else 1.45
-        offsets = {"term": 0.0, "swing": 0.0, "decision_time_s": 2e-9}
+        offsets = {"term": 0.0, "swing": 0.0, "decision_time_s": 2e-9, "swing_term_code": 28}
         if not pads:
             return cal.Parameters.fit(synthetic.replica(scale), offsets), offsets
         return synthetic.parameters(vcc, scale), offsets
