@@ -413,14 +413,18 @@ def main():
     parser.add_argument("--temp", type=float, help="temperature in C, outside sign-off (default: the corner's)")
     parser.add_argument("--seed", type=int, help="mismatch sample with this seed, outside sign-off")
     parser.add_argument("--workers", type=int, default=1, help="calibration's box points run side by side (default 1)")
+    parser.add_argument("--own-point", action="store_true",
+                        help="calibrate from the replica decks at the run's own point alone, outside sign-off; at a "
+                             "corner of the fitted box this is the fitted point")
     parser.add_argument("--dc-only", action="store_true",
                         help="only the calibration and the DC decks at the found codes, outside sign-off")
     parser.add_argument("--stress-spread", action="store_true",
                         help="only the output cells' stress at code 7 over the inductor's spread, outside sign-off")
     arguments = parser.parse_args()
     folder_name = NAME
-    if "SIGNOFF_HEADER" in os.environ and (arguments.temp is not None or arguments.seed is not None):
-        raise BlocksError("--temp and --seed are for runs outside sign-off, where signoff sets both")
+    outside = (arguments.temp, arguments.seed, arguments.own_point or None, arguments.dc_only or None)
+    if "SIGNOFF_HEADER" in os.environ and any(value is not None for value in outside):
+        raise BlocksError("--temp, --seed, --own-point and --dc-only are for runs outside sign-off")
     if arguments.temp is not None:
         global TEMPERATURE
         TEMPERATURE = arguments.temp
@@ -438,7 +442,8 @@ def main():
     def header_at(at_temp, at_vcc):
         return calibrate.header_for(at_temp, at_vcc, arguments.seed)
 
-    found = calibrate.codes(folder, header_at, temp, vcc, sample=sample, workers=arguments.workers)
+    found = calibrate.codes(folder, header_at, temp, vcc, sample=sample or arguments.own_point,
+                            workers=arguments.workers)
     calibrate.report(found)
     for emphasis in calibrate.EMPHASIS_CODES:
         codes = found[emphasis]
