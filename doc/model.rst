@@ -69,6 +69,11 @@ Between the box's points the model blends resistances, not conductances. rsil mo
 ppm/K, so a leg is about 1.45 times as high at 105 C as at -40 C, and a blend of conductances would
 sit 3 to 4 % low in the middle of the range.
 
+The swing replica and the threshold run at one termination code, the code that the pad path's
+legs put nearest 50 ohm at 0.7 V of drop, because the replica deck takes its live code before the
+term loop has run. Their loads are read at every code, so that code only sets the swing replica's
+headroom.
+
 The swing replica's current is a base for each emphasis code plus six bit weights that are the
 same at every emphasis code. The base at code 7 less the base at code 0 is the slices' share (the
 keep and compensation units that the live emphasis code switches). The pads' switched current is
@@ -106,8 +111,11 @@ Inside the box
 
 A nominal run whose own temperature lies inside the box (tt at 27 C) runs the same decks once
 more at its own point and prints how far the blend sits from them at the live codes (``fit
-check``). At the slow and fast corners the run's own point is a corner of the box, so the blend
-is the measurement there.
+check``). At the slow and fast corners, and at -40 and 105 C at the corner's vcc, the run's own
+point is a corner of the box, and the fit returns the tables measured there. Outside sign-off,
+``benches/blocks.py --own-point`` therefore calibrates from the replica decks at its own point
+alone and finds the same codes at a box corner for a quarter of the cost. Box points can run side
+by side (``--workers``), each in a folder of its own.
 
 Mismatch samples
 ~~~~~~~~~~~~~~~~
