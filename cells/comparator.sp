@@ -23,39 +23,46 @@ xha a vss cap_cmim w=8u l=8u                       $ 100 fF
 xhb b vss cap_cmim w=8u l=8u
 
 * clock levels
-* The hold side's clock transistor is switched against a fixed reference on the track side, so
-* the tail changes sides without a gap. With both sides clocked, the shifted clock lines crossed
-* about 1 ns apart, the tail fell to 0 V and the latch lost its decision. The reference sits
-* 0.05 to 0.15 V above the data pair's emitters, and the clock's high 0.3 V above the reference.
-xdrt vcc cref vss rppd w=0.5u l=112.7u             $ 58 kohm over 42 kohm, 0.42 vcc
-xdrb cref vss vss rppd w=0.5u l=81.6u
-xdct ck cn vss rppd w=0.5u l=44.6u                 $ 23 kohm over 27 kohm, 0.54 vcc
-xdcb cn vss vss rppd w=0.5u l=52.4u
+* The clock pair is HV NMOS, because the inputs sit only 0.7 V under vcc and an HBT clock pair
+* under the data pair left the tail 0.1 to 0.15 V at -40 C, where the latch hardly tracked and
+* its decisions followed the last one. The hold side is switched against a fixed reference on the
+* track side, so the tail changes sides without a gap (two clocked sides crossed 1 ns apart and
+* the latch lost its decision).
+xdrt vcc cref vss rppd w=0.5u l=97.2u              $ 50 kohm over 50 kohm, 0.5 vcc
+xdrb cref vss vss rppd w=0.5u l=97.2u
+xdct ck cn vss rppd w=0.5u l=37u                   $ 19 kohm over 31 kohm, 0.62 vcc
+xdcb cn vss vss rppd w=0.5u l=60.2u
 xcn cn vss cap_cmim w=8u l=8u                      $ 100 fF, 1 ns edges
+xck1 track cref tail vss sg13_hv_nmos w=10u l=0.45u $ 0.15 V of overdrive at 250 uA, switched by 0.3 V
+xck2 hold cn tail vss sg13_hv_nmos w=10u l=0.45u
 
 * HBTs
 * Self-heating is off in every HBT of this cell. Each dissipates under 0.3 mW, a rise of a few
 * K, and with it on the transient stopped at clock edges on a NaN from the junction temperature.
-xck1 track cref tail vss npn13G2 Nx=1 selft=0      $ clock pair
-xck2 hold cn tail vss npn13G2 Nx=1 selft=0
 xqa om a track vss npn13G2 Nx=2 selft=0            $ data pair, Nx=2 for matching
 xqb op b track vss npn13G2 Nx=2 selft=0
 xla op om hold vss npn13G2 Nx=1 selft=0            $ hold pair
 xlb om op hold vss npn13G2 Nx=1 selft=0
+* Small keep currents so that the pair which the clock turns off never floats. With floating
+* emitters the transient stopped on a time step too small at clock edges. The hold side's is
+* the smaller, so the latch does not regenerate while it tracks.
+xktr track vss vss rhigh w=0.5u l=33.8u            $ 100 kohm, 10 uA
+xkho hold vss vss rhigh w=0.5u l=67.6u             $ 200 kohm, 7 uA
 
 * loads
 * They hang 0.1 V under vcc, because at the fast corner the data pair's emitters sit 1.6 V
 * under vcc and the off side would reach npn13G2's 1.6 V of V_CE.
-xrtop vcc top vss rppd w=1u l=1.8u                 $ 500 ohm, 0.1 V at 200 uA
-xrlp top op vss rppd w=1u l=5.7u                   $ 1.5 kohm, 0.3 V of swing
-xrlm top om vss rppd w=1u l=5.7u
+xrtop vcc top vss rppd w=1u l=1.8u                 $ 500 ohm, 0.12 V at 250 uA
+xrlp top op vss rppd w=1u l=4.5u                   $ 1.2 kohm, 0.3 V of swing at 250 uA
+xrlm top om vss rppd w=1u l=4.5u
 
 * tail from ibias
-* HV devices, because ibias rests near vcc while the bias cell's line charges.
-xbd ibias ibias vss vss sg13_hv_nmos w=5u l=1u m=4  $ 25 uA a finger
-xtail tail ibias vss vss sg13_hv_nmos w=5u l=1u m=8 $ 200 uA
-xbdec ibias vss cap_cmim w=10u l=10u               $ 150 fF
-cwib ibias vss 30f                                 $ current line from the bias cell
+xbd bd nbias vss vss sg13_lv_nmos w=1.34u l=0.5u m=4    $ 25 uA a finger, as the bias cell's reference
+xbc nbias ibias bd vss sg13_lv_nmos w=1.7u l=0.5u m=4   $ holds bd at 0.29 V
+xbs ibias nbias vss rppd w=1u l=11u                     $ 2.9 kohm, 0.29 V at 100 uA
+xbdec nbias vss cap_cmim w=10u l=10u                    $ 150 fF
+xtail tail nbias vss vss sg13_lv_nmos w=10u l=0.5u      $ one unit, 250 uA at 0.3 V of drain
+cwib ibias vss 30f                                      $ current line from the bias cell
 
 * decision to vdd
 * Dividers bring the latch outputs under 1.1 V, where an LV pair at vdd can take them, and two
@@ -64,13 +71,13 @@ xdpt op opd vss rppd w=0.5u l=120u                 $ 62 kohm over 38 kohm, 0.38 
 xdpb opd vss vss rppd w=0.5u l=74u
 xdmt om omd vss rppd w=0.5u l=120u
 xdmb omd vss vss rppd w=0.5u l=74u
-xna dm opd st vss sg13_lv_nmos w=2u l=0.5u
+xna dm opd st vss sg13_lv_nmos w=2u l=0.5u           $ the divided 0.11 V switches 25 uA fully
 xnb dp omd st vss sg13_lv_nmos w=2u l=0.5u
-xpm dm dm vdd vdd sg13_lv_pmos w=2u l=0.5u
+xpm dm dm vdd vdd sg13_lv_pmos w=2u l=0.5u           $ mirror load, 0.6 V under vdd at 12 uA
 xpp dp dm vdd vdd sg13_lv_pmos w=2u l=0.5u
 xst st iout vss vss sg13_hv_nmos w=5u l=1u         $ 25 uA
 xod iout iout vss vss sg13_hv_nmos w=5u l=1u       $ on the bias cell's PMOS line, so HV
-xi1p dpb dp vdd vdd sg13_lv_pmos w=1u l=0.13u
+xi1p dpb dp vdd vdd sg13_lv_pmos w=1u l=0.13u        $ small, the mirror node drives it
 xi1n dpb dp vss vss sg13_lv_nmos w=0.5u l=0.13u
 xi2p dec dpb vdd vdd sg13_lv_pmos w=2u l=0.13u     $ the logic's flip-flop and 20 fF of wire
 xi2n dec dpb vss vss sg13_lv_nmos w=1u l=0.13u
