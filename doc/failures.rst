@@ -734,8 +734,8 @@ Box fit stopped by the comparator at -40 C and 2.375 V (open)
    The first blocks run at tt with the whole box (``CORNER=tt python3 benches/blocks.py
    --workers 3``, schematic) stopped at the box point -40 C, 2.375 V, where the comparator deck's
    decisions turned three times over its input ramp, so no offset could be read there. The
-   other three points of the box and the fit check at 27 C gave their tables. The bench fails
-   there, as it must, and the runs below took each point's own decks (``--own-point``), which
+   other three points of the box and the fit check at 27 C had given their replica tables and
+   comparator figures by then. The bench fails there, as it must, and the runs below took each point's own decks (``--own-point``), which
    give the same codes as the fit at a corner of the box. The comparator at that point is still
    to be mended.
 
