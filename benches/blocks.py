@@ -443,7 +443,7 @@ def main():
         return calibrate.header_for(at_temp, at_vcc, arguments.seed)
 
     found = calibrate.codes(folder, header_at, temp, vcc, sample=sample or arguments.own_point,
-                            workers=arguments.workers)
+                            workers=arguments.workers, pads=not sample)
     calibrate.report(found)
     for emphasis in calibrate.EMPHASIS_CODES:
         codes = found[emphasis]

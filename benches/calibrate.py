@@ -239,18 +239,19 @@ def bring_up(point_path, folder, emphasis):
     return found
 
 
-def codes(folder, header_at, temp, vcc, sample=False, workers=1):
+def codes(folder, header_at, temp, vcc, sample=False, workers=1, pads=None):
     """The live codes that the logic finds on the model at (temp, vcc), at emphasis codes 0 and 7.
 
     header_at(temp, vcc) gives the model lines. A mismatch sample takes its point from the replica
     and comparator decks at (temp, vcc) alone; a nominal run fits the box and reads the point from
-    the fit. Up to workers points of the box run side by side.
+    the fit. Up to workers points of the box run side by side. pads asks for the pad path at a
+    sample's point too, so that the replica-to-pad gap is printed there.
     """
     folder = Path(folder) / NAME
     folder.mkdir(parents=True, exist_ok=True)
     check = None
     if sample:
-        point, pads, comparators = direct(folder, header_at(temp, vcc), temp, vcc, pads=False)
+        point, pads, comparators = direct(folder, header_at(temp, vcc), temp, vcc, pads=bool(pads))
         model = None
     else:
         # Inside the box the point is a blend, so the same decks run once more at (temp, vcc) to
