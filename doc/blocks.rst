@@ -146,10 +146,90 @@ after 8 UI of 1010 instead of 4.
 Results
 -------
 
-Schematic, with the redesigned output stage and the per-block bias, from
+Calibrated figures
+~~~~~~~~~~~~~~~~~~
+
+Schematic, from ``CORNER=NAME python3 benches/blocks.py --own-point`` at tt 27 C and slow 105 C
+(every deck), ``--own-point --dc-only --temp T`` at the other points, and ``--seed N`` for the
+mismatch samples, all outside sign-off. Every point here is a corner of its own box except tt at
+27 C, so the codes are those that the fit gives there (``doc/model.rst``). The whole-box run at tt
+stopped at the comparator (below). The termination values are the eight ``term_ohm`` cases. The
+gaps compare the pads with the replicas at the live codes, at emphasis codes 0 and 7: the
+termination at the high pad and at the low pad against a quarter of term_replica, then the pads'
+switched current against eight times the swing replica's.
+
+==========  ====  =========  ============  =============  ======================  ===============  ===============  =====
+Point       term  DAC e0/e7  term_ohm      swing_err_pct  DC swing e0/e7 (mVppd)  gap e0 (%)       gap e7 (%)       CPU s
+==========  ====  =========  ============  =============  ======================  ===============  ===============  =====
+tt 27 C     25    27 / 27    50.9 to 54.6  5.48, 7.91     632.9 / 647.4           +2.1 +7.2 +0.2   +3.6 +9.7 +1.5   229
+tt -40 C    14    22 / 22    50.9 to 55.9  2.78, 6.99     616.7 / 641.9           +2.2 +9.1 -3.7   +4.8 +13.9 -1.4  157
+tt 105 C    39    33 / 33    50.3 to 53.1  8.20, 10.27    649.2 / 661.6           +1.6 +5.4 +3.3   +2.7 +7.0 +4.5   261
+slow 105 C  53    33 / 33    50.3 to 53.9  5.60, 9.15     633.6 / 654.9           +1.6 +6.0 +3.3   +2.9 +8.3 +5.7   456
+slow -40 C  25    22 / 22    50.3 to 56.9  0.44, 6.38     597.3 / 638.3           +2.0 +10.1 -4.4  +5.3 +17.2 0.0   166
+fast -40 C  none
+fast 105 C  26    33 / 33    50.9 to 53.3  11.32, 12.53   667.9 / 675.2           +1.8 +5.0 +3.6   +2.7 +6.3 +4.1   190
+==========  ====  =========  ============  =============  ======================  ===============  ===============  =====
+
+The two trackers of each loop ended at most one code apart at every point, and the logic's live
+codes were those that ideal trackers give on the same point file. At the fast corner at -40 C (2.625 V) the comparator deck's
+decisions turned three times over its input ramp, so no offset and no point came out and the
+bench failed there. The same happened at tt at -40 C and 2.375 V, a point of the tt box, which
+stopped the whole-box run at tt.
+
+The termination row (46 to 54 ohm) fails at tt 27 C, tt -40 C and slow -40 C, always at the low pad
+at emphasis code 7. The swing rows (5 %) fail at every point at emphasis code 7, and at code 0 at
+every point but tt -40 C and slow -40 C. ``doc/failures.rst`` has both cases.
+
+Mismatch samples at tt and 27 C, with the kit's mismatch sections (``--seed 1`` to ``8``):
+
+====  ====  =========  ============  =============  =================  =====
+Seed  term  DAC e0/e7  term_ohm      swing_err_pct  comparator offset  CPU s
+====  ====  =========  ============  =============  =================  =====
+1     26    29 / 29    50.0 to 53.9  7.91, 10.71    +2.6 mV            91
+2     25    26 / 26    51.0 to 54.9  6.71, 9.59     -0.4 mV            90
+3     25    27 / 27    50.9 to 54.7  6.91, 9.21     +1.1 mV            90
+4     26    29 / 28    50.1 to 54.0  8.42, 8.85     +3.1 mV            65
+5     25    27 / 27    50.8 to 54.5  4.35, 6.67     -2.1 mV            91
+6     25    26 / 26    50.8 to 54.1  0.71, 1.24     +0.6 mV            84
+7     none
+8     26    26 / 25    49.8 to 53.7  4.25, 4.37     +3.9 mV            102
+====  ====  =========  ============  =============  =================  =====
+
+Seed 7 gave no point, because its comparator's decisions did not turn at all over the deck's
+input ramp. A sample costs 65 to 102 CPU s, against 229 to 456 s for a nominal point with every
+deck.
+
+Live codes, every deck
+~~~~~~~~~~~~~~~~~~~~~~
+
+The output stage's other figures at the live codes (termination and DAC code found at emphasis
+code 0), schematic, from the same runs. At tt the DC swing stands 5.5 % below the launch deck's
+(632.9 against 669.7 mVppd), as ``doc/failures.rst`` explains.
+
+========================  =======  ==========
+Figure                    tt 27 C  slow 105 C
+========================  =======  ==========
+``swing_mvppd``           669.7    670.1
+``boost_max_db``          7.903    7.050
+``boost_step_min_db``     0.762    0.713
+``dc_shift_pct``          2.450    3.576
+``return_loss_db``        11.880   12.167
+``behind_ff_calibrated``  362.9    357.9
+``driver_real_ms``        -1.861   -1.880
+``soa_warnings``          0        0
+``main_vce_max_v``        1.433    1.449
+``slice_vce_max_v``       1.507    1.500
+``main_vbc_max_v``        0.389    0.297
+``main_tail_min_v``       0.593    0.494
+========================  =======  ==========
+
+Before the calibration
+~~~~~~~~~~~~~~~~~~~~~~
+
+The table below comes from the runs before the calibration was built, at the termination code
+nearest 50 ohm a side in the termination deck and DAC code 32, from
 ``CORNER=NAME python3 benches/blocks.py`` at each corner's own temperature and
-``CORNER=NAME python3 benches/blocks.py --temp T`` at the other end (the slow corner's own point
-is 105 C and the fast corner's -40 C). Sign-off runs the same decks at the same points.
+``--temp T`` at the other end (the slow corner's own point is 105 C and the fast corner's -40 C).
 
 ================================  ==========  ==========  ==========  ==========  ==========  ==========  ==========
 Figure                            tt 27 C     tt -40 C    tt 105 C    slow 105 C  slow -40 C  fast -40 C  fast 105 C
@@ -199,10 +279,9 @@ the pad by about 10 % (139.7 fF at the fast corner).
 What is not done
 ----------------
 
-The rows swing_accuracy, swing_mismatch, termination and termination_mismatch need the swing and
-termination replicas, the comparators and the logic, so the bench prints no ``swing_err_pct`` and
-no ``term_ohm``. The modulation code is the lane's hand-set one and the termination code comes
-from the termination deck, not from the logic on the model. The runs above left the mismatch
-samples out (``--samples 0``), and no whole ``signoff run`` has been made with this bench. The
-inductor's spread is run for stress at emphasis code 7 only, and the other codes at the nominal
-inductor.
+No run of the whole box has finished at any corner, because the comparator deck fails at -40 C
+at tt (2.375 V) and at the fast corner (2.625 V). So the fit check at tt 27 C and the gap at every
+point of a box have not been printed from the real replicas, and the fast corner has no
+calibrated figure at all. The transient figures at the live codes were run at tt 27 C and slow
+105 C only. No ``signoff run`` or ``signoff sim`` has been made with this bench. The inductor's
+spread is run for stress at emphasis code 7 only, and the other codes at the nominal inductor.
