@@ -127,6 +127,20 @@ mismatch. The live termination in the output stage, the termination in ``term_oh
 legs in ``term_legs.sp`` are different instances, so the samples show the spread of each, not one
 chip with one set of devices. One comparator cell serves both loops, so both take its offset.
 
+Results
+~~~~~~~
+
+The figures of every calibrated point (codes, ``term_ohm``, ``swing_err_pct``, the gaps and the
+CPU) are in ``doc/blocks.rst``, schematic, outside sign-off. At every point the logic's live codes
+were those that ideal trackers give on the same point file. The termination gap is +1.6 to +2.2 %
+at the high pad and +5 to +17 % at the low pad, largest at -40 C and emphasis code 7, because the
+switches' small-signal resistance rises with the drop and the low pad sits deeper than the
+replica's 0.7 V. The swing gap runs from -4.4 % at -40 C to +5.7 % at 105 C. Together they set
+the calibrated swing's error (``doc/failures.rst``). A calibration costs 55 to 230 CPU s a point
+(replica and comparator decks, the pad path where it runs, and two bring-ups in Icarus). No box
+has been fitted from the real replicas yet, because the comparator deck fails at two of the box
+points at -40 C, so the fit check inside the box has not run.
+
 Tests
 ~~~~~
 
