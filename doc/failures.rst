@@ -759,7 +759,7 @@ Calibrated swing above its target (open)
    run, the swing error is close to the sum of the two gaps. It is smallest at -40 C, where the
    pads get 4 % less current than the replica says (0.4 and 2.8 % at code 0), and largest at
    105 C, where they get 3 to 6 % more (5.6 to 12.5 %). The replica ends on the same DAC code at
-XX
+   both emphasis codes while the pads at code 7 swing 1 to 7 % above code 0, so the slices' share
    that the replica carries does not follow the pads' either. The mismatch samples at tt gave 0.7
    to 10.7 %.
 
