@@ -746,8 +746,8 @@ Termination trimmed high at the pads (open)
    the 54 ohm of the termination row (``CORNER=tt python3 benches/blocks.py --own-point``,
    schematic). A switch's small-signal resistance lies above its chord at the same drop, and the
    low pad sits deeper than the replica's 0.7 V, all the more at emphasis code 7, so trimming the
-   chord to 50 ohm leaves the pads 2 to 9 % high. The eight mismatch samples at tt gave 50.0 to
-   54.9 ohm. A replica trimmed to a lower target, or fed at the low pad's drop, would centre the
+   chord to 50 ohm leaves the pads 2 to 9 % high. Seven of the eight mismatch samples at tt gave
+   49.8 to 54.9 ohm (the eighth gave no point). A replica trimmed to a lower target, or fed at the low pad's drop, would centre the
    pads. Neither has been tried.
 
 Calibrated swing above its target (open)
@@ -779,8 +779,8 @@ Termination trimmed high at the pads (open)
    the 54 ohm of the termination row (``CORNER=tt python3 benches/blocks.py --own-point``,
    schematic). A switch's small-signal resistance lies above its chord at the same drop, and the
    low pad sits deeper than the replica's 0.7 V, all the more at emphasis code 7, so trimming the
-   chord to 50 ohm leaves the pads 2 to 9 % high. The eight mismatch samples at tt gave 50.0 to
-   54.9 ohm. A replica trimmed to a lower target, or fed at the low pad's drop, would centre the
+   chord to 50 ohm leaves the pads 2 to 9 % high. Seven of the eight mismatch samples at tt gave
+   49.8 to 54.9 ohm (the eighth gave no point). A replica trimmed to a lower target, or fed at the low pad's drop, would centre the
    pads. Neither has been tried.
 
 Calibrated swing above its target (open)
