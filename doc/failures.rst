@@ -730,15 +730,6 @@ DC swing against the launch deck (open)
    swing, and the bench prints the difference as swing_dc_launch_gap_pct. The launch row keeps
    the transient swing.
 
-Box fit stopped by the comparator at -40 C and 2.375 V (open)
-   The first blocks run at tt with the whole box (``CORNER=tt python3 benches/blocks.py
-   --workers 3``, schematic) stopped at the box point -40 C, 2.375 V, where the comparator deck's
-   decisions turned three times over its input ramp, so no offset could be read there. The
-   other three points of the box and the fit check at 27 C had given their replica tables and
-   comparator figures by then. The bench fails there, as it must, and the runs below took each point's own decks (``--own-point``), which
-   give the same codes as the fit at a corner of the box. The comparator at that point is still
-   to be mended.
-
 Termination trimmed high at the pads (open)
    At tt the logic put the termination at code 25, where term_replica reads 200 ohm at its own
    0.7 V, but each side reads 50.9 ohm small-signal at the high pad (0.55 V below vcc) and 53.3
@@ -747,8 +738,8 @@ Termination trimmed high at the pads (open)
    schematic). A switch's small-signal resistance lies above its chord at the same drop, and the
    low pad sits deeper than the replica's 0.7 V, all the more at emphasis code 7, so trimming the
    chord to 50 ohm leaves the pads 2 to 9 % high. Seven of the eight mismatch samples at tt gave
-   49.8 to 54.9 ohm (the eighth gave no point). A replica trimmed to a lower target, or fed at the low pad's drop, would centre the
-   pads. Neither has been tried.
+   49.8 to 54.9 ohm (the eighth gave no point). A replica trimmed to a lower target, or fed at
+   the low pad's drop, would centre the pads. Neither has been tried.
 
 Calibrated swing above its target (open)
    At tt the logic found DAC code 27 with the emphasis register at 0 and at 7, and the pads swing
@@ -763,33 +754,15 @@ Calibrated swing above its target (open)
    that the replica carries does not follow the pads' either. The mismatch samples at tt gave 0.7
    to 10.7 %.
 
-Box fit stopped by the comparator at -40 C and 2.375 V (open)
+Box fit stopped by the comparator at -40 C (open)
    The first blocks run at tt with the whole box (``CORNER=tt python3 benches/blocks.py
    --workers 3``, schematic) stopped at the box point -40 C, 2.375 V, where the comparator deck's
    decisions turned three times over its input ramp, so no offset could be read there. The
    other three points of the box and the fit check at 27 C had given their replica tables and
-   comparator figures by then. The bench fails there, as it must, and the runs below took each point's own decks (``--own-point``), which
-   give the same codes as the fit at a corner of the box. The comparator at that point is still
-   to be mended.
-
-Termination trimmed high at the pads (open)
-   At tt the logic put the termination at code 25, where term_replica reads 200 ohm at its own
-   0.7 V, but each side reads 50.9 ohm small-signal at the high pad (0.55 V below vcc) and 53.3
-   ohm at the low pad (0.88 V) at emphasis code 0, and 51.7 and 54.5 ohm at code 7 (1.00 V), over
-   the 54 ohm of the termination row (``CORNER=tt python3 benches/blocks.py --own-point``,
-   schematic). A switch's small-signal resistance lies above its chord at the same drop, and the
-   low pad sits deeper than the replica's 0.7 V, all the more at emphasis code 7, so trimming the
-   chord to 50 ohm leaves the pads 2 to 9 % high. Seven of the eight mismatch samples at tt gave
-   49.8 to 54.9 ohm (the eighth gave no point). A replica trimmed to a lower target, or fed at the low pad's drop, would centre the
-   pads. Neither has been tried.
-
-Calibrated swing above its target (open)
-   At tt the logic found DAC code 27 with the emphasis register at 0 and at 7, and the pads swing
-   633 and 647 mVppd at DC against the 600 mVppd of threshold code 30 (5.5 and 7.9 %, against
-   5 %). The pads get more current than eight times the swing replica's, and the replica ends on
-   the same DAC code at both emphasis codes, while the pads' swing at code 7 stands 2.3 % above
-   code 0, so the slices' share that the replica carries does not follow the pads' share. The
-   mismatch samples at tt gave 4.4 to 10.7 %.
+   comparator figures by then. The fast corner's own point (-40 C, 2.625 V) failed the same way,
+   and mismatch seed 7 at tt gave decisions that never turned. The bench fails there, as it
+   must. The runs in ``doc/blocks.rst`` took each point's own decks (``--own-point``), which give
+   the same codes as the fit at a corner of the box. The comparator is still to be mended there.
 
 Point file grew past the logic's cases
    Extra tables in the CalibrationPoint (each pad's own resistance and the pads' switched
