@@ -22,6 +22,7 @@ SWING_CELLS = ["bias", "code_shift", "predriver", "driver", "termination", "pad_
                "swing_replica", "threshold_dac"]
 COMPARATOR_CELLS = ["bias", "code_shift", "comparator"]
 EMPHASIS_CODES = (0, 7)
+TRACKING_CODES = (32,)
 
 # Comparator deck: cmp_clk rises in the middle of each period and the logic samples the decision
 # in the last 4 ns before it falls.
@@ -137,11 +138,34 @@ def _emphasis_loop(text, emphasis_codes):
     return text.replace(line, "foreach emphasis " + " ".join(str(code) for code in codes))
 
 
-def replica_tables(folder, header, label, term_codes, emphasis_codes=EMPHASIS_CODES):
+def _tracking_loop(text, tracking_codes):
+    line = "foreach tracked 32"
+    if line not in text:
+        raise ReplicaError("the swing deck has no tracking loop")
+    codes = list(tracking_codes)
+    if not codes or any(code not in range(CODES) for code in codes):
+        raise ReplicaError(f"tracking codes {codes} are not inside 0..63")
+    return text.replace(line, "foreach tracked " + " ".join(str(code) for code in codes))
+
+
+def tracking(values, emphasis_codes, tracking_codes):
+    """8 x replica / driver current at each emphasis and DAC code: {(e, m): ratio}."""
+    found = {}
+    for emphasis in emphasis_codes:
+        for code in tracking_codes:
+            key = f"tracking_ratio_{100 * emphasis + code}"
+            if key not in values or not math.isfinite(values[key]) or values[key] <= 0:
+                raise ReplicaError(f"the deck printed no usable {key}")
+            found[emphasis, code] = values[key]
+    return found
+
+
+def replica_tables(folder, header, label, term_codes, emphasis_codes=EMPHASIS_CODES, tracking_codes=TRACKING_CODES):
     """The tables of model/calibration.py's CalibrationPoint at the corner of header.
 
     term_codes[0] is the live termination code at which the swing replica and the threshold
-    run; the loads are read at all 64 codes, each at its own drop near the trip.
+    run; the loads are read at all 64 codes, each at its own drop near the trip. The replica is
+    compared with the driver at each of tracking_codes (DAC and trial code alike).
     """
     start = cpu_seconds()
     folder = Path(folder)
@@ -155,11 +179,13 @@ def replica_tables(folder, header, label, term_codes, emphasis_codes=EMPHASIS_CO
 
     text = "\n".join(blocks.filled(blocks.DECKS / "swing_replica.sp", SWING_CELLS, header,
                                    dict(term_code=codes[0]))) + "\n"
-    _, values = spice.run(_emphasis_loop(text, emphasis_codes), folder, f"swing_replica_{label}")
+    text = _tracking_loop(_emphasis_loop(text, emphasis_codes), tracking_codes)
+    _, values = spice.run(text, folder, f"swing_replica_{label}")
     tables.update(swing_tables(values, emphasis_codes))
     main_tail, replica_tail, driver, replica = spice.need(values, "main_tail_v", "replica_tail_v", "driver_current_a",
                                                           "replica_at_trial_current_a")
-    tables.update(main_tail_v=main_tail, replica_tail_v=replica_tail, replica_to_driver=8 * replica / driver)
+    tables.update(main_tail_v=main_tail, replica_tail_v=replica_tail, replica_to_driver=8 * replica / driver,
+                  tracking=tracking(values, emphasis_codes, tracking_codes))
     print(f"replica tables {label}: {cpu_seconds() - start:.1f} CPU s", file=sys.stderr)
     return tables
 
@@ -248,44 +274,27 @@ def offset(records):
 
 
 # The comparator's transient can stop on a time step too small at a clock edge, at one corner
-# under one integration method and elsewhere under the other. Gear with long steps also damps
-# the latch's regeneration, which then stays balanced through a hold phase near the trip, so it
-# comes last and with a short step. Each attempt is a whole run of the same circuit, and a run
-# that fails under all of them fails the bench.
+# under one integration method and elsewhere under the other, and a run now and then holds a
+# decision far from the trip that the next setting does not repeat. Gear with long steps also
+# damps the latch's regeneration, which then stays balanced through a hold phase near the trip,
+# so it comes last and with a short step. Each attempt is a whole run of the same circuit, every
+# failed attempt is printed, and a run that fails under all of them fails the bench.
 INTEGRATION_ATTEMPTS = [("option method=trap", "tran 0.2n 5.12u 0 2n"), ("option method=trap", "tran 0.2n 5.12u 0 0.5n"),
                         ("option method=gear", "tran 0.2n 5.12u 0 0.1n")]
 
 
-def _run_comparator(text, folder, label):
+def _attempts(text):
+    """The comparator deck under each integration setting in turn."""
     method, step = INTEGRATION_ATTEMPTS[0]
     if method not in text or step not in text:
         raise ReplicaError("the comparator deck has no integration method or transient line to vary")
-    failures = []
-    for attempt, (other_method, other_step) in enumerate(INTEGRATION_ATTEMPTS):
-        deck = text.replace(method, other_method).replace(step, other_step)
-        try:
-            _, values = spice.run(deck, folder, f"comparator_{label}")
-        except spice.SimulationError as failure:
-            if "Timestep too small" not in str(failure):
-                raise
-            failures.append(str(failure))
-            continue
-        if attempt:
-            print(f"comparator {label}: ran with {other_method}, {other_step} after {attempt} stopped runs",
-                  file=sys.stderr)
-        return values
-    raise ReplicaError(f"the comparator run stopped under every integration setting: {failures[-1]}")
+    for other_method, other_step in INTEGRATION_ATTEMPTS:
+        yield f"{other_method}, {other_step}", text.replace(method, other_method).replace(step, other_step)
 
 
-def comparator_figures(folder, header, label):
-    """offset_v and decision_time_s of the comparator at the corner of header."""
-    start = cpu_seconds()
-    folder = Path(folder)
-    text = "\n".join(blocks.filled(blocks.DECKS / "comparator.sp", COMPARATOR_CELLS, header)) + "\n"
-    raw = folder / f"comparator_{label}.raw"
+def _figures(folder, text, label, raw):
     raw.unlink(missing_ok=True)
-    text = text.replace("write comparator.raw", f"write comparator_{label}.raw")
-    values = _run_comparator(text, folder, label)
+    _, values = spice.run(text, folder, f"comparator_{label}")
     waves = spice.read_raw(raw)
     try:
         time_s, plus, minus, clock, swap, decision = (
@@ -294,9 +303,33 @@ def comparator_figures(folder, header, label):
         raise ReplicaError(f"the comparator run holds no {missing}") from None
     (vdd,) = spice.need(values, "vdd_v")
     records = decisions(time_s, [p - m for p, m in zip(plus, minus)], clock, swap, decision, vdd)
-    figures = dict(offset_v=offset(records), decision_time_s=max(record[3] for record in records))
-    print(f"comparator {label}: {cpu_seconds() - start:.1f} CPU s", file=sys.stderr)
-    return figures
+    return dict(offset_v=offset(records), decision_time_s=max(record[3] for record in records))
+
+
+def comparator_figures(folder, header, label, span=None):
+    """offset_v and decision_time_s of the comparator at the corner of header.
+
+    span (in V) widens the input ramp for a mismatch sample whose offset lies outside it.
+    """
+    start = cpu_seconds()
+    folder = Path(folder)
+    values = {} if span is None else dict(span=span)
+    text = "\n".join(blocks.filled(blocks.DECKS / "comparator.sp", COMPARATOR_CELLS, header, values)) + "\n"
+    raw = folder / f"comparator_{label}.raw"
+    text = text.replace("write comparator.raw", f"write comparator_{label}.raw")
+    failures = []
+    for setting, deck in _attempts(text):
+        try:
+            figures = _figures(folder, deck, label, raw)
+        except (spice.SimulationError, ReplicaError) as failure:
+            if isinstance(failure, spice.SimulationError) and "Timestep too small" not in str(failure):
+                raise
+            print(f"comparator {label}: {setting} failed: {failure}", file=sys.stderr)
+            failures.append(str(failure))
+            continue
+        print(f"comparator {label}: {setting}, {cpu_seconds() - start:.1f} CPU s", file=sys.stderr)
+        return figures
+    raise ReplicaError(f"the comparator failed under every integration setting: {failures[-1]}")
 
 
 def mismatch_header(corner, seed):
@@ -356,29 +389,41 @@ def report(label, tables, offset_v, term_code):
     print(f"{label}: replica tail {tables['replica_tail_v']:.3f} V against the main tail's {tables['main_tail_v']:.3f} V, "
           f"8 x replica / driver current {tables['replica_to_driver']:.4f} at DAC code 32", file=sys.stderr)
     figures[f"{label}_replica_to_driver"] = tables["replica_to_driver"]
+    for (emphasis, code), ratio in sorted(tables["tracking"].items()):
+        print(f"{label}: 8 x replica / driver current {ratio:.4f} at emphasis {emphasis}, DAC code {code}", file=sys.stderr)
+        figures[f"{label}_tracking_e{emphasis}_m{code}"] = ratio
     return figures
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--term-code", type=int, default=26, help="live termination code of the swing replica's loads")
+    parser.add_argument("--tracking-codes", type=int, nargs="+", default=list(TRACKING_CODES),
+                        help="DAC codes at which the replica is compared with the driver")
+    parser.add_argument("--no-comparator", action="store_true", help="replica tables only")
     parser.add_argument("--mismatch", action="store_true", help=f"comparator offset over {MISMATCH_SEEDS} seeds at tt")
+    parser.add_argument("--seeds", type=int, nargs="+", default=list(range(1, MISMATCH_SEEDS + 1)),
+                        help="the mismatch seeds to run")
+    parser.add_argument("--span", type=float, help="half span of the comparator's input ramp in V (deck: 10 mV)")
     arguments = parser.parse_args()
     folder = spice.run_folder(NAME)
     started = time.time()
 
     if arguments.mismatch:
         corner = spice.CORNERS["tt"]
-        offsets = [comparator_figures(folder, mismatch_header(corner, seed), f"seed{seed}")["offset_v"]
-                   for seed in range(1, MISMATCH_SEEDS + 1)]
-        for seed, value in enumerate(offsets, 1):
+        offsets = [comparator_figures(folder, mismatch_header(corner, seed), f"seed{seed}", arguments.span)["offset_v"]
+                   for seed in arguments.seeds]
+        for seed, value in zip(arguments.seeds, offsets):
             print(f"seed {seed}: {value * 1e3:.3f} mV", file=sys.stderr)
         spice.print_figures({"comparator_offset_3sigma_mv": three_sigma(offsets) * 1e3})
         return
 
     figures = {}
     for label, header in points():
-        tables = replica_tables(folder, header, label, [arguments.term_code])
+        tables = replica_tables(folder, header, label, [arguments.term_code], tracking_codes=arguments.tracking_codes)
+        if arguments.no_comparator:
+            figures.update(report(label, tables, 0.0, arguments.term_code))
+            continue
         found = comparator_figures(folder, header, label)
         figures.update(report(label, tables, found["offset_v"], arguments.term_code))
         figures[f"{label}_comparator_offset_mv"] = found["offset_v"] * 1e3
