@@ -130,16 +130,30 @@ chip with one set of devices. One comparator cell serves both loops, so both tak
 Results
 ~~~~~~~
 
-The figures of every calibrated point (codes, ``term_ohm``, ``swing_err_pct``, the gaps and the
-CPU) are in ``doc/blocks.rst``, schematic, outside sign-off. At every point the logic's live codes
-were those that ideal trackers give on the same point file. The termination gap is +1.6 to +2.2 %
-at the high pad and +5 to +17 % at the low pad, largest at -40 C and emphasis code 7, because the
-switches' small-signal resistance rises with the drop and the low pad sits deeper than the
-replica's 0.7 V. The swing gap runs from -4.4 % at -40 C to +5.7 % at 105 C. Together they set
-the calibrated swing's error (``doc/failures.rst``). A calibration costs 55 to 230 CPU s a point
-(replica and comparator decks, the pad path where it runs, and two bring-ups in Icarus). No box
-has been fitted from the real replicas yet, because the comparator deck fails at two of the box
-points at -40 C, so the fit check inside the box has not run.
+The box at tt, fitted from the real replicas, the comparator, the pad decks and the logic
+(``CORNER=tt python3 benches/blocks.py --workers 3``, schematic, outside sign-off). The codes are
+those that ideal trackers settle on at each fitted point with threshold code 30, and each
+termination gap gives the high pad and then the low pad.
+
+==============  =========  ===============  ======================  ======================  ====================
+Point           term code  DAC code e0, e7  termination gap e0 (%)  termination gap e7 (%)  swing gap e0, e7 (%)
+==============  =========  ===============  ======================  ======================  ====================
+-40 C, 2.375 V  15         27, 25           +2.19, +9.88            +5.10, +15.75           +1.19, +2.59
+-40 C, 2.5 V    14         25, 24           +2.24, +9.07            +4.78, +13.93           +1.38, +1.74
+105 C, 2.375 V  40         32, 31           +1.62, +5.92            +2.83, +7.97            +0.38, +0.25
+105 C, 2.5 V    39         31, 29           +1.64, +5.35            +2.69, +7.03            +0.28, -0.55
+==============  =========  ===============  ======================  ======================  ====================
+
+The termination gap is largest at the low pad at -40 C and emphasis code 7, because the
+switches' small-signal resistance rises with the drop and that pad sits deepest below the
+replica's 0.7 V. The swing replica now follows the pads' switched current within 2.6 % over the
+box. At 27 C the blend sat within 0.25 % (replica), 0.80 % (swing current), 0.29 % (threshold
+load), 0.10 % (pad termination) and 0.51 % (pad swing) of the decks run there, and the trackers on
+the measured point settled one DAC code higher at emphasis code 7 (27 against 26). The logic's
+live codes were those of ideal trackers on the same point file at every run. The calibration took
+933 CPU s of that run's total (five points with the comparator deck's retries of its integration
+settings, and two bring-ups). A mismatch sample's calibration, one point without the pad path,
+took 55 to 90 CPU s. The blocks figures at every point are in ``doc/blocks.rst``.
 
 Tests
 ~~~~~
