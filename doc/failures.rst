@@ -754,15 +754,15 @@ Calibrated swing above its target (open)
    that the replica carries does not follow the pads' either. The mismatch samples at tt gave 0.7
    to 10.7 %.
 
-Box fit stopped by the comparator at -40 C (open)
+Box fit stopped by the comparator at -40 C
    The first blocks run at tt with the whole box (``CORNER=tt python3 benches/blocks.py
    --workers 3``, schematic) stopped at the box point -40 C, 2.375 V, where the comparator deck's
-   decisions turned three times over its input ramp, so no offset could be read there. The
-   other three points of the box and the fit check at 27 C had given their replica tables and
-   comparator figures by then. The fast corner's own point (-40 C, 2.625 V) failed the same way,
-   and mismatch seed 7 at tt gave decisions that never turned. The bench fails there, as it
-   must. The runs in ``doc/blocks.rst`` took each point's own decks (``--own-point``), which give
-   the same codes as the fit at a corner of the box. The comparator is still to be mended there.
+   decisions turned three times over its input ramp, so no offset could be read there. The fast
+   corner's own point (-40 C, 2.625 V) failed the same way, and one mismatch sample at tt gave
+   decisions that never turned. The bench fails there, as it must. Once the comparator deck
+   retried its integration settings (trapezoidal with 2 ns and 0.5 ns steps, then gear with
+   0.1 ns), the whole box at tt ran through, the point at -40 C and 2.375 V taking the second
+   setting.
 
 Point file grew past the logic's cases
    Extra tables in the CalibrationPoint (each pad's own resistance and the pads' switched
