@@ -738,21 +738,20 @@ Termination trimmed high at the pads (open)
    schematic). A switch's small-signal resistance lies above its chord at the same drop, and the
    low pad sits deeper than the replica's 0.7 V, all the more at emphasis code 7, so trimming the
    chord to 50 ohm leaves the pads 2 to 9 % high. Seven of the eight mismatch samples at tt gave
-   49.8 to 54.9 ohm (the eighth gave no point). A replica trimmed to a lower target, or fed at
+   49.9 to 55.0 ohm (the eighth gave no point). A replica trimmed to a lower target, or fed at
    the low pad's drop, would centre the pads. Neither has been tried.
 
 Calibrated swing above its target (open)
-   At tt the logic found DAC code 27 with the emphasis register at 0 and at 7, and the pads swing
-   633 and 647 mVppd at DC against the 600 mVppd of threshold code 30 (5.5 and 7.9 %, against
-   5 %). The pads' switched current stands within 0.2 and 1.5 % of eight times the swing
-   replica's there, so most of the excess is the load: the pads' termination reads 2 to 10 %
-   above a quarter of term_replica (the case above), and the swing follows it. Over the points
-   run, the swing error is close to the sum of the two gaps. It is smallest at -40 C, where the
-   pads get 4 % less current than the replica says (0.4 and 2.8 % at code 0), and largest at
-   105 C, where they get 3 to 6 % more (5.6 to 12.5 %). The replica ends on the same DAC code at
-   both emphasis codes while the pads at code 7 swing 1 to 7 % above code 0, so the slices' share
-   that the replica carries does not follow the pads' either. The mismatch samples at tt gave 0.7
-   to 10.7 %.
+   With the first swing replica, at tt the logic found DAC code 27 at both emphasis codes, and the
+   pads swung 633 and 647 mVppd at DC against the 600 mVppd of threshold code 30. The replica now
+   runs at the driver's current density and carries the slices' share line by line, and the logic
+   finds code 28 at emphasis code 0 and 26 at code 7. The pads' switched current then stands
+   within 1 % of eight times the replica's at tt, but the pads still swing 643 and 637 mVppd (7.2
+   and 6.1 %, against 5 %), 2.4 and 4.3 % at the slow corner and 8.4 and 9.3 % at the fast corner
+   (``doc/blocks.rst``). What is left is the load. The swing replica's current is trimmed into
+   replica loads at their own drop, and the pads see their termination 2 to 11 % above a quarter
+   of term_replica (the case above), so the same current makes more swing there. The mismatch
+   samples at tt gave 1.2 to 11.4 %. Mending the termination case should take most of this.
 
 Box fit stopped by the comparator at -40 C
    The first blocks run at tt with the whole box (``CORNER=tt python3 benches/blocks.py
