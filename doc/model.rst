@@ -153,7 +153,7 @@ the measured point settled one DAC code higher at emphasis code 7 (27 against 26
 live codes were those of ideal trackers on the same point file at every run. The calibration took
 933 CPU s of that run's total (five points with the comparator deck's retries of its integration
 settings, and two bring-ups). A mismatch sample's calibration, one point without the pad path,
-took 55 to 90 CPU s. The blocks figures at every point are in ``doc/blocks.rst``.
+took 57 to 87 CPU s. The blocks figures at every point are in ``doc/blocks.rst``.
 
 Tests
 ~~~~~
