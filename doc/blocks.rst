@@ -56,13 +56,13 @@ Deck                        What it does                                        
 ==========================  ===================================================================  ========================
 
 The decks run by hand at the typical corner. The kit's ``.spiceinit`` puts its model folder on
-ngspice's source path, so copy it into a scratch folder (``build/hand``, say), add
-``set num_threads=1`` and run the deck from there with ``PDK_ROOT`` set and ``PDK=ihp-sg13g2``,
-for example ``ngspice -b ../../benches/blocks/launch.sp``. Change a code on the deck's ``.param`` line
-(``emph_code``, ``term_code``, ``mod_code``) or the inductor's spread point (``lscale``,
-``cscale``, ``q``). The launch deck prints its settled levels and the main cells' worst V_CE,
-the tone deck its peak-to-peak swing, the return-loss deck its worst return loss, and the pad and
-inductor decks their figures.
+ngspice's source path, so copy it into a scratch folder (``build/hand``, say), add ``set
+num_threads=1`` and run the deck from there with ``PDK_ROOT`` set and ``PDK=ihp-sg13g2``, for
+example ``ngspice -b ../../benches/blocks/launch.sp``. Change a code on the deck's ``.param`` line
+(``emph_code``, ``term_code``, ``mod_code``) or the inductor's spread point (``lscale``, ``cscale``,
+``q``). The launch deck prints its settled levels and the main cells' worst V_CE, the tone deck its
+peak-to-peak swing, the return-loss deck its worst return loss, and the pad and inductor decks their
+figures.
 
 Figures
 -------
@@ -149,79 +149,79 @@ Results
 Calibrated figures
 ~~~~~~~~~~~~~~~~~~
 
-Schematic, from ``CORNER=NAME python3 benches/blocks.py --own-point`` at tt 27 C and slow 105 C
-(every deck), ``--own-point --dc-only --temp T`` at the other points, and ``--seed N`` for the
-mismatch samples, all outside sign-off. Every point here is a corner of its own box except tt at
-27 C, so the codes are those that the fit gives there (``doc/model.rst``). The whole-box run at tt
-stopped at the comparator (below). The termination values are the eight ``term_ohm`` cases. The
-gaps compare the pads with the replicas at the live codes, at emphasis codes 0 and 7: the
+Schematic, all outside sign-off: tt at 27 C from ``CORNER=tt python3 benches/blocks.py --workers
+3`` (the whole box, every deck), slow at 105 C and fast at -40 C from ``--own-point`` (every deck),
+the other points from ``--own-point --dc-only --temp T``, and the mismatch samples from ``--seed
+N``. Every point but tt at 27 C is a corner of its own box, so ``--own-point`` finds there the codes
+that the fit gives (``doc/model.rst``). The termination values span the eight ``term_ohm`` cases.
+The gaps compare the pads with the replicas at the live codes, at emphasis codes 0 and 7: the
 termination at the high pad and at the low pad against a quarter of term_replica, then the pads'
-switched current against eight times the swing replica's.
+switched current against eight times the swing replica's. A point marked none was not run or
+gave no point (below).
 
 ==========  ====  =========  ============  =============  ======================  ===============  ===============  =====
 Point       term  DAC e0/e7  term_ohm      swing_err_pct  DC swing e0/e7 (mVppd)  gap e0 (%)       gap e7 (%)       CPU s
 ==========  ====  =========  ============  =============  ======================  ===============  ===============  =====
-tt 27 C     25    27 / 27    50.9 to 54.6  5.48, 7.91     632.9 / 647.4           +2.1 +7.2 +0.2   +3.6 +9.7 +1.5   229
-tt -40 C    14    22 / 22    50.9 to 55.9  2.78, 6.99     616.7 / 641.9           +2.2 +9.1 -3.7   +4.8 +13.9 -1.4  157
-tt 105 C    39    33 / 33    50.3 to 53.1  8.20, 10.27    649.2 / 661.6           +1.6 +5.4 +3.3   +2.7 +7.0 +4.5   261
-slow 105 C  53    33 / 33    50.3 to 53.9  5.60, 9.15     633.6 / 654.9           +1.6 +6.0 +3.3   +2.9 +8.3 +5.7   456
-slow -40 C  25    22 / 22    50.3 to 56.9  0.44, 6.38     597.3 / 638.3           +2.0 +10.1 -4.4  +5.3 +17.2 0.0   166
-fast -40 C  none
-fast 105 C  26    33 / 33    50.9 to 53.3  11.32, 12.53   667.9 / 675.2           +1.8 +5.0 +3.6   +2.7 +6.3 +4.1   190
+tt 27 C     25    28 / 26    50.9 to 54.5  7.22, 6.13     643.3 / 636.8           +2.0 +7.0 +0.9   +3.7 +10.0 +0.8  1060
+tt -40 C    14    25 / 24    50.9 to 56.2  8.35, 10.83    650.1 / 665.0           +2.2 +9.1 +1.4   +4.8 +13.9 +1.7  151
+tt 105 C    39    31 / 29    50.3 to 52.9  4.95, 3.65     629.7 / 621.9           +1.6 +5.3 +0.3   +2.7 +7.0 -0.6   261
+slow 105 C  53    31 / 30    50.3 to 53.7  2.42, 4.29     614.5 / 625.8           +1.6 +6.0 +0.3   +2.9 +8.3 +1.0   449
+slow -40 C  25    25 / 24    50.3 to 57.3  4.95, 10.17    629.7 / 661.0           +2.0 +10.1 +1.0  +5.3 +17.2 +3.8  177
+fast -40 C  6     25 / 24    49.9 to 53.7  8.38, 9.25     650.3 / 655.5           +2.0 +7.5 +1.3   +4.0 +10.9 +0.2  351
+fast 105 C  26    31 / 29    50.9 to 53.1  7.95, 5.72     647.7 / 634.3           +1.8 +5.0 +0.1   +2.6 +6.3 -1.8   181
 ==========  ====  =========  ============  =============  ======================  ===============  ===============  =====
 
-The two trackers of each loop ended at most one code apart at every point, and the logic's live
-codes were those that ideal trackers give on the same point file. At the fast corner at -40 C (2.625 V) the comparator deck's
-decisions turned three times over its input ramp, so no offset and no point came out and the
-bench failed there. The same happened at tt at -40 C and 2.375 V, a point of the tt box, which
-stopped the whole-box run at tt.
-
-The termination row (46 to 54 ohm) fails at tt 27 C, tt -40 C and slow -40 C, always at the low pad
-at emphasis code 7. The swing rows (5 %) fail at every point at emphasis code 7, and at code 0 at
-every point but tt -40 C and slow -40 C. ``doc/failures.rst`` has both cases.
+At every point that ran, the two trackers of each loop ended at most one code apart, and the logic's
+live codes were those that ideal trackers give on the same point file. The termination row (46 to 54
+ohm) fails at tt 27 C, tt -40 C and slow -40 C, always at the low pad at emphasis code 7 (up to 57.3
+ohm at slow -40 C), and holds at tt 105 C, slow 105 C and both fast points. The swing rows (5 %)
+hold at both emphasis codes at tt 105 C and slow 105 C only. Elsewhere the swing stands 5 to 11 %
+above its target at one emphasis code or both. ``doc/failures.rst`` has both cases.
 
 Mismatch samples at tt and 27 C, with the kit's mismatch sections (``--seed 1`` to ``8``):
 
 ====  ====  =========  ============  =============  =================  =====
 Seed  term  DAC e0/e7  term_ohm      swing_err_pct  comparator offset  CPU s
 ====  ====  =========  ============  =============  =================  =====
-1     26    29 / 29    50.0 to 53.9  7.91, 10.71    +2.6 mV            91
-2     25    26 / 26    51.0 to 54.9  6.71, 9.59     -0.4 mV            90
-3     25    27 / 27    50.9 to 54.7  6.91, 9.21     +1.1 mV            90
-4     26    29 / 28    50.1 to 54.0  8.42, 8.85     +3.1 mV            65
-5     25    27 / 27    50.8 to 54.5  4.35, 6.67     -2.1 mV            91
-6     25    26 / 26    50.8 to 54.1  0.71, 1.24     +0.6 mV            84
+1     26    27 / 25    50.0 to 53.5  4.43, 3.68     +2.625 mV          96
+2     25    28 / 27    51.0 to 55.0  10.33, 11.44   -0.375 mV          78
+3     25    28 / 27    51.0 to 54.7  8.75, 9.21     +1.126 mV          91
+4     26    30 / 29    50.1 to 54.1  10.15, 10.59   +3.124 mV          90
+5     25    28 / 27    50.8 to 54.5  6.13, 6.67     -2.124 mV          87
+6     25    28 / 26    50.8 to 54.1  2.64, 1.24     +0.626 mV          65
 7     none
-8     26    26 / 25    49.8 to 53.7  4.25, 4.37     +3.9 mV            102
+8     26    27 / 26    49.9 to 53.8  6.05, 6.14     +3.876 mV          84
 ====  ====  =========  ============  =============  =================  =====
 
-Seed 7 gave no point, because its comparator's decisions did not turn at all over the deck's
-input ramp. A sample costs 65 to 102 CPU s, against 229 to 456 s for a nominal point with every
-deck.
+Seed 7 gave no point, because its comparator's decisions did not turn at all over the deck's input
+ramp under any of the deck's integration settings, so the bench failed there. Seed 2 reads 55.0 ohm
+at the low pad at emphasis code 7, over the termination_mismatch row. A sample cost 65 to 96 CPU s,
+against 151 to 449 s for a point with its own decks and 1060 s for the whole tt box with every deck.
 
 Live codes, every deck
 ~~~~~~~~~~~~~~~~~~~~~~
 
 The output stage's other figures at the live codes (termination and DAC code found at emphasis
-code 0), schematic, from the same runs. At tt the DC swing stands 5.5 % below the launch deck's
-(632.9 against 669.7 mVppd), as ``doc/failures.rst`` explains.
+code 0), schematic, from the same runs. The DC swing stands about 5 % below the launch deck's
+(``swing_dc_launch_gap_pct``), as ``doc/failures.rst`` explains.
 
-========================  =======  ==========
-Figure                    tt 27 C  slow 105 C
-========================  =======  ==========
-``swing_mvppd``           669.7    670.1
-``boost_max_db``          7.903    7.050
-``boost_step_min_db``     0.762    0.713
-``dc_shift_pct``          2.450    3.576
-``return_loss_db``        11.880   12.167
-``behind_ff_calibrated``  362.9    357.9
-``driver_real_ms``        -1.861   -1.880
-``soa_warnings``          0        0
-``main_vce_max_v``        1.433    1.449
-``slice_vce_max_v``       1.507    1.500
-``main_vbc_max_v``        0.389    0.297
-``main_tail_min_v``       0.593    0.494
-========================  =======  ==========
+===========================  =======  ==========  ==========
+Figure                       tt 27 C  slow 105 C  fast -40 C
+===========================  =======  ==========  ==========
+``swing_mvppd``              680.8    650         685.3
+``boost_max_db``             7.827    7.177       7.947
+``boost_step_min_db``        0.7568   0.7209      0.7892
+``dc_shift_pct``             2.441    3.625       3.044
+``return_loss_db``           11.87    12.2        11.89
+``behind_ff_calibrated``     363.1    357.1       366.1
+``driver_real_ms``           -1.868   -1.886      -1.422
+``soa_warnings``             0        0           0
+``main_vce_max_v``           1.431    1.452       1.428
+``slice_vce_max_v``          1.505    1.504       1.515
+``main_vbc_max_v``           0.3973   0.2845      0.4548
+``main_tail_min_v``          0.5914   0.4958      0.705
+``swing_dc_launch_gap_pct``  -5.501   -5.449      -5.104
+===========================  =======  ==========  ==========
 
 Before the calibration
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -279,9 +279,8 @@ the pad by about 10 % (139.7 fF at the fast corner).
 What is not done
 ----------------
 
-No run of the whole box has finished at any corner, because the comparator deck fails at -40 C
-at tt (2.375 V) and at the fast corner (2.625 V). So the fit check at tt 27 C and the gap at every
-point of a box have not been printed from the real replicas, and the fast corner has no
-calibrated figure at all. The transient figures at the live codes were run at tt 27 C and slow
-105 C only. No ``signoff run`` or ``signoff sim`` has been made with this bench. The inductor's
-spread is run for stress at emphasis code 7 only, and the other codes at the nominal inductor.
+The whole box has been fitted at tt only. The slow and fast corners and the other temperature ends
+took their own point, which gives the same codes at a box corner but prints the gap at that point
+alone. The transient figures at the live codes were run at tt 27 C, slow 105 C and fast -40 C only.
+No ``signoff run`` or ``signoff sim`` has been made with this bench. The inductor's spread is run
+for stress at emphasis code 7 only, and the other codes at the nominal inductor.
