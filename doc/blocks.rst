@@ -2,9 +2,10 @@ Blocks bench
 ============
 
 The blocks bench measures the output stage on its own at one corner and temperature, as the lane
-wires it: the bias cell from 100 uA, every code bit through its own code_shift, the predriver fed
-through the final mux's 50 ohm loads with 15 ps edges (10 to 90 %), the driver at modulation code
-32, the termination, the pad inductor and a pad cell on each side. Where a figure is taken through
+wires it, at the codes that the logic finds on the calibration model: the bias cell from 100 uA,
+every code bit through its own code_shift, the predriver fed through the final mux's 50 ohm loads
+with 15 ps edges (10 to 90 %), the driver, the termination, the pad inductor and a pad cell on
+each side. Where a figure is taken through
 the channel, the channel model and the far end follow the pads as in the lane (a pad cell on each
 far-end line and 50 ohm a side to a 10 pF centre tap).
 
@@ -15,6 +16,23 @@ runs it and reads what it printed and wrote. The output stage itself sits in
 ``output_stage.inc`` and the channel with the far end in ``far_end.inc``, so that no two decks
 can differ there. ``benches/return_loss.py``, the spread sweep behind ``make return_loss``, builds
 its cases from the same return-loss and inductor decks.
+
+Codes
+-----
+
+The bench starts with ``benches/calibrate.py``, which the lane calls too. It runs the replica and
+comparator decks and the pad decks below at the four points of the box (-40 and 105 C, the
+corner's vcc and 5 % below), fits the calibration model (``doc/model.rst``), writes the
+CalibrationPoint for the run's own temperature and vcc into the run folder and runs the logic's
+bring-up in Icarus against it, once with the emphasis register at 0 and once at 7. The swing is
+calibrated at the emphasis code it runs at, so the two bring-ups can end on different DAC codes.
+The bench prints the trip codes, the live codes, the codes that ideal trackers would find on the
+same point, the replica-to-pad gap and the CPU on stderr. A bring-up that ends with a fault or
+with data disabled fails the bench.
+
+Every figure that a row judges is taken at the live codes: the termination code and the DAC code
+found at emphasis code 0 for the transients and the return loss, and each emphasis code's own DAC
+code for the calibrated swing.
 
 Decks
 -----
@@ -30,29 +48,46 @@ Deck                        What it does                                        
 ``launch.sp``               4 UI of zeros, 16 of ones, 16 of zeros, 10 UI of 1010, through the   4
                             channel, 4 ps time step
 ``tone.sp``                 2 UI of zeros and 10 UI of 1010, the last part of ``launch.sp``      6
+``stage_dc.sp``             the output stage and far end at DC, data held high and then low      2, and 3 a box point
+``term_ohm.sp``             four terminations at one code, small-signal at 1 MHz, each side at   1
+                            its own DC level below vcc
+``term_legs.sp``            the termination's legs one at a time at six drops below vcc, rsil    1 a box point
+                            and switch read apart at the node between them
 ==========================  ===================================================================  ========================
 
 The decks run by hand at the typical corner. The kit's ``.spiceinit`` puts its model folder on
-ngspice's source path, so copy it into a scratch folder (``build/hand``, say), add
-``set num_threads=1`` and run the deck from there with ``PDK_ROOT`` set and ``PDK=ihp-sg13g2``,
-for example ``ngspice -b ../../benches/blocks/launch.sp``. Change a code on the deck's ``.param`` line
-(``emph_code``, ``term_code``, ``mod_code``) or the inductor's spread point (``lscale``,
-``cscale``, ``q``). The launch deck prints its settled levels and the main cells' worst V_CE,
-the tone deck its peak-to-peak swing, the return-loss deck its worst return loss, and the pad and
-inductor decks their figures.
+ngspice's source path, so copy it into a scratch folder (``build/hand``, say), add ``set
+num_threads=1`` and run the deck from there with ``PDK_ROOT`` set and ``PDK=ihp-sg13g2``, for
+example ``ngspice -b ../../benches/blocks/launch.sp``. Change a code on the deck's ``.param`` line
+(``emph_code``, ``term_code``, ``mod_code``) or the inductor's spread point (``lscale``, ``cscale``,
+``q``). The launch deck prints its settled levels and the main cells' worst V_CE, the tone deck its
+peak-to-peak swing, the return-loss deck its worst return loss, and the pad and inductor decks their
+figures.
 
 Figures
 -------
 
-The bench picks the termination code that calibration would find, the one whose resistance is
-nearest 50 ohm a side in the termination deck. The replica and comparator are not built yet, so
-this stands in for them. The return-loss row takes that code, and the lane's code (26) and the
+The return-loss row takes the live termination code, and the lane's former code (26) and the
 50 ohm codes of the fast corner at -40 C (6) and the slow corner at 105 C (53) are run beside it.
-The transient runs take the calibrated code too, with the lane's hand-set modulation code (32).
+
+The termination and swing rows come from DC decks. ``stage_dc.sp`` gives each side's DC level at
+the termination cell (stp, stn, behind the pad inductor) with the data held high and then low,
+at emphasis codes 0 and 7, and ``term_ohm.sp`` reads each side's small-signal resistance at the
+live code at each of those levels. That makes eight values of ``term_ohm``, each printed on its
+own line, because each value printed under a name is judged. The swing is the pads' differential
+level with the data high less that with the data low. Its target is 20 mVppd times the threshold
+code, 600 mVppd at the reset value 30, with 50 ohm a side and the 100 ohm far end, which is a DC
+definition. The launch deck's settled swing is not: its runs of ones and zeros last 1 ns, and the
+channel's round trip is about 4 ns, so its levels are set by the line and the pattern before,
+not by the far end. The bench prints the difference (``swing_dc_launch_gap_pct``).
 
 ============================  ======================================================================  ===============
 Figure                        Definition                                                              Row
 ============================  ======================================================================  ===============
+``term_ohm``                  each side's small-signal resistance at the live code, at both pads'     termination,
+                              DC levels and emphasis codes 0 and 7, eight values                      termination_mismatch
+``swing_err_pct``             the pads' DC swing against 20 mVppd x threshold code, at emphasis       swing_accuracy,
+                              codes 0 and 7, each at its own live DAC code, two values                swing_mismatch
 ``swing_mvppd``               settled pad swing at emphasis code 0, last 3.5 UI of each 16 UI run     launch_swing
 ``boost_max_db``              8 GHz amplitude at the pads over the last three 1010 periods, code 7    boost_range
                               against code 0
@@ -75,6 +110,11 @@ Figure                        Definition                                        
 ``main_vbc_max_v``            worst V_BC of the main cells over the same runs
 ``slice_vbc_max_v``           the same for the emphasis slices
 ``main_tail_min_v``           lowest main tail node over the same runs
+``term_ohm_min``, ``_max``     lowest and highest of the eight ``term_ohm`` values
+``swing_dc_e0_mvppd``         the pads' DC swing at emphasis code 0 (``_e7`` at code 7)
+``modulation_code_e0``        the live DAC code found at emphasis code 0 (``_e7`` at code 7), beside
+                              ``termination_code_calibrated``, the live termination code
+``swing_dc_launch_gap_pct``   DC swing at emphasis code 0 against ``swing_mvppd``
 ``cpu_s``                     CPU seconds of the bench and its ngspice runs
 ============================  ======================================================================  ===============
 
@@ -106,10 +146,90 @@ after 8 UI of 1010 instead of 4.
 Results
 -------
 
-Schematic, with the redesigned output stage and the per-block bias, from
+Calibrated figures
+~~~~~~~~~~~~~~~~~~
+
+Schematic, all outside sign-off: tt at 27 C from ``CORNER=tt python3 benches/blocks.py --workers
+3`` (the whole box, every deck), slow at 105 C and fast at -40 C from ``--own-point`` (every deck),
+the other points from ``--own-point --dc-only --temp T``, and the mismatch samples from ``--seed
+N``. Every point but tt at 27 C is a corner of its own box, so ``--own-point`` finds there the codes
+that the fit gives (``doc/model.rst``). The termination values span the eight ``term_ohm`` cases.
+The gaps compare the pads with the replicas at the live codes, at emphasis codes 0 and 7: the
+termination at the high pad and at the low pad against a quarter of term_replica, then the pads'
+switched current against eight times the swing replica's. A point marked none was not run or
+gave no point (below).
+
+==========  ====  =========  ============  =============  ======================  ===============  ===============  =====
+Point       term  DAC e0/e7  term_ohm      swing_err_pct  DC swing e0/e7 (mVppd)  gap e0 (%)       gap e7 (%)       CPU s
+==========  ====  =========  ============  =============  ======================  ===============  ===============  =====
+tt 27 C     25    28 / 26    50.9 to 54.5  7.22, 6.13     643.3 / 636.8           +2.0 +7.0 +0.9   +3.7 +10.0 +0.8  1060
+tt -40 C    14    25 / 24    50.9 to 56.2  8.35, 10.83    650.1 / 665.0           +2.2 +9.1 +1.4   +4.8 +13.9 +1.7  151
+tt 105 C    39    31 / 29    50.3 to 52.9  4.95, 3.65     629.7 / 621.9           +1.6 +5.3 +0.3   +2.7 +7.0 -0.6   261
+slow 105 C  53    31 / 30    50.3 to 53.7  2.42, 4.29     614.5 / 625.8           +1.6 +6.0 +0.3   +2.9 +8.3 +1.0   449
+slow -40 C  25    25 / 24    50.3 to 57.3  4.95, 10.17    629.7 / 661.0           +2.0 +10.1 +1.0  +5.3 +17.2 +3.8  177
+fast -40 C  6     25 / 24    49.9 to 53.7  8.38, 9.25     650.3 / 655.5           +2.0 +7.5 +1.3   +4.0 +10.9 +0.2  351
+fast 105 C  26    31 / 29    50.9 to 53.1  7.95, 5.72     647.7 / 634.3           +1.8 +5.0 +0.1   +2.6 +6.3 -1.8   181
+==========  ====  =========  ============  =============  ======================  ===============  ===============  =====
+
+At every point that ran, the two trackers of each loop ended at most one code apart, and the logic's
+live codes were those that ideal trackers give on the same point file. The termination row (46 to 54
+ohm) fails at tt 27 C, tt -40 C and slow -40 C, always at the low pad at emphasis code 7 (up to 57.3
+ohm at slow -40 C), and holds at tt 105 C, slow 105 C and both fast points. The swing rows (5 %)
+hold at both emphasis codes at tt 105 C and slow 105 C only. Elsewhere the swing stands 5 to 11 %
+above its target at one emphasis code or both. ``doc/failures.rst`` has both cases.
+
+Mismatch samples at tt and 27 C, with the kit's mismatch sections (``--seed 1`` to ``8``):
+
+====  ====  =========  ============  =============  =================  =====
+Seed  term  DAC e0/e7  term_ohm      swing_err_pct  comparator offset  CPU s
+====  ====  =========  ============  =============  =================  =====
+1     26    27 / 25    50.0 to 53.5  4.43, 3.68     +2.625 mV          96
+2     25    28 / 27    51.0 to 55.0  10.33, 11.44   -0.375 mV          78
+3     25    28 / 27    51.0 to 54.7  8.75, 9.21     +1.126 mV          91
+4     26    30 / 29    50.1 to 54.1  10.15, 10.59   +3.124 mV          90
+5     25    28 / 27    50.8 to 54.5  6.13, 6.67     -2.124 mV          87
+6     25    28 / 26    50.8 to 54.1  2.64, 1.24     +0.626 mV          65
+7     none
+8     26    27 / 26    49.9 to 53.8  6.05, 6.14     +3.876 mV          84
+====  ====  =========  ============  =============  =================  =====
+
+Seed 7 gave no point, because its comparator's decisions did not turn at all over the deck's input
+ramp under any of the deck's integration settings, so the bench failed there. Seed 2 reads 55.0 ohm
+at the low pad at emphasis code 7, over the termination_mismatch row. A sample cost 65 to 96 CPU s,
+against 151 to 449 s for a point with its own decks and 1060 s for the whole tt box with every deck.
+
+Live codes, every deck
+~~~~~~~~~~~~~~~~~~~~~~
+
+The output stage's other figures at the live codes (termination and DAC code found at emphasis
+code 0), schematic, from the same runs. The DC swing stands about 5 % below the launch deck's
+(``swing_dc_launch_gap_pct``), as ``doc/failures.rst`` explains.
+
+===========================  =======  ==========  ==========
+Figure                       tt 27 C  slow 105 C  fast -40 C
+===========================  =======  ==========  ==========
+``swing_mvppd``              680.8    650         685.3
+``boost_max_db``             7.827    7.177       7.947
+``boost_step_min_db``        0.7568   0.7209      0.7892
+``dc_shift_pct``             2.441    3.625       3.044
+``return_loss_db``           11.87    12.2        11.89
+``behind_ff_calibrated``     363.1    357.1       366.1
+``driver_real_ms``           -1.868   -1.886      -1.422
+``soa_warnings``             0        0           0
+``main_vce_max_v``           1.431    1.452       1.428
+``slice_vce_max_v``          1.505    1.504       1.515
+``main_vbc_max_v``           0.3973   0.2845      0.4548
+``main_tail_min_v``          0.5914   0.4958      0.705
+``swing_dc_launch_gap_pct``  -5.501   -5.449      -5.104
+===========================  =======  ==========  ==========
+
+Before the calibration
+~~~~~~~~~~~~~~~~~~~~~~
+
+The table below comes from the runs before the calibration was built, at the termination code
+nearest 50 ohm a side in the termination deck and DAC code 32, from
 ``CORNER=NAME python3 benches/blocks.py`` at each corner's own temperature and
-``CORNER=NAME python3 benches/blocks.py --temp T`` at the other end (the slow corner's own point
-is 105 C and the fast corner's -40 C). Sign-off runs the same decks at the same points.
+``--temp T`` at the other end (the slow corner's own point is 105 C and the fast corner's -40 C).
 
 ================================  ==========  ==========  ==========  ==========  ==========  ==========  ==========
 Figure                            tt 27 C     tt -40 C    tt 105 C    slow 105 C  slow -40 C  fast -40 C  fast 105 C
@@ -159,10 +279,8 @@ the pad by about 10 % (139.7 fF at the fast corner).
 What is not done
 ----------------
 
-The rows swing_accuracy, swing_mismatch, termination and termination_mismatch need the swing and
-termination replicas, the comparators and the logic, so the bench prints no ``swing_err_pct`` and
-no ``term_ohm``. The modulation code is the lane's hand-set one and the termination code comes
-from the termination deck, not from the logic on the model. The runs above left the mismatch
-samples out (``--samples 0``), and no whole ``signoff run`` has been made with this bench. The
-inductor's spread is run for stress at emphasis code 7 only, and the other codes at the nominal
-inductor.
+The whole box has been fitted at tt only. The slow and fast corners and the other temperature ends
+took their own point, which gives the same codes at a box corner but prints the gap at that point
+alone. The transient figures at the live codes were run at tt 27 C, slow 105 C and fast -40 C only.
+No ``signoff run`` or ``signoff sim`` has been made with this bench. The inductor's spread is run
+for stress at emphasis code 7 only, and the other codes at the nominal inductor.

@@ -752,6 +752,61 @@ Missing iref overstresses the output stage and the tails (open)
    cells must hold every device within its rating without the reference, or the datasheet must
    forbid powering the slice without iref.
 
+Calibration model and blocks bench
+----------------------------------
+
+DC swing against the launch deck (open)
+   The pads' swing from two DC operating points (data held high, then low) came out 5.4 to 5.9 %
+   below the launch deck's settled swing at tt (678 against 717 mVppd at termination code 28 and
+   DAC code 33, 691 against 732 at codes 24 and 32, schematic), against the 1 % we wanted
+   between them. The launch deck's runs of ones and zeros last 1 ns, and after a step the pads
+   keep falling towards the DC level for much longer than the channel's 4 ns round trip: a
+   held step at tt read 378.7, 366.8, 360.8 and 354.6 mV at 1, 3, 6 and 13 ns, against 345.6 mV
+   at DC. The line's low-frequency loss sets the early level, not the far end. The swing target
+   is a DC definition (50 ohm a side and the 100 ohm far end), so swing_err_pct takes the DC
+   swing, and the bench prints the difference as swing_dc_launch_gap_pct. The launch row keeps
+   the transient swing.
+
+Termination trimmed high at the pads (open)
+   At tt the logic put the termination at code 25, where term_replica reads 200 ohm at its own
+   0.7 V, but each side reads 50.9 ohm small-signal at the high pad (0.55 V below vcc) and 53.3
+   ohm at the low pad (0.88 V) at emphasis code 0, and 51.7 and 54.5 ohm at code 7 (1.00 V), over
+   the 54 ohm of the termination row (``CORNER=tt python3 benches/blocks.py --own-point``,
+   schematic). A switch's small-signal resistance lies above its chord at the same drop, and the
+   low pad sits deeper than the replica's 0.7 V, all the more at emphasis code 7, so trimming the
+   chord to 50 ohm leaves the pads 2 to 9 % high. Seven of the eight mismatch samples at tt gave
+   49.9 to 55.0 ohm (the eighth gave no point). A replica trimmed to a lower target, or fed at
+   the low pad's drop, would centre the pads. Neither has been tried.
+
+Calibrated swing above its target (open)
+   With the first swing replica, at tt the logic found DAC code 27 at both emphasis codes, and the
+   pads swung 633 and 647 mVppd at DC against the 600 mVppd of threshold code 30. The replica now
+   runs at the driver's current density and carries the slices' share line by line, and the logic
+   finds code 28 at emphasis code 0 and 26 at code 7. The pads' switched current then stands
+   within 1 % of eight times the replica's at tt, but the pads still swing 643 and 637 mVppd (7.2
+   and 6.1 %, against 5 %), 2.4 and 4.3 % at the slow corner and 8.4 and 9.3 % at the fast corner
+   (``doc/blocks.rst``). What is left is the load. The swing replica's current is trimmed into
+   replica loads at their own drop, and the pads see their termination 2 to 11 % above a quarter
+   of term_replica (the case above), so the same current makes more swing there. The mismatch
+   samples at tt gave 1.2 to 11.4 %. Mending the termination case should take most of this.
+
+Box fit stopped by the comparator at -40 C
+   The first blocks run at tt with the whole box (``CORNER=tt python3 benches/blocks.py
+   --workers 3``, schematic) stopped at the box point -40 C, 2.375 V, where the comparator deck's
+   decisions turned three times over its input ramp, so no offset could be read there. The fast
+   corner's own point (-40 C, 2.625 V) failed the same way, and one mismatch sample at tt gave
+   decisions that never turned. The bench fails there, as it must. Once the comparator deck
+   retried its integration settings (trapezoidal with 2 ns and 0.5 ns steps, then gear with
+   0.1 ns), the whole box at tt ran through, the point at -40 C and 2.375 V taking the second
+   setting.
+
+Point file grew past the logic's cases
+   Extra tables in the CalibrationPoint (each pad's own resistance and the pads' switched
+   current) broke the logic bench's check that its synthetic points are what their generator
+   writes, and a shorted rref (0 ohm), which the logic must meet, failed the point's own check.
+   The point keeps the fields that the logic reads, the pads' own tables sit beside it in a
+   ``Pads`` object, and a resistance of 0 ohm now loads while a negative one fails.
+
 Calibration replicas and comparators
 ------------------------------------
 
