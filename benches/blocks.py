@@ -398,11 +398,15 @@ def calibrated_dc(folder, header, vcc, found):
             cases.append(ohm)
             print(f"term_ohm, emphasis {emphasis}, code {found[emphasis]['term_code']}, {side} side with the data "
                   f"{data}: {ohm:.2f} ohm at {drop:.3f} V below vcc", file=sys.stderr)
-    swing = {emphasis: runs[emphasis].swing_mvppd() for emphasis in calibrate.EMPHASIS_CODES}
+    swing = {}
+    for emphasis in calibrate.EMPHASIS_CODES:
+        codes = found[emphasis]
+        swing[emphasis] = calibrate.pad_run(folder, header, f"ref_e{emphasis}", emphasis, codes["term_code"],
+                                            codes["mod_code"], load="stage_ref.sp").swing_mvppd()
     errors = [cal.swing_error_pct(swing[emphasis], calibrate.THRESHOLD) for emphasis in calibrate.EMPHASIS_CODES]
     for emphasis, error in zip(calibrate.EMPHASIS_CODES, errors):
         print(f"swing at emphasis {emphasis}, mod code {found[emphasis]['mod_code']}: {swing[emphasis]:.1f} mVppd at "
-              f"the pads (DC), {error:.2f} % from {cal.target_mvppd(calibrate.THRESHOLD):.0f} mVppd", file=sys.stderr)
+              f"the pads into 100 ohm (DC), {error:.2f} % from {cal.target_mvppd(calibrate.THRESHOLD):.0f} mVppd", file=sys.stderr)
     figures = {f"swing_dc_e{emphasis}_mvppd": swing[emphasis] for emphasis in calibrate.EMPHASIS_CODES}
     figures["term_ohm_min"], figures["term_ohm_max"] = min(cases), max(cases)
     return cases, errors, figures

@@ -122,10 +122,11 @@ def legs_from(waves, drops):
                     np.array([row[2] for row in rows]))
 
 
-def pad_run(folder, header, label, emphasis, term_code, mod_code):
-    """The output stage at DC with the data high and then low."""
+def pad_run(folder, header, label, emphasis, term_code, mod_code, load="stage_dc.sp"):
+    """The output stage at DC with the data high and then low, into the channel or, with
+    load="stage_ref.sp", into the 100 ohm reference load."""
     values = dict(emph_code=emphasis, term_code=term_code, mod_code=mod_code, **NOMINAL_INDUCTOR)
-    _, printed = spice.run(deck("stage_dc.sp", STAGE_CELLS, header, values), folder, label)
+    _, printed = spice.run(deck(load, STAGE_CELLS, header, values), folder, label)
     levels = {}
     for data in ("high", "low"):
         levels[data] = spice.need(printed, *(f"{data}_{node}" for node in ("stp", "stn", "drvp", "drvn",
@@ -243,22 +244,24 @@ def codes(folder, header_at, temp, vcc, sample=False, workers=1, pads=None):
     """The live codes that the logic finds on the model at (temp, vcc), at emphasis codes 0 and 7.
 
     header_at(temp, vcc) gives the model lines. A mismatch sample takes its point from the replica
-    and comparator decks at (temp, vcc) alone; a nominal run fits the box and reads the point from
-    the fit. Up to workers points of the box run side by side. pads asks for the pad path at a
-    sample's point too, so that the replica-to-pad gap is printed there.
+    and comparator decks at (temp, vcc) alone. A nominal run at a corner of the box does the same
+    with the pad path, because the fit's point there is that point's own parameters. Elsewhere
+    the run fits the box and reads the point from the fit. Up to workers points of the box run
+    side by side. pads asks for the pad path at a sample's point too, so that the replica-to-pad
+    gap is printed there.
     """
     folder = Path(folder) / NAME
     folder.mkdir(parents=True, exist_ok=True)
     check = None
-    if sample:
-        point, pads, comparators = direct(folder, header_at(temp, vcc), temp, vcc, pads=bool(pads))
+    at_box_corner = (temp, vcc) in cal.box(spice.corner()["vcc"])
+    if sample or at_box_corner:
+        point, pads, comparators = direct(folder, header_at(temp, vcc), temp, vcc,
+                                          pads=bool(pads) or not sample)
         model = None
     else:
         # Inside the box the point is a blend, so the same decks run once more at (temp, vcc) to
         # show what the blend misses there.
-        inside = (temp, vcc) not in cal.box(spice.corner()["vcc"])
-        model, comparators, checked = fit(folder, header_at, spice.corner()["vcc"], (temp, vcc) if inside else None,
-                                          workers)
+        model, comparators, checked = fit(folder, header_at, spice.corner()["vcc"], (temp, vcc), workers)
         point, pads = model.at(temp, vcc), model.pads(temp, vcc)
         if checked is not None:
             check = cal.point_from(spice.corner()["name"], temp, vcc, checked[0].values)

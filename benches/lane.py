@@ -14,6 +14,7 @@ sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 import numpy as np  # noqa: E402
 
 import bias_cell  # noqa: E402
+import calibrate  # noqa: E402
 from wachtel import edge_timing as edges  # noqa: E402
 import mux4  # noqa: E402
 import serializer  # noqa: E402
@@ -26,10 +27,9 @@ CELLS = ["bias", "clock_buffer", "cml_latch", "cml_latch_core", "cml_div2", "cml
          "cml_dff", "cml_mux2", "cml_buffer", "final_mux", "predriver", "driver", "termination", "code_shift", "pad",
          "pad_inductor"]
 
-# Hand-set codes until the logic finds them on the model. The termination takes the code nearest
-# 50 ohm a side at the corner, from the blocks bench's termination deck, as calibration would: a
-# fixed code 26 left the slices at up to 1.7 V of V_CE at the fast corner.
-CODES = {"modulation": 32, "emphasis": 7}
+# The termination and modulation codes are the ones that the logic finds on the calibration
+# model at the corner. The emphasis stays at the top code until the link model picks the best one.
+EMPHASIS = 7
 ENERGY_EMPHASIS = 7
 TERM = [f"c{bit}" for bit in range(6)]
 MOD = [f"m{bit}" for bit in range(6)]
@@ -257,9 +257,9 @@ def bias_nodesets(vbn):
     return f".nodeset v(xbias.pgate)={vcc - PMOS_GATE_DROP:.3f} {outputs}"
 
 
-def data_section(sent, start, frames, termination, switch_time, step_time=None):
+def data_section(sent, start, frames, termination, modulation, switch_time, step_time=None):
     """Sixteen 1 Gb/s sources, the serializer, the output stage, channel and far end."""
-    return data_path(sent, start, frames) + output_stage(termination, switch_time, step_time)
+    return data_path(sent, start, frames) + output_stage(termination, modulation, switch_time, step_time)
 
 
 def data_path(sent, start, frames):
@@ -286,14 +286,14 @@ def data_path(sent, start, frames):
     return lines
 
 
-def output_stage(termination, switch_time, step_time=None):
+def output_stage(termination, modulation, switch_time, step_time=None):
     """Code shifters, predriver, driver and termination from dp, dn to stp, stn, the pad inductors and pads on
     txp, txn, then the channel and far end. With step_time the modulation code steps by MODULATION_STEP there."""
-    # hand-set codes but the termination's; emphasis moves to the top code for the energy window
+    # emphasis moves to the top code for the energy window
     lines = code_lines(TERM, code_bits(termination, 6), code_bits(termination, 6), switch_time)
-    stepped = CODES["modulation"] + (MODULATION_STEP if step_time is not None else 0)
-    lines += code_lines(MOD, code_bits(CODES["modulation"], 6), code_bits(stepped, 6), step_time or 0)
-    lines += code_lines(EMPH, thermometer(CODES["emphasis"]), thermometer(ENERGY_EMPHASIS), switch_time)
+    stepped = modulation + (MODULATION_STEP if step_time is not None else 0)
+    lines += code_lines(MOD, code_bits(modulation, 6), code_bits(stepped, 6), step_time or 0)
+    lines += code_lines(EMPH, thermometer(EMPHASIS), thermometer(ENERGY_EMPHASIS), switch_time)
     true, false = " ".join(EMPH), " ".join(name + "b" for name in EMPH)
     mod_true, mod_false = " ".join(MOD), " ".join(name + "b" for name in MOD)
     lines += [f"Xpd dp dn mainp mainn empp empn {true} {false} vcc 0 ipd predriver",
@@ -597,9 +597,6 @@ def check_bias_value(found, target):
 
 
 def main():
-    # blocks takes the lane's codes from this module, so it is imported once this one is loaded
-    import blocks
-
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--eye", help="write the far-end eye to this PNG")
     parser.add_argument("--max-step", type=float, default=MAX_STEP, help="largest time step, s")
@@ -614,7 +611,13 @@ def main():
         old.unlink()
 
     vbn = bias_operating_point(folder)
-    termination, _ = blocks.calibrated_termination(folder)
+    found = calibrate.codes(folder, calibrate.header_for, corner["temp"], corner["vcc"])
+    calibrate.report(found)
+    calibrated = found[EMPHASIS]
+    if not calibrated["data_en"] or calibrated["term_fault"] or calibrated["swing_fault"]:
+        raise LaneError(f"bring-up ended with data_en {calibrated['data_en']}, term_fault {calibrated['term_fault']} "
+                        f"and swing_fault {calibrated['swing_fault']}")
+    termination, modulation = calibrated["term_code"], calibrated["mod_code"]
 
     # the 4:1 stages and CMOS dividers at this corner, for the energy and the source timing
     stage = mux4.measure(MUX4_BITS)
@@ -628,7 +631,7 @@ def main():
     sent = prbs.prbs7(16 * frames)
     compare_begin = start + LATENCY_FRAMES * FRAME
     compare_end = compare_begin + (COMPARED + 4) * UI
-    switch_time = compare_end if CODES["emphasis"] != ENERGY_EMPHASIS else compare_begin
+    switch_time = compare_end if EMPHASIS != ENERGY_EMPHASIS else compare_begin
     energy_begin = max(switch_time + ENERGY_SETTLE, compare_begin)
     energy_end = energy_begin + ENERGY_WINDOW
     stop = max(compare_end, energy_end) + 0.2e-9
@@ -639,7 +642,7 @@ def main():
     # the whole lane
     cells_text = stress.netlist_text(CELLS) + "\n" + CHANNEL.read_text()
     body = lambda solver: (clock_section(vbn, solver=solver, output_stage=True, converters=solution)
-                           + data_section(sent, start, frames, termination, switch_time, step_time))
+                           + data_section(sent, start, frames, termination, modulation, switch_time, step_time))
     devices = stress.devices(cells_text, "\n".join(body(LANE_SOLVER)))
     saves = [".save v(rxp) v(rxn) v(txp) v(txn) v(stp) v(stn) i(vvcc) i(vvdd) i(vvdd_div) i(vvcc_c2c) v(ck1) v(word_clk)"
              " v(dp) v(dn) v(c2bp) v(c2bn) v(c4p) v(c4n) v(c8ip) v(c8in) v(q8g0p) v(q8g0n) v(q8g1p) v(q8g1n)"
@@ -673,7 +676,7 @@ def main():
         np.savez_compressed(args.keep, time=time, far=far, start=result.start, lag=result.lag)
     if args.eye:
         eye.plot(args.eye, time, far, UI, result.start, result.bits, result.eye,
-                 title=f"far end, {corner['name']}, emphasis code {CODES['emphasis']} (schematic lane)")
+                 title=f"far end, {corner['name']}, emphasis code {EMPHASIS} (schematic lane)")
 
     # energy at the top emphasis code, with the 4:1 stages and CMOS dividers from the mux4 deck
     supplies = {"vvcc": "vcc", "vvdd": "vdd", "vvdd_div": "vdd", "vvcc_c2c": "vcc"}
@@ -698,7 +701,7 @@ def main():
         "mux4_errors": stage["errors"], "final_launch_early_ps": early * 1e12, "final_launch_late_ps": late * 1e12,
         "vbn_start_v": vbn_start, "bias_start_offset_mv": bias_offset * 1e3, "cpu_s": cpu,
         "cpu_s_per_bit": cpu / result.bits, "modulation_step_bit": MODULATION_STEP_AT * COMPARED,
-        "termination_code": termination,
+        "termination_code": termination, "modulation_code": modulation,
         "sparse_fallbacks": [clock_solver, lane_solver].count(FALLBACK_SOLVER) if args.solver == LANE_SOLVER else 0,
     }
     for name, value in figures.items():
@@ -708,7 +711,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (LaneError, spice.SimulationError, bits.AlignmentError, edges.EdgeError, stress.NetlistError,
+    except (LaneError, calibrate.CalibrateError, spice.SimulationError, bits.AlignmentError, edges.EdgeError, stress.NetlistError,
             margin.MarginError, ValueError, FileNotFoundError) as problem:
         print(f"lane failed: {problem}", file=sys.stderr)
         sys.exit(1)

@@ -66,6 +66,7 @@ SAVES = ("v(rstlp) v(rstln) v(c8ip) v(c8in) v(rs8p) v(rs8n) v(c4p) v(c4n) v(c2p)
 # swing either side of zero, or the outer thirds of vdd for a CMOS clock.
 IREF_CELLS = CELLS + ["final_mux", "predriver", "driver", "termination", "code_shift", "pad", "pad_inductor"]
 IREF_TERMINATION = 32      # mid-scale, the code the logic holds where calibration found none
+IREF_MODULATION = 32       # the DAC's reset code
 REST_OHM = 1050            # a CML latch load
 CML_BAND = 0.1
 CMOS_BAND = 1 / 3
@@ -158,7 +159,7 @@ def iref_zero_circuit(vbn, release, converters=None):
     for net in ("q8g0p", "q8g0n", "q8g1p", "q8g1n"):
         lines += [f"V{net} {net}_src 0 {{vcc}}", f"R{net} {net}_src {net} {REST_OHM}"]
     lines.append(f"Xfm q8g0p q8g0n q8g1p q8g1n {' '.join(lane.FINAL_MUX_CLOCKS)} dp dn vcc 0 ifm final_mux")
-    return lines + lane.output_stage(IREF_TERMINATION, 0.0)
+    return lines + lane.output_stage(IREF_TERMINATION, IREF_MODULATION, 0.0)
 
 
 def iref_zero_control(transient):

@@ -129,7 +129,7 @@ def test_the_lane_transient_takes_its_own_first_step():
 
 def test_the_output_stage_bias_nodes_are_checked_with_the_blocks():
     import bias_cell
-    nodes = bias_cell.block_nodes(lane.output_stage(26, 1e-9))
+    nodes = bias_cell.block_nodes(lane.output_stage(26, 32, 1e-9))
     assert nodes == ["xpd.nbias", "xdrv.nmod", "xdrv.nemp"]
     assert lane.BIAS_NODE in nodes
 
@@ -248,7 +248,7 @@ def test_an_unknown_solver_fails():
 
 
 def test_the_pad_inductors_sit_between_the_stage_nodes_and_the_pads():
-    lines = lane.output_stage(26, 1e-9)
+    lines = lane.output_stage(26, 32, 1e-9)
     instance = lambda name: next(line.split() for line in lines if line.split()[0].lower() == name)
     assert instance("xindp")[1:4] + instance("xindp")[-1:] == ["txp", "stp", "0", "pad_inductor"]
     assert instance("xindn")[1:4] + instance("xindn")[-1:] == ["txn", "stn", "0", "pad_inductor"]
@@ -259,11 +259,11 @@ def test_the_pad_inductors_sit_between_the_stage_nodes_and_the_pads():
 
 
 def test_the_modulation_code_steps_once_at_its_time_and_nothing_else_moves():
-    before = lane.output_stage(26, 1e-9)
-    after = lane.output_stage(26, 1e-9, step_time=5e-9)
-    stepped = lane.code_bits(lane.CODES["modulation"] + lane.MODULATION_STEP, 6)
+    before = lane.output_stage(26, 32, 1e-9)
+    after = lane.output_stage(26, 32, 1e-9, step_time=5e-9)
+    stepped = lane.code_bits(32 + lane.MODULATION_STEP, 6)
     changed = [line for line in after if line not in before]
-    moving = [name for name, old, new in zip(lane.MOD, lane.code_bits(lane.CODES["modulation"], 6), stepped)
+    moving = [name for name, old, new in zip(lane.MOD, lane.code_bits(32, 6), stepped)
               if old != new]
     assert moving and sorted(line.split()[0] for line in changed) == sorted(f"V{name}" for name in moving)
     assert all("PWL(0" in line and "5.0000e-09" in line for line in changed)
