@@ -3,6 +3,7 @@
 
 import ast
 import json
+import math
 import os
 import re
 import subprocess
@@ -11,8 +12,10 @@ import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
+import calibrate  # noqa: E402
+from model.calibration import CalibrationPoint  # noqa: E402
 from wachtel import spice  # noqa: E402
 
 TESTS = ROOT / "tests" / "logic"
@@ -113,9 +116,59 @@ def run_cocotb(folder, module, environment, testcase=None):
     return results
 
 
-def run_cases(folder):
+# Where the slow (105 C) and fast (-40 C) corners put the trip codes on transistors (blocks
+# bench, schematic): the tt point is moved there, term and swing each by one factor on its table.
+MOVED_TRIPS = {"slow": dict(term=55, swing=29), "fast": dict(term=9, swing=24)}
+MOVED_EMPHASIS = 7
+MOVED_THRESHOLD = 30
+
+
+def fitted_point(folder):
+    """The calibration point from the replica and comparator decks at tt, 27 C and 2.5 V."""
+    tt = spice.CORNERS["tt"]
+    header = spice.corner_header(spice.CORNERS["tt"])
+    point, _, _ = calibrate.direct(folder, header, tt["temp"], tt["vcc"], label="tt", pads=False)
+    return point
+
+
+def moved(point, term, swing, emphasis=MOVED_EMPHASIS, threshold=MOVED_THRESHOLD):
+    """A copy of point whose termination trips first at code term and whose swing trips at swing.
+
+    The replica's table is scaled so that rref falls half way (geometrically) between codes term - 1
+    and term, and the swing replica's currents so that the threshold does the same at swing.
+    """
+    point = CalibrationPoint(**{**point.__dict__})
+    scale = point.rref_ohm / math.sqrt(point.replica_ohm[term - 1] * point.replica_ohm[term])
+    point.replica_ohm = [ohm * scale for ohm in point.replica_ohm]
+    live = point.expected_codes(emphasis, threshold)[0]
+    if live is None:
+        raise LogicError(f"the moved point has no termination code near {term}")
+    wanted = point.threshold_current_a[threshold] * point.threshold_load_ohm[live] / point.swing_load_ohm[live]
+    currents = point.swing_current_a[emphasis]
+    factor = wanted / math.sqrt(currents[swing - 1] * currents[swing])
+    point.swing_current_a = {code: [current * factor for current in values]
+                             for code, values in point.swing_current_a.items()}
+    return point
+
+
+def case_points(folder):
+    """The fitted tt point and the same point moved to the slow and fast corners' trip codes, as files."""
+    folder.mkdir(parents=True, exist_ok=True)
+    tt = fitted_point(folder)
+    points = {"tt": tt, **{corner: moved(tt, **trips) for corner, trips in MOVED_TRIPS.items()}}
+    environment = {}
+    for corner, point in points.items():
+        path = folder / f"calibration_{corner}.json"
+        point.save(path)
+        found = point.expected_codes(MOVED_EMPHASIS, MOVED_THRESHOLD)
+        print(f"logic: {corner} point, live codes {found}", file=sys.stderr)
+        environment[f"LOGIC_POINT_{corner.upper()}"] = str(path)
+    return environment
+
+
+def run_cases(folder, environment=None):
     names = case_names()
-    return case_results(run_cocotb(folder, "cases", {}), names)
+    return case_results(run_cocotb(folder, "cases", environment or {}), names)
 
 
 def run_reset_test(folder):
@@ -156,11 +209,11 @@ def run_bringup(point_json_path, folder, registers=None):
 
 
 def main():
-    folder = ROOT / "build" / "logic"
+    folder = spice.run_folder("logic")
     try:
-        results = run_cases(folder)
+        results = run_cases(folder, case_points(folder / "points"))
         unknowns = run_reset_test(folder)
-    except LogicError as error:
+    except (LogicError, calibrate.CalibrateError, spice.SimulationError) as error:
         print(f"logic bench cannot run: {error}", file=sys.stderr)
         return 1
     for name, passed in results.items():

@@ -24,9 +24,16 @@ the 100 uA reference into a second replica termination at the same code. Both lo
 same code, so the comparison is one of currents, and the load only brings the two voltages to the
 pads' drop.
 
-The swing target is the threshold code times 20 mVppd at the pads with 50 ohm a side and the
-100 ohm far end (0.05 mA of threshold current a step, 1.5 mA and 600 mVppd at the reset value
-30).
+The swing target is the threshold code times 20 mVppd at the pads into a 100 ohm differential
+reference load with 50 ohm a side (0.05 mA of threshold current a step, 1.5 mA and 600 mVppd at
+the reset value 30). With the channel attached the pads read about 2.9 % more, from the channel's
+3 ohm a line of DC resistance.
+
+The termination replica's sink carries 7 % more current than rref's, so the loop trims the
+replica's chord at 0.7 V to 46.7 ohm a side. The pads see the termination small-signal, and a
+switch's small-signal resistance lies above its chord, more so at the low pad's larger drop. A
+side trimmed to a 50 ohm chord read 49.9 to 57.3 ohm at the pads over the corners and both
+temperature ends (blocks bench, schematic), which the 7 % centres in the 46 to 54 ohm window.
 
 Comparators and decisions
 -------------------------

@@ -56,13 +56,13 @@ Review of the plan
      - medium
      - Two trackers, one for each sense, and the mean of their trip codes. The 3-sigma offset stays under two steps.
      - logic cases at +15 and -15 mV of offset; termination_mismatch and swing_mismatch rows
-     - no
+     - logic cases at +15 and -15 mV and at the comparator 3-sigma offset in both signs (logic bench); termination_mismatch and swing_mismatch rows on the blocks bench
    * - 7
      - With rref open, the background loop walks a failed code from mid-scale to 0 in 33 us.
      - medium
      - A failed loop holds mid-scale outside the background loop until a register write clears it; a diode clamps rref.
      - logic cases with rref open, rref shorted and iref missing; replica bench with rref open
-     - no
+     - logic cases with rref open, rref shorted and a stuck comparator; the rref clamp holds the comparator input at 1.29 V with rref open (replica deck); iref missing is a start-up case (finding 43)
    * - 8
      - The first cml_mux2 sees CMOS data that spreads 160 to 250 ps over the corners in a half-UI window.
      - medium
@@ -116,19 +116,19 @@ Review of the plan
      - low
      - Both references are replica terminations at the termination's code; the replica's tail sits at the main tail's voltage.
      - swing_accuracy and training_swing rows
-     - no
+     - both loads at the live termination code (swing_replica, threshold_dac); swing_accuracy row on the blocks bench
    * - 17
      - 10 mV between board and on-chip vcc is 5 % of termination error.
      - low
      - The replica and rref both hang from rref_top.
      - blocks bench with a supply impedance in vcc
-     - no
+     - both replicas hang from rref_top and the replica deck carries 2 ohm in the chip vcc; the blocks bench has no supply impedance
    * - 18
      - A switch at 5 % of its leg leaves no code to spare at the slow corner.
      - low
      - The code covers 2.6:1 with a switch a third of its leg.
      - termination rows at both temperature ends
-     - no
+     - termination rows at both temperature ends, trip codes printed by the blocks bench
    * - 19
      - 10^6 bits squeezed into a ramp measure the loop's slew limit.
      - low
@@ -146,7 +146,7 @@ Review of the plan
      - medium
      - Each replica gets its own trial code from the trackers, and only the mean reaches the live driver and termination. Training runs with 3-sigma offsets in both signs.
      - training bench with offsets; swing_mismatch row
-     - no
+     - replicas with their own trial codes, and logic cases checking that the live codes hold while the trial codes move; swing_mismatch row on the blocks bench; the training bench is not built yet
    * - R2
      - The 4:1 stage's launch into the 2:1 latch mux moves by 350 ps over the corners and is neither budgeted nor simulated.
      - medium
@@ -252,7 +252,7 @@ plan alone. Each fault was checked by arithmetic before the plan was changed.
      - high
      - Fixed leg of about 80 ohm typical (about 54 ohm alone at fast -40 C, near code 4), slow 105 C at code 59 or less, steps of 2 to 2.2 % at the fast corner.
      - termination rows at both temperature ends at every corner, trip codes printed; logic case with a 3-sigma comparator offset in both signs
-     - not built yet
+     - termination rows at both temperature ends at every corner with the trip codes printed; logic cases with the 3-sigma offset in both signs
    * - 31
      - At the fast corner, 2.625 V, 12 mA of modulation and 17 mA of emphasis, the code-tracking shift lowers the main emitter by 0.425 V while the off pad rises to about 2.26 V on an emphasised edge. V_CE reaches about 1.76 V against 1.6 V. The slices' bases, tapped ahead of the shift, sit 0.4 V further below the pad at low codes.
      - high
@@ -325,3 +325,50 @@ independently, from the requirements and the plan alone.
      - Sized for about 6 mA of signal current and at most 1 ohm at 105 C, its end capacitances counted in the pad's and the output stage's shares, and term_ohm measured at the termination cell with the inductor's resistance printed beside it.
      - the inductor's figures printed by the blocks bench; termination rows
      - the inductor's DC and 8 GHz figures printed by the return-loss bench (0.69, 0.89 and 0.51 ohm DC at tt, slow and fast); the termination rows are not built yet
+
+The calibration plan against the built output stage
+---------------------------------------------------
+
+Before the replicas, comparators and logic were built, the calibration plan was read again against
+the built output stage, and the termination cell was run alone at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 20 9
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - 40
+     - A quarter-scale replica fed 1 mA has 0.2 V across it, but a third of every leg is an HV PMOS whose resistance rises with the drop. Trimmed to 50 ohm at 0.2 V, the side reads 54.2 ohm at the low pad at code 0 and 54.9 ohm at code 7.
+     - high
+     - term_replica and rref each carry about 3.5 mA (0.7 V), the replica copies the legs as built with the fixed leg's switch, and the replica's sink runs 7 % above rref's, because the pads' small-signal resistance still lies 2 to 17 % above a chord trimmed at 0.7 V.
+     - blocks bench: term_ohm as each side's small-signal resistance at both pads' DC levels, emphasis codes 0 and 7, at the logic's code, every corner and both temperature ends; termination and termination_mismatch rows
+     - yes (blocks bench under sign-off)
+   * - 41
+     - The slices' keep and compensation units add 3.5 mA to the main tail, 29 % of the current at DAC code 32, so a replica of the DAC and floor alone misses a share that moves 6.6 % with temperature and code.
+     - high
+     - swing_replica carries an eighth of the keep and compensation units, switched by the live emphasis code, at the driver's own current density, and the swing is calibrated at the operating emphasis code.
+     - swing_err_pct at emphasis codes 0 and 7, every corner and both temperature ends, and with mismatch; replica bench tracking of 8 x I_replica against I_mod
+     - yes (blocks bench and make replicas)
+   * - 42
+     - A failed calibration held mid-scale, which is 31.6 ohm at fast -40 C and 65 ohm at slow 105 C, and puts the output cells at 1.62 to 1.70 V of V_CE on code-7 edges.
+     - high
+     - The logic holds the last code that a tracker found inside its range. Where there is none, data is disabled and the emphasis forced to 0.
+     - logic cases with rref open, rref shorted, a stuck comparator, a time-out and one railed tracker, each held 100 us past bring-up
+     - logic cases yes; the blocks bench's stress figures at the held code are not run
+   * - 43
+     - Every tail and clock copies iref, so without it no clock runs and no fault can be reported.
+     - medium
+     - iref is a required input. The safe state without it is shown on transistors, and the logic's failure cases are rref open, rref shorted and a stuck comparator.
+     - start-up bench with iref at 0 A: clock edges, pads, SOA lines and MOS stress
+     - yes, and it fails: no clock starts and the pads rest at vcc, but the output cells sit at 1.90 V of V_CE and 31 MOS pass their rating (iref_zero rows, pending)
+   * - 44
+     - At 2.375 V the termination moves 1.5 to 2.1 % and the current units 3 to 4 %, so a model fitted at the corner's supply alone, or one that reads the pads' swing from the replicas, hides the loop's work.
+     - medium
+     - The model fits the replica path and the pad path separately at both temperature ends and at vcc and 5 % below, and prints the gap between them at every fitted point.
+     - the blocks bench at tt prints the gap at each point of the box; a training run with the loop frozen against the blocks bench
+     - fit and gap yes (blocks bench at tt); training run not built yet

@@ -15,7 +15,7 @@ POINTS = {corner: os.environ.get(f"LOGIC_POINT_{corner.upper()}",
                                  str(ROOT / "tests" / "cases" / f"calibration_{corner}_synthetic.json"))
           for corner in ("tt", "slow", "fast")}
 PAST_BRINGUP_NS = 100_000
-THREE_SIGMA_V = 12e-3
+THREE_SIGMA_V = 13.1e-3    # the comparator's, 8 mismatch samples at tt (replica bench, schematic)
 
 
 def expected(point, term_code, emphasis, threshold=30):
