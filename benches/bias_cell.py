@@ -11,6 +11,9 @@ OUTPUTS = {"icki": 4, "ickq": 4, "id4": 2, "id2": 2, "id1": 2, "ib2": 2, "ibr": 
            "ifm": 8, "ipd": 4, "imod": 4, "iemp": 4,
            "irep": 4, "iswm": 4, "iswe": 4, "ithr": 4, "icmt": 4, "icms": 4, "ic2t": 1, "ic2s": 1}
 
+# Outputs of the calibration cells, which the lane and the clock decks leave unloaded at vcc
+CALIBRATION = ("irep", "iswm", "iswe", "ithr", "icmt", "icms", "ic2t", "ic2s")
+
 # Cells that turn their own current into a bias node, and its name inside the cell
 BIAS_NODES = {**{cell: ("nbias",) for cell in ("clock_buffer", "cml_buffer", "cml_dff", "cml_div2", "cml_latch",
                                               "cml_mux2", "cml_to_cmos", "final_mux", "level_shift", "predriver")},

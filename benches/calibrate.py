@@ -19,6 +19,10 @@ from model import calibration as cal  # noqa: E402
 from wachtel import spice  # noqa: E402
 
 NAME = "calibrate"
+
+# A mismatch sample's comparator ramp spans 40 mV either way at 1 mV a decision. The comparator's
+# 3-sigma offset is 13 mV, and seed 7 lies at -9.5 mV, outside the nominal 10 mV ramp.
+SAMPLE_SPAN = 40e-3
 EMPHASIS_CODES = (0, 7)
 THRESHOLD = 30
 
@@ -163,7 +167,7 @@ def term_ohm(folder, header, label, term_code, drops):
 
 # the replica path, from the calibration cells' own decks
 
-def replica_point(folder, header, label, term_code, emphasis_codes=EMPHASIS_CODES):
+def replica_point(folder, header, label, term_code, emphasis_codes=EMPHASIS_CODES, span=None):
     """The replica tables, with the swing replica and threshold at term_code, and the comparator's figures."""
     try:
         from replicas import ReplicaError, comparator_figures, replica_tables
@@ -171,7 +175,7 @@ def replica_point(folder, header, label, term_code, emphasis_codes=EMPHASIS_CODE
         raise CalibrateError(f"the replica and comparator benches are missing: {error}") from None
     try:
         tables = replica_tables(folder, header, label, [term_code], list(emphasis_codes))
-        comparator = comparator_figures(folder, header, label)
+        comparator = comparator_figures(folder, header, label, span)
     except ReplicaError as error:
         raise CalibrateError(f"{label}: {error}") from None
     # one comparator cell serves both loops, so both take its offset
@@ -179,7 +183,7 @@ def replica_point(folder, header, label, term_code, emphasis_codes=EMPHASIS_CODE
                     "decision_time_s": comparator["decision_time_s"]}
 
 
-def fitted_point(folder, header, label, vcc, pads=True):
+def fitted_point(folder, header, label, vcc, pads=True, span=None):
     """Everything the model fits at one point of the box; without pads, the replica path alone.
 
     Each point runs in a folder of its own, so that points can run side by side. The swing replica
@@ -190,7 +194,7 @@ def fitted_point(folder, header, label, vcc, pads=True):
     folder.mkdir(parents=True, exist_ok=True)
     legs = pad_legs(folder, header, f"{label}_legs")
     term_code = int(np.argmin(np.abs(legs.side_ohm(MEAN_DROP) - cal.SIDE_OHM)))
-    tables, offsets = replica_point(folder, header, f"{label}_replica", term_code)
+    tables, offsets = replica_point(folder, header, f"{label}_replica", term_code, span=span)
     offsets["swing_term_code"] = term_code
     if not pads:
         return cal.Parameters.fit(tables, offsets), offsets
@@ -216,9 +220,9 @@ def fit(folder, header_at, vcc, extra=None, workers=1):
     return model, {key: comparator for key, (_, comparator) in done.items()}, checked
 
 
-def direct(folder, header, temp, vcc, label="direct", pads=True):
+def direct(folder, header, temp, vcc, label="direct", pads=True, span=None):
     """A CalibrationPoint and its pads from decks at (temp, vcc) alone, with no fit."""
-    parameters, comparators = fitted_point(folder, header, label, vcc, pads)
+    parameters, comparators = fitted_point(folder, header, label, vcc, pads, span)
     point = cal.point_from(spice.corner()["name"], temp, vcc, parameters.values)
     return point, cal.pads_from(parameters.values), {(temp, vcc): comparators}
 
@@ -256,7 +260,7 @@ def codes(folder, header_at, temp, vcc, sample=False, workers=1, pads=None):
     at_box_corner = (temp, vcc) in cal.box(spice.corner()["vcc"])
     if sample or at_box_corner:
         point, pads, comparators = direct(folder, header_at(temp, vcc), temp, vcc,
-                                          pads=bool(pads) or not sample)
+                                          pads=bool(pads) or not sample, span=SAMPLE_SPAN if sample else None)
         model = None
     else:
         # Inside the box the point is a blend, so the same decks run once more at (temp, vcc) to

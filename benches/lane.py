@@ -252,8 +252,10 @@ def bias_nodesets(vbn):
     """Node sets on the bias cell's PMOS gate and every output at the level a block's unit holds it."""
     # Newton starts the PMOS gate at 0 V, every output then carries milliamps, and the clock path
     # found no operating point at tt until these were set.
+    # An unloaded output set to a block's level left the whole lane with no transient start at tt.
     vcc = spice.corner()["vcc"]
-    outputs = " ".join(f"v({output})={vbn + SHIFT:.3f}" for output in bias_cell.OUTPUTS)
+    outputs = " ".join(f"v({output})={vbn + SHIFT:.3f}" for output in bias_cell.OUTPUTS
+                       if output not in bias_cell.CALIBRATION)
     return f".nodeset v(xbias.pgate)={vcc - PMOS_GATE_DROP:.3f} {outputs}"
 
 

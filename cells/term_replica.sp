@@ -24,17 +24,17 @@ xs4 s4 c4b rref_top rref_top sg13_hv_pmos w=22.65u l=0.4u ng=4
 xr5 rep s5 vss rsil w=0.8u l=29.45u                           $ 260 ohm, 1.4 mA at 1.7 mA/um
 xs5 s5 c5b rref_top rref_top sg13_hv_pmos w=45.31u l=0.4u ng=8
 
-* sinks, 35 and 37.5 x ibias
+* sinks, 35 and 37 x ibias
 * HV devices because the drains sit 1.5 to 1.9 V above vss. Both sinks see the same drain
 * voltage at the trip, so their output resistance cancels there, and 700 um2 each keeps their
 * mismatch near 0.2 % (to be interdigitated in layout).
-* The replica's sink carries 7 % more, so the loop trims the replica's chord to 186.7 ohm, 46.7
-* ohm a side. A switch's small-signal resistance lies above its chord, and the low pad sits
+* The replica's sink carries 5.7 % more, so the loop trims the replica's chord to 189.2 ohm,
+* 47.3 ohm a side. A switch's small-signal resistance lies above its chord, and the low pad sits
 * deeper than 0.7 V, so a side trimmed to a 50 ohm chord read 49.9 to 57.3 ohm at the pads
 * over the corners and both temperature ends.
 xsd ibias ibias vss vss sg13_hv_nmos w=5u l=1u m=4            $ 25 uA a finger
 xsref rref ibias vss vss sg13_hv_nmos w=5u l=1u m=140         $ 3.5 mA
-xsrep rep ibias vss vss sg13_hv_nmos w=5u l=1u m=150          $ 3.75 mA
+xsrep rep ibias vss vss sg13_hv_nmos w=5u l=1u m=148          $ 3.7 mA
 xsdec ibias vss cap_cmim w=20u l=20u                          $ 600 fF against the comparator's kickback
 cwib ibias vss 30f                                            $ current line from the bias cell
 
