@@ -118,7 +118,7 @@ def run_cocotb(folder, module, environment, testcase=None):
 
 # Where the slow (105 C) and fast (-40 C) corners put the trip codes on transistors (blocks
 # bench, schematic): the tt point is moved there, term and swing each by one factor on its table.
-MOVED_TRIPS = {"slow": dict(term=59, swing=30), "fast": dict(term=9, swing=24)}
+MOVED_TRIPS = {"slow": dict(term=58, swing=30), "fast": dict(term=8, swing=24)}
 MOVED_EMPHASIS = 7
 MOVED_THRESHOLD = 30
 
