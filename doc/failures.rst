@@ -710,6 +710,13 @@ PRBS7 checker counting a held word
    the recurrence. The testbench now streams PRBS7 words on every word_clk period for the whole
    check.
 
+Held-tracker case on the fitted point
+   The case in which one tracker rails at code 0 while the other finds its trip took a fixed
+   offset of -0.12 V, chosen on the synthetic fast point. On the tt point fitted from the decks
+   and moved to the fast corner's trip code 8, the straight tracker still found code 2, so the
+   case failed before it reached the logic. The offset now lies half way between the comparator
+   input at codes 0 and 63 of the point in use.
+
 Part-select of a function call
    Icarus rejects ``next_group(state)[63:57]`` as a syntax error, although Verilator and Yosys
    accept it. The generator now assigns the function's result to a signal and takes the slice

@@ -227,8 +227,12 @@ async def time_out(dut):
 
 @cocotb.test()
 async def held_single_tracker(dut):
-    # the straight tracker runs to code 0 while the swapped one finds its trip code
-    point = harness.load(POINTS["fast"], term_offset_v=-0.12)
+    # The straight tracker runs to code 0 while the swapped one finds its trip code. The offset lies
+    # half way between the comparator input at code 0 and that at code 63, so it does so on any point
+    # whose trip lies inside the range.
+    fast = harness.load(POINTS["fast"])
+    offset = -(fast.term_input_v(0) - fast.term_input_v(63)) / 2
+    point = harness.load(POINTS["fast"], term_offset_v=offset)
     straight, swapped = trips(point, "term")
     assert straight is None and swapped is not None
     analog, found = await bring_up(dut, point)
