@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python3
 STAMP := $(VENV)/installed
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: test logic lane mux4 channel boundary startup blocks return_loss code_step signoff clean
+.PHONY: test logic lane mux4 channel boundary startup blocks blocks_mismatch calibrate replicas replicas_mismatch return_loss code_step signoff clean
 
 $(STAMP): requirements.txt
 	python3 -m venv $(VENV)
@@ -32,6 +32,18 @@ startup: $(STAMP)
 
 blocks: $(STAMP)
 	CORNER=$(CORNER) $(PYTHON) benches/blocks.py
+
+blocks_mismatch: $(STAMP)
+	for seed in 1 2 3 4 5 6 7 8; do CORNER=tt $(PYTHON) benches/blocks.py --seed $$seed; done
+
+calibrate: $(STAMP)
+	CORNER=$(CORNER) $(PYTHON) benches/calibrate.py --workers 3
+
+replicas: $(STAMP)
+	CORNER=$(CORNER) $(PYTHON) benches/replicas.py
+
+replicas_mismatch: $(STAMP)
+	$(PYTHON) benches/replicas.py --mismatch
 
 return_loss: $(STAMP)
 	CORNER=$(CORNER) $(PYTHON) benches/return_loss.py --spread

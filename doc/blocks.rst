@@ -24,7 +24,10 @@ The bench starts with ``benches/calibrate.py``, which the lane calls too. It run
 comparator decks and the pad decks below at the four points of the box (-40 and 105 C, the
 corner's vcc and 5 % below), fits the calibration model (``doc/model.rst``), writes the
 CalibrationPoint for the run's own temperature and vcc into the run folder and runs the logic's
-bring-up in Icarus against it, once with the emphasis register at 0 and once at 7. The swing is
+bring-up in Icarus against it, once with the emphasis register at 0 and once at 7. A run at a
+corner of the box (every point but tt at 27 C) runs the decks at that point alone, because the
+fit's point there is that point's own parameters, and inside the box the decks run once more at
+the run's own point to show what the blend misses. The swing is
 calibrated at the emphasis code it runs at, so the two bring-ups can end on different DAC codes.
 The bench prints the trip codes, the live codes, the codes that ideal trackers would find on the
 same point, the replica-to-pad gap and the CPU on stderr. A bring-up that ends with a fault or
@@ -149,54 +152,55 @@ Results
 Calibrated figures
 ~~~~~~~~~~~~~~~~~~
 
-Schematic, all outside sign-off: tt at 27 C from ``CORNER=tt python3 benches/blocks.py --workers
-3`` (the whole box, every deck), slow at 105 C and fast at -40 C from ``--own-point`` (every deck),
-the other points from ``--own-point --dc-only --temp T``, and the mismatch samples from ``--seed
-N``. Every point but tt at 27 C is a corner of its own box, so ``--own-point`` finds there the codes
-that the fit gives (``doc/model.rst``). The termination values span the eight ``term_ohm`` cases.
-The gaps compare the pads with the replicas at the live codes, at emphasis codes 0 and 7: the
-termination at the high pad and at the low pad against a quarter of term_replica, then the pads'
-switched current against eight times the swing replica's. A point marked none was not run or
-gave no point (below).
+Schematic, all outside sign-off, with the termination replica's sink 5.7 % above rref's and the
+swing taken into the 100 ohm reference load: tt at 27 C from ``CORNER=tt python3
+benches/blocks.py`` (the whole box, every deck), the other points from ``--dc-only`` with
+``--temp T`` where T is not the corner's own (the calibration and the DC decks, at their own
+point, which is a corner of the box), and the mismatch samples from ``--seed N``. The
+termination values span the eight ``term_ohm`` cases. The gaps compare the pads with the
+replicas at the live codes, at emphasis codes 0 and 7: the termination at the high pad and at
+the low pad against a quarter of term_replica, then the pads' switched current against eight
+times the swing replica's.
 
-==========  ====  =========  ============  =============  ======================  ===============  ===============  =====
-Point       term  DAC e0/e7  term_ohm      swing_err_pct  DC swing e0/e7 (mVppd)  gap e0 (%)       gap e7 (%)       CPU s
-==========  ====  =========  ============  =============  ======================  ===============  ===============  =====
-tt 27 C     25    28 / 26    50.9 to 54.5  7.22, 6.13     643.3 / 636.8           +2.0 +7.0 +0.9   +3.7 +10.0 +0.8  1060
-tt -40 C    14    25 / 24    50.9 to 56.2  8.35, 10.83    650.1 / 665.0           +2.2 +9.1 +1.4   +4.8 +13.9 +1.7  151
-tt 105 C    39    31 / 29    50.3 to 52.9  4.95, 3.65     629.7 / 621.9           +1.6 +5.3 +0.3   +2.7 +7.0 -0.6   261
-slow 105 C  53    31 / 30    50.3 to 53.7  2.42, 4.29     614.5 / 625.8           +1.6 +6.0 +0.3   +2.9 +8.3 +1.0   449
-slow -40 C  25    25 / 24    50.3 to 57.3  4.95, 10.17    629.7 / 661.0           +2.0 +10.1 +1.0  +5.3 +17.2 +3.8  177
-fast -40 C  6     25 / 24    49.9 to 53.7  8.38, 9.25     650.3 / 655.5           +2.0 +7.5 +1.3   +4.0 +10.9 +0.2  351
-fast 105 C  26    31 / 29    50.9 to 53.1  7.95, 5.72     647.7 / 634.3           +1.8 +5.0 +0.1   +2.6 +6.3 -1.8   181
-==========  ====  =========  ============  =============  ======================  ===============  ===============  =====
+==========  ====  =========  ============  =============  ======================  ==================  ==================  =====
+Point       term  DAC e0/e7  term_ohm      swing_err_pct  DC swing e0/e7 (mVppd)  gap e0 (%)          gap e7 (%)          CPU s
+==========  ====  =========  ============  =============  ======================  ==================  ==================  =====
+tt 27 C     29    28 / 26    47.8 to 50.7  0.72, 0.48     604.3 / 597.1           -3.52 +1.27 +0.94   -1.90 +4.06 +0.78   930
+tt -40 C    17    25 / 24    48.0 to 52.4  2.07, 4.11     612.4 / 624.7           -3.30 +3.16 +1.38   -0.90 +7.75 +1.74   140
+tt 105 C    43    31 / 29    47.7 to 50.0  0.80, 2.14     595.2 / 587.1           -3.82 -0.30 +0.28   -2.82 +1.29 -0.55   284
+slow 105 C  58    31 / 30    47.6 to 50.4  3.34, 1.77     579.9 / 589.4           -3.86 +0.29 +0.35   -2.62 +2.48 +1.03   258
+slow -40 C  28    25 / 24    47.9 to 53.8  0.64, 3.92     596.2 / 623.5           -3.51 +4.09 +1.01   -0.43 +10.80 +3.81  201
+fast -40 C  8     25 / 24    47.6 to 51.0  2.80, 3.45     616.8 / 620.7           -3.49 +1.71 +1.33   -1.60 +4.96 +0.16   249
+fast 105 C  30    31 / 29    47.8 to 49.7  1.52, 0.68     609.1 / 595.9           -3.73 -0.64 +0.10   -2.87 +0.59 -1.81   192
+==========  ====  =========  ============  =============  ======================  ==================  ==================  =====
 
-At every point that ran, the two trackers of each loop ended at most one code apart, and the logic's
-live codes were those that ideal trackers give on the same point file. The termination row (46 to 54
-ohm) fails at tt 27 C, tt -40 C and slow -40 C, always at the low pad at emphasis code 7 (up to 57.3
-ohm at slow -40 C), and holds at tt 105 C, slow 105 C and both fast points. The swing rows (5 %)
-hold at both emphasis codes at tt 105 C and slow 105 C only. Elsewhere the swing stands 5 to 11 %
-above its target at one emphasis code or both. ``doc/failures.rst`` has both cases.
+At every point the two trackers of each loop ended on the same code, and the logic's live codes
+were those that ideal trackers give on the same point file. The termination holds 46 to 54 ohm
+everywhere, with its least room at the low pad at emphasis code 7 at slow -40 C (53.8 ohm), and
+the swing holds its 5 % at both emphasis codes at every point. The low pad still reads up to
+10.8 % above the replica's chord there, because the switches' small-signal resistance rises with
+the drop, so the sink ratio centres the spread rather than removing it.
 
-Mismatch samples at tt and 27 C, with the kit's mismatch sections (``--seed 1`` to ``8``):
+Mismatch samples at tt and 27 C, with the kit's mismatch sections (``--seed 1`` to ``8``). A
+sample's comparator ramp spans 40 mV either way, because seed 7's offset lies near -9.5 mV.
 
 ====  ====  =========  ============  =============  =================  =====
 Seed  term  DAC e0/e7  term_ohm      swing_err_pct  comparator offset  CPU s
 ====  ====  =========  ============  =============  =================  =====
-1     26    27 / 25    50.0 to 53.5  4.43, 3.68     +2.625 mV          96
-2     25    28 / 27    51.0 to 55.0  10.33, 11.44   -0.375 mV          78
-3     25    28 / 27    51.0 to 54.7  8.75, 9.21     +1.126 mV          91
-4     26    30 / 29    50.1 to 54.1  10.15, 10.59   +3.124 mV          90
-5     25    28 / 27    50.8 to 54.5  6.13, 6.67     -2.124 mV          87
-6     25    28 / 26    50.8 to 54.1  2.64, 1.24     +0.626 mV          65
-7     none
-8     26    27 / 26    49.9 to 53.8  6.05, 6.14     +3.876 mV          84
+1     30    27 / 25    46.9 to 49.9  1.85, 2.71     +2.5 mV            94
+2     29    28 / 27    47.8 to 51.2  3.63, 4.45     +0.5 mV            79
+3     28    28 / 27    48.5 to 51.8  2.97, 3.24     +0.5 mV            87
+4     30    30 / 29    47.0 to 50.4  3.53, 3.77     +2.5 mV            81
+5     28    28 / 27    48.4 to 51.6  0.51, 0.88     -1.5 mV            87
+6     29    28 / 26    47.7 to 50.4  3.57, 5.02     +0.5 mV            90
+7     29    29 / 28    47.7 to 50.9  2.56, 2.89     -9.5 mV            94
+8     30    27 / 26    46.8 to 50.1  0.34, 0.42     +4.5 mV            97
 ====  ====  =========  ============  =============  =================  =====
 
-Seed 7 gave no point, because its comparator's decisions did not turn at all over the deck's input
-ramp under any of the deck's integration settings, so the bench failed there. Seed 2 reads 55.0 ohm
-at the low pad at emphasis code 7, over the termination_mismatch row. A sample cost 65 to 96 CPU s,
-against 151 to 449 s for a point with its own decks and 1060 s for the whole tt box with every deck.
+Seed 6 misses the swing_mismatch row by 0.02 % at emphasis code 7: the pads swing 569.9 mVppd
+at DAC code 26, where the replica already reads the target. Its e7 error stands 1.5 % above its
+e0 error, which points at the swing replica's small emphasis units. The termination_mismatch row
+holds in every sample, with 46.8 ohm the least (seed 8).
 
 Live codes, every deck
 ~~~~~~~~~~~~~~~~~~~~~~

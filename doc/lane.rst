@@ -53,28 +53,40 @@ one ck1 period after its first rising edge. The far end is compared from five 1 
 the sources start, which leaves about 1.8 ns of settled line ahead of the first compared bit at
 tt.
 
+Codes
+-----
+
+The lane calibrates first, as the blocks bench does (``benches/calibrate.py``): the replica,
+comparator and pad decks at its corner, the calibration model, and the logic's bring-up in
+Icarus with the emphasis register at 7. It takes the termination and DAC codes that the logic
+settles on and fails if bring-up ends with a fault or with data disabled. At slow and fast its
+point is a corner of the fitted box and the decks run there alone. At tt the whole box is fitted,
+which costs about 780 CPU s. The emphasis code stays at 7 until the link model picks the best
+code.
+
 Runs on the present cells
 -------------------------
 
-Each from ``CORNER=<corner> python3 benches/lane.py --eye build/lane_runs/eye_<corner>.png``
-(schematic, the redesigned output stage, per-block bias, the pad inductors at 0.7 nH,
-modulation 32 with one step to 31 at bit 128, emphasis 7, the termination code nearest 50 ohm a
-side), with 256 bits compared, under KLU from the seeded clock-path start. The three corners ran
-side by side, one core each, on a machine shared with other runs. None fell back on Sparse 1.3.
-The results table in README holds the same lane under sign-off.
+Each from ``CORNER=<corner> python3 benches/lane.py`` (schematic, the pad inductors at 0.7 nH,
+the logic's codes with one DAC step down at bit 128, emphasis 7), with 256 bits compared, under
+KLU from the seeded clock-path start. The three corners ran side by side, one core each, on a
+machine shared with other runs. None fell back on Sparse 1.3. The CPU column is the whole bench
+with its calibration. The results table in README holds the same lane under sign-off.
 
-========  ====  ======  ==========  =========  ========  =====  ==========  ============  =======
-Corner    Code  Errors  Eye height  Eye width  Energy    SOA    MOS stress  Final launch  CPU
-========  ====  ======  ==========  =========  ========  =====  ==========  ============  =======
-tt        24    0       309 mV      0.883 UI   22.1 pJ   0      99.4 %      75 to 76 ps   1089 s
-slow      51    0       253 mV      0.823 UI   19.1 pJ   0      95.0 %      86 to 88 ps   944 s
-fast      5     0       346 mV      0.899 UI   25.4 pJ   0      104.5 %     66 to 67 ps   1393 s
-========  ====  ======  ==========  =========  ========  =====  ==========  ============  =======
+========  =========  ======  ==========  =========  ========  =====  ==========  ============  =======
+Corner    term, DAC  Errors  Eye height  Eye width  Energy    SOA    MOS stress  Final launch  CPU
+========  =========  ======  ==========  =========  ========  =====  ==========  ============  =======
+tt        29, 26     0       292 mV      0.899 UI   22.1 pJ   0      99.4 %      75 to 76 ps   1761 s
+slow      58, 30     0       246 mV      0.822 UI   19.1 pJ   0      95.0 %      86 to 88 ps   1010 s
+fast      8, 24      0       323 mV      0.924 UI   25.3 pJ   0      104.5 %     66 to 67 ps   1481 s
+========  =========  ======  ==========  =========  ========  =====  ==========  ============  =======
 
-The same deck under Sparse 1.3, with the clock path settled by its 300 ns optran, had given the
-same figures to the last digit shown here at every corner, for 1971, 1502 and 2841 CPU s. The
-far-end eyes at tt and slow are in ``doc/img/eye_far_tt.png`` and ``doc/img/eye_far_slow.png``
-(schematic lane, from those Sparse 1.3 runs). The worst MOS pair at fast is still a cmos_mux2
+Before the logic set the codes, the same lane ran at termination codes 24, 51 and 5 (nearest 50
+ohm at 0.5 V below vcc) and DAC code 32, with eyes of 309, 253 and 346 mV, 0.883, 0.823 and 0.899
+UI, and 1089, 944 and 1393 CPU s at tt, slow and fast. Under Sparse 1.3, with the clock path
+settled by its 300 ns optran, it had given the same figures for 1971, 1502 and 2841 CPU s. The
+far-end eyes at tt and slow in ``doc/img/eye_far_tt.png`` and ``doc/img/eye_far_slow.png`` are
+from those Sparse 1.3 runs (schematic lane). The worst MOS pair at fast is still a cmos_mux2
 latch pass gate at 1.38 V against 1.32 V.
 
 Runs before the per-block bias
@@ -124,17 +136,15 @@ bias cell alone agreed within 0.1 mV at tt, slow and fast (0.5429, 0.5964 and 0.
 Modulation code step
 --------------------
 
-The background loop will move the modulation code by one step at a time in traffic, and 12 mA
-sits at code 31.5, so it dithers across the carry into the top thermometer segments. The lane
-makes one such step: the code falls from 32 to 31 half way through the compared bits, after bit
-128 of 256 (``MODULATION_STEP`` and ``MODULATION_STEP_AT``, printed as ``modulation_step_bit``).
-Each changed bit is a vdd-level source with a 100 ps edge into its own code_shift, as for the
-other codes. The step takes the second 16-unit segment out of the tail and puts bits 0 to 3 in.
-The far-end bit compare and eye therefore include whatever the step does to the swing and the
-bias nodes, and the bench fails if the step would fall inside the energy window or the settling
-time ahead of it. No separate figure of the disturbance is printed. The code-step bench of the
-design review, with the disturbance outside the stepped block and its settling time, is not
-built.
+The background loop moves the modulation code by one step at a time in traffic. The lane makes
+one such step: the code falls by one from the logic's code half way through the compared bits,
+after bit 128 of 256 (``MODULATION_STEP`` and ``MODULATION_STEP_AT``, printed as
+``modulation_step_bit``). Each changed bit is a vdd-level source with a 100 ps edge into its own
+code_shift, as for the other codes. The far-end bit compare and eye therefore include whatever
+the step does to the swing and the bias nodes, and the bench fails if the step would fall inside
+the energy window or the settling time ahead of it. The lane prints no separate figure of the
+disturbance. The code-step bench measures that, outside the stepped block, with its settling
+time (code-step page).
 
 Final mux clocks
 ----------------

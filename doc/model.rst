@@ -131,29 +131,31 @@ Results
 ~~~~~~~
 
 The box at tt, fitted from the real replicas, the comparator, the pad decks and the logic
-(``CORNER=tt python3 benches/blocks.py --workers 3``, schematic, outside sign-off). The codes are
+(``CORNER=tt python3 benches/blocks.py``, schematic, outside sign-off, the replica's sink 5.7 %
+above rref's). The codes are
 those that ideal trackers settle on at each fitted point with threshold code 30, and each
 termination gap gives the high pad and then the low pad.
 
 ==============  =========  ===============  ======================  ======================  ====================
 Point           term code  DAC code e0, e7  termination gap e0 (%)  termination gap e7 (%)  swing gap e0, e7 (%)
 ==============  =========  ===============  ======================  ======================  ====================
--40 C, 2.375 V  15         27, 25           +2.19, +9.88            +5.10, +15.75           +1.19, +2.59
--40 C, 2.5 V    14         25, 24           +2.24, +9.07            +4.78, +13.93           +1.38, +1.74
-105 C, 2.375 V  40         32, 31           +1.62, +5.92            +2.83, +7.97            +0.38, +0.25
-105 C, 2.5 V    39         31, 29           +1.64, +5.35            +2.69, +7.03            +0.28, -0.55
+-40 C, 2.375 V  19         27, 25           -3.31, +3.96            -0.56, +9.52            +1.19, +2.59
+-40 C, 2.5 V    17         25, 24           -3.30, +3.16            -0.90, +7.75            +1.38, +1.74
+105 C, 2.375 V  44         32, 31           -3.86, +0.20            -2.71, +2.15            +0.38, +0.25
+105 C, 2.5 V    43         31, 29           -3.82, -0.30            -2.82, +1.29            +0.28, -0.55
 ==============  =========  ===============  ======================  ======================  ====================
 
 The termination gap is largest at the low pad at -40 C and emphasis code 7, because the
 switches' small-signal resistance rises with the drop and that pad sits deepest below the
-replica's 0.7 V. The swing replica now follows the pads' switched current within 2.6 % over the
-box. At 27 C the blend sat within 0.25 % (replica), 0.80 % (swing current), 0.29 % (threshold
-load), 0.10 % (pad termination) and 0.51 % (pad swing) of the decks run there, and the trackers on
-the measured point settled one DAC code higher at emphasis code 7 (27 against 26). The logic's
-live codes were those of ideal trackers on the same point file at every run. The calibration took
-933 CPU s of that run's total (five points with the comparator deck's retries of its integration
-settings, and two bring-ups). A mismatch sample's calibration, one point without the pad path,
-took 57 to 87 CPU s. The blocks figures at every point are in ``doc/blocks.rst``.
+replica's 0.7 V. The replica's sink runs 5.7 % above rref's, so these gaps sit around zero
+rather than all above it. The swing replica follows the pads' switched current within 2.6 % over
+the box. At 27 C the blend sat within 0.25 % (replica), 0.80 % (swing current), 0.28 % (threshold
+load), 0.10 % (pad termination) and 0.51 % (pad swing) of the decks run there, and the trackers
+on the measured point settled one DAC code higher at emphasis code 7 (27 against 26). The logic's
+live codes were those of ideal trackers on the same point file at every run. The whole blocks
+run took 930 CPU s, most of it the calibration's five points with the comparator deck's retries
+of its integration settings. A mismatch sample took 79 to 97 CPU s. The blocks figures at every
+point are in ``doc/blocks.rst``.
 
 Tests
 ~~~~~

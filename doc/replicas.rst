@@ -19,11 +19,16 @@ model's end resistance, and switches a quarter as wide at the same 0.4 um length
 leg keeps its always-on switch, as the termination has it. The gates come from the trial code
 through ``code_shift`` cells, exactly like the live termination's.
 
-The replica and the reference resistor both hang from ``rref_top``. Each is pulled down by a
-sink of 35 times the bias cell's ``irep`` output (3.5 mA typical, 3.7 mA measured at tt), so
-the drop across both is about 0.74 V, close to the pads' mean drop. The two sinks share one
-diode, use HV devices because their drains sit up to 1.9 V above vss, and have 700 um2 each to
-keep their mismatch near 0.2 %. They should be interdigitated in layout. Note that a mismatch
+The replica and the reference resistor both hang from ``rref_top``. The reference's sink is 35
+times the bias cell's ``irep`` output (3.5 mA typical, 3.7 mA measured at tt), so the drop
+across it is about 0.74 V, close to the pads' mean drop. The replica's sink is 37 times
+``irep``, 5.7 % more, so the loop trims the replica's chord to 47.3 ohm a side. The pads see the
+termination small-signal, which lies 2 to 11 % above the chord at their drops, and the larger
+sink centres them on 50 ohm (blocks bench, calibration page). The termination trip codes in the
+tables below come from runs with equal sinks. The larger sink raises them by 3 to 5 codes (58 at
+slow 105 C and 8 at fast -40 C). The two sinks share one
+diode, use HV devices because their drains sit up to 1.9 V above vss, and have 700 to 740 um2
+each to keep their mismatch near 0.2 %. They should be interdigitated in layout. Note that a mismatch
 between the sinks is a termination error that the input swap does not cancel.
 
 Two small diode-connected HBTs from vcc clamp the ``rref`` pin. With rref open the sink would

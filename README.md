@@ -22,12 +22,14 @@ settled level stays where the main pair puts it.
 ## Results
 
 Every figure below comes from the schematic (no block is drawn yet, and the channel is its own
-ladder netlist), at the worst corner named, in the clean-clone sign-off run named above the
-table. The table is written by `python3 tools/results.py` from that run's
-`build/signoff/tx/spec/values.csv`. The lane runs at hand-set codes (termination 26, modulation
-32 with one step to 31 half way through its compared bits, emphasis 7) until the logic finds
-them on the model; the blocks bench takes the termination code nearest 50 ohm a side at its
-corner and temperature. Both include the pad inductor between the output stage and each pad.
+ladder netlist) or, for the logic rows, from RTL simulation in Icarus, at the worst corner
+named, in the clean-clone sign-off run named above the table. The table is written by
+`python3 tools/results.py` from that run's `build/signoff/tx/spec/values.csv`. The slice
+calibrates itself: at each corner and temperature the blocks bench and the lane run the replica,
+comparator and pad decks, fit the calibration model, and run the logic's bring-up in Icarus
+against it. The termination and modulation codes that the logic finds are the ones the output
+stage runs at. The lane's emphasis code stays at 7 until the link model picks the best one. Both
+benches include the pad inductor between the output stage and each pad.
 
 <!-- results start -->
 <!-- written by tools/results.py; do not edit by hand -->
@@ -113,15 +115,19 @@ make lane     # creates build/venv from requirements.txt, runs the lane at tt, w
 make test     # the measurement tests, in the same environment
 ```
 
-`make lane CORNER=slow` runs another corner; a lane run takes 25 to 47 CPU minutes. The project
-needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under `$PDK_ROOT`, `patch`, and
+`make lane CORNER=slow` runs another corner; a lane run takes 16 to 23 CPU minutes. The project
+needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under `$PDK_ROOT`, `patch`, Icarus
+Verilog (with cocotb from requirements.txt) for the logic, and
 `signoff`, the sign-off tool that judges every row of the specification
 (`signoff run signoff/tx.toml`). Only a run that ends in SIGNOFF PASS is signed off. CI
 (`.ci/run`) installs what it uses, runs `make test` and then `signoff run` on every configuration
 in `signoff/`.
 
-`make mux4`, `make channel`, `make boundary`, `make startup`, `make blocks` and `make return_loss`
-run those benches alone at `CORNER` (`return_loss` sweeps the pad inductor's spread). The crossings of the corners (`CORNER=slow_cold`, `fast_hot_low`, `slow_fast_passives`,
+`make mux4`, `make channel`, `make boundary`, `make startup`, `make blocks`, `make calibrate`,
+`make replicas` and `make return_loss` run those benches alone at `CORNER` (`return_loss` sweeps
+the pad inductor's spread). `make logic` runs the logic's cocotb cases and its reset test, and
+`make blocks_mismatch` and `make replicas_mismatch` the eight mismatch samples at tt. The slice
+needs the 100 uA reference on iref: without it no clock runs and the logic cannot report. The crossings of the corners (`CORNER=slow_cold`, `fast_hot_low`, `slow_fast_passives`,
 `fast_slow_passives`) run outside sign-off; `doc/crossings.rst` has their results.
 
 ## Layout of the repository
@@ -130,7 +136,9 @@ run those benches alone at `CORNER` (`return_loss` sweeps the pad inductor's spr
 |---|---|
 | cells/ | one SPICE subcircuit a block, sizes with their reasons |
 | benches/ | ngspice benches: plain decks (benches/blocks/) and the Python scripts that fill in their codes, or build and run their decks; serializer.py holds the CMOS-to-CML netlist that the lane and the boundary bench share, bias_cell.py the bias cell's outputs |
+| rtl/ | the logic in SystemVerilog, one module a file (gearbox, PRBS7, registers, comparator clocking, trackers, bring-up and the background loop) |
+| model/ | the calibration model: the replica and pad paths fitted over temperature and vcc |
 | wachtel/ | measurement code (eye, bit compare, edges, boost, return loss, launch swing, stress) and the channel model |
-| tests/ | pytest tests of the measurement code; tests/cases holds their inputs, tests/slips and tests/faults the planted bugs |
+| tests/ | pytest tests of the measurement code, the logic's cocotb cases (tests/logic); tests/cases holds their inputs, tests/slips and tests/faults the planted bugs |
 | doc/ | design notes, the bit-order table, the design review, the failures met |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
