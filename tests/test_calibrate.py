@@ -109,10 +109,12 @@ def stand_in(monkeypatch):
     sys.path.insert(0, str(ROOT / "tests"))
     import test_model_calibration as synthetic
 
-    ran = []
+    ran, spans = [], []
+    stand_in.spans = spans
 
-    def fitted_point(folder, header, label, vcc, pads=True):
+    def fitted_point(folder, header, label, vcc, pads=True, span=None):
         ran.append(label if pads else f"{label} replicas")
+        spans.append(span)
         scale = 1.0 if "-40" in " ".join(header) else 1.45
         offsets = {"term": 0.0, "swing": 0.0, "decision_time_s": 2e-9, "swing_term_code": 28}
         if not pads:
@@ -149,7 +151,15 @@ def test_sample_runs_one_point(monkeypatch, tmp_path):
     assert found["point"].pad_ohm == {} and found[0]["term_code"] is not None
 
 
-def test_run_at_a_box_point_needs_no_check(monkeypatch, tmp_path):
+def test_run_at_a_box_corner_takes_its_own_point_with_the_pads(monkeypatch, tmp_path):
     ran = stand_in(monkeypatch)
     found = calibrate.codes(tmp_path, calibrate.header_for, 105, 2.5)
-    assert "check" not in ran and found["check"] is None
+    assert ran == ["direct"] and found["check"] is None and found["model"] is None
+    assert found["point"].temp == 105 and found[7]["term_code"] is not None
+    assert stand_in.spans == [None]
+
+
+def test_a_sample_ramps_the_comparator_wider(monkeypatch, tmp_path):
+    stand_in(monkeypatch)
+    calibrate.codes(tmp_path, calibrate.header_for, 27, 2.5, sample=True)
+    assert stand_in.spans == [calibrate.SAMPLE_SPAN] and calibrate.SAMPLE_SPAN > 10e-3
