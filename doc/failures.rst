@@ -759,6 +759,14 @@ Missing iref overstresses the output stage and the tails (open)
    cells must hold every device within its rating without the reference, or the datasheet must
    forbid powering the slice without iref.
 
+Lane with no transient start after the calibration cells
+   Once the bias cell had its eight outputs for the replicas and comparators, the lane at tt
+   stopped on a time step too small at 1 fs in the I clock buffer under KLU and again under Sparse
+   1.3. The lane's node sets put every bias output at a block's unit level, but the lane loads none
+   of the new outputs, which rest at vcc, and the operating point that true gmin stepping found
+   from those sets gave no transient. The calibration cells' outputs now carry no node set in the
+   lane, and the three corners ran through under KLU.
+
 Calibration model and blocks bench
 ----------------------------------
 
@@ -774,7 +782,7 @@ DC swing against the launch deck (open)
    swing, and the bench prints the difference as swing_dc_launch_gap_pct. The launch row keeps
    the transient swing.
 
-Termination trimmed high at the pads (open)
+Termination trimmed high at the pads (mended)
    At tt the logic put the termination at code 25, where term_replica reads 200 ohm at its own
    0.7 V, but each side reads 50.9 ohm small-signal at the high pad (0.55 V below vcc) and 53.3
    ohm at the low pad (0.88 V) at emphasis code 0, and 51.7 and 54.5 ohm at code 7 (1.00 V), over
@@ -782,10 +790,15 @@ Termination trimmed high at the pads (open)
    schematic). A switch's small-signal resistance lies above its chord at the same drop, and the
    low pad sits deeper than the replica's 0.7 V, all the more at emphasis code 7, so trimming the
    chord to 50 ohm leaves the pads 2 to 9 % high. Seven of the eight mismatch samples at tt gave
-   49.9 to 55.0 ohm (the eighth gave no point). A replica trimmed to a lower target, or fed at
-   the low pad's drop, would centre the pads. Neither has been tried.
+   49.9 to 55.0 ohm (the eighth gave no point). The replica's sink now carries more current than
+   rref's, so the loop trims the replica's chord below 50 ohm a side. With 7 % (m=150 against 140)
+   the corners read 46.6 to 52.8 ohm, but two mismatch samples came within 0.3 ohm of 46 ohm. With
+   5.7 % (m=148) every corner and temperature end reads 47.6 to 53.8 ohm and the eight samples 46.8
+   to 51.8 ohm (``doc/blocks.rst``), with the least room at the low pad at emphasis code 7 at slow
+   -40 C. The spread between the pads remains, because the switches' small-signal resistance still
+   rises with the drop.
 
-Calibrated swing above its target (open)
+Calibrated swing above its target (mended, one sample open)
    With the first swing replica, at tt the logic found DAC code 27 at both emphasis codes, and the
    pads swung 633 and 647 mVppd at DC against the 600 mVppd of threshold code 30. The replica now
    runs at the driver's current density and carries the slices' share line by line, and the logic
@@ -795,7 +808,19 @@ Calibrated swing above its target (open)
    (``doc/blocks.rst``). What is left is the load. The swing replica's current is trimmed into
    replica loads at their own drop, and the pads see their termination 2 to 11 % above a quarter
    of term_replica (the case above), so the same current makes more swing there. The mismatch
-   samples at tt gave 1.2 to 11.4 %. Mending the termination case should take most of this.
+   samples at tt gave 1.2 to 11.4 %. Two changes took it within 5 %. The termination case above
+   brought the pads' termination onto 50 ohm, and the swing is now read into the 100 ohm reference
+   load at the pads, to which its target refers, rather than through the channel, whose 3 ohm a
+   line of DC resistance read 2.9 % high. Every corner and temperature end then reads 0.5 to 4.1 %,
+   and seven of the eight samples 0.3 to 4.5 %. Sample 6 reads 5.02 % at emphasis code 7 (pending,
+   swing_mismatch).
+
+Output cells at the logic's modulation code
+   The logic trims the DAC to the swing target, at codes 24 to 31 where the lane had run at 32, so
+   the collectors sit higher. At the fast corner with the replica sink at 7 % the slices reached
+   1.557 V of V_CE on code-7 edges, over the 1.55 V of output_vce_slice. With the sink at 5.7 %
+   (termination code 8, DAC code 25) they reach 1.544 V (``CORNER=fast python3
+   benches/blocks.py``, schematic), 6 mV inside the row.
 
 Box fit stopped by the comparator at -40 C
    The first blocks run at tt with the whole box (``CORNER=tt python3 benches/blocks.py
