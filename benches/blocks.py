@@ -439,7 +439,7 @@ def main():
     corner = spice.corner()
     temp = corner["temp"] if TEMPERATURE is None else TEMPERATURE
     vcc = corner["vcc"]
-    sample = arguments.seed is not None or "SIGNOFF_SEED" in os.environ
+    sample = arguments.seed is not None or spice.mismatch_sample()
 
     # A mismatch sample runs only what its rows need: the replicas, the comparator, the logic
     # and the DC decks at the found codes.

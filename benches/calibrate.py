@@ -342,9 +342,9 @@ def main():
     corner = spice.corner()
     temp = corner["temp"] if arguments.temp is None else arguments.temp
     vcc = corner["vcc"] if arguments.vcc is None else arguments.vcc
-    seed = arguments.seed if arguments.seed is not None else os.environ.get("SIGNOFF_SEED")
-    folder = spice.run_folder(NAME if seed is None else f"{NAME}_seed{seed}")
-    found = codes(folder, lambda t, v: header_for(t, v, arguments.seed), temp, vcc, sample=seed is not None,
+    sample = arguments.seed is not None or spice.mismatch_sample()
+    folder = spice.run_folder(NAME if arguments.seed is None else f"{NAME}_seed{arguments.seed}")
+    found = codes(folder, lambda t, v: header_for(t, v, arguments.seed), temp, vcc, sample=sample,
                   workers=arguments.workers)
     report(found)
 

@@ -273,25 +273,6 @@ def offset(records):
     return (_trip(swapped, False) - _trip(straight, True)) / 2
 
 
-# The comparator's transient can stop on a time step too small at a clock edge, at one corner
-# under one integration method and elsewhere under the other, and a run now and then holds a
-# decision far from the trip that the next setting does not repeat. Gear with long steps also
-# damps the latch's regeneration, which then stays balanced through a hold phase near the trip,
-# so it comes last and with a short step. Each attempt is a whole run of the same circuit, every
-# failed attempt is printed, and a run that fails under all of them fails the bench.
-INTEGRATION_ATTEMPTS = [("option method=trap", "tran 0.2n 5.12u 0 2n"), ("option method=trap", "tran 0.2n 5.12u 0 0.5n"),
-                        ("option method=gear", "tran 0.2n 5.12u 0 0.1n")]
-
-
-def _attempts(text):
-    """The comparator deck under each integration setting in turn."""
-    method, step = INTEGRATION_ATTEMPTS[0]
-    if method not in text or step not in text:
-        raise ReplicaError("the comparator deck has no integration method or transient line to vary")
-    for other_method, other_step in INTEGRATION_ATTEMPTS:
-        yield f"{other_method}, {other_step}", text.replace(method, other_method).replace(step, other_step)
-
-
 def _figures(folder, text, label, raw):
     raw.unlink(missing_ok=True)
     _, values = spice.run(text, folder, f"comparator_{label}")
@@ -317,19 +298,9 @@ def comparator_figures(folder, header, label, span=None):
     text = "\n".join(blocks.filled(blocks.DECKS / "comparator.sp", COMPARATOR_CELLS, header, values)) + "\n"
     raw = folder / f"comparator_{label}.raw"
     text = text.replace("write comparator.raw", f"write comparator_{label}.raw")
-    failures = []
-    for setting, deck in _attempts(text):
-        try:
-            figures = _figures(folder, deck, label, raw)
-        except (spice.SimulationError, ReplicaError) as failure:
-            if isinstance(failure, spice.SimulationError) and "Timestep too small" not in str(failure):
-                raise
-            print(f"comparator {label}: {setting} failed: {failure}", file=sys.stderr)
-            failures.append(str(failure))
-            continue
-        print(f"comparator {label}: {setting}, {cpu_seconds() - start:.1f} CPU s", file=sys.stderr)
-        return figures
-    raise ReplicaError(f"the comparator failed under every integration setting: {failures[-1]}")
+    figures = _figures(folder, text, label, raw)
+    print(f"comparator {label}: {cpu_seconds() - start:.1f} CPU s", file=sys.stderr)
+    return figures
 
 
 def mismatch_header(corner, seed):

@@ -211,21 +211,18 @@ def test_mismatch_header_takes_the_mismatch_sections_and_the_seed():
     assert lines[-1] == ".option seed=5"
 
 
-def test_comparator_tries_each_setting_and_then_fails(monkeypatch, tmp_path):
+def test_comparator_runs_once_under_gear_and_fails_as_the_run_does(monkeypatch, tmp_path):
     calls = []
 
     def figures(folder, deck, label, raw):
         calls.append(deck)
-        if len(calls) == 1:
-            raise replicas.spice.SimulationError("ngspice failed: Timestep too small; time = 1e-7")
-        if len(calls) == 2:
-            raise replicas.ReplicaError("the decisions turn 3 times over the ramp")
         return dict(offset_v=1e-3, decision_time_s=2e-9)
 
     monkeypatch.setattr(replicas, "_figures", figures)
     header = ["* test header", ".param vdd=1.2 vcc=2.5"]
     assert replicas.comparator_figures(tmp_path, header, "t") == dict(offset_v=1e-3, decision_time_s=2e-9)
-    assert len(set(calls)) == 3
+    assert len(calls) == 1
+    assert "option method=gear" in calls[0] and "tran 0.2n 5.12u 0 0.1n" in calls[0]
 
     def always_turns(folder, deck, label, raw):
         raise replicas.ReplicaError("the decisions turn 0 times over the ramp")
@@ -234,15 +231,12 @@ def test_comparator_tries_each_setting_and_then_fails(monkeypatch, tmp_path):
     with pytest.raises(replicas.ReplicaError):
         replicas.comparator_figures(tmp_path, header, "t")
 
-    def other_error(folder, deck, label, raw):
-        raise replicas.spice.SimulationError("ngspice failed: Error: unknown subckt")
+    def time_step(folder, deck, label, raw):
+        raise replicas.spice.SimulationError("ngspice failed: Timestep too small; time = 1e-7")
 
-    monkeypatch.setattr(replicas, "_figures", other_error)
+    monkeypatch.setattr(replicas, "_figures", time_step)
     with pytest.raises(replicas.spice.SimulationError):
         replicas.comparator_figures(tmp_path, header, "t")
-
-
-# standalone points
 
 def test_points_scale_the_supplies(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_CORNER"):

@@ -71,6 +71,16 @@ def header_lines():
     return corner_header(corner())
 
 
+def mismatch_sample():
+    """Whether this run is one of signoff's mismatch samples: its header loads the kit's _mismatch sections.
+
+    signoff sets SIGNOFF_SEED and an .option seed on nominal runs too, so neither tells a sample.
+    """
+    if "SIGNOFF_HEADER" not in os.environ:
+        return False
+    return re.search(r"^\.lib\s+\S+\s+\w+_mismatch\s*$", Path(os.environ["SIGNOFF_HEADER"]).read_text(), re.M) is not None
+
+
 def corner_header(c):
     """Model and corner lines of the kit's sections for the corner c (a dict as in CORNERS)."""
     lines = [f".lib {MODELS}/cornerMOSlv.lib {SECTIONS['process'][c['process']]}",

@@ -56,9 +56,11 @@ Xcmp inp inm swap clk dec icmt ic2t vcc vdd 0 comparator
 + v(xcmp.dpb)={vdd} v(dec)=0
 
 .control
-* Trapezoidal, because Gear with long steps damps the latch's regeneration near the trip.
-option method=trap
-tran 0.2n 5.12u 0 2n
+* Gear with a 0.1 ns cap. The trapezoidal rule stopped on a time step too small at a clock edge
+* at 105 C and at fast -40 C, and Gear with 2 ns steps damped the latch's regeneration near the
+* trip, so a decision could stay balanced through the hold phase.
+option method=gear
+tran 0.2n 5.12u 0 0.1n
 write comparator.raw v(inp) v(inm) v(clk) v(swap) v(dec)
 let vdd_level = v(vdd)[0]
 echo "vdd_v = $&vdd_level"
