@@ -266,10 +266,12 @@ above the comparator's 3-sigma offset of 13.1 mV.
 
 The comparator's nominal offset was under the ramp's resolution (0.125 mV reported at every
 point), and its decision came 2.8 to 4.5 ns after the clock's rising edge at the pin, against
-the 28 ns that the logic leaves before it samples. At three of the seven points the first
-integration setting gave the figures. Fast -40 C needed the 0.5 ns step cap, after one run held a
-single decision far from the trip, and tt 105 C, slow 105 C and fast 105 C needed Gear with a
-0.1 ns cap after trapezoidal runs stopped on a time step too small.
+the 28 ns that the logic leaves before it samples. Those runs tried the trapezoidal rule first.
+At fast -40 C one such run held a single decision far from the trip, and at tt 105 C, slow 105 C
+and fast 105 C trapezoidal runs stopped on a time step too small. The deck now runs once under
+Gear with a 0.1 ns cap, which gave the same offsets at every corner and temperature end and for
+seed 7, with decisions in 2.2 to 4.5 ns (``replicas.comparator_figures`` called at each point
+outside sign-off, schematic), at 118 to 127 CPU s a point.
 
 Eight mismatch samples at tt (``python3 benches/replicas.py --mismatch``, the kit's mismatch
 sections, ``.option seed`` 1 to 8) gave offsets of 2.63, -0.38, 1.13, 3.12, -2.12, 0.63, -9.50
@@ -285,7 +287,7 @@ The swap and the two trackers are what cancel the offset, and they need it under
 
 In the run of bc585ce a point cost 40 to 85 CPU s for the replica tables (about 8 s of it the
 termination replica, the rest the swing replica behind the output stage) and 25 to 140 CPU s
-for the comparator, depending on how many integration settings it needs. The three corners with
+for the comparator, depending on how many integration settings it needed then. The three corners with
 their temperature ends took 380, 329 and 321 CPU s, and a mismatch sample 18 to 37 CPU s. Every
 tracking code adds two operating points of the whole output stage, so the swing run above, with
 eleven codes, took 52 to 206 CPU s a point and 365, 344 and 197 CPU s for tt, slow and fast.
