@@ -31,6 +31,11 @@ against it. The termination and modulation codes that the logic finds are the on
 stage runs at. The lane's emphasis code stays at 7 until the link model picks the best one. Both
 benches include the pad inductor between the output stage and each pad.
 
+The table below is still the one from the last complete clean-clone sign-off run (fa9bf82), made
+before the slice calibrated itself. The calibrated figures from the runs outside sign-off are in
+`doc/blocks.rst` (termination, swing and codes at every corner and temperature end, and the
+mismatch samples) and `doc/lane.rst` (the lane at the logic's codes).
+
 <!-- results start -->
 <!-- written by tools/results.py; do not edit by hand -->
 From `signoff run signoff/tx.toml, commit fa9bf82, 2026-12-20 19:36 UTC`.
