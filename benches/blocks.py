@@ -51,7 +51,6 @@ SPREAD = {"l_low": dict(lscale=0.85), "l_high": dict(lscale=1.15), "c_low": dict
           "c_high": dict(cscale=1.3), "q_low": dict(q=5), "q_high": dict(q=20)}
 STRESS_SPREAD = {"high inductance": SPREAD["l_high"], "low Q": SPREAD["q_low"]}
 NOMINAL_INDUCTOR = dict(lscale=1, cscale=1, q=0, dout="153u", width="15u")
-TERMINATION_DROP = 0.5
 # the return-loss sweep's modulation code, where no calibration has run
 NOMINAL_MODULATION = 32
 
@@ -207,23 +206,6 @@ def return_loss_case(folder, emphasis, termination, inductor, label, header=None
         found["driver_real_ms"] = return_loss.shunt_conductance(
             return_loss.at_frequency(frequency, driver, TONE)) * 1e3
     return found
-
-
-def calibrated_termination(folder):
-    """The termination code nearest 50 ohm a side at this corner, as calibration would find it."""
-    _, _, waves = run(folder, "termination_codes.sp",
-                      deck("termination_codes.sp", dict(drop=TERMINATION_DROP)), "termination_codes")
-    waves = waves["termination_codes.raw"]
-    ohms = []
-    for code in range(termination_codes.CODES):
-        sides = []
-        for side in "pn":
-            key = f"i(v{side}{code})"
-            if key not in waves:
-                raise BlocksError(f"the termination run holds no current {key}")
-            sides.append(passives.series_ohm(TERMINATION_DROP, waves[key][0].real))
-        ohms.append(sum(sides) / 2)
-    return termination_codes.nearest_code(ohms, SIDE_OHM), ohms
 
 
 def return_loss_figures(folder, calibrated, modulation):

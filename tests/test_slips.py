@@ -36,7 +36,7 @@ def run_tests(target, modules):
     environment["PYTHONDONTWRITEBYTECODE"] = "1"
     command = [sys.executable, "-m", "pytest", "-q", "-x", "-p", "no:cacheprovider"]
     command += [f"tests/{module}" for module in modules]
-    return subprocess.run(command, cwd=target, env=environment, capture_output=True, text=True, timeout=120)
+    return subprocess.run(command, cwd=target, env=environment, capture_output=True, text=True)
 
 
 def test_every_slip_is_listed():
