@@ -43,7 +43,7 @@ RETURN_LOSS_SPREAD = dict(lscale=0.85)
 START, STOP = 100e6, 8e9
 RETURN_LOSS_TOLERANCE_DB = 1e-3
 
-# The transient runs take the calibrated termination code and the lane's modulation code. At
+# The transient runs take the termination and DAC codes that the logic finds. At
 # emphasis code 7 the inductor's lowest Q gave the highest V_CE and its highest inductance the
 # highest V_BC, each by 7 mV or more over the rest of the spread at tt and fast
 # (--stress-spread), so the stress runs take both.
