@@ -46,12 +46,9 @@ def corner_lines(seed=None):
     """The run's model lines: signoff's header, else the corner's sections (their mismatch twins with a seed)."""
     if "SIGNOFF_HEADER" in os.environ:
         return Path(os.environ["SIGNOFF_HEADER"]).read_text().splitlines()
-    lines = spice.corner_header(spice.corner())
     if seed is None:
-        return lines
-    # the diode section has no mismatch twin
-    lines = [re.sub(r"^(\.lib \S+ (?!dio_)\w+)$", r"\1_mismatch", line) for line in lines]
-    return [*lines, f".option seed={int(seed)}"]
+        return spice.corner_header(spice.corner())
+    return spice.mismatch_header(spice.corner(), seed)
 
 
 def header_for(temp, vcc, seed=None):

@@ -303,17 +303,6 @@ def comparator_figures(folder, header, label, span=None):
     return figures
 
 
-def mismatch_header(corner, seed):
-    """Corner header with the kit's mismatch sections and the seed, for runs outside sign-off."""
-    lines = []
-    for line in spice.corner_header(corner):
-        words = line.split()
-        if words[0] == ".lib" and not words[2].startswith("dio_"):
-            line = f"{line}_mismatch"
-        lines.append(line)
-    return lines + [f".option seed={seed}"]
-
-
 def three_sigma(values):
     mean = sum(values) / len(values)
     sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
@@ -389,7 +378,7 @@ def main():
 
     if arguments.mismatch:
         corner = spice.CORNERS["tt"]
-        offsets = [comparator_figures(folder, mismatch_header(corner, seed), f"seed{seed}", arguments.span)["offset_v"]
+        offsets = [comparator_figures(folder, spice.mismatch_header(corner, seed), f"seed{seed}", arguments.span)["offset_v"]
                    for seed in arguments.seeds]
         for seed, value in zip(arguments.seeds, offsets):
             print(f"seed {seed}: {value * 1e3:.3f} mV", file=sys.stderr)

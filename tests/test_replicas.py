@@ -204,7 +204,7 @@ def test_three_sigma_takes_mean_and_spread():
 
 
 def test_mismatch_header_takes_the_mismatch_sections_and_the_seed():
-    lines = replicas.mismatch_header(replicas.spice.CORNERS["tt"], 5)
+    lines = replicas.spice.mismatch_header(replicas.spice.CORNERS["tt"], 5)
     assert any(line.endswith("mos_tt_mismatch") for line in lines)
     assert any(line.endswith("hbt_typ_mismatch") for line in lines)
     assert not any("dio_tt_mismatch" in line for line in lines)

@@ -81,6 +81,15 @@ def mismatch_sample():
     return re.search(r"^\.lib\s+\S+\s+\w+_mismatch\s*$", Path(os.environ["SIGNOFF_HEADER"]).read_text(), re.M) is not None
 
 
+def mismatch_header(c, seed):
+    """The corner c's model lines with the kit's mismatch sections and the seed, for samples outside sign-off.
+
+    The diode section has no mismatch twin.
+    """
+    lines = [re.sub(r"^(\.lib \S+ (?!dio_)\w+)$", r"\1_mismatch", line) for line in corner_header(c)]
+    return [*lines, f".option seed={int(seed)}"]
+
+
 def corner_header(c):
     """Model and corner lines of the kit's sections for the corner c (a dict as in CORNERS)."""
     lines = [f".lib {MODELS}/cornerMOSlv.lib {SECTIONS['process'][c['process']]}",
