@@ -15,7 +15,7 @@ sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 import calibrate  # noqa: E402
 from model import calibration as cal  # noqa: E402
-from wachtel import boost, launch, passives, return_loss, soa, spice, termination_codes  # noqa: E402
+from wachtel import boost, launch, passives, return_loss, soa, spice  # noqa: E402
 
 NAME = "blocks"
 CELLS = ["bias", "code_shift", "pad", "pad_inductor", "predriver", "driver", "termination"]
@@ -465,7 +465,7 @@ if __name__ == "__main__":
     try:
         main()
     except (spice.SimulationError, BlocksError, boost.MeasurementError, launch.LaunchError, passives.PassiveError,
-            return_loss.ReturnLossError, soa.SoaError, termination_codes.MeasurementError, calibrate.CalibrateError,
+            return_loss.ReturnLossError, soa.SoaError, calibrate.CalibrateError,
             cal.CalibrationError, OSError) as failure:
         print(f"{NAME} failed: {failure}", file=sys.stderr)
         sys.exit(1)
