@@ -17,7 +17,6 @@ import bias_cell  # noqa: E402
 import calibrate  # noqa: E402
 from wachtel import edge_timing as edges  # noqa: E402
 import mux4  # noqa: E402
-import serializer  # noqa: E402
 from wachtel import bit_order, bits, eye, farend, margin, power, prbs, spice, stress  # noqa: E402
 
 UI = 62.5e-12
@@ -25,7 +24,14 @@ CHANNEL = ROOT / "benches/channel/channel.sp"
 FRAME = 16 * UI
 CELLS = ["bias", "clock_buffer", "cml_latch", "cml_latch_core", "cml_div2", "cml_to_cmos", "cmos_div2", "cmos_mux2", "level_shift",
          "cml_dff", "cml_mux2", "cml_buffer", "final_mux", "predriver", "driver", "termination", "code_shift", "pad",
-         "pad_inductor"]
+         "pad_inductor", "term_replica", "swing_load", "swing_replica", "threshold_dac", "comparator"]
+
+# The lane deck places the slice as one instance, so every node inside it carries this prefix.
+LANE_DECK = ROOT / "benches/lane/lane.sp"
+SLICE_CELL = ROOT / "cells/slice.sp"
+SLICE = "xtx"
+# deck sections that the bench fills, beside the corner and the cells
+FILLS = ("options", "data sources", "codes", "node sets", "analysis")
 
 # The termination and modulation codes are the ones that the logic finds on the calibration
 # model at the corner. The emphasis stays at the top code until the link model picks the best one.
@@ -34,6 +40,13 @@ ENERGY_EMPHASIS = 7
 TERM = [f"c{bit}" for bit in range(6)]
 MOD = [f"m{bit}" for bit in range(6)]
 EMPH = [f"e{slice_}" for slice_ in range(1, 8)]
+TERM_TRIAL = [f"r{bit}" for bit in range(6)]
+MOD_TRIAL = [f"t{bit}" for bit in range(6)]
+THRESHOLD = [f"h{bit}" for bit in range(6)]
+
+# The slice's code ports at vdd level, and the vcc-level nets of their code_shift cells
+CODE_PORTS = {"term_code": TERM, "mod_code": MOD, "emph_on": EMPH, "term_trial": TERM_TRIAL, "mod_trial": MOD_TRIAL,
+              "thr_code": THRESHOLD}
 
 # Bench timing
 BLOCK_TOLERANCE = 5e-3    # a block's own copy of the reference, about 5 % of its tail current
@@ -43,10 +56,14 @@ BIAS_NODE = "xpd.nbias"
 OUTPUT_STAGE_BIAS = ("ipd", "imod", "iemp")
 SHIFT = 0.29               # a block's ibias above its nbias
 PMOS_GATE_DROP = 1.22      # vcc to the bias cell's PMOS gate at tt
+HV_DIODE = 0.93            # irep and ithr on their HV diodes at tt
+REPLICA_DROP = 0.56        # vcc to the swing replica's and threshold's load nodes at tt
 RESET_NETS = ["rst_n", "rst1_n", "ck1", "ck500", "ck250", "word_clk", "rs500", "rs250", "rs125"]
 DIVIDERS = ["xcd500", "xcd250", "xcd125"]
 CONVERTERS = ["xc2c", "xr2c"]
 CONVERTER_NODES = ["cp", "cn", "sp1", "sn1", "sp", "sn", "cm", "vctl", "vm", "ab", "bb", "o1"]
+# comparator instances in the slice with their bias lines and decisions
+COMPARATORS = [("xcmpt", "icmt", "ic2t", "term_dec"), ("xcmps", "icms", "ic2s", "swing_dec")]
 CML_SWING = 0.31           # a divider output's low level under vcc
 CML_OHM = 1000             # about the load of a divider latch
 RESET_RELEASE = 1.5e-9
@@ -156,30 +173,35 @@ def thermometer(code, width=7):
     return [1 if slice_ < code else 0 for slice_ in range(width)]
 
 
+def code_source(name, net, before, after, switch_time):
+    """One code bit at vdd level on net, moving from before to after at switch_time with a 100 ps edge."""
+    if before == after:
+        return f"V{name} {net} 0 {'{vdd}' if before else 0}"
+    levels = ["{vdd}" if bit else 0 for bit in (before, after)]
+    return (f"V{name} {net} 0 PWL(0 {levels[0]} {switch_time:.4e} {levels[0]} "
+            f"{switch_time + 100e-12:.4e} {levels[1]})")
+
+
 def code_lines(names, bits_before, bits_after, switch_time):
     """Code bits at vdd level, each through its own code_shift to a vcc-level pair NAME, NAMEb."""
     lines = []
     for node, before, after in zip(names, bits_before, bits_after):
-        if before == after:
-            lines.append(f"V{node} {node}_in 0 {'{vdd}' if before else 0}")
-        else:
-            levels = ["{vdd}" if bit else 0 for bit in (before, after)]
-            lines.append(f"V{node} {node}_in 0 PWL(0 {levels[0]} {switch_time:.4e} {levels[0]} "
-                         f"{switch_time + 100e-12:.4e} {levels[1]})")
+        lines.append(code_source(node, f"{node}_in", before, after, switch_time))
         lines.append(f"Xs{node} {node}_in {node} {node}b vcc vdd 0 code_shift")
     return lines + code_nodesets(names, bits_before)
 
 
-def code_nodesets(names, values):
-    """Node sets for each code_shift latch in the state of its starting bit."""
+def code_nodesets(names, values, net=str):
+    """Node sets for each code_shift latch in the state of its starting bit. net maps a deck's own name of a node
+    to the name it has in the deck that places it."""
     # With KLU, Newton finds no operating point for the output stage at the slow corner unless
     # the code shifters' latches start on the right side; their states follow from the code.
     vdd, vcc = spice.corner()["vdd"], spice.corner()["vcc"]
     found = []
     for node, bit in zip(names, values):
         levels = dict(inb=0, lb=0, lt=vcc) if bit else dict(inb=vdd, lb=vcc, lt=0)
-        found += [f"v(xs{node}.{inner})={level:g}" for inner, level in levels.items()]
-        found += [f"v({node})={vcc if bit else 0:g}", f"v({node}b)={0 if bit else vcc:g}"]
+        found += [f"v({net(f'xs{node}.{inner}')})={level:g}" for inner, level in levels.items()]
+        found += [f"v({net(node)})={vcc if bit else 0:g}", f"v({net(node + 'b')})={0 if bit else vcc:g}"]
     return [".nodeset " + " ".join(found)]
 
 
@@ -201,9 +223,7 @@ def clock_section(vbn, release=RESET_RELEASE, phases=tuple(CLOCK_DELAYS), solver
     # the first iterations.
     lines = [f".option warn=1 maxwarns=100000 {solver}",
              "Vvcc vcc 0 {vcc}", "Vvdd vdd 0 {vdd}", "Vvdd_div vdd_div 0 {vdd}", "Vvcc_c2c vcc_c2c 0 {vcc}",
-             *bias_cell.lines(),
-             f".nodeset v(xbias.nref)={vbn:.4f} " + " ".join(f"v({net})=0" for net in RESET_NETS),
-             bias_nodesets(vbn)]
+             *bias_cell.lines(), reset_nodesets(vbn), bias_nodesets(vbn)]
 
     # Where the output stage is not placed, its three bias currents feed copies of its units: left
     # open, they made Newton find the bias cell singular and the clock path lost its operating point.
@@ -212,11 +232,7 @@ def clock_section(vbn, release=RESET_RELEASE, phases=tuple(CLOCK_DELAYS), solver
             lines += bias_cell.stand_in(output, f"{output}_unit")
         lines.append(".nodeset " + " ".join(f"v({output}_unit)={vbn:.4f}" for output in OUTPUT_STAGE_BIAS))
 
-    # Each CMOS divider's latches start in their reset state, else Newton settles nowhere.
-    vdd = spice.corner()["vdd"]
-    for divider in DIVIDERS:
-        lines.append(".nodeset " + " ".join([f"v({divider}.rel)=0"]
-                                            + [f"v({divider}.{node})={vdd:g}" for node in ("rst", "y1", "rq", "rm2")]))
+    lines += divider_nodesets()
 
     # quadrature clocks from 50 ohm sources
     period = CLOCK_PERIOD
@@ -248,43 +264,96 @@ def clock_section(vbn, release=RESET_RELEASE, phases=tuple(CLOCK_DELAYS), solver
     return lines
 
 
-def bias_nodesets(vbn):
+def reset_nodesets(vbn, net=str):
+    """Node sets on the reference gate and the CMOS reset and clock nets."""
+    return (f".nodeset v({net('xbias.nref')})={vbn:.4f} "
+            + " ".join(f"v({net(name)})=0" for name in RESET_NETS))
+
+
+def bias_nodesets(vbn, net=str):
     """Node sets on the bias cell's PMOS gate and every output at the level a block's unit holds it."""
     # Newton starts the PMOS gate at 0 V, every output then carries milliamps, and the clock path
     # found no operating point at tt until these were set.
     # An unloaded output set to a block's level left the whole lane with no transient start at tt.
     vcc = spice.corner()["vcc"]
-    outputs = " ".join(f"v({output})={vbn + SHIFT:.3f}" for output in bias_cell.OUTPUTS
+    outputs = " ".join(f"v({net(output)})={vbn + SHIFT:.3f}" for output in bias_cell.OUTPUTS
                        if output not in bias_cell.CALIBRATION)
-    return f".nodeset v(xbias.pgate)={vcc - PMOS_GATE_DROP:.3f} {outputs}"
+    return f".nodeset v({net('xbias.pgate')})={vcc - PMOS_GATE_DROP:.3f} {outputs}"
 
 
-def data_section(sent, start, frames, termination, modulation, switch_time, step_time=None):
-    """Sixteen 1 Gb/s sources, the serializer, the output stage, channel and far end."""
-    return data_path(sent, start, frames) + output_stage(termination, modulation, switch_time, step_time)
+def divider_nodesets(net=str):
+    """Each CMOS divider's latches in their reset state, else Newton settles nowhere."""
+    vdd = spice.corner()["vdd"]
+    return [".nodeset " + " ".join([f"v({net(divider + '.rel')})=0"]
+                                   + [f"v({net(f'{divider}.{node}')})={vdd:g}" for node in ("rst", "y1", "rq", "rm2")])
+            for divider in DIVIDERS]
 
 
-def data_path(sent, start, frames):
-    """Sixteen 1 Gb/s sources and the serializer up to the final mux output dp, dn."""
-    # Gear integration, because with the trapezoidal rule the lane at tt stopped on a time step too
-    # small in the I clock buffer 5 ps after a source edge (1.588 ns) once every block had its own
-    # bias node; the same deck with gear ran through. The clock-path decks keep the trapezoidal rule.
-    lines = [".option method=gear"]
+def comparator_nodesets(net=str):
+    """Both comparators transparent, with their bias lines, inputs and latch near their resting levels."""
+    # Newton starts every node at 0 V, which puts up to 2.5 V on a follower's V_BE and a NaN into
+    # the HBT self-heating. The load top is left out, because KLU refuses a node set there.
+    vdd, vcc = spice.corner()["vdd"], spice.corner()["vcc"]
+    inner = {"a": vcc - 0.71, "b": vcc - 0.7, "ck": 0, "ckb": vcc - 0.07, "sw": 0, "swb": vcc, "cref": 0.5 * vcc,
+             "cn": 0, "track": vcc - 1.5, "hold": vcc - 1.1, "tail": 0.45, "op": vcc - 0.28,
+             "om": vcc - 0.22, "opd": 0.38 * vcc - 0.1, "omd": 0.38 * vcc - 0.08, "st": 0.41, "dm": 0.57, "dp": 0.51,
+             "dpb": vdd}
+    found = []
+    for instance, ibias, iout, decision in COMPARATORS:
+        found.append(".nodeset " + " ".join([f"v({net(ibias)})=0.93", f"v({net(iout)})=0.9", f"v({net(decision)})=0"]
+                                            + [f"v({net(f'{instance}.{node}')})={level:.4g}" for node, level in inner.items()]))
+    return found
+
+
+def calibration_nodesets(vbn, net=str):
+    """The calibration cells' bias lines, diode nodes and replica loads near their resting levels."""
+    # Without these, Newton and both gmin steppings failed on the whole lane at tt, singular at
+    # the swing replica's iswe.
+    vcc = spice.corner()["vcc"]
+    levels = {"iswm": vbn + SHIFT, "iswe": vbn + SHIFT, "irep": HV_DIODE, "ithr": HV_DIODE,
+              "xswr.nmod": vbn, "xswr.nemp": vbn, "swload": vcc - REPLICA_DROP, "thr": vcc - REPLICA_DROP}
+    return [".nodeset " + " ".join(f"v({net(node)})={level:.4f}" for node, level in levels.items())]
+
+
+def data_section(sent, start, frames):
+    """Sixteen 1 Gb/s sources behind a CMOS gate's output resistance, carrying sent in the line's bit order."""
     order = bit_order.line_slots()
-
-    # sixteen 1 Gb/s streams into the 2:1 latch muxes
+    lines = []
     for stream in range(16):
         values = [sent[16 * frame + order.index(stream)] for frame in range(frames)]
         lines += bit_source(f"s{stream}", values, start, FRAME)
-    lines += serializer.cmos_to_cml()
+    return lines
 
-    # CML tree and final mux
-    lines += serializer.first_cml_stage()
-    for mux in range(2):
-        a, b = 2 * mux, 2 * mux + 1
-        lines.append(f"Xm8g{mux} q4g{a}p q4g{a}n q4g{b}p q4g{b}n c4p c4n q8g{mux}p q8g{mux}n vcc 0 im8g{mux} cml_mux2")
-    lines.append(f"Xfm q8g0p q8g0n q8g1p q8g1n {' '.join(FINAL_MUX_CLOCKS)} dp dn vcc 0 ifm final_mux")
 
+def code_section(termination, modulation, switch_time, step_time=None):
+    """The slice's code inputs at vdd level. With step_time the modulation code steps by MODULATION_STEP there.
+
+    The trial codes rest at the live ones and the threshold at its reset value, as between decisions.
+    """
+    stepped = modulation + (MODULATION_STEP if step_time is not None else 0)
+    codes = {"term_code": (code_bits(termination, 6), code_bits(termination, 6), switch_time),
+             "mod_code": (code_bits(modulation, 6), code_bits(stepped, 6), step_time or 0),
+             "emph_on": (thermometer(EMPHASIS), thermometer(ENERGY_EMPHASIS), switch_time),
+             "term_trial": (code_bits(termination, 6),) * 2 + (0,),
+             "mod_trial": (code_bits(modulation, 6),) * 2 + (0,),
+             "thr_code": (code_bits(calibrate.THRESHOLD, 6),) * 2 + (0,)}
+    lines = []
+    for port, (before, after, at) in codes.items():
+        lines += [code_source(f"{port}{bit}", f"{port}{bit}", old, new, at)
+                  for bit, (old, new) in enumerate(zip(before, after))]
+    return lines
+
+
+def lane_nodesets(vbn, converters, termination, modulation):
+    """Every node set of the lane deck, on the slice's nodes."""
+    starting = {"term_code": code_bits(termination, 6), "mod_code": code_bits(modulation, 6),
+                "emph_on": thermometer(EMPHASIS), "term_trial": code_bits(termination, 6),
+                "mod_trial": code_bits(modulation, 6), "thr_code": code_bits(calibrate.THRESHOLD, 6)}
+    lines = [reset_nodesets(vbn, slice_net), bias_nodesets(vbn, slice_net), *divider_nodesets(slice_net),
+             *converter_nodesets(converters, slice_net), *comparator_nodesets(slice_net),
+             *calibration_nodesets(vbn, slice_net)]
+    for port, values in starting.items():
+        lines += code_nodesets(CODE_PORTS[port], values, slice_net)
     return lines
 
 
@@ -315,14 +384,14 @@ def output_stage(termination, modulation, switch_time, step_time=None):
     return lines
 
 
-def transient(stop, saves, raw, max_step=STEP, settle_step=None, bias=None, step=STEP):
+def transient(stop, saves, raw, max_step=STEP, settle_step=None, bias=None, step=STEP, bias_node=BIAS_NODE):
     """The transient and its control lines. With bias, the run stops at t = 0 unless the predriver's bias
-    node lies within BLOCK_TOLERANCE of it, and prints vbn_start either way."""
+    node (bias_node) lies within BLOCK_TOLERANCE of it, and prints vbn_start either way."""
     lines = [f".tran {step:.2e} {stop:.5e} 0 {max_step:.2e}", *saves, ".control", "set filetype=binary", "run",
              f"write {raw}", ".endc"]
     if bias is not None:
         at = lines.index("run")
-        lines[at:at + 1] = ["stop when time > 0", "run", f"let vbn_start = v({BIAS_NODE})[0]", 'echo "vbn_start = $&vbn_start"',
+        lines[at:at + 1] = ["stop when time > 0", "run", f"let vbn_start = v({bias_node})[0]", 'echo "vbn_start = $&vbn_start"',
                             f"if abs(vbn_start - {bias:.6f}) > {BLOCK_TOLERANCE:g}",
                             f'echo "{BIAS_OFF}"', "quit", "end",
                             "delete all", "resume"]
@@ -363,9 +432,13 @@ def typical_nodesets(title, cells, lines, folder, name):
     deck = "\n".join([f"* {title}, operating point at tt", *spice.corner_header(spice.CORNERS["tt"]),
                       *spice.cell_lines(cells), *circuit, ".control", "op", f"wrnodev {seed.name}", ".endc", ".end"])
     spice.run(deck + "\n", folder, name)
+    return seed_nodesets(seed, source_nodes(circuit))
+
+
+def seed_nodesets(seed, held):
+    """A node set on every node that wrnodev wrote to seed, except those in held."""
     if not seed.exists():
         raise LaneError(f"the operating point at tt wrote no {seed.name}")
-    held = source_nodes(circuit)
     found = re.findall(r"^\.ic v\(([^)]+)\) = (\S+)$", seed.read_text(), re.M)
     kept = [f"v({node})={float(value):.5g}" for node, value in found if node.lower() not in held]
     if not kept:
@@ -417,6 +490,142 @@ def simulate(folder, name, title, cells, body, method=0, steps=SETTLE_STEPS):
             print(f"{run_name}: no operating point; trying {describe(steps[index + 1])}", file=sys.stderr)
 
 
+def _absolute(line, path):
+    """An .include line with its relative path made absolute, from the deck at path."""
+    words = line.split()
+    if len(words) != 2 or words[0].lower() != ".include" or Path(words[1]).is_absolute():
+        return line
+    target = (Path(path).parent / words[1]).resolve()
+    if not target.exists():
+        raise LaneError(f"{Path(path).name} includes {words[1]}, which does not exist")
+    return f".include {target}"
+
+
+def lane_deck(fills, header=None, values=None, path=LANE_DECK):
+    """The lines of the lane deck with the corner header, the cell netlist and fills in place of its own sections.
+
+    Each section runs from its label (a comment line such as ``* codes``) to the next blank line. fills
+    must give every section in FILLS, the deck must hold each of them, and each .param named in values
+    takes its value.
+    """
+    missing = [name for name in FILLS if name not in fills]
+    if missing:
+        raise LaneError(f"the lane deck has no fill for its section {missing[0]}")
+    header = spice.header_lines() if header is None else header
+    values = {name: f"{value:.6e}" if isinstance(value, float) else str(value) for name, value in (values or {}).items()}
+    lines, section, placed, used = [], None, set(), set()
+
+    def set_value(match):
+        if match.group(1) not in values:
+            return match.group(0)
+        used.add(match.group(1))
+        return f"{match.group(1)}={values[match.group(1)]}"
+
+    for line in Path(path).read_text().splitlines():
+        label = line.strip().lower()
+        if section and not label:
+            section = None
+        if label.startswith("* corner"):
+            section = "corner"
+            lines += ["* corner", *header]
+        elif label == "* cells":
+            section = "cells"
+            lines += [line, *spice.cell_lines(CELLS)]
+        elif label[2:] in fills and label.startswith("* "):
+            section = label[2:]
+            lines += [line, *fills[section]]
+        elif section:
+            continue
+        else:
+            if label.startswith(".param"):
+                line = re.sub(r"(?<=\s)(\w+)=(\S+)", set_value, line)
+            lines.append(_absolute(line, path))
+            continue
+        if section in placed:
+            raise LaneError(f"{Path(path).name} holds its section {section} twice")
+        placed.add(section)
+    for name in (*FILLS, "corner", "cells", *fills):
+        if name not in placed:
+            raise LaneError(f"{Path(path).name} has no section {name}")
+    unused = set(values) - used
+    if unused:
+        raise LaneError(f"{Path(path).name} has no parameter {', '.join(sorted(unused))}")
+    if not lines or not lines[0].startswith("*") or lines[-1].strip().lower() != ".end":
+        raise LaneError(f"{Path(path).name} must open with its title line and close with .end")
+    return lines
+
+
+def lane_parameters(start):
+    """The deck's bench timing, from this bench's constants."""
+    return dict(release=RESET_RELEASE, source_edge=SOURCE_EDGE, source_ohm=SOURCE_OHM, clock_period=CLOCK_PERIOD,
+                clock_edge=CLOCK_EDGE, clock_ohm=CLOCK_OHM, delay_i=CLOCK_DELAYS["i"], delay_q=CLOCK_DELAYS["q"],
+                data_start=start, frame=FRAME)
+
+
+def slice_ports(path=SLICE_CELL):
+    """Port names of the slice subcircuit, in order."""
+    text = re.sub(r"\n\+", " ", Path(path).read_text())
+    found = re.search(r"^\.subckt\s+slice\s+(.*)$", text, re.M | re.I)
+    if not found:
+        raise LaneError(f"{Path(path).name} defines no subcircuit slice")
+    return [port.lower() for port in found.group(1).split()]
+
+
+def slice_net(name):
+    """The lane deck's name of a node of the slice: a port keeps its own name, which the deck gives its net."""
+    return name if name in SLICE_PORTS else f"{SLICE}.{name}"
+
+
+def slice_block_nodes(path=SLICE_CELL):
+    """The bias node of every biased block in the slice, as ngspice names it in the lane."""
+    text = re.sub(r"\n\+", " ", Path(path).read_text())
+    body = re.search(r"^\.subckt\s+slice\b.*?$(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not body:
+        raise LaneError(f"{Path(path).name} defines no subcircuit slice")
+    return [f"{SLICE}.{node}" for node in bias_cell.block_nodes(body.group(1).splitlines())]
+
+
+SLICE_PORTS = slice_ports()
+
+
+def simulate_lane(folder, name, fills, values, starts=LANE_STARTS):
+    """Run the lane deck from the first start in starts that finds an operating point: None (the deck's own node
+    sets) or TYPICAL (node sets on every node from the same deck's operating point at tt). Returns the log and
+    the measures."""
+    for index, start in enumerate(starts):
+        last = index + 1 == len(starts)
+        run_name, run_fills = name, fills
+        if start == TYPICAL:
+            run_name = f"{name}_from_tt"
+            try:
+                seed = typical_lane_nodesets(fills, values, folder, f"{name}_tt")
+            except (spice.SimulationError, LaneError) as problem:
+                if last:
+                    raise
+                print(f"{run_name}: no node sets ({problem}); trying the next start", file=sys.stderr)
+                continue
+            run_fills = {**fills, "node sets": fills["node sets"] + seed}
+        try:
+            log, measures = spice.run("\n".join(lane_deck(run_fills, values=values)) + "\n", folder, run_name)
+            if last or BIAS_OFF not in log:
+                return log, measures
+            print(f"{run_name}: {BIAS_OFF}; trying {describe(starts[index + 1])}", file=sys.stderr)
+        except spice.SimulationError:
+            if last or not no_operating_point(folder, run_name):
+                raise
+            print(f"{run_name}: no operating point; trying {describe(starts[index + 1])}", file=sys.stderr)
+
+
+def typical_lane_nodesets(fills, values, folder, name):
+    """Node sets on every node of the lane from its own operating point at tt."""
+    seed = Path(folder) / f"{name}.ic"
+    seed.unlink(missing_ok=True)
+    lines = lane_deck({**fills, "analysis": [".control", "op", f"wrnodev {seed.name}", ".endc"]},
+                      spice.corner_header(spice.CORNERS["tt"]), values)
+    spice.run("\n".join(lines) + "\n", folder, name)
+    return seed_nodesets(seed, source_nodes(lines))
+
+
 def operating_point(log):
     """Node voltages of the initial transient solution that ngspice prints in its log."""
     lines = log.splitlines()
@@ -442,7 +651,7 @@ def operating_point(log):
     return found
 
 
-def converter_nodesets(solution):
+def converter_nodesets(solution, net=str):
     """Node sets for the cml_to_cmos loops, from an operating point that holds both converters."""
     # The common-mode loop of cml_to_cmos has an inverter as its error amplifier, and the
     # squaring inverters are cross-coupled, so Newton finds no operating point for the clock path
@@ -453,7 +662,7 @@ def converter_nodesets(solution):
     missing = [name for name in names if name not in solution]
     if missing:
         raise LaneError(f"the operating point lacks {missing[0]}")
-    return [".nodeset " + " ".join(f"v({name})={solution[name]:.5f}" for name in names)]
+    return [".nodeset " + " ".join(f"v({net(name)})={solution[name]:.5f}" for name in names)]
 
 
 def converter_seed(folder, vbn, solver=LANE_SOLVER):
@@ -573,7 +782,7 @@ def check_bias(waves, target):
 
     Returns the largest distance of a block node from target, in volts.
     """
-    nodes = sorted(name for name in waves if re.fullmatch(r"v\(x[^.()]+\.(nbias|nmod|nemp)\)", name))
+    nodes = sorted(name for name in waves if re.fullmatch(r"v\((x[^.()]+\.)?x[^.()]+\.(nbias|nmod|nemp)\)", name))
     if not nodes:
         raise LaneError("the run saved no block bias node to check")
     offsets = {name[2:-1]: float(waves[name][0]) - target for name in nodes}
@@ -596,6 +805,11 @@ def check_bias_value(found, target):
         raise LaneError(f"the lane did not start from its operating point: {BIAS_NODE} = {found:.4f} V at t = 0 "
                         f"against {target:.4f} V in the bias cell alone, more than {BLOCK_TOLERANCE * 1e3:.0f} mV apart")
     return found
+
+
+def inner(names):
+    """Save names of the slice's own nodes."""
+    return " ".join(f"v({slice_net(name)})" for name in names.split())
 
 
 def main():
@@ -641,24 +855,30 @@ def main():
     if energy_begin - ENERGY_SETTLE < step_time < energy_end:
         raise LaneError("the modulation step falls inside the energy window")
 
-    # the whole lane
-    cells_text = stress.netlist_text(CELLS) + "\n" + CHANNEL.read_text()
-    body = lambda solver: (clock_section(vbn, solver=solver, output_stage=True, converters=solution)
-                           + data_section(sent, start, frames, termination, modulation, switch_time, step_time))
-    devices = stress.devices(cells_text, "\n".join(body(LANE_SOLVER)))
-    saves = [".save v(rxp) v(rxn) v(txp) v(txn) v(stp) v(stn) i(vvcc) i(vvdd) i(vvdd_div) i(vvcc_c2c) v(ck1) v(word_clk)"
-             " v(dp) v(dn) v(c2bp) v(c2bn) v(c4p) v(c4n) v(c8ip) v(c8in) v(q8g0p) v(q8g0n) v(q8g1p) v(q8g1n)"
-             " v(l0p) v(l0n) v(q2g0p) v(q2g0n) v(q4g0p) v(q4g0n) v(d2g0) v(s0) v(s1)",
-             ".save " + " ".join(f"v({node})" for node in bias_cell.block_nodes(body(LANE_SOLVER))),
-             *stress.save_lines(devices)]
+    # the whole lane, from the plain deck with the slice
+    cells_text = "\n".join([stress.netlist_text(CELLS), SLICE_CELL.read_text(), CHANNEL.read_text()])
+    values = lane_parameters(start)
+    fills = {"data sources": data_section(sent, start, frames),
+             "codes": code_section(termination, modulation, switch_time, step_time),
+             "node sets": lane_nodesets(vbn, solution, termination, modulation)}
+    saves = [".save v(rxp) v(rxn) v(txp) v(txn) " + inner("stp stn")
+             + " i(vvcc) i(vvdd) i(vvdd_div) i(vvcc_c2c) v(ck1) v(word_clk) "
+             + inner("dp dn c2bp c2bn c4p c4n c8ip c8in q8g0p q8g0n q8g1p q8g1n l0p l0n q2g0p q2g0n q4g0p q4g0n d2g0")
+             + " v(s0) v(s1)",
+             ".save " + " ".join(f"v({node})" for node in slice_block_nodes())]
+    circuit = circuit_lines(lane_deck({**fills, "options": [], "analysis": []}, values=values))
+    devices = stress.devices(cells_text, "\n".join(circuit))
+    saves += stress.save_lines(devices)
 
     def run_lane(where, solver):
-        lines = body(solver)
-        log, values, _ = simulate(where, "lane", "lane", CELLS,
-                                  lambda settle: lines + transient(stop, saves, "lane.raw", args.max_step, settle,
-                                                                   bias=vbn, step=LANE_STEP),
-                                  steps=LANE_STARTS)
-        vbn_start = check_bias_value(*spice.need(values, "vbn_start"), vbn)
+        # Gear integration, because with the trapezoidal rule the lane at tt stopped on a time step too
+        # small in the I clock buffer 5 ps after a source edge (1.588 ns) once every block had its own
+        # bias node; the same deck with gear ran through. The clock-path decks keep the trapezoidal rule.
+        options = [f".option warn=1 maxwarns=100000 {solver}", ".option method=gear"]
+        analysis = transient(stop, saves, "lane.raw", args.max_step, bias=vbn, step=LANE_STEP,
+                             bias_node=slice_net(BIAS_NODE))
+        log, measures = simulate_lane(where, "lane", {**fills, "options": options, "analysis": analysis}, values)
+        vbn_start = check_bias_value(*spice.need(measures, "vbn_start"), vbn)
         return log, vbn_start, check_finite(spice.read_raw(where / "lane.raw"))
 
     (log, vbn_start, waves), lane_solver = with_fallback(folder, "lane", run_lane, args.solver)
@@ -667,7 +887,8 @@ def main():
     time = waves["time"]
 
     # the 4 GHz stage's launches against the final mux's select clock at the sources
-    launches = np.concatenate([edges.crossings(time, waves[f"v({p})"] - waves[f"v({n})"], 0.0) for p, n in LAUNCH_NETS])
+    launches = np.concatenate([edges.crossings(time, waves[f"v({slice_net(p)})"] - waves[f"v({slice_net(n)})"], 0.0)
+                               for p, n in LAUNCH_NETS])
     early, late = margin.phase_range(launches[(launches > start) & (launches < compare_end)], select_rise(),
                                      CLOCK_PERIOD)
 

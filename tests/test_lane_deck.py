@@ -1,0 +1,146 @@
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+
+import lane  # noqa: E402
+from wachtel import prbs, stress  # noqa: E402
+
+HEADER = ["* test header", ".param vdd=1.2 vcc=2.5"]
+SOLUTION = {f"{instance}.{node}": 0.5 for instance in lane.CONVERTERS for node in lane.CONVERTER_NODES}
+
+
+def fills(**changed):
+    found = {"options": [".option klu"], "data sources": lane.data_section(prbs.prbs7(48), 3e-9, 3),
+             "codes": lane.code_section(29, 26, 5e-9, 6e-9),
+             "node sets": lane.lane_nodesets(0.5429, SOLUTION, 29, 26),
+             "analysis": [".tran 1p 1n", ".control", "run", ".endc"]}
+    found.update(changed)
+    return found
+
+
+def section(lines, label):
+    """The lines of one filled section, without its label."""
+    at = lines.index(label)
+    end = lines.index("", at)
+    return lines[at + 1:end]
+
+
+def test_the_deck_takes_the_header_cells_and_fills():
+    lines = lane.lane_deck(fills(), HEADER, lane.lane_parameters(3.2e-9))
+    text = "\n".join(lines)
+    assert lines[0].startswith("* lane: ") and lines[-1] == ".end"
+    assert "* test header" in lines and ".lib cornerMOSlv.lib mos_tt" not in text
+    assert "../" not in text
+    assert f".include {lane.SLICE_CELL}" in lines and f".include {lane.CHANNEL}" in lines
+    cells = section(lines, "* cells")
+    assert cells == [f".include {ROOT / 'cells' / (name + '.sp')}" for name in lane.CELLS]
+    assert section(lines, "* options") == [".option klu"]
+    assert ".param data_start=3.200000e-09 frame=1.000000e-09" in lines
+
+
+def test_the_sixteen_sources_sit_behind_their_resistors_on_the_slice_inputs():
+    lines = lane.lane_deck(fills(), HEADER)
+    sources = section(lines, "* data sources")
+    assert len(sources) == 32
+    for stream in range(16):
+        assert f"Rs{stream} s{stream}_src s{stream} {lane.SOURCE_OHM}" in sources
+        assert any(line.startswith(f"Vs{stream} s{stream}_src 0 PWL(") for line in sources)
+    # the slice takes every source and code on the net of its own port name
+    instance = re.sub(r"\n\+", " ", "\n".join(lines))
+    words = next(line.split() for line in instance.splitlines() if line.startswith("Xtx "))
+    assert words[-1] == "slice" and [word.lower() for word in words[1:-1]] == lane.SLICE_PORTS[:-1] + ["0"]
+    assert lane.SLICE_PORTS[-1] == "vss"
+
+
+def test_the_codes_reach_the_ports_with_the_modulation_step_alone_moving():
+    codes = lane.code_section(29, 26, 5e-9, 6e-9)
+    level = {line.split()[1]: line.split(None, 3)[3] for line in codes}
+    assert [level[f"term_code{bit}"] for bit in range(6)] == ["{vdd}", "0", "{vdd}", "{vdd}", "{vdd}", "0"]
+    assert [level[f"term_trial{bit}"] for bit in range(6)] == [level[f"term_code{bit}"] for bit in range(6)]
+    assert all(level[f"emph_on{bit}"] == "{vdd}" for bit in range(7))
+    # threshold 30 at its reset value: bits 1 to 4
+    assert [level[f"thr_code{bit}"] for bit in range(6)] == ["0", "{vdd}", "{vdd}", "{vdd}", "{vdd}", "0"]
+    # 26 to 25 moves bits 0 and 1, up and down in that order
+    moving = [name for name, value in level.items() if value.startswith("PWL")]
+    assert moving == ["mod_code0", "mod_code1"]
+    assert level["mod_code0"] == "PWL(0 0 6.0000e-09 0 6.1000e-09 {vdd})"
+    assert level["mod_code1"] == "PWL(0 {vdd} 6.0000e-09 {vdd} 6.1000e-09 0)"
+    assert all(not value.startswith("PWL") for value in map(level.get, [f"mod_trial{bit}" for bit in range(6)]))
+
+
+def test_the_node_sets_name_slice_nodes_and_ports_only():
+    names = re.findall(r"v\(([^)]+)\)", " ".join(lane.lane_nodesets(0.5429, SOLUTION, 29, 26)))
+    assert names and all(name in lane.SLICE_PORTS or name.startswith("xtx.") for name in names)
+    assert "rst_n" in names and "xtx.rst1_n" in names and "xtx.xbias.nref" in names
+    assert "xtx.xc2c.vctl" in names and "xtx.xsm5.lb" in names and "xtx.xsh0.lt" in names
+    assert len(names) == len(set(names))
+
+
+def test_slice_nets_keep_port_names():
+    assert lane.slice_net("txp") == "txp" and lane.slice_net("stp") == "xtx.stp"
+    assert lane.slice_net(lane.BIAS_NODE) == "xtx.xpd.nbias"
+    assert "xtx.xpd.nbias" in lane.slice_block_nodes()
+    assert {"xtx.xdrv.nmod", "xtx.xdrv.nemp", "xtx.xcbi.nbias", "xtx.xfm.nbias"} <= set(lane.slice_block_nodes())
+
+
+def test_every_leaf_of_the_slice_is_in_the_lane_cell_list():
+    text = "\n".join([stress.netlist_text(lane.CELLS), lane.SLICE_CELL.read_text()])
+    subcircuits = {match.lower() for match in re.findall(r"^\.subckt\s+(\S+)", text, re.M | re.I)}
+    body = re.sub(r"\n\+", " ", lane.SLICE_CELL.read_text())
+    used = {line.split()[-1].lower() for line in body.splitlines() if line.startswith(("X", "x"))}
+    assert used <= subcircuits
+    assert "slice" not in lane.CELLS
+    devices = stress.devices(text + "\n" + lane.CHANNEL.read_text(), "\n".join(lane.lane_deck(fills(), HEADER)))
+    assert any(device.name.startswith("xtx.xcmps.") for device in devices)
+
+
+def test_a_missing_fill_fails():
+    with pytest.raises(lane.LaneError, match="codes"):
+        lane.lane_deck({name: value for name, value in fills().items() if name != "codes"}, HEADER)
+
+
+def deck_copy(tmp_path):
+    """A place for a changed copy of the lane deck, where its includes still resolve."""
+    (tmp_path / "benches/lane").mkdir(parents=True)
+    (tmp_path / "cells").symlink_to(ROOT / "cells")
+    (tmp_path / "benches/channel").symlink_to(ROOT / "benches/channel")
+    return tmp_path / "benches/lane/lane.sp"
+
+
+def test_a_deck_without_a_section_fails(tmp_path):
+    text = lane.LANE_DECK.read_text()
+    path = deck_copy(tmp_path)
+    path.write_text(text.replace("* node sets\n", "* starting guesses\n"))
+    with pytest.raises(lane.LaneError, match="node sets"):
+        lane.lane_deck(fills(), HEADER, path=path)
+    path.write_text(text.replace("* codes\n", "* node sets\n"))
+    with pytest.raises(lane.LaneError, match="twice"):
+        lane.lane_deck(fills(), HEADER, path=path)
+
+
+def test_a_fill_with_no_section_or_an_unknown_parameter_fails():
+    with pytest.raises(lane.LaneError, match="probes"):
+        lane.lane_deck(fills(probes=["Vprobe a 0 0"]), HEADER)
+    with pytest.raises(lane.LaneError, match="data_stop"):
+        lane.lane_deck(fills(), HEADER, dict(data_stop=1e-9))
+
+
+def test_a_deck_whose_include_is_missing_fails(tmp_path):
+    path = tmp_path / "lane.sp"
+    path.write_text(lane.LANE_DECK.read_text())
+    with pytest.raises(lane.LaneError, match="slice.sp"):
+        lane.lane_deck(fills(), HEADER, path=path)
+
+
+def test_check_bias_reads_nodes_inside_the_slice():
+    import numpy as np
+    waves = {"v(xtx.xpd.nbias)": np.array([0.5449, 0.5]), "v(xtx.xdrv.nmod)": np.array([0.5409, 0.5]),
+             "v(xtx.stp)": np.array([9.0, 9.0])}
+    assert lane.check_bias(waves, 0.5429) == pytest.approx(0.0020)
+    with pytest.raises(lane.LaneError):
+        lane.check_bias({**waves, "v(xtx.xcbi.nbias)": np.array([0.5529, 0.5])}, 0.5429)
