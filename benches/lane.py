@@ -331,12 +331,13 @@ def code_section(termination, modulation, switch_time, step_time=None):
     The trial codes rest at the live ones and the threshold at its reset value, as between decisions.
     """
     stepped = modulation + (MODULATION_STEP if step_time is not None else 0)
+    held = lambda values: (values, values, 0)
     codes = {"term_code": (code_bits(termination, 6), code_bits(termination, 6), switch_time),
              "mod_code": (code_bits(modulation, 6), code_bits(stepped, 6), step_time or 0),
              "emph_on": (thermometer(EMPHASIS), thermometer(ENERGY_EMPHASIS), switch_time),
-             "term_trial": (code_bits(termination, 6),) * 2 + (0,),
-             "mod_trial": (code_bits(modulation, 6),) * 2 + (0,),
-             "thr_code": (code_bits(calibrate.THRESHOLD, 6),) * 2 + (0,)}
+             "term_trial": held(code_bits(termination, 6)),
+             "mod_trial": held(code_bits(modulation, 6)),
+             "thr_code": held(code_bits(calibrate.THRESHOLD, 6))}
     lines = []
     for port, (before, after, at) in codes.items():
         lines += [code_source(f"{port}{bit}", f"{port}{bit}", old, new, at)

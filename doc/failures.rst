@@ -941,3 +941,23 @@ Swing replica deck in minutes
 Threshold DAC step
    With the units at the reference's 5 um the step was 53.2 uA at tt, because the units' drains
    sit 1 V above the reference's. The units are now 4.7 um (50.3 uA at code 30).
+
+Slice top level
+---------------
+
+Node set refused by KLU
+   With the comparators in the lane, ngspice printed "KLU mode cannot create a new element" for
+   a node set on the comparator's load top (``xcmpt.top``), then stopped the transient with
+   "doAnalyses: out of memory". The comparator deck sets the same node under Sparse 1.3 without
+   complaint. A bisection of the lane's node sets found that node alone. The lane now leaves it
+   out. It sits 0.1 V under vcc behind 500 ohm, and Newton finds it without help.
+
+No operating point with the calibration cells
+   Once the slice carried the calibration cells, the lane at tt found no operating point:
+   Newton, dynamic and true gmin stepping and source stepping all failed, singular first at the
+   swing replica's bias line ``iswe``. Until then the bias cell's calibration outputs had been
+   left open at vcc, and their loads now started from 0 V. The lane now sets ``iswm`` and
+   ``iswe`` at a block's unit level, ``irep`` and ``ithr`` at their HV diodes (0.93 V), the
+   replica's bias diodes at the reference's level and both replica loads 0.56 V under vcc (the
+   levels of the swing and termination replica decks at tt). With those, true gmin stepping
+   finishes as it did for the lane without the calibration cells, in 126 CPU s.

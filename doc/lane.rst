@@ -1,14 +1,49 @@
 The transistor lane
 ===================
 
-``benches/lane.py`` runs the whole data path of the slice as transistors at one corner: both
-clock buffers, the divider chain with its reset retiming, eight cmos_mux2, eight level_shift and
-their retimers, the six cml_mux2, the final mux, the predriver, the driver with its code
-shifters, the termination, the pad inductors and the pads, then the channel ladder, the far-end
-pads and a 100 ohm receiver. Sixteen bench sources stand in for the 4:1 stages. Each is a PWL
-source behind 300 ohm with 50 ps edges, launched where the mux4 deck at the same corner sees the
-4:1 data arrive after a rising edge of ck1. The sources carry PRBS7 in the order of the
-bit-order table, so the far end must see the PRBS7 line sequence itself.
+The lane runs the whole slice as transistors at one corner: the slice's top level
+(``cells/slice.sp``, see *The slice*) with both clock buffers, the divider chain with its reset
+retiming, eight cmos_mux2, eight level_shift and their retimers, the six cml_mux2, the final
+mux, the predriver, the driver with its code shifters, the termination, the pad inductors, the
+pads and the calibration cells, then the channel ladder, the far-end pads and a 100 ohm
+receiver. Sixteen bench sources stand in for the 4:1 stages. Each is a PWL source behind 300 ohm
+with 50 ps edges, launched where the mux4 deck at the same corner sees the 4:1 data arrive after
+a rising edge of ck1. The sources carry PRBS7 in the order of the bit-order table, so the far end
+must see the PRBS7 line sequence itself.
+
+Deck
+----
+
+The lane is a plain ngspice deck, ``benches/lane/lane.sp``. It includes the cells, the slice and
+the channel, and holds the supplies, the 100 uA reference, the board's 200 ohm rref, the 8 GHz
+clock sources behind 50 ohm, the reset source, the comparator clock and swap held low behind
+1 kohm, the slice as ``Xtx``, 10 fF on each decision and the far end. As committed it runs by
+hand at tt from its own folder (``ngspice lane.sp``): every stream toggles each frame and the
+codes are those the logic found at tt.
+
+``benches/lane.py`` fills the deck as the blocks bench fills its decks. A section runs from its
+label to the next blank line, and the bench writes its own lines in place of these:
+
+=============  ===================================================================================
+Section        Filled with
+=============  ===================================================================================
+corner         the corner's model lines (``$SIGNOFF_HEADER`` under sign-off)
+cells          the leaf cells (``$SIGNOFF_NETLIST`` under sign-off)
+options        ``warn=1``, the matrix solver and Gear integration
+data sources   the sixteen PRBS7 sources, timed from the lane's own clock run
+codes          the logic's termination and modulation codes with the modulation step, emphasis 7,
+               the trial codes at the live ones and the threshold at its reset value 30
+node sets      the start's node sets (see *Start*)
+analysis       the transient with its saved nodes and the bias check at t = 0
+=============  ===================================================================================
+
+The bench timing (reset release, source and clock edges and impedances, clock delays, data
+start) is a ``.param`` line that the bench sets from its own constants. A fill without its
+section, a section without its fill, a section given twice and an unknown parameter all stop
+the bench. The filled deck is left as ``build/runs/CORNER/lane/lane.sp``, and it runs by hand
+there too. Inside the slice every node carries the prefix ``xtx.``, so the lane saves
+``xtx.stp`` and reads ``xtx.q8g0p``, while the ports (``txp``, ``ck1``, ``s0``) keep their
+names.
 
 Output stage and pads
 ---------------------
@@ -33,6 +68,12 @@ three cmos_div2 (set to their reset state), the shift and loop nodes of both cml
 the latch and outputs of each code_shift in the state of its code bit. Without the code
 shifters' node sets Newton failed at the slow corner: the output stage with its nineteen code
 shifters found no operating point under KLU, while each other part did.
+
+The calibration cells bring node sets of their own: both comparators in their transparent state
+(as in the comparator deck, except the load top, where KLU refuses one), the bias lines
+``iswm`` and ``iswe`` at a unit's level, ``irep`` and ``ithr`` at their HV diodes, and both
+replica loads 0.56 V under vcc. Without them no start found an operating point at tt (*Design
+failures*). Their code shifters are set like the live ones.
 
 The converters' node sets come from the clock path's own operating point. The lane runs its
 clock path alone first anyway, to time its sources, and that run starts from node sets on the
@@ -123,7 +164,7 @@ A figure taken while a tail bias is still charging is not the circuit's own, so 
 the bias before it goes on. It first finds the operating point of the bias cell alone with one
 copy of the reference on ``ipd``, the value every block's node should take, because each block
 holds a copy of the same reference at the same current density. In the lane's transient,
-ngspice then reads the predriver's ``xpd.nbias`` at the first time point (``stop when time >
+ngspice then reads the predriver's ``xtx.xpd.nbias`` at the first time point (``stop when time >
 0``), stops the run if it lies more than 5 mV from that value (``BLOCK_TOLERANCE``), and
 otherwise resumes. A wrong start therefore costs seconds, not the whole run, and a start stopped
 there counts as no operating point, so the next start is tried. After the run ``check_bias``
@@ -175,7 +216,7 @@ soa_warnings          ngspice safe-operating-area lines (``.option warn=1``)
 mos_stress_pct        worst MOS terminal pair against its rating (1.32 V LV, 3.6 V HV)
 energy_pj_bit         at tt, see below
 final_launch_*_ps     earliest and latest 4 GHz stage crossing after the final mux's select edge
-vbn_start_v           the predriver's bias node (``xpd.nbias``) at t = 0
+vbn_start_v           the predriver's bias node (``xtx.xpd.nbias``) at t = 0
 bias_start_offset_mv  largest distance of a block's bias node at t = 0 from the bias cell alone
 modulation_step_bit   compared bit at which the modulation code steps from 32 to 31
 cpu_s                 CPU time of the whole bench, ngspice runs included

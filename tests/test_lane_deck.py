@@ -144,3 +144,18 @@ def test_check_bias_reads_nodes_inside_the_slice():
     assert lane.check_bias(waves, 0.5429) == pytest.approx(0.0020)
     with pytest.raises(lane.LaneError):
         lane.check_bias({**waves, "v(xtx.xcbi.nbias)": np.array([0.5529, 0.5])}, 0.5429)
+
+
+def test_the_bias_check_reads_the_predriver_inside_the_slice():
+    control = lane.transient(1e-9, [], "x.raw", bias=0.5429, bias_node=lane.slice_net(lane.BIAS_NODE))
+    assert "let vbn_start = v(xtx.xpd.nbias)[0]" in control
+    assert "let vbn_start = v(xpd.nbias)[0]" in lane.transient(1e-9, [], "x.raw", bias=0.5429)
+
+
+def test_the_calibration_node_sets_follow_the_reference():
+    line, = lane.calibration_nodesets(0.5, lane.slice_net)
+    sets = dict(item.split("=") for item in line.split()[1:])
+    vcc = lane.spice.corner()["vcc"]
+    assert float(sets["v(xtx.iswe)"]) == pytest.approx(0.5 + lane.SHIFT)
+    assert float(sets["v(xtx.xswr.nmod)"]) == pytest.approx(0.5)
+    assert float(sets["v(xtx.swload)"]) == pytest.approx(vcc - lane.REPLICA_DROP)
