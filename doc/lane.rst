@@ -105,8 +105,29 @@ point is a corner of the fitted box and the decks run there alone. At tt the who
 which costs about 780 CPU s. The emphasis code stays at 7 until the link model picks the best
 code.
 
-Runs on the present cells
--------------------------
+Runs on the slice deck
+----------------------
+
+The lane on the plain deck with the whole slice, from ``CORNER=tt python3 benches/lane.py``
+(schematic, the pad inductors at 0.7 nH, the logic's codes with one DAC step down at bit 128,
+emphasis 7), 256 bits compared, under KLU from the seeded clock-path start, on a machine shared
+with other runs. The lane found its operating point by true gmin stepping, as before. Slow and
+fast have not been run on this deck yet.
+
+========  =========  ======  ==========  =========  ========  =====  ==========  ============  =======
+Corner    term, DAC  Errors  Eye height  Eye width  Energy    SOA    MOS stress  Final launch  CPU
+========  =========  ======  ==========  =========  ========  =====  ==========  ============  =======
+tt        29, 26     0       290 mV      0.890 UI   24.1 pJ   0      99.4 %      75 to 76 ps   1930 s
+========  =========  ======  ==========  =========  ========  =====  ==========  ============  =======
+
+Against the last run of the lane without the calibration cells (the tt row below, 292.4 mV and
+0.899 UI), the eye lost 2.0 mV and 0.009 UI, and the far-end waveform moved by at most 4.0 mV
+over the compared span (0.8 mV lower on average). The energy rose by 2.0 pJ, because the lane
+now counts the replicas, the threshold DAC, the comparators and rref (12.8 mA more vcc current
+at tt, against the 11 mA budgeted for them).
+
+Runs without the calibration cells
+----------------------------------
 
 Each from ``CORNER=<corner> python3 benches/lane.py`` (schematic, the pad inductors at 0.7 nH,
 the logic's codes with one DAC step down at bit 128, emphasis 7), with 256 bits compared, under
@@ -233,6 +254,10 @@ sources stand in for the 4:1 stages, so that chain drives none of their clock pi
 at the same corner has the chain with the clock loads of all sixteen 4:1 stages. The figure is
 therefore the lane's whole power less its own clock chain, plus the mux4 deck's clock chain, plus
 sixteen times one 4:1 stage, divided by 16 Gb/s. The clock chain is counted once.
+
+Since the lane places the whole slice, the calibration cells count too: both replicas at the
+pads' drop, the threshold DAC, both comparators and the current through rref, which the deck
+feeds from vcc.
 
 Time step and integration
 -------------------------
