@@ -402,15 +402,19 @@ def main():
     parser.add_argument("--own-point", action="store_true",
                         help="calibrate from the replica decks at the run's own point alone, outside sign-off; at a "
                              "corner of the fitted box this is the fitted point")
+    parser.add_argument("--fit-check", action="store_true",
+                        help="inside the fitted box, run the calibration decks at the run's own point too and print "
+                             "how far the blend sits from them, outside sign-off")
     parser.add_argument("--dc-only", action="store_true",
                         help="only the calibration and the DC decks at the found codes, outside sign-off")
     parser.add_argument("--stress-spread", action="store_true",
                         help="only the output cells' stress at code 7 over the inductor's spread, outside sign-off")
     arguments = parser.parse_args()
     folder_name = NAME
-    outside = (arguments.temp, arguments.seed, arguments.own_point or None, arguments.dc_only or None)
+    outside = (arguments.temp, arguments.seed, arguments.own_point or None, arguments.dc_only or None,
+               arguments.fit_check or None)
     if "SIGNOFF_HEADER" in os.environ and any(value is not None for value in outside):
-        raise BlocksError("--temp, --seed, --own-point and --dc-only are for runs outside sign-off")
+        raise BlocksError("--temp, --seed, --own-point, --fit-check and --dc-only are for runs outside sign-off")
     if arguments.temp is not None:
         global TEMPERATURE
         TEMPERATURE = arguments.temp
@@ -429,7 +433,7 @@ def main():
         return calibrate.header_for(at_temp, at_vcc, arguments.seed)
 
     found = calibrate.codes(folder, header_at, temp, vcc, sample=sample or arguments.own_point,
-                            workers=arguments.workers, pads=not sample)
+                            workers=arguments.workers, pads=not sample, check=arguments.fit_check)
     calibrate.report(found)
     for emphasis in calibrate.EMPHASIS_CODES:
         codes = found[emphasis]

@@ -20,9 +20,6 @@ from wachtel import spice  # noqa: E402
 
 NAME = "calibrate"
 
-# A mismatch sample's comparator ramp spans 40 mV either way at 1 mV a decision. The comparator's
-# 3-sigma offset is 13 mV, and seed 7 lies at -9.5 mV, outside the nominal 10 mV ramp.
-SAMPLE_SPAN = 40e-3
 EMPHASIS_CODES = (0, 7)
 THRESHOLD = 30
 
@@ -165,19 +162,19 @@ def term_ohm(folder, header, label, term_code, drops):
 # the replica path, from the calibration cells' own decks
 
 def replica_point(folder, header, label, term_code, emphasis_codes=EMPHASIS_CODES, span=None):
-    """The replica tables, with the swing replica and threshold at term_code, and the comparator's figures."""
+    """The replica tables, with the swing replica and threshold at term_code, and the comparator's offset
+    from its DC deck (span sets the sweep's half span)."""
     try:
-        from replicas import ReplicaError, comparator_figures, replica_tables
+        from replicas import ReplicaError, comparator_offset, replica_tables
     except ImportError as error:
         raise CalibrateError(f"the replica and comparator benches are missing: {error}") from None
     try:
         tables = replica_tables(folder, header, label, [term_code], list(emphasis_codes))
-        comparator = comparator_figures(folder, header, label, span)
+        offset_v = comparator_offset(folder, header, label, span)
     except ReplicaError as error:
         raise CalibrateError(f"{label}: {error}") from None
     # one comparator cell serves both loops, so both take its offset
-    return tables, {"term": comparator["offset_v"], "swing": comparator["offset_v"],
-                    "decision_time_s": comparator["decision_time_s"]}
+    return tables, {"term": offset_v, "swing": offset_v}
 
 
 def fitted_point(folder, header, label, vcc, pads=True, span=None):
@@ -241,7 +238,7 @@ def bring_up(point_path, folder, emphasis):
     return found
 
 
-def codes(folder, header_at, temp, vcc, sample=False, workers=1, pads=None):
+def codes(folder, header_at, temp, vcc, sample=False, workers=1, pads=None, check=False):
     """The live codes that the logic finds on the model at (temp, vcc), at emphasis codes 0 and 7.
 
     header_at(temp, vcc) gives the model lines. A mismatch sample takes its point from the replica
@@ -249,27 +246,26 @@ def codes(folder, header_at, temp, vcc, sample=False, workers=1, pads=None):
     with the pad path, because the fit's point there is that point's own parameters. Elsewhere
     the run fits the box and reads the point from the fit. Up to workers points of the box run
     side by side. pads asks for the pad path at a sample's point too, so that the replica-to-pad
-    gap is printed there.
+    gap is printed there. check runs the decks once more at (temp, vcc) inside the box, to show
+    what the blend misses there.
     """
     folder = Path(folder) / NAME
     folder.mkdir(parents=True, exist_ok=True)
-    check = None
+    checked = None
     at_box_corner = (temp, vcc) in cal.box(spice.corner()["vcc"])
     if sample or at_box_corner:
-        point, pads, comparators = direct(folder, header_at(temp, vcc), temp, vcc,
-                                          pads=bool(pads) or not sample, span=SAMPLE_SPAN if sample else None)
+        point, pads, comparators = direct(folder, header_at(temp, vcc), temp, vcc, pads=bool(pads) or not sample)
         model = None
     else:
-        # Inside the box the point is a blend, so the same decks run once more at (temp, vcc) to
-        # show what the blend misses there.
-        model, comparators, checked = fit(folder, header_at, spice.corner()["vcc"], (temp, vcc), workers)
+        model, comparators, measured = fit(folder, header_at, spice.corner()["vcc"], (temp, vcc) if check else None,
+                                           workers)
         point, pads = model.at(temp, vcc), model.pads(temp, vcc)
-        if checked is not None:
-            check = cal.point_from(spice.corner()["name"], temp, vcc, checked[0].values)
+        if measured is not None:
+            checked = cal.point_from(spice.corner()["name"], temp, vcc, measured[0].values)
     path = folder / "calibration_point.json"
     point.save(path)
 
-    found = {"point": point, "pads": pads, "model": model, "comparators": comparators, "path": path, "check": check}
+    found = {"point": point, "pads": pads, "model": model, "comparators": comparators, "path": path, "check": checked}
     for emphasis in EMPHASIS_CODES:
         result = bring_up(path, folder, emphasis)
         result["expected"] = point.expected_codes(emphasis, THRESHOLD)
@@ -301,9 +297,8 @@ def report(found, stream=sys.stderr):
                   f"(high pad) {row['term_gap_low_pct']:+.2f} % (low pad), swing gap {row['swing_gap_pct']:+.2f} %",
                   file=stream)
     for (temp, vcc), comparator in sorted(found["comparators"].items()):
-        print(f"comparator at {temp:g} C {vcc:g} V: offset {comparator['term'] * 1e3:+.3f} mV, decision in "
-              f"{comparator['decision_time_s'] * 1e9:.2f} ns; swing replica at termination code "
-              f"{comparator['swing_term_code']}", file=stream)
+        print(f"comparator at {temp:g} C {vcc:g} V: offset {comparator['term'] * 1e3:+.3f} mV at DC; swing replica "
+              f"at termination code {comparator['swing_term_code']}", file=stream)
     if found["check"] is not None:
         print(fit_check(point, found["check"], found[0]["term_code"], found[0]["mod_code"]), file=stream)
     print(f"calibration CPU {cpu_s():.1f} s", file=stream)
@@ -335,6 +330,8 @@ def main():
     parser.add_argument("--vcc", type=float, help="vcc in V (default: the corner's)")
     parser.add_argument("--seed", type=int, help="mismatch sample with this seed, outside sign-off")
     parser.add_argument("--workers", type=int, default=1, help="box points run side by side (default 1)")
+    parser.add_argument("--fit-check", action="store_true",
+                        help="inside the box, run the decks at the point itself too and print how far the blend sits")
     arguments = parser.parse_args()
     corner = spice.corner()
     temp = corner["temp"] if arguments.temp is None else arguments.temp
@@ -342,7 +339,7 @@ def main():
     sample = arguments.seed is not None or spice.mismatch_sample()
     folder = spice.run_folder(NAME if arguments.seed is None else f"{NAME}_seed{arguments.seed}")
     found = codes(folder, lambda t, v: header_for(t, v, arguments.seed), temp, vcc, sample=sample,
-                  workers=arguments.workers)
+                  workers=arguments.workers, check=arguments.fit_check)
     report(found)
 
 

@@ -7,6 +7,7 @@ import os
 import resource
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -303,6 +304,99 @@ def comparator_figures(folder, header, label, span=None):
     return figures
 
 
+# comparator offset at DC
+
+DC_SWEEPS = ("straight", "swapped")
+DC_SWEEP_LINE = "dc vin -50m 50m 0.5m"
+DC_STEPS = 200
+
+
+def read_sweep(path):
+    """(v_in, latch, swap) columns of one wrdata file of the DC deck; a missing or garbled file raises ReplicaError."""
+    path = Path(path)
+    if not path.exists():
+        raise ReplicaError(f"the DC comparator run wrote no {path.name}")
+    v_in, latch, swap = [], [], []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            columns = [float(word) for word in words]
+        except ValueError:
+            raise ReplicaError(f"{path.name} line {number} is not a row of numbers") from None
+        # wrdata writes the sweep before every vector
+        if len(columns) != 6 or not all(math.isfinite(value) for value in columns):
+            raise ReplicaError(f"{path.name} line {number} holds {len(columns)} columns, not 6 finite ones")
+        v_in.append(columns[1])
+        latch.append(columns[3])
+        swap.append(columns[5])
+    if len(v_in) < 3:
+        raise ReplicaError(f"{path.name} holds {len(v_in)} sweep points")
+    return v_in, latch, swap
+
+
+def latch_crossing(v_in, latch, rising):
+    """Input at which the latch outputs cross, linearly interpolated; rising says which way op - om must go.
+
+    Exactly one crossing is allowed, in the given direction.
+    """
+    changes = [index for index in range(1, len(latch)) if (latch[index] > 0) != (latch[index - 1] > 0)]
+    if len(changes) != 1:
+        raise ReplicaError(f"the latch outputs cross {len(changes)} times over the sweep")
+    index = changes[0]
+    if (latch[index] > 0) != rising:
+        raise ReplicaError("the latch outputs cross the wrong way along the sweep")
+    before, after = latch[index - 1], latch[index]
+    return v_in[index - 1] + before / (before - after) * (v_in[index] - v_in[index - 1])
+
+
+def dc_offset(straight, swapped, vdd):
+    """The offset v_os referred to the plus input, from the straight and swapped DC sweeps.
+
+    Straight, op - om rises through 0 at v_in = -v_os. Swapped, it falls through 0 at v_in = +v_os.
+    Each sweep must hold cmp_swap at its own level.
+    """
+    for name, sweep, high in (("straight", straight, False), ("swapped", swapped, True)):
+        levels = sweep[2]
+        if any((level > vdd / 2) != high for level in levels):
+            raise ReplicaError(f"the {name} sweep does not hold cmp_swap {'high' if high else 'low'}")
+    return (latch_crossing(swapped[0], swapped[1], False) - latch_crossing(straight[0], straight[1], True)) / 2
+
+
+def _dc_sweep(text, span):
+    if DC_SWEEP_LINE not in text:
+        raise ReplicaError("the DC comparator deck has no sweep line")
+    if span is None:
+        return text
+    if not 1e-3 <= span <= 0.5:
+        raise ReplicaError(f"a half span of {span} V is outside 1 mV to 0.5 V")
+    return text.replace(DC_SWEEP_LINE, f"dc vin {-span:.6g} {span:.6g} {2 * span / DC_STEPS:.6g}")
+
+
+def comparator_offset(folder, header, label, span=None):
+    """The comparator's offset referred to the plus input, from the DC deck at the corner of header.
+
+    span (in V) sets the sweep's half span (deck: 50 mV).
+    """
+    start = cpu_seconds()
+    folder = Path(folder)
+    text = "\n".join(blocks.filled(blocks.DECKS / "comparator_dc.sp", COMPARATOR_CELLS, header)) + "\n"
+    text = _dc_sweep(text, span)
+    files = {}
+    for sweep in DC_SWEEPS:
+        files[sweep] = folder / f"comparator_{sweep}_{label}.txt"
+        if f"wrdata comparator_{sweep}.txt" not in text:
+            raise ReplicaError(f"the DC comparator deck writes no {sweep} sweep")
+        text = text.replace(f"wrdata comparator_{sweep}.txt", f"wrdata {files[sweep].name}")
+        files[sweep].unlink(missing_ok=True)
+    _, values = spice.run(text, folder, f"comparator_dc_{label}")
+    (vdd,) = spice.need(values, "vdd_v")
+    found = dc_offset(read_sweep(files["straight"]), read_sweep(files["swapped"]), vdd)
+    print(f"comparator at DC {label}: {found * 1e3:+.3f} mV, {cpu_seconds() - start:.1f} CPU s", file=sys.stderr)
+    return found
+
+
 def three_sigma(values):
     mean = sum(values) / len(values)
     sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
@@ -368,21 +462,44 @@ def main():
                         help="DAC codes at which the replica is compared with the driver")
     parser.add_argument("--supply-scale", type=float, default=1.0, help="vcc and vdd as a fraction of the corner's")
     parser.add_argument("--no-comparator", action="store_true", help="replica tables only")
+    parser.add_argument("--transient", action="store_true",
+                        help="the comparator's transient deck too, for its decision offset and time")
     parser.add_argument("--mismatch", action="store_true", help=f"comparator offset over {MISMATCH_SEEDS} seeds at tt")
     parser.add_argument("--seeds", type=int, nargs="+", default=list(range(1, MISMATCH_SEEDS + 1)),
                         help="the mismatch seeds to run")
-    parser.add_argument("--span", type=float, help="half span of the comparator's input ramp in V (deck: 10 mV)")
+    parser.add_argument("--span", type=float, help="half span of the transient deck's input ramp in V (deck: 10 mV)")
+    parser.add_argument("--workers", type=int, default=1, help="mismatch seeds run side by side (default 1)")
     arguments = parser.parse_args()
     folder = spice.run_folder(NAME)
     started = time.time()
 
     if arguments.mismatch:
         corner = spice.CORNERS["tt"]
-        offsets = [comparator_figures(folder, spice.mismatch_header(corner, seed), f"seed{seed}", arguments.span)["offset_v"]
-                   for seed in arguments.seeds]
-        for seed, value in zip(arguments.seeds, offsets):
-            print(f"seed {seed}: {value * 1e3:.3f} mV", file=sys.stderr)
-        spice.print_figures({"comparator_offset_3sigma_mv": three_sigma(offsets) * 1e3})
+
+        def sample(seed):
+            header = spice.mismatch_header(corner, seed)
+            found = {"dc": comparator_offset(folder, header, f"seed{seed}")}
+            if arguments.transient:
+                found.update(comparator_figures(folder, header, f"seed{seed}", arguments.span))
+            return found
+
+        with ThreadPoolExecutor(max_workers=arguments.workers) as pool:
+            samples = list(pool.map(sample, arguments.seeds))
+        figures = {}
+        for seed, found in zip(arguments.seeds, samples):
+            line = f"seed {seed}: {found['dc'] * 1e3:+.3f} mV at DC"
+            figures[f"seed{seed}_comparator_offset_dc_mv"] = found["dc"] * 1e3
+            if arguments.transient:
+                line += (f", {found['offset_v'] * 1e3:+.3f} mV from the decisions, "
+                         f"decision in {found['decision_time_s'] * 1e9:.2f} ns")
+                figures[f"seed{seed}_comparator_offset_mv"] = found["offset_v"] * 1e3
+            print(line, file=sys.stderr)
+        figures["comparator_offset_3sigma_mv"] = three_sigma([found["dc"] for found in samples]) * 1e3
+        if arguments.transient:
+            figures["comparator_offset_3sigma_transient_mv"] = three_sigma(
+                [found["offset_v"] for found in samples]) * 1e3
+            figures["comparator_dc_gap_max_mv"] = max(abs(found["dc"] - found["offset_v"]) for found in samples) * 1e3
+        spice.print_figures(figures)
         return
 
     figures = {}
@@ -391,10 +508,13 @@ def main():
         if arguments.no_comparator:
             figures.update(report(label, tables, 0.0, arguments.term_code))
             continue
-        found = comparator_figures(folder, header, label)
-        figures.update(report(label, tables, found["offset_v"], arguments.term_code))
-        figures[f"{label}_comparator_offset_mv"] = found["offset_v"] * 1e3
-        figures[f"{label}_comparator_decision_ns"] = found["decision_time_s"] * 1e9
+        offset_v = comparator_offset(folder, header, label)
+        figures.update(report(label, tables, offset_v, arguments.term_code))
+        figures[f"{label}_comparator_offset_dc_mv"] = offset_v * 1e3
+        if arguments.transient:
+            found = comparator_figures(folder, header, label, arguments.span)
+            figures[f"{label}_comparator_offset_mv"] = found["offset_v"] * 1e3
+            figures[f"{label}_comparator_decision_ns"] = found["decision_time_s"] * 1e9
     print(f"wall {time.time() - started:.0f} s", file=sys.stderr)
     spice.print_figures(figures)
 

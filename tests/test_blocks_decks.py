@@ -13,7 +13,7 @@ HEADER = ["* test header", ".param vdd=1.2 vcc=2.5"]
 
 
 def test_every_deck_is_there():
-    assert DECKS == ["comparator.sp", "inductor.sp", "launch.sp", "pad.sp", "return_loss.sp", "stage_dc.sp", "stage_ref.sp",
+    assert DECKS == ["comparator.sp", "comparator_dc.sp", "inductor.sp", "launch.sp", "pad.sp", "return_loss.sp", "stage_dc.sp", "stage_ref.sp",
                      "swing_replica.sp", "term_legs.sp", "term_ohm.sp",
                      "term_replica.sp", "termination_codes.sp", "tone.sp"]
 

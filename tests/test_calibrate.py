@@ -116,7 +116,7 @@ def stand_in(monkeypatch):
         ran.append(label if pads else f"{label} replicas")
         spans.append(span)
         scale = 1.0 if "-40" in " ".join(header) else 1.45
-        offsets = {"term": 0.0, "swing": 0.0, "decision_time_s": 2e-9, "swing_term_code": 28}
+        offsets = {"term": 0.0, "swing": 0.0, "swing_term_code": 28}
         if not pads:
             return cal.Parameters.fit(synthetic.replica(scale), offsets), offsets
         return synthetic.parameters(vcc, scale), offsets
@@ -133,14 +133,23 @@ def stand_in(monkeypatch):
     return ran
 
 
-def test_nominal_run_fits_the_box_and_checks_inside_it(monkeypatch, tmp_path):
+def test_nominal_run_fits_the_box_and_runs_no_check(monkeypatch, tmp_path):
     ran = stand_in(monkeypatch)
     found = calibrate.codes(tmp_path, calibrate.header_for, 27, 2.5)
-    assert len([label for label in ran if label.startswith("fit_")]) == 4
-    assert ran[-1] == "check"
+    assert sorted(ran) == ["fit_t-40_v2.375", "fit_t-40_v2.5", "fit_t105_v2.375", "fit_t105_v2.5"]
+    assert found["check"] is None
     assert found["point"].temp == 27
     assert cal.CalibrationPoint.load(found["path"]).replica_ohm == found["point"].replica_ohm
     assert found[0]["term_code"] == found[7]["term_code"]
+
+
+def test_fit_check_runs_the_point_itself_once_more(monkeypatch, tmp_path):
+    ran = stand_in(monkeypatch)
+    found = calibrate.codes(tmp_path, calibrate.header_for, 27, 2.5, check=True)
+    assert len([label for label in ran if label.startswith("fit_")]) == 4
+    assert ran[-1] == "check" and found["check"].temp == 27
+    assert "fit check at 27 C 2.5 V" in calibrate.fit_check(found["point"], found["check"], found[0]["term_code"],
+                                                            found[0]["mod_code"])
 
 
 def test_sample_runs_one_point(monkeypatch, tmp_path):
@@ -159,7 +168,29 @@ def test_run_at_a_box_corner_takes_its_own_point_with_the_pads(monkeypatch, tmp_
     assert stand_in.spans == [None]
 
 
-def test_a_sample_ramps_the_comparator_wider(monkeypatch, tmp_path):
+def test_a_sample_takes_the_dc_deck_at_its_own_span(monkeypatch, tmp_path):
     stand_in(monkeypatch)
     calibrate.codes(tmp_path, calibrate.header_for, 27, 2.5, sample=True)
-    assert stand_in.spans == [calibrate.SAMPLE_SPAN] and calibrate.SAMPLE_SPAN > 10e-3
+    assert stand_in.spans == [None]
+
+
+def test_replica_point_takes_the_dc_offset_for_both_loops(monkeypatch, tmp_path):
+    import replicas
+
+    monkeypatch.setattr(replicas, "replica_tables", lambda folder, header, label, codes, emphasis: {"codes": codes})
+    monkeypatch.setattr(replicas, "comparator_offset", lambda folder, header, label, span=None: -2.5e-3)
+
+    def no_transient(*arguments, **keywords):
+        raise AssertionError("calibration ran the comparator's transient deck")
+
+    monkeypatch.setattr(replicas, "comparator_figures", no_transient)
+    tables, offsets = calibrate.replica_point(tmp_path, [], "t", 29)
+    assert tables == {"codes": [29]}
+    assert offsets == {"term": -2.5e-3, "swing": -2.5e-3}
+
+    def garbled(folder, header, label, span=None):
+        raise replicas.ReplicaError("the latch outputs cross 0 times over the sweep")
+
+    monkeypatch.setattr(replicas, "comparator_offset", garbled)
+    with pytest.raises(calibrate.CalibrateError):
+        calibrate.replica_point(tmp_path, [], "t", 29)

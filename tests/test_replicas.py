@@ -251,3 +251,105 @@ def test_points_scale_the_supplies(monkeypatch):
     assert ".temp 105" in low["tt_s0.95_t105"]
     with pytest.raises(replicas.ReplicaError):
         replicas.points(0.5)
+
+
+# comparator offset at DC
+
+CASES = ROOT / "tests" / "cases"
+
+
+def sweep_file(path, offset_v, swapped, gain=5.7, vdd=VDD):
+    """A wrdata file of the DC deck for a latch with offset_v: op - om = gain * (+-v_in + offset_v)."""
+    rows = []
+    for step in range(-100, 101):
+        v_in = step * 0.5e-3
+        seen = -v_in if swapped else v_in
+        latch = gain * (seen + offset_v)
+        rows.append(" ".join(f"{value: .10e}" for value in (v_in, v_in, v_in, latch, v_in, vdd if swapped else 0.0)))
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+def sweeps(tmp_path, offset_v):
+    return (replicas.read_sweep(sweep_file(tmp_path / "straight.txt", offset_v, False)),
+            replicas.read_sweep(sweep_file(tmp_path / "swapped.txt", offset_v, True)))
+
+
+@pytest.mark.parametrize("offset_v", [3.2e-3, -3.2e-3, -9.7e-3])
+def test_dc_offset_has_its_size_and_sign(tmp_path, offset_v):
+    assert replicas.dc_offset(*sweeps(tmp_path, offset_v), VDD) == pytest.approx(offset_v, abs=1e-6)
+
+
+def test_dc_offset_of_the_seed_7_sweeps():
+    straight = replicas.read_sweep(CASES / "comparator_dc_straight_seed7.txt")
+    swapped = replicas.read_sweep(CASES / "comparator_dc_swapped_seed7.txt")
+    assert replicas.dc_offset(straight, swapped, VDD) == pytest.approx(-9.205e-3, abs=0.02e-3)
+
+
+def test_dc_sweeps_given_in_the_wrong_order_fail(tmp_path):
+    straight, swapped = sweeps(tmp_path, 2e-3)
+    with pytest.raises(replicas.ReplicaError):
+        replicas.dc_offset(swapped, straight, VDD)
+
+
+def test_a_latch_that_crosses_the_wrong_way_fails(tmp_path):
+    straight, swapped = sweeps(tmp_path, 2e-3)
+    flipped = (straight[0], [-value for value in straight[1]], straight[2])
+    with pytest.raises(replicas.ReplicaError):
+        replicas.dc_offset(flipped, swapped, VDD)
+
+
+def test_a_latch_that_never_crosses_or_crosses_twice_fails(tmp_path):
+    straight, swapped = sweeps(tmp_path, 60e-3)
+    with pytest.raises(replicas.ReplicaError):
+        replicas.dc_offset(straight, swapped, VDD)
+    v_in = [step * 1e-3 for step in range(-5, 6)]
+    with pytest.raises(replicas.ReplicaError):
+        replicas.latch_crossing(v_in, [abs(value) - 2e-3 for value in v_in], True)
+
+
+def test_a_missing_or_garbled_sweep_fails(tmp_path):
+    with pytest.raises(replicas.ReplicaError):
+        replicas.read_sweep(tmp_path / "absent.txt")
+    path = sweep_file(tmp_path / "cut.txt", 1e-3, False)
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:50] + [lines[50][:40]] + lines[51:]) + "\n")
+    with pytest.raises(replicas.ReplicaError):
+        replicas.read_sweep(path)
+    path.write_text("\n".join(lines[:50] + [lines[50].replace("e", "x", 1)] + lines[51:]) + "\n")
+    with pytest.raises(replicas.ReplicaError):
+        replicas.read_sweep(path)
+    path.write_text("")
+    with pytest.raises(replicas.ReplicaError):
+        replicas.read_sweep(path)
+
+
+def test_dc_sweep_line_is_rewritten_and_checked():
+    text = f"x\n{replicas.DC_SWEEP_LINE}\n"
+    assert replicas._dc_sweep(text, None) == text
+    assert "dc vin -0.02 0.02 0.0002" in replicas._dc_sweep(text, 20e-3)
+    with pytest.raises(replicas.ReplicaError):
+        replicas._dc_sweep(text, 2.0)
+    with pytest.raises(replicas.ReplicaError):
+        replicas._dc_sweep("no sweep\n", None)
+
+
+def test_comparator_offset_runs_the_dc_deck_once_and_fails_without_its_files(monkeypatch, tmp_path):
+    calls = []
+
+    def run(text, folder, name):
+        calls.append(text)
+        for sweep, swapped in (("straight", False), ("swapped", True)):
+            sweep_file(Path(folder) / f"comparator_{sweep}_t.txt", -1.5e-3, swapped)
+        return "", {"vdd_v": VDD}
+
+    monkeypatch.setattr(replicas.spice, "run", run)
+    header = ["* test header", ".param vdd=1.2 vcc=2.5"]
+    assert replicas.comparator_offset(tmp_path, header, "t") == pytest.approx(-1.5e-3, abs=1e-6)
+    assert len(calls) == 1
+    assert "wrdata comparator_straight_t.txt" in calls[0] and "wrdata comparator_swapped_t.txt" in calls[0]
+    assert not any(line.split()[:1] in (["tran"], [".tran"]) for line in calls[0].splitlines())
+
+    monkeypatch.setattr(replicas.spice, "run", lambda text, folder, name: ("", {"vdd_v": VDD}))
+    with pytest.raises(replicas.ReplicaError):
+        replicas.comparator_offset(tmp_path, header, "t")
