@@ -197,12 +197,18 @@ def fitted_point(folder, header, label, vcc, pads=True, span=None):
     return cal.Parameters.fit(tables, offsets, legs, runs, vcc), offsets
 
 
-def fit(folder, header_at, vcc, extra=None, workers=1):
+def fit(folder, header_at, vcc, extra=None, workers=1, supplies=None):
     """The model over the box at this corner and the comparator figures at each point.
 
     extra is an optional (temp, vcc) whose own point runs beside the box's, for the fit check.
+    supplies narrows the box to some of its supplies (default: both).
     """
-    jobs = {(temp, supply): (f"fit_t{temp:g}_v{supply:g}", True) for temp, supply in cal.box(vcc)}
+    box = cal.box(vcc)
+    if supplies is not None:
+        box = [(temp, supply) for temp, supply in box if supply in supplies]
+        if not box:
+            raise CalibrateError(f"no supply of {supplies} lies in the box at {vcc:g} V")
+    jobs = {(temp, supply): (f"fit_t{temp:g}_v{supply:g}", True) for temp, supply in box}
     if extra is not None:
         jobs[("check", *extra)] = ("check", True)
     with ThreadPoolExecutor(max_workers=workers) as pool:
@@ -257,8 +263,11 @@ def codes(folder, header_at, temp, vcc, sample=False, workers=1, pads=None, chec
         point, pads, comparators = direct(folder, header_at(temp, vcc), temp, vcc, pads=bool(pads) or not sample)
         model = None
     else:
-        model, comparators, measured = fit(folder, header_at, spice.corner()["vcc"], (temp, vcc) if check else None,
-                                           workers)
+        # At the corner's own vcc the blend gives the points 5 % below no weight, so only the
+        # two temperature ends at that vcc are fitted.
+        top = spice.corner()["vcc"]
+        model, comparators, measured = fit(folder, header_at, top, (temp, vcc) if check else None, workers,
+                                           supplies=[top] if vcc == top else None)
         point, pads = model.at(temp, vcc), model.pads(temp, vcc)
         if measured is not None:
             checked = cal.point_from(spice.corner()["name"], temp, vcc, measured[0].values)

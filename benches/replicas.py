@@ -462,6 +462,7 @@ def main():
                         help="DAC codes at which the replica is compared with the driver")
     parser.add_argument("--supply-scale", type=float, default=1.0, help="vcc and vdd as a fraction of the corner's")
     parser.add_argument("--no-comparator", action="store_true", help="replica tables only")
+    parser.add_argument("--comparator-only", action="store_true", help="the comparator alone, no replica tables")
     parser.add_argument("--transient", action="store_true",
                         help="the comparator's transient deck too, for its decision offset and time")
     parser.add_argument("--mismatch", action="store_true", help=f"comparator offset over {MISMATCH_SEEDS} seeds at tt")
@@ -504,6 +505,13 @@ def main():
 
     figures = {}
     for label, header in points(arguments.supply_scale):
+        if arguments.comparator_only:
+            figures[f"{label}_comparator_offset_dc_mv"] = comparator_offset(folder, header, label) * 1e3
+            if arguments.transient:
+                found = comparator_figures(folder, header, label, arguments.span)
+                figures[f"{label}_comparator_offset_mv"] = found["offset_v"] * 1e3
+                figures[f"{label}_comparator_decision_ns"] = found["decision_time_s"] * 1e9
+            continue
         tables = replica_tables(folder, header, label, [arguments.term_code], tracking_codes=arguments.tracking_codes)
         if arguments.no_comparator:
             figures.update(report(label, tables, 0.0, arguments.term_code))

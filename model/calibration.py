@@ -391,15 +391,16 @@ class Model:
     """Fitted parameters at the box's four points, blended bilinearly in temperature and vcc.
 
     Resistances blend as resistances, because rsil and the switches move linearly with
-    temperature and a blend of conductances would sit 3 to 4 % low mid-way.
+    temperature and a blend of conductances would sit 3 to 4 % low mid-way. A model fitted at one
+    vcc alone blends in temperature and holds at that vcc only.
     """
 
     def __init__(self, corner, points):
-        """points: {(temp, vcc): Parameters} at the two temperatures and the two supplies."""
+        """points: {(temp, vcc): Parameters} at the two temperatures and the two supplies, or one supply."""
         temps = sorted({temp for temp, _ in points})
         supplies = sorted({vcc for _, vcc in points})
-        if len(temps) != 2 or len(supplies) != 2 or len(points) != 4:
-            raise CalibrationError(f"the fit needs two temperatures by two supplies, got {sorted(points)}")
+        if len(temps) != 2 or len(supplies) not in (1, 2) or len(points) != 2 * len(supplies):
+            raise CalibrationError(f"the fit needs two temperatures by one or two supplies, got {sorted(points)}")
         self.corner = corner
         self.temps, self.supplies = temps, supplies
         self.points = points
@@ -408,11 +409,16 @@ class Model:
             raise CalibrationError("the fitted points hold different parameters")
 
     def weights(self, temp, vcc):
-        (t0, t1), (v0, v1) = self.temps, self.supplies
-        x, y = (temp - t0) / (t1 - t0), (vcc - v0) / (v1 - v0)
+        (t0, t1), v0, v1 = self.temps, self.supplies[0], self.supplies[-1]
+        x = (temp - t0) / (t1 - t0)
+        y = (vcc - v0) / (v1 - v0) if v1 != v0 else (vcc - v0) / v0
+        if len(self.supplies) == 1 and not abs(y) <= BOX_SLACK:
+            raise CalibrationError(f"{vcc} V is not the fitted {v0} V")
         if not (-BOX_SLACK <= x <= 1 + BOX_SLACK and -BOX_SLACK <= y <= 1 + BOX_SLACK):
             raise CalibrationError(f"{temp} C and {vcc} V lie outside the fitted box {t0} to {t1} C, "
                                    f"{v0} to {v1} V")
+        if len(self.supplies) == 1:
+            return {(t0, v0): 1 - x, (t1, v0): x}
         return {(t0, v0): (1 - x) * (1 - y), (t0, v1): (1 - x) * y, (t1, v0): x * (1 - y), (t1, v1): x * y}
 
     def parameters(self, temp, vcc):

@@ -133,20 +133,36 @@ def stand_in(monkeypatch):
     return ran
 
 
-def test_nominal_run_fits_the_box_and_runs_no_check(monkeypatch, tmp_path):
+def test_nominal_run_fits_both_temperatures_at_its_vcc_and_runs_no_check(monkeypatch, tmp_path):
     ran = stand_in(monkeypatch)
     found = calibrate.codes(tmp_path, calibrate.header_for, 27, 2.5)
-    assert sorted(ran) == ["fit_t-40_v2.375", "fit_t-40_v2.5", "fit_t105_v2.375", "fit_t105_v2.5"]
-    assert found["check"] is None
+    assert sorted(ran) == ["fit_t-40_v2.5", "fit_t105_v2.5"]
+    assert found["check"] is None and found["model"].supplies == [2.5]
     assert found["point"].temp == 27
     assert cal.CalibrationPoint.load(found["path"]).replica_ohm == found["point"].replica_ohm
     assert found[0]["term_code"] == found[7]["term_code"]
 
 
+def test_a_run_below_the_corners_vcc_fits_the_whole_box(monkeypatch, tmp_path):
+    ran = stand_in(monkeypatch)
+    found = calibrate.codes(tmp_path, calibrate.header_for, 27, 2.4375)
+    assert len([label for label in ran if label.startswith("fit_")]) == 4
+    assert found["model"].supplies == [2.375, 2.5] and found["point"].vcc == 2.4375
+
+
+def test_fit_keeps_the_whole_box_for_its_other_callers(monkeypatch, tmp_path):
+    ran = stand_in(monkeypatch)
+    model, comparators, checked = calibrate.fit(tmp_path, calibrate.header_for, 2.5)
+    assert len(ran) == 4 and len(comparators) == 4 and checked is None
+    assert model.supplies == [2.375, 2.5]
+    with pytest.raises(calibrate.CalibrateError):
+        calibrate.fit(tmp_path, calibrate.header_for, 2.5, supplies=[2.4])
+
+
 def test_fit_check_runs_the_point_itself_once_more(monkeypatch, tmp_path):
     ran = stand_in(monkeypatch)
     found = calibrate.codes(tmp_path, calibrate.header_for, 27, 2.5, check=True)
-    assert len([label for label in ran if label.startswith("fit_")]) == 4
+    assert len([label for label in ran if label.startswith("fit_")]) == 2
     assert ran[-1] == "check" and found["check"].temp == 27
     assert "fit check at 27 C 2.5 V" in calibrate.fit_check(found["point"], found["check"], found[0]["term_code"],
                                                             found[0]["mod_code"])

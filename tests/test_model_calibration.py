@@ -173,6 +173,23 @@ def test_the_fit_needs_four_points():
         cal.Model("test", points)
 
 
+def test_a_fit_at_the_top_vcc_alone_blends_as_the_whole_box_does_there():
+    # the 5 % low points differ, so any weight on them would show
+    whole = cal.Model("test", {(temp, vcc): parameters(vcc, (1.0 if temp < 0 else 1.45) * (1.1 if vcc < 2.5 else 1.0))
+                               for temp, vcc in cal.box(2.5)})
+    top = cal.Model("test", {key: value for key, value in whole.points.items() if key[1] == 2.5})
+    assert top.supplies == [2.5]
+    for temp in (-40, 27, 105):
+        assert top.at(temp, 2.5).replica_ohm == whole.at(temp, 2.5).replica_ohm
+        assert top.at(temp, 2.5).pad_swing_mvppd == whole.at(temp, 2.5).pad_swing_mvppd
+    assert whole.at(27, 2.4375).replica_ohm != whole.at(27, 2.5).replica_ohm
+    for temp, vcc in ((27, 2.4375), (27, 2.6), (106, 2.5)):
+        with pytest.raises(cal.CalibrationError):
+            top.at(temp, vcc)
+    with pytest.raises(cal.CalibrationError):
+        cal.Model("test", {key: value for key, value in whole.points.items() if key[0] < 0})
+
+
 # replica against pads
 
 def test_gaps_read_the_pads_against_the_replicas():
