@@ -48,6 +48,12 @@ Both come from DC decks at the corner, each at the four points of a box: both te
 vcc)`` blends the four fits bilinearly, so a point anywhere in the box costs a few milliseconds and
 moves smoothly with temperature and supply. This is what the training bench sweeps.
 
+The blocks bench and the lane only need the point at the corner's own vcc. There the blend gives
+the two points 5 % below a weight of exactly zero, so a run inside the box at the corner's vcc
+(tt at 27 C) fits the two temperature ends at that vcc alone and blends in temperature. The
+point is the same to the last bit as the four-point blend gives, at half the cost. A run at
+any other vcc inside the box fits all four points.
+
 A termination side is the fixed leg plus six binary legs, each an rsil in series with its
 HV PMOS switch. For the pad path we measure every leg's two parts apart, as small-signal
 resistances at six drops below vcc (0.4 to 1.15 V), from ``term_legs.sp``. A side at code c and
@@ -109,12 +115,14 @@ gap means the pads get more current than the replica carries, so the pads swing 
 Inside the box
 ~~~~~~~~~~~~~~
 
-A nominal run whose own temperature lies inside the box (tt at 27 C) runs the same decks once
-more at its own point and prints how far the blend sits from them at the live codes (``fit
-check``). At the slow and fast corners, and at -40 and 105 C at the corner's vcc, the run's own
-point is a corner of the box, and the fit returns the tables measured there. Outside sign-off,
-``benches/blocks.py --own-point`` therefore calibrates from the replica decks at its own point
-alone and finds the same codes at a box corner for a quarter of the cost. Box points can run side
+A nominal run whose own temperature lies inside the box (tt at 27 C) can run the same decks once
+more at its own point and print how far the blend sits from them at the live codes (``fit
+check``, ``--fit-check`` of ``benches/calibrate.py`` and ``benches/blocks.py``, outside sign-off;
+``make calibrate`` runs it). No row reads the check, so the sign-off runs leave it out. At the
+slow and fast corners, and at -40 and 105 C at the corner's vcc, the run's own point is a corner
+of the box, and the fit returns the tables measured there, so those runs take that point's
+decks alone. Outside sign-off, ``benches/blocks.py --own-point`` does the same inside the box,
+with no blend. Box points can run side
 by side (``--workers``), each in a folder of its own.
 
 Mismatch samples

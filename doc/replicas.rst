@@ -166,27 +166,40 @@ ic2s    25      swing comparator output stage
 Benches
 -------
 
-Three plain decks under ``benches/blocks/`` run the cells from the bias cell at one corner.
+Four plain decks under ``benches/blocks/`` run the cells from the bias cell at one corner.
 ``term_replica.sp`` steps the trial code through all 64 codes in a control loop and prints each
 code's replica and rref drops and currents, then opens rref at code 32. ``swing_replica.sp``
 places the replica behind the live predriver, driver and termination with static data, and
 DC-sweeps the termination code (both loads), the threshold code and the trial code at emphasis
 codes 0 and 7. It then sets the driver's DAC code and the trial code alike at each tracking
-code and prints 8 x I_rep / I_mod at both emphasis codes from an operating point. ``comparator.sp`` ramps the plus input from -10 to +10 mV against the minus
-input over 80 clock periods, with both inputs behind 200 ohm and ``cmp_swap`` changing after
-every falling edge.
+code and prints 8 x I_rep / I_mod at both emphasis codes from an operating point.
+
+The comparator has two decks. ``comparator_dc.sp`` is the one that calibration runs. It holds
+``cmp_clk`` low, so the latch tracks, and DC-sweeps the plus input from -50 to +50 mV against
+the minus input in 0.5 mV steps, once with ``cmp_swap`` low and once high, both inputs behind
+200 ohm. The latch outputs (``op`` minus ``om``) cross zero at ``v_in = -v_os`` on the straight
+sweep and at ``+v_os`` on the swapped one, so half the difference of the two crossings is the
+offset referred to the plus input, with the same sign as the logic's. A point costs about 2 CPU s.
+``comparator.sp`` is the transient deck. It ramps the plus input from -10 to +10 mV over 80 clock
+periods with ``cmp_swap`` changing after every falling edge, and gives the decision offset and the
+decision time. It costs 70 to 150 CPU s a point under Gear, so it runs outside CI only
+(``make comparator``, and ``make comparator_mismatch`` for the samples). The DC deck leaves out
+what happens at the clock edge (the hold pair's mismatch, charge kicked in by the clock pair),
+which is why the two are compared below.
 
 ``benches/replicas.py`` turns these into the calibration model's tables. ``replica_tables``
 refers the replica's resistances to the rref sink's current, so that the model's
 ``I * (R_replica - R_ref)`` is exactly the drop difference at every trial code. The loads'
 resistances are taken at their own drops near the trip (the swing replica at trial code 32 and
-the threshold at code 30). ``comparator_figures`` reads each decision 2 ns before the clock
-falls and finds the straight and swapped trip points on the ramp, whose half difference is the
-offset referred to the plus input. The decision time runs from the clock's rising crossing of
-vdd/2 to the last crossing of ``dec`` before the sample. Standalone, ``python3
-benches/replicas.py`` runs the corner and its temperature ends, ``--tracking-codes`` names
-the tracking codes (32 by default), ``--no-comparator`` leaves the comparator out, and
-``--mismatch`` runs the comparator over eight seeds at tt with the kit's mismatch sections.
+the threshold at code 30). ``comparator_offset`` reads the DC deck's two sweeps and interpolates
+each crossing. ``comparator_figures`` reads each decision of the transient deck 2 ns before the
+clock falls and finds the straight and swapped trip points on the ramp, whose half difference is
+the offset. The decision time runs from the clock's rising crossing of vdd/2 to the last crossing
+of ``dec`` before the sample. Standalone, ``python3 benches/replicas.py`` runs the corner and its
+temperature ends, ``--tracking-codes`` names the tracking codes (32 by default),
+``--no-comparator`` leaves the comparator out, ``--comparator-only`` leaves the replicas out,
+``--transient`` adds the transient deck beside the DC one, and ``--mismatch`` runs the comparator
+over eight seeds at tt with the kit's mismatch sections.
 
 Results
 -------
@@ -284,6 +297,32 @@ mismatch sections vary each instance's saturation current by 10 % (one sigma) wh
 size, about 2.5 mV of V_BE a device, and seeds 4 and 7 gave the same offsets with the data
 pair at Nx=8 or the hold pair at Nx=4. Larger devices therefore do not help in this model.
 The swap and the two trackers are what cancel the offset, and they need it under two steps.
+
+Calibration takes the offset from the DC deck. Both decks were run on the same eight samples at
+tt (``python3 benches/replicas.py --mismatch --transient --span 0.02 --workers 2`` at commit
+2168a64, schematic, the cells unchanged since the figures above). A 20 mV ramp covers seed 7 and
+resolves the decision offset to about 0.5 mV.
+
+====  =============  ===================  ========  ============
+Seed  DC offset, mV  Decision offset, mV  Gap, mV   Decision, ns
+====  =============  ===================  ========  ============
+1     +2.71          +2.25                +0.45     3.05
+2     +0.43          -0.75                +1.18     3.29
+3     +1.89          +1.25                +0.64     3.22
+4     +2.62          +3.25                -0.63     3.33
+5     -1.66          -1.75                +0.09     3.05
+6     +0.87          +0.25                +0.62     3.12
+7     -9.20          -9.75                +0.54     3.25
+8     +4.02          +4.25                -0.23     2.87
+====  =============  ===================  ========  ============
+
+The two agree within 1.2 mV in every sample, which is within about two steps of the ramp's
+resolution, and the DC offsets sit 0.33 mV above the decision offsets on average. The 3-sigma
+offset is 12.7 mV at DC and 13.2 mV from the decisions. What the DC deck leaves out at the clock
+edge moved no sample by more than 1.2 mV, against the 14 mV of two steps that the offset budget
+allows. The DC deck is therefore what the calibration model takes, at about 2 CPU s a point against 70 to 150
+CPU s for the transient (667 CPU s for the sixteen runs above, all but about 15 s of it the
+transients).
 
 In the run of bc585ce a point cost 40 to 85 CPU s for the replica tables (about 8 s of it the
 termination replica, the rest the swing replica behind the output stage) and 25 to 140 CPU s

@@ -122,6 +122,12 @@ Xswr mainp mainn swload swtop t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b e1 e2 e3
 + e1b e2b e3b e4b e5b e6b e7b c0b c1b c2b c3b c4b c5b iswm iswe vcc 0 swing_replica
 Xthr thr thtop h0 h1 h2 h3 h4 h5 h0b h1b h2b h3b h4b h5b c0b c1b c2b c3b c4b c5b ithr vcc 0 threshold_dac
 
+* operating point
+* Newton from the zero start meets a NaN in the HBT temperature limiter and spends its whole
+* iteration limit before gmin stepping takes over, so gmin stepping starts at once. It lands on
+* the same point, in about half the time when cold.
+.option noopiter
+
 .control
 op
 let driver_current = i(vdrvn) - i(vdrvp)

@@ -46,6 +46,12 @@ Rref rref_top ref_low {rref_ohm}
 Vsref ref_low rref 0
 Xrep rep_top rref rep c0b c1b c2b c3b c4b c5b irep vcc 0 term_replica
 
+* operating point
+* Newton from the zero start meets a NaN in the HBT temperature limiter and spends its whole
+* iteration limit before gmin stepping takes over, so gmin stepping starts at once. It lands on
+* the same point, in about half the time when cold.
+.option noopiter
+
 .control
 op
 let vcc_level = v(board)
