@@ -20,14 +20,15 @@ its cases from the same return-loss and inductor decks.
 Codes
 -----
 
-The bench starts with ``benches/calibrate.py``, which the lane calls too. It runs the replica and
-comparator decks and the pad decks below at the four points of the box (-40 and 105 C, the
-corner's vcc and 5 % below), fits the calibration model (``doc/model.rst``), writes the
-CalibrationPoint for the run's own temperature and vcc into the run folder and runs the logic's
-bring-up in Icarus against it, once with the emphasis register at 0 and once at 7. A run at a
-corner of the box (every point but tt at 27 C) runs the decks at that point alone, because the
-fit's point there is that point's own parameters, and inside the box the decks run once more at
-the run's own point to show what the blend misses. The swing is
+The bench starts with ``benches/calibrate.py``, which the lane calls too. It runs the replica
+decks, the comparator's DC deck and the pad decks below at both temperature ends (-40 and 105 C)
+at the corner's vcc, fits the calibration model (``doc/model.rst``), writes the CalibrationPoint
+for the run's own temperature into the run folder and runs the logic's bring-up in Icarus against
+it, once with the emphasis register at 0 and once at 7. The model's box also has the points 5 %
+below the corner's vcc, which the training bench needs, but at the corner's own vcc the blend
+gives them no weight, so this bench leaves them out. A run at a corner of that box (every point
+but tt at 27 C) runs the decks at that point alone, because the fit's point there is that
+point's own parameters. The swing is
 calibrated at the emphasis code it runs at, so the two bring-ups can end on different DAC codes.
 The bench prints the trip codes, the live codes, the codes that ideal trackers would find on the
 same point, the replica-to-pad gap and the CPU on stderr. A bring-up that ends with a fault or

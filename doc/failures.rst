@@ -941,3 +941,34 @@ Swing replica deck in minutes
 Threshold DAC step
    With the units at the reference's 5 um the step was 53.2 uA at tt, because the units' drains
    sit 1 V above the reference's. The units are now 4.7 um (50.3 uA at code 30).
+
+Calibration and blocks bench cost
+---------------------------------
+
+Comparator offset from a transient
+   The comparator's offset came from its transient deck, 80 clock periods of 64 ns under Gear
+   with a 0.1 ns cap, at 70 to 150 CPU s a point. The blocks bench ran it at five points at tt
+   27 C, so the comparator alone took over half of a 1103 CPU s blocks point. The offset is now
+   read at DC with the latch held in its track phase (``comparator_dc.sp``, about 2 CPU s), which
+   agreed with the decision offset within 1.2 mV over eight mismatch samples (replicas page). The
+   transient deck stays for the decision time, outside CI.
+
+A vector that outlived its plot
+   The first DC deck printed vdd after its second sweep and ngspice answered "no such variable",
+   because every dc analysis starts a new plot and the vector belonged to the first one. The deck
+   now prints it before the second sweep.
+
+Calibration points that carried no weight
+   At tt 27 C the blocks bench and the lane fitted all four points of the box and ran a fifth for
+   the fit check. At the corner's own vcc the blend gives the two points 5 % below a weight of
+   exactly zero, and no row reads the check, so those three points cost about 250 CPU s and
+   changed nothing. The bench now fits the two temperature ends at the corner's vcc, and the
+   check runs on request (``--fit-check``).
+
+Newton's first attempt at the output stage
+   Every operating point of the output stage, the swing replica and the termination replica went
+   through a failed Newton attempt from the zero start (a NaN in the HBT temperature limiter)
+   before dynamic gmin stepping found it. At tt -40 C that attempt was about 3 of the 5 CPU s of
+   an operating point, and the blocks bench makes about 30 of them a point. With ``.option
+   noopiter`` the decks start with gmin stepping and land on the same point (the tone deck's pad
+   waveform within 1e-10 V, the swing replica's tables within 0.004 %).

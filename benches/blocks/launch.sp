@@ -52,6 +52,13 @@ Rdn dnsource dn 50
 .save v(xdrv.xslice5.ep) v(xdrv.xslice5.en) v(xdrv.xslice6.ep) v(xdrv.xslice6.en)
 .save v(xdrv.xslice7.ep) v(xdrv.xslice7.en)
 .tran 0.5p 2885p 0 4p
+* operating point
+* Newton from the zero start meets a NaN in the HBT temperature limiter and spends its whole
+* iteration limit before gmin stepping takes over, so gmin stepping starts at once. It lands on
+* the same point, in about two thirds of the time at -40 C. The output stage's DC decks keep
+* the Newton attempt, because at 105 C its last iterate gave gmin stepping the better start.
+.option noopiter
+
 .control
 run
 write launch.raw

@@ -1,11 +1,5 @@
 * Output stage as in the lane, from the final mux output (dp, dn) to the pads (padp, padn)
 
-* operating point
-* Newton from the zero start meets a NaN in the HBT temperature limiter and spends its whole
-* iteration limit before gmin stepping takes over, so gmin stepping starts at once. It lands on
-* the same point, in about half the time when cold.
-.option noopiter
-
 * supplies and bias
 Vvcc vcc 0 {vcc}
 Vvdd vdd 0 {vdd}

@@ -40,6 +40,13 @@ Vportp portp centre dc 0 ac 1
 Vportn portn centre dc 0 ac 1 180
 Ccentre centre 0 1u
 
+* operating point
+* Newton from the zero start meets a NaN in the HBT temperature limiter and spends its whole
+* iteration limit before gmin stepping takes over, so gmin stepping starts at once. It lands on
+* the same point, in about two thirds of the time at -40 C. The output stage's DC decks keep
+* the Newton attempt, because at 105 C its last iterate gave gmin stepping the better start.
+.option noopiter
+
 .control
 ac lin 159 100meg 8g
 write return_loss.raw v(padp) v(padn) v(portp) v(portn) v(stp) v(stn) i(vdrvp) i(vdrvn) i(l.xindp.lmain) i(l.xindn.lmain)
