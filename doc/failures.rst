@@ -970,5 +970,9 @@ Newton's first attempt at the output stage
    through a failed Newton attempt from the zero start (a NaN in the HBT temperature limiter)
    before dynamic gmin stepping found it. At tt -40 C that attempt was about 3 of the 5 CPU s of
    an operating point, and the blocks bench makes about 30 of them a point. With ``.option
-   noopiter`` the decks start with gmin stepping and land on the same point (the tone deck's pad
-   waveform within 1e-10 V, the swing replica's tables within 0.004 %).
+   noopiter`` the replica decks and the output stage's transient and return-loss decks start
+   with gmin stepping and land on the same point (the tone deck's pad waveform within 1e-10 V,
+   the swing replica's tables within 0.004 %). The output stage's DC decks (``stage_dc.sp``,
+   ``stage_ref.sp``) took 10 to 12 CPU s with the Newton attempt at 105 C and 17 to 19 s
+   without it, because gmin stepping started better from Newton's last iterate there, so they
+   keep it.

@@ -161,10 +161,10 @@ the box. At 27 C the blend sat within 0.25 % (replica), 0.80 % (swing current), 
 load), 0.10 % (pad termination) and 0.51 % (pad swing) of the decks run there, and the trackers
 on the measured point settled one DAC code higher at emphasis code 7 (27 against 26). The logic's
 live codes were those of ideal trackers on the same point file at every run. The whole blocks
-run took 930 CPU s, most of it the calibration's five points, while the comparator deck still
-tried the trapezoidal rule first. It now runs once under Gear with a 0.1 ns cap, at about 120 CPU s
-a point. A mismatch sample took 79 to 97 CPU s. The blocks figures at every
-point are in ``doc/blocks.rst``.
+run took 930 CPU s, most of it the calibration's five points and the comparator's transient deck
+at each. The calibration now fits two points at 27 C and takes the comparator's offset from its DC
+deck, which gave the same live codes at tt 27 C and -40 C. Its cost is given on the blocks page.
+The blocks figures at every point are in ``doc/blocks.rst``.
 
 Tests
 ~~~~~

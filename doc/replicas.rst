@@ -201,6 +201,10 @@ temperature ends, ``--tracking-codes`` names the tracking codes (32 by default),
 ``--transient`` adds the transient deck beside the DC one, and ``--mismatch`` runs the comparator
 over eight seeds at tt with the kit's mismatch sections.
 
+``tests/test_replicas.py`` checks the DC offset on a latch of known offset in both signs and on a
+cut of seed 7's sweeps (``tests/cases``), and makes it fail on sweeps given in the wrong order,
+on a latch that crosses the wrong way, never or twice, and on a missing or garbled sweep file.
+
 Results
 -------
 
