@@ -31,9 +31,6 @@ TERMINATION_CELLS = ["code_shift", "termination"]
 NOMINAL_INDUCTOR = dict(lscale=1, cscale=1, q=0, dout="153u", width="15u")
 # the pads' mean drop below vcc, where the replicas are fed
 MEAN_DROP = 0.7
-# the final mux's differential level into the predriver, high and low
-DATA_V = 0.3
-DATA_TOLERANCE = 1e-3
 
 
 class CalibrateError(RuntimeError):
@@ -128,10 +125,6 @@ def pad_run(folder, header, label, emphasis, term_code, mod_code, load="stage_dc
     load="stage_ref.sp", into the 100 ohm reference load."""
     values = dict(emph_code=emphasis, term_code=term_code, mod_code=mod_code, **NOMINAL_INDUCTOR)
     _, printed = spice.run(deck(load, STAGE_CELLS, header, values), folder, label)
-    high_data, low_data = spice.need(printed, "high_data_v", "low_data_v")
-    if not (abs(high_data - DATA_V) < DATA_TOLERANCE and abs(low_data + DATA_V) < DATA_TOLERANCE):
-        raise CalibrateError(f"{label}: the data stood at {high_data:+.4f} V and {low_data:+.4f} V, not "
-                             f"+-{DATA_V:g} V")
     levels = {}
     for data in ("high", "low"):
         levels[data] = spice.need(printed, *(f"{data}_{node}" for node in ("stp", "stn", "drvp", "drvn",

@@ -182,20 +182,25 @@ the swing holds its 5 % at both emphasis codes at every point. The low pad still
 10.8 % above the replica's chord there, because the switches' small-signal resistance rises with
 the drop, so the sink ratio centres the spread rather than removing it.
 
-Mismatch samples at tt and 27 C, with the kit's mismatch sections (``--seed 1`` to ``8``). A
-sample's comparator ramp spans 40 mV either way, because seed 7's offset lies near -9.5 mV.
+Mismatch samples at tt and 27 C, with the kit's mismatch sections (``--seed 1`` to ``8``, seed 1
+at commit fc334bb and the others at 8a6f0fb, both with the calibration taking the comparator's DC
+offset). The samples before it, with
+the transient deck's offset, ended on the same codes except two: seed 1 at DAC code 25 at emphasis
+code 7 (2.71 %) and seed 3 at termination code 28 (48.5 to 51.8 ohm, 2.97 and 3.24 %). The two
+offsets differ by 0.5 and 0.6 mV there, which moved the mean of the two trackers across a half
+step.
 
 ====  ====  =========  ============  =============  =================  =====
 Seed  term  DAC e0/e7  term_ohm      swing_err_pct  comparator offset  CPU s
 ====  ====  =========  ============  =============  =================  =====
-1     30    27 / 25    46.9 to 49.9  1.85, 2.71     +2.5 mV            94
-2     29    28 / 27    47.8 to 51.2  3.63, 4.45     +0.5 mV            79
-3     28    28 / 27    48.5 to 51.8  2.97, 3.24     +0.5 mV            87
-4     30    30 / 29    47.0 to 50.4  3.53, 3.77     +2.5 mV            81
-5     28    28 / 27    48.4 to 51.6  0.51, 0.88     -1.5 mV            87
-6     29    28 / 26    47.7 to 50.4  3.57, 5.02     +0.5 mV            90
-7     29    29 / 28    47.7 to 50.9  2.56, 2.89     -9.5 mV            94
-8     30    27 / 26    46.8 to 50.1  0.34, 0.42     +4.5 mV            97
+1     30    27 / 26    46.9 to 50.0  1.85, 1.08     +2.71 mV           50
+2     29    28 / 27    47.8 to 51.2  3.63, 4.45     +0.43 mV           54
+3     29    28 / 27    47.8 to 50.9  2.14, 2.38     +1.89 mV           42
+4     30    30 / 29    47.0 to 50.4  3.53, 3.77     +2.62 mV           38
+5     28    28 / 27    48.4 to 51.6  0.51, 0.88     -1.66 mV           37
+6     29    28 / 26    47.7 to 50.4  3.57, 5.02     +0.87 mV           43
+7     29    29 / 28    47.7 to 50.9  2.56, 2.89     -9.20 mV           40
+8     30    27 / 26    46.8 to 50.1  0.34, 0.42     +4.02 mV           38
 ====  ====  =========  ============  =============  =================  =====
 
 Seed 6 misses the swing_mismatch row by 0.02 % at emphasis code 7: the pads swing 569.9 mVppd

@@ -976,3 +976,12 @@ Newton's first attempt at the output stage
    ``stage_ref.sp``) took 10 to 12 CPU s with the Newton attempt at 105 C and 17 to 19 s
    without it, because gmin stepping started better from Newton's last iterate there, so they
    keep it.
+
+Data flip by continuation (not kept)
+   ``stage_dc.sp`` finds each of its two operating points (data high, data low) from scratch. A
+   version that turned the data in six 50 mV steps of a DC sweep, so that the low point followed
+   from the high one, took 5 CPU s against 10 to 12 s at tt 105 C and gave the same levels within
+   50 nV. At tt -40 C, though, two or three of the sweep's points fell back to gmin stepping
+   whatever the step (6, 12 or 30 steps), and the deck took 15 to 20 CPU s against 8 to 12 s, so
+   over a tt 27 C point the two ends came to 69 against 58 CPU s. The decks keep their two
+   operating points.

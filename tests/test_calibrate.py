@@ -212,8 +212,8 @@ def test_replica_point_takes_the_dc_offset_for_both_loops(monkeypatch, tmp_path)
         calibrate.replica_point(tmp_path, [], "t", 29)
 
 
-def stage_values(high=0.3, low=-0.3):
-    values = {"high_data_v": high, "low_data_v": low}
+def stage_values():
+    values = {}
     for data, levels in (("high", (1.95, 1.60)), ("low", (1.60, 1.95))):
         for node, value in zip(("stp", "stn", "padp", "padn"), (*levels, *levels)):
             values[f"{data}_{node}"] = value
@@ -228,16 +228,9 @@ def test_pad_run_reads_both_data_levels(monkeypatch, tmp_path):
     assert run.swing_mvppd() == pytest.approx(700.0)
 
 
-@pytest.mark.parametrize("high, low", [(0.3, 0.15), (0.3, 0.3), (-0.3, 0.3)])
-def test_pad_run_whose_data_did_not_turn_fails(monkeypatch, tmp_path, high, low):
-    monkeypatch.setattr(calibrate.spice, "run", lambda text, folder, label: ("", stage_values(high, low)))
-    with pytest.raises(calibrate.CalibrateError):
-        calibrate.pad_run(tmp_path, ["* test header", ".param vdd=1.2 vcc=2.5"], "t", 0, 26, 32)
-
-
-def test_pad_run_without_the_data_levels_fails(monkeypatch, tmp_path):
+def test_pad_run_with_a_level_missing_fails(monkeypatch, tmp_path):
     values = stage_values()
-    del values["low_data_v"]
+    del values["low_stn"]
     monkeypatch.setattr(calibrate.spice, "run", lambda text, folder, label: ("", values))
     with pytest.raises(calibrate.spice.SimulationError):
         calibrate.pad_run(tmp_path, ["* test header", ".param vdd=1.2 vcc=2.5"], "t", 0, 26, 32)

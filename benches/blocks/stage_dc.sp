@@ -26,34 +26,35 @@
 .include output_stage.inc
 .include far_end.inc
 
-* data from the final mux behind its 50 ohm loads
-* The data turns from high to low in six 50 mV steps of vflip, so the low point is found by
-* continuation from the high one. Two operating points from scratch cost twice the gmin stepping.
-Vflip flip 0 0
-Bdp dpsource 0 V={vcc}-0.05*v(flip)
-Bdn dnsource 0 V={vcc-0.3}+0.05*v(flip)
+* data from the final mux behind its 50 ohm loads, held high
+Vdp dpsource 0 {vcc}
+Vdn dnsource 0 {vcc-0.3}
 Rdp dpsource dp 50
 Rdn dnsource dn 50
 
+* The second point swaps the data sources in place. Each point's levels are printed before the
+* next analysis replaces them.
 .control
-dc vflip 0 6 1
-let last = length(v(padp)) - 1
-let high_data_v = v(dpsource)[0] - v(dnsource)[0]
-let high_padp = v(padp)[0]
-let high_padn = v(padn)[0]
-let high_stp = v(stp)[0]
-let high_stn = v(stn)[0]
-let high_drvp = i(vdrvp)[0]
-let high_drvn = i(vdrvn)[0]
-print high_data_v high_padp high_padn high_stp high_stn high_drvp high_drvn
-let low_data_v = v(dpsource)[last] - v(dnsource)[last]
-let low_padp = v(padp)[last]
-let low_padn = v(padn)[last]
-let low_stp = v(stp)[last]
-let low_stn = v(stn)[last]
-let low_drvp = i(vdrvp)[last]
-let low_drvn = i(vdrvn)[last]
-print low_data_v low_padp low_padn low_stp low_stn low_drvp low_drvn
+op
+let high_padp = v(padp)
+let high_padn = v(padn)
+let high_stp = v(stp)
+let high_stn = v(stn)
+let high_drvp = i(vdrvp)
+let high_drvn = i(vdrvn)
+print high_padp high_padn high_stp high_stn high_drvp high_drvn
+alter vdp dc = $&vcc_level - 0.3
+alter vdn dc = $&vcc_level
+op
+let low_padp = v(padp)
+let low_padn = v(padn)
+let low_stp = v(stp)
+let low_stn = v(stn)
+let low_drvp = i(vdrvp)
+let low_drvn = i(vdrvn)
+print low_padp low_padn low_stp low_stn low_drvp low_drvn
 .endc
+
+.csparam vcc_level={vcc}
 
 .end
