@@ -286,11 +286,49 @@ The pad_capacitance row holds the typical corner alone, because the kit's capaci
 the pad by about 10 % (139.7 fF at the fast corner).
 
 
+Cost
+----
+
+Almost all of a point's CPU went into calibration, and most of that into the comparator. The
+bench now takes the comparator's offset from its DC deck (replicas page), fits two points at tt
+27 C instead of four and leaves out the fit check, which no row reads. The replica decks and the
+output stage's transient and return-loss decks start their operating points with gmin stepping
+(failures page). Every figure that a row judges came out the same at tt 27 C and -40 C, and the
+mismatch samples moved by at most one code, as the table above shows.
+
+The "before" figures are those of the pending list at commit ba5472c (``signoff sim``, the
+temperature end at fast -40 C) and of this page's former mismatch table (outside sign-off). The
+"after" figures are from ``CORNER=tt python3 benches/blocks.py`` with ``--temp`` and ``--seed``
+(schematic, outside sign-off), once at commit 8a6f0fb and once at ac2e2e7, whose decks are the
+same. The second set ran while the machine carried about twice the load, and every deck took 1.3
+to 2 times as long, so the spread between the two is the machine, not the bench.
+
+===============  =============  ============  =========================
+Point            Before, CPU s  After, CPU s  Calibration after, CPU s
+===============  =============  ============  =========================
+tt 27 C          1103           238, 322      145, 170
+tt -40 C         420 (fast)     186, 256      55, 74
+tt 105 C                        376           106
+mismatch sample  79 to 97       37 to 60      29 to 43
+===============  =============  ============  =========================
+
+BEFORE_SAME_LOAD
+
+At tt 27 C the calibration's two points cost about 70 CPU s each: the swing replica 33 to 39 s,
+the three pad runs 26 to 42 s, the termination replica 4 to 9 s, the legs and the comparator's
+DC deck 3 s. The rest of the point is the ten transients (60 to 120 s) and the eight return-loss
+sweeps, the DC decks and the pad (30 to 45 s). At a temperature end the transients cost about
+twice as much as at 27 C and decide the point's cost. A whole sign-off run of this bench (nine
+nominal points, counting the corners' own temperature twice as ``signoff`` does, and eight
+samples) comes to roughly 2400 to 3300 CPU s, against 5300 to 6000 before.
+
 What is not done
 ----------------
 
-The whole box has been fitted at tt only. The slow and fast corners and the other temperature ends
-took their own point, which gives the same codes at a box corner but prints the gap at that point
-alone. The transient figures at the live codes were run at tt 27 C, slow 105 C and fast -40 C only.
+The bench fits the two temperature ends at the corner's vcc. The whole box, with the points 5 %
+below, was fitted at tt only, by the runs on the model page. The slow and fast corners and the
+other temperature ends took their own point, which gives the same codes at a box corner but
+prints the gap at that point alone. A point still costs more than the 3 CPU minutes of the
+plan's budget at tt 27 C and at the temperature ends. The transient figures at the live codes were run at tt 27 C, slow 105 C and fast -40 C only.
 No ``signoff run`` or ``signoff sim`` has been made with this bench. The inductor's spread is run
 for stress at emphasis code 7 only, and the other codes at the nominal inductor.

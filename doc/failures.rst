@@ -961,8 +961,8 @@ A vector that outlived its plot
 Calibration points that carried no weight
    At tt 27 C the blocks bench and the lane fitted all four points of the box and ran a fifth for
    the fit check. At the corner's own vcc the blend gives the two points 5 % below a weight of
-   exactly zero, and no row reads the check, so those three points cost about 250 CPU s and
-   changed nothing. The bench now fits the two temperature ends at the corner's vcc, and the
+   exactly zero, and no row reads the check, so those three points cost about 200 CPU s even
+   with the comparator at DC, and changed nothing. The bench now fits the two temperature ends at the corner's vcc, and the
    check runs on request (``--fit-check``).
 
 Newton's first attempt at the output stage

@@ -334,7 +334,9 @@ for the comparator, depending on how many integration settings it needed then. T
 their temperature ends took 380, 329 and 321 CPU s, and a mismatch sample 18 to 37 CPU s. Every
 tracking code adds two operating points of the whole output stage, so the swing run above, with
 eleven codes, took 52 to 206 CPU s a point and 365, 344 and 197 CPU s for tt, slow and fast.
-The default is code 32 alone.
+The default is code 32 alone. Inside the blocks bench at tt (commits 8a6f0fb and ac2e2e7,
+schematic) the replica tables cost 29 to 56 CPU s a point, most of it the swing replica, and the
+comparator's DC deck 1 to 3 s, depending on the temperature and on how busy the machine was.
 
 Not run yet: the swing replica's new cells together with the comparator in one run, the
 crossings other than slow -40 C, the comparator with rref open or shorted in
