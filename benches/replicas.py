@@ -505,24 +505,18 @@ def main():
 
     figures = {}
     for label, header in points(arguments.supply_scale):
-        if arguments.comparator_only:
-            figures[f"{label}_comparator_offset_dc_mv"] = comparator_offset(folder, header, label) * 1e3
-            if arguments.transient:
-                found = comparator_figures(folder, header, label, arguments.span)
-                figures[f"{label}_comparator_offset_mv"] = found["offset_v"] * 1e3
-                figures[f"{label}_comparator_decision_ns"] = found["decision_time_s"] * 1e9
-            continue
-        tables = replica_tables(folder, header, label, [arguments.term_code], tracking_codes=arguments.tracking_codes)
-        if arguments.no_comparator:
-            figures.update(report(label, tables, 0.0, arguments.term_code))
-            continue
-        offset_v = comparator_offset(folder, header, label)
-        figures.update(report(label, tables, offset_v, arguments.term_code))
-        figures[f"{label}_comparator_offset_dc_mv"] = offset_v * 1e3
+        offset_v = 0.0
+        if not arguments.no_comparator:
+            offset_v = comparator_offset(folder, header, label)
+            figures[f"{label}_comparator_offset_dc_mv"] = offset_v * 1e3
         if arguments.transient:
             found = comparator_figures(folder, header, label, arguments.span)
             figures[f"{label}_comparator_offset_mv"] = found["offset_v"] * 1e3
             figures[f"{label}_comparator_decision_ns"] = found["decision_time_s"] * 1e9
+        if not arguments.comparator_only:
+            tables = replica_tables(folder, header, label, [arguments.term_code],
+                                    tracking_codes=arguments.tracking_codes)
+            figures.update(report(label, tables, offset_v, arguments.term_code))
     print(f"wall {time.time() - started:.0f} s", file=sys.stderr)
     spice.print_figures(figures)
 
