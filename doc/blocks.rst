@@ -20,14 +20,15 @@ its cases from the same return-loss and inductor decks.
 Codes
 -----
 
-The bench starts with ``benches/calibrate.py``, which the lane calls too. It runs the replica and
-comparator decks and the pad decks below at the four points of the box (-40 and 105 C, the
-corner's vcc and 5 % below), fits the calibration model (``doc/model.rst``), writes the
-CalibrationPoint for the run's own temperature and vcc into the run folder and runs the logic's
-bring-up in Icarus against it, once with the emphasis register at 0 and once at 7. A run at a
-corner of the box (every point but tt at 27 C) runs the decks at that point alone, because the
-fit's point there is that point's own parameters, and inside the box the decks run once more at
-the run's own point to show what the blend misses. The swing is
+The bench starts with ``benches/calibrate.py``, which the lane calls too. It runs the replica
+decks, the comparator's DC deck and the pad decks below at both temperature ends (-40 and 105 C)
+at the corner's vcc, fits the calibration model (``doc/model.rst``), writes the CalibrationPoint
+for the run's own temperature into the run folder and runs the logic's bring-up in Icarus against
+it, once with the emphasis register at 0 and once at 7. The model's box also has the points 5 %
+below the corner's vcc, which the training bench needs, but at the corner's own vcc the blend
+gives them no weight, so this bench leaves them out. A run at a corner of that box (every point
+but tt at 27 C) runs the decks at that point alone, because the fit's point there is that
+point's own parameters. The swing is
 calibrated at the emphasis code it runs at, so the two bring-ups can end on different DAC codes.
 The bench prints the trip codes, the live codes, the codes that ideal trackers would find on the
 same point, the replica-to-pad gap and the CPU on stderr. A bring-up that ends with a fault or
@@ -181,20 +182,25 @@ the swing holds its 5 % at both emphasis codes at every point. The low pad still
 10.8 % above the replica's chord there, because the switches' small-signal resistance rises with
 the drop, so the sink ratio centres the spread rather than removing it.
 
-Mismatch samples at tt and 27 C, with the kit's mismatch sections (``--seed 1`` to ``8``). A
-sample's comparator ramp spans 40 mV either way, because seed 7's offset lies near -9.5 mV.
+Mismatch samples at tt and 27 C, with the kit's mismatch sections (``--seed 1`` to ``8``, seed 1
+at commit fc334bb and the others at 8a6f0fb, both with the calibration taking the comparator's DC
+offset). The samples before it, with
+the transient deck's offset, ended on the same codes except two: seed 1 at DAC code 25 at emphasis
+code 7 (2.71 %) and seed 3 at termination code 28 (48.5 to 51.8 ohm, 2.97 and 3.24 %). The two
+offsets differ by 0.5 and 0.6 mV there, which moved the mean of the two trackers across a half
+step.
 
 ====  ====  =========  ============  =============  =================  =====
 Seed  term  DAC e0/e7  term_ohm      swing_err_pct  comparator offset  CPU s
 ====  ====  =========  ============  =============  =================  =====
-1     30    27 / 25    46.9 to 49.9  1.85, 2.71     +2.5 mV            94
-2     29    28 / 27    47.8 to 51.2  3.63, 4.45     +0.5 mV            79
-3     28    28 / 27    48.5 to 51.8  2.97, 3.24     +0.5 mV            87
-4     30    30 / 29    47.0 to 50.4  3.53, 3.77     +2.5 mV            81
-5     28    28 / 27    48.4 to 51.6  0.51, 0.88     -1.5 mV            87
-6     29    28 / 26    47.7 to 50.4  3.57, 5.02     +0.5 mV            90
-7     29    29 / 28    47.7 to 50.9  2.56, 2.89     -9.5 mV            94
-8     30    27 / 26    46.8 to 50.1  0.34, 0.42     +4.5 mV            97
+1     30    27 / 26    46.9 to 50.0  1.85, 1.08     +2.71 mV           50
+2     29    28 / 27    47.8 to 51.2  3.63, 4.45     +0.43 mV           54
+3     29    28 / 27    47.8 to 50.9  2.14, 2.38     +1.89 mV           42
+4     30    30 / 29    47.0 to 50.4  3.53, 3.77     +2.62 mV           38
+5     28    28 / 27    48.4 to 51.6  0.51, 0.88     -1.66 mV           37
+6     29    28 / 26    47.7 to 50.4  3.57, 5.02     +0.87 mV           43
+7     29    29 / 28    47.7 to 50.9  2.56, 2.89     -9.20 mV           40
+8     30    27 / 26    46.8 to 50.1  0.34, 0.42     +4.02 mV           38
 ====  ====  =========  ============  =============  =================  =====
 
 Seed 6 misses the swing_mismatch row by 0.02 % at emphasis code 7: the pads swing 569.9 mVppd
@@ -280,11 +286,49 @@ The pad_capacitance row holds the typical corner alone, because the kit's capaci
 the pad by about 10 % (139.7 fF at the fast corner).
 
 
+Cost
+----
+
+Almost all of a point's CPU went into calibration, and most of that into the comparator. The
+bench now takes the comparator's offset from its DC deck (replicas page), fits two points at tt
+27 C instead of four and leaves out the fit check, which no row reads. The replica decks and the
+output stage's transient and return-loss decks start their operating points with gmin stepping
+(failures page). Every figure that a row judges came out the same at tt 27 C and -40 C, and the
+mismatch samples moved by at most one code, as the table above shows.
+
+The "before" figures are those of the pending list at commit ba5472c (``signoff sim``, the
+temperature end at fast -40 C) and of this page's former mismatch table (outside sign-off). The
+"after" figures are from ``CORNER=tt python3 benches/blocks.py`` with ``--temp`` and ``--seed``
+(schematic, outside sign-off), once at commit 8a6f0fb and once at ac2e2e7, whose decks are the
+same. The second set ran while the machine carried about twice the load, and every deck took 1.3
+to 2 times as long, so the spread between the two is the machine, not the bench.
+
+===============  =============  ============  =========================
+Point            Before, CPU s  After, CPU s  Calibration after, CPU s
+===============  =============  ============  =========================
+tt 27 C          1103           238, 322      145, 170
+tt -40 C         420 (fast)     186, 256      55, 74
+tt 105 C                        376           106
+mismatch sample  79 to 97       37 to 60      29 to 43
+===============  =============  ============  =========================
+
+BEFORE_SAME_LOAD
+
+At tt 27 C the calibration's two points cost about 70 CPU s each: the swing replica 33 to 39 s,
+the three pad runs 26 to 42 s, the termination replica 4 to 9 s, the legs and the comparator's
+DC deck 3 s. The rest of the point is the ten transients (60 to 120 s) and the eight return-loss
+sweeps, the DC decks and the pad (30 to 45 s). At a temperature end the transients cost about
+twice as much as at 27 C and decide the point's cost. A whole sign-off run of this bench (nine
+nominal points, counting the corners' own temperature twice as ``signoff`` does, and eight
+samples) comes to roughly 2400 to 3300 CPU s, against 5300 to 6000 before.
+
 What is not done
 ----------------
 
-The whole box has been fitted at tt only. The slow and fast corners and the other temperature ends
-took their own point, which gives the same codes at a box corner but prints the gap at that point
-alone. The transient figures at the live codes were run at tt 27 C, slow 105 C and fast -40 C only.
+The bench fits the two temperature ends at the corner's vcc. The whole box, with the points 5 %
+below, was fitted at tt only, by the runs on the model page. The slow and fast corners and the
+other temperature ends took their own point, which gives the same codes at a box corner but
+prints the gap at that point alone. A point still costs more than the 3 CPU minutes of the
+plan's budget at tt 27 C and at the temperature ends. The transient figures at the live codes were run at tt 27 C, slow 105 C and fast -40 C only.
 No ``signoff run`` or ``signoff sim`` has been made with this bench. The inductor's spread is run
 for stress at emphasis code 7 only, and the other codes at the nominal inductor.

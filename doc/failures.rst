@@ -961,3 +961,48 @@ No operating point with the calibration cells
    replica's bias diodes at the reference's level and both replica loads 0.56 V under vcc (the
    levels of the swing and termination replica decks at tt). With those, true gmin stepping
    finishes as it did for the lane without the calibration cells, in 126 CPU s.
+
+
+Calibration and blocks bench cost
+---------------------------------
+
+Comparator offset from a transient
+   The comparator's offset came from its transient deck, 80 clock periods of 64 ns under Gear
+   with a 0.1 ns cap, at 70 to 150 CPU s a point. The blocks bench ran it at five points at tt
+   27 C, so the comparator alone took over half of a 1103 CPU s blocks point. The offset is now
+   read at DC with the latch held in its track phase (``comparator_dc.sp``, about 2 CPU s), which
+   agreed with the decision offset within 1.2 mV over eight mismatch samples (replicas page). The
+   transient deck stays for the decision time, outside CI.
+
+A vector that outlived its plot
+   The first DC deck printed vdd after its second sweep and ngspice answered "no such variable",
+   because every dc analysis starts a new plot and the vector belonged to the first one. The deck
+   now prints it before the second sweep.
+
+Calibration points that carried no weight
+   At tt 27 C the blocks bench and the lane fitted all four points of the box and ran a fifth for
+   the fit check. At the corner's own vcc the blend gives the two points 5 % below a weight of
+   exactly zero, and no row reads the check, so those three points cost about 200 CPU s even
+   with the comparator at DC, and changed nothing. The bench now fits the two temperature ends at the corner's vcc, and the
+   check runs on request (``--fit-check``).
+
+Newton's first attempt at the output stage
+   Every operating point of the output stage, the swing replica and the termination replica went
+   through a failed Newton attempt from the zero start (a NaN in the HBT temperature limiter)
+   before dynamic gmin stepping found it. At tt -40 C that attempt was about 3 of the 5 CPU s of
+   an operating point, and the blocks bench makes about 30 of them a point. With ``.option
+   noopiter`` the replica decks and the output stage's transient and return-loss decks start
+   with gmin stepping and land on the same point (the tone deck's pad waveform within 1e-10 V,
+   the swing replica's tables within 0.004 %). The output stage's DC decks (``stage_dc.sp``,
+   ``stage_ref.sp``) took 10 to 12 CPU s with the Newton attempt at 105 C and 17 to 19 s
+   without it, because gmin stepping started better from Newton's last iterate there, so they
+   keep it.
+
+Data flip by continuation (not kept)
+   ``stage_dc.sp`` finds each of its two operating points (data high, data low) from scratch. A
+   version that turned the data in six 50 mV steps of a DC sweep, so that the low point followed
+   from the high one, took 5 CPU s against 10 to 12 s at tt 105 C and gave the same levels within
+   50 nV. At tt -40 C, though, two or three of the sweep's points fell back to gmin stepping
+   whatever the step (6, 12 or 30 steps), and the deck took 15 to 20 CPU s against 8 to 12 s, so
+   over a tt 27 C point the two ends came to 69 against 58 CPU s. The decks keep their two
+   operating points.
