@@ -384,7 +384,7 @@ MAIN_LENGTH = 17
 def main_step(grid, current):
     """(main, low, swing) from the step deck's current at emphasis code 0: the rise and the fall,
     each normalised from 0 to 1, averaged."""
-    low = 0.5 * (level(grid, current, 2, RISE) + level(grid, current, FALL + 12, FALL + 16))
+    low = 0.5 * (level(grid, current, 2, RISE) + level(grid, current, FALL + 12, FALL + 15.5))
     high = level(grid, current, RISE + 12, FALL)
     swing = high - low
     if not abs(swing) > 0 or swing < 0:
@@ -409,12 +409,13 @@ def fit_transmitter(grid, current_off, current_on, duty_error=0.0):
     _, low_on, swing_on = main_step(grid, current_on)
     shift = (swing_on / swing - 1) / SLICES
     base = Transmitter(main, low, swing, 0.0, 80e-12, 8.0, 30e-12, 20e-12, shift, 0.0)
-    keep = grid < FIT_END * UI
+    keep = grid < (FIT_END - 0.5) * UI
     time = grid[keep]
     target = current_on[keep] - base.current(time, STEP_BITS[:FIT_END], SLICES)
     peak = float(np.max(np.abs(target)))
-    if not peak > 0:
-        raise LinkError("emphasis code 7 adds no current to the steps")
+    # a working output stage adds most of its swing again at code 7
+    if not peak > 0.1 * swing:
+        raise LinkError(f"emphasis code 7 adds only {1e3 * peak:.3g} mA to the steps")
     times, signs = edges(STEP_BITS[:FIT_END])
 
     def pulse(values):
