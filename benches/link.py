@@ -182,6 +182,34 @@ def plot_bathtub(path, phases, rate, title):
     plt.close(figure)
 
 
+def lane_point(folder, found, bits):
+    """The emphasis code and live codes for the lane, and the Link and its eye there.
+
+    found is calibrate.codes()'s result. The Link is fitted at the logic's codes for emphasis
+    code 7 and swept over the eight codes. The logic then brings the slice up at the best code on
+    the same calibration point, and where that moves the termination or modulation code the Link
+    is fitted again, so that the model's eye is taken at the lane's own codes.
+    """
+    first = found[7]
+    link = fit(folder, first["term_code"], first["mod_code"])
+    best, _ = link.best_emphasis(bits)
+    codes = found[best] if best in found else calibrate.bring_up(found["path"], Path(found["path"]).parent, best)
+    if codes["term_fault"] or codes["swing_fault"] or not codes["data_en"]:
+        raise LinkBenchError(f"bring-up at emphasis code {best} ended with faults term {codes['term_fault']}, swing "
+                             f"{codes['swing_fault']} and data_en {codes['data_en']}")
+    term_code, mod_code = codes["term_code"], codes["mod_code"]
+    if (term_code, mod_code) != (first["term_code"], first["mod_code"]):
+        link = fit(Path(folder) / f"e{best}", term_code, mod_code)
+    return dict(emphasis=best, term_code=term_code, mod_code=mod_code, link=link, eye=link.eye(bits, best))
+
+
+def agreement_pct(modelled, lane):
+    """100 |model - lane| / lane, for the far-end eye's height or width."""
+    if not (math.isfinite(modelled) and math.isfinite(lane)) or lane <= 0:
+        raise LinkBenchError(f"an agreement needs a finite model figure and an open lane eye, not {modelled} and {lane}")
+    return 100 * abs(modelled - lane) / lane
+
+
 def own_codes(folder):
     """Termination and modulation codes that the logic finds on the replica decks at the corner's own point."""
     corner = spice.corner()

@@ -941,3 +941,18 @@ Swing replica deck in minutes
 Threshold DAC step
    With the units at the reference's 5 um the step was 53.2 uA at tt, because the units' drains
    sit 1 V above the reference's. The units are now 4.7 um (50.3 uA at code 30).
+
+Link model
+----------
+
+Inductor's oxide capacitance a thousand times too large
+   The first network fit put the termination at 18 ohm with no capacitance beside it and missed
+   the step deck's pad voltage by 245 mV RMS. The model's copy of the inductor took the oxide's
+   3.233 aF/um^2 as 3.233e-3 F/m^2, so each end carried 19 pF instead of 44 fF. With 3.233e-6
+   F/m^2 the fit gives 47.8 ohm and 151 fF at tt and a 7 mV RMS error, and a test now holds the
+   model's inductor to the cell's 0.704 nH, 88.8 fF and 0.687 ohm.
+
+Fit window running into the next edge
+   The slices' fit ran to the bit at which the check section's isolated one starts, so on a link
+   with known values the main step's first picosecond of that edge entered the fitted residual.
+   The fit now stops half a UI earlier.

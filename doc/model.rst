@@ -1,34 +1,183 @@
 Link model
 ==========
 
-The link model is a Python package (``model/``). Its calibration part is built and is described
-below. The channel and transmitter parts are not built yet and stand on the pending list, and
-this page holds the rules they must follow, so that the transistor lane and the model agree
-within 20 % on the far-end eye.
+The link model is a Python package (``model/``). ``model/link.py`` carries a bit sequence from
+the output stage through the pad inductors, the pads and the channel to the far-end receiver,
+and reads the eye there as the transistor lane does. ``model/calibration.py`` stands for the
+analog side of the calibration loops. Both take their parameters from short decks run at the
+same corner, and the specification asks that the model match the transistors within 20 % on
+far-end eye height and width.
 
-Channel
+Network
 -------
 
-The channel's S21 comes from the telegrapher's equations with the ladder's own R(f), L, G(f)
-and C (``wachtel/channel.py``), and its pulse is checked against an FFT of the ladder's AC
-sweep.
+The model works with the differential current that the driver's collectors put into the stage
+node (``stp`` and ``stn``, where the termination sits). Everything from there to the receiver
+is linear, so each side is an ABCD cascade evaluated on the FFT grid of the waveform:
+
+* at the stage node, the termination's small-signal resistance with a capacitance beside it,
+  and the inductor's own end capacitance;
+* the pad inductor, written with the same expressions as its cell (modified Wheeler for L, the
+  top metals' sheet resistance with the underpass, three skin sections and the oxide
+  capacitance, half at each end), at the corner's temperature;
+* the pad cell's capacitance, read at 8 GHz from ``pad.sp`` at the corner;
+* the channel as the ladder's own pi sections and T line (``LADDER.side_abcd(lumped=True)``);
+* the far-end pad and half the 100 ohm receiver.
+
+The termination's resistance and the stage node's capacitance are the two fitted values. They
+are the pair that carries the driver's current in the step deck (below) to the pad voltage of
+the same deck with the least RMS error. Every other value comes from the cells' own
+expressions or decks. Because the network is taken from the stage node, the inductor's L, R(f)
+and end capacitances are in it, and the edge that the inductor holds back at the collectors is
+part of the far-end waveform (finding 37 of the design review).
 
 Transmitter
 -----------
 
-The main pair and the channel are linear enough that the far-end waveform can be built as a sum
-of per-bit step responses measured on the driver at the corner, with the final mux's duty-cycle
-error added.
+The driver is not linear in the emphasis code, so its current is built in two parts.
 
-The emphasis pair must not be modelled that way. Its capacitor slews at the tail current, so
-its current pulse is a rectangle of width tau = C_pre * 2 dV / I_e rather than an exponential,
-and a pulse can outlast the next bit (tau is about 1.25 UI at the typical corner and 1.5 UI at
-the slow one). On a 1010 pattern the circuit then reverses the full emphasis current at every
-edge, while a sum of step responses lets the old pulse cancel part of the new one. At tau =
-1.5 UI the sum is 23 % low at 8 GHz. We therefore carry the capacitor voltage of the emphasis
-pair as a state, limited by the tail current, and add the resulting current to the main pair's
-superposition. The check against the driver uses a 1010 pattern and isolated bits at every
-corner.
+The main pair and the off slices form a sum of step responses. The step is taken from the step
+deck at emphasis code 0 as the rise and the fall, each normalised from the low to the high
+settled current, and averaged. Bit k's edge starts at k UI, and the B slots of the final mux
+start late by its duty error, which ``final_mux_deck.py`` gives on a 1010 pattern (A all ones,
+B all zeros) at the corner.
+
+The emphasis slices must not be modelled that way. A slice's capacitor slews at its tail
+current, so its current pulse is close to a rectangle of width tau = C_pre * 2 dV / I_e, and a
+pulse can outlast the next bit. On a 1010 pattern the circuit then reverses the full emphasis
+current at every edge, while a sum of step responses lets the old pulse cancel part of the new
+one (at tau = 1.5 UI the sum is 23 % low at 8 GHz). We therefore carry the capacitor's voltage as
+a state. With y the capacitor voltage normalised to the base step, and u the normalised base
+difference (a linear edge of ``base_edge`` starting ``base_delay`` after the data edge),
+
+.. code-block:: text
+
+   dy/dt = (2 / tau) tanh(k (u - y))            i_slice = I_s tanh(k (u - y))
+
+so the current is limited to I_s, the slice's switched current, and a full reversal takes tau
+however closely edges follow one another. The seven slices are equal, so code n adds n times
+one slice's current. The compensation units that an on slice adds to the main tail show as a
+small change of the settled swing, which the model carries as ``shift_per_slice``.
+
+The slices' five values (I_s, tau, k, the base edge's delay and length) are fitted to the step
+deck at emphasis code 7 less the main part at code 7. The fit uses the two long steps alone.
+The deck's second half (an isolated one, an isolated zero, 16 UI of 1010) is the check.
+
+Step deck
+~~~~~~~~~
+
+``benches/link/step.sp`` is the blocks bench's output stage (``output_stage.inc``: bias cell,
+code shifters, predriver, driver, termination, pad inductors and pads) with the channel, the
+far-end pads and the receiver (``far_end.inc``). The predriver is fed by the final mux's level
+behind 50 ohm with 15 ps edges, the pattern named in the deck, at the termination and
+modulation codes given. The deck saves the driver's own current (the 0 V sources between the
+driver and the stage node), the pads and the far end. ``benches/link.py`` runs it at emphasis
+codes 0 and 7 with the corner's header and the cells' netlist (``blocks.filled``), then the pad
+deck and the final mux deck. The fit takes about 75 CPU s a corner.
+
+Far end and eye
+---------------
+
+``Link.far_end(bits, emphasis, swing_scale)`` gives the differential far-end voltage on a 1 ps
+grid, bit 0 starting at 0 s. ``swing_scale`` multiplies the whole transmitter current, as a
+change of the modulation or termination code moves the pads' swing. ``Link.eye`` reads that
+waveform with ``wachtel.farend.analyse``, exactly as the lane does: 256 bits from bit 80 on, at
+the best of 32 sampling phases, against the same PRBS7 (496 bits from the all-ones state).
+``Link.best_emphasis`` sweeps the eight codes and takes the highest eye without errors.
+
+An error rate from the model is an estimate. A transient has no noise and no random jitter, so
+the bathtub adds a Gaussian random jitter of 0.5 ps rms to the far end's own crossings, which
+carry the ISI and the final mux's duty error. Each crossing can cost the bit before it and the
+bit after it. No vertical noise is assumed. The figure ``link.width_estimate_ui`` is the width
+at an estimated rate of 1e-12.
+
+Interface
+~~~~~~~~~
+
+===========================================  ==========================================================
+Call                                         Gives
+===========================================  ==========================================================
+``benches/link.py: fit(folder, term, mod)``  the ``Link`` at the run's corner and the two codes, from the
+                                             decks (every bench that needs a Link fits its own)
+``Link.far_end(bits, emphasis, scale)``      (time in s, far-end volts), bit 0 at 0 s
+``Link.eye(bits, emphasis, scale)``          ``wachtel.farend.FarEnd``, read as in the lane
+``Link.best_emphasis(bits)``                 (code, the eye at every code)
+``Link.pad(bits, emphasis, scale)``          (time in s, pad volts)
+===========================================  ==========================================================
+
+Results
+~~~~~~~
+
+``CORNER=<corner> python3 benches/link.py --bathtub`` (model fitted to the schematic decks). With no
+codes given, the bench takes the termination and modulation codes that the logic finds at
+emphasis code 7 on the replica decks at the corner's own point, as the blocks bench's
+``--own-point`` does. At slow and fast these are the lane's codes. At tt the lane fits the whole
+box and found one DAC code less (26).
+
+The check figures compare the model with the step deck it was fitted from, over the deck's check
+section at emphasis codes 0 and 7, and give the worse code:
+
+==================================  =======  =======  =======  ===============================================
+Figure                              tt       slow     fast     Meaning
+==================================  =======  =======  =======  ===============================================
+termination, modulation code        29, 27   58, 30   8, 24    the logic's codes at emphasis 7
+termination, fitted (ohm)           47.8     47.6     47.6     a side, small-signal
+stage node, fitted (fF)             151      111      190      beside the inductor's own 44 fF
+pad (fF)                            152      163      140      ``pad.sp`` at 8 GHz
+slice current I_s (mA)              2.97     2.67     3.09     each of seven, differential
+reversal tau (UI)                   1.47     1.72     1.25
+final mux duty error (ps)           0.011    0.007    0.007
+``link.network_rms_mv``             7.3      6.2      7.9      pad voltage from the deck's own current
+``link.isolated_err_pct``           3.3      3.1      3.3      peak of an isolated bit at the pad
+``link.pulse_1010_err_pct``         3.8      1.1      5.6      1010 peak-to-peak at the pad
+``link.pad_err_pct``                10.1     9.9      10.5     largest pointwise difference at the pad, % of
+                                                               the swing (an edge 1 ps early or late)
+``link.far_err_pct``                2.1      1.7      2.5      largest pointwise difference at the far end,
+                                                               % of its settled swing
+``link.channel_pulse_err_pct``      0.0004   0.0004   0.0004   the model's channel pulse against the FFT of
+                                                               ``channel.sp``'s AC sweep
+cpu_s                               178      192      269      the whole bench, calibration included (the
+                                                               link's own decks about 75 s)
+==================================  =======  =======  =======  ===============================================
+
+The far-end eye on the lane's PRBS7 at every emphasis code (model):
+
+=====  ===============  ===============  ===============
+Code   tt               slow             fast
+=====  ===============  ===============  ===============
+0      5 mV, 0.00 UI    13 mV, 0.16 UI   13 mV, 0.14 UI
+1      53 mV, 0.46 UI   56 mV, 0.49 UI   62 mV, 0.49 UI
+2      101 mV, 0.62 UI  100 mV, 0.64 UI  111 mV, 0.64 UI
+3      151 mV, 0.74 UI  144 mV, 0.75 UI  162 mV, 0.74 UI
+4      200 mV, 0.82 UI  188 mV, 0.83 UI  213 mV, 0.82 UI
+5      248 mV, 0.87 UI  220 mV, 0.84 UI  264 mV, 0.89 UI
+6      282 mV, 0.88 UI  246 mV, 0.84 UI  309 mV, 0.92 UI
+7      306 mV, 0.88 UI  266 mV, 0.83 UI  334 mV, 0.92 UI
+=====  ===============  ===============  ===============
+
+The best code is 7 at every corner. At tt emphasis code 0 leaves one of the 256 bits wrong
+(eye 5 mV, width 0), so the 14 dB channel needs the slices. The estimated width at 1e-12
+(``link.width_estimate_ui``) is 0.78 UI at tt, 0.73 UI at slow and 0.82 UI at fast.
+
+.. image:: img/link_bathtub_slow.png
+
+For comparison, the transistor lane at emphasis code 7 and the same codes at slow and fast
+(lane page, schematic) read 246 mV and 0.822 UI at slow, and 323 mV and 0.924 UI at fast, so
+the model reads the height 8.1 % and 3.4 % high and the width 1.5 % and 0.1 % wide. At tt the
+lane ran at DAC code 26 and read 292 mV and 0.899 UI (model at code 27: 4.7 % high, 2.2 %
+narrow). These compare runs made at different times, not the lane's own comparison below.
+
+Tests
+~~~~~
+
+``tests/test_link.py`` checks the inductor against its cell's figures, the response of a
+resistor, an RC pole and a lossless line (its delay), the network's DC divider and its loss at
+8 GHz, a slice that slews for its reversal time at full current (and twice as long at twice the
+time, and negative on a falling edge), the state carried over a 1010 pattern against a sum of
+pulses, the duty error's edges, the fits on links with known values, the error measures and the
+bathtub on known waveforms, and the emphasis sweep with eyes in both orders.
+``tests/test_link_bench.py`` checks the step deck's current sign, a missing or cut deck, the
+check against a link's own decks, a model at twice the swing, and the lane agreement figure.
 
 Calibration
 -----------
