@@ -131,7 +131,9 @@ final mux duty error (ps)           0.011    0.007    0.007
 ``link.isolated_err_pct``           3.3      3.1      3.3      peak of an isolated bit at the pad
 ``link.pulse_1010_err_pct``         3.8      1.1      5.6      1010 peak-to-peak at the pad
 ``link.pad_err_pct``                10.1     9.9      10.5     largest pointwise difference at the pad, % of
-                                                               the swing (an edge 1 ps early or late)
+                                                               the swing; it lies on an edge, where it is
+                                                               1 to 2 ps of timing (tt), and at the bit
+                                                               centres the difference is 1.6 to 2.7 %
 ``link.far_err_pct``                2.1      1.7      2.5      largest pointwise difference at the far end,
                                                                % of its settled swing
 ``link.channel_pulse_err_pct``      0.0004   0.0004   0.0004   the model's channel pulse against the FFT of
