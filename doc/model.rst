@@ -166,8 +166,9 @@ The best code is 7 at every corner. At tt emphasis code 0 leaves one of the 256 
 For comparison, the transistor lane at emphasis code 7 and the same codes at slow and fast
 (lane page, schematic) read 246 mV and 0.822 UI at slow, and 323 mV and 0.924 UI at fast, so
 the model reads the height 8.1 % and 3.4 % high and the width 1.5 % and 0.1 % wide. At tt the
-lane ran at DAC code 26 and read 292 mV and 0.899 UI (model at code 27: 4.7 % high, 2.2 %
-narrow). These compare runs made at different times, not the lane's own comparison below.
+lane ran at codes 29 and 26 and read 292 mV and 0.899 UI. The model fitted at those codes
+(``lane_point`` with the lane's codes, emphasis code 7 best again) read 303 mV and 0.880 UI,
+3.7 % high and 2.1 % narrow. These compare runs made at different times, not the lane's own comparison below.
 
 Tests
 ~~~~~
