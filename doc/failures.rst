@@ -1006,3 +1006,18 @@ Data flip by continuation (not kept)
    whatever the step (6, 12 or 30 steps), and the deck took 15 to 20 CPU s against 8 to 12 s, so
    over a tt 27 C point the two ends came to 69 against 58 CPU s. The decks keep their two
    operating points.
+
+Link model
+----------
+
+Inductor's oxide capacitance a thousand times too large
+   The first network fit put the termination at 18 ohm with no capacitance beside it and missed
+   the step deck's pad voltage by 245 mV RMS. The model's copy of the inductor took the oxide's
+   3.233 aF/um^2 as 3.233e-3 F/m^2, so each end carried 19 pF instead of 44 fF. With 3.233e-6
+   F/m^2 the fit gives 47.8 ohm and 151 fF at tt and a 7 mV RMS error, and a test now holds the
+   model's inductor to the cell's 0.704 nH, 88.8 fF and 0.687 ohm.
+
+Fit window running into the next edge
+   The slices' fit ran to the bit at which the check section's isolated one starts, so on a link
+   with known values the main step's first picosecond of that edge entered the fitted residual.
+   The fit now stops half a UI earlier.
