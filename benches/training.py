@@ -14,9 +14,12 @@ sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 import numpy as np  # noqa: E402
 
 import calibrate  # noqa: E402
+import link as link_bench  # noqa: E402
 import logic  # noqa: E402
 from model import calibration as cal  # noqa: E402
-from wachtel import channel, spice, training  # noqa: E402
+from model import link as link_model  # noqa: E402
+from wachtel import bits as bit_compare  # noqa: E402
+from wachtel import channel, farend, prbs, spice, training  # noqa: E402
 
 NAME = "training"
 EMPHASIS = 7
@@ -41,6 +44,13 @@ THREE_SIGMA_V = 13.1e-3
 OFFSETS_V = (None, THREE_SIGMA_V, -THREE_SIGMA_V)
 
 CHANNEL_OHM = channel.LADDER.side_resistance()
+
+# Bits through the link model: a window at every loop step of every pass, PRBS7 from a fixed state
+# running on from window to window. Each window starts from rest, so its first bits settle the
+# channel and are sent but not compared.
+TOTAL_BITS = 1_000_000
+PRBS_STATE = 0x7F
+SETTLE_BITS = link_model.COMPARE_AFTER
 
 
 class TrainingBenchError(RuntimeError):
@@ -157,6 +167,52 @@ def frozen(folder, model, codes, vcc):
     return from_model, from_decks
 
 
+# bits through the link model
+
+def link_fit_point(model, corner, emphasis):
+    """The codes at which the Link is fitted (the model's trackers at the corner's own point) and the
+    pads' swing with the channel there."""
+    point = model.at(corner["temp"], corner["vcc"])
+    term, mod = point.expected_codes(emphasis, THRESHOLD)
+    if term is None or mod is None:
+        raise TrainingBenchError(f"ideal trackers find no code at {corner['temp']:g} C")
+    swing, _ = pad_swing(model, corner["temp"], corner["vcc"], term, mod, emphasis)
+    return term, mod, swing
+
+
+def link_windows(passes, model):
+    """(emphasis, pads' swing with the channel, data_en) at every loop step of every pass."""
+    steps = []
+    for run in passes:
+        for record in run["records"][::LOOP_STEP_PAIRS]:
+            swing, _ = pad_swing(model, record["temp"], record["vcc"], record["term_code"], record["mod_code"],
+                                 record["emph_code"], record["data_en"])
+            steps.append((record["emph_code"], swing, record["data_en"]))
+    return steps
+
+
+def link_errors(link, steps, fit_swing):
+    """(errors, bits): each loop step's window through the link at the swing there, compared with the
+    bits sent. A window with data disabled loses every bit."""
+    count = training.window_bits(TOTAL_BITS, len(steps), 2 * prbs.PERIOD)
+    sent_length = SETTLE_BITS + count
+    period = prbs.prbs7(prbs.PERIOD, PRBS_STATE)
+    errors = compared = 0
+    for index, (emphasis, swing, data_en) in enumerate(steps):
+        start = index * sent_length
+        # the lag search needs a PRBS7 period past the window; those bits are never simulated
+        stream = period[np.arange(start, start + sent_length + prbs.PERIOD) % prbs.PERIOD]
+        if not data_en:
+            errors += count
+            compared += count
+            continue
+        time, volts = link.far_end(stream[:sent_length], emphasis, swing / fit_swing)
+        found = farend.analyse(time, volts, stream, link_model.UI, SETTLE_BITS * link_model.UI, count)
+        errors += found.errors
+        compared += found.bits
+    return errors, compared
+
+
 def plot(path, corner, passes, swings, held, target):
     import matplotlib
 
@@ -248,9 +304,19 @@ def main():
           f"sits {100 * (from_model[0] / from_decks[0] - 1):+.2f} % and {100 * (from_model[1] / from_decks[1] - 1):+.2f} "
           f"% from the decks at the ends", file=sys.stderr)
 
+    # bits through the link model at each loop step's swing
+    term, mod, fit_swing = link_fit_point(model, corner, EMPHASIS)
+    link = link_bench.fit(folder / "link", term, mod)
+    steps = link_windows(passes, model)
+    errors, bits = link_errors(link, steps, fit_swing)
+    scales = [swing / fit_swing for _, swing, data_en in steps if data_en]
+    print(f"link fitted at {corner['temp']:g} C, term {term} mod {mod} ({fit_swing:.1f} mVppd with the channel): "
+          f"{len(steps)} windows, swing scale {min(scales):.3f} to {max(scales):.3f}, {errors} errors in {bits} bits "
+          f"(model, no noise or random jitter)", file=sys.stderr)
+
     plot(Path(arguments.plot) if arguments.plot else folder / f"training_{corner['name']}.png", corner["name"],
          passes, swings, (held_indices, held_swings), target)
-    figures = {"swing_dev_pct": max(worst), "frozen_gap_pct": abs(gap),
+    figures = {"swing_dev_pct": max(worst), "errors": errors, "bits": bits, "frozen_gap_pct": abs(gap),
                "frozen_swing_dev_pct": training.worst_deviation(held_swings, target)[0],
                "ramp_c_per_us": plan["ramp_c_per_us"], "tracking_c_per_us": plan["tracking_c_per_us"],
                "loop_faults": faults}
@@ -261,6 +327,7 @@ if __name__ == "__main__":
     try:
         main()
     except (TrainingBenchError, training.TrainingError, calibrate.CalibrateError, logic.LogicError,
-            cal.CalibrationError, spice.SimulationError, OSError) as failure:
+            link_bench.LinkBenchError, link_model.LinkError, bit_compare.AlignmentError, cal.CalibrationError,
+            spice.SimulationError, ValueError, OSError) as failure:
         print(f"{NAME} failed: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -113,3 +113,18 @@ def test_reference_scale_takes_the_channel_out():
 def test_reference_scale_of_a_garbled_load_fails(side, line):
     with pytest.raises(TrainingError):
         training.reference_scale(side, line)
+
+
+# bit windows
+
+def test_windows_reach_the_total():
+    assert training.window_bits(1_000_000, 900, 254) == 1112
+    assert 900 * training.window_bits(1_000_000, 900, 254) >= 1_000_000
+    assert training.window_bits(1_000_000, 1_000_000, 254) == 254
+    assert training.window_bits(1000, 2, 254) == 500
+
+
+@pytest.mark.parametrize("total, windows", [(0, 10), (1000, 0), (1000, 2.5), (None, 10)])
+def test_windows_of_nothing_fail(total, windows):
+    with pytest.raises(TrainingError):
+        training.window_bits(total, windows, 254)

@@ -104,3 +104,11 @@ def sample_indices(codes, every):
         if tuple(codes[index]) != tuple(codes[index - 1]):
             picked.update((index - 1, index))
     return sorted(picked)
+
+
+def window_bits(total_bits, windows, least):
+    """Bits to compare in each of windows windows so that together they reach total_bits, and at
+    least least in each."""
+    if not all(isinstance(value, int) and value > 0 for value in (total_bits, windows, least)):
+        raise TrainingError(f"{total_bits}, {windows} and {least} must be positive whole numbers")
+    return max(least, -(-total_bits // windows))
