@@ -956,3 +956,35 @@ Fit window running into the next edge
    The slices' fit ran to the bit at which the check section's isolated one starts, so on a link
    with known values the main step's first picosecond of that edge entered the fitted residual.
    The fit now stops half a UI earlier.
+
+Training
+--------
+
+Swing read with the channel attached
+   The first training run compared the model's pad swing with the target and read 8.2 to 8.6 %
+   at tt. The pad path is fitted from ``stage_dc.sp``, which has the channel on the pads, and
+   the channel's 3.05 ohm a line of DC resistance lifts the pads by 3.0 to 3.7 % over the
+   termination codes, while the target is defined into 100 ohm. The bench now takes the
+   channel's resistance back out at DC (``wachtel.training.reference_scale``), which matched the
+   two decks' ratio within 0.12 % at tt 105 C.
+
+Swing above the target at emphasis code 7 near -40 C (open)
+   At tt the model puts the pads 5.03 % above the target at -40 C at the codes that bring-up
+   finds (termination 17, DAC 24), and 5.41 % at -28 C in the passes with a 3-sigma comparator
+   offset, where the offset's half step leaves the DAC code one above the offset-free one. Two
+   things add up there. The low pad's termination reads 7.75 % above the replica's chord at
+   emphasis code 7 and -40 C (calibration page), so the pads swing about 4 % above the target
+   even at the ideal code (4.11 % in the blocks bench's reference-load deck). The model's pad path
+   reads a further 0.83 % above that deck at those codes, because it takes emphasis code 7 from
+   one output-stage run at DAC code 32. Nothing has been changed for it yet.
+
+Model's pad path far from its fitted termination code (open)
+   With the loop frozen at its -40 C codes, the model's pads drifted +0.81 % from -40 C at
+   2.5 V to 105 C at 2.375 V (tt), while the reference-load deck at the same codes drifted
+   +4.74 %, a gap of 3.9 points against the 1 % that the frozen check allows. At 105 C code 17
+   leaves about 74 ohm a side, and the pads sit 0.91 and 1.25 V under vcc, but the pad path reads
+   the legs at the levels of its own fitted runs (0.59 and 0.90 V, at the code nearest 50 ohm),
+   where the switches' resistance is lower. The model read 1.4 % under the deck at code 30 and
+   3.5 % under it at code 17 there (DAC code 31). The fix belongs in the model: find the pads'
+   levels at the live termination code before the legs are read. The live loop keeps its code
+   within a step or two of the fitted one, where the model stayed within 0.2 to 0.9 % of the deck.
