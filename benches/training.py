@@ -328,6 +328,6 @@ if __name__ == "__main__":
         main()
     except (TrainingBenchError, training.TrainingError, calibrate.CalibrateError, logic.LogicError,
             link_bench.LinkBenchError, link_model.LinkError, bit_compare.AlignmentError, cal.CalibrationError,
-            spice.SimulationError, ValueError, OSError) as failure:
+            spice.SimulationError, KeyError, ValueError, OSError) as failure:
         print(f"{NAME} failed: {failure}", file=sys.stderr)
         sys.exit(1)
