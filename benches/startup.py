@@ -18,7 +18,7 @@ sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 import bias_cell  # noqa: E402
 from wachtel import edge_timing as edges  # noqa: E402
 import lane  # noqa: E402
-from wachtel import clocks, spice, stress  # noqa: E402
+from wachtel import clocks, soa, spice, stress  # noqa: E402
 
 # the cells that lane.clock_section instantiates, subcells included
 CELLS = ["bias", "clock_buffer", "level_shift", "cml_latch", "cml_latch_core", "cml_dff", "cml_div2", "cml_buffer", "cml_to_cmos",
@@ -72,6 +72,7 @@ CML_BAND = 0.1
 CMOS_BAND = 1 / 3
 IREF_CML = ["c8i", "c8q", "c4", "c2", "c2b", "c1"]
 PADS = ["txp", "txn", "rxp", "rxn"]
+REMOVED = "iref taken away"
 
 
 class StartupError(RuntimeError):
@@ -170,8 +171,17 @@ def iref_zero_control(transient):
     # zero and solves again from there, and the transient starts from that second point.
     lines = list(transient)
     at = lines.index("run")
-    lines[at:at] = ["op", "alter @iref[dc] = 0", "op", 'echo "iref_source = $&@iref[dc]"']
+    lines[at:at] = ["op", "alter @iref[dc] = 0", f'echo "{REMOVED}"', "op", 'echo "iref_source = $&@iref[dc]"']
     return lines
+
+
+def soa_without_reference(log):
+    """SOA lines printed after the reference was taken away, in a log that holds the marker exactly once."""
+    # The first operating point has the reference and inputs that rest at vcc, which is no state
+    # of the slice in use (at fast it puts 1.72 V on the output cells), so its lines are left out.
+    if not isinstance(log, str) or log.count(REMOVED) != 1:
+        raise StartupError("the log does not mark exactly once where the reference was taken away")
+    return soa.warnings(log.split(REMOVED, 1)[1])
 
 
 def iref_zero_figures(waves, vdd):
@@ -204,10 +214,9 @@ def iref_zero(folder, vbn, release, max_step, vdd, seed=None):
     saves = [".save i(vvcc) " + " ".join(f"v({net})" for net in nets),
              ".save " + " ".join(f"v({node})" for node in bias_cell.block_nodes(circuit)),
              *stress.save_lines(devices)]
-    control = iref_zero_control(lane.transient(release + LONGEST, saves, raw.name, max_step))
     raw.unlink(missing_ok=True)
-    log, values = spice.run(spice.deck("slice with iref at zero", IREF_CELLS, "\n".join(circuit + control)),
-                            folder, "iref_zero")
+    body = lambda step: circuit + iref_zero_control(lane.transient(release + LONGEST, saves, raw.name, max_step, step))
+    log, values, _ = lane.simulate(folder, "iref_zero", "slice with iref at zero", IREF_CELLS, body)
     source, = spice.need(values, "iref_source")
     if source != 0:
         raise StartupError(f"the iref source carries {source:g} A in the run, not 0")
@@ -216,7 +225,7 @@ def iref_zero(folder, vbn, release, max_step, vdd, seed=None):
     worst = stress.worst(devices, waves)
     print(f"iref at zero: worst MOS {worst.device} {worst.pair} {worst.volts:.3f} V against {worst.rating} V",
           file=sys.stderr)
-    figures.update(iref_zero_soa_warnings=log.count("has exceeded"), iref_zero_mos_stress_pct=worst.ratio * 100,
+    figures.update(iref_zero_soa_warnings=soa_without_reference(log), iref_zero_mos_stress_pct=worst.ratio * 100,
                    iref_zero_vcc_ma=-float(waves["i(vvcc)"][-1]) * 1e3)
     return figures
 
@@ -296,7 +305,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (StartupError, spice.SimulationError, clocks.ClockError, edges.EdgeError, lane.LaneError,
+    except (StartupError, spice.SimulationError, clocks.ClockError, edges.EdgeError, lane.LaneError, soa.SoaError,
             FileNotFoundError, KeyError, ValueError) as problem:
         print(f"startup failed: {problem}", file=sys.stderr)
         sys.exit(1)

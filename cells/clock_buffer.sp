@@ -15,7 +15,17 @@ xq2 outp inn com vss npn13G2 Nx=2
 * The emitters sit one V_BE under vcc (1.64 V when fast), so the tail hangs 0.45 V lower
 * to keep its drain under the 1.32 V rating.
 xrs com tail vss rppd w=3u l=1.15u            $ 122 ohm, 0.46 V at 3.8 mA
-xmt tail nbias vss vss sg13_lv_nmos w=10u l=0.5u m=14   $ 14 units, 3.8 mA at 1.05 V of drain
+xmt foot nbias vss vss sg13_lv_nmos w=10u l=0.5u m=14   $ 14 units, 3.8 mA
+
+* tail cascode
+* With no reference the emitters rest a small V_BE under inputs at vcc, which put 1.86 V on an
+* LV tail. The HV cascode takes that voltage. The bleed gives it a known V_GS when the tail
+* carries nothing, so its source then stays near 0.7 vcc - 0.75 V, under the LV rating.
+xcas tail cg foot vss sg13_hv_nmos w=250u l=0.45u ng=25   $ 15 uA/um, the tail's drain near 0.7 V at tt
+xbleed foot vss vss rhigh w=0.5u l=18.4u      $ 50 kohm, 20 uA at 1 V, 0.4 % of the tail
+xcgtop vcc cg vss rhigh w=0.5u l=27.6u        $ 75 kohm
+xcgbot cg vss vss rhigh w=0.5u l=64.4u        $ 175 kohm, 0.7 vcc for 10 uA
+xcgdec cg vss cap_cmim w=26u l=26u            $ 1 pF against the cascode's C_gd
 
 * loads
 xrlp outp vcc vss rppd w=4u l=1.0u            $ 82 ohm, 0.31 V at 3.8 mA

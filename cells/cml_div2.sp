@@ -17,6 +17,9 @@ XRF2 cn vss vss rppd w=0.5u l=5.3u
 * crossing and let clock-edge glitches through.
 XF3 vcc ckp top vss npn13G2 Nx=1
 XF4 vcc ckn top vss npn13G2 Nx=1
+* With no reference nothing else draws on top, which then rose to within a small V_BE of vcc and
+* lifted the latch tails over the LV rating. The bleed keeps it one V_BE down.
+XRB top vss vss rhigh w=0.5u l=60.7u       $ 165 kohm, 10 uA beside the 0.5 mA of the set pairs
 
 * retimer set, high while rstp is
 XF5 vcc rstp rfp vss npn13G2 Nx=1          $ 125 uA
@@ -86,6 +89,9 @@ XR2 vcc qn vss rppd w={units*1u} l=3.8u
 
 * tail
 XM1 tail nbias vss vss sg13_lv_nmos w=10u l=0.5u m={units}   $ two units in the core for 8 GHz
+* The bleed gives the highest base a V_BE when the tail carries nothing, which keeps the tail
+* under the LV rating with no reference.
+XRB tail vss vss rhigh w=0.5u l=51.5u      $ 140 kohm, 5 uA at 0.7 V, under 2 % of a unit
 
 * wire loads
 C1 qp vss 2f

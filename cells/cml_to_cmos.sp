@@ -2,12 +2,12 @@
 .subckt cml_to_cmos inp inn out vcc vdd vss ibias
 
 * input followers
+* The followers sink into resistors, not into tails. With no reference an LV tail here stood at
+* 1.92 V of drain, one small V_BE under inputs that rest at vcc.
 xfp vcc inp fp vss npn13G2 Nx=1                $ 250 uA, fT far above 1 GHz
 xfn vcc inn fn vss npn13G2 Nx=1
-xrfp fp tfp vss rppd w=0.5u l=3.4u             $ 1.8 kohm drops 0.45 V, keeps the tail drain under 1.32 V
-xrfn fn tfn vss rppd w=0.5u l=3.4u
-xtfp tfp nbias vss vss sg13_lv_nmos w=10u l=0.5u $ unit tail
-xtfn tfn nbias vss vss sg13_lv_nmos w=10u l=0.5u
+xrfp fp vss vss rppd w=0.5u l=12.3u            $ 6.4 kohm, 250 uA at the 1.6 V of fp
+xrfn fn vss vss rppd w=0.5u l=12.3u
 
 * gain stage, about 0.8 V of swing at vcc
 xgp cn fp ge vss npn13G2v Nx=1                 $ high-voltage HBT, the off side sees up to 1.9 V of V_CE when fast
@@ -70,6 +70,6 @@ cwo out vss 40f
 xbd bd nbias vss vss sg13_lv_nmos w=1.34u l=0.5u        $ 25 uA a finger, width trimmed to xref's current density
 xbc nbias ibias bd vss sg13_lv_nmos w=1.7u l=0.5u       $ holds bd at the 0.29 V of ref in bias
 xbs ibias nbias vss rppd w=0.5u l=22.6u                 $ 11.6 kohm, 0.29 V at 25 uA
-xbdec nbias vss cap_cmim w=5u l=5u                      $ 40 fF beside 140 fF of tail gates
+xbdec nbias vss cap_cmim w=5u l=5u                      $ 40 fF beside 50 fF of tail gates
 cwib ibias vss 30f                                      $ current line from the bias cell
 .ends cml_to_cmos

@@ -62,13 +62,13 @@ xdump1 vcc vcc dumpmid vss npn13G2l Nx=4 le=2.5u
 xdump2 dumpmid dumpmid dump vss npn13G2l Nx=4 le=2.5u
 
 * emphasis slices, thermometer coded
-xslice1 txp txn empp empn tail bleedp bleedn e1 e1b vss nemp driver_slice
-xslice2 txp txn empp empn tail bleedp bleedn e2 e2b vss nemp driver_slice
-xslice3 txp txn empp empn tail bleedp bleedn e3 e3b vss nemp driver_slice
-xslice4 txp txn empp empn tail bleedp bleedn e4 e4b vss nemp driver_slice
-xslice5 txp txn empp empn tail bleedp bleedn e5 e5b vss nemp driver_slice
-xslice6 txp txn empp empn tail bleedp bleedn e6 e6b vss nemp driver_slice
-xslice7 txp txn empp empn tail bleedp bleedn e7 e7b vss nemp driver_slice
+xslice1 txp txn empp empn tail bleedp bleedn e1 e1b vcc vss nemp safe driver_slice
+xslice2 txp txn empp empn tail bleedp bleedn e2 e2b vcc vss nemp safe driver_slice
+xslice3 txp txn empp empn tail bleedp bleedn e3 e3b vcc vss nemp safe driver_slice
+xslice4 txp txn empp empn tail bleedp bleedn e4 e4b vcc vss nemp safe driver_slice
+xslice5 txp txn empp empn tail bleedp bleedn e5 e5b vcc vss nemp safe driver_slice
+xslice6 txp txn empp empn tail bleedp bleedn e6 e6b vcc vss nemp safe driver_slice
+xslice7 txp txn empp empn tail bleedp bleedn e7 e7b vcc vss nemp safe driver_slice
 
 * common-mode bleed
 * Each off slice sinks 1 mA from each pad here, close to the 1.25 mA a side that an on slice
@@ -84,6 +84,20 @@ xbleedn txn mid bleedn vss npn13G2v Nx=3 le=2.5u
 * V_CE on code-7 edges at 2.375 V (slow -40 C, fast 105 C) and 1.57 V at the fast corner.
 xbleedkp bleedp nmod vss vss sg13_lv_nmos w=10u l=0.5u m=4
 xbleedkn bleedn nmod vss vss sg13_lv_nmos w=10u l=0.5u m=4
+
+* safe state without the reference
+* With no tail current the emitters here would float a V_BE under bases that the unbiased
+* predriver leaves near 1.2 V, which puts 1.9 V of V_CE on the output cells under pads at vcc.
+* So while imod carries nothing, safe rises to 0.74 vcc and HV followers lift the main tail and
+* every slice emitter about 0.75 V under it, still under the 1.32 V of the LV units on them.
+* Once imod is up, xsafeoff holds safe near ground and the followers are off.
+xsafetop vcc safe vss rhigh w=0.5u l=95.6u            $ 260 kohm
+xsafebot safe vss vss rhigh w=0.5u l=272u              $ 740 kohm, 0.74 vcc for 2.5 uA; the followers draw no current from it
+xsafeoff safe imod vss vss sg13_hv_nmos w=200u l=0.45u ng=20   $ imod can be as low as 0.6 V, so a wide HV device sinks the 10 uA of xsafetop
+xliftt vcc safe tail vss sg13_hv_nmos w=4u l=0.45u     $ source follower, off in normal operation; it only meets leakage
+* The dump floats two small V_BE under vcc when no unit sinks, over the LV units' rating, so
+* safe also draws it down through the dump diodes.
+xdumpoff dump safe vss vss sg13_hv_nmos w=1u l=0.45u   $ about 0.1 mA at safe's level, off in normal operation
 
 * bias from imod and iemp
 * The DAC, its floor and the bleed keepers stand on nmod, whose gates never switch. The slices
@@ -140,7 +154,7 @@ cwe7b e7b vss 5f
 * small main pair, and its emitters ride on the higher base instead of swinging with both.
 * An on slice adds about the same current to the main tail through xcomp, so the DC level does
 * not move with the code, and an off slice sinks 1 mA a pad in the bleed pair.
-.subckt driver_slice txp txn empp empn tail bleedp bleedn on off vss nemp
+.subckt driver_slice txp txn empp empn tail bleedp bleedn on off vcc vss nemp safe
 * Nx=2 carries the 2.5 mA pulse at 60 % of ikf. Against Nx=3 it saves 19 fF a pad at code 0 and
 * 45 fF at code 7 behind the pad inductor. npn13G2v would take more V_CE but its 300 ohm of
 * collector resistance saturates it on emphasised edges.
@@ -161,6 +175,10 @@ xtailn en gate vss vss sg13_lv_nmos w=10u l=0.5u m=4
 xcomp tail gate vss vss sg13_lv_nmos w=9u l=0.5u m=2
 xpass nemp on gate vss sg13_hv_nmos w=1u l=0.45u
 xground gate off vss vss sg13_hv_nmos w=1u l=0.45u
+
+* lift without the reference
+xliftp vcc safe ep vss sg13_hv_nmos w=4u l=0.45u
+xliftn vcc safe en vss sg13_hv_nmos w=4u l=0.45u
 
 * bleed when off
 xbleedp bleedp rest vss vss sg13_lv_nmos w=10u l=0.5u m=4

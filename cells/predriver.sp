@@ -9,10 +9,18 @@
 * V_BE under vcc and the off side's V_CE over 1.6 V.
 xinp coln inp ptail vss npn13G2 Nx=4
 xinn colp inn ptail vss npn13G2 Nx=4
-* 6 mA. The 140 ohm drop keeps the unit drains near 0.65 V at tt and 0.4 V at slow and -40 C,
-* and is rppd, whose 170 ppm/K holds it over temperature (rsil left the tail 0.22 V at 105 C).
-xrtail ptail plow vss rppd w=4u l=1.88u
+* 6 mA. The cascode sets the unit drains near 0.6 V, and the 60 ohm drop keeps it out of
+* triode when the inputs sit low at the slow corner.
+xrtail ptail pcas vss rppd w=4u l=0.85u
 xtail plow nbias vss vss sg13_lv_nmos w=10u l=0.5u m=24
+
+* tail cascode
+* With no reference the input pair's emitters rest a small V_BE under inputs at vcc, which put
+* 1.89 V on the LV tail. The HV cascode takes that voltage. Its gate is the sinks' cascode bias,
+* and the bleed gives it a known V_GS when the tail carries nothing, so its source then stays
+* near 0.7 vcc - 0.75 V, under the LV rating.
+xcas pcas cascode plow vss sg13_hv_nmos w=600u l=0.45u ng=60   $ 10 uA/um keeps 0.4 V on the units at slow and -40 C
+xbleed plow vss vss rhigh w=0.5u l=18.4u      $ 50 kohm, 20 uA at 1 V, 0.3 % of the tail
 
 * loads, tapped at two thirds for the emphasis bases
 * 50 ohm at 6 mA gives 0.3 V a side for the main bases and 0.2 V at the tap. rppd keeps the

@@ -9,6 +9,7 @@ sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 import lane  # noqa: E402
 import startup  # noqa: E402
+from wachtel import soa  # noqa: E402
 
 VDD = 1.2
 EDGE = 20e-12
@@ -307,10 +308,32 @@ def test_the_iref_case_keeps_every_block_and_takes_the_reference_away_before_the
     rest = [line for line in lines if line.startswith("Rq8g")]
     assert len(rest) == 4 and all(line.split()[-1] == str(startup.REST_OHM) for line in rest)
     control = startup.iref_zero_control(lane.transient(10e-9, [], "x.raw"))
-    order = [control.index(line) for line in ("op", "alter @iref[dc] = 0", 'echo "iref_source = $&@iref[dc]"',
-                                               "run", "write x.raw")]
+    order = [control.index(line) for line in ("op", "alter @iref[dc] = 0", f'echo "{startup.REMOVED}"',
+                                               'echo "iref_source = $&@iref[dc]"', "run", "write x.raw")]
     assert order == sorted(order) and control.count("op") == 2
     assert control.index("op") < control.index("alter @iref[dc] = 0") < len(control) - control[::-1].index("op") - 1
+
+
+SOA_LINE = "Instance: q.xdrv.xmainp.qnpn13g2l Model: x |Vce|={:.2f} has exceeded Vce_max=1.6\n"
+
+
+def test_only_soa_lines_after_the_reference_is_taken_away_count():
+    log = (SOA_LINE.format(1.72) * 2 + f"{startup.REMOVED}\n" + SOA_LINE.format(1.9) * 3 + "No. of Data Rows : 9\n")
+    assert startup.soa_without_reference(log) == 3
+    clean = SOA_LINE.format(1.72) * 5 + f"{startup.REMOVED}\nNo. of Data Rows : 9\n"
+    assert startup.soa_without_reference(clean) == 0
+
+
+@pytest.mark.parametrize("log", [None, SOA_LINE.format(1.9) + "No. of Data Rows : 9\n",
+                                 f"{startup.REMOVED}\n{startup.REMOVED}\nNo. of Data Rows : 9\n"])
+def test_a_log_without_exactly_one_marker_fails(log):
+    with pytest.raises(startup.StartupError):
+        startup.soa_without_reference(log)
+
+
+def test_a_run_that_ends_before_its_analysis_after_the_marker_fails():
+    with pytest.raises(soa.SoaError):
+        startup.soa_without_reference("No. of Data Rows : 9\n" + f"{startup.REMOVED}\n" + SOA_LINE.format(1.9))
 
 
 @pytest.mark.parametrize("lines", [["R1 a 0 1k"], ["Iref vcc iref 100u", "Iref vcc iref 100u"]])
