@@ -160,6 +160,12 @@ def iref_zero_circuit(vbn, release, converters=None):
     for net in ("q8g0p", "q8g0n", "q8g1p", "q8g1n"):
         lines += [f"V{net} {net}_src 0 {{vcc}}", f"R{net} {net}_src {net} {REST_OHM}"]
     lines.append(f"Xfm q8g0p q8g0n q8g1p q8g1n {' '.join(lane.FINAL_MUX_CLOCKS)} dp dn vcc 0 ifm final_mux")
+
+    # Without node sets on the buffer cascodes, the predriver's tail and the driver's lift the
+    # deck found no operating point with the reference at tt, under gmin or source stepping.
+    vcc = spice.corner()["vcc"]
+    guesses = [f"v({buffer}.cg)={0.7 * vcc:.3f} v({buffer}.foot)=0.65" for buffer in ("xcbi", "xcbq", "xb2")]
+    lines.append(".nodeset " + " ".join(guesses + ["v(xpd.plow)=0.75", "v(xdrv.safe)=0"]))
     return lines + lane.output_stage(IREF_TERMINATION, IREF_MODULATION, 0.0)
 
 

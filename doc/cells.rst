@@ -30,8 +30,11 @@ block's, and no shared tail bias is left in the slice.
 
 A unit tail is one ``sg13_lv_nmos w=10u l=0.5u`` with its gate on ``nbias``, and it carries
 250 uA at 0.3 V or more of drain voltage. A tail of N units has ``m=N``. Its drain must stay
-under 1.32 V. The ``ibias`` port of a block rests near 0.83 V (0.29 V above ``nbias``), and an
-output with nothing on it rests at vcc.
+under 1.32 V, also while the reference is absent and the tail carries nothing. A follower
+therefore sinks into a resistor rather than a tail, and a pair whose inputs rest at vcc without
+the reference (clock buffers, c2b buffer, predriver) stands on an HV cascode with its gate at
+0.7 vcc (see *Clocking and start-up*, section Missing reference). The ``ibias`` port of a
+block rests near 0.83 V (0.29 V above ``nbias``), and an output with nothing on it rests at vcc.
 
 A block is one instance of a cell. The eight retimers, for example, are eight blocks, so a kick
 from one retimer's tails cannot reach another's. A composite cell is one block: ``cml_dff``,
@@ -50,8 +53,8 @@ irst, ils0-7    level_shift, reset and data                  25 uA each     2   
 irr, irt0-7     cml_dff, reset retimer and retimers          25 uA each     2             40 fF
 im4g0-3         cml_mux2 at 2 GHz                            25 uA each     3             40 fF
 im8g0-1         cml_mux2 at 4 GHz                            25 uA each     3             40 fF
-ic2c, ir2c      cml_to_cmos, clock and reset                 25 uA each     3             40 fF
-ifm             final_mux                                    200 uA         39            300 fF
+ic2c, ir2c      cml_to_cmos, clock and reset                 25 uA each     1             40 fF
+ifm             final_mux                                    200 uA         27            300 fF
 ipd             predriver, node nbias                        100 uA         25            600 fF
 imod            driver: modulation DAC, floor and keepers    100 uA                       1.4 pF
 iemp            driver: emphasis slices                      100 uA                       1.4 pF

@@ -34,8 +34,8 @@ two-stage buffer drives ``out``, in phase with ``inp``.
 Part                             Size                    Reason
 ===============================  ======================  ==============================================
 input followers                  npn13G2, one unit each  250 uA, fT far above 1 GHz
-follower leg resistors           rppd 1.8 kohm           drop 0.45 V, so the tail drain stays under
-                                                         1.32 V (1.25 V at the fast corner)
+follower pull-downs              rppd 6.4 kohm           250 uA at 1.6 V; an LV tail here rose to
+                                                         1.92 V of drain without the reference
 gain pair                        npn13G2v, one unit      the off side sees 1.8 to 1.9 V of V_CE, above
                                                          the 1.6 V of npn13G2
 gain loads                       rppd 2.7 kohm           0.78 V of swing at the 290 uA that a unit

@@ -116,7 +116,11 @@ emitter tie           HV NMOS 20u                             200 ohm, 50 mV at 
 compensation          2 x 9u units a slice                    DC shift 3.5 % or less from code 0 to 7
 bleed pair            npn13G2v Nx=3, 4 units a slice          1 mA a pad per off slice, V_CE up to 1.7 V
 bleed keepers         4 units on nmod a side                  1 mA a pad at every code
-predriver pair        npn13G2 Nx=4, 6 mA, 140 ohm rppd drop   0.3 V on 50 ohm, holds over temperature
+predriver pair        npn13G2 Nx=4, 6 mA, 60 ohm rppd drop    0.3 V on 50 ohm, holds over temperature
+predriver cascode     HV NMOS 600 um, gate at 0.7 vcc         tail under 1.32 V with no reference
+lift followers        HV NMOS 4 um from vcc, gate ``safe``    main tail and slice emitters at 0.74 vcc less
+                                                              a V_GS when imod is absent, off otherwise
+dump pull-down        HV NMOS 1 um, gate ``safe``             dump under 1.32 V with no reference
 predriver loads       rppd 20u wide, 33 + 17 ohm              tap at two thirds, 170 ppm/K
 main followers        npn13G2 Nx=8, 5 mA (rppd pull-down)     low V_BE for V_CE; slews 0.25 pF
 emphasis followers    npn13G2 Nx=8, 6 mA                      stiff slice bases at 8 GHz

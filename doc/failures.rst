@@ -941,3 +941,48 @@ Swing replica deck in minutes
 Threshold DAC step
    With the units at the reference's 5 um the step was 53.2 uA at tt, because the units' drains
    sit 1 V above the reference's. The units are now 4.7 um (50.3 uA at code 30).
+
+Safe state without the reference
+--------------------------------
+
+These entries belong to the mend of *Missing iref overstresses the output stage and the tails*.
+Figures come from the start-up bench's iref deck (schematic), either whole or stopped after its
+two operating points where that is said.
+
+Driver emitters lifted by diodes
+   The first lift hung a diode-connected npn13G2v from a node ``safe`` onto the main tail and
+   every slice emitter. ``safe`` came from a 175 kohm and 325 kohm rhigh divider (0.65 vcc),
+   held down in normal operation by a 2 um HV NMOS on ``imod``. In the deck's operating point
+   with the reference, ``imod`` sat at 0.62 V, where a 2 um device passes a few uA against the
+   14 uA of the divider's top, so ``safe`` stood at 1.08 V and the diodes would have conducted
+   in normal operation. Without the reference the divider sagged from 1.62 to 1.45 V under the
+   diodes' leakage, and the output cells kept 1.67 V (main) and 1.62 V (slices) of V_CE (tt,
+   operating points only). The lift is now a 4 um HV NMOS follower from vcc for each node, which
+   draws nothing from the divider, the divider is 1 Mohm, and a 200 um HV device holds ``safe``
+   down at any ``imod`` above 0.6 V.
+
+Lift level
+   The followers' V_GS at leakage current includes the body effect of sources near 1 V. With
+   1 um followers and ``safe`` at 0.71 vcc the main tail stood at 0.87 V (tt, 1.63 V of V_CE).
+   With 4 um followers at 0.82 vcc the fast corner put the slice emitters at 1.415 V, and their
+   LV keepers and tails at 107 % of their rating. At 0.74 vcc the tail and the slice emitters
+   sit at 1.21 and 1.25 V at fast, 1.00 and 1.07 V at tt and 0.92 and 1.01 V at slow, which is
+   1.36 to 1.50 V of V_CE with every LV device on them under 1.32 V.
+
+Buffer tails with a switched cascode gate
+   The first cascodes under the clock buffers, the c2b buffer and the predriver took their gate
+   from a divider that an HV NMOS grounded while a second HV NMOS on ``ibias`` saw no current.
+   In a deck of the bias cell and one clock buffer this worked (tail drain 0.46 V with the
+   reference, 0 V without), but the iref deck found no operating point with the reference
+   (singular matrix at the divider latches, true gmin stepping and source stepping failed), and
+   the clock path of the start-up runs needed optran at tt. The gate is now a plain 0.7 vcc
+   divider, and a 50 kohm bleed at the cascode's source gives it a known V_GS without the
+   reference, which keeps the LV drain near 0.93 V there (tt). The clock path then starts
+   without optran again.
+
+SOA lines of the operating point with the reference
+   The iref deck first solves with the reference and then takes it away. In that first point the
+   final mux inputs rest at vcc, so both main cells carry half the tail under pads at 2.30 V, and
+   at the fast corner they print 16 SOA lines at 1.72 V of V_CE. The 91 632 lines at fast before
+   the mend were the same 91 616 as at tt plus these. The bench now counts only the lines after
+   the reference is taken away.

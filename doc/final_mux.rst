@@ -73,8 +73,10 @@ Part                   Devices                        Current     Reason
 clock buffer pair      npn13G2 Nx=2                   3.9 mA      peak fT of Nx=2 lies at 3 to 6 mA
 clock buffer load      rppd 82 ohm                               0.31 V swing
 clock buffer drop      rppd 122 ohm                              tail drain under 1.32 V
-clock followers        npn13G2 Nx=1, 670 ohm drop     0.8 mA a    Q drives three clock pairs, 0.54 V drop keeps
-                                                      side        the tail drain under 1.32 V
+clock buffer cascode   HV NMOS 250 um, gate 0.7 vcc              holds the tail drain under 1.32 V with no
+                                                                 reference; 50 kohm bleed at its source
+clock followers        npn13G2 Nx=1, rppd 1.85 kohm   0.8 mA a    Q drives three clock pairs; a resistor and not
+                                                      side        a tail, which rose to 1.89 V without iref
 latch                  npn13G2 Nx=1, rppd 240 ohm     1.3 mA      0.3 V swing, 10 ps into the selector's bases
 selector data pairs    npn13G2 Nx=1                   3.2 mA      Nx=1 is at its fT peak at 3 mA
 selector clock pair    npn13G2 Nx=2                              40 mV less V_BE, so the tail keeps 0.36 V at
