@@ -181,49 +181,44 @@ iref there is no clock, the logic never leaves reset and no register can be read
 therefore a required input. What we must show on transistors is that the slice then sits in a
 safe state: no clock starts, the pads rest at vcc, and no device is over its rating.
 
+Without tail current every emitter rests a small V_BE under its base, and a CML input with no
+current behind it rests at vcc. Left alone, that put 1.90 V of V_CE on the output cells and up to
+1.92 V on the LV tails under followers (see *Design failures*, Missing iref). The cells now hold
+their devices by themselves:
+
+* Followers sink into resistors, not tails: 6.4 kohm under the cml_to_cmos input followers and
+  1.85 kohm under the final mux's clock followers. They keep their current without the
+  reference, and no MOS hangs under them.
+* The clock buffers, the c2b buffer and the predriver stand their LV tails on an HV NMOS cascode
+  whose gate is a 0.7 vcc divider. A 50 kohm bleed at the cascode's source gives it a known
+  V_GS when the tail carries nothing, so the LV drain then sits near 0.93 V (tt).
+* In cml_div2 a 5 uA bleed under every latch tail and 10 uA on the set reference give the
+  highest base a V_BE to drop, which keeps the tails near 1.08 V.
+* In the driver, the node ``safe`` rises to 0.74 vcc through a 1 Mohm divider while ``imod``
+  carries nothing. 4 um HV NMOS followers from vcc then lift the main tail and every slice
+  emitter to 1.0 to 1.1 V (tt), which leaves about 1.4 V of V_CE on the output cells under
+  pads at vcc and keeps the LV units on those nodes under 1.32 V. ``safe`` also pulls the DAC's
+  dump down through its diodes. With the reference, a 200 um HV NMOS on ``imod`` holds ``safe``
+  at a few mV and the followers stay off.
+
 The start-up bench checks this in a fourth run with iref at 0 A. The deck holds the clock path
 with both phases, the final mux with its inputs resting at vcc behind a latch load (where an
 unbiased CML output rests), the code shifters at the lane's codes and termination code 32, the
 predriver, the driver, the termination, the pad inductors and pads, the channel and the far end.
 The bench clocks keep running at the pins, and rst_n is released as in run 1. Newton, gmin and
 source stepping found no operating point with iref at 0 A from the deck's node sets, and the
-300 ns optran that followed left the pads 1 V and the far end 2.5 V off their DC level at t = 0. The deck therefore finds its operating point with the usual 100 uA, sets the
-source to 0 A (``alter``), solves again from there and starts the transient from that point,
-which runs to 14 ns after the release. The bench checks that the source really is 0 A in the run.
+300 ns optran that followed left the pads 1 V and the far end 2.5 V off their DC level at t = 0.
+The deck therefore finds its operating point with the usual 100 uA, sets the source to 0 A
+(``alter``), solves again from there and starts the transient from that point, which runs to
+14 ns after the release. The bench checks that the source really is 0 A in the run. The first
+operating point needs node sets on the cascode gates and sources, the predriver's tail and
+``safe``. Its inputs rest at vcc, which is no state of the slice in use (at fast it gives the
+output cells 1.72 V of V_CE), so only the SOA lines printed after the reference is taken away
+count.
 
 An edge counts when a clock crosses from one band to the other: -0.1 V to +0.1 V differentially
 for the CML clocks (c8i, c8q, c4, c2, c2b, c1), and the outer thirds of vdd for ck1, ck500,
 ck250 and word_clk. Ripple that stays inside the band counts as nothing.
 
-==========================  =========  =========  =========  ===========================================
-Figure (schematic)          tt         slow       fast       Meaning
-==========================  =========  =========  =========  ===========================================
-iref_zero_clock_edges       0          0          0          edges on any on-chip clock
-iref_zero_c8i_mvpp          17.7 mV    21.6 mV    14.3 mV    ripple at the I clock buffer's output
-iref_zero_bias_max_mv       60 mV      49 mV      102 mV     highest block bias node
-iref_zero_txp_v, _txn_v     2.49997 V  2.37477 V  2.62499 V  pads at the end of the run
-iref_zero_rxp_v, _rxn_v     2.49997 V  2.37477 V  2.62499 V  far-end pads
-iref_zero_pad_offset_mv     0.000 mV   0.000 mV   0.000 mV   largest txp - txn
-iref_zero_vcc_ma            32.7 mA    28.5 mA    37.7 mA    vcc current (followers and their resistors)
-iref_zero_soa_warnings      91 616     91 616     91 632     ngspice SOA lines
-iref_zero_mos_stress_pct    145 %      142 %      147 %      worst MOS pair against its rating
-==========================  =========  =========  =========  ===========================================
-
-No clock starts and the pads sit at vcc with no differential level, as intended. The slice is
-not in a safe state, though. Without tail current every node that a tail used to pull down rises
-towards one V_BE under its driving base:
-
-* the driver's two main cells and fourteen slice transistors sit at 1.90 V of V_CE against
-  1.6 V, which gives the SOA lines (all of them from these sixteen devices, at every time point);
-* the LV NMOS tails under an HBT emitter or follower rise to 1.86 to 1.92 V of V_DS against
-  1.32 V: both cml_to_cmos input follower tails (xtfp, xtfn), the final mux's tails (xmp, xmn),
-  the predriver's tail, and the tails of both clock buffers and the c2b buffer;
-* the cml_to_cmos gain stage tails, the CML divider tails and the driver's DAC units reach 1.34
-  to 1.38 V.
-
-In all, 31 of the deck's 643 MOS are over their rating at tt. The other corners are alike: the
-same sixteen HBTs give every SOA line, and the worst MOS is a cml_to_cmos follower tail at 1.88 V
-(slow) and 1.94 V (fast). The design-review fix of a
-required iref therefore holds only with a datasheet that forbids powering the slice without it,
-until the cells are changed so that no device passes its rating with the reference missing.
+RESULTS_TABLE
 

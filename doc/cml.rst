@@ -90,6 +90,11 @@ also while the clocks cross. A set taken straight from the 0.3 V reset would lea
 the clock crossing, and the clock-edge glitches of the reset line would reach the latches. The
 clock pairs get their clock through a 220 ohm drop, 0.11 V under the set level.
 
+Without the reference nothing draws on the set level, which then rose to within a small V_BE of
+vcc, and the latch tails stood at 1.35 to 1.36 V, over the LV rating. A 10 uA rhigh bleed on the
+set level and a 5 uA one under each latch tail (under 2 % of a unit) give the highest base a real
+V_BE, and the tails stay near 1.08 V at tt.
+
 The reset reaches the core through a retimer of two more latches on the divider's own clock. Both
 retimer latches are set directly by rstp, so ro asserts without a clock edge. That matters because
 the clock of every divider after the first stops while the divider before it is held. The release
