@@ -86,10 +86,9 @@ the driver bench 230 to 500, and the termination, pad and bias benches under 20.
 
 The driver rows are from the redesigned output stage behind the pad inductor, with no SOA line at
 any crossing. The other rows were run before every block took its own bias current and have not
-been run again since. The blocks bench at the slow process and -40 C, which is slow_cold with the
-output stage alone, adds two points outside the rows: the DC level moves 6.63 % from emphasis
-code 0 to 7, and the driver's real part is -2.07 mS at termination code 6 (``CORNER=slow python3
-benches/blocks.py --temp -40``).
+been run again since. The driver rows hold V_CE to the 1.6 V of the SOA check. The blocks bench
+holds the output cells to the 1.55 V of its own rows at the calibrated codes, and its results
+and those of the calibration decks are in the next section.
 
 ======================  ==================  =======================================  ===========  =================================================================
 Block                   Crossing            Figure                                   Met          Command
@@ -154,14 +153,147 @@ cml_to_cmos duty cycle  slow_cold           ck1 47.7 % (boundary bench)         
 cml_to_cmos duty cycle  fast_hot_low        ck1 49.3 % (boundary bench)              yes          ``CORNER=fast_hot_low python3 benches/boundary.py``
 cml_to_cmos duty cycle  slow_fast_passives  ck1 49.2 % (boundary bench)              yes          ``CORNER=slow_fast_passives python3 benches/boundary.py``
 cml_to_cmos duty cycle  fast_slow_passives  ck1 48.0 % (boundary bench)              yes          ``CORNER=fast_slow_passives python3 benches/boundary.py``
+replicas                slow_cold           trip 28 and 25/24, ratio 1.014/0.966     no           ``CORNER=slow_cold python3 benches/replicas.py``
+replicas                fast_hot_low        trip 33 and 33/32, ratio 1.008/1.003     yes          ``CORNER=fast_hot_low python3 benches/replicas.py``
+replicas                slow_fast_passives  trip 43 and 30/29, ratio 1.026/0.991     no           ``CORNER=slow_fast_passives python3 benches/replicas.py``
+replicas                fast_slow_passives  trip 17 and 27/25, ratio 0.994/0.993     yes          ``CORNER=fast_slow_passives python3 benches/replicas.py``
+comparator              slow_cold           offset under 0.13 mV, decision 3.90 ns   yes          ``CORNER=slow_cold python3 benches/replicas.py --comparator-only --transient``
+comparator              fast_hot_low        offset under 0.13 mV, decision 2.75 ns   yes          ``CORNER=fast_hot_low python3 benches/replicas.py --comparator-only --transient``
+comparator              slow_fast_passives  offset under 0.13 mV, decision 3.85 ns   yes          ``CORNER=slow_fast_passives python3 benches/replicas.py --comparator-only --transient``
+comparator              fast_slow_passives  offset under 0.13 mV, decision 2.72 ns   yes          ``CORNER=fast_slow_passives python3 benches/replicas.py --comparator-only --transient``
+blocks bench            slow_cold           14 SOA, slice 1.601 V, DC 6.76 %         no           ``CORNER=slow_cold python3 benches/blocks.py``
+blocks bench            fast_hot_low        boost 6.999 dB, slice 1.558 V            no           ``CORNER=fast_hot_low python3 benches/blocks.py``
+blocks bench            slow_fast_passives  boost 6.856 dB, slice 1.561 V            no           ``CORNER=slow_fast_passives python3 benches/blocks.py``
+blocks bench            fast_slow_passives  slice 1.565 V                            no           ``CORNER=fast_slow_passives python3 benches/blocks.py``
 ======================  ==================  =======================================  ===========  =================================================================
+
+Calibration and the output stage
+--------------------------------
+
+The replica deck, the comparator deck and the blocks bench ran once at each crossing at commit
+856823e, whose driver and predriver carry the safe state without the reference (schematic with
+the estimated wire loads, outside sign-off). Both decks also run the other end of the
+temperature range at the crossing's process and supplies, so each of their runs gives two
+points. The blocks bench calibrates at the crossing's own point, which is a corner of the
+calibration box, so it takes the point from the replica decks there alone.
+
+The replicas have no row of their own. We count them as met when every trip code leaves room
+for an offset of two steps at both ends of the code range, and when eight times the swing
+replica's current stays within 1.5 % of the driver's differential current at DAC code 32, as
+the replicas page holds them at the locked corners. The comparator is met when its offset stays
+under the transient ramp's resolution and it decides well inside the 28 ns that the logic
+leaves before it samples.
+
+These are the replica points, from ``CORNER=NAME python3 benches/replicas.py`` (live
+termination code 26 for the loads, threshold code 30). The steps are the comparator input's
+step at the trip, the smaller of emphasis codes 0 and 7 for the swing. The crossing's own
+temperature comes first.
+
+==================  =====  =========  =========  =========  ==========  ==========  ==========  ===========
+Crossing            Temp.  Term trip  Term room  Term       Swing trip  Swing room  Swing       8 x I_rep /
+                                      low/high   step, mV   e0/e7       (fewest)    step, mV    I_mod e0/e7
+==================  =====  =========  =========  =========  ==========  ==========  ==========  ===========
+slow_cold           -40 C  28         26/33      10.88      25/24       22          8.85        1.014/0.966
+slow_cold           105 C  58         56/3       7.59       30/29       27          12.87       1.024/1.001
+fast_hot_low        105 C  33         31/28      10.52      33/32       27          6.77        1.008/1.003
+fast_hot_low        -40 C  10         8/51       15.64      29/27       25          6.74        0.994/0.988
+slow_fast_passives  105 C  43         41/17      9.28       30/29       27          10.96       1.026/0.991
+slow_fast_passives  -40 C  19         17/41      13.65      24/24       21          10.86       1.008/0.977
+fast_slow_passives  -40 C  17         15/44      13.54      27/25       23          8.34        0.994/0.993
+fast_slow_passives  105 C  45         43/16      8.90       31/29       27          12.40       1.000/1.012
+==================  =====  =========  =========  =========  ==========  ==========  ==========  ===========
+
+Every trip code lies inside the range with room at both ends. The fewest codes are the 3 towards
+code 63 at slow_cold's 105 C point, which is exactly the slow corner, where the replica sink's
+5.7 % raised the trip code to 58. The ratio leaves 1.5 % at slow_cold (0.966 at emphasis code 7,
+the same point as slow -40 C on the replicas page) and at slow_fast_passives (1.026 at emphasis
+code 0 at 105 C and 0.977 at emphasis code 7 at -40 C). The cause is the one of the locked
+corners: the driver's own current moves with the emphasis code, because its bleed and emphasis
+sinks sit at 0.2 to 0.3 V of drain, and the replica copies only the step at tt. The blocks bench
+below still holds the swing within 5 % at both crossings. The smallest swing step is 6.74 mV at
+fast_hot_low's -40 C point and 6.77 mV at its own point, so two steps are 13.5 mV against the
+comparator's 3-sigma offset of 13.1 mV (12.7 mV at DC), a little less room than the 6.95 mV of
+the fast corner.
+
+``CORNER=NAME python3 benches/replicas.py --comparator-only --transient`` runs the comparator's
+DC deck and its transient deck (under Gear with a 0.1 ns cap) at the same points. The DC offset
+came out under 0.001 mV and the decision offset at 0.125 mV, the ramp's resolution, at every
+point. The decision came 3.90 and 4.52 ns after the clock at slow_cold (-40 and 105 C), 2.75 and
+2.49 ns at fast_hot_low (105 and -40 C), 3.85 and 3.23 ns at slow_fast_passives and 2.72 and
+3.39 ns at fast_slow_passives, against the 28 ns before the logic samples. No transient stopped
+on its time step. The replica runs took 67 to 158 CPU s and the comparator runs 165 to 207 CPU s,
+each for both points, nearly all of the latter in the transient deck (75 to 114 CPU s a point).
+
+The blocks bench, ``CORNER=NAME python3 benches/blocks.py``, gave these figures. The limit is
+that of the row that reads the figure, and the rows without a limit are read by none.
+
+=================================  ===========  ============  ============  ==================  ==================
+Figure                             Limit        slow_cold     fast_hot_low  slow_fast_passives  fast_slow_passives
+=================================  ===========  ============  ============  ==================  ==================
+``termination_code_calibrated``                 28            33            43                  17
+DAC code e0/e7                                  25/24         34/32         31/29               26/25
+``term_ohm``                       46 to 54     47.9 to 53.8  47.5 to 50.2  48.2 to 53.2        47.8 to 49.7
+``swing_err_pct`` e0, e7           max 5        0.68, 4.42    0.16, 0.44    2.08, 0.69          2.77, 3.76
+``swing_mvppd``                    min 500      651.5         650.4         638.8               667.3
+``boost_max_db``                   min 7        8.103         6.999         6.856               8.079
+``boost_step_min_db``              min 0.1      0.783         0.712         0.710               0.787
+``dc_shift_pct``                   max 5        6.760         2.907         4.896               3.297
+``return_loss_db``                 min 8        11.12         13.69         11.91               12.94
+``return_loss_db_all_codes``                    6.43          7.76          7.26                10.25
+``driver_real_ms``                 min -2       -2.026        -1.655        -1.767              -1.578
+``behind_ff_calibrated``                        392.6         339.9         383.5               342.2
+``pad_ff``                                      159.9         143.8         143.8               159.4
+``soa_warnings``                   max 0        14            0             0                   0
+``main_vce_max_v``                 max 1.55     1.476         1.522         1.519               1.441
+``slice_vce_max_v``                max 1.55     1.601         1.558         1.561               1.565
+``main_vbc_max_v``                              0.420         0.142         0.139               0.493
+``main_tail_min_v``                min 0.4      0.427         0.461         0.444               0.714
+``cpu_s``                                       216           342           320                 320
+=================================  ===========  ============  ============  ==================  ==================
+
+At every crossing both trackers of each loop ended on the same code, data was enabled, and no
+fault was raised. The termination holds 46 to 54 ohm and the swing its 5 %, with the least room
+at slow_cold (53.8 ohm at the low pad and 4.42 % at emphasis code 7). The launch swing, the
+boost step, the return loss at the calibrated code and the main cells' V_CE and tail hold
+everywhere. These rows miss:
+
+- ``output_vce_slice``: the emphasis slices reach 1.558 to 1.601 V against 1.55 V at every
+  crossing, worst at emphasis code 7 with the inductor at Q 5. At slow_cold the slices read
+  1.595 V at the nominal inductor, 1.567 V already at emphasis code 1, and the slice emitters
+  sit at 0.278 V.
+- ``output_stage_soa``: at slow_cold the Q 5 run passes 1.6 V, and ngspice prints 14 SOA lines.
+- ``boost_range``: 6.999 dB at fast_hot_low (DAC code 34) and 6.856 dB at slow_fast_passives
+  (DAC code 31) against 7 dB, both at 105 C and 2.375 V.
+- ``dc_level``: 6.76 % at slow_cold, against 6.63 % at the same point before the calibration
+  was built.
+- ``driver_real_part``: -2.026 mS at slow_cold at termination code 6 and emphasis code 7. At the
+  calibrated code it is -1.84 mS.
+
+Every miss lies in the driver and the predriver, which carry the safe-state changes, so neither
+cell was edited here. To see what those changes did, we ran the same bench on copies of the tree
+with cells from commit 304afcb, which comes before them. At slow_fast_passives, with both cells
+from 304afcb, every figure stayed within 0.02 dB of boost and 3 mV of V_CE (boost 6.870 dB,
+slices 1.563 V), so the misses there predate the change. At slow_cold, with both cells from
+304afcb, the slices read 1.585 V with no SOA line and the DC level moved 6.19 %. With only the
+predriver from 304afcb and the present driver, the figures were the same within 0.1 mV of V_CE
+and 0.01 dB of boost. So the predriver's cascoded tail lowers the slice emitters on emphasised
+edges from 0.292 to 0.278 V at slow_cold, adds about 17 mV to their V_CE and brings the 14 SOA
+lines, and it moves the DC level from 6.19 to 6.76 %. The slices' V_CE over 1.55 V, the DC level
+over 5 % and the driver's real part (-2.03 mS in all three runs) miss at slow_cold without the
+change too. The copies are not committed. Each ran ``CORNER=NAME python3 benches/blocks.py``
+(schematic), at 238 and 283 CPU s at slow_cold and 367 CPU s at slow_fast_passives.
+
+With emphasis code 7 at termination code 6, slow_fast_passives also gave 672 fF and +16.4 mS
+behind the inductor, far from every other case. No row reads that code, and the point has not
+been looked into.
 
 Open points
 -----------
 
-The output stage is to be redesigned, so its crossing failures are recorded here and not mended.
-At slow_cold the emphasis slices reach 1.64 V of V_CE with 15 warnings, and the main tail falls
-under 0.4 V at three of the crossings (0.34, 0.37 and 0.35 V).
+Before its redesign the output stage put 1.64 V on the emphasis slices at slow_cold and left the
+main tail under 0.4 V at three crossings. The redesigned stage keeps the tail at 0.43 to 0.71 V
+in the blocks bench, but the slices pass their 1.55 V at every crossing, and the boost and DC
+level miss where the table above shows. These are not mended.
 
 At fast_slow_passives the second ``cml_div2`` reaches 1.61 V of V_CE for about 3 ps in its reset
 retiming latches, right after the release, and a latch pass gate of ``cmos_mux2`` sees 1.38 V

@@ -639,8 +639,23 @@ Output stage and cml_div2 at the crossings (open)
    The main tail of the driver falls to 0.37 V at fast_hot_low and 0.35 V at
    slow_fast_passives, under the 0.4 V target, besides the slices' 1.64 V at slow_cold. At
    fast_slow_passives the reset retiming latches of the second cml_div2 reach 1.61 V of V_CE
-   for about 3 ps after the release (6 warnings). The output stage is to be redesigned, and
-   neither has been mended.
+   for about 3 ps after the release (6 warnings). The redesigned output stage keeps the main
+   tail at 0.43 to 0.71 V at the crossings (next entry). The cml_div2 case has not been mended.
+
+Output stage at the crossings after its redesign (open)
+   The blocks bench at the calibrated codes puts 1.558 to 1.601 V of V_CE on the emphasis
+   slices at the four crossings, against the 1.55 V of output_vce_slice, worst at emphasis
+   code 7 with the inductor at Q 5. At slow_cold that run passes 1.6 V and prints 14 SOA lines,
+   the slices already read 1.567 V at emphasis code 1, the DC level moves 6.76 % and the
+   driver's real part is -2.03 mS at termination code 6. The boost falls to 6.999 dB at
+   fast_hot_low and 6.856 dB at slow_fast_passives, both at 105 C and 2.375 V, where the slow
+   corner also has its least boost (7.18 dB). The driver and predriver from before the safe
+   state without the reference gave the same figures at slow_fast_passives. At slow_cold the
+   predriver's cascoded tail of that change lowers the slice emitters from 0.292 to 0.278 V on
+   emphasised edges: with the older predriver the slices read 1.585 V with no SOA line and the
+   DC level moves 6.19 %, so the change adds the SOA lines but the other misses predate it. The
+   cells are not changed here, because their safe-state changes are still being checked at the
+   locked corners.
 
 Late cmos_mux2 falling edges at slow and cold (open)
    In the cmos_blocks bench at slow_cold some falling edges at the cmos_mux2 output come 90 ps
@@ -930,6 +945,10 @@ Driver current with the emphasis code (open)
    driver: headroom for those sinks, so that the slices' current does not depend on the base
    levels. Until then, calibration at the slow corner's ends or fast 105 C can miss the swing by 2
    to 3 % at the emphasis codes named.
+
+   The crossings add two such points: at slow_fast_passives the replica reads 1.026 at code 0,
+   and 0.977 at code 7 with its process and supplies at -40 C. The calibrated swing holds there
+   (2.08 % at worst, blocks bench).
 
 Swing replica deck in minutes
    Stepping the codes with alter and op took over 10 CPU minutes for 256 operating points of
