@@ -312,7 +312,6 @@ tt 105 C                        376           106
 mismatch sample  79 to 97       37 to 60      29 to 43
 ===============  =============  ============  =========================
 
-BEFORE_SAME_LOAD
 
 At tt 27 C the calibration's two points cost about 70 CPU s each: the swing replica 33 to 39 s,
 the three pad runs 26 to 42 s, the termination replica 4 to 9 s, the legs and the comparator's
