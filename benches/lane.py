@@ -15,6 +15,7 @@ import numpy as np  # noqa: E402
 
 import bias_cell  # noqa: E402
 import calibrate  # noqa: E402
+import link as link_bench  # noqa: E402
 from wachtel import edge_timing as edges  # noqa: E402
 import mux4  # noqa: E402
 from wachtel import bit_order, bits, eye, farend, margin, power, prbs, spice, stress  # noqa: E402
@@ -33,9 +34,9 @@ SLICE = "xtx"
 # deck sections that the bench fills, beside the corner and the cells
 FILLS = ("options", "data sources", "codes", "node sets", "analysis")
 
-# The termination and modulation codes are the ones that the logic finds on the calibration
-# model at the corner. The emphasis stays at the top code until the link model picks the best one.
-EMPHASIS = 7
+# The emphasis code is the link model's best one at the corner, and the termination and modulation
+# codes are those that the logic finds there on the calibration model. The energy is read at the
+# top emphasis code, so the emphasis moves there after the compared bits where the best code is lower.
 ENERGY_EMPHASIS = 7
 TERM = [f"c{bit}" for bit in range(6)]
 MOD = [f"m{bit}" for bit in range(6)]
@@ -325,8 +326,9 @@ def data_section(sent, start, frames):
     return lines
 
 
-def code_section(termination, modulation, switch_time, step_time=None):
+def code_section(termination, modulation, switch_time, step_time=None, emphasis=ENERGY_EMPHASIS):
     """The slice's code inputs at vdd level. With step_time the modulation code steps by MODULATION_STEP there.
+    The emphasis code moves to ENERGY_EMPHASIS at switch_time.
 
     The trial codes rest at the live ones and the threshold at its reset value, as between decisions.
     """
@@ -334,7 +336,7 @@ def code_section(termination, modulation, switch_time, step_time=None):
     held = lambda values: (values, values, 0)
     codes = {"term_code": (code_bits(termination, 6), code_bits(termination, 6), switch_time),
              "mod_code": (code_bits(modulation, 6), code_bits(stepped, 6), step_time or 0),
-             "emph_on": (thermometer(EMPHASIS), thermometer(ENERGY_EMPHASIS), switch_time),
+             "emph_on": (thermometer(emphasis), thermometer(ENERGY_EMPHASIS), switch_time),
              "term_trial": held(code_bits(termination, 6)),
              "mod_trial": held(code_bits(modulation, 6)),
              "thr_code": held(code_bits(calibrate.THRESHOLD, 6))}
@@ -345,10 +347,10 @@ def code_section(termination, modulation, switch_time, step_time=None):
     return lines
 
 
-def lane_nodesets(vbn, converters, termination, modulation):
+def lane_nodesets(vbn, converters, termination, modulation, emphasis=ENERGY_EMPHASIS):
     """Every node set of the lane deck, on the slice's nodes."""
     starting = {"term_code": code_bits(termination, 6), "mod_code": code_bits(modulation, 6),
-                "emph_on": thermometer(EMPHASIS), "term_trial": code_bits(termination, 6),
+                "emph_on": thermometer(emphasis), "term_trial": code_bits(termination, 6),
                 "mod_trial": code_bits(modulation, 6), "thr_code": code_bits(calibrate.THRESHOLD, 6)}
     lines = [reset_nodesets(vbn, slice_net), bias_nodesets(vbn, slice_net), *divider_nodesets(slice_net),
              *converter_nodesets(converters, slice_net), *comparator_nodesets(slice_net),
@@ -358,14 +360,14 @@ def lane_nodesets(vbn, converters, termination, modulation):
     return lines
 
 
-def output_stage(termination, modulation, switch_time, step_time=None):
+def output_stage(termination, modulation, switch_time, step_time=None, emphasis=ENERGY_EMPHASIS):
     """Code shifters, predriver, driver and termination from dp, dn to stp, stn, the pad inductors and pads on
     txp, txn, then the channel and far end. With step_time the modulation code steps by MODULATION_STEP there."""
     # emphasis moves to the top code for the energy window
     lines = code_lines(TERM, code_bits(termination, 6), code_bits(termination, 6), switch_time)
     stepped = modulation + (MODULATION_STEP if step_time is not None else 0)
     lines += code_lines(MOD, code_bits(modulation, 6), code_bits(stepped, 6), step_time or 0)
-    lines += code_lines(EMPH, thermometer(EMPHASIS), thermometer(ENERGY_EMPHASIS), switch_time)
+    lines += code_lines(EMPH, thermometer(emphasis), thermometer(ENERGY_EMPHASIS), switch_time)
     true, false = " ".join(EMPH), " ".join(name + "b" for name in EMPH)
     mod_true, mod_false = " ".join(MOD), " ".join(name + "b" for name in MOD)
     lines += [f"Xpd dp dn mainp mainn empp empn {true} {false} vcc 0 ipd predriver",
@@ -808,6 +810,16 @@ def check_bias_value(found, target):
     return found
 
 
+def model_figures(modelled, lane):
+    """The link model's far-end eye beside the lane's, both read by farend.analyse, and how far apart they are."""
+    if modelled.bits != lane.bits:
+        raise LaneError(f"the model compared {modelled.bits} bits and the lane {lane.bits}")
+    return {"model_eye_height_mv": modelled.eye.height * 1e3, "model_eye_width_ui": modelled.eye.width,
+            "model_errors": modelled.errors,
+            "model_height_err_pct": link_bench.agreement_pct(modelled.eye.height, lane.eye.height),
+            "model_width_err_pct": link_bench.agreement_pct(modelled.eye.width, lane.eye.width)}
+
+
 def inner(names):
     """Save names of the slice's own nodes."""
     return " ".join(f"v({slice_net(name)})" for name in names.split())
@@ -830,11 +842,19 @@ def main():
     vbn = bias_operating_point(folder)
     found = calibrate.codes(folder, calibrate.header_for, corner["temp"], corner["vcc"])
     calibrate.report(found)
-    calibrated = found[EMPHASIS]
+    calibrated = found[ENERGY_EMPHASIS]
     if not calibrated["data_en"] or calibrated["term_fault"] or calibrated["swing_fault"]:
         raise LaneError(f"bring-up ended with data_en {calibrated['data_en']}, term_fault {calibrated['term_fault']} "
                         f"and swing_fault {calibrated['swing_fault']}")
-    termination, modulation = calibrated["term_code"], calibrated["mod_code"]
+
+    # link model at the same codes, its best emphasis code and its far-end eye there
+    frames = LATENCY_FRAMES + COMPARED // 16 + 10
+    sent = prbs.prbs7(16 * frames)
+    chosen = link_bench.lane_point(folder, found, sent)
+    emphasis, termination, modulation = chosen["emphasis"], chosen["term_code"], chosen["mod_code"]
+    modelled = chosen["eye"]
+    print(f"link model: emphasis code {emphasis}, termination {termination}, modulation {modulation}; far end "
+          f"{modelled.eye.height * 1e3:.1f} mV, {modelled.eye.width:.3f} UI, {modelled.errors} errors", file=sys.stderr)
 
     # the 4:1 stages and CMOS dividers at this corner, for the energy and the source timing
     stage = mux4.measure(MUX4_BITS)
@@ -844,11 +864,9 @@ def main():
                                                      lambda where, solver: first_clock_edge(where, vbn, solver),
                                                      args.solver)
     start = rising[SOURCE_FRAME] + stage["arrival_ps"] * 1e-12
-    frames = LATENCY_FRAMES + COMPARED // 16 + 10
-    sent = prbs.prbs7(16 * frames)
     compare_begin = start + LATENCY_FRAMES * FRAME
     compare_end = compare_begin + (COMPARED + 4) * UI
-    switch_time = compare_end if EMPHASIS != ENERGY_EMPHASIS else compare_begin
+    switch_time = compare_end if emphasis != ENERGY_EMPHASIS else compare_begin
     energy_begin = max(switch_time + ENERGY_SETTLE, compare_begin)
     energy_end = energy_begin + ENERGY_WINDOW
     stop = max(compare_end, energy_end) + 0.2e-9
@@ -860,8 +878,8 @@ def main():
     cells_text = "\n".join([stress.netlist_text(CELLS), SLICE_CELL.read_text(), CHANNEL.read_text()])
     values = lane_parameters(start)
     fills = {"data sources": data_section(sent, start, frames),
-             "codes": code_section(termination, modulation, switch_time, step_time),
-             "node sets": lane_nodesets(vbn, solution, termination, modulation)}
+             "codes": code_section(termination, modulation, switch_time, step_time, emphasis),
+             "node sets": lane_nodesets(vbn, solution, termination, modulation, emphasis)}
     saves = [".save v(rxp) v(rxn) v(txp) v(txn) " + inner("stp stn")
              + " i(vvcc) i(vvdd) i(vvdd_div) i(vvcc_c2c) v(ck1) v(word_clk) "
              + inner("dp dn c2bp c2bn c4p c4n c8ip c8in q8g0p q8g0n q8g1p q8g1n l0p l0n q2g0p q2g0n q4g0p q4g0n d2g0")
@@ -900,7 +918,7 @@ def main():
         np.savez_compressed(args.keep, time=time, far=far, start=result.start, lag=result.lag)
     if args.eye:
         eye.plot(args.eye, time, far, UI, result.start, result.bits, result.eye,
-                 title=f"far end, {corner['name']}, emphasis code {EMPHASIS} (schematic lane)")
+                 title=f"far end, {corner['name']}, emphasis code {emphasis} (schematic lane)")
 
     # energy at the top emphasis code, with the 4:1 stages and CMOS dividers from the mux4 deck
     supplies = {"vvcc": "vcc", "vvdd": "vdd", "vvdd_div": "vdd", "vvcc_c2c": "vcc"}
@@ -925,7 +943,8 @@ def main():
         "mux4_errors": stage["errors"], "final_launch_early_ps": early * 1e12, "final_launch_late_ps": late * 1e12,
         "vbn_start_v": vbn_start, "bias_start_offset_mv": bias_offset * 1e3, "cpu_s": cpu,
         "cpu_s_per_bit": cpu / result.bits, "modulation_step_bit": MODULATION_STEP_AT * COMPARED,
-        "termination_code": termination, "modulation_code": modulation,
+        "termination_code": termination, "modulation_code": modulation, "emphasis_code": emphasis,
+        **model_figures(modelled, result),
         "sparse_fallbacks": [clock_solver, lane_solver].count(FALLBACK_SOLVER) if args.solver == LANE_SOLVER else 0,
     }
     for name, value in figures.items():
@@ -936,6 +955,7 @@ if __name__ == "__main__":
     try:
         main()
     except (LaneError, calibrate.CalibrateError, spice.SimulationError, bits.AlignmentError, edges.EdgeError, stress.NetlistError,
-            margin.MarginError, ValueError, FileNotFoundError) as problem:
+            margin.MarginError, link_bench.LinkBenchError, link_bench.blocks.BlocksError, link_bench.cal.CalibrationError,
+            link_bench.ui_width.MeasurementError, ValueError, FileNotFoundError) as problem:
         print(f"lane failed: {problem}", file=sys.stderr)
         sys.exit(1)

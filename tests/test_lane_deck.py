@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 import lane  # noqa: E402
-from wachtel import prbs, stress  # noqa: E402
+from wachtel import eye, farend, prbs, stress  # noqa: E402
 
 HEADER = ["* test header", ".param vdd=1.2 vcc=2.5"]
 SOLUTION = {f"{instance}.{node}": 0.5 for instance in lane.CONVERTERS for node in lane.CONVERTER_NODES}
@@ -159,3 +159,41 @@ def test_the_calibration_node_sets_follow_the_reference():
     assert float(sets["v(xtx.iswe)"]) == pytest.approx(0.5 + lane.SHIFT)
     assert float(sets["v(xtx.xswr.nmod)"]) == pytest.approx(0.5)
     assert float(sets["v(xtx.swload)"]) == pytest.approx(vcc - lane.REPLICA_DROP)
+
+
+def test_a_lower_emphasis_code_moves_to_the_top_code_at_the_switch():
+    codes = lane.code_section(29, 26, 5e-9, 6e-9, emphasis=4)
+    level = {line.split()[1]: line.split(None, 3)[3] for line in codes}
+    assert [level[f"emph_on{bit}"] for bit in range(4)] == ["{vdd}"] * 4
+    assert [level[f"emph_on{bit}"] for bit in range(4, 7)] == ["PWL(0 0 5.0000e-09 0 5.1000e-09 {vdd})"] * 3
+    assert lane.code_section(29, 26, 5e-9, 6e-9) == lane.code_section(29, 26, 5e-9, 6e-9, emphasis=7)
+
+
+def test_the_emphasis_latches_start_in_the_state_of_the_lane_code():
+    text = " ".join(lane.lane_nodesets(0.5429, SOLUTION, 29, 26, emphasis=4))
+    vcc = lane.spice.corner()["vcc"]
+    assert f"v(xtx.e4)={vcc:g}" in text and "v(xtx.e5)=0 " in text
+    assert "v(xtx.xse4.lb)=0 " in text and f"v(xtx.xse5.lb)={vcc:g}" in text
+
+
+def far_end(height, width, bits=256):
+    return farend.FarEnd(0, 0, bits, 0, 0.0, eye.Eye(height, width, 0.0))
+
+
+def test_model_figures_in_both_orders():
+    high = lane.model_figures(far_end(0.30, 0.90), far_end(0.25, 0.80))
+    assert high["model_height_err_pct"] == pytest.approx(20.0)
+    assert high["model_width_err_pct"] == pytest.approx(12.5)
+    assert high["model_eye_height_mv"] == pytest.approx(300.0) and high["model_eye_width_ui"] == 0.90
+    low = lane.model_figures(far_end(0.25, 0.80), far_end(0.30, 0.90))
+    assert low["model_height_err_pct"] == pytest.approx(100 * 0.05 / 0.30)
+    assert low["model_width_err_pct"] == pytest.approx(100 * 0.10 / 0.90)
+
+
+def test_model_figures_refuse_a_closed_eye_or_other_bits():
+    with pytest.raises(lane.link_bench.LinkBenchError):
+        lane.model_figures(far_end(0.30, 0.90), far_end(-0.01, 0.0))
+    with pytest.raises(lane.link_bench.LinkBenchError):
+        lane.model_figures(far_end(float("nan"), 0.90), far_end(0.25, 0.80))
+    with pytest.raises(lane.LaneError):
+        lane.model_figures(far_end(0.30, 0.90, bits=128), far_end(0.25, 0.80))
