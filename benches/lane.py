@@ -59,6 +59,9 @@ SHIFT = 0.29               # a block's ibias above its nbias
 PMOS_GATE_DROP = 1.22      # vcc to the bias cell's PMOS gate at tt
 HV_DIODE = 0.93            # irep and ithr on their HV diodes at tt
 REPLICA_DROP = 0.56        # vcc to the swing replica's and threshold's load nodes at tt
+CASCODED = ("clock_buffer", "cml_buffer")   # cells with an HV cascode on their LV tail
+CASCODE_GATE = 0.7         # the cascode gate's divider, a fraction of vcc
+CASCODE_FOOT = 0.7         # the LV tail's drain under the cascode at tt
 RESET_NETS = ["rst_n", "rst1_n", "ck1", "ck500", "ck250", "word_clk", "rs500", "rs250", "rs125"]
 DIVIDERS = ["xcd500", "xcd250", "xcd125"]
 CONVERTERS = ["xc2c", "xr2c"]
@@ -316,6 +319,17 @@ def calibration_nodesets(vbn, net=str):
     return [".nodeset " + " ".join(f"v({net(node)})={level:.4f}" for node, level in levels.items())]
 
 
+def cascode_nodesets(net=str, instances=None):
+    """Each buffer's tail cascode with its gate at the divider's level and its foot near its level at tt."""
+    # With the cascodes in both the clock and the CML buffers, Newton, both gmin steppings and source
+    # stepping failed on the whole lane at tt under KLU and Sparse 1.3, though the lane found its
+    # operating point with either kind alone. With these node sets true gmin stepping found it again.
+    vcc = spice.corner()["vcc"]
+    instances = slice_instances(CASCODED) if instances is None else instances
+    return [".nodeset " + " ".join(f"v({net(f'{instance}.{node}')})={level:.4g}" for instance in instances
+                                   for node, level in (("cg", CASCODE_GATE * vcc), ("foot", CASCODE_FOOT)))]
+
+
 def data_section(sent, start, frames):
     """Sixteen 1 Gb/s sources behind a CMOS gate's output resistance, carrying sent in the line's bit order."""
     order = bit_order.line_slots()
@@ -353,7 +367,7 @@ def lane_nodesets(vbn, converters, termination, modulation, emphasis=ENERGY_EMPH
                 "emph_on": thermometer(emphasis), "term_trial": code_bits(termination, 6),
                 "mod_trial": code_bits(modulation, 6), "thr_code": code_bits(calibrate.THRESHOLD, 6)}
     lines = [reset_nodesets(vbn, slice_net), bias_nodesets(vbn, slice_net), *divider_nodesets(slice_net),
-             *converter_nodesets(converters, slice_net), *comparator_nodesets(slice_net),
+             *converter_nodesets(converters, slice_net), *comparator_nodesets(slice_net), *cascode_nodesets(slice_net),
              *calibration_nodesets(vbn, slice_net)]
     for port, values in starting.items():
         lines += code_nodesets(CODE_PORTS[port], values, slice_net)
@@ -586,6 +600,16 @@ def slice_block_nodes(path=SLICE_CELL):
     if not body:
         raise LaneError(f"{Path(path).name} defines no subcircuit slice")
     return [f"{SLICE}.{node}" for node in bias_cell.block_nodes(body.group(1).splitlines())]
+
+
+def slice_instances(cells, path=SLICE_CELL):
+    """Names of the slice's instances of the given cells, in the order placed."""
+    text = re.sub(r"\n\+", " ", Path(path).read_text())
+    found = [line.split()[0].lower() for line in text.splitlines()
+             if line[:1] in ("x", "X") and line.split()[-1].lower() in cells]
+    if not found:
+        raise LaneError(f"{Path(path).name} places no {' or '.join(cells)}")
+    return found
 
 
 SLICE_PORTS = slice_ports()

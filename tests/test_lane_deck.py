@@ -197,3 +197,23 @@ def test_model_figures_refuse_a_closed_eye_or_other_bits():
         lane.model_figures(far_end(float("nan"), 0.90), far_end(0.25, 0.80))
     with pytest.raises(lane.LaneError):
         lane.model_figures(far_end(0.30, 0.90, bits=128), far_end(0.25, 0.80))
+
+
+def test_every_buffer_cascode_gets_its_gate_and_foot_set():
+    assert lane.slice_instances(lane.CASCODED) == ["xcbi", "xcbq", "xb2", "xbr", "xbr2"]
+    vcc = lane.spice.corner()["vcc"]
+    text = " ".join(lane.cascode_nodesets(lane.slice_net))
+    for instance in ("xcbi", "xbr2"):
+        assert f"v(xtx.{instance}.cg)={0.7 * vcc:.4g}" in text and f"v(xtx.{instance}.foot)=0.7" in text
+    assert text.count(".foot)") == 5 and text.count(".cg)") == 5
+    for cell in lane.CASCODED:
+        netlist = (ROOT / "cells" / f"{cell}.sp").read_text()
+        assert re.search(r"^xcas tail cg foot ", netlist, re.M) and re.search(r"^xcgbot cg ", netlist, re.M)
+
+
+def test_a_slice_without_the_cells_named_fails(tmp_path):
+    deck = tmp_path / "slice.sp"
+    deck.write_text(".subckt slice a b\nXone a b cml_buffer\n.ends\n")
+    assert lane.slice_instances(("cml_buffer",), deck) == ["xone"]
+    with pytest.raises(lane.LaneError):
+        lane.slice_instances(("clock_buffer",), deck)
