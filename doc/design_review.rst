@@ -158,7 +158,7 @@ Review of the plan
      - medium
      - The model carries the emphasis capacitor's voltage as a state limited by the tail current.
      - model check against the driver on 1010 and isolated bits; model agreement rows
-     - no
+     - the state in the link model, its check on 1010 and isolated bits in the link bench (outside sign-off), and the agreement rows on the lane, met at slow and fast and with no figure at tt yet
 
 Review of the first netlists
 ----------------------------
@@ -312,7 +312,7 @@ independently, from the requirements and the plan alone.
      - medium
      - Steps taken as the driver's output current or at the pad with the inductor, and a model network that carries the inductor's L, R(f) and end capacitances, checked against an AC sweep.
      - model agreement rows; the model's pulse against the deck's AC sweep
-     - not built yet
+     - the agreement rows on the lane, met at slow and fast and with no figure at tt yet, and the channel's pulse against the channel deck's AC sweep (link bench); the pad network with the inductor is checked against the step deck's pad voltage, not against an AC sweep
    * - 38
      - The overshoot grows from 50 to 110 mV at 0.7 nH to 97 to 162 mV at 1.1 nH, the resistance moves from about 1.0 ohm at -40 C to 1.7 ohm at 105 C, and a spiral drawn without the kit's marker extracts as a wire (4.3 to 5.3 dB again).
      - medium

@@ -767,6 +767,24 @@ Lane with no transient start after the calibration cells
    from those sets gave no transient. The calibration cells' outputs now carry no node set in the
    lane, and the three corners ran through under KLU.
 
+Lane without an operating point after the buffer cascodes
+   With the cells' safe state without the reference, the lane at tt found no operating point
+   under KLU or Sparse 1.3 (``CORNER=tt python3 benches/lane.py``, schematic), while slow and
+   fast still did. The new clock_buffer and cml_buffer each let true gmin stepping finish on
+   their own, but not together. Newton starts the cascode gates and feet of all five buffers at
+   0 V. The lane now sets each gate at its divider's 0.7 vcc and each foot at 0.7 V, and the
+   operating point at tt is found again. Slow repeated its figures with these node sets.
+
+Lane at tt stops 1.587 ns in (open)
+   From that operating point the tt lane stops on a time step too small in the I clock buffer's
+   input HBT (``xtx.xcbi.xq1``) 1.587 ns in, under KLU and under Sparse 1.3, and gives no figure.
+   A 1.8 ns cut of the filled deck stops in the same way in 3.3 CPU minutes. With the cells
+   before the safe state the cut runs through, and with the final mux alone swapped back it runs
+   through too, while with the clock buffer, or the CML buffers and cml_div2, swapped back it
+   still stops. The stop comes with the final mux's clock followers, which now sink into 1.85 kohm
+   resistors instead of LV tails, and which the I clock buffer drives. Open: the final mux's
+   followers, or the lane's start, must be changed so that the lane at tt runs through.
+
 Calibration model and blocks bench
 ----------------------------------
 

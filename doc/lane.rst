@@ -31,8 +31,9 @@ corner         the corner's model lines (``$SIGNOFF_HEADER`` under sign-off)
 cells          the leaf cells (``$SIGNOFF_NETLIST`` under sign-off)
 options        ``warn=1``, the matrix solver and Gear integration
 data sources   the sixteen PRBS7 sources, timed from the lane's own clock run
-codes          the logic's termination and modulation codes with the modulation step, emphasis 7,
-               the trial codes at the live ones and the threshold at its reset value 30
+codes          the logic's termination and modulation codes with the modulation step, the link
+               model's best emphasis code (see *Codes*), the trial codes at the live ones and the
+               threshold at its reset value 30
 node sets      the start's node sets (see *Start*)
 analysis       the transient with its saved nodes and the bias check at t = 0
 =============  ===================================================================================
@@ -99,20 +100,115 @@ Codes
 
 The lane calibrates first, as the blocks bench does (``benches/calibrate.py``): the replica,
 comparator and pad decks at its corner, the calibration model, and the logic's bring-up in
-Icarus with the emphasis register at 7. It takes the termination and DAC codes that the logic
-settles on and fails if bring-up ends with a fault or with data disabled. At slow and fast its
-point is a corner of the fitted box and the decks run there alone. At tt the whole box is fitted,
-which costs about 780 CPU s. The emphasis code stays at 7 until the link model picks the best
-code.
+Icarus with the emphasis register at 0 and at 7. It fails if bring-up at code 7 ends with a
+fault or with data disabled. At slow and fast its point is a corner of the fitted box and the
+decks run there alone. At tt the whole box is fitted, which costs about 780 CPU s.
+
+The emphasis code comes from the link model (*Link model*), which the lane fits itself at its
+own corner, because benches share no results. ``lane_point`` in ``benches/link.py`` runs the
+model's step deck at emphasis codes 0 and 7, the pad deck and the final mux deck at the codes
+that the logic found at emphasis code 7, sweeps the eight emphasis codes on the lane's own
+PRBS7 and takes the highest eye without errors. Where that code is neither 0 nor 7, the logic
+brings the slice up again at it on the same calibration point, and where that moves the
+termination or modulation code the model is fitted again at the new codes. The lane then runs
+at the chosen emphasis code with the codes that the logic found for it. A failure of any model
+deck, of the fit or of that bring-up stops the bench, so the agreement figures are never left
+out or given a stand-in value.
+
+The model's far-end eye is read as the lane reads its own: ``farend.analyse`` on the same 496
+bits, 256 compared from bit 80, at the best of 32 phases. The bench prints both eyes and
+``model_height_err_pct`` and ``model_width_err_pct``, each the model's distance from the lane
+as a percentage of the lane's figure. Note
+that the model runs at the logic's modulation code throughout, while the lane steps it one code
+down after compared bit 128 (*Modulation code step*), so the lane's eye includes a swing about
+one DAC code lower in its second half.
 
 Runs on the slice deck
 ----------------------
 
-The lane on the plain deck with the whole slice, from ``CORNER=tt python3 benches/lane.py``
-(schematic, the pad inductors at 0.7 nH, the logic's codes with one DAC step down at bit 128,
-emphasis 7), 256 bits compared, under KLU from the seeded clock-path start, on a machine shared
-with other runs. The lane found its operating point by true gmin stepping, as before. Slow and
-fast have not been run on this deck yet.
+These are the first lane runs with the cells' safe state without the reference: HV followers on
+the driver's emitters, cascoded LV tails in the clock buffers, the CML buffers and the
+predriver, resistor-fed followers in cml_to_cmos and the final mux, and bleeds in cml_div2. Each
+is ``CORNER=<corner> python3 benches/lane.py --eye doc/img/eye_far_<corner>.png`` (schematic, the
+pad inductors at 0.7 nH, the logic's codes with one DAC step down at bit 128, the link model's
+best emphasis code), with 256 bits compared from the seeded clock-path start. The three corners
+ran side by side, one core each, on a machine shared with other runs. The CPU column is the
+bench's own ``cpu_s``, calibration and model fit included. The model chose emphasis code 7 at
+every corner, so the energy is read at the code the bits ran at. The tt lane stopped 1.587 ns
+in and gave no figure (below).
+
+========  =========  =======  ==========  =========  ========  =====  ==========  ============  =======
+Corner    term, DAC  Errors   Eye height  Eye width  Energy    SOA    MOS stress  Final launch  CPU
+========  =========  =======  ==========  =========  ========  =====  ==========  ============  =======
+tt        29, 26     stopped  none        none       none      none   none        none          1204 s
+slow      58, 30     0        245 mV      0.818 UI   20.7 pJ   0      95.1 %      86 to 88 ps   1224 s
+fast      8, 24      0        316 mV      0.881 UI   27.4 pJ   0      104.5 %     66 to 67 ps   1822 s
+========  =========  =======  ==========  =========  ========  =====  ==========  ============  =======
+
+Slow is the run with the buffer cascodes' node sets (*Start at tt with the safe-state cells*
+below), under KLU without a fallback. It repeated to the last printed digit the run made before
+those node sets (1252 CPU s). Fast is the run made before the node sets, under KLU without a
+fallback. With the node sets the fast lane stopped under KLU 2.16 ns in, at a follower of the
+second divider (``xtx.xd2.xf2``), after the NaN that gmin stepping leaves (*Matrix solver*), and
+went on under Sparse 1.3 (see the closing note of this section). The worst MOS pair at slow is a
+cmos_mux2 clock device (``xtx.xm2_2.xcktn``, 1.255 V drain to source), and at fast it is still
+the cmos_mux2 latch pass gate (``xtx.xm2_0.xlbn``, 1.380 V drain to gate against 1.32 V).
+
+Against the runs without the calibration cells below (246 mV, 0.822 UI, 19.1 pJ at slow and
+323 mV, 0.924 UI, 25.3 pJ at fast), the slow eye lost 1.5 mV and 0.004 UI and the fast eye 7 mV
+and 0.043 UI. The energy rose by 1.6 and 2.1 pJ, about the 2.0 pJ that the calibration cells
+added at tt. MOS stress, SOA lines and the final launch did not move. These runs differ from
+the earlier ones in both the calibration cells and the safe-state cells, so the fast eye's
+width loss is not assigned to either here. The lane costs 20 and 30 CPU minutes at slow and
+fast, against 17 and 25 before, and the model fit that is new in these runs takes about 75 CPU s
+of that (*Link model*).
+
+Start at tt with the safe-state cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At tt the lane gives no figure now. The first run found no operating point. Newton, both gmin
+steppings, source stepping and the transient op failed under KLU, the start from node sets at
+tt (the same deck there) failed in the same way, and the run under Sparse 1.3 failed from the
+deck's own node sets too. It was stopped after about 3000 CPU s with no figure. Operating points
+of the filled tt deck with cells swapped back to their versions before the safe state showed
+that the new clock_buffer alone, or the new cml_buffer alone, still let true gmin stepping
+finish (about 130 s), but both together did not, while the new driver and predriver with the
+earlier clock and CML cells did. The lane now sets every buffer cascode's gate at its divider's
+0.7 vcc and its foot at 0.7 V (``cascode_nodesets``), and true gmin stepping finds the operating
+point at tt again.
+
+From that point the transient stops 1.587 ns in, just after an I clock source edge and 37 ps
+after the reset release, on a time step too small in the I clock buffer's input HBT
+(``xtx.xcbi.xq1``), under KLU and again under Sparse 1.3 at the same instant (1204 CPU s for the
+whole bench). A 1.8 ns cut of the same filled deck stops there in 3.3 CPU minutes, and with cells
+swapped back to their versions before the safe state it gave the following:
+
+====================================================  =====================================
+Cells before the safe state in the 1.8 ns cut at tt    Cut
+====================================================  =====================================
+none                                                  stops at 1.587 ns (``xtx.xcbi.xq1``)
+clock_buffer                                          stops at 1.587 ns (``xtx.xcbi.xq2``)
+cml_buffer and cml_div2                               stops at 1.587 ns (``xtx.xcbi.xq1``)
+every one but the driver and predriver                runs through
+cml_to_cmos and final_mux                             runs through
+final_mux                                             runs through
+every one of the seven                                runs through
+====================================================  =====================================
+
+The stop comes with the final mux's clock followers, which now sink into 1.85 kohm
+resistors instead of LV tails and which the I clock buffer drives. The cut with the earlier
+cml_to_cmos alone stopped 68.5 ps in on the Q clock buffer instead, with the converters' node
+sets taken from the new cell, which tells nothing about this case. The same instant stopped the
+lane under the trapezoidal rule once every block had its own bias node (*Time step and
+integration*). A cut that runs through 1.8 ns says nothing of the rest of the run, and the whole
+lane at tt has not been run with the earlier final mux. The pending list holds the case.
+
+Earlier run at tt
+~~~~~~~~~~~~~~~~~
+
+Before the safe-state cells the lane at tt ran on the same deck (``CORNER=tt python3
+benches/lane.py``, schematic, emphasis 7, KLU). It found its operating point by true gmin
+stepping and read the following.
 
 ========  =========  ======  ==========  =========  ========  =====  ==========  ============  =======
 Corner    term, DAC  Errors  Eye height  Eye width  Energy    SOA    MOS stress  Final launch  CPU
@@ -147,8 +243,9 @@ Before the logic set the codes, the same lane ran at termination codes 24, 51 an
 ohm at 0.5 V below vcc) and DAC code 32, with eyes of 309, 253 and 346 mV, 0.883, 0.823 and 0.899
 UI, and 1089, 944 and 1393 CPU s at tt, slow and fast. Under Sparse 1.3, with the clock path
 settled by its 300 ns optran, it had given the same figures for 1971, 1502 and 2841 CPU s. The
-far-end eyes at tt and slow in ``doc/img/eye_far_tt.png`` and ``doc/img/eye_far_slow.png`` are
-from those Sparse 1.3 runs (schematic lane). The worst MOS pair at fast is still a cmos_mux2
+far-end eye at tt in ``doc/img/eye_far_tt.png`` is still the one from the Sparse 1.3 run at tt
+(309 mV, schematic lane), because no later tt run gave an eye. ``doc/img/eye_far_slow.png`` and
+``doc/img/eye_far_fast.png`` hold the slow and fast runs on the slice deck above. The worst MOS pair at fast is still a cmos_mux2
 latch pass gate at 1.38 V against 1.32 V.
 
 Runs before the per-block bias
@@ -239,16 +336,25 @@ energy_pj_bit         at tt, see below
 final_launch_*_ps     earliest and latest 4 GHz stage crossing after the final mux's select edge
 vbn_start_v           the predriver's bias node (``xtx.xpd.nbias``) at t = 0
 bias_start_offset_mv  largest distance of a block's bias node at t = 0 from the bias cell alone
-modulation_step_bit   compared bit at which the modulation code steps from 32 to 31
+modulation_step_bit   compared bit at which the modulation code steps one code down
 cpu_s                 CPU time of the whole bench, ngspice runs included
 cpu_s_per_bit         cpu_s over the bits compared
 sparse_fallbacks      runs (clock run, lane) that were made again under Sparse 1.3
+emphasis_code         the link model's best emphasis code, at which the compared bits run
+model_eye_height_mv   the link model's far-end eye height at the lane's codes
+model_eye_width_ui    the link model's far-end eye width at the lane's codes
+model_errors          the link model's far-end decisions against the bits sent
+model_height_err_pct  the model's eye height against the lane's, % of the lane's
+model_width_err_pct   the model's eye width against the lane's, % of the lane's
 ====================  ========================================================================
 
 Energy per bit
 --------------
 
-The energy row is taken at emphasis code 7 over a 2 ns window of traffic. The lane deck carries
+The energy row is taken at emphasis code 7 over a 2 ns window of traffic. Where the link
+model's best code is 7 the window opens 1 ns after the first compared bit, ahead of the
+modulation step. Where it is lower, the emphasis moves to code 7 after the compared bits, and
+the window opens 1 ns later, after the modulation step, so the DAC code there is one lower. The lane deck carries
 the CMOS clock chain (one cml_to_cmos and three cmos_div2) on supplies of their own, but its
 sources stand in for the 4:1 stages, so that chain drives none of their clock pins. The mux4 deck
 at the same corner has the chain with the clock loads of all sixteen 4:1 stages. The figure is
@@ -352,9 +458,11 @@ fallback that catches it stays in the bench.
 Cost
 ----
 
-A lane run costs 16 to 23 CPU minutes under KLU with the seeded clock-path start, against 25 to
-47 under Sparse 1.3 with the 300 ns optran. The figures are the bench's own ``cpu_s`` (this
-process and every ngspice run), on a machine shared with other runs:
+On the slice deck with the safe-state cells a lane run costs 20 and 30 CPU minutes at slow and
+fast under KLU, calibration and model fit included (*Runs on the slice deck*). On the earlier
+deck it cost 16 to 23 CPU minutes under KLU with the seeded clock-path start, against 25 to 47
+under Sparse 1.3 with the 300 ns optran. The figures are the bench's own ``cpu_s`` (this process
+and every ngspice run), on a machine shared with other runs:
 
 ========  ========================  ========================  ===========
 Corner    Sparse 1.3, optran start  KLU, seeded start         CPU s a bit

@@ -163,12 +163,31 @@ The best code is 7 at every corner. At tt emphasis code 0 leaves one of the 256 
 
 .. image:: img/link_bathtub_slow.png
 
-For comparison, the transistor lane at emphasis code 7 and the same codes at slow and fast
-(lane page, schematic) read 246 mV and 0.822 UI at slow, and 323 mV and 0.924 UI at fast, so
-the model reads the height 8.1 % and 3.4 % high and the width 1.5 % and 0.1 % wide. At tt the
-lane ran at codes 29 and 26 and read 292 mV and 0.899 UI. The model fitted at those codes
-(``lane_point`` with the lane's codes, emphasis code 7 best again) read 303 mV and 0.880 UI,
-3.7 % high and 2.1 % narrow. These compare runs made at different times, not the lane's own comparison below.
+Agreement with the transistor lane
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The lane fits its own Link at its corner and codes, picks the emphasis code on it and prints
+both far-end eyes with the rows model_height_agreement and model_width_agreement (*The
+transistor lane*, section Codes). The figures below come from the lane runs
+``CORNER=<corner> python3 benches/lane.py --eye doc/img/eye_far_<corner>.png``. The lane is the
+schematic lane and the model is fitted to the schematic step, pad and final mux decks, both at
+the logic's codes and at emphasis code 7, which the model chose at every corner. The limit is
+20 % on each.
+
+========  =========  ===========  ============  ==========  ==========  ===========  =========
+Corner    term, DAC  Lane height  Model height  Height      Lane width  Model width  Width
+========  =========  ===========  ============  ==========  ==========  ===========  =========
+tt        29, 26     no figure    303.2 mV      not read    no figure   0.875 UI     not read
+slow      58, 30     244.5 mV     266.2 mV      8.9 %       0.818 UI    0.831 UI     1.6 %
+fast      8, 24      316.0 mV     335.0 mV      6.0 %       0.881 UI    0.921 UI     4.5 %
+========  =========  ===========  ============  ==========  ==========  ===========  =========
+
+The model reads the eye higher and wider than the transistors at both corners, by 19 to 22 mV.
+The model does not carry the lane's modulation step one DAC code down at bit 128, which
+lowers the lane's swing over its second half. At tt the lane with the cells' safe state gives no eye (lane page), so neither row is
+measured there. The last tt lane before those cells read 290 mV and 0.890 UI at the same codes,
+against which this model's 303.2 mV and 0.875 UI are 4.6 % high and 1.7 % narrow. That pair
+compares runs of different cells and is no figure for the rows.
 
 Tests
 ~~~~~

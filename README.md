@@ -28,7 +28,8 @@ named, in the clean-clone sign-off run named above the table. The table is writt
 calibrates itself: at each corner and temperature the blocks bench and the lane run the replica,
 comparator and pad decks, fit the calibration model, and run the logic's bring-up in Icarus
 against it. The termination and modulation codes that the logic finds are the ones the output
-stage runs at. The lane's emphasis code stays at 7 until the link model picks the best one. Both
+stage runs at. The lane fits the link model at its own corner and runs at the model's best
+emphasis code, at which it compares the model's far-end eye with its own. Both
 benches include the pad inductor between the output stage and each pad.
 
 The table below is still the one from the last complete clean-clone sign-off run (fa9bf82), made
@@ -120,7 +121,7 @@ make lane     # creates build/venv from requirements.txt, runs the lane at tt, w
 make test     # the measurement tests, in the same environment
 ```
 
-`make lane CORNER=slow` runs another corner; a lane run takes 16 to 23 CPU minutes. The project
+`make lane CORNER=slow` runs another corner; a lane run takes 20 to 30 CPU minutes. The project
 needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under `$PDK_ROOT`, `patch`, Icarus
 Verilog (with cocotb from requirements.txt) for the logic, and
 `signoff`, the sign-off tool that judges every row of the specification
@@ -142,7 +143,7 @@ needs the 100 uA reference on iref: without it no clock runs and the logic canno
 | cells/ | one SPICE subcircuit a block, sizes with their reasons |
 | benches/ | ngspice benches: plain decks (benches/blocks/) and the Python scripts that fill in their codes, or build and run their decks; serializer.py holds the CMOS-to-CML netlist that the lane and the boundary bench share, bias_cell.py the bias cell's outputs |
 | rtl/ | the logic in SystemVerilog, one module a file (gearbox, PRBS7, registers, comparator clocking, trackers, bring-up and the background loop) |
-| model/ | the calibration model: the replica and pad paths fitted over temperature and vcc |
+| model/ | the calibration model (the replica and pad paths fitted over temperature and vcc) and the link model (output stage, pad network, channel and far-end eye) |
 | wachtel/ | measurement code (eye, bit compare, edges, boost, return loss, launch swing, stress) and the channel model |
 | tests/ | pytest tests of the measurement code, the logic's cocotb cases (tests/logic); tests/cases holds their inputs, tests/slips and tests/faults the planted bugs |
 | doc/ | design notes, the bit-order table, the design review, the failures met |
