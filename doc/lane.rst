@@ -142,26 +142,34 @@ Corner    term, DAC  Errors   Eye height  Eye width  Energy    SOA    MOS stress
 ========  =========  =======  ==========  =========  ========  =====  ==========  ============  =======
 tt        29, 26     stopped  none        none       none      none   none        none          1204 s
 slow      58, 30     0        245 mV      0.818 UI   20.7 pJ   0      95.1 %      86 to 88 ps   1224 s
-fast      8, 24      0        316 mV      0.881 UI   27.4 pJ   0      104.5 %     66 to 67 ps   1822 s
+fast      8, 24      0        323 mV      0.917 UI   27.4 pJ   0      104.5 %     66 to 67 ps   3123 s
 ========  =========  =======  ==========  =========  ========  =====  ==========  ============  =======
 
-Slow is the run with the buffer cascodes' node sets (*Start at tt with the safe-state cells*
-below), under KLU without a fallback. It repeated to the last printed digit the run made before
-those node sets (1252 CPU s). Fast is the run made before the node sets, under KLU without a
-fallback. With the node sets the fast lane stopped under KLU 2.16 ns in, at a follower of the
-second divider (``xtx.xd2.xf2``), after the NaN that gmin stepping leaves (*Matrix solver*), and
-went on under Sparse 1.3 (see the closing note of this section). The worst MOS pair at slow is a
-cmos_mux2 clock device (``xtx.xm2_2.xcktn``, 1.255 V drain to source), and at fast it is still
-the cmos_mux2 latch pass gate (``xtx.xm2_0.xlbn``, 1.380 V drain to gate against 1.32 V).
+Both rows come from the bench with the buffer cascodes' node sets (*Start at tt with the
+safe-state cells* below). Slow ran under KLU without a fallback and repeated to the last printed
+digit the run made before those node sets (1252 CPU s). At fast the lane stopped under KLU
+2.16 ns in, on a follower of the second divider (``xtx.xd2.xf2``), after the NaN that gmin
+stepping leaves (*Matrix solver*), and ran again under Sparse 1.3 (``sparse_fallbacks`` 1), which
+is why it cost 3123 CPU s. The worst MOS pair at slow is a cmos_mux2 clock device
+(``xtx.xm2_2.xcktn``, 1.255 V drain to source), and at fast it is still a cmos_mux2 latch pass
+gate (``xtx.xm2_7.xlbn``, 1.380 V drain to gate against 1.32 V).
+
+The fast run made before the node sets ran through under KLU (1822 CPU s) and read the same
+errors, energy, SOA lines, MOS stress and launch, but 316.0 mV and 0.881 UI against 323.0 mV
+and 0.917 UI under Sparse 1.3. Both runs started from the same operating point (the predriver's
+bias node at 0.4977 V and every block node within 0.54 mV of the bias cell alone), so the
+transient under the two solvers differs here by 7 mV and 0.036 UI, where the earlier deck at tt
+gave the same figures to six digits. We have not found why. The model read 6.0 % and 4.5 %
+against the KLU run and 3.7 % and 0.4 % against the Sparse 1.3 run.
 
 Against the runs without the calibration cells below (246 mV, 0.822 UI, 19.1 pJ at slow and
-323 mV, 0.924 UI, 25.3 pJ at fast), the slow eye lost 1.5 mV and 0.004 UI and the fast eye 7 mV
-and 0.043 UI. The energy rose by 1.6 and 2.1 pJ, about the 2.0 pJ that the calibration cells
-added at tt. MOS stress, SOA lines and the final launch did not move. These runs differ from
-the earlier ones in both the calibration cells and the safe-state cells, so the fast eye's
-width loss is not assigned to either here. The lane costs 20 and 30 CPU minutes at slow and
+323 mV, 0.924 UI, 25.3 pJ at fast), the slow eye lost 1.5 mV and 0.004 UI, and the fast eye
+kept its height and lost 0.007 UI (7 mV and 0.043 UI in the KLU run). The energy rose by 1.6 and 2.1 pJ, about the 2.0 pJ that the
+calibration cells added at tt. MOS stress, SOA lines and the final launch did not move. These
+runs differ from the earlier ones in both the calibration cells and the safe-state cells, so no
+change is assigned to either here. Under KLU the lane costs 20 and 30 CPU minutes at slow and
 fast, against 17 and 25 before, and the model fit that is new in these runs takes about 75 CPU s
-of that (*Link model*).
+of that (*Link model*). The fallback under Sparse 1.3 at fast took 52 CPU minutes.
 
 Start at tt with the safe-state cells
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -459,7 +467,8 @@ Cost
 ----
 
 On the slice deck with the safe-state cells a lane run costs 20 and 30 CPU minutes at slow and
-fast under KLU, calibration and model fit included (*Runs on the slice deck*). On the earlier
+fast under KLU, calibration and model fit included, and 52 at fast with the fallback under
+Sparse 1.3 (*Runs on the slice deck*). On the earlier
 deck it cost 16 to 23 CPU minutes under KLU with the seeded clock-path start, against 25 to 47
 under Sparse 1.3 with the 300 ns optran. The figures are the bench's own ``cpu_s`` (this process
 and every ngspice run), on a machine shared with other runs:
