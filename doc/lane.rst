@@ -164,8 +164,8 @@ against the KLU run and 3.7 % and 0.4 % against the Sparse 1.3 run.
 
 Against the runs without the calibration cells below (246 mV, 0.822 UI, 19.1 pJ at slow and
 323 mV, 0.924 UI, 25.3 pJ at fast), the slow eye lost 1.5 mV and 0.004 UI, and the fast eye
-kept its height and lost 0.007 UI (7 mV and 0.043 UI in the KLU run). The energy rose by 1.6 and 2.1 pJ, about the 2.0 pJ that the
-calibration cells added at tt. MOS stress, SOA lines and the final launch did not move. These
+kept its height and lost 0.007 UI (7 mV and 0.043 UI in the KLU run). The energy rose by 1.6
+and 2.1 pJ, about the 2.0 pJ that the calibration cells added at tt. MOS stress, SOA lines and the final launch did not move. These
 runs differ from the earlier ones in both the calibration cells and the safe-state cells, so no
 change is assigned to either here. Under KLU the lane costs 20 and 30 CPU minutes at slow and
 fast, against 17 and 25 before, and the model fit that is new in these runs takes about 75 CPU s
