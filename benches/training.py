@@ -131,9 +131,7 @@ def pad_swing(model, temp, vcc, term_code, mod_code, emphasis, data_en=1):
     if not data_en:
         return 0.0, 0.0
     point = model.at(temp, vcc, term_code=term_code)
-    if emphasis not in point.pad_swing_mvppd:
-        raise TrainingBenchError(f"the model has no pad path at emphasis code {emphasis}")
-    swing = point.pad_swing_mvppd[emphasis][mod_code]
+    swing = point.pad_swing(emphasis, mod_code)
     scale = training.reference_scale(point.pad_ohm[emphasis][term_code], CHANNEL_OHM)
     return swing, swing * scale
 
@@ -178,6 +176,28 @@ def link_fit_point(model, corner, emphasis):
         raise TrainingBenchError(f"ideal trackers find no code at {corner['temp']:g} C")
     swing, _ = pad_swing(model, corner["temp"], corner["vcc"], term, mod, emphasis)
     return term, mod, swing
+
+
+class FarEnd:
+    """The Link's far end, with its network's transfer kept for the windows' grid.
+
+    Every window has the same length, so the transfer is evaluated on one frequency grid once
+    instead of once a window, where it was half of a window's cost.
+    """
+
+    def __init__(self, link):
+        self.link = link
+        self.transfers = {}
+
+    def transfer(self, freq):
+        key = (freq.size, float(freq[-1]))
+        if key not in self.transfers:
+            self.transfers[key] = self.link.network.stage_to_far(freq)
+        return self.transfers[key]
+
+    def far_end(self, bits, emphasis, swing_scale=1.0):
+        time, current = self.link.stage_current(bits, emphasis, swing_scale)
+        return time, link_model.respond(current, self.transfer)
 
 
 def link_windows(passes, model):
@@ -308,7 +328,7 @@ def main():
     term, mod, fit_swing = link_fit_point(model, corner, EMPHASIS)
     link = link_bench.fit(folder / "link", term, mod)
     steps = link_windows(passes, model)
-    errors, bits = link_errors(link, steps, fit_swing)
+    errors, bits = link_errors(FarEnd(link), steps, fit_swing)
     scales = [swing / fit_swing for _, swing, data_en in steps if data_en]
     print(f"link fitted at {corner['temp']:g} C, term {term} mod {mod} ({fit_swing:.1f} mVppd with the channel): "
           f"{len(steps)} windows, swing scale {min(scales):.3f} to {max(scales):.3f}, {errors} errors in {bits} bits "

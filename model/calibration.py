@@ -24,6 +24,13 @@ DROOP = 0.05
 # A point may sit this far outside the box, to absorb rounding in a caller's temperature or vcc.
 BOX_SLACK = 1e-6
 
+# the pads' levels at a termination code
+LEVEL_ITERATIONS = 50
+LEVEL_TOLERANCE_V = 1e-6
+CHORD_STEP_V = 0.005
+# the DAC code at which the pads' table of resistances is read
+TABLE_MOD_CODE = 32
+
 
 class CalibrationError(ValueError):
     """A table or a fit input is missing, garbled or out of range."""
@@ -102,6 +109,7 @@ class CalibrationPoint:
     threshold_current_a[t]  threshold DAC current at threshold code t
     pad_ohm[e][c]           a pad side's small-signal resistance at live code c, emphasis e, mean of both pads
     pad_swing_mvppd[e][m]   the pads' settled swing at DAC code m at the point's termination code
+    pad_swing_outside[e]    DAC codes whose pads sit past the measured legs, so their swing is not known
     term_offset_v, swing_offset_v   comparator offsets referred to the plus input
     """
 
@@ -118,6 +126,7 @@ class CalibrationPoint:
     pad_ohm: dict = field(default_factory=dict)
     pad_swing_mvppd: dict = field(default_factory=dict)
     pad_swing_term_code: int = -1
+    pad_swing_outside: dict = field(default_factory=dict)
     term_offset_v: float = 0.0
     swing_offset_v: float = 0.0
 
@@ -141,6 +150,15 @@ class CalibrationPoint:
             raise ValueError(f"no comparator {loop!r}")
         seen = -v_in if swap else v_in
         return int(seen + offset > 0)
+
+    def pad_swing(self, emphasis, mod_code):
+        """The pads' swing at DAC code mod_code, refused where the model has no pad path or no legs."""
+        if emphasis not in self.pad_swing_mvppd:
+            raise CalibrationError(f"the point has no pad path at emphasis code {emphasis}")
+        if mod_code in self.pad_swing_outside.get(emphasis, []):
+            raise CalibrationError(f"at termination code {self.pad_swing_term_code} and DAC code {mod_code} the pads "
+                                   "sit past the measured legs")
+        return self.pad_swing_mvppd[emphasis][mod_code]
 
     # what ideal trackers would settle on
 
@@ -177,7 +195,7 @@ class CalibrationPoint:
     def load(cls, path):
         try:
             data = json.loads(Path(path).read_text())
-            for key in ("swing_current_a", "pad_ohm", "pad_swing_mvppd"):
+            for key in ("swing_current_a", "pad_ohm", "pad_swing_mvppd", "pad_swing_outside"):
                 data[key] = {int(code): values for code, values in data.get(key, {}).items()}
             point = cls(**data)
         except (json.JSONDecodeError, TypeError, ValueError, AttributeError) as error:
@@ -209,6 +227,7 @@ class Pads:
     ohm_high: dict      # [e][c] at the pad that sits high (smaller drop)
     ohm_low: dict       # [e][c] at the other pad
     current_a: dict     # [e][m]
+    drops_v: dict = field(default_factory=dict)    # [e][c] (high pad, low pad) below vcc
 
     def term_gap_pct(self, point, code, emphasis):
         """(high pad, low pad): the pads' small-signal ohms against the replica's chord scaled to a side."""
@@ -264,6 +283,35 @@ class Legs:
 
     def side_ohm(self, drop):
         return 1 / (LEG_MATRIX @ self.conductance(drop))
+
+    def side_ohm_each(self, drops, codes=None):
+        """A side at each code (every code by default), codes[k] read at drops[k]; drops past the
+        measured ones read the end drop."""
+        codes = np.arange(CODES) if codes is None else np.asarray(codes)
+        drops = np.clip(np.asarray(drops, dtype=float), self.drops_v[0], self.drops_v[-1])
+        leg_ohm = np.array([np.interp(drops, self.drops_v, self.rsil_ohm[:, leg] + self.switch_ohm[:, leg])
+                            for leg in range(BITS + 1)]).T
+        return 1 / np.sum(LEG_MATRIX[codes] / leg_ohm, axis=1)
+
+    def current_each(self, drops, codes):
+        """The DC current of a side at each code, codes[k] at drops[k] below vcc.
+
+        The legs' small-signal conductance is integrated from 0 V, and held at the first measured
+        drop below it, where the switches sit deep in triode, and at the last one past it, so that
+        a level search can run past the legs and say so.
+        """
+        if not hasattr(self, "_chord"):
+            grid = np.linspace(0.0, self.drops_v[-1], int(round(self.drops_v[-1] / CHORD_STEP_V)) + 1)
+            leg_ohm = np.array([np.interp(grid, self.drops_v, self.rsil_ohm[:, leg] + self.switch_ohm[:, leg])
+                                for leg in range(BITS + 1)]).T
+            steps = (1 / leg_ohm[1:] + 1 / leg_ohm[:-1]) / 2 * np.diff(grid)[:, None]
+            self._chord = (grid, np.vstack([np.zeros(BITS + 1), np.cumsum(steps, axis=0)]))
+        grid, amps = self._chord
+        drops = np.asarray(drops, dtype=float)
+        past = np.maximum(drops - grid[-1], 0.0)
+        last = 1 / (self.rsil_ohm[-1] + self.switch_ohm[-1])
+        legs = np.array([np.interp(drops, grid, amps[:, leg]) + past * last[leg] for leg in range(BITS + 1)]).T
+        return np.sum(LEG_MATRIX[np.asarray(codes)] * legs, axis=1)
 
 
 @dataclass
@@ -368,21 +416,51 @@ def _fit_pads(pad_runs, legs, vcc):
         raise CalibrationError(f"the pad runs hold fewer than two DAC codes at emphasis code {emphasis_codes[0]}")
     slope, _ = np.polyfit([run.mod_code for run in zero], [run.switched_a() for run in zero], 1)
     found = {"pad_emphasis": np.array(emphasis_codes, dtype=float), "pad_step_a": np.array([slope])}
-    bases, per_amp, drops = [], [], []
+    bases, per_amp, common, differential = [], [], [], []
     for code in emphasis_codes:
         runs = [run for run in pad_runs if run.emphasis == code]
         bases.append(np.mean([run.switched_a() - slope * run.mod_code for run in runs]))
-        ratios = []
+        ratios, levels = [], []
         for run in runs:
             high, low = run.drops_v(vcc)
             side = np.mean([legs.side_ohm(drop)[run.term_code] for drop in (high, low)])
             ratios.append(run.swing_mvppd() / run.switched_a() / differential_load_ohm(side))
+            common_a = np.mean(legs.current_each([high, low], [run.term_code] * 2))
+            levels.append((common_a, (low - high) / 2 / differential_load_ohm(side) / run.switched_a()))
         per_amp.append(np.mean(ratios))
-        drops.append(np.mean([run.drops_v(vcc) for run in runs], axis=0))
+        common.append(np.mean([level[0] for level in levels]))
+        differential.append(np.mean([level[1] for level in levels]))
     found["pad_base_a"] = _finite(bases, "pads' current")
     found["pad_swing_ratio"] = _finite(per_amp, "pads' swing per amp", positive=True)
-    found["pad_level_drops_v"] = _finite(drops, "pads' drops", positive=True)
+    found["pad_level_common_a"] = _finite(common, "pads' common current", positive=True)
+    found["pad_level_split"] = _finite(differential, "pads' split", positive=True)
     return found
+
+
+def pad_levels(legs, codes, common_a, split_a):
+    """(high pad, low pad) drops below vcc at termination codes[k] with split_a[k] of split current.
+
+    The two sides together carry twice the common current, and half the pads' difference is the
+    split current through the differential load at the sides' resistance. A code far from the
+    fitted one moves the pads by tenths of a volt, which moves its switches' resistance, so the
+    levels are found again at each code.
+    """
+    codes = np.asarray(codes)
+    split_a = np.broadcast_to(np.asarray(split_a, dtype=float), codes.shape)
+    high = low = np.full(codes.shape, (legs.drops_v[0] + legs.drops_v[-1]) / 2)
+    for _ in range(LEVEL_ITERATIONS):
+        side = (legs.side_ohm_each(high, codes) + legs.side_ohm_each(low, codes)) / 2
+        half = split_a * differential_load_ohm(side)
+        middle = (high + low) / 2
+        # one Newton step on the common current, whose slope is the sides' conductance
+        error = (legs.current_each(middle - half, codes) + legs.current_each(middle + half, codes)) / 2 - common_a
+        slope = (1 / legs.side_ohm_each(middle - half, codes) + 1 / legs.side_ohm_each(middle + half, codes)) / 2
+        middle = middle - error / slope
+        moved = max(np.max(np.abs(middle - half - high)), np.max(np.abs(middle + half - low)))
+        high, low = middle - half, middle + half
+        if moved < LEVEL_TOLERANCE_V:
+            return high, low
+    raise CalibrationError(f"the pads' levels still moved {moved * 1e3:.3f} mV after {LEVEL_ITERATIONS} passes")
 
 
 # the model over the box
@@ -485,9 +563,16 @@ def point_from(corner, temp, vcc, values, term_code=None):
         straight, swapped = point.trip_codes("term")
         term_code = live_code(straight, swapped) if None not in (straight, swapped) else CODES // 2
     point.pad_swing_term_code = int(term_code)
+    legs = Legs(values["pad_drops_v"], values["pad_rsil_ohm"], values["pad_switch_ohm"])
+    codes = np.full(CODES, int(term_code))
     for index, code in enumerate(int(round(code)) for code in values["pad_emphasis"]):
-        load = differential_load_ohm(point.pad_ohm[code][term_code])
-        point.pad_swing_mvppd[code] = (np.array(pads.current_a[code]) * load * values["pad_swing_ratio"][index]).tolist()
+        current = np.array(pads.current_a[code])
+        high, low = pad_levels(legs, codes, values["pad_level_common_a"][index],
+                               values["pad_level_split"][index] * current)
+        outside = (high < legs.drops_v[0]) | (low > legs.drops_v[-1])
+        point.pad_swing_outside[code] = np.flatnonzero(outside).tolist()
+        side = (legs.side_ohm_each(high, codes) + legs.side_ohm_each(low, codes)) / 2
+        point.pad_swing_mvppd[code] = (current * differential_load_ohm(side) * values["pad_swing_ratio"][index]).tolist()
     point.check()
     return point
 
@@ -498,9 +583,12 @@ def pads_from(values):
     legs = Legs(values["pad_drops_v"], values["pad_rsil_ohm"], values["pad_switch_ohm"])
     pads = Pads({}, {}, {})
     for index, code in enumerate(int(round(code)) for code in values["pad_emphasis"]):
-        high, low = (legs.side_ohm(drop) for drop in values["pad_level_drops_v"][index])
-        pads.ohm_high[code], pads.ohm_low[code] = high.tolist(), low.tolist()
         current = values["pad_base_a"][index] + values["pad_step_a"][0] * np.arange(CODES)
+        split = values["pad_level_split"][index] * current[TABLE_MOD_CODE]
+        high, low = pad_levels(legs, np.arange(CODES), values["pad_level_common_a"][index], split)
+        pads.ohm_high[code] = legs.side_ohm_each(high).tolist()
+        pads.ohm_low[code] = legs.side_ohm_each(low).tolist()
+        pads.drops_v[code] = list(zip(high.tolist(), low.tolist()))
         pads.current_a[code] = current.tolist()
     return pads
 

@@ -198,13 +198,28 @@ def edges(bits, duty_error=0.0):
     return times, signs
 
 
+def edge_sum(time, starts, signs, first, last, shape):
+    """The sum over edges of sign * shape(time - start), where shape is 0 before first and 1 after last.
+
+    Each edge evaluates shape only where it moves, and its settled part is added once through a
+    running sum, so a long pattern costs a few samples an edge instead of the whole grid an edge.
+    time must rise.
+    """
+    total = np.zeros(time.shape)
+    settled = np.zeros(time.size + 1)
+    for start, sign in zip(starts, signs):
+        begin = np.searchsorted(time, start + first, side="left")
+        end = np.searchsorted(time, start + last, side="right")
+        if end > begin:
+            total[begin:end] += sign * shape(time[begin:end] - start)
+        settled[end] += sign
+    return total + np.cumsum(settled)[:-1]
+
+
 def base_drive(time, times, signs, delay, edge):
     """The slices' normalised base difference: -1 at rest, a linear edge of `edge` at each transition."""
-    drive = np.full(time.shape, -1.0)
-    for start, sign in zip(times + delay, signs):
-        ramp = np.clip((time - start) / edge, 0.0, 1.0)
-        drive += 2 * sign * ramp
-    return drive
+    ramp = edge_sum(time, times + delay, signs, 0.0, edge, lambda offset: np.clip(offset / edge, 0.0, 1.0))
+    return -1.0 + 2 * ramp
 
 
 def slew(drive, reversal, sharpness, step=STEP):
@@ -274,9 +289,8 @@ class Transmitter:
         times, signs = edges(bits, self.duty_error)
         lead = UI
         main_time = np.arange(len(self.main)) * STEP - lead
-        normalised = np.zeros(time.shape)
-        for start, sign in zip(times, signs):
-            normalised += sign * np.interp(time - start, main_time, self.main, left=0.0, right=1.0)
+        normalised = edge_sum(time, times, signs, main_time[0], main_time[-1],
+                              lambda offset: np.interp(offset, main_time, self.main, left=0.0, right=1.0))
         scale = 1 + self.shift_per_slice * emphasis
         total = scale * (self.low_amps + self.swing_amps * normalised)
         if emphasis:

@@ -366,3 +366,19 @@ def test_far_end_of_an_ideal_link():
     assert late[1] == pytest.approx(0.96 * 12e-3 * dc, rel=0.02)
     # the channel's delay, about 2.2 ns with the pads
     assert 2.0e-9 < time[np.argmax(volts > 0)] - 8 * UI < 2.4e-9
+
+
+def test_edge_sum_equals_the_sum_over_the_whole_grid():
+    time = np.arange(0, 40 * UI, link.STEP)
+    starts = np.array([3, 4, 9, 10, 11, 25]) * UI + 7e-12
+    signs = np.array([1, -1, 1, -1, 1, -1])
+
+    def shape(offset):
+        return np.clip(offset / (3 * UI), 0.0, 1.0) ** 2
+
+    expected = sum(sign * np.where(time - start < 0, 0.0, shape(time - start)) for start, sign in zip(starts, signs))
+    found = link.edge_sum(time, starts, signs, 0.0, 3 * UI, shape)
+    assert np.allclose(found, expected, rtol=0, atol=1e-12)
+    # after the last falling edge has settled every edge has cancelled
+    assert found[-1] == pytest.approx(0.0, abs=1e-12)
+    assert found[int(20 * UI / link.STEP)] == pytest.approx(1.0)

@@ -19,11 +19,11 @@ def side_ohm(leg_ohm):
 
 
 def legs(scale=1.0):
-    drops = np.array([0.4, 0.7, 1.0])
+    drops = np.array([0.3, 0.7, 1.1, 1.5])
     leg = LEG_OHM * scale
     # the switch part rises by 10 % a volt of drop
     switch = np.array([leg * (1 - RSIL_SHARE) * (1 + 0.1 * (drop - 0.7)) for drop in drops])
-    return cal.Legs(drops, np.array([leg * RSIL_SHARE] * 3), switch)
+    return cal.Legs(drops, np.array([leg * RSIL_SHARE] * len(drops)), switch)
 
 
 def replica(scale=1.0, threshold_step=cal.THRESHOLD_STEP_A):
@@ -129,7 +129,7 @@ def test_legs_give_the_side_at_the_drop():
     assert built.side_ohm(0.7)[0] == pytest.approx(81.0, rel=1e-9)
     assert built.side_ohm(1.0)[0] == pytest.approx(81.0 * (1 + 0.1 * 0.3 / 3), rel=1e-9)
     with pytest.raises(cal.CalibrationError):
-        built.side_ohm(1.2)
+        built.side_ohm(1.6)
 
 
 def test_pad_run_reads_swing_and_switched_current():
@@ -210,6 +210,54 @@ def test_pad_swing_follows_the_termination_code():
     low_ohm = fitted.at(-40, 2.5, term_code=60)
     high_ohm = fitted.at(-40, 2.5, term_code=10)
     assert high_ohm.pad_swing_mvppd[0][32] > low_ohm.pad_swing_mvppd[0][32]
+
+
+def test_pads_sit_at_their_fitted_levels_at_the_fitted_codes():
+    # emphasis code 7 has one run, at DAC code 32, where the pads' table is read
+    pads = cal.pads_from(parameters(2.5).values)
+    assert pads.drops_v[7][26] == pytest.approx((0.55, 0.85), abs=1e-6)
+
+
+def test_pad_levels_scale_with_the_side_resistance():
+    drops = np.array([0.2, 0.8, 1.4, 2.0])
+    flat = cal.Legs(drops, np.array([LEG_OHM * RSIL_SHARE] * 4), np.array([LEG_OHM * (1 - RSIL_SHARE)] * 4))
+    side = side_ohm(LEG_OHM)
+    # linear legs carry drop / side, so 0.7 V at code 26 is this common current
+    common = 0.7 / side[26]
+    split = 0.15 / cal.differential_load_ohm(side[26])
+    high, low = cal.pad_levels(flat, np.arange(64), common, split)
+    for code in (0, 26, 63):
+        middle = 0.7 * side[code] / side[26]
+        half = 0.15 * cal.differential_load_ohm(side[code]) / cal.differential_load_ohm(side[26])
+        assert high[code] == pytest.approx(middle - half, rel=1e-6)
+        assert low[code] == pytest.approx(middle + half, rel=1e-6)
+    # code 0 is 81 ohm a side, so its pads sit 1.66 times lower than at code 26
+    assert (high[0] + low[0]) / 2 == pytest.approx(0.7 * 81.0 / side[26], rel=1e-6)
+    # twice the split current doubles the pads' difference at the same code
+    high2, low2 = cal.pad_levels(flat, np.full(3, 26), common, [split, 2 * split, split])
+    assert low2[1] - high2[1] == pytest.approx(2 * (low2[0] - high2[0]), rel=1e-6)
+
+
+def test_side_current_is_the_integral_of_its_conductance():
+    drops = np.array([0.2, 0.8, 1.4, 2.0])
+    flat = cal.Legs(drops, np.array([LEG_OHM * RSIL_SHARE] * 4), np.array([LEG_OHM * (1 - RSIL_SHARE)] * 4))
+    assert flat.current_each([0.5, 1.0], [0, 0]) == pytest.approx([0.5 / 81.0, 1.0 / 81.0], rel=1e-9)
+    # a switch rising 10 % a volt from 0.7 V carries less than its small-signal resistance at 1 V says
+    rising = legs()
+    assert rising.current_each([1.0], [0])[0] > 1.0 / rising.side_ohm(1.0)[0]
+
+
+def test_a_pad_past_the_measured_drops_fails():
+    # legs measured up to 1.1 V only, where code 0's low pad sits at 1.36 V
+    values = dict(parameters(2.5).values)
+    for name in ("pad_drops_v", "pad_rsil_ohm", "pad_switch_ohm"):
+        values[name] = values[name][:3]
+    assert cal.point_from("test", 27, 2.5, values, term_code=26).pad_swing(0, 32) > 0
+    point = cal.point_from("test", 27, 2.5, values, term_code=0)
+    with pytest.raises(cal.CalibrationError):
+        point.pad_swing(0, 32)
+    with pytest.raises(cal.CalibrationError):
+        point.pad_swing(3, 32)
 
 
 def test_gaps_are_printed_at_every_fitted_point():

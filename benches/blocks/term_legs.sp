@@ -14,7 +14,7 @@
 .include ../../cells/termination.sp
 
 * drops below vcc, a pair to each set of instances
-.param drop1=0.4 drop2=0.55 drop3=0.7 drop4=0.85 drop5=1.0 drop6=1.15
+.param drop1=0.35 drop2=0.56 drop3=0.77 drop4=0.98 drop5=1.19 drop6=1.4
 
 * In each set the termination is switched all off (f), all on (a), and all on but leg k (mK),
 * so a leg's current is the difference of two instances at the same drop. The gates come from
