@@ -208,7 +208,7 @@ any other vcc inside the box fits all four points.
 
 A termination side is the fixed leg plus six binary legs, each an rsil in series with its
 HV PMOS switch. For the pad path we measure every leg's two parts apart, as small-signal
-resistances at six drops below vcc (0.4 to 1.15 V), from ``term_legs.sp``. A side at code c and
+resistances at six drops below vcc (0.35 to 1.4 V), from ``term_legs.sp``. A side at code c and
 drop d is then
 
 .. code-block:: text
@@ -216,8 +216,18 @@ drop d is then
    R(c, d) = 1 / (G_f(d) + sum_k bit_k(c) G_k(d)),    G_k(d) = 1 / (r_rsil,k + r_switch,k(d))
 
 which is exact for a small-signal reading, because each leg only sees its own drop. The drop is
-where each pad sits with the data high and low, taken from the output stage at DC
-(``stage_dc.sp``). The replica tables come from the calibration cells' own decks at every trial
+where each pad sits with the data high and low. At the fitted termination code it comes from the
+output stage at DC (``stage_dc.sp``). At any other code the model finds the levels again,
+because a code far from 50 ohm moves the pads by tenths of a volt and the switches' resistance
+with them. For example, the loop frozen at its -40 C code leaves about 74 ohm a side at 105 C
+(tt), where the pads sit 0.91 and 1.25 V under vcc instead of 0.60 and 0.92 V at the fitted code.
+The fit keeps two figures for this at each emphasis code. One is the common current that a side
+carries, read from the legs' DC current, which is their small-signal conductance integrated
+from 0 V. The other is the split current per amp of switched current, which sets how far apart
+the pads sit through the differential load. At a given termination and DAC code the model then
+solves for the mean level that carries the common current and the difference that the split
+current gives. The legs are measured up to 1.4 V, and a swing whose pads would sit past that is
+refused when it is read. The replica tables come from the calibration cells' own decks at every trial
 code. They are fitted the same way (fixed leg plus binary legs, in conductance) and what the legs
 do not explain is kept code by code as a ratio, so the fit returns the measured table exactly at
 each point of the box. The replica legs are not split into rsil and switch, because their decks

@@ -416,6 +416,9 @@ def _fit_pads(pad_runs, legs, vcc):
         raise CalibrationError(f"the pad runs hold fewer than two DAC codes at emphasis code {emphasis_codes[0]}")
     slope, _ = np.polyfit([run.mod_code for run in zero], [run.switched_a() for run in zero], 1)
     found = {"pad_emphasis": np.array(emphasis_codes, dtype=float), "pad_step_a": np.array([slope])}
+    # the tail grows with the DAC code, and the pads' common level with it
+    common_slope, _ = np.polyfit([run.mod_code for run in zero], [_common_a(run, legs, vcc) for run in zero], 1)
+    found["pad_level_common_step_a"] = np.array([common_slope])
     bases, per_amp, common, differential = [], [], [], []
     for code in emphasis_codes:
         runs = [run for run in pad_runs if run.emphasis == code]
@@ -425,8 +428,8 @@ def _fit_pads(pad_runs, legs, vcc):
             high, low = run.drops_v(vcc)
             side = np.mean([legs.side_ohm(drop)[run.term_code] for drop in (high, low)])
             ratios.append(run.swing_mvppd() / run.switched_a() / differential_load_ohm(side))
-            common_a = np.mean(legs.current_each([high, low], [run.term_code] * 2))
-            levels.append((common_a, (low - high) / 2 / differential_load_ohm(side) / run.switched_a()))
+            levels.append((_common_a(run, legs, vcc) - common_slope * run.mod_code,
+                           (low - high) / 2 / differential_load_ohm(side) / run.switched_a()))
         per_amp.append(np.mean(ratios))
         common.append(np.mean([level[0] for level in levels]))
         differential.append(np.mean([level[1] for level in levels]))
@@ -435,6 +438,11 @@ def _fit_pads(pad_runs, legs, vcc):
     found["pad_level_common_a"] = _finite(common, "pads' common current", positive=True)
     found["pad_level_split"] = _finite(differential, "pads' split", positive=True)
     return found
+
+
+def _common_a(run, legs, vcc):
+    """The DC current that a termination side carries in a run, mean of the high and the low pad."""
+    return float(np.mean(legs.current_each(run.drops_v(vcc), [run.term_code] * 2)))
 
 
 def pad_levels(legs, codes, common_a, split_a):
@@ -447,6 +455,7 @@ def pad_levels(legs, codes, common_a, split_a):
     """
     codes = np.asarray(codes)
     split_a = np.broadcast_to(np.asarray(split_a, dtype=float), codes.shape)
+    common_a = np.broadcast_to(np.asarray(common_a, dtype=float), codes.shape)
     high = low = np.full(codes.shape, (legs.drops_v[0] + legs.drops_v[-1]) / 2)
     for _ in range(LEVEL_ITERATIONS):
         side = (legs.side_ohm_each(high, codes) + legs.side_ohm_each(low, codes)) / 2
@@ -567,8 +576,8 @@ def point_from(corner, temp, vcc, values, term_code=None):
     codes = np.full(CODES, int(term_code))
     for index, code in enumerate(int(round(code)) for code in values["pad_emphasis"]):
         current = np.array(pads.current_a[code])
-        high, low = pad_levels(legs, codes, values["pad_level_common_a"][index],
-                               values["pad_level_split"][index] * current)
+        common = values["pad_level_common_a"][index] + values["pad_level_common_step_a"][0] * np.arange(CODES)
+        high, low = pad_levels(legs, codes, common, values["pad_level_split"][index] * current)
         outside = (high < legs.drops_v[0]) | (low > legs.drops_v[-1])
         point.pad_swing_outside[code] = np.flatnonzero(outside).tolist()
         side = (legs.side_ohm_each(high, codes) + legs.side_ohm_each(low, codes)) / 2
@@ -585,7 +594,8 @@ def pads_from(values):
     for index, code in enumerate(int(round(code)) for code in values["pad_emphasis"]):
         current = values["pad_base_a"][index] + values["pad_step_a"][0] * np.arange(CODES)
         split = values["pad_level_split"][index] * current[TABLE_MOD_CODE]
-        high, low = pad_levels(legs, np.arange(CODES), values["pad_level_common_a"][index], split)
+        common = values["pad_level_common_a"][index] + values["pad_level_common_step_a"][0] * TABLE_MOD_CODE
+        high, low = pad_levels(legs, np.arange(CODES), common, split)
         pads.ohm_high[code] = legs.side_ohm_each(high).tolist()
         pads.ohm_low[code] = legs.side_ohm_each(low).tolist()
         pads.drops_v[code] = list(zip(high.tolist(), low.tolist()))

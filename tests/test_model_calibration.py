@@ -333,3 +333,20 @@ def test_replica_path_alone_gives_a_point_without_pads():
     assert point.expected_codes(0, 30)[0] is not None
     with pytest.raises(cal.CalibrationError):
         cal.Parameters.fit(replica(), {"term": 0.0, "swing": 0.0}, legs(), None, 2.5)
+
+
+def test_common_current_follows_the_dac_code():
+    drops = np.array([0.2, 0.8, 1.4, 2.0])
+    flat = cal.Legs(drops, np.array([LEG_OHM * RSIL_SHARE] * 4), np.array([LEG_OHM * (1 - RSIL_SHARE)] * 4))
+    runs = []
+    for emphasis, mod, lift in ((0, 16, 0.0), (0, 48, 0.05), (7, 32, 0.1)):
+        current = 6e-3 + 0.1875e-3 * mod
+        high, low = 2.5 - 0.55 - lift, 2.5 - 0.85 - lift
+        runs.append(cal.PadRun(emphasis, 26, mod, (high, low), (low, high), (2e-3, 2e-3 + current),
+                               (2e-3 + current, 2e-3), (high, low), (low, high)))
+    found = cal._fit_pads(runs, flat, 2.5)
+    side = side_ohm(LEG_OHM)[26]
+    # linear legs: 50 mV more of mean drop over 32 DAC codes
+    assert found["pad_level_common_step_a"][0] == pytest.approx(0.05 / side / 32, rel=1e-6)
+    # emphasis code 7 sits 75 mV lower than the e0 line says at DAC code 32
+    assert found["pad_level_common_a"][1] - found["pad_level_common_a"][0] == pytest.approx(0.075 / side, rel=1e-6)
