@@ -1034,25 +1034,42 @@ Swing read with the channel attached
    two decks' ratio within 0.12 % at tt 105 C.
 
 Swing above the target at emphasis code 7 near -40 C (open)
-   At tt the model puts the pads 5.03 % above the target at -40 C at the codes that bring-up
-   finds (termination 17, DAC 24), and 5.41 % at -28 C in the passes with a 3-sigma comparator
-   offset, where the offset's half step leaves the DAC code one above the offset-free one. Two
-   things add up there. The low pad's termination reads 7.75 % above the replica's chord at
-   emphasis code 7 and -40 C (calibration page), so the pads swing about 4 % above the target
-   even at the ideal code (4.11 % in the blocks bench's reference-load deck). The model's pad path
-   reads a further 0.83 % above that deck at those codes, because it takes emphasis code 7 from
-   one output-stage run at DAC code 32. Nothing has been changed for it yet.
+   The first training runs put the pads 5.03 % above the target at -40 C at tt, at the codes that
+   bring-up finds (termination 17, DAC 24), and 5.41 % at -28 C in the passes with a 3-sigma
+   comparator offset, where the offset's half step leaves the DAC code one above the
+   offset-free one. Two things added up there. The low pad's termination reads 7.75 % above the
+   replica's chord at emphasis code 7 and -40 C (calibration page), so the pads swing about 4 %
+   above the target even at the ideal code (4.33 % in the reference-load deck at termination 17
+   and DAC 24). The model read a further 0.55 to 0.83 % above that deck. The pads' switched
+   current was not the cause (within 0.14 % of ``stage_dc.sp`` at DAC codes 24 and 40). The pads'
+   common level was held at that of the emphasis code 7 run at DAC code 32, while the tail and
+   the level fall with the DAC code. With the common current following the DAC code the model
+   sits within 0.1 % of the deck at -40 C, and the worst swing at tt is 4.99 %. At slow it is
+   still 6.45 % (-25.9 C, termination 31, DAC 26), so the row is met at tt and missed at slow.
+   The gap itself sits in the output stage and the replicas, which have not been changed for it.
 
-Model's pad path far from its fitted termination code (open)
+Model's pad path far from its fitted termination code
    With the loop frozen at its -40 C codes, the model's pads drifted +0.81 % from -40 C at
    2.5 V to 105 C at 2.375 V (tt), while the reference-load deck at the same codes drifted
    +4.74 %, a gap of 3.9 points against the 1 % that the frozen check allows. At 105 C code 17
-   leaves about 74 ohm a side, and the pads sit 0.91 and 1.25 V under vcc, but the pad path reads
-   the legs at the levels of its own fitted runs (0.59 and 0.90 V, at the code nearest 50 ohm),
-   where the switches' resistance is lower. The model read 1.4 % under the deck at code 30 and
-   3.5 % under it at code 17 there (DAC code 31). The fix belongs in the model: find the pads'
-   levels at the live termination code before the legs are read. The live loop keeps its code
-   within a step or two of the fitted one, where the model stayed within 0.2 to 0.9 % of the deck.
+   leaves about 74 ohm a side, and the pads sit 0.91 and 1.25 V under vcc, but the pad path read
+   the legs at the levels of its own fitted runs (0.60 and 0.92 V, at the code nearest 50 ohm),
+   where the switches' resistance is lower. The model now finds the pads' levels again at each
+   termination and DAC code (model page), and the leg deck reaches 1.4 V instead of 1.15 V. A
+   first version scaled the mean level with the sides' small-signal resistance and put the low
+   pad at 1.40 V there, past the legs, because the switches' small-signal resistance at a large
+   drop is well above their chord. The levels now come from the legs' DC current, and the
+   pads' common current follows the DAC code, because the tail grows with it. The frozen gap at
+   tt went from -3.92 to -0.77 points, and it is -0.79 at slow.
+
+Link windows costing a second and a half each
+   The first training runs spent about 1.6 CPU s on each window of 1112 bits through the link
+   model, about 1500 CPU s at tt for the 903 windows. The network's transfer was evaluated again
+   for every window, although every window has the same grid, and each edge's main step and
+   slice drive were added over the whole window instead of over the few hundred picoseconds in
+   which they move. The bench now keeps the transfer for its grid, and ``model.link.edge_sum``
+   adds each edge only where it moves and its settled part through a running sum (the same
+   currents within 1e-15 A on a 700-bit test pattern). A window now costs about 0.25 CPU s.
 
 Safe state without the reference
 --------------------------------

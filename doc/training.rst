@@ -96,7 +96,64 @@ temperature for the three passes and with the loop frozen. A run by hand writes 
 Results
 -------
 
-Model, fitted at tt from the schematic's DC decks (``CORNER=tt python3 benches/training.py``):
+Model, fitted at each corner from the schematic's DC decks, with the link model fitted from the
+schematic's step and final mux decks (``CORNER=<corner> python3 benches/training.py --plot
+doc/img/training_<corner>.png``, outside sign-off). Swings are into the 100 ohm reference load,
+and the worst is taken over the three passes.
+
+==============================  ======================  ======================  ======================
+Figure                          tt                      slow                    fast
+==============================  ======================  ======================  ======================
+bring-up codes (term, DAC)      17, 24                  28, 24                  8, 24
+``swing_dev_pct``               4.99                    6.45                    4.26
+worst swing (mVppd)             629.9 at -28.1 C,       638.7 at -25.9 C,       625.6 at -25.4 C,
+                                term 19, DAC 25         term 31, DAC 26         term 10, DAC 25
+worst, deck's offset alone (%)  4.54 at -38.6 C         5.87 at -33.8 C         3.93 at -36.9 C
+swing range (mVppd)             590.4 to 629.9          598.4 to 638.7          591.2 to 625.6
+end codes (term, DAC)           44 to 45, 31            59 to 60, 32            31 to 32, 30 to 31
+frozen drift, model (%)         +3.77                   +3.79                   +5.34
+frozen drift, decks (%)         +4.54                   +4.58                   +6.15
+``frozen_gap_pct``              0.77                    0.79                    0.81
+``frozen_swing_dev_pct``        8.52                    9.01                    9.19
+``errors``, ``bits``            0 in 1 000 524          0 in 1 000 824          0 in 1 000 524
+windows, swing scale            903, 0.975 to 1.040     1338, 1.014 to 1.083    903, 0.950 to 1.006
+``ramp_c_per_us``               0.244                   0.163                   0.244
+``tracking_c_per_us``           2.44                    1.63                    2.44
+``loop_faults``                 0                       0                       0
+CPU s, whole bench              844                     1025                    849
+CPU s, box fit                  397                     414                     341
+CPU s, Icarus (three passes)    154                     241                     180
+==============================  ======================  ======================  ======================
+
+The swing row holds at tt and fast and is missed at slow, by 1.45 points. In every pass the worst
+point lies cold, between -40 and -25 C, where the pads swing above the target. The loop trims the
+replicas, and at emphasis code 7 and -40 C the low pad's termination reads well above the
+replica's chord (calibration page), so the pads get about 4 to 6 % more than the replicas say
+even at the ideal codes. As the slice warms the gap closes, and at 105 C the swing ends within 1.6 % of
+the target. The passes with +13.1 and -13.1 mV on both comparators give the same codes as
+each other, because the logic averages the swapped decisions. They leave the DAC code one above
+the offset-free pass for part of the cold end, which adds about 0.4 points there. The failures
+page keeps this case (*Swing above the target at emphasis code 7 near -40 C*).
+
+With the loop frozen at its bring-up codes, the model's swing drifts 3.8 to 5.3 % over the ramp,
+and the output stage's reference-load deck drifts 0.7 to 0.8 points more at the same codes and
+ends. At both ends the model sits within 0.1 % (cold) and 0.66 % (hot) of the deck. The frozen
+swing leaves the 5 % band at every corner (up to 8.5 to 9.2 %), which is what the loop is there
+for.
+
+The ramp runs ten times slower than the loop's fastest tracking at every corner. At slow the
+termination code moves 0.3 codes a degree, so the ramp takes 891 us (6961 decision pairs)
+against 594 us at tt and fast.
+
+The far end through the link model shows no error in any window at any corner. The windows'
+swing moves with the live codes by -5.0 to +8.3 % against the pads' swing at the link's fitted
+codes, and the link carries no noise or random jitter, so this count shows that no swing the
+loop holds closes the far-end eye. It is not an error rate.
+
+The whole bench cost 844 to 1025 CPU s a corner on a shared machine (the box fit about 400 s,
+the three Icarus passes 150 to 240 s, the frozen decks, the link's fit and its windows the rest).
+Before the link windows kept their transfer and added each edge only where it moves, the windows
+alone took about 1500 CPU s at tt.
 
 Tests
 -----
