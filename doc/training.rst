@@ -135,6 +135,8 @@ each other, because the logic averages the swapped decisions. They leave the DAC
 the offset-free pass for part of the cold end, which adds about 0.4 points there. The failures
 page keeps this case (*Swing above the target at emphasis code 7 near -40 C*).
 
+.. image:: img/training_slow.png
+
 With the loop frozen at its bring-up codes, the model's swing drifts 3.8 to 5.3 % over the ramp,
 and the output stage's reference-load deck drifts 0.7 to 0.8 points more at the same codes and
 ends. At both ends the model sits within 0.1 % (cold) and 0.66 % (hot) of the deck. The frozen
@@ -155,6 +157,19 @@ the three Icarus passes 150 to 240 s, the frozen decks, the link's fit and its w
 Before the link windows kept their transfer and added each edge only where it moves, the windows
 alone took about 1500 CPU s at tt.
 
+Fault
+-----
+
+``tests/faults/threshold_reference_fingers.patch`` draws the threshold DAC's reference diode with
+five fingers instead of four, so each unit mirrors 20 uA instead of 25 uA and the swing loop
+settles on a threshold a fifth low. Its [[fault]] entry expects ``spec:training_swing`` to fail.
+Applied to a copy of the project and run at tt (``CORNER=tt python3 benches/training.py``,
+model from the patched schematic's decks), bring-up found DAC code 13 instead of 24, and the worst
+swing was 477.8 mVppd, 20.36 % under the target, against 4.99 % without the patch. The other
+figures held there (no error in 1 000 524 bits, frozen gap 0.90 points), because the model and the
+decks both see the patched cell. The row is already missed at slow without the patch, so the
+fault is caught only at the corners where the row holds.
+
 Tests
 -----
 
@@ -162,4 +177,8 @@ Tests
 orders, a swing twice the target, data disabled and garbled swings; the drift's sign and the
 frozen gap in both orders; the reference-load scale against a hand calculation and its
 direction; the steepest slope wherever it lies and garbled code histories; and the sampling
-around code changes.
+around code changes. ``tests/test_training_bench.py`` sends windows through a stand-in link with
+known bits, a flipped bit and data disabled, and checks that the far end with its transfer kept
+equals the link's own. ``tests/test_model_calibration.py`` checks the pads' levels at the fitted
+code, their scaling with the side's resistance and the split current, the side's DC current
+against its conductance, and a pad past the measured legs.
