@@ -161,9 +161,9 @@ Fault
 -----
 
 ``tests/faults/threshold_reference_fingers.patch`` draws the threshold DAC's reference diode with
-five fingers instead of four, so each unit mirrors 20 uA instead of 25 uA and the swing loop
-settles on a threshold a fifth low. Its [[fault]] entry expects ``spec:training_swing`` to fail.
-Applied to a copy of the project and run at tt (``CORNER=tt python3 benches/training.py``,
+five fingers instead of four, so each finger carries 20 uA instead of 25 uA, every unit mirrors a
+fifth less, and the swing loop settles on a threshold a fifth low. Its [[fault]] entry expects
+``spec:training_swing`` to fail. Applied to a copy of the project and run at tt (``CORNER=tt python3 benches/training.py``,
 model from the patched schematic's decks), bring-up found DAC code 13 instead of 24, and the worst
 swing was 477.8 mVppd, 20.36 % under the target, against 4.99 % without the patch. The other
 figures held there (no error in 1 000 524 bits, frozen gap 0.90 points), because the model and the
