@@ -91,6 +91,14 @@ output stage alone, adds two points outside the rows: the DC level moves 6.63 % 
 code 0 to 7, and the driver's real part is -2.07 mS at termination code 6 (``CORNER=slow python3
 benches/blocks.py --temp -40``).
 
+The training rows come from the model, fitted at the crossing from the schematic's DC, step and
+final mux decks, with the RTL in Icarus along the ramp from -40 C at the crossing's vcc to 105 C
+at 5 % below. The swing is the worst over the three passes, and the wrong bits are counted
+through the link model, which carries no noise or random jitter. The frozen gap held at both
+crossings (0.77 and 0.83 points). At slow_fast_passives the worst swing lies at -39.1 C
+(648.3 mVppd at termination 19 and DAC 24, 7.27 % with the deck's offset alone), cold, as at
+slow (training page). The runs cost 970 and 834 CPU s.
+
 ======================  ==================  =======================================  ===========  =================================================================
 Block                   Crossing            Figure                                   Met          Command
 ======================  ==================  =======================================  ===========  =================================================================
@@ -154,6 +162,8 @@ cml_to_cmos duty cycle  slow_cold           ck1 47.7 % (boundary bench)         
 cml_to_cmos duty cycle  fast_hot_low        ck1 49.3 % (boundary bench)              yes          ``CORNER=fast_hot_low python3 benches/boundary.py``
 cml_to_cmos duty cycle  slow_fast_passives  ck1 49.2 % (boundary bench)              yes          ``CORNER=slow_fast_passives python3 benches/boundary.py``
 cml_to_cmos duty cycle  fast_slow_passives  ck1 48.0 % (boundary bench)              yes          ``CORNER=fast_slow_passives python3 benches/boundary.py``
+training bench          slow_fast_passives  swing 8.05 %, 0 of 1 000 524 wrong       no (5 %)     ``CORNER=slow_fast_passives python3 benches/training.py``
+training bench          fast_slow_passives  swing 4.12 %, 0 of 1 000 524 wrong       yes          ``CORNER=fast_slow_passives python3 benches/training.py``
 ======================  ==================  =======================================  ===========  =================================================================
 
 Open points
