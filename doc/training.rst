@@ -157,6 +157,10 @@ the three Icarus passes 150 to 240 s, the frozen decks, the link's fit and its w
 Before the link windows kept their transfer and added each edge only where it moves, the windows
 alone took about 1500 CPU s at tt.
 
+Under signoff at tt (``signoff sim signoff/tx.toml training --corner tt``, with the project's
+venv first on the path as in CI) the bench printed the same figures and met the three rows and
+``training_frozen_gap`` there, in 818 CPU s. Sign-off has not been run at slow and fast.
+
 Fault
 -----
 
