@@ -149,6 +149,9 @@ Xpadn padn vcc_pad 0 pad
 .nodeset v(xbias.nref)=0.54 v(xfm.nbias)=0.54 v(ifm)=0.83 v(xmux.nbias)=0.54 v(im8g0)=0.83
 .nodeset v(xckb.nbias)=0.54 v(icki)=0.83 v(xpd.nbias)=0.54 v(ipd)=0.83
 .nodeset v(xdrv.nmod)=0.54 v(imod)=0.83 v(xdrv.nemp)=0.54 v(iemp)=0.83
+* The clock buffer's tail cascode needs its own, or tt finds no operating point. Sets on the
+* predriver's cascode and the driver's lift left slow without a transient start.
+.nodeset v(xckb.cg)={0.7*vcc} v(xckb.foot)=0.65
 .nodeset v(xsm0.inb)=0 v(xsm0.lb)=0 v(xsm0.lt)={vcc} v(m0)={vcc} v(m0b)=0
 .nodeset v(xsm1.inb)=0 v(xsm1.lb)=0 v(xsm1.lt)={vcc} v(m1)={vcc} v(m1b)=0
 .nodeset v(xsm2.inb)=0 v(xsm2.lb)=0 v(xsm2.lt)={vcc} v(m2)={vcc} v(m2b)=0

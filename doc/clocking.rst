@@ -152,20 +152,24 @@ Results
 -------
 
 The figures are from the schematic, with the estimated wire loads in the cells, from
-``CORNER=NAME python3 benches/startup.py`` on the present cmos_div2 (pass-gate release latch)
-and cml_to_cmos, from the seeded start. The crossings are in *Corner crossings*.
+``CORNER=NAME python3 benches/startup.py`` on the cells with their own safe state without the
+reference (cascoded buffer tails, resistor-fed cml_to_cmos followers, divider bleeds), from the
+seeded start. The crossings are in *Corner crossings*.
 
 ===========================  =========  =========  =========
 Figure                       tt         slow       fast
 ===========================  =========  =========  =========
-phase_error_ps               0.009      0.008      0.010
+phase_error_ps               0.010      0.008      0.010
 capture_edges_distinct       3          3          3
-capture_grid_error_ps        0.012      0.011      0.014
+capture_grid_error_ps        0.012      0.011      0.013
 held_edges                   0          0          0
 word_clk first rise, ns      8.928      9.214      8.730
-CPU s, three runs            135        159        163
-CPU s, iref case             222        283        231
+CPU s, whole bench           378        396        462
 ===========================  =========  =========  =========
+
+The CPU figure covers the three runs and the iref case together, and by the run files' times
+the iref case takes about three quarters of it. Before the cells changed, the three runs gave
+0.009, 0.008 and 0.010 ps of phase error and the same first word_clk rises to the picosecond.
 
 At every corner each clock starts the same number of 8 GHz periods after the capture edge in all
 three runs. With the optran start the three runs had cost 268, 257 and 279 CPU s, and gave
@@ -220,5 +224,48 @@ An edge counts when a clock crosses from one band to the other: -0.1 V to +0.1 V
 for the CML clocks (c8i, c8q, c4, c2, c2b, c1), and the outer thirds of vdd for ck1, ck500,
 ck250 and word_clk. Ripple that stays inside the band counts as nothing.
 
-RESULTS_TABLE
+The figures below are from the schematic, from ``CORNER=NAME python3 benches/startup.py``, the
+same runs as the table under Results. The tail and emitter levels and the per-device stress come
+from the waveforms that the iref case saves, read after the run with ``wachtel.stress``.
 
+========================================  ==============  ==============  ==============
+Figure                                    tt              slow            fast
+========================================  ==============  ==============  ==============
+iref_zero_clock_edges                     0               0               0
+iref_zero_c8i_mvpp, mV                    17.6            21.5            14.3
+iref_zero_bias_max_mv, mV                 43              49              77
+iref_zero_txp_v, iref_zero_txn_v, V       2.49999         2.37494         2.62500
+iref_zero_rxp_v, iref_zero_rxn_v, V       2.49999         2.37494         2.62500
+iref_zero_pad_offset_mv, mV               0.000           0.000           0.000
+iref_zero_vcc_ma, mA                      37.0            32.2            42.8
+main tail, V                              1.085           0.922           1.206
+slice emitters, V                         1.142           1.008           1.245
+output cells' V_CE (main, slices), V      1.415, 1.358    1.453, 1.367    1.419, 1.380
+iref_zero_soa_warnings                    0               0               0
+SOA lines of the first point              0               0               16
+iref_zero_mos_stress_pct                  96.9            93.6            100.1
+worst MOS                                 xlsr.xgnn d-s   xlsr.xgnn d-s   xlsr.xgnn d-s
+                                          1.279 V         1.236 V         1.322 V
+worst MOS that the reference feeds        xrr.xslave.xm1  xc2c.xtg d-s    xdrv.xslice5.
+                                          d-s 1.155 V     1.181 V         xkeepp d-s
+                                                                          1.245 V
+========================================  ==============  ==============  ==============
+
+No clock makes an edge, the pads rest at vcc with no differential level, and every HBT stays
+within its V_CE rating once the reference is gone, at every corner. ``iref_zero_soa_warnings``
+counts only the lines printed after the reference is taken away. The 16 lines at fast come from
+the deck's first operating point, which still has the 100 uA reference and the final mux inputs
+resting at vcc, so the main cells (1.72 V of V_CE) and the slices (1.71 V) print them. The slice
+never rests in that state: in use the final mux drives its inputs, and without the reference the
+tails carry nothing. The bench therefore splits the log at the line that marks the change of the
+source.
+
+The MOS figures are worst over the whole run, rst_n release included. Every device that the
+reference feeds stays within its rating, with the most stress on the slice keepers at fast (94.3
+%) and the cml_to_cmos gain and divider tails at slow (89.5 %). The worst device at every corner
+is the NMOS of the input inverter in the rst_n level shifter (``xlsr``). Its drain ``gn`` is
+kicked above vdd through the gate-drain capacitance when rst_n rises, to 1.322 V at fast against
+1.32 V. That does not come from the missing reference: a cut of the start-up run 1 deck with the
+reference at 100 uA, run to 1.5 ns at fast, gave the same 1.321 V at the same instant. It is a
+case of the CMOS overshoot at the fast corner (*Design failures*, vdd overshoot at the fast
+corner), and it keeps the iref_zero_mos_stress row open at fast.

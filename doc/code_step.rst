@@ -83,49 +83,49 @@ Figures
 -------
 
 ``CORNER=NAME python3 benches/code_step.py`` (or ``make code_step CORNER=NAME``), schematic with
-estimated wire loads:
+estimated wire loads, on the cells with their own safe state without the reference (cascoded
+clock buffer and predriver tails, resistor-fed final mux followers, the driver's lift):
 
 ==============================================  ========  ========  ========
 Figure                                          tt        slow      fast
 ==============================================  ========  ========  ========
-mod_disturbance_pct (emphasis block)            0.337     0.369     0.411
-modulation settling, 31 to 32, ns               20.5      23.1      17.3
-modulation settling, 32 to 31, ns               25.0      30.1      21.0
-mod_settle_ns                                   25.0      30.1      21.0
-modulation step, uA                             198.3     183.6     213.0
+mod_disturbance_pct (emphasis block)            0.334     0.366     0.407
+modulation settling, 31 to 32, ns               20.6      22.7      17.6
+modulation settling, 32 to 31, ns               25.5      30.3      21.7
+mod_settle_ns                                   25.5      30.3      21.7
+modulation step, uA                             198.4     183.7     213.1
 differential step at the pads, mV               5.04      5.70      4.29
-glitch, 31 to 32, mV                            53.0      70.1      34.4
-glitch, 32 to 31, mV                            72.2      74.4      76.0
-glitch_mv                                       72.2      74.4      76.0
-emp_disturbance_pct (modulation block)          0.420     0.588     0.899
-  same, DAC units and floor without keepers     0.277     0.317     0.639
-  predriver                                     0.160     0.204     0.423
+glitch_mv                                       71.9      74.0      75.7
+emp_disturbance_pct (modulation block)          0.407     0.575     0.887
+  same, DAC units and floor without keepers     0.265     0.305     0.630
+  predriver                                     0.158     0.203     0.417
 emp_settle_ns                                   57.9      73.4      47.1
-emphasis step, uA                               569       594       617
-term_disturbance_pct (emphasis block)           0.456     0.707     0.523
-  modulation block                              0.157     0.246     0.181
+emphasis step, uA                               569       594       616
+term_disturbance_pct (emphasis block)           0.453     0.706     0.516
+  modulation block                              0.154     0.242     0.177
 term_settle_ns (band 1.28, 1.24, 1.31 uA)       28.3      34.7      21.6
-disturbance_pct                                 0.456     0.707     0.899
+disturbance_pct                                 0.453     0.706     0.887
 settle_ns                                       57.9      73.4      47.1
-CPU, s                                          91        88        88
+CPU, s                                          99        101       92
 ==============================================  ========  ========  ========
 
+Before the cells changed, the same bench gave disturbances of 0.456, 0.707 and 0.899 % and
+settling times of 57.9, 73.4 and 47.1 ns. No figure moved by more than 0.7 ns or 0.013 points.
+
 The final mux, the clock buffer and the cml_mux2 moved by 0.024 % at most at any step and
-corner, and the predriver by 0.42 % at most. The bias cell's shared PMOS gate moved by
-0.12 mV at the emphasis step and by 0.01 mV or less at the others, so the distribution of
-currents across the slice holds. Every disturbance over the 0.5 % limit is one block of the
-driver moving the other.
+corner, and the predriver by 0.42 % at most. Every disturbance over the 0.5 % limit is one block
+of the driver moving the other.
 
 Against the rule, the modulation step keeps every other block within 0.5 % at every corner, and
-its current settles in 17 to 30 ns. The step back to 31 takes 21.0 to 30.1 ns, over 20 ns at
-every corner. The emphasis step moves the modulation block by up to 0.90 % and settles in 47 to
+its current settles in 18 to 30 ns. The step back to 31 takes 21.7 to 30.3 ns, over 20 ns at
+every corner. The emphasis step moves the modulation block by up to 0.89 % and settles in 47 to
 73 ns. The termination step moves the emphasis block by up to 0.71 % and settles in 22 to
 35 ns. The causes are given under *Output stage* in the failures page.
 
-The glitch at the pads is 34 to 76 mV against a step of 4.3 to 5.7 mV, and it is largest on the
-step back to 31 at every corner. Every code_shift has the same output inverters, while the
-switch gates behind m4 and m5 are up to 64 times wider than those behind m0, so the segments
-and the low bits change at different times. The bench does not read the bit edges themselves.
+The larger glitch of the two modulation steps is 72 to 76 mV against a step of 4.3 to 5.7 mV. Every code_shift has the
+same output inverters, while the switch gates behind m4 and m5 are up to 64 times wider than
+those behind m0, so the segments and the low bits change at different times. The bench does not
+read the bit edges themselves.
 
 The supplies are ideal sources, so no coupling through the supply or ground network is in
 these figures. The lane has not been run with a code step inside its window.

@@ -749,15 +749,17 @@ Clock path without an operating point at tt
    levels (about a CPU second). The clock run at tt costs 87 CPU s with them, and the clock path
    starts without an optran at tt, slow and fast.
 
-Missing iref overstresses the output stage and the tails (open)
+Missing iref overstresses the output stage and the tails
    With iref at 0 A (``CORNER=tt python3 benches/startup.py``, schematic) no clock starts and
    the pads rest at vcc, but no tail pulls its node down any more. The driver's main cells and
-   slices sit at 1.90 V of V_CE against 1.6 V (91 616 SOA lines from those sixteen devices), and
-   31 MOS pass their rating, the worst the LV tails under the cml_to_cmos input followers at
-   1.92 V of V_DS against 1.32 V (145 %). The final mux, predriver and clock buffer tails reach
-   1.86 to 1.89 V. Slow and fast are alike (142 and 147 %, the same sixteen HBTs). Open: the
-   cells must hold every device within its rating without the reference, or the datasheet must
-   forbid powering the slice without iref.
+   slices sat at 1.90 V of V_CE against 1.6 V (91 616 SOA lines from those sixteen devices), and
+   31 MOS passed their rating, the worst the LV tails under the cml_to_cmos input followers at
+   1.92 V of V_DS against 1.32 V (145 %). The final mux, predriver and clock buffer tails reached
+   1.86 to 1.89 V. Slow and fast were alike (142 and 147 %, the same sixteen HBTs). The cells now
+   hold their devices without the reference (*Safe state without the reference* below). The
+   same bench then prints no SOA line after the reference is taken away at tt, slow and fast, the
+   output cells sit at 1.36 to 1.45 V of V_CE, and every MOS that the reference feeds stays at
+   94.3 % of its rating or less.
 
 Lane with no transient start after the calibration cells
    Once the bias cell had its eight outputs for the replicas and comparators, the lane at tt
@@ -1095,6 +1097,28 @@ Buffer tails with a switched cascode gate
 SOA lines of the operating point with the reference
    The iref deck first solves with the reference and then takes it away. In that first point the
    final mux inputs rest at vcc, so both main cells carry half the tail under pads at 2.30 V, and
-   at the fast corner they print 16 SOA lines at 1.72 V of V_CE. The 91 632 lines at fast before
+   at the fast corner the two main cells (1.72 V of V_CE) and the fourteen slice transistors
+   (1.71 V) print 16 SOA lines. The 91 632 lines at fast before
    the mend were the same 91 616 as at tt plus these. The bench now counts only the lines after
    the reference is taken away.
+
+Code-step deck without an operating point at tt
+   With the cascoded clock buffer the code-step deck (``CORNER=tt python3 benches/code_step.py``,
+   schematic) found no operating point at tt. Dynamic and true gmin stepping and source stepping
+   failed on singular matrices at the driver's input and the final mux. Node sets on the clock
+   buffer's cascode gate (0.7 vcc) and source (0.65 V) give it one at tt, slow and fast. The
+   start-up bench's further sets on the predriver's cascode (0.75 V) and ``safe`` (0 V) left slow
+   with an operating point from true gmin stepping, from which the transient stopped on a time
+   step too small in the clock buffer at 0.58 ns, so the deck carries the clock buffer's sets
+   alone.
+
+rst_n level shifter over its rating at fast (open)
+   With iref at 0 A the worst MOS at fast is the NMOS of the input inverter in the rst_n level
+   shifter (``xlsr.xgnn``), 1.322 V from drain to source against 1.32 V
+   (``CORNER=fast python3 benches/startup.py``, schematic). Its drain ``gn`` drives one HBT base
+   and is lifted above vdd through the inverter's gate-drain capacitance while rst_n rises, 62 mV
+   over the 1.26 V rail. The reference plays no part: start-up run 1 with the reference at
+   100 uA, cut at 1.5 ns and run again with the shifter's nodes saved, gave 1.321 V at the same
+   instant. An ideal 4 fF on ``gn`` and ``gp`` brought it to 1.314 V in that cut, which leaves 6 mV
+   and would slow the eight data-path level shifters as well, so it was not taken. It belongs with
+   *vdd overshoot at the fast corner*.
