@@ -195,25 +195,29 @@ Results
 -------
 
 All figures are from the schematic with the estimated wire loads. CPU is the ngspice time of one
-run. Both tables come from runs made while the two cells at vcc still shared one tail bias node
-(vbn), before each cell made its own.
+run. The mux4 table comes from ``CORNER=NAME python3 benches/mux4.py`` with each block on its own
+bias and the resistor-fed cml_to_cmos followers. The cmos_blocks table comes from runs made while
+the two cells at vcc still shared one tail bias node (vbn), before each cell made its own.
 
 ========================================  ========  ========  ========
 mux4 bench (``benches/mux4.py``)          tt        slow      fast
 ========================================  ========  ========  ========
 bit errors at 1 Gb/s, of 512              0         0         0
 bit errors at 2 Gb/s, of 512              0         0         0
-setup margin (ps)                         275       166       334
-hold margin (ps)                          202       281       145
-arrival after the 1 GHz edge (ps)         381       532       274
+setup margin (ps)                         262       158       324
+hold margin (ps)                          204       284       147
+arrival after the 1 GHz edge (ps)         381       533       275
 one 4:1 stage at vdd (mW)                 0.065     0.057     0.075
-dividers and cml_to_cmos (mW)             4.39      3.88      4.98
-CPU (s)                                   286       266       339
+dividers and cml_to_cmos (mW)             3.93      3.33      4.69
+CPU (s)                                   264       222       292
 ========================================  ========  ========  ========
 
 The rows mux4_errors and mux4_bits hold the 1 Gb/s errors at 0 and the bits at 254 or more. At
 tt the sixteen 4:1 stages draw 1.04 mW in all. The 2:1 window is tightest on the setup side at the
-slow corner and on the hold side at the fast corner, with about 150 ps either way.
+slow corner and on the hold side at the fast corner, with about 150 ps either way. Against the
+runs on the shared vbn, the setup margin fell by 8 to 13 ps and the divider power by 0.3 to
+0.55 mW. Those runs predate both the per-block bias and the resistor-fed followers, so these
+figures do not tell the two changes apart.
 
 ===========================================  ===========  ===========  ===========
 blocks bench (``benches/cmos_blocks.py``)    tt           slow         fast

@@ -103,8 +103,10 @@ buffers and the mux from their outputs. The clock loads' tails take their gate f
 the reference on the bias cell's ``imod`` output, which no other block of these decks uses. The
 window bench prints the mux's ``nbias`` beside its figures.
 
-The table below comes from runs made while every tail still sat on one shared node (vbn), set
-so that a unit carried 250 uA at 0.6 V of drain, before each block made its own bias.
+The table below comes from ``CORNER=NAME python3 benches/clock_buffer.py`` (swings, duty and
+quadrature errors) and ``CORNER=NAME python3 benches/final_mux_window.py`` (the rest), schematic,
+with each block on its own bias and the cells with their own safe state without the reference
+(cascoded clock buffer tails, resistor-fed clock followers).
 
 UI widths are read at the zero crossings of the differential output, as the time between
 crossings less any whole UIs beyond the first. Bits are sampled in the middle of each half
@@ -114,26 +116,31 @@ at one common latency.
 =============================  ==========  ==========  ==========
 Figure                         tt          slow        fast
 =============================  ==========  ==========  ==========
-swing_i_mv                     327         339         315
-swing_q_mv                     333         344         322
+swing_i_mv                     334         328         337
+swing_q_mv                     338         332         341
 duty_error_i_ps                0.00        0.00        0.00
 quadrature_error_ps            -2.5        -2.8        -2.2
-ui_min_ps                      62.44       62.38       62.47
-ui_max_ps                      62.56       62.60       62.54
+ui_min_ps                      62.44       62.38       62.46
+ui_max_ps                      62.56       62.59       62.54
 errors (610 bits)              0           0           0
-slot_min_mv                    282         289         275
-i_mux_ma                       10.2        10.0        10.4
-i_clock_buffers_ma             7.7         7.5         8.0
-tail_drain_min_v               0.62        0.58        0.67
-tail_drain_max_v               1.09        0.98        1.21
-vbc_max_v                      0.40        0.41        0.38
+slot_min_mv                    323         316         324
+i_mux_ma                       10.9        10.0        11.8
+i_clock_buffers_ma             7.9         7.3         8.6
+tail_drain_min_v               0.60        0.51        0.64
+tail_drain_max_v               0.73        0.71        0.80
+vbc_max_v                      0.45        0.44        0.45
 soa_warnings                   0           0           0
 =============================  ==========  ==========  ==========
 
-The clock buffer bench takes about 15 s of ngspice CPU time at each corner, and the window bench
-145 to 165 s for its five runs. With the slow corner's process at 2.375 V and -40 C, a case
-outside the locked corners, the window bench also ran without error, with 0.36 V left on the
-selector's tail.
+The window bench took 120, 168 and 206 s of ngspice CPU time for its five runs at tt, slow and
+fast, and the clock buffer bench 9 to 14 s. Against the last sign-off run before the cells changed
+(ui_min_ps 62.38 and ui_max_ps 62.59 at slow, no error), the UI widths have not moved. The
+highest forward V_BC is at the mux's data inputs (``ap`` against ``xmux.san``), which the bench
+drives from its own sources. The clock followers' junctions stay at 0.22 V or less.
+
+With the slow corner's process at 2.375 V and -40 C, a case outside the locked corners, the
+window bench also ran without error, with 0.36 V left on the selector's tail. That run was made
+while every tail sat on the shared vbn and has not been repeated.
 
 We also bisected the launch window at tt with runs of 32 bits a stream, which the bench does not
 repeat. The launch can move from 34 to 132 ps after the I source's rising crossing without a bit
