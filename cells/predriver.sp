@@ -19,7 +19,10 @@ xtail plow nbias vss vss sg13_lv_nmos w=10u l=0.5u m=24
 * 1.89 V on the LV tail. The HV cascode takes that voltage. Its gate is the sinks' cascode bias,
 * and the bleed gives it a known V_GS when the tail carries nothing, so its source then stays
 * near 0.7 vcc - 0.75 V, under the LV rating.
-xcas pcas cascode plow vss sg13_hv_nmos w=600u l=0.45u ng=60   $ 10 uA/um keeps 0.4 V on the units at slow and -40 C
+* 400 um puts the units' drains near 0.65 V at tt and 0.5 V at slow and -40 C. At 600 um they
+* sat 0.05 to 0.17 V higher, and the units' extra 1 to 6 % of current lifted the slices' V_CE on
+* emphasised edges to 1.549 V at fast and 1.601 V at slow and -40 C.
+xcas pcas cascode plow vss sg13_hv_nmos w=400u l=0.45u ng=40   $ 15 uA/um
 xbleed plow vss vss rhigh w=0.5u l=18.4u      $ 50 kohm, 20 uA at 1 V, 0.3 % of the tail
 
 * loads, tapped at two thirds for the emphasis bases

@@ -212,26 +212,41 @@ Live codes, every deck
 ~~~~~~~~~~~~~~~~~~~~~~
 
 The output stage's other figures at the live codes (termination and DAC code found at emphasis
-code 0), schematic, from the same runs. The DC swing stands about 5 % below the launch deck's
-(``swing_dc_launch_gap_pct``), as ``doc/failures.rst`` explains.
+code 0), schematic, from ``CORNER=NAME python3 benches/blocks.py`` at each corner's own
+temperature and with ``--temp -40`` at the slow corner, on the cells with their own safe state
+without the reference and the 400 um predriver cascode. The DC swing stands about 8 % below the
+launch deck's (``swing_dc_launch_gap_pct``), as ``doc/failures.rst`` explains.
 
-===========================  =======  ==========  ==========
-Figure                       tt 27 C  slow 105 C  fast -40 C
-===========================  =======  ==========  ==========
-``swing_mvppd``              680.8    650         685.3
-``boost_max_db``             7.827    7.177       7.947
-``boost_step_min_db``        0.7568   0.7209      0.7892
-``dc_shift_pct``             2.441    3.625       3.044
-``return_loss_db``           11.87    12.2        11.89
-``behind_ff_calibrated``     363.1    357.1       366.1
-``driver_real_ms``           -1.868   -1.886      -1.422
-``soa_warnings``             0        0           0
-``main_vce_max_v``           1.431    1.452       1.428
-``slice_vce_max_v``          1.505    1.504       1.515
-``main_vbc_max_v``           0.3973   0.2845      0.4548
-``main_tail_min_v``          0.5914   0.4958      0.705
-``swing_dc_launch_gap_pct``  -5.501   -5.449      -5.104
-===========================  =======  ==========  ==========
+===========================  =======  ==========  ==========  ==========
+Figure                       tt 27 C  slow 105 C  fast -40 C  slow -40 C
+===========================  =======  ==========  ==========  ==========
+termination, DAC codes       29, 28   58, 31      8, 25       28, 25
+``swing_mvppd``              657.0    630.1       668.1       651.6
+``boost_max_db``             7.812    7.159       7.946       8.090
+``boost_step_min_db``        0.7561   0.7201      0.7888      0.7820
+``dc_shift_pct``             2.296    3.434       2.946       6.615
+``return_loss_db``           12.66    13.05       12.28       11.12
+``behind_ff_calibrated``     355.7    348.4       365.5       392.6
+``driver_real_ms``           -1.868   -1.884      -1.424      -2.027
+``soa_warnings``             0        0           0           0
+``main_vce_max_v``           1.472    1.486       1.455       1.475
+``slice_vce_max_v``          1.543    1.536       1.547       1.598
+``main_vbc_max_v``           0.3443   0.2436      0.4106      0.4187
+``main_tail_min_v``          0.5920   0.4972      0.7049      0.4285
+``swing_dc_launch_gap_pct``  -8.03    -7.98       -7.68       -8.53
+CPU, s                       311      387         220         315
+===========================  =======  ==========  ==========  ==========
+
+The same bench on the cells before the safe-state change, at the same codes, gave
+``slice_vce_max_v`` of 1.543, 1.536, 1.544 and 1.585 V and ``boost_max_db`` of 7.807, 7.159,
+7.939 and 8.053 dB, and no SOA line. With the first 600 um predriver cascode the slices reached
+1.545, 1.539, 1.549 and 1.601 V, and the slow -40 C point printed 14 SOA lines on the low-Q
+inductor (*Predriver tail current with the cascode* in the failures page).
+
+At slow -40 C, which no row judges for these figures, the DC level moves 6.6 % from code 0 to
+code 7, the driver's real part is -2.03 mS at termination code 6, and the slices reach 1.598 V
+of V_CE on emphasised edges against the 1.55 V that output_vce_slice holds at the corners.
+main_tail_cold holds there with 0.4285 V.
 
 Before the calibration
 ~~~~~~~~~~~~~~~~~~~~~~

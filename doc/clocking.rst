@@ -205,6 +205,15 @@ their devices by themselves:
   dump down through its diodes. With the reference, a 200 um HV NMOS on ``imod`` holds ``safe``
   at a few mV and the followers stay off.
 
+With the reference present these parts cost little. Counted from their values at the tt levels,
+the cascode gate dividers draw 10 uA each (five buffers), the cascode source bleeds about 13 uA
+each (five buffers and the predriver), the divider bleeds about 30 uA a divider (three) and the
+driver's ``safe`` divider 10 uA, about 0.23 mA in all. At 2.5 V and 16 Gb/s that is 0.04 pJ/bit
+against the 30 pJ/bit of the energy row. The resistor-fed followers carry the 250 uA and 0.8 mA
+that their tails carried at tt, but their current now follows vcc and temperature: the final mux
+draws 10.9, 10.0 and 11.8 mA at tt, slow and fast (final mux window bench). The energy row itself
+is judged on the lane.
+
 The start-up bench checks this in a fourth run with iref at 0 A. The deck holds the clock path
 with both phases, the final mux with its inputs resting at vcc behind a latch load (where an
 unbiased CML output rests), the code shifters at the lane's codes and termination code 32, the

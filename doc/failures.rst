@@ -1102,6 +1102,20 @@ SOA lines of the operating point with the reference
    the mend were the same 91 616 as at tt plus these. The bench now counts only the lines after
    the reference is taken away.
 
+Predriver tail current with the cascode
+   The first HV cascode under the predriver's tail was 600 um wide. It held the LV units' drains
+   at 0.70 V at tt, 0.83 V at fast and 0.55 V at slow and -40 C, against 0.64, 0.76 and 0.37 V
+   with the 140 ohm drop before it, so the units carried 1.3, 1.8 and 5.9 % more current (7.14
+   against 6.74 mA at slow and -40 C, read from the blocks bench's DC deck at that point's codes).
+   The wider swing at the emphasis bases lifted the slices' V_CE on emphasised edges from 1.544 to
+   1.549 V at fast, 0.7 mV under output_vce_slice, and from 1.585 to 1.601 V at slow and -40 C,
+   where the low-Q inductor point printed 14 SOA lines (``CORNER=<c> python3 benches/blocks.py``,
+   schematic). The cascode is now 400 um and the units sit at 0.65 V at tt. At tt and slow
+   105 C the slices' V_CE is within 0.7 mV and the boost within 0.005 dB of the cells before the
+   change, fast gives 1.547 V, and slow -40 C gives 1.598 V with no SOA line. A 300 um device gave 1.545 V at fast and 1.594 V at slow
+   -40 C, but it took 2.3 % from the tail current at slow and 105 C, where the boost row has the
+   least room (7.16 dB against 7 dB), and was not taken.
+
 Code-step deck without an operating point at tt
    With the cascoded clock buffer the code-step deck (``CORNER=tt python3 benches/code_step.py``,
    schematic) found no operating point at tt. Dynamic and true gmin stepping and source stepping
