@@ -84,29 +84,30 @@ Figures
 
 ``CORNER=NAME python3 benches/code_step.py`` (or ``make code_step CORNER=NAME``), schematic with
 estimated wire loads, on the cells with their own safe state without the reference (cascoded
-clock buffer and predriver tails, resistor-fed final mux followers, the driver's lift):
+clock buffer and predriver tails with the 400 um predriver cascode, resistor-fed final mux
+followers, the driver's lift):
 
 ==============================================  ========  ========  ========
 Figure                                          tt        slow      fast
 ==============================================  ========  ========  ========
-mod_disturbance_pct (emphasis block)            0.334     0.366     0.407
+mod_disturbance_pct (emphasis block)            0.334     0.365     0.407
 modulation settling, 31 to 32, ns               20.6      22.7      17.6
 modulation settling, 32 to 31, ns               25.5      30.3      21.7
 mod_settle_ns                                   25.5      30.3      21.7
 modulation step, uA                             198.4     183.7     213.1
 differential step at the pads, mV               5.04      5.70      4.29
 glitch_mv                                       71.9      74.0      75.7
-emp_disturbance_pct (modulation block)          0.407     0.575     0.887
-  same, DAC units and floor without keepers     0.265     0.305     0.630
-  predriver                                     0.158     0.203     0.417
+emp_disturbance_pct (modulation block)          0.408     0.575     0.893
+  same, DAC units and floor without keepers     0.266     0.306     0.634
+  predriver                                     0.160     0.205     0.420
 emp_settle_ns                                   57.9      73.4      47.1
-emphasis step, uA                               569       594       616
-term_disturbance_pct (emphasis block)           0.453     0.706     0.516
-  modulation block                              0.154     0.242     0.177
+emphasis step, uA                               569       594       617
+term_disturbance_pct (emphasis block)           0.456     0.708     0.520
+  modulation block                              0.154     0.243     0.178
 term_settle_ns (band 1.28, 1.24, 1.31 uA)       28.3      34.7      21.6
-disturbance_pct                                 0.453     0.706     0.887
+disturbance_pct                                 0.456     0.708     0.893
 settle_ns                                       57.9      73.4      47.1
-CPU, s                                          99        101       92
+CPU, s                                          89        112       91
 ==============================================  ========  ========  ========
 
 Before the cells changed, the same bench gave disturbances of 0.456, 0.707 and 0.899 % and
@@ -122,10 +123,10 @@ every corner. The emphasis step moves the modulation block by up to 0.89 % and s
 73 ns. The termination step moves the emphasis block by up to 0.71 % and settles in 22 to
 35 ns. The causes are given under *Output stage* in the failures page.
 
-The larger glitch of the two modulation steps is 72 to 76 mV against a step of 4.3 to 5.7 mV. Every code_shift has the
-same output inverters, while the switch gates behind m4 and m5 are up to 64 times wider than
-those behind m0, so the segments and the low bits change at different times. The bench does not
-read the bit edges themselves.
+The larger glitch of the two modulation steps is 72 to 76 mV against a step of 4.3 to 5.7 mV.
+Every code_shift has the same output inverters, while the switch gates behind m4 and m5 are up to
+64 times wider than those behind m0, so the segments and the low bits change at different times.
+The bench does not read the bit edges themselves.
 
 The supplies are ideal sources, so no coupling through the supply or ground network is in
 these figures. The lane has not been run with a code step inside its window.
