@@ -153,8 +153,9 @@ Results
 
 The figures are from the schematic, with the estimated wire loads in the cells, from
 ``CORNER=NAME python3 benches/startup.py`` on the cells with their own safe state without the
-reference (cascoded buffer tails, resistor-fed cml_to_cmos followers, divider bleeds), from the
-seeded start. The crossings are in *Corner crossings*.
+reference (cascoded buffer and predriver tails with the 400 um predriver cascode, resistor-fed
+cml_to_cmos and final mux followers, divider bleeds, the driver's lift), from the seeded start.
+The crossings are in *Corner crossings*.
 
 ===========================  =========  =========  =========
 Figure                       tt         slow       fast
@@ -164,7 +165,7 @@ capture_edges_distinct       3          3          3
 capture_grid_error_ps        0.012      0.011      0.013
 held_edges                   0          0          0
 word_clk first rise, ns      8.928      9.214      8.730
-CPU s, whole bench           378        396        462
+CPU s, whole bench           374        407        513
 ===========================  =========  =========  =========
 
 The CPU figure covers the three runs and the iref case together, and by the run files' times
@@ -255,10 +256,14 @@ SOA lines of the first point              0               0               16
 iref_zero_mos_stress_pct                  96.9            93.6            100.1
 worst MOS                                 xlsr.xgnn d-s   xlsr.xgnn d-s   xlsr.xgnn d-s
                                           1.279 V         1.236 V         1.322 V
-worst MOS that the reference feeds        xrr.xslave.xm1  xc2c.xtg d-s    xdrv.xslice5.
-                                          d-s 1.155 V     1.181 V         xkeepp d-s
+worst MOS that the reference feeds        xrr.xslave.xm1  xc2c.xtg d-s    a slice keeper
+                                          d-s 1.155 V     1.181 V         (xkeepp) d-s
                                                                           1.245 V
 ========================================  ==============  ==============  ==============
+
+The runs with the first, 600 um predriver cascode gave the same figures, except that the
+predriver's LV tail sat at 1.030, 0.953 and 1.122 V instead of 1.019, 0.939 and 1.113 V with the
+reference taken away.
 
 No clock makes an edge, the pads rest at vcc with no differential level, and every HBT stays
 within its V_CE rating once the reference is gone, at every corner. ``iref_zero_soa_warnings``

@@ -212,12 +212,16 @@ dividers and cml_to_cmos (mW)             3.93      3.33      4.69
 CPU (s)                                   264       222       292
 ========================================  ========  ========  ========
 
-The rows mux4_errors and mux4_bits hold the 1 Gb/s errors at 0 and the bits at 254 or more. At
-tt the sixteen 4:1 stages draw 1.04 mW in all. The 2:1 window is tightest on the setup side at the
+The rows mux4_errors and mux4_bits hold the 1 Gb/s errors at 0 and the bits at 254 or more. At tt
+the sixteen 4:1 stages draw 1.04 mW in all. The 2:1 window is tightest on the setup side at the
 slow corner and on the hold side at the fast corner, with about 150 ps either way. Against the
-runs on the shared vbn, the setup margin fell by 8 to 13 ps and the divider power by 0.3 to
-0.55 mW. Those runs predate both the per-block bias and the resistor-fed followers, so these
-figures do not tell the two changes apart.
+runs on the shared vbn, the setup margin fell by 8 to 13 ps and the divider power by 0.3 to 0.55
+mW. Those runs predate both the per-block bias and the resistor-fed followers, so these figures do
+not tell the two changes apart. At slow_cold (``CORNER=slow_cold python3 benches/mux4.py``, the
+slow process at -40 C that the cold mux4 rows hold) the bench compared 512 bits at each rate with
+no error, with 153 ps of setup and 286 ps of hold margin, and its clock duty cycle at the
+``cmos_mux2`` pins was 46.9 % (280 CPU s). No row holds this bench's duty cycle. The ck1_duty row
+reads ck1 in the boundary bench at tt, slow and fast.
 
 ===========================================  ===========  ===========  ===========
 blocks bench (``benches/cmos_blocks.py``)    tt           slow         fast

@@ -117,7 +117,8 @@ compensation          2 x 9u units a slice                    DC shift 3.5 % or 
 bleed pair            npn13G2v Nx=3, 4 units a slice          1 mA a pad per off slice, V_CE up to 1.7 V
 bleed keepers         4 units on nmod a side                  1 mA a pad at every code
 predriver pair        npn13G2 Nx=4, 6 mA, 60 ohm rppd drop    0.3 V on 50 ohm, holds over temperature
-predriver cascode     HV NMOS 600 um, gate at 0.7 vcc         tail under 1.32 V with no reference
+predriver cascode     HV NMOS 400 um, gate at 0.7 vcc         tail under 1.32 V with no reference; units
+                                                              near 0.65 V of drain at tt
 lift followers        HV NMOS 4 um from vcc, gate ``safe``    main tail and slice emitters at 0.74 vcc less
                                                               a V_GS when imod is absent, off otherwise
 dump pull-down        HV NMOS 1 um, gate ``safe``             dump under 1.32 V with no reference
