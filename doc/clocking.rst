@@ -275,11 +275,11 @@ tails carry nothing. The bench therefore splits the log at the line that marks t
 source.
 
 The MOS figures are worst over the whole run, rst_n release included. Every device that the
-reference feeds stays within its rating, with the most stress on the slice keepers at fast (94.3
-%) and the cml_to_cmos gain and divider tails at slow (89.5 %). The worst device at every corner
-is the NMOS of the input inverter in the rst_n level shifter (``xlsr``). Its drain ``gn`` is
-kicked above vdd through the gate-drain capacitance when rst_n rises, to 1.322 V at fast against
-1.32 V. That does not come from the missing reference: a cut of the start-up run 1 deck with the
-reference at 100 uA, run to 1.5 ns at fast, gave the same 1.321 V at the same instant. It is a
-case of the CMOS overshoot at the fast corner (*Design failures*, vdd overshoot at the fast
-corner), and it keeps the iref_zero_mos_stress row open at fast.
+reference feeds stays within its rating. The slice keepers come closest at fast, at 94.3 %, and
+the cml_to_cmos gain and divider tails at slow, at 89.5 %. The worst device at every corner is the
+NMOS of the input inverter in the rst_n level shifter (``xlsr``). Its drain ``gn`` is kicked above
+vdd through the gate-drain capacitance when rst_n rises, to 1.322 V at fast against 1.32 V. That
+does not come from the missing reference: a cut of the start-up run 1 deck with the reference at
+100 uA, run to 1.5 ns at fast, gave the same 1.321 V at the same instant. It is a case of the CMOS
+overshoot at the fast corner (*Design failures*, vdd overshoot at the fast corner), and it keeps
+the iref_zero_mos_stress row open at fast.

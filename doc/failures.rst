@@ -287,7 +287,8 @@ mux4 deck at the slow corner
 
 vdd overshoot at the fast corner (open)
    At vdd = 1.26 V the CMOS edges ring about 60 mV past the rails, and one pair in cmos_mux2
-   reaches 1.38 V for a few ps against the 1.32 V rating.
+   reaches 1.38 V for a few ps against the 1.32 V rating. The rst_n level shifter's input
+   inverter reaches 1.322 V on the release edge (*rst_n level shifter over its rating at fast*).
 
 cmos_div2 stacked node held above vdd
    In the lane the word-clock divider's NOR stack reached 1.328 V across its reset PMOS at tt
