@@ -145,24 +145,30 @@ lowest over every code.
 ============================  =============  =============  =============
 Figure                        tt             slow (105 C)   fast (-40 C)
 ============================  =============  =============  =============
-swing code 0 / 7, mVppd       592 / 599      544 / 558      632 / 641
-DC shift 0 to 7, %            1.19           2.50           1.41
-boost at code 7, dB           7.92           7.49           7.78
+swing code 0 / 7, mVppd       592 / 599      544 / 558      632 / 642
+DC shift 0 to 7, %            1.20           2.48           1.46
+boost at code 7, dB           7.92           7.49           7.79
 smallest step, dB             0.76           0.74           0.77
-pulse width, ps               88             109            78
-main V_CE / V_BC, V           1.515 / 0.48   1.499 / 0.31   1.527 / 0.62
-slice V_CE / V_BC, V          1.558 / 0.48   1.522 / 0.32   1.545 / 0.62
-settled V_CE main / slice, V  1.242 / 1.451  1.257 / 1.466  1.247 / 1.437
-main tail, lowest, V          0.593          0.497          0.702
-slice emitters, lowest, V     0.466          0.370          0.576
-predriver V_BC, V             0.378          0.404          0.349
-predriver tail / units, V     1.48 / 0.61    1.41 / 0.52    1.57 / 0.71
+pulse width, ps               88             108            78
+main V_CE / V_BC, V           1.516 / 0.49   1.498 / 0.32   1.528 / 0.63
+slice V_CE / V_BC, V          1.560 / 0.49   1.524 / 0.32   1.548 / 0.63
+settled V_CE main / slice, V  1.241 / 1.451  1.257 / 1.464  1.247 / 1.439
+main tail, lowest, V          0.594          0.499          0.702
+slice emitters, lowest, V     0.465          0.372          0.574
+predriver V_BC, V             0.384          0.406          0.359
+predriver tail / units, V     1.48 / 0.63    1.41 / 0.50    1.57 / 0.77
 MOS stress ratio              0.91           0.87           0.96
-predriver, mA (code 7)        31.5           27.9           36.0
-driver, mA (code 0 / 7)       35.8 / 40.8    32.9 / 37.7    37.5 / 43.9
+predriver, mA (code 7)        31.6           27.9           36.0
+driver, mA (code 0 / 7)       35.8 / 40.8    32.9 / 37.8    37.5 / 44.0
 SOA warnings                  0              0              0
-CPU, s                        155            224            201
+CPU, s                        204            234            288
 ============================  =============  =============  =============
+
+These runs have the predriver's tail on its 400 um HV cascode and the driver's lift followers.
+Against the runs before those changes, no figure moved by more than 0.01 dB of boost, 0.05
+points of DC shift, 3 mV of V_CE, 0.01 V of V_BC, 1 ps of pulse width or 0.1 mA, except the
+predriver units' drains, which sat at 0.61, 0.52 and 0.71 V behind the 140 ohm drop. The
+crossings below were not run again.
 
 The crossings, from the same command:
 
