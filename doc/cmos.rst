@@ -248,7 +248,7 @@ The eye is that of the 2 Gb/s line after a ``cmos_mux2`` and the level shifter, 
 includes the mux's half-period mismatch from the clock duty cycle. The bias node row is the
 ``nbias`` node inside the shifter whose eye the bench reads (``shifter_nbias_v``), with the unit's
 current beside it (``unit_tail_ua``). Against the runs on the shared vbn, the converter draws
-0.46 to 0.53 mW less and is 17 to 29 ps faster, and the duty cycle moved by at most 1 point.
+0.29 to 0.56 mW less and is 14 to 29 ps faster, and the duty cycle moved by at most 1 point.
 
 Open points
 -----------
