@@ -1117,6 +1117,15 @@ Predriver tail current with the cascode
    -40 C, but it took 2.3 % from the tail current at slow and 105 C, where the boost row has the
    least room (7.16 dB against 7 dB), and was not taken.
 
+CML divider bench without a transient start at tt and slow (open)
+   ``CORNER=tt python3 benches/cml/div2.py`` and the same at slow stop with "Transient op
+   failed, timestep too small" (schematic). The cells from before the safe-state change stop the
+   same way at tt with the present benches, so the cells' change is not the cause, and the cause
+   has not been looked into. At fast the bench runs through: every divider starts in the same
+   phase for both releases (0.32 ps apart), no output moves while held, and no SOA line is
+   printed. The bench is outside sign-off, and the start-up bench runs the divider chain at every
+   corner.
+
 Code-step deck without an operating point at tt
    With the cascoded clock buffer the code-step deck (``CORNER=tt python3 benches/code_step.py``,
    schematic) found no operating point at tt. Dynamic and true gmin stepping and source stepping
