@@ -1131,9 +1131,10 @@ Boundary bench at slow_cold without a settled start (open)
    for its data deck with the present cells under any of its first guesses (625 CPU s). The cells
    from before the safe-state change, with the present benches, and a copy with node sets on the
    clock and cml_buffer cascodes both found one, but the bench then stopped because the I clock
-   buffer's ``nbias`` sat at 0.6029 V at t = 0 against 0.5953 V from the bias cell alone. The
-   cause lies outside the changed cells and has not been looked into, so the 59.9 ps of setup
-   margin at slow_cold in *Timing* stands from an earlier run. tt, slow and fast run through.
+   buffer's ``nbias`` sat at 0.6029 V at t = 0 against 0.5953 V from the bias cell alone. Since
+   the cells from before fail the same way, their change is not the cause, which has not been
+   looked into. The 59.9 ps of setup margin at slow_cold in *Timing* stands from an earlier run.
+   tt, slow and fast run through.
 
 Code-step deck without an operating point at tt
    With the cascoded clock buffer the code-step deck (``CORNER=tt python3 benches/code_step.py``,
