@@ -116,11 +116,12 @@ The figures below are from the schematic with the estimated wire loads, each fro
 crossings are those of ``wachtel/spice.py``. The passives-crossing runs were made before the
 cmos_div2 NOR stack was reordered (*Design failures*), which changes no device on the path from
 ck1 to the retimers, and fast_hot_low after it. tt, slow and fast were run again on the cells with
-their own safe state without the reference (cascoded cml_buffer tails, divider bleeds, resistor-
-fed cml_to_cmos followers). Against the runs before (the cost table above) no retimer margin moved
-by more than 0.3 ps. Every run had no bit error, 152 bits through the retimers and 144 to 148 at
-the first ``cml_mux2`` outputs. The slow_cold row is from an earlier run; the bench no longer
-starts settled there (*Design failures*, Boundary bench at slow_cold without a settled start).
+their own safe state without the reference (cascoded cml_buffer tails, divider bleeds,
+resistor-fed cml_to_cmos followers). Against the runs before (the cost table above) no retimer
+margin moved by more than 0.3 ps. Every run had no bit error, 152 bits through the retimers and
+144 to 148 at the first ``cml_mux2`` outputs. The slow_cold row is from an earlier run, because
+the bench no longer starts settled there (*Design failures*, Boundary bench at slow_cold without a
+settled start).
 
 ==================  ========  ========  =========  =========  ========  =======
 Corner              Retimer   Retimer   cml_mux2   cml_mux2   ck1 duty  CPU
