@@ -48,7 +48,7 @@ output buffer                    6/3 um, then 18/9 um    eight cmos_mux2 clock p
                                                          40 fF of wire
 ===============================  ======================  ==============================================
 
-The cell draws 3.9 mW at tt from both rails, most of it in its five units at vcc. It is DC
+The cell draws 3.4 mW at tt from both rails (cmos_blocks bench), most of it at vcc. It is DC
 coupled, so it also passes a static level, for example a reset.
 
 Dividers
@@ -195,51 +195,60 @@ Results
 -------
 
 All figures are from the schematic with the estimated wire loads. CPU is the ngspice time of one
-run. Both tables come from runs made while the two cells at vcc still shared one tail bias node
-(vbn), before each cell made its own.
+run. The mux4 table comes from ``CORNER=NAME python3 benches/mux4.py`` with each block on its own
+bias and the resistor-fed cml_to_cmos followers, and so does the cmos_blocks table from
+``CORNER=NAME python3 benches/cmos_blocks.py``.
 
 ========================================  ========  ========  ========
 mux4 bench (``benches/mux4.py``)          tt        slow      fast
 ========================================  ========  ========  ========
 bit errors at 1 Gb/s, of 512              0         0         0
 bit errors at 2 Gb/s, of 512              0         0         0
-setup margin (ps)                         275       166       334
-hold margin (ps)                          202       281       145
-arrival after the 1 GHz edge (ps)         381       532       274
+setup margin (ps)                         262       158       324
+hold margin (ps)                          204       284       147
+arrival after the 1 GHz edge (ps)         381       533       275
 one 4:1 stage at vdd (mW)                 0.065     0.057     0.075
-dividers and cml_to_cmos (mW)             4.39      3.88      4.98
-CPU (s)                                   286       266       339
+dividers and cml_to_cmos (mW)             3.93      3.33      4.69
+CPU (s)                                   264       222       292
 ========================================  ========  ========  ========
 
-The rows mux4_errors and mux4_bits hold the 1 Gb/s errors at 0 and the bits at 254 or more. At
-tt the sixteen 4:1 stages draw 1.04 mW in all. The 2:1 window is tightest on the setup side at the
-slow corner and on the hold side at the fast corner, with about 150 ps either way.
+The rows mux4_errors and mux4_bits hold the 1 Gb/s errors at 0 and the bits at 254 or more. At tt
+the sixteen 4:1 stages draw 1.04 mW in all. The 2:1 window is tightest on the setup side at the
+slow corner and on the hold side at the fast corner, with about 150 ps either way. Against the
+runs on the shared vbn, the setup margin fell by 8 to 13 ps and the divider power by 0.3 to 0.55
+mW. Those runs predate both the per-block bias and the resistor-fed followers, so these figures do
+not tell the two changes apart. At slow_cold (``CORNER=slow_cold python3 benches/mux4.py``, the
+slow process at -40 C that the cold mux4 rows hold) the bench compared 512 bits at each rate with
+no error, with 153 ps of setup and 286 ps of hold margin, and its clock duty cycle at the
+``cmos_mux2`` pins was 46.9 % (280 CPU s). No row holds this bench's duty cycle. The ck1_duty row
+reads ck1 in the boundary bench at tt, slow and fast.
 
 ===========================================  ===========  ===========  ===========
 blocks bench (``benches/cmos_blocks.py``)    tt           slow         fast
 ===========================================  ===========  ===========  ===========
-CMOS clock duty cycle                        49.6 %       48.5 %       49.7 %
-cml_to_cmos delay (ps)                       209          284          158
-CML clock to CML data, rise and fall (ps)    497, 478     690, 656     365, 347
-cml_to_cmos power, both rails (mW)           3.89         3.44         4.41
+CMOS clock duty cycle                        48.6 %       48.2 %       49.1 %
+cml_to_cmos delay (ps)                       192          255          144
+CML clock to CML data, rise and fall (ps)    480, 449     662, 625     352, 328
+cml_to_cmos power, both rails (mW)           3.43         2.88         4.12
 level shifter bit errors, of 131             0            0            0
-level shifter eye height (mV differential)   596          624          567
-level shifter eye width (UI)                 0.95         0.93         0.96
-level shifter delay (ps)                     63           89           42
-level shifter swing, single ended (mV)       298          312          283
+level shifter eye height (mV differential)   598          618          571
+level shifter eye width (UI)                 0.94         0.92         0.95
+level shifter delay (ps)                     62           90           43
+level shifter swing, single ended (mV)       310          320          294
 level shifter high level under vcc (mV)      18.8         18.3         19.7
-level shifter current at vcc (mA)            0.58         0.53         0.62
-bias node (V), unit at 0.3 V of drain (uA)   0.543, 250   0.596, 240   0.497, 259
+level shifter current at vcc (mA)            0.58         0.54         0.63
+bias node (V), unit at 0.3 V of drain (uA)   0.543, 252   0.594, 240   0.497, 262
 worst MOS pair, 2.5 V rail cells / rating    0.95         0.91         0.99
-worst MOS pair, vdd logic (V)                1.31         1.26         1.38
+worst MOS pair, vdd logic (V)                1.31         1.25         1.38
 HBT safe-operating-area warnings             0            0            0
-CPU (s)                                      62           51           62
+CPU (s), whole bench                         51           49           56
 ===========================================  ===========  ===========  ===========
 
 The eye is that of the 2 Gb/s line after a ``cmos_mux2`` and the level shifter, so its width
-includes the mux's half-period mismatch from the clock duty cycle. The bias node row read the
-shared vbn. The bench now prints the ``nbias`` node inside the shifter whose eye it reads
-(``shifter_nbias_v``) and the unit's current beside it (``unit_tail_ua``).
+includes the mux's half-period mismatch from the clock duty cycle. The bias node row is the
+``nbias`` node inside the shifter whose eye the bench reads (``shifter_nbias_v``), with the unit's
+current beside it (``unit_tail_ua``). Against the runs on the shared vbn, the converter draws
+0.29 to 0.56 mW less and is 14 to 29 ps faster, and the duty cycle moved by at most 1 point.
 
 Open points
 -----------

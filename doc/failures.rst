@@ -287,7 +287,8 @@ mux4 deck at the slow corner
 
 vdd overshoot at the fast corner (open)
    At vdd = 1.26 V the CMOS edges ring about 60 mV past the rails, and one pair in cmos_mux2
-   reaches 1.38 V for a few ps against the 1.32 V rating.
+   reaches 1.38 V for a few ps against the 1.32 V rating. The rst_n level shifter's input
+   inverter reaches 1.322 V on the release edge (*rst_n level shifter over its rating at fast*).
 
 cmos_div2 stacked node held above vdd
    In the lane the word-clock divider's NOR stack reached 1.328 V across its reset PMOS at tt
@@ -764,15 +765,17 @@ Clock path without an operating point at tt
    levels (about a CPU second). The clock run at tt costs 87 CPU s with them, and the clock path
    starts without an optran at tt, slow and fast.
 
-Missing iref overstresses the output stage and the tails (open)
+Missing iref overstresses the output stage and the tails
    With iref at 0 A (``CORNER=tt python3 benches/startup.py``, schematic) no clock starts and
    the pads rest at vcc, but no tail pulls its node down any more. The driver's main cells and
-   slices sit at 1.90 V of V_CE against 1.6 V (91 616 SOA lines from those sixteen devices), and
-   31 MOS pass their rating, the worst the LV tails under the cml_to_cmos input followers at
-   1.92 V of V_DS against 1.32 V (145 %). The final mux, predriver and clock buffer tails reach
-   1.86 to 1.89 V. Slow and fast are alike (142 and 147 %, the same sixteen HBTs). Open: the
-   cells must hold every device within its rating without the reference, or the datasheet must
-   forbid powering the slice without iref.
+   slices sat at 1.90 V of V_CE against 1.6 V (91 616 SOA lines from those sixteen devices), and
+   31 MOS passed their rating, the worst the LV tails under the cml_to_cmos input followers at
+   1.92 V of V_DS against 1.32 V (145 %). The final mux, predriver and clock buffer tails reached
+   1.86 to 1.89 V. Slow and fast were alike (142 and 147 %, the same sixteen HBTs). The cells now
+   hold their devices without the reference (*Safe state without the reference* below). The
+   same bench then prints no SOA line after the reference is taken away at tt, slow and fast, the
+   output cells sit at 1.36 to 1.45 V of V_CE, and every MOS that the reference feeds stays at
+   94.3 % of its rating or less.
 
 Lane with no transient start after the calibration cells
    Once the bias cell had its eight outputs for the replicas and comparators, the lane at tt
@@ -1149,6 +1152,61 @@ Buffer tails with a switched cascode gate
 SOA lines of the operating point with the reference
    The iref deck first solves with the reference and then takes it away. In that first point the
    final mux inputs rest at vcc, so both main cells carry half the tail under pads at 2.30 V, and
-   at the fast corner they print 16 SOA lines at 1.72 V of V_CE. The 91 632 lines at fast before
+   at the fast corner the two main cells (1.72 V of V_CE) and the fourteen slice transistors
+   (1.71 V) print 16 SOA lines. The 91 632 lines at fast before
    the mend were the same 91 616 as at tt plus these. The bench now counts only the lines after
    the reference is taken away.
+
+Predriver tail current with the cascode
+   The first HV cascode under the predriver's tail was 600 um wide. It held the LV units' drains
+   at 0.70 V at tt, 0.83 V at fast and 0.55 V at slow and -40 C, against 0.64, 0.76 and 0.37 V
+   with the 140 ohm drop before it, so the units carried 1.3, 1.8 and 5.9 % more current (7.14
+   against 6.74 mA at slow and -40 C, read from the blocks bench's DC deck at that point's codes).
+   The wider swing at the emphasis bases lifted the slices' V_CE on emphasised edges from 1.544 to
+   1.549 V at fast, 0.7 mV under output_vce_slice, and from 1.585 to 1.601 V at slow and -40 C,
+   where the low-Q inductor point printed 14 SOA lines (``CORNER=<c> python3 benches/blocks.py``,
+   schematic). The cascode is now 400 um and the units sit at 0.65 V at tt. At tt and slow
+   105 C the slices' V_CE is within 0.7 mV and the boost within 0.005 dB of the cells before the
+   change, fast gives 1.547 V, and slow -40 C gives 1.598 V with no SOA line. A 300 um device gave 1.545 V at fast and 1.594 V at slow
+   -40 C, but it took 2.3 % from the tail current at slow and 105 C, where the boost row has the
+   least room (7.16 dB against 7 dB), and was not taken.
+
+CML divider bench without a transient start at tt and slow (open)
+   ``CORNER=tt python3 benches/cml/div2.py`` and the same at slow stop with "Transient op
+   failed, timestep too small" (schematic). The cells from before the safe-state change stop the
+   same way at tt with the present benches, so the cells' change is not the cause, and the cause
+   has not been looked into. At fast the bench runs through: every divider starts in the same
+   phase for both releases (0.32 ps apart), no output moves while held, and no SOA line is
+   printed. The bench is outside sign-off, and the start-up bench runs the divider chain at every
+   corner.
+
+Boundary bench at slow_cold without a settled start (open)
+   ``CORNER=slow_cold python3 benches/boundary.py`` (outside sign-off) found no operating point
+   for its data deck with the present cells under any of its first guesses (625 CPU s). The cells
+   from before the safe-state change, with the present benches, and a copy with node sets on the
+   clock and cml_buffer cascodes both found one, but the bench then stopped because the I clock
+   buffer's ``nbias`` sat at 0.6029 V at t = 0 against 0.5953 V from the bias cell alone. Since
+   the cells from before fail the same way, their change is not the cause, which has not been
+   looked into. The 59.9 ps of setup margin at slow_cold in *Timing* stands from an earlier run.
+   tt, slow and fast run through.
+
+Code-step deck without an operating point at tt
+   With the cascoded clock buffer the code-step deck (``CORNER=tt python3 benches/code_step.py``,
+   schematic) found no operating point at tt. Dynamic and true gmin stepping and source stepping
+   failed on singular matrices at the driver's input and the final mux. Node sets on the clock
+   buffer's cascode gate (0.7 vcc) and source (0.65 V) give it one at tt, slow and fast. The
+   start-up bench's further sets on the predriver's cascode (0.75 V) and ``safe`` (0 V) left slow
+   with an operating point from true gmin stepping, from which the transient stopped on a time
+   step too small in the clock buffer at 0.58 ns, so the deck carries the clock buffer's sets
+   alone.
+
+rst_n level shifter over its rating at fast (open)
+   With iref at 0 A the worst MOS at fast is the NMOS of the input inverter in the rst_n level
+   shifter (``xlsr.xgnn``), 1.322 V from drain to source against 1.32 V
+   (``CORNER=fast python3 benches/startup.py``, schematic). Its drain ``gn`` drives one HBT base
+   and is lifted above vdd through the inverter's gate-drain capacitance while rst_n rises, 62 mV
+   over the 1.26 V rail. The reference plays no part: start-up run 1 with the reference at
+   100 uA, cut at 1.5 ns and run again with the shifter's nodes saved, gave 1.321 V at the same
+   instant. An ideal 4 fF on ``gn`` and ``gp`` brought it to 1.314 V in that cut, which leaves 6 mV
+   and would slow the eight data-path level shifters as well, so it was not taken. It belongs with
+   *vdd overshoot at the fast corner*.
