@@ -166,13 +166,14 @@ Fault
 
 ``tests/faults/threshold_reference_fingers.patch`` draws the threshold DAC's reference diode with
 five fingers instead of four, so each finger carries 20 uA instead of 25 uA, every unit mirrors a
-fifth less, and the swing loop settles on a threshold a fifth low. Its [[fault]] entry expects
-``spec:training_swing`` to fail. Applied to a copy of the project and run at tt (``CORNER=tt python3 benches/training.py``,
+fifth less, and the swing loop settles on a threshold a fifth low. Applied to a copy of the project and run at tt (``CORNER=tt python3 benches/training.py``,
 model from the patched schematic's decks), bring-up found DAC code 13 instead of 24, and the worst
 swing was 477.8 mVppd, 20.36 % under the target, against 4.99 % without the patch. The other
 figures held there (no error in 1 000 524 bits, frozen gap 0.90 points), because the model and the
-decks both see the patched cell. The row is already missed at slow without the patch, so the
-fault is caught only at the corners where the row holds.
+decks both see the patched cell. The row is already missed at slow without the patch, so sign-off's
+fault check, which needs a row that passes without the fault, has nothing to turn there. The
+patch is therefore not yet a [[fault]] entry in sign-off, and it stays on the pending list until
+the slow swing holds.
 
 Tests
 -----
