@@ -134,7 +134,7 @@ Review of the plan
      - low
      - The ramp is ten times slower than the loop's fastest tracking, and each loop step sends its own window of bits.
      - training rows with the ramp rate printed
-     - no
+     - yes: the training bench in sign-off at every corner prints the ramp and the loop's fastest tracking (0.244 and 2.44 C/us at tt) and sends a window of bits at every loop step
    * - 20
      - 150 fF held as a minimum at every corner costs return loss at typical.
      - low
@@ -146,7 +146,7 @@ Review of the plan
      - medium
      - Each replica gets its own trial code from the trackers, and only the mean reaches the live driver and termination. Training runs with 3-sigma offsets in both signs.
      - training bench with offsets; swing_mismatch row
-     - replicas with their own trial codes, and logic cases checking that the live codes hold while the trial codes move; swing_mismatch row on the blocks bench; the training bench is not built yet
+     - replicas with their own trial codes, and logic cases checking that the live codes hold while the trial codes move; swing_mismatch row on the blocks bench; the training bench runs its loop with the deck's offset and with 13.1 mV either way on both comparators
    * - R2
      - The 4:1 stage's launch into the 2:1 latch mux moves by 350 ps over the corners and is neither budgeted nor simulated.
      - medium
@@ -371,4 +371,4 @@ the built output stage, and the termination cell was run alone at tt.
      - medium
      - The model fits the replica path and the pad path separately at both temperature ends and at vcc and 5 % below, and prints the gap between them at every fitted point.
      - the blocks bench at tt prints the gap at each point of the box; a training run with the loop frozen against the blocks bench
-     - fit and gap yes (blocks bench at tt); training run not built yet
+     - fit and gap yes (blocks bench at tt); the training bench runs the loop frozen against the reference-load decks at the ramp's ends (training_frozen_gap row, 0.77 to 0.81 points at tt, slow and fast)
