@@ -20,7 +20,8 @@ SETTLE = 600e-12              # data starts after the clocks have settled
 CELLS = ["bias", "clock_buffer", "final_mux"]
 
 # Tail drains, held against the 1.32 V rating of the LV NMOS and the 0.3 V that a unit tail needs
-TAIL_NODES = ["xcki.foot", "xckq.foot", "xmux.es", "xmux.xla.et", "xmux.xlb1.et", "xmux.xlb2.et"]
+TAIL_NODES = ["xcki.foot", "xckq.foot", "xmux.es", "xmux.xla.et", "xmux.xlb1.et", "xmux.xlb2.et",
+              "xmux.xfi.tp", "xmux.xfi.tn", "xmux.xfq.tp", "xmux.xfq.tn"]
 
 # Base and collector of the switching HBTs, both senses, for the largest forward V_BC
 JUNCTIONS = [("ckis_p", "ckin"), ("ckis_n", "ckip"), ("ckqs_p", "ckqn"), ("ckqs_n", "ckqp"),

@@ -2,8 +2,8 @@
 .subckt final_mux ap an bp bn ckip ckin ckqp ckqn yp yn vcc vss ibias
 
 * clock followers
-xfi ckip ckin cip cin vcc vss final_mux_follower
-xfq ckqp ckqn cqp cqn vcc vss final_mux_follower
+xfi ckip ckin cip cin vcc vss nbias final_mux_follower
+xfq ckqp ckqn cqp cqn vcc vss nbias final_mux_follower
 
 * A is held while Q is high and follows A while Q is low. B is held in the same way and then
 * passed on while Q is high, so it reaches the selector 62.5 ps after A.
@@ -26,7 +26,7 @@ xryn yn vcc vss rppd w=3u l=0.89u
 xbd bd nbias vss vss sg13_lv_nmos w=1.34u l=0.5u m=8    $ 25 uA a finger, width trimmed to xref's current density
 xbc nbias ibias bd vss sg13_lv_nmos w=1.7u l=0.5u m=8   $ holds bd at the 0.29 V of ref in bias
 xbs ibias nbias vss rppd w=2u l=11u                     $ 1.45 kohm, 0.29 V at 200 uA
-xbdec nbias vss cap_cmim w=14u l=14u                    $ 300 fF beside 1.3 pF of tail gates
+xbdec nbias vss cap_cmim w=14u l=14u                    $ 300 fF beside 1.8 pF of tail gates
 cwib ibias vss 30f                                      $ current line from the bias cell
 
 * wire loads
@@ -62,11 +62,13 @@ xrp qp vcc vss rppd w=1.5u l=1.12u           $ 240 ohm, 0.32 V at 1.3 mA
 xrn qn vcc vss rppd w=1.5u l=1.12u
 .ends final_mux_latch
 
-* Clock emitter followers. They sink into resistors, because an LV tail under an emitter one
-* V_BE below vcc stood at 1.89 V of drain with no reference.
-.subckt final_mux_follower inp inn outp outn vcc vss
+* Clock emitter followers. Each emitter sits one V_BE under vcc (1.68 V when fast), so the tail
+* hangs below a 0.5 V drop to keep its drain under the 1.32 V rating.
+.subckt final_mux_follower inp inn outp outn vcc vss nbias
 xqp vcc inp outp vss npn13G2 Nx=1
 xqn vcc inn outn vss npn13G2 Nx=1
-xrp outp vss vss rppd w=1u l=7.1u            $ 1.85 kohm, 0.8 mA at the 1.48 V of the emitters
-xrn outn vss vss rppd w=1u l=7.1u
+xrp outp tp vss rppd w=1u l=2.3u             $ 670 ohm, 0.54 V at 0.8 mA
+xrn outn tn vss rppd w=1u l=2.3u
+xmp tp nbias vss vss sg13_lv_nmos w=10u l=0.5u m=3   $ 3 units, 0.8 mA a side
+xmn tn nbias vss vss sg13_lv_nmos w=10u l=0.5u m=3
 .ends final_mux_follower

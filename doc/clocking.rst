@@ -191,9 +191,11 @@ current behind it rests at vcc. Left alone, that put 1.90 V of V_CE on the outpu
 1.92 V on the LV tails under followers (see *Design failures*, Missing iref). The cells now hold
 their devices by themselves:
 
-* Followers sink into resistors, not tails: 6.4 kohm under the cml_to_cmos input followers and
-  1.85 kohm under the final mux's clock followers. They keep their current without the
-  reference, and no MOS hangs under them.
+* The cml_to_cmos input followers sink into 6.4 kohm resistors, not tails. They keep their
+  current without the reference, and no MOS hangs under them. The final mux's clock followers
+  did the same into 1.85 kohm for a while, but the lane at tt then stopped on a time step too
+  small in the I clock buffer (lane page), so they are back on their LV tails, which the
+  reference case still finds at 1.89 V (below).
 * The clock buffers, the c2b buffer and the predriver stand their LV tails on an HV NMOS cascode
   whose gate is a 0.7 vcc divider. A 50 kohm bleed at the cascode's source gives it a known
   V_GS when the tail carries nothing, so the LV drain then sits near 0.93 V (tt).
@@ -211,9 +213,8 @@ the cascode gate dividers draw 10 uA each (five buffers), the cascode source ble
 each (five buffers and the predriver), the divider bleeds about 30 uA a divider (three) and the
 driver's ``safe`` divider 10 uA, about 0.23 mA in all. At 2.5 V and 16 Gb/s that is 0.04 pJ/bit
 against the 30 pJ/bit of the energy row. The resistor-fed followers carry the 250 uA and 0.8 mA
-that their tails carried at tt, but their current now follows vcc and temperature: the final mux
-draws 10.9, 10.0 and 11.8 mA at tt, slow and fast (final mux window bench). The energy row itself
-is judged on the lane.
+that their tails carried at tt, but their current now follows vcc and temperature. The energy
+row itself is judged on the lane.
 
 The start-up bench checks this in a fourth run with iref at 0 A. The deck holds the clock path
 with both phases, the final mux with its inputs resting at vcc behind a latch load (where an
@@ -265,8 +266,16 @@ The runs with the first, 600 um predriver cascode gave the same figures, except 
 predriver's LV tail sat at 1.030, 0.953 and 1.122 V instead of 1.019, 0.939 and 1.113 V with the
 reference taken away.
 
+With the final mux's clock followers back on their LV tails (lane page), the start-up bench
+was run again at tt and fast (``CORNER=NAME python3 benches/startup.py``, schematic; slow not
+run). No clock edge, no SOA line and the pads at vcc as above, with 33.5 and 38.8 mA from vcc,
+but the worst MOS is now the I clock follower's tail in the final mux (``xfm.xfi.xmp``), 1.889 V
+drain to source at tt and 1.919 V at fast, 143.1 % and 145.4 % of its rating. That row stays on
+the pending list.
+
 No clock makes an edge, the pads rest at vcc with no differential level, and every HBT stays
-within its V_CE rating once the reference is gone, at every corner. ``iref_zero_soa_warnings``
+within its V_CE rating once the reference is gone, at every corner. The MOS side holds only
+with the resistor-fed final mux followers of the table, which the cells no longer carry. ``iref_zero_soa_warnings``
 counts only the lines printed after the reference is taken away. The 16 lines at fast come from
 the deck's first operating point, which still has the 100 uA reference and the final mux inputs
 resting at vcc, so the main cells (1.72 V of V_CE) and the slices (1.71 V) print them. The slice

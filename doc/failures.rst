@@ -793,15 +793,19 @@ Lane without an operating point after the buffer cascodes
    0 V. The lane now sets each gate at its divider's 0.7 vcc and each foot at 0.7 V, and the
    operating point at tt is found again. Slow repeated its figures with these node sets.
 
-Lane at tt stops 1.587 ns in (open)
-   From that operating point the tt lane stops on a time step too small in the I clock buffer's
-   input HBT (``xtx.xcbi.xq1``) 1.587 ns in, under KLU and under Sparse 1.3, and gives no figure.
-   A 1.8 ns cut of the filled deck stops in the same way in 3.3 CPU minutes. With the cells
-   before the safe state the cut runs through, and with the final mux alone swapped back it runs
-   through too, while with the clock buffer, or the CML buffers and cml_div2, swapped back it
-   still stops. The stop comes with the final mux's clock followers, which now sink into 1.85 kohm
-   resistors instead of LV tails, and which the I clock buffer drives. Open: the final mux's
-   followers, or the lane's start, must be changed so that the lane at tt runs through.
+Lane at tt stops 1.587 ns in
+   From that operating point the tt lane stopped on a time step too small in the I clock
+   buffer's input HBT (``xtx.xcbi.xq1``) 1.587 ns in, under KLU and under Sparse 1.3, and gave no
+   figure. A 1.8 ns cut of the filled deck stopped in the same way in 3.3 CPU minutes. With the
+   cells before the safe state the cut ran through, and with the final mux alone swapped back it
+   ran through too, while with the clock buffer, or the CML buffers and cml_div2, swapped back it
+   still stopped. The stop came with the final mux's clock followers, which sank into 1.85 kohm
+   resistors instead of LV tails, and which the I clock buffer drives. The followers are back on
+   their LV tails, and the whole tt lane then ran through under KLU (0 errors, 283.2 mV,
+   0.856 UI, 1588 CPU s; ``CORNER=tt python3 benches/lane.py``, schematic). The price is the
+   reference case: the follower tails stand at 1.889 V again with iref at 0 A (143.1 % at tt,
+   145.4 % at fast), so iref_zero_mos_stress is open. A cascoded follower tail, as the clock
+   buffers have, is the next thing to try.
 
 Calibration model and blocks bench
 ----------------------------------

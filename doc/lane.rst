@@ -134,18 +134,24 @@ pad inductors at 0.7 nH, the logic's codes with one DAC step down at bit 128, th
 best emphasis code), with 256 bits compared from the seeded clock-path start. The three corners
 ran side by side, one core each, on a machine shared with other runs. The CPU column is the
 bench's own ``cpu_s``, calibration and model fit included. The model chose emphasis code 7 at
-every corner, so the energy is read at the code the bits ran at. The tt lane stopped 1.587 ns
-in and gave no figure (below).
+every corner, so the energy is read at the code the bits ran at. The first tt run stopped
+1.587 ns in and gave no figure (below). The tt row is from the run after the final mux's clock
+followers went back on their LV tails, the cells that CI now runs.
 
 ========  =========  =======  ==========  =========  ========  =====  ==========  ============  =======
 Corner    term, DAC  Errors   Eye height  Eye width  Energy    SOA    MOS stress  Final launch  CPU
 ========  =========  =======  ==========  =========  ========  =====  ==========  ============  =======
-tt        29, 26     stopped  none        none       none      none   none        none          1204 s
+tt        29, 26     0        283.2 mV    0.856 UI   23.9 pJ   0      99.4 %      75 to 76 ps   1588 s
 slow      58, 30     0        245 mV      0.818 UI   20.7 pJ   0      95.1 %      86 to 88 ps   1224 s
 fast      8, 24      0        323 mV      0.917 UI   27.4 pJ   0      104.5 %     66 to 67 ps   3123 s
 ========  =========  =======  ==========  =========  ========  =====  ==========  ============  =======
 
-Both rows come from the bench with the buffer cascodes' node sets (*Start at tt with the
+At tt the lane ran under KLU without a fallback, and the model read 303.2 mV and 0.875 UI
+(7.0 % high and 2.2 % wide). Against the tt run before the safe-state cells (290 mV, 0.890 UI,
+24.1 pJ) the eye lost 6.8 mV and 0.034 UI. Besides the safe-state cells, the termination legs'
+deck now runs to 1.4 V, which moves the calibration model's pad levels (the codes stayed at 29
+and 26). Which change cost the eye has not been separated.
+The slow and fast rows come from the bench with the buffer cascodes' node sets (*Start at tt with the
 safe-state cells* below). Slow ran under KLU without a fallback and repeated to the last printed
 digit the run made before those node sets (1252 CPU s). At fast the lane stopped under KLU
 2.16 ns in, on a follower of the second divider (``xtx.xd2.xf2``), after the NaN that gmin
@@ -203,13 +209,16 @@ final_mux                                             runs through
 every one of the seven                                runs through
 ====================================================  =====================================
 
-The stop comes with the final mux's clock followers, which now sink into 1.85 kohm
-resistors instead of LV tails and which the I clock buffer drives. The cut with the earlier
-cml_to_cmos alone stopped 68.5 ps in on the Q clock buffer instead, with the converters' node
-sets taken from the new cell, which tells nothing about this case. The same instant stopped the
-lane under the trapezoidal rule once every block had its own bias node (*Time step and
-integration*). A cut that runs through 1.8 ns says nothing of the rest of the run, and the whole
-lane at tt has not been run with the earlier final mux. The pending list holds the case.
+The stop comes with the final mux's clock followers, which sank into 1.85 kohm resistors
+instead of LV tails and which the I clock buffer drives. The cut with the earlier cml_to_cmos
+alone stopped 68.5 ps in on the Q clock buffer instead, with the converters' node sets taken
+from the new cell, which tells nothing about this case. The same instant stopped the lane under
+the trapezoidal rule once every block had its own bias node (*Time step and integration*).
+
+The whole tt lane with the earlier final mux (followers on their LV tails, every other cell with
+its safe state) then ran through under KLU, which gave the tt row above. The final mux keeps its
+tails, so with iref at 0 A its follower tails stand at 1.889 V again (start-up bench, clocking
+page), and that row stays open.
 
 Earlier run at tt
 ~~~~~~~~~~~~~~~~~

@@ -177,20 +177,18 @@ the logic's codes and at emphasis code 7, which the model chose at every corner.
 ========  =========  ===========  ============  ==========  ==========  ===========  =========
 Corner    term, DAC  Lane height  Model height  Height      Lane width  Model width  Width
 ========  =========  ===========  ============  ==========  ==========  ===========  =========
-tt        29, 26     no figure    303.2 mV      not read    no figure   0.875 UI     not read
+tt        29, 26     283.2 mV     303.2 mV      7.0 %       0.856 UI    0.875 UI     2.2 %
 slow      58, 30     244.5 mV     266.2 mV      8.9 %       0.818 UI    0.831 UI     1.6 %
 fast      8, 24      323.0 mV     335.0 mV      3.7 %       0.917 UI    0.921 UI     0.4 %
 ========  =========  ===========  ============  ==========  ==========  ===========  =========
 
-The fast lane ran under Sparse 1.3 after KLU stopped. An earlier fast run under KLU, before the
-lane's cascode node sets, read 316.0 mV and 0.881 UI, against which the model is 6.0 % high and
-4.5 % wide (lane page). The model reads the eye higher and wider than the transistors at both
-corners, by 12 to 22 mV.
-The model does not carry the lane's modulation step one DAC code down at bit 128, which
-lowers the lane's swing over its second half. At tt the lane with the cells' safe state gives no eye (lane page), so neither row is
-measured there. The last tt lane before those cells read 290 mV and 0.890 UI at the same codes,
-against which this model's 303.2 mV and 0.875 UI are 4.6 % high and 1.7 % narrow. That pair
-compares runs of different cells and is no figure for the rows.
+The tt row comes from a later run than slow and fast, with the final mux's clock followers back
+on their LV tails (lane page, *Start at tt with the safe-state cells*). The fast lane ran under
+Sparse 1.3 after KLU stopped. An earlier fast run under KLU, before the lane's cascode node
+sets, read 316.0 mV and 0.881 UI, against which the model is 6.0 % high and 4.5 % wide (lane
+page). The model reads the eye higher and wider than the transistors at every corner, by 12 to
+22 mV. The model does not carry the lane's modulation step one DAC code down at bit 128, which
+lowers the lane's swing over its second half.
 
 Tests
 ~~~~~
