@@ -365,7 +365,7 @@ the built output stage, and the termination cell was run alone at tt.
      - medium
      - iref is a required input. The safe state without it is shown on transistors, and the logic's failure cases are rref open, rref shorted and a stuck comparator.
      - start-up bench with iref at 0 A: clock edges, pads, SOA lines and MOS stress
-     - yes: no clock starts, the pads rest at vcc and no SOA line is printed at tt, slow and fast; every MOS that the reference feeds stays under its rating, but the rst_n level shifter's input inverter reaches 1.322 V at fast on the release edge, as it does with the reference (iref_zero_mos_stress, pending)
+     - yes: no clock starts, the pads rest at vcc and no SOA line is printed at tt, slow and fast; the final mux's clock follower tails reach 1.889 V at tt and 1.919 V at fast, because resistor-fed followers there stopped the lane at tt (iref_zero_mos_stress, pending)
    * - 44
      - At 2.375 V the termination moves 1.5 to 2.1 % and the current units 3 to 4 %, so a model fitted at the corner's supply alone, or one that reads the pads' swing from the replicas, hides the loop's work.
      - medium
