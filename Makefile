@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python3
 STAMP := $(VENV)/installed
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: test logic lane mux4 channel boundary startup blocks blocks_mismatch calibrate replicas replicas_mismatch return_loss code_step signoff clean
+.PHONY: test logic lane mux4 channel boundary startup blocks blocks_mismatch calibrate replicas replicas_mismatch return_loss code_step link training signoff clean
 
 $(STAMP): requirements.txt
 	python3 -m venv $(VENV)
@@ -50,6 +50,12 @@ return_loss: $(STAMP)
 
 code_step: $(STAMP)
 	CORNER=$(CORNER) $(PYTHON) benches/code_step.py
+
+link: $(STAMP)
+	CORNER=$(CORNER) $(PYTHON) benches/link.py --bathtub
+
+training: $(STAMP)
+	CORNER=$(CORNER) $(PYTHON) benches/training.py --plot doc/img/training_$(CORNER).png
 
 channel: $(STAMP)
 	$(PYTHON) -m wachtel.channel

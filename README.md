@@ -130,8 +130,10 @@ Verilog (with cocotb from requirements.txt) for the logic, and
 in `signoff/`.
 
 `make mux4`, `make channel`, `make boundary`, `make startup`, `make blocks`, `make calibrate`,
-`make replicas` and `make return_loss` run those benches alone at `CORNER` (`return_loss` sweeps
-the pad inductor's spread). `make logic` runs the logic's cocotb cases and its reset test, and
+`make replicas`, `make return_loss`, `make link` and `make training` run those benches alone at
+`CORNER` (`return_loss` sweeps the pad inductor's spread, `link` fits the link model and draws
+its bathtub, `training` runs the background loop over the temperature and supply ramp and
+draws its trace). `make logic` runs the logic's cocotb cases and its reset test, and
 `make blocks_mismatch` and `make replicas_mismatch` the eight mismatch samples at tt. The slice
 needs the 100 uA reference on iref: without it no clock runs and the logic cannot report. The crossings of the corners (`CORNER=slow_cold`, `fast_hot_low`, `slow_fast_passives`,
 `fast_slow_passives`) run outside sign-off; `doc/crossings.rst` has their results.
