@@ -804,8 +804,20 @@ Lane at tt stops 1.587 ns in
    their LV tails, and the whole tt lane then ran through under KLU (0 errors, 283.2 mV,
    0.856 UI, 1588 CPU s; ``CORNER=tt python3 benches/lane.py``, schematic). The price is the
    reference case: the follower tails stand at 1.889 V again with iref at 0 A (143.1 % at tt,
-   145.4 % at fast), so iref_zero_mos_stress is open. A cascoded follower tail, as the clock
-   buffers have, is the next thing to try.
+   145.4 % at fast), so iref_zero_mos_stress is open.
+
+Final mux followers on cascoded tails (not taken)
+   The next try put each clock follower's LV tail on a 50 um HV NMOS cascode whose gate is a
+   0.7 vcc divider (75 and 175 kohm, 0.5 pF), with a 50 kohm bleed at the cascode's source and
+   200 ohm between emitter and cascode, as the clock buffers stand. With iref at 0 A the
+   start-up bench then gave no clock edge, no SOA line and the pads at vcc, and the worst MOS was
+   the rst_n level shifter's input inverter again, 96.9 % at tt and 100.1 % at fast (1.322 V, the
+   fast corner's CMOS overshoot); the follower tails no longer stood out (``CORNER=tt`` and
+   ``CORNER=fast python3 benches/startup.py``, schematic, 446 and 479 CPU s). The lane at tt with
+   it, and with node sets on the new gate and tail nodes, stopped at the same 1.587 ns on the same
+   time step too small in ``xtx.xcbi.xq1`` under KLU. So the stop comes with any change of the
+   load that the final mux's followers put on the I clock buffer, not with the resistors alone,
+   and the cells keep the plain tails until the lane's start at tt is understood.
 
 Calibration model and blocks bench
 ----------------------------------
