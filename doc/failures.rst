@@ -822,6 +822,17 @@ Final mux followers on cascoded tails (not taken)
 Calibration model and blocks bench
 ----------------------------------
 
+Hot operating point in a mismatch sample (open)
+   In the clean-clone CI run of commit b706a91, mismatch sample 4 at tt read 52.7 to 84.2 ohm
+   for the termination, against 46 to 54 ohm. Both of its output-stage DC decks with the channel
+   attached had landed on a hot operating point: the HBTs' self-heating nodes sat far above
+   sample 1's (the predriver's main follower 46 K over ambient against 10 K, the off slices'
+   cells 4 to 5 K against none), the stage drew 57 mA instead of about 28 mA and the n pad sat at
+   0.34 V. The codes were right, and the same sample's reference-load decks found the normal
+   point. Newton and gmin stepping land on the hot point and source stepping finds none. The
+   safe-state cells added devices, which moved every seed's draws, so we cannot yet say whether
+   the hot point is a second electrothermal solution of the cells or of this draw alone. Open.
+
 DC swing against the launch deck (open)
    The pads' swing from two DC operating points (data held high, then low) came out 5.4 to 5.9 %
    below the launch deck's settled swing at tt (678 against 717 mVppd at termination code 28 and
