@@ -32,82 +32,87 @@ stage runs at. The lane fits the link model at its own corner and runs at the mo
 emphasis code, at which it compares the model's far-end eye with its own. Both
 benches include the pad inductor between the output stage and each pad.
 
-The table below is still the one from the last complete clean-clone sign-off run (fa9bf82), made
-before the slice calibrated itself. The calibrated figures from the runs outside sign-off are in
-`doc/blocks.rst` (termination, swing and codes at every corner and temperature end, and the
-mismatch samples) and `doc/lane.rst` (the lane at the logic's codes).
+The table comes from the clean-clone CI run of commit b706a91 (2590 s on 8 cores). That run
+ended in SIGNOFF FAIL, because termination_mismatch was missed in one mismatch sample and was
+not yet on the pending list; it stands there now with its cause as far as it is known. Every
+other row that is not met was on the list. The runs outside sign-off are in `doc/blocks.rst`,
+`doc/lane.rst`, `doc/model.rst` and `doc/training.rst`.
 
 <!-- results start -->
 <!-- written by tools/results.py; do not edit by hand -->
-From `signoff run signoff/tx.toml, commit fa9bf82, 2026-12-20 19:36 UTC`.
+From `signoff run signoff/tx.toml, commit b706a91, 2026-12-21 08:33 UTC`.
 
 | Row | Limit | Figure | Unit | Corner | From | Status |
 |---|---|---|---|---|---|---|
 | prbs_typical | <= 0 | 0 | errors | tt | schematic | met |
 | prbs_every_corner | <= 0 | 0 | errors | tt | schematic | met |
 | prbs_bits | >= 254 | 256 | bits | fast | schematic | met |
-| eye_height | >= 60 | 253.4 | mV | slow | schematic | met |
-| eye_width | >= 0.45 | 0.8227 | UI | slow | schematic | met |
-| eye_height_stretch | >= 100 (stretch) | 253.4 | mV | slow | schematic | met |
-| eye_width_stretch | >= 0.55 (stretch) | 0.8227 | UI | slow | schematic | met |
-| model_height_agreement | <= 20 | not measured | % | | | pending |
-| model_width_agreement | <= 20 | not measured | % | | | pending |
-| energy | <= 30 | 22.06 | pJ/bit | tt | schematic | met |
+| eye_height | >= 60 | 244 | mV | slow | schematic | met |
+| eye_width | >= 0.45 | 0.8217 | UI | slow | schematic | met |
+| eye_height_stretch | >= 100 (stretch) | 244 | mV | slow | schematic | met |
+| eye_width_stretch | >= 0.55 (stretch) | 0.8217 | UI | slow | schematic | met |
+| model_height_agreement | <= 20 | 8.994 | % | slow | schematic | met |
+| model_width_agreement | <= 20 | 2.196 | % | tt | schematic | met |
+| energy | <= 30 | 23.89 | pJ/bit | tt | schematic | met |
 | device_stress | <= 0 | 0 | warnings | tt | schematic | met |
-| launch_swing | >= 500 | 668.4 | mVppd | slow temp=105 | schematic | met |
-| swing_accuracy | <= 5 | not measured | % | | | pending |
-| swing_mismatch | <= 5 | not measured | % | | | pending |
-| boost_range | >= 7 | 7.127 | dB | slow | schematic | met |
-| boost_monotonic | >= 0.1 | 0.7179 | dB | slow | schematic | met |
-| dc_level | <= 5 | 3.675 | % | slow | schematic | met |
-| return_loss | >= 8 | 11.53 | dB | fast | schematic | met |
-| termination | >= 46 and <= 54 | not measured | ohm | | | pending |
-| termination_mismatch | >= 46 and <= 54 | not measured | ohm | | | pending |
+| launch_swing | >= 500 | 630.1 | mVppd | slow temp=105 | schematic | met |
+| swing_accuracy | <= 5 | 4.293 | % | slow temp=-40 | schematic | met |
+| swing_mismatch | <= 5 | 7.141 | % | tt sample 6 | schematic | pending |
+| boost_range | >= 7 | 7.159 | dB | slow | schematic | met |
+| boost_monotonic | >= 0.1 | 0.7201 | dB | slow | schematic | met |
+| dc_level | <= 5 | 3.434 | % | slow | schematic | met |
+| return_loss | >= 8 | 12.28 | dB | fast | schematic | met |
+| termination | >= 46 and <= 54 | 53.83 | ohm | slow temp=-40 | schematic | met |
+| termination_mismatch | >= 46 and <= 54 | 84.23 | ohm | tt sample 4 | schematic | missed |
 | pad_capacitance | >= 150 | 151.8 | fF | tt | schematic | met |
-| training_swing | <= 5 | not measured | % | | | pending |
-| training_errors | <= 0 | not measured | errors | | | pending |
-| training_bits | >= 1e+06 | not measured | bits | | | pending |
+| training_swing | <= 5 | 6.298 | % | slow | schematic | pending |
+| training_errors | <= 0 | 0 | errors | tt | schematic | met |
+| training_bits | >= 1e+06 | 1.001e+06 | bits | fast | schematic | met |
 | mux4_errors | <= 0 | 0 | errors | tt | schematic | met |
 | mux4_bits | >= 254 | 512 | bits | fast | schematic | met |
 | channel_loss | >= 14 and <= 14.5 | 14.25 | dB | tt | schematic | met |
-| logic_failures | <= 0 | not measured | cases | | | pending |
-| logic_cases | >= 6 | not measured | cases | | | pending |
-| reset_unknowns | <= 0 | not measured | bits | | | pending |
+| logic_failures | <= 0 | 0 | cases | tt | schematic | met |
+| logic_cases | >= 6 | 18 | cases | tt | schematic | met |
+| reset_unknowns | <= 0 | 0 | bits | tt | schematic | met |
 | route_violations | <= 0 | not measured | violations | | | pending |
 | setup_slack | >= 0 | not measured | ns | | | pending |
 | hold_slack | >= 0 | not measured | ns | | | pending |
 | flow_derate | >= 5 | not measured | % | | | pending |
 | final_mux_errors | <= 0 | 0 | errors | tt | schematic | met |
 | final_mux_ui_min | >= 56.25 | 62.38 | ps | slow | schematic | met |
-| final_mux_ui_max | <= 68.75 | 62.59 | ps | slow | schematic | met |
+| final_mux_ui_max | <= 68.75 | 62.6 | ps | slow | schematic | met |
 | code_shift_off | <= 1 | 0.003596 | uA | slow | schematic | met |
 | code_shift_on | <= 1 | 8.315e-05 | % | slow | schematic | met |
 | code_shift_stress | <= 100 | 97.05 | % | fast | schematic | met |
 | output_stage_soa | <= 0 | 0 | warnings | tt | schematic | met |
-| output_vce_main | <= 1.55 | 1.436 | V | slow | schematic | met |
-| output_vce_slice | <= 1.55 | 1.488 | V | slow | schematic | met |
+| output_vce_main | <= 1.55 | 1.486 | V | slow | schematic | met |
+| output_vce_slice | <= 1.55 | 1.547 | V | fast | schematic | met |
 | main_tail_cold | >= 0.4 | 0.4285 | V | slow temp=-40 | schematic | met |
-| driver_real_part | >= -2 | -1.895 | mS | tt | schematic | met |
-| code_step_disturbance | <= 0.5 | 0.8993 | % | fast | schematic | pending |
-| code_step_settle | <= 20 | 73.41 | ns | slow | schematic | pending |
+| driver_real_part | >= -2 | -1.884 | mS | slow | schematic | met |
+| code_step_disturbance | <= 0.5 | not measured | % | | | pending |
+| code_step_settle | <= 20 | not measured | ns | | | pending |
 | mux2_boundary_errors | <= 0 | 0 | errors | tt | schematic | met |
-| boundary_setup | >= 60 | 103 | ps | slow | schematic | met |
-| boundary_hold | >= 60 | 68.23 | ps | fast | schematic | met |
-| boundary_mux_setup | >= 20 | 193.9 | ps | slow | schematic | met |
-| boundary_mux_hold | >= 20 | 34.8 | ps | fast | schematic | met |
+| boundary_setup | >= 60 | 103.2 | ps | slow | schematic | met |
+| boundary_hold | >= 60 | 68.01 | ps | fast | schematic | met |
+| boundary_mux_setup | >= 20 | 193.5 | ps | slow | schematic | met |
+| boundary_mux_hold | >= 20 | 34.95 | ps | fast | schematic | met |
 | boundary_errors | <= 0 | 0 | errors | tt | schematic | met |
 | boundary_mux_errors | <= 0 | 0 | errors | tt | schematic | met |
-| ck1_duty | >= 47 and <= 53 | 48.39 | % | slow | schematic | met |
+| ck1_duty | >= 47 and <= 53 | 48.36 | % | slow | schematic | met |
 | lane_recurrence | <= 0 | 0 | errors | tt | schematic | met |
-| final_launch_early | >= 60 | 65.57 | ps | fast | schematic | met |
-| final_launch_late | <= 100 | 88.03 | ps | slow | schematic | met |
-| startup_phase | <= 3.125 | 0.01021 | ps | fast | schematic | met |
+| final_launch_early | >= 60 | 65.78 | ps | fast | schematic | met |
+| final_launch_late | <= 100 | 88.26 | ps | slow | schematic | met |
+| startup_phase | <= 3.125 | 0.009987 | ps | fast | schematic | met |
 | startup_phases_tested | >= 3 | 3 | edges | fast | schematic | met |
-| startup_capture_grid | <= 2.5 | 0.01366 | ps | fast | schematic | met |
+| startup_capture_grid | <= 2.5 | 0.01344 | ps | fast | schematic | met |
 | startup_held | <= 0 | 0 | edges | tt | schematic | met |
 | mux4_errors_cold | <= 0 | 0 | errors | slow temp=-40 | schematic | met |
 | mux4_bits_cold | >= 254 | 512 | bits | slow temp=-40 | schematic | met |
 | mux2_boundary_errors_cold | <= 0 | 0 | errors | slow temp=-40 | schematic | met |
+| training_frozen_gap | <= 1 | 0.8062 | % | fast | schematic | met |
+| iref_zero_clocks | <= 0 | 0 | edges | tt | schematic | met |
+| iref_zero_soa | <= 0 | 0 | lines | tt | schematic | met |
+| iref_zero_mos_stress | <= 100 | 145.4 | % | fast | schematic | pending |
 | mos_stress | <= 100 | 104.5 | % | fast | schematic | pending |
 <!-- results end -->
 
