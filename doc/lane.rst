@@ -146,6 +146,11 @@ slow      58, 30     0        245 mV      0.818 UI   20.7 pJ   0      95.1 %    
 fast      8, 24      0        323 mV      0.917 UI   27.4 pJ   0      104.5 %     66 to 67 ps   3123 s
 ========  =========  =======  ==========  =========  ========  =====  ==========  ============  =======
 
+In the clean-clone CI run of commit b706a91 (``signoff run signoff/tx.toml``, the same cells as
+the tt row) every corner ran under KLU without a fallback: 283.6, 244.0 and 323.2 mV, 0.859,
+0.822 and 0.912 UI, no error, 23.9 pJ at tt, the model 6.8, 9.0 and 3.5 % high and 2.2, 1.6 and
+1.1 % wide, in 1527, 1206 and 1783 CPU s at tt, slow and fast.
+
 At tt the lane ran under KLU without a fallback, and the model read 303.2 mV and 0.875 UI
 (7.0 % high and 2.2 % wide). Against the tt run before the safe-state cells (290 mV, 0.890 UI,
 24.1 pJ) the eye lost 6.8 mV and 0.034 UI. Besides the safe-state cells, the termination legs'

@@ -125,6 +125,11 @@ CPU s, box fit                  397                     414                     
 CPU s, Icarus (three passes)    154                     241                     180
 ==============================  ======================  ======================  ======================
 
+The clean-clone CI run of commit b706a91 (``signoff run signoff/tx.toml``, the final mux's
+clock followers back on their tails) read 4.91, 6.30 and 4.21 % for ``swing_dev_pct``, no error
+in 1 000 520 to 1 000 820 bits, a frozen gap of 0.77 to 0.81 points, and 843, 999 and 839 CPU s
+at tt, slow and fast.
+
 The swing row holds at tt and fast and is missed at slow, by 1.45 points. In every pass the worst
 point lies cold, between -40 and -25 C, where the pads swing above the target. The loop trims the
 replicas, and at emphasis code 7 and -40 C the low pad's termination reads well above the
