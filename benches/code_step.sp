@@ -174,6 +174,9 @@ Xpadn padn vcc_pad 0 pad
 
 * The time step is left to ngspice under 50 ps; the code edges set their own breakpoints.
 .option klu warn=1 maxwarns=100000
+* Under the trapezoidal rule the slow deck stopped 0.58 ns in, on a time step too small in the
+* clock buffer's input pair, as the lane once did; gear gives the same figures at tt and slow.
+.option method=gear
 .save v(padp) v(padn) v(xdrv.nmod) v(xdrv.nemp)
 .save v(xpd.nbias) v(xfm.nbias) v(xmux.nbias) v(xckb.nbias)
 .save v(xbias.pgate) v(xdrv.tail) i(vsbias) i(vscode)

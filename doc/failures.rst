@@ -822,16 +822,29 @@ Final mux followers on cascoded tails (not taken)
 Calibration model and blocks bench
 ----------------------------------
 
-Hot operating point in a mismatch sample (open)
+Code-step deck at slow stops 0.58 ns in
+   With the final mux's clock followers back on their tails, the code-step deck at slow stopped
+   0.58 ns in on a time step too small in the clock buffer's input pair (``xckb.xq1``) in the
+   clean-clone CI run of commit b706a91. Node sets on the buffer's cascode, with and without its
+   foot, moved the trouble to other HBTs at the same instant. Under gear the deck runs through
+   and reads the same figures as before under the trapezoidal rule (0.708 % and 73.4 ns at slow,
+   0.457 % and 57.9 ns at tt; ``CORNER=<c> python3 benches/code_step.py``, schematic), so it now
+   integrates with gear, as the lane does.
+
+Hot operating point in a mismatch sample
    In the clean-clone CI run of commit b706a91, mismatch sample 4 at tt read 52.7 to 84.2 ohm
    for the termination, against 46 to 54 ohm. Both of its output-stage DC decks with the channel
    attached had landed on a hot operating point: the HBTs' self-heating nodes sat far above
    sample 1's (the predriver's main follower 46 K over ambient against 10 K, the off slices'
    cells 4 to 5 K against none), the stage drew 57 mA instead of about 28 mA and the n pad sat at
    0.34 V. The codes were right, and the same sample's reference-load decks found the normal
-   point. Newton and gmin stepping land on the hot point and source stepping finds none. The
-   safe-state cells added devices, which moved every seed's draws, so we cannot yet say whether
-   the hot point is a second electrothermal solution of the cells or of this draw alone. Open.
+   point. Newton from the zero start lands on the hot point, while gmin stepping from the start,
+   or Newton from node sets taken from sample 1's solution, lands on the normal one, so the DC
+   equations have both. The output stage's DC decks (``stage_dc.sp``, ``stage_ref.sp``) now
+   start with gmin stepping, as the other output-stage decks do, and sample 4 reads 46.9 to
+   49.9 ohm (``CORNER=tt python3 benches/blocks.py --seed 4``, schematic, 43 CPU s). Whether the
+   hot state can be reached in the circuit itself, for example after a supply glitch, has not
+   been simulated.
 
 DC swing against the launch deck (open)
    The pads' swing from two DC operating points (data held high, then low) came out 5.4 to 5.9 %
@@ -1063,7 +1076,8 @@ Newton's first attempt at the output stage
    the swing replica's tables within 0.004 %). The output stage's DC decks (``stage_dc.sp``,
    ``stage_ref.sp``) took 10 to 12 CPU s with the Newton attempt at 105 C and 17 to 19 s
    without it, because gmin stepping started better from Newton's last iterate there, so they
-   keep it.
+   kept it until a mismatch sample showed that Newton can land on a hot point there (*Hot
+   operating point in a mismatch sample*).
 
 Data flip by continuation (not kept)
    ``stage_dc.sp`` finds each of its two operating points (data high, data low) from scratch. A

@@ -55,8 +55,7 @@ Rdn dnsource dn 50
 * operating point
 * Newton from the zero start meets a NaN in the HBT temperature limiter and spends its whole
 * iteration limit before gmin stepping takes over, so gmin stepping starts at once. It lands on
-* the same point, in about two thirds of the time at -40 C. The output stage's DC decks keep
-* the Newton attempt, because at 105 C its last iterate gave gmin stepping the better start.
+* the same point, in about two thirds of the time at -40 C.
 .option noopiter
 
 .control

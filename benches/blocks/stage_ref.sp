@@ -38,6 +38,12 @@ Rdn dnsource dn 50
 
 * The second point swaps the data sources in place. Each point's levels are printed before the
 * next analysis replaces them.
+* operating point
+* Newton from the zero start found a hot operating point in one mismatch sample: the HBTs'
+* self-heating nodes far up, the off slices conducting and the stage drawing twice its current.
+* Gmin stepping from the start lands on the normal point there and on the same point elsewhere.
+.option noopiter
+
 .control
 op
 let high_padp = v(padp)
