@@ -32,15 +32,13 @@ stage runs at. The lane fits the link model at its own corner and runs at the mo
 emphasis code, at which it compares the model's far-end eye with its own. Both
 benches include the pad inductor between the output stage and each pad.
 
-The table comes from the clean-clone CI run of commit b706a91 (2590 s on 8 cores). That run
-ended in SIGNOFF FAIL, because termination_mismatch was missed in one mismatch sample and was
-not yet on the pending list; it stands there now with its cause as far as it is known. Every
-other row that is not met was on the list. The runs outside sign-off are in `doc/blocks.rst`,
-`doc/lane.rst`, `doc/model.rst` and `doc/training.rst`.
+The table comes from the clean-clone CI run of commit d98e9ed (2526 s on 8 cores), which ended
+in SIGNOFF OPEN: every row that is not met stands on the pending list. The runs outside
+sign-off are in `doc/blocks.rst`, `doc/lane.rst`, `doc/model.rst` and `doc/training.rst`.
 
 <!-- results start -->
 <!-- written by tools/results.py; do not edit by hand -->
-From `signoff run signoff/tx.toml, commit b706a91, 2026-12-21 08:33 UTC`.
+From `signoff run signoff/tx.toml, commit d98e9ed, 2026-12-21 09:31 UTC`.
 
 | Row | Limit | Figure | Unit | Corner | From | Status |
 |---|---|---|---|---|---|---|
@@ -63,7 +61,7 @@ From `signoff run signoff/tx.toml, commit b706a91, 2026-12-21 08:33 UTC`.
 | dc_level | <= 5 | 3.434 | % | slow | schematic | met |
 | return_loss | >= 8 | 12.28 | dB | fast | schematic | met |
 | termination | >= 46 and <= 54 | 53.83 | ohm | slow temp=-40 | schematic | met |
-| termination_mismatch | >= 46 and <= 54 | 84.23 | ohm | tt sample 4 | schematic | missed |
+| termination_mismatch | >= 46 and <= 54 | 46.74 | ohm | tt sample 8 | schematic | met where measured; not measured at slow, fast |
 | pad_capacitance | >= 150 | 151.8 | fF | tt | schematic | met |
 | training_swing | <= 5 | 6.298 | % | slow | schematic | pending |
 | training_errors | <= 0 | 0 | errors | tt | schematic | met |
@@ -89,8 +87,8 @@ From `signoff run signoff/tx.toml, commit b706a91, 2026-12-21 08:33 UTC`.
 | output_vce_slice | <= 1.55 | 1.547 | V | fast | schematic | met |
 | main_tail_cold | >= 0.4 | 0.4285 | V | slow temp=-40 | schematic | met |
 | driver_real_part | >= -2 | -1.884 | mS | slow | schematic | met |
-| code_step_disturbance | <= 0.5 | not measured | % | | | pending |
-| code_step_settle | <= 20 | not measured | ns | | | pending |
+| code_step_disturbance | <= 0.5 | 0.8942 | % | fast | schematic | pending |
+| code_step_settle | <= 20 | 73.38 | ns | slow | schematic | pending |
 | mux2_boundary_errors | <= 0 | 0 | errors | tt | schematic | met |
 | boundary_setup | >= 60 | 103.2 | ps | slow | schematic | met |
 | boundary_hold | >= 60 | 68.01 | ps | fast | schematic | met |
