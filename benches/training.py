@@ -178,28 +178,6 @@ def link_fit_point(model, corner, emphasis):
     return term, mod, swing
 
 
-class FarEnd:
-    """The Link's far end, with its network's transfer kept for the windows' grid.
-
-    Every window has the same length, so the transfer is evaluated on one frequency grid once
-    instead of once a window, where it was half of a window's cost.
-    """
-
-    def __init__(self, link):
-        self.link = link
-        self.transfers = {}
-
-    def transfer(self, freq):
-        key = (freq.size, float(freq[-1]))
-        if key not in self.transfers:
-            self.transfers[key] = self.link.network.stage_to_far(freq)
-        return self.transfers[key]
-
-    def far_end(self, bits, emphasis, swing_scale=1.0):
-        time, current = self.link.stage_current(bits, emphasis, swing_scale)
-        return time, link_model.respond(current, self.transfer)
-
-
 def link_windows(passes, model):
     """(emphasis, pads' swing with the channel, data_en) at every loop step of every pass."""
     steps = []
@@ -328,7 +306,7 @@ def main():
     term, mod, fit_swing = link_fit_point(model, corner, EMPHASIS)
     link = link_bench.fit(folder / "link", term, mod)
     steps = link_windows(passes, model)
-    errors, bits = link_errors(FarEnd(link), steps, fit_swing)
+    errors, bits = link_errors(link, steps, fit_swing)
     scales = [swing / fit_swing for _, swing, data_en in steps if data_en]
     print(f"link fitted at {corner['temp']:g} C, term {term} mod {mod} ({fit_swing:.1f} mVppd with the channel): "
           f"{len(steps)} windows, swing scale {min(scales):.3f} to {max(scales):.3f}, {errors} errors in {bits} bits "

@@ -1,5 +1,6 @@
 """Calibration part of the link model: what the comparators see at a trial code, and what the pads get."""
 
+import functools
 import json
 import math
 from dataclasses import asdict, dataclass, field
@@ -277,9 +278,12 @@ class Legs:
         if not self.drops_v[0] <= drop <= self.drops_v[-1]:
             raise CalibrationError(f"a drop of {drop:.3f} V lies outside the measured {self.drops_v[0]:g} to "
                                    f"{self.drops_v[-1]:g} V")
-        leg_ohm = [np.interp(drop, self.drops_v, self.rsil_ohm[:, leg] + self.switch_ohm[:, leg])
-                   for leg in range(BITS + 1)]
-        return 1 / np.array(leg_ohm)
+        return 1 / self.leg_ohm(drop)
+
+    def leg_ohm(self, drops):
+        """Each leg's resistance, rsil and switch, at each drop: [drop, leg], or [leg] for one drop."""
+        return np.stack([np.interp(drops, self.drops_v, self.rsil_ohm[:, leg] + self.switch_ohm[:, leg])
+                         for leg in range(BITS + 1)], axis=-1)
 
     def side_ohm(self, drop):
         return 1 / (LEG_MATRIX @ self.conductance(drop))
@@ -289,9 +293,15 @@ class Legs:
         measured ones read the end drop."""
         codes = np.arange(CODES) if codes is None else np.asarray(codes)
         drops = np.clip(np.asarray(drops, dtype=float), self.drops_v[0], self.drops_v[-1])
-        leg_ohm = np.array([np.interp(drops, self.drops_v, self.rsil_ohm[:, leg] + self.switch_ohm[:, leg])
-                            for leg in range(BITS + 1)]).T
-        return 1 / np.sum(LEG_MATRIX[codes] / leg_ohm, axis=1)
+        return 1 / np.sum(LEG_MATRIX[codes] / self.leg_ohm(drops), axis=1)
+
+    @functools.cached_property
+    def leg_currents(self):
+        """(drops, [drop, leg] amps): each leg's DC current, its conductance integrated from 0 V."""
+        grid = np.linspace(0.0, self.drops_v[-1], int(round(self.drops_v[-1] / CHORD_STEP_V)) + 1)
+        leg_ohm = self.leg_ohm(grid)
+        steps = (1 / leg_ohm[1:] + 1 / leg_ohm[:-1]) / 2 * np.diff(grid)[:, None]
+        return grid, np.vstack([np.zeros(BITS + 1), np.cumsum(steps, axis=0)])
 
     def current_each(self, drops, codes):
         """The DC current of a side at each code, codes[k] at drops[k] below vcc.
@@ -300,13 +310,7 @@ class Legs:
         drop below it, where the switches sit deep in triode, and at the last one past it, so that
         a level search can run past the legs and say so.
         """
-        if not hasattr(self, "_chord"):
-            grid = np.linspace(0.0, self.drops_v[-1], int(round(self.drops_v[-1] / CHORD_STEP_V)) + 1)
-            leg_ohm = np.array([np.interp(grid, self.drops_v, self.rsil_ohm[:, leg] + self.switch_ohm[:, leg])
-                                for leg in range(BITS + 1)]).T
-            steps = (1 / leg_ohm[1:] + 1 / leg_ohm[:-1]) / 2 * np.diff(grid)[:, None]
-            self._chord = (grid, np.vstack([np.zeros(BITS + 1), np.cumsum(steps, axis=0)]))
-        grid, amps = self._chord
+        grid, amps = self.leg_currents
         drops = np.asarray(drops, dtype=float)
         past = np.maximum(drops - grid[-1], 0.0)
         last = 1 / (self.rsil_ohm[-1] + self.switch_ohm[-1])

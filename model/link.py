@@ -307,6 +307,9 @@ class Link:
     transmitter: Transmitter
     network: Network
     corner: str = ""
+    # The far end's transfer on each FFT grid, kept because a long run of windows of one length
+    # would evaluate it again for every window. replace() starts a new Link with an empty one.
+    far_transfers: dict = field(default_factory=dict, init=False, repr=False, compare=False)
 
     def grid(self, count):
         return np.arange(-LEAD, count * UI + TAIL, STEP)
@@ -322,7 +325,13 @@ class Link:
     def far_end(self, bits, emphasis, swing_scale=1.0):
         """(time_s, volts): the differential far-end voltage, bit 0 starting at 0 s."""
         time, current = self.stage_current(bits, emphasis, swing_scale)
-        return time, respond(current, self.network.stage_to_far)
+        return time, respond(current, self.far_transfer)
+
+    def far_transfer(self, freq):
+        key = (freq.size, float(freq[-1]))
+        if key not in self.far_transfers:
+            self.far_transfers[key] = self.network.stage_to_far(freq)
+        return self.far_transfers[key]
 
     def eye(self, bits, emphasis, swing_scale=1.0, count=COMPARED, after=COMPARE_AFTER):
         """The far-end eye and bit compare as the lane reads them, from bit `after` on."""

@@ -382,3 +382,22 @@ def test_edge_sum_equals_the_sum_over_the_whole_grid():
     # after the last falling edge has settled every edge has cancelled
     assert found[-1] == pytest.approx(0.0, abs=1e-12)
     assert found[int(20 * UI / link.STEP)] == pytest.approx(1.0)
+
+
+def test_far_end_with_its_transfer_kept_equals_a_fresh_response():
+    main = np.concatenate([np.zeros(int(link.UI / link.STEP)), np.linspace(0, 1, int(link.UI / link.STEP))])
+    transmitter = link.Transmitter(main=main, low_amps=-12e-3, swing_amps=24e-3, slice_amps=3e-3,
+                                   reversal=80e-12, sharpness=8.0, base_delay=20e-12, base_edge=20e-12)
+    model = link.Link(transmitter, link.Network())
+    bits = np.array([0, 1, 1, 0, 1, 0, 0, 0, 1, 1] * 3)
+    for scale in (1.0, 0.9):
+        time, volts = model.far_end(bits, 7, scale)
+        _, current = model.stage_current(bits, 7, scale)
+        assert np.allclose(volts, link.respond(current, model.network.stage_to_far), rtol=0, atol=1e-12)
+    assert len(model.far_transfers) == 1
+    # a window ten times as long lands on another FFT size, so it gets its own grid
+    model.far_end(np.tile(bits, 10), 7)
+    assert len(model.far_transfers) == 2
+    # a Link with another network starts without the kept transfers
+    assert model.with_network(receiver_ohm=60.0).far_transfers == {}
+

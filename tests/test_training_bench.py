@@ -77,21 +77,3 @@ def test_records_without_a_code_fail():
 def test_data_disabled_reads_no_swing():
     assert bench.pad_swing(None, 27.0, 2.5, 30, 27, 7, data_en=0) == (0.0, 0.0)
     assert cal.target_mvppd(bench.THRESHOLD) == pytest.approx(600.0)
-
-
-def test_far_end_with_its_transfer_kept_equals_the_link():
-    main = np.concatenate([np.zeros(int(UI / link_model.STEP)), np.linspace(0, 1, int(UI / link_model.STEP))])
-    transmitter = link_model.Transmitter(main=main, low_amps=-12e-3, swing_amps=24e-3, slice_amps=3e-3,
-                                         reversal=80e-12, sharpness=8.0, base_delay=20e-12, base_edge=20e-12)
-    link = link_model.Link(transmitter, link_model.Network())
-    kept = bench.FarEnd(link)
-    bits = np.array([0, 1, 1, 0, 1, 0, 0, 0, 1, 1] * 3)
-    for scale in (1.0, 0.9):
-        time, volts = kept.far_end(bits, 7, scale)
-        expected_time, expected = link.far_end(bits, 7, scale)
-        assert np.array_equal(time, expected_time)
-        assert np.allclose(volts, expected, rtol=0, atol=1e-12)
-    assert len(kept.transfers) == 1
-    # a window ten times as long lands on another FFT size, so it gets its own grid
-    kept.far_end(np.tile(bits, 10), 7)
-    assert len(kept.transfers) == 2
