@@ -581,8 +581,7 @@ def lane_parameters(start):
 
 def slice_ports(path=SLICE_CELL):
     """Port names of the slice subcircuit, in order."""
-    text = re.sub(r"\n\+", " ", Path(path).read_text())
-    found = re.search(r"^\.subckt\s+slice\s+(.*)$", text, re.M | re.I)
+    found = re.search(r"^\.subckt\s+slice\s+(.*)$", joined_lines(path), re.M | re.I)
     if not found:
         raise LaneError(f"{Path(path).name} defines no subcircuit slice")
     return [port.lower() for port in found.group(1).split()]
@@ -595,17 +594,25 @@ def slice_net(name):
 
 def slice_block_nodes(path=SLICE_CELL):
     """The bias node of every biased block in the slice, as ngspice names it in the lane."""
-    text = re.sub(r"\n\+", " ", Path(path).read_text())
-    body = re.search(r"^\.subckt\s+slice\b.*?$(.*?)^\.ends", text, re.M | re.S | re.I)
+    return [f"{SLICE}.{node}" for node in bias_cell.block_nodes(slice_body(path))]
+
+
+def joined_lines(path):
+    """A netlist's text with its continuation lines joined."""
+    return re.sub(r"\n\+", " ", Path(path).read_text())
+
+
+def slice_body(path=SLICE_CELL):
+    """The lines of the slice subcircuit, continuations joined."""
+    body = re.search(r"^\.subckt\s+slice\b.*?$(.*?)^\.ends", joined_lines(path), re.M | re.S | re.I)
     if not body:
         raise LaneError(f"{Path(path).name} defines no subcircuit slice")
-    return [f"{SLICE}.{node}" for node in bias_cell.block_nodes(body.group(1).splitlines())]
+    return body.group(1).splitlines()
 
 
 def slice_instances(cells, path=SLICE_CELL):
     """Names of the slice's instances of the given cells, in the order placed."""
-    text = re.sub(r"\n\+", " ", Path(path).read_text())
-    found = [line.split()[0].lower() for line in text.splitlines()
+    found = [line.split()[0].lower() for line in slice_body(path)
              if line[:1] in ("x", "X") and line.split()[-1].lower() in cells]
     if not found:
         raise LaneError(f"{Path(path).name} places no {' or '.join(cells)}")
