@@ -174,10 +174,11 @@ def iref_zero_control(transient):
     # Newton, gmin and source stepping find no operating point with iref at 0 A from the deck's
     # node sets, and the optran after them left the pads 1 V off their DC level at t = 0. So the
     # deck first finds its operating point with the 100 uA reference, then takes the reference to
-    # zero and solves again from there, and the transient starts from that second point.
+    # zero, and the transient's own operating point is solved from there. A separate op at 0 A
+    # ahead of the run took the same 943 iterations as the transient's and was left out.
     lines = list(transient)
     at = lines.index("run")
-    lines[at:at] = ["op", "alter @iref[dc] = 0", f'echo "{REMOVED}"', "op", 'echo "iref_source = $&@iref[dc]"']
+    lines[at:at] = ["op", "alter @iref[dc] = 0", f'echo "{REMOVED}"', 'echo "iref_source = $&@iref[dc]"']
     return lines
 
 

@@ -310,8 +310,7 @@ def test_the_iref_case_keeps_every_block_and_takes_the_reference_away_before_the
     control = startup.iref_zero_control(lane.transient(10e-9, [], "x.raw"))
     order = [control.index(line) for line in ("op", "alter @iref[dc] = 0", f'echo "{startup.REMOVED}"',
                                                'echo "iref_source = $&@iref[dc]"', "run", "write x.raw")]
-    assert order == sorted(order) and control.count("op") == 2
-    assert control.index("op") < control.index("alter @iref[dc] = 0") < len(control) - control[::-1].index("op") - 1
+    assert order == sorted(order) and control.count("op") == 1
 
 
 SOA_LINE = "Instance: q.xdrv.xmainp.qnpn13g2l Model: x |Vce|={:.2f} has exceeded Vce_max=1.6\n"
