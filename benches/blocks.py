@@ -172,6 +172,73 @@ def run(folder, name, text, label):
     return log, values, waves
 
 
+# one deck at several codes
+# Loading the kit's models takes about 1.5 CPU s a deck, so the cases of one deck that differ only
+# in their codes run in one ngspice session. Every analysis still finds its operating point by gmin
+# stepping from zero, which the previous case does not touch, so a case reads the same as in a
+# deck of its own.
+
+CASE_MARK = "case "
+
+
+def code_alters(emph_code, term_code, mod_code):
+    """alter lines that put output_stage.inc's code sources at these codes."""
+    if emph_code not in range(8) or term_code not in range(64) or mod_code not in range(64):
+        raise BlocksError(f"codes {emph_code}, {term_code}, {mod_code} are out of range")
+    bits = [(f"vc{k}", term_code >> k & 1) for k in range(6)]
+    bits += [(f"vm{k}", mod_code >> k & 1) for k in range(6)]
+    bits += [(f"ve{k}", int(emph_code >= k)) for k in range(1, 8)]
+    return [f"alter {name} dc = {'$&vdd_level' if bit else 0}" for name, bit in bits]
+
+
+def looped(lines, cases):
+    """Deck lines whose control section runs once for each (label, codes) in cases.
+
+    The deck must be filled at the first case's codes, and each later case alters the code sources
+    ahead of its pass. A pass starts by echoing CASE_MARK and its label, and its raw files take the label.
+    """
+    marks = [line.strip().lower() for line in lines]
+    if marks.count(".control") != 1 or marks.count(".endc") != 1:
+        raise BlocksError("a looped deck needs exactly one control section")
+    start, end = marks.index(".control"), marks.index(".endc")
+    labels = [label for label, _ in cases]
+    if not labels or len(set(labels)) != len(labels):
+        raise BlocksError(f"the cases {labels} are not distinct")
+    control = []
+    for index, (label, codes) in enumerate(cases):
+        control.append(f'echo "{CASE_MARK}{label}"')
+        if index:
+            control += code_alters(**codes)
+        control += [re.sub(r"^(write\s+\S+)\.raw\b", rf"\1_{label}.raw", line) for line in lines[start + 1:end]]
+    return lines[:start + 1] + control + lines[end:end + 1] + [".csparam vdd_level={vdd}"] + lines[end + 1:]
+
+
+def sections(log, labels):
+    """The part of a looped deck's log that belongs to each label, in the order run."""
+    found = [(match.start(), match.group(1)) for match in re.finditer(rf"^{CASE_MARK}(\S+)\s*$", log, re.M)]
+    if [label for _, label in found] != list(labels):
+        raise BlocksError(f"the log marks the cases {[label for _, label in found]}, not {list(labels)}")
+    ends = [begin for begin, _ in found[1:]] + [len(log)]
+    return {label: log[begin:end] for (begin, label), end in zip(found, ends)}
+
+
+def run_cases(folder, name, run_name, cases, values=None, header=None, cells=None):
+    """Run benches/blocks/NAME once for all cases: {label: (log section, printed values, waveforms)}."""
+    first = {**(values or {}), **cases[0][1]}
+    lines = filled(DECKS / name, cells or CELLS, corner_header() if header is None else header, first)
+    raws = re.findall(r"^write\s+(\S+)\.raw\b", "\n".join(lines), re.M)
+    labels = [label for label, _ in cases]
+    for raw in raws:
+        for label in labels:
+            (folder / f"{raw}_{label}.raw").unlink(missing_ok=True)
+    log, _ = spice.run("\n".join(looped(lines, cases)) + "\n", folder, run_name)
+    found = {}
+    for label, part in sections(log, labels).items():
+        waves = {f"{raw}.raw": spice.read_raw(folder / f"{raw}_{label}.raw") for raw in raws}
+        found[label] = (part, spice.printed(part), waves)
+    return found
+
+
 # return loss
 
 def return_loss_case(folder, emphasis, termination, inductor, label, header=None, modulation=NOMINAL_MODULATION):
@@ -182,8 +249,12 @@ def return_loss_case(folder, emphasis, termination, inductor, label, header=None
                   **({} if short else inductor))
     text = deck("return_loss.sp", values, header, short_inductor=short)
     _, printed, waves = run(folder, "return_loss.sp", text, label)
+    return return_loss_found(printed, waves["return_loss.raw"], label, short)
+
+
+def return_loss_found(printed, waves, label, short):
+    """return_loss_case's figures from the return-loss deck's printed values and waveforms."""
     (deck_worst,) = spice.need(printed, "rl_min_db")
-    waves = waves["return_loss.raw"]
 
     frequency, pad_p, pad_n, port_p, port_n = return_loss.take(
         waves, "frequency", "v(padp)", "v(padn)", "v(portp)", "v(portn)")
@@ -210,11 +281,13 @@ def return_loss_case(folder, emphasis, termination, inductor, label, header=None
 
 def return_loss_figures(folder, calibrated, modulation):
     terminations = list(dict.fromkeys((*RETURN_LOSS_TERMINATION, calibrated)))
-    inductor = {**NOMINAL_INDUCTOR, **RETURN_LOSS_SPREAD}
-    cases = {(emphasis, termination): return_loss_case(folder, emphasis, termination, inductor,
-                                                       f"return_loss_e{emphasis}_t{termination}",
-                                                       modulation=modulation)
+    codes = {(emphasis, termination): (f"e{emphasis}_t{termination}",
+                                       dict(emph_code=emphasis, term_code=termination, mod_code=modulation))
              for emphasis in RETURN_LOSS_EMPHASIS for termination in terminations}
+    runs = run_cases(folder, "return_loss.sp", "return_loss", list(codes.values()),
+                     {**NOMINAL_INDUCTOR, **RETURN_LOSS_SPREAD})
+    cases = {key: return_loss_found(runs[label][1], runs[label][2]["return_loss.raw"], f"return_loss_{label}", False)
+             for key, (label, _) in codes.items()}
     for (emphasis, termination), found in cases.items():
         print(f"return loss, emphasis {emphasis}, termination {termination}: {found['loss_db']:.2f} dB at "
               f"{found['at_hz'] / 1e9:.2f} GHz, {found['low_ohm']:.1f} ohm at 100 MHz, "
@@ -284,11 +357,21 @@ def tone(waves, start):
     return boost.tone_amplitude(time, differential, TONE, start * UI, TONE_PERIODS)
 
 
+def transients(folder, name, codes, termination, modulation):
+    """transient()'s results of the launch or tone deck at each emphasis code of codes, from one ngspice
+    session with the nominal inductor: {code: (printed values, waveforms, SOA warnings)}."""
+    stem = name.replace(".sp", "")
+    cases = [(f"e{code}", dict(emph_code=code, term_code=termination, mod_code=modulation)) for code in codes]
+    runs = run_cases(folder, name, stem, cases, NOMINAL_INDUCTOR)
+    return {code: (runs[f"e{code}"][1], runs[f"e{code}"][2][f"{stem}.raw"], soa.warnings(runs[f"e{code}"][0]))
+            for code in codes}
+
+
 def launch_figures(folder, termination, modulation):
     figures, swing, amplitude, stress, warnings = {}, {}, {}, [], {}
+    launches = transients(folder, "launch.sp", (0, 7), termination, modulation)
     for code in (0, 7):
-        printed, waves, warnings[f"launch_e{code}"] = transient(folder, "launch.sp", code, termination,
-                                                                modulation, NOMINAL_INDUCTOR, f"launch_e{code}")
+        printed, waves, warnings[f"launch_e{code}"] = launches[code]
         time, differential = pad_wave(waves)
         swing[code] = launch.swing_mvppd(time, differential, [edge * UI for edge in HIGH_WINDOW],
                                          [edge * UI for edge in LOW_WINDOW])
@@ -299,11 +382,9 @@ def launch_figures(folder, termination, modulation):
         amplitude[code] = tone(waves, LAUNCH_TONE)
         stress.append(("nominal", code, waves))
 
-    for code in EMPHASIS_CODES:
-        if code in amplitude:
-            continue
-        _, waves, warnings[f"tone_e{code}"] = transient(folder, "tone.sp", code, termination, modulation,
-                                                   NOMINAL_INDUCTOR, f"tone_e{code}")
+    tones = transients(folder, "tone.sp", [code for code in EMPHASIS_CODES if code not in amplitude], termination,
+                       modulation)
+    for code, (_, waves, warnings[f"tone_e{code}"]) in tones.items():
         amplitude[code] = tone(waves, TONE_TONE)
         stress.append(("nominal", code, waves))
 
@@ -360,11 +441,9 @@ def stress_spread(folder, termination, modulation):
 def calibrated_dc(folder, header, vcc, found):
     """term_ohm at both pads' DC levels and the pads' swing against its target, at each emphasis code's
     own live codes."""
-    runs, ohms = {}, {}
-    for emphasis in calibrate.EMPHASIS_CODES:
-        codes = found[emphasis]
-        runs[emphasis] = calibrate.pad_run(folder, header, f"dc_e{emphasis}", emphasis, codes["term_code"],
-                                           codes["mod_code"])
+    live = [(emphasis, found[emphasis]["term_code"], found[emphasis]["mod_code"]) for emphasis in calibrate.EMPHASIS_CODES]
+    runs = dict(zip(calibrate.EMPHASIS_CODES, calibrate.pad_runs(folder, header, "dc", live)))
+    ohms = {}
     terms = {found[emphasis]["term_code"] for emphasis in calibrate.EMPHASIS_CODES}
     for term in sorted(terms):
         drops = [drop for emphasis in calibrate.EMPHASIS_CODES for drop in calibrate.side_drops(runs[emphasis], vcc)]
@@ -380,11 +459,8 @@ def calibrated_dc(folder, header, vcc, found):
             cases.append(ohm)
             print(f"term_ohm, emphasis {emphasis}, code {found[emphasis]['term_code']}, {side} side with the data "
                   f"{data}: {ohm:.2f} ohm at {drop:.3f} V below vcc", file=sys.stderr)
-    swing = {}
-    for emphasis in calibrate.EMPHASIS_CODES:
-        codes = found[emphasis]
-        swing[emphasis] = calibrate.pad_run(folder, header, f"ref_e{emphasis}", emphasis, codes["term_code"],
-                                            codes["mod_code"], load="stage_ref.sp").swing_mvppd()
+    references = calibrate.pad_runs(folder, header, "ref", live, load="stage_ref.sp")
+    swing = {emphasis: run.swing_mvppd() for emphasis, run in zip(calibrate.EMPHASIS_CODES, references)}
     errors = [cal.swing_error_pct(swing[emphasis], calibrate.THRESHOLD) for emphasis in calibrate.EMPHASIS_CODES]
     for emphasis, error in zip(calibrate.EMPHASIS_CODES, errors):
         print(f"swing at emphasis {emphasis}, mod code {found[emphasis]['mod_code']}: {swing[emphasis]:.1f} mVppd at "

@@ -125,6 +125,26 @@ def pad_run(folder, header, label, emphasis, term_code, mod_code, load="stage_dc
     load="stage_ref.sp", into the 100 ohm reference load."""
     values = dict(emph_code=emphasis, term_code=term_code, mod_code=mod_code, **NOMINAL_INDUCTOR)
     _, printed = spice.run(deck(load, STAGE_CELLS, header, values), folder, label)
+    return pad_levels(printed, emphasis, term_code, mod_code)
+
+
+def pad_runs(folder, header, label, codes, load="stage_dc.sp"):
+    """pad_run at each (emphasis, term_code, mod_code) of codes, from one ngspice session named label."""
+    import blocks
+
+    if len(codes) == 1:
+        return [pad_run(folder, header, label, *codes[0], load=load)]
+    cases = [(f"e{emphasis}_t{term}_m{mod}", dict(emph_code=emphasis, term_code=term, mod_code=mod))
+             for emphasis, term, mod in codes]
+    try:
+        runs = blocks.run_cases(Path(folder), load, label, cases, NOMINAL_INDUCTOR, header, STAGE_CELLS)
+    except blocks.BlocksError as error:
+        raise CalibrateError(f"{label}: {error}") from None
+    return [pad_levels(runs[case][1], *code) for (case, _), code in zip(cases, codes)]
+
+
+def pad_levels(printed, emphasis, term_code, mod_code):
+    """A PadRun from the values that a stage deck printed."""
     levels = {}
     for data in ("high", "low"):
         levels[data] = spice.need(printed, *(f"{data}_{node}" for node in ("stp", "stn", "drvp", "drvn",
@@ -192,8 +212,7 @@ def fitted_point(folder, header, label, vcc, pads=True, span=None):
     offsets["swing_term_code"] = term_code
     if not pads:
         return cal.Parameters.fit(tables, offsets), offsets
-    runs = [pad_run(folder, header, f"{label}_stage_e{emphasis}_m{mod}", emphasis, term_code, mod)
-            for emphasis, mod in PAD_RUNS]
+    runs = pad_runs(folder, header, f"{label}_stage", [(emphasis, term_code, mod) for emphasis, mod in PAD_RUNS])
     return cal.Parameters.fit(tables, offsets, legs, runs, vcc), offsets
 
 

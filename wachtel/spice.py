@@ -149,9 +149,13 @@ def run(text, folder, name):
     if done.returncode != 0 or found:
         reason = found[0] if found else f"exit code {done.returncode}"
         raise SimulationError(f"ngspice failed on {path}: {reason}")
+    return log, printed(log)
+
+
+def printed(log):
+    """{name: value} of every NAME = VALUE line in an ngspice log, less the measures that failed in it."""
     failed = {a or b for a, b in _FAILED.findall(log)}
-    values = {key.lower(): float(value) for key, value in _VALUE.findall(log) if key.lower() not in failed}
-    return log, values
+    return {key.lower(): float(value) for key, value in _VALUE.findall(log) if key.lower() not in failed}
 
 
 def need(values, *names):

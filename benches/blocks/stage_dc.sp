@@ -33,7 +33,8 @@ Rdp dpsource dp 50
 Rdn dnsource dn 50
 
 * The second point swaps the data sources in place. Each point's levels are printed before the
-* next analysis replaces them.
+* next analysis replaces them. The data is set high at the start, so that the section can run
+* again at other codes.
 * operating point
 * Newton from the zero start found a hot operating point in one mismatch sample: the HBTs'
 * self-heating nodes far up, the off slices conducting and the stage drawing twice its current.
@@ -41,6 +42,8 @@ Rdn dnsource dn 50
 .option noopiter
 
 .control
+alter vdp dc = $&vcc_level
+alter vdn dc = $&vcc_level - 0.3
 op
 let high_padp = v(padp)
 let high_padn = v(padn)
