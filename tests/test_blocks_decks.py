@@ -110,3 +110,10 @@ def test_a_failed_measure_counts_only_in_its_own_case():
     parts = blocks.sections(log, ["e1", "e5"])
     assert blocks.spice.printed(parts["e1"]) == {"high_v": 1.5}
     assert "high_v" not in blocks.spice.printed(parts["e5"])
+
+
+def test_term_replica_sweeps_its_code_and_prints_only_the_points_the_sweep_has():
+    text = blocks.deck("term_replica.sp", header=HEADER)
+    assert "dc vcode 0 63 1" in text and "while k < length(drop_rep)" in text
+    assert "\nop\n" in text.split("dc vcode", 1)[1] and "alter vcode dc = 32" in text
+    assert ".option reltol=1e-6 vntol=1e-9 abstol=1e-14" in text

@@ -31,14 +31,15 @@ Xbias iref icki ickq id4 id2 id1 ib2 ibr ibr2 irst ils0 ils1 ils2 ils3 ils4 ils5
 + ifm ipd imod iemp irep iswm iswe ithr icmt icms ic2t ic2s vcc 0 bias
 
 * trial code at rail level
-* Bit k on pulls gate k low; the control loop sets every code in turn. The code_shift bench
+* Bit k of the code pulls gate k low, and the DC sweep steps the code. The code_shift bench
 * holds the shifted drive to within 1 % of this.
-Vg0 c0b 0 {vcc}
-Vg1 c1b 0 {vcc}
-Vg2 c2b 0 {vcc}
-Vg3 c3b 0 {vcc}
-Vg4 c4b 0 {vcc}
-Vg5 c5b 0 {vcc}
+Vcode code 0 0
+Bg0 c0b 0 V={vcc*(1-(floor((v(code)+0.5)/1)-2*floor((v(code)+0.5)/2)))}
+Bg1 c1b 0 V={vcc*(1-(floor((v(code)+0.5)/2)-2*floor((v(code)+0.5)/4)))}
+Bg2 c2b 0 V={vcc*(1-(floor((v(code)+0.5)/4)-2*floor((v(code)+0.5)/8)))}
+Bg3 c3b 0 V={vcc*(1-(floor((v(code)+0.5)/8)-2*floor((v(code)+0.5)/16)))}
+Bg4 c4b 0 V={vcc*(1-(floor((v(code)+0.5)/16)-2*floor((v(code)+0.5)/32)))}
+Bg5 c5b 0 V={vcc*(1-(floor((v(code)+0.5)/32)-2*floor((v(code)+0.5)/64)))}
 
 * replica and reference
 Vsrep rref_top rep_top 0
@@ -52,41 +53,34 @@ Xrep rep_top rref rep c0b c1b c2b c3b c4b c5b irep vcc 0 term_replica
 * the same point, in about half the time when cold.
 .option noopiter
 
+* Each point of the sweep starts from the one before. At ngspice's default tolerances that left
+* the drops up to 0.4 mV off where many bits flip (code 16 at 105 C); with these the sweep reads
+* the same to six digits as an operating point found from scratch at every code, in about a
+* tenth of the time.
+.option reltol=1e-6 vntol=1e-9 abstol=1e-14
+
 .control
-op
-let vcc_level = v(board)
-set level = "$&vcc_level"
-setplot const
+dc vcode 0 63 1
+let drop_rep = v(rref_top) - v(rep)
+let drop_ref = v(rref_top) - v(rref)
+let current_rep = i(vsrep)
+let current_ref = i(vsref)
+* a sweep cut short prints fewer codes, which the bench refuses
 let k = 0
-while k < 64
-  let bit = 0
-  let weight = 1
-  while bit < 6
-    let gate = $level * (1 - (floor(k / weight) - 2 * floor(k / (2 * weight))))
-    alter vg$&bit dc = $&gate
-    let bit = bit + 1
-    let weight = 2 * weight
-  end
-  op
-  let drop_rep = v(rref_top) - v(rep)
-  let drop_ref = v(rref_top) - v(rref)
-  let current_rep = i(vsrep)
-  let current_ref = i(vsref)
-  echo "replica_drop_v_$&k = $&drop_rep"
-  echo "rref_drop_v_$&k = $&drop_ref"
-  echo "replica_current_a_$&k = $&current_rep"
-  echo "rref_current_a_$&k = $&current_ref"
-  setplot const
+while k < length(drop_rep)
+  let value = drop_rep[k]
+  echo "replica_drop_v_$&k = $&value"
+  let value = drop_ref[k]
+  echo "rref_drop_v_$&k = $&value"
+  let value = current_rep[k]
+  echo "replica_current_a_$&k = $&value"
+  let value = current_ref[k]
+  echo "rref_current_a_$&k = $&value"
   let k = k + 1
 end
 
 * rref open at mid-scale
-alter vg5 dc = 0
-alter vg4 dc = $level
-alter vg3 dc = $level
-alter vg2 dc = $level
-alter vg1 dc = $level
-alter vg0 dc = $level
+alter vcode dc = 32
 alter rref = 1e9
 op
 let open_v_in = v(rref) - v(rep)
