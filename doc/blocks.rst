@@ -336,6 +336,43 @@ twice as much as at 27 C and decide the point's cost. A whole sign-off run of th
 nominal points, counting the corners' own temperature twice as ``signoff`` does, and eight
 samples) comes to roughly 2400 to 3300 CPU s, against 5300 to 6000 before.
 
+Loading the kit's models costs about 1.5 CPU s for every ngspice run. Cases of one deck that
+differ only in their codes therefore run in one session, which alters the code sources between
+passes (``blocks.run_cases``): the eight return-loss sweeps, the launch deck at emphasis codes 0
+and 7, the six tone decks, the three pad runs of a fitted point, and the DC and reference decks at
+the live codes. A tt 27 C point now makes 20 ngspice runs instead of 39, and a mismatch sample 7
+instead of 9. Every pass still finds its own operating point by gmin stepping from zero, so the
+cases read the same as in decks of their own. The termination replica deck sweeps its code
+instead of finding 64 operating points (replicas page), which took it from 4 to 10 CPU s to
+about 1 s.
+
+With both changes ``CORNER=tt python3 benches/blocks.py`` and the same with ``--seed 4``
+(schematic, outside sign-off) printed every figure and stderr line as before to the last digit,
+and the sample matches sample 4 of the clean-clone CI run of commit d98e9ed. The tt 27 C point
+took 313 CPU s against 372 s for the bench before the changes, run on the same machine 40 minutes
+earlier, and 345 s in the CI run. The sample took 54 CPU s against 66 s in the CI run. The
+machine carried a load of about 8.5 on its 8 cores, so these figures spread by about 10 %.
+
+The table gives where the tt 27 C point spends its CPU, with each ngspice run's CPU read from
+the child rusage around it.
+
+=======================================================  ===========  ===========
+Fitted point's part, CPU s                               -40 C point  105 C point
+=======================================================  ===========  ===========
+swing replica deck (four 64-point DC sweeps, three ops)  57.5         39.5
+pad runs (three codes, data high and low)                14.6         37.3
+termination replica, legs and comparator DC              3.7          4.2
+=======================================================  ===========  ===========
+
+The rest of the point: the DC and reference decks at the live codes 16.5 s, the return-loss
+sweeps 8.1 s, the launch deck 37.5 s, the six tone decks 50.4 s and the two stress runs 39.9 s.
+ngspice's own accounting puts 55 to 75 % of these decks in device evaluation (matrix load). In
+the swing replica deck each DC point takes 10 to 26 Newton iterations, and the first two points
+of each sweep fall back on gmin stepping. The transients keep their lengths, steps and windows,
+because the figures depend on them, and each operating point of the output stage keeps its gmin
+stepping from zero (*Hot operating point in a mismatch sample* on the failures page). Two
+faster-looking changes to the swing replica deck were tried and not kept (failures page).
+
 What is not done
 ----------------
 

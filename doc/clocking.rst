@@ -169,7 +169,14 @@ CPU s, whole bench           374        407        513
 ===========================  =========  =========  =========
 
 The CPU figure covers the three runs and the iref case together, and by the run files' times
-the iref case takes about three quarters of it. Before the cells changed, the three runs gave
+the iref case takes about three quarters of it. In the clean-clone CI run of commit d98e9ed the
+bench took 462, 444 and 576 CPU s. The iref case used to solve its operating point at 0 A twice,
+once in an op ahead of the run and again in the transient, 943 iterations each at tt. It
+now takes the transient's alone, and ``CORNER=tt python3 benches/startup.py`` (schematic, on a
+shared machine) printed every figure as before for 409 CPU s against 460 s. Of that, each
+start-up run takes 48 to 61 s and the iref case 248 s: about 45 s for the operating point with
+the reference, 43 s for the one at 0 A and the rest for 15 ns of transient over 5725 time points,
+nearly all of it device evaluation. Before the cells changed, the three runs gave
 0.009, 0.008 and 0.010 ps of phase error and the same first word_clk rises to the picosecond.
 
 At every corner each clock starts the same number of 8 GHz periods after the capture edge in all

@@ -1088,6 +1088,37 @@ Data flip by continuation (not kept)
    over a tt 27 C point the two ends came to 69 against 58 CPU s. The decks keep their two
    operating points.
 
+KLU on the output stage's decks (not kept)
+   The swing replica deck spends about a third of its CPU in Sparse 1.3's factorization (22.8
+   of 63.4 s at tt -40 C), so it was tried under ``.option klu``. KLU factored eight times
+   faster, but it printed singular-matrix warnings at the first points of every sweep, and the
+   emphasis-code-0 trial sweep stopped at code 57 after gmin stepping, source stepping and the
+   transient op had all failed there ("dc simulation(s) aborted", which the benches' error
+   check catches). A tone deck under KLU took 18.1 against 9.3 s by ngspice's clock (1515
+   against 437 iterations for its operating point), with the same 8 GHz amplitude. The output
+   stage's decks stay on Sparse 1.3.
+
+One sweep for the swing replica deck (not kept)
+   The first two points of each of the deck's four DC sweeps fall back on gmin stepping, so
+   the four sweeps were put into one 256-point sweep of an index source, with behavioural
+   sources picking the termination, threshold, trial and emphasis codes from it. The tables
+   came out within 0.005 % (the threshold DAC's leakage at code 0 apart), and the run went
+   through gmin stepping 9 times against 16. The points between took more Newton iterations,
+   though, and the analyses took 61.9 against 63.4 s by ngspice's clock at tt -40 C, so the
+   deck keeps its four sweeps.
+
+Termination replica sweep at the default tolerances
+   ``term_replica.sp`` found each of its 64 codes' operating points by gmin stepping from zero,
+   4 to 10 CPU s a deck. A DC sweep of the code instead took under a CPU second, but at the
+   default tolerances its replica drops at the codes where many bits flip came out up to
+   0.39 mV (0.036 %) off at tt 105 C (code 16: 1.09747 against 1.09786 V), because Newton
+   stops once its steps fall under reltol and each code starts from the one before. The same
+   sweep at reltol 1e-6, vntol 1e-9 and abstol 1e-14 reads 1.09786 V, as does the old deck at
+   those tolerances, so the old deck's points were the accurate ones. The deck now sweeps at
+   the tight tolerances and matches the old deck to six digits at tt, slow and fast at -40
+   and 105 C and in a tt mismatch sample (seed 6), in 0.7 to 1.2 CPU s. The swing replica deck's
+   sweeps still run at the default tolerances.
+
 Link model
 ----------
 

@@ -167,8 +167,10 @@ Benches
 -------
 
 Four plain decks under ``benches/blocks/`` run the cells from the bias cell at one corner.
-``term_replica.sp`` steps the trial code through all 64 codes in a control loop and prints each
-code's replica and rref drops and currents, then opens rref at code 32. ``swing_replica.sp``
+``term_replica.sp`` DC-sweeps the trial code through all 64 codes and prints each code's
+replica and rref drops and currents, then opens rref at code 32. The sweep runs at reltol
+1e-6, because at the default tolerances the codes where many bits flip read up to 0.4 mV off
+the operating points found from scratch (failures page). ``swing_replica.sp``
 places the replica behind the live predriver, driver and termination with static data, and
 DC-sweeps the termination code (both loads), the threshold code and the trial code at emphasis
 codes 0 and 7. It then sets the driver's DAC code and the trial code alike at each tracking
