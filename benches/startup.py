@@ -174,8 +174,8 @@ def iref_zero_control(transient):
     # Newton, gmin and source stepping find no operating point with iref at 0 A from the deck's
     # node sets, and the optran after them left the pads 1 V off their DC level at t = 0. So the
     # deck first finds its operating point with the 100 uA reference, then takes the reference to
-    # zero, and the transient's own operating point is solved from there. A separate op at 0 A
-    # ahead of the run took the same 943 iterations as the transient's and was left out.
+    # zero, and the transient's own operating point is solved from there. An op at 0 A ahead of
+    # the run would find the same point again, at the same cost.
     lines = list(transient)
     at = lines.index("run")
     lines[at:at] = ["op", "alter @iref[dc] = 0", f'echo "{REMOVED}"', 'echo "iref_source = $&@iref[dc]"']
