@@ -350,8 +350,11 @@ With both changes ``CORNER=tt python3 benches/blocks.py`` and the same with ``--
 (schematic, outside sign-off) printed every figure and stderr line as before to the last digit,
 and the sample matches sample 4 of the clean-clone CI run of commit d98e9ed. The tt 27 C point
 took 313 CPU s against 372 s for the bench before the changes, run on the same machine 40 minutes
-earlier, and 345 s in the CI run. The sample took 54 CPU s against 66 s in the CI run. The
-machine carried a load of about 8.5 on its 8 cores, so these figures spread by about 10 %.
+earlier, and 345 s in the CI run. The sample took 54 CPU s against 66 s in the CI run. At the
+slow corner the bench before and after the changes ran side by side (``CORNER=slow``, the
+former from a copy of commit bd872e3), with the same figures, for 414 and 379 CPU s, against
+427 s in the CI run. The machine carried a load of 7 to 8.5 on its 8 cores, so these figures
+spread by 10 to 20 %, and only runs made side by side or close together compare.
 
 The table gives where the tt 27 C point spends its CPU, with each ngspice run's CPU read from
 the child rusage around it.
