@@ -62,19 +62,22 @@ xdump2 dumpmid dumpmid dump vss npn13G2l Nx=1 le=2.5u
 
 * slices' share
 * An off slice passes 94 % of its keep units' current to the pads through its tied emitters,
-* and an on slice adds its compensation units and 36 uA more at tt, so the driver's current
-* at emphasis code 7 is 2 % above that at code 0. An eighth of one slice's units would be a
-* 2.25 um finger, whose current per micron drifts by 8 % over temperature against 9 um. We
-* therefore copy the off share of all seven slices in one always-on block of wide fingers,
-* and each emphasis line adds an eighth of the on slice's extra current.
+* and an on slice adds its compensation units and the imbalance of its emphasis tails, whose
+* output conductance lets the tail under the low emitter carry less. That imbalance grows when
+* cold and at the slow corner (78 uA a slice at tt 27 C, 124 uA at slow -40 C), so the driver
+* carries 1 to 5 % more at emphasis code 7 than at code 0. We copy the off share of all seven
+* slices in one always-on block of wide fingers, and each emphasis line adds a long unit
+* whose current falls by a quarter from -40 to 105 C, as the imbalance does. It carries more
+* than the driver's share at tt 27 C, because it is sized to centre the pads' swing at code 7
+* over the corners and temperatures, where the low pad's termination also reads high when cold.
 xslices tail nemp vss vss sg13_lv_nmos w=8.47u l=0.5u m=2   $ 468 uA, an eighth of 7 off slices at tt
-xextra1 tail on1 vss vss sg13_lv_nmos w=0.2u l=0.5u        $ 4.5 uA, an eighth of 36 uA
-xextra2 tail on2 vss vss sg13_lv_nmos w=0.2u l=0.5u
-xextra3 tail on3 vss vss sg13_lv_nmos w=0.2u l=0.5u
-xextra4 tail on4 vss vss sg13_lv_nmos w=0.2u l=0.5u
-xextra5 tail on5 vss vss sg13_lv_nmos w=0.2u l=0.5u
-xextra6 tail on6 vss vss sg13_lv_nmos w=0.2u l=0.5u
-xextra7 tail on7 vss vss sg13_lv_nmos w=0.2u l=0.5u
+xextra1 tail on1 vss vss sg13_lv_nmos w=1.2u l=3u           $ 6.9 uA at tt 27 C, 8.4 at slow -40 C, 5.9 at fast 105 C
+xextra2 tail on2 vss vss sg13_lv_nmos w=1.2u l=3u
+xextra3 tail on3 vss vss sg13_lv_nmos w=1.2u l=3u
+xextra4 tail on4 vss vss sg13_lv_nmos w=1.2u l=3u
+xextra5 tail on5 vss vss sg13_lv_nmos w=1.2u l=3u
+xextra6 tail on6 vss vss sg13_lv_nmos w=1.2u l=3u
+xextra7 tail on7 vss vss sg13_lv_nmos w=1.2u l=3u
 xpon1 nemp e1 on1 vss sg13_hv_nmos w=1u l=0.45u
 xgon1 on1 e1b vss vss sg13_hv_nmos w=1u l=0.45u
 xpon2 nemp e2 on2 vss sg13_hv_nmos w=1u l=0.45u
