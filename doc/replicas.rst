@@ -72,11 +72,19 @@ fingers were widened until they carry their eighth at tt. They still drift by up
 temperature, but only in bits 0 to 2, which are 7 of the 63 steps.
 
 The slices do not scale as single units. An off slice passes 94 % of its keep units' current to
-the pads through its tied emitters (tt 27 C), and the driver carries 2 % more at emphasis code 7
-than at code 0. An eighth of one slice's compensation units would be a 2.25 um finger, whose
-current per micron drifts by 8 % over temperature against the driver's 9 um, so the seven
-slices' off share is one always-on block of two wide fingers, and each emphasis line switches
-in a small unit for the rest of an on slice's current.
+the pads through its tied emitters (tt 27 C). An on slice adds its compensation units, and its
+emphasis tails differ with the data, because the tail under the low emitter has less drain
+voltage and carries less through its output conductance (78 uA a slice at tt 27 C, 124 uA at
+slow -40 C). So the driver carries 1 to 5 % more at emphasis code 7 than at code 0, most when
+cold and at the slow corner. An eighth of one slice's compensation units would be a 2.25 um
+finger, whose current per micron drifts by 8 % over temperature against the driver's 9 um, so
+the seven slices' off share is one always-on block of two wide fingers, and each emphasis line
+switches in a long unit (1.2 um by 3 um) for the rest of an on slice's current. Its current falls
+by a quarter from -40 to 105 C, as the emphasis tails' imbalance does. It is sized to centre the
+pads' swing at emphasis code 7 over the corners and the training ramp, which puts it above the
+driver's share at tt 27 C, because the low pad's termination also reads high when cold. The
+0.2 um unit that it replaced carried less at the slow corner and when cold, where the driver
+needs more (failures page, *Swing above the target at emphasis code 7 near -40 C*).
 
 =================  ========================  ===================  ==============================
 Segment            Driver                    Replica              Replica width from
@@ -88,7 +96,7 @@ bit 2              4 x 7.5 um                4.14 um              3.75 um at the
 bit 3              8 x 7.5 um                7.5 um               an eighth
 each top segment   16 x 7.5 um               2 x 7.5 um           an eighth
 slices, off share  7 x 2 x 10 um (keep)      2 x 8.47 um          468 uA, an eighth of 3.75 mA
-each on slice      2 x 9 um (compensation)   0.2 um on e1 .. e7   4.5 uA, an eighth of 36 uA
+each on slice      2 x 9 um (compensation)   1.2 by 3 um, e1..e7  6.9 uA at tt, sized on the swing
 =================  ========================  ===================  ==============================
 
 The widened fingers and the slices' block were trimmed in simulation at tt 27 C, the fingers

@@ -97,74 +97,77 @@ Results
 -------
 
 Model, fitted at each corner from the schematic's DC decks, with the link model fitted from the
-schematic's step and final mux decks (``CORNER=<corner> python3 benches/training.py --plot
-doc/img/training_<corner>.png``, outside sign-off). Swings are into the 100 ohm reference load,
-and the worst is taken over the three passes.
+schematic's step and final mux decks (``CORNER=<corner> python3 benches/training.py``, outside
+sign-off, the traces below copied from the run folder), on the swing replica with its long
+emphasis units (calibration page). Swings are into the 100 ohm reference load, and the worst is
+taken over the three passes.
 
 ==============================  ======================  ======================  ======================
 Figure                          tt                      slow                    fast
 ==============================  ======================  ======================  ======================
-bring-up codes (term, DAC)      17, 24                  28, 24                  8, 24
-``swing_dev_pct``               4.99                    6.45                    4.26
-worst swing (mVppd)             629.9 at -28.1 C,       638.7 at -25.9 C,       625.6 at -25.4 C,
-                                term 19, DAC 25         term 31, DAC 26         term 10, DAC 25
-worst, deck's offset alone (%)  4.54 at -38.6 C         5.87 at -33.8 C         3.93 at -36.9 C
-swing range (mVppd)             590.4 to 629.9          598.4 to 638.7          591.2 to 625.6
-end codes (term, DAC)           44 to 45, 31            59 to 60, 32            31 to 32, 30 to 31
-frozen drift, model (%)         +3.77                   +3.79                   +5.34
-frozen drift, decks (%)         +4.54                   +4.58                   +6.15
-``frozen_gap_pct``              0.77                    0.79                    0.81
-``frozen_swing_dev_pct``        8.52                    9.01                    9.19
+bring-up codes (term, DAC)      17, 23                  28, 23                  8, 23
+``swing_dev_pct``               3.14                    4.00                    3.21
+worst swing (mVppd)             618.9 at -28.1 C,       624.0 at -33.8 C,       619.2 at -30.4 C,
+                                term 19, DAC 24         term 29, DAC 24         term 9, DAC 24
+worst, deck's offset alone (%)  2.67 at -38.6 C         4.00 at -33.8 C         3.21 at -30.4 C
+swing range (mVppd)             586.4 to 618.9          590.4 to 624.0          590.9 to 619.2
+end codes (term, DAC)           44 to 45, 30 to 31      59 to 60, 31            31 to 32, 30 to 31
+frozen drift, model (%)         +3.73                   +3.65                   +5.31
+frozen drift, decks (%)         +4.50                   +4.46                   +6.12
+``frozen_gap_pct``              0.77                    0.81                    0.81
+``frozen_swing_dev_pct``        6.55                    6.94                    7.22
 ``errors``, ``bits``            0 in 1 000 524          0 in 1 000 824          0 in 1 000 524
-windows, swing scale            903, 0.975 to 1.040     1338, 1.014 to 1.083    903, 0.950 to 1.006
+windows, swing scale            903, 0.969 to 1.023     1338, 1.017 to 1.075    903, 0.967 to 1.014
 ``ramp_c_per_us``               0.244                   0.163                   0.244
 ``tracking_c_per_us``           2.44                    1.63                    2.44
 ``loop_faults``                 0                       0                       0
-CPU s, whole bench              844                     1025                    849
-CPU s, box fit                  397                     414                     341
-CPU s, Icarus (three passes)    154                     241                     180
+CPU s, whole bench              980                     1155                    982
+CPU s, box fit                  391                     426                     365
 ==============================  ======================  ======================  ======================
 
-The clean-clone CI run of commit b706a91 (``signoff run signoff/tx.toml``, the final mux's
-clock followers back on their tails) read 4.91, 6.30 and 4.21 % for ``swing_dev_pct``, no error
-in 1 000 520 to 1 000 820 bits, a frozen gap of 0.77 to 0.81 points, and 843, 999 and 839 CPU s
-at tt, slow and fast.
-
-The swing row holds at tt and fast and is missed at slow, by 1.45 points. In every pass the worst
-point lies cold, between -40 and -25 C, where the pads swing above the target. The loop trims the
-replicas, and at emphasis code 7 and -40 C the low pad's termination reads well above the
-replica's chord (calibration page), so the pads get about 4 to 6 % more than the replicas say
-even at the ideal codes. As the slice warms the gap closes, and at 105 C the swing ends within 1.6 % of
-the target. The passes with +13.1 and -13.1 mV on both comparators give the same codes as
-each other, because the logic averages the swapped decisions. They leave the DAC code one above
-the offset-free pass for part of the cold end, which adds about 0.4 points there. The failures
-page keeps this case (*Swing above the target at emphasis code 7 near -40 C*).
+The swing row holds at every corner, with the least room at slow (4.00 %). In every pass the
+worst point still lies cold, between -40 and -28 C, where the pads swing above the target. There
+the driver's current at emphasis code 7 rises more over its code 0 current than at tt 27 C,
+because an on slice's emphasis tail under the low emitter loses drain voltage, and the low pad's
+termination reads above the replica's chord (calibration page). The replica's emphasis units now
+grow when cold as well, which takes most of that gap out. The lowest swing along the ramps is
+586.4 to 590.9 mVppd, 1.5 to 2.3 % under the target. The passes with +13.1 and -13.1 mV on both comparators
+give the same codes as each other, because the logic averages the swapped decisions, and at tt
+they leave the DAC code one above the offset-free pass for part of the cold end, which adds about
+0.5 points there. The failures page keeps this case and the attempts on it (*Swing above the
+target at emphasis code 7 near -40 C*).
 
 .. image:: img/training_slow.png
 
-With the loop frozen at its bring-up codes, the model's swing drifts 3.8 to 5.3 % over the ramp,
-and the output stage's reference-load deck drifts 0.7 to 0.8 points more at the same codes and
-ends. At both ends the model sits within 0.1 % (cold) and 0.66 % (hot) of the deck. The frozen
-swing leaves the 5 % band at every corner (up to 8.5 to 9.2 %), which is what the loop is there
-for.
+Before the swing replica's long emphasis units, the same bench read 4.99, 6.45 and 4.26 % at tt,
+slow and fast (the slow worst 638.7 mVppd at -25.9 C, termination 31, DAC 26), and the
+clean-clone CI run of commit b706a91 (``signoff run signoff/tx.toml``) read 4.91, 6.30 and
+4.21 %, so the row was missed at slow.
+
+With the loop frozen at its bring-up codes, the model's swing drifts 3.7 to 5.3 % over the ramp,
+and the output stage's reference-load deck drifts 0.8 points more at the same codes and ends. At
+both ends the model sits within 0.12 % (cold) and 0.66 % (hot) of the deck. The frozen swing
+leaves the 5 % band at every corner (up to 6.5 to 7.2 %), which is what the loop is there for.
 
 The ramp runs ten times slower than the loop's fastest tracking at every corner. At slow the
 termination code moves 0.3 codes a degree, so the ramp takes 891 us (6961 decision pairs)
 against 594 us at tt and fast.
 
 The far end through the link model shows no error in any window at any corner. The windows'
-swing moves with the live codes by -5.0 to +8.3 % against the pads' swing at the link's fitted
+swing moves with the live codes by -3.3 to +7.5 % against the pads' swing at the link's fitted
 codes, and the link carries no noise or random jitter, so this count shows that no swing the
 loop holds closes the far-end eye. It is not an error rate.
 
-The whole bench cost 844 to 1025 CPU s a corner on a shared machine (the box fit about 400 s,
-the three Icarus passes 150 to 240 s, the frozen decks, the link's fit and its windows the rest).
+The whole bench cost 980 to 1155 CPU s a corner on a shared machine (the box fit about 400 s,
+the three Icarus passes 150 to 240 s in the earlier runs, the frozen decks, the link's fit and its
+windows the rest).
 Before the link windows kept their transfer and added each edge only where it moves, the windows
 alone took about 1500 CPU s at tt.
 
 Under signoff at tt (``signoff sim signoff/tx.toml training --corner tt``, with the project's
-venv first on the path as in CI) the bench printed the same figures and met the three rows and
-``training_frozen_gap`` there, in 818 CPU s. Sign-off has not been run at slow and fast.
+venv first on the path as in CI) the bench on the cells before the long emphasis units printed
+the same figures as by hand and met the three rows and ``training_frozen_gap`` there, in 818 CPU
+s. Sign-off has not been run at slow and fast, nor on the present cells.
 
 Fault
 -----
@@ -175,10 +178,11 @@ fifth less, and the swing loop settles on a threshold a fifth low. Applied to a 
 model from the patched schematic's decks), bring-up found DAC code 13 instead of 24, and the worst
 swing was 477.8 mVppd, 20.36 % under the target, against 4.99 % without the patch. The other
 figures held there (no error in 1 000 524 bits, frozen gap 0.90 points), because the model and the
-decks both see the patched cell. The row is already missed at slow without the patch, so sign-off's
-fault check, which needs a row that passes without the fault, has nothing to turn there. The
-patch is therefore not yet a [[fault]] entry in sign-off, and it stays on the pending list until
-the slow swing holds.
+decks both see the patched cell. That run was made on the cells before the swing replica's long
+emphasis units, when the row was still missed at slow without the patch, so sign-off's fault
+check had no passing row to turn. The row now holds at tt, slow and fast without the patch, but
+the patch is not yet a [[fault]] entry in sign-off and has not been run on the present cells, so
+it stays on the pending list.
 
 Tests
 -----
