@@ -264,13 +264,35 @@ fast -40 C  26/24      6.95      22     0.993/1.000  0.990/1.000  23/23      1.0
 fast 105 C  31/29      10.28     27     1.001/1.016  1.005/1.020  33/33      0.970/0.960  0.971/0.961
 ==========  =========  ========  =====  ===========  ===========  =========  ===========  ===========
 
-At tt the replica now follows an eighth of the driver within 1.5 % at every temperature, both
-emphasis codes and every DAC code from 23 to 33, and the -40 C error of 5 to 8 % is gone. Three
-points remain outside 1.5 %: slow 105 C at emphasis 0 (1.024), slow -40 C at emphasis 7 (0.966
-to 0.971) and fast 105 C at emphasis 7 (1.016 to 1.020). There the driver's own current moves
-with the emphasis code by 0 to 6 % (2 % at tt), because the slices' bleed and emphasis sinks sit
-in triode and their currents follow the base levels. The replica copies the tt step only, and
-the failures page gives the details and the fix, which belongs in the driver.
+With the 0.2 um emphasis units of that commit the replica followed an eighth of the driver
+within 1.5 % at tt at every temperature, both emphasis codes and every DAC code from 23 to 33,
+and the -40 C error of 5 to 8 % was gone. Three points remained outside 1.5 %: slow 105 C at
+emphasis 0 (1.024), slow -40 C at emphasis 7 (0.966 to 0.971) and fast 105 C at emphasis 7 (1.016
+to 1.020). There the driver's own current moves with the emphasis code by 0 to 6 % (2 % at tt),
+because the slices' bleed and emphasis sinks sit near triode and their currents follow the base
+levels.
+
+With the long emphasis units (``CORNER=<corner> python3 benches/replicas.py --no-comparator``,
+schematic, live termination code 26, DAC code 32) the ratios read:
+
+==========  ============  ============  ==========
+Corner      Code 32 e0    Code 32 e7    Trip codes
+                                        e0/e7
+==========  ============  ============  ==========
+tt 27 C     0.997         1.007         28/26
+tt -40 C    0.997         1.001         25/23
+tt 105 C    1.007         1.012         30/29
+slow 105 C  1.024         1.013         30/29
+slow -40 C  1.014         0.988         25/23
+fast -40 C  0.993         1.009         26/24
+fast 105 C  1.002         1.018         31/29
+==========  ============  ============  ==========
+
+Emphasis code 0 has not changed. At emphasis code 7 the replica now carries 0.2 to 1.7 % more
+than with the 0.2 um units, the most at slow -40 C, which is now inside 1.5 %. Two points remain
+outside it: slow 105 C at emphasis 0 (1.024) and fast 105 C at emphasis 7 (1.018). The emphasis
+units are sized on the pads' swing rather than on this ratio (failures page), and the fix of the
+driver's own step still belongs in the driver. The runs cost 124 to 202 CPU s a corner.
 
 At tt with vcc and vdd both 5 % off (``CORNER=tt python3 benches/replicas.py --no-comparator
 --supply-scale 0.95``, and 1.05, at commit 157ec6d, DAC code 32) the ratio was:
@@ -282,10 +304,11 @@ Supplies    e0 (-40/27/105 C)  e7 (-40/27/105 C)
 1.05        0.996/0.996/1.004  0.992/1.001/1.009
 ==========  =================  =================
 
-Low supplies at -40 C put emphasis 7 at 0.980, outside 1.5 % for the same reason as slow -40 C.
+With the 0.2 um units, low supplies at -40 C put emphasis 7 at 0.980, outside 1.5 % for the same
+reason as slow -40 C. This point has not been run with the long units.
 
-The swing trip codes now differ by 1 or 2 codes between emphasis 0 and 7, as the replica copies
-the driver's 2 % step. Every swing trip code has at least 22 codes of room. The smallest swing
+The swing trip codes differ by 1 or 2 codes between emphasis 0 and 7, as the replica copies the
+driver's step. Every swing trip code has at least 21 codes of room. The smallest swing
 step is 6.95 mV (fast -40 C, emphasis 0, a step of bit 0 alone), so two steps are 13.9 mV, just
 above the comparator's 3-sigma offset of 13.1 mV.
 
