@@ -153,11 +153,12 @@ Results
 Calibrated figures
 ~~~~~~~~~~~~~~~~~~
 
-Schematic, all outside sign-off, with the termination replica's sink 5.7 % above rref's and the
-swing taken into the 100 ohm reference load: tt at 27 C from ``CORNER=tt python3
-benches/blocks.py`` (the whole box, every deck), the other points from ``--dc-only`` with
-``--temp T`` where T is not the corner's own (the calibration and the DC decks, at their own
-point, which is a corner of the box), and the mismatch samples from ``--seed N``. The
+Schematic, all outside sign-off, with the termination replica's sink 5.7 % above rref's, the
+swing replica's long emphasis units and the swing taken into the 100 ohm reference load: tt at
+27 C and slow at 105 C from ``CORNER=<corner> python3 benches/blocks.py`` (every deck), the
+other points from ``--dc-only`` with ``--temp T`` where T is not the corner's own (the
+calibration and the DC decks, at their own point, which is a corner of the box), and the
+mismatch samples from ``--seed N``. The
 termination values span the eight ``term_ohm`` cases. The gaps compare the pads with the
 replicas at the live codes, at emphasis codes 0 and 7: the termination at the high pad and at
 the low pad against a quarter of term_replica, then the pads' switched current against eight
@@ -166,21 +167,27 @@ times the swing replica's.
 ==========  ====  =========  ============  =============  ======================  ==================  ==================  =====
 Point       term  DAC e0/e7  term_ohm      swing_err_pct  DC swing e0/e7 (mVppd)  gap e0 (%)          gap e7 (%)          CPU s
 ==========  ====  =========  ============  =============  ======================  ==================  ==================  =====
-tt 27 C     29    28 / 26    47.8 to 50.7  0.72, 0.48     604.3 / 597.1           -3.52 +1.27 +0.94   -1.90 +4.06 +0.78   930
-tt -40 C    17    25 / 24    48.0 to 52.4  2.07, 4.11     612.4 / 624.7           -3.30 +3.16 +1.38   -0.90 +7.75 +1.74   140
-tt 105 C    43    31 / 29    47.7 to 50.0  0.80, 2.14     595.2 / 587.1           -3.82 -0.30 +0.28   -2.82 +1.29 -0.55   284
-slow 105 C  58    31 / 30    47.6 to 50.4  3.34, 1.77     579.9 / 589.4           -3.86 +0.29 +0.35   -2.62 +2.48 +1.03   258
-slow -40 C  28    25 / 24    47.9 to 53.8  0.64, 3.92     596.2 / 623.5           -3.51 +4.09 +1.01   -0.43 +10.80 +3.81  201
-fast -40 C  8     25 / 24    47.6 to 51.0  2.80, 3.45     616.8 / 620.7           -3.49 +1.71 +1.33   -1.60 +4.96 +0.16   249
-fast 105 C  30    31 / 29    47.8 to 49.7  1.52, 0.68     609.1 / 595.9           -3.73 -0.64 +0.10   -2.87 +0.59 -1.81   192
+tt 27 C     29    28 / 26    47.8 to 50.7  0.72, 0.46     604.3 / 597.2           -3.63 +1.05 +0.91   -2.06 +3.60 -0.43   363
+tt -40 C    17    25 / 23    48.0 to 52.3  2.06, 2.46     612.4 / 614.8           -3.41 +2.89 +1.38   -1.03 +7.29 +0.45   129
+tt 105 C    43    31 / 29    47.7 to 50.0  0.86, 2.21     594.8 / 586.7           -3.92 -0.49 +0.22   -2.97 +0.98 -1.28   146
+slow 105 C  58    31 / 29    47.6 to 50.4  3.37, 3.33     579.8 / 580.0           -3.95 +0.03 +0.32   -2.79 +2.18 -0.11   485
+slow -40 C  28    25 / 23    47.9 to 53.7  0.67, 2.52     596.0 / 615.1           -3.47 +4.29 +0.99   -0.34 +10.94 +2.33  90
+fast -40 C  8     25 / 23    47.6 to 50.9  2.80, 1.69     616.8 / 610.2           -3.62 +1.44 +1.33   -1.76 +4.55 -0.75   131
+fast 105 C  30    31 / 29    47.8 to 49.7  1.43, 0.76     608.6 / 595.4           -3.85 -0.86 +0.01   -3.03 +0.27 -2.04   153
 ==========  ====  =========  ============  =============  ======================  ==================  ==================  =====
 
 At every point the two trackers of each loop ended on the same code, and the logic's live codes
 were those that ideal trackers give on the same point file. The termination holds 46 to 54 ohm
-everywhere, with its least room at the low pad at emphasis code 7 at slow -40 C (53.8 ohm), and
+everywhere, with its least room at the low pad at emphasis code 7 at slow -40 C (53.7 ohm), and
 the swing holds its 5 % at both emphasis codes at every point. The low pad still reads up to
-10.8 % above the replica's chord there, because the switches' small-signal resistance rises with
-the drop, so the sink ratio centres the spread rather than removing it.
+10.9 % above the replica's chord there, because the switches' small-signal resistance rises with
+the drop, so the sink ratio centres the spread rather than removing it. The long emphasis units
+moved the DAC code at emphasis code 7 one down at tt -40 C, slow 105 C, slow -40 C and fast
+-40 C, which brought the swing there from 4.11, 1.77, 3.92 and 3.45 % (the earlier runs of this
+table, with the 0.2 um units) to 2.46, 3.33, 2.52 and 1.69 %. The least room is now at slow
+105 C, where the pads swing 3.33 % under the target at emphasis code 7. The points that kept their
+codes moved by under 0.1 points, from other changes of the cells since those runs. The CPU
+figures come from a loaded machine.
 
 Mismatch samples at tt and 27 C, with the kit's mismatch sections (``--seed 1`` to ``8``, seed 1
 at commit fc334bb and the others at 8a6f0fb, both with the calibration taking the comparator's DC
@@ -203,8 +210,28 @@ Seed  term  DAC e0/e7  term_ohm      swing_err_pct  comparator offset  CPU s
 8     30    27 / 26    46.8 to 50.1  0.34, 0.42     +4.02 mV           38
 ====  ====  =========  ============  =============  =================  =====
 
-Seed 6 misses the swing_mismatch row by 0.02 % at emphasis code 7: the pads swing 569.9 mVppd
-at DAC code 26, where the replica already reads the target. Its e7 error stands 1.5 % above its
+Since the safe-state cells added devices, every seed draws differently, so the table above no
+longer gives the present samples. In the clean-clone CI run of commit d98e9ed, with the 0.2 um
+emphasis units, samples 4, 5 and 6 read 5.05, 5.23 and 7.14 %, and the rest 0.1 to 4.4 %. With
+the long emphasis units those three samples read as follows (``CORNER=tt python3
+benches/blocks.py --seed N``, schematic); the other five have not been run again.
+
+====  ====  =========  ============  =============  ==========================  =================  =====
+Seed  term  DAC e0/e7  term_ohm      swing_err_pct  DC swing e0/e7 (mVppd)      comparator offset  CPU s
+====  ====  =========  ============  =============  ==========================  =================  =====
+4     30    28 / 26    46.9 to 49.9  3.94, 5.05     576.3 / 569.7               +2.62 mV           61
+5     28    30 / 28    48.5 to 51.9  5.23, 3.89     631.4 / 623.4               -1.66 mV           68
+6     29    27 / 25    47.6 to 50.2  7.14, 8.29     557.2 / 550.3               +0.88 mV           66
+====  ====  =========  ============  =============  ==========================  =================  =====
+
+At emphasis code 7 seed 6 fell from 559.6 mVppd (6.74 % in the CI run) to 550.3 mVppd, about
+one DAC step, so its worst error grew from 7.14 to 8.29 %. Its pads already swing under the target
+at emphasis code 0, where the emphasis units play no part, so this sample's replica reads high on
+its own, and the larger emphasis share adds to that at code 7. Seeds 4 and 5 kept their worst
+figures.
+
+In the earlier table, seed 6 missed the swing_mismatch row by 0.02 % at emphasis code 7: the pads
+swing 569.9 mVppd at DAC code 26, where the replica already reads the target. Its e7 error stands 1.5 % above its
 e0 error, which points at the swing replica's small emphasis units. The termination_mismatch row
 holds in every sample, with 46.8 ohm the least (seed 8).
 
@@ -215,7 +242,10 @@ The output stage's other figures at the live codes (termination and DAC code fou
 code 0), schematic, from ``CORNER=NAME python3 benches/blocks.py`` at each corner's own
 temperature and with ``--temp -40`` at the slow corner, on the cells with their own safe state
 without the reference and the 400 um predriver cascode. The DC swing stands about 8 % below the
-launch deck's (``swing_dc_launch_gap_pct``), as ``doc/failures.rst`` explains.
+launch deck's (``swing_dc_launch_gap_pct``), as ``doc/failures.rst`` explains. With the swing
+replica's long emphasis units the tt 27 C and slow 105 C columns came out the same to the printed
+digits, because every transient and return-loss run takes the codes found at emphasis code 0,
+where those units are off. The other two columns have not been run again.
 
 ===========================  =======  ==========  ==========  ==========
 Figure                       tt 27 C  slow 105 C  fast -40 C  slow -40 C

@@ -1157,8 +1157,11 @@ Swing above the target at emphasis code 7 near -40 C (mended)
    from schematic decks, 980 to 1155 CPU s), which meets the row at all three corners. The blocks bench found the same
    codes as before at tt 27 C, where every figure stayed, and at the slow corner's 105 C the DAC
    code at emphasis code 7 fell from 30 to 29, which moved the swing there from -1.77 to -3.33 %
-   (``CORNER=<corner> python3 benches/blocks.py``, schematic). Note that the replica now carries
-   more than the driver's share at tt 27 C. It follows the driver's emphasis step over
+   (``CORNER=<corner> python3 benches/blocks.py``, schematic). The change has two costs. Mismatch
+   sample 6 at tt, whose replica already reads high at emphasis code 0, fell at code 7 from 6.74
+   to 8.29 % under the target (``--seed 6``), so swing_mismatch stays open. The crossing
+   slow_fast_passives went from 8.05 to 5.25 % in the training bench, better but still over 5 %.
+   Note that the replica now carries more than the driver's share at tt 27 C. It follows the driver's emphasis step over
    temperature, but not over process, so the cause itself stays open in the driver
    (driver-emphasis-step), whose emphasis tails need headroom or a higher output resistance.
 
