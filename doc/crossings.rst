@@ -94,9 +94,11 @@ The training rows come from the model, fitted at the crossing from the schematic
 final mux decks, with the RTL in Icarus along the ramp from -40 C at the crossing's vcc to 105 C
 at 5 % below. The swing is the worst over the three passes, and the wrong bits are counted
 through the link model, which carries no noise or random jitter. The frozen gap held at both
-crossings (0.77 and 0.83 points). At slow_fast_passives the worst swing lies at -39.1 C
-(648.3 mVppd at termination 19 and DAC 24, 7.27 % with the deck's offset alone), cold, as at
-slow (training page). The runs cost 970 and 834 CPU s.
+crossings (0.77 and 0.83 points). The table gives the runs on the swing replica with its long
+emphasis units (calibration page). At slow_fast_passives the worst swing lies at -33.6 C
+(631.5 mVppd at termination 20 and DAC 23, 4.53 % with the deck's offset alone), cold, as at
+slow (training page). Before those units the same crossings read 8.05 and 4.12 %. The runs cost
+951 and 948 CPU s.
 
 ======================  ==================  =======================================  ===========  =================================================================
 Block                   Crossing            Figure                                   Met          Command
@@ -173,8 +175,8 @@ blocks bench            slow_cold           14 SOA, slice 1.601 V, DC 6.76 %    
 blocks bench            fast_hot_low        boost 6.999 dB, slice 1.558 V            no           ``CORNER=fast_hot_low python3 benches/blocks.py``
 blocks bench            slow_fast_passives  boost 6.856 dB, slice 1.561 V            no           ``CORNER=slow_fast_passives python3 benches/blocks.py``
 blocks bench            fast_slow_passives  slice 1.565 V                            no           ``CORNER=fast_slow_passives python3 benches/blocks.py``
-training bench          slow_fast_passives  swing 8.05 %, 0 of 1 000 524 wrong       no (5 %)     ``CORNER=slow_fast_passives python3 benches/training.py``
-training bench          fast_slow_passives  swing 4.12 %, 0 of 1 000 524 wrong       yes          ``CORNER=fast_slow_passives python3 benches/training.py``
+training bench          slow_fast_passives  swing 5.25 %, 0 of 1 000 524 wrong       no (5 %)     ``CORNER=slow_fast_passives python3 benches/training.py``
+training bench          fast_slow_passives  swing 3.42 %, 0 of 1 000 524 wrong       yes          ``CORNER=fast_slow_passives python3 benches/training.py``
 ======================  ==================  =======================================  ===========  =================================================================
 
 Calibration and the output stage
