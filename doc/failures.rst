@@ -1129,39 +1129,41 @@ Swing above the target at emphasis code 7 near -40 C (mended)
    still 6.45 % (-25.9 C, termination 31, DAC 26), so that model fix met the row at tt and
    missed it at slow.
 
-   We then split the slow model's swing at its fitted points into its factors. At -40 C,
-   2.375 V, emphasis code 7 and the ideal codes (termination 28, DAC 24) the pads' switched
-   current stood 4.35 % above eight times the swing replica's, against 0.98 % at emphasis code 0,
-   while the termination put only about 0.8 % on the swing into the reference load: the low pad
-   reads 10.9 % above the replica's chord there, but the high pad reads 0.4 % below it, and the
-   differential load sees their mean. At tt 27 C the two current gaps were equal (0.90 and
-   0.93 %). So the larger part was the replica's copy of the slices, not the termination.
-   Operating points of the output stage (``stage_dc.sp`` with the slice's device currents
-   printed, outside the bench) show why. In an on slice the emphasis tail under the low emitter
-   carries less than the one under the high emitter, through its output conductance: 78 uA less
-   at tt 27 C (emitters at 0.47 and 0.68 V) and 124 uA less at slow -40 C (0.28 and 0.52 V).
-   The driver's current at DAC code 24 therefore rose 4.7 % from emphasis code 0 to 7 at slow
-   -40 C, against 1.3 % at tt 27 C (DAC code 28). The replica's 0.2 um unit on each emphasis line
-   moved the other way. On the replica's bias diode with its drain at 0.55 V (a small deck outside
-   the benches) it carried 4.4 uA at tt 27 C, 3.2 uA at slow -40 C and 5.4 uA at fast 105 C, because such a narrow finger's current per micron falls at the slow
-   process and when cold.
+   We then split the slow model's swing at its fitted points into its factors. At -40 C, 2.375 V,
+   emphasis code 7 and the ideal codes (termination 28, DAC 24) the pads' switched current stood
+   4.35 % above eight times the swing replica's, against 0.98 % at emphasis code 0, while the
+   termination put only about 0.8 % on the swing into the reference load: the low pad reads 10.9 %
+   above the replica's chord there, but the high pad reads 0.4 % below it, and the differential
+   load sees their mean. At tt 27 C the two current gaps were equal (0.90 and 0.93 %). So the
+   larger part was the replica's copy of the slices, not the termination. Operating points of the
+   output stage (``stage_dc.sp`` with the slice's device currents printed, outside the bench) show
+   why. In an on slice the emphasis tail under the low emitter carries less than the one under the
+   high emitter, through its output conductance: 78 uA less at tt 27 C (emitters at 0.47 and 0.68
+   V) and 124 uA less at slow -40 C (0.28 and 0.52 V). The driver's current at DAC code 24
+   therefore rose 4.7 % from emphasis code 0 to 7 at slow -40 C, against 1.3 % at tt 27 C (DAC code
+   28). The replica's 0.2 um unit on each emphasis line moved the other way. On the replica's bias
+   diode with its drain at 0.55 V (a small deck outside the benches) it carried 4.4 uA at tt 27 C,
+   3.2 uA at slow -40 C and 5.4 uA at fast 105 C, because such a narrow finger's current per micron
+   falls at the slow process and when cold.
 
    Attempt 2 replaced each of those units with a 1.2 um by 3 um device. In the same deck its
-   current falls by a quarter from -40 to 105 C at every corner (8.4 to 6.3 uA at slow, 8.0 to 6.1 uA at tt, 7.7 to 5.9 uA at fast). It was sized on the models of the training runs before the change, with the
-   ideal codes found again along each ramp after the replica's emphasis code 7 table was raised by
-   the new units' extra current: worst 3.56, 2.64 and 2.52 % at slow, tt and fast, against 5.78,
-   4.43 and 3.87 % for the old cell on the same models. A 1 um by 2 um unit gave 3.08, 1.99 and
-   2.08 %, but took the hot end at tt to -2.55 %, so the smaller unit was taken. The training bench
-   on the new cell then read 4.00 % at slow (624.0 mVppd at -33.8 C, termination 29, DAC 24),
-   3.14 % at tt and 3.21 % at fast (``CORNER=<corner> python3 benches/training.py``, model fitted
-   from schematic decks, 980 to 1155 CPU s), which meets the row at all three corners. The blocks bench found the same
-   codes as before at tt 27 C, where every figure stayed, and at the slow corner's 105 C the DAC
-   code at emphasis code 7 fell from 30 to 29, which moved the swing there from -1.77 to -3.33 %
-   (``CORNER=<corner> python3 benches/blocks.py``, schematic). The change has two costs. Mismatch
-   sample 6 at tt, whose replica already reads high at emphasis code 0, fell at code 7 from 6.74
-   to 8.29 % under the target (``--seed 6``), so swing_mismatch stays open. The crossing
-   slow_fast_passives went from 8.05 to 5.25 % in the training bench, better but still over 5 %.
-   Note that the replica now carries more than the driver's share at tt 27 C. It follows the driver's emphasis step over
+   current falls by a quarter from -40 to 105 C at every corner (8.4 to 6.3 uA at slow, 8.0 to 6.1
+   uA at tt, 7.7 to 5.9 uA at fast). It was sized on the models of the training runs before the
+   change, with the ideal codes found again along each ramp after the replica's emphasis code 7
+   table was raised by the new units' extra current: worst 3.56, 2.64 and 2.52 % at slow, tt and
+   fast, against 5.78, 4.43 and 3.87 % for the old cell on the same models. A 1 um by 2 um unit
+   gave 3.08, 1.99 and 2.08 %, but took the hot end at tt to -2.55 %, so the smaller unit was
+   taken. The training bench on the new cell then read 4.00 % at slow (624.0 mVppd at -33.8 C,
+   termination 29, DAC 24), 3.14 % at tt and 3.21 % at fast (``CORNER=<corner> python3
+   benches/training.py``, model fitted from schematic decks, 980 to 1155 CPU s), which meets the
+   row at all three corners. The blocks bench found the same codes as before at tt 27 C, where
+   every figure stayed, and at the slow corner's 105 C the DAC code at emphasis code 7 fell from 30
+   to 29, which moved the swing there from -1.77 to -3.33 % (``CORNER=<corner> python3
+   benches/blocks.py``, schematic). The change has a cost in mismatch: sample 6 at tt, whose
+   replica already reads high at emphasis code 0, fell at code 7 from 6.74 to 8.29 % under the
+   target (``--seed 6``), so swing_mismatch stays open. At the crossing slow_fast_passives the
+   training swing fell from 8.05 to 5.25 %, still over 5 %. Note that the replica now
+   carries more than the driver's share at tt 27 C. It follows the driver's emphasis step over
    temperature, but not over process, so the cause itself stays open in the driver
    (driver-emphasis-step), whose emphasis tails need headroom or a higher output resistance.
 
