@@ -98,7 +98,9 @@ crossings (0.77 and 0.83 points). The table gives the runs on the swing replica 
 emphasis units (calibration page). At slow_fast_passives the worst swing lies at -33.6 C
 (631.5 mVppd at termination 20 and DAC 23, 4.53 % with the deck's offset alone), cold, as at
 slow (training page). Before those units the same crossings read 8.05 and 4.12 %. The runs cost
-951 and 948 CPU s.
+951 and 948 CPU s. The replicas row at slow_fast_passives is also from the long emphasis units
+(106 CPU s); before them it read trip 30/29 and ratio 1.026/0.991. The other replicas rows have
+not been run again.
 
 ======================  ==================  =======================================  ===========  =================================================================
 Block                   Crossing            Figure                                   Met          Command
@@ -165,7 +167,7 @@ cml_to_cmos duty cycle  slow_fast_passives  ck1 49.2 % (boundary bench)         
 cml_to_cmos duty cycle  fast_slow_passives  ck1 48.0 % (boundary bench)              yes          ``CORNER=fast_slow_passives python3 benches/boundary.py``
 replicas                slow_cold           trip 28 and 25/24, ratio 1.014/0.966     no           ``CORNER=slow_cold python3 benches/replicas.py``
 replicas                fast_hot_low        trip 33 and 33/32, ratio 1.008/1.003     yes          ``CORNER=fast_hot_low python3 benches/replicas.py``
-replicas                slow_fast_passives  trip 43 and 30/29, ratio 1.026/0.991     no           ``CORNER=slow_fast_passives python3 benches/replicas.py``
+replicas                slow_fast_passives  trip 43 and 30/28, ratio 1.027/1.004     no           ``CORNER=slow_fast_passives python3 benches/replicas.py``
 replicas                fast_slow_passives  trip 17 and 27/25, ratio 0.994/0.993     yes          ``CORNER=fast_slow_passives python3 benches/replicas.py``
 comparator              slow_cold           offset under 0.13 mV, decision 3.90 ns   yes          ``CORNER=slow_cold python3 benches/replicas.py --comparator-only --transient``
 comparator              fast_hot_low        offset under 0.13 mV, decision 2.75 ns   yes          ``CORNER=fast_hot_low python3 benches/replicas.py --comparator-only --transient``
