@@ -99,7 +99,7 @@ Results
 Model, fitted at each corner from the schematic's DC decks, with the link model fitted from the
 schematic's step and final mux decks (``CORNER=<corner> python3 benches/training.py``, outside
 sign-off, the traces below copied from the run folder), on the swing replica with its long
-emphasis units (calibration page). Swings are into the 100 ohm reference load, and the worst is
+emphasis units (replicas page). Swings are into the 100 ohm reference load, and the worst is
 taken over the three passes.
 
 ==============================  ======================  ======================  ======================
@@ -125,17 +125,17 @@ CPU s, whole bench              980                     1155                    
 CPU s, box fit                  391                     426                     365
 ==============================  ======================  ======================  ======================
 
-The swing row holds at every corner, with the least room at slow (4.00 %). In every pass the
-worst point still lies cold, between -40 and -28 C, where the pads swing above the target. There
-the driver's current at emphasis code 7 rises more over its code 0 current than at tt 27 C,
-because an on slice's emphasis tail under the low emitter loses drain voltage, and the low pad's
-termination reads above the replica's chord (calibration page). The replica's emphasis units now
-grow when cold as well, which takes most of that gap out. The lowest swing along the ramps is
-586.4 to 590.9 mVppd, 1.5 to 2.3 % under the target. The passes with +13.1 and -13.1 mV on both comparators
-give the same codes as each other, because the logic averages the swapped decisions, and at tt
-they leave the DAC code one above the offset-free pass for part of the cold end, which adds about
-0.5 points there. The failures page keeps this case and the attempts on it (*Swing above the
-target at emphasis code 7 near -40 C*).
+The swing row holds at every corner, with the least room at slow (4.00 %). In every pass the worst
+point still lies cold, between -40 and -28 C, where the pads swing above the target. There the
+driver's current at emphasis code 7 rises more over its code 0 current than at tt 27 C, because an
+on slice's emphasis tail under the low emitter loses drain voltage, and the low pad's termination
+reads above the replica's chord (calibration page). The replica's emphasis units now grow when cold
+as well, which takes most of that gap out. The lowest swing along the ramps is 586.4 to 590.9
+mVppd, 1.5 to 2.3 % under the target. The passes with +13.1 and -13.1 mV on both comparators give
+the same codes as each other, because the logic averages the swapped decisions, and at tt they
+leave the DAC code one above the offset-free pass for part of the cold end, which adds about 0.5
+points there. The failures page keeps this case and the attempts on it (*Swing above the target at
+emphasis code 7 near -40 C*).
 
 .. image:: img/training_slow.png
 
