@@ -72,11 +72,19 @@ fingers were widened until they carry their eighth at tt. They still drift by up
 temperature, but only in bits 0 to 2, which are 7 of the 63 steps.
 
 The slices do not scale as single units. An off slice passes 94 % of its keep units' current to
-the pads through its tied emitters (tt 27 C), and the driver carries 2 % more at emphasis code 7
-than at code 0. An eighth of one slice's compensation units would be a 2.25 um finger, whose
-current per micron drifts by 8 % over temperature against the driver's 9 um, so the seven
-slices' off share is one always-on block of two wide fingers, and each emphasis line switches
-in a small unit for the rest of an on slice's current.
+the pads through its tied emitters (tt 27 C). An on slice adds its compensation units, and its
+emphasis tails differ with the data, because the tail under the low emitter has less drain
+voltage and carries less through its output conductance (78 uA a slice at tt 27 C, 124 uA at
+slow -40 C). So the driver carries 1 to 5 % more at emphasis code 7 than at code 0, most when
+cold and at the slow corner. An eighth of one slice's compensation units would be a 2.25 um
+finger, whose current per micron drifts by 8 % over temperature against the driver's 9 um, so
+the seven slices' off share is one always-on block of two wide fingers, and each emphasis line
+switches in a long unit (1.2 um by 3 um) for the rest of an on slice's current. Its current falls
+by a quarter from -40 to 105 C, as the emphasis tails' imbalance does. It is sized to centre the
+pads' swing at emphasis code 7 over the corners and the training ramp, which puts it above the
+driver's share at tt 27 C, because the low pad's termination also reads high when cold. The
+0.2 um unit that it replaced carried less at the slow corner and when cold, where the driver
+needs more (failures page, *Swing above the target at emphasis code 7 near -40 C*).
 
 =================  ========================  ===================  ==============================
 Segment            Driver                    Replica              Replica width from
@@ -88,7 +96,7 @@ bit 2              4 x 7.5 um                4.14 um              3.75 um at the
 bit 3              8 x 7.5 um                7.5 um               an eighth
 each top segment   16 x 7.5 um               2 x 7.5 um           an eighth
 slices, off share  7 x 2 x 10 um (keep)      2 x 8.47 um          468 uA, an eighth of 3.75 mA
-each on slice      2 x 9 um (compensation)   0.2 um on e1 .. e7   4.5 uA, an eighth of 36 uA
+each on slice      2 x 9 um (compensation)   1.2 by 3 um, e1..e7  6.9 uA at tt, sized on the swing
 =================  ========================  ===================  ==============================
 
 The widened fingers and the slices' block were trimmed in simulation at tt 27 C, the fingers
@@ -258,13 +266,35 @@ fast -40 C  26/24      6.95      22     0.993/1.000  0.990/1.000  23/23      1.0
 fast 105 C  31/29      10.28     27     1.001/1.016  1.005/1.020  33/33      0.970/0.960  0.971/0.961
 ==========  =========  ========  =====  ===========  ===========  =========  ===========  ===========
 
-At tt the replica now follows an eighth of the driver within 1.5 % at every temperature, both
-emphasis codes and every DAC code from 23 to 33, and the -40 C error of 5 to 8 % is gone. Three
-points remain outside 1.5 %: slow 105 C at emphasis 0 (1.024), slow -40 C at emphasis 7 (0.966
-to 0.971) and fast 105 C at emphasis 7 (1.016 to 1.020). There the driver's own current moves
-with the emphasis code by 0 to 6 % (2 % at tt), because the slices' bleed and emphasis sinks sit
-in triode and their currents follow the base levels. The replica copies the tt step only, and
-the failures page gives the details and the fix, which belongs in the driver.
+With the 0.2 um emphasis units of that commit the replica followed an eighth of the driver
+within 1.5 % at tt at every temperature, both emphasis codes and every DAC code from 23 to 33,
+and the -40 C error of 5 to 8 % was gone. Three points remained outside 1.5 %: slow 105 C at
+emphasis 0 (1.024), slow -40 C at emphasis 7 (0.966 to 0.971) and fast 105 C at emphasis 7 (1.016
+to 1.020). There the driver's own current moves with the emphasis code by 0 to 6 % (2 % at tt),
+because the slices' bleed and emphasis sinks sit near triode and their currents follow the base
+levels.
+
+With the long emphasis units (``CORNER=<corner> python3 benches/replicas.py --no-comparator``,
+schematic, live termination code 26, DAC code 32) the ratios read:
+
+==========  ============  ============  ==========
+Corner      Code 32 e0    Code 32 e7    Trip codes
+                                        e0/e7
+==========  ============  ============  ==========
+tt 27 C     0.997         1.007         28/26
+tt -40 C    0.997         1.001         25/23
+tt 105 C    1.007         1.012         30/29
+slow 105 C  1.024         1.013         30/29
+slow -40 C  1.014         0.988         25/23
+fast -40 C  0.993         1.009         26/24
+fast 105 C  1.002         1.018         31/29
+==========  ============  ============  ==========
+
+Emphasis code 0 has not changed. At emphasis code 7 the replica now carries 0.2 to 1.7 % more
+than with the 0.2 um units, the most at slow -40 C, which is now inside 1.5 %. Two points remain
+outside it: slow 105 C at emphasis 0 (1.024) and fast 105 C at emphasis 7 (1.018). The emphasis
+units are sized on the pads' swing rather than on this ratio (failures page), and the fix of the
+driver's own step still belongs in the driver. The runs cost 124 to 202 CPU s a corner.
 
 At tt with vcc and vdd both 5 % off (``CORNER=tt python3 benches/replicas.py --no-comparator
 --supply-scale 0.95``, and 1.05, at commit 157ec6d, DAC code 32) the ratio was:
@@ -276,10 +306,11 @@ Supplies    e0 (-40/27/105 C)  e7 (-40/27/105 C)
 1.05        0.996/0.996/1.004  0.992/1.001/1.009
 ==========  =================  =================
 
-Low supplies at -40 C put emphasis 7 at 0.980, outside 1.5 % for the same reason as slow -40 C.
+With the 0.2 um units, low supplies at -40 C put emphasis 7 at 0.980, outside 1.5 % for the same
+reason as slow -40 C. This point has not been run with the long units.
 
-The swing trip codes now differ by 1 or 2 codes between emphasis 0 and 7, as the replica copies
-the driver's 2 % step. Every swing trip code has at least 22 codes of room. The smallest swing
+The swing trip codes differ by 1 or 2 codes between emphasis 0 and 7, as the replica copies the
+driver's step. Every swing trip code has at least 21 codes of room. The smallest swing
 step is 6.95 mV (fast -40 C, emphasis 0, a step of bit 0 alone), so two steps are 13.9 mV, just
 above the comparator's 3-sigma offset of 13.1 mV.
 
