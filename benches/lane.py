@@ -70,10 +70,18 @@ CONVERTER_NODES = ["cp", "cn", "sp1", "sn1", "sp", "sn", "cm", "vctl", "vm", "ab
 COMPARATORS = [("xcmpt", "icmt", "ic2t", "term_dec"), ("xcmps", "icms", "ic2s", "swing_dec")]
 CML_SWING = 0.31           # a divider output's low level under vcc
 CML_OHM = 1000             # about the load of a divider latch
-RESET_RELEASE = 1.5e-9
+# The 8 GHz clock buffers swing fully from t = 0, because the run starts from their DC levels with
+# the bias settled, so four clock periods before the release are enough. ck1 first rose 1.27 to
+# 1.54 ns after a release at 1.5 ns (fast to slow).
+RESET_RELEASE = 0.5e-9
 SOURCE_FRAME = 1           # 1 GHz clock periods after the first one before the sources start
 COMPARED = 256             # far-end bits, after LATENCY_FRAMES of fill
-LATENCY_FRAMES = 5
+# The first bit sent reaches the far end 3.06 to 3.45 ns after the sources start (slow to fast),
+# so with four frames the first compared bit is sent bit 10 or later, and bits from 0 on came
+# through right in the runs with five.
+LATENCY_FRAMES = 4
+# The clock run stops once ck1 has risen SOURCE_FRAME + 1 times with a period to spare at slow.
+CLOCK_RUN = 3.5e-9
 MUX4_BITS = 64             # bits compared at each 4:1 output in the lane's own mux4 run
 ENERGY_WINDOW = 2.0e-9
 ENERGY_SETTLE = 1.0e-9
@@ -739,7 +747,7 @@ def first_clock_edge(folder, vbn, solver=LANE_SOLVER):
     """Rising edges of the 1 GHz CMOS clock after the reset release, and the operating point, from a run of the
     clock path alone."""
     raw = folder / "clocks.raw"
-    stop = RESET_RELEASE + 4.5e-9
+    stop = RESET_RELEASE + CLOCK_RUN
     section = clock_section(vbn, solver=solver, converters=seed_or_none(folder, vbn, solver))
     log, _, _ = simulate(folder, "clocks", "lane clocks", CELLS,
                          lambda step: section + transient(stop, [".save v(ck1) v(word_clk)"], raw.name, settle_step=step))
