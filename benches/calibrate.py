@@ -220,6 +220,17 @@ def fit(folder, header_at, vcc, extra=None, workers=1, supplies=None):
     return model, {key: comparator for key, (_, comparator) in done.items()}, checked
 
 
+def fit_points(folder, header_at, places, workers=1):
+    """({(temp, vcc): Parameters}, {(temp, vcc): comparator figures}) with the pad path at each of
+    places, up to workers points side by side."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {place: pool.submit(fitted_point, folder, header_at(*place), f"fit_t{place[0]:g}_v{place[1]:g}",
+                                      place[1]) for place in places}
+        done = {place: future.result() for place, future in futures.items()}
+    return ({place: parameters for place, (parameters, _) in done.items()},
+            {place: comparator for place, (_, comparator) in done.items()})
+
+
 def direct(folder, header, temp, vcc, label="direct", pads=True, span=None):
     """A CalibrationPoint and its pads from decks at (temp, vcc) alone, with no fit."""
     parameters, comparators = fitted_point(folder, header, label, vcc, pads, span)

@@ -6,6 +6,7 @@ import json
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 import xml.etree.ElementTree as ElementTree
@@ -87,24 +88,35 @@ def reset_unknowns(text):
     return values["reset_unknowns"]
 
 
-def _runner(folder):
+SIMULATORS = {"icarus": "Icarus", "verilator": "Verilator"}
+
+
+def _runner(folder, simulator="icarus"):
     try:
         from cocotb_tools.runner import get_runner
     except ImportError as error:
         raise LogicError(f"cocotb is not installed: {error}") from error
-    runner = get_runner("icarus")
+    if simulator not in SIMULATORS:
+        raise LogicError(f"no simulator {simulator!r}; the bench runs {', '.join(SIMULATORS)}")
+    runner = get_runner(simulator)
     folder.mkdir(parents=True, exist_ok=True)
+    if simulator == "verilator":
+        # Verilator's make calls python3 by name, and another interpreter than this one fails on the
+        # venv's standard library. A build that had failed left objects that no longer linked.
+        os.environ["PATH"] = os.pathsep.join([str(Path(sys.executable).parent), os.environ.get("PATH", "")])
+        shutil.rmtree(folder / "sim", ignore_errors=True)
     try:
         runner.build(sources=sources(), hdl_toplevel=TOP, build_dir=folder / "sim", timescale=("1ns", "1ps"),
                      always=True, log_file=folder / "build.log")
     except (RuntimeError, SystemExit) as error:
-        raise LogicError(f"Icarus could not build the RTL (see {folder / 'build.log'}): {error}") from error
+        raise LogicError(f"{SIMULATORS[simulator]} could not build the RTL (see {folder / 'build.log'}): "
+                         f"{error}") from error
     return runner
 
 
-def run_cocotb(folder, module, environment, testcase=None):
-    """Runs the cocotb module on a fresh build; returns the results file."""
-    runner = _runner(folder)
+def run_cocotb(folder, module, environment, testcase=None, simulator="icarus"):
+    """Runs the cocotb module on a fresh build in Icarus or Verilator; returns the results file."""
+    runner = _runner(folder, simulator)
     results = folder / f"{module}.xml"
     results.unlink(missing_ok=True)
     env = {"PYTHONPATH": os.pathsep.join([str(ROOT), str(TESTS)]), **environment}

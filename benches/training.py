@@ -5,7 +5,9 @@ import argparse
 import json
 import math
 import os
+import resource
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -24,6 +26,8 @@ from wachtel import channel, farend, prbs, spice, training  # noqa: E402
 NAME = "training"
 EMPHASIS = 7
 THRESHOLD = 30
+# Verilator runs the RTL about three times as fast as Icarus here, and gave the same records.
+SIMULATOR = "verilator"
 TEMPS = cal.TEMPERATURES
 
 # The loop moves a live code at most once in 16 decision pairs of 128 ns.
@@ -65,6 +69,14 @@ def ramp_place(fraction, vcc):
     return TEMPS[0] + fraction * (TEMPS[1] - TEMPS[0]), vcc + fraction * (low - vcc)
 
 
+def fit_places(corner):
+    """The points whose decks the bench runs: the ramp's two ends, and the corner's own point where the
+    link is fitted, unless it is one of them."""
+    ends = [tuple(round(value, 6) for value in ramp_place(fraction, corner["vcc"])) for fraction in (0.0, 1.0)]
+    own = (float(corner["temp"]), float(corner["vcc"]))
+    return ends, own, ends if own in ends else [*ends, own]
+
+
 def plan_ramp(model, vcc):
     """Codes that ideal trackers take along the ramp, and a ramp ten times slower than the loop
     can follow at the steepest part of either code."""
@@ -98,7 +110,7 @@ def model_file(model, path):
 
 
 def run_ramp(folder, model, plan, vcc):
-    """The RTL in Icarus through bring-up and the ramp, once for each comparator offset."""
+    """The RTL in Verilator through bring-up and the ramp, once for each comparator offset."""
     model_path = folder / "model.json"
     model_file(model, model_path)
     low = vcc * (1 - cal.DROOP)
@@ -110,7 +122,8 @@ def run_ramp(folder, model, plan, vcc):
     result = folder / "ramp_result.json"
     result.unlink(missing_ok=True)
     environment = {"TRAINING_PLAN": str(plan_path), "TRAINING_RESULT": str(result)}
-    outcome = logic.case_results(logic.run_cocotb(folder / "rtl", "training_run", environment), ["ramp"])
+    outcome = logic.case_results(logic.run_cocotb(folder / "rtl", "training_run", environment,
+                                                  simulator=SIMULATOR), ["ramp"])
     if not outcome["ramp"] or not result.is_file():
         raise TrainingBenchError(f"the ramp did not finish (see {folder / 'rtl' / 'training_run.log'})")
     passes = json.loads(result.read_text())["passes"]
@@ -167,15 +180,13 @@ def frozen(folder, model, codes, vcc):
 
 # bits through the link model
 
-def link_fit_point(model, corner, emphasis):
-    """The codes at which the Link is fitted (the model's trackers at the corner's own point) and the
-    pads' swing with the channel there."""
-    point = model.at(corner["temp"], corner["vcc"])
+def link_fit_point(point, emphasis):
+    """The codes at which the Link is fitted (the trackers on the calibration point at the corner's own
+    temperature and vcc) and the pads' swing with the channel there."""
     term, mod = point.expected_codes(emphasis, THRESHOLD)
     if term is None or mod is None:
-        raise TrainingBenchError(f"ideal trackers find no code at {corner['temp']:g} C")
-    swing, _ = pad_swing(model, corner["temp"], corner["vcc"], term, mod, emphasis)
-    return term, mod, swing
+        raise TrainingBenchError(f"ideal trackers find no code at {point.temp:g} C")
+    return term, mod, point.pad_swing(emphasis, mod)
 
 
 def link_windows(passes, model):
@@ -189,17 +200,23 @@ def link_windows(passes, model):
     return steps
 
 
+def window_streams(windows):
+    """(bits compared in each window, each window's bits): the PRBS7 runs on from window to window, and
+    each window carries a period past its sent bits for the lag search, which are never simulated."""
+    count = training.window_bits(TOTAL_BITS, windows, 2 * prbs.PERIOD)
+    sent_length = SETTLE_BITS + count
+    period = prbs.prbs7(prbs.PERIOD, PRBS_STATE)
+    return count, [period[np.arange(start, start + sent_length + prbs.PERIOD) % prbs.PERIOD]
+                   for start in range(0, windows * sent_length, sent_length)]
+
+
 def link_errors(link, steps, fit_swing):
     """(errors, bits): each loop step's window through the link at the swing there, compared with the
     bits sent. A window with data disabled loses every bit."""
-    count = training.window_bits(TOTAL_BITS, len(steps), 2 * prbs.PERIOD)
+    count, streams = window_streams(len(steps))
     sent_length = SETTLE_BITS + count
-    period = prbs.prbs7(prbs.PERIOD, PRBS_STATE)
     errors = compared = 0
-    for index, (emphasis, swing, data_en) in enumerate(steps):
-        start = index * sent_length
-        # the lag search needs a PRBS7 period past the window; those bits are never simulated
-        stream = period[np.arange(start, start + sent_length + prbs.PERIOD) % prbs.PERIOD]
+    for (emphasis, swing, data_en), stream in zip(steps, streams):
         if not data_en:
             errors += count
             compared += count
@@ -209,6 +226,33 @@ def link_errors(link, steps, fit_swing):
         errors += found.errors
         compared += found.bits
     return errors, compared
+
+
+def remember_windows(link, steps):
+    """Has the link work out each distinct window's far end once, since the PRBS7 repeats every 127
+    windows and the far end only scales with the swing."""
+    count, streams = window_streams(len(steps))
+    for emphasis in sorted({emphasis for emphasis, _, data_en in steps if data_en}):
+        link.remember([stream[:SETTLE_BITS + count] for (code, _, data_en), stream in zip(steps, streams)
+                       if data_en and code == emphasis], emphasis)
+
+
+def cpu_s():
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return time.process_time(), children.ru_utime + children.ru_stime
+
+
+class Stages:
+    """Each stage's CPU, this process and its children apart, printed as it ends."""
+
+    def __init__(self):
+        self.last = cpu_s()
+
+    def done(self, name):
+        now = cpu_s()
+        print(f"{name}: {now[0] - self.last[0]:.1f} CPU s here, {now[1] - self.last[1]:.1f} in runs",
+              file=sys.stderr)
+        self.last = now
 
 
 def plot(path, corner, passes, swings, held, target):
@@ -256,13 +300,16 @@ def main():
     vcc = corner["vcc"]
     folder = spice.run_folder(NAME if arguments.emphasis is None else f"{NAME}_e{EMPHASIS}")
 
-    # model over the box, from the corner's DC decks
-    model, comparators, _ = calibrate.fit(folder / "calibrate", lambda temp, supply: calibrate.header_for(temp, supply),
-                                          vcc)
+    stages = Stages()
+
+    # model along the ramp, from the DC decks at its ends, and the corner's own point for the link
+    ends, own, places = fit_places(corner)
+    fitted, comparators = calibrate.fit_points(folder / "calibrate", calibrate.header_for, places)
+    model = cal.LineModel(corner["name"], {place: fitted[place] for place in ends})
+    own_point = cal.point_from(corner["name"], *own, fitted[own].values)
     for (temp, supply), comparator in sorted(comparators.items()):
         print(f"comparator at {temp:g} C {supply:g} V: offset {comparator['term'] * 1e3:+.3f} mV", file=sys.stderr)
-    fit_cpu = calibrate.cpu_s()
-    print(f"box fit: {fit_cpu:.1f} CPU s", file=sys.stderr)
+    stages.done(f"fit at {len(places)} points")
 
     plan = plan_ramp(model, vcc)
     print(f"ramp: {plan['ramp_c_per_us']:.4g} C/us and {100 * cal.DROOP / (plan['ramp_pairs'] * PAIR_NS / 1000):.4g} "
@@ -271,6 +318,7 @@ def main():
           f"termination and {plan['slopes']['mod']:.3f} DAC codes a degree)", file=sys.stderr)
 
     passes = run_ramp(folder, model, plan, vcc)
+    stages.done("ramp plan and RTL passes")
     target = cal.target_mvppd(THRESHOLD)
     swings, worst, faults = [], [], 0
     for run in passes:
@@ -301,12 +349,16 @@ def main():
           f"{from_decks[1]:.1f} mVppd ({training.drift_pct(*from_decks):+.2f} %), gap {gap:+.2f} points; the model "
           f"sits {100 * (from_model[0] / from_decks[0] - 1):+.2f} % and {100 * (from_model[1] / from_decks[1] - 1):+.2f} "
           f"% from the decks at the ends", file=sys.stderr)
+    stages.done("swing along the ramp and frozen decks")
 
     # bits through the link model at each loop step's swing
-    term, mod, fit_swing = link_fit_point(model, corner, EMPHASIS)
+    term, mod, fit_swing = link_fit_point(own_point, EMPHASIS)
     link = link_bench.fit(folder / "link", term, mod)
+    stages.done("link fit")
     steps = link_windows(passes, model)
+    remember_windows(link, steps)
     errors, bits = link_errors(link, steps, fit_swing)
+    stages.done("link windows")
     scales = [swing / fit_swing for _, swing, data_en in steps if data_en]
     print(f"link fitted at {corner['temp']:g} C, term {term} mod {mod} ({fit_swing:.1f} mVppd with the channel): "
           f"{len(steps)} windows, swing scale {min(scales):.3f} to {max(scales):.3f}, {errors} errors in {bits} bits "

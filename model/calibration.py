@@ -512,11 +512,12 @@ class Model:
             return {(t0, v0): 1 - x, (t1, v0): x}
         return {(t0, v0): (1 - x) * (1 - y), (t0, v1): (1 - x) * y, (t1, v0): x * (1 - y), (t1, v1): x * y}
 
-    def parameters(self, temp, vcc):
+    def parameters(self, temp, vcc, names=None):
+        """The blended parameters at (temp, vcc), all of them or those in names."""
         weights = self.weights(temp, vcc)
         first = next(iter(self.points.values())).values
         blended = {}
-        for name in first:
+        for name in first if names is None else names:
             if name.endswith("_legs"):
                 # leg conductances blend as leg resistances
                 blended[name] = 1 / sum(weight * (1 / self.points[key].values[name]) for key, weight in weights.items())
@@ -547,6 +548,55 @@ class Model:
                 rows.append(dict(temp=temp, vcc=vcc, emphasis=emphasis, term_code=term, mod_code=modulation,
                                  term_gap_high_pct=high, term_gap_low_pct=low, swing_gap_pct=swing))
         return rows
+
+
+class LineModel(Model):
+    """Fitted parameters at points along one straight line through temperature and vcc, blended
+    linearly between neighbouring points, as resistances where Model blends resistances. A point
+    off the line is refused.
+
+    The training ramp is such a line, from one corner of the box to the opposite one. Along it the
+    box's blend differs from this one only by the term in the product of the two moves (training
+    page).
+    """
+
+    def __init__(self, corner, points):
+        """points: {(temp, vcc): Parameters} at two or more distinct temperatures, all on one line."""
+        places = sorted(points)
+        temps = [temp for temp, _ in places]
+        if len(places) < 2 or len(set(temps)) != len(temps):
+            raise CalibrationError(f"a line needs two or more points at distinct temperatures, got {places}")
+        self.corner = corner
+        self.places = places
+        self.temps = [temps[0], temps[-1]]
+        self.supplies = sorted({vcc for _, vcc in places})
+        self.points = points
+        keys = [set(parameters.values) for parameters in points.values()]
+        if any(key != keys[0] for key in keys):
+            raise CalibrationError("the fitted points hold different parameters")
+        for temp, vcc in places[1:-1]:
+            self._fraction(temp, vcc)
+
+    def _fraction(self, temp, vcc):
+        (t0, v0), (t1, v1) = self.places[0], self.places[-1]
+        x = (temp - t0) / (t1 - t0)
+        off = (vcc - (v0 + x * (v1 - v0))) / (abs(v1 - v0) if v1 != v0 else v0)
+        if not (-BOX_SLACK <= x <= 1 + BOX_SLACK and abs(off) <= BOX_SLACK):
+            raise CalibrationError(f"{temp} C and {vcc} V lie off the fitted line from {t0} C, {v0} V to "
+                                   f"{t1} C, {v1} V")
+        return min(max(x, 0.0), 1.0)
+
+    def weights(self, temp, vcc):
+        self._fraction(temp, vcc)
+        for start, end in zip(self.places, self.places[1:]):
+            if temp <= end[0] or end == self.places[-1]:
+                share = min(max((temp - start[0]) / (end[0] - start[0]), 0.0), 1.0)
+                return {start: 1 - share, end: share}
+
+
+def model_from(corner, points):
+    """The box Model for four points, else a LineModel through the points given."""
+    return Model(corner, points) if len(points) == 4 else LineModel(corner, points)
 
 
 def point_from(corner, temp, vcc, values, term_code=None):

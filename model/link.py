@@ -250,6 +250,31 @@ def slew(drive, reversal, sharpness, step=STEP):
     return out
 
 
+def slew_columns(drives, reversal, sharpness, step=STEP):
+    """slew for many base drives at once, one a column of drives[sample, column], with the same
+    update and substeps, so each column matches slew on it alone to rounding."""
+    drives = np.asarray(drives, dtype=float)
+    if drives.ndim != 2:
+        raise LinkError("the drives must be a 2-D array of samples by columns")
+    if not reversal > 0 or not sharpness > 0:
+        raise LinkError("a slice needs a positive reversal time and sharpness")
+    rate = 2.0 / reversal
+    substeps = max(1, int(np.ceil(4 * rate * sharpness * step)))
+    small = step / substeps
+    state, previous = drives[0].copy(), drives[0].copy()
+    out = np.empty(drives.shape)
+    for index in range(drives.shape[0]):
+        target = drives[index]
+        start_state = state
+        for sub in range(1, substeps + 1):
+            u = previous + (target - previous) * sub / substeps
+            half = state + 0.5 * small * rate * np.tanh(sharpness * (u - state))
+            state = state + small * rate * np.tanh(sharpness * (u - half))
+        out[index] = (state - start_state) / step / rate
+        previous = target
+    return out
+
+
 @dataclass(frozen=True)
 class Transmitter:
     """The output stage's differential current into the stage node, at one corner and set of codes.
@@ -282,22 +307,40 @@ class Transmitter:
 
     def current(self, time, bits, emphasis, swing_scale=1.0):
         """Differential current into the stage node (A) at the times given, bit 0 starting at 0 s."""
-        if emphasis not in EMPHASIS_CODES:
-            raise LinkError(f"emphasis code {emphasis} is not one of 0 to 7")
-        if not swing_scale > 0:
-            raise LinkError("the swing scale must be positive")
+        check_codes(emphasis, swing_scale)
         times, signs = edges(bits, self.duty_error)
-        lead = UI
-        main_time = np.arange(len(self.main)) * STEP - lead
-        normalised = edge_sum(time, times, signs, main_time[0], main_time[-1],
-                              lambda offset: np.interp(offset, main_time, self.main, left=0.0, right=1.0))
-        scale = 1 + self.shift_per_slice * emphasis
-        total = scale * (self.low_amps + self.swing_amps * normalised)
+        total = self._main_current(time, times, signs, emphasis)
         if emphasis:
             drive = base_drive(time, times, signs, self.base_delay, self.base_edge)
             total = total + emphasis * self.slice_amps * slew(drive, self.reversal, self.sharpness,
                                                               time[1] - time[0])
         return swing_scale * total
+
+    def currents(self, time, patterns, emphasis):
+        """current for each bit pattern in patterns at swing scale 1, as [sample, pattern], with the
+        slices of every pattern slewed together."""
+        check_codes(emphasis, 1.0)
+        found = [edges(bits, self.duty_error) for bits in patterns]
+        total = np.stack([self._main_current(time, times, signs, emphasis) for times, signs in found], axis=1)
+        if emphasis:
+            drives = np.stack([base_drive(time, times, signs, self.base_delay, self.base_edge)
+                               for times, signs in found], axis=1)
+            total = total + emphasis * self.slice_amps * slew_columns(drives, self.reversal, self.sharpness,
+                                                                      time[1] - time[0])
+        return total
+
+    def _main_current(self, time, times, signs, emphasis):
+        main_time = np.arange(len(self.main)) * STEP - UI
+        normalised = edge_sum(time, times, signs, main_time[0], main_time[-1],
+                              lambda offset: np.interp(offset, main_time, self.main, left=0.0, right=1.0))
+        return (1 + self.shift_per_slice * emphasis) * (self.low_amps + self.swing_amps * normalised)
+
+
+def check_codes(emphasis, swing_scale):
+    if emphasis not in EMPHASIS_CODES:
+        raise LinkError(f"emphasis code {emphasis} is not one of 0 to 7")
+    if not swing_scale > 0:
+        raise LinkError("the swing scale must be positive")
 
 
 # The link
@@ -310,6 +353,8 @@ class Link:
     # The far end's transfer on each FFT grid, kept because a long run of windows of one length
     # would evaluate it again for every window. replace() starts a new Link with an empty one.
     far_transfers: dict = field(default_factory=dict, init=False, repr=False, compare=False)
+    # far ends at swing scale 1 that remember() worked out, by emphasis code and bits
+    far_ends: dict = field(default_factory=dict, init=False, repr=False, compare=False)
 
     def grid(self, count):
         return np.arange(-LEAD, count * UI + TAIL, STEP)
@@ -324,8 +369,27 @@ class Link:
 
     def far_end(self, bits, emphasis, swing_scale=1.0):
         """(time_s, volts): the differential far-end voltage, bit 0 starting at 0 s."""
+        kept = self.far_ends.get(_pattern_key(bits, emphasis))
+        if kept is not None:
+            check_codes(emphasis, swing_scale)
+            return self.grid(len(bits)), swing_scale * kept
         time, current = self.stage_current(bits, emphasis, swing_scale)
         return time, respond(current, self.far_transfer)
+
+    def remember(self, patterns, emphasis):
+        """Works out the far end of each distinct pattern at swing scale 1, all patterns of one length,
+        so that far_end() on any of them only scales it. The far end is linear in the swing scale."""
+        distinct = {}
+        for bits in patterns:
+            distinct.setdefault(_pattern_key(bits, emphasis), np.asarray(bits, dtype=np.uint8))
+        if not distinct:
+            return
+        if len({bits.size for bits in distinct.values()}) != 1:
+            raise LinkError("the patterns to remember must all have one length")
+        time = self.grid(next(iter(distinct.values())).size)
+        currents = self.transmitter.currents(time, list(distinct.values()), emphasis)
+        for column, key in enumerate(distinct):
+            self.far_ends[key] = respond(currents[:, column], self.far_transfer)
 
     def far_transfer(self, freq):
         key = (freq.size, float(freq[-1]))
@@ -347,6 +411,10 @@ class Link:
 
     def with_network(self, **changes):
         return replace(self, network=replace(self.network, **changes))
+
+
+def _pattern_key(bits, emphasis):
+    return emphasis, np.asarray(bits, dtype=np.uint8).tobytes()
 
 
 # Fits from the output stage's decks

@@ -401,3 +401,39 @@ def test_far_end_with_its_transfer_kept_equals_a_fresh_response():
     # a Link with another network starts without the kept transfers
     assert model.with_network(receiver_ohm=60.0).far_transfers == {}
 
+
+
+def test_slices_slewed_together_equal_each_slewed_alone():
+    time = np.arange(0, 40 * UI, link.STEP)
+    patterns = [np.array([0, 1, 1, 0, 1, 0, 0, 0, 1, 1] * 4), np.array([1, 0] * 20), np.zeros(40, dtype=int)]
+    drives = np.stack([link.base_drive(time, *link.edges(bits), 20e-12, 20e-12) for bits in patterns], axis=1)
+    together = link.slew_columns(drives, 80e-12, 8.0)
+    for column in range(len(patterns)):
+        alone = link.slew(drives[:, column], 80e-12, 8.0)
+        assert np.allclose(together[:, column], alone, rtol=0, atol=1e-12)
+    assert np.max(np.abs(together[:, 1])) > 0.1 and np.max(np.abs(together[:, 2])) == 0.0
+    with pytest.raises(link.LinkError):
+        link.slew_columns(drives[:, 0], 80e-12, 8.0)
+    with pytest.raises(link.LinkError):
+        link.slew_columns(drives, 0.0, 8.0)
+
+
+def test_a_remembered_far_end_equals_a_fresh_one_at_any_scale():
+    transmitter = ideal_transmitter()
+    model = link.Link(transmitter, link.Network())
+    patterns = [np.array([0, 1, 1, 0, 1, 0, 0, 0, 1, 1] * 3), np.array([1, 1, 0, 0, 1, 0, 1, 0, 0, 1] * 3)]
+    model.remember([*patterns, patterns[0]], 7)
+    assert len(model.far_ends) == 2
+    for bits in patterns:
+        for scale in (1.0, 1.07, 0.93):
+            time, volts = model.far_end(bits, 7, scale)
+            fresh_time, fresh = link.Link(transmitter, link.Network()).far_end(bits, 7, scale)
+            assert np.array_equal(time, fresh_time)
+            assert np.allclose(volts, fresh, rtol=0, atol=1e-12)
+            assert np.max(np.abs(fresh)) > 0.1
+    # another emphasis code is not remembered, and a bad scale still fails
+    assert not np.allclose(model.far_end(patterns[0], 0)[1], model.far_end(patterns[0], 7)[1])
+    with pytest.raises(link.LinkError):
+        model.far_end(patterns[0], 7, 0.0)
+    with pytest.raises(link.LinkError):
+        model.remember([patterns[0], patterns[0][:20]], 7)

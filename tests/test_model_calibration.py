@@ -350,3 +350,70 @@ def test_common_current_follows_the_dac_code():
     assert found["pad_level_common_step_a"][0] == pytest.approx(0.05 / side / 32, rel=1e-6)
     # emphasis code 7 sits 75 mV lower than the e0 line says at DAC code 32
     assert found["pad_level_common_a"][1] - found["pad_level_common_a"][0] == pytest.approx(0.075 / side, rel=1e-6)
+
+
+# a line through the box
+
+def ramp_points(scale_cold=1.0, scale_hot=1.45):
+    return {(-40.0, 2.5): parameters(2.5, scale_cold), (105.0, 2.375): parameters(2.375, scale_hot)}
+
+
+def test_a_line_reproduces_its_ends_and_blends_resistances_between_them():
+    line = cal.LineModel("test", ramp_points())
+    assert line.at(-40, 2.5).replica_ohm == pytest.approx(4 * side_ohm(LEG_OHM), rel=1e-9)
+    assert line.at(105, 2.375).replica_ohm == pytest.approx(4 * side_ohm(LEG_OHM * 1.45), rel=1e-9)
+    # a quarter of the way: 81 ohm and 1.45 times that blend to 1.1125 times as resistances
+    assert line.at(-3.75, 2.46875).replica_ohm[0] == pytest.approx(4 * 81.0 * 1.1125, rel=1e-9)
+
+
+def test_a_line_differs_from_the_box_on_its_diagonal_only_where_the_box_twists():
+    # The threshold DAC is the same at all four points, so it has no twist. The legs are 1.1 times
+    # longer at 2.375 V at both ends, and resistances that scale together do not add, so they twist.
+    box = cal.Model("test", {(temp, vcc): parameters(vcc, (1.0 if temp < 0 else 1.45) * (1.1 if vcc < 2.5 else 1.0))
+                             for temp, vcc in cal.box(2.5)})
+    line = cal.LineModel("test", {key: box.points[key] for key in ((-40.0, 2.5), (105.0, 2.375))})
+    assert line.at(32.5, 2.4375).threshold_current_a == pytest.approx(box.at(32.5, 2.4375).threshold_current_a,
+                                                                       rel=1e-9)
+    assert line.at(32.5, 2.4375).replica_ohm != pytest.approx(box.at(32.5, 2.4375).replica_ohm, rel=1e-3)
+
+
+def test_a_point_off_the_line_fails():
+    line = cal.LineModel("test", ramp_points())
+    for temp, vcc in ((32.5, 2.5), (32.5, 2.375), (-41, 2.5), (106, 2.375)):
+        with pytest.raises(cal.CalibrationError):
+            line.at(temp, vcc)
+
+
+def test_a_line_with_a_middle_point_blends_between_neighbours():
+    points = {**ramp_points(), (32.5, 2.4375): parameters(2.4375, 2.0)}
+    line = cal.LineModel("test", points)
+    assert line.at(32.5, 2.4375).replica_ohm[0] == pytest.approx(4 * 81.0 * 2.0, rel=1e-9)
+    assert line.at(-3.75, 2.46875).replica_ohm[0] == pytest.approx(4 * 81.0 * 1.5, rel=1e-9)
+    assert line.at(68.75, 2.40625).replica_ohm[0] == pytest.approx(4 * 81.0 * 1.725, rel=1e-9)
+    with pytest.raises(cal.CalibrationError):
+        cal.LineModel("test", {**ramp_points(), (32.5, 2.5): parameters(2.5)})
+
+
+def test_a_line_needs_two_temperatures_and_one_set_of_parameters():
+    with pytest.raises(cal.CalibrationError):
+        cal.LineModel("test", {(-40.0, 2.5): parameters(2.5)})
+    with pytest.raises(cal.CalibrationError):
+        cal.LineModel("test", {(-40.0, 2.5): parameters(2.5), (-40.0, 2.375): parameters(2.375)})
+    points = ramp_points()
+    points[(105.0, 2.375)] = cal.Parameters.fit(replica(1.45), {"term": 0.0, "swing": 0.0})
+    with pytest.raises(cal.CalibrationError):
+        cal.LineModel("test", points)
+
+
+def test_a_model_file_gives_a_box_for_four_points_and_a_line_otherwise():
+    assert type(cal.model_from("test", model().points)) is cal.Model
+    assert type(cal.model_from("test", ramp_points())) is cal.LineModel
+
+
+def test_a_blend_of_some_parameters_equals_the_whole_blend():
+    line = cal.LineModel("test", ramp_points())
+    names = ["replica_ohm_legs", "rref_ohm"]
+    some = line.parameters(10.0, 2.5 - 50 / 145 * 0.125, names)
+    whole = line.parameters(10.0, 2.5 - 50 / 145 * 0.125)
+    assert sorted(some) == names
+    assert np.array_equal(some["replica_ohm_legs"], whole["replica_ohm_legs"])

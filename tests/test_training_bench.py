@@ -77,3 +77,36 @@ def test_records_without_a_code_fail():
 def test_data_disabled_reads_no_swing():
     assert bench.pad_swing(None, 27.0, 2.5, 30, 27, 7, data_en=0) == (0.0, 0.0)
     assert cal.target_mvppd(bench.THRESHOLD) == pytest.approx(600.0)
+
+
+def test_decks_run_at_the_ramp_ends_and_at_the_corner_off_them():
+    tt = dict(temp=27.0, vcc=2.5)
+    ends, own, places = bench.fit_places(tt)
+    assert ends == [(-40.0, 2.5), (105.0, 2.375)] and places == [*ends, (27.0, 2.5)]
+    # the fast corner's own point is the ramp's start, the slow corner's lies 5 % above its end
+    assert bench.fit_places(dict(temp=-40.0, vcc=2.625))[2] == [(-40.0, 2.625), (105.0, 2.49375)]
+    assert bench.fit_places(dict(temp=105.0, vcc=2.375))[2] == [(-40.0, 2.375), (105.0, 2.25625), (105.0, 2.375)]
+
+
+def test_windows_run_the_prbs7_on_from_one_to_the_next(small_run):
+    count, streams = bench.window_streams(4)
+    sent = bench.SETTLE_BITS + count
+    assert count == 300 and len(streams) == 4
+    joined = np.concatenate([stream[:sent] for stream in streams])
+    assert np.array_equal(joined, np.resize(bench.prbs.prbs7(bench.prbs.PERIOD, bench.PRBS_STATE), joined.size))
+    # each window carries a period past its sent bits for the lag search
+    assert all(stream.size == sent + bench.prbs.PERIOD for stream in streams)
+
+
+def test_remembered_windows_count_as_fresh_ones(small_run):
+    main = np.concatenate([np.zeros(int(UI / link_model.STEP)), np.linspace(0, 1, int(UI / link_model.STEP))])
+    transmitter = link_model.Transmitter(main=main, low_amps=-12e-3, swing_amps=24e-3, slice_amps=3e-3,
+                                         reversal=80e-12, sharpness=8.0, base_delay=20e-12, base_edge=20e-12)
+    steps = [(7, 600.0, 1), (7, 30.0, 1), (7, 0.0, 0), (7, 660.0, 1)]
+    fresh = bench.link_errors(link_model.Link(transmitter, link_model.Network()), steps, 600.0)
+    kept = link_model.Link(transmitter, link_model.Network())
+    bench.remember_windows(kept, steps)
+    assert len(kept.far_ends) == 3
+    assert bench.link_errors(kept, steps, 600.0) == fresh
+    # the window at a twentieth of the swing still decides right, since nothing but the swing scales
+    assert fresh == (300, 1200)

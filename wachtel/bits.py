@@ -39,7 +39,8 @@ def compare(received, sent, max_lag, worst_rate=0.25):
         raise ValueError("bits must be 0 or 1")
     if sent.size < received.size + max_lag:
         raise ValueError("sent is too short for the lags searched")
-    counts = [int(np.count_nonzero(received != sent[lag:lag + received.size])) for lag in range(max_lag + 1)]
+    shifted = np.lib.stride_tricks.sliding_window_view(sent, received.size)[:max_lag + 1]
+    counts = np.count_nonzero(shifted != received, axis=1).tolist()
     lag = int(np.argmin(counts))
     if counts[lag] > worst_rate * received.size:
         inverted = min(received.size - count for count in counts)

@@ -115,3 +115,8 @@ def test_bringup_settles_on_the_point_and_a_bad_point_fails(tmp_path):
     garbled.write_text(TT.read_text()[:200])
     with pytest.raises(logic.LogicError):
         logic.run_bringup(garbled, tmp_path / "garbled")
+
+
+def test_an_unknown_simulator_fails(tmp_path):
+    with pytest.raises(logic.LogicError, match="no simulator"):
+        logic.run_cocotb(tmp_path, "training_run", {}, simulator="nosim")

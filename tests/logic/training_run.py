@@ -17,7 +17,7 @@ def load_model(path):
     points = {(point["temp"], point["vcc"]): cal.Parameters({name: _array(value) for name, value in
                                                               point["values"].items()})
               for point in data["points"]}
-    return cal.Model(data["corner"], points)
+    return cal.model_from(data["corner"], points)
 
 
 def _array(value):
@@ -48,8 +48,7 @@ class Ramp:
 
     def point(self, fraction):
         temp, vcc = self.place(fraction)
-        values = self.model.parameters(temp, vcc)
-        point = cal.point_from(self.model.corner, temp, vcc, {name: values[name] for name in self.replica_names})
+        point = cal.point_from(self.model.corner, temp, vcc, self.model.parameters(temp, vcc, self.replica_names))
         if self.offset_v is not None:
             point.term_offset_v = point.swing_offset_v = self.offset_v
         return point
