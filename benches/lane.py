@@ -80,6 +80,9 @@ COMPARED = 256             # far-end bits, after LATENCY_FRAMES of fill
 # so with four frames the first compared bit is sent bit 10 or later, and bits from 0 on came
 # through right in the runs with five.
 LATENCY_FRAMES = 4
+# The sources carry 31 frames, 496 bits, and the link model reads its eye on the same bits. A
+# sequence of 480 bits moved the model's eye at tt by 0.8 mV and 0.004 UI.
+SENT_FRAMES = 31
 # The clock run stops once ck1 has risen SOURCE_FRAME + 1 times with a period to spare at slow.
 CLOCK_RUN = 3.5e-9
 MUX4_BITS = 64             # bits compared at each 4:1 output in the lane's own mux4 run
@@ -887,7 +890,7 @@ def main():
                         f"and swing_fault {calibrated['swing_fault']}")
 
     # link model at the same codes, its best emphasis code and its far-end eye there
-    frames = LATENCY_FRAMES + COMPARED // 16 + 10
+    frames = SENT_FRAMES
     sent = prbs.prbs7(16 * frames)
     chosen = link_bench.lane_point(folder, found, sent)
     emphasis, termination, modulation = chosen["emphasis"], chosen["term_code"], chosen["mod_code"]

@@ -126,7 +126,8 @@ make test     # the measurement tests, in the same environment
 
 `make lane CORNER=slow` runs another corner; a lane run takes 20 to 30 CPU minutes. The project
 needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under `$PDK_ROOT`, `patch`, Icarus
-Verilog (with cocotb from requirements.txt) for the logic, and
+Verilog (with cocotb from requirements.txt) for the logic, Verilator 5.036 or later with a C++
+compiler for the training bench's RTL passes, and
 `signoff`, the sign-off tool that judges every row of the specification
 (`signoff run signoff/tx.toml`). Only a run that ends in SIGNOFF PASS is signed off. CI
 (`.ci/run`) installs what it uses, runs `make test` and then `signoff run` on every configuration
