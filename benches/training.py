@@ -69,12 +69,9 @@ def ramp_place(fraction, vcc):
     return TEMPS[0] + fraction * (TEMPS[1] - TEMPS[0]), vcc + fraction * (low - vcc)
 
 
-def fit_places(corner):
-    """The points whose decks the bench runs: the ramp's two ends, and the corner's own point where the
-    link is fitted, unless it is one of them."""
-    ends = [tuple(round(value, 6) for value in ramp_place(fraction, corner["vcc"])) for fraction in (0.0, 1.0)]
-    own = (float(corner["temp"]), float(corner["vcc"]))
-    return ends, own, ends if own in ends else [*ends, own]
+def ramp_ends(vcc):
+    """The ramp's two ends, where the model's decks run."""
+    return [tuple(round(value, 6) for value in ramp_place(fraction, vcc)) for fraction in (0.0, 1.0)]
 
 
 def plan_ramp(model, vcc):
@@ -180,13 +177,17 @@ def frozen(folder, model, codes, vcc):
 
 # bits through the link model
 
-def link_fit_point(point, emphasis):
-    """The codes at which the Link is fitted (the trackers on the calibration point at the corner's own
-    temperature and vcc) and the pads' swing with the channel there."""
-    term, mod = point.expected_codes(emphasis, THRESHOLD)
+def link_fit_point(folder, model, corner, emphasis):
+    """The codes at which the Link is fitted, those of ideal trackers where the ramp passes the corner's
+    temperature, and the pads' swing with the channel at those codes in the output stage's DC deck at
+    the corner's own temperature and vcc, where the Link's step decks run."""
+    temp, supply = ramp_place((corner["temp"] - TEMPS[0]) / (TEMPS[1] - TEMPS[0]), corner["vcc"])
+    term, mod = model.at(temp, supply).expected_codes(emphasis, THRESHOLD)
     if term is None or mod is None:
-        raise TrainingBenchError(f"ideal trackers find no code at {point.temp:g} C")
-    return term, mod, point.pad_swing(emphasis, mod)
+        raise TrainingBenchError(f"ideal trackers find no code at {temp:g} C")
+    run = calibrate.pad_run(folder, calibrate.header_for(corner["temp"], corner["vcc"]), "link_fit_swing", emphasis,
+                            term, mod)
+    return term, mod, run.swing_mvppd()
 
 
 def link_windows(passes, model):
@@ -302,14 +303,12 @@ def main():
 
     stages = Stages()
 
-    # model along the ramp, from the DC decks at its ends, and the corner's own point for the link
-    ends, own, places = fit_places(corner)
-    fitted, comparators = calibrate.fit_points(folder / "calibrate", calibrate.header_for, places)
-    model = cal.LineModel(corner["name"], {place: fitted[place] for place in ends})
-    own_point = cal.point_from(corner["name"], *own, fitted[own].values)
+    # model along the ramp, from the DC decks at its ends
+    fitted, comparators = calibrate.fit_points(folder / "calibrate", calibrate.header_for, ramp_ends(vcc))
+    model = cal.LineModel(corner["name"], fitted)
     for (temp, supply), comparator in sorted(comparators.items()):
         print(f"comparator at {temp:g} C {supply:g} V: offset {comparator['term'] * 1e3:+.3f} mV", file=sys.stderr)
-    stages.done(f"fit at {len(places)} points")
+    stages.done("fit at the ramp's ends")
 
     plan = plan_ramp(model, vcc)
     print(f"ramp: {plan['ramp_c_per_us']:.4g} C/us and {100 * cal.DROOP / (plan['ramp_pairs'] * PAIR_NS / 1000):.4g} "
@@ -352,7 +351,7 @@ def main():
     stages.done("swing along the ramp and frozen decks")
 
     # bits through the link model at each loop step's swing
-    term, mod, fit_swing = link_fit_point(own_point, EMPHASIS)
+    term, mod, fit_swing = link_fit_point(folder, model, corner, EMPHASIS)
     link = link_bench.fit(folder / "link", term, mod)
     stages.done("link fit")
     steps = link_windows(passes, model)
@@ -360,7 +359,8 @@ def main():
     errors, bits = link_errors(link, steps, fit_swing)
     stages.done("link windows")
     scales = [swing / fit_swing for _, swing, data_en in steps if data_en]
-    print(f"link fitted at {corner['temp']:g} C, term {term} mod {mod} ({fit_swing:.1f} mVppd with the channel): "
+    print(f"link fitted at {corner['temp']:g} C, term {term} mod {mod} ({fit_swing:.1f} mVppd with the channel "
+          f"in the DC deck): "
           f"{len(steps)} windows, swing scale {min(scales):.3f} to {max(scales):.3f}, {errors} errors in {bits} bits "
           f"(model, no noise or random jitter)", file=sys.stderr)
 

@@ -79,13 +79,9 @@ def test_data_disabled_reads_no_swing():
     assert cal.target_mvppd(bench.THRESHOLD) == pytest.approx(600.0)
 
 
-def test_decks_run_at_the_ramp_ends_and_at_the_corner_off_them():
-    tt = dict(temp=27.0, vcc=2.5)
-    ends, own, places = bench.fit_places(tt)
-    assert ends == [(-40.0, 2.5), (105.0, 2.375)] and places == [*ends, (27.0, 2.5)]
-    # the fast corner's own point is the ramp's start, the slow corner's lies 5 % above its end
-    assert bench.fit_places(dict(temp=-40.0, vcc=2.625))[2] == [(-40.0, 2.625), (105.0, 2.49375)]
-    assert bench.fit_places(dict(temp=105.0, vcc=2.375))[2] == [(-40.0, 2.375), (105.0, 2.25625), (105.0, 2.375)]
+def test_decks_run_at_the_ramp_ends():
+    assert bench.ramp_ends(2.5) == [(-40.0, 2.5), (105.0, 2.375)]
+    assert bench.ramp_ends(2.375) == [(-40.0, 2.375), (105.0, 2.25625)]
 
 
 def test_windows_run_the_prbs7_on_from_one_to_the_next(small_run):
