@@ -140,10 +140,8 @@ def pad_swing(model, temp, vcc, term_code, mod_code, emphasis, data_en=1):
     """
     if not data_en:
         return 0.0, 0.0
-    point = model.at(temp, vcc, term_code=term_code)
-    swing = point.pad_swing(emphasis, mod_code)
-    scale = training.reference_scale(point.pad_ohm[emphasis][term_code], CHANNEL_OHM)
-    return swing, swing * scale
+    swing, side_ohm = model.pad_figures(temp, vcc, emphasis, term_code, mod_code)
+    return swing, swing * training.reference_scale(side_ohm, CHANNEL_OHM)
 
 
 def swing_along(model, records, codes=None):
@@ -287,16 +285,21 @@ def plot(path, corner, passes, swings, held, target):
 
 
 def main():
+    global EMPHASIS, SIMULATOR
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--plot", help="the training trace's PNG (default: in the run folder)")
     parser.add_argument("--emphasis", type=int, choices=(0, 7), help="emphasis code, outside sign-off (default 7, "
                         "the register's reset value)")
+    parser.add_argument("--simulator", choices=sorted(logic.SIMULATORS), help="the RTL's simulator, outside "
+                        f"sign-off (default {SIMULATOR})")
     arguments = parser.parse_args()
+    for option in ("emphasis", "simulator"):
+        if getattr(arguments, option) is not None and "SIGNOFF_HEADER" in os.environ:
+            raise TrainingBenchError(f"--{option} is for runs outside sign-off")
     if arguments.emphasis is not None:
-        if "SIGNOFF_HEADER" in os.environ:
-            raise TrainingBenchError("--emphasis is for runs outside sign-off")
-        global EMPHASIS
         EMPHASIS = arguments.emphasis
+    if arguments.simulator is not None:
+        SIMULATOR = arguments.simulator
     corner = spice.corner()
     vcc = corner["vcc"]
     folder = spice.run_folder(NAME if arguments.emphasis is None else f"{NAME}_e{EMPHASIS}")

@@ -2,7 +2,7 @@ Training
 ========
 
 The background loop has to hold the pads' swing while the slice warms from -40 to 105 C and both
-rails sag by 5 %. We check this with the real RTL in Icarus, closed around the calibration model,
+rails sag by 5 %. We check this with the real RTL in Verilator, closed around the calibration model,
 and read the swing from the model's pad path at the codes that the logic drives. The replicas
 only steer the loop, so the row sees the gap between what they report and what the pads get
 (finding 44 of the design review).
@@ -12,11 +12,11 @@ How the bench runs
 
 ``benches/training.py`` is a command bench. At its corner it does the following:
 
-1. It fits the calibration model over the box (both temperature ends, the corner's vcc and 5 %
-   below) from the replica, comparator, leg and output-stage DC decks, with
-   ``calibrate.fit``.
+1. It fits the calibration model along the ramp from the replica, comparator, leg and
+   output-stage DC decks at the ramp's two ends, -40 C at the corner's vcc and 105 C at 5 %
+   below, with ``calibrate.fit_points`` (see *Model along the ramp*).
 2. It plans the ramp from the codes that ideal trackers take along it, every 2.5 C.
-3. It runs ``tests/logic/training_run.py`` in Icarus under cocotb: reset, bring-up at -40 C and
+3. It runs ``tests/logic/training_run.py`` in Verilator under cocotb: reset, bring-up at -40 C and
    the corner's vcc, then the ramp to 105 C and vcc less 5 % (vdd follows by the same fraction),
    then ten loop steps at the end point. The comparators see the model's replica path at the
    ramp's present point, which is moved once every decision pair (128 ns).
@@ -28,6 +28,41 @@ How the bench runs
 The RTL pass runs three times, once with the comparator offset that the deck gives at the
 corner and once each with +13.1 and -13.1 mV on both comparators, the 3-sigma offset of the
 replica page (finding R1). All three count in the figures.
+
+The passes run in Verilator because it simulates this RTL about three times as fast as Icarus,
+and most of the rest is cocotb's own work. On the plan and model files of the tt run before this
+change the three passes gave the same 14 403 records in Verilator as that run had in Icarus,
+bit for bit, with the same bring-up and no late change. ``--simulator icarus`` runs them in Icarus
+outside sign-off.
+The logic bench and its reset test stay in Icarus, which keeps unknown values. The build needs
+Verilator 5.036 or later and a C++ compiler, and costs about 25 CPU s of the bench.
+
+Model along the ramp
+~~~~~~~~~~~~~~~~~~~~
+
+The ramp is a straight line from one corner of the fitted box (-40 C, the corner's vcc) to the
+opposite one (105 C, 5 % below), so the bench fits its decks at those two points alone and
+blends between them along the line (``model.calibration.LineModel``). The box's bilinear blend
+differs from that along its diagonal only by the term in the product of the two moves, which the
+two points that the line leaves out carried. We compared both on the tt decks, the box from the
+bench's run before this change and the line from the run after it (both ``CORNER=tt python3
+benches/training.py``, model from the schematic's DC decks):
+
+========================================  ============================================
+Along the ramp at tt                      Line against box
+========================================  ============================================
+pads' swing at the box's ideal codes      within 0.27 %
+ideal-tracker codes, 59 points            the same at 49, one step apart at 10
+worst point (-28.1 C, term 19, DAC 25)    630.0 against 629.5 mVppd
+ramp's ends                               the same fitted points
+========================================  ============================================
+
+Both blends miss the bow of the output stage over temperature. At mid-ramp (32.5 C, 2.4375 V)
+the decks run at that point read the pads' swing 1.33 % below the box and 1.60 % below the line
+at the same codes, and their ideal trackers take DAC code 28 where both blends take 27
+(``calibrate.fitted_point`` there). The worst swing lies near -40 C, where both blends sit on the
+fitted point. ``LineModel`` takes a middle point as it is, which would cost about 60 CPU s at
+tt.
 
 Ramp and loop rates
 ~~~~~~~~~~~~~~~~~~~
@@ -56,14 +91,20 @@ Bits through the link
 ~~~~~~~~~~~~~~~~~~~~~
 
 The link model (``model/link.py``) is fitted once with ``benches/link.py``'s ``fit``, at the
-corner's own temperature and vcc and at the codes that ideal trackers take there on the
-calibration model. At every loop step of every pass (every 16th decision pair) a window of
+corner's own temperature and vcc, at the codes that ideal trackers take where the ramp passes
+that temperature. At every loop step of every pass (every 16th decision pair) a window of
 PRBS7 goes through it with ``swing_scale`` set to the pads' swing at the live codes over the
-pads' swing at the fit's codes, both from the pad path with the channel attached. Each window
-starts from rest, so its first 80 bits settle the channel and are sent but not compared. The
-rest are compared with ``wachtel.farend.analyse`` at the best of 32 sampling phases, as the lane
-is read, and the windows are sized to reach at least 10^6 compared bits. The PRBS7 runs on from
-window to window from the fixed state 0x7F.
+pads' swing at the fit's codes, both with the channel attached. The first comes from the pad
+path, and the second from the output stage's DC deck (``stage_dc.sp``) at the corner, where the
+link's step decks run, because the line does not pass the corner's own point at tt and slow.
+The scale therefore carries the model's distance from the decks (within 0.1 and 0.65 % at the
+ramp's ends at tt). Each window starts from rest, so its first 80 bits settle the channel and
+are sent but not compared. The rest are compared with ``wachtel.farend.analyse`` at the best of
+32 sampling phases, as the lane is read, and the windows are sized to reach at least 10^6
+compared bits. The PRBS7 runs on from window to window from the fixed state 0x7F, so the
+windows repeat their bits every 127 windows. The link works out each distinct window's far end
+once, with the emphasis slices of all of them slewed together (``Link.remember``), and each
+window then scales it by its own swing and is compared on its own.
 
 Note that the link model is linear in ``swing_scale`` and carries no noise or random jitter, so a
 window's decisions change only where its eye closes. The count shows that no swing the loop

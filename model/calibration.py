@@ -533,6 +533,10 @@ class Model:
     def pads(self, temp, vcc):
         return pads_from(self.parameters(temp, vcc))
 
+    def pad_figures(self, temp, vcc, emphasis, term_code, mod_code):
+        """pad_figures at (temp, vcc)."""
+        return pad_figures(self.parameters(temp, vcc), emphasis, term_code, mod_code)
+
     def gaps(self, emphasis_codes=(0, 7)):
         """At every fitted point: the expected live codes and the replica-to-pad gap there."""
         rows = []
@@ -638,6 +642,36 @@ def point_from(corner, temp, vcc, values, term_code=None):
         point.pad_swing_mvppd[code] = (current * differential_load_ohm(side) * values["pad_swing_ratio"][index]).tolist()
     point.check()
     return point
+
+
+def pad_figures(values, emphasis, term_code, mod_code):
+    """(the pads' swing in mVppd, a pad side's small-signal ohms) at one emphasis, termination and DAC
+    code: what point_from's pad_swing_mvppd and pad_ohm hold there, worked out for that code alone."""
+    if "pad_emphasis" not in values:
+        raise CalibrationError("the point has no pad path")
+    fitted = [int(round(code)) for code in values["pad_emphasis"]]
+    if emphasis not in fitted:
+        raise CalibrationError(f"the point has no pad path at emphasis code {emphasis}")
+    index = fitted.index(emphasis)
+    legs = Legs(values["pad_drops_v"], values["pad_rsil_ohm"], values["pad_switch_ohm"])
+    code = np.array([int(term_code)])
+    current = values["pad_base_a"][index] + values["pad_step_a"][0] * np.arange(CODES)
+    split = values["pad_level_split"][index]
+    common = values["pad_level_common_a"][index]
+    step = values["pad_level_common_step_a"][0]
+
+    # the side's resistance as pads_from tables it, at the table's DAC code
+    high, low = pad_levels(legs, code, common + step * TABLE_MOD_CODE, split * current[TABLE_MOD_CODE])
+    ohm = (legs.side_ohm_each(high, code)[0] + legs.side_ohm_each(low, code)[0]) / 2
+
+    # the swing at the DAC code, with the pads' levels found again there
+    high, low = pad_levels(legs, code, common + step * mod_code, split * current[mod_code])
+    if high[0] < legs.drops_v[0] or low[0] > legs.drops_v[-1]:
+        raise CalibrationError(f"at termination code {term_code} and DAC code {mod_code} the pads sit past the "
+                               "measured legs")
+    side = (legs.side_ohm_each(high, code)[0] + legs.side_ohm_each(low, code)[0]) / 2
+    swing = current[mod_code] * differential_load_ohm(side) * values["pad_swing_ratio"][index]
+    return float(swing), float(ohm)
 
 
 def pads_from(values):

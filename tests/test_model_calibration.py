@@ -258,6 +258,10 @@ def test_a_pad_past_the_measured_drops_fails():
         point.pad_swing(0, 32)
     with pytest.raises(cal.CalibrationError):
         point.pad_swing(3, 32)
+    assert cal.pad_figures(values, 0, 26, 32)[0] == pytest.approx(
+        cal.point_from("test", 27, 2.5, values, term_code=26).pad_swing(0, 32), rel=1e-6)
+    with pytest.raises(cal.CalibrationError):
+        cal.pad_figures(values, 0, 0, 32)
 
 
 def test_gaps_are_printed_at_every_fitted_point():
@@ -417,3 +421,18 @@ def test_a_blend_of_some_parameters_equals_the_whole_blend():
     whole = line.parameters(10.0, 2.5 - 50 / 145 * 0.125)
     assert sorted(some) == names
     assert np.array_equal(some["replica_ohm_legs"], whole["replica_ohm_legs"])
+
+
+def test_pad_figures_at_one_code_equal_the_point_tables():
+    fitted = model()
+    for temp, vcc, term, mod in ((-40, 2.5, 26, 24), (32.5, 2.4375, 40, 31), (105, 2.375, 60, 40)):
+        point = fitted.at(temp, vcc, term_code=term)
+        for emphasis in (0, 7):
+            swing, ohm = fitted.pad_figures(temp, vcc, emphasis, term, mod)
+            assert swing == pytest.approx(point.pad_swing_mvppd[emphasis][mod], rel=1e-6)
+            assert ohm == pytest.approx(point.pad_ohm[emphasis][term], rel=1e-6)
+    assert fitted.pad_figures(-40, 2.5, 7, 26, 40)[0] > fitted.pad_figures(-40, 2.5, 7, 26, 24)[0]
+    with pytest.raises(cal.CalibrationError):
+        fitted.pad_figures(-40, 2.5, 3, 26, 24)
+    with pytest.raises(cal.CalibrationError):
+        cal.pad_figures(cal.Parameters.fit(replica(), {"term": 0.0, "swing": 0.0}).values, 7, 26, 24)
