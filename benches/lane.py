@@ -70,10 +70,10 @@ CONVERTER_NODES = ["cp", "cn", "sp1", "sn1", "sp", "sn", "cm", "vctl", "vm", "ab
 COMPARATORS = [("xcmpt", "icmt", "ic2t", "term_dec"), ("xcmps", "icms", "ic2s", "swing_dec")]
 CML_SWING = 0.31           # a divider output's low level under vcc
 CML_OHM = 1000             # about the load of a divider latch
-# The 8 GHz clock buffers swing fully from t = 0, because the run starts from their DC levels with
-# the bias settled, so four clock periods before the release are enough. ck1 first rose 1.27 to
-# 1.54 ns after a release at 1.5 ns (fast to slow).
-RESET_RELEASE = 0.5e-9
+# With the release at 0.5 ns the lane at tt stopped 87 ps after it under KLU, on a time step too
+# small in the I clock buffer's input HBT, so the release stays at 1.5 ns. ck1 first rises 1.27 to
+# 1.54 ns after it (fast to slow).
+RESET_RELEASE = 1.5e-9
 SOURCE_FRAME = 1           # 1 GHz clock periods after the first one before the sources start
 COMPARED = 256             # far-end bits, after LATENCY_FRAMES of fill
 # The first bit sent reaches the far end 3.06 to 3.45 ns after the sources start (slow to fast),

@@ -90,10 +90,16 @@ DC point. No optran is tried on the whole lane: a 5 ns one left the tail bias (t
 node, vbn) at 0.137 V against 0.596 V at slow, and a 300 ns one left the output stage in a state
 from which the transient stopped.
 
-rst_n is released at 1.5 ns. The CMOS clock ck1 starts about 1.5 ns later, and the sources start
-one ck1 period after its first rising edge. The far end is compared from five 1 GHz frames after
-the sources start, which leaves about 1.8 ns of settled line ahead of the first compared bit at
-tt.
+rst_n is released at 0.5 ns, four 8 GHz periods in. The run starts from the clock sources' DC
+levels with the bias settled, so the clock buffers swing fully from the first period, and
+nothing else waits for the release. The CMOS clock ck1 starts about 1.5 ns later (1.46 ns at tt),
+and the sources start one ck1 period after its first rising edge. The first bit sent reaches the
+far end 3.06 to 3.45 ns after the sources start (slow to fast), so the far end is compared from
+four 1 GHz frames after the sources start. The first compared bit is then sent bit 10 or later,
+and in the runs with five frames every bit from bit 0 on came through right. The clock-path run
+that times the sources stops 3.5 ns after the release, a ck1 period after the second rising
+edge at slow. With the release at 1.5 ns and five frames the lane ran 25.8 ns at tt, and it now
+runs 23.8 ns.
 
 Codes
 -----
@@ -102,7 +108,13 @@ The lane calibrates first, as the blocks bench does (``benches/calibrate.py``): 
 comparator and pad decks at its corner, the calibration model, and the logic's bring-up in
 Icarus with the emphasis register at 0 and at 7. It fails if bring-up at code 7 ends with a
 fault or with data disabled. At slow and fast its point is a corner of the fitted box and the
-decks run there alone. At tt the whole box is fitted, which costs about 780 CPU s.
+decks run there alone. At tt both temperature ends at the corner's vcc are fitted and blended at
+27 C, which cost 158 CPU s in the clean-clone CI run of commit d98e9ed. The decks at 27 C alone
+would cost about 75 CPU s, but their trackers take DAC code 27 at emphasis code 7 against the
+blend's 26 (``calibrate.direct`` at tt), which would move the lane's eye by a DAC step, so the
+lane keeps the blend. The calibration and the link model share no deck: the first runs DC and
+small-signal decks, the second the output stage's step decks, the pad deck and the final mux
+deck.
 
 The emphasis code comes from the link model (*Link model*), which the lane fits itself at its
 own corner, because benches share no results. ``lane_point`` in ``benches/link.py`` runs the
