@@ -1152,6 +1152,31 @@ Link windows costing a second and a half each
    adds each edge only where it moves and its settled part through a running sum (the same
    currents within 1e-15 A on a 700-bit test pattern). A window now costs about 0.25 CPU s.
 
+Training bench over its CPU aim (open)
+   The training bench cost 844 to 1025 CPU s a corner against about 300. At tt the box fit took
+   about 400 s (four points, the replica tables 45 to 100 s each, longest at -40 C), the three
+   RTL passes in Icarus 150 to 240 s, the 903 link windows about 225 s (0.25 s each, most of it
+   the emphasis slices' time steps in Python) and the link's fit about 75 s. The model is now
+   fitted at the ramp's two ends only (*Model along the ramp*, training page), the passes run in
+   Verilator, each distinct window's far end is worked out once with the slices of all windows
+   slewed together, and the pads' swing is read at the live codes alone. See the training page
+   for what is left.
+
+Reset release at 0.5 ns in the lane
+   With rst_n released at 0.5 ns instead of 1.5 ns, to shorten the run, the lane at tt stopped
+   under KLU at 0.587 ns on a time step too small in the I clock buffer's input HBT
+   (``xtx.xcbi.xq1``), and the bench went on under Sparse 1.3, where it was stopped by hand. It is
+   the device and the delay after the release (87 ps) of the stops at 1.587 ns in the attempts
+   for a missing iref, which suggests that the release edge provokes both. The release went back
+   to 1.5 ns. Why the edge upsets that device has not been found.
+
+Verilator build from another interpreter
+   Built with only the system's folders on the path, Verilator's make called the system's
+   python3, which failed on the venv's standard library ("SRE module mismatch"). The next build
+   in the same folder stopped at the link on objects the failed one had left. The logic bench now
+   puts its own interpreter's folder first on the path and removes the build folder before a
+   Verilator build.
+
 Safe state without the reference
 --------------------------------
 

@@ -90,16 +90,16 @@ DC point. No optran is tried on the whole lane: a 5 ns one left the tail bias (t
 node, vbn) at 0.137 V against 0.596 V at slow, and a 300 ns one left the output stage in a state
 from which the transient stopped.
 
-rst_n is released at 0.5 ns, four 8 GHz periods in. The run starts from the clock sources' DC
-levels with the bias settled, so the clock buffers swing fully from the first period, and
-nothing else waits for the release. The CMOS clock ck1 starts about 1.5 ns later (1.46 ns at tt),
-and the sources start one ck1 period after its first rising edge. The first bit sent reaches the
-far end 3.06 to 3.45 ns after the sources start (slow to fast), so the far end is compared from
-four 1 GHz frames after the sources start. The first compared bit is then sent bit 10 or later,
-and in the runs with five frames every bit from bit 0 on came through right. The clock-path run
-that times the sources stops 3.5 ns after the release, a ck1 period after the second rising
-edge at slow. With the release at 1.5 ns and five frames the lane ran 25.8 ns at tt, and it now
-runs 23.8 ns.
+rst_n is released at 1.5 ns. The CMOS clock ck1 starts about 1.5 ns later (1.27 to 1.54 ns, fast
+to slow), and the sources start one ck1 period after its first rising edge. The first bit sent
+reaches the far end 3.06 to 3.45 ns after the sources start (slow to fast), so the far end is
+compared from four 1 GHz frames after the sources start. The first compared bit is then sent
+bit 10 or later, and in the runs with five frames every bit from bit 0 on came through right.
+The clock-path run that times the sources stops 3.5 ns after the release, a ck1 period after the
+second rising edge at slow. With five frames the lane ran 25.8 ns at tt, and it now runs
+24.8 ns. A release at 0.5 ns would save another nanosecond, because the clock buffers swing
+fully from the first period, but the lane at tt then stopped 87 ps after it under KLU (*Design
+failures*).
 
 Codes
 -----

@@ -137,41 +137,66 @@ temperature for the three passes and with the loop frozen. A run by hand writes 
 Results
 -------
 
-Model, fitted at each corner from the schematic's DC decks, with the link model fitted from the
-schematic's step and final mux decks (``CORNER=<corner> python3 benches/training.py --plot
-doc/img/training_<corner>.png``, outside sign-off). Swings are into the 100 ohm reference load,
-and the worst is taken over the three passes.
+Model, fitted at each corner from the schematic's DC decks at the ramp's ends, with the link
+model fitted from the schematic's step and final mux decks (``CORNER=<corner> python3
+benches/training.py``, outside sign-off, with the traces copied to ``doc/img``). Swings are into
+the 100 ohm reference load, and the worst is taken over the three passes.
 
 ==============================  ======================  ======================  ======================
 Figure                          tt                      slow                    fast
 ==============================  ======================  ======================  ======================
 bring-up codes (term, DAC)      17, 24                  28, 24                  8, 24
-``swing_dev_pct``               4.99                    6.45                    4.26
-worst swing (mVppd)             629.9 at -28.1 C,       638.7 at -25.9 C,       625.6 at -25.4 C,
-                                term 19, DAC 25         term 31, DAC 26         term 10, DAC 25
-worst, deck's offset alone (%)  4.54 at -38.6 C         5.87 at -33.8 C         3.93 at -36.9 C
-swing range (mVppd)             590.4 to 629.9          598.4 to 638.7          591.2 to 625.6
+``swing_dev_pct``               4.99                    6.17                    4.29
+worst swing (mVppd)             630.0 at -28.1 C,       637.0 at -39.5 C,       625.8 at -25.4 C,
+                                term 19, DAC 25         term 28, DAC 25         term 10, DAC 25
+worst, deck's offset alone (%)  4.48 at -38.6 C         5.70 at -33.8 C         3.89 at -36.9 C
+swing range (mVppd)             590.3 to 630.0          596.8 to 637.0          591.5 to 625.8
 end codes (term, DAC)           44 to 45, 31            59 to 60, 32            31 to 32, 30 to 31
-frozen drift, model (%)         +3.77                   +3.79                   +5.34
-frozen drift, decks (%)         +4.54                   +4.58                   +6.15
-``frozen_gap_pct``              0.77                    0.79                    0.81
-``frozen_swing_dev_pct``        8.52                    9.01                    9.19
+frozen drift, model (%)         +3.74                   +3.67                   +5.33
+frozen drift, decks (%)         +4.51                   +4.45                   +6.14
+``frozen_gap_pct``              0.77                    0.78                    0.81
+``frozen_swing_dev_pct``        8.60                    8.57                    9.19
 ``errors``, ``bits``            0 in 1 000 524          0 in 1 000 824          0 in 1 000 524
-windows, swing scale            903, 0.975 to 1.040     1338, 1.014 to 1.083    903, 0.950 to 1.006
+link's codes (term, DAC)        30, 27                  59, 32                  8, 24
+windows, swing scale            903, 0.980 to 1.046     1338, 0.988 to 1.056    903, 0.952 to 1.008
 ``ramp_c_per_us``               0.244                   0.163                   0.244
 ``tracking_c_per_us``           2.44                    1.63                    2.44
 ``loop_faults``                 0                       0                       0
-CPU s, whole bench              844                     1025                    849
-CPU s, box fit                  397                     414                     341
-CPU s, Icarus (three passes)    154                     241                     180
 ==============================  ======================  ======================  ======================
 
-The clean-clone CI run of commit b706a91 (``signoff run signoff/tx.toml``, the final mux's
-clock followers back on their tails) read 4.91, 6.30 and 4.21 % for ``swing_dev_pct``, no error
-in 1 000 520 to 1 000 820 bits, a frozen gap of 0.77 to 0.81 points, and 843, 999 and 839 CPU s
-at tt, slow and fast.
+Against the bench before the model went along the ramp, the passes to Verilator and the link's
+swing to its DC deck, the figures moved little. At tt the same commit read 4.91 % for
+``swing_dev_pct`` (629.5 mVppd at the same point and codes), 0 errors in the same 1 000 524
+bits, 0.77 points of frozen gap and 8.42 % with the loop frozen (``CORNER=tt python3
+benches/training.py``). The clean-clone CI run of commit d98e9ed read 6.30 and 4.21 % at slow and
+fast, and frozen gaps of 0.78 and 0.81 points. At slow the worst point moved from -25.9 C to the
+cold end, where the line and the box share the fitted point.
 
-The swing row holds at tt and fast and is missed at slow, by 1.45 points. In every pass the worst
+Cost
+~~~~
+
+Each stage's CPU time is printed as it ends. These runs shared the machine with five to seven
+other simulations, which slows each of them too.
+
+============================================  ========  ========  ========
+CPU s                                         tt        slow      fast
+============================================  ========  ========  ========
+decks at the ramp's two ends                  184       188       186
+ramp plan and the three RTL passes, build     43        50        51
+swing along the ramp, frozen decks            19        24        22
+link fit and the DC deck at its codes         99        134       135
+link windows                                  28        39        31
+whole bench (``cpu_s``)                       374       438       427
+============================================  ========  ========  ========
+
+Before this change the bench took 961 CPU s at tt on the same machine (box fit 411 s at four
+points, the three passes in Icarus 213 s, the swing along the ramp 20 s, the frozen decks 13 s,
+the link's fit 74 s and its windows 229 s), and
+861, 1029 and 806 CPU s at tt, slow and fast in the clean-clone CI run of commit d98e9ed. The aim
+of about 300 CPU s a corner is not met yet. What is left is mostly ngspice: the replica decks at
+-40 C (about 75 s of the fit) and the link's step decks, which cost more at slow and fast.
+
+The swing row holds at tt and fast and is missed at slow, by 1.17 points. In every pass the worst
 point lies cold, between -40 and -25 C, where the pads swing above the target. The loop trims the
 replicas, and at emphasis code 7 and -40 C the low pad's termination reads well above the
 replica's chord (calibration page), so the pads get about 4 to 6 % more than the replicas say
@@ -186,7 +211,7 @@ page keeps this case (*Swing above the target at emphasis code 7 near -40 C*).
 With the loop frozen at its bring-up codes, the model's swing drifts 3.8 to 5.3 % over the ramp,
 and the output stage's reference-load deck drifts 0.7 to 0.8 points more at the same codes and
 ends. At both ends the model sits within 0.1 % (cold) and 0.66 % (hot) of the deck. The frozen
-swing leaves the 5 % band at every corner (up to 8.5 to 9.2 %), which is what the loop is there
+swing leaves the 5 % band at every corner (up to 8.6 to 9.2 %), which is what the loop is there
 for.
 
 The ramp runs ten times slower than the loop's fastest tracking at every corner. At slow the
@@ -197,11 +222,6 @@ The far end through the link model shows no error in any window at any corner. T
 swing moves with the live codes by -5.0 to +8.3 % against the pads' swing at the link's fitted
 codes, and the link carries no noise or random jitter, so this count shows that no swing the
 loop holds closes the far-end eye. It is not an error rate.
-
-The whole bench cost 844 to 1025 CPU s a corner on a shared machine (the box fit about 400 s,
-the three Icarus passes 150 to 240 s, the frozen decks, the link's fit and its windows the rest).
-Before the link windows kept their transfer and added each edge only where it moves, the windows
-alone took about 1500 CPU s at tt.
 
 Under signoff at tt (``signoff sim signoff/tx.toml training --corner tt``, with the project's
 venv first on the path as in CI) the bench printed the same figures and met the three rows and
@@ -229,7 +249,12 @@ orders, a swing twice the target, data disabled and garbled swings; the drift's 
 frozen gap in both orders; the reference-load scale against a hand calculation and its
 direction; the steepest slope wherever it lies and garbled code histories; and the sampling
 around code changes. ``tests/test_training_bench.py`` sends windows through a stand-in link with
-known bits, a flipped bit and data disabled, and checks that the far end with its transfer kept
-equals the link's own. ``tests/test_model_calibration.py`` checks the pads' levels at the fitted
+known bits, a flipped bit and data disabled, checks that the far end with its transfer kept
+equals the link's own, that the windows run the PRBS7 on from one to the next, and that windows
+whose far end was worked out once count as fresh ones. ``tests/test_link.py`` checks the slices
+slewed together against each slewed alone and a remembered far end against a fresh one at
+several scales. ``tests/test_model_calibration.py`` checks the pads' levels at the fitted
 code, their scaling with the side's resistance and the split current, the side's DC current
-against its conductance, and a pad past the measured legs.
+against its conductance, a pad past the measured legs, the pads' figures at one code against the
+point's tables, and the line: its ends, resistances blended as resistances, a middle point, a
+point off the line, and where it departs from the box.
