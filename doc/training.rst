@@ -33,8 +33,8 @@ The passes run in Verilator because it simulates this RTL about three times as f
 and most of the rest is cocotb's own work. On the plan and model files of the tt run before this
 change the three passes gave the same 14 403 records in Verilator as that run had in Icarus,
 bit for bit, with the same bring-up and no late change. ``--simulator icarus`` runs them in Icarus
-outside sign-off.
-The logic bench and its reset test stay in Icarus, which keeps unknown values. The build needs
+outside sign-off. The logic bench and its reset test stay in Icarus, which models unknown values.
+The build needs
 Verilator 5.036 or later and a C++ compiler, and costs about 25 CPU s of the bench.
 
 Model along the ramp
@@ -60,8 +60,8 @@ ramp's ends                               the same fitted points
 Both blends miss the bow of the output stage over temperature. At mid-ramp (32.5 C, 2.4375 V)
 the decks run at that point read the pads' swing 1.33 % below the box and 1.60 % below the line
 at the same codes, and their ideal trackers take DAC code 28 where both blends take 27
-(``calibrate.fitted_point`` there). The worst swing lies near -40 C, where both blends sit on the
-fitted point. ``LineModel`` takes a middle point as it is, which would cost about 60 CPU s at
+(``calibrate.fitted_point`` there). The worst swing lies within 15 C of -40 C, close to the
+fitted point there. ``LineModel`` takes a middle point as it is, which would cost about 60 CPU s at
 tt.
 
 Ramp and loop rates
