@@ -194,6 +194,28 @@ change is assigned to either here. Under KLU the lane costs 20 and 30 CPU minute
 fast, against 17 and 25 before, and the model fit that is new in these runs takes about 75 CPU s
 of that (*Link model*). The fallback under Sparse 1.3 at fast took 52 CPU minutes.
 
+A shorter lead-in
+~~~~~~~~~~~~~~~~~
+
+With the far end compared from four frames after the sources start instead of five, and the
+clock run 3.5 ns past the release instead of 4.5 ns, the lane at tt (``CORNER=tt python3
+benches/lane.py``, schematic, the same cells) ran 24.8 ns instead of 25.8 ns under KLU without a
+fallback. It read 283.8 mV and 0.852 UI, no error in 256 bits, 23.9 pJ, 99.4 % MOS stress, 75 to
+76 ps of final launch and no SOA line, and the model 303.0 mV and 0.878 UI (6.8 % high and 3.1 %
+wide), against 283.6 mV, 0.859 UI, 23.9 pJ and 6.8 and 2.2 % in the clean-clone CI run of commit
+d98e9ed. The compared bits are now sent bits 13 to 268 instead of 29 to 284, and the modulation
+step falls 16 bits earlier in the sequence, so the eye is read on other bits. The run cost
+1729 CPU s, against 1550 s in that CI run, because it shared the machine with six to eight
+other simulations (its calibration alone took 184 against 158 CPU s there). The nanosecond saved
+is worth about 50 CPU s at the transient's cost in CI.
+
+Outside the transient the bench spent about 180 s calibrating (both temperature ends at 2.5 V
+and two bring-ups), 95 s on the link model's step, pad and final mux decks, 95 s on the mux4
+deck of 64 bits and 80 s on the clock path's own run, read as wall clock from the files' times on
+a full machine. That is about 450 s of the 1729, and the transient with its operating point the
+rest. The clock run took about as long as its 6 ns version in CI (84 s), so the nanosecond cut
+from it saves little.
+
 Start at tt with the safe-state cells
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
