@@ -218,7 +218,13 @@ what the pads get:
 Both come from DC decks at the corner, each at the four points of a box: both temperature ends
 (-40 and 105 C) and the corner's vcc and 5 % below (vdd falls by the same fraction). ``Model.at(temp,
 vcc)`` blends the four fits bilinearly, so a point anywhere in the box costs a few milliseconds and
-moves smoothly with temperature and supply. This is what the training bench sweeps.
+moves smoothly with temperature and supply.
+
+The training bench sweeps only the ramp from -40 C at the corner's vcc to 105 C at 5 % below,
+which is the box's diagonal. It fits those two corners alone, and ``LineModel`` blends them along
+the line in the same way, resistances as resistances, and refuses a point off it. Along the ramp
+this differs from the box only by the term in the product of the two moves (within 0.27 % of
+swing at tt, training page).
 
 The blocks bench and the lane only need the point at the corner's own vcc. There the blend gives
 the two points 5 % below a weight of exactly zero, so a run inside the box at the corner's vcc
