@@ -224,8 +224,10 @@ codes, and the link carries no noise or random jitter, so this count shows that 
 loop holds closes the far-end eye. It is not an error rate.
 
 Under signoff at tt (``signoff sim signoff/tx.toml training --corner tt``, with the project's
-venv first on the path as in CI) the bench printed the same figures and met the three rows and
-``training_frozen_gap`` there, in 818 CPU s. Sign-off has not been run at slow and fast.
+venv first on the path as in CI) the bench printed the same figures as the tt run above and met
+the three rows and ``training_frozen_gap`` there, in 373 CPU s with the passes in Verilator.
+Note that ``swing_dev_pct`` at tt, 4.99 %, now sits 0.005 points under the specification's 5 %,
+where the box gave 4.91 %. Sign-off has not been run at slow and fast.
 
 Fault
 -----
