@@ -61,8 +61,12 @@ Both blends miss the bow of the output stage over temperature. At mid-ramp (32.5
 the decks run at that point read the pads' swing 1.33 % below the box and 1.60 % below the line
 at the same codes, and their ideal trackers take DAC code 28 where both blends take 27
 (``calibrate.fitted_point`` there). The worst swing lies within 15 C of -40 C, close to the
-fitted point there. ``LineModel`` takes a middle point as it is, which would cost about 60 CPU s at
-tt.
+fitted point there. ``LineModel`` takes a middle point as it is, and ``--middle-point`` fits one
+outside sign-off. At tt that run read 4.72 % for ``swing_dev_pct`` at the same worst point and
+codes (628.3 mVppd), no error in 1 001 250 bits and the same frozen gap, and it planned a ramp
+1.5 times slower (0.163 C/us), because the termination code then moves 0.3 codes a degree in part
+of the ramp. It cost 436 CPU s against 374 without the middle point. The bench keeps the two ends,
+which stay closest to the box's figures, and the pending list keeps the middle point open.
 
 Ramp and loop rates
 ~~~~~~~~~~~~~~~~~~~

@@ -82,6 +82,7 @@ def test_data_disabled_reads_no_swing():
 def test_decks_run_at_the_ramp_ends():
     assert bench.ramp_ends(2.5) == [(-40.0, 2.5), (105.0, 2.375)]
     assert bench.ramp_ends(2.375) == [(-40.0, 2.375), (105.0, 2.25625)]
+    assert bench.ramp_ends(2.5, middle=True) == [(-40.0, 2.5), (32.5, 2.4375), (105.0, 2.375)]
 
 
 def test_windows_run_the_prbs7_on_from_one_to_the_next(small_run):
