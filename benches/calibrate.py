@@ -200,7 +200,7 @@ def fitted_point(folder, header, label, vcc, pads=True, span=None):
 def fit(folder, header_at, vcc, extra=None, workers=1, supplies=None):
     """The model over the box at this corner and the comparator figures at each point.
 
-    extra is an optional (temp, vcc) whose own point runs beside the box's, for the fit check.
+    extra is an optional (temp, vcc) whose own point runs after the box's, for the fit check.
     supplies narrows the box to some of its supplies (default: both).
     """
     box = cal.box(vcc)
@@ -208,16 +208,9 @@ def fit(folder, header_at, vcc, extra=None, workers=1, supplies=None):
         box = [(temp, supply) for temp, supply in box if supply in supplies]
         if not box:
             raise CalibrateError(f"no supply of {supplies} lies in the box at {vcc:g} V")
-    jobs = {(temp, supply): (f"fit_t{temp:g}_v{supply:g}", True) for temp, supply in box}
-    if extra is not None:
-        jobs[("check", *extra)] = ("check", True)
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {key: pool.submit(fitted_point, folder, header_at(*key[-2:]), label, key[-1], pads)
-                   for key, (label, pads) in jobs.items()}
-        done = {key: future.result() for key, future in futures.items()}
-    checked = done.pop(("check", *extra), None) if extra is not None else None
-    model = cal.Model(spice.corner()["name"], {key: parameters for key, (parameters, _) in done.items()})
-    return model, {key: comparator for key, (_, comparator) in done.items()}, checked
+    parameters, comparators = fit_points(folder, header_at, box, workers)
+    checked = fitted_point(folder, header_at(*extra), "check", extra[-1]) if extra is not None else None
+    return cal.Model(spice.corner()["name"], parameters), comparators, checked
 
 
 def fit_points(folder, header_at, places, workers=1):

@@ -103,7 +103,9 @@ def _runner(folder, simulator="icarus"):
     if simulator == "verilator":
         # Verilator's make calls python3 by name, and another interpreter than this one fails on the
         # venv's standard library. A build that had failed left objects that no longer linked.
-        os.environ["PATH"] = os.pathsep.join([str(Path(sys.executable).parent), os.environ.get("PATH", "")])
+        here = str(Path(sys.executable).parent)
+        if os.environ.get("PATH", "").split(os.pathsep)[0] != here:
+            os.environ["PATH"] = os.pathsep.join([here, os.environ.get("PATH", "")])
         shutil.rmtree(folder / "sim", ignore_errors=True)
     try:
         runner.build(sources=sources(), hdl_toplevel=TOP, build_dir=folder / "sim", timescale=("1ns", "1ps"),

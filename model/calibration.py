@@ -630,18 +630,34 @@ def point_from(corner, temp, vcc, values, term_code=None):
         straight, swapped = point.trip_codes("term")
         term_code = live_code(straight, swapped) if None not in (straight, swapped) else CODES // 2
     point.pad_swing_term_code = int(term_code)
-    legs = Legs(values["pad_drops_v"], values["pad_rsil_ohm"], values["pad_switch_ohm"])
+    legs = _legs(values)
     codes = np.full(CODES, int(term_code))
     for index, code in enumerate(int(round(code)) for code in values["pad_emphasis"]):
-        current = np.array(pads.current_a[code])
-        common = values["pad_level_common_a"][index] + values["pad_level_common_step_a"][0] * np.arange(CODES)
-        high, low = pad_levels(legs, codes, common, values["pad_level_split"][index] * current)
+        high, low, current = _pads_at(values, legs, index, codes, np.arange(CODES))
         outside = (high < legs.drops_v[0]) | (low > legs.drops_v[-1])
         point.pad_swing_outside[code] = np.flatnonzero(outside).tolist()
-        side = (legs.side_ohm_each(high, codes) + legs.side_ohm_each(low, codes)) / 2
-        point.pad_swing_mvppd[code] = (current * differential_load_ohm(side) * values["pad_swing_ratio"][index]).tolist()
+        point.pad_swing_mvppd[code] = _swing(values, legs, index, codes, high, low, current).tolist()
     point.check()
     return point
+
+
+def _legs(values):
+    return Legs(values["pad_drops_v"], values["pad_rsil_ohm"], values["pad_switch_ohm"])
+
+
+def _pads_at(values, legs, index, term_codes, mod_codes):
+    """(high pad, low pad, switched current) at the index-th fitted emphasis code, termination code
+    term_codes[k] with DAC code mod_codes[k] (one DAC code for all of them may be given)."""
+    mod_codes = np.asarray(mod_codes)
+    current = values["pad_base_a"][index] + values["pad_step_a"][0] * mod_codes
+    common = values["pad_level_common_a"][index] + values["pad_level_common_step_a"][0] * mod_codes
+    high, low = pad_levels(legs, term_codes, common, values["pad_level_split"][index] * current)
+    return high, low, current
+
+
+def _swing(values, legs, index, term_codes, high, low, current):
+    side = (legs.side_ohm_each(high, term_codes) + legs.side_ohm_each(low, term_codes)) / 2
+    return current * differential_load_ohm(side) * values["pad_swing_ratio"][index]
 
 
 def pad_figures(values, emphasis, term_code, mod_code):
@@ -653,41 +669,32 @@ def pad_figures(values, emphasis, term_code, mod_code):
     if emphasis not in fitted:
         raise CalibrationError(f"the point has no pad path at emphasis code {emphasis}")
     index = fitted.index(emphasis)
-    legs = Legs(values["pad_drops_v"], values["pad_rsil_ohm"], values["pad_switch_ohm"])
-    code = np.array([int(term_code)])
-    current = values["pad_base_a"][index] + values["pad_step_a"][0] * np.arange(CODES)
-    split = values["pad_level_split"][index]
-    common = values["pad_level_common_a"][index]
-    step = values["pad_level_common_step_a"][0]
+    legs = _legs(values)
+    codes = np.array([int(term_code)])
 
     # the side's resistance as pads_from tables it, at the table's DAC code
-    high, low = pad_levels(legs, code, common + step * TABLE_MOD_CODE, split * current[TABLE_MOD_CODE])
-    ohm = (legs.side_ohm_each(high, code)[0] + legs.side_ohm_each(low, code)[0]) / 2
+    high, low, _ = _pads_at(values, legs, index, codes, TABLE_MOD_CODE)
+    ohm = (legs.side_ohm_each(high, codes)[0] + legs.side_ohm_each(low, codes)[0]) / 2
 
     # the swing at the DAC code, with the pads' levels found again there
-    high, low = pad_levels(legs, code, common + step * mod_code, split * current[mod_code])
+    high, low, current = _pads_at(values, legs, index, codes, [int(mod_code)])
     if high[0] < legs.drops_v[0] or low[0] > legs.drops_v[-1]:
         raise CalibrationError(f"at termination code {term_code} and DAC code {mod_code} the pads sit past the "
                                "measured legs")
-    side = (legs.side_ohm_each(high, code)[0] + legs.side_ohm_each(low, code)[0]) / 2
-    swing = current[mod_code] * differential_load_ohm(side) * values["pad_swing_ratio"][index]
-    return float(swing), float(ohm)
+    return float(_swing(values, legs, index, codes, high, low, current)[0]), float(ohm)
 
 
 def pads_from(values):
     if "pad_emphasis" not in values:
         return Pads({}, {}, {})
-    legs = Legs(values["pad_drops_v"], values["pad_rsil_ohm"], values["pad_switch_ohm"])
+    legs = _legs(values)
     pads = Pads({}, {}, {})
     for index, code in enumerate(int(round(code)) for code in values["pad_emphasis"]):
-        current = values["pad_base_a"][index] + values["pad_step_a"][0] * np.arange(CODES)
-        split = values["pad_level_split"][index] * current[TABLE_MOD_CODE]
-        common = values["pad_level_common_a"][index] + values["pad_level_common_step_a"][0] * TABLE_MOD_CODE
-        high, low = pad_levels(legs, np.arange(CODES), common, split)
+        high, low, _ = _pads_at(values, legs, index, np.arange(CODES), TABLE_MOD_CODE)
         pads.ohm_high[code] = legs.side_ohm_each(high).tolist()
         pads.ohm_low[code] = legs.side_ohm_each(low).tolist()
         pads.drops_v[code] = list(zip(high.tolist(), low.tolist()))
-        pads.current_a[code] = current.tolist()
+        pads.current_a[code] = (values["pad_base_a"][index] + values["pad_step_a"][0] * np.arange(CODES)).tolist()
     return pads
 
 
