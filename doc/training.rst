@@ -212,7 +212,7 @@ page keeps this case (*Swing above the target at emphasis code 7 near -40 C*).
 
 .. image:: img/training_slow.png
 
-With the loop frozen at its bring-up codes, the model's swing drifts 3.8 to 5.3 % over the ramp,
+With the loop frozen at its bring-up codes, the model's swing drifts 3.7 to 5.3 % over the ramp,
 and the output stage's reference-load deck drifts 0.7 to 0.8 points more at the same codes and
 ends. At both ends the model sits within 0.1 % (cold) and 0.66 % (hot) of the deck. The frozen
 swing leaves the 5 % band at every corner (up to 8.6 to 9.2 %), which is what the loop is there
