@@ -223,8 +223,8 @@ termination code moves 0.3 codes a degree, so the ramp takes 891 us (6961 decisi
 against 594 us at tt and fast.
 
 The far end through the link model shows no error in any window at any corner. The windows'
-swing moves with the live codes by -5.0 to +8.3 % against the pads' swing at the link's fitted
-codes, and the link carries no noise or random jitter, so this count shows that no swing the
+swing moves with the live codes by -4.8 to +5.6 % against the pads' swing at the link's fitted
+codes (the second from the DC deck), and the link carries no noise or random jitter, so this count shows that no swing the
 loop holds closes the far-end eye. It is not an error rate.
 
 Under signoff at tt (``signoff sim signoff/tx.toml training --corner tt``, with the project's
