@@ -222,10 +222,10 @@ The ramp runs ten times slower than the loop's fastest tracking at every corner.
 termination code moves 0.3 codes a degree, so the ramp takes 891 us (6961 decision pairs)
 against 594 us at tt and fast.
 
-The far end through the link model shows no error in any window at any corner. The windows'
-swing moves with the live codes by -4.8 to +5.6 % against the pads' swing at the link's fitted
-codes (the second from the DC deck), and the link carries no noise or random jitter, so this count shows that no swing the
-loop holds closes the far-end eye. It is not an error rate.
+The far end through the link model shows no error in any window at any corner. The windows' swing
+moves with the live codes by -4.8 to +5.6 % against the pads' swing at the link's fitted codes (the
+second from the DC deck), and the link carries no noise or random jitter, so this count shows that
+no swing the loop holds closes the far-end eye. It is not an error rate.
 
 Under signoff at tt (``signoff sim signoff/tx.toml training --corner tt``, with the project's
 venv first on the path as in CI) the bench printed the same figures as the tt run above and met
