@@ -70,10 +70,21 @@ CONVERTER_NODES = ["cp", "cn", "sp1", "sn1", "sp", "sn", "cm", "vctl", "vm", "ab
 COMPARATORS = [("xcmpt", "icmt", "ic2t", "term_dec"), ("xcmps", "icms", "ic2s", "swing_dec")]
 CML_SWING = 0.31           # a divider output's low level under vcc
 CML_OHM = 1000             # about the load of a divider latch
+# With the release at 0.5 ns the lane at tt stopped 87 ps after it under KLU, on a time step too
+# small in the I clock buffer's input HBT, so the release stays at 1.5 ns. ck1 first rises 1.27 to
+# 1.54 ns after it (fast to slow).
 RESET_RELEASE = 1.5e-9
 SOURCE_FRAME = 1           # 1 GHz clock periods after the first one before the sources start
 COMPARED = 256             # far-end bits, after LATENCY_FRAMES of fill
-LATENCY_FRAMES = 5
+# The first bit sent reaches the far end 3.06 to 3.45 ns after the sources start (slow to fast),
+# so with four frames the first compared bit is sent bit 10 or later, and bits from 0 on came
+# through right in the runs with five.
+LATENCY_FRAMES = 4
+# The sources carry 31 frames, 496 bits, and the link model reads its eye on the same bits. A
+# sequence of 480 bits moved the model's eye at tt by 0.8 mV and 0.004 UI.
+SENT_FRAMES = 31
+# The clock run stops once ck1 has risen SOURCE_FRAME + 1 times with a period to spare at slow.
+CLOCK_RUN = 3.5e-9
 MUX4_BITS = 64             # bits compared at each 4:1 output in the lane's own mux4 run
 ENERGY_WINDOW = 2.0e-9
 ENERGY_SETTLE = 1.0e-9
@@ -739,7 +750,7 @@ def first_clock_edge(folder, vbn, solver=LANE_SOLVER):
     """Rising edges of the 1 GHz CMOS clock after the reset release, and the operating point, from a run of the
     clock path alone."""
     raw = folder / "clocks.raw"
-    stop = RESET_RELEASE + 4.5e-9
+    stop = RESET_RELEASE + CLOCK_RUN
     section = clock_section(vbn, solver=solver, converters=seed_or_none(folder, vbn, solver))
     log, _, _ = simulate(folder, "clocks", "lane clocks", CELLS,
                          lambda step: section + transient(stop, [".save v(ck1) v(word_clk)"], raw.name, settle_step=step))
@@ -879,7 +890,7 @@ def main():
                         f"and swing_fault {calibrated['swing_fault']}")
 
     # link model at the same codes, its best emphasis code and its far-end eye there
-    frames = LATENCY_FRAMES + COMPARED // 16 + 10
+    frames = SENT_FRAMES
     sent = prbs.prbs7(16 * frames)
     chosen = link_bench.lane_point(folder, found, sent)
     emphasis, termination, modulation = chosen["emphasis"], chosen["term_code"], chosen["mod_code"]

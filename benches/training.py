@@ -5,7 +5,9 @@ import argparse
 import json
 import math
 import os
+import resource
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -24,6 +26,8 @@ from wachtel import channel, farend, prbs, spice, training  # noqa: E402
 NAME = "training"
 EMPHASIS = 7
 THRESHOLD = 30
+# Verilator runs the RTL about three times as fast as Icarus here, and gave the same records.
+SIMULATOR = "verilator"
 TEMPS = cal.TEMPERATURES
 
 # The loop moves a live code at most once in 16 decision pairs of 128 ns.
@@ -65,6 +69,12 @@ def ramp_place(fraction, vcc):
     return TEMPS[0] + fraction * (TEMPS[1] - TEMPS[0]), vcc + fraction * (low - vcc)
 
 
+def ramp_ends(vcc, middle=False):
+    """The ramp's two ends, where the model's decks run, and with middle its middle too."""
+    fractions = (0.0, 0.5, 1.0) if middle else (0.0, 1.0)
+    return [tuple(round(value, 6) for value in ramp_place(fraction, vcc)) for fraction in fractions]
+
+
 def plan_ramp(model, vcc):
     """Codes that ideal trackers take along the ramp, and a ramp ten times slower than the loop
     can follow at the steepest part of either code."""
@@ -98,7 +108,7 @@ def model_file(model, path):
 
 
 def run_ramp(folder, model, plan, vcc):
-    """The RTL in Icarus through bring-up and the ramp, once for each comparator offset."""
+    """The RTL in Verilator through bring-up and the ramp, once for each comparator offset."""
     model_path = folder / "model.json"
     model_file(model, model_path)
     low = vcc * (1 - cal.DROOP)
@@ -110,7 +120,8 @@ def run_ramp(folder, model, plan, vcc):
     result = folder / "ramp_result.json"
     result.unlink(missing_ok=True)
     environment = {"TRAINING_PLAN": str(plan_path), "TRAINING_RESULT": str(result)}
-    outcome = logic.case_results(logic.run_cocotb(folder / "rtl", "training_run", environment), ["ramp"])
+    outcome = logic.case_results(logic.run_cocotb(folder / "rtl", "training_run", environment,
+                                                  simulator=SIMULATOR), ["ramp"])
     if not outcome["ramp"] or not result.is_file():
         raise TrainingBenchError(f"the ramp did not finish (see {folder / 'rtl' / 'training_run.log'})")
     passes = json.loads(result.read_text())["passes"]
@@ -130,10 +141,8 @@ def pad_swing(model, temp, vcc, term_code, mod_code, emphasis, data_en=1):
     """
     if not data_en:
         return 0.0, 0.0
-    point = model.at(temp, vcc, term_code=term_code)
-    swing = point.pad_swing(emphasis, mod_code)
-    scale = training.reference_scale(point.pad_ohm[emphasis][term_code], CHANNEL_OHM)
-    return swing, swing * scale
+    swing, side_ohm = model.pad_figures(temp, vcc, emphasis, term_code, mod_code)
+    return swing, swing * training.reference_scale(side_ohm, CHANNEL_OHM)
 
 
 def swing_along(model, records, codes=None):
@@ -167,15 +176,17 @@ def frozen(folder, model, codes, vcc):
 
 # bits through the link model
 
-def link_fit_point(model, corner, emphasis):
-    """The codes at which the Link is fitted (the model's trackers at the corner's own point) and the
-    pads' swing with the channel there."""
-    point = model.at(corner["temp"], corner["vcc"])
-    term, mod = point.expected_codes(emphasis, THRESHOLD)
+def link_fit_point(folder, model, corner, emphasis):
+    """The codes at which the Link is fitted, those of ideal trackers where the ramp passes the corner's
+    temperature, and the pads' swing with the channel at those codes in the output stage's DC deck at
+    the corner's own temperature and vcc, where the Link's step decks run."""
+    temp, supply = ramp_place((corner["temp"] - TEMPS[0]) / (TEMPS[1] - TEMPS[0]), corner["vcc"])
+    term, mod = model.at(temp, supply).expected_codes(emphasis, THRESHOLD)
     if term is None or mod is None:
-        raise TrainingBenchError(f"ideal trackers find no code at {corner['temp']:g} C")
-    swing, _ = pad_swing(model, corner["temp"], corner["vcc"], term, mod, emphasis)
-    return term, mod, swing
+        raise TrainingBenchError(f"ideal trackers find no code at {temp:g} C")
+    run = calibrate.pad_run(folder, calibrate.header_for(corner["temp"], corner["vcc"]), "link_fit_swing", emphasis,
+                            term, mod)
+    return term, mod, run.swing_mvppd()
 
 
 def link_windows(passes, model):
@@ -189,17 +200,23 @@ def link_windows(passes, model):
     return steps
 
 
+def window_streams(windows):
+    """(bits compared in each window, each window's bits): the PRBS7 runs on from window to window, and
+    each window carries a period past its sent bits for the lag search, which are never simulated."""
+    count = training.window_bits(TOTAL_BITS, windows, 2 * prbs.PERIOD)
+    sent_length = SETTLE_BITS + count
+    period = prbs.prbs7(prbs.PERIOD, PRBS_STATE)
+    return count, [period[np.arange(start, start + sent_length + prbs.PERIOD) % prbs.PERIOD]
+                   for start in range(0, windows * sent_length, sent_length)]
+
+
 def link_errors(link, steps, fit_swing):
     """(errors, bits): each loop step's window through the link at the swing there, compared with the
     bits sent. A window with data disabled loses every bit."""
-    count = training.window_bits(TOTAL_BITS, len(steps), 2 * prbs.PERIOD)
+    count, streams = window_streams(len(steps))
     sent_length = SETTLE_BITS + count
-    period = prbs.prbs7(prbs.PERIOD, PRBS_STATE)
     errors = compared = 0
-    for index, (emphasis, swing, data_en) in enumerate(steps):
-        start = index * sent_length
-        # the lag search needs a PRBS7 period past the window; those bits are never simulated
-        stream = period[np.arange(start, start + sent_length + prbs.PERIOD) % prbs.PERIOD]
+    for (emphasis, swing, data_en), stream in zip(steps, streams):
         if not data_en:
             errors += count
             compared += count
@@ -209,6 +226,33 @@ def link_errors(link, steps, fit_swing):
         errors += found.errors
         compared += found.bits
     return errors, compared
+
+
+def remember_windows(link, steps):
+    """Has the link work out each distinct window's far end once, since the PRBS7 repeats every 127
+    windows and the far end only scales with the swing."""
+    count, streams = window_streams(len(steps))
+    for emphasis in sorted({emphasis for emphasis, _, data_en in steps if data_en}):
+        link.remember([stream[:SETTLE_BITS + count] for (code, _, data_en), stream in zip(steps, streams)
+                       if data_en and code == emphasis], emphasis)
+
+
+def cpu_s():
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return time.process_time(), children.ru_utime + children.ru_stime
+
+
+class Stages:
+    """Each stage's CPU, this process and its children apart, printed as it ends."""
+
+    def __init__(self):
+        self.last = cpu_s()
+
+    def done(self, name):
+        now = cpu_s()
+        print(f"{name}: {now[0] - self.last[0]:.1f} CPU s here, {now[1] - self.last[1]:.1f} in runs",
+              file=sys.stderr)
+        self.last = now
 
 
 def plot(path, corner, passes, swings, held, target):
@@ -242,27 +286,36 @@ def plot(path, corner, passes, swings, held, target):
 
 
 def main():
+    global EMPHASIS, SIMULATOR
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--plot", help="the training trace's PNG (default: in the run folder)")
     parser.add_argument("--emphasis", type=int, choices=(0, 7), help="emphasis code, outside sign-off (default 7, "
                         "the register's reset value)")
+    parser.add_argument("--simulator", choices=sorted(logic.SIMULATORS), help="the RTL's simulator, outside "
+                        f"sign-off (default {SIMULATOR})")
+    parser.add_argument("--middle-point", action="store_true", default=None,
+                        help="fit the ramp's middle point too, outside sign-off")
     arguments = parser.parse_args()
+    for option in ("emphasis", "simulator", "middle_point"):
+        if getattr(arguments, option) is not None and "SIGNOFF_HEADER" in os.environ:
+            raise TrainingBenchError(f"--{option.replace('_', '-')} is for runs outside sign-off")
     if arguments.emphasis is not None:
-        if "SIGNOFF_HEADER" in os.environ:
-            raise TrainingBenchError("--emphasis is for runs outside sign-off")
-        global EMPHASIS
         EMPHASIS = arguments.emphasis
+    if arguments.simulator is not None:
+        SIMULATOR = arguments.simulator
     corner = spice.corner()
     vcc = corner["vcc"]
     folder = spice.run_folder(NAME if arguments.emphasis is None else f"{NAME}_e{EMPHASIS}")
 
-    # model over the box, from the corner's DC decks
-    model, comparators, _ = calibrate.fit(folder / "calibrate", lambda temp, supply: calibrate.header_for(temp, supply),
-                                          vcc)
+    stages = Stages()
+
+    # model along the ramp, from the DC decks at its ends
+    fitted, comparators = calibrate.fit_points(folder / "calibrate", calibrate.header_for,
+                                               ramp_ends(vcc, bool(arguments.middle_point)))
+    model = cal.LineModel(corner["name"], fitted)
     for (temp, supply), comparator in sorted(comparators.items()):
         print(f"comparator at {temp:g} C {supply:g} V: offset {comparator['term'] * 1e3:+.3f} mV", file=sys.stderr)
-    fit_cpu = calibrate.cpu_s()
-    print(f"box fit: {fit_cpu:.1f} CPU s", file=sys.stderr)
+    stages.done(f"fit at {len(fitted)} points of the ramp")
 
     plan = plan_ramp(model, vcc)
     print(f"ramp: {plan['ramp_c_per_us']:.4g} C/us and {100 * cal.DROOP / (plan['ramp_pairs'] * PAIR_NS / 1000):.4g} "
@@ -271,6 +324,7 @@ def main():
           f"termination and {plan['slopes']['mod']:.3f} DAC codes a degree)", file=sys.stderr)
 
     passes = run_ramp(folder, model, plan, vcc)
+    stages.done("ramp plan and RTL passes")
     target = cal.target_mvppd(THRESHOLD)
     swings, worst, faults = [], [], 0
     for run in passes:
@@ -301,14 +355,19 @@ def main():
           f"{from_decks[1]:.1f} mVppd ({training.drift_pct(*from_decks):+.2f} %), gap {gap:+.2f} points; the model "
           f"sits {100 * (from_model[0] / from_decks[0] - 1):+.2f} % and {100 * (from_model[1] / from_decks[1] - 1):+.2f} "
           f"% from the decks at the ends", file=sys.stderr)
+    stages.done("swing along the ramp and frozen decks")
 
     # bits through the link model at each loop step's swing
-    term, mod, fit_swing = link_fit_point(model, corner, EMPHASIS)
+    term, mod, fit_swing = link_fit_point(folder, model, corner, EMPHASIS)
     link = link_bench.fit(folder / "link", term, mod)
+    stages.done("link fit")
     steps = link_windows(passes, model)
+    remember_windows(link, steps)
     errors, bits = link_errors(link, steps, fit_swing)
+    stages.done("link windows")
     scales = [swing / fit_swing for _, swing, data_en in steps if data_en]
-    print(f"link fitted at {corner['temp']:g} C, term {term} mod {mod} ({fit_swing:.1f} mVppd with the channel): "
+    print(f"link fitted at {corner['temp']:g} C, term {term} mod {mod} ({fit_swing:.1f} mVppd with the channel "
+          f"in the DC deck): "
           f"{len(steps)} windows, swing scale {min(scales):.3f} to {max(scales):.3f}, {errors} errors in {bits} bits "
           f"(model, no noise or random jitter)", file=sys.stderr)
 

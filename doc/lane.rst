@@ -90,10 +90,16 @@ DC point. No optran is tried on the whole lane: a 5 ns one left the tail bias (t
 node, vbn) at 0.137 V against 0.596 V at slow, and a 300 ns one left the output stage in a state
 from which the transient stopped.
 
-rst_n is released at 1.5 ns. The CMOS clock ck1 starts about 1.5 ns later, and the sources start
-one ck1 period after its first rising edge. The far end is compared from five 1 GHz frames after
-the sources start, which leaves about 1.8 ns of settled line ahead of the first compared bit at
-tt.
+rst_n is released at 1.5 ns. The CMOS clock ck1 starts about 1.5 ns later (1.27 to 1.54 ns, fast
+to slow), and the sources start one ck1 period after its first rising edge. The first bit sent
+reaches the far end 3.06 to 3.45 ns after the sources start (slow to fast), so the far end is
+compared from four 1 GHz frames after the sources start. The first compared bit is then sent
+bit 10 or later, and in the runs with five frames every bit from bit 0 on came through right.
+The clock-path run that times the sources stops 3.5 ns after the release, a ck1 period after the
+second rising edge at slow. With five frames the lane ran 25.8 ns at tt, and it now runs
+24.8 ns. A release at 0.5 ns would save another nanosecond, because the clock buffers swing
+fully from the first period, but the lane at tt then stopped 87 ps after it under KLU (*Design
+failures*).
 
 Codes
 -----
@@ -102,7 +108,13 @@ The lane calibrates first, as the blocks bench does (``benches/calibrate.py``): 
 comparator and pad decks at its corner, the calibration model, and the logic's bring-up in
 Icarus with the emphasis register at 0 and at 7. It fails if bring-up at code 7 ends with a
 fault or with data disabled. At slow and fast its point is a corner of the fitted box and the
-decks run there alone. At tt the whole box is fitted, which costs about 780 CPU s.
+decks run there alone. At tt both temperature ends at the corner's vcc are fitted and blended at
+27 C, which cost 158 CPU s in the clean-clone CI run of commit d98e9ed. The decks at 27 C alone
+would cost about 75 CPU s, but their trackers take DAC code 27 at emphasis code 7 against the
+blend's 26 (``calibrate.direct`` at tt), which would move the lane's eye by a DAC step, so the
+lane keeps the blend. The calibration and the link model share no deck: the first runs DC and
+small-signal decks, the second the output stage's step decks, the pad deck and the final mux
+deck.
 
 The emphasis code comes from the link model (*Link model*), which the lane fits itself at its
 own corner, because benches share no results. ``lane_point`` in ``benches/link.py`` runs the
@@ -181,6 +193,28 @@ runs differ from the earlier ones in both the calibration cells and the safe-sta
 change is assigned to either here. Under KLU the lane costs 20 and 30 CPU minutes at slow and
 fast, against 17 and 25 before, and the model fit that is new in these runs takes about 75 CPU s
 of that (*Link model*). The fallback under Sparse 1.3 at fast took 52 CPU minutes.
+
+A shorter lead-in
+~~~~~~~~~~~~~~~~~
+
+With the far end compared from four frames after the sources start instead of five, and the
+clock run 3.5 ns past the release instead of 4.5 ns, the lane at tt (``CORNER=tt python3
+benches/lane.py``, schematic, the same cells) ran 24.8 ns instead of 25.8 ns under KLU without a
+fallback. It read 283.8 mV and 0.852 UI, no error in 256 bits, 23.9 pJ, 99.4 % MOS stress, 75 to
+76 ps of final launch and no SOA line, and the model 303.0 mV and 0.878 UI (6.8 % high and 3.1 %
+wide), against 283.6 mV, 0.859 UI, 23.9 pJ and 6.8 and 2.2 % in the clean-clone CI run of commit
+d98e9ed. The compared bits are now sent bits 13 to 268 instead of 29 to 284, and the modulation
+step falls 16 bits earlier in the sequence, so the eye is read on other bits. The run cost
+1729 CPU s, against 1550 s in that CI run, because it shared the machine with six to eight
+other simulations (its calibration alone took 184 against 158 CPU s there). The nanosecond saved
+is worth about 50 CPU s at the transient's cost in CI.
+
+Outside the transient the bench spent about 180 s calibrating (both temperature ends at 2.5 V
+and two bring-ups), 95 s on the link model's step, pad and final mux decks, 95 s on the mux4
+deck of 64 bits and 80 s on the clock path's own run, read as wall clock from the files' times on
+a full machine. That is about 450 s of the 1729, and the transient with its operating point the
+rest. The clock run took about as long as its 6 ns version in CI (84 s), so the nanosecond cut
+from it saves little.
 
 Start at tt with the safe-state cells
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -512,11 +512,12 @@ class Model:
             return {(t0, v0): 1 - x, (t1, v0): x}
         return {(t0, v0): (1 - x) * (1 - y), (t0, v1): (1 - x) * y, (t1, v0): x * (1 - y), (t1, v1): x * y}
 
-    def parameters(self, temp, vcc):
+    def parameters(self, temp, vcc, names=None):
+        """The blended parameters at (temp, vcc), all of them or those in names."""
         weights = self.weights(temp, vcc)
         first = next(iter(self.points.values())).values
         blended = {}
-        for name in first:
+        for name in first if names is None else names:
             if name.endswith("_legs"):
                 # leg conductances blend as leg resistances
                 blended[name] = 1 / sum(weight * (1 / self.points[key].values[name]) for key, weight in weights.items())
@@ -531,6 +532,10 @@ class Model:
 
     def pads(self, temp, vcc):
         return pads_from(self.parameters(temp, vcc))
+
+    def pad_figures(self, temp, vcc, emphasis, term_code, mod_code):
+        """pad_figures at (temp, vcc)."""
+        return pad_figures(self.parameters(temp, vcc), emphasis, term_code, mod_code)
 
     def gaps(self, emphasis_codes=(0, 7)):
         """At every fitted point: the expected live codes and the replica-to-pad gap there."""
@@ -547,6 +552,55 @@ class Model:
                 rows.append(dict(temp=temp, vcc=vcc, emphasis=emphasis, term_code=term, mod_code=modulation,
                                  term_gap_high_pct=high, term_gap_low_pct=low, swing_gap_pct=swing))
         return rows
+
+
+class LineModel(Model):
+    """Fitted parameters at points along one straight line through temperature and vcc, blended
+    linearly between neighbouring points, as resistances where Model blends resistances. A point
+    off the line is refused.
+
+    The training ramp is such a line, from one corner of the box to the opposite one. Along it the
+    box's blend differs from this one only by the term in the product of the two moves (training
+    page).
+    """
+
+    def __init__(self, corner, points):
+        """points: {(temp, vcc): Parameters} at two or more distinct temperatures, all on one line."""
+        places = sorted(points)
+        temps = [temp for temp, _ in places]
+        if len(places) < 2 or len(set(temps)) != len(temps):
+            raise CalibrationError(f"a line needs two or more points at distinct temperatures, got {places}")
+        self.corner = corner
+        self.places = places
+        self.temps = [temps[0], temps[-1]]
+        self.supplies = sorted({vcc for _, vcc in places})
+        self.points = points
+        keys = [set(parameters.values) for parameters in points.values()]
+        if any(key != keys[0] for key in keys):
+            raise CalibrationError("the fitted points hold different parameters")
+        for temp, vcc in places[1:-1]:
+            self._fraction(temp, vcc)
+
+    def _fraction(self, temp, vcc):
+        (t0, v0), (t1, v1) = self.places[0], self.places[-1]
+        x = (temp - t0) / (t1 - t0)
+        off = (vcc - (v0 + x * (v1 - v0))) / (abs(v1 - v0) if v1 != v0 else v0)
+        if not (-BOX_SLACK <= x <= 1 + BOX_SLACK and abs(off) <= BOX_SLACK):
+            raise CalibrationError(f"{temp} C and {vcc} V lie off the fitted line from {t0} C, {v0} V to "
+                                   f"{t1} C, {v1} V")
+        return min(max(x, 0.0), 1.0)
+
+    def weights(self, temp, vcc):
+        self._fraction(temp, vcc)
+        for start, end in zip(self.places, self.places[1:]):
+            if temp <= end[0] or end == self.places[-1]:
+                share = min(max((temp - start[0]) / (end[0] - start[0]), 0.0), 1.0)
+                return {start: 1 - share, end: share}
+
+
+def model_from(corner, points):
+    """The box Model for four points, else a LineModel through the points given."""
+    return Model(corner, points) if len(points) == 4 else LineModel(corner, points)
 
 
 def point_from(corner, temp, vcc, values, term_code=None):
@@ -576,34 +630,71 @@ def point_from(corner, temp, vcc, values, term_code=None):
         straight, swapped = point.trip_codes("term")
         term_code = live_code(straight, swapped) if None not in (straight, swapped) else CODES // 2
     point.pad_swing_term_code = int(term_code)
-    legs = Legs(values["pad_drops_v"], values["pad_rsil_ohm"], values["pad_switch_ohm"])
+    legs = _legs(values)
     codes = np.full(CODES, int(term_code))
     for index, code in enumerate(int(round(code)) for code in values["pad_emphasis"]):
-        current = np.array(pads.current_a[code])
-        common = values["pad_level_common_a"][index] + values["pad_level_common_step_a"][0] * np.arange(CODES)
-        high, low = pad_levels(legs, codes, common, values["pad_level_split"][index] * current)
+        high, low, current = _pads_at(values, legs, index, codes, np.arange(CODES))
         outside = (high < legs.drops_v[0]) | (low > legs.drops_v[-1])
         point.pad_swing_outside[code] = np.flatnonzero(outside).tolist()
-        side = (legs.side_ohm_each(high, codes) + legs.side_ohm_each(low, codes)) / 2
-        point.pad_swing_mvppd[code] = (current * differential_load_ohm(side) * values["pad_swing_ratio"][index]).tolist()
+        point.pad_swing_mvppd[code] = _swing(values, legs, index, codes, high, low, current).tolist()
     point.check()
     return point
+
+
+def _legs(values):
+    return Legs(values["pad_drops_v"], values["pad_rsil_ohm"], values["pad_switch_ohm"])
+
+
+def _pads_at(values, legs, index, term_codes, mod_codes):
+    """(high pad, low pad, switched current) at the index-th fitted emphasis code, termination code
+    term_codes[k] with DAC code mod_codes[k] (one DAC code for all of them may be given)."""
+    mod_codes = np.asarray(mod_codes)
+    current = values["pad_base_a"][index] + values["pad_step_a"][0] * mod_codes
+    common = values["pad_level_common_a"][index] + values["pad_level_common_step_a"][0] * mod_codes
+    high, low = pad_levels(legs, term_codes, common, values["pad_level_split"][index] * current)
+    return high, low, current
+
+
+def _swing(values, legs, index, term_codes, high, low, current):
+    side = (legs.side_ohm_each(high, term_codes) + legs.side_ohm_each(low, term_codes)) / 2
+    return current * differential_load_ohm(side) * values["pad_swing_ratio"][index]
+
+
+def pad_figures(values, emphasis, term_code, mod_code):
+    """(the pads' swing in mVppd, a pad side's small-signal ohms) at one emphasis, termination and DAC
+    code: what point_from's pad_swing_mvppd and pad_ohm hold there, worked out for that code alone."""
+    if "pad_emphasis" not in values:
+        raise CalibrationError("the point has no pad path")
+    fitted = [int(round(code)) for code in values["pad_emphasis"]]
+    if emphasis not in fitted:
+        raise CalibrationError(f"the point has no pad path at emphasis code {emphasis}")
+    index = fitted.index(emphasis)
+    legs = _legs(values)
+    codes = np.array([int(term_code)])
+
+    # the side's resistance as pads_from tables it, at the table's DAC code
+    high, low, _ = _pads_at(values, legs, index, codes, TABLE_MOD_CODE)
+    ohm = (legs.side_ohm_each(high, codes)[0] + legs.side_ohm_each(low, codes)[0]) / 2
+
+    # the swing at the DAC code, with the pads' levels found again there
+    high, low, current = _pads_at(values, legs, index, codes, [int(mod_code)])
+    if high[0] < legs.drops_v[0] or low[0] > legs.drops_v[-1]:
+        raise CalibrationError(f"at termination code {term_code} and DAC code {mod_code} the pads sit past the "
+                               "measured legs")
+    return float(_swing(values, legs, index, codes, high, low, current)[0]), float(ohm)
 
 
 def pads_from(values):
     if "pad_emphasis" not in values:
         return Pads({}, {}, {})
-    legs = Legs(values["pad_drops_v"], values["pad_rsil_ohm"], values["pad_switch_ohm"])
+    legs = _legs(values)
     pads = Pads({}, {}, {})
     for index, code in enumerate(int(round(code)) for code in values["pad_emphasis"]):
-        current = values["pad_base_a"][index] + values["pad_step_a"][0] * np.arange(CODES)
-        split = values["pad_level_split"][index] * current[TABLE_MOD_CODE]
-        common = values["pad_level_common_a"][index] + values["pad_level_common_step_a"][0] * TABLE_MOD_CODE
-        high, low = pad_levels(legs, np.arange(CODES), common, split)
+        high, low, _ = _pads_at(values, legs, index, np.arange(CODES), TABLE_MOD_CODE)
         pads.ohm_high[code] = legs.side_ohm_each(high).tolist()
         pads.ohm_low[code] = legs.side_ohm_each(low).tolist()
         pads.drops_v[code] = list(zip(high.tolist(), low.tolist()))
-        pads.current_a[code] = current.tolist()
+        pads.current_a[code] = (values["pad_base_a"][index] + values["pad_step_a"][0] * np.arange(CODES)).tolist()
     return pads
 
 

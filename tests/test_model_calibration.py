@@ -258,6 +258,10 @@ def test_a_pad_past_the_measured_drops_fails():
         point.pad_swing(0, 32)
     with pytest.raises(cal.CalibrationError):
         point.pad_swing(3, 32)
+    assert cal.pad_figures(values, 0, 26, 32)[0] == pytest.approx(
+        cal.point_from("test", 27, 2.5, values, term_code=26).pad_swing(0, 32), rel=1e-6)
+    with pytest.raises(cal.CalibrationError):
+        cal.pad_figures(values, 0, 0, 32)
 
 
 def test_gaps_are_printed_at_every_fitted_point():
@@ -350,3 +354,85 @@ def test_common_current_follows_the_dac_code():
     assert found["pad_level_common_step_a"][0] == pytest.approx(0.05 / side / 32, rel=1e-6)
     # emphasis code 7 sits 75 mV lower than the e0 line says at DAC code 32
     assert found["pad_level_common_a"][1] - found["pad_level_common_a"][0] == pytest.approx(0.075 / side, rel=1e-6)
+
+
+# a line through the box
+
+def ramp_points(scale_cold=1.0, scale_hot=1.45):
+    return {(-40.0, 2.5): parameters(2.5, scale_cold), (105.0, 2.375): parameters(2.375, scale_hot)}
+
+
+def test_a_line_reproduces_its_ends_and_blends_resistances_between_them():
+    line = cal.LineModel("test", ramp_points())
+    assert line.at(-40, 2.5).replica_ohm == pytest.approx(4 * side_ohm(LEG_OHM), rel=1e-9)
+    assert line.at(105, 2.375).replica_ohm == pytest.approx(4 * side_ohm(LEG_OHM * 1.45), rel=1e-9)
+    # a quarter of the way: 81 ohm and 1.45 times that blend to 1.1125 times as resistances
+    assert line.at(-3.75, 2.46875).replica_ohm[0] == pytest.approx(4 * 81.0 * 1.1125, rel=1e-9)
+
+
+def test_a_line_differs_from_the_box_on_its_diagonal_only_where_the_box_twists():
+    # The threshold DAC is the same at all four points, so it has no twist. The legs are 1.1 times
+    # longer at 2.375 V at both ends, and resistances that scale together do not add, so they twist.
+    box = cal.Model("test", {(temp, vcc): parameters(vcc, (1.0 if temp < 0 else 1.45) * (1.1 if vcc < 2.5 else 1.0))
+                             for temp, vcc in cal.box(2.5)})
+    line = cal.LineModel("test", {key: box.points[key] for key in ((-40.0, 2.5), (105.0, 2.375))})
+    assert line.at(32.5, 2.4375).threshold_current_a == pytest.approx(box.at(32.5, 2.4375).threshold_current_a,
+                                                                       rel=1e-9)
+    assert line.at(32.5, 2.4375).replica_ohm != pytest.approx(box.at(32.5, 2.4375).replica_ohm, rel=1e-3)
+
+
+def test_a_point_off_the_line_fails():
+    line = cal.LineModel("test", ramp_points())
+    for temp, vcc in ((32.5, 2.5), (32.5, 2.375), (-41, 2.5), (106, 2.375)):
+        with pytest.raises(cal.CalibrationError):
+            line.at(temp, vcc)
+
+
+def test_a_line_with_a_middle_point_blends_between_neighbours():
+    points = {**ramp_points(), (32.5, 2.4375): parameters(2.4375, 2.0)}
+    line = cal.LineModel("test", points)
+    assert line.at(32.5, 2.4375).replica_ohm[0] == pytest.approx(4 * 81.0 * 2.0, rel=1e-9)
+    assert line.at(-3.75, 2.46875).replica_ohm[0] == pytest.approx(4 * 81.0 * 1.5, rel=1e-9)
+    assert line.at(68.75, 2.40625).replica_ohm[0] == pytest.approx(4 * 81.0 * 1.725, rel=1e-9)
+    with pytest.raises(cal.CalibrationError):
+        cal.LineModel("test", {**ramp_points(), (32.5, 2.5): parameters(2.5)})
+
+
+def test_a_line_needs_two_temperatures_and_one_set_of_parameters():
+    with pytest.raises(cal.CalibrationError):
+        cal.LineModel("test", {(-40.0, 2.5): parameters(2.5)})
+    with pytest.raises(cal.CalibrationError):
+        cal.LineModel("test", {(-40.0, 2.5): parameters(2.5), (-40.0, 2.375): parameters(2.375)})
+    points = ramp_points()
+    points[(105.0, 2.375)] = cal.Parameters.fit(replica(1.45), {"term": 0.0, "swing": 0.0})
+    with pytest.raises(cal.CalibrationError):
+        cal.LineModel("test", points)
+
+
+def test_a_model_file_gives_a_box_for_four_points_and_a_line_otherwise():
+    assert type(cal.model_from("test", model().points)) is cal.Model
+    assert type(cal.model_from("test", ramp_points())) is cal.LineModel
+
+
+def test_a_blend_of_some_parameters_equals_the_whole_blend():
+    line = cal.LineModel("test", ramp_points())
+    names = ["replica_ohm_legs", "rref_ohm"]
+    some = line.parameters(10.0, 2.5 - 50 / 145 * 0.125, names)
+    whole = line.parameters(10.0, 2.5 - 50 / 145 * 0.125)
+    assert sorted(some) == names
+    assert np.array_equal(some["replica_ohm_legs"], whole["replica_ohm_legs"])
+
+
+def test_pad_figures_at_one_code_equal_the_point_tables():
+    fitted = model()
+    for temp, vcc, term, mod in ((-40, 2.5, 26, 24), (32.5, 2.4375, 40, 31), (105, 2.375, 60, 40)):
+        point = fitted.at(temp, vcc, term_code=term)
+        for emphasis in (0, 7):
+            swing, ohm = fitted.pad_figures(temp, vcc, emphasis, term, mod)
+            assert swing == pytest.approx(point.pad_swing_mvppd[emphasis][mod], rel=1e-6)
+            assert ohm == pytest.approx(point.pad_ohm[emphasis][term], rel=1e-6)
+    assert fitted.pad_figures(-40, 2.5, 7, 26, 40)[0] > fitted.pad_figures(-40, 2.5, 7, 26, 24)[0]
+    with pytest.raises(cal.CalibrationError):
+        fitted.pad_figures(-40, 2.5, 3, 26, 24)
+    with pytest.raises(cal.CalibrationError):
+        cal.pad_figures(cal.Parameters.fit(replica(), {"term": 0.0, "swing": 0.0}).values, 7, 26, 24)
