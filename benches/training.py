@@ -69,10 +69,9 @@ def ramp_place(fraction, vcc):
     return TEMPS[0] + fraction * (TEMPS[1] - TEMPS[0]), vcc + fraction * (low - vcc)
 
 
-def ramp_ends(vcc, middle=False):
-    """The ramp's two ends, where the model's decks run, and with middle its middle too."""
-    fractions = (0.0, 0.5, 1.0) if middle else (0.0, 1.0)
-    return [tuple(round(value, 6) for value in ramp_place(fraction, vcc)) for fraction in fractions]
+def ramp_points(vcc):
+    """Where the model's decks run: the ramp's two ends and its middle."""
+    return [tuple(round(value, 6) for value in ramp_place(fraction, vcc)) for fraction in (0.0, 0.5, 1.0)]
 
 
 def plan_ramp(model, vcc):
@@ -293,10 +292,8 @@ def main():
                         "the register's reset value)")
     parser.add_argument("--simulator", choices=sorted(logic.SIMULATORS), help="the RTL's simulator, outside "
                         f"sign-off (default {SIMULATOR})")
-    parser.add_argument("--middle-point", action="store_true", default=None,
-                        help="fit the ramp's middle point too, outside sign-off")
     arguments = parser.parse_args()
-    for option in ("emphasis", "simulator", "middle_point"):
+    for option in ("emphasis", "simulator"):
         if getattr(arguments, option) is not None and "SIGNOFF_HEADER" in os.environ:
             raise TrainingBenchError(f"--{option.replace('_', '-')} is for runs outside sign-off")
     if arguments.emphasis is not None:
@@ -309,9 +306,8 @@ def main():
 
     stages = Stages()
 
-    # model along the ramp, from the DC decks at its ends
-    fitted, comparators = calibrate.fit_points(folder / "calibrate", calibrate.header_for,
-                                               ramp_ends(vcc, bool(arguments.middle_point)))
+    # model along the ramp, from the DC decks at its ends and middle
+    fitted, comparators = calibrate.fit_points(folder / "calibrate", calibrate.header_for, ramp_points(vcc))
     model = cal.LineModel(corner["name"], fitted)
     for (temp, supply), comparator in sorted(comparators.items()):
         print(f"comparator at {temp:g} C {supply:g} V: offset {comparator['term'] * 1e3:+.3f} mV", file=sys.stderr)

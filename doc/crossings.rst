@@ -301,6 +301,41 @@ With emphasis code 7 at termination code 6, slow_fast_passives also gave 672 fF 
 behind the inductor, far from every other case. No row reads that code, and the point has not
 been looked into.
 
+Lane
+----
+
+The lane ran once at each crossing at commit bd872e3, before the swing replica got its long
+emphasis units (``CORNER=NAME python3 benches/lane.py``, schematic, outside sign-off). Each run
+calibrates on its own decks at the crossing, fits the link model there and runs the whole slice
+at the codes that the logic finds, with 256 bits compared at the far end.
+
+=======================  ================  ================  ===============  ===============
+Figure                   slow_cold         fast_hot_low      slow_fast_pass.  fast_slow_pass.
+=======================  ================  ================  ===============  ===============
+codes (term, DAC, emph)  28, 24, 7         33, 32, 7         43, 29, 7        17, 25, 7
+model eye, width in UI   308.8 mV, 0.843   278.4 mV, 0.897   270.2 mV, 0.902  326.5 mV, 0.838
+errors in 256 bits       no start          no start          0                0
+lane eye, width in UI                                        248.2 mV, 0.880  288.3 mV, 0.834
+model agreement (%)                                          8.9, 2.4         13.2, 0.4
+energy (pJ/bit)                                              22.2             25.7
+MOS stress (%)                                               94.2             104.5
+SOA lines                                                    0                0
+CPU s                                                        1325             2092
+=======================  ================  ================  ===============  ===============
+
+The two passives crossings carry every bit with the model within 20 % of the lane. At
+fast_slow_passives the worst MOS pair is the ``cmos_mux2`` latch pass gate that the fast corner
+shows too (1.380 V drain to gate, ``cmos-overshoot`` in the pending list).
+
+At slow_cold and fast_hot_low the lane never started. At slow_cold neither solver found the
+whole lane's operating point, and with node sets from the tt point the predriver's bias node
+stood at 0.6029 V at t = 0 against 0.5953 V in the bias cell alone, which the bench refuses
+(more than 5 mV apart). This is the same start as the boundary bench's at slow_cold. At
+fast_hot_low the predriver's bias node was off its point at t = 0 as well, and the run from the
+tt node sets stopped on a time step too small under KLU and under Sparse 1.3. The calibration and
+the link model ran at both, so the codes above are what the logic finds there. Neither case is
+mended.
+
 Open points
 -----------
 

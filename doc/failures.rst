@@ -1226,7 +1226,7 @@ Training bench over its CPU aim (open)
    about 400 s (four points, the replica tables 45 to 100 s each, longest at -40 C), the three
    RTL passes in Icarus 150 to 240 s, the 903 link windows about 225 s (0.25 s each, most of it
    the emphasis slices' time steps in Python) and the link's fit about 75 s. The model is now
-   fitted at the ramp's two ends only (*Model along the ramp*, training page), the passes run in
+   fitted at the ramp's two ends and its middle (*Model along the ramp*, training page), the passes run in
    Verilator, each distinct window's far end is worked out once with the slices of all windows
    slewed together, and the pads' swing is read at the live codes alone. See the training page
    for what is left.

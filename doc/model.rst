@@ -221,10 +221,11 @@ vcc)`` blends the four fits bilinearly, so a point anywhere in the box costs a f
 moves smoothly with temperature and supply.
 
 The training bench sweeps only the ramp from -40 C at the corner's vcc to 105 C at 5 % below,
-which is the box's diagonal. It fits those two corners alone, and ``LineModel`` blends them along
-the line in the same way, resistances as resistances, and refuses a point off it. Along the ramp
-this differs from the box only by the term in the product of the two moves (within 0.27 % of
-swing at tt, training page).
+which is the box's diagonal. It fits those two corners and the line's middle, and ``LineModel``
+blends between neighbours along the line in the same way, resistances as resistances, and refuses
+a point off it. Two ends alone would differ from the box only by the term in the product of the
+two moves (within 0.27 % of swing at tt), but both miss the output stage's bow over temperature,
+1.3 to 1.6 % of swing at mid-ramp, which the middle point takes out (training page).
 
 The blocks bench and the lane only need the point at the corner's own vcc. There the blend gives
 the two points 5 % below a weight of exactly zero, so a run inside the box at the corner's vcc

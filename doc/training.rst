@@ -41,12 +41,13 @@ Model along the ramp
 ~~~~~~~~~~~~~~~~~~~~
 
 The ramp is a straight line from one corner of the fitted box (-40 C, the corner's vcc) to the
-opposite one (105 C, 5 % below), so the bench fits its decks at those two points alone and
-blends between them along the line (``model.calibration.LineModel``). The box's bilinear blend
-differs from that along its diagonal only by the term in the product of the two moves, which the
-two points that the line leaves out carried. We compared both on the tt decks, the box from the
-bench's run before this change and the line from the run after it (both ``CORNER=tt python3
-benches/training.py``, model from the schematic's DC decks):
+opposite one (105 C, 5 % below), so the bench fits its decks at three points of that line, its
+two ends and its middle, and blends between neighbours along it (``model.calibration.LineModel``).
+The box that the bench fitted before took four points, and its bilinear blend along the diagonal
+differs from a line through the two ends only by the term in the product of the two moves. We
+compared the line through the two ends with the box on the tt decks (both ``CORNER=tt python3
+benches/training.py``, model from the schematic's DC decks, on the swing replica before its long
+emphasis units):
 
 ========================================  ============================================
 Along the ramp at tt                      Line against box
@@ -58,15 +59,14 @@ ramp's ends                               the same fitted points
 ========================================  ============================================
 
 Both blends miss the bow of the output stage over temperature. At mid-ramp (32.5 C, 2.4375 V)
-the decks run at that point read the pads' swing 1.33 % below the box and 1.60 % below the line
-at the same codes, and their ideal trackers take DAC code 28 where both blends take 27
-(``calibrate.fitted_point`` there). The worst swing lies within 15 C of -40 C, close to the
-fitted point there. ``LineModel`` takes a middle point as it is, and ``--middle-point`` fits one
-outside sign-off. At tt that run read 4.72 % for ``swing_dev_pct`` at the same worst point and
-codes (628.3 mVppd), no error in 1 001 250 bits and the same frozen gap, and it planned a ramp
-1.5 times slower (0.163 C/us), because the termination code then moves 0.3 codes a degree in part
-of the ramp. It cost 436 CPU s against 374 without the middle point. The bench keeps the two ends,
-which stay closest to the box's figures, and the pending list keeps the middle point open.
+the decks read the pads' swing 1.33 % below the box and 1.60 % below the two-point line at the
+same codes, and their ideal trackers took DAC code 28 where both blends took 27
+(``calibrate.fitted_point`` there). The middle point takes that error out, so the bench fits it
+too. It costs about 30 CPU s of decks, and because the termination code then moves 0.3 codes a
+degree in part of the ramp, the plan runs the ramp 1.5 times slower at tt and fast, which adds
+windows. With the present cells the two-point line read 3.22, 3.89 and 3.27 % for
+``swing_dev_pct`` at tt, slow and fast, and the three points read 2.95, 3.81 and 3.73 % (same
+commands, runs side by side).
 
 Ramp and loop rates
 ~~~~~~~~~~~~~~~~~~~
@@ -141,111 +141,103 @@ temperature for the three passes and with the loop frozen. A run by hand writes 
 Results
 -------
 
-Model, fitted at each corner from the schematic's DC decks at the ramp's ends, with the link
-model fitted from the schematic's step and final mux decks (``CORNER=<corner> python3
-benches/training.py``, outside sign-off, with the traces copied to ``doc/img``). Swings are into
-the 100 ohm reference load, and the worst is taken over the three passes.
+Model, fitted at each corner from the schematic's DC decks at the ramp's ends and middle, with
+the link model fitted from the schematic's step and final mux decks (``CORNER=<corner> python3
+benches/training.py``, outside sign-off, on the merge of the swing replica's long emphasis units
+with the bench along the ramp, with the traces copied to ``doc/img``). Swings are into the 100
+ohm reference load, and the worst is taken over the three passes.
 
 ==============================  ======================  ======================  ======================
 Figure                          tt                      slow                    fast
 ==============================  ======================  ======================  ======================
-bring-up codes (term, DAC)      17, 24                  28, 24                  8, 24
-``swing_dev_pct``               4.99                    6.17                    4.29
-worst swing (mVppd)             630.0 at -28.1 C,       637.0 at -39.5 C,       625.8 at -25.4 C,
-                                term 19, DAC 25         term 28, DAC 25         term 10, DAC 25
-worst, deck's offset alone (%)  4.48 at -38.6 C         5.70 at -33.8 C         3.89 at -36.9 C
-swing range (mVppd)             590.3 to 630.0          596.8 to 637.0          591.5 to 625.8
-end codes (term, DAC)           44 to 45, 31            59 to 60, 32            31 to 32, 30 to 31
-frozen drift, model (%)         +3.74                   +3.67                   +5.33
-frozen drift, decks (%)         +4.51                   +4.45                   +6.14
-``frozen_gap_pct``              0.77                    0.78                    0.81
-``frozen_swing_dev_pct``        8.60                    8.57                    9.19
-``errors``, ``bits``            0 in 1 000 524          0 in 1 000 824          0 in 1 000 524
-link's codes (term, DAC)        30, 27                  59, 32                  8, 24
-windows, swing scale            903, 0.980 to 1.046     1338, 0.988 to 1.056    903, 0.952 to 1.008
-``ramp_c_per_us``               0.244                   0.163                   0.244
-``tracking_c_per_us``           2.44                    1.63                    2.44
+bring-up codes (term, DAC)      17, 23                  28, 23                  8, 23
+``swing_dev_pct``               2.95                    3.81                    3.73
+worst swing (mVppd)             617.7 at -28.1 C,       622.8 at -34.9 C,       622.4 at -37.9 C,
+                                term 19, DAC 24         term 29, DAC 24         term 8, DAC 24
+worst, deck's offset alone (%)  2.64 at -38.7 C         3.25 at -29.2 C         2.97 at -30.4 C
+swing range (mVppd)             585.8 to 617.7          589.5 to 622.8          588.4 to 622.4
+end codes (term, DAC)           44 to 45, 30 to 31      59 to 60, 31            31 to 32, 30 to 31
+frozen drift, model (%)         +3.73                   +3.65                   +5.31
+frozen drift, decks (%)         +4.50                   +4.46                   +6.12
+``frozen_gap_pct``              0.77                    0.81                    0.81
+``frozen_swing_dev_pct``        6.39                    6.39                    7.21
+``errors``, ``bits``            0 in 1 001 250          0 in 1 001 250          0 in 1 000 524
+link's codes (term, DAC)        30, 27                  59, 31                  8, 23
+windows, swing scale            1335, 0.973 to 1.026    1335, 0.991 to 1.048    903, 0.964 to 1.013
+``ramp_c_per_us``               0.163                   0.163                   0.244
+``tracking_c_per_us``           1.63                    1.63                    2.44
 ``loop_faults``                 0                       0                       0
+``cpu_s``                       364                     399                     389
 ==============================  ======================  ======================  ======================
 
-Against the bench before the model went along the ramp, the passes to Verilator and the link's
-swing to its DC deck, the figures moved little. At tt the same commit read 4.91 % for
-``swing_dev_pct`` (629.5 mVppd at the same point and codes), 0 errors in the same 1 000 524
-bits, 0.77 points of frozen gap and 8.42 % with the loop frozen (``CORNER=tt python3
-benches/training.py``). The clean-clone CI run of commit d98e9ed read 6.30 and 4.21 % at slow and
-fast, and frozen gaps of 0.78 and 0.81 points. At slow the worst point moved from -25.9 C to the
-cold end, where the line and the box share the fitted point.
-
-Cost
-~~~~
-
-Each stage's CPU time is printed as it ends. These runs shared the machine with five to seven
-other simulations, which slows each of them too.
-
-============================================  ========  ========  ========
-CPU s                                         tt        slow      fast
-============================================  ========  ========  ========
-decks at the ramp's two ends                  184       188       186
-ramp plan and the three RTL passes, build     43        50        51
-swing along the ramp, frozen decks            19        24        22
-link fit and the DC deck at its codes         99        134       135
-link windows                                  28        39        31
-whole bench (``cpu_s``)                       374       438       427
-============================================  ========  ========  ========
-
-Before this change the bench took 961 CPU s at tt on the same machine (box fit 411 s at four
-points, the three passes in Icarus 213 s, the swing along the ramp 20 s, the frozen decks 13 s,
-the link's fit 74 s and its windows 229 s), and
-861, 1029 and 806 CPU s at tt, slow and fast in the clean-clone CI run of commit d98e9ed. The aim
-of about 300 CPU s a corner is not met yet. What is left is mostly ngspice: the replica decks at
--40 C (about 75 s of the fit) and the link's step decks, which cost more at slow and fast.
-
-The swing row holds at tt and fast and is missed at slow, by 1.17 points. In every pass the worst
-point lies cold, between -40 and -25 C, where the pads swing above the target. The loop trims the
-replicas, and at emphasis code 7 and -40 C the low pad's termination reads well above the
-replica's chord (calibration page), so the pads get about 4 to 6 % more than the replicas say
-even at the ideal codes. As the slice warms the gap closes, and at 105 C the swing ends within 1.6 % of
-the target. The passes with +13.1 and -13.1 mV on both comparators give the same codes as
-each other, because the logic averages the swapped decisions. They leave the DAC code one above
-the offset-free pass for part of the cold end, which adds about 0.4 points there. The failures
-page keeps this case (*Swing above the target at emphasis code 7 near -40 C*).
+The swing row holds at every corner, with the least room at slow (3.81 %). In every pass the
+worst point still lies cold, between -40 and -28 C, where the pads swing above the target. There
+the driver's current at emphasis code 7 rises more over its code 0 current than at tt 27 C,
+because an on slice's emphasis tail under the low emitter loses drain voltage, and the low pad's
+termination reads above the replica's chord (calibration page). The replica's emphasis units now
+grow when cold as well, which takes most of that gap out (failures page, *Swing above the target
+at emphasis code 7 near -40 C*). The lowest swing along the ramps is 585.8 to 589.5 mVppd, 1.8 to
+2.4 % under the target. The passes with +13.1 and -13.1 mV on both comparators give the same
+codes at tt and slow, because the logic averages the swapped decisions. At fast they part in the
+cold half of the ramp (3.73 and 3.04 %), and each leaves the DAC code one above the offset-free
+pass for part of the cold end.
 
 .. image:: img/training_slow.png
 
 With the loop frozen at its bring-up codes, the model's swing drifts 3.7 to 5.3 % over the ramp,
-and the output stage's reference-load deck drifts 0.7 to 0.8 points more at the same codes and
-ends. At both ends the model sits within 0.1 % (cold) and 0.66 % (hot) of the deck. The frozen
-swing leaves the 5 % band at every corner (up to 8.6 to 9.2 %), which is what the loop is there
-for.
+and the output stage's reference-load deck drifts 0.77 to 0.81 points more at the same codes and
+ends. At both ends the model sits within 0.12 % (cold) and 0.66 % (hot) of the deck. The frozen
+swing leaves the 5 % band at every corner (6.4 to 7.2 %), which is what the loop is there for.
 
-The ramp runs ten times slower than the loop's fastest tracking at every corner. At slow the
-termination code moves 0.3 codes a degree, so the ramp takes 891 us (6961 decision pairs)
-against 594 us at tt and fast.
+The ramp runs ten times slower than the loop's fastest tracking at every corner. At tt and slow
+the termination code moves 0.3 codes a degree in part of the ramp, so the ramp takes 891 us
+(6961 decision pairs) against 594 us at fast.
 
 The far end through the link model shows no error in any window at any corner. The windows' swing
-moves with the live codes by -4.8 to +5.6 % against the pads' swing at the link's fitted codes (the
-second from the DC deck), and the link carries no noise or random jitter, so this count shows that
-no swing the loop holds closes the far-end eye. It is not an error rate.
+moves with the live codes by -3.6 to +4.8 % against the pads' swing at the link's fitted codes
+(the second from the DC deck), and the link carries no noise or random jitter, so this count
+shows that no swing the loop holds closes the far-end eye. It is not an error rate.
 
-Under signoff at tt (``signoff sim signoff/tx.toml training --corner tt``, with the project's
-venv first on the path as in CI) the bench printed the same figures as the tt run above and met
-the three rows and ``training_frozen_gap`` there, in 373 CPU s with the passes in Verilator.
-Note that ``swing_dev_pct`` at tt, 4.99 %, now sits 0.005 points under the specification's 5 %,
-where the box gave 4.91 %. Sign-off has not been run at slow and fast.
+These runs have not been made under signoff. The two-point bench before the merge met the three
+rows and ``training_frozen_gap`` under ``signoff sim signoff/tx.toml training --corner tt`` with
+the same figures as by hand, in 373 CPU s.
+
+Cost
+~~~~
+
+Each stage prints its CPU time as it ends. These runs shared the machine with six other
+simulations, which slows each of them too.
+
+============================================  ========  ========  ========
+CPU s                                         tt        slow      fast
+============================================  ========  ========  ========
+decks at the ramp's ends and middle           186       197       195
+ramp plan and the three RTL passes, build     40        40        34
+swing along the ramp, frozen decks            17        17        14
+link fit and the DC deck at its codes         85        114       112
+link windows                                  35        30        32
+whole bench (``cpu_s``)                       364       399       389
+============================================  ========  ========  ========
+
+Before the bench went along the ramp it took 961 CPU s at tt on the same machine (box fit 411 s
+at four points, the three passes in Icarus 213 s, the swing along the ramp 20 s, the frozen decks
+13 s, the link's fit 74 s and its windows 229 s), and 861, 1029 and 806 CPU s at tt, slow and
+fast in the clean-clone CI run of commit d98e9ed. The aim of about 300 CPU s a corner is not met
+yet. What is left is mostly ngspice: the replica decks at -40 C (about 50 to 70 s of the fit) and
+the link's step decks, which cost more at slow and fast.
 
 Fault
 -----
 
 ``tests/faults/threshold_reference_fingers.patch`` draws the threshold DAC's reference diode with
 five fingers instead of four, so each finger carries 20 uA instead of 25 uA, every unit mirrors a
-fifth less, and the swing loop settles on a threshold a fifth low. Applied to a copy of the project and run at tt (``CORNER=tt python3 benches/training.py``,
-model from the patched schematic's decks), bring-up found DAC code 13 instead of 24, and the worst
-swing was 477.8 mVppd, 20.36 % under the target, against 4.99 % without the patch. The other
-figures held there (no error in 1 000 524 bits, frozen gap 0.90 points), because the model and the
-decks both see the patched cell. The row is already missed at slow without the patch, so sign-off's
-fault check, which needs a row that passes without the fault, has nothing to turn there. The
-patch is therefore not yet a [[fault]] entry in sign-off, and it stays on the pending list until
-the slow swing holds.
+fifth less, and the swing loop settles on a threshold a fifth low. It is the second circuit
+[[fault]] in sign-off, caught by ``training_swing``. Applied by hand to a copy of the merged tree
+and run at tt with the two-point model (``CORNER=tt python3 benches/training.py``, model from the
+patched schematic's decks), bring-up found DAC code 12 instead of 23, and the worst swing was
+472.1 mVppd, 21.32 % under the target. The other figures held there (no error in 1 000 524 bits,
+frozen gap 0.91 points), because the model and the decks both see the patched cell. Sign-off
+reruns the bench at tt, slow and fast on the patched copy.
 
 Tests
 -----

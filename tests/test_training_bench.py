@@ -79,10 +79,9 @@ def test_data_disabled_reads_no_swing():
     assert cal.target_mvppd(bench.THRESHOLD) == pytest.approx(600.0)
 
 
-def test_decks_run_at_the_ramp_ends():
-    assert bench.ramp_ends(2.5) == [(-40.0, 2.5), (105.0, 2.375)]
-    assert bench.ramp_ends(2.375) == [(-40.0, 2.375), (105.0, 2.25625)]
-    assert bench.ramp_ends(2.5, middle=True) == [(-40.0, 2.5), (32.5, 2.4375), (105.0, 2.375)]
+def test_decks_run_at_the_ramp_ends_and_middle():
+    assert bench.ramp_points(2.5) == [(-40.0, 2.5), (32.5, 2.4375), (105.0, 2.375)]
+    assert bench.ramp_points(2.375) == [(-40.0, 2.375), (32.5, 2.315625), (105.0, 2.25625)]
 
 
 def test_windows_run_the_prbs7_on_from_one_to_the_next(small_run):
