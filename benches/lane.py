@@ -83,8 +83,9 @@ LATENCY_FRAMES = 4
 # The sources carry 31 frames, 496 bits, and the link model reads its eye on the same bits. A
 # sequence of 480 bits moved the model's eye at tt by 0.8 mV and 0.004 UI.
 SENT_FRAMES = 31
-# The clock run stops once ck1 has risen SOURCE_FRAME + 1 times with a period to spare at slow.
-CLOCK_RUN = 3.5e-9
+# ck1 first rises up to 1.54 ns after the release (slow), so the run must pass 3.54 ns to see its
+# third rise; 3.5 ns stopped the slow lane, and 4.5 ns leaves a period to spare.
+CLOCK_RUN = 4.5e-9
 MUX4_BITS = 64             # bits compared at each 4:1 output in the lane's own mux4 run
 ENERGY_WINDOW = 2.0e-9
 ENERGY_SETTLE = 1.0e-9

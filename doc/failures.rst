@@ -1239,6 +1239,13 @@ Reset release at 0.5 ns in the lane
    for a missing iref, which suggests that the release edge provokes both. The release went back
    to 1.5 ns. Why the edge upsets that device has not been found.
 
+Lane's clock run cut too short for slow
+   To save CPU the lane's clock-only run was cut from 4.5 to 3.5 ns after the reset release. At
+   tt that still held the three ck1 rises that the sources are aligned on, but at slow ck1 first
+   rises 1.54 ns after the release, so the third rise came just past the end of the run and the
+   bench stopped with "the 1 GHz CMOS clock does not start after the reset release"
+   (``CORNER=slow python3 benches/lane.py``, schematic). The run is back at 4.5 ns.
+
 Verilator build from another interpreter
    Built with only the system's folders on the path, Verilator's make called the system's
    python3, which failed on the venv's standard library ("SRE module mismatch"). The next build
