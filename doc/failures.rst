@@ -1221,6 +1221,21 @@ Link windows costing a second and a half each
    adds each edge only where it moves and its settled part through a running sum (the same
    currents within 1e-15 A on a 700-bit test pattern). A window now costs about 0.25 CPU s.
 
+Whole CI run over its aim (open)
+   The clean-clone CI run of commit d98e9ed took 2526 s on 8 cores and about 265 CPU minutes,
+   against about 30 minutes and 200 CPU minutes. Three attempts have been made. First the
+   calibration decks: the comparator's offset from a DC track-phase deck (about 2 CPU s instead
+   of 120) and two box points at tt 27 C instead of four. Then the training bench along its ramp
+   alone, with its RTL passes in Verilator and each distinct link window worked out once (861 to
+   1029 CPU s a corner down to 412 to 424 s). Then the blocks bench with one ngspice session a
+   deck and one DC sweep for the termination replica, the start-up bench's iref run with one
+   operating point, and the lane compared from four frames after the sources start. The
+   clean-clone run of commit 49d42c2, which also carries the training bench's new fault, took
+   2508 s and 253 CPU minutes. The lane's three transients (about 50 CPU s a simulated ns for 25
+   ns), the blocks bench's 15 points that the locked rows ask for, and the faults, each of which
+   reruns its bench at three corners (31 minutes), are most of what is left, and their time goes
+   into device evaluation at the steps the figures need.
+
 Training bench over its CPU aim (open)
    The training bench cost 844 to 1025 CPU s a corner against about 300. At tt the box fit took
    about 400 s (four points, the replica tables 45 to 100 s each, longest at -40 C), the three

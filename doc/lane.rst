@@ -214,7 +214,26 @@ and two bring-ups), 95 s on the link model's step, pad and final mux decks, 95 s
 deck of 64 bits and 80 s on the clock path's own run, read as wall clock from the files' times on
 a full machine. That is about 450 s of the 1729, and the transient with its operating point the
 rest. The clock run took about as long as its 6 ns version in CI (84 s), so the nanosecond cut
-from it saves little.
+from it saves little, and at slow it cost the run: ck1 first rises 1.54 ns after the release
+there, and the 3.5 ns clock run ended before its third rise, so the bench stopped (failures
+page). The clock run is back at 4.5 ns.
+
+The clean-clone CI run of commit 49d42c2 (``signoff run signoff/tx.toml``, with the four-frame
+compare and the swing replica's long emphasis units) ran every corner under KLU without a
+fallback:
+
+========  =========  =======  ==========  =========  ========  =====  ==========  ============  =======
+Corner    Codes      Errors   Height      Width      Energy    SOA    MOS stress  Final launch  CPU
+========  =========  =======  ==========  =========  ========  =====  ==========  ============  =======
+tt        29, 26     0        283.7 mV    0.852 UI   23.9 pJ   0      99.4 %      75 to 76 ps   1530 s
+slow      58, 29     0        236.0 mV    0.806 UI   20.8 pJ   0      95.1 %      86 to 88 ps   1295 s
+fast      8, 23      0        318.2 mV    0.910 UI   27.4 pJ   0      104.5 %     66 to 67 ps   1792 s
+========  =========  =======  ==========  =========  ========  =====  ==========  ============  =======
+
+The model read 303.0, 263.1 and 331.8 mV and 0.878, 0.834 and 0.923 UI, 6.8, 11.5 and 4.3 %
+high and 3.1, 3.4 and 1.4 % wide. The DAC code fell by one at slow and fast with the long
+emphasis units, and the eye with it (8 mV and 0.016 UI at slow, 5 mV at fast, against the run of
+commit d98e9ed).
 
 Start at tt with the safe-state cells
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -198,9 +198,9 @@ moves with the live codes by -3.6 to +4.8 % against the pads' swing at the link'
 (the second from the DC deck), and the link carries no noise or random jitter, so this count
 shows that no swing the loop holds closes the far-end eye. It is not an error rate.
 
-These runs have not been made under signoff. The two-point bench before the merge met the three
-rows and ``training_frozen_gap`` under ``signoff sim signoff/tx.toml training --corner tt`` with
-the same figures as by hand, in 373 CPU s.
+The clean-clone CI run of commit 49d42c2 (``signoff run signoff/tx.toml``) printed the same
+figures at the three corners and met the three rows and ``training_frozen_gap``, in 424, 413 and
+412 CPU s.
 
 Cost
 ~~~~
@@ -236,8 +236,9 @@ fifth less, and the swing loop settles on a threshold a fifth low. It is the sec
 and run at tt with the two-point model (``CORNER=tt python3 benches/training.py``, model from the
 patched schematic's decks), bring-up found DAC code 12 instead of 23, and the worst swing was
 472.1 mVppd, 21.32 % under the target. The other figures held there (no error in 1 000 524 bits,
-frozen gap 0.91 points), because the model and the decks both see the patched cell. Sign-off
-reruns the bench at tt, slow and fast on the patched copy.
+frozen gap 0.91 points), because the model and the decks both see the patched cell. In the
+clean-clone CI run of commit 49d42c2 sign-off reran the bench on its patched copy and caught it
+at every corner (20.9 to 21.5 %).
 
 Tests
 -----

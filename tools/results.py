@@ -68,6 +68,13 @@ def table(config, values_csv, run):
         if missing and status == "met":
             status = f"met where measured; not measured at {', '.join(missing)}"
         source = "schematic" if netlist in ("schematic", "configured") else netlist
+        figure = row.get("figure", "")
+        if figure.startswith("training."):
+            source = f"model from {source} decks"
+        elif figure.startswith("lane.model_"):
+            source = f"model against {source}"
+        elif figure.startswith("logic."):
+            source = "RTL in Icarus"
         lines.append(f"| {row['name']} | {limit(row)} | {value:.4g} | {row.get('unit', '')} | {where} | {source} | {status} |")
     return "\n".join([f"From `{run}`.", "", *lines])
 

@@ -22,56 +22,60 @@ settled level stays where the main pair puts it.
 ## Results
 
 Every figure below comes from the schematic (no block is drawn yet, and the channel is its own
-ladder netlist) or, for the logic rows, from RTL simulation in Icarus, at the worst corner
-named, in the clean-clone sign-off run named above the table. The table is written by
+ladder netlist), from the link and calibration models fitted from the schematic's decks at the
+same corner (the training rows, and the lane's agreement with the model), or, for the logic rows,
+from RTL simulation in Icarus, at the worst corner named, in the clean-clone sign-off run named
+above the table. The From column says which. The table is written by
 `python3 tools/results.py` from that run's `build/signoff/tx/spec/values.csv`. The slice
 calibrates itself: at each corner and temperature the blocks bench and the lane run the replica,
 comparator and pad decks, fit the calibration model, and run the logic's bring-up in Icarus
 against it. The termination and modulation codes that the logic finds are the ones the output
 stage runs at. The lane fits the link model at its own corner and runs at the model's best
 emphasis code, at which it compares the model's far-end eye with its own. Both
-benches include the pad inductor between the output stage and each pad.
+benches include the pad inductor between the output stage and each pad. The training bench runs
+the logic's background loop in Verilator along a -40 to 105 C ramp with both rails falling 5 %.
 
-The table comes from the clean-clone CI run of commit d98e9ed (2526 s on 8 cores), which ended
-in SIGNOFF OPEN: every row that is not met stands on the pending list. The runs outside
-sign-off are in `doc/blocks.rst`, `doc/lane.rst`, `doc/model.rst` and `doc/training.rst`.
+The table comes from the clean-clone CI run of commit 49d42c2 (2508 s on 8 cores, about 253 CPU
+minutes), which ended in SIGNOFF OPEN: every row that is not met stands on the pending list, and
+the three planted faults were caught. The runs outside sign-off are in `doc/blocks.rst`,
+`doc/lane.rst`, `doc/model.rst`, `doc/training.rst` and `doc/crossings.rst`.
 
 <!-- results start -->
 <!-- written by tools/results.py; do not edit by hand -->
-From `signoff run signoff/tx.toml, commit d98e9ed, 2026-12-21 09:31 UTC`.
+From `signoff run signoff/tx.toml, commit 49d42c2, 2026-12-21 13:52 UTC`.
 
 | Row | Limit | Figure | Unit | Corner | From | Status |
 |---|---|---|---|---|---|---|
 | prbs_typical | <= 0 | 0 | errors | tt | schematic | met |
 | prbs_every_corner | <= 0 | 0 | errors | tt | schematic | met |
 | prbs_bits | >= 254 | 256 | bits | fast | schematic | met |
-| eye_height | >= 60 | 244 | mV | slow | schematic | met |
-| eye_width | >= 0.45 | 0.8217 | UI | slow | schematic | met |
-| eye_height_stretch | >= 100 (stretch) | 244 | mV | slow | schematic | met |
-| eye_width_stretch | >= 0.55 (stretch) | 0.8217 | UI | slow | schematic | met |
-| model_height_agreement | <= 20 | 8.994 | % | slow | schematic | met |
-| model_width_agreement | <= 20 | 2.196 | % | tt | schematic | met |
-| energy | <= 30 | 23.89 | pJ/bit | tt | schematic | met |
+| eye_height | >= 60 | 236 | mV | slow | schematic | met |
+| eye_width | >= 0.45 | 0.8063 | UI | slow | schematic | met |
+| eye_height_stretch | >= 100 (stretch) | 236 | mV | slow | schematic | met |
+| eye_width_stretch | >= 0.55 (stretch) | 0.8063 | UI | slow | schematic | met |
+| model_height_agreement | <= 20 | 11.49 | % | slow | model against schematic | met |
+| model_width_agreement | <= 20 | 3.431 | % | slow | model against schematic | met |
+| energy | <= 30 | 23.9 | pJ/bit | tt | schematic | met |
 | device_stress | <= 0 | 0 | warnings | tt | schematic | met |
 | launch_swing | >= 500 | 630.1 | mVppd | slow temp=105 | schematic | met |
-| swing_accuracy | <= 5 | 4.293 | % | slow temp=-40 | schematic | met |
-| swing_mismatch | <= 5 | 7.141 | % | tt sample 6 | schematic | pending |
+| swing_accuracy | <= 5 | 3.367 | % | slow temp=105 | schematic | met |
+| swing_mismatch | <= 5 | 8.29 | % | tt sample 6 | schematic | pending |
 | boost_range | >= 7 | 7.159 | dB | slow | schematic | met |
 | boost_monotonic | >= 0.1 | 0.7201 | dB | slow | schematic | met |
 | dc_level | <= 5 | 3.434 | % | slow | schematic | met |
 | return_loss | >= 8 | 12.28 | dB | fast | schematic | met |
-| termination | >= 46 and <= 54 | 53.83 | ohm | slow temp=-40 | schematic | met |
+| termination | >= 46 and <= 54 | 53.68 | ohm | slow temp=-40 | schematic | met |
 | termination_mismatch | >= 46 and <= 54 | 46.74 | ohm | tt sample 8 | schematic | met where measured; not measured at slow, fast |
 | pad_capacitance | >= 150 | 151.8 | fF | tt | schematic | met |
-| training_swing | <= 5 | 6.298 | % | slow | schematic | pending |
-| training_errors | <= 0 | 0 | errors | tt | schematic | met |
-| training_bits | >= 1e+06 | 1.001e+06 | bits | fast | schematic | met |
+| training_swing | <= 5 | 3.805 | % | slow | model from schematic decks | met |
+| training_errors | <= 0 | 0 | errors | tt | model from schematic decks | met |
+| training_bits | >= 1e+06 | 1.001e+06 | bits | fast | model from schematic decks | met |
 | mux4_errors | <= 0 | 0 | errors | tt | schematic | met |
 | mux4_bits | >= 254 | 512 | bits | fast | schematic | met |
 | channel_loss | >= 14 and <= 14.5 | 14.25 | dB | tt | schematic | met |
-| logic_failures | <= 0 | 0 | cases | tt | schematic | met |
-| logic_cases | >= 6 | 18 | cases | tt | schematic | met |
-| reset_unknowns | <= 0 | 0 | bits | tt | schematic | met |
+| logic_failures | <= 0 | 0 | cases | tt | RTL in Icarus | met |
+| logic_cases | >= 6 | 18 | cases | tt | RTL in Icarus | met |
+| reset_unknowns | <= 0 | 0 | bits | tt | RTL in Icarus | met |
 | route_violations | <= 0 | not measured | violations | | | pending |
 | setup_slack | >= 0 | not measured | ns | | | pending |
 | hold_slack | >= 0 | not measured | ns | | | pending |
@@ -98,8 +102,8 @@ From `signoff run signoff/tx.toml, commit d98e9ed, 2026-12-21 09:31 UTC`.
 | boundary_mux_errors | <= 0 | 0 | errors | tt | schematic | met |
 | ck1_duty | >= 47 and <= 53 | 48.36 | % | slow | schematic | met |
 | lane_recurrence | <= 0 | 0 | errors | tt | schematic | met |
-| final_launch_early | >= 60 | 65.78 | ps | fast | schematic | met |
-| final_launch_late | <= 100 | 88.26 | ps | slow | schematic | met |
+| final_launch_early | >= 60 | 65.79 | ps | fast | schematic | met |
+| final_launch_late | <= 100 | 88.25 | ps | slow | schematic | met |
 | startup_phase | <= 3.125 | 0.009987 | ps | fast | schematic | met |
 | startup_phases_tested | >= 3 | 3 | edges | fast | schematic | met |
 | startup_capture_grid | <= 2.5 | 0.01344 | ps | fast | schematic | met |
@@ -107,7 +111,7 @@ From `signoff run signoff/tx.toml, commit d98e9ed, 2026-12-21 09:31 UTC`.
 | mux4_errors_cold | <= 0 | 0 | errors | slow temp=-40 | schematic | met |
 | mux4_bits_cold | >= 254 | 512 | bits | slow temp=-40 | schematic | met |
 | mux2_boundary_errors_cold | <= 0 | 0 | errors | slow temp=-40 | schematic | met |
-| training_frozen_gap | <= 1 | 0.8062 | % | fast | schematic | met |
+| training_frozen_gap | <= 1 | 0.8137 | % | slow | model from schematic decks | met |
 | iref_zero_clocks | <= 0 | 0 | edges | tt | schematic | met |
 | iref_zero_soa | <= 0 | 0 | lines | tt | schematic | met |
 | iref_zero_mos_stress | <= 100 | 145.4 | % | fast | schematic | pending |
