@@ -4,7 +4,6 @@
 import argparse
 import os
 import re
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -352,8 +351,7 @@ def fit_check(blended, measured, term_code, mod_code):
 
 
 def cpu_s():
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    return sum(item.ru_utime + item.ru_stime for item in usage)
+    return sum(spice.cpu_seconds())
 
 
 def main():

@@ -5,9 +5,7 @@ import argparse
 import json
 import math
 import os
-import resource
 import sys
-import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -103,7 +101,7 @@ def model_file(model, path):
     points = [{"temp": temp, "vcc": supply,
                "values": {name: np.asarray(value).tolist() for name, value in parameters.values.items()}}
               for (temp, supply), parameters in model.points.items()]
-    Path(path).write_text(json.dumps({"corner": model.corner, "points": points}) + "\n")
+    Path(path).write_text(json.dumps({"blend": model.blend, "corner": model.corner, "points": points}) + "\n")
 
 
 def run_ramp(folder, model, plan, vcc):
@@ -236,19 +234,14 @@ def remember_windows(link, steps):
                        if data_en and code == emphasis], emphasis)
 
 
-def cpu_s():
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return time.process_time(), children.ru_utime + children.ru_stime
-
-
 class Stages:
     """Each stage's CPU, this process and its children apart, printed as it ends."""
 
     def __init__(self):
-        self.last = cpu_s()
+        self.last = spice.cpu_seconds()
 
     def done(self, name):
-        now = cpu_s()
+        now = spice.cpu_seconds()
         print(f"{name}: {now[0] - self.last[0]:.1f} CPU s here, {now[1] - self.last[1]:.1f} in runs",
               file=sys.stderr)
         self.last = now

@@ -486,6 +486,8 @@ class Model:
     vcc alone blends in temperature and holds at that vcc only.
     """
 
+    blend = "box"
+
     def __init__(self, corner, points):
         """points: {(temp, vcc): Parameters} at the two temperatures and the two supplies, or one supply."""
         temps = sorted({temp for temp, _ in points})
@@ -564,6 +566,8 @@ class LineModel(Model):
     page).
     """
 
+    blend = "line"
+
     def __init__(self, corner, points):
         """points: {(temp, vcc): Parameters} at two or more distinct temperatures, all on one line."""
         places = sorted(points)
@@ -598,9 +602,12 @@ class LineModel(Model):
                 return {start: 1 - share, end: share}
 
 
-def model_from(corner, points):
-    """The box Model for four points, else a LineModel through the points given."""
-    return Model(corner, points) if len(points) == 4 else LineModel(corner, points)
+def model_from(blend, corner, points):
+    """A Model (blend "box") or a LineModel (blend "line") of the fitted points, as a model file names it."""
+    kinds = {kind.blend: kind for kind in (Model, LineModel)}
+    if blend not in kinds:
+        raise CalibrationError(f"no model blends {blend!r}; known are {', '.join(kinds)}")
+    return kinds[blend](corner, points)
 
 
 def point_from(corner, temp, vcc, values, term_code=None):

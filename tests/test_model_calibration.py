@@ -409,9 +409,13 @@ def test_a_line_needs_two_temperatures_and_one_set_of_parameters():
         cal.LineModel("test", points)
 
 
-def test_a_model_file_gives_a_box_for_four_points_and_a_line_otherwise():
-    assert type(cal.model_from("test", model().points)) is cal.Model
-    assert type(cal.model_from("test", ramp_points())) is cal.LineModel
+def test_a_model_file_names_its_blend():
+    assert type(cal.model_from("box", "test", model().points)) is cal.Model
+    assert type(cal.model_from("line", "test", ramp_points())) is cal.LineModel
+    with pytest.raises(cal.CalibrationError):
+        cal.model_from("line", "test", {(-40.0, 2.5): parameters(2.5)})
+    with pytest.raises(cal.CalibrationError):
+        cal.model_from("spline", "test", ramp_points())
 
 
 def test_a_blend_of_some_parameters_equals_the_whole_blend():

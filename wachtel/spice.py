@@ -166,13 +166,18 @@ def need(values, *names):
     return [values[name.lower()] for name in names]
 
 
+def cpu_seconds():
+    """(CPU seconds of this process, of its finished children such as ngspice runs), user and system."""
+    return tuple(usage.ru_utime + usage.ru_stime
+                 for usage in (resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)))
+
+
 def print_figures(figures):
     """Add the CPU seconds of this process and its ngspice runs, then print every figure as NAME = VALUE.
 
     A figure that is not finite raises SimulationError before anything is printed.
     """
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    figures = {**figures, "cpu_s": sum(item.ru_utime + item.ru_stime for item in usage)}
+    figures = {**figures, "cpu_s": sum(cpu_seconds())}
     for name, value in figures.items():
         if not math.isfinite(value):
             raise SimulationError(f"figure {name} is not finite")

@@ -17,7 +17,7 @@ def load_model(path):
     points = {(point["temp"], point["vcc"]): cal.Parameters({name: _array(value) for name, value in
                                                               point["values"].items()})
               for point in data["points"]}
-    return cal.model_from(data["corner"], points)
+    return cal.model_from(data["blend"], data["corner"], points)
 
 
 def _array(value):
