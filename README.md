@@ -35,14 +35,14 @@ emphasis code, at which it compares the model's far-end eye with its own. Both
 benches include the pad inductor between the output stage and each pad. The training bench runs
 the logic's background loop in Verilator along a -40 to 105 C ramp with both rails falling 5 %.
 
-The table comes from the clean-clone CI run of commit 49d42c2 (2508 s on 8 cores, about 253 CPU
+The table comes from the clean-clone CI run of commit aa569e2 (2558 s on 8 cores, about 245 CPU
 minutes), which ended in SIGNOFF OPEN: every row that is not met stands on the pending list, and
 the three planted faults were caught. The runs outside sign-off are in `doc/blocks.rst`,
 `doc/lane.rst`, `doc/model.rst`, `doc/training.rst` and `doc/crossings.rst`.
 
 <!-- results start -->
 <!-- written by tools/results.py; do not edit by hand -->
-From `signoff run signoff/tx.toml, commit 49d42c2, 2026-12-21 13:52 UTC`.
+From `signoff run signoff/tx.toml, commit aa569e2, 2026-12-21 14:59 UTC`.
 
 | Row | Limit | Figure | Unit | Corner | From | Status |
 |---|---|---|---|---|---|---|
